@@ -1,0 +1,67 @@
+# pheasant-lanes build and benches
+
+SHELL := /bin/bash
+CORNER ?= typ
+PYTHON ?= python3
+BUILD := build
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
+export PDK ?= ihp-sg13g2
+
+.PHONY: all setup netlists logic-lib loop dco div2 tdc test unit signoff model logic layout datasheet clean
+
+all: netlists logic-lib
+
+setup:
+	bash scripts/setup.sh
+
+# XSCHEM NETLISTS
+netlists: $(NETLISTS)
+
+# Every netlist is written again on each call (subcells change under a parent), into a
+# private folder first so that a reader never sees half a file.
+$(BUILD)/netlist/%.spice: xschem/%.sch FORCE
+	@mkdir -p $(BUILD)/netlist $(BUILD)/xschem_home/.xschem
+	@tmp=$$(mktemp -d $(BUILD)/netlist/.tmp.XXXXXX); \
+	HOME=$(abspath $(BUILD)/xschem_home) xschem -n -s -q -x --rcfile xschem/xschemrc \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $$tmp -N $*.spice $< > $$tmp/xschem.log 2>&1; \
+	if grep -qi '^\.subckt $* ' $$tmp/$*.spice 2>/dev/null; then mv $$tmp/$*.spice $@; rm -rf $$tmp; \
+	else echo "xschem gave no subcircuit for $* (log in $$tmp/xschem.log)"; exit 1; fi
+
+FORCE:
+
+# LOGIC FOR D_COSIM
+logic-lib:
+	$(MAKE) -C rtl
+
+# BENCHES
+loop: setup all
+	signoff sim signoff/pll.toml loop --corner $(CORNER)
+
+dco: all
+	signoff sim signoff/pll.toml dco --corner $(CORNER)
+
+div2: all
+	signoff sim signoff/pll.toml div2 --corner $(CORNER)
+
+tdc: all
+	signoff sim signoff/pll.toml tdc --corner $(CORNER)
+
+signoff: all
+	signoff run signoff/pll.toml
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# The project's test: unit tests, then the whole sign-off of every configuration.
+test: setup all
+	$(PYTHON) -m pytest -q tests
+	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; done
+
+# NOT BUILT YET
+model logic layout datasheet:
+	@echo "make $@: not built yet; see signoff/pending"; exit 1
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,1 @@
+"""Benches, measurements and model of the pheasant-lanes clock IP."""

@@ -1,0 +1,90 @@
+"""Running ngspice decks for the benches."""
+
+import os
+import pathlib
+import subprocess
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit_root():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SimulationError("PDK_ROOT is not set")
+    kit = pathlib.Path(pdk_root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise SimulationError(f"no ihp-sg13g2 kit under {pdk_root}")
+    return kit
+
+
+def stdcell_netlist():
+    return kit_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def write_spiceinit(run_dir):
+    """ngspice reads .spiceinit from the working folder: OSDI models, one thread."""
+    osdi = kit_root() / "libs.tech/ngspice/osdi"
+    lines = [f"osdi '{osdi / name}'" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    lines += ["set num_threads=1", "set ngbehavior=hsa"]
+    path = pathlib.Path(run_dir) / ".spiceinit"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def signoff_includes():
+    """The corner's models and the listed cells, as signoff hands them to a command bench."""
+    lines = []
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(name)
+        if not value or not pathlib.Path(value).is_file():
+            raise SimulationError(f"{name} is not set to a file; run the bench through signoff")
+        lines.append(f".include {value}")
+    return "\n".join(lines)
+
+
+def run_dir():
+    value = os.environ.get("SIGNOFF_DIR")
+    if not value:
+        raise SimulationError("SIGNOFF_DIR is not set; run the bench through signoff")
+    return pathlib.Path(value)
+
+
+def run(deck_text, name, folder, timeout_s=3600):
+    """Write and run one deck in batch mode; fail on any ngspice error."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT, timeout=timeout_s)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith("error") or "fatal" in line.lower()
+           or "simulation(s) aborted" in line.lower() or "timestep too small" in line.lower()]
+    if proc.returncode != 0 or bad:
+        tail = "\n".join(bad[:5]) or text[-2000:]
+        raise SimulationError(f"ngspice failed on {deck} (exit {proc.returncode}):\n{tail}")
+    return log
+
+
+def read_wrdata(path, names):
+    """Read a wrdata file whose columns are (x, y) pairs, one pair a vector."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing simulation output {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names):
+        raise SimulationError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
+    result = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        result[name] = data[:, 2 * index + 1]
+    return result
