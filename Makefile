@@ -6,7 +6,7 @@ PYTHON ?= python3
 BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
 .PHONY: all setup netlists logic-lib loop dco div2 tdc test unit signoff model logic layout datasheet clean
 

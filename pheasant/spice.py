@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 
 import numpy as np
@@ -31,7 +32,7 @@ def write_spiceinit(run_dir):
     """ngspice reads .spiceinit from the working folder: OSDI models, one thread."""
     osdi = kit_root() / "libs.tech/ngspice/osdi"
     lines = [f"osdi '{osdi / name}'" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    lines += ["set num_threads=1", "set ngbehavior=hsa"]
+    lines += ["set num_threads=1", "set ngbehavior=hsa", "set noinit"]
     path = pathlib.Path(run_dir) / ".spiceinit"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -55,6 +56,11 @@ def run_dir():
     return pathlib.Path(value)
 
 
+# ngspice's own failure lines; a node that happens to be named "error" must not match
+FAILURE = re.compile(r"^\s*error\b\s*(:|\*\*|on line)|fatal|simulation\(s\) aborted|timestep too small"
+                     r"|^\s*warning: can't find|could not find a valid modelname", re.IGNORECASE)
+
+
 def run(deck_text, name, folder, timeout_s=3600):
     """Write and run one deck in batch mode; fail on any ngspice error."""
     folder = pathlib.Path(folder)
@@ -67,9 +73,7 @@ def run(deck_text, name, folder, timeout_s=3600):
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
                               stderr=subprocess.STDOUT, timeout=timeout_s)
     text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith("error") or "fatal" in line.lower()
-           or "simulation(s) aborted" in line.lower() or "timestep too small" in line.lower()]
+    bad = [line for line in text.splitlines() if FAILURE.search(line)]
     if proc.returncode != 0 or bad:
         tail = "\n".join(bad[:5]) or text[-2000:]
         raise SimulationError(f"ngspice failed on {deck} (exit {proc.returncode}):\n{tail}")

@@ -1,0 +1,225 @@
+#!/usr/bin/env python3
+"""Whole loop on transistors: preset from the corner's DCO, settle, and measure lock."""
+
+import concurrent.futures
+import os
+import pathlib
+import resource
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from pheasant import dco, logic_deck, measure, spice  # noqa: E402
+
+ROOT = spice.ROOT
+REF_HZ = 125e6
+REF_PERIOD = 1 / REF_HZ
+RATIO_SELECT = 2                      # M = 10, so N = 20
+N = 2 * (8 + RATIO_SELECT)
+TARGET_GHZ = N * REF_HZ / 1e9
+
+# RUN LENGTH
+# The bias needs a few cycles after the supplies ramp, so the loop starts at edge 4.
+RESET_CYCLES = 1
+FIRST_WRITE = 2
+TOTAL_CYCLES = 52
+FINE_CYCLES = 10                      # last cycles at 200 steps a DCO cycle
+LOCK_CYCLES = 16
+FIRST_EDGE = 4e-9                     # first rising edge of ref at the source
+
+# PACKAGE
+# Each supply reaches the die through a bond wire and the board's plane.
+SUPPLY_R = 0.2
+SUPPLY_L = 1e-9
+LOGIC_CHARGE = 13e-12                 # about 2 mW of logic at 1.2 V and 125 MHz, drawn after each edge
+LOGIC_RISE = 0.1e-9
+LOGIC_FALL = 0.5e-9
+
+WORKERS = 4
+
+
+def includes():
+    return spice.signoff_includes()
+
+
+def dco_point(args):
+    band, code, folder = args
+    return band, code, dco.simulate(includes(), band, code, folder, corner=os.environ["SIGNOFF_CORNER"],
+                                    use_cells=True)
+
+
+def run_points(points, run_dir):
+    jobs = [(band, code, run_dir / f"dco_{band}_{code}") for band, code in points]
+    with concurrent.futures.ProcessPoolExecutor(WORKERS) as pool:
+        return {(band, code): ghz for band, code, ghz in pool.map(dco_point, jobs)}
+
+
+def measure_dco(run_dir):
+    """Band and DAC code for the target, from a few DCO runs at the corner.
+
+    Four bands at mid-code place the target on the geometric band ladder; the chosen
+    band is then run at three more codes and the code is interpolated.
+    """
+    found = run_points([(band, 128) for band in (0, 5, 10, 15)], run_dir)
+    bands = np.array([band for band, _ in found])
+    log_freqs = np.log([found[key] for key in found])
+    step, offset = np.polyfit(bands, log_freqs, 1)
+    if step <= 0:
+        raise spice.SimulationError(f"band frequencies do not rise with band: {found}")
+    band = int(np.clip(round((np.log(TARGET_GHZ) - offset) / step), 0, dco.BANDS - 1))
+
+    found.update(run_points([(band, code) for code in (0, 64, 128, 192, 255)
+                             if (band, code) not in found], run_dir))
+    curve = {code: found[(band, code)] for b, code in found if b == band}
+    codes = np.array(sorted(curve))
+    freqs = np.array([curve[c] for c in codes])
+    if not np.all(np.diff(freqs) > 0):
+        raise spice.SimulationError(f"band {band}: frequency is not monotonic in code: {curve}")
+    if not freqs[0] <= TARGET_GHZ <= freqs[-1]:
+        raise spice.SimulationError(f"band {band} spans {freqs[0]:.3f} to {freqs[-1]:.3f} GHz, "
+                                    f"not {TARGET_GHZ} GHz")
+    code = float(np.interp(TARGET_GHZ, freqs, codes))
+    kdco = measure.kdco_per_code(codes, freqs) * 1e3
+    return band, code, kdco, found
+
+
+def tick_source(start, dco_period):
+    """Breakpoints every 1/200 of a DCO cycle from start on: ngspice steps at least that finely."""
+    step = dco_period / 200
+    return (f"vtick tick 0 pulse(0 1 {start:.6e} {step:.4e} {step:.4e} {step:.4e} {4 * step:.4e})\n"
+            "rtick tick 0 1meg\n")
+
+
+def loop_deck(run_dir, band, code):
+    stop = FIRST_EDGE + TOTAL_CYCLES * REF_PERIOD
+    fine_start = stop - FINE_CYCLES * REF_PERIOD
+    dco_period = 1 / (TARGET_GHZ * 1e9)
+    max_step = dco_period / 50
+
+    # Ratio and gear keep their reset values (N = 20, high gear).
+    writes = [logic_deck.Write(FIRST_WRITE, logic_deck.BAND, band),
+              logic_deck.Write(FIRST_WRITE + 1, logic_deck.INTEGRATOR, logic_deck.integrator_word(code)),
+              logic_deck.Write(FIRST_WRITE + 2, logic_deck.CONTROL, logic_deck.START)]
+    logic = logic_deck.logic_deck(run_dir, writes, ref_period_s=REF_PERIOD, first_edge_s=FIRST_EDGE,
+                                  reset_cycles=RESET_CYCLES)
+
+    logic_peak = 2 * LOGIC_CHARGE / (LOGIC_RISE + LOGIC_FALL)
+    phases = " ".join(f"phase{k}" for k in range(8))
+    codes = " ".join(f"code{bit}" for bit in range(7, -1, -1))
+    bands = " ".join(f"b{unit}" for unit in range(14, -1, -1))
+    dacs = " ".join(f"d{bit}" for bit in range(7, -1, -1))
+    lanes = "\n".join(f"xlane{k} phase{k} lane{k}_s1 lane{k}_s2 lane{k}_s3 lane{k}_s4 0 lane_load"
+                      for k in range(8))
+    return f"""* pheasant-lanes closed loop
+{includes()}
+.include {ROOT / 'spice/dco.sp'}
+.include {ROOT / 'spice/divider.sp'}
+.include {ROOT / 'spice/pll_top.sp'}
+
+* SUPPLIES
+* VDD rises after VCC and the bias, so its step kicks the ring off its balanced point.
+vvdd vdd_board 0 pwl(0 0 2n 0 4n {{vdd}})
+rvdd vdd_board vdd_wire {SUPPLY_R}
+lvdd vdd_wire vdd {SUPPLY_L}
+vvcc vcc_board 0 pwl(0 0 2n {{vcc}})
+rvcc vcc_board vcc_wire {SUPPLY_R}
+lvcc vcc_wire vcc {SUPPLY_L}
+
+* LOGIC SUPPLY CURRENT
+* The logic runs in d_cosim and draws nothing, so its charge is drawn here after every
+* rising edge of the reference.
+ilogic vdd 0 pulse(0 {logic_peak:.4e} {FIRST_EDGE:.4e} {LOGIC_RISE:.3e} {LOGIC_FALL:.3e} 1p {REF_PERIOD:.4e})
+
+* REFERENCE
+* 50 ohm source with 100 ps edges
+vref ref_source 0 pulse(0 {{vdd}} {FIRST_EDGE - 50e-12:.4e} 100p 100p {REF_PERIOD / 2 - 100e-12:.4e} {REF_PERIOD:.4e})
+rref ref_source ref_in 50
+
+* PLL
+xtop ref_in ref div {codes} {bands} {dacs} m1 m0 div_rst {phases} vdd vcc 0 pll_top
+
+* LANES
+{lanes}
+
+* LOGIC
+{logic}
+{tick_source(fine_start, dco_period)}
+.options method=trap klu
+.tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}
+.control
+run
+wrdata loop_wave.txt v(ref) v(div) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(div_rst) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+quit
+.endc
+.end
+"""
+
+
+WAVE = ["ref", "div", "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "div_rst",
+        "code7", "code6", "code5", "code4", "code3", "code2", "code1", "code0"]
+
+
+def dac_code_at(wave, times, vdd):
+    """DAC code on the analog lines at each given time."""
+    code = np.zeros(len(times))
+    for bit in range(8):
+        level = np.interp(times, wave["time"], wave[f"d{bit}"]) > vdd / 2
+        code += level * 2 ** bit
+    return code
+
+
+def lock_errors(wave, vdd):
+    ref_edges = measure.rising_edges(wave["time"], wave["ref"], vdd / 2)
+    div_edges = measure.rising_edges(wave["time"], wave["div"], vdd / 2)
+    if div_edges.size < LOCK_CYCLES + 2:
+        raise spice.SimulationError(f"only {div_edges.size} divider edges")
+    window = (ref_edges > div_edges[0] - REF_PERIOD / 2) & (ref_edges < div_edges[-1] + REF_PERIOD / 2)
+    return measure.phase_errors_ps(ref_edges[window], div_edges)
+
+
+def main():
+    run_dir = spice.run_dir()
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    started = time.time()
+
+    band, code, kdco, found = measure_dco(run_dir)
+    with open(run_dir / "preset.txt", "w") as out:
+        out.write(f"corner {corner}\nband {band}\ncode {code:.3f}\nkdco_mhz_per_code {kdco:.4f}\n")
+        for key in sorted(found):
+            out.write(f"band {key[0]} code {key[1]}: {found[key]:.4f} GHz\n")
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(loop_deck(run_dir, band, code), "loop", run_dir, timeout_s=3 * 3600)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    loop_cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+    wave = spice.read_wrdata(run_dir / "loop_wave.txt", WAVE)
+    ref_times, errors = lock_errors(wave, vdd)
+    lock_error, freq_error = measure.lock_figures(errors, REF_PERIOD, LOCK_CYCLES)
+    codes = dac_code_at(wave, ref_times, vdd)
+    np.savetxt(run_dir / "lock_transient.csv", np.column_stack([ref_times * 1e9, errors, codes]),
+               delimiter=",", header="time_ns,error_ps,dac_code", comments="", fmt="%.4f")
+
+    total = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"band = {band}")
+    print(f"preset_code = {code:.2f}")
+    print(f"kdco_mhz_per_code = {kdco:.4f}")
+    print(f"initial_error_ps = {errors[0]:.1f}")
+    print(f"lock_error_ps = {lock_error:.2f}")
+    print(f"freq_error_ppm = {abs(freq_error):.2f}")
+    print(f"freq_error_signed_ppm = {freq_error:.2f}")
+    print(f"loop_cpu_s = {loop_cpu:.0f}")
+    print(f"cpu_s = {total.ru_utime + total.ru_stime:.0f}")
+    print(f"wall_s = {time.time() - started:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,42 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -140 100 -140 {}
+L 4 -100 120 100 120 {}
+L 4 -100 -140 -100 120 {}
+L 4 100 -140 100 120 {}
+L 4 -100 -60 -120 -60 {}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=clk_p dir=in}
+T {clk_p} -95 -66 0 0 0.2 0.2 {}
+L 4 -100 -20 -120 -20 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=clk_n dir=in}
+T {clk_n} -95 -26 0 0 0.2 0.2 {}
+L 4 -100 20 -120 20 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=rst dir=in}
+T {rst} -95 14 0 0 0.2 0.2 {}
+L 4 100 -120 120 -120 {}
+B 5 117.5 -122.5 122.5 -117.5 {name=out_p dir=out}
+T {out_p} 95 -126 0 1 0.2 0.2 {}
+L 4 100 -80 120 -80 {}
+B 5 117.5 -82.5 122.5 -77.5 {name=out_n dir=out}
+T {out_n} 95 -86 0 1 0.2 0.2 {}
+L 4 100 -40 120 -40 {}
+B 5 117.5 -42.5 122.5 -37.5 {name=ib dir=inout}
+T {ib} 95 -46 0 1 0.2 0.2 {}
+L 4 100 0 120 0 {}
+B 5 117.5 -2.5 122.5 2.5 {name=vcc dir=inout}
+T {vcc} 95 -6 0 1 0.2 0.2 {}
+L 4 100 40 120 40 {}
+B 5 117.5 37.5 122.5 42.5 {name=vdd dir=inout}
+T {vdd} 95 34 0 1 0.2 0.2 {}
+L 4 100 80 120 80 {}
+B 5 117.5 77.5 122.5 82.5 {name=vss dir=inout}
+T {vss} 95 74 0 1 0.2 0.2 {}
+T {@symname} -60 -170 0 0 0.3 0.3 {}
+T {@name} -60 125 0 0 0.2 0.2 {}

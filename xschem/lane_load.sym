@@ -1,0 +1,30 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 100 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=phase dir=in}
+L 4 -100 0 -80 0 {}
+T {phase} -75 -6 0 0 0.15 0.15 {}
+B 5 97.5 -2.5 102.5 2.5 {name=s1 dir=out}
+L 4 80 0 100 0 {}
+T {s1} 75 -6 0 1 0.15 0.15 {}
+B 5 97.5 17.5 102.5 22.5 {name=s2 dir=out}
+L 4 80 20 100 20 {}
+T {s2} 75 14 0 1 0.15 0.15 {}
+B 5 97.5 37.5 102.5 42.5 {name=s3 dir=out}
+L 4 80 40 100 40 {}
+T {s3} 75 34 0 1 0.15 0.15 {}
+B 5 97.5 57.5 102.5 62.5 {name=s4 dir=out}
+L 4 80 60 100 60 {}
+T {s4} 75 54 0 1 0.15 0.15 {}
+B 5 97.5 77.5 102.5 82.5 {name=vss dir=inout}
+L 4 80 80 100 80 {}
+T {vss} 75 74 0 1 0.15 0.15 {}
+T {@symname} -40 105 0 0 0.2 0.2 {}
+T {@name} -40 -35 0 0 0.2 0.2 {}
