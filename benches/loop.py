@@ -120,11 +120,11 @@ def loop_deck(run_dir, band, code):
 .include {ROOT / 'spice/pll_top.sp'}
 
 * SUPPLIES
-* VDD rises after VCC and the bias, so its step kicks the ring off its balanced point.
-vvdd vdd_board 0 pwl(0 0 2n 0 4n {{vdd}})
+* VCC rises after VDD and the control lines, so its step kicks the ring off its balanced point.
+vvdd vdd_board 0 pwl(0 0 2n {{vdd}})
 rvdd vdd_board vdd_wire {SUPPLY_R}
 lvdd vdd_wire vdd {SUPPLY_L}
-vvcc vcc_board 0 pwl(0 0 2n {{vcc}})
+vvcc vcc_board 0 pwl(0 0 2n 0 6n {{vcc}})
 rvcc vcc_board vcc_wire {SUPPLY_R}
 lvcc vcc_wire vcc {SUPPLY_L}
 

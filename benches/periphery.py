@@ -22,6 +22,8 @@ CELLS = ["bias", "refbuf", "phase_buffer", "lane_load"]
 BIAS_OUTPUTS = ([f"ib_ring{k}" for k in range(4)] + [f"ib_divbuf{k}" for k in range(4)]
                 + ["ib_div2", "ib_c2c"] + [f"ib_phase{k}" for k in range(8)])
 
+START_RAMP = 2e-9
+START_STOP = 40e-9
 REF_PERIOD = 8e-9
 CLOCK_GHZ = 2.5
 CLOCK_CYCLES = 24
@@ -96,6 +98,33 @@ def window_mean(time, values, start, stop):
     return float(np.trapezoid(samples, grid) / (stop - start))
 
 
+def settling_time(time, values, final, tolerance, start=0.0):
+    """Time after start from which the waveform stays within tolerance (a share) of final."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.size != values.size or time.size < 2:
+        raise ValueError("time and values must have the same length, at least 2")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("values hold NaN or infinite samples")
+    if not (final > 0 and 0 < tolerance < 1):
+        raise ValueError(f"final {final:g} must be positive and tolerance {tolerance:g} between 0 and 1")
+    outside = np.nonzero(np.abs(values - final) > tolerance * final)[0]
+    if outside.size and outside[-1] == values.size - 1:
+        raise ValueError(f"waveform ends outside {tolerance:.0%} of {final:g}")
+    settled = time[outside[-1] + 1] if outside.size else time[0]
+    return max(settled - start, 0.0)
+
+
+def overshoot_pct(values, final):
+    """Highest excursion above final, in percent of final (0 when it never goes above)."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("values are empty or hold NaN or infinite samples")
+    if not final > 0:
+        raise ValueError(f"final {final:g} must be positive")
+    return max(values.max() / final - 1, 0.0) * 100
+
+
 # DECKS
 
 def header(corner):
@@ -115,21 +144,22 @@ def header(corner):
     return "\n".join(lines)
 
 
-def bias_deck(corner, ramp, stop, data):
-    # Half the outputs feed HBT diodes, half NMOS diodes. With no ramp VCC starts from
-    # the operating point, as in the other benches.
+def bias_deck(corner, ramp, stop, data, mixed=True):
+    # Mixed loads put HBT diodes on the even outputs and NMOS diodes on the odd ones.
+    # With no ramp VCC starts from the operating point, as in the other benches.
     supply = f"pwl(0 0 {ramp:g} {{vcc}})" if ramp else "{vcc}"
     lines = [f"* bias, VCC ramp {ramp:g} s", header(corner),
              f"vcc vcc 0 {supply}",
              "xbias " + " ".join(BIAS_OUTPUTS) + " vcc 0 bias"]
     for k, name in enumerate(BIAS_OUTPUTS):
         lines.append(f"vsense{k} {name} load{k} 0")
-        if k % 2:
+        if k % 2 or not mixed:
             lines.append(f"xload{k} load{k} load{k} 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1")
         else:
             lines.append(f"xload{k} load{k} load{k} 0 0 npn13G2 Nx=1")
     vectors = ["i(vcc)"] + [f"i(vsense{k})" for k in range(len(BIAS_OUTPUTS))] + ["v(load0)", "v(load1)"]
-    lines += [".control", f"tran {stop / 2000:g} {stop:g}",
+    step = stop / 2000
+    lines += [".control", f"tran {step:g} {stop:g} 0 {step:g}",
               f"wrdata {data} " + " ".join(vectors), ".endc", ".end"]
     return "\n".join(lines) + "\n", vectors
 
@@ -184,31 +214,46 @@ def simulate(text, vectors, name, folder):
     return spice.read_wrdata(folder / f"{name}.dat", vectors), cpu
 
 
+def output_currents(wave):
+    return np.array([wave[f"i(vsense{k})"] for k in range(len(BIAS_OUTPUTS))])
+
+
 def bias_figures(corner, folder):
     settings = CORNERS[corner]
     figures = {}
-    text, vectors = bias_deck(corner, 0, 200e-9, "bias_op.dat")
-    wave, _ = simulate(text, vectors, "bias_op", folder)
-    figures["bias_op_ua_min"] = min(wave[f"i(vsense{k})"][0] for k in range(len(BIAS_OUTPUTS))) * 1e6
 
-    text, vectors = bias_deck(corner, 20e-9, 2e-6, "bias.dat")
+    # Operating point with NMOS diode loads
+    text, vectors = bias_deck(corner, 0, START_STOP, "bias_op.dat", mixed=False)
+    wave, _ = simulate(text, vectors, "bias_op", folder)
+    final = output_currents(wave)[:, 0]
+    figures["bias_op_ua_min"] = final.min() * 1e6
+    figures["bias_op_ua_max"] = final.max() * 1e6
+
+    # Start from a fast VCC ramp, against the operating point
+    text, vectors = bias_deck(corner, START_RAMP, START_STOP, "bias_start.dat", mixed=False)
+    wave, cpu = simulate(text, vectors, "bias_start", folder)
+    currents = output_currents(wave)
+    time = wave["time"]
+    for share, name in ((0.1, "bias_start90_ns"), (0.01, "bias_start99_ns")):
+        figures[name] = max(settling_time(time, current, level, share, START_RAMP)
+                            for current, level in zip(currents, final)) * 1e9
+    figures["bias_overshoot_pct"] = max(overshoot_pct(current, level) for current, level in zip(currents, final))
+    figures["bias_cpu_s_per_ns"] = cpu / (START_STOP * 1e9)
+
+    text, vectors = bias_deck(corner, 20e-9, 200e-9, "bias.dat")
     wave, _ = simulate(text, vectors, "bias", folder)
-    currents = np.array([wave[f"i(vsense{k})"][-1] for k in range(len(BIAS_OUTPUTS))])
+    currents = output_currents(wave)[:, -1]
     figures["bias_ua_min"] = currents.min() * 1e6
     figures["bias_ua_max"] = currents.max() * 1e6
     supply = -wave["i(vcc)"][-1]
     figures["bias_total_mw"] = supply * settings["vcc"] * 1e3
     figures["bias_core_mw"] = (supply - currents.sum()) * settings["vcc"] * 1e3
-    weakest = int(np.argmin(currents))
-    figures["bias_start_ns"] = rising_edges(wave["time"], wave[f"i(vsense{weakest})"],
-                                            0.9 * currents[weakest])[0] * 1e9
     figures["bias_load_hbt_v"] = wave["v(load0)"][-1]
     figures["bias_load_nmos_v"] = wave["v(load1)"][-1]
 
     text, vectors = bias_deck(corner, 100e-6, 110e-6, "bias_slow.dat")
     wave, _ = simulate(text, vectors, "bias_slow", folder)
-    currents = np.array([wave[f"i(vsense{k})"][-1] for k in range(len(BIAS_OUTPUTS))])
-    figures["bias_slow_ramp_ua_min"] = currents.min() * 1e6
+    figures["bias_slow_ramp_ua_min"] = output_currents(wave)[:, -1].min() * 1e6
     return figures
 
 

@@ -11,11 +11,11 @@ CODES = 256
 
 # Band 0 is the lowest frequency. The time step and the run length follow an
 # estimate of the band's frequency, scaled by the corner's speed against typ.
-TYP_CENTRE_GHZ = 1.2
+TYP_CENTRE_GHZ = 1.16
 BAND_RATIO = 1.095
 CORNER_SPEED = {"typ": 1.0, "slow": 0.66, "fast": 1.7}
 
-STEPS_PER_CYCLE = 60  # on the estimate, so a ring 20% faster still gets 50
+STEPS_PER_CYCLE = 65  # on the estimate, so a ring 30% faster still gets 50
 RAMP = "0.2n 0 0.7n"  # VCC of the DCO
 START_NS = 2.0
 MEASURE_CYCLES = 10   # counted after START_NS

@@ -151,11 +151,13 @@ def logic_deck(run_dir, writes=(), nodes=Nodes(), ref_period_s=8e-9, first_edge_
         lines.append(f".include {spice.stdcell_netlist()}")
 
     # MODELS
+    # The output bridge stands for the logic's last inverting stage, so each line leaves
+    # through one kit inverter with its level restored.
     lines += [
         f".model {p}_core d_cosim simulation=\"{library}\" delay={logic_delay_s:g}",
         f".model {p}_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} "
         f"rise_delay={bridge_delay_s:g} fall_delay={bridge_delay_s:g}",
-        f".model {p}_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} "
+        f".model {p}_out dac_bridge out_low={{vdd}} out_high=0 out_undef={{vdd/2}} "
         f"input_load=1e-15 t_rise={edge_s:g} t_fall={edge_s:g}",
         f".model {p}_registers d_source input_file=\"{vectors}\"",
     ]
@@ -187,6 +189,6 @@ def logic_deck(run_dir, writes=(), nodes=Nodes(), ref_period_s=8e-9, first_edge_
     lines.append(f"a{p}_out [{' '.join(digital_node(p, bit) for bit in analog_out)}] "
                  f"[{' '.join(bridged)}] {p}_out")
     for index, (source, node) in enumerate(zip(bridged, analog_out.values())):
-        lines.append(f"x{p}_drive{index} {node} {source} {vdd} {vss} sg13g2_buf_2")
+        lines.append(f"x{p}_drive{index} {node} {source} {vdd} {vss} sg13g2_inv_2")
 
     return "\n".join(lines) + "\n"

@@ -22,7 +22,7 @@ lint:
 	verilator --lint-only -Wall --top-module pll_logic_cosim $(SOURCES)
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $(BUILD)/pll_logic.vvp $(SOURCES)
-	yosys -q -m slang -p 'read_slang --top pll_logic pll_logic.sv; hierarchy -check; proc; check -assert'
+	yosys -q -p 'read_slang --top pll_logic pll_logic.sv; hierarchy -check; proc; check -assert'
 
 clean:
 	rm -rf $(BUILD)

@@ -137,7 +137,7 @@ def test_deck_connects_every_line(tmp_path, library):
     assert outputs[0] == "logic_band_therm14" and outputs[15] == "logic_dac7"
 
     # every analog line has its kit cell, none of them twice
-    drivers = re.findall(r"^xlogic_drive\d+ (\S+) \S+ vdd vss sg13g2_buf_2$", text, re.M)
+    drivers = re.findall(r"^xlogic_drive\d+ (\S+) \S+ vdd vss sg13g2_inv_2$", text, re.M)
     loads = re.findall(r"^xlogic_load\d+ \S+ (\S+) vdd vss sg13g2_inv_1$", text, re.M)
     assert sorted(drivers) == sorted([f"b{unit}" for unit in range(15)]
                                      + [f"d{bit}" for bit in range(8)] + ["m1", "m0", "div_rst"])
@@ -163,8 +163,8 @@ def test_lock_line_is_buffered_only_when_named(tmp_path, library):
     plain = logic_deck.logic_deck(tmp_path, library=library, include_cells=False)
     named = logic_deck.logic_deck(tmp_path, library=library, include_cells=False,
                                   nodes=logic_deck.Nodes(lock="lock"))
-    assert plain.count("sg13g2_buf_2") == 26
-    assert named.count("sg13g2_buf_2") == 27
+    assert plain.count("sg13g2_inv_2") == 26
+    assert named.count("sg13g2_inv_2") == 27
 
 
 def test_missing_library_fails(tmp_path):

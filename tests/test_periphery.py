@@ -123,3 +123,47 @@ def test_corner_header_carries_its_models(monkeypatch, tmp_path):
 def test_unknown_corner_fails():
     with pytest.raises(KeyError):
         periphery.header("hot")
+
+
+# START-UP
+
+def test_settling_of_a_first_order_rise():
+    time = np.linspace(0, 50e-9, 5001)
+    tau = 4e-9
+    current = 100e-6 * (1 - np.exp(-(time - 2e-9).clip(0) / tau))
+    ten = periphery.settling_time(time, current, 100e-6, 0.1, start=2e-9)
+    one = periphery.settling_time(time, current, 100e-6, 0.01, start=2e-9)
+    assert ten == pytest.approx(tau * np.log(10), rel=0.01)
+    assert one == pytest.approx(tau * np.log(100), rel=0.01)
+
+
+def test_settling_waits_for_an_overshoot_to_return():
+    time = np.linspace(0, 20e-9, 2001)
+    current = np.where(time < 5e-9, 115e-6, 100e-6)
+    current[time < 1e-9] = 0
+    assert periphery.settling_time(time, current, 100e-6, 0.1) == pytest.approx(5e-9, abs=2e-11)
+    assert periphery.settling_time(time, current, 100e-6, 0.2) == pytest.approx(1e-9, abs=2e-11)
+
+
+def test_settling_rejects_bad_input():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError):
+        periphery.settling_time(time, time * 1e4, 50e-6, 0.1)
+    with pytest.raises(ValueError):
+        periphery.settling_time(time, np.full_like(time, 1e-4), -1e-4, 0.1)
+    with pytest.raises(ValueError):
+        periphery.settling_time(time, np.full_like(time, 1e-4)[:-1], 1e-4, 0.1)
+    values = np.full_like(time, 1e-4)
+    values[7] = np.nan
+    with pytest.raises(ValueError):
+        periphery.settling_time(time, values, 1e-4, 0.1)
+
+
+def test_overshoot_above_final_only():
+    assert periphery.overshoot_pct([0, 60e-6, 112e-6, 100e-6], 100e-6) == pytest.approx(12)
+    assert periphery.overshoot_pct([0, 60e-6, 99e-6], 100e-6) == 0
+    assert periphery.overshoot_pct([0, 60e-6, 99e-6], 50e-6) == pytest.approx(98)
+    with pytest.raises(ValueError):
+        periphery.overshoot_pct([], 100e-6)
+    with pytest.raises(ValueError):
+        periphery.overshoot_pct([1e-6, np.nan], 100e-6)

@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {Prescaler a, b divides by 3 when mode is high as a rises, else by 2. Four a cycles make one div cycle.} -300 -160 0 0 0.3 0.3 {}
+T {Prescaler a, b divides by 3 when mode is high while a is high, else by 2. Four a cycles make one div cycle.} -300 -160 0 0 0.3 0.3 {}
 T {mode = m1 q1 + m0 q0 not q1, so 2 m1 + m0 of the four a cycles take three clocks.} -300 -120 0 0 0.3 0.3 {}
+T {The counter runs on ax, which rises half a clock before a, so mode is settled for the whole time a is high.} -300 -200 0 0 0.3 0.3 {}
 T {rst clears q0, q1 and b_b while div2 holds the clock low, so the reset devices never fight a flop. a needs no reset: with b high and mode low the first clock clears it.} -300 -80 0 0 0.3 0.3 {}
 C {ipin.sym} -300 0 0 0 {name=p0 lab=clk}
 C {ipin.sym} -300 40 0 0 {name=p1 lab=m1}
@@ -148,7 +149,7 @@ C {lab_pin.sym} 1060 260 0 0 {name=l92 lab=vss}
 T {weak pull-down keeps the a glitch small} 980 310 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 260 0 0 {name=MB1
 l=0.13u
-w=0.3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -157,10 +158,10 @@ C {lab_pin.sym} 1320 290 0 0 {name=l93 lab=bp1}
 C {lab_pin.sym} 1280 260 0 0 {name=l94 lab=a}
 C {lab_pin.sym} 1320 230 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 1320 260 0 0 {name=l96 lab=vdd}
-T {charges bx while a is low, no mode pull-up needed} 1240 310 0 0 0.15 0.15 {layer=13}
+T {recharges bx within half a clock at slow} 1240 310 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MB2
 l=0.13u
-w=0.3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -169,7 +170,7 @@ C {lab_pin.sym} 20 550 0 0 {name=l97 lab=bx}
 C {lab_pin.sym} -20 520 0 0 {name=l98 lab=clk}
 C {lab_pin.sym} 20 490 0 0 {name=l99 lab=bp1}
 C {lab_pin.sym} 20 520 0 0 {name=l100 lab=vdd}
-T {charges bx while a is low, no mode pull-up needed} -60 570 0 0 0.15 0.15 {layer=13}
+T {recharges bx within half a clock at slow} -60 570 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 520 0 0 {name=MB3
 l=0.13u
 w=0.6u
@@ -181,7 +182,7 @@ C {lab_pin.sym} 280 490 0 0 {name=l101 lab=bm}
 C {lab_pin.sym} 240 520 0 0 {name=l102 lab=a}
 C {lab_pin.sym} 280 550 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 280 520 0 0 {name=l104 lab=vss}
-T {a at the bottom, so bx never shares charge with a discharged node} 200 570 0 0 0.15 0.15 {layer=13}
+T {a below the mode branches, so bx never shares charge with a discharged node} 200 570 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 0 {name=MB4
 l=0.13u
 w=0.6u

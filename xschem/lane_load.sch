@@ -10,34 +10,22 @@ C {devices/opin.sym} -400 60 0 0 {name=p2 lab=s2}
 C {devices/opin.sym} -400 90 0 0 {name=p3 lab=s3}
 C {devices/opin.sym} -400 120 0 0 {name=p4 lab=s4}
 C {devices/iopin.sym} -400 150 0 0 {name=p5 lab=vss}
-C {xschem/per_rwire.sym} 0 0 0 0 {name=RW1
-R=20
-spiceprefix=X
-}
+C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=RW1 w=2e-6 l=4.4e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l0 sig_type=std_logic lab=phase}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l1 sig_type=std_logic lab=s1}
-T {200 um Metal3 at 0.1 ohm/um} -60 50 0 0 0.2 0.2 {}
-C {xschem/per_rwire.sym} 260 0 0 0 {name=RW2
-R=20
-spiceprefix=X
-}
+T {200 um Metal3, 20 ohm as rsil} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 260 0 0 0 {name=RW2 w=2e-6 l=4.4e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 260 -30 0 0 {name=l2 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l3 sig_type=std_logic lab=s2}
-T {200 um Metal3 at 0.1 ohm/um} 200 50 0 0 0.2 0.2 {}
-C {xschem/per_rwire.sym} 520 0 0 0 {name=RW3
-R=20
-spiceprefix=X
-}
+T {200 um Metal3, 20 ohm as rsil} 200 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 520 0 0 0 {name=RW3 w=2e-6 l=4.4e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l4 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l5 sig_type=std_logic lab=s3}
-T {200 um Metal3 at 0.1 ohm/um} 460 50 0 0 0.2 0.2 {}
-C {xschem/per_rwire.sym} 780 0 0 0 {name=RW4
-R=20
-spiceprefix=X
-}
+T {200 um Metal3, 20 ohm as rsil} 460 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 780 0 0 0 {name=RW4 w=2e-6 l=4.4e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 780 -30 0 0 {name=l6 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} 780 30 0 0 {name=l7 sig_type=std_logic lab=s4}
-T {200 um Metal3 at 0.1 ohm/um} 720 50 0 0 0.2 0.2 {}
+T {200 um Metal3, 20 ohm as rsil} 720 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1040 0 0 0 {name=CW0
 C=20f
 model=cparasitic

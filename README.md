@@ -1,0 +1,54 @@
+# pheasant-lanes
+
+pheasant-lanes is the clock source of a four-lane, 10 Gb/s quarter-rate serial receiver on IHP SG13G2. It is an integer-N all-digital PLL that multiplies a 125 MHz reference by N = 16, 18, 20 or 22 and delivers eight phases, 45 degrees apart, at 2.0 to 2.75 GHz to the samplers of every lane. Its phase detector is a semi-vernier binary-search TDC, after "A Study on the Noise Improvement of All Digital Phase-Locked Loop Using Time-to-Digital Converter" (Ahn, Lee, Lee and Moon, 2015), section II.
+
+```
+ ref_in ─► refbuf ─► ref ──────────────┬──────────────► logic clock
+                                       ▼
+                                 ┌──────────┐  code[7:0]  ┌───────────────────────┐
+                     div ──────► │ SVBS TDC │ ──────────► │ logic (SystemVerilog) │
+                      ▲          └──────────┘             │ PI filter with gears, │
+ ┌─────────┐  ┌──────────┐  ┌────────┐  ┌────────┐        │ DAC modulator,        │
+ │ counter │◄─│ cml2cmos │◄─│ div2   │◄─│ divbuf │        │ restart, registers    │
+ │ ÷8..11  │  └──────────┘  │ CML ÷2 │  └────────┘        └───────────────────────┘
+ └─────────┘                └────────┘       ▲                        │
+                      band (15 lines), dac[7:0] ◄─────────────────────┘
+                                  ┌──────────┴────────────────────┐
+                                  │ DCO: 4-stage HBT CML ring,    │──► 8 phase buffers ──► 4 lanes
+                                  │ 15-unit band bank, tail DAC,  │    (wire and 4 samplers each)
+                                  │ rppd bias                     │
+                                  └───────────────────────────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+Rows of the specification that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`. CI prints that list on every run.
+
+## Use
+
+Two commands do all set-up on a fresh machine of the chip kind (ngspice, xschem, Verilator, Icarus, yosys and the IHP SG13G2 kit in `$PDK_ROOT` come with it):
+
+| command | what it does |
+|---|---|
+| `make loop` | the main job: the whole loop on transistors at the typical corner (`CORNER=slow` or `fast` for the others), with the logic in d_cosim through Verilator |
+| `make test` | the tests: unit tests of the measurements and decks, then `signoff run` on every configuration in `signoff/` |
+
+Both start with `make setup`, which installs the Python packages (numpy, scipy, matplotlib, pytest). `make dco`, `make div2` and `make tdc` run one block bench at `CORNER`. The targets `model`, `logic`, `layout` and `datasheet` are not built yet and say so.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command of this workplace, on `PATH`. `signoff run signoff/pll.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's rows in `signoff/pll.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Layout of the tree
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf cells as xschem schematics and symbols |
+| `spice/` | hand-written levels above the leaf cells (`dco`, `divider`, `pll_top`) |
+| `rtl/` | the loop logic in SystemVerilog and its d_cosim wrapper |
+| `benches/` | bench scripts run through `signoff` (`dco`, `div2`, `tdc`, `loop`) and development benches |
+| `pheasant/` | Python for the benches: ngspice runs, measurements, DCO and logic decks |
+| `tests/` | unit tests, own inputs in `tests/cases/` |
+| `doc/` | design review, design failures, the div2 crossing run and plots |
