@@ -36,16 +36,16 @@ logic-lib:
 
 # BENCHES
 loop: setup all
-	signoff sim signoff/pll.toml loop --corner $(CORNER)
+	signoff sim signoff/pll.toml loop --corner $(CORNER) --out $(BUILD)/signoff/loop_$(CORNER)
 
 dco: all
-	signoff sim signoff/pll.toml dco --corner $(CORNER)
+	signoff sim signoff/pll.toml dco --corner $(CORNER) --out $(BUILD)/signoff/dco_$(CORNER)
 
 div2: all
-	signoff sim signoff/pll.toml div2 --corner $(CORNER)
+	signoff sim signoff/pll.toml div2 --corner $(CORNER) --out $(BUILD)/signoff/div2_$(CORNER)
 
 tdc: all
-	signoff sim signoff/pll.toml tdc --corner $(CORNER)
+	signoff sim signoff/pll.toml tdc --corner $(CORNER) --out $(BUILD)/signoff/tdc_$(CORNER)
 
 signoff: all
 	signoff run signoff/pll.toml

@@ -103,8 +103,8 @@ def loop_deck(run_dir, band, code):
     writes = [logic_deck.Write(FIRST_WRITE, logic_deck.BAND, band),
               logic_deck.Write(FIRST_WRITE + 1, logic_deck.INTEGRATOR, logic_deck.integrator_word(code)),
               logic_deck.Write(FIRST_WRITE + 2, logic_deck.CONTROL, logic_deck.START)]
-    logic = logic_deck.logic_deck(run_dir, writes, ref_period_s=REF_PERIOD, first_edge_s=FIRST_EDGE,
-                                  reset_cycles=RESET_CYCLES)
+    logic = logic_deck.logic_deck(run_dir, writes, nodes=logic_deck.Nodes(vss="0"), ref_period_s=REF_PERIOD,
+                                  first_edge_s=FIRST_EDGE, reset_cycles=RESET_CYCLES)
 
     logic_peak = 2 * LOGIC_CHARGE / (LOGIC_RISE + LOGIC_FALL)
     phases = " ".join(f"phase{k}" for k in range(8))

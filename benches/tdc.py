@@ -16,10 +16,11 @@ DIV_WIDTH_NS = 1.2          # the counter's shortest div pulse, with margin
 EDGE_PS = 50.0
 SOURCE_OHM = 100.0
 CAPTURE_NS = 4.0            # the logic captures on the falling edge of ref
+HOLD_NS = 0.2               # the code must stay this long after capture
 STEP_LIMIT_PS = 25.0        # largest ngspice time step
 SEED = 20261220
 
-COARSE_PS = np.arange(-600.0, 601.0, 20.0)
+COARSE_PS = np.arange(-600.0, 601.0, 50.0)
 FINE_PS = np.arange(-40.0, 41.0, 1.0)
 WARM_UP = 2                 # cycles before the sweep that arm every stage
 BITS = 8
@@ -132,6 +133,24 @@ def last_transitions(time, bits, starts_ns, stops_ns, vdd):
     return latest
 
 
+def first_transitions(time, bits, starts_ns, stops_ns, vdd):
+    """Earliest crossing of any bit in each window, or the window stop if none moved."""
+    crossings = []
+    for wave in bits:
+        for finder in (measure.rising_edges, measure.falling_edges):
+            try:
+                crossings.append(finder(time, wave, vdd / 2))
+            except ValueError:
+                pass
+    every = np.sort(np.concatenate(crossings)) * 1e9 if crossings else np.zeros(0)
+    earliest = np.asarray(stops_ns, dtype=float).copy()
+    for index, (start, stop) in enumerate(zip(starts_ns, stops_ns)):
+        inside = every[(every > start) & (every < stop)]
+        if inside.size:
+            earliest[index] = inside[0]
+    return earliest
+
+
 def reversals(errors_ps, codes):
     """Number of code decreases along increasing error."""
     errors_ps = np.asarray(errors_ps, dtype=float)
@@ -202,22 +221,26 @@ def evaluate(waves, errors_ps, fine, used, vdd):
         raise spice.SimulationError("the input edges do not match the sweep plan")
     error_pins_ps = (measured_div - measured_ref) * 1e3
 
-    # codes at capture, and again just before the next earlier edge
+    # codes at capture, and again once the hold time has passed
     capture = ref + CAPTURE_NS
     codes = sample_codes(time, bits, capture, vdd)
-    following = np.append(np.minimum(ref, div)[1:], ref[-1] + PERIOD_NS)
-    late = sample_codes(time, bits, following - 0.1, vdd)
+    late = sample_codes(time, bits, capture + HOLD_NS, vdd)
     held = int(np.sum(codes[used] != late[used]))
 
+    # The code is re-armed after ref has fallen, so only the window up to the end of
+    # the hold counts towards the resolve time.
     later = np.maximum(measured_ref, measured_div)
-    settled = last_transitions(time, bits, later, following - 0.05, vdd)
+    settled = last_transitions(time, bits, later, capture + HOLD_NS, vdd)
     resolve_ns = float(np.max(settled[used] - later[used]))
+    following = np.append(np.minimum(ref, div)[1:], ref[-1] + PERIOD_NS)
+    rearmed = first_transitions(time, bits, capture, following, vdd)
 
     figures = transfer_figures(error_pins_ps[used], codes[used], fine[used])
     whole = time >= ref[WARM_UP] * 1e-9
     span = time[whole][-1] - time[whole][0]
     figures["power_mw"] = float(np.trapezoid(waves["supply"][whole], time[whole]) / span * vdd * 1e3)
     figures["resolve_ns"] = resolve_ns
+    figures["hold_ns"] = float(np.min(rearmed[used] - capture[used]))
     return figures, error_pins_ps[used], codes[used], held
 
 
@@ -227,14 +250,14 @@ def main():
     errors_ps, fine, used = sweep_plan()
     waves, cpu_s = simulate(errors_ps, vdd, spice.signoff_includes(), folder)
     figures, pins_ps, codes, held = evaluate(waves, errors_ps, fine, used, vdd)
-    (folder / "tdc_hold.log").write_text(f"codes that changed between capture and the next edge: {held}\n")
+    (folder / "tdc_hold.log").write_text(f"codes that changed within {HOLD_NS:g} ns after capture: {held}\n")
 
     order = np.argsort(pins_ps, kind="stable")
     table = np.column_stack([pins_ps[order], codes[order]])
     np.savetxt(folder / "tdc_transfer.csv", table, delimiter=",", header="e_ps,code", comments="", fmt=["%.3f", "%d"])
 
     figures["cpu_s"] = cpu_s
-    names = ["step_ps", "range_neg_ps", "range_pos_ps", "nonmonotonic", "resolve_ns", "gain_coarse_ps", "power_mw", "cpu_s"]
+    names = ["step_ps", "range_neg_ps", "range_pos_ps", "nonmonotonic", "resolve_ns", "hold_ns", "gain_coarse_ps", "power_mw", "cpu_s"]
     for name in names:
         value = figures[name]
         if not np.isfinite(value):

@@ -11,12 +11,12 @@ CODES = 256
 
 # Band 0 is the lowest frequency. The time step and the run length follow an
 # estimate of the band's frequency, scaled by the corner's speed against typ.
-TYP_CENTRE_GHZ = 1.16
+TYP_CENTRE_GHZ = 1.23
 BAND_RATIO = 1.095
 CORNER_SPEED = {"typ": 1.0, "slow": 0.66, "fast": 1.7}
 
-STEPS_PER_CYCLE = 65  # on the estimate, so a ring 30% faster still gets 50
-RAMP = "0.2n 0 0.7n"  # VCC of the DCO
+STEPS_PER_CYCLE = 72  # on the estimate, so a ring 40% faster still gets 50
+KICK = "0.2n {0.9 * vcc} 0.7n"  # VCC of the DCO
 START_NS = 2.0
 MEASURE_CYCLES = 10   # counted after START_NS
 
@@ -123,11 +123,11 @@ def deck(includes, band, code, corner="typ", use_cells=False, use_bias=False, pr
     if use_bias:
         lines.append(IB_SINK)
 
-    # VDD, the control lines and the bias are up from the operating point, so the band
-    # bank's weak holds start settled. VCC ramps afterwards and its start-up capacitor
-    # kicks the ring off its balanced point.
+    # Every supply is up from the operating point, so the band bank's bottom plates start
+    # at VSS. A last 10% step of VCC kicks the ring through its start-up capacitor, and
+    # couples too little into the plates to move their switches.
     lines += ["* SUPPLIES",
-              f"vvcc vcc_source 0 pwl(0 0 {RAMP} {{vcc}})",
+              f"vvcc vcc_source 0 pwl(0 {{0.9 * vcc}} {KICK} {{vcc}})",
               "rvcc vcc_source vcc 0.5",
               "vvdd vdd_source 0 {vdd}",
               "rvdd vdd_source vdd 0.5",
@@ -218,18 +218,20 @@ def supply_power_mw(wave, start):
     return -1e3 * np.trapezoid(vcc + vdd, time) / (time[-1] - time[0])
 
 
-def simulate(includes, band, code, folder, corner="typ"):
+def simulate(includes, band, code, folder, corner="typ", use_cells=None, use_bias=None):
     """Run the DCO at one band and code and return its frequency in GHz."""
-    return run_point(includes, band, code, folder, corner)["ghz"]
+    return run_point(includes, band, code, folder, corner, use_cells, use_bias)["ghz"]
 
 
-def run_point(includes, band, code, folder, corner="typ"):
-    """Run one band and code with the loads and bias that the included netlists hold."""
+def run_point(includes, band, code, folder, corner="typ", use_cells=None, use_bias=None):
+    """Run one band and code; loads and bias default to what the included netlists hold."""
     folder = pathlib.Path(folder)
     name = f"dco_b{band}_c{code}"
     probe = f"{name}.txt"
-    use_cells = cells_present(includes, ("phase_buffer", "lane_load"))
-    use_bias = cells_present(includes, ("bias",))
+    if use_cells is None:
+        use_cells = cells_present(includes, ("phase_buffer", "lane_load"))
+    if use_bias is None:
+        use_bias = cells_present(includes, ("bias",))
     spice.run(deck(includes, band, code, corner, use_cells, use_bias, probe), name, folder)
     wave = read_wave(folder / probe)
     _, start, _ = timing(band, corner)

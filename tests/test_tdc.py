@@ -109,6 +109,16 @@ def test_last_transitions_finds_the_final_edge_in_each_window():
     assert latest[1] == pytest.approx(2.0)
 
 
+def test_first_transitions_finds_the_earliest_edge_in_each_window():
+    time = np.linspace(0, 4e-9, 4001)
+    first = np.where((time > 1.3e-9) & (time < 1.5e-9), VDD, 0.0)
+    second = np.where(time > 1.4e-9, VDD, 0.0)
+    still = np.zeros_like(time)
+    earliest = tdc.first_transitions(time, [second, first] + [still] * 6, [1.0, 2.0], [2.0, 4.0], VDD)
+    assert earliest[0] == pytest.approx(1.3, abs=0.002)
+    assert earliest[1] == pytest.approx(4.0)
+
+
 def test_sweep_plan_holds_every_point_once_in_a_fixed_order():
     errors, fine, used = tdc.sweep_plan()
     again, _, _ = tdc.sweep_plan()

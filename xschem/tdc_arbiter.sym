@@ -7,30 +7,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -70.0 80 70.0 {}
-B 5 -102.5 -12.5 -97.5 -7.5 {name=a dir=in}
+B 4 -80 -50.0 80 50.0 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=a dir=in}
+L 4 -100 -30.0 -80 -30.0 {}
+T {a} -75 -36.0 0 0 0.15 0.15 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=b dir=in}
 L 4 -100 -10.0 -80 -10.0 {}
-T {a} -75 -16.0 0 0 0.15 0.15 {}
-B 5 -102.5 7.5 -97.5 12.5 {name=b dir=in}
+T {b} -75 -16.0 0 0 0.15 0.15 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=arm1 dir=in}
 L 4 -100 10.0 -80 10.0 {}
-T {b} -75 4.0 0 0 0.15 0.15 {}
-B 5 97.5 -52.5 102.5 -47.5 {name=q dir=out}
-L 4 100 -50.0 80 -50.0 {}
-T {q} 75 -56.0 0 1 0.15 0.15 {}
-B 5 97.5 -32.5 102.5 -27.5 {name=qb dir=out}
+T {arm1} -75 4.0 0 0 0.15 0.15 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=arm2 dir=in}
+L 4 -100 30.0 -80 30.0 {}
+T {arm2} -75 24.0 0 0 0.15 0.15 {}
+B 5 97.5 -32.5 102.5 -27.5 {name=q dir=out}
 L 4 100 -30.0 80 -30.0 {}
-T {qb} 75 -36.0 0 1 0.15 0.15 {}
-B 5 97.5 -12.5 102.5 -7.5 {name=hold_a dir=out}
+T {q} 75 -36.0 0 1 0.15 0.15 {}
+B 5 97.5 -12.5 102.5 -7.5 {name=qb dir=out}
 L 4 100 -10.0 80 -10.0 {}
-T {hold_a} 75 -16.0 0 1 0.15 0.15 {}
-B 5 97.5 7.5 102.5 12.5 {name=hold_b dir=out}
+T {qb} 75 -16.0 0 1 0.15 0.15 {}
+B 5 97.5 7.5 102.5 12.5 {name=vdd dir=inout}
 L 4 100 10.0 80 10.0 {}
-T {hold_b} 75 4.0 0 1 0.15 0.15 {}
-B 5 97.5 27.5 102.5 32.5 {name=vdd dir=inout}
+T {vdd} 75 4.0 0 1 0.15 0.15 {}
+B 5 97.5 27.5 102.5 32.5 {name=vss dir=inout}
 L 4 100 30.0 80 30.0 {}
-T {vdd} 75 24.0 0 1 0.15 0.15 {}
-B 5 97.5 47.5 102.5 52.5 {name=vss dir=inout}
-L 4 100 50.0 80 50.0 {}
-T {vss} 75 44.0 0 1 0.15 0.15 {}
-T {@symname} -60 -100.0 0 0 0.2 0.2 {}
-T {@name} -60 75.0 0 0 0.2 0.2 {}
+T {vss} 75 24.0 0 1 0.15 0.15 {}
+T {@symname} -60 -80.0 0 0 0.2 0.2 {}
+T {@name} -60 55.0 0 0 0.2 0.2 {}

@@ -38,7 +38,7 @@ C {lab_pin.sym} 440 0 0 0 {name=l10 sig_type=std_logic lab=vss}
 T {0.8 in the series stack} 460 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MN3
 l=0.13u
-w=0.4u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -48,7 +48,7 @@ C {lab_pin.sym} 860 -30 0 0 {name=l13 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 820 0 0 0 {name=l14 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 860 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {0.4: only parks n1 low} 880 -60 0 0 0.2 0.2 {}
+T {0.3: only parks n1 low, light on the compare} 880 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=MP1
 l=0.13u
 w=1.2u
@@ -61,21 +61,21 @@ C {lab_pin.sym} 1280 30 0 0 {name=l19 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1240 0 0 0 {name=l20 sig_type=std_logic lab=delayed}
 C {lab_pin.sym} 1280 -30 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=vdd}
-T {1.2: delayed edge alone} 1300 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=MP2
+T {1.2: half the stack, so both branches give the same edge} 1300 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=MP3
 l=0.13u
-w=2.4u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1700 30 0 0 {name=l25 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 1660 0 0 0 {name=l26 sig_type=std_logic lab=direct}
+C {lab_pin.sym} 1660 0 0 0 {name=l26 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1700 -30 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 0 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {2.4 stacked: direct edge as fast as the delayed one} 1720 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MP3
+T {1.2 stacked, hold at the rail: p1 starts each release from vdd} 1720 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MP2
 l=0.13u
 w=1.2u
 ng=1
@@ -84,7 +84,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 2120 30 0 0 {name=l31 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2080 0 0 0 {name=l32 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2080 0 0 0 {name=l32 sig_type=std_logic lab=direct}
 C {lab_pin.sym} 2120 -30 0 0 {name=l33 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 2120 0 0 0 {name=l34 sig_type=std_logic lab=vdd}
-T {2.4 stacked: direct edge as fast as the delayed one} 2140 -60 0 0 0.2 0.2 {}
+T {1.2 stacked: light load on the compare} 2140 -60 0 0 0.2 0.2 {}
