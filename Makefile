@@ -54,10 +54,12 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # The project's test: unit tests, then the whole sign-off of every configuration.
+# Benches that run their own pool of ngspice workers take two each here, so that the
+# loop bench keeps a core while the other benches run beside it.
 test: setup all
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; done
+	  PHEASANT_WORKERS=2 signoff run -j 6 $$config || exit 1; done
 
 # NOT BUILT YET
 model logic layout datasheet:

@@ -13,10 +13,10 @@ FIRST_EDGE = 4e-9                    # first reference edge at the logic's thres
 REF_EDGE = 50e-12
 RATIO = 2                            # N = 20
 DIVIDE = 16 + 2 * RATIO
-KDCO = 1.84e6                        # Hz a DAC code
+KDCO = 3.1e6                         # Hz a DAC code
 BAND_STEP = 1.094                    # frequency ratio of adjacent bands
 BAND8_CODE128 = 2.51e9               # 2.5 GHz at code 119.67 of band 8, between two codes
-TDC_STEP_PS = 4.4
+TDC_STEP_PS = 1.7
 DIV_EDGE = 0.025                     # divider edge as a share of its period
 MAX_STEP = 50e-12
 

@@ -25,7 +25,7 @@ TARGET_GHZ = N * REF_HZ / 1e9
 # The bias needs a few cycles after the supplies ramp, so the loop starts at edge 4.
 RESET_CYCLES = 1
 FIRST_WRITE = 2
-TOTAL_CYCLES = 52
+TOTAL_CYCLES = 46
 FINE_CYCLES = 10                      # last cycles at 200 steps a DCO cycle
 LOCK_CYCLES = 16
 FIRST_EDGE = 4e-9                     # first rising edge of ref at the source

@@ -19,6 +19,7 @@ STEPS_PER_CYCLE = 72  # on the estimate, so a ring 40% faster still gets 50
 KICK = "0.2n {0.9 * vcc} 0.7n"  # VCC of the DCO
 START_NS = 2.0
 MEASURE_CYCLES = 10   # counted after START_NS
+START_CYCLES = 4      # for a slow start-up, which delays the first counted edge
 
 
 def band_lines(band):
@@ -45,7 +46,7 @@ def timing(band, corner="typ"):
     period = 1e-9 / estimate_ghz(band, corner)
     step = period / STEPS_PER_CYCLE
     start = START_NS * 1e-9
-    stop = start + 1.3 * MEASURE_CYCLES * period
+    stop = start + (1.3 * MEASURE_CYCLES + START_CYCLES) * period
     return step, start, stop
 
 

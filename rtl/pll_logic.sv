@@ -39,14 +39,14 @@ module pll_logic (
     localparam logic [1:0]  RATIO_RESET       = 2'd2;      // N = 20
     localparam logic [15:0] INTEGRATOR_RESET  = 16'h8000;  // code 128.0
     localparam logic [15:0] SHIFT_RESET       = 16'd128;
-    // Gains are in 2^-14 DAC codes per half TDC step, set for the typical corner's blocks
-    // (1.84 MHz a code at band 8, a 4.4 ps step). With the two-cycle delay they give
-    // 4.25 MHz with 0.86 dB of peaking in the low gear and 12.4 MHz in the high gear,
-    // whose larger integral gain pulls in frequency faster.
-    localparam logic [15:0] KP_LOW_RESET      = 16'd757;
-    localparam logic [15:0] KI_LOW_RESET      = 16'd12;
-    localparam logic [15:0] KP_HIGH_RESET     = 16'd1514;
-    localparam logic [15:0] KI_HIGH_RESET     = 16'd95;
+    // Gains are in 2^-14 DAC codes per half TDC step, set for the typical corner's blocks:
+    // 3.1 MHz a code near 2.5 GHz and a TDC slope near zero of about 1.7 ps a code. With
+    // the two-cycle delay the loop then has the normalised gains of a 4.25 MHz low gear
+    // with 0.86 dB of peaking and a 12.4 MHz high gear.
+    localparam logic [15:0] KP_LOW_RESET      = 16'd174;
+    localparam logic [15:0] KI_LOW_RESET      = 16'd3;
+    localparam logic [15:0] KP_HIGH_RESET     = 16'd352;
+    localparam logic [15:0] KI_HIGH_RESET     = 16'd22;
     localparam logic [7:0]  LOCK_WINDOW_RESET = 8'd5;     // half steps, so 10 ps
 
     // WIDTHS AND COUNTS

@@ -61,7 +61,7 @@ C {lab_pin.sym} 1280 30 0 0 {name=l19 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1240 0 0 0 {name=l20 sig_type=std_logic lab=delayed}
 C {lab_pin.sym} 1280 -30 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=vdd}
-T {1.2: half the stack, so both branches give the same edge} 1300 -60 0 0 0.2 0.2 {}
+T {1.2: delayed edge alone} 1300 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=MP3
 l=0.13u
 w=1.2u

@@ -22,7 +22,27 @@ pheasant-lanes is the clock source of a four-lane, 10 Gb/s quarter-rate serial r
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematics (xschem netlists with the kit's junction areas and estimated wire loads, no layout) in ngspice, through `signoff sim` on 2026-12-20, unless a row says otherwise. CI reruns all of them with `signoff run`.
+
+| figure | typ | slow | fast | limit | run |
+|---|---|---|---|---|---|
+| lowest output frequency | 1.07 GHz | 0.65 GHz | FAST_LOW | at most 2.0 GHz | `dco` bench |
+| highest output frequency | 5.52 GHz | 3.35 GHz | FAST_HIGH | at least 2.75 GHz | `dco` bench |
+| least overlap of adjacent bands | 67.5% | 58.2% | FAST_OVERLAP | at least 10% | `dco` bench |
+| least fine range of a band | 23.7% | 22.4% | FAST_FINE | 10.5% (plan) | `dco` bench |
+| oscillator gain near 2.5 GHz | 3.11 MHz a code | 2.74 MHz a code | FAST_KDCO | | `dco` bench |
+| div2 fed from divbuf, 2.0 to 4.0 GHz | divides | divides | divides | no miscount | `div2` bench |
+| TDC slope near zero (least squares, +-40 ps) | 1.44 ps | 2.13 ps | 1.17 ps | under 6 ps | `tdc` bench |
+| TDC linear range, div leading / lagging | 350 / 300 ps | 500 / 450 ps | 250 / 200 ps | over 250 ps | `tdc` bench |
+| TDC code reversals near zero | 2 | 1 | 6 | none | `tdc` bench |
+| TDC resolve time after the later edge | 1.96 ns | 3.03 ns | 1.36 ns | 3 ns | `tdc` bench |
+| largest edge error, last 16 reference cycles | LOCK_ERROR | | | 20 ps | `loop` bench, whole loop on transistors |
+| frequency error, last 16 reference cycles | LOCK_PPM | | | 100 ppm | `loop` bench, whole loop on transistors |
+
+The div2 bench was also run once at the crossing of slow process, -40 C and VCC = 1.425 V, outside CI (`doc/div2_crossing.md`).
+
+![Tuning curves at typ](doc/plots/tuning_typ.png)
+![Lock transient at typ](doc/plots/lock_typ.png)
 
 Rows of the specification that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`. CI prints that list on every run.
 

@@ -1,7 +1,12 @@
 # TDC: few codes and a gap within 40 ps of zero (open)
 
-In the typ run of bench tdc (schematic) the coarse transfer follows a line of about 3.3 ps a code, but from -40 to +40 ps the code only moves from 121 to 138, with a jump from 126 to 130 where the sign changes. The fine sweep counts 18 code reversals, and the slow run counts 24.
+In the typ run of bench tdc (schematic, first version) the code moved only from 121 to 138 between -40 and +40 ps, with 18 reversals in the fine sweep. The vernier steps came out at 40 to 75 ps for the nominal 32 ps stage, and the compare released the later path 150 to 220 ps after a near tie, close to the pipe delay of a stage.
 
-Two causes show in per-stage timing runs of an earlier sizing. The vernier steps depend on the edge shape at their node and on the gate load of the next pipe inverter, and came out at 40 to 75 ps for the nominal 32 ps stage. A stage whose step exceeds the sum of the finer steps plus one leaves a flat region. The release of the later path also comes 150 to 220 ps after the earlier edge when the residual is a few picoseconds, which is close to the pipe delay of a vernier stage, so a later edge that arrives first is partly loaded or waits for the release and loses its timing.
+The lighter version has a pipe in every stage that outlasts the compare for ties down to a few picoseconds, and the steps were sized in dev runs that print each stage's residue. The typ run of bench tdc (schematic) now counts 2 reversals (at +17 and +39 ps) and the slow run 1 (at -9 ps), each a single code that differs from the cycle before and after it. Two faults remain.
 
-No fix is in place yet. The next steps are to size the vernier loads against a bench that measures each step alone, and to give every stage a pipe that exceeds the release time of a 1 ps tie at the slow corner.
+- The code has wide flats. Between -40 and +40 ps at typ it takes 14 values, so the least-squares step of 1.4 ps says little about the real resolution, which is nearer 5 ps. A dev run printed the residue after each stage, and it showed vernier steps that depend on the decisions before them (2 to 25 ps for a 15 ps stage). The edge shape from the select gate and the loads on the long pipe inverters change the stage delay by as much as a step.
+- The sign threshold sits near -6.5 ps, because code[7] loads one side of the sign compare with the logic input. The code jumps there from 123 to 139, since the sign step exceeds the sum of the finer steps.
+
+The fast run counts 6 reversals and reaches only 200 ps on the positive side and 250 ps on the negative side (on the 50 ps coarse grid), because every delay shrinks to about 0.7 of typ while the code keeps its weights.
+
+We have not fixed these yet. A restoring inverter after each select and a balanced load on both sense nodes would cost about 24 devices, which the 200-device budget does not leave.
