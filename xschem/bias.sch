@@ -106,16 +106,19 @@ m=1
 C {devices/lab_pin.sym} 0 210 0 0 {name=l20 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l21 sig_type=std_logic lab=kick}
 T {77 kohm pull-up: 19 uA while running} -60 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 260 240 0 0 {name=Q3
-model=npn13G2
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 240 0 0 {name=MK
+w=20u
+l=0.45u
+ng=2
+m=1
+model=sg13_hv_nmos
 spiceprefix=X
-Nx=1
 }
 C {devices/lab_pin.sym} 280 210 0 0 {name=l22 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} 240 240 0 1 {name=l23 sig_type=std_logic lab=qa}
 C {devices/lab_pin.sym} 280 270 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 240 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {copies Q1: releases kick once the core runs} 200 290 0 0 0.2 0.2 {}
+T {gate on qa, 20u: releases kick once the core runs and holds it low at slow, 125 C} 200 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 240 0 0 {name=MN1
 w=4.5u
 l=0.45u
