@@ -26,7 +26,10 @@ TARGET_GHZ = N * REF_HZ / 1e9
 RESET_CYCLES = 1
 FIRST_WRITE = 2
 TOTAL_CYCLES = 46
-FINE_CYCLES = 10                      # last cycles at 200 steps a DCO cycle
+# Breakpoints every 1/200 of a DCO cycle over the last 10 cycles made ngspice cut each
+# following step to a tenth of their spacing, so that stretch ran ten times slower than
+# planned. The whole run therefore keeps 50 steps a DCO cycle.
+FINE_CYCLES = 0
 LOCK_CYCLES = 16
 FIRST_EDGE = 4e-9                     # first rising edge of ref at the source
 
@@ -88,6 +91,8 @@ def measure_dco(run_dir):
 
 def tick_source(start, dco_period):
     """Breakpoints every 1/200 of a DCO cycle from start on: ngspice steps at least that finely."""
+    if FINE_CYCLES == 0:
+        return ""
     step = dco_period / 200
     return (f"vtick tick 0 pulse(0 1 {start:.6e} {step:.4e} {step:.4e} {step:.4e} {4 * step:.4e})\n"
             "rtick tick 0 1meg\n")
