@@ -71,7 +71,7 @@ First review
      - The whole transistor loop takes 18 to 60 minutes a corner.
      - serious
      - The two-run alternative at every corner, the whole loop at typ only.
-     - ``loop`` bench prints its CPU seconds. The settle and cycles benches are pending.
+     - ``loop`` bench prints its CPU seconds (``loop_cpu_s`` for the transient, ``cpu_s`` with the DCO preset runs). The settle and cycles benches are pending.
    * - R12
      - Restarting the counter alone leaves the first divider edge anywhere in a div2 period.
      - minor

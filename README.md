@@ -26,11 +26,11 @@ Every figure below comes from the schematics (xschem netlists with the kit's jun
 
 | figure | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| lowest output frequency | 1.07 GHz | 0.65 GHz | FAST_LOW | at most 2.0 GHz | `dco` bench |
-| highest output frequency | 5.52 GHz | 3.35 GHz | FAST_HIGH | at least 2.75 GHz | `dco` bench |
-| least overlap of adjacent bands | 67.5% | 58.2% | FAST_OVERLAP | at least 10% | `dco` bench |
-| least fine range of a band | 23.7% | 22.4% | FAST_FINE | 10.5% (plan) | `dco` bench |
-| oscillator gain near 2.5 GHz | 3.11 MHz a code | 2.74 MHz a code | FAST_KDCO | | `dco` bench |
+| lowest output frequency | 1.07 GHz | 0.65 GHz | 1.76 GHz | at most 2.0 GHz | `dco` bench |
+| highest output frequency | 5.52 GHz | 3.35 GHz | 9.42 GHz | at least 2.75 GHz | `dco` bench |
+| least overlap of adjacent bands | 67.5% | 58.2% | 77.4% | at least 10% | `dco` bench |
+| least fine range of a band | 23.7% | 22.4% | 28.7% | 10.5% (plan) | `dco` bench |
+| oscillator gain near 2.5 GHz | 3.11 MHz a code | 2.74 MHz a code | 4.03 MHz a code | | `dco` bench |
 | div2 fed from divbuf, 2.0 to 4.0 GHz | divides | divides | divides | no miscount | `div2` bench |
 | TDC slope near zero (least squares, +-40 ps) | 1.44 ps | 2.13 ps | 1.17 ps | under 6 ps | `tdc` bench |
 | TDC linear range, div leading / lagging | 350 / 300 ps | 500 / 450 ps | 250 / 200 ps | over 250 ps | `tdc` bench |
@@ -38,6 +38,8 @@ Every figure below comes from the schematics (xschem netlists with the kit's jun
 | TDC resolve time after the later edge | 1.96 ns | 3.03 ns | 1.36 ns | 3 ns | `tdc` bench |
 | largest edge error, last 16 reference cycles | LOCK_ERROR | | | 20 ps | `loop` bench, whole loop on transistors |
 | frequency error, last 16 reference cycles | LOCK_PPM | | | 100 ppm | `loop` bench, whole loop on transistors |
+
+The loop bench presets band and DAC code from DCO runs at the corner, restarts the dividers from a reference edge with the edge error that the restart leaves (over 100 ps), and runs 46 reference cycles at 50 steps a DCO cycle with the logic in d_cosim. Each supply reaches the die through 0.2 ohm and 1 nH, and the logic's 13 pC a cycle is drawn from VDD after every reference edge.
 
 The div2 bench was also run once at the crossing of slow process, -40 C and VCC = 1.425 V, outside CI (`doc/div2_crossing.md`).
 
