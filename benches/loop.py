@@ -177,10 +177,13 @@ def dac_code_at(wave, times, vdd):
 
 
 def lock_errors(wave, vdd):
+    """Edge errors at the TDC inputs from the first divider edge after the restart on."""
+    releases = measure.falling_edges(wave["time"], wave["div_rst"], vdd / 2)
     ref_edges = measure.rising_edges(wave["time"], wave["ref"], vdd / 2)
     div_edges = measure.rising_edges(wave["time"], wave["div"], vdd / 2)
+    div_edges = div_edges[div_edges > releases[-1]]
     if div_edges.size < LOCK_CYCLES + 2:
-        raise spice.SimulationError(f"only {div_edges.size} divider edges")
+        raise spice.SimulationError(f"only {div_edges.size} divider edges after the restart")
     window = (ref_edges > div_edges[0] - REF_PERIOD / 2) & (ref_edges < div_edges[-1] + REF_PERIOD / 2)
     return measure.phase_errors_ps(ref_edges[window], div_edges)
 

@@ -51,7 +51,7 @@ First review
      - An 8-bit DAC with a sub-code proportional gain limit-cycles at 13 to 22 ps, and 8-cycle frequency windows read 170 to 270 ppm.
      - serious
      - Fractional integrator bits, a first-order modulator on the DAC LSB, frequency error as a 16-cycle least-squares slope.
-     - ``loop`` bench (lock_typ, lock_frequency_typ). The cycles and settle benches are pending.
+     - ``loop`` bench (lock_typ, lock_frequency_typ), run in CI and not met yet (``doc/failures/loop-not-settled.md``). The cycles and settle benches are pending.
    * - R8
      - Warming by 13 K or a ratio write runs the DAC to a rail and nothing re-acquires.
      - serious

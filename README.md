@@ -36,8 +36,8 @@ Every figure below comes from the schematics (xschem netlists with the kit's jun
 | TDC linear range, div leading / lagging | 350 / 300 ps | 500 / 450 ps | 250 / 200 ps | over 250 ps | `tdc` bench |
 | TDC code reversals near zero | 2 | 1 | 6 | none | `tdc` bench |
 | TDC resolve time after the later edge | 1.96 ns | 3.03 ns | 1.36 ns | 3 ns | `tdc` bench |
-| largest edge error, last 16 reference cycles | LOCK_ERROR | | | 20 ps | `loop` bench, whole loop on transistors |
-| frequency error, last 16 reference cycles | LOCK_PPM | | | 100 ppm | `loop` bench, whole loop on transistors |
+| largest edge error, last 16 reference cycles | 74.7 ps, not met | | | 20 ps | `loop` bench in CI, whole loop on transistors |
+| frequency error, last 16 reference cycles | 1146 ppm, not met | | | 100 ppm | `loop` bench in CI, whole loop on transistors |
 
 The loop bench presets band and DAC code from DCO runs at the corner, restarts the dividers from a reference edge with the edge error that the restart leaves (over 100 ps), and runs 46 reference cycles at 50 steps a DCO cycle with the logic in d_cosim. Each supply reaches the die through 0.2 ohm and 1 nH, and the logic's 13 pC a cycle is drawn from VDD after every reference edge.
 
@@ -45,6 +45,8 @@ The div2 bench was also run once at the crossing of slow process, -40 C and VCC 
 
 ![Tuning curves at typ](doc/plots/tuning_typ.png)
 ![Lock transient at typ](doc/plots/lock_typ.png)
+
+The whole loop does not settle yet at typ (`doc/failures/loop-not-settled.md`). Its transient took 34 minutes of wall time for 46 reference cycles in the CI run, beside the other benches, after 4 minutes of DCO runs for the preset.
 
 Rows of the specification that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`. CI prints that list on every run.
 
