@@ -11,12 +11,12 @@ all: $(LIBRARY)
 # vlnggen names its library after the first .v file, which is why the wrapper is plain
 # Verilog. It refuses to run beside an old inputs.h, so each build starts afresh.
 $(LIBRARY): $(SOURCES) Makefile
-	rm -rf $(BUILD)/work
-	mkdir -p $(BUILD)/work
-	cd $(BUILD)/work && ngspice vlnggen -- --top-module pll_logic_cosim -Wall \
+	rm -rf $(BUILD)/vlnggen
+	mkdir -p $(BUILD)/vlnggen
+	cd $(BUILD)/vlnggen && ngspice vlnggen -- --top-module pll_logic_cosim -Wall \
 	  $(addprefix $(CURDIR)/,$(SOURCES)) > vlnggen.log 2>&1
-	@test -f $(BUILD)/work/pll_logic_cosim.so || (tail -20 $(BUILD)/work/vlnggen.log; exit 1)
-	mv $(BUILD)/work/pll_logic_cosim.so $@
+	@test -f $(BUILD)/vlnggen/pll_logic_cosim.so || (tail -20 $(BUILD)/vlnggen/vlnggen.log; exit 1)
+	mv $(BUILD)/vlnggen/pll_logic_cosim.so $@
 
 lint:
 	verilator --lint-only -Wall --top-module pll_logic_cosim $(SOURCES)

@@ -32,22 +32,22 @@ xbuf3 p3 p7 dummy3_p dummy3_n ib7 vcc vss divbuf
 * p0 alone couples to vcc, the other nodes to vss. Both rails are AC ground in
 * steady state, so the load stays the same on every node, but the vcc ramp pushes
 * the ring off its balanced point and it starts within a few cycles.
-xcs0 p0 vcc cap_cmim w=3.6e-6 l=3.6e-6 m=1
-xcs1 p1 vss cap_cmim w=3.6e-6 l=3.6e-6 m=1
-xcs2 p2 vss cap_cmim w=3.6e-6 l=3.6e-6 m=1
-xcs3 p3 vss cap_cmim w=3.6e-6 l=3.6e-6 m=1
-xcs4 p4 vss cap_cmim w=3.6e-6 l=3.6e-6 m=1
-xcs5 p5 vss cap_cmim w=3.6e-6 l=3.6e-6 m=1
-xcs6 p6 vss cap_cmim w=3.6e-6 l=3.6e-6 m=1
-xcs7 p7 vss cap_cmim w=3.6e-6 l=3.6e-6 m=1
+xcs0 p0 vcc cap_cmim w=3.6e-6 l=3.6e-6
+xcs1 p1 vss cap_cmim w=3.6e-6 l=3.6e-6
+xcs2 p2 vss cap_cmim w=3.6e-6 l=3.6e-6
+xcs3 p3 vss cap_cmim w=3.6e-6 l=3.6e-6
+xcs4 p4 vss cap_cmim w=3.6e-6 l=3.6e-6
+xcs5 p5 vss cap_cmim w=3.6e-6 l=3.6e-6
+xcs6 p6 vss cap_cmim w=3.6e-6 l=3.6e-6
+xcs7 p7 vss cap_cmim w=3.6e-6 l=3.6e-6
 
 * DUMMY LOADS
 * Stand in for the coupling capacitors at the input of div2.
-xcd1p dummy1_p vss cap_cmim w=4.4e-6 l=4.4e-6 m=1
-xcd1n dummy1_n vss cap_cmim w=4.4e-6 l=4.4e-6 m=1
-xcd2p dummy2_p vss cap_cmim w=4.4e-6 l=4.4e-6 m=1
-xcd2n dummy2_n vss cap_cmim w=4.4e-6 l=4.4e-6 m=1
-xcd3p dummy3_p vss cap_cmim w=4.4e-6 l=4.4e-6 m=1
-xcd3n dummy3_n vss cap_cmim w=4.4e-6 l=4.4e-6 m=1
+xcd1p dummy1_p vss cap_cmim w=4.4e-6 l=4.4e-6
+xcd1n dummy1_n vss cap_cmim w=4.4e-6 l=4.4e-6
+xcd2p dummy2_p vss cap_cmim w=4.4e-6 l=4.4e-6
+xcd2n dummy2_n vss cap_cmim w=4.4e-6 l=4.4e-6
+xcd3p dummy3_p vss cap_cmim w=4.4e-6 l=4.4e-6
+xcd3n dummy3_n vss cap_cmim w=4.4e-6 l=4.4e-6
 
 .ends dco
