@@ -6,6 +6,6 @@ What we saw:
 - The DAC settled near code 136, so the DCO inside the loop ran about 4.5 codes (14 MHz) slower than the preset measured with the DCO alone. The loop's supply package, the logic's charge on VDD and the drive of the DAC lines by kit inverters are the differences between the two decks.
 - The filter gains were scaled for the TDC's slope near zero (about 1.7 ps a code). Between 50 and 150 ps the TDC transfer is nearly flat (codes 159 to 173), so the pull-in through that stretch had a small fraction of the intended gain, and the integrator took some 30 cycles to absorb the preset error.
 
-A second attempt was made on a sampled model of the same loop rather than on transistors: the TDC's measured typ transfer (as steps), 3.1 MHz a code, the two-cycle delay of the RTL, the modulator, a preset 2 to 6 codes slow and a +10.8 ps start. With the present gains the model follows the transistor run closely (a peak near 250 ps, zero crossed after about 35 cycles). Over a grid of high-gear gains (Kp 176 to 1156, Ki 11 to 110 in the register's units) no setting brought the largest error over the last 16 of 39 cycles under 29 ps, and the best ones kept a limit cycle of 20 to 40 ps around the TDC's jump from code 123 to 139 near -6.5 ps. So the gains alone cannot meet the row with this TDC, and the gains in the RTL were left as they are.
+A second attempt was made on a sampled model of the same loop rather than on transistors (`scripts/gain_sweep.py` on the tdc bench's typ transfer from the same CI run): the TDC's measured typ transfer (as steps), 3.1 MHz a code, the two-cycle delay of the RTL, the modulator, a preset 2 to 6 codes slow and a +10.8 ps start. With the present gains the model follows the transistor run closely (a peak near 250 ps, zero crossed after about 35 cycles). Over a grid of high-gear gains (Kp 176 to 1156, Ki 11 to 110 in the register's units) no setting brought the largest error over the last 16 of 39 cycles under 38.8 ps for every preset from 2 to 6 codes slow, and the best ones kept a limit cycle of 20 to 40 ps around the TDC's jump from code 123 to 139 near -6.5 ps. So the gains alone cannot meet the row with this TDC, and the gains in the RTL were left as they are.
 
 These are two recorded attempts. The next steps are to preset from the DCO with the loop's own supply network and DAC drivers, to raise the high gear's integral gain for the coarse region, and to make the TDC's fine section monotonic with steps near its target, after which the gains can follow its real slope.
