@@ -33,6 +33,23 @@ FINE_CYCLES = 0
 LOCK_CYCLES = 16
 FIRST_EDGE = 4e-9                     # first rising edge of ref at the source
 
+# PHASE STEP
+# The start write at edge 4 releases the dividers at edge 6, so their first edge lands near
+# edge 7. From edge 7 on the reference comes this much later, so the loop starts with div
+# leading by the step plus what the restart leaves (-176 ps in all at typ in the signoff
+# sim run of 2026-12-20), over the 100 ps that the bench must start from.
+STEP_EDGE = 7
+PHASE_STEP = 130e-12
+REF_EDGE = 100e-12                    # 0 to 100% at the 50 ohm source
+
+# PRESET IN THE TOP
+# The DCO in the loop's own deck (supply wires, the logic's drivers on the DAC lines,
+# the bias cell and every load) runs slower than in the dco runs, so the code is taken
+# from two runs of that deck with the loop held open. The band and integrator writes
+# load the DAC at edge 4 (36 ns); the frequency of phase0 is read from 38 ns on.
+TOP_CODE_SPAN = 6
+TOP_WINDOW = (38e-9, 52e-9)
+
 # PACKAGE
 # Each supply reaches the die through a bond wire and the board's plane.
 SUPPLY_R = 0.2
@@ -89,6 +106,58 @@ def measure_dco(run_dir):
     return band, code, kdco, found
 
 
+def preset_code(codes, freqs_ghz, target_ghz):
+    """DAC code at the target on the line through two runs, within 0 to 255."""
+    codes = np.asarray(codes, dtype=float)
+    freqs = np.asarray(freqs_ghz, dtype=float)
+    if codes.shape != (2,) or freqs.shape != (2,) or not np.all(np.isfinite(freqs)):
+        raise ValueError(f"need two codes with two finite frequencies, got {codes} and {freqs}")
+    gain = (freqs[1] - freqs[0]) / (codes[1] - codes[0])
+    if not gain > 0:
+        raise spice.SimulationError(f"frequency does not rise with code: {dict(zip(codes, freqs))}")
+    code = codes[0] + (target_ghz - freqs[0]) / gain
+    if not 0 <= code <= 255:
+        raise spice.SimulationError(f"the target needs DAC code {code:.1f}, outside 0 to 255")
+    return float(code)
+
+
+def span_frequency_ghz(time, wave, window, vdd, cycles=N):
+    """Frequency of a CMOS phase from the time of every run of cycles edges in a window.
+
+    The logic's charge at each reference edge makes the supplies ring and modulates the
+    ring's period within a reference cycle (by 15% with 100 pF on VDD, see
+    doc/failures/loop-supply-ringing.md). A span of N DCO cycles is what the divider
+    counts, so its mean time gives the frequency that the loop sees, where a least-squares
+    period over a window that holds no whole number of ringing cycles would not.
+    """
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles must be a positive count, got {cycles}")
+    edges = measure.rising_edges(time, wave, vdd / 2)
+    inside = edges[(edges >= window[0]) & (edges <= window[1])]
+    if inside.size < cycles + 2:
+        raise spice.SimulationError(f"{inside.size} edges in the window, needs {cycles + 2}")
+    spans = inside[cycles:] - inside[:-cycles]
+    return cycles / np.mean(spans) / 1e9
+
+
+def top_point(args):
+    band, code, folder, vdd = args
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.run(loop_deck(folder, band, code, close=False), "open", folder, timeout_s=3600)
+    wave = spice.read_wrdata(folder / "loop_wave.txt", WAVE)
+    return code, span_frequency_ghz(wave["time"], wave["phase0"], TOP_WINDOW, vdd)
+
+
+def measure_top(run_dir, band, code, vdd):
+    """Code for the target from the loop's own deck, held open, at two codes near code."""
+    low = int(np.clip(round(code), 0, 255 - TOP_CODE_SPAN))
+    jobs = [(band, c, run_dir / f"top_{band}_{c}", vdd) for c in (low, low + TOP_CODE_SPAN)]
+    with concurrent.futures.ProcessPoolExecutor(2) as pool:
+        found = dict(pool.map(top_point, jobs))
+    codes = sorted(found)
+    return preset_code(codes, [found[c] for c in codes], TARGET_GHZ), found
+
+
 def tick_source(start, dco_period):
     """Breakpoints every 1/200 of a DCO cycle from start on: ngspice steps at least that finely."""
     if FINE_CYCLES == 0:
@@ -98,16 +167,32 @@ def tick_source(start, dco_period):
             "rtick tick 0 1meg\n")
 
 
-def loop_deck(run_dir, band, code):
-    stop = FIRST_EDGE + TOTAL_CYCLES * REF_PERIOD
+def reference_pwl(cycles, vdd):
+    """PWL text of the reference at its source: 50% duty, with the phase step."""
+    points = ["0 0"]
+    for edge in range(cycles + 1):
+        rise = FIRST_EDGE + edge * REF_PERIOD + (PHASE_STEP if edge >= STEP_EDGE else 0.0) - REF_EDGE / 2
+        fall = rise + REF_PERIOD / 2
+        for time, level in ((rise, "0"), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, "0")):
+            points.append(f"{time:.6e} {level}")
+    return " ".join(points)
+
+
+def loop_deck(run_dir, band, code, close=True):
+    """The whole loop; with close False the dividers stay in reset and the DAC holds code."""
+    cycles = TOTAL_CYCLES if close else int(np.ceil((TOP_WINDOW[1] - FIRST_EDGE) / REF_PERIOD))
+    stop = FIRST_EDGE + cycles * REF_PERIOD
     fine_start = stop - FINE_CYCLES * REF_PERIOD
     dco_period = 1 / (TARGET_GHZ * 1e9)
     max_step = dco_period / 50
 
     # Ratio and gear keep their reset values (N = 20, high gear).
     writes = [logic_deck.Write(FIRST_WRITE, logic_deck.BAND, band),
-              logic_deck.Write(FIRST_WRITE + 1, logic_deck.INTEGRATOR, logic_deck.integrator_word(code)),
-              logic_deck.Write(FIRST_WRITE + 2, logic_deck.CONTROL, logic_deck.START)]
+              logic_deck.Write(FIRST_WRITE + 1, logic_deck.INTEGRATOR, logic_deck.integrator_word(code))]
+    if close:
+        writes.append(logic_deck.Write(FIRST_WRITE + 2, logic_deck.CONTROL, logic_deck.START))
+    if not close and stop < TOP_WINDOW[1]:
+        raise ValueError("the open run stops before its measuring window")
     logic = logic_deck.logic_deck(run_dir, writes, nodes=logic_deck.Nodes(vss="0"), ref_period_s=REF_PERIOD,
                                   first_edge_s=FIRST_EDGE, reset_cycles=RESET_CYCLES)
 
@@ -139,8 +224,8 @@ lvcc vcc_wire vcc {SUPPLY_L}
 ilogic vdd 0 pulse(0 {logic_peak:.4e} {FIRST_EDGE:.4e} {LOGIC_RISE:.3e} {LOGIC_FALL:.3e} 1p {REF_PERIOD:.4e})
 
 * REFERENCE
-* 50 ohm source with 100 ps edges
-vref ref_source 0 pulse(0 {{vdd}} {FIRST_EDGE - 50e-12:.4e} 100p 100p {REF_PERIOD / 2 - 100e-12:.4e} {REF_PERIOD:.4e})
+* 50 ohm source with 100 ps edges, PHASE_STEP later from edge STEP_EDGE on
+vref ref_source 0 pwl({reference_pwl(cycles, "{vdd}")})
 rref ref_source ref_in 50
 
 * PLL
@@ -156,14 +241,14 @@ xtop ref_in ref div {codes} {bands} {dacs} m1 m0 div_rst {phases} vdd vcc 0 pll_
 .tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}
 .control
 run
-wrdata loop_wave.txt v(ref) v(div) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(div_rst) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata loop_wave.txt v(phase0) v(ref) v(div) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(div_rst) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 quit
 .endc
 .end
 """
 
 
-WAVE = ["ref", "div", "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "div_rst",
+WAVE = ["phase0", "ref", "div", "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "div_rst",
         "code7", "code6", "code5", "code4", "code3", "code2", "code1", "code0"]
 
 
@@ -194,11 +279,15 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     started = time.time()
 
-    band, code, kdco, found = measure_dco(run_dir)
+    band, dco_code, kdco, found = measure_dco(run_dir)
+    code, top = measure_top(run_dir, band, dco_code, vdd)
     with open(run_dir / "preset.txt", "w") as out:
-        out.write(f"corner {corner}\nband {band}\ncode {code:.3f}\nkdco_mhz_per_code {kdco:.4f}\n")
+        out.write(f"corner {corner}\nband {band}\ncode from the dco runs {dco_code:.3f}\n"
+                  f"code from the loop deck held open {code:.3f}\nkdco_mhz_per_code {kdco:.4f}\n")
         for key in sorted(found):
-            out.write(f"band {key[0]} code {key[1]}: {found[key]:.4f} GHz\n")
+            out.write(f"dco run band {key[0]} code {key[1]}: {found[key]:.4f} GHz\n")
+        for key in sorted(top):
+            out.write(f"loop deck held open band {band} code {key}: {top[key]:.4f} GHz\n")
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(loop_deck(run_dir, band, code), "loop", run_dir, timeout_s=3 * 3600)
@@ -214,6 +303,7 @@ def main():
 
     total = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"band = {band}")
+    print(f"dco_code = {dco_code:.2f}")
     print(f"preset_code = {code:.2f}")
     print(f"kdco_mhz_per_code = {kdco:.4f}")
     print(f"initial_error_ps = {errors[0]:.1f}")

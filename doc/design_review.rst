@@ -51,7 +51,7 @@ First review
      - An 8-bit DAC with a sub-code proportional gain limit-cycles at 13 to 22 ps, and 8-cycle frequency windows read 170 to 270 ppm.
      - serious
      - Fractional integrator bits, a first-order modulator on the DAC LSB, frequency error as a 16-cycle least-squares slope.
-     - ``loop`` bench (lock_typ, lock_frequency_typ), run in CI and not met yet (``doc/failures/loop-not-settled.md``). The cycles and settle benches are pending.
+     - ``loop`` bench (lock_typ, lock_frequency_typ) at typ: 9.9 ps and 92 ppm over the last 16 cycles in the signoff sim run of 2026-12-20, rerun in CI. The case holds in part: the modulator's saw (9.9 ps of divider phase a DAC code a cycle) leaves the 16-cycle frequency figure little margin against 100 ppm. The cycles and settle benches are pending.
    * - R8
      - Warming by 13 K or a ratio write runs the DAC to a rail and nothing re-acquires.
      - serious
@@ -119,4 +119,4 @@ Second review
      - With ideal supplies and the logic in d_cosim drawing nothing, supply coupling from the logic is zero by construction, and the spur row cannot see a dip of up to 130 mV.
      - serious
      - The top-level benches state a package of 0.2 ohm and 1 nH in series with each supply and draw the logic's 13 pC from VDD after every reference edge.
-     - Built into the ``loop`` bench. The spur and jitter rows of the cycles bench are pending.
+     - Built into the ``loop`` bench. The case held: with 100 pF on VDD the supply rang at 500 MHz by 0.26 V peak to peak and the ring's period moved by 15% (``doc/failures/loop-supply-ringing.md``). VDD now has about 0.9 nF with a damped part, and the same development run shows 22 mV and 1%. The spur and jitter rows of the cycles bench are pending.

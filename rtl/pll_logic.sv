@@ -40,13 +40,19 @@ module pll_logic (
     localparam logic [15:0] INTEGRATOR_RESET  = 16'h8000;  // code 128.0
     localparam logic [15:0] SHIFT_RESET       = 16'd128;
     // Gains are in 2^-14 DAC codes per half TDC step, set for the typical corner's blocks:
-    // 3.1 MHz a code near 2.5 GHz and a TDC slope near zero of about 1.7 ps a code. With
-    // the two-cycle delay the loop then has the normalised gains of a 4.25 MHz low gear
-    // with 0.86 dB of peaking and a 12.4 MHz high gear.
-    localparam logic [15:0] KP_LOW_RESET      = 16'd174;
-    localparam logic [15:0] KI_LOW_RESET      = 16'd3;
-    localparam logic [15:0] KP_HIGH_RESET     = 16'd352;
-    localparam logic [15:0] KI_HIGH_RESET     = 16'd22;
+    // 3.1 MHz a code near 2.5 GHz, so 9.9 ps of divider phase a reference cycle for each
+    // code, and a TDC slope near zero of about 3.1 ps a code. A phase error e then moves
+    // the divider edge by alpha * e in the next cycle through the proportional path and
+    // by beta * e a cycle through the integrator:
+    //   alpha = 2 * KP / 2^14 / 3.1 ps * 9.9 ps,  beta = alpha * KI / KP.
+    // The high gear (alpha 0.21, beta 0.016) pulls in a phase step of 120 ps within about
+    // ten cycles on a sampled model of the loop with the measured TDC transfer and the
+    // two-cycle delay; the low gear has half its proportional and a seventh of its
+    // integral gain, for the tracking that follows the trim.
+    localparam logic [15:0] KP_LOW_RESET      = 16'd264;
+    localparam logic [15:0] KI_LOW_RESET      = 16'd6;
+    localparam logic [15:0] KP_HIGH_RESET     = 16'd528;
+    localparam logic [15:0] KI_HIGH_RESET     = 16'd40;
     localparam logic [7:0]  LOCK_WINDOW_RESET = 8'd5;     // half steps, so 10 ps
 
     // WIDTHS AND COUNTS

@@ -68,3 +68,80 @@ def test_no_restart_fails():
     data["div_rst"] = np.zeros_like(data["time"])
     with pytest.raises(ValueError):
         loop.lock_errors(data, VDD)
+
+
+# PRESET FROM THE LOOP DECK HELD OPEN
+
+def test_preset_code_on_the_line_through_two_runs():
+    # 3.1 MHz a code: 2.4846 GHz at 131 reaches 2.5 GHz at 136
+    assert loop.preset_code([131, 137], [2.4846, 2.4846 + 6 * 0.0031], 2.5) == pytest.approx(135.97, abs=0.01)
+    # the same line given the other way round
+    assert loop.preset_code([137, 131], [2.4846 + 6 * 0.0031, 2.4846], 2.5) == pytest.approx(135.97, abs=0.01)
+    # a target below both runs lies below the lower code
+    assert loop.preset_code([100, 110], [2.6, 2.631], 2.5) == pytest.approx(100 - 0.1 / 0.0031, abs=0.01)
+
+
+def test_preset_code_fails_on_a_flat_or_falling_curve_or_garbled_input():
+    with pytest.raises(spice.SimulationError):
+        loop.preset_code([131, 137], [2.5, 2.5], 2.5)
+    with pytest.raises(spice.SimulationError):
+        loop.preset_code([131, 137], [2.52, 2.50], 2.5)
+    with pytest.raises(ValueError):
+        loop.preset_code([131], [2.5], 2.5)
+    with pytest.raises(ValueError):
+        loop.preset_code([131, 137], [2.5, float("nan")], 2.5)
+
+
+def test_preset_code_outside_the_dac_fails():
+    with pytest.raises(spice.SimulationError):
+        loop.preset_code([250, 255], [2.40, 2.41], 2.5)
+
+
+def clock(time, edges):
+    """CMOS clock rising at the given edges, half a period high."""
+    level = np.zeros_like(time)
+    for start, stop in zip(edges[:-1], edges[1:]):
+        level[(time >= start) & (time < (start + stop) / 2)] = VDD
+    return level
+
+
+def test_span_frequency_reads_the_mean_of_a_modulated_ring():
+    # 2.5 GHz whose period swings by 30 ps with a 2 ns cycle, as the supply makes it
+    time = np.arange(0, 60e-9, 1e-12)
+    k = np.arange(150)
+    edges = k * 400e-12 + 24e-12 * np.sin(2 * np.pi * k / 5)
+    ghz = loop.span_frequency_ghz(time, clock(time, edges), (10e-9, 40e-9), VDD)
+    assert ghz == pytest.approx(2.5, rel=2e-4)
+    # a slower ring reads slower
+    slow = loop.span_frequency_ghz(time, clock(time, k * 404e-12), (10e-9, 40e-9), VDD)
+    assert slow == pytest.approx(1 / 0.404, rel=2e-4)
+
+
+def test_span_frequency_counts_only_the_window():
+    time = np.arange(0, 60e-9, 1e-12)
+    edges = np.concatenate([np.arange(0, 30e-9, 500e-12), 30e-9 + np.arange(1, 75) * 400e-12])
+    assert loop.span_frequency_ghz(time, clock(time, edges), (31e-9, 59e-9), VDD) == pytest.approx(2.5, rel=1e-3)
+    assert loop.span_frequency_ghz(time, clock(time, edges), (1e-9, 29e-9), VDD) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_span_frequency_fails_without_enough_edges():
+    time = np.arange(0, 60e-9, 1e-12)
+    edges = np.arange(0, 60e-9, 400e-12)
+    with pytest.raises(spice.SimulationError):
+        loop.span_frequency_ghz(time, clock(time, edges), (38e-9, 44e-9), VDD)
+    with pytest.raises(ValueError):
+        loop.span_frequency_ghz(time, np.zeros_like(time), (38e-9, 52e-9), VDD)
+
+
+def test_reference_steps_later_from_the_step_edge():
+    points = loop.reference_pwl(10, "1.2").split()
+    times = np.array([float(t) for t in points[0::2]])
+    levels = points[1::2]
+    assert levels[1:5] == ["0", "1.2", "1.2", "0"]
+    # every fourth point from the first after 0 is the start of a rising edge
+    starts = times[1::4]
+    midpoints = starts + loop.REF_EDGE / 2
+    expected = loop.FIRST_EDGE + loop.REF_PERIOD * np.arange(11)
+    expected[loop.STEP_EDGE:] += loop.PHASE_STEP
+    assert midpoints == pytest.approx(expected, abs=1e-15)
+    assert np.all(np.diff(times) > 0)

@@ -357,28 +357,28 @@ C {lab_pin.sym} 1420 1060 0 0 {name=l172 lab=vss}
 T {q1 inverse} 1240 1090 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MOP
 l=0.13u
-w=2u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 20 1330 0 0 {name=l173 lab=div}
-C {lab_pin.sym} -20 1300 0 0 {name=l174 lab=q0}
+C {lab_pin.sym} -20 1300 0 0 {name=l174 lab=dv2}
 C {lab_pin.sym} 20 1270 0 0 {name=l175 lab=vdd}
 C {lab_pin.sym} 20 1300 0 0 {name=l176 lab=vdd}
-T {drives the TDC input} -60 1350 0 0 0.15 0.15 {layer=13}
+T {last of three inverters, 6/3: an edge near 25 ps into the TDC and the logic, like ref's, so the TDC's first compare and pipe see two equal slopes} -60 1350 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 1300 0 0 {name=MON
 l=0.13u
-w=1u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 280 1270 0 0 {name=l177 lab=div}
-C {lab_pin.sym} 240 1300 0 0 {name=l178 lab=q0}
+C {lab_pin.sym} 240 1300 0 0 {name=l178 lab=dv2}
 C {lab_pin.sym} 280 1330 0 0 {name=l179 lab=vss}
 C {lab_pin.sym} 280 1300 0 0 {name=l180 lab=vss}
-T {drives the TDC input} 200 1350 0 0 0.15 0.15 {layer=13}
+T {last of three inverters, 6/3: an edge near 25 ps into the TDC and the logic, like ref's, so the TDC's first compare and pipe see two equal slopes} 200 1350 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/cap_cpara.sym} 520 1300 0 0 {name=CWCK
 model=cparasitic
 C=10f
@@ -393,3 +393,55 @@ spiceprefix=X}
 C {lab_pin.sym} 780 1270 0 0 {name=l183 lab=div}
 C {lab_pin.sym} 780 1330 0 0 {name=l184 lab=vss}
 T {wire estimate} 720 1350 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MOP1
+l=0.13u
+w=0.8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1630 0 0 {name=lx1_0 sig_type=std_logic lab=dv1}
+C {lab_pin.sym} -20 1600 0 0 {name=lx1_1 sig_type=std_logic lab=q0}
+C {lab_pin.sym} 20 1570 0 0 {name=lx1_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1600 0 0 {name=lx1_3 sig_type=std_logic lab=vdd}
+T {first of three inverters, 0.8/0.4: a light load on the flop's output} 40 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1600 0 0 {name=MON1
+l=0.13u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 280 1570 0 0 {name=lx2_0 sig_type=std_logic lab=dv1}
+C {lab_pin.sym} 240 1600 0 0 {name=lx2_1 sig_type=std_logic lab=q0}
+C {lab_pin.sym} 280 1630 0 0 {name=lx2_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 1600 0 0 {name=lx2_3 sig_type=std_logic lab=vss}
+T {first of three inverters, 0.8/0.4: a light load on the flop's output} 300 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1600 0 0 {name=MOP2
+l=0.13u
+w=2.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 540 1630 0 0 {name=lx3_0 sig_type=std_logic lab=dv2}
+C {lab_pin.sym} 500 1600 0 0 {name=lx3_1 sig_type=std_logic lab=dv1}
+C {lab_pin.sym} 540 1570 0 0 {name=lx3_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 1600 0 0 {name=lx3_3 sig_type=std_logic lab=vdd}
+T {second of three inverters, 2.4/1.2: a fan-out of three} 560 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1600 0 0 {name=MON2
+l=0.13u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 800 1570 0 0 {name=lx4_0 sig_type=std_logic lab=dv2}
+C {lab_pin.sym} 760 1600 0 0 {name=lx4_1 sig_type=std_logic lab=dv1}
+C {lab_pin.sym} 800 1630 0 0 {name=lx4_2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 1600 0 0 {name=lx4_3 sig_type=std_logic lab=vss}
+T {second of three inverters, 2.4/1.2: a fan-out of three} 820 1540 0 0 0.2 0.2 {}

@@ -32,21 +32,21 @@ Every figure below comes from the schematics (xschem netlists with the kit's jun
 | least fine range of a band | 23.7% | 22.4% | 28.7% | 10.5% (plan) | `dco` bench |
 | oscillator gain near 2.5 GHz | 3.11 MHz a code | 2.74 MHz a code | 4.03 MHz a code | | `dco` bench |
 | div2 fed from divbuf, 2.0 to 4.0 GHz | divides | divides | divides | no miscount | `div2` bench |
-| TDC slope near zero (least squares, +-40 ps) | 1.44 ps | 2.13 ps | 1.17 ps | under 6 ps | `tdc` bench |
-| TDC linear range, div leading / lagging | 350 / 300 ps | 500 / 450 ps | 250 / 200 ps | over 250 ps | `tdc` bench |
-| TDC code reversals near zero | 2 | 1 | 6 | none | `tdc` bench |
-| TDC resolve time after the later edge | 1.96 ns | 3.03 ns | 1.36 ns | 3 ns | `tdc` bench |
-| largest edge error, last 16 reference cycles | 74.7 ps, not met | | | 20 ps | `loop` bench in CI, whole loop on transistors |
-| frequency error, last 16 reference cycles | 1146 ppm, not met | | | 100 ppm | `loop` bench in CI, whole loop on transistors |
+| TDC slope near zero (least squares, +-40 ps) | 2.76 ps | 4.58 ps | 1.90 ps | under 6 ps | `tdc` bench |
+| TDC linear range, div leading / lagging (50 ps grid) | 350 / 300 ps | 500 / 500 ps | 250 / 250 ps, not met (249.999 ps at the pins) | over 250 ps | `tdc` bench |
+| TDC code reversals near zero (1 ps sweep) | 2 | 3 | 7 | none | `tdc` bench |
+| TDC resolve time after the later edge | 1.95 ns | 2.98 ns | 1.38 ns | 3 ns | `tdc` bench |
+| largest edge error, last 16 reference cycles | 9.9 ps | | | 20 ps | `loop` bench, whole loop on transistors, from -176 ps |
+| frequency error, last 16 reference cycles | 92 ppm | | | 100 ppm | `loop` bench, whole loop on transistors |
 
-The loop bench presets band and DAC code from DCO runs at the corner, restarts the dividers from a reference edge with the edge error that the restart leaves (over 100 ps), and runs 46 reference cycles at 50 steps a DCO cycle with the logic in d_cosim. Each supply reaches the die through 0.2 ohm and 1 nH, and the logic's 13 pC a cycle is drawn from VDD after every reference edge.
+The loop bench takes the band from DCO runs at the corner and the DAC code from two runs of the loop's own deck held open (dividers in reset, DAC at two codes), restarts the dividers from a reference edge, and from reference edge 7 on delays the reference by 130 ps, so that the loop starts with div leading by well over 100 ps. It runs 46 reference cycles at 50 steps a DCO cycle with the logic in d_cosim. Each supply reaches the die through 0.2 ohm and 1 nH, and the logic's 13 pC a cycle is drawn from VDD after every reference edge; VDD has about 0.9 nF of decoupling, part of it damped (`doc/failures/loop-supply-ringing.md`).
 
 The div2 bench was also run once at the crossing of slow process, -40 C and VCC = 1.425 V, outside CI (`doc/div2_crossing.md`).
 
 ![Tuning curves at typ](doc/plots/tuning_typ.png)
 ![Lock transient at typ](doc/plots/lock_typ.png)
 
-The whole loop does not settle yet at typ (`doc/failures/loop-not-settled.md`). Its transient took 34 minutes of wall time for 46 reference cycles in the CI run, beside the other benches, after 4 minutes of DCO runs for the preset.
+At typ the whole loop on transistors pulls in from -176 ps within about 20 reference cycles and holds the last 16 within 9.9 ps, with the DAC dithering between codes 134 and 135 (signoff sim of the loop bench, 2026-12-20; the first-order modulator's least step is 9.9 ps of divider phase a cycle, so the error saws by a few picoseconds and the 16-cycle frequency figure of 92 ppm has little margin against 100 ppm). The transient took 1715 CPU seconds (29 minutes) for 46 reference cycles, and the bench 35 minutes of wall time with its DCO and held-open runs. The path to this result is in `doc/failures/loop-not-settled.md`.
 
 Rows of the specification that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`. CI prints that list on every run.
 
