@@ -46,7 +46,7 @@ The div2 bench was also run once at the crossing of slow process, -40 C and VCC 
 ![Tuning curves at typ](doc/plots/tuning_typ.png)
 ![Lock transient at typ](doc/plots/lock_typ.png)
 
-At typ the whole loop on transistors pulls in from -176 ps within about 20 reference cycles and holds the last 16 within 9.9 ps, with the DAC dithering between codes 134 and 135 (signoff sim of the loop bench, 2026-12-20; the first-order modulator's least step is 9.9 ps of divider phase a cycle, so the error saws by a few picoseconds and the 16-cycle frequency figure of 92 ppm has little margin against 100 ppm). The transient took 1715 CPU seconds (29 minutes) for 46 reference cycles, and the bench 35 minutes of wall time with its DCO and held-open runs. The path to this result is in `doc/failures/loop-not-settled.md`.
+At typ the whole loop on transistors pulls in from -176 ps within about 20 reference cycles and holds the last 16 within 9.9 ps, with the DAC dithering between codes 134 and 135 (signoff sim of the loop bench, 2026-12-20; the first-order modulator's least step is 9.9 ps of divider phase a cycle, so the error saws by a few picoseconds and the 16-cycle frequency figure of 92 ppm has little margin against 100 ppm). The transient took 1715 CPU seconds (29 minutes) for 46 reference cycles, and the bench 35 minutes of wall time with its DCO and held-open runs. The CI run on the same commit (`signoff run`, clean clone, 2026-12-20) printed the same 9.88 ps and 92.05 ppm; there, beside the other benches, the transient took 1958 CPU seconds (33 minutes), and the whole bench 42.5 minutes of wall time including 9 DCO runs and 2 held-open runs for the preset (about 1000 CPU seconds on up to four workers). Device evaluation of the PSP MOSFETs dominates the transient. The path to this result is in `doc/failures/loop-not-settled.md`.
 
 Rows of the specification that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`. CI prints that list on every run.
 
