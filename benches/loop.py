@@ -45,10 +45,12 @@ REF_EDGE = 100e-12                    # 0 to 100% at the 50 ohm source
 # PRESET IN THE TOP
 # The DCO in the loop's own deck (supply wires, the logic's drivers on the DAC lines,
 # the bias cell and every load) runs slower than in the dco runs, so the code is taken
-# from two runs of that deck with the loop held open. The band and integrator writes
-# load the DAC at edge 4 (36 ns); the frequency of phase0 is read from 38 ns on.
+# from two runs of that deck with the loop held open. The integrator written at edge 3
+# reaches the DAC at edge 4 (36 ns); the frequency of phase0 is read from 2 ns later
+# over 14 ns, 35 edges at 2.5 GHz.
 TOP_CODE_SPAN = 6
-TOP_WINDOW = (38e-9, 52e-9)
+DAC_EDGE = FIRST_WRITE + 2
+TOP_WINDOW = (FIRST_EDGE + DAC_EDGE * REF_PERIOD + 2e-9, FIRST_EDGE + DAC_EDGE * REF_PERIOD + 16e-9)
 
 # PACKAGE
 # Each supply reaches the die through a bond wire and the board's plane.
@@ -121,23 +123,18 @@ def preset_code(codes, freqs_ghz, target_ghz):
     return float(code)
 
 
-def span_frequency_ghz(time, wave, window, vdd, cycles=N):
-    """Frequency of a CMOS phase from the time of every run of cycles edges in a window.
+def window_frequency_ghz(time, wave, window, vdd):
+    """Frequency of a CMOS phase over the N-cycle spans of its rising edges in a window.
 
     The logic's charge at each reference edge makes the supplies ring and modulates the
     ring's period within a reference cycle (by 15% with 100 pF on VDD, see
-    doc/failures/loop-supply-ringing.md). A span of N DCO cycles is what the divider
-    counts, so its mean time gives the frequency that the loop sees, where a least-squares
-    period over a window that holds no whole number of ringing cycles would not.
+    doc/failures/loop-supply-ringing.md); spans of N cycles are what the divider counts.
     """
-    if int(cycles) != cycles or cycles < 1:
-        raise ValueError(f"cycles must be a positive count, got {cycles}")
     edges = measure.rising_edges(time, wave, vdd / 2)
     inside = edges[(edges >= window[0]) & (edges <= window[1])]
-    if inside.size < cycles + 2:
-        raise spice.SimulationError(f"{inside.size} edges in the window, needs {cycles + 2}")
-    spans = inside[cycles:] - inside[:-cycles]
-    return cycles / np.mean(spans) / 1e9
+    if inside.size < N + 2:
+        raise spice.SimulationError(f"{inside.size} edges in the window, needs {N + 2}")
+    return measure.span_frequency_ghz(inside, N)
 
 
 def top_point(args):
@@ -145,7 +142,7 @@ def top_point(args):
     folder.mkdir(parents=True, exist_ok=True)
     spice.run(loop_deck(folder, band, code, close=False), "open", folder, timeout_s=3600)
     wave = spice.read_wrdata(folder / "loop_wave.txt", WAVE)
-    return code, span_frequency_ghz(wave["time"], wave["phase0"], TOP_WINDOW, vdd)
+    return code, window_frequency_ghz(wave["time"], wave["phase0"], TOP_WINDOW, vdd)
 
 
 def measure_top(run_dir, band, code, vdd):
@@ -191,8 +188,6 @@ def loop_deck(run_dir, band, code, close=True):
               logic_deck.Write(FIRST_WRITE + 1, logic_deck.INTEGRATOR, logic_deck.integrator_word(code))]
     if close:
         writes.append(logic_deck.Write(FIRST_WRITE + 2, logic_deck.CONTROL, logic_deck.START))
-    if not close and stop < TOP_WINDOW[1]:
-        raise ValueError("the open run stops before its measuring window")
     logic = logic_deck.logic_deck(run_dir, writes, nodes=logic_deck.Nodes(vss="0"), ref_period_s=REF_PERIOD,
                                   first_edge_s=FIRST_EDGE, reset_cycles=RESET_CYCLES)
 

@@ -98,6 +98,20 @@ def frequency_ghz(edges, skip=0):
     return 1e-9 / period
 
 
+def span_frequency_ghz(edges, cycles):
+    """Mean frequency from the time of every run of cycles periods along the edges.
+
+    A divider that counts cycles sees this frequency; a modulation of the period that
+    repeats within the span averages out, where a least-squares period over a window
+    that holds no whole number of its cycles would not.
+    """
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles must be a positive count, got {cycles}")
+    edges = _increasing("edges", edges, minimum=int(cycles) + 2)
+    spans = edges[int(cycles):] - edges[:-int(cycles)]
+    return float(cycles / np.mean(spans) / 1e9)
+
+
 def kdco_per_code(codes, freqs):
     return slope(codes, freqs)
 

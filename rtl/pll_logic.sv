@@ -45,9 +45,9 @@ module pll_logic (
     // the divider edge by alpha * e in the next cycle through the proportional path and
     // by beta * e a cycle through the integrator:
     //   alpha = 2 * KP / 2^14 / 3.1 ps * 9.9 ps,  beta = alpha * KI / KP.
-    // The high gear (alpha 0.21, beta 0.016) pulls in a phase step of 120 ps within about
-    // ten cycles on a sampled model of the loop with the measured TDC transfer and the
-    // two-cycle delay; the low gear has half its proportional and a seventh of its
+    // The high gear (alpha 0.21, beta 0.016) took the whole transistor loop at typ from
+    // -176 ps through zero in 7 cycles and held the last 16 of 38 within 9.9 ps (loop
+    // bench, 2026-12-20); the low gear has half its proportional and a seventh of its
     // integral gain, for the tracking that follows the trim.
     localparam logic [15:0] KP_LOW_RESET      = 16'd264;
     localparam logic [15:0] KI_LOW_RESET      = 16'd6;

@@ -44,9 +44,10 @@ xphase7 p7 p3 phase7 ib_phase7 vcc vdd vss phase_buffer
 * DECOUPLING
 * VDD: the logic draws about 13 pC at each reference edge, and the package (about 1 nH)
 * rings with the on-chip capacitance. With 100 pF alone VDD swung by 0.26 V peak to
-* peak at 500 MHz and the ring's period by 15% (loop deck held open at typ), so VDD now
+* peak at 500 MHz and the ring's period by 15% (a development run of the loop deck held
+* open at typ, doc/failures/loop-supply-ringing.md), so VDD now
 * has about 0.9 nF: 100 pF of MIM plates, 400 pF of thin-oxide NMOS gate directly, and
-* 400 pF more through 1 ohm of rsil, which is near sqrt(L/C) and damps the ringing.
+* 400 pF more through 1.05 ohm of rsil, which is near sqrt(L/C) and damps the ringing.
 * Each NMOS is 200 fingers of 10 by 2 um (about 50 pF, 4000 um2); 2 um keeps the
 * channel's own resistance small at 500 MHz.
 xcdd0 vdd vss cap_cmim w=70u l=70u
@@ -63,24 +64,24 @@ xcdd10 vdd vss cap_cmim w=70u l=70u
 xcdd11 vdd vss cap_cmim w=70u l=70u
 xcdd12 vdd vss cap_cmim w=70u l=70u
 xcdd13 vdd vss cap_cmim w=70u l=70u
-xmdd0 vss vdd vss vss sg13_lv_nmos w=2000u l=2u ng=200 m=1
-xmdd1 vss vdd vss vss sg13_lv_nmos w=2000u l=2u ng=200 m=1
-xmdd2 vss vdd vss vss sg13_lv_nmos w=2000u l=2u ng=200 m=1
-xmdd3 vss vdd vss vss sg13_lv_nmos w=2000u l=2u ng=200 m=1
-xmdd4 vss vdd vss vss sg13_lv_nmos w=2000u l=2u ng=200 m=1
-xmdd5 vss vdd vss vss sg13_lv_nmos w=2000u l=2u ng=200 m=1
-xmdd6 vss vdd vss vss sg13_lv_nmos w=2000u l=2u ng=200 m=1
-xmdd7 vss vdd vss vss sg13_lv_nmos w=2000u l=2u ng=200 m=1
+xmdd0 vss vdd vss vss sg13_lv_nmos w=2000u l=2u ng=200
+xmdd1 vss vdd vss vss sg13_lv_nmos w=2000u l=2u ng=200
+xmdd2 vss vdd vss vss sg13_lv_nmos w=2000u l=2u ng=200
+xmdd3 vss vdd vss vss sg13_lv_nmos w=2000u l=2u ng=200
+xmdd4 vss vdd vss vss sg13_lv_nmos w=2000u l=2u ng=200
+xmdd5 vss vdd vss vss sg13_lv_nmos w=2000u l=2u ng=200
+xmdd6 vss vdd vss vss sg13_lv_nmos w=2000u l=2u ng=200
+xmdd7 vss vdd vss vss sg13_lv_nmos w=2000u l=2u ng=200
 * 22 by 2 um of rsil, about 1.05 ohm
-xrdamp vdd vdd_damp vss rsil w=22e-6 l=2e-6 m=1 b=0
-xmdx0 vss vdd_damp vss vss sg13_lv_nmos w=2000u l=2u ng=200 m=1
-xmdx1 vss vdd_damp vss vss sg13_lv_nmos w=2000u l=2u ng=200 m=1
-xmdx2 vss vdd_damp vss vss sg13_lv_nmos w=2000u l=2u ng=200 m=1
-xmdx3 vss vdd_damp vss vss sg13_lv_nmos w=2000u l=2u ng=200 m=1
-xmdx4 vss vdd_damp vss vss sg13_lv_nmos w=2000u l=2u ng=200 m=1
-xmdx5 vss vdd_damp vss vss sg13_lv_nmos w=2000u l=2u ng=200 m=1
-xmdx6 vss vdd_damp vss vss sg13_lv_nmos w=2000u l=2u ng=200 m=1
-xmdx7 vss vdd_damp vss vss sg13_lv_nmos w=2000u l=2u ng=200 m=1
+xrdamp vdd vdd_damp vss rsil w=22e-6 l=2e-6 b=0
+xmdx0 vss vdd_damp vss vss sg13_lv_nmos w=2000u l=2u ng=200
+xmdx1 vss vdd_damp vss vss sg13_lv_nmos w=2000u l=2u ng=200
+xmdx2 vss vdd_damp vss vss sg13_lv_nmos w=2000u l=2u ng=200
+xmdx3 vss vdd_damp vss vss sg13_lv_nmos w=2000u l=2u ng=200
+xmdx4 vss vdd_damp vss vss sg13_lv_nmos w=2000u l=2u ng=200
+xmdx5 vss vdd_damp vss vss sg13_lv_nmos w=2000u l=2u ng=200
+xmdx6 vss vdd_damp vss vss sg13_lv_nmos w=2000u l=2u ng=200
+xmdx7 vss vdd_damp vss vss sg13_lv_nmos w=2000u l=2u ng=200
 * VCC: 14 MIM plates of 70 um a side, about 100 pF; the HBT parts draw a steady current
 * and VCC moved by about 20 mV peak to peak in the same run.
 xccc0 vcc vss cap_cmim w=70u l=70u

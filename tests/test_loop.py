@@ -105,32 +105,35 @@ def clock(time, edges):
     return level
 
 
-def test_span_frequency_reads_the_mean_of_a_modulated_ring():
+def test_window_frequency_reads_the_mean_of_a_modulated_ring():
     # 2.5 GHz whose period swings by 30 ps with a 2 ns cycle, as the supply makes it
     time = np.arange(0, 60e-9, 1e-12)
     k = np.arange(150)
     edges = k * 400e-12 + 24e-12 * np.sin(2 * np.pi * k / 5)
-    ghz = loop.span_frequency_ghz(time, clock(time, edges), (10e-9, 40e-9), VDD)
+    ghz = loop.window_frequency_ghz(time, clock(time, edges), (10e-9, 40e-9), VDD)
     assert ghz == pytest.approx(2.5, rel=2e-4)
-    # a slower ring reads slower
-    slow = loop.span_frequency_ghz(time, clock(time, k * 404e-12), (10e-9, 40e-9), VDD)
-    assert slow == pytest.approx(1 / 0.404, rel=2e-4)
 
 
-def test_span_frequency_counts_only_the_window():
+def test_window_frequency_counts_only_the_window():
     time = np.arange(0, 60e-9, 1e-12)
     edges = np.concatenate([np.arange(0, 30e-9, 500e-12), 30e-9 + np.arange(1, 75) * 400e-12])
-    assert loop.span_frequency_ghz(time, clock(time, edges), (31e-9, 59e-9), VDD) == pytest.approx(2.5, rel=1e-3)
-    assert loop.span_frequency_ghz(time, clock(time, edges), (1e-9, 29e-9), VDD) == pytest.approx(2.0, rel=1e-3)
+    assert loop.window_frequency_ghz(time, clock(time, edges), (31e-9, 59e-9), VDD) == pytest.approx(2.5, rel=1e-3)
+    assert loop.window_frequency_ghz(time, clock(time, edges), (1e-9, 29e-9), VDD) == pytest.approx(2.0, rel=1e-3)
 
 
-def test_span_frequency_fails_without_enough_edges():
+def test_window_frequency_fails_without_enough_edges():
     time = np.arange(0, 60e-9, 1e-12)
     edges = np.arange(0, 60e-9, 400e-12)
     with pytest.raises(spice.SimulationError):
-        loop.span_frequency_ghz(time, clock(time, edges), (38e-9, 44e-9), VDD)
+        loop.window_frequency_ghz(time, clock(time, edges), (38e-9, 44e-9), VDD)
     with pytest.raises(ValueError):
-        loop.span_frequency_ghz(time, np.zeros_like(time), (38e-9, 52e-9), VDD)
+        loop.window_frequency_ghz(time, np.zeros_like(time), (38e-9, 52e-9), VDD)
+
+
+def test_top_window_starts_after_the_dac_loads_and_holds_enough_edges():
+    dac_loaded = loop.FIRST_EDGE + loop.DAC_EDGE * loop.REF_PERIOD
+    assert loop.TOP_WINDOW[0] > dac_loaded
+    assert (loop.TOP_WINDOW[1] - loop.TOP_WINDOW[0]) * 2.5e9 >= loop.N + 2
 
 
 def test_reference_steps_later_from_the_step_edge():

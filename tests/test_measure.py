@@ -302,3 +302,27 @@ def test_fine_range():
 def test_fine_range_rejects_garbled_input(f_min, f_max):
     with pytest.raises(ValueError):
         measure.fine_range_pct(f_min, f_max)
+
+
+# SPAN FREQUENCY
+
+def test_span_frequency_averages_a_modulation_within_the_span():
+    # 2.5 GHz whose period swings by 30 ps with a 5-cycle period, spans of 20 cycles
+    k = np.arange(60)
+    edges = k * 400e-12 + 24e-12 * np.sin(2 * np.pi * k / 5)
+    assert measure.span_frequency_ghz(edges, 20) == pytest.approx(2.5, rel=1e-9)
+    # a slower ring reads slower, and a span of 10 gives the same mean on an even ring
+    assert measure.span_frequency_ghz(k * 404e-12, 20) == pytest.approx(1 / 0.404, rel=1e-9)
+    assert measure.span_frequency_ghz(k * 500e-12, 10) == pytest.approx(2.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("edges, cycles", [
+    (np.arange(21) * 400e-12, 20),
+    (np.arange(30) * 400e-12, 0),
+    (np.arange(30) * 400e-12, 2.5),
+    (np.concatenate([np.arange(29) * 400e-12, [np.nan]]), 20),
+    (np.arange(30)[::-1] * 400e-12, 20),
+])
+def test_span_frequency_rejects_garbled_input(edges, cycles):
+    with pytest.raises(ValueError):
+        measure.span_frequency_ghz(edges, cycles)
