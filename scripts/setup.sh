@@ -17,4 +17,4 @@ fi
 [ "$missing" = 0 ] || exit 1
 
 # PYTHON PACKAGES
-python3 -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+python3 -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest control cocotb
