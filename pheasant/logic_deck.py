@@ -10,26 +10,44 @@ CONTROL = 0x0
 BAND = 0x1
 RATIO = 0x2
 INTEGRATOR = 0x3
-GEAR = 0x4
-SHIFT = 0x5
+TRIM = 0x4
+LOCK_WINDOW = 0x5
 KP_LOW = 0x6
 KI_LOW = 0x7
 KP_HIGH = 0x8
 KI_HIGH = 0x9
-LOCK_WINDOW = 0xA
+TRIM_SPAN = 0xA
 STATUS = 0xB
 CODES = 0xC
+COUNT = 0xD
+GAIN = 0xE
 
-WRITABLE = {CONTROL, BAND, RATIO, INTEGRATOR, GEAR, SHIFT, KP_LOW, KI_LOW, KP_HIGH, KI_HIGH,
-            LOCK_WINDOW}
-START = 0x1                          # CONTROL bit that restarts the divider and closes the loop
+WRITABLE = {CONTROL, BAND, RATIO, INTEGRATOR, LOCK_WINDOW, KP_LOW, KI_LOW, KP_HIGH, KI_HIGH,
+            TRIM_SPAN}
+GAINS = (KP_LOW, KI_LOW, KP_HIGH, KI_HIGH)
+
+# CONTROL BITS
+START = 0x1                          # divider restart and closed loop from the preset band and integrator
+TRIM_ENABLE = 0x2                    # with START: run the gain trim after the acquisition
+CALIBRATE = 0x4                      # whole calibration from the band search
+LOW_GEAR = 0x8                       # with START: close the loop in the low gear
+
+# STATUS FIELDS
+LOCK_BIT = 0x1
+CAL_FAIL_BIT = 0x2
+GEAR_BIT = 0x4
+STATE_SHIFT = 3
+STATES = ("startup", "search", "end_low", "end_high", "interp_div", "interp", "secant_div",
+          "high_kp", "high_ki", "restart", "skip", "acquire", "trim", "trim_calc", "track",
+          "locked", "fail")
 
 # WRAPPER VECTORS
 # Bits of pll_logic_cosim from the top bit down, which is the order d_cosim lists them.
 INPUT_BITS = (("ref_clk", "div", "rst_n", "reg_we")
               + tuple(f"reg_addr[{bit}]" for bit in range(3, -1, -1))
               + tuple(f"reg_wdata[{bit}]" for bit in range(15, -1, -1))
-              + tuple(f"code[{bit}]" for bit in range(7, -1, -1)))
+              + tuple(f"q[{bit}]" for bit in range(8, -1, -1))
+              + ("done",))
 OUTPUT_BITS = (tuple(f"band_therm[{unit}]" for unit in range(14, -1, -1))
                + tuple(f"dac[{bit}]" for bit in range(7, -1, -1))
                + ("m[1]", "m[0]", "div_rst", "lock", "cal_fail"))
@@ -51,7 +69,8 @@ class Write:
 class Nodes:
     ref: str = "ref"
     div: str = "div"
-    code: tuple = tuple(f"code{bit}" for bit in range(7, -1, -1))
+    code: tuple = tuple(f"q{bit}" for bit in range(8, -1, -1))
+    done: str = "done"
     band: tuple = tuple(f"b{unit}" for unit in range(14, -1, -1))
     dac: tuple = tuple(f"d{bit}" for bit in range(7, -1, -1))
     m: tuple = ("m1", "m0")
@@ -70,16 +89,34 @@ def integrator_word(code):
     return word
 
 
-def preset_writes(first_cycle, band, ratio, integrator, gear=1, start=True):
-    """Writes that preset band, ratio, integrator and gear, then start the loop."""
+def preset_writes(first_cycle, band, ratio, integrator, gear=1, start=True, trim=False,
+                  gains=None, lock_window=None):
+    """Writes that preset ratio, band, integrator and gains, then start the loop.
+
+    The start skips the band search: the divider restarts and the loop closes in the
+    high gear (gear=0 for the low gear) from the preset band and integrator, then goes
+    on to the trim (trim=True), the low gear and lock. gains maps KP_LOW, KI_LOW,
+    KP_HIGH and KI_HIGH to register values; lock_window is in half steps. The ratio is
+    written first because a ratio write after the start-up wait restarts the search,
+    which the start then overrides.
+    """
     if not 0 <= band <= 15:
         raise ValueError(f"band {band} is outside 0 to 15")
     if not 0 <= ratio <= 3:
         raise ValueError(f"ratio select {ratio} is outside 0 to 3")
-    writes = [(BAND, band), (RATIO, ratio), (INTEGRATOR, integrator_word(integrator)),
-              (GEAR, 1 if gear else 0)]
+    writes = [(RATIO, ratio), (BAND, band), (INTEGRATOR, integrator_word(integrator))]
+    for address, value in (gains or {}).items():
+        if address not in GAINS:
+            raise ValueError(f"address {address:#x} is not a gain register")
+        if not 0 <= value <= 0xFFFF:
+            raise ValueError(f"gain {value} is wider than 16 bits")
+        writes.append((address, int(value)))
+    if lock_window is not None:
+        if not 1 <= lock_window <= 255:
+            raise ValueError(f"lock window {lock_window} is outside 1 to 255 half steps")
+        writes.append((LOCK_WINDOW, int(lock_window)))
     if start:
-        writes.append((CONTROL, START))
+        writes.append((CONTROL, START | (TRIM_ENABLE if trim else 0) | (0 if gear else LOW_GEAR)))
     return [Write(first_cycle + index, address, data) for index, (address, data) in enumerate(writes)]
 
 
@@ -136,7 +173,7 @@ def logic_deck(run_dir, writes=(), nodes=Nodes(), ref_period_s=8e-9, first_edge_
     run_dir = pathlib.Path(run_dir).resolve()
     if not run_dir.is_dir():
         raise spice.SimulationError(f"run folder {run_dir} does not exist")
-    for name, lines, width in (("code", nodes.code, 8), ("band", nodes.band, 15),
+    for name, lines, width in (("code", nodes.code, 9), ("band", nodes.band, 15),
                                ("dac", nodes.dac, 8), ("m", nodes.m, 2)):
         if len(lines) != width:
             raise ValueError(f"{name} needs {width} node names, got {len(lines)}")
@@ -164,7 +201,8 @@ def logic_deck(run_dir, writes=(), nodes=Nodes(), ref_period_s=8e-9, first_edge_
 
     # ANALOG INPUTS
     analog_in = {"ref_clk": nodes.ref, "div": nodes.div}
-    analog_in.update({f"code[{7 - index}]": node for index, node in enumerate(nodes.code)})
+    analog_in.update({f"q[{8 - index}]": node for index, node in enumerate(nodes.code)})
+    analog_in["done"] = nodes.done
     for index, node in enumerate(analog_in.values()):
         lines.append(f"x{p}_load{index} {p}_load{index}_y {node} {vdd} {vss} sg13g2_inv_1")
     lines.append(f"a{p}_in [{' '.join(analog_in.values())}] "

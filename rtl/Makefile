@@ -4,25 +4,34 @@ BUILD   := ../build/logic
 SOURCES := pll_logic_cosim.v pll_logic.sv
 LIBRARY := $(BUILD)/pll_logic_cosim.so
 
-.PHONY: all lint clean
+ICARUS  := $(BUILD)/pll_logic_icarus.v
+
+.PHONY: all icarus lint clean
 
 all: $(LIBRARY)
 
+# Icarus 13 reads no array parameter (the TDC weights), so the cocotb bench simulates the
+# RTL as elaborated by read_slang and written back as plain Verilog.
+icarus: $(ICARUS)
+
+$(ICARUS): pll_logic.sv tdc_weights.svh Makefile
+	mkdir -p $(BUILD)
+	yosys -q -p 'read_slang --top pll_logic pll_logic.sv; hierarchy -check -top pll_logic; proc; opt_clean; check -assert; write_verilog -noattr $@.tmp'
+	mv $@.tmp $@
+
 # vlnggen names its library after the first .v file, which is why the wrapper is plain
 # Verilog. It refuses to run beside an old inputs.h, so each build starts afresh.
-$(LIBRARY): $(SOURCES) Makefile
+$(LIBRARY): $(SOURCES) tdc_weights.svh Makefile
 	rm -rf $(BUILD)/vlnggen
 	mkdir -p $(BUILD)/vlnggen
-	cd $(BUILD)/vlnggen && ngspice vlnggen -- --top-module pll_logic_cosim -Wall \
+	cd $(BUILD)/vlnggen && ngspice vlnggen -- --top-module pll_logic_cosim -Wall -I$(CURDIR) \
 	  $(addprefix $(CURDIR)/,$(SOURCES)) > vlnggen.log 2>&1
 	@test -f $(BUILD)/vlnggen/pll_logic_cosim.so || (tail -20 $(BUILD)/vlnggen/vlnggen.log; exit 1)
 	mv $(BUILD)/vlnggen/pll_logic_cosim.so $@
 
-lint:
+lint: $(ICARUS)
 	verilator --lint-only -Wall --top-module pll_logic_cosim $(SOURCES)
-	mkdir -p $(BUILD)
-	iverilog -g2012 -o $(BUILD)/pll_logic.vvp $(SOURCES)
-	yosys -q -p 'read_slang --top pll_logic pll_logic.sv; hierarchy -check; proc; check -assert'
+	iverilog -g2012 -o $(BUILD)/pll_logic.vvp $(ICARUS)
 
 clean:
 	rm -rf $(BUILD)

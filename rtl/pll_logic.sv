@@ -1,12 +1,11 @@
-// Loop filter, DAC modulator, restart control and registers of the pheasant-lanes PLL.
+// Sequencer, counted calibration, PI filter, gain trim, lock detection and registers of the pheasant-lanes PLL.
 
 module pll_logic (
     input  logic        ref_clk,
     input  logic        rst_n,
-    /* verilator lint_off UNUSEDSIGNAL */
-    input  logic        div,            // divider output, for the band search counter
-    /* verilator lint_on UNUSEDSIGNAL */
-    input  logic [7:0]  code,           // TDC code, offset binary
+    input  logic        div,            // divider output, counted during calibration
+    input  logic [8:0]  q,              // TDC decisions, q[8] the sign compare
+    input  logic        done,           // last TDC compare resolved
     input  logic        reg_we,
     input  logic [3:0]  reg_addr,
     input  logic [15:0] reg_wdata,
@@ -19,105 +18,304 @@ module pll_logic (
     output logic        cal_fail
 );
 
+    `include "tdc_weights.svh"
+
     // REGISTER ADDRESSES
     localparam logic [3:0] ADDR_CONTROL     = 4'h0;
     localparam logic [3:0] ADDR_BAND        = 4'h1;
     localparam logic [3:0] ADDR_RATIO       = 4'h2;
     localparam logic [3:0] ADDR_INTEGRATOR  = 4'h3;
-    localparam logic [3:0] ADDR_GEAR        = 4'h4;
-    localparam logic [3:0] ADDR_SHIFT       = 4'h5;
+    localparam logic [3:0] ADDR_TRIM        = 4'h4;
+    localparam logic [3:0] ADDR_LOCK_WINDOW = 4'h5;
     localparam logic [3:0] ADDR_KP_LOW      = 4'h6;
     localparam logic [3:0] ADDR_KI_LOW      = 4'h7;
     localparam logic [3:0] ADDR_KP_HIGH     = 4'h8;
     localparam logic [3:0] ADDR_KI_HIGH     = 4'h9;
-    localparam logic [3:0] ADDR_LOCK_WINDOW = 4'hA;
+    localparam logic [3:0] ADDR_TRIM_SPAN   = 4'hA;
     localparam logic [3:0] ADDR_STATUS      = 4'hB;
     localparam logic [3:0] ADDR_CODES       = 4'hC;
+    localparam logic [3:0] ADDR_COUNT       = 4'hD;
+    localparam logic [3:0] ADDR_GAIN        = 4'hE;
 
-    // RESET VALUES
+    // FIXED POINT
+    // Kp is in 2^-16 DAC codes per half step of the TDC, Ki in 2^-20; the integrator
+    // keeps 20 bits below the DAC LSB. G is the trimmed loop gain in half steps of
+    // phase a reference cycle for one DAC code, in 8.8.
+    localparam int FRACTION = 20;
+    localparam int WORD     = 8 + FRACTION;
+    localparam int ERROR_W  = 10;
+
+    // Loop targets: alpha is the proportional and beta the integral phase correction a
+    // cycle for a unit error, with the two-cycle delay of this filter.
+    //   low gear  alpha 0.125, beta alpha/128: 4.2 MHz, 0.5 dB of peaking
+    //   high gear alpha 0.18, beta alpha/64: 7.9 MHz, 0.7 dB, and under 3 dB for a loop
+    //             gain 0.5 to 1.5 of its estimate
+    localparam logic [31:0] KP_LOW_TARGET  = 32'd2097152;   // 0.125 * 2^16 * 256
+    localparam logic [31:0] KI_LOW_TARGET  = 32'd262144;    // 0.125/128 * 2^20 * 256
+    // The high gear is scaled from the counts before the TDC step is known, so it takes
+    // the target step of 4 ps: G = 2 * 8 ns / 4 ps * dc / (128 * dcode) = 31.25 dc/dcode.
+    localparam logic [31:0] KP_HIGH_TARGET = 32'd377487;    // 0.18 * 2^16 / 31.25 * 2^10
+    localparam logic [31:0] KI_HIGH_TARGET = 32'd94372;     // 0.18/64 * 2^20 / 31.25 * 2^10
+
+    // Reset gains for the preset path, at the target blocks (0.08% a code, 4 ps step, G 3.2)
+    localparam logic [15:0] KP_LOW_RESET      = 16'd2560;
+    localparam logic [15:0] KI_LOW_RESET      = 16'd320;
+    localparam logic [15:0] KP_HIGH_RESET     = 16'd3686;
+    localparam logic [15:0] KI_HIGH_RESET     = 16'd922;
+    localparam logic [7:0]  LOCK_WINDOW_RESET = 8'd5;      // 10 ps at the 4 ps step
+    localparam logic [7:0]  TRIM_SPAN_RESET   = 8'd20;     // 40 ps at the 4 ps step
     localparam logic [3:0]  BAND_RESET        = 4'd8;
     localparam logic [1:0]  RATIO_RESET       = 2'd2;      // N = 20
-    localparam logic [15:0] INTEGRATOR_RESET  = 16'h8000;  // code 128.0
-    localparam logic [15:0] SHIFT_RESET       = 16'd128;
-    // Gains are in 2^-14 DAC codes per half TDC step, set for the typical corner's blocks:
-    // 3.1 MHz a code near 2.5 GHz, so 9.9 ps of divider phase a reference cycle for each
-    // code, and a TDC slope near zero of about 3.1 ps a code. A phase error e then moves
-    // the divider edge by alpha * e in the next cycle through the proportional path and
-    // by beta * e a cycle through the integrator:
-    //   alpha = 2 * KP / 2^14 / 3.1 ps * 9.9 ps,  beta = alpha * KI / KP.
-    // The high gear (alpha 0.21, beta 0.016) took the whole transistor loop at typ from
-    // -176 ps through zero in 7 cycles and held the last 16 of 38 within 9.9 ps (loop
-    // bench, 2026-12-20); the low gear has half its proportional and a seventh of its
-    // integral gain, for the tracking that follows the trim.
-    localparam logic [15:0] KP_LOW_RESET      = 16'd264;
-    localparam logic [15:0] KI_LOW_RESET      = 16'd6;
-    localparam logic [15:0] KP_HIGH_RESET     = 16'd528;
-    localparam logic [15:0] KI_HIGH_RESET     = 16'd40;
-    localparam logic [7:0]  LOCK_WINDOW_RESET = 8'd5;     // half steps, so 10 ps
+    localparam logic [15:0] INTEGRATOR_RESET  = 16'h8000;
 
-    // WIDTHS AND COUNTS
-    localparam int FRACTION       = 14;  // integrator bits below the DAC LSB
-    localparam int RESTART_CYCLES = 2;
-    localparam int LOCK_CYCLES    = 64;
+    // Lock window of 10 ps: half steps = G * dcode / (1600 * dc) for a 8 ns reference.
+    localparam logic [15:0] WINDOW_DIVISOR = 16'd100;
 
-    typedef enum logic [1:0] {
-        OPEN    = 2'd0,
-        RESTART = 2'd1,
-        SETTLE  = 2'd2,
-        CLOSED  = 2'd3
+    // TRIM GAIN LIMITS (8.8)
+    localparam logic [15:0] TRIM_G_MIN = 16'd128;          // 0.5 half steps a cycle a code
+    localparam logic [15:0] TRIM_G_MAX = 16'd6400;         // 25
+
+    // COUNTS AND TIMES IN REFERENCE CYCLES
+    localparam int STARTUP_CYCLES  = 64;
+    localparam int SETTLE_CYCLES   = 4;
+    localparam int SEARCH_WINDOW   = 64;
+    localparam int END_WINDOW      = 128;
+    localparam int RESTART_CYCLES  = 2;
+    localparam int SKIP_CYCLES     = 2;
+    localparam int ACQUIRE_CYCLES  = 16;
+    localparam int TIMEOUT_CYCLES  = 256;
+    localparam int LOCK_CYCLES     = 64;
+    localparam int SATURATED_LOSS  = 16;
+    localparam int FRAME_CYCLES    = 64;
+    localparam int FRAME_LOSS      = 32;
+
+    typedef enum logic [4:0] {
+        S_STARTUP    = 5'd0,
+        S_SEARCH     = 5'd1,
+        S_END_LOW    = 5'd2,
+        S_END_HIGH   = 5'd3,
+        S_INTERP_DIV = 5'd4,
+        S_INTERP     = 5'd5,
+        S_SECANT_DIV = 5'd6,
+        S_HIGH_KP    = 5'd7,
+        S_HIGH_KI    = 5'd8,
+        S_RESTART    = 5'd9,
+        S_SKIP       = 5'd10,
+        S_ACQUIRE    = 5'd11,
+        S_TRIM       = 5'd12,
+        S_TRIM_CALC  = 5'd13,
+        S_TRACK      = 5'd14,
+        S_LOCKED     = 5'd15,
+        S_FAIL       = 5'd16
     } state_t;
 
-    localparam int WORD = 8 + FRACTION;
-
-    // REGISTERS
-    logic [3:0]      band;
-    logic [15:0]     shift_cycles;
-    logic [15:0]     kp_low, ki_low, kp_high, ki_high;
-    logic [7:0]      lock_window;
-    logic            gear;                 // 1 is the high gear
-    logic            shift_armed;
-    logic [15:0]     shift_count;
-    state_t          state;
-    logic [2:0]      state_count;
-    logic [WORD-1:0] integrator;
-    logic [FRACTION-1:0] residue;
-    logic [6:0]      lock_count;
-
-    logic start;
-    assign start = reg_we && reg_addr == ADDR_CONTROL && reg_wdata[0];
+    // ERROR FROM THE DECISIONS
+    localparam int FULL_SCALE = TDC_WEIGHT[0] + TDC_WEIGHT[1] + TDC_WEIGHT[2] + TDC_WEIGHT[3]
+                              + TDC_WEIGHT[4] + TDC_WEIGHT[5] + TDC_WEIGHT[6] + TDC_WEIGHT[7]
+                              + TDC_WEIGHT[8];
 
     // TDC CAPTURE
-    // The code is taken on the falling edge, half a cycle after the compare, and retimed
-    // on the rising edge so that the filter gets a whole cycle.
-    logic [7:0] code_fall, code_held;
+    // Decisions are captured on the falling edge of ref and retimed on the rising edge,
+    // so the filter has a whole cycle and the DAC loads one cycle after the retiming.
+    logic [8:0] q_fall, q_held;
+    logic       done_fall, done_held;
 
     always_ff @(negedge ref_clk) begin
-        if (!rst_n) code_fall <= 8'd128;
-        else        code_fall <= code;
+        if (!rst_n) begin
+            q_fall    <= '0;
+            done_fall <= 1'b0;
+        end else begin
+            q_fall    <= q;
+            done_fall <= done;
+        end
     end
 
     always_ff @(posedge ref_clk) begin
-        if (!rst_n) code_held <= 8'd128;
-        else        code_held <= code_fall;
+        if (!rst_n) begin
+            q_held    <= '0;
+            done_held <= 1'b0;
+        end else begin
+            q_held    <= q_fall;
+            done_held <= done_fall;
+        end
     end
 
-    // PHASE ERROR
-    // Twice the code minus 255 is the error in half steps, so zero lies between codes
-    // 127 and 128 and needs no offset.
-    logic signed [9:0] error_half;
-    assign error_half = $signed({1'b0, code_held, 1'b0}) - 10'sd255;
+    logic signed [ERROR_W-1:0] error_sum, error;
 
-    logic signed [9:0] error_used;
-    assign error_used = state == CLOSED ? error_half : 10'sd0;
+    always_comb begin
+        error_sum = '0;
+        for (int k = 0; k < TDC_COMPARES; k++)
+            error_sum = q_held[k] ? error_sum + ERROR_W'(TDC_WEIGHT[k])
+                                  : error_sum - ERROR_W'(TDC_WEIGHT[k]);
+    end
+
+    // An unresolved code keeps only the sign compare, so a late divider edge is never
+    // read as a correction of the wrong sign.
+    assign error = done_held ? error_sum
+                 : q_held[8] ? ERROR_W'(FULL_SCALE) : -ERROR_W'(FULL_SCALE);
+
+    logic [ERROR_W-1:0] error_size;
+    assign error_size = error < 0 ? ERROR_W'(-error) : ERROR_W'(error);
+
+    logic saturated;
+    assign saturated = !done_held || error_size == ERROR_W'(FULL_SCALE);
+
+    // REGISTERS
+    state_t           state;
+    logic [3:0]       band, band_preset;
+    logic [15:0]      integrator_preset;
+    logic [15:0]      kp_low, ki_low, kp_high, ki_high;
+    logic [7:0]       lock_window, trim_span;
+    logic             trim_enable, start_low;
+    logic             gear;                       // 1 is the high gear
+    logic             calibrated;                 // counts of this sequence are valid
+    logic             band_retried, acquire_retried, trim_retried;
+    logic [8:0]       timer;
+    logic [1:0]       search_bit;
+    logic [WORD-1:0]  integrator;
+    logic [7:0]       residue;
+    logic             measuring, counting;
+    logic [9:0]       count_low, count_high, count_mid, count_last;
+    logic [7:0]       code_mid, code_target;
+    logic [7:0]       gain_codes;
+    logic [9:0]       gain_counts;
+    logic [15:0]      trim_gain;
+    logic [7:0]       held_code;
+    logic [1:0]       trim_step;
+    logic [4:0]       trim_time;
+    logic [2:0]       calc_step;
+    logic [15:0]      slope_fall;                 // magnitude, 8.8 half steps a cycle
+    logic [6:0]       in_window;
+    logic [4:0]       saturated_count;
+    logic [5:0]       frame_count;
+    logic [6:0]       frame_outside;
+
+    // DIVIDER COUNTER
+    // Runs on div and is cleared by div_rst, which holds the divider itself in reset, so
+    // the clear never races a div edge. Its Gray code is sampled by the reference edge
+    // that closes the window and crosses through a second flop.
+    logic [9:0] div_count, div_gray;
+
+    always_ff @(posedge div or posedge div_rst) begin
+        if (div_rst) begin
+            div_count <= '0;
+            div_gray  <= '0;
+        end else begin
+            div_count <= div_count + 10'd1;
+            div_gray  <= (div_count + 10'd1) ^ ((div_count + 10'd1) >> 1);
+        end
+    end
+
+    logic [9:0] gray_sample, gray_sync, count_binary;
+
+    always_ff @(posedge ref_clk) begin
+        if (!rst_n) begin
+            gray_sample <= '0;
+            gray_sync   <= '0;
+        end else begin
+            gray_sample <= div_gray;
+            gray_sync   <= gray_sample;
+        end
+    end
+
+    always_comb begin
+        for (int k = 0; k < 10; k++)
+            count_binary[k] = ^(gray_sync >> k);
+    end
+
+    // SHARED DIVIDER
+    // Restoring division, one quotient bit a cycle, for the few ratios of the calibration.
+    // A quotient wider than 16 bits saturates.
+    logic        divide_start, divide_busy, divide_overflow;
+    logic [31:0] divide_numerator, divide_remainder;
+    logic [15:0] divide_denominator, divide_quotient;
+    logic [3:0]  divide_bit;
+    logic [47:0] divide_shifted;
+
+    assign divide_shifted = {32'd0, divide_denominator} << divide_bit;
+
+    always_ff @(posedge ref_clk) begin
+        if (!rst_n) begin
+            divide_busy      <= 1'b0;
+            divide_overflow  <= 1'b0;
+            divide_remainder <= '0;
+            divide_quotient  <= '0;
+            divide_bit       <= '0;
+        end else if (divide_start) begin
+            divide_busy      <= 1'b1;
+            divide_overflow  <= divide_numerator >= {divide_denominator, 16'd0};
+            divide_remainder <= divide_numerator;
+            divide_quotient  <= '0;
+            divide_bit       <= 4'd15;
+        end else if (divide_busy) begin
+            if ({16'd0, divide_remainder} >= divide_shifted) begin
+                divide_remainder <= 32'({16'd0, divide_remainder} - divide_shifted);
+                divide_quotient  <= divide_quotient | (16'd1 << divide_bit);
+            end
+            if (divide_bit == 0)
+                divide_busy <= 1'b0;
+            else
+                divide_bit <= divide_bit - 4'd1;
+        end
+    end
+
+    logic        divide_ready;
+    logic [15:0] divide_result;
+    assign divide_ready  = !divide_start && !divide_busy;
+    assign divide_result = divide_overflow ? 16'hFFFF : divide_quotient;
+
+    // TRIM FIT
+    // Least-squares slope of each ramp over the points inside the trim span, x running
+    // 0 to 8 along the ramp and y the error in half steps. Ramp 0 has the raised code.
+    logic [3:0]         fit_points [2];
+    logic [5:0]         fit_x      [2];
+    logic [8:0]         fit_xx     [2];
+    logic signed [13:0] fit_y      [2];
+    logic signed [15:0] fit_xy     [2];
+    logic signed [19:0] fit_cxy    [2];
+    logic [11:0]        fit_cxx    [2];
+
+    always_comb begin
+        for (int r = 0; r < 2; r++) begin
+            fit_cxy[r] = 20'($signed({1'b0, fit_points[r]})) * 20'(fit_xy[r])
+                       - 20'($signed({1'b0, fit_x[r]})) * 20'(fit_y[r]);
+            fit_cxx[r] = 12'(fit_points[r]) * 12'(fit_xx[r]) - 12'(fit_x[r]) * 12'(fit_x[r]);
+        end
+    end
+
+    logic [19:0] fit_cxy_size [2];
+    assign fit_cxy_size[0] = fit_cxy[0] < 0 ? 20'(-fit_cxy[0]) : 20'(fit_cxy[0]);
+    assign fit_cxy_size[1] = fit_cxy[1] < 0 ? 20'(-fit_cxy[1]) : 20'(fit_cxy[1]);
+
+    // An error of edge j reaches this logic at edge j + 2 of the trim, so ramp 0 (edges
+    // 4 to 12 after the first step) is seen at trim times 6 to 14 and ramp 1 at 14 to 22.
+    logic       fit_usable;
+    logic [3:0] ramp_x [2];
+    logic       ramp_on [2];
+    assign fit_usable = error_size <= ERROR_W'(trim_span) && done_held;
+    assign ramp_on[0] = trim_time >= 5'd6 && trim_time <= 5'd14;
+    assign ramp_on[1] = trim_time >= 5'd14 && trim_time <= 5'd22;
+    assign ramp_x[0]  = 4'(trim_time - 5'd6);
+    assign ramp_x[1]  = 4'(trim_time - 5'd14);
+
+    logic fit_good;
+    assign fit_good = fit_points[0] >= 4'd3 && fit_points[1] >= 4'd3
+                   && fit_cxy[0] < 0 && fit_cxy[1] > 0;
 
     // PI FILTER
     localparam int SUM = WORD + 8;
+
+    logic filter_on;
+    assign filter_on = state inside {S_ACQUIRE, S_TRIM_CALC, S_TRACK, S_LOCKED};
+
+    logic signed [ERROR_W-1:0] error_used;
+    assign error_used = filter_on ? error : '0;
 
     logic [15:0] kp, ki;
     assign kp = gear ? kp_high : kp_low;
     assign ki = gear ? ki_high : ki_low;
 
-    logic signed [26:0] proportional, integral;
+    logic signed [ERROR_W+16:0] proportional, integral;
     assign proportional = $signed({1'b0, kp}) * error_used;
     assign integral     = $signed({1'b0, ki}) * error_used;
 
@@ -131,134 +329,558 @@ module pll_logic (
     endfunction
 
     logic signed [SUM-1:0] integrator_sum, output_sum;
-    logic [WORD-1:0]       integrator_next, filter_word;
+    logic [WORD-1:0]       integrator_next;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [WORD-1:0]       filter_word;     // the modulator takes eight fraction bits
+    /* verilator lint_on UNUSEDSIGNAL */
 
     assign integrator_sum  = $signed({{(SUM-WORD){1'b0}}, integrator}) + SUM'(integral);
     assign integrator_next = clamp_word(integrator_sum);
-    assign output_sum      = $signed({{(SUM-WORD){1'b0}}, integrator_next}) + SUM'(proportional);
+    assign output_sum      = $signed({{(SUM-WORD){1'b0}}, integrator_next})
+                           + (SUM'(proportional) <<< (FRACTION - 16));
     assign filter_word     = clamp_word(output_sum);
 
     // DAC MODULATOR
-    // First-order error feedback: the fraction left over is added back next cycle, so
-    // the DAC LSB toggles at the reference rate with the right mean.
-    logic [FRACTION:0] dither_sum;
-    logic [8:0]        dac_sum;
-    logic [7:0]        dac_next;
+    // First-order error feedback on the top eight fraction bits: the remainder is added
+    // back next cycle, so the DAC LSB toggles at the reference rate with the right mean.
+    logic [8:0] dither_sum, dac_sum;
+    logic [7:0] dac_filter;
 
-    assign dither_sum = {1'b0, filter_word[FRACTION-1:0]} + {1'b0, residue};
-    assign dac_sum    = {1'b0, filter_word[WORD-1:FRACTION]} + {8'd0, dither_sum[FRACTION]};
-    assign dac_next   = dac_sum[8] ? 8'hFF : dac_sum[7:0];
+    assign dither_sum = {1'b0, filter_word[FRACTION-1 -: 8]} + {1'b0, residue};
+    assign dac_sum    = {1'b0, filter_word[WORD-1:FRACTION]} + {8'd0, dither_sum[8]};
+    assign dac_filter = dac_sum[8] ? 8'hFF : dac_sum[7:0];
 
-    // SEQUENCE AND FILTER STATE
+    // SECANT CHOICE
+    // The interpolated code is corrected on the secant to the end on the target's side.
+    logic       target_below_mid;
+    logic [7:0] secant_code_a, secant_code_b, secant_span;
+    logic [9:0] secant_count_a, secant_count_b;
+    assign target_below_mid = count_mid >= 10'(END_WINDOW);
+    assign secant_code_a    = target_below_mid ? 8'd0 : code_mid;
+    assign secant_code_b    = target_below_mid ? code_mid : 8'd255;
+    assign secant_count_a   = target_below_mid ? count_low : count_mid;
+    assign secant_count_b   = target_below_mid ? count_mid : count_high;
+    assign secant_span      = secant_code_b - secant_code_a;
+
+    // Code on a chord from its end a, in half counts:
+    //   code = a + span * (2 (W - count_a) - 1) / (2 (count_b - count_a))
+    function automatic logic [31:0] chord_numerator(input logic [7:0] span, input logic [9:0] count_a);
+        return 32'(span) * 32'(2 * (END_WINDOW - 32'(count_a)) - 1);
+    endfunction
+
+    // Twice the difference of two counts, the denominator of a chord
+    function automatic logic [15:0] half_counts(input logic [9:0] count_a, input logic [9:0] count_b);
+        return {5'd0, 10'(count_b - count_a), 1'b0};
+    endfunction
+
+    // TRIM STEP CODES
+    logic [8:0] trim_low_sum, trim_high_sum;
+    logic [7:0] trim_low, trim_high;
+    assign trim_low_sum  = 9'(held_code) - 9'(trim_step);
+    assign trim_high_sum = 9'(held_code) + 9'(trim_step);
+    assign trim_low      = trim_low_sum[8] ? 8'd0 : trim_low_sum[7:0];
+    assign trim_high     = trim_high_sum[8] ? 8'hFF : trim_high_sum[7:0];
+
+    logic [7:0] rounded_code;
+    assign rounded_code = integrator[WORD-1:FRACTION]
+                        + 8'(integrator[FRACTION-1] && integrator[WORD-1:FRACTION] != 8'hFF);
+
+    // REGISTER WRITES
+    logic write_control, write_ratio, start, calibrate;
+    assign write_control = reg_we && reg_addr == ADDR_CONTROL;
+    assign write_ratio   = reg_we && reg_addr == ADDR_RATIO;
+    assign start         = write_control && reg_wdata[0];
+    assign calibrate     = write_control && reg_wdata[2];
+
+    // SEQUENCE
     always_ff @(posedge ref_clk) begin
         if (!rst_n) begin
-            band         <= BAND_RESET;
-            m            <= RATIO_RESET;
-            integrator   <= {INTEGRATOR_RESET, {(FRACTION-8){1'b0}}};
-            residue      <= '0;
-            dac          <= INTEGRATOR_RESET[15:8];
-            gear         <= 1'b1;
-            shift_cycles <= SHIFT_RESET;
-            kp_low       <= KP_LOW_RESET;
-            ki_low       <= KI_LOW_RESET;
-            kp_high      <= KP_HIGH_RESET;
-            ki_high      <= KI_HIGH_RESET;
-            lock_window  <= LOCK_WINDOW_RESET;
-            shift_armed  <= 1'b0;
-            shift_count  <= '0;
-            state        <= OPEN;
-            state_count  <= '0;
-            div_rst      <= 1'b1;
+            state              <= S_STARTUP;
+            band               <= BAND_RESET;
+            band_preset        <= BAND_RESET;
+            m                  <= RATIO_RESET;
+            integrator         <= {INTEGRATOR_RESET[15:8], {FRACTION{1'b0}}};
+            integrator_preset  <= INTEGRATOR_RESET;
+            residue            <= '0;
+            dac                <= INTEGRATOR_RESET[15:8];
+            gear               <= 1'b1;
+            kp_low             <= KP_LOW_RESET;
+            ki_low             <= KI_LOW_RESET;
+            kp_high            <= KP_HIGH_RESET;
+            ki_high            <= KI_HIGH_RESET;
+            lock_window        <= LOCK_WINDOW_RESET;
+            trim_span          <= TRIM_SPAN_RESET;
+            trim_enable        <= 1'b0;
+            start_low          <= 1'b0;
+            calibrated         <= 1'b0;
+            band_retried       <= 1'b0;
+            acquire_retried    <= 1'b0;
+            trim_retried       <= 1'b0;
+            timer              <= 9'(STARTUP_CYCLES - 1);
+            search_bit         <= 2'd3;
+            div_rst            <= 1'b1;
+            measuring          <= 1'b0;
+            counting           <= 1'b0;
+            count_low          <= '0;
+            count_high         <= '0;
+            count_mid          <= '0;
+            count_last         <= '0;
+            code_mid           <= '0;
+            code_target        <= '0;
+            gain_codes         <= '0;
+            gain_counts        <= '0;
+            trim_gain          <= '0;
+            held_code          <= '0;
+            trim_step          <= 2'd2;
+            trim_time          <= '0;
+            calc_step          <= '0;
+            slope_fall         <= '0;
+            in_window          <= '0;
+            saturated_count    <= '0;
+            frame_count        <= '0;
+            frame_outside      <= '0;
+            lock               <= 1'b0;
+            cal_fail           <= 1'b0;
+            divide_start       <= 1'b0;
+            divide_numerator   <= '0;
+            divide_denominator <= 16'd1;
+            for (int r = 0; r < 2; r++) begin
+                fit_points[r] <= '0;
+                fit_x[r]      <= '0;
+                fit_xx[r]     <= '0;
+                fit_y[r]      <= '0;
+                fit_xy[r]     <= '0;
+            end
         end else begin
-            integrator <= integrator_next;
-            residue    <= dither_sum[FRACTION-1:0];
-            dac        <= dac_next;
+            divide_start <= 1'b0;
 
-            // Restart: hold the divider for a few cycles and release it on a rising edge,
-            // then skip the two codes that still belong to the reset.
+            // Every count holds the divider for SETTLE_CYCLES, releases it on a rising
+            // edge, and reads the count two cycles after the window closes.
+            if (measuring && timer != 0) begin
+                timer <= timer - 9'd1;
+            end else if (measuring && !counting) begin
+                div_rst  <= 1'b0;
+                counting <= 1'b1;
+                timer    <= 9'((state == S_SEARCH ? SEARCH_WINDOW : END_WINDOW) + 1);
+            end
+
             case (state)
-                OPEN: div_rst <= 1'b1;
-                RESTART: begin
-                    if (state_count == 0) begin
-                        div_rst     <= 1'b0;
-                        state       <= SETTLE;
-                        state_count <= 3'd1;
+                S_STARTUP: begin
+                    div_rst <= 1'b1;
+                    if (timer == 0) begin
+                        state      <= S_SEARCH;
+                        search_bit <= 2'd3;
+                        band       <= 4'b1000;
+                        dac        <= 8'd128;
+                        measuring  <= 1'b1;
+                        counting   <= 1'b0;
+                        timer      <= 9'(SETTLE_CYCLES - 1);
                     end else begin
-                        state_count <= state_count - 3'd1;
+                        timer <= timer - 9'd1;
                     end
                 end
-                SETTLE: begin
-                    if (state_count == 0) begin
-                        state       <= CLOSED;
-                        gear        <= 1'b1;
-                        shift_armed <= 1'b1;
-                        shift_count <= shift_cycles;
+
+                // Binary search at mid-code: a count of at least the window means that
+                // the band is at or above the target.
+                S_SEARCH: if (counting && timer == 0) begin
+                    logic [3:0] decided;
+                    decided = band;
+                    if (count_binary >= 10'(SEARCH_WINDOW))
+                        decided[search_bit] = 1'b0;
+                    count_last <= count_binary;
+                    counting   <= 1'b0;
+                    div_rst    <= 1'b1;
+                    timer      <= 9'(SETTLE_CYCLES - 1);
+                    if (search_bit == 0) begin
+                        band  <= decided;
+                        state <= S_END_LOW;
+                        dac   <= 8'd0;
                     end else begin
-                        state_count <= state_count - 3'd1;
+                        band       <= decided | (4'd1 << (search_bit - 2'd1));
+                        search_bit <= search_bit - 2'd1;
                     end
                 end
-                CLOSED: begin
-                    if (shift_armed) begin
-                        if (shift_count == 0) begin
-                            gear        <= 1'b0;
-                            shift_armed <= 1'b0;
+
+                S_END_LOW: if (counting && timer == 0) begin
+                    count_low  <= count_binary;
+                    count_last <= count_binary;
+                    counting   <= 1'b0;
+                    div_rst    <= 1'b1;
+                    timer      <= 9'(SETTLE_CYCLES - 1);
+                    if (count_binary < 10'(END_WINDOW)) begin
+                        state <= S_END_HIGH;
+                        dac   <= 8'd255;
+                    end else if (!band_retried && band != 4'd0) begin
+                        band_retried <= 1'b1;
+                        band         <= band - 4'd1;
+                    end else begin
+                        state     <= S_FAIL;
+                        measuring <= 1'b0;
+                    end
+                end
+
+                S_END_HIGH: if (counting && timer == 0) begin
+                    count_high <= count_binary;
+                    count_last <= count_binary;
+                    counting   <= 1'b0;
+                    div_rst    <= 1'b1;
+                    timer      <= 9'(SETTLE_CYCLES - 1);
+                    if (count_binary >= 10'(END_WINDOW)) begin
+                        state              <= S_INTERP_DIV;
+                        measuring          <= 1'b0;
+                        divide_start       <= 1'b1;
+                        divide_numerator   <= chord_numerator(8'd255, count_low);
+                        divide_denominator <= half_counts(count_low, count_binary);
+                    end else if (!band_retried && band != 4'd15) begin
+                        band_retried <= 1'b1;
+                        band         <= band + 4'd1;
+                        state        <= S_END_LOW;
+                        dac          <= 8'd0;
+                    end else begin
+                        state     <= S_FAIL;
+                        measuring <= 1'b0;
+                    end
+                end
+
+                S_INTERP_DIV: if (divide_ready) begin
+                    code_mid  <= 8'(divide_result);
+                    dac       <= 8'(divide_result);
+                    state     <= S_INTERP;
+                    measuring <= 1'b1;
+                    timer     <= 9'(SETTLE_CYCLES - 1);
+                end
+
+                S_INTERP: if (counting && timer == 0) begin
+                    count_mid    <= count_binary;
+                    count_last   <= count_binary;
+                    counting     <= 1'b0;
+                    measuring    <= 1'b0;
+                    div_rst      <= 1'b1;
+                    state        <= S_SECANT_DIV;
+                    divide_start <= 1'b1;
+                    if (count_binary >= 10'(END_WINDOW)) begin
+                        divide_numerator   <= chord_numerator(code_mid, count_low);
+                        divide_denominator <= half_counts(count_low, count_binary);
+                    end else begin
+                        divide_numerator   <= chord_numerator(8'd255 - code_mid, count_binary);
+                        divide_denominator <= half_counts(count_binary, count_high);
+                    end
+                end
+
+                // Local gain from the secant on the target's side, or from the whole chord
+                // where that secant spans too few codes to be read.
+                S_SECANT_DIV: if (divide_ready) begin
+                    logic [8:0] corrected;
+                    logic [7:0] span;
+                    logic [9:0] counts;
+                    corrected = 9'(secant_code_a) + 9'(divide_result);
+                    span      = secant_span;
+                    counts    = secant_count_b - secant_count_a;
+                    if (span < 8'd64) begin
+                        span   = 8'd255;
+                        counts = count_high - count_low;
+                    end
+                    code_target        <= corrected[8] ? 8'd255 : corrected[7:0];
+                    gain_codes         <= span;
+                    gain_counts        <= counts;
+                    calibrated         <= 1'b1;
+                    state              <= S_HIGH_KP;
+                    divide_start       <= 1'b1;
+                    divide_numerator   <= 32'((40'(KP_HIGH_TARGET) * 40'(span)) >> 10);
+                    divide_denominator <= 16'(counts);
+                end
+
+                S_HIGH_KP: if (divide_ready) begin
+                    kp_high            <= divide_result;
+                    state              <= S_HIGH_KI;
+                    divide_start       <= 1'b1;
+                    divide_numerator   <= 32'((40'(KI_HIGH_TARGET) * 40'(gain_codes)) >> 10);
+                    divide_denominator <= 16'(gain_counts);
+                end
+
+                S_HIGH_KI: if (divide_ready) begin
+                    ki_high    <= divide_result;
+                    integrator <= {code_target, {FRACTION{1'b0}}};
+                    residue    <= '0;
+                    state      <= S_RESTART;
+                    timer      <= 9'(RESTART_CYCLES - 1);
+                    div_rst    <= 1'b1;
+                end
+
+                // Divider restart: div2 and the counter are held and released together on
+                // a rising edge; the codes that still belong to the reset are skipped.
+                S_RESTART: begin
+                    dac     <= integrator[WORD-1:FRACTION];
+                    div_rst <= 1'b1;
+                    if (timer == 0) begin
+                        div_rst <= 1'b0;
+                        state   <= S_SKIP;
+                        timer   <= 9'(SKIP_CYCLES - 1);
+                    end else begin
+                        timer <= timer - 9'd1;
+                    end
+                end
+
+                S_SKIP: begin
+                    if (timer == 0) begin
+                        state     <= S_ACQUIRE;
+                        gear      <= !start_low;
+                        timer     <= 9'(TIMEOUT_CYCLES - 1);
+                        in_window <= '0;
+                    end else begin
+                        timer <= timer - 9'd1;
+                    end
+                end
+
+                S_ACQUIRE, S_TRACK: begin
+                    integrator <= integrator_next;
+                    residue    <= dither_sum[7:0];
+                    dac        <= dac_filter;
+                    in_window  <= error_size <= ERROR_W'(lock_window) ? in_window + 7'd1 : '0;
+                    timer      <= timer - 9'd1;
+
+                    if (timer == 0) begin
+                        // acquisition timed out
+                        in_window <= '0;
+                        if (acquire_retried) begin
+                            state <= S_FAIL;
                         end else begin
-                            shift_count <= shift_count - 16'd1;
+                            acquire_retried <= 1'b1;
+                            integrator      <= calibrated ? {code_target, {FRACTION{1'b0}}}
+                                                          : {integrator_preset, {(FRACTION-8){1'b0}}};
+                            residue         <= '0;
+                            gear            <= 1'b1;
+                            state           <= S_RESTART;
+                            timer           <= 9'(RESTART_CYCLES - 1);
+                            div_rst         <= 1'b1;
+                        end
+                    end else if (error_size <= ERROR_W'(lock_window)) begin
+                        if (state == S_ACQUIRE && in_window == 7'(ACQUIRE_CYCLES - 1)) begin
+                            in_window <= '0;
+                            if (calibrated || trim_enable) begin
+                                state        <= S_TRIM;
+                                trim_time    <= '0;
+                                trim_step    <= 2'd2;
+                                trim_retried <= 1'b0;
+                                held_code    <= rounded_code;
+                            end else begin
+                                state <= S_TRACK;
+                                gear  <= 1'b0;
+                                timer <= 9'(TIMEOUT_CYCLES - 1);
+                            end
+                        end
+                        if (state == S_TRACK && in_window == 7'(LOCK_CYCLES - 1)) begin
+                            state           <= S_LOCKED;
+                            lock            <= 1'b1;
+                            saturated_count <= '0;
+                            frame_count     <= '0;
+                            frame_outside   <= '0;
                         end
                     end
                 end
-                default: state <= OPEN;
+
+                // Loss of lock: a saturated TDC for 16 cycles, or a limit cycle that spends
+                // half of a 64-cycle frame beyond the window. Either restarts the search.
+                S_LOCKED: begin
+                    integrator      <= integrator_next;
+                    residue         <= dither_sum[7:0];
+                    dac             <= dac_filter;
+                    saturated_count <= saturated ? saturated_count + 5'd1 : '0;
+                    frame_count     <= frame_count + 6'd1;
+                    if (frame_count == 6'(FRAME_CYCLES - 1))
+                        frame_outside <= '0;
+                    else if (error_size > ERROR_W'(lock_window))
+                        frame_outside <= frame_outside + 7'd1;
+
+                    if ((saturated && saturated_count == 5'(SATURATED_LOSS - 1))
+                            || frame_outside >= 7'(FRAME_LOSS)) begin
+                        lock            <= 1'b0;
+                        state           <= S_SEARCH;
+                        calibrated      <= 1'b0;
+                        band_retried    <= 1'b0;
+                        acquire_retried <= 1'b0;
+                        gear            <= 1'b1;
+                        search_bit      <= 2'd3;
+                        band            <= 4'b1000;
+                        dac             <= 8'd128;
+                        measuring       <= 1'b1;
+                        counting        <= 1'b0;
+                        div_rst         <= 1'b1;
+                        timer           <= 9'(SETTLE_CYCLES - 1);
+                    end
+                end
+
+                // Gain trim: the filter output is held and the DAC steps to the held code
+                // minus, plus, minus and plus the trim step for 4, 8, 8 and 4 cycles, so
+                // both fitted ramps run through the phase that the loop held.
+                S_TRIM: begin
+                    trim_time <= trim_time + 5'd1;
+                    if (trim_time < 5'd4 || (trim_time >= 5'd12 && trim_time < 5'd20))
+                        dac <= trim_low;
+                    else
+                        dac <= trim_high;
+
+                    for (int r = 0; r < 2; r++) begin
+                        if (trim_time == (r == 0 ? 5'd6 : 5'd14)) begin
+                            fit_points[r] <= 4'(fit_usable);
+                            fit_x[r]      <= '0;
+                            fit_xx[r]     <= '0;
+                            fit_y[r]      <= fit_usable ? 14'(error) : '0;
+                            fit_xy[r]     <= '0;
+                        end else if (ramp_on[r] && fit_usable) begin
+                            fit_points[r] <= fit_points[r] + 4'd1;
+                            fit_x[r]      <= fit_x[r] + 6'(ramp_x[r]);
+                            fit_xx[r]     <= fit_xx[r] + 9'(ramp_x[r]) * 9'(ramp_x[r]);
+                            fit_y[r]      <= fit_y[r] + 14'(error);
+                            fit_xy[r]     <= fit_xy[r] + 16'(error) * 16'($signed({1'b0, ramp_x[r]}));
+                        end
+                    end
+
+                    if (trim_time == 5'd23) begin
+                        state     <= S_TRIM_CALC;
+                        calc_step <= '0;
+                    end
+                end
+
+                // Trim result: the slope magnitudes of both ramps give G, which sets both
+                // low-gear gains and, after a calibration, the lock window. The loop runs
+                // on in the high gear meanwhile.
+                S_TRIM_CALC: begin
+                    integrator <= integrator_next;
+                    residue    <= dither_sum[7:0];
+                    dac        <= dac_filter;
+
+                    if (divide_ready) begin
+                        calc_step    <= calc_step + 3'd1;
+                        divide_start <= 1'b1;
+                        case (calc_step)
+                            3'd0: begin
+                                divide_numerator   <= 32'(fit_cxy_size[0]) << 8;
+                                divide_denominator <= 16'(fit_cxx[0]);
+                                if (!fit_good) begin
+                                    divide_start <= 1'b0;
+                                    if (!trim_retried && trim_step == 2'd2) begin
+                                        // too few points inside the span: one retry at
+                                        // half the step before calling it a failure
+                                        trim_retried <= 1'b1;
+                                        trim_step    <= 2'd1;
+                                        trim_time    <= '0;
+                                        held_code    <= rounded_code;
+                                        state        <= S_TRIM;
+                                    end else begin
+                                        state <= S_FAIL;
+                                    end
+                                end
+                            end
+                            3'd1: begin
+                                slope_fall         <= divide_result;
+                                divide_numerator   <= 32'(fit_cxy_size[1]) << 8;
+                                divide_denominator <= 16'(fit_cxx[1]);
+                            end
+                            3'd2: begin
+                                logic [16:0] gain_sum;
+                                logic [15:0] gain;
+                                gain_sum = 17'(slope_fall) + 17'(divide_result);
+                                gain     = trim_step == 2'd2 ? 16'(gain_sum >> 2) : 16'(gain_sum >> 1);
+                                trim_gain  <= gain;
+                                divide_numerator   <= KP_LOW_TARGET;
+                                divide_denominator <= gain;
+                                if (gain < TRIM_G_MIN || gain > TRIM_G_MAX) begin
+                                    divide_start <= 1'b0;
+                                    state        <= S_FAIL;
+                                end
+                            end
+                            3'd3: begin
+                                kp_low             <= divide_result;
+                                divide_numerator   <= KI_LOW_TARGET;
+                                divide_denominator <= trim_gain;
+                            end
+                            3'd4: begin
+                                ki_low             <= divide_result;
+                                divide_numerator   <= (32'(trim_gain) * 32'(gain_codes)) >> 4;
+                                divide_denominator <= WINDOW_DIVISOR * 16'(gain_counts);
+                                if (!calibrated)
+                                    divide_start <= 1'b0;
+                            end
+                            default: begin
+                                divide_start <= 1'b0;
+                                if (calibrated)
+                                    lock_window <= divide_result < 16'd2 ? 8'd2
+                                                 : divide_result > 16'd255 ? 8'd255
+                                                 : 8'(divide_result);
+                                state     <= S_TRACK;
+                                gear      <= 1'b0;
+                                in_window <= '0;
+                                timer     <= 9'(TIMEOUT_CYCLES - 1);
+                            end
+                        endcase
+                    end
+                end
+
+                S_FAIL: begin
+                    cal_fail  <= 1'b1;
+                    lock      <= 1'b0;
+                    div_rst   <= 1'b1;
+                    measuring <= 1'b0;
+                    counting  <= 1'b0;
+                end
+
+                default: state <= S_FAIL;
             endcase
 
-            // Register writes
+            // REGISTER WRITES
             if (reg_we) begin
                 case (reg_addr)
-                    ADDR_BAND:        band         <= reg_wdata[3:0];
-                    ADDR_RATIO:       m            <= reg_wdata[1:0];
-                    ADDR_INTEGRATOR: begin
-                        integrator <= {reg_wdata, {(FRACTION-8){1'b0}}};
-                        residue    <= '0;
-                    end
-                    ADDR_GEAR: begin
-                        gear        <= reg_wdata[0];
-                        shift_armed <= 1'b0;
-                    end
-                    ADDR_SHIFT:       shift_cycles <= reg_wdata;
-                    ADDR_KP_LOW:      kp_low       <= reg_wdata;
-                    ADDR_KI_LOW:      ki_low       <= reg_wdata;
-                    ADDR_KP_HIGH:     kp_high      <= reg_wdata;
-                    ADDR_KI_HIGH:     ki_high      <= reg_wdata;
-                    ADDR_LOCK_WINDOW: lock_window  <= reg_wdata[7:0];
+                    ADDR_BAND:        band_preset       <= reg_wdata[3:0];
+                    ADDR_RATIO:       m                 <= reg_wdata[1:0];
+                    ADDR_INTEGRATOR:  integrator_preset <= reg_wdata;
+                    ADDR_LOCK_WINDOW: lock_window       <= reg_wdata[7:0];
+                    ADDR_KP_LOW:      kp_low            <= reg_wdata;
+                    ADDR_KI_LOW:      ki_low            <= reg_wdata;
+                    ADDR_KP_HIGH:     kp_high           <= reg_wdata;
+                    ADDR_KI_HIGH:     ki_high           <= reg_wdata;
+                    ADDR_TRIM_SPAN:   trim_span         <= reg_wdata[7:0];
                     default: ;
                 endcase
             end
 
+            // A new ratio or a calibrate command runs the search again; a start goes
+            // straight to the divider restart from the preset band and integrator.
             if (start) begin
-                state       <= RESTART;
-                state_count <= 3'(RESTART_CYCLES - 1);
-                div_rst     <= 1'b1;
-                shift_armed <= 1'b0;
+                band            <= band_preset;
+                integrator      <= {integrator_preset, {(FRACTION-8){1'b0}}};
+                residue         <= '0;
+                trim_enable     <= reg_wdata[1];
+                start_low       <= reg_wdata[3];
+                calibrated      <= 1'b0;
+                acquire_retried <= 1'b0;
+                lock            <= 1'b0;
+                cal_fail        <= 1'b0;
+                measuring       <= 1'b0;
+                counting        <= 1'b0;
+                div_rst         <= 1'b1;
+                state           <= S_RESTART;
+                timer           <= 9'(RESTART_CYCLES - 1);
+            end else if (calibrate || (write_ratio && state != S_STARTUP)) begin
+                trim_enable     <= 1'b0;
+                start_low       <= 1'b0;
+                calibrated      <= 1'b0;
+                band_retried    <= 1'b0;
+                acquire_retried <= 1'b0;
+                lock            <= 1'b0;
+                cal_fail        <= 1'b0;
+                gear            <= 1'b1;
+                search_bit      <= 2'd3;
+                band            <= 4'b1000;
+                dac             <= 8'd128;
+                measuring       <= 1'b1;
+                counting        <= 1'b0;
+                div_rst         <= 1'b1;
+                state           <= S_SEARCH;
+                timer           <= 9'(SETTLE_CYCLES - 1);
             end
         end
     end
-
-    // LOCK DETECTION
-    logic [9:0] error_size;
-    assign error_size = error_half < 0 ? 10'(-error_half) : 10'(error_half);
-
-    always_ff @(posedge ref_clk) begin
-        if (!rst_n || state != CLOSED || error_size > {2'b00, lock_window}) begin
-            lock_count <= '0;
-            lock       <= 1'b0;
-        end else if (lock_count == 7'(LOCK_CYCLES - 1)) begin
-            lock <= 1'b1;
-        end else begin
-            lock_count <= lock_count + 7'd1;
-        end
-    end
-
-    // No calibration runs in this release, so it never fails.
-    assign cal_fail = 1'b0;
 
     // BAND DECODE
     // Unit k is on when k < 15 - band, so band 0 switches in all 15 units and is the
@@ -269,23 +891,29 @@ module pll_logic (
     end
 
     // READ DATA
+    logic [7:0] error_byte;
+    assign error_byte = error > 127 ? 8'sd127 : error < -128 ? -8'sd128 : 8'(error);
+
     always_ff @(posedge ref_clk) begin
         if (!rst_n) begin
             reg_rdata <= '0;
         end else begin
             case (reg_addr)
+                ADDR_CONTROL:     reg_rdata <= {12'd0, start_low, 1'b0, trim_enable, 1'b0};
                 ADDR_BAND:        reg_rdata <= {12'd0, band};
                 ADDR_RATIO:       reg_rdata <= {14'd0, m};
                 ADDR_INTEGRATOR:  reg_rdata <= integrator[WORD-1:FRACTION-8];
-                ADDR_GEAR:        reg_rdata <= {15'd0, gear};
-                ADDR_SHIFT:       reg_rdata <= shift_cycles;
+                ADDR_TRIM:        reg_rdata <= trim_gain;
+                ADDR_LOCK_WINDOW: reg_rdata <= {8'd0, lock_window};
                 ADDR_KP_LOW:      reg_rdata <= kp_low;
                 ADDR_KI_LOW:      reg_rdata <= ki_low;
                 ADDR_KP_HIGH:     reg_rdata <= kp_high;
                 ADDR_KI_HIGH:     reg_rdata <= ki_high;
-                ADDR_LOCK_WINDOW: reg_rdata <= {8'd0, lock_window};
-                ADDR_STATUS:      reg_rdata <= {11'd0, state, gear, cal_fail, lock};
-                ADDR_CODES:       reg_rdata <= {dac, code_held};
+                ADDR_TRIM_SPAN:   reg_rdata <= {8'd0, trim_span};
+                ADDR_STATUS:      reg_rdata <= {8'd0, state, gear, cal_fail, lock};
+                ADDR_CODES:       reg_rdata <= {dac, error_byte};
+                ADDR_COUNT:       reg_rdata <= {6'd0, count_last};
+                ADDR_GAIN:        reg_rdata <= {gain_codes, gain_counts > 10'd255 ? 8'hFF : gain_counts[7:0]};
                 default:          reg_rdata <= '0;
             endcase
         end

@@ -1,22 +1,23 @@
 // Single-vector wrapper of pll_logic for the d_cosim model in ngspice.
 
 module pll_logic_cosim (
-    input  wire [31:0] inputs,
+    input  wire [33:0] inputs,
     output wire [27:0] outputs
 );
 
     // d_cosim hands the first node of its input list to the top bit of the vector, so
-    // the deck lists nodes from bit 31 down.
+    // the deck lists nodes from bit 33 down.
     wire [15:0] unused_rdata;
 
     pll_logic logic_core (
-        .ref_clk    (inputs[31]),
-        .div        (inputs[30]),
-        .rst_n      (inputs[29]),
-        .reg_we     (inputs[28]),
-        .reg_addr   (inputs[27:24]),
-        .reg_wdata  (inputs[23:8]),
-        .code       (inputs[7:0]),
+        .ref_clk    (inputs[33]),
+        .div        (inputs[32]),
+        .rst_n      (inputs[31]),
+        .reg_we     (inputs[30]),
+        .reg_addr   (inputs[29:26]),
+        .reg_wdata  (inputs[25:10]),
+        .q          (inputs[9:1]),
+        .done       (inputs[0]),
         .reg_rdata  (unused_rdata),
         .band_therm (outputs[27:13]),
         .dac        (outputs[12:5]),

@@ -67,12 +67,32 @@ def test_back_to_back_writes_keep_the_enable_high():
 
 def test_preset_writes_end_with_the_start():
     writes = logic_deck.preset_writes(3, band=8, ratio=2, integrator=118.25, gear=1)
-    assert [write.cycle for write in writes] == [3, 4, 5, 6, 7]
-    assert [write.address for write in writes] == [logic_deck.BAND, logic_deck.RATIO,
-                                                   logic_deck.INTEGRATOR, logic_deck.GEAR,
-                                                   logic_deck.CONTROL]
+    assert [write.cycle for write in writes] == [3, 4, 5, 6]
+    assert [write.address for write in writes] == [logic_deck.RATIO, logic_deck.BAND,
+                                                   logic_deck.INTEGRATOR, logic_deck.CONTROL]
+    assert writes[1].data == 8
     assert writes[2].data == 0x7640
     assert writes[-1].data == logic_deck.START
+
+
+def test_preset_gains_trim_and_low_gear():
+    writes = logic_deck.preset_writes(3, band=5, ratio=0, integrator=100.0, gear=0, trim=True,
+                                      gains={logic_deck.KP_HIGH: 3000, logic_deck.KI_HIGH: 700},
+                                      lock_window=7)
+    assert [write.address for write in writes] == [logic_deck.RATIO, logic_deck.BAND,
+                                                   logic_deck.INTEGRATOR, logic_deck.KP_HIGH,
+                                                   logic_deck.KI_HIGH, logic_deck.LOCK_WINDOW,
+                                                   logic_deck.CONTROL]
+    assert [write.data for write in writes[3:6]] == [3000, 700, 7]
+    assert writes[-1].data == logic_deck.START | logic_deck.TRIM_ENABLE | logic_deck.LOW_GEAR
+
+
+@pytest.mark.parametrize("extra", [{"gains": {logic_deck.STATUS: 5}},
+                                   {"gains": {logic_deck.KP_LOW: 0x10000}},
+                                   {"lock_window": 0}])
+def test_preset_bad_gain_or_window_fails(extra):
+    with pytest.raises(ValueError):
+        logic_deck.preset_writes(3, band=5, ratio=0, integrator=100.0, **extra)
 
 
 @pytest.mark.parametrize("band, ratio", [(16, 2), (-1, 2), (8, 4)])
@@ -94,7 +114,7 @@ def test_integrator_word_is_eight_dot_eight():
     [Write(1, logic_deck.BAND, 3)],                                  # inside the reset
     [Write(3, logic_deck.BAND, 3), Write(3, logic_deck.RATIO, 1)],   # same cycle
     [Write(3, logic_deck.STATUS, 1)],                                # read only
-    [Write(3, logic_deck.SHIFT, 0x10000)],                           # too wide
+    [Write(3, logic_deck.TRIM_SPAN, 0x10000)],                       # too wide
 ])
 def test_bad_writes_fail(writes):
     with pytest.raises(ValueError):
@@ -118,7 +138,7 @@ def test_wrapper_bit_order_matches_the_deck():
             continue
         for bit in range(int(high), int(low) - 1, -1):
             order[(vector, bit)] = f"{port}[{bit - int(low)}]"
-    inputs = [order[("inputs", bit)] for bit in range(31, -1, -1)]
+    inputs = [order[("inputs", bit)] for bit in range(33, -1, -1)]
     outputs = [order[("outputs", bit)] for bit in range(27, -1, -1)]
     assert tuple(inputs) == logic_deck.INPUT_BITS
     assert tuple(outputs) == logic_deck.OUTPUT_BITS
@@ -129,11 +149,12 @@ def test_deck_connects_every_line(tmp_path, library):
                                  include_cells=False)
     assert (tmp_path / "logic_registers.txt").is_file()
 
-    # d_cosim lists 32 inputs and 28 outputs, top bit first
+    # d_cosim lists 34 inputs and 28 outputs, top bit first
     core = re.search(r"^alogic_core \[([^\]]*)\] \[([^\]]*)\]", text, re.M)
     inputs, outputs = core.group(1).split(), core.group(2).split()
-    assert len(inputs) == 32 and len(outputs) == 28
-    assert inputs[0] == "logic_ref_clk" and inputs[2] == "logic_rst_n" and inputs[-1] == "logic_code0"
+    assert len(inputs) == 34 and len(outputs) == 28
+    assert inputs[0] == "logic_ref_clk" and inputs[2] == "logic_rst_n"
+    assert inputs[-10] == "logic_q8" and inputs[-2] == "logic_q0" and inputs[-1] == "logic_done"
     assert outputs[0] == "logic_band_therm14" and outputs[15] == "logic_dac7"
 
     # every analog line has its kit cell, none of them twice
@@ -141,7 +162,13 @@ def test_deck_connects_every_line(tmp_path, library):
     loads = re.findall(r"^xlogic_load\d+ \S+ (\S+) vdd vss sg13g2_inv_1$", text, re.M)
     assert sorted(drivers) == sorted([f"b{unit}" for unit in range(15)]
                                      + [f"d{bit}" for bit in range(8)] + ["m1", "m0", "div_rst"])
-    assert sorted(loads) == sorted(["ref", "div"] + [f"code{bit}" for bit in range(8)])
+    assert sorted(loads) == sorted(["ref", "div", "done"] + [f"q{bit}" for bit in range(9)])
+
+    # the TDC's sign compare reaches the logic's q[8]
+    bridge_in = re.search(r"^alogic_in \[([^\]]*)\] \[([^\]]*)\]", text, re.M)
+    analog_in, digital_in = bridge_in.group(1).split(), bridge_in.group(2).split()
+    assert digital_in[analog_in.index("q8")] == "logic_q8"
+    assert digital_in[analog_in.index("done")] == "logic_done"
 
     # the DAC line of bit 7 is driven from the logic's dac[7]
     bridge = re.search(r"^alogic_out \[([^\]]*)\] \[([^\]]*)\]", text, re.M)
@@ -174,5 +201,11 @@ def test_missing_library_fails(tmp_path):
 
 def test_wrong_line_count_fails(tmp_path, library):
     nodes = logic_deck.Nodes(dac=("d7", "d6", "d5"))
+    with pytest.raises(ValueError):
+        logic_deck.logic_deck(tmp_path, library=library, nodes=nodes, include_cells=False)
+
+
+def test_eight_decision_lines_fail(tmp_path, library):
+    nodes = logic_deck.Nodes(code=tuple(f"code{bit}" for bit in range(7, -1, -1)))
     with pytest.raises(ValueError):
         logic_deck.logic_deck(tmp_path, library=library, nodes=nodes, include_cells=False)
