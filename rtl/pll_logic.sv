@@ -48,20 +48,21 @@ module pll_logic (
     // Loop targets: alpha is the proportional and beta the integral phase correction a
     // cycle for a unit error, with the two-cycle delay of this filter.
     //   low gear  alpha 0.125, beta alpha/128: 4.2 MHz, 0.5 dB of peaking
-    //   high gear alpha 0.18, beta alpha/64: 7.9 MHz, 0.7 dB, and under 3 dB for a loop
-    //             gain 0.5 to 1.5 of its estimate
+    //   high gear alpha 0.18, beta alpha/32: 8.2 MHz, 1.4 dB, and under 3 dB for a loop
+    //             gain 0.5 to 1.5 times its estimate; its integral pulls a frequency
+    //             error in with a time constant of 32 cycles
     localparam logic [31:0] KP_LOW_TARGET  = 32'd2097152;   // 0.125 * 2^16 * 256
     localparam logic [31:0] KI_LOW_TARGET  = 32'd262144;    // 0.125/128 * 2^20 * 256
     // The high gear is scaled from the counts before the TDC step is known, so it takes
     // the target step of 4 ps: G = 2 * 8 ns / 4 ps * dc / (128 * dcode) = 31.25 dc/dcode.
     localparam logic [31:0] KP_HIGH_TARGET = 32'd377487;    // 0.18 * 2^16 / 31.25 * 2^10
-    localparam logic [31:0] KI_HIGH_TARGET = 32'd94372;     // 0.18/64 * 2^20 / 31.25 * 2^10
+    localparam logic [31:0] KI_HIGH_TARGET = 32'd188744;    // 0.18/32 * 2^20 / 31.25 * 2^10
 
     // Reset gains for the preset path, at the target blocks (0.08% a code, 4 ps step, G 3.2)
     localparam logic [15:0] KP_LOW_RESET      = 16'd2560;
     localparam logic [15:0] KI_LOW_RESET      = 16'd320;
     localparam logic [15:0] KP_HIGH_RESET     = 16'd3686;
-    localparam logic [15:0] KI_HIGH_RESET     = 16'd922;
+    localparam logic [15:0] KI_HIGH_RESET     = 16'd1843;
     localparam logic [7:0]  LOCK_WINDOW_RESET = 8'd5;      // 10 ps at the 4 ps step
     localparam logic [7:0]  TRIM_SPAN_RESET   = 8'd20;     // 40 ps at the 4 ps step
     localparam logic [3:0]  BAND_RESET        = 4'd8;
@@ -180,12 +181,12 @@ module pll_logic (
     logic [7:0]       gain_codes;
     logic [9:0]       gain_counts;
     logic [15:0]      trim_gain;
-    logic [7:0]       held_code;
     logic [1:0]       trim_step;
     logic [4:0]       trim_time;
     logic [2:0]       calc_step;
     logic [15:0]      slope_fall;                 // magnitude, 8.8 half steps a cycle
     logic [6:0]       in_window;
+    logic signed [14:0] window_sum;               // error summed over the cycles in window
     logic [4:0]       saturated_count;
     logic [5:0]       frame_count;
     logic [6:0]       frame_outside;
@@ -298,9 +299,10 @@ module pll_logic (
     assign ramp_x[0]  = 4'(trim_time - 5'd6);
     assign ramp_x[1]  = 4'(trim_time - 5'd14);
 
-    logic fit_good;
+    logic fit_good, fit_fine;
     assign fit_good = fit_points[0] >= 4'd3 && fit_points[1] >= 4'd3
                    && fit_cxy[0] < 0 && fit_cxy[1] > 0;
+    assign fit_fine = fit_good && fit_points[0] >= 4'd5 && fit_points[1] >= 4'd5;
 
     // PI FILTER
     localparam int SUM = WORD + 8;
@@ -329,10 +331,7 @@ module pll_logic (
     endfunction
 
     logic signed [SUM-1:0] integrator_sum, output_sum;
-    logic [WORD-1:0]       integrator_next;
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic [WORD-1:0]       filter_word;     // the modulator takes eight fraction bits
-    /* verilator lint_on UNUSEDSIGNAL */
+    logic [WORD-1:0]       integrator_next, filter_word;
 
     assign integrator_sum  = $signed({{(SUM-WORD){1'b0}}, integrator}) + SUM'(integral);
     assign integrator_next = clamp_word(integrator_sum);
@@ -340,14 +339,32 @@ module pll_logic (
                            + (SUM'(proportional) <<< (FRACTION - 16));
     assign filter_word     = clamp_word(output_sum);
 
+    // TRIM STEP WORDS
+    // The ramps step the held integrator, fraction and all, and the modulator keeps
+    // dithering, so the mean of the two steps is exactly the frequency that was held.
+    logic [WORD:0]   trim_step_word, trim_low_sum, trim_high_sum;
+    logic [WORD-1:0] trim_low, trim_high;
+    logic            trim_rising;
+    assign trim_step_word = (WORD+1)'(trim_step) << FRACTION;
+    assign trim_low_sum   = {1'b0, integrator} - trim_step_word;
+    assign trim_high_sum  = {1'b0, integrator} + trim_step_word;
+    assign trim_low       = trim_low_sum[WORD] ? '0 : trim_low_sum[WORD-1:0];
+    assign trim_high      = trim_high_sum[WORD] ? '1 : trim_high_sum[WORD-1:0];
+    assign trim_rising    = !(trim_time < 5'd4 || (trim_time >= 5'd12 && trim_time < 5'd20));
+
     // DAC MODULATOR
     // First-order error feedback on the top eight fraction bits: the remainder is added
     // back next cycle, so the DAC LSB toggles at the reference rate with the right mean.
     logic [8:0] dither_sum, dac_sum;
     logic [7:0] dac_filter;
 
-    assign dither_sum = {1'b0, filter_word[FRACTION-1 -: 8]} + {1'b0, residue};
-    assign dac_sum    = {1'b0, filter_word[WORD-1:FRACTION]} + {8'd0, dither_sum[8]};
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [WORD-1:0] modulator_word;     // the modulator takes eight fraction bits
+    /* verilator lint_on UNUSEDSIGNAL */
+    assign modulator_word = state != S_TRIM ? filter_word : trim_rising ? trim_high : trim_low;
+
+    assign dither_sum = {1'b0, modulator_word[FRACTION-1 -: 8]} + {1'b0, residue};
+    assign dac_sum    = {1'b0, modulator_word[WORD-1:FRACTION]} + {8'd0, dither_sum[8]};
     assign dac_filter = dac_sum[8] ? 8'hFF : dac_sum[7:0];
 
     // SECANT CHOICE
@@ -373,17 +390,16 @@ module pll_logic (
         return {5'd0, 10'(count_b - count_a), 1'b0};
     endfunction
 
-    // TRIM STEP CODES
-    logic [8:0] trim_low_sum, trim_high_sum;
-    logic [7:0] trim_low, trim_high;
-    assign trim_low_sum  = 9'(held_code) - 9'(trim_step);
-    assign trim_high_sum = 9'(held_code) + 9'(trim_step);
-    assign trim_low      = trim_low_sum[8] ? 8'd0 : trim_low_sum[7:0];
-    assign trim_high     = trim_high_sum[8] ? 8'hFF : trim_high_sum[7:0];
+    // The acquisition hands over to the trim inside twice the lock window, because the
+    // trim's two opposite ramps cancel the frequency error left at that point.
+    logic near_zero;
+    assign near_zero = state == S_ACQUIRE ? {1'b0, error_size} <= {2'b00, lock_window, 1'b0}
+                                       : error_size <= ERROR_W'(lock_window);
 
-    logic [7:0] rounded_code;
-    assign rounded_code = integrator[WORD-1:FRACTION]
-                        + 8'(integrator[FRACTION-1] && integrator[WORD-1:FRACTION] != 8'hFF);
+    logic [15:0] window_sum_size;
+    logic        acquired_mean;
+    assign window_sum_size = window_sum < 0 ? 16'(-window_sum) : 16'(window_sum);
+    assign acquired_mean   = window_sum_size + 16'(error_size) <= {5'd0, lock_window, 3'd0};
 
     // REGISTER WRITES
     logic write_control, write_ratio, start, calibrate;
@@ -430,12 +446,12 @@ module pll_logic (
             gain_codes         <= '0;
             gain_counts        <= '0;
             trim_gain          <= '0;
-            held_code          <= '0;
             trim_step          <= 2'd2;
             trim_time          <= '0;
             calc_step          <= '0;
             slope_fall         <= '0;
             in_window          <= '0;
+            window_sum         <= '0;
             saturated_count    <= '0;
             frame_count        <= '0;
             frame_outside      <= '0;
@@ -613,8 +629,9 @@ module pll_logic (
                     dac     <= integrator[WORD-1:FRACTION];
                     div_rst <= 1'b1;
                     if (timer == 0) begin
-                        div_rst <= 1'b0;
-                        state   <= S_SKIP;
+                        div_rst      <= 1'b0;
+                        trim_retried <= 1'b0;
+                        state        <= S_SKIP;
                         timer   <= 9'(SKIP_CYCLES - 1);
                     end else begin
                         timer <= timer - 9'd1;
@@ -636,7 +653,8 @@ module pll_logic (
                     integrator <= integrator_next;
                     residue    <= dither_sum[7:0];
                     dac        <= dac_filter;
-                    in_window  <= error_size <= ERROR_W'(lock_window) ? in_window + 7'd1 : '0;
+                    in_window  <= near_zero ? in_window + 7'd1 : '0;
+                    window_sum <= near_zero ? window_sum + 15'(error) : '0;
                     timer      <= timer - 9'd1;
 
                     if (timer == 0) begin
@@ -654,19 +672,20 @@ module pll_logic (
                             timer           <= 9'(RESTART_CYCLES - 1);
                             div_rst         <= 1'b1;
                         end
-                    end else if (error_size <= ERROR_W'(lock_window)) begin
+                    end else if (near_zero) begin
+                        // The trim also needs a settled integrator, which shows as a mean
+                        // error within half the lock window; until then the window restarts.
                         if (state == S_ACQUIRE && in_window == 7'(ACQUIRE_CYCLES - 1)) begin
-                            in_window <= '0;
-                            if (calibrated || trim_enable) begin
-                                state        <= S_TRIM;
-                                trim_time    <= '0;
-                                trim_step    <= 2'd2;
-                                trim_retried <= 1'b0;
-                                held_code    <= rounded_code;
-                            end else begin
+                            in_window  <= '0;
+                            window_sum <= '0;
+                            if (!(calibrated || trim_enable)) begin
                                 state <= S_TRACK;
                                 gear  <= 1'b0;
                                 timer <= 9'(TIMEOUT_CYCLES - 1);
+                            end else if (acquired_mean) begin
+                                state     <= S_TRIM;
+                                trim_time <= '0;
+                                trim_step <= trim_retried ? 2'd1 : 2'd2;
                             end
                         end
                         if (state == S_TRACK && in_window == 7'(LOCK_CYCLES - 1)) begin
@@ -710,15 +729,13 @@ module pll_logic (
                     end
                 end
 
-                // Gain trim: the filter output is held and the DAC steps to the held code
+                // Gain trim: both filter paths are held and the DAC steps to the held code
                 // minus, plus, minus and plus the trim step for 4, 8, 8 and 4 cycles, so
                 // both fitted ramps run through the phase that the loop held.
                 S_TRIM: begin
                     trim_time <= trim_time + 5'd1;
-                    if (trim_time < 5'd4 || (trim_time >= 5'd12 && trim_time < 5'd20))
-                        dac <= trim_low;
-                    else
-                        dac <= trim_high;
+                    residue   <= dither_sum[7:0];
+                    dac       <= dac_filter;
 
                     for (int r = 0; r < 2; r++) begin
                         if (trim_time == (r == 0 ? 5'd6 : 5'd14)) begin
@@ -757,19 +774,18 @@ module pll_logic (
                             3'd0: begin
                                 divide_numerator   <= 32'(fit_cxy_size[0]) << 8;
                                 divide_denominator <= 16'(fit_cxx[0]);
-                                if (!fit_good) begin
+                                // A ramp with few points inside the span is taken again at
+                                // half the step after a fresh acquisition, once.
+                                if (!fit_fine && !trim_retried) begin
                                     divide_start <= 1'b0;
-                                    if (!trim_retried && trim_step == 2'd2) begin
-                                        // too few points inside the span: one retry at
-                                        // half the step before calling it a failure
-                                        trim_retried <= 1'b1;
-                                        trim_step    <= 2'd1;
-                                        trim_time    <= '0;
-                                        held_code    <= rounded_code;
-                                        state        <= S_TRIM;
-                                    end else begin
-                                        state <= S_FAIL;
-                                    end
+                                    trim_retried <= 1'b1;
+                                    state        <= S_ACQUIRE;
+                                    in_window    <= '0;
+                                    window_sum   <= '0;
+                                    timer        <= 9'(TIMEOUT_CYCLES - 1);
+                                end else if (!fit_good) begin
+                                    divide_start <= 1'b0;
+                                    state        <= S_FAIL;
                                 end
                             end
                             3'd1: begin
@@ -797,7 +813,8 @@ module pll_logic (
                             end
                             3'd4: begin
                                 ki_low             <= divide_result;
-                                divide_numerator   <= (32'(trim_gain) * 32'(gain_codes)) >> 4;
+                                divide_numerator   <= ((32'(trim_gain) * 32'(gain_codes)) >> 4)
+                                                    + 32'(WINDOW_DIVISOR / 2) * 32'(gain_counts);
                                 divide_denominator <= WINDOW_DIVISOR * 16'(gain_counts);
                                 if (!calibrated)
                                     divide_start <= 1'b0;

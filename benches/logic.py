@@ -1,0 +1,368 @@
+#!/usr/bin/env python3
+import concurrent.futures
+import dataclasses
+import os
+import pathlib
+import resource
+import sys
+import time
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from pheasant import blocks as model  # noqa: E402
+from pheasant import logic_deck, logic_sim  # noqa: E402
+
+ROOT = model.ROOT
+BLOCK_FILE = ROOT / "tests/cases/logic_blocks.toml"
+WORKERS = 2
+RATIOS = (0, 1, 2, 3)                 # N = 16, 18, 20, 22
+COLD_SETS = ("typ", "slow", "fast", "target_typ", "target_slow", "target_fast", "target_narrow")
+LOCK_LIMIT_CYCLES = 1875              # 15 us
+SETTLED_PS = 20.0
+BANDWIDTH_MHZ = (3.0, 6.0)
+PEAKING_DB = 1.5
+HIGH_PEAKING_DB = 3.0
+TRIM_TOLERANCE = 0.10
+LOCK_WINDOW_PS = 10.0
+GAIN_COUNT_TOLERANCE = 0.10           # oscillator gain from the counts
+DISTURB_CYCLE = 1400
+
+
+def ratio_n(ratio):
+    return 2 * (8 + ratio)
+
+
+# CASES
+
+@dataclasses.dataclass
+class Case:
+    name: str
+    blocks: model.Blocks
+    ratio: int
+    case: dict
+    checks: tuple                     # names of the check functions below
+    test: str = "closed_loop"
+
+
+def cold_case(name, blocks, ratio, checks, cycles=2400, after_lock=80, **extra):
+    case = {"blocks": logic_sim.blocks_to_dict(blocks), "ratio": ratio, "cycles": cycles,
+            "writes": [logic_sim.ratio_write(3, ratio)], "stop_after_lock": after_lock,
+            "stop_on_fail": True}
+    case.update(extra)
+    return Case(name, blocks, ratio, case, checks)
+
+
+def preset_case(name, blocks, ratio, checks, cycles=800, **extra):
+    band, code = preset_point(blocks, ratio)
+    writes = logic_deck.preset_writes(3, band=band, ratio=ratio, integrator=code)
+    case = {"blocks": logic_sim.blocks_to_dict(blocks), "ratio": ratio, "cycles": cycles,
+            "writes": [[write.cycle, write.address, write.data] for write in writes],
+            "stop_after_lock": 16, "stop_on_fail": True}
+    case.update(extra)
+    return Case(name, blocks, ratio, case, checks)
+
+
+def preset_point(blocks, ratio):
+    """The band whose code for the target lies nearest mid-code, and that code."""
+    target = ratio_n(ratio) * model.REF_HZ
+    choices = [(abs(code - 128), band, code) for band in range(model.BANDS)
+               if (code := blocks.dco.code_for(band, target)) is not None]
+    if not choices:
+        raise ValueError(f"no band of {blocks.name} reaches {target / 1e9:.3f} GHz")
+    _, band, code = min(choices)
+    return band, code
+
+
+def with_dco(blocks, name, **changes):
+    return dataclasses.replace(blocks, name=name, dco=dataclasses.replace(blocks.dco, **changes))
+
+
+def with_tdc(blocks, name, **changes):
+    return dataclasses.replace(blocks, name=name, tdc=dataclasses.replace(blocks.tdc, **changes))
+
+
+def boundary_blocks(blocks, ratio, offset_counts):
+    """Blocks whose band 8 at mid-code sits offset_counts of a 64-cycle window off the target."""
+    target = ratio_n(ratio) * model.REF_HZ
+    f_mid = target * (1 + offset_counts / 64) / blocks.dco.band_ratio ** 8
+    return with_dco(blocks, f"{blocks.name}_boundary", f_mid_hz=f_mid)
+
+
+def cases(sets):
+    found = []
+    cold_checks = ("locked", "lock_time", "no_cal_fail", "no_false_retry", "settled",
+                   "trim_gain", "trim_loop", "high_gear", "lock_window")
+    for name in COLD_SETS:
+        for ratio in RATIOS:
+            found.append(cold_case(f"cold_{name}_n{ratio_n(ratio)}", sets[name], ratio, cold_checks))
+
+    typ = sets["target_typ"]
+
+    # no band reaches the target: a ring too slow for N = 22, and bands with gaps
+    slow_ring = with_dco(typ, "slow_ring", f_mid_hz=typ.dco.f_mid_hz * 0.45)
+    found.append(cold_case("unreachable_top", slow_ring, 3, ("cal_fail", "never_locked")))
+    gapped = with_dco(typ, "gapped", band_ratio=1.30, gain=0.0003)
+    gap_target = 0.5 * (gapped.dco.frequency(5, 255) + gapped.dco.frequency(6, 0))
+    gapped = with_dco(gapped, "gapped", f_mid_hz=gapped.dco.f_mid_hz * 2.5e9 / gap_target)
+    found.append(cold_case("band_gap", gapped, 2, ("cal_fail", "never_locked")))
+
+    # disturbances after lock: drift that rails the DAC, a frequency jump, a ratio write
+    disturbed = ("locked", "no_cal_fail", "lost_lock", "relocked")
+    found.append(cold_case("drift_rails_dac", typ, 2, disturbed + ("dac_railed",), cycles=5200, after_lock=None,
+                           scale_points=[[DISTURB_CYCLE, 1.0], [DISTURB_CYCLE + 400, 0.85]],
+                           stop_on_fail=True, stop_after_relock=80))
+    found.append(cold_case("frequency_jump", typ, 2, disturbed, cycles=4000, after_lock=None,
+                           scale_points=[[DISTURB_CYCLE, 1.0], [DISTURB_CYCLE + 1, 1.05]],
+                           stop_after_relock=80))
+    found.append(cold_case("ratio_write", typ, 2, disturbed + ("new_ratio",), cycles=4000, after_lock=None,
+                           writes=[logic_sim.ratio_write(3, 2), logic_sim.ratio_write(DISTURB_CYCLE, 3)],
+                           stop_after_relock=80))
+
+    # trim over oscillator gain and TDC step
+    for gain in (0.5, 1.0, 2.0):
+        for step in (2.0, 4.0, 6.0):
+            blocks = with_tdc(with_dco(typ, "", gain=typ.dco.gain * gain), f"trim_g{gain:g}_s{step:g}",
+                              step_ps=step, range_ps=137 * step)
+            found.append(cold_case(f"trim_gain{gain:g}x_step{step:g}ps", blocks, 2,
+                                   ("locked", "no_cal_fail", "trim_gain", "trim_loop")))
+
+    # a count one off at a band boundary, either way
+    for direction, offset in ((1, -0.4), (-1, 0.4)):
+        blocks = boundary_blocks(typ, 2, offset)
+        found.append(cold_case(f"boundary_count_{'plus' if direction > 0 else 'minus'}", blocks, 2,
+                               ("locked", "lock_time", "no_cal_fail", "slip_applied"),
+                               count_slips=[[direction, 1.0 / 64]]))
+
+    # an unresolved code with a large lag: the first corrections must raise the code
+    late = dataclasses.replace(typ, name="late_divider", divider_latency_ps=3000.0)
+    found.append(preset_case("unresolved_late", late, 2, ("raises_code_while_unresolved", "locked"),
+                             cycles=900))
+
+    # the trim fits the vernier range only, with a coarse range half as steep
+    coarse = with_tdc(with_dco(typ, "", gain=typ.dco.gain * 2), "coarse_slope", coarse_slope=0.5)
+    found.append(cold_case("trim_vernier_only", coarse, 2, ("locked", "no_cal_fail", "trim_gain")))
+    return found
+
+
+# CHECKS
+# Each takes the case and its logic_sim.Outcome and returns (passed, detail).
+
+def true_gain(case, result):
+    band, code = result.registers[logic_deck.BAND], result.code
+    return model.loop_gain(case.blocks.dco, case.blocks.tdc, band, code)
+
+
+def check_locked(case, result):
+    return result.lock_cycle is not None, f"lock at cycle {result.lock_cycle}"
+
+
+def check_lock_time(case, result):
+    cycle = result.lock_cycle
+    return cycle is not None and cycle <= LOCK_LIMIT_CYCLES, \
+        f"{'none' if cycle is None else f'{cycle * model.REF_PS * 1e-6:.2f} us'}"
+
+
+def check_no_cal_fail(case, result):
+    return result.cal_fail_cycle is None, f"cal_fail at {result.cal_fail_cycle}"
+
+
+def check_cal_fail(case, result):
+    return result.cal_fail_cycle is not None, f"cal_fail at {result.cal_fail_cycle}"
+
+
+def check_never_locked(case, result):
+    return result.lock_cycle is None, f"lock at {result.lock_cycle}"
+
+
+def retry_band(trace):
+    """Band searched first and whether the sequence moved to another band for its end codes."""
+    states = trace["state"]
+    end_low = logic_deck.STATES.index("end_low")
+    first = next((cycle for cycle, state in enumerate(states) if state == end_low), None)
+    if first is None:
+        return None, False
+    band = trace["band"][first]
+    moved = any(state == end_low and trace["band"][cycle] != band
+                for cycle, state in enumerate(states[first:], first))
+    return band, moved
+
+
+def check_no_false_retry(case, result):
+    band, moved = retry_band(result.trace)
+    if band is None:
+        return False, "no end-code count"
+    target = ratio_n(case.ratio) * model.REF_HZ
+    code = case.blocks.dco.code_for(band, target)
+    inside = code is not None and 8 <= code <= 247
+    return not (moved and inside), f"band {band}, code {code and round(code)}, moved {moved}"
+
+
+def check_settled(case, result):
+    lags = [lag for lag in result.trace["lag_ps"][-64:] if lag is not None]
+    worst = max((abs(lag) for lag in lags), default=None)
+    return worst is not None and len(lags) == 64 and worst <= SETTLED_PS, f"last 64 within {worst and round(worst, 1)} ps"
+
+
+def check_trim_gain(case, result):
+    if result.trim_gain is None:
+        return False, "no trim result"
+    gain = true_gain(case, result)
+    error = result.trim_gain / gain - 1
+    return abs(error) <= TRIM_TOLERANCE, f"G {result.trim_gain:.2f} against {gain:.2f} ({100 * error:+.0f}%)"
+
+
+def check_trim_loop(case, result):
+    gain = true_gain(case, result)
+    bandwidth, peaking = model.trimmed_response(result.kp_low, result.ki_low, gain)
+    mhz = bandwidth and bandwidth / 1e6
+    good = mhz is not None and BANDWIDTH_MHZ[0] <= mhz <= BANDWIDTH_MHZ[1] and peaking < PEAKING_DB
+    return good, f"{mhz and round(mhz, 2)} MHz, {peaking:.2f} dB"
+
+
+def check_high_gear(case, result):
+    gain = true_gain(case, result)
+    _, peaking = model.trimmed_response(result.kp_high, result.ki_high, gain)
+    return peaking < HIGH_PEAKING_DB, f"high gear {peaking:.2f} dB"
+
+
+def check_lock_window(case, result):
+    """10 ps in half steps of the true step, within one half step or the trim's tolerance."""
+    expected = 2 * LOCK_WINDOW_PS / case.blocks.tdc.step_ps
+    slack = max(1.0, (TRIM_TOLERANCE + GAIN_COUNT_TOLERANCE) * expected)
+    window = result.lock_window
+    return abs(window - expected) <= slack, f"{window} half steps for {expected:.1f}"
+
+
+def lock_edges(trace):
+    """Cycles where lock rose and where it fell."""
+    rises, falls = [], []
+    previous = 0
+    for cycle, level in enumerate(trace["lock"]):
+        if level == 1 and previous != 1:
+            rises.append(cycle)
+        if level != 1 and previous == 1:
+            falls.append(cycle)
+        previous = level
+    return rises, falls
+
+
+def check_lost_lock(case, result):
+    rises, falls = lock_edges(result.trace)
+    return bool(falls) and falls[0] >= DISTURB_CYCLE, f"lock fell at {falls}"
+
+
+def check_relocked(case, result):
+    rises, falls = lock_edges(result.trace)
+    good = bool(falls) and any(rise > falls[0] for rise in rises) and result.trace["lock"][-1] == 1
+    return good, f"lock rose at {rises}"
+
+
+def check_new_ratio(case, result):
+    band, code = result.registers[logic_deck.BAND], result.code
+    frequency = case.blocks.dco.frequency(band, code)
+    error = frequency / (22 * model.REF_HZ) - 1
+    return abs(error) < 0.005, f"{frequency / 1e9:.4f} GHz at band {band} code {code}"
+
+
+def check_dac_railed(case, result):
+    codes = result.trace["dac"][DISTURB_CYCLE:]
+    return 255 in codes or 0 in codes, f"codes {min(codes)} to {max(codes)} after the drift began"
+
+
+def check_slip_applied(case, result):
+    return bool(result.slipped), f"slipped at {result.slipped}"
+
+
+def check_raises_code_while_unresolved(case, result):
+    trace = result.trace
+    acquire = logic_deck.STATES.index("acquire")
+    late_ps = 1e3 * (case.blocks.tdc.capture_ns - case.blocks.tdc.resolve_ns)
+    cycles = [cycle for cycle, state in enumerate(trace["state"])
+              if state == acquire and trace["lag_ps"][cycle] is not None and trace["lag_ps"][cycle] > late_ps]
+    if len(cycles) < 2:
+        return False, f"{len(cycles)} unresolved cycles"
+    rise = trace["dac"][cycles[-1] + 3] - trace["dac"][cycles[0]]
+    return rise > 0, f"{len(cycles)} unresolved cycles, code moved {rise:+d}"
+
+
+CHECKS = {name[len("check_"):]: function for name, function in globals().items() if name.startswith("check_")}
+
+
+# RUNS
+
+def run_one(job):
+    case, folder, build_dir = job
+    started = time.time()
+    try:
+        result = logic_sim.run_case(case.case, folder, build_dir, test=case.test)
+        return case.name, result, None, time.time() - started
+    except Exception as problem:          # reported as a failed case
+        return case.name, None, str(problem), time.time() - started
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic/bench")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    workers = max(1, min(WORKERS, int(os.environ.get("PHEASANT_WORKERS", WORKERS))))
+    build_dir = logic_sim.build(folder / "icarus")
+    sets = model.load_blocks(BLOCK_FILE)
+    found = cases(sets)
+
+    jobs = [(case, folder / case.name, build_dir) for case in found]
+    reset_folder = folder / "reset"
+    with concurrent.futures.ProcessPoolExecutor(workers) as pool:
+        reset_future = pool.submit(logic_sim.reset_test, reset_folder, build_dir)
+        outcomes = {name: (result, problem) for name, result, problem, _ in pool.map(run_one, jobs)}
+        try:
+            unknown = reset_future.result()
+            reset_problem = None
+        except Exception as problem:
+            unknown, reset_problem = None, str(problem)
+
+    failures = 0
+    crashed = 0
+    lock_times = {}
+    for case in found:
+        result, problem = outcomes[case.name]
+        if result is None:
+            failures += len(case.checks)
+            crashed += 1
+            print(f"{case.name}: no result, {problem}")
+            continue
+        run = logic_sim.outcome(result)
+        run.slipped = result.get("slipped", [])
+        verdicts = []
+        for check in case.checks:
+            passed, detail = CHECKS[check](case, run)
+            failures += 0 if passed else 1
+            verdicts.append(f"{check} {'ok' if passed else 'FAIL'} ({detail})")
+        if result.get("unknown_outputs"):
+            failures += 1
+            verdicts.append(f"unknown outputs {result['unknown_outputs']}")
+        if case.name.startswith("cold_"):
+            lock_times[case.name] = run.lock_time_us
+        print(f"{case.name}: " + "; ".join(verdicts))
+
+    print("lock times (us):")
+    for name, value in lock_times.items():
+        print(f"  {name}: {'none' if value is None else f'{value:.2f}'}")
+
+    if unknown is None:
+        print(f"reset test: no result, {reset_problem}")
+        reset_unknowns = 1
+        crashed += 1
+    else:
+        reset_unknowns = len(unknown)
+        for cycle, name, bit, level in unknown[:10]:
+            print(f"reset test: {name}[{bit}] is {level} at cycle {cycle}")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"failures = {failures}")
+    print(f"reset_unknowns = {reset_unknowns}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+    return 1 if crashed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,257 @@
+"""The loop's blocks as the model sees them: DCO, divider and TDC, and the loop equations.
+
+Every time is in picoseconds and every frequency in hertz unless a name says otherwise.
+Phase error is positive when the divider edge lags the reference edge, which is when
+the TDC's sign compare reads 1 and the logic raises the DAC code.
+"""
+
+import dataclasses
+import math
+import pathlib
+import re
+import tomllib
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+WEIGHTS_FILE = ROOT / "rtl/tdc_weights.svh"
+REF_HZ = 125e6
+REF_PS = 1e12 / REF_HZ
+CODES = 256
+BANDS = 16
+
+# Fixed point of the logic's gains (rtl/pll_logic.sv)
+KP_SCALE = 2.0 ** -16          # DAC codes per half step for one unit of KP
+KI_SCALE = 2.0 ** -20
+TRIM_SCALE = 2.0 ** -8         # G register, half steps a cycle for one DAC code
+LOOP_DELAY = 3                 # cycles from an edge to the first period its correction moves
+
+
+def read_tdc_weights(path=WEIGHTS_FILE):
+    """TDC_WEIGHT of the RTL's header, q[0] first, in half steps of the finest stage."""
+    text = pathlib.Path(path).read_text()
+    count = re.search(r"TDC_COMPARES\s*=\s*(\d+)\s*;", text)
+    weights = re.search(r"TDC_WEIGHT\s*\[\s*TDC_COMPARES\s*\]\s*=\s*'\{([^}]*)\}", text)
+    if not count or not weights:
+        raise ValueError(f"{path}: no TDC_COMPARES or TDC_WEIGHT")
+    values = tuple(int(value) for value in weights.group(1).split(","))
+    if len(values) != int(count.group(1)) or min(values) <= 0:
+        raise ValueError(f"{path}: {len(values)} weights for {count.group(1)} compares")
+    return values
+
+
+# DCO
+
+@dataclasses.dataclass(frozen=True)
+class Dco:
+    """Ring frequency by band and DAC code.
+
+    Each band is a fixed ratio above the one below it at mid-code. Along the DAC the
+    log-frequency gain a code is `gain` at mid-code and `gain_low_end`, `gain_high_end`
+    times that at codes 0 and 255, on a parabola between.
+    """
+    f_mid_hz: float                  # band 0, code 128
+    band_ratio: float
+    gain: float                      # fractional frequency a code at mid-code
+    gain_low_end: float = 0.5
+    gain_high_end: float = 1.4
+    scale: float = 1.0               # drift or jump applied by a bench
+
+    def code_offset(self, code):
+        x = (np.asarray(code, dtype=float) - 128.0) / 128.0
+        slope = 0.5 * (self.gain_high_end - self.gain_low_end)
+        bend = 0.5 * (self.gain_high_end + self.gain_low_end) - 1.0
+        return self.gain * 128.0 * (x + slope * x ** 2 / 2 + bend * x ** 3 / 3)
+
+    def frequency(self, band, code):
+        if not 0 <= band < BANDS:
+            raise ValueError(f"band {band} is outside 0 to 15")
+        return self.scale * self.f_mid_hz * self.band_ratio ** band * np.exp(self.code_offset(code))
+
+    def local_gain(self, band, code):
+        """Fractional frequency change a code at this code."""
+        x = (float(code) - 128.0) / 128.0
+        slope = 0.5 * (self.gain_high_end - self.gain_low_end)
+        bend = 0.5 * (self.gain_high_end + self.gain_low_end) - 1.0
+        return self.gain * (1 + slope * x + bend * x ** 2)
+
+    def fine_range(self):
+        return float(np.exp(self.code_offset(255) - self.code_offset(0)) - 1)
+
+    def code_for(self, band, hz):
+        """Fractional DAC code that gives hz in this band, or None outside it."""
+        codes = np.linspace(0, 255, 2041)
+        curve = self.frequency(band, codes)
+        if not curve[0] <= hz <= curve[-1]:
+            return None
+        return float(np.interp(hz, curve, codes))
+
+    def with_scale(self, scale):
+        return dataclasses.replace(self, scale=scale)
+
+    @classmethod
+    def from_range(cls, f_low_hz, f_high_hz, fine_range, gain_low_end=0.5, gain_high_end=1.4):
+        """From a dco bench's lowest and highest frequency and its fine range."""
+        unit = cls(1.0, 1.0, 1.0, gain_low_end, gain_high_end)
+        span = unit.code_offset(255) - unit.code_offset(0)
+        gain = math.log(1 + fine_range) / span
+        shape = cls(1.0, 1.0, gain, gain_low_end, gain_high_end)
+        ratio = (f_high_hz / f_low_hz / (1 + fine_range)) ** (1 / 15)
+        f_mid = f_low_hz / float(np.exp(shape.code_offset(0)))
+        return cls(f_mid, ratio, gain, gain_low_end, gain_high_end)
+
+
+# TDC
+
+@dataclasses.dataclass(frozen=True)
+class Tdc:
+    """Semi-vernier binary-search TDC seen through its decisions.
+
+    The lag is first mapped through the transfer (vernier slope inside plus or minus
+    vernier_ps, coarse_slope times that beyond, flat beyond range_ps), then resolved by
+    a binary search with the nominal weights, so the logic's sum reads the lag in half
+    steps. A compare that has not resolved by the capture reads 0; with a lag beyond
+    the capture time less resolve_ns only the sign compare is resolved and done is low.
+    """
+    step_ps: float
+    range_ps: float
+    resolve_ns: float
+    vernier_ps: float = 40.0
+    coarse_slope: float = 1.0
+    weights: tuple = dataclasses.field(default_factory=read_tdc_weights)
+    capture_ns: float = 4.0
+    sign_resolve_ns: float = 0.3
+
+    def transfer_ps(self, lag_ps):
+        size = abs(lag_ps)
+        if size > self.vernier_ps:
+            size = self.vernier_ps + (size - self.vernier_ps) * self.coarse_slope
+        return math.copysign(min(size, self.range_ps), lag_ps)
+
+    def decisions(self, lag_ps):
+        """(q, done) for a divider edge lag_ps after the reference edge; q[k] is compare k.
+
+        lag_ps of None means no divider edge near this reference edge.
+        """
+        count = len(self.weights)
+        if lag_ps is None:
+            return (0,) * count, 0
+        late_ps = 1e3 * (self.capture_ns - self.resolve_ns)
+        if lag_ps > 1e3 * (self.capture_ns - self.sign_resolve_ns):
+            return (0,) * count, 0
+        residue = 2.0 * self.transfer_ps(lag_ps) / self.step_ps
+        q = [0] * count
+        for k in range(count - 1, -1, -1):
+            q[k] = 1 if residue > 0 else 0
+            residue += -self.weights[k] if q[k] else self.weights[k]
+        if lag_ps > late_ps:
+            return tuple([0] * (count - 1) + [q[-1]]), 0
+        return tuple(q), 1
+
+    def estimate(self, q, done):
+        """The logic's error in half steps, with its done rule."""
+        full = sum(self.weights)
+        if not done:
+            return full if q[-1] else -full
+        return sum(weight if bit else -weight for weight, bit in zip(self.weights, q))
+
+
+# DIVIDER
+
+class Divider:
+    """div2 and the counter: one div edge every N DCO periods after a release."""
+
+    def __init__(self, ratio, latency_ps=150.0):
+        self.ratio = ratio
+        self.latency_ps = latency_ps
+        self.running = False
+        self.time_ps = 0.0
+        self.phase = 0.0             # DCO periods since the release
+
+    def hold(self, time_ps):
+        self.running = False
+        self.time_ps = time_ps
+        self.phase = 0.0
+
+    def release(self, time_ps):
+        self.running = True
+        self.time_ps = time_ps
+        self.phase = 0.0
+
+    def advance(self, until_ps, frequency_hz):
+        """div edge times up to until_ps with the DCO at frequency_hz since the last call."""
+        if not self.running:
+            self.time_ps = until_ps
+            return []
+        cycles_per_ps = frequency_hz * 1e-12
+        end_phase = self.phase + (until_ps - self.time_ps) * cycles_per_ps
+        edges = []
+        next_edge = (math.floor(self.phase / self.ratio) + 1) * self.ratio
+        while next_edge <= end_phase:
+            edges.append(self.time_ps + (next_edge - self.phase) / cycles_per_ps + self.latency_ps)
+            next_edge += self.ratio
+        self.phase = end_phase
+        self.time_ps = until_ps
+        return edges
+
+
+# BLOCK SETS
+
+@dataclasses.dataclass(frozen=True)
+class Blocks:
+    name: str
+    dco: Dco
+    tdc: Tdc
+    divider_latency_ps: float = 150.0
+    note: str = ""
+
+
+def load_blocks(path):
+    """Block sets of a TOML file, by name; each table has dco, tdc and an optional note."""
+    data = tomllib.loads(pathlib.Path(path).read_text())
+    sets = {}
+    for name, table in data.items():
+        try:
+            dco_table = dict(table["dco"])
+            tdc_table = dict(table["tdc"])
+        except (KeyError, TypeError) as missing:
+            raise ValueError(f"{path}: block set {name} lacks {missing}") from None
+        if "f_low_ghz" in dco_table:
+            dco = Dco.from_range(dco_table.pop("f_low_ghz") * 1e9, dco_table.pop("f_high_ghz") * 1e9,
+                                 dco_table.pop("fine_range"), **dco_table)
+        else:
+            dco = Dco(f_mid_hz=dco_table.pop("f_mid_ghz") * 1e9, **dco_table)
+        tdc = Tdc(**tdc_table)
+        sets[name] = Blocks(name, dco, tdc, table.get("divider_latency_ps", 150.0), table.get("note", ""))
+    return sets
+
+
+# LOOP EQUATIONS
+
+def loop_gain(dco, tdc, band, code):
+    """G: half steps of phase a reference cycle for one DAC code at this code."""
+    return 2.0 * REF_PS * dco.local_gain(band, code) / tdc.step_ps
+
+
+def loop_response(alpha, beta, delay=LOOP_DELAY, ref_hz=REF_HZ, points=4000):
+    """-3 dB bandwidth (Hz) and peaking (dB) of the closed loop's jitter transfer.
+
+    alpha and beta are the proportional and integral phase corrections a cycle for a
+    unit error, delay the cycles from an edge to the first period that its correction
+    moves. A bandwidth of None means the response never falls 3 dB below DC.
+    """
+    if alpha <= 0 or beta < 0:
+        raise ValueError("loop gains must be positive")
+    f = np.logspace(3, np.log10(0.499 * ref_hz), points)
+    inverse = np.exp(-2j * np.pi * f / ref_hz)
+    open_loop = (alpha + beta / (1 - inverse)) * inverse ** delay / (1 - inverse)
+    closed = np.abs(open_loop / (1 + open_loop))
+    db = 20 * np.log10(closed)
+    below = np.nonzero(db < -3.0)[0]
+    bandwidth = float(f[below[0]]) if below.size else None
+    return bandwidth, float(db.max())
+
+
+def trimmed_response(kp, ki, gain):
+    """Bandwidth and peaking for the logic's KP, KI registers at a true loop gain G."""
+    return loop_response(kp * KP_SCALE * gain, ki * KI_SCALE * gain)
