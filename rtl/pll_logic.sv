@@ -69,8 +69,9 @@ module pll_logic (
     localparam logic [1:0]  RATIO_RESET       = 2'd2;      // N = 20
     localparam logic [15:0] INTEGRATOR_RESET  = 16'h8000;
 
-    // Lock window of 10 ps: half steps = G * dcode / (1600 * dc) for a 8 ns reference.
-    localparam logic [15:0] WINDOW_DIVISOR = 16'd100;
+    // Lock window of 10 ps: half steps = G * dcode / (1600 * dc) for a 8 ns reference,
+    // with dcode / dc the gain ratio in 6.10.
+    localparam logic [15:0] WINDOW_DIVISOR = 16'd1600;
 
     // TRIM GAIN LIMITS (8.8)
     localparam logic [15:0] TRIM_G_MIN = 16'd128;          // 0.5 half steps a cycle a code
@@ -178,8 +179,7 @@ module pll_logic (
     logic             measuring, counting;
     logic [9:0]       count_low, count_high, count_mid, count_last;
     logic [7:0]       code_mid, code_target;
-    logic [7:0]       gain_codes;
-    logic [9:0]       gain_counts;
+    logic [15:0]      gain_ratio;                 // DAC codes a count at the target, 6.10
     logic [15:0]      trim_gain;
     logic [1:0]       trim_step;
     logic [4:0]       trim_time;
@@ -370,14 +370,33 @@ module pll_logic (
     // SECANT CHOICE
     // The interpolated code is corrected on the secant to the end on the target's side.
     logic       target_below_mid;
-    logic [7:0] secant_code_a, secant_code_b, secant_span;
-    logic [9:0] secant_count_a, secant_count_b;
+    logic [7:0] secant_code_a;
     assign target_below_mid = count_mid >= 10'(END_WINDOW);
     assign secant_code_a    = target_below_mid ? 8'd0 : code_mid;
-    assign secant_code_b    = target_below_mid ? code_mid : 8'd255;
-    assign secant_count_a   = target_below_mid ? count_low : count_mid;
-    assign secant_count_b   = target_below_mid ? count_mid : count_high;
-    assign secant_span      = secant_code_b - secant_code_a;
+
+    // LOCAL GAIN
+    // Three-point derivative of the count at the target code t through codes 0, m and 255:
+    //   dc/dcode * m (255 - m) 255 = 255 A + (B - A) (2t - m)
+    // with A = (cm - c0)(255 - m) and B = (c255 - cm) m.
+    logic signed [10:0] count_rise_low, count_rise_high, target_offset;
+    logic signed [19:0] rise_low, rise_high;
+    logic signed [33:0] local_gain_numerator;
+    logic [23:0]        local_gain_denominator;
+    logic               local_gain_valid;
+
+    assign count_rise_low   = $signed({1'b0, count_mid}) - $signed({1'b0, count_low});
+    assign count_rise_high  = $signed({1'b0, count_high}) - $signed({1'b0, count_mid});
+    assign rise_low         = 20'(count_rise_low) * 20'($signed({1'b0, 8'd255 - code_mid}));
+    assign rise_high        = 20'(count_rise_high) * 20'($signed({1'b0, code_mid}));
+    assign target_offset    = $signed({2'b00, code_target, 1'b0}) - $signed({3'b000, code_mid});
+    assign local_gain_numerator = 34'(rise_low) * 34'sd255
+                                + 34'(21'(rise_high) - 21'(rise_low)) * 34'(target_offset);
+    assign local_gain_denominator = 24'(16'(code_mid) * 16'(8'd255 - code_mid)) * 24'd255;
+    assign local_gain_valid = local_gain_numerator >= 34'sd256 && local_gain_numerator < (34'sd1 <<< 24);
+
+    function automatic logic [15:0] saturate_gain(input logic [47:0] value);
+        return value > 48'hFFFF ? 16'hFFFF : value[15:0];
+    endfunction
 
     // Code on a chord from its end a, in half counts:
     //   code = a + span * (2 (W - count_a) - 1) / (2 (count_b - count_a))
@@ -443,8 +462,7 @@ module pll_logic (
             count_last         <= '0;
             code_mid           <= '0;
             code_target        <= '0;
-            gain_codes         <= '0;
-            gain_counts        <= '0;
+            gain_ratio         <= '0;
             trim_gain          <= '0;
             trim_step          <= 2'd2;
             trim_time          <= '0;
@@ -558,9 +576,14 @@ module pll_logic (
                     end
                 end
 
+                // The middle count stays clear of the ends so that both secants and the
+                // local gain can be read from it.
                 S_INTERP_DIV: if (divide_ready) begin
-                    code_mid  <= 8'(divide_result);
-                    dac       <= 8'(divide_result);
+                    logic [7:0] middle;
+                    middle = divide_result > 16'd223 ? 8'd223
+                           : divide_result < 16'd32 ? 8'd32 : 8'(divide_result);
+                    code_mid  <= middle;
+                    dac       <= middle;
                     state     <= S_INTERP;
                     measuring <= 1'b1;
                     timer     <= 9'(SETTLE_CYCLES - 1);
@@ -583,39 +606,32 @@ module pll_logic (
                     end
                 end
 
-                // Local gain from the secant on the target's side, or from the whole chord
-                // where that secant spans too few codes to be read.
                 S_SECANT_DIV: if (divide_ready) begin
                     logic [8:0] corrected;
-                    logic [7:0] span;
-                    logic [9:0] counts;
                     corrected = 9'(secant_code_a) + 9'(divide_result);
-                    span      = secant_span;
-                    counts    = secant_count_b - secant_count_a;
-                    if (span < 8'd64) begin
-                        span   = 8'd255;
-                        counts = count_high - count_low;
-                    end
-                    code_target        <= corrected[8] ? 8'd255 : corrected[7:0];
-                    gain_codes         <= span;
-                    gain_counts        <= counts;
-                    calibrated         <= 1'b1;
-                    state              <= S_HIGH_KP;
-                    divide_start       <= 1'b1;
-                    divide_numerator   <= 32'((40'(KP_HIGH_TARGET) * 40'(span)) >> 10);
-                    divide_denominator <= 16'(counts);
+                    code_target <= corrected[8] ? 8'd255 : corrected[7:0];
+                    calibrated  <= 1'b1;
+                    state       <= S_HIGH_KP;
                 end
 
+                // Codes a count at the target from the three counts, or from the whole
+                // chord where the curve reads flat or falling there.
                 S_HIGH_KP: if (divide_ready) begin
-                    kp_high            <= divide_result;
-                    state              <= S_HIGH_KI;
-                    divide_start       <= 1'b1;
-                    divide_numerator   <= 32'((40'(KI_HIGH_TARGET) * 40'(gain_codes)) >> 10);
-                    divide_denominator <= 16'(gain_counts);
+                    state        <= S_HIGH_KI;
+                    divide_start <= 1'b1;
+                    if (local_gain_valid) begin
+                        divide_numerator   <= {6'd0, local_gain_denominator, 2'd0};
+                        divide_denominator <= 16'(local_gain_numerator >>> 8);
+                    end else begin
+                        divide_numerator   <= 32'd255 << 10;
+                        divide_denominator <= 16'(count_high - count_low);
+                    end
                 end
 
                 S_HIGH_KI: if (divide_ready) begin
-                    ki_high    <= divide_result;
+                    gain_ratio <= divide_result;
+                    kp_high    <= saturate_gain((48'(KP_HIGH_TARGET) * 48'(divide_result)) >> 20);
+                    ki_high    <= saturate_gain((48'(KI_HIGH_TARGET) * 48'(divide_result)) >> 20);
                     integrator <= {code_target, {FRACTION{1'b0}}};
                     residue    <= '0;
                     state      <= S_RESTART;
@@ -813,9 +829,9 @@ module pll_logic (
                             end
                             3'd4: begin
                                 ki_low             <= divide_result;
-                                divide_numerator   <= ((32'(trim_gain) * 32'(gain_codes)) >> 4)
-                                                    + 32'(WINDOW_DIVISOR / 2) * 32'(gain_counts);
-                                divide_denominator <= WINDOW_DIVISOR * 16'(gain_counts);
+                                divide_numerator   <= ((32'(trim_gain) * 32'(gain_ratio)) >> 10)
+                                                    + 32'(WINDOW_DIVISOR / 2);
+                                divide_denominator <= WINDOW_DIVISOR;
                                 if (!calibrated)
                                     divide_start <= 1'b0;
                             end
@@ -930,7 +946,7 @@ module pll_logic (
                 ADDR_STATUS:      reg_rdata <= {8'd0, state, gear, cal_fail, lock};
                 ADDR_CODES:       reg_rdata <= {dac, error_byte};
                 ADDR_COUNT:       reg_rdata <= {6'd0, count_last};
-                ADDR_GAIN:        reg_rdata <= {gain_codes, gain_counts > 10'd255 ? 8'hFF : gain_counts[7:0]};
+                ADDR_GAIN:        reg_rdata <= gain_ratio;
                 default:          reg_rdata <= '0;
             endcase
         end
