@@ -27,16 +27,21 @@ class LogicSimError(RuntimeError):
     pass
 
 
-def build(build_dir=BUILD_DIR):
-    """Elaborate the RTL for Icarus (rtl/Makefile) and compile it; returns the build folder."""
+def build(build_dir=BUILD_DIR, source=None):
+    """Elaborate the RTL for Icarus (rtl/Makefile) and compile it; returns the build folder.
+
+    source replaces the RTL by another Verilog file with the same top and ports.
+    """
     from cocotb_tools.runner import get_runner
 
-    done = subprocess.run(["make", "-s", "-C", str(ROOT / "rtl"), "icarus"], capture_output=True, text=True)
-    if done.returncode != 0 or not ICARUS_SOURCE.is_file():
-        raise LogicSimError(f"Icarus source not made: {done.stderr.strip()[-2000:]}")
+    if source is None:
+        done = subprocess.run(["make", "-s", "-C", str(ROOT / "rtl"), "icarus"], capture_output=True, text=True)
+        if done.returncode != 0 or not ICARUS_SOURCE.is_file():
+            raise LogicSimError(f"Icarus source not made: {done.stderr.strip()[-2000:]}")
+        source = ICARUS_SOURCE
     build_dir = pathlib.Path(build_dir)
     runner = get_runner("icarus")
-    runner.build(sources=[ICARUS_SOURCE], hdl_toplevel="pll_logic", build_dir=build_dir,
+    runner.build(sources=[source], hdl_toplevel="pll_logic", build_dir=build_dir,
                  timescale=("1ps", "1ps"), always=True, log_file=build_dir / "build.log")
     return build_dir
 
