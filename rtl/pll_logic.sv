@@ -48,21 +48,23 @@ module pll_logic (
     // Loop targets: alpha is the proportional and beta the integral phase correction a
     // cycle for a unit error, with the two-cycle delay of this filter.
     //   low gear  alpha 0.125, beta alpha/128: 4.2 MHz, 0.5 dB of peaking
-    //   high gear alpha 0.18, beta alpha/32: 8.2 MHz, 1.4 dB, and under 3 dB for a loop
-    //             gain 0.5 to 1.5 times its estimate; its integral pulls a frequency
-    //             error in with a time constant of 32 cycles
+    //   high gear alpha 0.11, beta alpha/32: 4.0 MHz, 1.8 dB; its integral pulls a
+    //             frequency error in with a time constant of 32 cycles
+    // The high gear is set before the TDC step is known, so it must stand a loop gain of
+    // 0.45 to 2.5 times its estimate (TDC steps of 1.9 to 6 ps and the counting error),
+    // over which its peaking stays under 3 dB.
     localparam logic [31:0] KP_LOW_TARGET  = 32'd2097152;   // 0.125 * 2^16 * 256
     localparam logic [31:0] KI_LOW_TARGET  = 32'd262144;    // 0.125/128 * 2^20 * 256
     // The high gear is scaled from the counts before the TDC step is known, so it takes
     // the target step of 4 ps: G = 2 * 8 ns / 4 ps * dc / (128 * dcode) = 31.25 dc/dcode.
-    localparam logic [31:0] KP_HIGH_TARGET = 32'd377487;    // 0.18 * 2^16 / 31.25 * 2^10
-    localparam logic [31:0] KI_HIGH_TARGET = 32'd188744;    // 0.18/32 * 2^20 / 31.25 * 2^10
+    localparam logic [31:0] KP_HIGH_TARGET = 32'd236223;    // 0.11 * 2^16 / 31.25 * 2^10
+    localparam logic [31:0] KI_HIGH_TARGET = 32'd118111;    // 0.11/32 * 2^20 / 31.25 * 2^10
 
     // Reset gains for the preset path, at the target blocks (0.08% a code, 4 ps step, G 3.2)
     localparam logic [15:0] KP_LOW_RESET      = 16'd2560;
     localparam logic [15:0] KI_LOW_RESET      = 16'd320;
-    localparam logic [15:0] KP_HIGH_RESET     = 16'd3686;
-    localparam logic [15:0] KI_HIGH_RESET     = 16'd1843;
+    localparam logic [15:0] KP_HIGH_RESET     = 16'd2253;
+    localparam logic [15:0] KI_HIGH_RESET     = 16'd1126;
     localparam logic [7:0]  LOCK_WINDOW_RESET = 8'd5;      // 10 ps at the 4 ps step
     localparam logic [7:0]  TRIM_SPAN_RESET   = 8'd20;     // 40 ps at the 4 ps step
     localparam logic [3:0]  BAND_RESET        = 4'd8;
@@ -181,8 +183,8 @@ module pll_logic (
     logic [7:0]       code_mid, code_target;
     logic [15:0]      gain_ratio;                 // DAC codes a count at the target, 6.10
     logic [15:0]      trim_gain;
-    logic [1:0]       trim_step;
-    logic [4:0]       trim_time;
+    logic             trim_fine;                  // ramps of one code, not two
+    logic [5:0]       trim_time;
     logic [2:0]       calc_step;
     logic [15:0]      slope_fall;                 // magnitude, 8.8 half steps a cycle
     logic [6:0]       in_window;
@@ -268,25 +270,25 @@ module pll_logic (
     // TRIM FIT
     // Least-squares slope of each ramp over the points inside the trim span, x running
     // 0 to 8 along the ramp and y the error in half steps. Ramp 0 has the raised code.
-    logic [3:0]         fit_points [2];
-    logic [5:0]         fit_x      [2];
+    logic [4:0]         fit_points [2];
+    logic [6:0]         fit_x      [2];
     logic [8:0]         fit_xx     [2];
     logic signed [13:0] fit_y      [2];
-    logic signed [15:0] fit_xy     [2];
-    logic signed [19:0] fit_cxy    [2];
-    logic [11:0]        fit_cxx    [2];
+    logic signed [16:0] fit_xy     [2];
+    logic signed [21:0] fit_cxy    [2];
+    logic [13:0]        fit_cxx    [2];
 
     always_comb begin
         for (int r = 0; r < 2; r++) begin
-            fit_cxy[r] = 20'($signed({1'b0, fit_points[r]})) * 20'(fit_xy[r])
-                       - 20'($signed({1'b0, fit_x[r]})) * 20'(fit_y[r]);
-            fit_cxx[r] = 12'(fit_points[r]) * 12'(fit_xx[r]) - 12'(fit_x[r]) * 12'(fit_x[r]);
+            fit_cxy[r] = 22'($signed({1'b0, fit_points[r]})) * 22'(fit_xy[r])
+                       - 22'($signed({1'b0, fit_x[r]})) * 22'(fit_y[r]);
+            fit_cxx[r] = 14'(fit_points[r]) * 14'(fit_xx[r]) - 14'(fit_x[r]) * 14'(fit_x[r]);
         end
     end
 
-    logic [19:0] fit_cxy_size [2];
-    assign fit_cxy_size[0] = fit_cxy[0] < 0 ? 20'(-fit_cxy[0]) : 20'(fit_cxy[0]);
-    assign fit_cxy_size[1] = fit_cxy[1] < 0 ? 20'(-fit_cxy[1]) : 20'(fit_cxy[1]);
+    logic [21:0] fit_cxy_size [2];
+    assign fit_cxy_size[0] = fit_cxy[0] < 0 ? 22'(-fit_cxy[0]) : 22'(fit_cxy[0]);
+    assign fit_cxy_size[1] = fit_cxy[1] < 0 ? 22'(-fit_cxy[1]) : 22'(fit_cxy[1]);
 
     // An error of edge j reaches this logic at edge j + 2 of the trim, so ramp 0 (edges
     // 4 to 12 after the first step) is seen at trim times 6 to 14 and ramp 1 at 14 to 22.
@@ -294,15 +296,18 @@ module pll_logic (
     logic [3:0] ramp_x [2];
     logic       ramp_on [2];
     assign fit_usable = error_size <= ERROR_W'(trim_span) && done_held;
-    assign ramp_on[0] = trim_time >= 5'd6 && trim_time <= 5'd14;
-    assign ramp_on[1] = trim_time >= 5'd14 && trim_time <= 5'd22;
-    assign ramp_x[0]  = 4'(trim_time - 5'd6);
-    assign ramp_x[1]  = 4'(trim_time - 5'd14);
+    // The retry runs the pattern twice and fits both runs together.
+    logic [4:0] trim_phase;
+    assign trim_phase = trim_time >= 6'd24 ? 5'(trim_time - 6'd24) : 5'(trim_time);
+    assign ramp_on[0] = trim_phase >= 5'd6 && trim_phase <= 5'd14;
+    assign ramp_on[1] = trim_phase >= 5'd14 && trim_phase <= 5'd22;
+    assign ramp_x[0]  = 4'(trim_phase - 5'd6);
+    assign ramp_x[1]  = 4'(trim_phase - 5'd14);
 
     logic fit_good, fit_fine;
-    assign fit_good = fit_points[0] >= 4'd3 && fit_points[1] >= 4'd3
+    assign fit_good = fit_points[0] >= 5'd3 && fit_points[1] >= 5'd3
                    && fit_cxy[0] < 0 && fit_cxy[1] > 0;
-    assign fit_fine = fit_good && fit_points[0] >= 4'd5 && fit_points[1] >= 4'd5;
+    assign fit_fine = fit_good && fit_points[0] >= 5'd5 && fit_points[1] >= 5'd5;
 
     // PI FILTER
     localparam int SUM = WORD + 8;
@@ -345,12 +350,12 @@ module pll_logic (
     logic [WORD:0]   trim_step_word, trim_low_sum, trim_high_sum;
     logic [WORD-1:0] trim_low, trim_high;
     logic            trim_rising;
-    assign trim_step_word = (WORD+1)'(trim_step) << FRACTION;
+    assign trim_step_word = (WORD+1)'(1) << (trim_fine ? FRACTION : FRACTION + 1);
     assign trim_low_sum   = {1'b0, integrator} - trim_step_word;
     assign trim_high_sum  = {1'b0, integrator} + trim_step_word;
     assign trim_low       = trim_low_sum[WORD] ? '0 : trim_low_sum[WORD-1:0];
     assign trim_high      = trim_high_sum[WORD] ? '1 : trim_high_sum[WORD-1:0];
-    assign trim_rising    = !(trim_time < 5'd4 || (trim_time >= 5'd12 && trim_time < 5'd20));
+    assign trim_rising    = !(trim_phase < 5'd4 || (trim_phase >= 5'd12 && trim_phase < 5'd20));
 
     // DAC MODULATOR
     // First-order error feedback on the top eight fraction bits: the remainder is added
@@ -464,7 +469,7 @@ module pll_logic (
             code_target        <= '0;
             gain_ratio         <= '0;
             trim_gain          <= '0;
-            trim_step          <= 2'd2;
+            trim_fine          <= 1'b0;
             trim_time          <= '0;
             calc_step          <= '0;
             slope_fall         <= '0;
@@ -701,7 +706,7 @@ module pll_logic (
                             end else if (acquired_mean) begin
                                 state     <= S_TRIM;
                                 trim_time <= '0;
-                                trim_step <= trim_retried ? 2'd1 : 2'd2;
+                                trim_fine <= trim_retried;
                             end
                         end
                         if (state == S_TRACK && in_window == 7'(LOCK_CYCLES - 1)) begin
@@ -749,27 +754,27 @@ module pll_logic (
                 // minus, plus, minus and plus the trim step for 4, 8, 8 and 4 cycles, so
                 // both fitted ramps run through the phase that the loop held.
                 S_TRIM: begin
-                    trim_time <= trim_time + 5'd1;
+                    trim_time <= trim_time + 6'd1;
                     residue   <= dither_sum[7:0];
                     dac       <= dac_filter;
 
                     for (int r = 0; r < 2; r++) begin
-                        if (trim_time == (r == 0 ? 5'd6 : 5'd14)) begin
-                            fit_points[r] <= 4'(fit_usable);
+                        if (trim_time == (r == 0 ? 6'd6 : 6'd14)) begin
+                            fit_points[r] <= 5'(fit_usable);
                             fit_x[r]      <= '0;
                             fit_xx[r]     <= '0;
                             fit_y[r]      <= fit_usable ? 14'(error) : '0;
                             fit_xy[r]     <= '0;
                         end else if (ramp_on[r] && fit_usable) begin
-                            fit_points[r] <= fit_points[r] + 4'd1;
-                            fit_x[r]      <= fit_x[r] + 6'(ramp_x[r]);
+                            fit_points[r] <= fit_points[r] + 5'd1;
+                            fit_x[r]      <= fit_x[r] + 7'(ramp_x[r]);
                             fit_xx[r]     <= fit_xx[r] + 9'(ramp_x[r]) * 9'(ramp_x[r]);
                             fit_y[r]      <= fit_y[r] + 14'(error);
-                            fit_xy[r]     <= fit_xy[r] + 16'(error) * 16'($signed({1'b0, ramp_x[r]}));
+                            fit_xy[r]     <= fit_xy[r] + 17'(error) * 17'($signed({1'b0, ramp_x[r]}));
                         end
                     end
 
-                    if (trim_time == 5'd23) begin
+                    if (trim_time == (trim_fine ? 6'd47 : 6'd23)) begin
                         state     <= S_TRIM_CALC;
                         calc_step <= '0;
                     end
@@ -790,8 +795,8 @@ module pll_logic (
                             3'd0: begin
                                 divide_numerator   <= 32'(fit_cxy_size[0]) << 8;
                                 divide_denominator <= 16'(fit_cxx[0]);
-                                // A ramp with few points inside the span is taken again at
-                                // half the step after a fresh acquisition, once.
+                                // A ramp with few points inside the span is taken again with
+                                // steps of one code after a fresh acquisition, once.
                                 if (!fit_fine && !trim_retried) begin
                                     divide_start <= 1'b0;
                                     trim_retried <= 1'b1;
@@ -813,7 +818,7 @@ module pll_logic (
                                 logic [16:0] gain_sum;
                                 logic [15:0] gain;
                                 gain_sum = 17'(slope_fall) + 17'(divide_result);
-                                gain     = trim_step == 2'd2 ? 16'(gain_sum >> 2) : 16'(gain_sum >> 1);
+                                gain     = trim_fine ? 16'(gain_sum >> 1) : 16'(gain_sum >> 2);
                                 trim_gain  <= gain;
                                 divide_numerator   <= KP_LOW_TARGET;
                                 divide_denominator <= gain;
