@@ -61,8 +61,15 @@ test: setup all
 	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 	  PHEASANT_WORKERS=2 signoff run -j 6 $$config || exit 1; done
 
+# The logic bench: the RTL in Icarus around the model's blocks. The OpenROAD flow that
+# should follow it is not built, so the target fails after the bench has run.
+logic: setup
+	$(MAKE) -C rtl lint
+	signoff sim signoff/pll.toml logic --corner typ --out $(BUILD)/signoff/logic
+	@echo "make logic: the OpenROAD flow of the logic is not built yet; see signoff/pending"; exit 1
+
 # NOT BUILT YET
-model logic layout datasheet:
+model layout datasheet:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
 
 clean:

@@ -184,7 +184,8 @@ module pll_logic (
     logic [15:0]      gain_ratio;                 // DAC codes a count at the target, 6.10
     logic [15:0]      trim_gain;
     logic             trim_fine;                  // ramps of one code, not two
-    logic [5:0]       trim_time;
+    logic [4:0]       trim_phase;                 // place in the 24-cycle ramp pattern
+    logic [1:0]       trim_run;
     logic [2:0]       calc_step;
     logic [15:0]      slope_fall;                 // magnitude, 8.8 half steps a cycle
     logic [6:0]       in_window;
@@ -270,44 +271,53 @@ module pll_logic (
     // TRIM FIT
     // Least-squares slope of each ramp over the points inside the trim span, x running
     // 0 to 8 along the ramp and y the error in half steps. Ramp 0 has the raised code.
-    logic [4:0]         fit_points [2];
-    logic [6:0]         fit_x      [2];
-    logic [8:0]         fit_xx     [2];
-    logic signed [13:0] fit_y      [2];
-    logic signed [16:0] fit_xy     [2];
-    logic signed [21:0] fit_cxy    [2];
-    logic [13:0]        fit_cxx    [2];
+    logic [5:0]         fit_points [2];
+    logic [7:0]         fit_x      [2];
+    logic [9:0]         fit_xx     [2];
+    logic signed [15:0] fit_y      [2];
+    logic signed [18:0] fit_xy     [2];
+    logic signed [23:0] fit_cxy    [2];
+    logic [15:0]        fit_cxx    [2];
 
     always_comb begin
         for (int r = 0; r < 2; r++) begin
-            fit_cxy[r] = 22'($signed({1'b0, fit_points[r]})) * 22'(fit_xy[r])
-                       - 22'($signed({1'b0, fit_x[r]})) * 22'(fit_y[r]);
-            fit_cxx[r] = 14'(fit_points[r]) * 14'(fit_xx[r]) - 14'(fit_x[r]) * 14'(fit_x[r]);
+            fit_cxy[r] = 24'($signed({1'b0, fit_points[r]})) * 24'(fit_xy[r])
+                       - 24'($signed({1'b0, fit_x[r]})) * 24'(fit_y[r]);
+            fit_cxx[r] = 16'(fit_points[r]) * 16'(fit_xx[r]) - 16'(fit_x[r]) * 16'(fit_x[r]);
         end
     end
 
-    logic [21:0] fit_cxy_size [2];
-    assign fit_cxy_size[0] = fit_cxy[0] < 0 ? 22'(-fit_cxy[0]) : 22'(fit_cxy[0]);
-    assign fit_cxy_size[1] = fit_cxy[1] < 0 ? 22'(-fit_cxy[1]) : 22'(fit_cxy[1]);
+    logic [23:0] fit_cxy_size [2];
+    assign fit_cxy_size[0] = fit_cxy[0] < 0 ? 24'(-fit_cxy[0]) : 24'(fit_cxy[0]);
+    assign fit_cxy_size[1] = fit_cxy[1] < 0 ? 24'(-fit_cxy[1]) : 24'(fit_cxy[1]);
 
     // An error of edge j reaches this logic at edge j + 2 of the trim, so ramp 0 (edges
     // 4 to 12 after the first step) is seen at trim times 6 to 14 and ramp 1 at 14 to 22.
-    logic       fit_usable;
     logic [3:0] ramp_x [2];
     logic       ramp_on [2];
-    assign fit_usable = error_size <= ERROR_W'(trim_span) && done_held;
-    // The retry runs the pattern twice and fits both runs together.
-    logic [4:0] trim_phase;
-    assign trim_phase = trim_time >= 6'd24 ? 5'(trim_time - 6'd24) : 5'(trim_time);
+    logic       fit_take [2];
+
+    // The retry runs the pattern four times and fits all runs together.
     assign ramp_on[0] = trim_phase >= 5'd6 && trim_phase <= 5'd14;
     assign ramp_on[1] = trim_phase >= 5'd14 && trim_phase <= 5'd22;
     assign ramp_x[0]  = 4'(trim_phase - 5'd6);
     assign ramp_x[1]  = 4'(trim_phase - 5'd14);
 
+    // A point is fitted when its error lies inside the span. The retry takes the five
+    // middle points of each ramp within twice the span instead, because choosing points
+    // by their error alone biases the slope low once only a few fall inside.
+    always_comb begin
+        for (int r = 0; r < 2; r++)
+            fit_take[r] = ramp_on[r] && done_held
+                       && (trim_fine ? ramp_x[r] >= 4'd2 && ramp_x[r] <= 4'd6
+                                       && {1'b0, error_size} <= {2'b00, trim_span, 1'b0}
+                                     : error_size <= ERROR_W'(trim_span));
+    end
+
     logic fit_good, fit_fine;
-    assign fit_good = fit_points[0] >= 5'd3 && fit_points[1] >= 5'd3
+    assign fit_good = fit_points[0] >= 6'd3 && fit_points[1] >= 6'd3
                    && fit_cxy[0] < 0 && fit_cxy[1] > 0;
-    assign fit_fine = fit_good && fit_points[0] >= 5'd5 && fit_points[1] >= 5'd5;
+    assign fit_fine = fit_good && fit_points[0] >= 6'd5 && fit_points[1] >= 6'd5;
 
     // PI FILTER
     localparam int SUM = WORD + 8;
@@ -470,7 +480,8 @@ module pll_logic (
             gain_ratio         <= '0;
             trim_gain          <= '0;
             trim_fine          <= 1'b0;
-            trim_time          <= '0;
+            trim_phase         <= '0;
+            trim_run           <= '0;
             calc_step          <= '0;
             slope_fall         <= '0;
             in_window          <= '0;
@@ -705,7 +716,8 @@ module pll_logic (
                                 timer <= 9'(TIMEOUT_CYCLES - 1);
                             end else if (acquired_mean) begin
                                 state     <= S_TRIM;
-                                trim_time <= '0;
+                                trim_phase <= '0;
+                                trim_run   <= '0;
                                 trim_fine <= trim_retried;
                             end
                         end
@@ -754,27 +766,29 @@ module pll_logic (
                 // minus, plus, minus and plus the trim step for 4, 8, 8 and 4 cycles, so
                 // both fitted ramps run through the phase that the loop held.
                 S_TRIM: begin
-                    trim_time <= trim_time + 6'd1;
+                    trim_phase <= trim_phase == 5'd23 ? 5'd0 : trim_phase + 5'd1;
+                    if (trim_phase == 5'd23)
+                        trim_run <= trim_run + 2'd1;
                     residue   <= dither_sum[7:0];
                     dac       <= dac_filter;
 
                     for (int r = 0; r < 2; r++) begin
-                        if (trim_time == (r == 0 ? 6'd6 : 6'd14)) begin
-                            fit_points[r] <= 5'(fit_usable);
+                        if (trim_run == 0 && trim_phase == (r == 0 ? 5'd6 : 5'd14)) begin
+                            fit_points[r] <= 6'(fit_take[r]);
                             fit_x[r]      <= '0;
                             fit_xx[r]     <= '0;
-                            fit_y[r]      <= fit_usable ? 14'(error) : '0;
+                            fit_y[r]      <= fit_take[r] ? 16'(error) : '0;
                             fit_xy[r]     <= '0;
-                        end else if (ramp_on[r] && fit_usable) begin
-                            fit_points[r] <= fit_points[r] + 5'd1;
-                            fit_x[r]      <= fit_x[r] + 7'(ramp_x[r]);
-                            fit_xx[r]     <= fit_xx[r] + 9'(ramp_x[r]) * 9'(ramp_x[r]);
-                            fit_y[r]      <= fit_y[r] + 14'(error);
-                            fit_xy[r]     <= fit_xy[r] + 17'(error) * 17'($signed({1'b0, ramp_x[r]}));
+                        end else if (fit_take[r]) begin
+                            fit_points[r] <= fit_points[r] + 6'd1;
+                            fit_x[r]      <= fit_x[r] + 8'(ramp_x[r]);
+                            fit_xx[r]     <= fit_xx[r] + 10'(ramp_x[r]) * 10'(ramp_x[r]);
+                            fit_y[r]      <= fit_y[r] + 16'(error);
+                            fit_xy[r]     <= fit_xy[r] + 19'(error) * 19'($signed({1'b0, ramp_x[r]}));
                         end
                     end
 
-                    if (trim_time == (trim_fine ? 6'd47 : 6'd23)) begin
+                    if (trim_phase == 5'd23 && (trim_run == 2'd3 || !trim_fine)) begin
                         state     <= S_TRIM_CALC;
                         calc_step <= '0;
                     end
