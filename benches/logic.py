@@ -281,7 +281,8 @@ def check_raises_code_while_unresolved(case, result):
               if state == acquire and trace["lag_ps"][cycle] is not None and trace["lag_ps"][cycle] > late_ps]
     if len(cycles) < 2:
         return False, f"{len(cycles)} unresolved cycles"
-    rise = trace["dac"][cycles[-1] + 3] - trace["dac"][cycles[0]]
+    after = min(cycles[-1] + 3, len(trace["dac"]) - 1)
+    rise = trace["dac"][after] - trace["dac"][cycles[0]]
     return rise > 0, f"{len(cycles)} unresolved cycles, code moved {rise:+d}"
 
 
@@ -333,7 +334,10 @@ def main():
         run.slipped = result.get("slipped", [])
         verdicts = []
         for check in case.checks:
-            passed, detail = CHECKS[check](case, run)
+            try:
+                passed, detail = CHECKS[check](case, run)
+            except (ArithmeticError, IndexError, KeyError, TypeError, ValueError) as problem:
+                passed, detail = False, f"check could not run: {problem!r}"
             failures += 0 if passed else 1
             verdicts.append(f"{check} {'ok' if passed else 'FAIL'} ({detail})")
         if result.get("unknown_outputs"):
