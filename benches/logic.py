@@ -26,6 +26,7 @@ TRIM_TOLERANCE = 0.10
 LOCK_WINDOW_PS = 10.0
 GAIN_COUNT_TOLERANCE = 0.10           # oscillator gain from the counts
 DISTURB_CYCLE = 1400
+UNRESOLVED_RESPONSE = 4               # cycles from an edge through the two-cycle delay and beyond
 
 
 def ratio_n(ratio):
@@ -274,6 +275,7 @@ def check_slip_applied(case, result):
 
 
 def check_raises_code_while_unresolved(case, result):
+    """The first corrections of a late, unresolved code raise the DAC code."""
     trace = result.trace
     acquire = logic_deck.STATES.index("acquire")
     late_ps = 1e3 * (case.blocks.tdc.capture_ns - case.blocks.tdc.resolve_ns)
@@ -281,9 +283,10 @@ def check_raises_code_while_unresolved(case, result):
               if state == acquire and trace["lag_ps"][cycle] is not None and trace["lag_ps"][cycle] > late_ps]
     if len(cycles) < 2:
         return False, f"{len(cycles)} unresolved cycles"
-    after = min(cycles[-1] + 3, len(trace["dac"]) - 1)
-    rise = trace["dac"][after] - trace["dac"][cycles[0]]
-    return rise > 0, f"{len(cycles)} unresolved cycles, code moved {rise:+d}"
+    first = cycles[0]
+    after = min(first + UNRESOLVED_RESPONSE, len(trace["dac"]) - 1)
+    rise = trace["dac"][after] - trace["dac"][first]
+    return rise > 0, f"{len(cycles)} unresolved cycles, code moved {rise:+d} in the first {after - first}"
 
 
 CHECKS = {name[len("check_"):]: function for name, function in globals().items() if name.startswith("check_")}
