@@ -1,0 +1,70 @@
+# Loop logic
+
+`pll_logic.sv` runs on the reference clock (125 MHz). After reset it waits 64 cycles for the bias and the ring, then searches the band at mid-code. Each search step holds the divider four cycles, releases it on a rising reference edge and counts divider edges over 64 cycles, so a count of at least 64 means that the band is at or above the target. The chosen band's codes 0 and 255 are then counted over 128 cycles each. A target outside the band moves the search one band toward it and counts that band's ends once, and a target still outside raises cal_fail.
+
+Inside the band the code is interpolated on the chord, counted once more and corrected on the secant toward the target. The three counts also give the oscillator gain at the target code, which scales the high gear for a 4 ps TDC step. div2 and the counter are then restarted together and the loop closes in the high gear. Once the error has stayed within twice the lock window for 16 cycles with a mean inside half of it, the gain trim holds both filter paths and steps the held integrator by minus, plus, minus and plus two codes for 4, 8, 8 and 4 cycles. The least-squares slopes of the two 8-cycle ramps, fitted over the points inside the trim span, give G (half steps of phase a cycle for one DAC code). G sets both low-gear gains and, with the counted gain, the lock window of 10 ps. A ramp with fewer than five points inside the span is taken again after a fresh acquisition with one-code steps, four times over, fitting the five middle points of every ramp.
+
+Lock is asserted after 64 cycles inside the window in the low gear. It is lost after 16 cycles of a saturated or unresolved TDC, or when the error spends 32 cycles of a 64-cycle frame outside the window, and the search then starts again. An acquisition or low-gear settling that has not finished after 256 cycles restarts the divider once, and the second time raises cal_fail, as does a trim whose ramps have fewer than three points or a G outside 0.5 to 25.
+
+The benches that start near lock write BAND, INTEGRATOR and the gains and then CONTROL with the start bit. The start skips the search and goes straight to the divider restart and the high gear, and then to the trim (when asked), the low gear and lock.
+
+## Timing
+
+| event | edge |
+|---|---|
+| TDC decisions and done captured | falling edge after reference edge n |
+| retimed | rising edge n + 1 |
+| DAC register loaded from them | rising edge n + 2 |
+| first period that the correction moves | n + 2 to n + 3 |
+
+An unresolved code (done low at capture) is taken as full scale with the sign of q[8]. The divider counter runs on div and is cleared by div_rst, which also holds the divider. Its Gray code is sampled by the reference edge that closes the window and passes a second flop.
+
+## Loop gains
+
+| gear | alpha | beta | bandwidth | peaking |
+|---|---|---|---|---|
+| low, after the trim | 0.125 | alpha / 128 | 4.2 MHz | 0.5 dB |
+| high, from the counts | 0.11 | alpha / 32 | 4.0 MHz | 1.8 dB, under 3 dB for 0.45 to 2.5 times the estimated loop gain |
+
+## Ports
+
+| port | width | direction | use |
+|---|---|---|---|
+| ref_clk | 1 | in | reference clock |
+| rst_n | 1 | in | synchronous reset, low active |
+| div | 1 | in | divider output, counted during calibration |
+| q | 9 | in | TDC decisions, q[8] the sign compare (1 when div lags ref), q[0] the last vernier compare |
+| done | 1 | in | last TDC compare resolved |
+| reg_we, reg_addr, reg_wdata | 1, 4, 16 | in | register write, taken on the rising edge |
+| reg_rdata | 16 | out | register read, registered |
+| band_therm | 15 | out | band thermometer code, unit k on when k < 15 - band |
+| dac | 8 | out | DAC code |
+| m | 2 | out | counter ratio, N = 16 + 2m |
+| div_rst | 1 | out | holds div2 and the counter |
+| lock, cal_fail | 1, 1 | out | status |
+
+## Registers
+
+| address | name | access | content |
+|---|---|---|---|
+| 0x0 | CONTROL | W | bit 0 start from the preset band and integrator, bit 1 trim after the start, bit 2 calibrate from the band search, bit 3 start in the low gear; reads bits 1 and 3 |
+| 0x1 | BAND | W, R | preset band; reads the band in use |
+| 0x2 | RATIO | W, R | m; a write after the start-up wait restarts the search |
+| 0x3 | INTEGRATOR | W, R | preset code, 8.8; reads the integrator in use |
+| 0x4 | TRIM | R | trimmed G, 8.8 half steps a cycle a code |
+| 0x5 | LOCK_WINDOW | W, R | half steps, 5 after reset, set by a calibration |
+| 0x6 | KP_LOW | W, R | 2^-16 DAC codes a half step, 2560 after reset, set by the trim |
+| 0x7 | KI_LOW | W, R | 2^-20 DAC codes a half step, 320 after reset, set by the trim |
+| 0x8 | KP_HIGH | W, R | 2^-16 DAC codes a half step, 2253 after reset, set by a calibration |
+| 0x9 | KI_HIGH | W, R | 2^-20 DAC codes a half step, 1126 after reset, set by a calibration |
+| 0xA | TRIM_SPAN | W, R | half steps fitted by the trim, 20 after reset |
+| 0xB | STATUS | R | bits 7 to 3 state, bit 2 high gear, bit 1 cal_fail, bit 0 lock |
+| 0xC | CODES | R | bits 15 to 8 DAC code, bits 7 to 0 error in half steps, saturated |
+| 0xD | COUNT | R | last divider count |
+| 0xE | GAIN | R | DAC codes a count at the target code, 6.10 |
+
+The reset gains suit the target blocks (0.08% a code, 4 ps step, G of 3.2). The states are numbered as in `pheasant/logic_deck.py` (`STATES`).
+
+## Builds
+
+`make -C rtl` builds the Verilator library for d_cosim from `pll_logic_cosim.v`, which packs the ports into one input and one output vector. `make -C rtl icarus` writes the RTL as Yosys elaborates it, for the cocotb bench in Icarus, which cannot read the TDC weight header. `make -C rtl lint` runs Verilator's lint and compiles the Icarus source.
