@@ -231,31 +231,38 @@ module pll_logic (
     // Restoring division, one quotient bit a cycle, for the few ratios of the calibration.
     // A quotient wider than 16 bits saturates.
     logic        divide_start, divide_busy, divide_overflow;
-    logic [31:0] divide_numerator, divide_remainder;
-    logic [15:0] divide_denominator, divide_quotient;
+    logic [31:0] divide_numerator;
+    logic [15:0] divide_denominator, divide_quotient, divide_low;
+    logic [15:0] divide_partial;                  // remainder so far, below the divisor
     logic [3:0]  divide_bit;
-    logic [47:0] divide_shifted;
+    logic [16:0] divide_shifted;
 
-    assign divide_shifted = {32'd0, divide_denominator} << divide_bit;
+    assign divide_shifted = {divide_partial, divide_low[15]};
 
     always_ff @(posedge ref_clk) begin
         if (!rst_n) begin
-            divide_busy      <= 1'b0;
-            divide_overflow  <= 1'b0;
-            divide_remainder <= '0;
-            divide_quotient  <= '0;
-            divide_bit       <= '0;
+            divide_busy     <= 1'b0;
+            divide_overflow <= 1'b0;
+            divide_partial  <= '0;
+            divide_low      <= '0;
+            divide_quotient <= '0;
+            divide_bit      <= '0;
         end else if (divide_start) begin
-            divide_busy      <= 1'b1;
-            divide_overflow  <= divide_numerator >= {divide_denominator, 16'd0};
-            divide_remainder <= divide_numerator;
-            divide_quotient  <= '0;
-            divide_bit       <= 4'd15;
+            divide_busy     <= 1'b1;
+            divide_overflow <= divide_numerator[31:16] >= divide_denominator;
+            divide_partial  <= divide_numerator[31:16];
+            divide_low      <= divide_numerator[15:0];
+            divide_quotient <= '0;
+            divide_bit      <= 4'd15;
         end else if (divide_busy) begin
-            if ({16'd0, divide_remainder} >= divide_shifted) begin
-                divide_remainder <= 32'({16'd0, divide_remainder} - divide_shifted);
-                divide_quotient  <= divide_quotient | (16'd1 << divide_bit);
+            if (divide_shifted >= {1'b0, divide_denominator}) begin
+                divide_partial  <= 16'(divide_shifted - {1'b0, divide_denominator});
+                divide_quotient <= {divide_quotient[14:0], 1'b1};
+            end else begin
+                divide_partial  <= divide_shifted[15:0];
+                divide_quotient <= {divide_quotient[14:0], 1'b0};
             end
+            divide_low <= divide_low << 1;
             if (divide_bit == 0)
                 divide_busy <= 1'b0;
             else
@@ -276,20 +283,20 @@ module pll_logic (
     logic [9:0]         fit_xx     [2];
     logic signed [15:0] fit_y      [2];
     logic signed [18:0] fit_xy     [2];
-    logic signed [23:0] fit_cxy    [2];
-    logic [15:0]        fit_cxx    [2];
+    logic signed [23:0] fit_cxy;
+    logic [15:0]        fit_cxx;
+    logic               fit_ramp;                       // ramp whose slope is formed
 
-    always_comb begin
-        for (int r = 0; r < 2; r++) begin
-            fit_cxy[r] = 24'($signed({1'b0, fit_points[r]})) * 24'(fit_xy[r])
-                       - 24'($signed({1'b0, fit_x[r]})) * 24'(fit_y[r]);
-            fit_cxx[r] = 16'(fit_points[r]) * 16'(fit_xx[r]) - 16'(fit_x[r]) * 16'(fit_x[r]);
-        end
-    end
+    // One ramp at a time shares the multipliers: ramp 0 for the first division, ramp 1
+    // for the second.
+    assign fit_ramp = calc_step != 3'd0;
+    assign fit_cxy  = 24'($signed({1'b0, fit_points[fit_ramp]})) * 24'(fit_xy[fit_ramp])
+                    - 24'($signed({1'b0, fit_x[fit_ramp]})) * 24'(fit_y[fit_ramp]);
+    assign fit_cxx  = 16'(fit_points[fit_ramp]) * 16'(fit_xx[fit_ramp])
+                    - 16'(fit_x[fit_ramp]) * 16'(fit_x[fit_ramp]);
 
-    logic [23:0] fit_cxy_size [2];
-    assign fit_cxy_size[0] = fit_cxy[0] < 0 ? 24'(-fit_cxy[0]) : 24'(fit_cxy[0]);
-    assign fit_cxy_size[1] = fit_cxy[1] < 0 ? 24'(-fit_cxy[1]) : 24'(fit_cxy[1]);
+    logic [23:0] fit_cxy_size;
+    assign fit_cxy_size = fit_cxy < 0 ? 24'(-fit_cxy) : 24'(fit_cxy);
 
     // An error of edge j reaches this logic at edge j + 2 of the trim, so ramp 0 (edges
     // 4 to 12 after the first step) is seen at trim times 6 to 14 and ramp 1 at 14 to 22.
@@ -314,10 +321,11 @@ module pll_logic (
                                      : error_size <= ERROR_W'(trim_span));
     end
 
-    logic fit_good, fit_fine;
-    assign fit_good = fit_points[0] >= 6'd3 && fit_points[1] >= 6'd3
-                   && fit_cxy[0] < 0 && fit_cxy[1] > 0;
-    assign fit_fine = fit_good && fit_points[0] >= 6'd5 && fit_points[1] >= 6'd5;
+    // Ramp 0 raises the code, so its slope must fall, and ramp 1 the other way.
+    logic fit_enough, fit_fine, fit_sign;
+    assign fit_enough = fit_points[0] >= 6'd3 && fit_points[1] >= 6'd3;
+    assign fit_fine   = fit_points[0] >= 6'd5 && fit_points[1] >= 6'd5;
+    assign fit_sign   = fit_ramp ? fit_cxy > 0 : fit_cxy < 0;
 
     // PI FILTER
     localparam int SUM = WORD + 8;
@@ -806,27 +814,25 @@ module pll_logic (
                         calc_step    <= calc_step + 3'd1;
                         divide_start <= 1'b1;
                         case (calc_step)
-                            3'd0: begin
-                                divide_numerator   <= 32'(fit_cxy_size[0]) << 8;
-                                divide_denominator <= 16'(fit_cxx[0]);
-                                // A ramp with few points inside the span is taken again with
-                                // steps of one code after a fresh acquisition, once.
-                                if (!fit_fine && !trim_retried) begin
+                            // A ramp with few points inside the span, or with a slope of
+                            // the wrong sign, is taken again with steps of one code after a
+                            // fresh acquisition, once.
+                            3'd0, 3'd1: begin
+                                if (calc_step == 3'd1)
+                                    slope_fall <= divide_result;
+                                divide_numerator   <= 32'(fit_cxy_size) << 8;
+                                divide_denominator <= fit_cxx;
+                                if ((calc_step == 3'd0 && !fit_fine || !fit_sign) && !trim_retried) begin
                                     divide_start <= 1'b0;
                                     trim_retried <= 1'b1;
                                     state        <= S_ACQUIRE;
                                     in_window    <= '0;
                                     window_sum   <= '0;
                                     timer        <= 9'(TIMEOUT_CYCLES - 1);
-                                end else if (!fit_good) begin
+                                end else if (!fit_enough || !fit_sign) begin
                                     divide_start <= 1'b0;
                                     state        <= S_FAIL;
                                 end
-                            end
-                            3'd1: begin
-                                slope_fall         <= divide_result;
-                                divide_numerator   <= 32'(fit_cxy_size[1]) << 8;
-                                divide_denominator <= 16'(fit_cxx[1]);
                             end
                             3'd2: begin
                                 logic [16:0] gain_sum;
