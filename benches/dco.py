@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
-import concurrent.futures
 import csv
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -11,84 +9,65 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pheasant import dco, spice  # noqa: E402
 
-CODES = (0, 128, 255)
-SLOPE_CODES = (112, 127, 144)  # 127 against 128 is the DAC's major carry
+ENDS = (0, 255)
+GAIN_CODES = (112, 128, 144)
 TARGET_GHZ = 2.5
-WORKERS = 4
+WORKERS = 2
 
 
-def run_list(includes, corner, points, folder):
-    """One worker: its points in turn, in its own folder."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    results = []
-    for band, code in points:
-        point = dco.run_point(includes, band, code, folder, corner)
-        results.append({key: point[key] for key in ("band", "code", "ghz", "startup_ns", "steps", "sim_ns", "power_mw")})
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return results, cpu
-
-
-def run_all(includes, corner, points, folder, workers):
-    shares = [points[k::workers] for k in range(workers)]
-    results, cpu = [], 0.0
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(run_list, includes, corner, share, folder / f"worker{k}")
-                for k, share in enumerate(shares) if share]
-        for job in jobs:
-            part, seconds = job.result()
-            results += part
-            cpu += seconds
-    return results, cpu
+def corner_temp():
+    value = os.environ.get("SIGNOFF_TEMP")
+    return float(value) if value else None
 
 
 def main():
     includes = spice.signoff_includes()
     corner = os.environ.get("SIGNOFF_CORNER", "typ")
+    temp = corner_temp()
     folder = spice.run_dir()
-    workers = min(WORKERS, int(os.environ.get("PHEASANT_WORKERS", WORKERS)))
-    log = open(folder / "dco_bench.log", "w")
     wall = time.time()
 
-    # BAND AND CODE GRID
-    grid = [(band, code) for band in range(dco.BANDS) for code in CODES]
-    results, cpu = run_all(includes, corner, grid, folder, workers)
-    table = {(r["band"], r["code"]): r for r in results}
+    # BAND ENDS AND THE GAIN BAND BY ESTIMATE
+    guess = min(range(dco.BANDS), key=lambda band: abs(dco.estimate_ghz(band, corner, temp) - TARGET_GHZ))
+    points = [(band, code) for band in range(dco.BANDS) for code in ENDS]
+    points += [(guess, code) for code in GAIN_CODES if code not in ENDS]
+    table, details = dco.measure_curve(includes, folder, points, corner, temp, WORKERS, name="curve")
+    cpu, runs = details["cpu_s"], details["runs"]
 
-    # GAIN NEAR 2.5 GHZ
-    ghz = {key: r["ghz"] for key, r in table.items()}
-    nearest = dco.nearest_band(ghz, TARGET_GHZ)
-    extra, more_cpu = run_all(includes, corner, [(nearest, code) for code in SLOPE_CODES], folder, workers)
-    cpu += more_cpu
-    for r in extra:
-        table[(r["band"], r["code"])] = r
-        ghz[(r["band"], r["code"])] = r["ghz"]
+    # GAIN BAND BY MEASUREMENT
+    nearest = dco.nearest_band(table, TARGET_GHZ, ENDS)
+    if nearest != guess:
+        extra, more = dco.measure_curve(includes, folder, [(nearest, code) for code in GAIN_CODES],
+                                        corner, temp, WORKERS, name="gain")
+        table.update(extra)
+        details["points"].update(more["points"])
+        cpu += more["cpu_s"]
+        runs += more["runs"]
 
     # TABLE
-    rows = sorted(table.values(), key=lambda r: (r["band"], r["code"]))
+    rows = sorted(details["points"].values(), key=lambda r: (r["band"], r["code"]))
     with open(folder / "dco_tuning.csv", "w", newline="") as out:
         writer = csv.writer(out)
         writer.writerow(["band", "code", "ghz"])
         for r in rows:
             writer.writerow([r["band"], r["code"], f"{r['ghz']:.5f}"])
+    with open(folder / "dco_bench.log", "w") as log:
+        for r in rows:
+            print(f"band {r['band']:2d} code {r['code']:3d}: {r['ghz']:.4f} GHz, drift {r['drift_pct']:+.4f}%, "
+                  f"{r['steps']} steps a cycle, {r['power_mw']:.2f} mW", file=log)
+        print(f"{runs} transients, wall time {time.time() - wall:.0f} s", file=log)
 
     # FIGURES
-    figures = dco.tuning_figures(ghz, nearest, CODES)
-    centre = table[(nearest, 128)]
-    simulated_ns = sum(r["sim_ns"] for r in rows)
-
-    for r in rows:
-        print(f"band {r['band']:2d} code {r['code']:3d}: {r['ghz']:.4f} GHz, {r['steps']} steps a cycle",
-              file=log)
-    print(f"wall time {time.time() - wall:.0f} s with {workers} workers", file=log)
-    log.close()
-
+    figures = dco.tuning_figures(table, nearest, ENDS, GAIN_CODES)
+    centre = details["points"][(nearest, 128)]
+    first = next(r for r in rows if "startup_ns" in r)
     figures.update({
-        "kdco_band": nearest,
-        "startup_ns": centre["startup_ns"],
+        "gain_band": nearest,
+        "startup_ns": first["startup_ns"],
         "dco_power_mw": centre["power_mw"],
         "steps_per_cycle_min": min(r["steps"] for r in rows),
-        "cpu_s_per_ns": cpu / simulated_ns,
+        "drift_pct_max": max(abs(r["drift_pct"]) for r in rows),
+        "transients": runs,
         "cpu_s": cpu,
     })
     for name, value in figures.items():

@@ -1,4 +1,7 @@
+import concurrent.futures
+import os
 import pathlib
+import resource
 
 import numpy as np
 
@@ -9,18 +12,33 @@ BANDS = 16
 UNITS = 15
 CODES = 256
 
-# Band 0 is the lowest frequency. The time step and the run length follow an
-# estimate of the band's frequency, scaled by the corner's speed against typ.
-TYP_CENTRE_GHZ = 1.23
-BAND_RATIO = 1.095
-CORNER_SPEED = {"typ": 1.0, "slow": 0.66, "fast": 1.7}
+# FREQUENCY ESTIMATE
+# Band 0 is the lowest frequency. The estimate sets the time step and the hold times
+# only; every figure comes from the run. Process speed is given at 27 C and scaled by
+# the rsil loads' temperature coefficient, so a crossing at -40 C gets its own step.
+TYP_CENTRE_GHZ = 1.195
+BAND_RATIO = 1.091
+FINE_RANGE = 0.18       # share of the centre from code 0 to code 255
+PROCESS_SPEED = {"typ": 1.0, "slow": 0.79, "fast": 1.33}
+RSIL_TC = 3.1e-3
 
-STEPS_PER_CYCLE = 72  # on the estimate, so a ring 40% faster still gets 50
+# TIMING
+STEPS_PER_CYCLE = 56    # on the estimate; every counted cycle must get at least 50
+MIN_STEPS = 50
 KICK = "0.2n {0.9 * vcc} 0.7n"  # VCC of the DCO
-START_NS = 2.0
-MEASURE_CYCLES = 10   # counted after START_NS
-START_CYCLES = 4      # for a slow start-up, which delays the first counted edge
+START_NS = 6.0          # bias and self-heating settle after the start-up kick
+BAND_SETTLE_NS = 1.0
+CODE_SETTLE_NS = 0.3
+SETTLE_CYCLES = 2
+MEASURE_CYCLES = 6      # counted at the end of every hold
+HOLD_MARGIN = 1.12      # the ring may run slower than its estimate
+LINE_EDGE_NS = 0.1
+LINE_OHMS = 100
+GROUP_RATIO = 1.25      # widest spread of estimated frequency in one transient
+DRIFT_LIMIT_PCT = 0.1   # frequency change between the halves of a counted window
 
+
+# CONTROL LINES
 
 def band_lines(band):
     """Thermometer lines b0..b14 for a band; unit k is in when k < 15 - band."""
@@ -36,97 +54,85 @@ def code_bits(code):
     return [(int(code) >> k) & 1 for k in range(8)]
 
 
-def estimate_ghz(band, corner="typ"):
-    """Expected mid-code frequency; a corner not listed is taken at the speed of typ."""
-    return TYP_CENTRE_GHZ * BAND_RATIO ** band * CORNER_SPEED.get(corner, 1.0)
+# SCHEDULE
+
+def speed(corner="typ", temp=None):
+    """Speed against typ at 27 C; a corner not listed is taken at the speed of typ."""
+    process = PROCESS_SPEED.get(corner, 1.0)
+    if temp is None:
+        temp = {"slow": 125, "fast": -40}.get(corner, 27)
+    return process / (1 + RSIL_TC * (float(temp) - 27))
 
 
-def timing(band, corner="typ"):
-    """Maximum time step, settling time and stop time in seconds."""
-    period = 1e-9 / estimate_ghz(band, corner)
-    step = period / STEPS_PER_CYCLE
-    start = START_NS * 1e-9
-    stop = start + (1.3 * MEASURE_CYCLES + START_CYCLES) * period
-    return step, start, stop
+def estimate_ghz(band, corner="typ", temp=None, code=128):
+    """Expected frequency of a band at a code."""
+    return TYP_CENTRE_GHZ * BAND_RATIO ** band * (1 + FINE_RANGE * (code / 255 - 0.5)) * speed(corner, temp)
 
 
-def cells_present(includes, names=("phase_buffer", "lane_load")):
-    """True when the included netlists define every one of the named cells."""
-    found = set()
-    for line in includes.splitlines():
-        if line.lower().startswith(".include"):
-            path = pathlib.Path(line.split(None, 1)[1].strip().strip("'\""))
-            if path.is_file():
-                for text in path.read_text(errors="replace").lower().splitlines():
-                    if text.startswith(".subckt"):
-                        found.add(text.split()[1])
-    return all(name in found for name in names)
+def _check_points(points):
+    points = [(int(band), int(code)) for band, code in points]
+    if not points:
+        raise ValueError("no (band, code) points to run")
+    for band, code in points:
+        band_lines(band)
+        code_bits(code)
+    if len(set(points)) != len(points):
+        raise ValueError("a (band, code) point is listed twice")
+    return points
 
 
-def _phase_loads(use_cells):
-    """Each ring node drives one phase buffer input, on supplies of its own."""
-    lines = ["* PHASE BUFFERS"]
-    for k in range(8):
-        if use_cells:
-            lines.append(f"xphase{k} p{k} p{(k + 4) % 8} phase{k} ib_phase{k} vcc_load vdd_load 0 phase_buffer")
-            lines.append(f"xlane{k} phase{k} lane{k}_s1 lane{k}_s2 lane{k}_s3 lane{k}_s4 0 lane_load")
+def group_points(points, corner="typ", temp=None, ratio=GROUP_RATIO):
+    """Split points into transients of neighbouring bands, bands and codes rising in each."""
+    points = sorted(_check_points(points))
+    groups, current = [], []
+    for band, code in points:
+        if current and estimate_ghz(band, corner, temp, code) > ratio * estimate_ghz(current[0][0], corner, temp, current[0][1]):
+            groups.append(current)
+            current = []
+        current.append((band, code))
+    groups.append(current)
+    return groups
+
+
+def schedule(points, corner="typ", temp=None):
+    """Hold times of one transient: a list of (band, code, start, count_from, stop) in s, and tmax."""
+    fastest = max(estimate_ghz(band, corner, temp, code) for band, code in points)
+    step = 1e-9 / fastest / STEPS_PER_CYCLE
+    segments, time, previous = [], 0.0, None
+    for band, code in points:
+        period = 1e-9 / estimate_ghz(band, corner, temp, code)
+        if previous is None:
+            settle = START_NS * 1e-9
+        elif previous != band:
+            settle = BAND_SETTLE_NS * 1e-9 + SETTLE_CYCLES * period
         else:
-            lines.append(f"xphase{k} p{k} p{(k + 4) % 8} vcc_load 0 phase_input")
-    return lines
+            settle = CODE_SETTLE_NS * 1e-9 + SETTLE_CYCLES * period
+        stop = time + settle + HOLD_MARGIN * (MEASURE_CYCLES + 1) * period
+        segments.append((band, code, time, time + settle, stop))
+        time, previous = stop, band
+    return segments, step
 
 
-PHASE_INPUT = """
-* Input pair of a phase buffer: four npn13G2 a side with a resistor tail
-.subckt phase_input in_p in_n vcc vss
-xqa3 col_n in_p tail vss npn13G2 Nx=1
-xqa2 col_n in_p tail vss npn13G2 Nx=1
-xqa1 col_n in_p tail vss npn13G2 Nx=1
-xqa0 col_n in_p tail vss npn13G2 Nx=1
-xqb3 col_p in_n tail vss npn13G2 Nx=1
-xqb2 col_p in_n tail vss npn13G2 Nx=1
-xqb1 col_p in_n tail vss npn13G2 Nx=1
-xqb0 col_p in_n tail vss npn13G2 Nx=1
-xrp vcc col_p vss rppd w=1e-6 l=4e-6 m=1 b=0
-xrn vcc col_n vss rppd w=1e-6 l=4e-6 m=1 b=0
-xrt tail vss vss rppd w=1e-6 l=7e-6 m=1 b=0
-.ends phase_input
-"""
+# DECK
+
+def _line_source(name, levels, segments):
+    """PWL of a control line: each hold's level, changed with a real edge at its start."""
+    pairs = [(0.0, levels[0])]
+    for level, segment in zip(levels[1:], segments[1:]):
+        if level != pairs[-1][1]:
+            start = segment[2]
+            pairs += [(start, pairs[-1][1]), (start + LINE_EDGE_NS * 1e-9, level)]
+    text = " ".join(f"{t:.6g} {'{vdd}' if v else '0'}" for t, v in pairs)
+    return [f"v{name} {name}_source 0 pwl({text})", f"r{name} {name}_source {name} {LINE_OHMS}"]
 
 
-IB_SINK = """
-* Input of a bias consumer: its diode-connected NMOS
-.subckt ib_sink ib vss
-xmd ib ib vss vss sg13_lv_nmos w=8u l=0.5u ng=1 m=1
-.ends ib_sink
-"""
+def deck(includes, segments, step, probe="wave.txt"):
+    """ngspice deck of the DCO with its real loads and bias, stepped through its holds."""
+    stop = segments[-1][4]
+    lines = ["* DCO stepped through bands and codes", includes, f".include {ROOT / 'spice' / 'dco.sp'}"]
 
-
-def _bias(use_bias, use_cells):
-    """The bias cell feeds the DCO, the phase buffers and the divider's two inputs."""
-    lines = ["* BIAS"]
-    if not use_bias:
-        lines += [f"ib{k} 0 ib{k} 100u" for k in range(8)]
-        return lines
-    phases = " ".join(f"ib_phase{k}" for k in range(8))
-    lines.append("xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib_div2 ib_c2c " + phases + " vcc_load 0 bias")
-    lines += ["xsink_div2 ib_div2 0 ib_sink", "xsink_c2c ib_c2c 0 ib_sink"]
-    if not use_cells:
-        lines += [f"xsink_phase{k} ib_phase{k} 0 ib_sink" for k in range(8)]
-    return lines
-
-
-def deck(includes, band, code, corner="typ", use_cells=False, use_bias=False, probe="wave.txt"):
-    """ngspice deck of the DCO with its loads, from the supplies ramping up."""
-    step, start, stop = timing(band, corner)
-    lines = ["* DCO frequency run", includes, f".include {ROOT / 'spice' / 'dco.sp'}"]
-    if not use_cells:
-        lines.append(PHASE_INPUT)
-    if use_bias:
-        lines.append(IB_SINK)
-
-    # Every supply is up from the operating point, so the band bank's bottom plates start
-    # at VSS. A last 10% step of VCC kicks the ring through its start-up capacitor, and
-    # couples too little into the plates to move their switches.
+    # Every supply is up from the operating point, so the band bank's plates start at VSS.
+    # A last 10% step of VCC kicks the ring through its start-up capacitor.
     lines += ["* SUPPLIES",
               f"vvcc vcc_source 0 pwl(0 {{0.9 * vcc}} {KICK} {{vcc}})",
               "rvcc vcc_source vcc 0.5",
@@ -136,29 +142,35 @@ def deck(includes, band, code, corner="typ", use_cells=False, use_bias=False, pr
               "vvdd_load vdd_load 0 {vdd}"]
 
     lines.append("* BAND AND DAC LINES")
-    names = []
-    for k, bit in enumerate(band_lines(band)):
-        names.append((f"b{k}", bit))
-    for k, bit in enumerate(code_bits(code)):
-        names.append((f"d{k}", bit))
-    for name, bit in names:
-        level = "{vdd}" if bit else "0"
-        lines.append(f"v{name} {name}_source 0 {level}")
-        lines.append(f"r{name} {name}_source {name} 100")
+    bands = [band_lines(segment[0]) for segment in segments]
+    codes = [code_bits(segment[1]) for segment in segments]
+    for k in range(UNITS):
+        lines += _line_source(f"b{k}", [lines_[k] for lines_ in bands], segments)
+    for k in range(8):
+        lines += _line_source(f"d{k}", [bits[k] for bits in codes], segments)
 
-    lines += _bias(use_bias, use_cells)
+    # The divider's two bias inputs are its own reference diodes, kit devices of div2's
+    # and cml2cmos's sizes.
+    phases = " ".join(f"ib_phase{k}" for k in range(8))
+    lines += ["* BIAS",
+              "xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib_div2 ib_c2c " + phases + " vcc_load 0 bias",
+              "xref_div2 ib_div2 ib_div2 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1",
+              "xref_c2c ib_c2c ib_c2c 0 0 sg13_lv_nmos w=1u l=0.26u ng=1 m=1"]
 
-    lines.append("* OSCILLATOR")
-    lines.append("xdco p0 p1 p2 p3 p4 p5 p6 p7 div_p div_n "
-                 + " ".join(f"b{k}" for k in range(14, -1, -1)) + " "
-                 + " ".join(f"d{k}" for k in range(7, -1, -1)) + " "
-                 + " ".join(f"ib{k}" for k in range(8)) + " vcc vdd 0 dco")
-    lines.append("* DIVIDER INPUT")
-    lines.append("xcdivp div_p 0 cap_cmim w=4.4e-6 l=4.4e-6 m=1")
-    lines.append("xcdivn div_n 0 cap_cmim w=4.4e-6 l=4.4e-6 m=1")
-    lines += _phase_loads(use_cells)
+    lines += ["* OSCILLATOR",
+              "xdco p0 p1 p2 p3 p4 p5 p6 p7 div_p div_n "
+              + " ".join(f"b{k}" for k in range(14, -1, -1)) + " "
+              + " ".join(f"d{k}" for k in range(7, -1, -1)) + " "
+              + " ".join(f"ib{k}" for k in range(8)) + " vcc vdd 0 dco",
+              "* DIVIDER INPUT",
+              "xcdivp div_p 0 cap_cmim w=4.4e-6 l=4.4e-6",
+              "xcdivn div_n 0 cap_cmim w=4.4e-6 l=4.4e-6",
+              "* PHASE BUFFERS AND LANES"]
+    for k in range(8):
+        lines.append(f"xphase{k} p{k} p{(k + 4) % 8} phase{k} ib_phase{k} vcc_load vdd_load 0 phase_buffer")
+        lines.append(f"xlane{k} phase{k} lane{k}_s1 lane{k}_s2 lane{k}_s3 lane{k}_s4 0 lane_load")
 
-    lines += [".options method=trap",
+    lines += [".options method=trap klu",
               f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
               ".control",
               "run",
@@ -169,40 +181,37 @@ def deck(includes, band, code, corner="typ", use_cells=False, use_bias=False, pr
     return "\n".join(lines) + "\n"
 
 
+def cells_missing(includes, names=("bias", "ring_stage", "divbuf", "phase_buffer", "lane_load")):
+    """Cells that the included netlists do not define."""
+    found = set()
+    for line in includes.splitlines():
+        if line.lower().startswith(".include"):
+            path = pathlib.Path(line.split(None, 1)[1].strip().strip("'\""))
+            if not path.is_file():
+                raise spice.SimulationError(f"included netlist {path} does not exist")
+            for text in path.read_text(errors="replace").lower().splitlines():
+                if text.startswith(".subckt"):
+                    found.add(text.split()[1])
+    return [name for name in names if name not in found]
+
+
+# WAVEFORMS
+
 def read_wave(path):
     return spice.read_wrdata(path, ["p0", "p4", "ivcc", "ivdd", "vcc", "vdd"])
 
 
-def settled_edges(wave, start):
-    """Differential edges from START_NS on, and at least two cycles after start-up."""
-    edges = measure.differential_edges(wave["time"], wave["p0"], wave["p4"])
-    if edges.size < 3:
-        raise spice.SimulationError(f"{edges.size} edges in the whole run: no oscillation")
-    period = np.median(np.diff(edges))
-    start = max(start, startup_ns(wave) * 1e-9 + 2 * period)
-    settled = edges[edges >= start]
-    if settled.size < MEASURE_CYCLES:
-        raise spice.SimulationError(f"only {settled.size} edges after {start * 1e9:.1f} ns")
-    return settled
-
-
-def frequency_from_wave(wave, start):
-    """Frequency in GHz over the differential rising edges after start."""
-    return measure.frequency_ghz(settled_edges(wave, start))
-
-
-def steps_per_cycle(wave, start):
-    """Fewest time points in any settled cycle."""
-    edges = settled_edges(wave, start)
-    counts = np.histogram(wave["time"], bins=edges)[0]
-    return int(counts.min())
-
-
-def startup_ns(wave, fraction=0.9):
+def startup_ns(wave, fraction=0.9, until=None):
     """Time at which the differential swing first reaches a share of its final amplitude."""
     diff = np.abs(wave["p0"] - wave["p4"])
     time = wave["time"]
-    last = time >= time[-1] - 0.25 * (time[-1] - time[0])
+    if not np.all(np.isfinite(diff)):
+        raise ValueError("the ring waveform holds NaN or infinite samples")
+    end = time[-1] if until is None else until
+    inside = time <= end
+    last = inside & (time >= end - 0.25 * (end - time[0]))
+    if not np.any(last):
+        raise spice.SimulationError("no samples before the end of the first hold")
     final = diff[last].max()
     if final <= 0.05:
         raise spice.SimulationError(f"no oscillation: differential amplitude {final:.3f} V")
@@ -210,63 +219,159 @@ def startup_ns(wave, fraction=0.9):
     return time[index] * 1e9
 
 
-def supply_power_mw(wave, start):
-    """Mean power of the DCO alone (ring, band lines, DAC and divider buffers)."""
-    settled = wave["time"] >= start
-    time = wave["time"][settled]
-    vcc = wave["vcc"][settled] * wave["ivcc"][settled]
-    vdd = wave["vdd"][settled] * wave["ivdd"][settled]
-    return -1e3 * np.trapezoid(vcc + vdd, time) / (time[-1] - time[0])
+def hold_figures(wave, segment, edges, first=False):
+    """Frequency, drift, time steps and power of one hold from the counted edges at its end."""
+    band, code, start, count_from, stop = segment
+    if first:
+        period = np.median(np.diff(edges[(edges > start) & (edges < stop)])) if edges.size > 2 else 0
+        count_from = max(count_from, startup_ns(wave, until=stop) * 1e-9 + 2 * period)
+    counted = edges[(edges >= count_from) & (edges <= stop)]
+    if counted.size < MEASURE_CYCLES + 1:
+        raise spice.SimulationError(f"band {band} code {code}: {counted.size} edges between "
+                                    f"{count_from * 1e9:.2f} and {stop * 1e9:.2f} ns, needs {MEASURE_CYCLES + 1}")
+    counted = counted[-(MEASURE_CYCLES + 1):]
+    half = MEASURE_CYCLES // 2
+    early = measure.frequency_ghz(counted[:half + 1])
+    late = measure.frequency_ghz(counted[half:])
+    ghz = measure.frequency_ghz(counted)
+
+    time = wave["time"]
+    steps = int(np.histogram(time, bins=counted)[0].min())
+    window = (time >= counted[0]) & (time <= counted[-1])
+    power = wave["vcc"][window] * wave["ivcc"][window] + wave["vdd"][window] * wave["ivdd"][window]
+    power_mw = -1e3 * np.trapezoid(power, time[window]) / (time[window][-1] - time[window][0])
+    return {"band": band, "code": code, "ghz": ghz, "drift_pct": (late - early) / ghz * 100,
+            "steps": steps, "power_mw": power_mw, "count_from_ns": counted[0] * 1e9}
 
 
-def simulate(includes, band, code, folder, corner="typ", use_cells=None, use_bias=None):
-    """Run the DCO at one band and code and return its frequency in GHz."""
-    return run_point(includes, band, code, folder, corner, use_cells, use_bias)["ghz"]
+def curve_from_wave(wave, segments):
+    """Results of every hold of one transient, keyed by (band, code)."""
+    edges = measure.differential_edges(wave["time"], wave["p0"], wave["p4"])
+    if edges.size < 3:
+        raise spice.SimulationError(f"{edges.size} edges in the whole run: no oscillation")
+    results = {}
+    for index, segment in enumerate(segments):
+        result = hold_figures(wave, segment, edges, first=index == 0)
+        if result["steps"] < MIN_STEPS:
+            raise spice.SimulationError(f"band {segment[0]} code {segment[1]}: {result['steps']} "
+                                        f"time steps in a cycle, needs {MIN_STEPS}")
+        if abs(result["drift_pct"]) > DRIFT_LIMIT_PCT:
+            raise spice.SimulationError(f"band {segment[0]} code {segment[1]}: frequency moved by "
+                                        f"{result['drift_pct']:+.3f}% within the counted window, not settled")
+        results[(segment[0], segment[1])] = result
+    results[(segments[0][0], segments[0][1])]["startup_ns"] = startup_ns(wave, until=segments[0][4])
+    return results
 
 
-def run_point(includes, band, code, folder, corner="typ", use_cells=None, use_bias=None):
-    """Run one band and code; loads and bias default to what the included netlists hold."""
-    folder = pathlib.Path(folder)
-    name = f"dco_b{band}_c{code}"
+# RUNS
+
+def _run_group(includes, folder, points, corner, temp, name):
+    segments, step = schedule(points, corner, temp)
     probe = f"{name}.txt"
-    if use_cells is None:
-        use_cells = cells_present(includes, ("phase_buffer", "lane_load"))
-    if use_bias is None:
-        use_bias = cells_present(includes, ("bias",))
-    spice.run(deck(includes, band, code, corner, use_cells, use_bias, probe), name, folder)
-    wave = read_wave(folder / probe)
-    _, start, _ = timing(band, corner)
-    steps = steps_per_cycle(wave, start)
-    if steps < 50:
-        raise spice.SimulationError(f"band {band} code {code}: {steps} time steps in a cycle, needs 50")
-    return {"band": band, "code": code, "ghz": frequency_from_wave(wave, start),
-            "startup_ns": startup_ns(wave), "steps": steps, "sim_ns": wave["time"][-1] * 1e9,
-            "power_mw": supply_power_mw(wave, start), "wave": wave, "start": start}
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(deck(includes, segments, step, probe), name, folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    results = curve_from_wave(read_wave(pathlib.Path(folder) / probe), segments)
+    for result in results.values():
+        result["sim_ns"] = segments[-1][4] * 1e9
+    return results, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def workers_allowed(requested):
+    """Worker count within the PHEASANT_WORKERS limit, at least one."""
+    limit = os.environ.get("PHEASANT_WORKERS")
+    if limit is not None:
+        if not limit.strip().isdigit() or int(limit) < 1:
+            raise ValueError(f"PHEASANT_WORKERS must be a positive count, got {limit!r}")
+        requested = min(requested, int(limit))
+    return max(1, int(requested))
+
+
+def measure_curve(includes, folder, points, corner="typ", temp=None, workers=1, name="dco"):
+    """Run the DCO through (band, code) points in a few transients.
+
+    Returns ({(band, code): GHz}, details), where details holds each hold's figures, the
+    CPU seconds of the ngspice runs and the number of transients.
+    """
+    missing = cells_missing(includes)
+    if missing:
+        raise spice.SimulationError("the DCO deck needs its real loads and bias; the included "
+                                    "netlists lack " + ", ".join(missing))
+    groups = group_points(points, corner, temp)
+    folder = pathlib.Path(folder)
+    details, cpu = {}, 0.0
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers_allowed(workers)) as pool:
+        jobs = [pool.submit(_run_group, includes, folder / f"{name}{k}", group, corner, temp, f"{name}{k}")
+                for k, group in enumerate(groups)]
+        for job in jobs:
+            results, seconds = job.result()
+            details.update(results)
+            cpu += seconds
+    curve = {key: result["ghz"] for key, result in details.items()}
+    return curve, {"points": details, "cpu_s": cpu, "runs": len(groups)}
+
+
+def simulate(includes, band, code, folder, corner="typ", use_cells=True):
+    """Frequency in GHz at one band and code, with the real loads and bias."""
+    if not use_cells:
+        raise ValueError("the DCO runs only with its real phase buffers, lanes and bias")
+    curve, _ = measure_curve(includes, folder, [(band, code)], corner)
+    return curve[(band, code)]
 
 
 # TUNING FIGURES
 
-def nearest_band(table, target_ghz, code=128):
-    """Band whose frequency at a code lies nearest a target."""
-    return min(range(BANDS), key=lambda band: abs(table[(band, code)] - target_ghz))
+def centres_ghz(table, ends=(0, 255)):
+    """Geometric mean of each band's end frequencies."""
+    return [float(np.sqrt(table[(band, ends[0])] * table[(band, ends[1])])) for band in range(BANDS)]
 
 
-def tuning_figures(table, kdco_band, codes=(0, 128, 255)):
+def nearest_band(table, target_ghz, ends=(0, 255)):
+    """Band whose centre lies nearest a target."""
+    centres = centres_ghz(table, ends)
+    return min(range(BANDS), key=lambda band: abs(centres[band] - target_ghz))
+
+
+def band_steps_pct(table, ends=(0, 255)):
+    """Step between the centres of adjacent bands, as a share of their mean like the fine range."""
+    centres = centres_ghz(table, ends)
+    return [measure.fine_range_pct(low, high) for low, high in zip(centres, centres[1:])]
+
+
+def gain_pct_per_code(table, band, codes=(112, 128, 144)):
+    """Least-squares slope over codes near mid-code, in percent of the frequency at 128 a code."""
+    codes = sorted(codes)
+    if len(codes) < 2 or not codes[0] <= 128 <= codes[-1]:
+        raise ValueError(f"band {band}: the gain needs codes on both sides of 128, got {codes}")
+    ghz = [table[(band, code)] for code in codes]
+    middle = float(np.interp(128, codes, ghz))
+    return measure.kdco_per_code(codes, ghz) / middle * 100, measure.kdco_per_code(codes, ghz) * 1e3
+
+
+def tuning_figures(table, gain_band, ends=(0, 255), gain_codes=(112, 128, 144)):
     """Figures of a {(band, code): GHz} table over every band."""
     bands, fine = [], []
     for band in range(BANDS):
-        values = [table[(band, code)] for code in codes]
-        if any(later <= earlier for earlier, later in zip(values, values[1:])):
-            raise ValueError(f"band {band} does not rise with code: {values}")
-        bands.append((values[0], values[-1]))
-        fine.append(measure.fine_range_pct(values[0], values[-1]))
-    slope_codes = sorted(code for (band, code) in table if band == kdco_band and 0 < code < 255)
-    kdco = measure.kdco_per_code(slope_codes, [table[(kdco_band, code)] for code in slope_codes])
+        low, high = table[(band, ends[0])], table[(band, ends[1])]
+        if not high > low:
+            raise ValueError(f"band {band} does not rise with code: {low} GHz at {ends[0]}, {high} GHz at {ends[1]}")
+        bands.append((low, high))
+        fine.append(measure.fine_range_pct(low, high))
+    centres = centres_ghz(table, ends)
+    falling = [band for band in range(BANDS - 1) if not centres[band + 1] > centres[band]]
+    if falling:
+        raise ValueError(f"band {falling[0] + 1} is not above band {falling[0]}")
+    steps = band_steps_pct(table, ends)
+    gain_pct, gain_mhz = gain_pct_per_code(table, gain_band, gain_codes)
     return {
         "f_low_ghz": min(table.values()),
         "f_high_ghz": max(table.values()),
         "overlap_pct": measure.overlap_pct(bands),
-        "kdco_mhz_per_code": kdco * 1e3,
         "fine_range_pct_min": min(fine),
-        "carry_step_mhz": (table[(kdco_band, 128)] - table[(kdco_band, 127)]) * 1e3,
+        "fine_range_pct_max": max(fine),
+        "band_step_pct_min": min(steps),
+        "band_step_pct_max": max(steps),
+        "fine_ratio": min(fine) / max(steps),
+        "gain_pct_per_code": gain_pct,
+        "kdco_mhz_per_code": gain_mhz,
     }

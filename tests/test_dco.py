@@ -6,22 +6,30 @@ from pheasant import dco, spice
 STEP = 4e-12
 
 
-def ring_wave(ghz, stop=20e-9, grow=1e-9, amplitude=0.15, phase=0.0):
-    """p0 and p4 of a ring whose swing grows with time constant grow."""
-    time = np.arange(0.0, stop, STEP)
-    envelope = amplitude * (1 - np.exp(-time / grow))
-    swing = envelope * np.sin(2 * np.pi * ghz * 1e9 * time + phase)
+def stepped_wave(segments, ghz, grow=0.5e-9, amplitude=0.15, step=STEP):
+    """p0 and p4 of a ring that runs at ghz[i] through segment i, phase continuous."""
+    stop = segments[-1][4]
+    time = np.arange(0.0, stop, step)
+    frequency = np.zeros(time.size)
+    for (_, _, start, _, end), value in zip(segments, ghz):
+        frequency[(time >= start) & (time < end)] = value * 1e9
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(frequency[:-1] * np.diff(time))))
+    swing = amplitude * (1 - np.exp(-time / grow)) * np.sin(phase)
     return {"time": time, "p0": 1.35 + swing, "p4": 1.35 - swing,
             "ivcc": np.full(time.size, -4e-3), "ivdd": np.full(time.size, -1e-3),
             "vcc": np.full(time.size, 1.5), "vdd": np.full(time.size, 1.2)}
 
 
-def flat_table(low=2.0, step=1.094, fine=0.07, slope_band=8):
+def three_holds(corner="typ"):
+    return dco.schedule([(9, 120), (9, 128), (9, 136)], corner)[0]
+
+
+def flat_table(low=1.2, step=1.09, fine=0.07, gain_band=9):
     """Bands of equal ratio, each linear in code over +-fine of its centre."""
     table = {}
     for band in range(dco.BANDS):
         centre = low * step ** band
-        codes = (0, 112, 127, 128, 144, 255) if band == slope_band else (0, 128, 255)
+        codes = (0, 112, 128, 144, 255) if band == gain_band else (0, 255)
         for code in codes:
             table[(band, code)] = centre * (1 - fine + 2 * fine * code / 255)
     return table
@@ -53,110 +61,212 @@ def test_code_out_of_range_fails(value):
         dco.code_bits(value)
 
 
-# FREQUENCY AND START-UP
+def test_a_line_changes_with_an_edge_at_the_start_of_its_hold():
+    segments = [(0, 0, 0.0, 1e-9, 5e-9), (0, 1, 5e-9, 6e-9, 9e-9), (0, 1, 9e-9, 10e-9, 12e-9)]
+    source, resistor = dco._line_source("d0", [0, 1, 1], segments)
+    assert source == "vd0 d0_source 0 pwl(0 0 5e-09 0 5.1e-09 {vdd})"
+    assert resistor == "rd0 d0_source d0 100"
 
-def test_frequency_of_a_known_ring():
-    wave = ring_wave(2.5)
-    assert dco.frequency_from_wave(wave, 4e-9) == pytest.approx(2.5, rel=1e-4)
+
+# SCHEDULE
+
+def test_points_are_grouped_by_neighbouring_bands_in_rising_order():
+    points = [(15, 255), (0, 0), (15, 0), (0, 255), (1, 0), (8, 128)]
+    groups = dco.group_points(points)
+    assert groups[0][:3] == [(0, 0), (0, 255), (1, 0)]
+    assert groups[-1] == [(15, 0), (15, 255)]
+    assert sorted(sum(groups, [])) == sorted(points)
+    for group in groups:
+        bands = [band for band, _ in group]
+        assert dco.estimate_ghz(group[-1][0], code=group[-1][1]) <= dco.GROUP_RATIO * dco.estimate_ghz(group[0][0], code=group[0][1])
 
 
-def test_frequency_does_not_depend_on_polarity():
-    wave = ring_wave(1.7)
-    wave["p0"], wave["p4"] = wave["p4"], wave["p0"]
-    assert dco.frequency_from_wave(wave, 4e-9) == pytest.approx(1.7, rel=1e-4)
+@pytest.mark.parametrize("points", [[], [(3, 0), (3, 0)], [(16, 0)], [(3, 256)]])
+def test_bad_point_lists_fail(points):
+    with pytest.raises(ValueError):
+        dco.group_points(points)
+
+
+def test_holds_follow_one_another_and_settle_longer_after_a_band_change():
+    segments, step = dco.schedule([(4, 0), (4, 255), (5, 0)])
+    assert dco.estimate_ghz(4, code=255) > dco.estimate_ghz(5, code=0)
+    for earlier, later in zip(segments, segments[1:]):
+        assert later[2] == earlier[4]
+    settle = [count_from - start for _, _, start, count_from, _ in segments]
+    assert settle[0] >= dco.START_NS * 1e-9
+    assert settle[2] > settle[1]
+    assert step == pytest.approx(1e-9 / dco.estimate_ghz(5, code=0) / dco.STEPS_PER_CYCLE)
+
+
+def test_a_cold_crossing_is_faster_than_its_corner():
+    assert dco.speed("slow", -40) > 1.3 * dco.speed("slow")
+    assert dco.speed("fast", 125) < dco.speed("fast") / 1.3
+
+
+# WAVEFORMS
+
+def test_each_hold_reads_its_own_frequency_in_either_order():
+    segments = three_holds()
+    for ghz in ([2.5, 2.6, 2.7], [2.7, 2.6, 2.5]):
+        results = dco.curve_from_wave(stepped_wave(segments, ghz), segments)
+        for (band, code, *_), value in zip(segments, ghz):
+            assert results[(band, code)]["ghz"] == pytest.approx(value, rel=2e-4)
+            assert abs(results[(band, code)]["drift_pct"]) < 0.02
+
+
+def test_a_hold_that_has_not_settled_fails():
+    segments = three_holds()
+    wave = stepped_wave(segments, [2.5, 2.6, 2.7])
+    band, code, start, count_from, stop = segments[1]
+    late = wave["time"] >= (count_from + stop) / 2
+    # a second, faster frequency in the second half of the counted window
+    shifted = stepped_wave([(0, 0, 0.0, 0.0, (count_from + stop) / 2), (0, 1, (count_from + stop) / 2, 0, segments[-1][4])],
+                           [2.6, 2.63])
+    for key in ("p0", "p4"):
+        wave[key][late] = shifted[key][late]
+    with pytest.raises(spice.SimulationError, match="not settled"):
+        dco.curve_from_wave(wave, segments)
+
+
+def test_too_few_counted_cycles_fail():
+    segments = three_holds()
+    wave = stepped_wave(segments, [2.5, 0.4, 2.7])
+    with pytest.raises(spice.SimulationError):
+        dco.curve_from_wave(wave, segments)
+
+
+def test_too_few_time_steps_fail():
+    segments = three_holds()
+    wave = stepped_wave(segments, [2.5, 2.6, 2.7], step=1e-11)
+    with pytest.raises(spice.SimulationError):
+        dco.curve_from_wave(wave, segments)
+
+
+def test_a_ring_that_never_starts_fails():
+    segments = three_holds()
+    wave = stepped_wave(segments, [2.5, 2.6, 2.7], amplitude=1e-4)
+    with pytest.raises(spice.SimulationError):
+        dco.curve_from_wave(wave, segments)
+
+
+def test_garbled_wave_fails():
+    segments = three_holds()
+    wave = stepped_wave(segments, [2.5, 2.6, 2.7])
+    wave["p0"][100] = np.nan
+    with pytest.raises(ValueError):
+        dco.curve_from_wave(wave, segments)
 
 
 def test_startup_time_of_a_known_envelope():
     # 90% of the final swing after ln(10) time constants, read at a peak, so
     # the answer may fall up to one 0.4 ns cycle late
-    wave = ring_wave(2.5, grow=1e-9)
+    segments = three_holds()
+    wave = stepped_wave(segments, [2.5, 2.5, 2.5], grow=1e-9)
     assert np.log(10) <= dco.startup_ns(wave) <= np.log(10) + 0.4
 
 
-def test_a_ring_that_never_starts_fails():
-    wave = ring_wave(2.5, amplitude=1e-4)
-    with pytest.raises(spice.SimulationError):
-        dco.startup_ns(wave)
-    with pytest.raises(spice.SimulationError):
-        dco.frequency_from_wave(wave, 4e-9)
-
-
-def test_too_few_settled_cycles_fail():
-    wave = ring_wave(0.5, stop=20e-9)
-    with pytest.raises(spice.SimulationError):
-        dco.frequency_from_wave(wave, 4e-9)
-
-
-def test_garbled_wave_fails():
-    wave = ring_wave(2.5)
-    wave["p0"][100] = np.nan
-    with pytest.raises(ValueError):
-        dco.frequency_from_wave(wave, 4e-9)
-
-
-def test_steps_per_cycle_takes_the_sparsest_cycle_in_either_order():
-    wave = ring_wave(2.5)
-    dense_then_sparse = np.concatenate([wave["time"][wave["time"] < 10e-9],
-                                        wave["time"][wave["time"] >= 10e-9][::2]])
-    sparse_then_dense = np.concatenate([wave["time"][wave["time"] < 10e-9][::2],
-                                        wave["time"][wave["time"] >= 10e-9]])
-    for grid in (dense_then_sparse, sparse_then_dense):
-        thinned = ring_wave(2.5)
-        keep = np.isin(thinned["time"], grid)
-        for key in thinned:
-            thinned[key] = thinned[key][keep]
-        assert dco.steps_per_cycle(thinned, 4e-9) in (49, 50, 51)
-
-
 def test_power_of_known_currents():
-    wave = ring_wave(2.5)
-    assert dco.supply_power_mw(wave, 4e-9) == pytest.approx(1.5 * 4 + 1.2 * 1, rel=1e-6)
+    segments = three_holds()
+    results = dco.curve_from_wave(stepped_wave(segments, [2.5, 2.6, 2.7]), segments)
+    assert results[(9, 128)]["power_mw"] == pytest.approx(1.5 * 4 + 1.2 * 1, rel=1e-6)
+
+
+# MISSING CELLS AND WORKERS
+
+def test_the_deck_refuses_to_run_without_its_loads(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias a vss\n.ends\n.subckt ring_stage a vss\n.ends\n.subckt divbuf a vss\n.ends\n")
+    includes = f".include {netlist}"
+    assert dco.cells_missing(includes) == ["phase_buffer", "lane_load"]
+    with pytest.raises(spice.SimulationError, match="phase_buffer, lane_load"):
+        dco.measure_curve(includes, tmp_path, [(8, 128)])
+    with pytest.raises(ValueError):
+        dco.simulate(includes, 8, 128, tmp_path, use_cells=False)
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        dco.cells_missing(f".include {tmp_path / 'none.spice'}")
+
+
+def test_workers_keep_to_the_limit(monkeypatch):
+    monkeypatch.setenv("PHEASANT_WORKERS", "1")
+    assert dco.workers_allowed(4) == 1
+    monkeypatch.setenv("PHEASANT_WORKERS", "8")
+    assert dco.workers_allowed(2) == 2
+    monkeypatch.setenv("PHEASANT_WORKERS", "two")
+    with pytest.raises(ValueError):
+        dco.workers_allowed(2)
 
 
 # TUNING FIGURES
 
 def test_figures_of_a_known_table():
     table = flat_table()
-    figures = dco.tuning_figures(table, 8)
-    assert figures["f_low_ghz"] == pytest.approx(2.0 * 0.93)
-    assert figures["f_high_ghz"] == pytest.approx(2.0 * 1.094 ** 15 * 1.07)
+    figures = dco.tuning_figures(table, 9)
+    assert figures["f_low_ghz"] == pytest.approx(1.2 * 0.93)
+    assert figures["f_high_ghz"] == pytest.approx(1.2 * 1.09 ** 15 * 1.07)
     assert figures["fine_range_pct_min"] == pytest.approx(14.0)
-    # adjacent spans of 0.14 f overlap by (1.07 - 0.93 * 1.094) / (0.14)
-    assert figures["overlap_pct"] == pytest.approx((1.07 - 0.93 * 1.094) / 0.14 * 100)
-    centre = 2.0 * 1.094 ** 8
-    assert figures["kdco_mhz_per_code"] == pytest.approx(centre * 0.14 / 255 * 1e3, rel=0.02)
+    # centres 9% apart, as a share of their mean
+    assert figures["band_step_pct_max"] == pytest.approx(0.09 / 1.045 * 100, rel=1e-3)
+    assert figures["fine_ratio"] == pytest.approx(14.0 / (0.09 / 1.045 * 100), rel=1e-3)
+    # adjacent spans of 0.14 f overlap by (1.07 - 0.93 * 1.09) / 0.14
+    assert figures["overlap_pct"] == pytest.approx((1.07 - 0.93 * 1.09) / 0.14 * 100)
+    assert figures["gain_pct_per_code"] == pytest.approx(14.0 / 255, rel=1e-3)
+    assert figures["kdco_mhz_per_code"] == pytest.approx(1.2 * 1.09 ** 9 * 0.14 / 255 * 1e3, rel=1e-3)
 
 
 @pytest.mark.parametrize("band", [0, 15])
 def test_least_fine_range_is_found_at_either_end(band):
     table = flat_table()
-    centre = 2.0 * 1.094 ** band
+    centre = 1.2 * 1.09 ** band
     table[(band, 0)], table[(band, 255)] = centre * 0.96, centre * 1.04
-    assert dco.tuning_figures(table, 8)["fine_range_pct_min"] == pytest.approx(8.0)
+    assert dco.tuning_figures(table, 9)["fine_range_pct_min"] == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("band", [1, 14])
+def test_largest_band_step_is_found_anywhere(band):
+    table = flat_table()
+    for code in (0, 255):
+        table[(band, code)] *= 1.03
+    steps = dco.band_steps_pct(table)
+    assert max(steps) == pytest.approx(dco.tuning_figures(table, 9)["band_step_pct_max"])
+    assert int(np.argmax(steps)) == band - 1
 
 
 def test_a_band_falling_with_code_fails():
     table = flat_table()
     table[(5, 0)], table[(5, 255)] = table[(5, 255)], table[(5, 0)]
     with pytest.raises(ValueError):
-        dco.tuning_figures(table, 8)
+        dco.tuning_figures(table, 9)
 
 
-def test_carry_step_keeps_its_sign():
+def test_bands_out_of_order_fail():
     table = flat_table()
-    table[(8, 127)] = table[(8, 128)] + 0.003
-    assert dco.tuning_figures(table, 8)["carry_step_mhz"] == pytest.approx(-3.0)
-    table[(8, 127)] = table[(8, 128)] - 0.002
-    assert dco.tuning_figures(table, 8)["carry_step_mhz"] == pytest.approx(2.0)
+    for code in (0, 255):
+        table[(6, code)], table[(7, code)] = table[(7, code)], table[(6, code)]
+    with pytest.raises(ValueError):
+        dco.tuning_figures(table, 9)
+
+
+def test_a_falling_gain_keeps_its_sign():
+    table = flat_table()
+    table[(9, 112)], table[(9, 144)] = table[(9, 144)], table[(9, 112)]
+    assert dco.tuning_figures(table, 9)["gain_pct_per_code"] == pytest.approx(-14.0 / 255, rel=1e-3)
+
+
+def test_the_gain_needs_codes_about_mid_code():
+    with pytest.raises(ValueError):
+        dco.gain_pct_per_code(flat_table(), 9, (0, 112))
 
 
 def test_a_missing_band_fails():
     table = flat_table()
-    del table[(9, 128)]
+    del table[(9, 255)]
     with pytest.raises(KeyError):
-        dco.tuning_figures(table, 8)
+        dco.tuning_figures(table, 9)
 
 
 def test_nearest_band():
-    assert dco.nearest_band(flat_table(), 2.5) == 2
+    assert dco.nearest_band(flat_table(), 2.5) == 9
     assert dco.nearest_band(flat_table(), 100.0) == 15

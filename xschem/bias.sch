@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 800 270 0 0 {name=l30 sig_type=std_logic lab=ib_ring0}
 C {devices/lab_pin.sym} 760 240 0 1 {name=l31 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 800 210 0 0 {name=l32 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 800 240 0 0 {name=l33 sig_type=std_logic lab=vcc}
-T {small gate on pg, saturated at 0.95 V} 720 290 0 0 0.2 0.2 {}
+T {18 outputs: small gates on pg, saturated down to 0.95 V} 720 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 240 0 0 {name=MRING1
 w=20u
 l=0.45u
@@ -157,7 +157,6 @@ C {devices/lab_pin.sym} 1060 270 0 0 {name=l34 sig_type=std_logic lab=ib_ring1}
 C {devices/lab_pin.sym} 1020 240 0 1 {name=l35 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1060 210 0 0 {name=l36 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1060 240 0 0 {name=l37 sig_type=std_logic lab=vcc}
-T {small gate on pg, saturated at 0.95 V} 980 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 240 0 0 {name=MRING2
 w=20u
 l=0.45u
@@ -170,7 +169,6 @@ C {devices/lab_pin.sym} 1320 270 0 0 {name=l38 sig_type=std_logic lab=ib_ring2}
 C {devices/lab_pin.sym} 1280 240 0 1 {name=l39 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1320 210 0 0 {name=l40 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1320 240 0 0 {name=l41 sig_type=std_logic lab=vcc}
-T {small gate on pg, saturated at 0.95 V} 1240 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 480 0 0 {name=MRING3
 w=20u
 l=0.45u
@@ -183,7 +181,6 @@ C {devices/lab_pin.sym} 20 510 0 0 {name=l42 sig_type=std_logic lab=ib_ring3}
 C {devices/lab_pin.sym} -20 480 0 1 {name=l43 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l44 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l45 sig_type=std_logic lab=vcc}
-T {small gate on pg, saturated at 0.95 V} -60 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 480 0 0 {name=MDIVBUF0
 w=20u
 l=0.45u
@@ -196,7 +193,6 @@ C {devices/lab_pin.sym} 280 510 0 0 {name=l46 sig_type=std_logic lab=ib_divbuf0}
 C {devices/lab_pin.sym} 240 480 0 1 {name=l47 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 280 450 0 0 {name=l48 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 280 480 0 0 {name=l49 sig_type=std_logic lab=vcc}
-T {small gate on pg, saturated at 0.95 V} 200 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 480 0 0 {name=MDIVBUF1
 w=20u
 l=0.45u
@@ -209,7 +205,6 @@ C {devices/lab_pin.sym} 540 510 0 0 {name=l50 sig_type=std_logic lab=ib_divbuf1}
 C {devices/lab_pin.sym} 500 480 0 1 {name=l51 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 540 450 0 0 {name=l52 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 540 480 0 0 {name=l53 sig_type=std_logic lab=vcc}
-T {small gate on pg, saturated at 0.95 V} 460 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 480 0 0 {name=MDIVBUF2
 w=20u
 l=0.45u
@@ -222,7 +217,6 @@ C {devices/lab_pin.sym} 800 510 0 0 {name=l54 sig_type=std_logic lab=ib_divbuf2}
 C {devices/lab_pin.sym} 760 480 0 1 {name=l55 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 800 450 0 0 {name=l56 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 800 480 0 0 {name=l57 sig_type=std_logic lab=vcc}
-T {small gate on pg, saturated at 0.95 V} 720 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 480 0 0 {name=MDIVBUF3
 w=20u
 l=0.45u
@@ -235,7 +229,6 @@ C {devices/lab_pin.sym} 1060 510 0 0 {name=l58 sig_type=std_logic lab=ib_divbuf3
 C {devices/lab_pin.sym} 1020 480 0 1 {name=l59 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1060 450 0 0 {name=l60 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1060 480 0 0 {name=l61 sig_type=std_logic lab=vcc}
-T {small gate on pg, saturated at 0.95 V} 980 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 480 0 0 {name=MDIV2
 w=20u
 l=0.45u
@@ -248,7 +241,6 @@ C {devices/lab_pin.sym} 1320 510 0 0 {name=l62 sig_type=std_logic lab=ib_div2}
 C {devices/lab_pin.sym} 1280 480 0 1 {name=l63 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1320 450 0 0 {name=l64 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1320 480 0 0 {name=l65 sig_type=std_logic lab=vcc}
-T {small gate on pg, saturated at 0.95 V} 1240 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 720 0 0 {name=MC2C
 w=20u
 l=0.45u
@@ -261,7 +253,6 @@ C {devices/lab_pin.sym} 20 750 0 0 {name=l66 sig_type=std_logic lab=ib_c2c}
 C {devices/lab_pin.sym} -20 720 0 1 {name=l67 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 20 690 0 0 {name=l68 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 20 720 0 0 {name=l69 sig_type=std_logic lab=vcc}
-T {small gate on pg, saturated at 0.95 V} -60 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 720 0 0 {name=MPHASE0
 w=20u
 l=0.45u
@@ -274,7 +265,6 @@ C {devices/lab_pin.sym} 280 750 0 0 {name=l70 sig_type=std_logic lab=ib_phase0}
 C {devices/lab_pin.sym} 240 720 0 1 {name=l71 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 280 690 0 0 {name=l72 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 280 720 0 0 {name=l73 sig_type=std_logic lab=vcc}
-T {small gate on pg, saturated at 0.95 V} 200 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 720 0 0 {name=MPHASE1
 w=20u
 l=0.45u
@@ -287,7 +277,6 @@ C {devices/lab_pin.sym} 540 750 0 0 {name=l74 sig_type=std_logic lab=ib_phase1}
 C {devices/lab_pin.sym} 500 720 0 1 {name=l75 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 540 690 0 0 {name=l76 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 540 720 0 0 {name=l77 sig_type=std_logic lab=vcc}
-T {small gate on pg, saturated at 0.95 V} 460 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 720 0 0 {name=MPHASE2
 w=20u
 l=0.45u
@@ -300,7 +289,6 @@ C {devices/lab_pin.sym} 800 750 0 0 {name=l78 sig_type=std_logic lab=ib_phase2}
 C {devices/lab_pin.sym} 760 720 0 1 {name=l79 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 800 690 0 0 {name=l80 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 800 720 0 0 {name=l81 sig_type=std_logic lab=vcc}
-T {small gate on pg, saturated at 0.95 V} 720 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 720 0 0 {name=MPHASE3
 w=20u
 l=0.45u
@@ -313,7 +301,6 @@ C {devices/lab_pin.sym} 1060 750 0 0 {name=l82 sig_type=std_logic lab=ib_phase3}
 C {devices/lab_pin.sym} 1020 720 0 1 {name=l83 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1060 690 0 0 {name=l84 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1060 720 0 0 {name=l85 sig_type=std_logic lab=vcc}
-T {small gate on pg, saturated at 0.95 V} 980 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 720 0 0 {name=MPHASE4
 w=20u
 l=0.45u
@@ -326,7 +313,6 @@ C {devices/lab_pin.sym} 1320 750 0 0 {name=l86 sig_type=std_logic lab=ib_phase4}
 C {devices/lab_pin.sym} 1280 720 0 1 {name=l87 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1320 690 0 0 {name=l88 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1320 720 0 0 {name=l89 sig_type=std_logic lab=vcc}
-T {small gate on pg, saturated at 0.95 V} 1240 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=MPHASE5
 w=20u
 l=0.45u
@@ -339,7 +325,6 @@ C {devices/lab_pin.sym} 20 990 0 0 {name=l90 sig_type=std_logic lab=ib_phase5}
 C {devices/lab_pin.sym} -20 960 0 1 {name=l91 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l92 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 20 960 0 0 {name=l93 sig_type=std_logic lab=vcc}
-T {small gate on pg, saturated at 0.95 V} -60 1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 960 0 0 {name=MPHASE6
 w=20u
 l=0.45u
@@ -352,7 +337,6 @@ C {devices/lab_pin.sym} 280 990 0 0 {name=l94 sig_type=std_logic lab=ib_phase6}
 C {devices/lab_pin.sym} 240 960 0 1 {name=l95 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 280 930 0 0 {name=l96 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 280 960 0 0 {name=l97 sig_type=std_logic lab=vcc}
-T {small gate on pg, saturated at 0.95 V} 200 1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 960 0 0 {name=MPHASE7
 w=20u
 l=0.45u
@@ -365,4 +349,39 @@ C {devices/lab_pin.sym} 540 990 0 0 {name=l98 sig_type=std_logic lab=ib_phase7}
 C {devices/lab_pin.sym} 500 960 0 1 {name=l99 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 540 930 0 0 {name=l100 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 540 960 0 0 {name=l101 sig_type=std_logic lab=vcc}
-T {small gate on pg, saturated at 0.95 V} 460 1010 0 0 0.2 0.2 {}
+T {WIRES} 0 1210 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1330 0 0 {name=CWPG
+model=cparasitic
+C=50f
+spiceprefix=X
+}
+C {lab_pin.sym} 0 1300 0 0 {name=l102 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 0 1360 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 1330 0 0 {name=CWQA
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+C {lab_pin.sym} 200 1300 0 0 {name=l104 sig_type=std_logic lab=qa}
+C {lab_pin.sym} 200 1360 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 1330 0 0 {name=CWQE
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {lab_pin.sym} 400 1300 0 0 {name=l106 sig_type=std_logic lab=qe}
+C {lab_pin.sym} 400 1360 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 1330 0 0 {name=CWQT
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {lab_pin.sym} 600 1300 0 0 {name=l108 sig_type=std_logic lab=qt}
+C {lab_pin.sym} 600 1360 0 0 {name=l109 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 1330 0 0 {name=CWK
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {lab_pin.sym} 800 1300 0 0 {name=l110 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 800 1360 0 0 {name=l111 sig_type=std_logic lab=vss}

@@ -17,15 +17,12 @@ T {200 um Metal3, 20 ohm as rsil} -60 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 260 0 0 0 {name=RW2 w=2e-6 l=4.4e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 260 -30 0 0 {name=l2 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l3 sig_type=std_logic lab=s2}
-T {200 um Metal3, 20 ohm as rsil} 200 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 520 0 0 0 {name=RW3 w=2e-6 l=4.4e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l4 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l5 sig_type=std_logic lab=s3}
-T {200 um Metal3, 20 ohm as rsil} 460 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 780 0 0 0 {name=RW4 w=2e-6 l=4.4e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 780 -30 0 0 {name=l6 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} 780 30 0 0 {name=l7 sig_type=std_logic lab=s4}
-T {200 um Metal3, 20 ohm as rsil} 720 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1040 0 0 0 {name=CW0
 C=20f
 model=cparasitic
@@ -41,7 +38,6 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l10 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {half of each 40 fF section at either end} 1240 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 240 0 0 {name=CW2
 C=40f
 model=cparasitic
@@ -49,7 +45,6 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 210 0 0 {name=l12 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {half of each 40 fF section at either end} -60 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 260 240 0 0 {name=CW3
 C=40f
 model=cparasitic
@@ -57,7 +52,6 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 260 210 0 0 {name=l14 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} 260 270 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {half of each 40 fF section at either end} 200 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 520 240 0 0 {name=CW4
 C=20f
 model=cparasitic
@@ -65,7 +59,6 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 210 0 0 {name=l16 sig_type=std_logic lab=s4}
 C {devices/lab_pin.sym} 520 270 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {half of each 40 fF section at either end} 460 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 240 0 0 {name=MS1
 w=4u
 l=0.13u
@@ -91,7 +84,6 @@ C {devices/lab_pin.sym} 1060 210 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 240 0 1 {name=l23 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 1060 270 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 240 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {StrongARM clock device, tail held at VSS} 980 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 240 0 0 {name=MS3
 w=4u
 l=0.13u
@@ -104,7 +96,6 @@ C {devices/lab_pin.sym} 1320 210 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 240 0 1 {name=l27 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} 1320 270 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 240 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {StrongARM clock device, tail held at VSS} 1240 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MS4
 w=4u
 l=0.13u
@@ -117,4 +108,3 @@ C {devices/lab_pin.sym} 20 450 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 480 0 1 {name=l31 sig_type=std_logic lab=s4}
 C {devices/lab_pin.sym} 20 510 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {StrongARM clock device, tail held at VSS} -60 530 0 0 0.2 0.2 {}

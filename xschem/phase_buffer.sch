@@ -30,7 +30,6 @@ C {devices/lab_pin.sym} 280 -30 0 0 {name=l4 sig_type=std_logic lab=col_n}
 C {devices/lab_pin.sym} 240 0 0 1 {name=l5 sig_type=std_logic lab=in_n}
 C {devices/lab_pin.sym} 280 30 0 0 {name=l6 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {4 x npn13G2 a side: HBT mismatch} 200 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RP
 w=2e-6
 l=13.8e-6
@@ -188,7 +187,6 @@ C {devices/lab_pin.sym} 540 450 0 0 {name=l42 sig_type=std_logic lab=x3}
 C {devices/lab_pin.sym} 500 480 0 1 {name=l43 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 540 510 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 480 0 0 {name=l45 sig_type=std_logic lab=vss}
-T {fan-out of two toward the driver} 460 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 480 0 0 {name=MP3
 w=15u
 l=0.13u
@@ -201,7 +199,6 @@ C {devices/lab_pin.sym} 800 510 0 0 {name=l46 sig_type=std_logic lab=x3}
 C {devices/lab_pin.sym} 760 480 0 1 {name=l47 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 800 450 0 0 {name=l48 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 800 480 0 0 {name=l49 sig_type=std_logic lab=vdd}
-T {2.5 x NMOS width: even edges, 3 um fingers} 720 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 480 0 0 {name=MN4
 w=12u
 l=0.13u
@@ -227,4 +224,67 @@ C {devices/lab_pin.sym} 1320 510 0 0 {name=l54 sig_type=std_logic lab=phase}
 C {devices/lab_pin.sym} 1280 480 0 1 {name=l55 sig_type=std_logic lab=x3}
 C {devices/lab_pin.sym} 1320 450 0 0 {name=l56 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1320 480 0 0 {name=l57 sig_type=std_logic lab=vdd}
-T {2.5 x NMOS width: even edges, 3 um fingers} 1240 530 0 0 0.2 0.2 {}
+T {WIRES} 0 730 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 850 0 0 {name=CWCP
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+C {lab_pin.sym} 0 820 0 0 {name=l58 sig_type=std_logic lab=col_p}
+C {lab_pin.sym} 0 880 0 0 {name=l59 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 850 0 0 {name=CWCN
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+C {lab_pin.sym} 200 820 0 0 {name=l60 sig_type=std_logic lab=col_n}
+C {lab_pin.sym} 200 880 0 0 {name=l61 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 850 0 0 {name=CWT
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+C {lab_pin.sym} 400 820 0 0 {name=l62 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 400 880 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 850 0 0 {name=CWIB
+model=cparasitic
+C=5f
+spiceprefix=X
+}
+C {lab_pin.sym} 600 820 0 0 {name=l64 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 600 880 0 0 {name=l65 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 850 0 0 {name=CWAC
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {lab_pin.sym} 800 820 0 0 {name=l66 sig_type=std_logic lab=ac}
+C {lab_pin.sym} 800 880 0 0 {name=l67 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 850 0 0 {name=CWX1
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 820 0 0 {name=l68 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 1000 880 0 0 {name=l69 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 850 0 0 {name=CWAC2
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {lab_pin.sym} 1200 820 0 0 {name=l70 sig_type=std_logic lab=ac2}
+C {lab_pin.sym} 1200 880 0 0 {name=l71 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1400 850 0 0 {name=CWX2
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 820 0 0 {name=l72 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 1400 880 0 0 {name=l73 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 850 0 0 {name=CWX3
+model=cparasitic
+C=5f
+spiceprefix=X
+}
+C {lab_pin.sym} 1600 820 0 0 {name=l74 sig_type=std_logic lab=x3}
+C {lab_pin.sym} 1600 880 0 0 {name=l75 sig_type=std_logic lab=vss}

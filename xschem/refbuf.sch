@@ -59,4 +59,11 @@ C {devices/lab_pin.sym} 800 30 0 0 {name=l12 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 760 0 0 1 {name=l13 sig_type=std_logic lab=ref_b}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l14 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 800 0 0 0 {name=l15 sig_type=std_logic lab=vdd}
-T {2 x NMOS width: even edges, 3 um fingers} 720 50 0 0 0.2 0.2 {}
+T {WIRES} 0 290 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 410 0 0 {name=CWB
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+C {lab_pin.sym} 0 380 0 0 {name=l16 sig_type=std_logic lab=ref_b}
+C {lab_pin.sym} 0 440 0 0 {name=l17 sig_type=std_logic lab=vss}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100 -20 100 -20 100 580 -100 580 -100 -20 {}
+P 4 5 -100 -20 100 -20 100 720 -100 720 -100 -20 {}
 L 4 -120 0 -100 0 {}
 T {in_p} -95 -6 0 0 0.2 0.2 {}
 L 4 -120 20 -100 20 {}
@@ -63,7 +63,23 @@ T {d1} -95 494 0 0 0.2 0.2 {}
 L 4 -120 520 -100 520 {}
 T {d0} -95 514 0 0 0.2 0.2 {}
 L 4 -120 540 -100 540 {}
-T {ib} -95 534 0 0 0.2 0.2 {}
+T {dn7} -95 534 0 0 0.2 0.2 {}
+L 4 -120 560 -100 560 {}
+T {dn6} -95 554 0 0 0.2 0.2 {}
+L 4 -120 580 -100 580 {}
+T {dn5} -95 574 0 0 0.2 0.2 {}
+L 4 -120 600 -100 600 {}
+T {dn4} -95 594 0 0 0.2 0.2 {}
+L 4 -120 620 -100 620 {}
+T {dn3} -95 614 0 0 0.2 0.2 {}
+L 4 -120 640 -100 640 {}
+T {dn2} -95 634 0 0 0.2 0.2 {}
+L 4 -120 660 -100 660 {}
+T {dn1} -95 654 0 0 0.2 0.2 {}
+L 4 -120 680 -100 680 {}
+T {dn0} -95 674 0 0 0.2 0.2 {}
+L 4 -120 700 -100 700 {}
+T {ib} -95 694 0 0 0.2 0.2 {}
 L 4 100 0 120 0 {}
 T {out_p} 95 -6 0 1 0.2 0.2 {}
 L 4 100 20 120 20 {}
@@ -74,6 +90,8 @@ L 4 100 60 120 60 {}
 T {vdd} 95 54 0 1 0.2 0.2 {}
 L 4 100 80 120 80 {}
 T {vss} 95 74 0 1 0.2 0.2 {}
+T {@symname} -45 -40 0 0 0.3 0.3 {}
+T {@name} 105 -40 0 0 0.2 0.2 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=in_p dir=in}
 B 5 -122.5 17.5 -117.5 22.5 {name=in_n dir=in}
 B 5 -122.5 37.5 -117.5 42.5 {name=ff_p dir=in}
@@ -103,9 +121,15 @@ B 5 -122.5 457.5 -117.5 462.5 {name=d3 dir=in}
 B 5 -122.5 477.5 -117.5 482.5 {name=d2 dir=in}
 B 5 -122.5 497.5 -117.5 502.5 {name=d1 dir=in}
 B 5 -122.5 517.5 -117.5 522.5 {name=d0 dir=in}
-B 5 -122.5 537.5 -117.5 542.5 {name=ib dir=in}
+B 5 -122.5 537.5 -117.5 542.5 {name=dn7 dir=in}
+B 5 -122.5 557.5 -117.5 562.5 {name=dn6 dir=in}
+B 5 -122.5 577.5 -117.5 582.5 {name=dn5 dir=in}
+B 5 -122.5 597.5 -117.5 602.5 {name=dn4 dir=in}
+B 5 -122.5 617.5 -117.5 622.5 {name=dn3 dir=in}
+B 5 -122.5 637.5 -117.5 642.5 {name=dn2 dir=in}
+B 5 -122.5 657.5 -117.5 662.5 {name=dn1 dir=in}
+B 5 -122.5 677.5 -117.5 682.5 {name=dn0 dir=in}
+B 5 -122.5 697.5 -117.5 702.5 {name=ib dir=in}
 B 5 117.5 37.5 122.5 42.5 {name=vcc dir=inout}
 B 5 117.5 57.5 122.5 62.5 {name=vdd dir=inout}
 B 5 117.5 77.5 122.5 82.5 {name=vss dir=inout}
-T {@symname} -60 -40 0 0 0.25 0.25 {}
-T {@name} -60 -60 0 0 0.25 0.25 {}
