@@ -8,9 +8,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # BAND UNITS
 # Side of each unit's MIM square in um, unit 0 switched in first from the top band.
-# The areas grow by about 6.6% a unit, tuned on the dco bench at typ so that every unit
-# adds about 9% to the period already there (doc/failures/dco-band-step.md).
-UNIT_SIDES = [4.0, 4.13, 4.26, 4.4, 4.55, 4.69, 4.85, 5.0, 5.17, 5.33, 5.51, 5.69, 5.87, 6.06, 6.26]
+# The areas grow by about 6.6% a unit, tuned on the dco bench so that every unit adds
+# about 8.5% to the period already there at typ and 9% at slow (doc/failures/dco-band-step.md).
+UNIT_SIDES = [3.96, 4.09, 4.22, 4.36, 4.5, 4.64, 4.8, 4.95, 5.12, 5.28, 5.45, 5.63, 5.81, 6.0, 6.2]
 SWITCH_W_PER_AREA = 0.0909   # um of switch per um2 of MIM: one Ron x C in every unit
 PLATE_RC_NS = 2.0
 RHIGH_OHM_PER_SQ = 1475.0    # with the end resistance folded in, from unit 0 of the first cut
@@ -18,7 +18,7 @@ MIM_FF_PER_UM2 = 1.5
 
 # DAC
 DAC_UNIT_W = 0.16
-DAC_UNIT_L = 1.6             # 0.31 uA a unit against the 16u/0.5u diode at 100 uA
+DAC_UNIT_L = 1.54            # 0.32 uA a unit against the 16u/0.5u diode at 100 uA
 SWITCH_UNIT_W = 0.15
 
 # WIRES (fF)
@@ -136,7 +136,7 @@ def schematic():
     sheet.wire(600, 1600, "CWTM", "tail_main", TAIL_WIRE)
     sheet.wire(750, 1600, "CWTF", "tail_ff", TAIL_WIRE)
     sheet.wire(900, 1600, "CWIB", "ib", BIAS_WIRE)
-    sheet.text(0, 1750, f"bit k: 2^k source fingers of {DAC_UNIT_W:g}/{DAC_UNIT_L:g} um, 0.31 uA each, "
+    sheet.text(0, 1750, f"bit k: 2^k source fingers of {DAC_UNIT_W:g}/{DAC_UNIT_L:g} um, 0.32 uA each, "
                         f"{DAC_UNIT_W * (2 ** 8 - 1) / DAC_UNIT_L * 0.5 / 16 * 100:.0f} uA in all", 0.2)
     sheet.text(0, 1780, f"steering switches of one {SWITCH_UNIT_W:g} um finger a unit on complementary lines, "
                         f"so a unit sees the tail voltage whichever pair it feeds; {DAC_WIRE:g} fF on each source", 0.2)

@@ -5,3 +5,5 @@ A deck that ramped VDD after VCC started the ring well, but the band bank came u
 The holds must stay weak, because their resistance sits in series with the off unit and a strong hold would make it a lossy capacitor.
 
 We now bring VDD and the control lines up in the operating point and kick the ring from the VCC ramp instead (dco-startup.md), so every run starts with the holds in their steady state.
+
+The bank that followed (dco-bank-plates.md) joins each unit's plates with one series switch and holds them at VSS through rhigh resistors, so it has no hold devices.
