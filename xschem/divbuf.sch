@@ -27,7 +27,7 @@ T {LOADS AND LEVEL SHIFT} 0 -420 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 150 -350 0 0 {name=RS w=1e-6 l=5.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 150 -380 0 0 {name=l28 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 150 -320 0 0 {name=l29 sig_type=std_logic lab=top}
-T {1.5 kohm: output common mode 0.3 V lower} 190 -410 0 0 0.25 0.25 {}
+T {1.5 kohm: output common mode 0.24 V lower} 190 -410 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=RP w=1e-6 l=5.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -180 0 0 {name=l32 sig_type=std_logic lab=top}
 C {lab_pin.sym} 0 -120 0 0 {name=l33 sig_type=std_logic lab=out_p}

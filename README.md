@@ -26,11 +26,11 @@ Every figure below comes from the schematics (xschem netlists with the kit's jun
 
 | figure | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| lowest output frequency | 1.07 GHz | 0.65 GHz | 1.76 GHz | at most 2.0 GHz | `dco` bench |
-| highest output frequency | 5.52 GHz | 3.35 GHz | 9.42 GHz | at least 2.75 GHz | `dco` bench |
-| least overlap of adjacent bands | 67.5% | 58.2% | 77.4% | at least 10% | `dco` bench |
-| least fine range of a band | 23.7% | 22.4% | 28.7% | 10.5% (plan) | `dco` bench |
-| oscillator gain near 2.5 GHz | 3.11 MHz a code | 2.74 MHz a code | 4.03 MHz a code | | `dco` bench |
+| lowest output frequency | 1.12 GHz | 0.68 GHz | 1.83 GHz | at most 2.0 GHz | `dco` bench, 2026-12-21 |
+| highest output frequency | 4.94 GHz | 3.02 GHz | 8.20 GHz | at least 2.75 GHz | `dco` bench, 2026-12-21 |
+| least overlap of adjacent bands | 54.2% | 36.0% | 70.6% | at least 10% | `dco` bench, 2026-12-21 |
+| least fine range of a band over the largest band step | 1.99 | 1.45 | 2.80 | at least 1.35 (own row) | `dco` bench, 2026-12-21 |
+| oscillator gain near 2.5 GHz, mid-code | 0.078% (1.91 MHz) a code | 0.067% (1.71 MHz) a code | 0.106% (2.63 MHz) a code | at most 0.08% at typ (own row) | `dco` bench, 2026-12-21 |
 | div2 fed from divbuf, 2.0 to 4.0 GHz | divides | divides | divides | no miscount | `div2` bench |
 | TDC slope near zero (least squares, +-40 ps) | 2.76 ps | 4.58 ps | 1.90 ps | under 6 ps | `tdc` bench |
 | TDC linear range, div leading / lagging (50 ps grid) | 350 / 300 ps | 500 / 500 ps | 250 / 250 ps, not met (249.999 ps at the pins) | over 250 ps | `tdc` bench |
@@ -42,6 +42,8 @@ Every figure below comes from the schematics (xschem netlists with the kit's jun
 The loop bench takes the band from DCO runs at the corner and the DAC code from two runs of the loop's own deck held open (dividers in reset, DAC at two codes), restarts the dividers from a reference edge, and from reference edge 7 on delays the reference by 130 ps, so that the loop starts with div leading by well over 100 ps. It runs 46 reference cycles at 50 steps a DCO cycle with the logic in d_cosim. Each supply reaches the die through 0.2 ohm and 1 nH, and the logic's 13 pC a cycle is drawn from VDD after every reference edge; VDD has about 0.9 nF of decoupling, part of it damped (`doc/failures/loop-supply-ringing.md`).
 
 The div2 bench was also run once at the crossing of slow process, -40 C and VCC = 1.425 V, outside CI (`doc/div2_crossing.md`).
+
+The DCO rows come from the stepped dco bench (16 bands at codes 0 and 255, and codes 112 to 144 on the band nearest 2.5 GHz, in six or seven transients). The band steps lie between 7.8% and 8.9% at typ and reach 9.2% at slow, and the least fine range is 17.8%, 13.3% and 24.4% at typ, slow and fast. The runs at the crossings of slow process with -40 C and of fast process with 125 C and low supplies are in `doc/dco_crossings.md`.
 
 ![Tuning curves at typ](doc/plots/tuning_typ.png)
 ![Lock transient at typ](doc/plots/lock_typ.png)

@@ -13,4 +13,6 @@ The period does not grow in step with the switched capacitance. A large unit slo
 
 We now size the units on the measured period. Unit 0 is 16 um2 and each unit grows by 6.6% in area (`scripts/make_ring_stage.py`, which writes the schematic). The fixed MIM load was removed, because the ring nodes now carry 20 fF of estimated wire each, which sets the top band where the fixed capacitor did. The switch widths and plate resistors keep their rule (same Ron x C in every unit, 2 ns on each plate).
 
-The dco bench at typ (`signoff sim`, 2026-12-21) then read band steps of 8.07% to 8.94% between band centres, as a share of their mean, and a least fine range of 17.1%.
+The dco bench at typ (`signoff sim`, 2026-12-21) then read band steps of 8.07% to 8.94% between band centres, as a share of their mean, and a least fine range of 17.1%. At slow the steps grew to 9.27%, because the kit's MIM capacitance moves with the cap corner while the devices' own capacitance does not, and the least fine range fell to 12.9% (band 0). The least fine range was then only 1.39 times the largest step.
+
+We shrank every unit by 2% in area and raised the DAC's current by 4%. At slow the bench then read steps of 8.20% to 9.16% and a least fine range of 13.3%, 1.45 times the largest step (`signoff sim`, slow, 2026-12-21).

@@ -4,6 +4,6 @@ The first dco bench ran 51 transients a corner, one for each band and code, each
 
 The bench now steps the band and DAC lines with real edges inside a few transients (`pheasant.dco.measure_curve`). Neighbouring bands share a transient, so its time step, set for the fastest hold, gives every counted cycle at least 50 steps without wasting many on the slowest. Each hold settles first and then counts 6 cycles, and the bench fails a hold whose frequency moves by more than 0.1% between the two halves of its counted window.
 
-The holds settle quickly once the DAC lines are complementary. In a development run at typ a DAC step settled within two cycles and a band step within about four. The first hold of a transient is the exception: the period creeps by about 1% over 6 ns after the start-up kick, with a time constant near 2.5 ns, while the bias and the HBTs' self-heating (about 5 ns thermal time constant in the kit's npn13G2 model) settle. The first hold therefore starts counting 6 ns after the kick.
+The holds settle quickly once the DAC lines are complementary. In a development run at typ a DAC step settled within two cycles and a band step within about four, and at fast a DAC step took about 0.8 ns (dco-fast-settle.md). The first hold of a transient is the exception: the period creeps by about 1% over 6 ns after the start-up kick, with a time constant near 2.5 ns, while the bias and the HBTs' self-heating (about 5 ns thermal time constant in the kit's npn13G2 model) settle. The first hold therefore starts counting 6 ns after the kick.
 
 A run's CPU is spent in device evaluation. In a development run at band 15 the loads (eight phase buffers with their lanes) took a third of it and the KLU solver saved 15%, so the deck uses KLU and keeps every load.
