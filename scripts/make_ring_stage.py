@@ -18,7 +18,7 @@ MIM_FF_PER_UM2 = 1.5
 
 # DAC
 DAC_UNIT_W = 0.16
-DAC_UNIT_L = 1.54            # 0.32 uA a unit against the 16u/0.5u diode at 100 uA
+DAC_UNIT_L = 1.54            # 0.53 uA a unit at typ against the 16u/0.5u diode at 100 uA
 SWITCH_UNIT_W = 0.15
 
 # WIRES (fF)
@@ -99,7 +99,7 @@ def schematic():
                                               ("QC[3:0]", "out_n", "ff_p", "tail_ff"),
                                               ("QD[3:0]", "out_p", "ff_n", "tail_ff")]):
         sheet.npn(300 * column, 0, name, c, b, e)
-    sheet.text(1200, -270, "250 ohm rsil loads: 0.29 V swing at 1.16 mA", 0.2)
+    sheet.text(1200, -270, "250 ohm rsil loads: 0.35 V swing at 1.40 mA (typ)", 0.2)
     sheet.res(1200, -150, "rsil", "RP", "vcc", "out_p", 1, 34)
     sheet.res(1500, -150, "rsil", "RN", "vcc", "out_n", 1, 34)
     sheet.text(1800, -270, f"ring node wire with its fan-out, {RING_WIRE:g} fF a side: with the pairs "
@@ -129,15 +129,15 @@ def schematic():
 
     # TAIL AND DAC
     sheet.text(0, 1420, "TAIL AND DAC")
-    sheet.text(0, 1450, "ib diode at 100 uA, short L for a fast bias start; main tail 10.8 x the diode, "
-                        f"1.08 mA; {TAIL_WIRE:g} fF on each tail, {BIAS_WIRE:g} fF on ib", 0.2)
+    sheet.text(0, 1450, "ib diode at 100 uA, short L for a fast bias start; main tail 1.26 mA at typ; "
+                        f"{TAIL_WIRE:g} fF on each tail, {BIAS_WIRE:g} fF on ib", 0.2)
     sheet.nmos(0, 1600, "MD", "ib", "ib", "vss", 16, 0.5, 2)
     sheet.nmos(300, 1600, "MT", "tail_main", "ib", "vss", 173, 0.5, 16)
     sheet.wire(600, 1600, "CWTM", "tail_main", TAIL_WIRE)
     sheet.wire(750, 1600, "CWTF", "tail_ff", TAIL_WIRE)
     sheet.wire(900, 1600, "CWIB", "ib", BIAS_WIRE)
-    sheet.text(0, 1750, f"bit k: 2^k source fingers of {DAC_UNIT_W:g}/{DAC_UNIT_L:g} um, 0.32 uA each, "
-                        f"{DAC_UNIT_W * (2 ** 8 - 1) / DAC_UNIT_L * 0.5 / 16 * 100:.0f} uA in all", 0.2)
+    sheet.text(0, 1750, f"bit k: 2^k source fingers of {DAC_UNIT_W:g}/{DAC_UNIT_L:g} um, 134 uA in all at typ; "
+                        "83 uA at slow and -40 C, 203 uA at fast, because the long sources follow the diode loosely", 0.2)
     sheet.text(0, 1780, f"steering switches of one {SWITCH_UNIT_W:g} um finger a unit on complementary lines, "
                         f"so a unit sees the tail voltage whichever pair it feeds; {DAC_WIRE:g} fF on each source", 0.2)
     for k in range(8):

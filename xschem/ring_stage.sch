@@ -68,7 +68,7 @@ C {lab_pin.sym} 920 -30 0 0 {name=l13 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=ff_n}
 C {lab_pin.sym} 920 30 0 0 {name=l15 sig_type=std_logic lab=tail_ff}
 C {lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {250 ohm rsil loads: 0.29 V swing at 1.16 mA} 1200 -270 0 0 0.2 0.2 {}
+T {250 ohm rsil loads: 0.35 V swing at 1.40 mA (typ)} 1200 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1200 -150 0 0 {name=RP w=1e-6 l=34e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -180 0 0 {name=l17 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1200 -120 0 0 {name=l18 sig_type=std_logic lab=out_p}
@@ -559,7 +559,7 @@ spiceprefix=X
 C {lab_pin.sym} 4320 1120 0 0 {name=l263 sig_type=std_logic lab=plate_n14}
 C {lab_pin.sym} 4320 1180 0 0 {name=l264 sig_type=std_logic lab=vss}
 T {TAIL AND DAC} 0 1420 0 0 0.25 0.25 {}
-T {ib diode at 100 uA, short L for a fast bias start; main tail 10.8 x the diode, 1.08 mA; 3 fF on each tail, 5 fF on ib} 0 1450 0 0 0.2 0.2 {}
+T {ib diode at 100 uA, short L for a fast bias start; main tail 1.26 mA at typ; 3 fF on each tail, 5 fF on ib} 0 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MD l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l265 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -20 1600 0 0 {name=l266 sig_type=std_logic lab=ib}
@@ -591,7 +591,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 900 1570 0 0 {name=l277 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 900 1630 0 0 {name=l278 sig_type=std_logic lab=vss}
-T {bit k: 2^k source fingers of 0.16/1.54 um, 0.32 uA each, 83 uA in all} 0 1750 0 0 0.2 0.2 {}
+T {bit k: 2^k source fingers of 0.16/1.54 um, 134 uA in all at typ; 83 uA at slow and -40 C, 203 uA at fast, because the long sources follow the diode loosely} 0 1750 0 0 0.2 0.2 {}
 T {steering switches of one 0.15 um finger a unit on complementary lines, so a unit sees the tail voltage whichever pair it feeds; 1 fF on each source} 0 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1900 0 0 {name=MS0 l=1.54u w=0.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1870 0 0 {name=l279 sig_type=std_logic lab=dac_0}

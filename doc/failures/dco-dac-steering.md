@@ -6,4 +6,4 @@ With steer_ref near 0.57 V and a threshold near 0.5 V when cold, the main-side s
 
 Each bit's main-side switches are now driven from the complement of its line, made by one small inverter a bit in `spice/dco.sp`, and steer_ref and its resistors are gone. A steered unit's switch is on with VDD on its gate and sits in triode, so its source node follows the tail that it feeds, near 0.3 V in the worst case, on either side. VDD now reaches the ring only through the gate of a switch in triode, in series with the current source's output resistance.
 
-The DAC was made smaller at the same time (0.31 uA a unit, 80 uA in all) for a gain of at most 0.08% a code at typ. The crossings are recorded in `doc/dco_crossings.md`.
+The DAC was made smaller at the same time (sources of 0.16 by 1.54 um a unit, 134 uA in all at typ by an operating point of one stage) for a gain of at most 0.08% a code at typ. The crossings are recorded in `doc/dco_crossings.md`.
