@@ -76,9 +76,8 @@ def deck(frequency_ghz):
         "xrst rst_source rst 0 rppd w=1e-6 l=3.6e-6 m=1 b=0",
         "xdiv2 clk_p clk_n rst half_p half_n ib_div2 vccdiv vdddiv 0 div2",
         "xc2c half_p half_n half ib_c2c vcc vdd 0 cml2cmos",
-        # counter clock input
-        "xloadn half_b half 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1",
-        "xloadp half_b half vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1",
+        # the counter as cml2cmos's load, at M = 11
+        "xcounter half vdd vdd rst div vdd 0 counter",
         ".options method=trap",
         ".control",
         f"tran {period / STEPS:g} {stop:g} 0 {period / STEPS:g}",

@@ -402,10 +402,10 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 1630 0 0 {name=lx1_0 sig_type=std_logic lab=dv1}
-C {lab_pin.sym} -20 1600 0 0 {name=lx1_1 sig_type=std_logic lab=q0}
+C {lab_pin.sym} -20 1600 0 0 {name=lx1_1 sig_type=std_logic lab=div_n}
 C {lab_pin.sym} 20 1570 0 0 {name=lx1_2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1600 0 0 {name=lx1_3 sig_type=std_logic lab=vdd}
-T {first of three inverters, 0.8/0.4: a light load on the flop's output} 40 1540 0 0 0.2 0.2 {}
+T {first of three inverters, 0.8/0.4: a light load on the gate} 40 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 1600 0 0 {name=MON1
 l=0.13u
 w=0.4u
@@ -415,10 +415,10 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 280 1570 0 0 {name=lx2_0 sig_type=std_logic lab=dv1}
-C {lab_pin.sym} 240 1600 0 0 {name=lx2_1 sig_type=std_logic lab=q0}
+C {lab_pin.sym} 240 1600 0 0 {name=lx2_1 sig_type=std_logic lab=div_n}
 C {lab_pin.sym} 280 1630 0 0 {name=lx2_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 1600 0 0 {name=lx2_3 sig_type=std_logic lab=vss}
-T {first of three inverters, 0.8/0.4: a light load on the flop's output} 300 1540 0 0 0.2 0.2 {}
+T {first of three inverters, 0.8/0.4: a light load on the gate} 300 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1600 0 0 {name=MOP2
 l=0.13u
 w=2.4u
@@ -445,3 +445,337 @@ C {lab_pin.sym} 760 1600 0 0 {name=lx4_1 sig_type=std_logic lab=dv1}
 C {lab_pin.sym} 800 1630 0 0 {name=lx4_2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 1600 0 0 {name=lx4_3 sig_type=std_logic lab=vss}
 T {second of three inverters, 2.4/1.2: a fan-out of three} 820 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=MCKP
+l=0.13u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 20 1870 0 0 {name=l1000 lab=vdd}
+C {lab_pin.sym} -20 1900 0 0 {name=l1001 lab=clk}
+C {lab_pin.sym} 20 1930 0 0 {name=l1002 lab=clk_b}
+C {lab_pin.sym} 20 1900 0 0 {name=l1003 lab=vdd}
+T {clock inverter, falls well before a can rise} -60 1950 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1900 0 0 {name=MCKN
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 280 1870 0 0 {name=l1004 lab=clk_b}
+C {lab_pin.sym} 240 1900 0 0 {name=l1005 lab=clk}
+C {lab_pin.sym} 280 1930 0 0 {name=l1006 lab=vss}
+C {lab_pin.sym} 280 1900 0 0 {name=l1007 lab=vss}
+T {clock inverter, falls well before a can rise} 200 1950 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1900 0 0 {name=MSP1
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 540 1870 0 0 {name=l1008 lab=vdd}
+C {lab_pin.sym} 500 1900 0 0 {name=l1009 lab=q0_b}
+C {lab_pin.sym} 540 1930 0 0 {name=l1010 lab=sp1}
+C {lab_pin.sym} 540 1900 0 0 {name=l1011 lab=vdd}
+T {sel = q0 and not q1, the state before the wrap to reset} 460 1950 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1900 0 0 {name=MSP2
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 800 1870 0 0 {name=l1012 lab=sp1}
+C {lab_pin.sym} 760 1900 0 0 {name=l1013 lab=q1}
+C {lab_pin.sym} 800 1930 0 0 {name=l1014 lab=sel}
+C {lab_pin.sym} 800 1900 0 0 {name=l1015 lab=vdd}
+T {sel = q0 and not q1, the state before the wrap to reset} 720 1950 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1900 0 0 {name=MSN1
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1060 1870 0 0 {name=l1016 lab=sel}
+C {lab_pin.sym} 1020 1900 0 0 {name=l1017 lab=q0_b}
+C {lab_pin.sym} 1060 1930 0 0 {name=l1018 lab=vss}
+C {lab_pin.sym} 1060 1900 0 0 {name=l1019 lab=vss}
+T {sel = q0 and not q1, the state before the wrap to reset} 980 1950 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1900 0 0 {name=MSN2
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1320 1870 0 0 {name=l1020 lab=sel}
+C {lab_pin.sym} 1280 1900 0 0 {name=l1021 lab=q1}
+C {lab_pin.sym} 1320 1930 0 0 {name=l1022 lab=vss}
+C {lab_pin.sym} 1320 1900 0 0 {name=l1023 lab=vss}
+T {sel = q0 and not q1, the state before the wrap to reset} 1240 1950 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2160 0 0 {name=MGP1
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 20 2130 0 0 {name=l1024 lab=vdd}
+C {lab_pin.sym} -20 2160 0 0 {name=l1025 lab=clk_b}
+C {lab_pin.sym} 20 2190 0 0 {name=l1026 lab=div_n}
+C {lab_pin.sym} 20 2160 0 0 {name=l1027 lab=vdd}
+T {gate pull-up, ends the pulse} -60 2210 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2160 0 0 {name=MGP2
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 280 2130 0 0 {name=l1028 lab=vdd}
+C {lab_pin.sym} 240 2160 0 0 {name=l1029 lab=a}
+C {lab_pin.sym} 280 2190 0 0 {name=l1030 lab=div_n}
+C {lab_pin.sym} 280 2160 0 0 {name=l1031 lab=vdd}
+T {gate pull-up} 200 2210 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2160 0 0 {name=MGP3
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 540 2130 0 0 {name=l1032 lab=vdd}
+C {lab_pin.sym} 500 2160 0 0 {name=l1033 lab=sel}
+C {lab_pin.sym} 540 2190 0 0 {name=l1034 lab=div_n}
+C {lab_pin.sym} 540 2160 0 0 {name=l1035 lab=vdd}
+T {gate pull-up} 460 2210 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2160 0 0 {name=MGN1
+l=0.13u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 800 2130 0 0 {name=l1036 lab=div_n}
+C {lab_pin.sym} 760 2160 0 0 {name=l1037 lab=clk_b}
+C {lab_pin.sym} 800 2190 0 0 {name=l1038 lab=gn1}
+C {lab_pin.sym} 800 2160 0 0 {name=l1039 lab=vss}
+T {clk_b on top: it arrives last and times the rising edge of div} 720 2210 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2160 0 0 {name=MGN2
+l=0.13u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1060 2130 0 0 {name=l1040 lab=gn1}
+C {lab_pin.sym} 1020 2160 0 0 {name=l1041 lab=a}
+C {lab_pin.sym} 1060 2190 0 0 {name=l1042 lab=gn2}
+C {lab_pin.sym} 1060 2160 0 0 {name=l1043 lab=vss}
+T {a selects one clock low phase in each prescaler cycle} 980 2210 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2160 0 0 {name=MGN3
+l=0.13u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1320 2130 0 0 {name=l1044 lab=gn2}
+C {lab_pin.sym} 1280 2160 0 0 {name=l1045 lab=sel}
+C {lab_pin.sym} 1320 2190 0 0 {name=l1046 lab=vss}
+C {lab_pin.sym} 1320 2160 0 0 {name=l1047 lab=vss}
+T {sel picks one prescaler cycle of four} 1240 2210 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2420 0 0 {name=MAKP
+l=0.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 20 2390 0 0 {name=l1048 lab=vdd}
+C {lab_pin.sym} -20 2420 0 0 {name=l1049 lab=a_k}
+C {lab_pin.sym} 20 2450 0 0 {name=l1050 lab=a}
+C {lab_pin.sym} 20 2420 0 0 {name=l1051 lab=vdd}
+T {weak keeper: a floats while clk is low} -60 2470 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2420 0 0 {name=MAKN
+l=0.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 280 2390 0 0 {name=l1052 lab=a}
+C {lab_pin.sym} 240 2420 0 0 {name=l1053 lab=a_k}
+C {lab_pin.sym} 280 2450 0 0 {name=l1054 lab=vss}
+C {lab_pin.sym} 280 2420 0 0 {name=l1055 lab=vss}
+T {weak keeper: a floats while clk is low} 200 2470 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2420 0 0 {name=MAFP
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 540 2390 0 0 {name=l1056 lab=vdd}
+C {lab_pin.sym} 500 2420 0 0 {name=l1057 lab=a}
+C {lab_pin.sym} 540 2450 0 0 {name=l1058 lab=a_k}
+C {lab_pin.sym} 540 2420 0 0 {name=l1059 lab=vdd}
+T {keeper sense, minimum} 460 2470 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2420 0 0 {name=MAFN
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 800 2390 0 0 {name=l1060 lab=a_k}
+C {lab_pin.sym} 760 2420 0 0 {name=l1061 lab=a}
+C {lab_pin.sym} 800 2450 0 0 {name=l1062 lab=vss}
+C {lab_pin.sym} 800 2420 0 0 {name=l1063 lab=vss}
+T {keeper sense, minimum} 720 2470 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2420 0 0 {name=MBKP
+l=0.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1060 2390 0 0 {name=l1064 lab=vdd}
+C {lab_pin.sym} 1020 2420 0 0 {name=l1065 lab=b}
+C {lab_pin.sym} 1060 2450 0 0 {name=l1066 lab=b_b}
+C {lab_pin.sym} 1060 2420 0 0 {name=l1067 lab=vdd}
+T {weak keeper: b_b floats while clk is low} 980 2470 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2420 0 0 {name=MBKN
+l=0.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1320 2390 0 0 {name=l1068 lab=b_b}
+C {lab_pin.sym} 1280 2420 0 0 {name=l1069 lab=b}
+C {lab_pin.sym} 1320 2450 0 0 {name=l1070 lab=vss}
+C {lab_pin.sym} 1320 2420 0 0 {name=l1071 lab=vss}
+T {weak keeper: b_b floats while clk is low} 1240 2470 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 0 2680 0 0 {name=CWAX
+model=cparasitic
+C=0.5f
+spiceprefix=X}
+C {lab_pin.sym} 0 2650 0 0 {name=l1072 lab=ax}
+C {lab_pin.sym} 0 2710 0 0 {name=l1073 lab=vss}
+T {wire estimate} -60 2730 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 260 2680 0 0 {name=CWAY
+model=cparasitic
+C=0.5f
+spiceprefix=X}
+C {lab_pin.sym} 260 2650 0 0 {name=l1074 lab=ay}
+C {lab_pin.sym} 260 2710 0 0 {name=l1075 lab=vss}
+T {wire estimate} 200 2730 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 520 2680 0 0 {name=CWA
+model=cparasitic
+C=1f
+spiceprefix=X}
+C {lab_pin.sym} 520 2650 0 0 {name=l1076 lab=a}
+C {lab_pin.sym} 520 2710 0 0 {name=l1077 lab=vss}
+T {wire estimate} 460 2730 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 780 2680 0 0 {name=CWBX
+model=cparasitic
+C=0.5f
+spiceprefix=X}
+C {lab_pin.sym} 780 2650 0 0 {name=l1078 lab=bx}
+C {lab_pin.sym} 780 2710 0 0 {name=l1079 lab=vss}
+T {wire estimate} 720 2730 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 1040 2680 0 0 {name=CWBY
+model=cparasitic
+C=0.5f
+spiceprefix=X}
+C {lab_pin.sym} 1040 2650 0 0 {name=l1080 lab=by}
+C {lab_pin.sym} 1040 2710 0 0 {name=l1081 lab=vss}
+T {wire estimate} 980 2730 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 1300 2680 0 0 {name=CWB_B
+model=cparasitic
+C=1f
+spiceprefix=X}
+C {lab_pin.sym} 1300 2650 0 0 {name=l1082 lab=b_b}
+C {lab_pin.sym} 1300 2710 0 0 {name=l1083 lab=vss}
+T {wire estimate} 1240 2730 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 0 2940 0 0 {name=CWB
+model=cparasitic
+C=1f
+spiceprefix=X}
+C {lab_pin.sym} 0 2910 0 0 {name=l1084 lab=b}
+C {lab_pin.sym} 0 2970 0 0 {name=l1085 lab=vss}
+T {wire estimate} -60 2990 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 260 2940 0 0 {name=CWQ0
+model=cparasitic
+C=1f
+spiceprefix=X}
+C {lab_pin.sym} 260 2910 0 0 {name=l1086 lab=q0}
+C {lab_pin.sym} 260 2970 0 0 {name=l1087 lab=vss}
+T {wire estimate} 200 2990 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 520 2940 0 0 {name=CWQ1
+model=cparasitic
+C=1f
+spiceprefix=X}
+C {lab_pin.sym} 520 2910 0 0 {name=l1088 lab=q1}
+C {lab_pin.sym} 520 2970 0 0 {name=l1089 lab=vss}
+T {wire estimate} 460 2990 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 780 2940 0 0 {name=CWQ1_B
+model=cparasitic
+C=1f
+spiceprefix=X}
+C {lab_pin.sym} 780 2910 0 0 {name=l1090 lab=q1_b}
+C {lab_pin.sym} 780 2970 0 0 {name=l1091 lab=vss}
+T {wire estimate} 720 2990 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 1040 2940 0 0 {name=CWSEL
+model=cparasitic
+C=1f
+spiceprefix=X}
+C {lab_pin.sym} 1040 2910 0 0 {name=l1092 lab=sel}
+C {lab_pin.sym} 1040 2970 0 0 {name=l1093 lab=vss}
+T {wire estimate} 980 2990 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 1300 2940 0 0 {name=CWCLK_B
+model=cparasitic
+C=1f
+spiceprefix=X}
+C {lab_pin.sym} 1300 2910 0 0 {name=l1094 lab=clk_b}
+C {lab_pin.sym} 1300 2970 0 0 {name=l1095 lab=vss}
+T {wire estimate} 1240 2990 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 0 3200 0 0 {name=CWDIV_N
+model=cparasitic
+C=1f
+spiceprefix=X}
+C {lab_pin.sym} 0 3170 0 0 {name=l1096 lab=div_n}
+C {lab_pin.sym} 0 3230 0 0 {name=l1097 lab=vss}
+T {wire estimate} -60 3250 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 260 3200 0 0 {name=CWDV1
+model=cparasitic
+C=1f
+spiceprefix=X}
+C {lab_pin.sym} 260 3170 0 0 {name=l1098 lab=dv1}
+C {lab_pin.sym} 260 3230 0 0 {name=l1099 lab=vss}
+T {wire estimate} 200 3250 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 520 3200 0 0 {name=CWDV2
+model=cparasitic
+C=2f
+spiceprefix=X}
+C {lab_pin.sym} 520 3170 0 0 {name=l1100 lab=dv2}
+C {lab_pin.sym} 520 3230 0 0 {name=l1101 lab=vss}
+T {wire estimate} 460 3250 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 1040 2700 0 0 {name=CWQ0B
+model=cparasitic
+C=1f
+spiceprefix=X}
+C {lab_pin.sym} 1040 2670 0 0 {name=l1000 lab=q0_b}
+C {lab_pin.sym} 1040 2730 0 0 {name=l1001 lab=vss}
+T {wire estimate} 980 2750 0 0 0.15 0.15 {layer=13}
+C {xschem/div_inv.sym} 1300 2700 0 0 {name=XQ0B}
+C {lab_pin.sym} 1180 2680 0 0 {name=l2990 lab=q0}
+C {lab_pin.sym} 1420 2640 0 0 {name=l2991 lab=q0_b}
+C {lab_pin.sym} 1420 2680 0 0 {name=l2992 lab=vdd}
+C {lab_pin.sym} 1420 2720 0 0 {name=l2993 lab=vss}
+T {q0 inverse for sel} 1240 2750 0 0 0.15 0.15 {layer=13}

@@ -130,3 +130,65 @@ C {lab_pin.sym} 760 260 0 0 {name=l46 lab=rst}
 C {lab_pin.sym} 800 290 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 800 260 0 0 {name=l48 lab=vss}
 T {reset while the clock is held low, no contention} 720 310 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 560 0 0 {name=MK1
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 20 530 0 0 {name=l1102 lab=vdd}
+C {lab_pin.sym} -20 560 0 0 {name=l1103 lab=q}
+C {lab_pin.sym} 20 590 0 0 {name=l1104 lab=qk}
+C {lab_pin.sym} 20 560 0 0 {name=l1105 lab=vdd}
+T {keeper sense, minimum} -60 610 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 560 0 0 {name=MK2
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 280 530 0 0 {name=l1106 lab=qk}
+C {lab_pin.sym} 240 560 0 0 {name=l1107 lab=q}
+C {lab_pin.sym} 280 590 0 0 {name=l1108 lab=vss}
+C {lab_pin.sym} 280 560 0 0 {name=l1109 lab=vss}
+T {keeper sense, minimum} 200 610 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 560 0 0 {name=MK3
+l=0.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 540 530 0 0 {name=l1110 lab=vdd}
+C {lab_pin.sym} 500 560 0 0 {name=l1111 lab=qk}
+C {lab_pin.sym} 540 590 0 0 {name=l1112 lab=q}
+C {lab_pin.sym} 540 560 0 0 {name=l1113 lab=vdd}
+T {weak keeper: q floats while clk is low} 460 610 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 560 0 0 {name=MK4
+l=0.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 800 530 0 0 {name=l1114 lab=q}
+C {lab_pin.sym} 760 560 0 0 {name=l1115 lab=qk}
+C {lab_pin.sym} 800 590 0 0 {name=l1116 lab=vss}
+C {lab_pin.sym} 800 560 0 0 {name=l1117 lab=vss}
+T {weak keeper: q floats while clk is low} 720 610 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 1040 560 0 0 {name=CWX
+model=cparasitic
+C=0.5f
+spiceprefix=X}
+C {lab_pin.sym} 1040 530 0 0 {name=l1118 lab=x}
+C {lab_pin.sym} 1040 590 0 0 {name=l1119 lab=vss}
+T {wire estimate} 980 610 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 1300 560 0 0 {name=CWY
+model=cparasitic
+C=0.5f
+spiceprefix=X}
+C {lab_pin.sym} 1300 530 0 0 {name=l1120 lab=y}
+C {lab_pin.sym} 1300 590 0 0 {name=l1121 lab=vss}
+T {wire estimate} 1240 610 0 0 0.15 0.15 {layer=13}
