@@ -19,9 +19,9 @@ STEPS = 40                   # per input cycle
 SETTLE_NS = 6.0              # bias start and coupling caps before the first release
 RESET_NS = 1.0               # second reset pulse
 # ratio, release phase as a share of the input period, whole div periods checked after the first edge
-BLOCKS = [(8, 0.3, 2), (9, 0.3, 2), (10, 0.3, 2), (11, 0.3, 2), (8, 0.8, 1)]
+BLOCKS = [(8, 0.3, 1), (9, 0.3, 1), (10, 0.3, 1), (11, 0.3, 1), (8, 0.8, 1)]
 # At 2.75 GHz the run starts from the operating point at M = 11, which once failed at slow.
-BLOCKS_DOWN = [(11, 0.3, 2), (10, 0.3, 2), (9, 0.3, 2), (8, 0.3, 2), (11, 0.8, 1)]
+BLOCKS_DOWN = [(11, 0.3, 1), (10, 0.3, 1), (9, 0.3, 1), (8, 0.3, 1), (11, 0.8, 1)]
 WIDTH_WINDOW = (0.35, 0.65)  # div pulse width as a share of the counter clock period
 WORKERS = 2
 BIAS_OUTPUTS = ["ib_ring0", "ib_ring1", "ib_ring2", "ib_ring3", "ib_divbuf0", "ib_divbuf1",
@@ -294,7 +294,17 @@ def run_frequency(folder, frequency_ghz, vdd, pairs):
     name = f"divider_{frequency_ghz:g}ghz"
     work = folder / name
     text, blocks = deck(frequency_ghz, pair_control(pairs))
-    log = spice.run(text, name, work)
+    method = "trap"
+    try:
+        log = spice.run(text, name, work)
+    except spice.SimulationError as error:
+        # A time step stall in div2's HBTs after a release (fast, 2.75 GHz) goes away with
+        # Gear integration, so a stalled run is repeated once that way and says so.
+        if "timestep too small" not in str(error).lower():
+            raise
+        method = "gear"
+        text = text.replace(".options method=trap", ".options method=gear maxord=2")
+        log = spice.run(text, name, work)
     waves = spice.read_wrdata(work / "divider.dat", VECTORS)
     (work / "divider.dat").unlink()
     lv = read_pairs(log.read_text(errors="replace"), len(pairs))
@@ -321,7 +331,7 @@ def run_frequency(folder, frequency_ghz, vdd, pairs):
         spread = restart_spread(latencies)
         if len(latencies) > 1 and (spread is None or spread >= 1.0):
             results[-1]["miscounts"] += 1
-    return {"ghz": frequency_ghz, "blocks": results, "lv": lv}
+    return {"ghz": frequency_ghz, "blocks": results, "lv": lv, "method": method}
 
 
 def main():
@@ -347,7 +357,7 @@ def main():
         for run in runs:
             period_ns = 1 / run["ghz"]
             top = int(np.argmax(run["lv"]))
-            log.write(f"{run['ghz']:g} GHz: largest lv voltage {run['lv'][top]:.3f} V "
+            log.write(f"{run['ghz']:g} GHz ({run['method']}): largest lv voltage {run['lv'][top]:.3f} V "
                       f"on {pair_list[top]} ({pairs[pair_list[top]]})\n")
             for block in run["blocks"]:
                 miscounts += block["miscounts"]

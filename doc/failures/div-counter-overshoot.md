@@ -1,9 +1,19 @@
 # Counter internal nodes swing past the rails at fast
 
-We check every sg13_lv device of the divider against the 1.32 V limit in a 12 ns transient of the whole divider at the fast corner (VDD 1.26 V, 4.0 GHz input, schematic). div2 and cml2cmos stay under it, with 1.31 V at most. The counter does not.
+No sg13_lv device may see more than 1.32 V between two terminals. At the fast corner VDD is 1.26 V, so every node of the chain must stay within about 60 mV of the rails. The divider bench takes the largest voltage between any two terminals of every sg13_lv device in div2, cml2cmos and the counter over all of its runs (figure `lv_max_v`, row divider_lv_voltage). div2 and cml2cmos stay under the limit. The counter does not.
+
+## History
 
 The first counter, a Johnson ring of six TSPC flops, reached 1.52 V and -0.24 V on the stacked nodes inside its flops, which float while the clock is low and are coupled by the clock edges. We moved every static NAND input to the bottom device, which brought the worst NAND to 1.42 V.
 
-The prescaler counter that replaced it (M = 10, same run) is no better. 45 of its lv devices exceed 1.32 V at some instant, and the worst sees 1.66 V. The main offender is q1, which floats while the counter clock ax is low and is pulled up to 1.60 V, so the q1 inverter and the mode stack see 1.6 V across gate and source. bx, the b flop's input node, reaches 1.48 V, and the internal nodes of the mode stack dip to -0.28 V.
+The prescaler counter that replaced it saw 1.66 V in a 12 ns transient at fast, 4.0 GHz and M = 10. The flop output q1 floated while the counter clock ax was low and was pulled up to 1.60 V, bx reached 1.48 V, and the internal nodes of the mode stack dipped to -0.28 V.
 
-This is still open. A weak keeper on q0 and q1 that turns the flop outputs static, or clamping q1 through its inverter, is the likely fix. Each costs two devices a node.
+## Attempts in the divider bench
+
+Every figure here is from the divider bench at the fast corner (schematic, every ratio at 2.0, 2.75 and 4.0 GHz, the TDC as load), signoff sim on 2026-12-21, unless a line says otherwise.
+
+1. Weak keepers on every TSPC output that floats while its clock is low (a, b_b, and q of both counter flops), and wire estimates on every internal net. q1 now stays at 1.31 V at most, so the cause named above is gone. The largest figure was still 1.665 V, between bs2 and bx in the mode stack of the b flop (2.75 GHz). At typ it was 1.573 V and at slow 1.438 V, both in the same stack. The remaining offenders are nodes between two series devices. When the device next to the rail turns off, half of its channel charge lands on a node of about 1 fF and kicks it 0.2 to 0.3 V past the rail, so the device above it sees the whole supply plus the kick.
+2. The mode term is formed by a static gate (mode = m1 q1 + m0 q0 not q1, then an inverter), so the b flop's pull-down is only the mode device above the a device. In a counter-only development deck at fast and 4.0 GHz (M = 8) the worst pair fell from 1.631 to 1.492 V, now bm against bx.
+3. Both counter flops are static master-slave flops of transmission gates with weak keepers (div_flop), so no node of theirs lies between two series devices. The same development deck gave 1.485 V (bm against bx), with the a flop's second stage next (an2 against ay, 1.468 V) and the div gate's stack after it (gn1, 1.406 V).
+
+The row stays open. What is left sits in the prescaler's two TSPC flops and the div gate, which must run at the full counter clock (up to 2 GHz at fast) and keep series stacks.
