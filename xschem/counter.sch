@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {Prescaler a, b divides by 3 when mode is high while a is high, else by 2. Four a cycles make one div cycle.} -300 -160 0 0 0.3 0.3 {}
-T {mode = m1 q1 + m0 q0 not q1, so 2 m1 + m0 of the four a cycles take three clocks. A static gate forms it, so no stack node in the b flop floats at either rail.} -300 -120 0 0 0.3 0.3 {}
+T {mode = m1 q1 + m0 q0 not q1, so 2 m1 + m0 of the four a cycles take three clocks.} -300 -120 0 0 0.3 0.3 {}
 T {The counter runs on ax, which rises half a clock before a, so mode is settled for the whole time a is high.} -300 -200 0 0 0.3 0.3 {}
-T {rst clears q0, q1 and b_b while div2 holds the clock low, so the reset devices never fight a flop. a needs no reset: with b high and mode low the first clock clears it.} -300 -80 0 0 0.3 0.3 {}
+T {rst clears q0, q1 and b_b while div2 holds the clock low, so the reset devices fight only keepers. a needs no reset: with b high and mode low the first clock clears it.} -300 -80 0 0 0.3 0.3 {}
+T {div = not clk and a and sel: one clock low phase in the state q0 = 1, q1 = 0. Its rising edge follows the falling clock edge. sel is low in reset, so a held high cannot reach div.} -300 -40 0 0 0.3 0.3 {}
 C {ipin.sym} -300 0 0 0 {name=p0 lab=clk}
 C {ipin.sym} -300 40 0 0 {name=p1 lab=m1}
 C {ipin.sym} -300 80 0 0 {name=p2 lab=m0}
@@ -191,10 +192,58 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 540 490 0 0 {name=l105 lab=bx}
-C {lab_pin.sym} 500 520 0 0 {name=l106 lab=mode}
-C {lab_pin.sym} 540 550 0 0 {name=l107 lab=bm}
+C {lab_pin.sym} 500 520 0 0 {name=l106 lab=m1}
+C {lab_pin.sym} 540 550 0 0 {name=l107 lab=bs1}
 C {lab_pin.sym} 540 520 0 0 {name=l108 lab=vss}
-T {mode from the static gate, at the top} 460 570 0 0 0.15 0.15 {layer=13}
+T {mode m1 and q1, static input at the top} 460 570 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 520 0 0 {name=MB5
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 800 490 0 0 {name=l109 lab=bs1}
+C {lab_pin.sym} 760 520 0 0 {name=l110 lab=q1}
+C {lab_pin.sym} 800 550 0 0 {name=l111 lab=bm}
+C {lab_pin.sym} 800 520 0 0 {name=l112 lab=vss}
+T {mode m1 and q1, static input at the top} 720 570 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=MB6
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1060 490 0 0 {name=l113 lab=bx}
+C {lab_pin.sym} 1020 520 0 0 {name=l114 lab=m0}
+C {lab_pin.sym} 1060 550 0 0 {name=l115 lab=bs2}
+C {lab_pin.sym} 1060 520 0 0 {name=l116 lab=vss}
+T {mode m0 and q0 and not q1, static input at the top} 980 570 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 520 0 0 {name=MB7
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1320 490 0 0 {name=l117 lab=bs2}
+C {lab_pin.sym} 1280 520 0 0 {name=l118 lab=q0}
+C {lab_pin.sym} 1320 550 0 0 {name=l119 lab=bs3}
+C {lab_pin.sym} 1320 520 0 0 {name=l120 lab=vss}
+T {mode m0 and q0 and not q1, static input at the top} 1240 570 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MB8
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 20 750 0 0 {name=l121 lab=bs3}
+C {lab_pin.sym} -20 780 0 0 {name=l122 lab=q1_b}
+C {lab_pin.sym} 20 810 0 0 {name=l123 lab=bm}
+C {lab_pin.sym} 20 780 0 0 {name=l124 lab=vss}
+T {mode m0 and q0 and not q1, static input at the top} -60 830 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 780 0 0 {name=MB9
 l=0.13u
 w=0.3u
@@ -285,16 +334,16 @@ C {lab_pin.sym} 640 980 0 0 {name=l154 lab=b}
 C {lab_pin.sym} 640 1020 0 0 {name=l155 lab=vdd}
 C {lab_pin.sym} 640 1060 0 0 {name=l156 lab=vss}
 T {b for the a flop} 460 1090 0 0 0.15 0.15 {layer=13}
-C {xschem/div_flop.sym} 780 1040 0 0 {name=XF0}
-C {lab_pin.sym} 660 980 0 0 {name=l157 lab=q1}
+C {xschem/div_tspc_clear.sym} 780 1040 0 0 {name=XF0}
+C {lab_pin.sym} 660 980 0 0 {name=l157 lab=q1_b}
 C {lab_pin.sym} 660 1020 0 0 {name=l158 lab=ax}
 C {lab_pin.sym} 660 1060 0 0 {name=l159 lab=rst}
 C {lab_pin.sym} 900 980 0 0 {name=l160 lab=q0}
 C {lab_pin.sym} 900 1020 0 0 {name=l161 lab=vdd}
 C {lab_pin.sym} 900 1060 0 0 {name=l162 lab=vss}
 T {q0 <= q1} 720 1090 0 0 0.15 0.15 {layer=13}
-C {xschem/div_flop.sym} 1040 1040 0 0 {name=XF1}
-C {lab_pin.sym} 920 980 0 0 {name=l163 lab=q0_b}
+C {xschem/div_tspc_clear.sym} 1040 1040 0 0 {name=XF1}
+C {lab_pin.sym} 920 980 0 0 {name=l163 lab=q0}
 C {lab_pin.sym} 920 1020 0 0 {name=l164 lab=ax}
 C {lab_pin.sym} 920 1060 0 0 {name=l165 lab=rst}
 C {lab_pin.sym} 1160 980 0 0 {name=l166 lab=q1}
@@ -731,143 +780,3 @@ C {lab_pin.sym} 1420 2640 0 0 {name=l2991 lab=q0_b}
 C {lab_pin.sym} 1420 2680 0 0 {name=l2992 lab=vdd}
 C {lab_pin.sym} 1420 2720 0 0 {name=l2993 lab=vss}
 T {q0 inverse for sel} 1240 2750 0 0 0.15 0.15 {layer=13}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2960 0 0 {name=MM1
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 20 2930 0 0 {name=l1000 lab=mode_b}
-C {lab_pin.sym} -20 2960 0 0 {name=l1001 lab=q1}
-C {lab_pin.sym} 20 2990 0 0 {name=l1002 lab=mn1}
-C {lab_pin.sym} 20 2960 0 0 {name=l1003 lab=vss}
-T {m1 q1 branch, switching input next to the output} -60 3010 0 0 0.15 0.15 {layer=13}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 2960 0 0 {name=MM2
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 280 2930 0 0 {name=l1004 lab=mn1}
-C {lab_pin.sym} 240 2960 0 0 {name=l1005 lab=m1}
-C {lab_pin.sym} 280 2990 0 0 {name=l1006 lab=vss}
-C {lab_pin.sym} 280 2960 0 0 {name=l1007 lab=vss}
-T {m1 q1 branch} 200 3010 0 0 0.15 0.15 {layer=13}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2960 0 0 {name=MM3
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 540 2930 0 0 {name=l1008 lab=mode_b}
-C {lab_pin.sym} 500 2960 0 0 {name=l1009 lab=q0}
-C {lab_pin.sym} 540 2990 0 0 {name=l1010 lab=mn2}
-C {lab_pin.sym} 540 2960 0 0 {name=l1011 lab=vss}
-T {m0 q0 q1_b branch} 460 3010 0 0 0.15 0.15 {layer=13}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 2960 0 0 {name=MM4
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 800 2930 0 0 {name=l1012 lab=mn2}
-C {lab_pin.sym} 760 2960 0 0 {name=l1013 lab=q1_b}
-C {lab_pin.sym} 800 2990 0 0 {name=l1014 lab=mn3}
-C {lab_pin.sym} 800 2960 0 0 {name=l1015 lab=vss}
-T {m0 q0 q1_b branch} 720 3010 0 0 0.15 0.15 {layer=13}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2960 0 0 {name=MM5
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 1060 2930 0 0 {name=l1016 lab=mn3}
-C {lab_pin.sym} 1020 2960 0 0 {name=l1017 lab=m0}
-C {lab_pin.sym} 1060 2990 0 0 {name=l1018 lab=vss}
-C {lab_pin.sym} 1060 2960 0 0 {name=l1019 lab=vss}
-T {m0 q0 q1_b branch} 980 3010 0 0 0.15 0.15 {layer=13}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2960 0 0 {name=MM6
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1320 2930 0 0 {name=l1020 lab=vdd}
-C {lab_pin.sym} 1280 2960 0 0 {name=l1021 lab=m1}
-C {lab_pin.sym} 1320 2990 0 0 {name=l1022 lab=mp1}
-C {lab_pin.sym} 1320 2960 0 0 {name=l1023 lab=vdd}
-T {pull-up, m1 or q1 low} 1240 3010 0 0 0.15 0.15 {layer=13}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3220 0 0 {name=MM7
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 20 3190 0 0 {name=l1024 lab=vdd}
-C {lab_pin.sym} -20 3220 0 0 {name=l1025 lab=q1}
-C {lab_pin.sym} 20 3250 0 0 {name=l1026 lab=mp1}
-C {lab_pin.sym} 20 3220 0 0 {name=l1027 lab=vdd}
-T {pull-up, m1 or q1 low} -60 3270 0 0 0.15 0.15 {layer=13}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 3220 0 0 {name=MM8
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 280 3190 0 0 {name=l1028 lab=mp1}
-C {lab_pin.sym} 240 3220 0 0 {name=l1029 lab=m0}
-C {lab_pin.sym} 280 3250 0 0 {name=l1030 lab=mode_b}
-C {lab_pin.sym} 280 3220 0 0 {name=l1031 lab=vdd}
-T {pull-up, m0, q0 or q1_b low} 200 3270 0 0 0.15 0.15 {layer=13}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 3220 0 0 {name=MM9
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 540 3190 0 0 {name=l1032 lab=mp1}
-C {lab_pin.sym} 500 3220 0 0 {name=l1033 lab=q0}
-C {lab_pin.sym} 540 3250 0 0 {name=l1034 lab=mode_b}
-C {lab_pin.sym} 540 3220 0 0 {name=l1035 lab=vdd}
-T {pull-up, m0, q0 or q1_b low} 460 3270 0 0 0.15 0.15 {layer=13}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 3220 0 0 {name=MM10
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 800 3190 0 0 {name=l1036 lab=mp1}
-C {lab_pin.sym} 760 3220 0 0 {name=l1037 lab=q1_b}
-C {lab_pin.sym} 800 3250 0 0 {name=l1038 lab=mode_b}
-C {lab_pin.sym} 800 3220 0 0 {name=l1039 lab=vdd}
-T {pull-up, m0, q0 or q1_b low} 720 3270 0 0 0.15 0.15 {layer=13}
-C {sg13g2_pr/cap_cpara.sym} 1040 3220 0 0 {name=CWMODEB
-model=cparasitic
-C=1f
-spiceprefix=X}
-C {lab_pin.sym} 1040 3190 0 0 {name=l1040 lab=mode_b}
-C {lab_pin.sym} 1040 3250 0 0 {name=l1041 lab=vss}
-T {wire estimate} 980 3270 0 0 0.15 0.15 {layer=13}
-C {sg13g2_pr/cap_cpara.sym} 1300 3220 0 0 {name=CWMODE
-model=cparasitic
-C=1f
-spiceprefix=X}
-C {lab_pin.sym} 1300 3190 0 0 {name=l1042 lab=mode}
-C {lab_pin.sym} 1300 3250 0 0 {name=l1043 lab=vss}
-T {wire estimate} 1240 3270 0 0 0.15 0.15 {layer=13}
-C {xschem/div_inv.sym} 1040 3220 0 0 {name=XMODE}
-C {lab_pin.sym} 920 3200 0 0 {name=l2994 lab=mode_b}
-C {lab_pin.sym} 1160 3160 0 0 {name=l2995 lab=mode}
-C {lab_pin.sym} 1160 3200 0 0 {name=l2996 lab=vdd}
-C {lab_pin.sym} 1160 3240 0 0 {name=l2997 lab=vss}
-T {mode for the b flop} 980 3270 0 0 0.15 0.15 {layer=13}

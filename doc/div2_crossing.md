@@ -17,3 +17,5 @@ The bench printed `fail_count = 0` and `f_max_ok_ghz = 4`. The two releases at t
 A development deck of the whole divider at the same crossing (bias, divbuf and spice/divider.sp, M = 8, 2.75 GHz, schematic) divided by exactly 16 after the first period. The first div edge came 2.58 input cycles (939 ps) after rst fell, with the release at 0.3 of a period. That edge was 0.24 cycles late against the steady edges, so the first period was short of 16 by as much. In the bench the same release phase delayed the first converter edge by 0.10 to 0.13 cycles while a release at 0.8 delayed it by 0.005, so we take it that rst fell close to the clock edge that decides the first output edge.
 
 div2 works at this crossing from 2.0 to 4.0 GHz, so nothing needed mending there.
+
+These runs loaded cml2cmos with one small inverter in place of the counter. The div2 bench now loads it with the counter itself, and the crossing has not been run again with that load. The divider bench, which runs the whole chain into the TDC, has not been run at this crossing either.

@@ -13,7 +13,7 @@ The prescaler counter that replaced it saw 1.66 V in a 12 ns transient at fast, 
 Every figure here is from the divider bench at the fast corner (schematic, every ratio at 2.0, 2.75 and 4.0 GHz, the TDC as load), signoff sim on 2026-12-21, unless a line says otherwise.
 
 1. Weak keepers on every TSPC output that floats while its clock is low (a, b_b, and q of both counter flops), and wire estimates on every internal net. q1 now stays at 1.31 V at most, so the cause named above is gone. The largest figure was still 1.665 V, between bs2 and bx in the mode stack of the b flop (2.75 GHz). At typ it was 1.573 V and at slow 1.438 V, both in the same stack. The remaining offenders are nodes between two series devices. When the device next to the rail turns off, half of its channel charge lands on a node of about 1 fF and kicks it 0.2 to 0.3 V past the rail, so the device above it sees the whole supply plus the kick.
-2. The mode term is formed by a static gate (mode = m1 q1 + m0 q0 not q1, then an inverter), so the b flop's pull-down is only the mode device above the a device. In a counter-only development deck at fast and 4.0 GHz (M = 8) the worst pair fell from 1.631 to 1.492 V, now bm against bx.
-3. Both counter flops are static master-slave flops of transmission gates with weak keepers (div_flop), so no node of theirs lies between two series devices. The same development deck gave 1.485 V (bm against bx), with the a flop's second stage next (an2 against ay, 1.468 V) and the div gate's stack after it (gn1, 1.406 V).
+2. The mode term was formed by a static gate (mode = m1 q1 + m0 q0 not q1, then an inverter), so the b flop's pull-down was only the mode device above the a device. In a counter-only development deck at fast and 4.0 GHz (M = 8) the worst pair fell from 1.631 to 1.492 V, now bm against bx.
+3. On top of that, both counter flops were static master-slave flops of transmission gates with weak keepers, so no node of theirs lay between two series devices. The development deck gave 1.485 V. In the divider bench the fast corner reached 1.551 V at 2.0 GHz, now on the static mode gate's own series nodes (mn2 against mode_b), and the slow corner 1.453 V (mn1 against mode_b), worse than attempt 1 there. At slow and 2.75 GHz the mode came too late after the counter clock: M = 10 and the second release of M = 11 each miscounted once. Attempts 2 and 3 were taken back, so the counter is the one of attempt 1.
 
-The row stays open. What is left sits in the prescaler's two TSPC flops and the div gate, which must run at the full counter clock (up to 2 GHz at fast) and keep series stacks.
+The row stays open with the figures of attempt 1 (run of the final design below). Every pair above the limit is a node between two series devices, or a dynamic node of the prescaler's TSPC flops that floats while its clock is low. Both kinds must run at the full counter clock (up to 2 GHz at fast). Even the static nodes of the counter (ax, b, div_n) reach 1.33 V at fast in the development deck, from the clock edges coupling through the gate-drain capacitance, so the next step is slower clock edges inside the counter rather than another gate topology.
