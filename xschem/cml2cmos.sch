@@ -145,3 +145,24 @@ spiceprefix=X}
 C {lab_pin.sym} 1300 230 0 0 {name=l147 lab=out}
 C {lab_pin.sym} 1300 290 0 0 {name=l148 lab=vss}
 T {wire estimate} 1240 310 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 0 590 0 0 {name=CWA
+model=cparasitic
+C=2f
+spiceprefix=X}
+C {lab_pin.sym} 0 560 0 0 {name=l1012 lab=a}
+C {lab_pin.sym} 0 620 0 0 {name=l1013 lab=vss}
+T {mirror gate wire, as on x} -60 640 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 260 590 0 0 {name=CWT
+model=cparasitic
+C=1f
+spiceprefix=X}
+C {lab_pin.sym} 260 560 0 0 {name=l1014 lab=tail}
+C {lab_pin.sym} 260 620 0 0 {name=l1015 lab=vss}
+T {wire estimate} 200 640 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 520 590 0 0 {name=CWY
+model=cparasitic
+C=1f
+spiceprefix=X}
+C {lab_pin.sym} 520 560 0 0 {name=l1016 lab=y}
+C {lab_pin.sym} 520 620 0 0 {name=l1017 lab=vss}
+T {wire estimate} 460 640 0 0 0.15 0.15 {layer=13}

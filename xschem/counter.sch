@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Nodes between two series devices are shared diffusion and carry no wire estimate. The kit adds their junctions.} -300 -240 0 0 0.3 0.3 {}
 T {Prescaler a, b divides by 3 when mode is high while a is high, else by 2. Four a cycles make one div cycle.} -300 -160 0 0 0.3 0.3 {}
 T {mode = m1 q1 + m0 q0 not q1, so 2 m1 + m0 of the four a cycles take three clocks.} -300 -120 0 0 0.3 0.3 {}
 T {The counter runs on ax, which rises half a clock before a, so mode is settled for the whole time a is high.} -300 -200 0 0 0.3 0.3 {}
@@ -780,3 +781,10 @@ C {lab_pin.sym} 1420 2640 0 0 {name=l2991 lab=q0_b}
 C {lab_pin.sym} 1420 2680 0 0 {name=l2992 lab=vdd}
 C {lab_pin.sym} 1420 2720 0 0 {name=l2993 lab=vss}
 T {q0 inverse for sel} 1240 2750 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 0 3530 0 0 {name=CWAK
+model=cparasitic
+C=0.5f
+spiceprefix=X}
+C {lab_pin.sym} 0 3500 0 0 {name=l1018 lab=a_k}
+C {lab_pin.sym} 0 3560 0 0 {name=l1019 lab=vss}
+T {wire estimate} -60 3580 0 0 0.15 0.15 {layer=13}

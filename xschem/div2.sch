@@ -343,3 +343,45 @@ spiceprefix=X}
 C {lab_pin.sym} 520 1270 0 0 {name=l103 lab=gn}
 C {lab_pin.sym} 520 1330 0 0 {name=l104 lab=vss}
 T {wire estimate} 460 1350 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 0 1630 0 0 {name=CWEMT
+model=cparasitic
+C=2f
+spiceprefix=X}
+C {lab_pin.sym} 0 1600 0 0 {name=l1000 lab=em_mt}
+C {lab_pin.sym} 0 1660 0 0 {name=l1001 lab=vss}
+T {emitter wire, equal on all four pairs} -60 1680 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 260 1630 0 0 {name=CWEML
+model=cparasitic
+C=2f
+spiceprefix=X}
+C {lab_pin.sym} 260 1600 0 0 {name=l1002 lab=em_ml}
+C {lab_pin.sym} 260 1660 0 0 {name=l1003 lab=vss}
+T {emitter wire, equal on all four pairs} 200 1680 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 520 1630 0 0 {name=CWEST
+model=cparasitic
+C=2f
+spiceprefix=X}
+C {lab_pin.sym} 520 1600 0 0 {name=l1004 lab=em_st}
+C {lab_pin.sym} 520 1660 0 0 {name=l1005 lab=vss}
+T {emitter wire, equal on all four pairs} 460 1680 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 780 1630 0 0 {name=CWESL
+model=cparasitic
+C=2f
+spiceprefix=X}
+C {lab_pin.sym} 780 1600 0 0 {name=l1006 lab=em_sl}
+C {lab_pin.sym} 780 1660 0 0 {name=l1007 lab=vss}
+T {emitter wire, equal on all four pairs} 720 1680 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 1040 1630 0 0 {name=CWRB
+model=cparasitic
+C=1f
+spiceprefix=X}
+C {lab_pin.sym} 1040 1600 0 0 {name=l1008 lab=rst_b}
+C {lab_pin.sym} 1040 1660 0 0 {name=l1009 lab=vss}
+T {wire estimate} 980 1680 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 1300 1630 0 0 {name=CWRI
+model=cparasitic
+C=3f
+spiceprefix=X}
+C {lab_pin.sym} 1300 1600 0 0 {name=l1010 lab=rst_i}
+C {lab_pin.sym} 1300 1660 0 0 {name=l1011 lab=vss}
+T {wire to both reset gates} 1240 1680 0 0 0.15 0.15 {layer=13}

@@ -192,3 +192,10 @@ spiceprefix=X}
 C {lab_pin.sym} 1300 530 0 0 {name=l1120 lab=y}
 C {lab_pin.sym} 1300 590 0 0 {name=l1121 lab=vss}
 T {wire estimate} 1240 610 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/cap_cpara.sym} 0 890 0 0 {name=CWQK
+model=cparasitic
+C=0.5f
+spiceprefix=X}
+C {lab_pin.sym} 0 860 0 0 {name=l1020 lab=qk}
+C {lab_pin.sym} 0 920 0 0 {name=l1021 lab=vss}
+T {wire estimate} -60 940 0 0 0.15 0.15 {layer=13}
