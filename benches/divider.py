@@ -226,7 +226,9 @@ def deck(frequency_ghz, control):
         "xrefbuf ref_in ref vdd 0 refbuf",
         tdc_instance(),
         "xlogic_load div_logic div vdd 0 sg13g2_inv_1",
-        ".options method=trap",
+        # rshunt and itl4 carry the VBIC HBTs of divbuf and div2 through the releases at fast,
+        # where trap alone stopped with a time step too small
+        ".options method=trap rshunt=1e9 itl4=50",
         ".control",
         f"tran {period / STEPS:g} {stop:g} 0 {period / STEPS:g}",
         "wrdata divider.dat " + " ".join(VECTORS),
@@ -283,6 +285,25 @@ def restart_spread(latencies):
     return max(latencies) - min(latencies)
 
 
+def moved_restarts(first_edges):
+    """Groups of releases whose first div edge does not land on one input cycle.
+
+    The first three prescaler cycles after a release take their mode from m1 alone, so
+    every release of a ratio with the same m1, at either phase and after any earlier
+    ratio, must give its first edge within one input cycle of the others. first_edges
+    holds (ratio, latency in input cycles or None).
+    """
+    groups = {}
+    for ratio, latency in first_edges:
+        groups.setdefault((ratio - 8) >> 1, []).append(latency)
+    moved = 0
+    for latencies in groups.values():
+        spread = restart_spread(latencies)
+        if len(latencies) > 1 and (spread is None or spread >= 1.0):
+            moved += 1
+    return moved
+
+
 def bad_widths(widths):
     low, high = WIDTH_WINDOW
     return sum(1 for width in widths if not low <= width <= high)
@@ -325,12 +346,7 @@ def run_frequency(folder, frequency_ghz, vdd, pairs):
         results.append({"ratio": ratio, "phase": phase, "miscounts": missed,
                         "latency": latency, "widths": widths})
 
-    # the same ratio released at two phases must give its first edge at the same time
-    for ratio in {block[0] for block in blocks}:
-        latencies = [result["latency"] for result in results if result["ratio"] == ratio]
-        spread = restart_spread(latencies)
-        if len(latencies) > 1 and (spread is None or spread >= 1.0):
-            results[-1]["miscounts"] += 1
+    results[-1]["miscounts"] += moved_restarts([(result["ratio"], result["latency"]) for result in results])
     return {"ghz": frequency_ghz, "blocks": results, "lv": lv, "method": method}
 
 

@@ -110,6 +110,14 @@ def test_restart_spread_in_either_order():
     assert bench.restart_spread([]) is None
 
 
+def test_restarts_that_share_m1_must_agree():
+    assert bench.moved_restarts([(8, 12.4), (9, 12.41), (10, 16.4), (11, 16.4), (8, 12.9)]) == 0
+    assert bench.moved_restarts([(10, 16.4), (11, 18.4)]) == 1
+    assert bench.moved_restarts([(11, 18.4), (10, 16.4)]) == 1
+    assert bench.moved_restarts([(8, 12.4), (9, None)]) == 1
+    assert bench.moved_restarts([(8, 12.4), (10, 16.4)]) == 0
+
+
 def test_schedule_releases_at_the_phase_and_steps_the_ratio():
     assert bench.schedule(PERIOD, bench.BLOCKS_DOWN)[0][0] == 11
     blocks = bench.schedule(PERIOD)

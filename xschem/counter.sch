@@ -8,7 +8,7 @@ T {Nodes between two series devices are shared diffusion and carry no wire estim
 T {Prescaler a, b divides by 3 when mode is high while a is high, else by 2. Four a cycles make one div cycle.} -300 -160 0 0 0.3 0.3 {}
 T {mode = m1 q1 + m0 q0 not q1, so 2 m1 + m0 of the four a cycles take three clocks.} -300 -120 0 0 0.3 0.3 {}
 T {The counter runs on ax, which rises half a clock before a, so mode is settled for the whole time a is high.} -300 -200 0 0 0.3 0.3 {}
-T {rst clears q0, q1 and b_b while div2 holds the clock low, so the reset devices fight only keepers. a needs no reset: with b high and mode low the first clock clears it.} -300 -80 0 0 0.3 0.3 {}
+T {rst clears q0, q1 and b_b while div2 holds the clock low, so the reset devices fight only keepers. a is cleared too, so no state of the prescaler is left over from before the reset.} -300 -80 0 0 0.3 0.3 {}
 T {div = not clk and a and sel: one clock low phase in the state q0 = 1, q1 = 0. Its rising edge follows the falling clock edge. sel is low in reset, so a held high cannot reach div.} -300 -40 0 0 0.3 0.3 {}
 C {ipin.sym} -300 0 0 0 {name=p0 lab=clk}
 C {ipin.sym} -300 40 0 0 {name=p1 lab=m1}
@@ -788,3 +788,15 @@ spiceprefix=X}
 C {lab_pin.sym} 0 3500 0 0 {name=l1018 lab=a_k}
 C {lab_pin.sym} 0 3560 0 0 {name=l1019 lab=vss}
 T {wire estimate} -60 3580 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3860 0 0 {name=MAR
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 20 3830 0 0 {name=l1000 lab=a}
+C {lab_pin.sym} -20 3860 0 0 {name=l1001 lab=rst}
+C {lab_pin.sym} 20 3890 0 0 {name=l1002 lab=vss}
+C {lab_pin.sym} 20 3860 0 0 {name=l1003 lab=vss}
+T {clears a in reset against its keeper only, so every restart starts from one state} -60 3910 0 0 0.15 0.15 {layer=13}

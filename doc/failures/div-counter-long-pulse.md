@@ -11,4 +11,18 @@ Two races were checked by construction and then in the runs below:
 
 sel picks the state before the counter wraps to its reset state, so the first div edge after a restart comes near one div period after the release, as before. In reset sel is low (q0 = q1 = 0), so div stays low whatever a holds.
 
-The divider bench (signoff sim, 2026-12-21, schematic) counted every ratio exactly at 2.0 and 2.75 GHz at typ and slow. Widths were 0.474 to 0.475 ns at 2.0 GHz and 0.340 to 0.341 ns at 2.75 GHz at typ, and 0.490 to 0.491 ns and 0.349 to 0.350 ns at slow, against half a clock of 0.50 and 0.36 ns.
+The divider bench (signoff sim, 2026-12-21, schematic with the wire estimates of every cell) counted every ratio exactly at every corner, and each first edge after a release landed at the same time for both release phases. The pulse follows the clock's low phase, so its width is set by the duty of cml2cmos's output, which is short at fast.
+
+| corner | input | div width | share of the counter clock | first rising edge after release, M = 8 / 9 / 10 / 11 |
+|---|---|---|---|---|
+| typ | 2.0 GHz | 0.465 to 0.466 ns | 0.47 | 6.20 / 6.20 / 8.20 / 9.20 ns |
+| typ | 2.75 GHz | 0.329 to 0.330 ns | 0.45 | 5.02 / 5.02 / 7.20 / 6.47 ns |
+| slow | 2.0 GHz | 0.479 to 0.480 ns | 0.48 | 6.38 / 6.38 / 8.38 / 8.38 ns |
+| slow | 2.75 GHz | 0.334 to 0.335 ns | 0.46 | 4.84 / 4.84 / 6.30 / 6.30 ns |
+| fast | 2.0 GHz | 0.432 ns | 0.43 | 6.09 / 6.09 / 8.09 / 9.09 ns |
+| fast | 2.75 GHz | 0.297 to 0.298 ns | 0.41 | 4.92 / 4.92 / 7.10 / 6.37 ns |
+| fast | 4.0 GHz | 0.158 to 0.159 ns | 0.32 | 3.53 / 3.53 / 4.53 / 4.53 ns |
+
+The first edges are for a release at 0.3 of an input period. A release at 0.8 moved the first edge by 0.18 to 0.25 ns (half an input period) the other way, so the edge lands on the same input clock edge. The first three prescaler cycles after a release take their mode from m1 alone, which is why M = 8 and 9, and M = 10 and 11, share a first edge at most corners. At typ and fast, 2.75 GHz, the run starts at M = 11 from the operating point, and that ratio's first edge comes a cycle earlier than in the runs that enter it from reset after another ratio.
+
+At fast and 4.0 GHz the pulse is 0.32 of the counter clock, under the 0.35 that the bench allows, so the row divider_pulse is open there. The 4.0 GHz case serves the band search, which counts div edges and does not use the TDC.

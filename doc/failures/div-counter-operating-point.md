@@ -6,4 +6,4 @@ We put a .nodeset at the counter's reset state in spice/divider.sp (flop outputs
 
 The prescaler counter has other nodes, so the nodeset must name its reset state instead: a, b_b, ax and the counter outputs q0 and q1 at 0 V, and b, ay, bx, by and q1_b at VDD. With that nodeset the operating point still fails at the slow corner for M = 11 (2.75 GHz). The failure is reported in the bias cell's first HBT, as before, and is not yet mended.
 
-The divider bench now starts its 2.75 GHz run from the operating point at M = 11 at every corner, with no nodeset, since the counter's state nodes are static or held by keepers. At slow (signoff sim, 2026-12-21, schematic, bias, divbuf, divider, refbuf and the TDC in one deck) the operating point converged and the run counted every ratio that followed.
+The divider bench now starts its 2.75 GHz run from the operating point at M = 11 at every corner, with no nodeset. The counter has since gained keepers on its floating outputs. At slow (signoff sim, 2026-12-21, schematic, bias, divbuf, divider, refbuf and the TDC in one deck) the operating point converged, and every ratio that followed counted exactly, so the case is closed there and stays covered by the bench.
