@@ -23,6 +23,6 @@ The divider bench (signoff sim, 2026-12-21, schematic with the wire estimates of
 | fast | 2.75 GHz | 0.297 to 0.298 ns | 0.41 | 4.92 / 4.92 / 7.10 / 6.37 ns |
 | fast | 4.0 GHz | 0.158 to 0.159 ns | 0.32 | 3.53 / 3.53 / 4.53 / 4.53 ns |
 
-The first edges are for a release at 0.3 of an input period. A release at 0.8 moved the first edge by 0.18 to 0.25 ns (half an input period) the other way, so the edge lands on the same input clock edge. The first three prescaler cycles after a release take their mode from m1 alone, which is why M = 8 and 9, and M = 10 and 11, share a first edge at most corners. At typ and fast, 2.75 GHz, the run starts at M = 11 from the operating point, and that ratio's first edge comes a cycle earlier than in the runs that enter it from reset after another ratio.
+The first edges are for a release at 0.3 of an input period. A release at 0.8 moved the first edge by 0.18 to 0.25 ns (half an input period) the other way, so the edge lands on the same input clock edge. The first three prescaler cycles after a release take their mode from m1 alone, so M = 8 and 9 share a first edge, as do M = 10 and 11 (see the note on the restart state, which this table follows).
 
 At fast and 4.0 GHz the pulse is 0.32 of the counter clock, under the 0.35 that the bench allows, so the row divider_pulse is open there. The 4.0 GHz case serves the band search, which counts div edges and does not use the TDC.
