@@ -15,8 +15,8 @@ The divider bench (signoff sim, 2026-12-21, schematic with the wire estimates of
 
 | corner | input | div width | share of the counter clock | first rising edge after release, M = 8 / 9 / 10 / 11 |
 |---|---|---|---|---|
-| typ | 2.0 GHz | 0.465 to 0.466 ns | 0.47 | 6.20 / 6.20 / 8.20 / 9.20 ns |
-| typ | 2.75 GHz | 0.329 to 0.330 ns | 0.45 | 5.02 / 5.02 / 7.20 / 6.47 ns |
+| typ | 2.0 GHz | 0.465 to 0.466 ns | 0.47 | 6.20 / 6.20 / 8.20 / 8.20 ns |
+| typ | 2.75 GHz | 0.329 to 0.330 ns | 0.45 | 5.02 / 5.02 / 6.47 / 6.47 ns |
 | slow | 2.0 GHz | 0.479 to 0.480 ns | 0.48 | 6.38 / 6.38 / 8.38 / 8.38 ns |
 | slow | 2.75 GHz | 0.334 to 0.335 ns | 0.46 | 4.84 / 4.84 / 6.30 / 6.30 ns |
 | fast | 2.0 GHz | 0.432 ns | 0.43 | 6.09 / 6.09 / 8.09 / 9.09 ns |

@@ -16,4 +16,4 @@ Every figure here is from the divider bench at the fast corner (schematic, every
 2. The mode term was formed by a static gate (mode = m1 q1 + m0 q0 not q1, then an inverter), so the b flop's pull-down was only the mode device above the a device. In a counter-only development deck at fast and 4.0 GHz (M = 8) the worst pair fell from 1.631 to 1.492 V, now bm against bx.
 3. On top of that, both counter flops were static master-slave flops of transmission gates with weak keepers, so no node of theirs lay between two series devices. The development deck gave 1.485 V. In the divider bench the fast corner reached 1.551 V at 2.0 GHz, now on the static mode gate's own series nodes (mn2 against mode_b), and the slow corner 1.453 V (mn1 against mode_b), worse than attempt 1 there. At slow and 2.75 GHz the mode came too late after the counter clock: M = 10 and the second release of M = 11 each miscounted once. Attempts 2 and 3 were taken back, so the counter is the one of attempt 1.
 
-The row stays open. With the counter of attempt 1 and wire estimates on every internal net of div2, cml2cmos and the counter, the final runs gave 1.664 V at fast (2.75 GHz), 1.573 V at typ and 1.446 V at slow, each between a node of the b flop's mode stack and bx. Every pair above the limit is a node between two series devices, or a dynamic node of the prescaler's TSPC flops that floats while its clock is low, and both kinds run at the full counter clock (up to 2 GHz at fast). In the development deck even static nodes of the counter (ax, b, div_n) reached 1.33 V at fast. We take it that the clock edges couple through the gate-drain capacitance there, so slower clock edges inside the counter are the next thing to try.
+The row stays open. With the counter of attempt 1 and wire estimates on every internal net of div2, cml2cmos and the counter, the final runs gave 1.664 V at fast (2.75 GHz), 1.573 V at typ and 1.451 V at slow, each between a node of the b flop's mode stack and bx. Every pair above the limit is a node between two series devices, or a dynamic node of the prescaler's TSPC flops that floats while its clock is low, and both kinds run at the full counter clock (up to 2 GHz at fast). In the development deck even static nodes of the counter (ax, b, div_n) reached 1.33 V at fast. We take it that the clock edges couple through the gate-drain capacitance there, so slower clock edges inside the counter are the next thing to try.
