@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists logic-lib loop dco div2 tdc test unit signoff model logic layout datasheet clean
+.PHONY: all setup netlists logic-lib loop dco div2 tdc model test unit signoff logic layout datasheet clean
 
 all: netlists logic-lib
 
@@ -47,6 +47,12 @@ div2: all
 tdc: all
 	signoff sim signoff/pll.toml tdc --corner $(CORNER) --out $(BUILD)/signoff/tdc_$(CORNER)
 
+# The model's figures at CORNER, and the output phase noise by source.
+model: all
+	signoff sim signoff/pll.toml model --corner $(CORNER) --out $(BUILD)/signoff/model_$(CORNER)
+	$(PYTHON) scripts/plot_noise.py $(BUILD)/signoff/model_$(CORNER)/spec/model/$(CORNER)/phase_noise.csv \
+	  --run "model bench, $(CORNER) corner, $$(date -u +%F)" --out $(BUILD)/plots/noise_$(CORNER).png
+
 signoff: all
 	signoff run signoff/pll.toml
 
@@ -62,7 +68,7 @@ test: setup all
 	  PHEASANT_WORKERS=2 signoff run -j 6 $$config || exit 1; done
 
 # NOT BUILT YET
-model logic layout datasheet:
+logic layout datasheet:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
 
 clean:

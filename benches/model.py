@@ -1,0 +1,381 @@
+#!/usr/bin/env python3
+import concurrent.futures
+import csv
+import os
+import pathlib
+import re
+import resource
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from pheasant import dco, measure, model, noise, spice  # noqa: E402
+
+ROOT = spice.ROOT
+RATIOS = (16, 18, 20, 22)
+WORKING_RATIO = 20           # 2.5 GHz, where the blocks are measured
+TARGET_HZ = WORKING_RATIO / model.REF_PERIOD
+WORKERS = 2
+
+# TDC SWEEP
+PERIOD_NS = 8.0
+FIRST_EDGE_NS = 2.0
+DIV_WIDTH_NS = 1.2           # as in the tdc bench
+EDGE_PS = 50.0
+SOURCE_OHM = 100.0
+CAPTURE_NS = 4.0             # falling edge of ref
+STEP_LIMIT_PS = 25.0
+FINE_PS = np.arange(-40.0, 41.0, 2.0)
+WIDE_PS = np.array([-600.0, -300.0, -150.0, -80.0, 80.0, 150.0, 300.0, 600.0])
+SEED = 20261221
+VERNIER_SPAN = 40e-12
+
+# LOOP TARGETS
+LOW_GEAR_BANDWIDTH = 4.2e6
+LOW_GEAR_PEAKING_DB = 1.0
+TRIM_CODES = 2               # DAC step of each trim ramp
+TRIM_CYCLES = 8
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# DCO CURVE
+
+def dco_point(includes, corner, band, code, folder):
+    before = child_cpu()
+    point = dco.run_point(includes, band, code, folder, corner)
+    edges = dco.settled_edges(point["wave"], point["start"])
+    # the last periods of the run, once the bias has nearly settled
+    period = float(np.mean(np.diff(edges[-5:])))
+    return {"band": band, "code": code, "hz": point["ghz"] * 1e9, "late_period": period,
+            "cpu": child_cpu() - before}
+
+
+def guess_band(corner):
+    return min(range(dco.BANDS), key=lambda band: abs(dco.estimate_ghz(band, corner) * 1e9 - TARGET_HZ))
+
+
+def working_code(codes, hz, target=TARGET_HZ):
+    """Code at the target on a curve through the measured codes (quadratic when three)."""
+    codes, hz = np.asarray(codes, float), np.asarray(hz, float)
+    if np.any(np.diff(hz[np.argsort(codes)]) <= 0):
+        raise ValueError(f"the DCO does not rise with code: {hz}")
+    fit = np.polyfit(codes, hz, min(2, codes.size - 1))
+    grid = np.arange(0, 256, 0.25)
+    return float(grid[np.argmin(np.abs(np.polyval(fit, grid) - target))])
+
+
+def local_gain(codes, hz, code):
+    """Hz a code at code, from the curve through every measured code."""
+    codes, hz = np.asarray(codes, float), np.asarray(hz, float)
+    fit = np.polyfit(codes, hz, min(3, codes.size - 1))
+    return float(np.polyval(np.polyder(fit), code))
+
+
+# TDC TRANSFER
+
+def tdc_ports(netlist):
+    """Output ports of the tdc cell, in its port order."""
+    text = pathlib.Path(netlist).read_text(errors="replace")
+    match = re.search(r"^\.subckt\s+tdc\s+(.*?)(?=^[^+])", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise spice.SimulationError("no .subckt tdc in the netlist")
+    ports = match.group(1).replace("\n+", " ").split()
+    if ports[:2] != ["ref", "div"] or ports[-2:] != ["vdd", "vss"]:
+        raise spice.SimulationError(f"tdc ports not understood: {ports}")
+    return ports[2:-2]
+
+
+def tdc_weights(path=ROOT / "rtl" / "tdc_weights.svh"):
+    text = pathlib.Path(path).read_text()
+    match = re.search(r"TDC_WEIGHT\s*\[[^\]]*\]\s*=\s*'\{([^}]*)\}", text)
+    if not match:
+        raise ValueError(f"no TDC_WEIGHT list in {path}")
+    return [int(value) for value in match.group(1).split(",")]
+
+
+def decode(ports, levels):
+    """Error estimate in TDC steps from the output levels (True is high), by port name.
+
+    code[7:0] is offset binary about 127.5. Decisions q[k] are summed with the RTL's
+    weights in half steps; with done low the estimate is full scale with q[8]'s sign.
+    """
+    names = [re.sub(r"[\[\]]", "", port).lower() for port in ports]
+    values = dict(zip(names, levels))
+    if all(f"code{bit}" in values for bit in range(8)):
+        code = sum(int(values[f"code{bit}"]) << bit for bit in range(8))
+        return code - 127.5
+    weights = tdc_weights()
+    decisions = [f"q{k}" for k in range(len(weights))]
+    if all(name in values for name in decisions):
+        half_steps = sum(weight if values[f"q{k}"] else -weight for k, weight in enumerate(weights))
+        if "done" in values and not values["done"]:
+            sign = 1 if values[f"q{len(weights) - 1}"] else -1
+            half_steps = sign * sum(weights)
+        return half_steps / 2
+    raise spice.SimulationError(f"tdc outputs not understood: {ports}")
+
+
+def tdc_plan():
+    errors = np.concatenate([FINE_PS, WIDE_PS])
+    order = np.random.default_rng(SEED).permutation(errors.size)
+    return np.concatenate([[0.0, 0.0], errors[order]])
+
+
+def pulse_pwl(starts_ns, width_ns, vdd):
+    edge = EDGE_PS * 1e-3
+    points = ["0 0"]
+    for start in starts_ns:
+        for time, level in ((start, 0.0), (start + edge, vdd), (start + width_ns, vdd),
+                            (start + width_ns + edge, 0.0)):
+            points.append(f"{time:.6f}n {level:g}")
+    return " ".join(points)
+
+
+def tdc_deck(includes, ports, errors_ps, vdd, probe):
+    ref = FIRST_EDGE_NS + PERIOD_NS * np.arange(errors_ps.size)
+    div = ref + errors_ps * 1e-3
+    half = 0.5 * EDGE_PS * 1e-3
+    nodes = [f"out{k}" for k in range(len(ports))]
+    loads = "\n".join(f"xload{k} load{k} {node} vload 0 sg13g2_inv_1" for k, node in enumerate(nodes))
+    saved = " ".join(f"v({node})" for node in nodes)
+    return f"""tdc transfer near zero for the loop model
+{includes}
+.include {spice.stdcell_netlist()}
+vvdd vdd 0 {{vdd}}
+vload vload 0 {{vdd}}
+vref_source ref_source 0 pwl({pulse_pwl(ref - half, PERIOD_NS / 2, vdd)})
+rref ref_source ref {SOURCE_OHM:g}
+vdiv_source div_source 0 pwl({pulse_pwl(div - half, DIV_WIDTH_NS, vdd)})
+rdiv div_source div {SOURCE_OHM:g}
+xdut ref div {' '.join(nodes)} vdd 0 tdc
+{loads}
+.options method=trap
+.tran {STEP_LIMIT_PS:g}p {ref[-1] + PERIOD_NS:.3f}n 0 {STEP_LIMIT_PS:g}p
+.control
+run
+wrdata {probe} v(ref) v(div) {saved}
+quit
+.endc
+.end
+""", ref
+
+
+def tdc_transfer(includes, netlist, vdd, folder):
+    before = child_cpu()
+    ports = tdc_ports(netlist)
+    errors_ps = tdc_plan()
+    text, ref = tdc_deck(includes, ports, errors_ps, vdd, "tdc.txt")
+    spice.run(text, "tdc", folder)
+    wave = spice.read_wrdata(pathlib.Path(folder) / "tdc.txt", ["ref", "div"] + [f"out{k}" for k in range(len(ports))])
+
+    # errors at the pins
+    ref_edges = measure.rising_edges(wave["time"], wave["ref"], vdd / 2)
+    div_edges = measure.rising_edges(wave["time"], wave["div"], vdd / 2)
+    if ref_edges.size != errors_ps.size or div_edges.size != errors_ps.size:
+        raise spice.SimulationError("the TDC input edges do not match the sweep plan")
+    pins = (div_edges - ref_edges)
+
+    capture = (ref + CAPTURE_NS) * 1e-9
+    steps = []
+    for when in capture:
+        levels = [np.interp(when, wave["time"], wave[f"out{k}"]) > vdd / 2 for k in range(len(ports))]
+        steps.append(decode(ports, levels))
+    used = slice(2, None)
+    return {"errors": pins[used], "steps": np.array(steps)[used], "cpu": child_cpu() - before}
+
+
+# RING NOISE
+
+def kick_run(includes, corner, band, code, period, folder):
+    before = child_cpu()
+    text, kicks, _ = noise.kick_deck(includes, band, code, corner, period, "kick.txt")
+    spice.run(text, "kick", folder)
+    wave = noise.read_ring(pathlib.Path(folder) / "kick.txt")
+    result = noise.analyse_kicks(wave, kicks, period)
+    phases, voltages = noise.bias_points(wave, result["offset"], result["period"])
+    result.update({"bias_phase": phases, "bias_voltages": voltages, "cpu": child_cpu() - before})
+    return result
+
+
+def bias_noise(includes, band, code, voltages, folders):
+    before = child_cpu()
+    spectra = []
+    for point, folder in zip(voltages, folders):
+        spice.run(noise.bias_deck(includes, band, code, point, "noise.txt"), "noise", folder)
+        spectra.append(noise.read_noise(pathlib.Path(folder) / "noise.txt"))
+    return spectra, child_cpu() - before
+
+
+# TRIM
+
+def python_trim(ratio, kdco, tdc, alpha, beta_ratio):
+    """The plan's trim in the model: with the filter output held, the DAC steps by
+    +-TRIM_CODES for TRIM_CYCLES each, ramps centred on zero phase; the TDC's readings
+    inside the vernier range give the slope in steps a cycle, so the gain per code against
+    the period, and the gains are set from it."""
+    period = model.REF_PERIOD
+    f0 = ratio / period
+    move = period * kdco / f0 * TRIM_CODES
+    readings = []
+    for sign in (1, -1):
+        error = sign * move * TRIM_CYCLES / 2
+        for cycle in range(TRIM_CYCLES + 1):
+            readings.append((sign, cycle, error, tdc(error)))
+            error -= sign * move
+    slopes = []
+    for sign in (1, -1):
+        points = [(cycle, code) for s, cycle, error, code in readings if s == sign and abs(error) <= VERNIER_SPAN]
+        if len(points) < 3:
+            raise ValueError("fewer than three trim readings inside the vernier range")
+        cycles, codes = zip(*points)
+        slopes.append(-sign * measure.slope(cycles, codes))
+    gain_steps = float(np.mean(slopes)) / TRIM_CODES   # T K / (f0 D) as the trim sees it
+    kp = alpha / gain_steps
+    return kp, kp * beta_ratio, gain_steps
+
+
+# MAIN
+
+def main():
+    includes = spice.signoff_includes()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    corner = os.environ.get("SIGNOFF_CORNER", "typ")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder = spice.run_dir()
+    workers = max(1, min(WORKERS, int(os.environ.get("PHEASANT_WORKERS", WORKERS))))
+    cpu = 0.0
+
+    # BLOCKS, FIRST PASS
+    band = guess_band(corner)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        tdc_job = pool.submit(tdc_transfer, includes, netlist, vdd, folder / "tdc")
+        first = dco_point(includes, corner, band, 128, folder / "dco")
+        cpu += first["cpu"]
+
+        # band nearest the target at mid-code, on the plan's band ratio
+        steps = int(round(np.log(TARGET_HZ / first["hz"]) / np.log(dco.BAND_RATIO)))
+        band = min(max(band + steps, 0), dco.BANDS - 1)
+        points = [first] if steps == 0 else []
+        needed = [(band, code) for code in (0, 128, 255) if not any(p["code"] == code for p in points)]
+        neighbour = band + 1 if band < dco.BANDS - 1 else band - 1
+        needed.append((neighbour, 128))
+        jobs = [pool.submit(dco_point, includes, corner, b, c, folder / f"dco_{b}_{c}") for b, c in needed]
+        results = [job.result() for job in jobs]
+        cpu += sum(r["cpu"] for r in results)
+        points += [r for r in results if r["band"] == band]
+        other = [r for r in results if r["band"] == neighbour][0]
+        tdc_result = tdc_job.result()
+        cpu += tdc_result["cpu"]
+
+    codes = [p["code"] for p in sorted(points, key=lambda p: p["code"])]
+    hz = [p["hz"] for p in sorted(points, key=lambda p: p["code"])]
+    code = int(round(working_code(codes, hz)))
+    mid = [p for p in points if p["code"] == 128][0]
+    band_ratio = (other["hz"] / mid["hz"]) ** (1 if neighbour > band else -1)
+
+    # RING NOISE
+    # The kicks are placed on the period of the late cycles of the mid-code run, scaled
+    # to the working code.
+    period = mid["late_period"] * mid["hz"] / np.interp(code, codes, hz)
+    kicks = kick_run(includes, corner, band, code, period, folder / "kick")
+    cpu += kicks["cpu"]
+    f_work = 1 / kicks["period"]
+    codes_all = codes + [code]
+    hz_all = hz + [f_work]
+    kdco = local_gain(codes_all, hz_all, code)
+
+    voltages = kicks["bias_voltages"]
+    shares = [list(range(k, len(voltages), workers)) for k in range(workers)]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        jobs = [pool.submit(bias_noise, includes, band, code, [voltages[i] for i in share],
+                            [folder / f"noise{i}" for i in share]) for share in shares]
+        spectra = [None] * len(voltages)
+        for share, job in zip(shares, jobs):
+            part, seconds = job.result()
+            cpu += seconds
+            for i, spectrum in zip(share, part):
+                spectra[i] = spectrum
+    fits = [noise.white_flicker(*spectrum) for spectrum in spectra]
+    white = np.array([fit[0] for fit in fits])
+    flicker = np.array([fit[1] for fit in fits])
+
+    def ring_white(f):
+        return noise.ring_phase_noise(f, kicks["phase"], kicks["gamma"], kicks["bias_phase"], white, flicker)[0]
+
+    def ring_flicker(f):
+        return noise.ring_phase_noise(f, kicks["phase"], kicks["gamma"], kicks["bias_phase"], white, flicker)[1]
+
+    # TRIM AND LOOP
+    tdc = model.MeasuredTdc(tdc_result["errors"], tdc_result["steps"])
+    step = tdc.slope(VERNIER_SPAN)
+    alpha, beta_ratio = model.design_low_gear(LOW_GEAR_BANDWIDTH, LOW_GEAR_PEAKING_DB)
+    kp, ki, trim_gain = python_trim(WORKING_RATIO, kdco, tdc, alpha, beta_ratio)
+    loop = model.Loop(WORKING_RATIO, kdco, step, kp, ki)
+    bandwidth = model.bandwidth(loop)
+    peaking = model.peaking(loop)
+
+    # JITTER
+    total, each, share, frequency, sources = model.jitter_budget(
+        loop, {"ring_white": ring_white, "ring_flicker": ring_flicker})
+    free = ring_white(np.array([1e6]))[0] + ring_flicker(np.array([1e6]))[0]
+    with open(folder / "phase_noise.csv", "w", newline="") as out:
+        writer = csv.writer(out)
+        names = list(sources)
+        writer.writerow(["frequency_hz"] + names)
+        for k, f in enumerate(frequency):
+            writer.writerow([f"{f:.6g}"] + [f"{sources[name][k]:.6g}" for name in names])
+
+    # FIGURES
+    figures = {
+        "bandwidth_mhz": bandwidth / 1e6,
+        "peaking_db": peaking,
+        "jitter_rms_ps": total * 1e12,
+    }
+    for name, value in each.items():
+        figures[f"jitter_{name}_ps"] = value * 1e12
+        figures[f"share_{name}_pct"] = share[name] * 100
+    figures.update({
+        "f_work_ghz": f_work / 1e9,
+        "band": band,
+        "code": code,
+        "band_ratio": band_ratio,
+        "kdco_mhz_per_code": kdco / 1e6,
+        "kdco_pct_per_code": kdco / f_work * 100,
+        "tdc_step_ps": step * 1e12,
+        "tdc_widest_flat_ps": tdc.widest_flat(VERNIER_SPAN) * 1e12,
+        "alpha": loop.alpha,
+        "beta_over_alpha": beta_ratio,
+        "kp_codes_per_step": kp,
+        "ki_codes_per_step": ki,
+        "trim_error_pct": (trim_gain / (loop.period * kdco / (loop.f0 * step)) - 1) * 100,
+        "ring_l_1mhz_dbc": 10 * np.log10(free),
+        "isf_rms": kicks["gamma_rms"] * noise.kick_charge() / kicks["share"],
+        "isf_largest_gap": kicks["gap"],
+        "kick_share_pct": kicks["share"] * 100,
+        "kick_fit_residual_fs": kicks["residual"] * 1e15,
+        "white_density_pa": float(np.sqrt(white.mean())) * 1e12,
+        "flicker_corner_khz": float(np.mean(flicker) / np.mean(white)) / 1e3,
+        "cpu_s": cpu,
+    })
+    print("jitter_rms_ps is an estimate: ring .noise at frozen bias points weighted by the "
+          "impulse sensitivity function, TDC and DCO quantisation, and a flat reference; "
+          "divider, buffers and the TDC's device noise are left out")
+    print("loop gains come from the trim rule run in Python on the model's blocks, not from the RTL")
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise spice.SimulationError(f"{name} is not a number")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, KeyError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

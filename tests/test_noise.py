@@ -1,0 +1,213 @@
+import shutil
+
+import numpy as np
+import pytest
+
+from pheasant import measure, noise, spice
+
+# LC TANK CASE
+# A van der Pol oscillator: a 1 GHz tank with a cubic negative conductance. It is nearly
+# sinusoidal, so its ISF is close to -sin with an rms of 1/sqrt(2), and it is cheap enough
+# to run a long transient with a seeded white-noise current.
+INDUCTANCE = 10e-9
+CAPACITANCE = 2.533e-12
+RESISTANCE = 1e3
+AMPLITUDE = 0.5
+PERIOD = 2 * np.pi * np.sqrt(INDUCTANCE * CAPACITANCE)
+Q_MAX = CAPACITANCE * AMPLITUDE
+G3 = 4 / (3 * RESISTANCE * AMPLITUDE ** 2)
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def tank(extra, stop, step):
+    return f"""lc tank for the phase-noise method
+l1 p0 0 {INDUCTANCE:g}
+c1 p0 0 {CAPACITANCE:g}
+r1 p0 0 {RESISTANCE:g}
+bneg 0 p0 i = {2 / RESISTANCE:g} * v(p0) - {G3:g} * v(p0) * v(p0) * v(p0)
+{extra}
+.ic v(p0)={AMPLITUDE:g}
+.options method=trap seed=20261221
+.tran {step:.4g} {stop:.4g} 0 {step:.4g} uic
+.control
+run
+wrdata wave.txt v(p0)
+quit
+.endc
+.end
+"""
+
+
+def run_tank(tmp_path, extra, stop, step):
+    spice.run(tank(extra, stop, step), "tank", tmp_path)
+    data = spice.read_wrdata(tmp_path / "wave.txt", ["p0"])
+    data["p4"] = np.zeros_like(data["p0"])
+    return data
+
+
+def kicked_tank(tmp_path):
+    charge = 0.01 * Q_MAX
+    first = 20 * PERIOD
+    kicks = noise.kick_times(first, PERIOD)
+    width = noise.KICK_WIDTH * PERIOD
+    extra = f"ikick 0 p0 pwl({noise.kick_pwl(kicks, charge, width)})"
+    wave = run_tank(tmp_path, extra, kicks[-1] + noise.KICK_SPACING * PERIOD, PERIOD / 200)
+    return noise.analyse_kicks(wave, kicks, PERIOD, charge)
+
+
+@needs_ngspice
+def test_kicks_give_the_isf_of_a_sinusoidal_tank(tmp_path):
+    result = kicked_tank(tmp_path)
+    assert result["gamma_rms"] * Q_MAX == pytest.approx(1 / np.sqrt(2), rel=0.1)
+    assert abs(result["gamma_mean"]) * Q_MAX < 0.1
+    # v = A sin(2 pi x) after its rising crossing, so Gamma = cos(2 pi x): charge at the
+    # rising crossing advances the next one, and at the falling crossing delays it
+    phase = result["phase"]
+    rising = result["gamma"][(phase < 0.1) | (phase > 0.9)]
+    falling = result["gamma"][(phase > 0.4) & (phase < 0.6)]
+    assert rising.size and np.all(rising > 0)
+    assert falling.size and np.all(falling < 0)
+    assert result["share"] == pytest.approx(0.01, rel=0.2)
+
+
+@needs_ngspice
+def test_isf_predicts_the_diffusion_of_white_noise(tmp_path):
+    # trrandom type 2 is Gaussian with PARAM1 its standard deviation; type 1 is uniform
+    # and read as Gaussian gives a third of the variance.
+    # This is the factor-of-2 check of the white-noise sum: the timing variance that the
+    # ISF and L(f) predict for a seeded white current, against the period spread of one
+    # transient that carries it.
+    kicked = kicked_tank(tmp_path / "kicks")
+    step = PERIOD / 50
+    density = 2.5e-19                                    # one-sided, A^2/Hz
+    sigma = np.sqrt(density / (2 * step))
+    cycles = 420
+    wave = run_tank(tmp_path / "noise", f"inoise 0 p0 dc 0 trrandom(2 {step:.6g} 0 {sigma:.6g} 0)",
+                    cycles * PERIOD, PERIOD / 100)
+    edges = measure.rising_edges(wave["time"], wave["p0"], 0.0)
+    measured = noise.measured_diffusion(edges[20:])
+    predicted = noise.diffusion_from_white(kicked["gamma_rms"], density, PERIOD)
+    assert measured / predicted == pytest.approx(1.0, abs=0.3)
+
+    # the same prediction through L(f) of one stage
+    offset = np.array([1e6])
+    white, _ = noise.ring_phase_noise(offset, kicked["phase"], kicked["gamma"], np.arange(16) / 16,
+                                      np.full(16, density), np.zeros(16), stages=1)
+    phase_diffusion = white[0] * (2 * np.pi * offset[0]) ** 2     # L = D / (2 pi f)^2 for one side
+    assert phase_diffusion * (PERIOD / (2 * np.pi)) ** 2 == pytest.approx(predicted, rel=0.05)
+
+
+# FIT AND ISF ARITHMETIC
+
+def synthetic_crossings(period, kicks, advances, drift=0.0, cycles=80):
+    times, kinds = [], []
+    for n in range(2 * cycles):
+        time = n * period / 2 + drift * (n / (2 * cycles)) ** 2
+        time -= sum(advance for kick, advance in zip(kicks, advances) if time > kick)
+        times.append(time)
+        kinds.append(n % 2)
+    return np.array(times), np.array(kinds, float)
+
+
+@pytest.mark.parametrize("drift", [0.0, 3e-12])
+def test_fit_recovers_unequal_advances_in_order(drift):
+    period = 400e-12
+    kicks = 5.13 * period + np.arange(10) * 3.1 * period
+    advances = np.linspace(-1e-12, 2e-12, 10)[::-1]
+    times, kinds = synthetic_crossings(period, kicks, advances, drift)
+    fitted, found, _, residual = noise.fit_shifts(times, kinds, kicks, 1.5 * period, 3 * period)
+    assert fitted == pytest.approx(period, rel=1e-3)
+    assert np.allclose(found, advances, atol=2e-14)
+    assert residual < 1e-14
+
+
+def test_fit_refuses_kicks_without_crossings_between():
+    period = 400e-12
+    kicks = 5 * period + np.arange(10) * 0.2 * period
+    times, kinds = synthetic_crossings(period, kicks, np.zeros(10))
+    with pytest.raises(ValueError):
+        noise.fit_shifts(times, kinds, kicks, 1.5 * period, 3 * period)
+
+
+def test_isf_sign_and_scale():
+    # 1 ps earlier for 1 fC in a 400 ps cycle
+    assert noise.isf([1e-12], 400e-12, 1e-15)[0] == pytest.approx(2 * np.pi / 400e-12 / 1e-15 * 1e-12)
+    assert noise.isf([-1e-12], 400e-12, 1e-15)[0] < 0
+
+
+def test_isf_figures_of_a_sine():
+    phase = np.random.default_rng(1).uniform(0, 1, 40)
+    mean, rms = noise.isf_figures(phase, np.sin(2 * np.pi * phase))
+    assert abs(mean) < 0.05
+    assert rms == pytest.approx(1 / np.sqrt(2), rel=0.05)
+
+
+def test_crossings_must_alternate():
+    time = np.linspace(0, 1, 11)
+    wave = np.array([-1, 1, -1, 1, 1, -1, -1, 1, -1, 1, -1], float)
+    noise.crossings(time, wave)
+    with pytest.raises(ValueError):
+        noise.crossings(time[:3], np.array([-1.0, 1.0, 1.0]))
+
+
+def test_largest_gap():
+    assert noise.largest_gap([0.1, 0.2, 0.9]) == pytest.approx(0.7)
+    assert noise.largest_gap([0.9, 0.1, 0.2]) == pytest.approx(0.7)
+
+
+# NOISE DENSITIES
+
+def test_white_and_flicker_fit():
+    frequency = np.logspace(4, 8, 21)
+    density = 4e-21 * (1 + 500e3 / frequency)
+    white, flicker = noise.white_flicker(frequency, density)
+    assert white == pytest.approx(4e-21, rel=1e-3)
+    assert flicker / white == pytest.approx(500e3, rel=1e-3)
+
+
+def test_fit_refuses_too_few_points():
+    with pytest.raises(ValueError):
+        noise.white_flicker([1e8, 2e8], [1e-21, 1e-21])
+
+
+def test_garbled_noise_output_fails(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text("1e4 nan\n1e5 nan\n1e6 nan\n1e7 nan\n1e8 nan\n")
+    with pytest.raises(spice.SimulationError):
+        noise.read_noise(path)
+    with pytest.raises(spice.SimulationError):
+        noise.read_noise(tmp_path / "absent.txt")
+
+
+def test_ring_noise_follows_the_isf_where_the_noise_is():
+    offset = np.array([1e6])
+    gamma_phase = np.arange(20) / 20
+    gamma = np.where(gamma_phase < 0.5, 1e13, 1e12)
+    bias_phase = np.arange(12) / 12
+    loud_early = np.where(bias_phase < 0.5, 1e-20, 1e-22)
+    loud_late = loud_early[::-1].copy()
+    early, _ = noise.ring_phase_noise(offset, gamma_phase, gamma, bias_phase, loud_early, np.zeros(12))
+    late, _ = noise.ring_phase_noise(offset, gamma_phase, gamma, bias_phase, loud_late, np.zeros(12))
+    assert early[0] > 10 * late[0]
+
+
+def test_ring_noise_scales_with_stages_and_offset():
+    offset = np.array([1e6, 2e6])
+    args = (np.arange(20) / 20, np.full(20, 1e13), np.arange(12) / 12, np.full(12, 1e-20), np.full(12, 1e-14))
+    white, flicker = noise.ring_phase_noise(offset, *args, stages=4)
+    single, _ = noise.ring_phase_noise(offset, *args, stages=1)
+    assert white[0] == pytest.approx(4 * single[0])
+    assert white[0] / white[1] == pytest.approx(4)
+    assert flicker[0] / flicker[1] == pytest.approx(8)
+    # L = N g^2 S / (2 (2 pi f)^2)
+    assert white[0] == pytest.approx(4 * 1e26 * 1e-20 / (2 * (2 * np.pi * 1e6) ** 2))
+
+
+def test_phase_origin_is_a_rising_crossing_whichever_kind_comes_first():
+    period = 400e-12
+    kicks = 5.13 * period + np.arange(6) * 3.1 * period
+    times, kinds = synthetic_crossings(period, kicks, np.zeros(6))
+    for lead in (3.0 * period, 3.25 * period):
+        _, _, offset, _ = noise.fit_shifts(times, kinds, kicks, 1.5 * period, lead)
+        assert np.mod(offset / period + 1e-6, 1.0) == pytest.approx(1e-6, abs=1e-4)
