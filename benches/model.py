@@ -31,6 +31,7 @@ FINE_PS = np.arange(-40.0, 41.0, 2.0)
 WIDE_PS = np.array([-600.0, -300.0, -150.0, -80.0, 80.0, 150.0, 300.0, 600.0])
 SEED = 20261221
 VERNIER_SPAN = 40e-12
+RESOLVE_NS = 3.0             # the TDC's resolve limit at the slow corner, taken at every corner
 
 # LOOP TARGETS
 LOW_GEAR_BANDWIDTH = 4.2e6
@@ -203,11 +204,11 @@ def kick_run(includes, corner, band, code, period, folder):
     return result
 
 
-def bias_noise(includes, band, code, voltages, folders):
+def bias_noise(includes, band, code, voltages, folders, nodeset=None, dump=None):
     before = child_cpu()
     spectra = []
     for point, folder in zip(voltages, folders):
-        spice.run(noise.bias_deck(includes, band, code, point, "noise.txt"), "noise", folder)
+        spice.run(noise.bias_deck(includes, band, code, point, "noise.txt", nodeset, dump), "noise", folder)
         spectra.append(noise.read_noise(pathlib.Path(folder) / "noise.txt"))
     return spectra, child_cpu() - before
 
@@ -240,6 +241,48 @@ def python_trim(ratio, kdco, tdc, alpha, beta_ratio):
     return kp, kp * beta_ratio, gain_steps
 
 
+# RTL AROUND THE MODEL'S BLOCKS
+
+def dco_shape(codes, hz):
+    """Mid-code fractional gain a code and its ratio at codes 0 and 255, from a cubic in
+    log frequency through the measured codes of one band."""
+    x = (np.asarray(codes, float) - 128) / 128
+    cubic = np.polyfit(x, np.log(hz), min(3, len(codes) - 1))[::-1]
+    cubic = np.concatenate([cubic, np.zeros(4 - cubic.size)])
+    gain = cubic[1] / 128
+    slope, bend = 2 * cubic[2] / cubic[1], 3 * cubic[3] / cubic[1]
+    return gain, 1 + bend - slope, 1 + bend + slope
+
+
+def logic_blocks(band, codes, hz, band_ratio, tdc, corner):
+    from pheasant import blocks
+
+    gain, low_end, high_end = dco_shape(codes, hz)
+    mid = float(np.interp(128, codes, hz))
+    dco_model = blocks.Dco(f_mid_hz=mid / band_ratio ** band, band_ratio=band_ratio, gain=gain,
+                           gain_low_end=low_end, gain_high_end=high_end)
+    beyond = np.abs(tdc.errors) > VERNIER_SPAN
+    coarse = tdc.errors[beyond], tdc.codes[beyond]
+    coarse_step = measure.slope(coarse[1], coarse[0]) if beyond.sum() >= 3 else tdc.slope(VERNIER_SPAN)
+    step = tdc.slope(VERNIER_SPAN)
+    full = max(abs(tdc.codes[0]), abs(tdc.codes[-1])) * step
+    tdc_model = blocks.Tdc(step_ps=step * 1e12, range_ps=full * 1e12, resolve_ns=RESOLVE_NS,
+                           coarse_slope=step / coarse_step)
+    return blocks.Blocks(f"model bench, {corner}", dco_model, tdc_model)
+
+
+def rtl_runs(blocks_set, folder):
+    """The RTL's cold start at every ratio; lock cycles and the trimmed low gear."""
+    from pheasant import logic_sim
+
+    before = child_cpu()
+    build = logic_sim.build(folder / "icarus")
+    runs = {}
+    for index, ratio in enumerate(RATIOS):
+        runs[ratio] = logic_sim.cold_start(blocks_set, index, folder / f"cold_{ratio}", build)
+    return runs, child_cpu() - before
+
+
 # MAIN
 
 def main():
@@ -254,22 +297,27 @@ def main():
     # BLOCKS, FIRST PASS
     band = guess_band(corner)
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        first_job = pool.submit(dco_point, includes, corner, band, 128, folder / "dco")
         tdc_job = pool.submit(tdc_transfer, includes, netlist, vdd, folder / "tdc")
-        first = dco_point(includes, corner, band, 128, folder / "dco")
+        first = first_job.result()
         cpu += first["cpu"]
 
         # band nearest the target at mid-code, on the plan's band ratio
         steps = int(round(np.log(TARGET_HZ / first["hz"]) / np.log(dco.BAND_RATIO)))
         band = min(max(band + steps, 0), dco.BANDS - 1)
-        points = [first] if steps == 0 else []
-        needed = [(band, code) for code in (0, 128, 255) if not any(p["code"] == code for p in points)]
-        neighbour = band + 1 if band < dco.BANDS - 1 else band - 1
-        needed.append((neighbour, 128))
-        jobs = [pool.submit(dco_point, includes, corner, b, c, folder / f"dco_{b}_{c}") for b, c in needed]
-        results = [job.result() for job in jobs]
-        cpu += sum(r["cpu"] for r in results)
-        points += [r for r in results if r["band"] == band]
-        other = [r for r in results if r["band"] == neighbour][0]
+        if band == first["band"]:
+            neighbour = band + 1 if band < dco.BANDS - 1 else band - 1
+        else:
+            neighbour = band + (1 if first["band"] > band else -1)
+        known = {(first["band"], first["code"]): first}
+        needed = [(band, code) for code in (0, 128, 255)] + [(neighbour, 128)]
+        jobs = {key: pool.submit(dco_point, includes, corner, *key, folder / f"dco_{key[0]}_{key[1]}")
+                for key in needed if key not in known}
+        for key, job in jobs.items():
+            known[key] = job.result()
+            cpu += known[key]["cpu"]
+        points = [known[(band, code)] for code in (0, 128, 255)]
+        other = known[(neighbour, 128)]
         tdc_result = tdc_job.result()
         cpu += tdc_result["cpu"]
 
@@ -290,13 +338,20 @@ def main():
     hz_all = hz + [f_work]
     kdco = local_gain(codes_all, hz_all, code)
 
+    # The first bias point sits at the rising crossing, where the operating point is
+    # found directly; its solution is the first guess for the others.
     voltages = kicks["bias_voltages"]
-    shares = [list(range(k, len(voltages), workers)) for k in range(workers)]
+    spectra = [None] * len(voltages)
+    first_spectra, seconds = bias_noise(includes, band, code, voltages[:1], [folder / "noise0"], dump="op.txt")
+    spectra[0] = first_spectra[0]
+    cpu += seconds
+    guess = noise.read_operating_point(folder / "noise0" / "op.txt")
+    rest = list(range(1, len(voltages)))
+    shares = [rest[k::workers] for k in range(workers)]
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         jobs = [pool.submit(bias_noise, includes, band, code, [voltages[i] for i in share],
-                            [folder / f"noise{i}" for i in share]) for share in shares]
-        spectra = [None] * len(voltages)
-        for share, job in zip(shares, jobs):
+                            [folder / f"noise{i}" for i in share], guess) for share in shares if share]
+        for share, job in zip([share for share in shares if share], jobs):
             part, seconds = job.result()
             cpu += seconds
             for i, spectrum in zip(share, part):

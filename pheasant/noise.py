@@ -6,6 +6,7 @@ analysis and its devices are silent in transient, so every figure here is an est
 """
 
 import pathlib
+import re
 
 import numpy as np
 
@@ -200,7 +201,7 @@ def isf_figures(phase, gamma):
 # in the DCO. The input-referred noise of a differential current into (p0, p4) is then
 # the equivalent noise current of that node at this point of the cycle.
 
-def bias_deck(includes, band, code, voltages, probe):
+def bias_deck(includes, band, code, voltages, probe, nodeset=None, dump=None):
     vdd_lines = []
     for k, bit in enumerate(dco.band_lines(band)):
         vdd_lines.append(f"vb{k} b{k} 0 {'{vdd}' if bit else '0'}")
@@ -241,17 +242,38 @@ def bias_deck(includes, band, code, voltages, probe):
     for k in (1, 2, 3, 5, 6, 7):
         if use_cells:
             lines.append(f"xsink_phase{k} ib_phase{k} 0 ib_sink")
+    if nodeset:
+        # The operating point of an earlier bias point as the first guess: without it the
+        # bias cell's start-up makes gmin and source stepping fail at most points.
+        lines += ["* FIRST GUESS"] + [f".nodeset v({node})={value:.6g}" for node, value in nodeset.items()]
     lines += ["* NOISE INPUT", "iin p4 p0 dc 0 ac 1",
               ".options sparse",
               ".control",
-              "set sparse",
-              f"noise v(p0,p4) iin dec {NOISE_POINTS_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}",
+              "set sparse"]
+    if dump:
+        lines += ["op", f"print all > {dump}"]
+    lines += [f"noise v(p0,p4) iin dec {NOISE_POINTS_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}",
               "setplot noise1",
               f"wrdata {probe} inoise_spectrum",
               "quit",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def read_operating_point(path):
+    """Node voltages of a 'print all' after op, without device-internal nodes and currents."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"missing operating point {path}")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*([\w.]+)\s*=\s*(\S+)\s*$", line)
+        if match and "#" not in line and not match.group(1).startswith("n."):
+            values[match.group(1)] = float(match.group(2))
+    if not values:
+        raise spice.SimulationError(f"{path}: no node voltages")
+    return values
 
 
 def read_noise(path):

@@ -211,3 +211,15 @@ def test_phase_origin_is_a_rising_crossing_whichever_kind_comes_first():
     for lead in (3.0 * period, 3.25 * period):
         _, _, offset, _ = noise.fit_shifts(times, kinds, kicks, 1.5 * period, lead)
         assert np.mod(offset / period + 1e-6, 1.0) == pytest.approx(1e-6, abs=1e-4)
+
+
+def test_operating_point_keeps_node_voltages_only(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("p0 = 1.300000e+00\nxbias.kick = 1.8e-02\nvvcc#branch = -1.0e-02\n"
+                    "n.xbias.xm1.nsg13_lv_nmos#bi = 5.0e-01\n")
+    assert noise.read_operating_point(path) == {"p0": 1.3, "xbias.kick": 0.018}
+    path.write_text("no values here\n")
+    with pytest.raises(spice.SimulationError):
+        noise.read_operating_point(path)
+    with pytest.raises(spice.SimulationError):
+        noise.read_operating_point(tmp_path / "absent.txt")
