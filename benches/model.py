@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from pheasant import dco, measure, model, noise, spice  # noqa: E402
+from pheasant import blocks, dco, logic_sim, measure, model, noise, spice  # noqa: E402
 
 ROOT = spice.ROOT
 RATIOS = (16, 18, 20, 22)
@@ -33,11 +33,10 @@ SEED = 20261221
 VERNIER_SPAN = 40e-12
 RESOLVE_NS = 3.0             # the TDC's resolve limit at the slow corner, taken at every corner
 
-# LOOP TARGETS
-LOW_GEAR_BANDWIDTH = 4.2e6
-LOW_GEAR_PEAKING_DB = 1.0
-TRIM_CODES = 2               # DAC step of each trim ramp
-TRIM_CYCLES = 8
+# PHASE STEP
+STEP_PS = 100.0
+SETTLED_PS = 10.0
+STEP_CYCLES = 600
 
 
 def child_cpu():
@@ -213,34 +212,6 @@ def bias_noise(includes, band, code, voltages, folders, nodeset=None, dump=None)
     return spectra, child_cpu() - before
 
 
-# TRIM
-
-def python_trim(ratio, kdco, tdc, alpha, beta_ratio):
-    """The plan's trim in the model: with the filter output held, the DAC steps by
-    +-TRIM_CODES for TRIM_CYCLES each, ramps centred on zero phase; the TDC's readings
-    inside the vernier range give the slope in steps a cycle, so the gain per code against
-    the period, and the gains are set from it."""
-    period = model.REF_PERIOD
-    f0 = ratio / period
-    move = period * kdco / f0 * TRIM_CODES
-    readings = []
-    for sign in (1, -1):
-        error = sign * move * TRIM_CYCLES / 2
-        for cycle in range(TRIM_CYCLES + 1):
-            readings.append((sign, cycle, error, tdc(error)))
-            error -= sign * move
-    slopes = []
-    for sign in (1, -1):
-        points = [(cycle, code) for s, cycle, error, code in readings if s == sign and abs(error) <= VERNIER_SPAN]
-        if len(points) < 3:
-            raise ValueError("fewer than three trim readings inside the vernier range")
-        cycles, codes = zip(*points)
-        slopes.append(-sign * measure.slope(cycles, codes))
-    gain_steps = float(np.mean(slopes)) / TRIM_CODES   # T K / (f0 D) as the trim sees it
-    kp = alpha / gain_steps
-    return kp, kp * beta_ratio, gain_steps
-
-
 # RTL AROUND THE MODEL'S BLOCKS
 
 def dco_shape(codes, hz):
@@ -255,8 +226,8 @@ def dco_shape(codes, hz):
 
 
 def logic_blocks(band, codes, hz, band_ratio, tdc, corner):
-    from pheasant import blocks
-
+    order = np.argsort(codes)
+    codes, hz = np.asarray(codes, float)[order], np.asarray(hz, float)[order]
     gain, low_end, high_end = dco_shape(codes, hz)
     mid = float(np.interp(128, codes, hz))
     dco_model = blocks.Dco(f_mid_hz=mid / band_ratio ** band, band_ratio=band_ratio, gain=gain,
@@ -273,14 +244,31 @@ def logic_blocks(band, codes, hz, band_ratio, tdc, corner):
 
 def rtl_runs(blocks_set, folder):
     """The RTL's cold start at every ratio; lock cycles and the trimmed low gear."""
-    from pheasant import logic_sim
-
     before = child_cpu()
     build = logic_sim.build(folder / "icarus")
     runs = {}
     for index, ratio in enumerate(RATIOS):
         runs[ratio] = logic_sim.cold_start(blocks_set, index, folder / f"cold_{ratio}", build)
     return runs, child_cpu() - before
+
+
+def trimmed_loops(blocks_set, runs, step):
+    """The low gear that each cold start left, on the model's blocks at its own code.
+
+    The RTL's gains are in DAC codes a half step (KP_SCALE and KI_SCALE a unit); the
+    loop model takes codes a step.
+    """
+    loops = {}
+    for ratio, outcome in runs.items():
+        if outcome.lock_cycle is None or outcome.band is None or outcome.code is None:
+            loops[ratio] = None
+            continue
+        hz = float(blocks_set.dco.frequency(outcome.band, outcome.code))
+        kdco = blocks_set.dco.local_gain(outcome.band, outcome.code) * hz
+        kp = 2 * outcome.kp_low * blocks.KP_SCALE
+        ki = 2 * outcome.ki_low * blocks.KI_SCALE
+        loops[ratio] = model.Loop(ratio, kdco, step, kp, ki)
+    return loops
 
 
 # MAIN
@@ -366,14 +354,23 @@ def main():
     def ring_flicker(f):
         return noise.ring_phase_noise(f, kicks["phase"], kicks["gamma"], kicks["bias_phase"], white, flicker)[1]
 
-    # TRIM AND LOOP
+    # RTL COLD START AND TRIM
     tdc = model.MeasuredTdc(tdc_result["errors"], tdc_result["steps"])
     step = tdc.slope(VERNIER_SPAN)
-    alpha, beta_ratio = model.design_low_gear(LOW_GEAR_BANDWIDTH, LOW_GEAR_PEAKING_DB)
-    kp, ki, trim_gain = python_trim(WORKING_RATIO, kdco, tdc, alpha, beta_ratio)
-    loop = model.Loop(WORKING_RATIO, kdco, step, kp, ki)
-    bandwidth = model.bandwidth(loop)
-    peaking = model.peaking(loop)
+    blocks_set = logic_blocks(band, codes_all, hz_all, band_ratio, tdc, corner)
+    runs, seconds = rtl_runs(blocks_set, folder)
+    cpu += seconds
+    loops = trimmed_loops(blocks_set, runs, step)
+    if loops[WORKING_RATIO] is None:
+        raise spice.SimulationError(f"the RTL did not lock at N = {WORKING_RATIO}")
+    loop = loops[WORKING_RATIO]
+
+    # PHASE STEP ON THE MEASURED TRANSFER
+    response = model.step_response(loop, tdc, STEP_CYCLES, STEP_PS * 1e-12)
+    outside = np.flatnonzero(np.abs(response) > SETTLED_PS * 1e-12)
+    settle_cycles = int(outside[-1] + 1) if outside.size else 0
+    if settle_cycles >= STEP_CYCLES:
+        raise spice.SimulationError(f"a {STEP_PS:g} ps step has not settled in {STEP_CYCLES} cycles")
 
     # JITTER
     total, each, share, frequency, sources = model.jitter_budget(
@@ -387,11 +384,25 @@ def main():
             writer.writerow([f"{f:.6g}"] + [f"{sources[name][k]:.6g}" for name in names])
 
     # FIGURES
-    figures = {
-        "bandwidth_mhz": bandwidth / 1e6,
-        "peaking_db": peaking,
-        "jitter_rms_ps": total * 1e12,
-    }
+    lines = []
+    for ratio in RATIOS:
+        outcome, trimmed = runs[ratio], loops[ratio]
+        if trimmed is None:
+            # A run that never locks reports its whole length, so the row fails with it.
+            cycles = len(outcome.trace.get("lock", [])) or 1
+            lines.append(("lock_time_us", cycles * model.REF_PERIOD * 1e6))
+            print(f"N = {ratio}: lock never asserted (cal_fail at cycle {outcome.cal_fail_cycle})")
+            continue
+        lines += [("lock_time_us", outcome.lock_time_us),
+                  ("bandwidth_mhz", model.bandwidth(trimmed) / 1e6),
+                  ("peaking_db", model.peaking(trimmed))]
+        high = model.Loop(ratio, trimmed.kdco, step, 2 * outcome.kp_high * blocks.KP_SCALE,
+                          2 * outcome.ki_high * blocks.KI_SCALE)
+        lines += [("high_gear_peaking_db", model.peaking(high) if model.is_stable(high) else 99.0)]
+        print(f"N = {ratio}: lock at cycle {outcome.lock_cycle}, band {outcome.band}, code {outcome.code}, "
+              f"kp_low {outcome.kp_low}, ki_low {outcome.ki_low}, kp_high {outcome.kp_high}, "
+              f"ki_high {outcome.ki_high}, alpha {trimmed.alpha:.4f}")
+    figures = {"jitter_rms_ps": total * 1e12}
     for name, value in each.items():
         figures[f"jitter_{name}_ps"] = value * 1e12
         figures[f"share_{name}_pct"] = share[name] * 100
@@ -405,10 +416,10 @@ def main():
         "tdc_step_ps": step * 1e12,
         "tdc_widest_flat_ps": tdc.widest_flat(VERNIER_SPAN) * 1e12,
         "alpha": loop.alpha,
-        "beta_over_alpha": beta_ratio,
-        "kp_codes_per_step": kp,
-        "ki_codes_per_step": ki,
-        "trim_error_pct": (trim_gain / (loop.period * kdco / (loop.f0 * step)) - 1) * 100,
+        "beta_over_alpha": loop.ki / loop.kp,
+        "kp_codes_per_step": loop.kp,
+        "ki_codes_per_step": loop.ki,
+        "step_settle_cycles": settle_cycles,
         "ring_l_1mhz_dbc": 10 * np.log10(free),
         "isf_rms": kicks["gamma_rms"] * noise.kick_charge() / kicks["share"],
         "isf_largest_gap": kicks["gap"],
@@ -421,7 +432,13 @@ def main():
     print("jitter_rms_ps is an estimate: ring .noise at frozen bias points weighted by the "
           "impulse sensitivity function, TDC and DCO quantisation, and a flat reference; "
           "divider, buffers and the TDC's device noise are left out")
-    print("loop gains come from the trim rule run in Python on the model's blocks, not from the RTL")
+    print("lock time and the trimmed gains come from the RTL's cold start in Icarus around the model's "
+          "blocks; that TDC is the measured step, range and coarse slope without the flats, which the "
+          "model's own phase-step run keeps")
+    for name, value in lines:
+        if value is None or not np.isfinite(value):
+            raise spice.SimulationError(f"{name} is not a number")
+        print(f"{name} = {value:.6g}")
     for name, value in figures.items():
         if not np.isfinite(value):
             raise spice.SimulationError(f"{name} is not a number")
@@ -431,6 +448,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError, KeyError) as error:
+    except (spice.SimulationError, logic_sim.LogicSimError, ValueError, KeyError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -259,15 +259,3 @@ def test_working_code_and_local_gain():
     assert module.local_gain(codes, hz, 125) == pytest.approx(1.6e6, rel=1e-6)
     with pytest.raises(ValueError):
         module.working_code(codes, hz[::-1], 2.5e9)
-
-
-@pytest.mark.parametrize("scale", [0.5, 1.0, 2.0])
-def test_python_trim_sets_alpha_for_any_oscillator_gain(scale):
-    module = bench()
-    kdco = 2e6 * scale
-    step = 4e-12
-    tdc = model.LinearTdc(step)
-    kp, ki, gain = module.python_trim(20, kdco, tdc, 0.12, 0.01)
-    loop = model.Loop(20, kdco, step, kp, ki)
-    assert loop.alpha == pytest.approx(0.12, rel=0.02)
-    assert ki / kp == pytest.approx(0.01)
