@@ -194,20 +194,29 @@ def tdc_transfer(includes, netlist, vdd, folder):
 
 def kick_run(includes, corner, band, code, period, folder):
     before = child_cpu()
-    text, kicks, _ = noise.kick_deck(includes, band, code, corner, period, "kick.txt")
-    spice.run(text, "kick", folder)
-    wave = noise.read_ring(pathlib.Path(folder) / "kick.txt")
+    folder = pathlib.Path(folder)
+    spice.run(noise.ring_deck(includes, band, code, corner, period, "free.txt", stop=noise.free_stop(period)),
+              "free", folder)
+    kicks, period = noise.place_kicks(noise.read_ring(folder / "free.txt"), period)
+    width = noise.KICK_WIDTH * period
+    stop = kicks[-1] + noise.KICK_SPACING * period
+    spice.run(noise.ring_deck(includes, band, code, corner, period, "kick.txt", kicks, width, stop), "kick", folder)
+    wave = noise.read_ring(folder / "kick.txt")
     result = noise.analyse_kicks(wave, kicks, period)
     phases, voltages = noise.bias_points(wave, result["offset"], result["period"])
     result.update({"bias_phase": phases, "bias_voltages": voltages, "cpu": child_cpu() - before})
     return result
 
 
-def bias_noise(includes, band, code, voltages, folders, nodeset=None, dump=None):
+def bias_chain(includes, band, code, voltages, folders, guess):
+    """Frozen-bias noise at neighbouring points in turn, each operating point the first
+    guess of the next; away from the crossings the bias cell's start-up defeats gmin and
+    source stepping from a cold guess."""
     before = child_cpu()
     spectra = []
     for point, folder in zip(voltages, folders):
-        spice.run(noise.bias_deck(includes, band, code, point, "noise.txt", nodeset, dump), "noise", folder)
+        spice.run(noise.bias_deck(includes, band, code, point, "noise.txt", guess, "op.txt"), "noise", folder)
+        guess = noise.read_operating_point(pathlib.Path(folder) / "op.txt")
         spectra.append(noise.read_noise(pathlib.Path(folder) / "noise.txt"))
     return spectra, child_cpu() - before
 
@@ -327,32 +336,33 @@ def main():
     kdco = local_gain(codes_all, hz_all, code)
 
     # The first bias point sits at the rising crossing, where the operating point is
-    # found directly; its solution is the first guess for the others.
+    # found from a cold guess. Two chains walk from it round the cycle, one each way.
     voltages = kicks["bias_voltages"]
-    spectra = [None] * len(voltages)
-    first_spectra, seconds = bias_noise(includes, band, code, voltages[:1], [folder / "noise0"], dump="op.txt")
+    count = len(voltages)
+    spectra = [None] * count
+    first_spectra, seconds = bias_chain(includes, band, code, voltages[:1], [folder / "noise0"], None)
     spectra[0] = first_spectra[0]
     cpu += seconds
     guess = noise.read_operating_point(folder / "noise0" / "op.txt")
-    rest = list(range(1, len(voltages)))
-    shares = [rest[k::workers] for k in range(workers)]
+    chains = [list(range(1, count // 2 + 1)), list(range(count - 1, count // 2, -1))]
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(bias_noise, includes, band, code, [voltages[i] for i in share],
-                            [folder / f"noise{i}" for i in share], guess) for share in shares if share]
-        for share, job in zip([share for share in shares if share], jobs):
+        jobs = [pool.submit(bias_chain, includes, band, code, [voltages[i] for i in chain],
+                            [folder / f"noise{i}" for i in chain], guess) for chain in chains]
+        for chain, job in zip(chains, jobs):
             part, seconds = job.result()
             cpu += seconds
-            for i, spectrum in zip(share, part):
+            for i, spectrum in zip(chain, part):
                 spectra[i] = spectrum
     fits = [noise.white_flicker(*spectrum) for spectrum in spectra]
     white = np.array([fit[0] for fit in fits])
     flicker = np.array([fit[1] for fit in fits])
+    ring_args = (kicks["phase"], kicks["gamma"], kicks["bias_phase"], spectra, kicks["period"])
 
-    def ring_white(f):
-        return noise.ring_phase_noise(f, kicks["phase"], kicks["gamma"], kicks["bias_phase"], white, flicker)[0]
+    def ring_low(f):
+        return noise.ring_phase_noise_bands(f, *ring_args)[0]
 
-    def ring_flicker(f):
-        return noise.ring_phase_noise(f, kicks["phase"], kicks["gamma"], kicks["bias_phase"], white, flicker)[1]
+    def ring_harmonics(f):
+        return noise.ring_phase_noise_bands(f, *ring_args)[1]
 
     # RTL COLD START AND TRIM
     tdc = model.MeasuredTdc(tdc_result["errors"], tdc_result["steps"])
@@ -374,8 +384,8 @@ def main():
 
     # JITTER
     total, each, share, frequency, sources = model.jitter_budget(
-        loop, {"ring_white": ring_white, "ring_flicker": ring_flicker})
-    free = ring_white(np.array([1e6]))[0] + ring_flicker(np.array([1e6]))[0]
+        loop, {"ring_low": ring_low, "ring_harmonics": ring_harmonics})
+    free = ring_low(np.array([1e6]))[0] + ring_harmonics(np.array([1e6]))[0]
     with open(folder / "phase_noise.csv", "w", newline="") as out:
         writer = csv.writer(out)
         names = list(sources)
@@ -426,12 +436,16 @@ def main():
         "kick_share_pct": kicks["share"] * 100,
         "kick_fit_residual_fs": kicks["residual"] * 1e15,
         "white_density_pa": float(np.sqrt(white.mean())) * 1e12,
+        "carrier_density_pa": float(np.sqrt(np.mean([noise.density_at(f, d, 1 / kicks["period"])[0]
+                                                     for f, d in spectra]))) * 1e12,
         "flicker_corner_khz": float(np.mean(flicker) / np.mean(white)) / 1e3,
         "cpu_s": cpu,
     })
     print("jitter_rms_ps is an estimate: ring .noise at frozen bias points weighted by the "
-          "impulse sensitivity function, TDC and DCO quantisation, and a flat reference; "
-          "divider, buffers and the TDC's device noise are left out")
+          "impulse sensitivity function (noise below the carrier through its cycle mean, noise near "
+          "the first three harmonics through their coefficients), TDC and DCO quantisation, and a "
+          "flat reference; divider, buffers and the TDC's device noise are left out, and the shared "
+          "bias cell's noise is counted in each stage as if it were independent")
     print("lock time and the trimmed gains come from the RTL's cold start in Icarus around the model's "
           "blocks; that TDC is the measured step, range and coarse slope without the flats, which the "
           "model's own phase-step run keeps")

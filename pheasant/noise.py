@@ -31,8 +31,9 @@ SWING_ESTIMATE = 0.15
 KICK_SHARE = 0.01
 
 NOISE_START = 1e4
-NOISE_STOP = 1e9
-NOISE_POINTS_PER_DECADE = 5
+NOISE_STOP = 20e9          # past the third harmonic of the fastest ring
+HARMONICS = 3
+NOISE_POINTS_PER_DECADE = 10
 FIT_STOP = 20e6             # top of the white and flicker fit; the referral drops above
 
 
@@ -72,27 +73,48 @@ def dco_circuit(includes, band, code, corner):
 RING_NODES = [f"p{k}" for k in range(8)]
 
 
-def kick_deck(includes, band, code, corner, period, probe):
-    """One transient of the free ring with KICKS small differential kicks into (p0, p4)."""
+def ring_deck(includes, band, code, corner, period, probe, kicks=None, width=None, stop=None):
+    """One transient of the free ring, with small differential kicks into (p0, p4) if any."""
     step = period / STEPS_PER_CYCLE
-    first = dco.START_NS * 1e-9 + (dco.START_CYCLES + FREE_CYCLES) * period
-    times = kick_times(first, period)
-    stop = times[-1] + KICK_SPACING * period
-    width = KICK_WIDTH * period
     saved = " ".join(f"v({node})" for node in RING_NODES)
-    lines = [dco_circuit(includes, band, code, corner),
-             "* KICKS",
-             "* Current into p0 and out of p4, so the differential node takes the charge.",
-             f"ikick p4 p0 pwl({kick_pwl(times, kick_charge(), width)})",
-             ".options method=trap",
-             f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-             ".control",
-             "run",
-             f"wrdata {probe} {saved}",
-             "quit",
-             ".endc",
-             ".end"]
-    return "\n".join(lines) + "\n", times, width
+    lines = [dco_circuit(includes, band, code, corner)]
+    if kicks is not None:
+        lines += ["* KICKS",
+                  "* Current into p0 and out of p4, so the differential node takes the charge.",
+                  f"ikick p4 p0 pwl({kick_pwl(kicks, kick_charge(), width)})"]
+    lines += [".options method=trap",
+              f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+              ".control",
+              "run",
+              f"wrdata {probe} {saved}",
+              "quit",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def free_stop(period):
+    """End of the free run: the kick run's start-up and free cycles, and a few more."""
+    return dco.START_NS * 1e-9 + (dco.START_CYCLES + FREE_CYCLES + 2) * period
+
+
+def place_kicks(wave, period_estimate):
+    """Kick times for a run identical to this free run up to its first kick.
+
+    The ring's period at the kick run's time step differs by a few percent from the DCO
+    bench's, which leaves half the cycle without a kick, so the kicks are placed on the
+    period and the last rising crossing of the free run itself.
+    """
+    diff = wave["p0"] - wave["p4"]
+    rising = measure.rising_edges(wave["time"], diff, 0.0)
+    if rising.size < 8:
+        raise spice.SimulationError(f"{rising.size} rising crossings in the free run")
+    period = measure.slope(np.arange(6), rising[-6:])
+    if abs(period / period_estimate - 1) > 0.3:
+        raise spice.SimulationError(f"free-run period {period * 1e12:.1f} ps against "
+                                    f"{period_estimate * 1e12:.1f} ps expected")
+    first = rising[-1] + period * (0.5 / KICKS)
+    return kick_times(first, period), period
 
 
 def read_ring(path):
@@ -302,7 +324,8 @@ def white_flicker(frequency, density, stop=FIT_STOP):
 # PHASE NOISE
 
 def ring_phase_noise(offset, gamma_phase, gamma, bias_phase, white, flicker, stages=STAGES):
-    """Single-sideband L(f) of the free ring, white and flicker parts, linear units.
+    """Single-sideband L(f) of the free ring for noise that is white at every frequency
+    apart from its flicker part, linear units: white and flicker terms.
 
     gamma is Gamma over q_max (1/C) at gamma_phase; white (A^2/Hz) and flicker (A^2) are
     the noise densities of one stage's output node at bias_phase. Flicker is slow against
@@ -314,6 +337,48 @@ def ring_phase_noise(offset, gamma_phase, gamma, bias_phase, white, flicker, sta
     flicker_term = np.mean(at_bias * np.sqrt(np.asarray(flicker))) ** 2
     omega2 = (2 * np.pi * offset) ** 2
     return stages * white_term / (2 * omega2), stages * flicker_term / (2 * omega2 * offset)
+
+
+def density_at(frequency, density, at):
+    """Noise density at the given frequencies, interpolated in log-log."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    at = np.atleast_1d(np.asarray(at, float))
+    if at.max() > frequency[-1] * (1 + 1e-9) or at.min() < frequency[0] * (1 - 1e-9):
+        raise ValueError(f"the noise run ends at {frequency[-1]:g} Hz, below {at.max():g} Hz")
+    return np.exp(np.interp(np.log(at), np.log(frequency), np.log(density)))
+
+
+def ring_phase_noise_bands(offset, gamma_phase, gamma, bias_phase, spectra, period, stages=STAGES,
+                           harmonics=HARMONICS, points=256):
+    """Single-sideband L(f) of the free ring from noise densities that are not white.
+
+    Noise near zero frequency (flicker, and the bias cell's noise, which is low-pass)
+    reaches the phase through the cycle mean of Gamma, and noise near the n-th harmonic
+    through the n-th Fourier coefficient of Gamma, each weighted by the density at that
+    frequency and bias point. For white noise the two parts add up to the Gamma_rms
+    form. spectra holds (frequency, density) of one stage's node at each bias phase.
+    Returns the low-frequency part and the part from the harmonics.
+    """
+    offset = np.atleast_1d(np.asarray(offset, dtype=float))
+    grid = np.arange(points) / points
+    isf_grid = periodic_interp(grid, gamma_phase, gamma)
+    omega2 = (2 * np.pi * offset) ** 2
+
+    # upconverted from low frequencies
+    fits = [white_flicker(f, d) for f, d in spectra]
+    low = np.zeros(offset.size)
+    for k, f in enumerate(offset):
+        amplitude = np.sqrt([white + flick / f for white, flick in fits])
+        low[k] = np.mean(isf_grid * periodic_interp(grid, bias_phase, amplitude)) ** 2
+
+    # near the harmonics, both sidebands
+    near = 0.0
+    for n in range(1, harmonics + 1):
+        amplitude = np.sqrt([density_at(f, d, n / period)[0] for f, d in spectra])
+        weighted = isf_grid * periodic_interp(grid, bias_phase, amplitude)
+        coefficient = np.mean(weighted * np.exp(-2j * np.pi * n * grid))
+        near += 2 * np.abs(coefficient) ** 2
+    return stages * low / (2 * omega2), stages * near / (2 * omega2)
 
 
 def diffusion_from_white(gamma_rms, white, period):

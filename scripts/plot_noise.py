@@ -10,8 +10,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 LABELS = {
-    "ring_white": "ring, white",
-    "ring_flicker": "ring, flicker",
+    "ring_low": "ring, noise below the carrier",
+    "ring_harmonics": "ring, noise near its harmonics",
     "tdc": "TDC quantisation",
     "dco_quantisation": "DCO quantisation",
     "reference": "reference",

@@ -223,3 +223,41 @@ def test_operating_point_keeps_node_voltages_only(tmp_path):
         noise.read_operating_point(path)
     with pytest.raises(spice.SimulationError):
         noise.read_operating_point(tmp_path / "absent.txt")
+
+
+def white_spectra(level, count=12):
+    frequency = np.logspace(4, 10.3, 64)
+    return [(frequency, np.full(frequency.size, level))] * count
+
+
+def test_bands_add_up_to_the_white_form():
+    offset = np.array([1e6])
+    gamma_phase = np.arange(20) / 20
+    gamma = 1e13 * (np.cos(2 * np.pi * gamma_phase) + 0.3 * np.sin(4 * np.pi * gamma_phase) + 0.2)
+    bias_phase = np.arange(12) / 12
+    low, near = noise.ring_phase_noise_bands(offset, gamma_phase, gamma, bias_phase, white_spectra(1e-20),
+                                             400e-12, harmonics=6)
+    white, _ = noise.ring_phase_noise(offset, gamma_phase, gamma, bias_phase, np.full(12, 1e-20), np.zeros(12))
+    assert low[0] + near[0] == pytest.approx(white[0], rel=0.02)
+    assert low[0] == pytest.approx(white[0] * 0.2 ** 2 / (0.2 ** 2 + 0.5 + 0.045), rel=0.05)
+
+
+def test_noise_below_the_carrier_only_reaches_through_the_mean():
+    offset = np.array([1e6])
+    gamma_phase = np.arange(20) / 20
+    gamma = 1e13 * np.cos(2 * np.pi * gamma_phase)
+    frequency = np.logspace(4, 10.3, 64)
+    low_pass = 1e-20 / (1 + (frequency / 50e6) ** 4)
+    spectra = [(frequency, low_pass)] * 12
+    low, near = noise.ring_phase_noise_bands(offset, gamma_phase, gamma, np.arange(12) / 12, spectra, 400e-12)
+    white, _ = noise.ring_phase_noise(offset, gamma_phase, gamma, np.arange(12) / 12, np.full(12, 1e-20),
+                                      np.zeros(12))
+    assert low[0] + near[0] < 1e-3 * white[0]
+
+
+def test_bands_refuse_a_short_noise_run():
+    frequency = np.logspace(4, 9, 30)
+    spectra = [(frequency, np.full(30, 1e-20))] * 12
+    with pytest.raises(ValueError):
+        noise.ring_phase_noise_bands(np.array([1e6]), np.arange(20) / 20, np.ones(20), np.arange(12) / 12,
+                                     spectra, 400e-12)
