@@ -33,6 +33,8 @@ SEED = 20261221
 VERNIER_SPAN = 40e-12
 RESOLVE_NS = 3.0             # the TDC's resolve limit at the slow corner, taken at every corner
 
+COLD_START_CYCLES = 2500     # 20 us
+
 # PHASE STEP
 STEP_PS = 100.0
 SETTLED_PS = 10.0
@@ -257,7 +259,8 @@ def rtl_runs(blocks_set, folder):
     build = logic_sim.build(folder / "icarus")
     runs = {}
     for index, ratio in enumerate(RATIOS):
-        runs[ratio] = logic_sim.cold_start(blocks_set, index, folder / f"cold_{ratio}", build)
+        runs[ratio] = logic_sim.cold_start(blocks_set, index, folder / f"cold_{ratio}", build,
+                                           cycles=COLD_START_CYCLES)
     return runs, child_cpu() - before
 
 
@@ -371,9 +374,43 @@ def main():
     runs, seconds = rtl_runs(blocks_set, folder)
     cpu += seconds
     loops = trimmed_loops(blocks_set, runs, step)
-    if loops[WORKING_RATIO] is None:
-        raise spice.SimulationError(f"the RTL did not lock at N = {WORKING_RATIO}")
+    lines = []
+    for ratio in RATIOS:
+        outcome, trimmed = runs[ratio], loops[ratio]
+        if trimmed is None:
+            # No lock within the run (after cal_fail it never comes), so the run's length
+            # is printed as the least lock time that it allows.
+            lines.append(("lock_time_us", COLD_START_CYCLES * model.REF_PERIOD * 1e6))
+            print(f"N = {ratio}: lock not asserted within {COLD_START_CYCLES} cycles "
+                  f"(cal_fail at cycle {outcome.cal_fail_cycle}); lock_time_us is that run's length")
+            continue
+        lines.append(("lock_time_us", outcome.lock_time_us))
+        high = model.Loop(ratio, trimmed.kdco, step, 2 * outcome.kp_high * blocks.KP_SCALE,
+                          2 * outcome.ki_high * blocks.KI_SCALE)
+        for name, gear in (("", trimmed), ("high_gear_", high)):
+            if model.is_stable(gear):
+                if not name:
+                    lines.append(("bandwidth_mhz", model.bandwidth(gear) / 1e6))
+                lines.append((f"{name}peaking_db", model.peaking(gear)))
+            else:
+                label = "high gear" if name else "low gear"
+                print(f"N = {ratio}: the {label} is unstable on the model's blocks, so its figures "
+                      f"are not printed")
+        print(f"N = {ratio}: lock at cycle {outcome.lock_cycle}, band {outcome.band}, code {outcome.code}, "
+              f"kp_low {outcome.kp_low}, ki_low {outcome.ki_low}, kp_high {outcome.kp_high}, "
+              f"ki_high {outcome.ki_high}, alpha {trimmed.alpha:.4f}")
+    print("lock time and the trimmed gains come from the RTL's cold start in Icarus around the model's "
+          "blocks; that TDC is the measured step, range and coarse slope without the flats, which the "
+          "model's own phase-step run keeps")
+    for name, value in lines:
+        if value is None or not np.isfinite(value):
+            raise spice.SimulationError(f"{name} is not a number")
+        print(f"{name} = {value:.6g}")
     loop = loops[WORKING_RATIO]
+    if loop is None or not model.is_stable(loop):
+        print(f"no trimmed loop at N = {WORKING_RATIO}, so bandwidth, peaking and jitter are not computed")
+        print(f"cpu_s = {cpu:.6g}")
+        return
 
     # PHASE STEP ON THE MEASURED TRANSFER
     response = model.step_response(loop, tdc, STEP_CYCLES, STEP_PS * 1e-12)
@@ -394,24 +431,6 @@ def main():
             writer.writerow([f"{f:.6g}"] + [f"{sources[name][k]:.6g}" for name in names])
 
     # FIGURES
-    lines = []
-    for ratio in RATIOS:
-        outcome, trimmed = runs[ratio], loops[ratio]
-        if trimmed is None:
-            # A run that never locks reports its whole length, so the row fails with it.
-            cycles = len(outcome.trace.get("lock", [])) or 1
-            lines.append(("lock_time_us", cycles * model.REF_PERIOD * 1e6))
-            print(f"N = {ratio}: lock never asserted (cal_fail at cycle {outcome.cal_fail_cycle})")
-            continue
-        lines += [("lock_time_us", outcome.lock_time_us),
-                  ("bandwidth_mhz", model.bandwidth(trimmed) / 1e6),
-                  ("peaking_db", model.peaking(trimmed))]
-        high = model.Loop(ratio, trimmed.kdco, step, 2 * outcome.kp_high * blocks.KP_SCALE,
-                          2 * outcome.ki_high * blocks.KI_SCALE)
-        lines += [("high_gear_peaking_db", model.peaking(high) if model.is_stable(high) else 99.0)]
-        print(f"N = {ratio}: lock at cycle {outcome.lock_cycle}, band {outcome.band}, code {outcome.code}, "
-              f"kp_low {outcome.kp_low}, ki_low {outcome.ki_low}, kp_high {outcome.kp_high}, "
-              f"ki_high {outcome.ki_high}, alpha {trimmed.alpha:.4f}")
     figures = {"jitter_rms_ps": total * 1e12}
     for name, value in each.items():
         figures[f"jitter_{name}_ps"] = value * 1e12
@@ -446,13 +465,6 @@ def main():
           "the first three harmonics through their coefficients), TDC and DCO quantisation, and a "
           "flat reference; divider, buffers and the TDC's device noise are left out, and the shared "
           "bias cell's noise is counted in each stage as if it were independent")
-    print("lock time and the trimmed gains come from the RTL's cold start in Icarus around the model's "
-          "blocks; that TDC is the measured step, range and coarse slope without the flats, which the "
-          "model's own phase-step run keeps")
-    for name, value in lines:
-        if value is None or not np.isfinite(value):
-            raise spice.SimulationError(f"{name} is not a number")
-        print(f"{name} = {value:.6g}")
     for name, value in figures.items():
         if not np.isfinite(value):
             raise spice.SimulationError(f"{name} is not a number")
