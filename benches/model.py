@@ -34,6 +34,7 @@ VERNIER_SPAN = 40e-12
 RESOLVE_NS = 3.0             # the TDC's resolve limit at the slow corner, taken at every corner
 
 COLD_START_CYCLES = 2500     # 20 us
+MIN_BIAS_POINTS = 8
 
 # PHASE STEP
 STEP_PS = 100.0
@@ -217,7 +218,14 @@ def bias_chain(includes, band, code, voltages, folders, guess):
     before = child_cpu()
     spectra = []
     for point, folder in zip(voltages, folders):
-        spice.run(noise.bias_deck(includes, band, code, point, "noise.txt", guess, "op.txt"), "noise", folder)
+        try:
+            spice.run(noise.bias_deck(includes, band, code, point, "noise.txt", guess, "op.txt"), "noise", folder)
+        except spice.SimulationError as error:
+            # A point whose operating point is not found is left out, and the next one
+            # starts from the last good guess.
+            print(f"bias point in {pathlib.Path(folder).name} left out: {str(error).splitlines()[-1]}")
+            spectra.append(None)
+            continue
         guess = noise.read_operating_point(pathlib.Path(folder) / "op.txt")
         spectra.append(noise.read_noise(pathlib.Path(folder) / "noise.txt"))
     return spectra, child_cpu() - before
@@ -356,10 +364,15 @@ def main():
             cpu += seconds
             for i, spectrum in zip(chain, part):
                 spectra[i] = spectrum
+    found = [k for k, spectrum in enumerate(spectra) if spectrum is not None]
+    if len(found) < MIN_BIAS_POINTS:
+        raise spice.SimulationError(f"only {len(found)} of {count} bias points have an operating point")
+    spectra = [spectra[k] for k in found]
+    bias_phase = np.asarray(kicks["bias_phase"])[found]
     fits = [noise.white_flicker(*spectrum) for spectrum in spectra]
     white = np.array([fit[0] for fit in fits])
     flicker = np.array([fit[1] for fit in fits])
-    ring_args = (kicks["phase"], kicks["gamma"], kicks["bias_phase"], spectra, kicks["period"])
+    ring_args = (kicks["phase"], kicks["gamma"], bias_phase, spectra, kicks["period"])
 
     def ring_low(f):
         return noise.ring_phase_noise_bands(f, *ring_args)[0]
@@ -454,6 +467,7 @@ def main():
         "isf_largest_gap": kicks["gap"],
         "kick_share_pct": kicks["share"] * 100,
         "kick_fit_residual_fs": kicks["residual"] * 1e15,
+        "bias_points": len(found),
         "white_density_pa": float(np.sqrt(white.mean())) * 1e12,
         "carrier_density_pa": float(np.sqrt(np.mean([noise.density_at(f, d, 1 / kicks["period"])[0]
                                                      for f, d in spectra]))) * 1e12,
