@@ -394,7 +394,7 @@ def main():
             # No lock within the run (after cal_fail it never comes), so the run's length
             # is printed as the least lock time that it allows.
             lines.append(("lock_time_us", COLD_START_CYCLES * model.REF_PERIOD * 1e6))
-            print(f"N = {ratio}: lock not asserted within {COLD_START_CYCLES} cycles "
+            print(f"ratio {ratio}: lock not asserted within {COLD_START_CYCLES} cycles "
                   f"(cal_fail at cycle {outcome.cal_fail_cycle}); lock_time_us is that run's length")
             continue
         lines.append(("lock_time_us", outcome.lock_time_us))
@@ -407,9 +407,9 @@ def main():
                 lines.append((f"{name}peaking_db", model.peaking(gear)))
             else:
                 label = "high gear" if name else "low gear"
-                print(f"N = {ratio}: the {label} is unstable on the model's blocks, so its figures "
+                print(f"ratio {ratio}: the {label} is unstable on the model's blocks, so its figures "
                       f"are not printed")
-        print(f"N = {ratio}: lock at cycle {outcome.lock_cycle}, band {outcome.band}, code {outcome.code}, "
+        print(f"ratio {ratio}: lock at cycle {outcome.lock_cycle}, band {outcome.band}, code {outcome.code}, "
               f"kp_low {outcome.kp_low}, ki_low {outcome.ki_low}, kp_high {outcome.kp_high}, "
               f"ki_high {outcome.ki_high}, alpha {trimmed.alpha:.4f}")
     print("lock time and the trimmed gains come from the RTL's cold start in Icarus around the model's "

@@ -20,8 +20,8 @@ KICK_WIDTH = 0.02           # of a period, triangular
 FREE_CYCLES = 9             # before the first kick, for the bias to settle
 FIT_LEAD = 3                # cycles before the first kick that the fit uses
 DRIFT_ORDER = 3             # polynomial in time for the ring's slow settling
-STEPS_PER_CYCLE = 200
-BIAS_POINTS = 12
+STEPS_PER_CYCLE = 100         # half a jitter run's 200, for CPU; the fit's residual is printed
+BIAS_POINTS = 8
 
 # The kick is 1% of q_max for a node of about 300 fF swinging 0.15 V. The bench reads the
 # real share back from the voltage jump, and Gamma over q_max is what the sum uses, so the
@@ -33,7 +33,7 @@ KICK_SHARE = 0.01
 NOISE_START = 1e4
 NOISE_STOP = 20e9          # past the third harmonic of the fastest ring
 HARMONICS = 3
-NOISE_POINTS_PER_DECADE = 10
+NOISE_POINTS_PER_DECADE = 3
 FIT_STOP = 20e6             # top of the white and flicker fit; the referral drops above
 
 
@@ -232,15 +232,15 @@ def bias_deck(includes, band, code, voltages, probe, nodeset=None, dump=None):
     held = [f"v{node} f{node} 0 {voltages[node]:.6f}" for node in ("p1", "p2", "p3", "p5", "p6", "p7")]
     bands = " ".join(f"b{k}" for k in range(14, -1, -1))
     codes = " ".join(f"d{k}" for k in range(7, -1, -1))
-    use_cells = dco.cells_present(includes, ("phase_buffer", "lane_load"))
-    lines = ["* ring stage noise at a frozen point of the cycle", includes]
-    if not use_cells:
-        lines.append(dco.PHASE_INPUT)
+    # The phase buffers are their input pairs here: their noise reaches the node only
+    # through base currents, and the buffers and lanes beyond them made each frequency
+    # point several times slower.
+    lines = ["* ring stage noise at a frozen point of the cycle", includes, dco.PHASE_INPUT]
     lines.append(dco.IB_SINK)
     lines += ["* SUPPLIES", "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vvcc_load vcc_load 0 {vcc}",
               "vvdd_load vdd_load 0 {vdd}", "* LINES"] + vdd_lines
     lines += ["* HELD NODES"] + held
-    lines += dco._bias(True, use_cells)
+    lines += dco._bias(True, False)
     lines += [f"xsink{k} ib{k} 0 ib_sink" for k in (3, 5, 6, 7)]
     lines += ["* STAGE 0 AND THE STAGES IT LOADS",
               f"xstage0 fp7 fp3 fp6 fp2 p0 p4 {bands} {codes} ib0 vcc vdd 0 ring_stage",
@@ -255,15 +255,7 @@ def bias_deck(includes, band, code, voltages, probe, nodeset=None, dump=None):
               "xco1p o1p 0 cap_cmim w=3.6e-6 l=3.6e-6", "xco1n o1n 0 cap_cmim w=3.6e-6 l=3.6e-6",
               "xco2p o2p 0 cap_cmim w=3.6e-6 l=3.6e-6", "xco2n o2n 0 cap_cmim w=3.6e-6 l=3.6e-6"]
     for k in (0, 4):
-        other = (k + 4) % 8
-        if use_cells:
-            lines.append(f"xphase{k} p{k} p{other} phase{k} ib_phase{k} vcc_load vdd_load 0 phase_buffer")
-            lines.append(f"xlane{k} phase{k} lane{k}_s1 lane{k}_s2 lane{k}_s3 lane{k}_s4 0 lane_load")
-        else:
-            lines.append(f"xphase{k} p{k} p{other} vcc_load 0 phase_input")
-    for k in (1, 2, 3, 5, 6, 7):
-        if use_cells:
-            lines.append(f"xsink_phase{k} ib_phase{k} 0 ib_sink")
+        lines.append(f"xphase{k} p{k} p{(k + 4) % 8} vcc_load 0 phase_input")
     if nodeset:
         # The operating point of an earlier bias point as the first guess: without it the
         # bias cell's start-up makes gmin and source stepping fail at most points.
