@@ -259,3 +259,29 @@ def test_working_code_and_local_gain():
     assert module.local_gain(codes, hz, 125) == pytest.approx(1.6e6, rel=1e-6)
     with pytest.raises(ValueError):
         module.working_code(codes, hz[::-1], 2.5e9)
+
+
+def test_dco_shape_reads_gain_and_its_ends():
+    module = bench()
+    codes = np.array([0, 94, 128, 255])
+    x = (codes - 128) / 128
+    # d ln f / d code = g (1 + s x + b x^2) with g = 0.002, ends 0.5 and 1.4 of mid-code
+    slope, bend = 0.45, -0.05
+    log_f = np.log(2e9) + 0.002 * 128 * (x + slope * x ** 2 / 2 + bend * x ** 3 / 3)
+    gain, low_end, high_end = module.dco_shape(codes, np.exp(log_f))
+    assert gain == pytest.approx(0.002, rel=1e-6)
+    assert low_end == pytest.approx(0.5, rel=1e-6)
+    assert high_end == pytest.approx(1.4, rel=1e-6)
+
+
+def test_logic_blocks_reproduce_the_measured_band():
+    module = bench()
+    codes = [0, 128, 255, 94]
+    hz = [2.2e9, 2.5e9, 2.8e9, 2.42e9]
+    errors = np.arange(-40, 41, 2) * 1e-12
+    tdc = model.MeasuredTdc(errors, np.round(errors / 4e-12))
+    blocks_set = module.logic_blocks(9, codes, hz, 1.09, tdc, "typ")
+    for code, value in zip(codes, hz):
+        assert blocks_set.dco.frequency(9, code) == pytest.approx(value, rel=2e-3)
+    assert blocks_set.dco.frequency(10, 128) == pytest.approx(2.5e9 * 1.09, rel=1e-6)
+    assert blocks_set.tdc.step_ps == pytest.approx(4.0, rel=0.05)
