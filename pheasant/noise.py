@@ -21,7 +21,7 @@ FREE_CYCLES = 9             # before the first kick, for the bias to settle
 FIT_LEAD = 3                # cycles before the first kick that the fit uses
 DRIFT_ORDER = 3             # polynomial in time for the ring's slow settling
 STEPS_PER_CYCLE = 100         # half a jitter run's 200, for CPU; the fit's residual is printed
-BIAS_POINTS = 8
+BIAS_POINTS = 10
 
 # The kick is 1% of q_max for a node of about 300 fF swinging 0.15 V. The bench reads the
 # real share back from the voltage jump, and Gamma over q_max is what the sum uses, so the
