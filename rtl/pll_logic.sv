@@ -48,21 +48,23 @@ module pll_logic (
     // Loop targets: alpha is the proportional and beta the integral phase correction a
     // cycle for a unit error, with the two-cycle delay of this filter.
     //   low gear  alpha 0.125, beta alpha/128: 4.2 MHz, 0.5 dB of peaking
-    //   high gear alpha 0.18, beta alpha/32: 8.2 MHz, 1.4 dB, and under 3 dB for a loop
-    //             gain 0.5 to 1.5 times its estimate; its integral pulls a frequency
-    //             error in with a time constant of 32 cycles
+    //   high gear alpha 0.11, beta alpha/32: 4.0 MHz, 1.8 dB; its integral pulls a
+    //             frequency error in with a time constant of 32 cycles
+    // The high gear is set before the TDC step is known, so it must stand a loop gain of
+    // 0.45 to 2.5 times its estimate (TDC steps of 1.9 to 6 ps and the counting error),
+    // over which its peaking stays under 3 dB.
     localparam logic [31:0] KP_LOW_TARGET  = 32'd2097152;   // 0.125 * 2^16 * 256
     localparam logic [31:0] KI_LOW_TARGET  = 32'd262144;    // 0.125/128 * 2^20 * 256
     // The high gear is scaled from the counts before the TDC step is known, so it takes
     // the target step of 4 ps: G = 2 * 8 ns / 4 ps * dc / (128 * dcode) = 31.25 dc/dcode.
-    localparam logic [31:0] KP_HIGH_TARGET = 32'd377487;    // 0.18 * 2^16 / 31.25 * 2^10
-    localparam logic [31:0] KI_HIGH_TARGET = 32'd188744;    // 0.18/32 * 2^20 / 31.25 * 2^10
+    localparam logic [31:0] KP_HIGH_TARGET = 32'd236223;    // 0.11 * 2^16 / 31.25 * 2^10
+    localparam logic [31:0] KI_HIGH_TARGET = 32'd118111;    // 0.11/32 * 2^20 / 31.25 * 2^10
 
     // Reset gains for the preset path, at the target blocks (0.08% a code, 4 ps step, G 3.2)
     localparam logic [15:0] KP_LOW_RESET      = 16'd2560;
     localparam logic [15:0] KI_LOW_RESET      = 16'd320;
-    localparam logic [15:0] KP_HIGH_RESET     = 16'd3686;
-    localparam logic [15:0] KI_HIGH_RESET     = 16'd1843;
+    localparam logic [15:0] KP_HIGH_RESET     = 16'd2253;
+    localparam logic [15:0] KI_HIGH_RESET     = 16'd1126;
     localparam logic [7:0]  LOCK_WINDOW_RESET = 8'd5;      // 10 ps at the 4 ps step
     localparam logic [7:0]  TRIM_SPAN_RESET   = 8'd20;     // 40 ps at the 4 ps step
     localparam logic [3:0]  BAND_RESET        = 4'd8;
@@ -181,8 +183,9 @@ module pll_logic (
     logic [7:0]       code_mid, code_target;
     logic [15:0]      gain_ratio;                 // DAC codes a count at the target, 6.10
     logic [15:0]      trim_gain;
-    logic [1:0]       trim_step;
-    logic [4:0]       trim_time;
+    logic             trim_fine;                  // ramps of one code, not two
+    logic [4:0]       trim_phase;                 // place in the 24-cycle ramp pattern
+    logic [1:0]       trim_run;
     logic [2:0]       calc_step;
     logic [15:0]      slope_fall;                 // magnitude, 8.8 half steps a cycle
     logic [6:0]       in_window;
@@ -228,31 +231,38 @@ module pll_logic (
     // Restoring division, one quotient bit a cycle, for the few ratios of the calibration.
     // A quotient wider than 16 bits saturates.
     logic        divide_start, divide_busy, divide_overflow;
-    logic [31:0] divide_numerator, divide_remainder;
-    logic [15:0] divide_denominator, divide_quotient;
+    logic [31:0] divide_numerator;
+    logic [15:0] divide_denominator, divide_quotient, divide_low;
+    logic [15:0] divide_partial;                  // remainder so far, below the divisor
     logic [3:0]  divide_bit;
-    logic [47:0] divide_shifted;
+    logic [16:0] divide_shifted;
 
-    assign divide_shifted = {32'd0, divide_denominator} << divide_bit;
+    assign divide_shifted = {divide_partial, divide_low[15]};
 
     always_ff @(posedge ref_clk) begin
         if (!rst_n) begin
-            divide_busy      <= 1'b0;
-            divide_overflow  <= 1'b0;
-            divide_remainder <= '0;
-            divide_quotient  <= '0;
-            divide_bit       <= '0;
+            divide_busy     <= 1'b0;
+            divide_overflow <= 1'b0;
+            divide_partial  <= '0;
+            divide_low      <= '0;
+            divide_quotient <= '0;
+            divide_bit      <= '0;
         end else if (divide_start) begin
-            divide_busy      <= 1'b1;
-            divide_overflow  <= divide_numerator >= {divide_denominator, 16'd0};
-            divide_remainder <= divide_numerator;
-            divide_quotient  <= '0;
-            divide_bit       <= 4'd15;
+            divide_busy     <= 1'b1;
+            divide_overflow <= divide_numerator[31:16] >= divide_denominator;
+            divide_partial  <= divide_numerator[31:16];
+            divide_low      <= divide_numerator[15:0];
+            divide_quotient <= '0;
+            divide_bit      <= 4'd15;
         end else if (divide_busy) begin
-            if ({16'd0, divide_remainder} >= divide_shifted) begin
-                divide_remainder <= 32'({16'd0, divide_remainder} - divide_shifted);
-                divide_quotient  <= divide_quotient | (16'd1 << divide_bit);
+            if (divide_shifted >= {1'b0, divide_denominator}) begin
+                divide_partial  <= 16'(divide_shifted - {1'b0, divide_denominator});
+                divide_quotient <= {divide_quotient[14:0], 1'b1};
+            end else begin
+                divide_partial  <= divide_shifted[15:0];
+                divide_quotient <= {divide_quotient[14:0], 1'b0};
             end
+            divide_low <= divide_low << 1;
             if (divide_bit == 0)
                 divide_busy <= 1'b0;
             else
@@ -268,41 +278,54 @@ module pll_logic (
     // TRIM FIT
     // Least-squares slope of each ramp over the points inside the trim span, x running
     // 0 to 8 along the ramp and y the error in half steps. Ramp 0 has the raised code.
-    logic [3:0]         fit_points [2];
-    logic [5:0]         fit_x      [2];
-    logic [8:0]         fit_xx     [2];
-    logic signed [13:0] fit_y      [2];
-    logic signed [15:0] fit_xy     [2];
-    logic signed [19:0] fit_cxy    [2];
-    logic [11:0]        fit_cxx    [2];
+    logic [5:0]         fit_points [2];
+    logic [7:0]         fit_x      [2];
+    logic [9:0]         fit_xx     [2];
+    logic signed [15:0] fit_y      [2];
+    logic signed [18:0] fit_xy     [2];
+    logic signed [23:0] fit_cxy;
+    logic [15:0]        fit_cxx;
+    logic               fit_ramp;                       // ramp whose slope is formed
 
-    always_comb begin
-        for (int r = 0; r < 2; r++) begin
-            fit_cxy[r] = 20'($signed({1'b0, fit_points[r]})) * 20'(fit_xy[r])
-                       - 20'($signed({1'b0, fit_x[r]})) * 20'(fit_y[r]);
-            fit_cxx[r] = 12'(fit_points[r]) * 12'(fit_xx[r]) - 12'(fit_x[r]) * 12'(fit_x[r]);
-        end
-    end
+    // One ramp at a time shares the multipliers: ramp 0 for the first division, ramp 1
+    // for the second.
+    assign fit_ramp = calc_step != 3'd0;
+    assign fit_cxy  = 24'($signed({1'b0, fit_points[fit_ramp]})) * 24'(fit_xy[fit_ramp])
+                    - 24'($signed({1'b0, fit_x[fit_ramp]})) * 24'(fit_y[fit_ramp]);
+    assign fit_cxx  = 16'(fit_points[fit_ramp]) * 16'(fit_xx[fit_ramp])
+                    - 16'(fit_x[fit_ramp]) * 16'(fit_x[fit_ramp]);
 
-    logic [19:0] fit_cxy_size [2];
-    assign fit_cxy_size[0] = fit_cxy[0] < 0 ? 20'(-fit_cxy[0]) : 20'(fit_cxy[0]);
-    assign fit_cxy_size[1] = fit_cxy[1] < 0 ? 20'(-fit_cxy[1]) : 20'(fit_cxy[1]);
+    logic [23:0] fit_cxy_size;
+    assign fit_cxy_size = fit_cxy < 0 ? 24'(-fit_cxy) : 24'(fit_cxy);
 
     // An error of edge j reaches this logic at edge j + 2 of the trim, so ramp 0 (edges
     // 4 to 12 after the first step) is seen at trim times 6 to 14 and ramp 1 at 14 to 22.
-    logic       fit_usable;
     logic [3:0] ramp_x [2];
     logic       ramp_on [2];
-    assign fit_usable = error_size <= ERROR_W'(trim_span) && done_held;
-    assign ramp_on[0] = trim_time >= 5'd6 && trim_time <= 5'd14;
-    assign ramp_on[1] = trim_time >= 5'd14 && trim_time <= 5'd22;
-    assign ramp_x[0]  = 4'(trim_time - 5'd6);
-    assign ramp_x[1]  = 4'(trim_time - 5'd14);
+    logic       fit_take [2];
 
-    logic fit_good, fit_fine;
-    assign fit_good = fit_points[0] >= 4'd3 && fit_points[1] >= 4'd3
-                   && fit_cxy[0] < 0 && fit_cxy[1] > 0;
-    assign fit_fine = fit_good && fit_points[0] >= 4'd5 && fit_points[1] >= 4'd5;
+    // The retry runs the pattern four times and fits all runs together.
+    assign ramp_on[0] = trim_phase >= 5'd6 && trim_phase <= 5'd14;
+    assign ramp_on[1] = trim_phase >= 5'd14 && trim_phase <= 5'd22;
+    assign ramp_x[0]  = 4'(trim_phase - 5'd6);
+    assign ramp_x[1]  = 4'(trim_phase - 5'd14);
+
+    // A point is fitted when its error lies inside the span. The retry takes the five
+    // middle points of each ramp within twice the span instead, because choosing points
+    // by their error alone biases the slope low once only a few fall inside.
+    always_comb begin
+        for (int r = 0; r < 2; r++)
+            fit_take[r] = ramp_on[r] && done_held
+                       && (trim_fine ? ramp_x[r] >= 4'd2 && ramp_x[r] <= 4'd6
+                                       && {1'b0, error_size} <= {2'b00, trim_span, 1'b0}
+                                     : error_size <= ERROR_W'(trim_span));
+    end
+
+    // Ramp 0 raises the code, so its slope must fall, and ramp 1 the other way.
+    logic fit_enough, fit_fine, fit_sign;
+    assign fit_enough = fit_points[0] >= 6'd3 && fit_points[1] >= 6'd3;
+    assign fit_fine   = fit_points[0] >= 6'd5 && fit_points[1] >= 6'd5;
+    assign fit_sign   = fit_ramp ? fit_cxy > 0 : fit_cxy < 0;
 
     // PI FILTER
     localparam int SUM = WORD + 8;
@@ -345,12 +368,12 @@ module pll_logic (
     logic [WORD:0]   trim_step_word, trim_low_sum, trim_high_sum;
     logic [WORD-1:0] trim_low, trim_high;
     logic            trim_rising;
-    assign trim_step_word = (WORD+1)'(trim_step) << FRACTION;
+    assign trim_step_word = (WORD+1)'(1) << (trim_fine ? FRACTION : FRACTION + 1);
     assign trim_low_sum   = {1'b0, integrator} - trim_step_word;
     assign trim_high_sum  = {1'b0, integrator} + trim_step_word;
     assign trim_low       = trim_low_sum[WORD] ? '0 : trim_low_sum[WORD-1:0];
     assign trim_high      = trim_high_sum[WORD] ? '1 : trim_high_sum[WORD-1:0];
-    assign trim_rising    = !(trim_time < 5'd4 || (trim_time >= 5'd12 && trim_time < 5'd20));
+    assign trim_rising    = !(trim_phase < 5'd4 || (trim_phase >= 5'd12 && trim_phase < 5'd20));
 
     // DAC MODULATOR
     // First-order error feedback on the top eight fraction bits: the remainder is added
@@ -464,8 +487,9 @@ module pll_logic (
             code_target        <= '0;
             gain_ratio         <= '0;
             trim_gain          <= '0;
-            trim_step          <= 2'd2;
-            trim_time          <= '0;
+            trim_fine          <= 1'b0;
+            trim_phase         <= '0;
+            trim_run           <= '0;
             calc_step          <= '0;
             slope_fall         <= '0;
             in_window          <= '0;
@@ -700,8 +724,9 @@ module pll_logic (
                                 timer <= 9'(TIMEOUT_CYCLES - 1);
                             end else if (acquired_mean) begin
                                 state     <= S_TRIM;
-                                trim_time <= '0;
-                                trim_step <= trim_retried ? 2'd1 : 2'd2;
+                                trim_phase <= '0;
+                                trim_run   <= '0;
+                                trim_fine <= trim_retried;
                             end
                         end
                         if (state == S_TRACK && in_window == 7'(LOCK_CYCLES - 1)) begin
@@ -749,27 +774,29 @@ module pll_logic (
                 // minus, plus, minus and plus the trim step for 4, 8, 8 and 4 cycles, so
                 // both fitted ramps run through the phase that the loop held.
                 S_TRIM: begin
-                    trim_time <= trim_time + 5'd1;
+                    trim_phase <= trim_phase == 5'd23 ? 5'd0 : trim_phase + 5'd1;
+                    if (trim_phase == 5'd23)
+                        trim_run <= trim_run + 2'd1;
                     residue   <= dither_sum[7:0];
                     dac       <= dac_filter;
 
                     for (int r = 0; r < 2; r++) begin
-                        if (trim_time == (r == 0 ? 5'd6 : 5'd14)) begin
-                            fit_points[r] <= 4'(fit_usable);
+                        if (trim_run == 0 && trim_phase == (r == 0 ? 5'd6 : 5'd14)) begin
+                            fit_points[r] <= 6'(fit_take[r]);
                             fit_x[r]      <= '0;
                             fit_xx[r]     <= '0;
-                            fit_y[r]      <= fit_usable ? 14'(error) : '0;
+                            fit_y[r]      <= fit_take[r] ? 16'(error) : '0;
                             fit_xy[r]     <= '0;
-                        end else if (ramp_on[r] && fit_usable) begin
-                            fit_points[r] <= fit_points[r] + 4'd1;
-                            fit_x[r]      <= fit_x[r] + 6'(ramp_x[r]);
-                            fit_xx[r]     <= fit_xx[r] + 9'(ramp_x[r]) * 9'(ramp_x[r]);
-                            fit_y[r]      <= fit_y[r] + 14'(error);
-                            fit_xy[r]     <= fit_xy[r] + 16'(error) * 16'($signed({1'b0, ramp_x[r]}));
+                        end else if (fit_take[r]) begin
+                            fit_points[r] <= fit_points[r] + 6'd1;
+                            fit_x[r]      <= fit_x[r] + 8'(ramp_x[r]);
+                            fit_xx[r]     <= fit_xx[r] + 10'(ramp_x[r]) * 10'(ramp_x[r]);
+                            fit_y[r]      <= fit_y[r] + 16'(error);
+                            fit_xy[r]     <= fit_xy[r] + 19'(error) * 19'($signed({1'b0, ramp_x[r]}));
                         end
                     end
 
-                    if (trim_time == 5'd23) begin
+                    if (trim_phase == 5'd23 && (trim_run == 2'd3 || !trim_fine)) begin
                         state     <= S_TRIM_CALC;
                         calc_step <= '0;
                     end
@@ -787,33 +814,31 @@ module pll_logic (
                         calc_step    <= calc_step + 3'd1;
                         divide_start <= 1'b1;
                         case (calc_step)
-                            3'd0: begin
-                                divide_numerator   <= 32'(fit_cxy_size[0]) << 8;
-                                divide_denominator <= 16'(fit_cxx[0]);
-                                // A ramp with few points inside the span is taken again at
-                                // half the step after a fresh acquisition, once.
-                                if (!fit_fine && !trim_retried) begin
+                            // A ramp with few points inside the span, or with a slope of
+                            // the wrong sign, is taken again with steps of one code after a
+                            // fresh acquisition, once.
+                            3'd0, 3'd1: begin
+                                if (calc_step == 3'd1)
+                                    slope_fall <= divide_result;
+                                divide_numerator   <= 32'(fit_cxy_size) << 8;
+                                divide_denominator <= fit_cxx;
+                                if ((calc_step == 3'd0 && !fit_fine || !fit_sign) && !trim_retried) begin
                                     divide_start <= 1'b0;
                                     trim_retried <= 1'b1;
                                     state        <= S_ACQUIRE;
                                     in_window    <= '0;
                                     window_sum   <= '0;
                                     timer        <= 9'(TIMEOUT_CYCLES - 1);
-                                end else if (!fit_good) begin
+                                end else if (!fit_enough || !fit_sign) begin
                                     divide_start <= 1'b0;
                                     state        <= S_FAIL;
                                 end
-                            end
-                            3'd1: begin
-                                slope_fall         <= divide_result;
-                                divide_numerator   <= 32'(fit_cxy_size[1]) << 8;
-                                divide_denominator <= 16'(fit_cxx[1]);
                             end
                             3'd2: begin
                                 logic [16:0] gain_sum;
                                 logic [15:0] gain;
                                 gain_sum = 17'(slope_fall) + 17'(divide_result);
-                                gain     = trim_step == 2'd2 ? 16'(gain_sum >> 2) : 16'(gain_sum >> 1);
+                                gain     = trim_fine ? 16'(gain_sum >> 1) : 16'(gain_sum >> 2);
                                 trim_gain  <= gain;
                                 divide_numerator   <= KP_LOW_TARGET;
                                 divide_denominator <= gain;
