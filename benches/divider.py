@@ -33,7 +33,7 @@ LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 # TDC LOAD
 # div drives the TDC's div input as in the top, and one kit inverter for the logic.
 # The TDC's outputs are left open.
-TDC_CELL = "tdc"
+TDC_CELL = "tdc_binary"
 TDC_OUTPUTS = [f"code{bit}" for bit in range(7, -1, -1)]
 
 

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Whole loop on transistors: preset from the corner's DCO, settle, and measure lock."""
-
 import concurrent.futures
 import os
 import pathlib
@@ -12,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from pheasant import dco, logic_deck, measure, spice  # noqa: E402
+from pheasant import closed_loop, logic_deck, measure, spice  # noqa: E402
 
 ROOT = spice.ROOT
 REF_HZ = 125e6
@@ -25,81 +23,51 @@ TARGET_GHZ = N * REF_HZ / 1e9
 # The bias needs a few cycles after the supplies ramp, so the loop starts at edge 4.
 RESET_CYCLES = 1
 FIRST_WRITE = 2
-TOTAL_CYCLES = 46
-# Breakpoints every 1/200 of a DCO cycle over the last 10 cycles made ngspice cut each
-# following step to a tenth of their spacing, so that stretch ran ten times slower than
-# planned. The whole run therefore keeps 50 steps a DCO cycle.
-FINE_CYCLES = 0
+TOTAL_CYCLES = 50
 LOCK_CYCLES = 16
+LOCK_WINDOW_PS = 10
 FIRST_EDGE = 4e-9                     # first rising edge of ref at the source
 
 # PHASE STEP
-# The start write at edge 4 releases the dividers at edge 6, so their first edge lands near
-# edge 7. From edge 7 on the reference comes this much later, so the loop starts with div
-# leading by the step plus what the restart leaves (-176 ps in all at typ in the signoff
-# sim run of 2026-12-20), over the 100 ps that the bench must start from.
-STEP_EDGE = 7
-PHASE_STEP = 130e-12
+# The closed run makes the held-open runs' writes with the preset code, so the dividers
+# restart at nearly the same point of the ring's phase and the first divider edge lands
+# near where the held-open run put it. From that edge on the
+# reference comes later by the held-open run's restart offset and START_ERROR more, so
+# the loop starts with div leading by about START_ERROR.
+START_ERROR = 150e-12
 REF_EDGE = 100e-12                    # 0 to 100% at the 50 ohm source
 
 # PRESET IN THE TOP
-# The DCO in the loop's own deck (supply wires, the logic's drivers on the DAC lines,
-# the bias cell and every load) runs slower than in the dco runs, so the code is taken
-# from two runs of that deck with the loop held open. The integrator written at edge 3
-# reaches the DAC at edge 4 (36 ns); the frequency of phase0 is read from 2 ns later
-# over 14 ns, 35 edges at 2.5 GHz.
+# The DCO in the loop's own deck (package, the logic's drivers on the DAC lines, the bias
+# cell and every load) runs slower than in the dco runs, so the code is taken from two
+# runs of that deck held open, at two codes near the one from the dco runs. Each run
+# presets its code and starts, and the start holds the preset code on the DAC through
+# the divider restart until the filter takes over at edge START + 4. The frequency is
+# read from 1.5 ns after the code reaches the DAC over 14 ns (35 edges at 2.5 GHz), the
+# supplies over the cycle after the dividers' release, and the run goes on to the first
+# divider edge, whose offset from its reference edge places the closed run's reference.
+# A second start in one run, with the dividers running, stopped div2 with a timestep too
+# small (doc/failures/loop-div2-restart-timestep.md).
 TOP_CODE_SPAN = 6
-DAC_EDGE = FIRST_WRITE + 2
-TOP_WINDOW = (FIRST_EDGE + DAC_EDGE * REF_PERIOD + 2e-9, FIRST_EDGE + DAC_EDGE * REF_PERIOD + 16e-9)
-
-# PACKAGE
-# Each supply reaches the die through a bond wire and the board's plane.
-SUPPLY_R = 0.2
-SUPPLY_L = 1e-9
+TOP_START = FIRST_WRITE + 2
+TOP_CYCLES = TOP_START + 4
+FIRST_COMPARE = TOP_START + 3         # first reference edge that meets div after the start
 LOGIC_CHARGE = 13e-12                 # about 2 mW of logic at 1.2 V and 125 MHz, drawn after each edge
 LOGIC_RISE = 0.1e-9
 LOGIC_FALL = 0.5e-9
 
-WORKERS = 4
+NODES = logic_deck.Nodes(vss="vss", lock="lock")
 
 
 def includes():
     return spice.signoff_includes()
 
 
-def dco_point(args):
-    band, code, folder = args
-    return band, code, dco.simulate(includes(), band, code, folder, corner=os.environ["SIGNOFF_CORNER"],
-                                    use_cells=True)
-
-
-def run_points(points, run_dir):
-    jobs = [(band, code, run_dir / f"dco_{band}_{code}") for band, code in points]
-    with concurrent.futures.ProcessPoolExecutor(WORKERS) as pool:
-        return {(band, code): ghz for band, code, ghz in pool.map(dco_point, jobs)}
-
-
 def measure_dco(run_dir):
-    """Band and DAC code for the target, from a few DCO runs at the corner.
-
-    Four bands at mid-code place the target on the geometric band ladder; the chosen
-    band is then run at three more codes and the code is interpolated.
-    """
-    found = run_points([(band, 128) for band in (0, 5, 10, 15)], run_dir)
-    bands = np.array([band for band, _ in found])
-    log_freqs = np.log([found[key] for key in found])
-    step, offset = np.polyfit(bands, log_freqs, 1)
-    if step <= 0:
-        raise spice.SimulationError(f"band frequencies do not rise with band: {found}")
-    band = int(np.clip(round((np.log(TARGET_GHZ) - offset) / step), 0, dco.BANDS - 1))
-
-    found.update(run_points([(band, code) for code in (0, 64, 128, 192, 255)
-                             if (band, code) not in found], run_dir))
-    curve = {code: found[(band, code)] for b, code in found if b == band}
+    """Band and DAC code for the target from DCO runs at the corner, and the gain per code."""
+    band, curve, _, found = closed_loop.dco_curve(run_dir, TARGET_GHZ)
     codes = np.array(sorted(curve))
     freqs = np.array([curve[c] for c in codes])
-    if not np.all(np.diff(freqs) > 0):
-        raise spice.SimulationError(f"band {band}: frequency is not monotonic in code: {curve}")
     if not freqs[0] <= TARGET_GHZ <= freqs[-1]:
         raise spice.SimulationError(f"band {band} spans {freqs[0]:.3f} to {freqs[-1]:.3f} GHz, "
                                     f"not {TARGET_GHZ} GHz")
@@ -137,114 +105,173 @@ def window_frequency_ghz(time, wave, window, vdd):
     return measure.span_frequency_ghz(inside, N)
 
 
+def edge_time(edge):
+    return FIRST_EDGE + edge * REF_PERIOD
+
+
+def top_windows():
+    """Frequency window of the held-open code, and the whole cycle after the release for the ripple."""
+    loaded = edge_time(TOP_START + 1)
+    release = edge_time(TOP_START + 2)
+    return (loaded + 1.5e-9, loaded + 15.5e-9), (release, release + REF_PERIOD)
+
+
+def top_codes(code):
+    low = int(np.clip(round(code) - TOP_CODE_SPAN // 2, 0, 255 - TOP_CODE_SPAN))
+    return low, low + TOP_CODE_SPAN
+
+
+def restart_offset(wave, vdd):
+    """Time from the nearest reference edge to the first divider edge after the last restart, or None."""
+    release = measure.falling_edges(wave["time"], wave["div_rst"], vdd / 2)[-1]
+    try:
+        div_edges = measure.rising_edges(wave["time"], wave["div"], vdd / 2)
+    except ValueError:
+        return None
+    div_edges = div_edges[div_edges > release]
+    if div_edges.size == 0:
+        return None
+    ref_edges = measure.rising_edges(wave["time"], wave["ref"], vdd / 2)
+    return float(div_edges[0] - ref_edges[np.argmin(np.abs(ref_edges - div_edges[0]))])
+
+
 def top_point(args):
     band, code, folder, vdd = args
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(loop_deck(folder, band, code, close=False), "open", folder, timeout_s=3600)
+    spice.run(loop_deck(folder, closed_writes(band, code), TOP_CYCLES), "open", folder, timeout_s=3600)
     wave = spice.read_wrdata(folder / "loop_wave.txt", WAVE)
-    return code, window_frequency_ghz(wave["time"], wave["phase0"], TOP_WINDOW, vdd)
+    window, ripple_window = top_windows()
+    held = dac_code_at(wave, np.linspace(window[0], window[1], 8), vdd)
+    if np.any(held != code):
+        raise spice.SimulationError(f"held-open run: DAC lines read {held} in the window of code {code}")
+    ripple = {name: closed_loop.peak_to_peak(wave["time"], wave[name], ripple_window)
+              for name in ("vdd", "vcc", "vss")}
+    ripple["vdd_die"] = closed_loop.peak_to_peak(wave["time"], wave["vdd"] - wave["vss"], ripple_window)
+    ripple["vcc_die"] = closed_loop.peak_to_peak(wave["time"], wave["vcc"] - wave["vss"], ripple_window)
+    edges = measure.rising_edges(wave["time"], wave["phase0"], vdd / 2)
+    return {"ghz": window_frequency_ghz(wave["time"], wave["phase0"], window, vdd), "ripple": ripple,
+            "periods": closed_loop.period_spread(edges, ripple_window), "restart_s": restart_offset(wave, vdd)}
 
 
 def measure_top(run_dir, band, code, vdd):
-    """Code for the target from the loop's own deck, held open, at two codes near code."""
-    low = int(np.clip(round(code), 0, 255 - TOP_CODE_SPAN))
-    jobs = [(band, c, run_dir / f"top_{band}_{c}", vdd) for c in (low, low + TOP_CODE_SPAN)]
-    with concurrent.futures.ProcessPoolExecutor(2) as pool:
-        found = dict(pool.map(top_point, jobs))
-    codes = sorted(found)
-    return preset_code(codes, [found[c] for c in codes], TARGET_GHZ), found
+    """Preset from two runs of the loop's own deck held open, at two codes near code.
+
+    Returns the preset code, the two codes, the frequency at each, and from the run whose
+    code lies nearer the preset the supply ripple, the ring's shortest and longest period
+    over one reference cycle and the divider's restart offset.
+    """
+    codes = top_codes(code)
+    jobs = [(band, value, run_dir / f"open_{value}", vdd) for value in codes]
+    with concurrent.futures.ProcessPoolExecutor(workers(len(jobs))) as pool:
+        points = dict(zip(codes, pool.map(top_point, jobs)))
+    found = {value: points[value]["ghz"] for value in codes}
+    preset = preset_code(codes, [found[value] for value in codes], TARGET_GHZ)
+    nearer = min(codes, key=lambda value: abs(value - preset))
+    return {"code": preset, "codes": codes, "found": found, "ripple": points[nearer]["ripple"],
+            "periods": points[nearer]["periods"], "restart_s": points[nearer]["restart_s"]}
 
 
-def tick_source(start, dco_period):
-    """Breakpoints every 1/200 of a DCO cycle from start on: ngspice steps at least that finely."""
-    if FINE_CYCLES == 0:
-        return ""
-    step = dco_period / 200
-    return (f"vtick tick 0 pulse(0 1 {start:.6e} {step:.4e} {step:.4e} {step:.4e} {4 * step:.4e})\n"
-            "rtick tick 0 1meg\n")
+def workers(wanted):
+    """Pool size within PHEASANT_WORKERS, at least one."""
+    limit = os.environ.get("PHEASANT_WORKERS", "")
+    if limit == "":
+        return wanted
+    if not limit.isdigit() or int(limit) < 1:
+        raise ValueError(f"PHEASANT_WORKERS must be a positive count, got {limit!r}")
+    return min(wanted, int(limit))
 
 
-def reference_pwl(cycles, vdd):
-    """PWL text of the reference at its source: 50% duty, with the phase step."""
+def print_top(top):
+    for name in ("vdd", "vcc", "vss", "vdd_die", "vcc_die"):
+        print(f"open_{name}_ripple_mv = {top['ripple'][name] * 1e3:.1f}")
+    print(f"open_period_min_ps = {top['periods'][0] * 1e12:.1f}")
+    print(f"open_period_max_ps = {top['periods'][1] * 1e12:.1f}")
+    if top["restart_s"] is not None:
+        print(f"open_restart_offset_ps = {top['restart_s'] * 1e12:.1f}")
+
+
+def reference_pwl(cycles, vdd, steps=()):
+    """PWL text of the reference at its source: 50% duty, each (edge, shift) moving it later from that edge on."""
     points = ["0 0"]
     for edge in range(cycles + 1):
-        rise = FIRST_EDGE + edge * REF_PERIOD + (PHASE_STEP if edge >= STEP_EDGE else 0.0) - REF_EDGE / 2
+        shift = sum(step for first, step in steps if edge >= first)
+        rise = FIRST_EDGE + edge * REF_PERIOD + shift - REF_EDGE / 2
         fall = rise + REF_PERIOD / 2
         for time, level in ((rise, "0"), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, "0")):
             points.append(f"{time:.6e} {level}")
     return " ".join(points)
 
 
-def loop_deck(run_dir, band, code, close=True):
-    """The whole loop; with close False the dividers stay in reset and the DAC holds code."""
-    cycles = TOTAL_CYCLES if close else int(np.ceil((TOP_WINDOW[1] - FIRST_EDGE) / REF_PERIOD))
+def closed_writes(band, code):
+    """Preset band and integrator, then start: divider restart and the loop closed in the high gear."""
+    return [logic_deck.Write(FIRST_WRITE, logic_deck.BAND, band),
+            logic_deck.Write(FIRST_WRITE + 1, logic_deck.INTEGRATOR, logic_deck.integrator_word(code)),
+            logic_deck.Write(TOP_START, logic_deck.CONTROL, logic_deck.START)]
+
+
+def loop_deck(run_dir, writes, cycles, steps=(), probes=()):
+    """The whole loop on transistors with the logic's register writes, for a number of reference cycles."""
     stop = FIRST_EDGE + cycles * REF_PERIOD
-    fine_start = stop - FINE_CYCLES * REF_PERIOD
     dco_period = 1 / (TARGET_GHZ * 1e9)
     max_step = dco_period / 50
-
-    # Ratio and gear keep their reset values (N = 20, high gear).
-    writes = [logic_deck.Write(FIRST_WRITE, logic_deck.BAND, band),
-              logic_deck.Write(FIRST_WRITE + 1, logic_deck.INTEGRATOR, logic_deck.integrator_word(code))]
-    if close:
-        writes.append(logic_deck.Write(FIRST_WRITE + 2, logic_deck.CONTROL, logic_deck.START))
-    logic = logic_deck.logic_deck(run_dir, writes, nodes=logic_deck.Nodes(vss="0"), ref_period_s=REF_PERIOD,
+    logic = logic_deck.logic_deck(run_dir, writes, nodes=NODES, ref_period_s=REF_PERIOD,
                                   first_edge_s=FIRST_EDGE, reset_cycles=RESET_CYCLES)
 
     logic_peak = 2 * LOGIC_CHARGE / (LOGIC_RISE + LOGIC_FALL)
     phases = " ".join(f"phase{k}" for k in range(8))
-    codes = " ".join(f"code{bit}" for bit in range(7, -1, -1))
+    codes = " ".join(tdc_outputs())
     bands = " ".join(f"b{unit}" for unit in range(14, -1, -1))
     dacs = " ".join(f"d{bit}" for bit in range(7, -1, -1))
-    lanes = "\n".join(f"xlane{k} phase{k} lane{k}_s1 lane{k}_s2 lane{k}_s3 lane{k}_s4 0 lane_load"
+    lanes = "\n".join(f"xlane{k} phase{k} lane{k}_s1 lane{k}_s2 lane{k}_s3 lane{k}_s4 vss lane_load"
                       for k in range(8))
+    probes = " ".join(f"v({name})" for name in list(WAVE) + list(probes))
     return f"""* pheasant-lanes closed loop
 {includes()}
 .include {ROOT / 'spice/dco.sp'}
 .include {ROOT / 'spice/divider.sp'}
+.include {ROOT / 'spice/tdc.sp'}
 .include {ROOT / 'spice/pll_top.sp'}
 
-* SUPPLIES
-* VCC rises after VDD and the control lines, so its step kicks the ring off its balanced point.
-vvdd vdd_board 0 pwl(0 0 2n {{vdd}})
-rvdd vdd_board vdd_wire {SUPPLY_R}
-lvdd vdd_wire vdd {SUPPLY_L}
-vvcc vcc_board 0 pwl(0 0 2n 0 6n {{vcc}})
-rvcc vcc_board vcc_wire {SUPPLY_R}
-lvcc vcc_wire vcc {SUPPLY_L}
+* SUPPLIES AND PACKAGE
+{closed_loop.package_lines()}
 
 * LOGIC SUPPLY CURRENT
 * The logic runs in d_cosim and draws nothing, so its charge is drawn here after every
 * rising edge of the reference.
-ilogic vdd 0 pulse(0 {logic_peak:.4e} {FIRST_EDGE:.4e} {LOGIC_RISE:.3e} {LOGIC_FALL:.3e} 1p {REF_PERIOD:.4e})
+ilogic vdd vss pulse(0 {logic_peak:.4e} {FIRST_EDGE:.4e} {LOGIC_RISE:.3e} {LOGIC_FALL:.3e} 1p {REF_PERIOD:.4e})
 
 * REFERENCE
-* 50 ohm source with 100 ps edges, PHASE_STEP later from edge STEP_EDGE on
-vref ref_source 0 pwl({reference_pwl(cycles, "{vdd}")})
+* 50 ohm source on the board with 100 ps edges and its phase steps
+vref ref_source 0 pwl({reference_pwl(cycles, "{vdd}", steps)})
 rref ref_source ref_in 50
 
 * PLL
-xtop ref_in ref div {codes} {bands} {dacs} m1 m0 div_rst {phases} vdd vcc 0 pll_top
+xtop ref_in ref div {codes} {bands} {dacs} m1 m0 div_rst {phases} vdd vcc vss pll_top
 
 * LANES
 {lanes}
 
 * LOGIC
 {logic}
-{tick_source(fine_start, dco_period)}
 .options method=trap klu
 .tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}
 .control
 run
-wrdata loop_wave.txt v(phase0) v(ref) v(div) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(div_rst) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata loop_wave.txt {probes}
 quit
 .endc
 .end
 """
 
 
-WAVE = ["phase0", "ref", "div", "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "div_rst",
-        "code7", "code6", "code5", "code4", "code3", "code2", "code1", "code0"]
+def tdc_outputs():
+    """The TDC's decision lines as the logic reads them, with done where the logic has one."""
+    done = getattr(NODES, "done", None)
+    return list(NODES.code) + ([done] if done else [])
+
+
+WAVE = (["phase0", "ref", "div", "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "div_rst"]
+        + tdc_outputs() + ["lock", "vdd", "vcc", "vss"])
 
 
 def dac_code_at(wave, times, vdd):
@@ -268,6 +295,33 @@ def lock_errors(wave, vdd):
     return measure.phase_errors_ps(ref_edges[window], div_edges)
 
 
+def output_count(wave, ref_times, vdd):
+    """Count of phase0 against N over the divider edges of the last LOCK_CYCLES cycles."""
+    div_edges = measure.rising_edges(wave["time"], wave["div"], vdd / 2)
+    last = ref_times[-LOCK_CYCLES:]
+    chosen = np.array([div_edges[np.argmin(np.abs(div_edges - time))] for time in last])
+    phase_edges = measure.rising_edges(wave["time"], wave["phase0"], vdd / 2)
+    return closed_loop.output_count(phase_edges, chosen, N)
+
+
+def lock_line(wave, vdd):
+    """Time at which the lock line first rises, or None."""
+    high = wave["lock"] > vdd / 2
+    if not np.any(high):
+        return None
+    return float(wave["time"][np.argmax(high)])
+
+
+def write_preset(path, corner, band, dco_code, kdco, found, top):
+    with open(path, "w") as out:
+        out.write(f"corner {corner}\nband {band}\ncode from the dco runs {dco_code:.3f}\n"
+                  f"code from the loop deck held open {top['code']:.3f}\nkdco_mhz_per_code {kdco:.4f}\n")
+        for key in sorted(found):
+            out.write(f"dco run band {key[0]} code {key[1]}: {found[key]:.4f} GHz\n")
+        for key in sorted(top["found"]):
+            out.write(f"loop deck held open band {band} code {key}: {top['found'][key]:.4f} GHz\n")
+
+
 def main():
     run_dir = spice.run_dir()
     corner = os.environ["SIGNOFF_CORNER"]
@@ -275,23 +329,25 @@ def main():
     started = time.time()
 
     band, dco_code, kdco, found = measure_dco(run_dir)
-    code, top = measure_top(run_dir, band, dco_code, vdd)
-    with open(run_dir / "preset.txt", "w") as out:
-        out.write(f"corner {corner}\nband {band}\ncode from the dco runs {dco_code:.3f}\n"
-                  f"code from the loop deck held open {code:.3f}\nkdco_mhz_per_code {kdco:.4f}\n")
-        for key in sorted(found):
-            out.write(f"dco run band {key[0]} code {key[1]}: {found[key]:.4f} GHz\n")
-        for key in sorted(top):
-            out.write(f"loop deck held open band {band} code {key}: {top[key]:.4f} GHz\n")
+    top = measure_top(run_dir, band, dco_code, vdd)
+    code = top["code"]
+    write_preset(run_dir / "preset.txt", corner, band, dco_code, kdco, found, top)
+    preset_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(loop_deck(run_dir, band, code), "loop", run_dir, timeout_s=3 * 3600)
+    if top["restart_s"] is None:
+        raise spice.SimulationError("the held-open run shows no divider edge after its second start")
+    steps = ((FIRST_COMPARE, top["restart_s"] + START_ERROR),)
+    spice.run(loop_deck(run_dir, closed_writes(band, code), TOTAL_CYCLES, steps), "loop", run_dir,
+              timeout_s=3 * 3600)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    loop_cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    loop_cpu = (after.ru_utime + after.ru_stime) - (preset_cpu.ru_utime + preset_cpu.ru_stime)
 
     wave = spice.read_wrdata(run_dir / "loop_wave.txt", WAVE)
     ref_times, errors = lock_errors(wave, vdd)
     lock_error, freq_error = measure.lock_figures(errors, REF_PERIOD, LOCK_CYCLES)
+    slope_last, slope_before, shift = closed_loop.trend(errors, LOCK_CYCLES)
+    count_error, phase0_ppm = output_count(wave, ref_times, vdd)
+    locked_at = lock_line(wave, vdd)
     codes = dac_code_at(wave, ref_times, vdd)
     np.savetxt(run_dir / "lock_transient.csv", np.column_stack([ref_times * 1e9, errors, codes]),
                delimiter=",", header="time_ns,error_ps,dac_code", comments="", fmt="%.4f")
@@ -301,10 +357,22 @@ def main():
     print(f"dco_code = {dco_code:.2f}")
     print(f"preset_code = {code:.2f}")
     print(f"kdco_mhz_per_code = {kdco:.4f}")
+    print_top(top)
     print(f"initial_error_ps = {errors[0]:.1f}")
+    print(f"cycles_closed = {errors.size}")
     print(f"lock_error_ps = {lock_error:.2f}")
     print(f"freq_error_ppm = {abs(freq_error):.2f}")
     print(f"freq_error_signed_ppm = {freq_error:.2f}")
+    print(f"trend_ps_per_cycle = {slope_last:.3f}")
+    print(f"trend_before_ps_per_cycle = {slope_before:.3f}")
+    print(f"mean_shift_ps = {shift:.2f}")
+    print(f"count_error = {abs(count_error)}")
+    print(f"phase0_error_ppm = {phase0_ppm:.1f}")
+    print(f"cycles_inside_window = {closed_loop.cycles_inside(errors, LOCK_WINDOW_PS)}")
+    print(f"lock_asserted = {0 if locked_at is None else 1}")
+    if locked_at is not None:
+        print(f"lock_time_ns = {locked_at * 1e9:.1f}")
+    print(f"preset_cpu_s = {preset_cpu.ru_utime + preset_cpu.ru_stime:.0f}")
     print(f"loop_cpu_s = {loop_cpu:.0f}")
     print(f"cpu_s = {total.ru_utime + total.ru_stime:.0f}")
     print(f"wall_s = {time.time() - started:.0f}")

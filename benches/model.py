@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from pheasant import blocks, dco, logic_sim, measure, model, noise, spice  # noqa: E402
+from pheasant import blocks, dco, logic_sim, measure, model, noise, spice, tdc_code  # noqa: E402
 
 ROOT = spice.ROOT
 RATIOS = (16, 18, 20, 22)
@@ -85,21 +85,13 @@ def local_gain(codes, hz, code):
 def tdc_ports(netlist):
     """Output ports of the tdc cell, in its port order."""
     text = pathlib.Path(netlist).read_text(errors="replace")
-    match = re.search(r"^\.subckt\s+tdc\s+(.*?)(?=^[^+])", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    match = re.search(r"^\.subckt\s+tdc_binary\s+(.*?)(?=^[^+])", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not match:
-        raise spice.SimulationError("no .subckt tdc in the netlist")
+        raise spice.SimulationError("no .subckt tdc_binary in the netlist")
     ports = match.group(1).replace("\n+", " ").split()
     if ports[:2] != ["ref", "div"] or ports[-2:] != ["vdd", "vss"]:
         raise spice.SimulationError(f"tdc ports not understood: {ports}")
     return ports[2:-2]
-
-
-def tdc_weights(path=ROOT / "rtl" / "tdc_weights.svh"):
-    text = pathlib.Path(path).read_text()
-    match = re.search(r"TDC_WEIGHT\s*\[[^\]]*\]\s*=\s*'\{([^}]*)\}", text)
-    if not match:
-        raise ValueError(f"no TDC_WEIGHT list in {path}")
-    return [int(value) for value in match.group(1).split(",")]
 
 
 def decode(ports, levels):
@@ -113,7 +105,7 @@ def decode(ports, levels):
     if all(f"code{bit}" in values for bit in range(8)):
         code = sum(int(values[f"code{bit}"]) << bit for bit in range(8))
         return code - 127.5
-    weights = tdc_weights()
+    weights = tdc_code.read_weights()
     decisions = [f"q{k}" for k in range(len(weights))]
     if all(name in values for name in decisions):
         half_steps = sum(weight if values[f"q{k}"] else -weight for k, weight in enumerate(weights))
@@ -156,7 +148,7 @@ vref_source ref_source 0 pwl({pulse_pwl(ref - half, PERIOD_NS / 2, vdd)})
 rref ref_source ref {SOURCE_OHM:g}
 vdiv_source div_source 0 pwl({pulse_pwl(div - half, DIV_WIDTH_NS, vdd)})
 rdiv div_source div {SOURCE_OHM:g}
-xdut ref div {' '.join(nodes)} vdd 0 tdc
+xdut ref div {' '.join(nodes)} vdd 0 tdc_binary
 {loads}
 .options method=trap
 .tran {STEP_LIMIT_PS:g}p {ref[-1] + PERIOD_NS:.3f}n 0 {STEP_LIMIT_PS:g}p

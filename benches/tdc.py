@@ -76,7 +76,7 @@ Vrefsrc refsrc 0 PWL({clock_pwl(ref - half, PERIOD_NS / 2, vdd)})
 Rref refsrc ref {SOURCE_OHM:g}
 Vdivsrc divsrc 0 PWL({clock_pwl(div - half, DIV_WIDTH_NS, vdd)})
 Rdiv divsrc div {SOURCE_OHM:g}
-Xdut ref div {codes} vdd 0 tdc
+Xdut ref div {codes} vdd 0 tdc_binary
 {loads}
 
 .option method=trap

@@ -8,13 +8,13 @@ the TDC's sign compare reads 1 and the logic raises the DAC code.
 import dataclasses
 import math
 import pathlib
-import re
 import tomllib
 
 import numpy as np
 
+from pheasant import tdc_code
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-WEIGHTS_FILE = ROOT / "rtl/tdc_weights.svh"
 REF_HZ = 125e6
 REF_PS = 1e12 / REF_HZ
 CODES = 256
@@ -25,19 +25,6 @@ KP_SCALE = 2.0 ** -16          # DAC codes per half step for one unit of KP
 KI_SCALE = 2.0 ** -20
 TRIM_SCALE = 2.0 ** -8         # G register, half steps a cycle for one DAC code
 LOOP_DELAY = 3                 # cycles from an edge to the first period its correction moves
-
-
-def read_tdc_weights(path=WEIGHTS_FILE):
-    """TDC_WEIGHT of the RTL's header, q[0] first, in half steps of the finest stage."""
-    text = pathlib.Path(path).read_text()
-    count = re.search(r"TDC_COMPARES\s*=\s*(\d+)\s*;", text)
-    weights = re.search(r"TDC_WEIGHT\s*\[\s*TDC_COMPARES\s*\]\s*=\s*'\{([^}]*)\}", text)
-    if not count or not weights:
-        raise ValueError(f"{path}: no TDC_COMPARES or TDC_WEIGHT")
-    values = tuple(int(value) for value in weights.group(1).split(","))
-    if len(values) != int(count.group(1)) or min(values) <= 0:
-        raise ValueError(f"{path}: {len(values)} weights for {count.group(1)} compares")
-    return values
 
 
 # DCO
@@ -118,7 +105,7 @@ class Tdc:
     resolve_ns: float
     vernier_ps: float = 40.0
     coarse_slope: float = 1.0
-    weights: tuple = dataclasses.field(default_factory=read_tdc_weights)
+    weights: tuple = dataclasses.field(default_factory=tdc_code.read_weights)
     capture_ns: float = 4.0
     sign_resolve_ns: float = 0.3
 

@@ -1,13 +1,19 @@
 // Single-vector wrapper of pll_logic for the d_cosim model in ngspice.
 
 module pll_logic_cosim (
-    input  wire [33:0] inputs,
+    input  wire [16:0] inputs_high,
+    input  wire [16:0] inputs_low,
     output wire [27:0] outputs
 );
 
-    // d_cosim hands the first node of its input list to the top bit of the vector, so
-    // the deck lists nodes from bit 33 down.
+    // ngspice's Verilator shim sets an input bit with a 32-bit shift, so bits 32 and up
+    // of a wider vector land on bits 0 and 1. The 34 inputs therefore come in two
+    // vectors, which d_cosim fills in declaration order, each from its top bit down; the
+    // deck lists nodes from bit 33 of the joined vector down.
+    wire [33:0] inputs;
     wire [15:0] unused_rdata;
+
+    assign inputs = {inputs_high, inputs_low};
 
     pll_logic logic_core (
         .ref_clk    (inputs[33]),

@@ -31,6 +31,8 @@ def main():
     # EDGE ERROR
     top.plot(time_ns, error_ps, marker=".", linewidth=1)
     top.axhspan(-20, 20, color="0.9", zorder=0)
+    for level in (-10, 10):
+        top.axhline(level, color="0.5", linewidth=0.6, linestyle="--")
     top.axvspan(time_ns[-16], time_ns[-1], color="0.8", alpha=0.5, zorder=0)
     top.set_ylabel("div - ref at TDC (ps)")
     top.grid(True, linewidth=0.3)

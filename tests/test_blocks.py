@@ -1,28 +1,15 @@
 import pytest
 
 from pheasant import blocks as model
+from pheasant import tdc_code
 
 CASES = model.ROOT / "tests/cases/logic_blocks.toml"
 
 
 # TDC WEIGHTS
 
-def test_weights_of_the_rtl_header():
-    weights = model.read_tdc_weights()
-    assert len(weights) == 9
-    assert weights[0] == 1 and weights[-1] == max(weights)
-
-
-@pytest.mark.parametrize("text", [
-    "localparam int TDC_COMPARES = 9;\n",
-    "localparam int TDC_COMPARES = 3;\nlocalparam int TDC_WEIGHT [TDC_COMPARES] = '{1, 2};\n",
-    "localparam int TDC_COMPARES = 2;\nlocalparam int TDC_WEIGHT [TDC_COMPARES] = '{1, 0};\n",
-])
-def test_garbled_weights_fail(tmp_path, text):
-    path = tmp_path / "weights.svh"
-    path.write_text(text)
-    with pytest.raises(ValueError):
-        model.read_tdc_weights(path)
+def test_tdc_takes_the_rtl_header_weights():
+    assert model.Tdc(step_ps=4.0, range_ps=500.0, resolve_ns=3.0).weights == tdc_code.read_weights()
 
 
 # DCO
@@ -74,9 +61,6 @@ def test_unresolved_code_keeps_the_sign_only():
     tdc = model.Tdc(step_ps=4.0, range_ps=548.0, resolve_ns=2.0)
     q, done = tdc.decisions(3000.0)
     assert done == 0 and q[-1] == 1 and sum(q) == 1
-    # the raw sum of such a code has the wrong sign, which the done rule corrects
-    raw = sum(weight if bit else -weight for weight, bit in zip(tdc.weights, q))
-    assert raw < 0
     assert tdc.estimate(q, done) == sum(tdc.weights)
     assert tdc.decisions(None) == ((0,) * 9, 0)
 

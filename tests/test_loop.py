@@ -130,21 +130,64 @@ def test_window_frequency_fails_without_enough_edges():
         loop.window_frequency_ghz(time, np.zeros_like(time), (38e-9, 52e-9), VDD)
 
 
-def test_top_window_starts_after_the_dac_loads_and_holds_enough_edges():
-    dac_loaded = loop.FIRST_EDGE + loop.DAC_EDGE * loop.REF_PERIOD
-    assert loop.TOP_WINDOW[0] > dac_loaded
-    assert (loop.TOP_WINDOW[1] - loop.TOP_WINDOW[0]) * 2.5e9 >= loop.N + 2
+def test_top_windows_lie_between_the_start_and_the_filter():
+    window, ripple = loop.top_windows()
+    loaded = loop.edge_time(loop.TOP_START + 1)
+    assert window[0] > loaded
+    assert window[1] < loop.edge_time(loop.TOP_START + 3)
+    assert (window[1] - window[0]) * 2.5e9 >= loop.N + 2
+    # the ripple is read over one whole cycle after the release, with the code still held
+    assert ripple[0] >= loop.edge_time(loop.TOP_START + 2)
+    assert ripple[1] <= loop.edge_time(loop.TOP_START + 4) + 1e-15
+    assert ripple[1] - ripple[0] == pytest.approx(loop.REF_PERIOD)
+    assert ripple[1] <= loop.FIRST_EDGE + loop.TOP_CYCLES * loop.REF_PERIOD + 1e-15
 
 
-def test_reference_steps_later_from_the_step_edge():
-    points = loop.reference_pwl(10, "1.2").split()
-    times = np.array([float(t) for t in points[0::2]])
-    levels = points[1::2]
-    assert levels[1:5] == ["0", "1.2", "1.2", "0"]
-    # every fourth point from the first after 0 is the start of a rising edge
-    starts = times[1::4]
-    midpoints = starts + loop.REF_EDGE / 2
+def test_closed_writes_preset_then_start():
+    writes = loop.closed_writes(7, 132.5)
+    assert [(w.cycle, w.address, w.data) for w in writes] == [
+        (loop.FIRST_WRITE, loop.logic_deck.BAND, 7),
+        (loop.FIRST_WRITE + 1, loop.logic_deck.INTEGRATOR, 132 * 256 + 128),
+        (loop.TOP_START, loop.logic_deck.CONTROL, loop.logic_deck.START)]
+
+
+def test_workers_within_the_limit(monkeypatch):
+    monkeypatch.delenv("PHEASANT_WORKERS", raising=False)
+    assert loop.workers(2) == 2
+    monkeypatch.setenv("PHEASANT_WORKERS", "1")
+    assert loop.workers(2) == 1
+    monkeypatch.setenv("PHEASANT_WORKERS", "zero")
+    with pytest.raises(ValueError):
+        loop.workers(2)
+
+
+def test_top_codes_straddle_the_code_inside_the_dac():
+    assert loop.top_codes(134.6) == (132, 138)
+    assert loop.top_codes(1.2) == (0, 6)
+    assert loop.top_codes(254.0) == (249, 255)
+
+
+def test_output_count_of_the_last_cycles():
+    time = np.arange(0, 200e-9, 2e-12)
+    ref_edges = 4e-9 + PERIOD * np.arange(24)
+    div_edges = ref_edges + 30e-12
+    phase_edges = np.arange(0, 199e-9, 400e-12) + 10e-12
+    data = {"time": time, "div": square(time, div_edges, 400e-12), "phase0": clock(time, phase_edges)}
+    count, ppm = loop.output_count(data, ref_edges[2:], VDD)
+    assert count == 0
+    assert abs(ppm) < 100
+    # 21 periods a reference cycle is counted
+    phase_edges = np.arange(0, 199e-9, PERIOD / 21) + 10e-12
+    data["phase0"] = clock(time, phase_edges)
+    count, ppm = loop.output_count(data, ref_edges[2:], VDD)
+    assert count == 15
+    assert ppm == pytest.approx(5e4, rel=0.01)
+
+
+def test_reference_steps_add_up():
+    points = loop.reference_pwl(10, "1.2", ((3, 100e-12), (6, -40e-12))).split()
+    starts = np.array([float(t) for t in points[0::2]])[1::4] + loop.REF_EDGE / 2
     expected = loop.FIRST_EDGE + loop.REF_PERIOD * np.arange(11)
-    expected[loop.STEP_EDGE:] += loop.PHASE_STEP
-    assert midpoints == pytest.approx(expected, abs=1e-15)
-    assert np.all(np.diff(times) > 0)
+    expected[3:] += 100e-12
+    expected[6:] -= 40e-12
+    assert starts == pytest.approx(expected, abs=1e-15)

@@ -2,7 +2,7 @@ import control
 import numpy as np
 import pytest
 
-from pheasant import model
+from pheasant import model, tdc_code
 
 T = model.REF_PERIOD
 
@@ -223,7 +223,7 @@ def test_decode_offset_binary_codes():
 
 def test_decode_weighted_decisions_and_done():
     module = bench()
-    weights = module.tdc_weights()
+    weights = tdc_code.read_weights()
     ports = [f"q[{k}]" for k in range(len(weights) - 1, -1, -1)] + ["done"]
     top = len(weights) - 1
     # only the sign compare high: +w[top] - the rest
@@ -244,7 +244,7 @@ def test_decode_refuses_unknown_ports():
 def test_tdc_ports_read_from_the_netlist(tmp_path):
     module = bench()
     path = tmp_path / "cells.spice"
-    path.write_text(".subckt tdc ref div code[7] code[6]\n+ code[5] vdd vss\nx1 a b c\n.ends\n")
+    path.write_text(".subckt tdc_binary ref div code[7] code[6]\n+ code[5] vdd vss\nx1 a b c\n.ends\n")
     assert module.tdc_ports(path) == ["code[7]", "code[6]", "code[5]"]
     path.write_text(".subckt other a b\n.ends\n")
     with pytest.raises(Exception):

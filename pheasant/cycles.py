@@ -1,0 +1,134 @@
+import re
+
+import numpy as np
+
+
+def _edges(name, values, minimum=2):
+    edges = np.asarray(values, dtype=float)
+    if edges.ndim != 1 or edges.size < minimum:
+        raise ValueError(f"{name} needs at least {minimum} edges")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name} must be finite and increasing")
+    return edges
+
+
+def counts_per_cycle(output_edges, div_edges):
+    """Output edges counted in each divider period [div_k, div_k+1)."""
+    output = _edges("output edges", output_edges)
+    div = _edges("divider edges", div_edges)
+    if output[0] > div[0] or output[-1] < div[-1]:
+        raise ValueError("output edges do not cover the divider periods")
+    return np.diff(np.searchsorted(output, div))
+
+
+def edge_errors(edges):
+    """Deviation in ps of each edge from the least-squares ideal clock through them."""
+    edges = _edges("edges", edges, minimum=3)
+    index = np.arange(edges.size)
+    line = np.polyfit(index, edges, 1)
+    return (edges - np.polyval(line, index)) * 1e12
+
+
+def spur_dbc(edges, spacing_hz, carrier_hz=None):
+    """Largest phase-modulation sideband at a multiple of spacing_hz, from edge times.
+
+    Each edge's deviation from the ideal clock is fitted with a sine and a cosine at
+    every multiple of spacing_hz below half the edge rate, together with the line; a
+    timing sine of amplitude a gives sidebands of pi f a each. Returns the level in dBc
+    and the multiple.
+    """
+    edges = _edges("edges", edges, minimum=8)
+    rate = (edges.size - 1) / (edges[-1] - edges[0])
+    carrier_hz = rate if carrier_hz is None else carrier_hz
+    if not spacing_hz > 0:
+        raise ValueError("spacing_hz must be positive")
+    multiples = np.arange(1, int(np.floor(rate / 2 / spacing_hz)) + 1)
+    if multiples.size == 0:
+        raise ValueError("no multiple of the spacing lies below half the edge rate")
+    if (edges[-1] - edges[0]) * spacing_hz < 1 - 1e-6:
+        raise ValueError("the edges span less than one period of the spacing")
+    errors = edge_errors(edges) * 1e-12
+    time = edges - edges[0]
+    columns = [np.ones_like(time), time]
+    for multiple in multiples:
+        phase = 2 * np.pi * multiple * spacing_hz * time
+        columns += [np.cos(phase), np.sin(phase)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), errors, rcond=None)
+    amplitude = np.hypot(fit[2::2], fit[3::2])
+    worst = int(np.argmax(amplitude))
+    if amplitude[worst] <= 0:
+        return -np.inf, int(multiples[worst])
+    return float(20 * np.log10(np.pi * carrier_hz * amplitude[worst])), int(multiples[worst])
+
+
+def within_cycle_pp(edges, ref_edges):
+    """Largest peak-to-peak edge deviation inside one reference cycle, in ps."""
+    edges = _edges("edges", edges, minimum=3)
+    ref = _edges("reference edges", ref_edges)
+    errors = edge_errors(edges)
+    spans = []
+    for start, stop in zip(ref[:-1], ref[1:]):
+        inside = errors[(edges >= start) & (edges < stop)]
+        if inside.size >= 2:
+            spans.append(inside.max() - inside.min())
+    if not spans:
+        raise ValueError("no reference cycle holds two edges")
+    return float(max(spans))
+
+
+def wrong_sign(errors_ps, codes, base_code, threshold_ps):
+    """Cycles whose correction moves the DAC against the error.
+
+    errors_ps[k] is the edge error of cycle k (div later than ref is positive, the
+    oscillator slow) and codes[k] the DAC code that the filter applies for it. A late
+    divider needs a higher code. A cycle counts when its error exceeds threshold_ps and
+    its code lies a whole code or more from base_code on the wrong side.
+    """
+    errors = np.asarray(errors_ps, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if errors.shape != codes.shape or errors.ndim != 1 or errors.size == 0:
+        raise ValueError("errors and codes must be one-dimensional and of one length")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(codes)) and np.isfinite(base_code)):
+        raise ValueError("errors, codes and base code must be finite")
+    large = np.abs(errors) > threshold_ps
+    against = (codes - base_code) * np.sign(errors) <= -1
+    return int(np.count_nonzero(large & against))
+
+
+def model_error_pct(measured_ps, model_ps, step_ps):
+    """Largest difference of two step responses as a share of the step."""
+    measured = np.asarray(measured_ps, dtype=float)
+    model = np.asarray(model_ps, dtype=float)
+    if measured.shape != model.shape or measured.ndim != 1 or measured.size == 0:
+        raise ValueError("responses must be one-dimensional and of one length")
+    if not step_ps or not np.isfinite(step_ps):
+        raise ValueError("the step must be finite and non-zero")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(model))):
+        raise ValueError("responses must be finite")
+    return float(np.max(np.abs(measured - model)) / abs(step_ps) * 100)
+
+
+def rtl_gains(text):
+    """Reset values of the filter gain registers, from the RTL's localparams."""
+    gains = {}
+    for name in ("KP_LOW", "KI_LOW", "KP_HIGH", "KI_HIGH"):
+        found = re.findall(rf"localparam\s+logic\s*\[15:0\]\s*{name}_RESET\s*=\s*16'd(\d+)\s*;", text)
+        if len(found) != 1:
+            raise ValueError(f"expected one {name}_RESET in the RTL, found {len(found)}")
+        gains[name.lower()] = int(found[0])
+    return gains
+
+
+def tdc_step_ps(errors_ps, half_steps, span_ps=40.0):
+    """TDC step from the codes the loop read against its edge errors, least squares within +-span_ps."""
+    errors = np.asarray(errors_ps, dtype=float)
+    codes = np.asarray(half_steps, dtype=float)
+    if errors.shape != codes.shape or errors.ndim != 1:
+        raise ValueError("errors and codes must be one-dimensional and of one length")
+    inside = np.abs(errors) <= span_ps
+    if np.count_nonzero(inside) < 4 or np.ptp(errors[inside]) < 10:
+        raise ValueError("too few edge errors, or too narrow a spread, inside the span")
+    slope = np.polyfit(codes[inside], errors[inside], 1)[0]
+    if not slope > 0:
+        raise ValueError(f"the code does not rise with the edge error (slope {slope:g} ps a half step)")
+    return float(2 * slope)

@@ -1,0 +1,226 @@
+import dataclasses
+
+import numpy as np
+
+from pheasant import logic_deck, measure, spice
+
+BIAS_OUTPUTS = ("ib_ring0", "ib_ring1", "ib_ring2", "ib_ring3", "ib_divbuf0", "ib_divbuf1",
+                "ib_divbuf2", "ib_divbuf3", "ib_div2", "ib_c2c", "ib_phase0", "ib_phase1",
+                "ib_phase2", "ib_phase3", "ib_phase4", "ib_phase5", "ib_phase6", "ib_phase7")
+RING_SWING = 0.35                    # single-ended, peak to peak, as the ring drives divbuf
+
+
+def tdc_line(nodes, ref="ref", div="div", vdd="vdd", vss="vss", name="xtdc"):
+    """The TDC instance, with its decision lines (and done, where the logic has one) from nodes."""
+    outputs = list(nodes.code)
+    done = getattr(nodes, "done", None)
+    if done:
+        outputs.append(done)
+    return f"{name} {ref} {div} {' '.join(outputs)} {vdd} {vss} tdc"
+
+
+# DIVIDER RUN
+
+@dataclasses.dataclass(frozen=True)
+class DividerFit:
+    latency_s: float                 # div_rst falling to the first div rising edge
+    rise_s: float                    # 20 to 80% at the TDC's div input
+    fall_s: float
+    width_s: float                   # at half VDD
+    period_cycles: float             # div period in input cycles after the first edge
+
+
+DIVIDER_SETTLE = 6e-9                # bias start and coupling caps before the release
+DIVIDER_PERIODS = 3                  # div periods after the release
+
+
+def divider_deck(includes, frequency_ghz, ratio_select, nodes):
+    """Divider chain from divbuf to the counter, the TDC's div input as its load.
+
+    A source with the ring's swing and its rsil load stands in for the ring node.
+    """
+    period = 1e-9 / frequency_ghz
+    divide = 2 * (8 + ratio_select)
+    release = (np.ceil(DIVIDER_SETTLE / period) + 0.3) * period
+    stop = release + (DIVIDER_PERIODS + 0.5) * divide * period
+    edge = 0.2 * period
+    high, low = "{vcc}", f"{{vcc - {RING_SWING:g}}}"
+    pulse = f"{edge:g} {edge:g} {period / 2 - edge:g} {period:g}"
+    m1, m0 = (ratio_select >> 1) & 1, ratio_select & 1
+    lines = [
+        "* divider restart and div edges",
+        includes,
+        f".include {spice.ROOT / 'spice/divider.sp'}",
+        f".include {spice.ROOT / 'spice/tdc.sp'}",
+        "vvcc vcc 0 {vcc}",
+        "vvdd vdd 0 {vdd}",
+        "xbias " + " ".join(BIAS_OUTPUTS) + " vcc 0 bias",
+    ]
+    for name in BIAS_OUTPUTS:
+        if name not in ("ib_divbuf0", "ib_div2", "ib_c2c"):
+            lines.append(f"xload_{name} {name} {name} 0 0 sg13_lv_nmos w=2u l=0.5u ng=1")
+    lines += [
+        f"vring_p ring_p 0 pulse({low} {high} 0 {pulse})",
+        f"vring_n ring_n 0 pulse({high} {low} 0 {pulse})",
+        "xsource_p ring_p in_p 0 rsil w=1e-6 l=34e-6 b=0",
+        "xsource_n ring_n in_n 0 rsil w=1e-6 l=34e-6 b=0",
+        "xbuf in_p in_n div_p div_n ib_divbuf0 vcc 0 divbuf",
+        f"vm1 m1 0 {'{vdd}' if m1 else 0}",
+        f"vm0 m0 0 {'{vdd}' if m0 else 0}",
+        f"vrst rst_source 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 30e-12:.6e} 0)",
+        "xrst rst_source div_rst 0 rppd w=1e-6 l=3.6e-6 b=0",
+        "xdivider div_p div_n m1 m0 div_rst div ib_div2 ib_c2c vcc vdd 0 divider",
+        "vref_low ref 0 0",
+        tdc_line(nodes, vss="0"),
+        ".options method=trap",
+        ".control",
+        f"tran {period / 50:.4e} {stop:.6e} 0 {period / 50:.4e}",
+        "wrdata divider.txt v(div) v(div_rst)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def divider_fit(time, div, div_rst, vdd, frequency_ghz, divide):
+    """Restart latency, edges and width of div, and its period in input cycles."""
+    release = measure.falling_edges(time, div_rst, vdd / 2)[-1]
+    after = time >= release
+    time, div = time[after], div[after]
+    rises = measure.rising_edges(time, div, vdd / 2)
+    falls = measure.falling_edges(time, div, vdd / 2)
+    if rises.size < 3:
+        raise spice.SimulationError(f"{rises.size} div edges after the release, needs 3")
+    period_cycles = np.diff(rises) * frequency_ghz * 1e9
+    if np.any(np.abs(period_cycles - divide) > 0.25):
+        raise spice.SimulationError(f"div periods of {np.round(period_cycles, 2)} input cycles, not {divide}")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise spice.SimulationError("div never falls after its first rise")
+    width = falls[0] - rises[0]
+    rise = (measure.rising_edges(time, div, 0.8 * vdd)[0] - measure.rising_edges(time, div, 0.2 * vdd)[0])
+    fall = (measure.falling_edges(time, div, 0.2 * vdd)[0] - measure.falling_edges(time, div, 0.8 * vdd)[0])
+    if not (0 < rise < width and 0 < fall < width):
+        raise spice.SimulationError(f"div edges of {rise * 1e12:.1f} and {fall * 1e12:.1f} ps "
+                                    f"for a {width * 1e12:.1f} ps pulse")
+    return DividerFit(latency_s=float(rises[0] - release), rise_s=float(rise), fall_s=float(fall),
+                      width_s=float(width), period_cycles=float(np.mean(period_cycles)))
+
+
+# DCO FIT
+
+@dataclasses.dataclass(frozen=True)
+class DcoFit:
+    band: int                        # band the curve was run in
+    codes: tuple                     # DAC codes of the curve, rising
+    ghz: tuple                       # frequency at each code
+    band_ratio: float                # frequency ratio of adjacent bands
+
+    def frequency_ghz(self, code, band=None):
+        band = self.band if band is None else band
+        return float(np.interp(code, self.codes, self.ghz)) * self.band_ratio ** (band - self.band)
+
+    def code_for(self, target_ghz):
+        """Code of the curve at the target, by linear interpolation."""
+        freqs = np.asarray(self.ghz)
+        if not freqs[0] <= target_ghz <= freqs[-1]:
+            raise spice.SimulationError(f"band {self.band} spans {freqs[0]:.4f} to {freqs[-1]:.4f} GHz, "
+                                        f"not {target_ghz} GHz")
+        return float(np.interp(target_ghz, freqs, self.codes))
+
+
+def dco_fit(band, curve, band_ratio):
+    """Fit from {code: GHz} of one band and the ratio of adjacent bands."""
+    codes = np.array(sorted(curve), dtype=float)
+    if codes.size < 2:
+        raise ValueError(f"need at least two codes, got {codes.size}")
+    freqs = np.array([curve[code] for code in sorted(curve)], dtype=float)
+    if not np.all(np.isfinite(freqs)) or not np.all(np.diff(freqs) > 0):
+        raise spice.SimulationError(f"band {band}: frequency does not rise with code: {curve}")
+    if not band_ratio > 1:
+        raise spice.SimulationError(f"band ratio {band_ratio} does not rise with band")
+    return DcoFit(band=int(band), codes=tuple(codes), ghz=tuple(freqs), band_ratio=float(band_ratio))
+
+
+# SETTLING DECK
+
+def level(node, vdd="{vdd}"):
+    """0 to 1 as a line driven by a kit inverter crosses half VDD, over a tenth of VDD."""
+    return f"min(max((v({node}) - {vdd}/2)/(0.1*{vdd}) + 0.5, 0), 1)"
+
+
+def pwl_arguments(xs, ys):
+    return ", ".join(f"{x:g}, {y:.6g}" for x, y in zip(xs, ys))
+
+
+def oscillator_lines(fit, divider, nodes):
+    """Behavioural oscillator and divider.
+
+    The oscillator reads the band and DAC lines at half VDD as the ring's switches do,
+    and integrates its phase (node cycles, in output cycles) from the fitted curve.
+    While div_rst is high the count is held at the value that puts the first div edge
+    at the fitted restart latency. The divider reads the ratio lines, so N follows the
+    logic, and gives a pulse of the fitted width and edges once every N cycles.
+    """
+    units = " + ".join(level(node) for node in nodes.band)
+    code = " + ".join(f"{2 ** (7 - index)}*{level(node)}" for index, node in enumerate(nodes.dac))
+    ratio = f"2*(8 + 2*{level(nodes.m[0])} + {level(nodes.m[1])})"
+    return f"""* BEHAVIOURAL OSCILLATOR
+* Band 15 has no unit switched in, so the band is 15 less the units that are on.
+Bband osc_band 0 V = 15 - ({units})
+Bcode osc_code 0 V = {code}
+Bfreq osc_ghz 0 V = pwl(v(osc_code), {pwl_arguments(fit.codes, fit.ghz)}) * pow({fit.band_ratio:.6f}, v(osc_band) - {fit.band})
+Bratio osc_ratio 0 V = {ratio}
+Bhold osc_hold 0 V = {level(nodes.div_rst)}
+* The count starts at N less the cycles of the restart latency. It is not driven at the
+* operating point, where the capacitor is open.
+Ccycles cycles 0 1p
+Rcycles cycles 0 1e15
+Bcycles 0 cycles I = 1p * ((time > 0) * (1 - v(osc_hold)) * v(osc_ghz) * 1e9
++ - v(osc_hold) * (v(cycles) - v(osc_ratio) + {divider.latency_s * 1e9:.6e} * v(osc_ghz)) * 1e12)
+
+* BEHAVIOURAL DIVIDER
+* The pulse rises as the count passes a multiple of N, lasts the fitted width, and has
+* linear edges whose 20 to 80% times are the fitted ones.
+Bphase div_phase 0 V = (v(cycles) - v(osc_ratio) * floor(v(cycles)/v(osc_ratio) + 0.5)) / (v(osc_ghz) * 1e9)
+Bdiv div 0 V = {{vdd}} * (v(cycles) > 0.5 * v(osc_ratio)) * (1 - v(osc_hold))
++ * min(min(max(v(div_phase)/{divider.rise_s / 0.6:.4e} + 0.5, 0), 1),
++ min(max(({divider.width_s:.4e} - v(div_phase))/{divider.fall_s / 0.6:.4e} + 0.5, 0), 1))
+"""
+
+
+def reference_pwl(edges, vdd, step_edge, step_s, first_edge_s, period_s, edge_s):
+    """PWL text of the reference at its source: 50% duty, step_s later from step_edge on."""
+    points = ["0 0"]
+    for edge in range(edges + 1):
+        rise = first_edge_s + edge * period_s + (step_s if edge >= step_edge else 0.0) - edge_s / 2
+        fall = rise + period_s / 2
+        for time, value in ((rise, "0"), (rise + edge_s, vdd), (fall, vdd), (fall + edge_s, "0")):
+            points.append(f"{time:.6e} {value}")
+    return " ".join(points)
+
+
+def control_lines(close_s, stop_s, after_lock_s, vdd, probes):
+    """Run until the lock line rises and after_lock_s more, or until stop_s.
+
+    The lock line is watched only from close_s on, because it is undefined while the
+    logic leaves reset.
+    """
+    return f""".control
+stop when time > {close_s:.6e}
+run
+delete all
+stop when lock > {0.8 * vdd:.4f}
+resume
+let lock_seen = time[length(time) - 1]
+if lock_seen < {stop_s - 1e-9:.6e}
+  let settle_end = lock_seen + {after_lock_s:.6e}
+  delete all
+  stop when time > $&settle_end
+  resume
+end
+wrdata settle_wave.txt {probes}
+quit
+.endc
+"""

@@ -1,0 +1,110 @@
+import numpy as np
+import pytest
+
+from pheasant import cycles
+
+PERIOD = 0.4e-9
+
+
+def test_counts_per_cycle_of_a_right_and_a_wrong_divider():
+    output = np.arange(0, 100e-9, PERIOD) + 10e-12
+    div = 4e-9 + 8e-9 * np.arange(10)
+    assert list(cycles.counts_per_cycle(output, div)) == [20] * 9
+    output = np.arange(0, 100e-9, 8e-9 / 21) + 10e-12
+    assert list(cycles.counts_per_cycle(output, div)) == [21] * 9
+    with pytest.raises(ValueError):
+        cycles.counts_per_cycle(output[output > 10e-9], div)
+    with pytest.raises(ValueError):
+        cycles.counts_per_cycle(output, div[::-1])
+
+
+def test_edge_errors_of_a_modulated_clock():
+    k = np.arange(200)
+    edges = 1e-9 + k * PERIOD + 3e-12 * np.sin(2 * np.pi * k / 20)
+    errors = cycles.edge_errors(edges)
+    assert np.ptp(errors) == pytest.approx(6.0, abs=0.6)
+
+
+def test_spur_of_a_known_sine_at_the_reference_rate():
+    k = np.arange(200)
+    # 1 ps at 125 MHz on a 2.5 GHz clock: pi 2.5e9 1e-12 is -42.1 dBc
+    edges = k * PERIOD + 1e-12 * np.sin(2 * np.pi * 125e6 * k * PERIOD)
+    level, multiple = cycles.spur_dbc(edges, 125e6)
+    assert level == pytest.approx(20 * np.log10(np.pi * 2.5e9 * 1e-12), abs=0.1)
+    assert multiple == 1
+    double, _ = cycles.spur_dbc(k * PERIOD + 2e-12 * np.sin(2 * np.pi * 125e6 * k * PERIOD), 125e6)
+    assert double - level == pytest.approx(6.02, abs=0.1)
+
+
+def test_spur_picks_the_larger_multiple_in_either_order():
+    k = np.arange(200)
+    time = k * PERIOD
+    first = 0.5e-12 * np.cos(2 * np.pi * 125e6 * time) + 2e-12 * np.sin(2 * np.pi * 375e6 * time)
+    second = 2e-12 * np.cos(2 * np.pi * 125e6 * time) + 0.5e-12 * np.sin(2 * np.pi * 375e6 * time)
+    assert cycles.spur_dbc(time + first, 125e6)[1] == 3
+    assert cycles.spur_dbc(time + second, 125e6)[1] == 1
+
+
+def test_spur_fails_on_short_or_garbled_input():
+    with pytest.raises(ValueError):
+        cycles.spur_dbc(np.arange(5) * PERIOD, 125e6)
+    with pytest.raises(ValueError):
+        cycles.spur_dbc(np.arange(10) * PERIOD, 125e6)
+    with pytest.raises(ValueError):
+        cycles.spur_dbc(np.arange(200)[::-1] * PERIOD, 125e6)
+
+
+def test_within_cycle_pp_takes_the_worst_cycle():
+    k = np.arange(200)
+    bump = np.where((k >= 40) & (k < 60), 4e-12 * np.sin(np.pi * (k - 40) / 20), 0.0)
+    edges = k * PERIOD + bump + 1e-13
+    ref = np.arange(0, 80e-9 + 1e-12, 8e-9)
+    assert cycles.within_cycle_pp(edges, ref) == pytest.approx(4.0, abs=0.3)
+    with pytest.raises(ValueError):
+        cycles.within_cycle_pp(edges, [200e-9, 300e-9])
+
+
+def test_wrong_sign_counts_corrections_against_the_error():
+    errors = np.array([-40.0, -30.0, -20.0, -8.0, 15.0, 25.0])
+    right = np.array([128.0, 127.0, 126.0, 128.0, 131.0, 130.0])
+    assert cycles.wrong_sign(errors, right, 128.4, 10) == 0
+    wrong = np.array([130.0, 127.0, 126.0, 128.0, 126.0, 130.0])
+    assert cycles.wrong_sign(errors, wrong, 128.4, 10) == 2
+    # a late divider with a lower code is wrong, the small error is not judged
+    assert cycles.wrong_sign([30.0, 5.0], [125.0, 120.0], 128, 10) == 1
+    with pytest.raises(ValueError):
+        cycles.wrong_sign(errors, right[:3], 128, 10)
+    with pytest.raises(ValueError):
+        cycles.wrong_sign(errors, right, float("nan"), 10)
+
+
+def test_model_error_as_a_share_of_the_step():
+    measured = np.array([-40.0, -30.0, -15.0, -5.0])
+    model = np.array([-40.0, -28.0, -19.0, -6.0])
+    assert cycles.model_error_pct(measured, model, -40.0) == pytest.approx(10.0)
+    assert cycles.model_error_pct(model, measured, 40.0) == pytest.approx(10.0)
+    with pytest.raises(ValueError):
+        cycles.model_error_pct(measured, model[:2], 40.0)
+    with pytest.raises(ValueError):
+        cycles.model_error_pct(measured, model, 0.0)
+
+
+def test_rtl_gains_from_the_localparams():
+    text = ("localparam logic [15:0] KP_LOW_RESET      = 16'd2560;\n"
+            "localparam logic [15:0] KI_LOW_RESET      = 16'd320;\n"
+            "localparam logic [15:0] KP_HIGH_RESET     = 16'd2253;\n"
+            "localparam logic [15:0] KI_HIGH_RESET     = 16'd1126;\n")
+    assert cycles.rtl_gains(text) == {"kp_low": 2560, "ki_low": 320, "kp_high": 2253, "ki_high": 1126}
+    with pytest.raises(ValueError):
+        cycles.rtl_gains(text.replace("KI_HIGH", "KI_OTHER"))
+
+
+def test_tdc_step_from_the_loop_codes():
+    errors = np.linspace(-45, 45, 31)
+    half_steps = np.round(errors / 2.0)             # a 4 ps step reads 2 ps a half step
+    assert cycles.tdc_step_ps(errors, half_steps) == pytest.approx(4.0, rel=0.05)
+    assert cycles.tdc_step_ps(errors, np.round(errors / 4.0)) == pytest.approx(8.0, rel=0.05)
+    with pytest.raises(ValueError):
+        cycles.tdc_step_ps(errors, -half_steps)
+    with pytest.raises(ValueError):
+        cycles.tdc_step_ps(np.full(5, 1.0), np.zeros(5))

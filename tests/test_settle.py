@@ -1,0 +1,140 @@
+import sys
+
+import numpy as np
+import pytest
+
+from pheasant import closed_loop, logic_deck, settle, spice
+
+sys.path.insert(0, str(spice.ROOT / "benches"))
+import settle as settle_bench  # noqa: E402
+
+VDD = 1.2
+
+
+def pulse_train(time, rises, width, rise=40e-12, fall=60e-12):
+    level = np.zeros_like(time)
+    for edge in rises:
+        up = np.clip((time - edge) / rise + 0.5, 0, 1)
+        down = np.clip((edge + width - time) / fall + 0.5, 0, 1)
+        level = np.maximum(level, np.minimum(up, down))
+    return VDD * level
+
+
+# DIVIDER FIT
+
+def divider_wave(divide=20, ghz=2.5, latency=8.3e-9, width=0.4e-9, skip=None):
+    period = 1e-9 / ghz
+    time = np.arange(0, 40e-9, 1e-12)
+    release = 6.1e-9
+    rises = release + latency + divide * period * np.arange(3)
+    if skip is not None:
+        rises = np.delete(rises, skip)
+    div = pulse_train(time, rises, width)
+    div_rst = np.where(time < release, VDD, 0.0)
+    return time, div, div_rst
+
+
+def test_divider_fit_reads_latency_edges_and_width():
+    time, div, div_rst = divider_wave()
+    fit = settle.divider_fit(time, div, div_rst, VDD, 2.5, 20)
+    assert fit.latency_s == pytest.approx(8.3e-9, abs=2e-12)
+    assert fit.width_s == pytest.approx(0.4e-9, abs=2e-12)
+    assert fit.rise_s == pytest.approx(0.6 * 40e-12, abs=2e-12)
+    assert fit.fall_s == pytest.approx(0.6 * 60e-12, abs=2e-12)
+    assert fit.period_cycles == pytest.approx(20, abs=0.01)
+
+
+def test_divider_fit_fails_on_a_wrong_count_or_a_lost_edge():
+    time, div, div_rst = divider_wave(divide=21)
+    with pytest.raises(spice.SimulationError):
+        settle.divider_fit(time, div, div_rst, VDD, 2.5, 20)
+    time, div, div_rst = divider_wave(skip=1)
+    with pytest.raises(spice.SimulationError):
+        settle.divider_fit(time, div, div_rst, VDD, 2.5, 20)
+    with pytest.raises(ValueError):
+        settle.divider_fit(time, np.zeros_like(time), div_rst, VDD, 2.5, 20)
+
+
+# DCO FIT
+
+def test_dco_fit_interpolates_and_scales_by_band():
+    fit = settle.dco_fit(7, {0: 2.3, 128: 2.5, 255: 2.7}, 1.09)
+    assert fit.frequency_ghz(64) == pytest.approx(2.4)
+    assert fit.frequency_ghz(128, band=8) == pytest.approx(2.5 * 1.09)
+    assert fit.frequency_ghz(128, band=6) == pytest.approx(2.5 / 1.09)
+    assert fit.code_for(2.5) == pytest.approx(128)
+    assert fit.code_for(2.35) == pytest.approx(32)
+    # the same curve given in another order
+    other = settle.dco_fit(7, {255: 2.7, 0: 2.3, 128: 2.5}, 1.09)
+    assert other.codes == fit.codes and other.ghz == fit.ghz
+
+
+def test_dco_fit_fails_on_a_falling_curve_a_target_outside_or_too_few_codes():
+    with pytest.raises(spice.SimulationError):
+        settle.dco_fit(7, {0: 2.5, 128: 2.4, 255: 2.7}, 1.09)
+    with pytest.raises(spice.SimulationError):
+        settle.dco_fit(7, {0: 2.3, 255: 2.7}, 0.95)
+    with pytest.raises(ValueError):
+        settle.dco_fit(7, {0: 2.3}, 1.09)
+    with pytest.raises(spice.SimulationError):
+        settle.dco_fit(7, {0: 2.3, 255: 2.45}, 1.09).code_for(2.5)
+
+
+def test_ladder_band_on_a_geometric_ladder():
+    found = {(band, 128): 1.2 * 1.09 ** band for band in (0, 5, 10, 15)}
+    band, ratio = closed_loop.ladder_band(found, 2.5)
+    assert band == round(np.log(2.5 / 1.2) / np.log(1.09))
+    assert ratio == pytest.approx(1.09)
+    reordered = dict(reversed(list(found.items())))
+    assert closed_loop.ladder_band(reordered, 2.5) == (band, pytest.approx(1.09))
+    with pytest.raises(spice.SimulationError):
+        closed_loop.ladder_band({(0, 128): 2.0, (5, 128): 1.5}, 2.5)
+    with pytest.raises(ValueError):
+        closed_loop.ladder_band({(0, 128): 2.0, (5, 64): 2.5}, 2.5)
+
+
+# DECK TEXT
+
+def test_oscillator_reads_the_logic_lines():
+    fit = settle.dco_fit(7, {0: 2.3, 128: 2.5, 255: 2.7}, 1.09)
+    divider = settle.DividerFit(latency_s=8.3e-9, rise_s=24e-12, fall_s=36e-12, width_s=0.4e-9,
+                                period_cycles=20)
+    text = settle.oscillator_lines(fit, divider, logic_deck.Nodes())
+    assert "128*min(max((v(d7)" in text and "1*min(max((v(d0)" in text
+    assert "2*(8 + 2*min(max((v(m1)" in text
+    assert "pwl(v(osc_code), 0, 2.3, 128, 2.5, 255, 2.7)" in text
+    assert "pow(1.090000, v(osc_band) - 7)" in text
+    assert "v(b14)" in text and "v(b0)" in text
+
+
+def test_control_watches_lock_only_after_the_loop_closes():
+    text = settle.control_lines(70e-9, 1.9e-6, 132e-9, 1.2, "v(ref) v(div)")
+    lines = text.splitlines()
+    assert lines[1] == "stop when time > 7.000000e-08"
+    assert lines.index("stop when lock > 0.9600") > lines.index("run")
+    assert "wrdata settle_wave.txt v(ref) v(div)" in text
+
+
+def test_tdc_line_takes_the_decision_lines():
+    assert settle.tdc_line(logic_deck.Nodes()).startswith("xtdc ref div " + " ".join(logic_deck.Nodes().code))
+
+
+def test_reference_steps_later_from_the_step_edge():
+    points = settle.reference_pwl(10, "1.2", 7, 150e-12, 4e-9, 8e-9, 100e-12).split()
+    starts = np.array([float(t) for t in points[0::2]])[1::4] + 50e-12
+    expected = 4e-9 + 8e-9 * np.arange(11)
+    expected[7:] += 150e-12
+    assert starts == pytest.approx(expected, abs=1e-15)
+
+
+# SETTLED RUN
+
+def test_output_edges_from_the_count():
+    time = np.linspace(0, 100e-9, 10001)
+    release = 20e-9
+    count = np.where(time < release, -0.25, -0.25 + (time - release) * 2.5e9)
+    edges = settle_bench.output_edges({"time": time, "cycles": count}, release)
+    assert edges[0] == pytest.approx(release + 0.25 / 2.5e9, abs=1e-13)
+    assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, 0.4e-9), abs=1e-13)
+    with pytest.raises(spice.SimulationError):
+        settle_bench.output_edges({"time": time, "cycles": np.zeros_like(time)}, release)
