@@ -11,7 +11,7 @@ Two races were checked by construction and then in the runs below:
 
 sel picks the state before the counter wraps to its reset state, so the first div edge after a restart comes near one div period after the release, as before. In reset sel is low (q0 = q1 = 0), so div stays low whatever a holds.
 
-The divider bench (signoff sim, 2026-12-21, schematic with the wire estimates of every cell) counted every ratio exactly at every corner, and each first edge after a release landed at the same time for both release phases. The pulse follows the clock's low phase, so its width is set by the duty of cml2cmos's output, which is short at fast.
+The divider bench (signoff sim, 2026-12-21, schematic with the wire estimates of every cell, after the restart fix) counted every ratio exactly at every corner, and each first edge after a release landed at the same time for both release phases. The pulse follows the clock's low phase, so its width is set by the duty of cml2cmos's output, which is short at fast.
 
 | corner | input | div width | share of the counter clock | first rising edge after release, M = 8 / 9 / 10 / 11 |
 |---|---|---|---|---|
@@ -19,8 +19,8 @@ The divider bench (signoff sim, 2026-12-21, schematic with the wire estimates of
 | typ | 2.75 GHz | 0.329 to 0.330 ns | 0.45 | 5.02 / 5.02 / 6.47 / 6.47 ns |
 | slow | 2.0 GHz | 0.479 to 0.480 ns | 0.48 | 6.38 / 6.38 / 8.38 / 8.38 ns |
 | slow | 2.75 GHz | 0.334 to 0.335 ns | 0.46 | 4.84 / 4.84 / 6.30 / 6.30 ns |
-| fast | 2.0 GHz | 0.432 ns | 0.43 | 6.09 / 6.09 / 8.09 / 9.09 ns |
-| fast | 2.75 GHz | 0.297 to 0.298 ns | 0.41 | 4.92 / 4.92 / 7.10 / 6.37 ns |
+| fast | 2.0 GHz | 0.432 ns | 0.43 | 6.09 / 6.09 / 8.09 / 8.09 ns |
+| fast | 2.75 GHz | 0.297 to 0.298 ns | 0.41 | 4.92 / 4.92 / 6.37 / 6.37 ns |
 | fast | 4.0 GHz | 0.158 to 0.159 ns | 0.32 | 3.53 / 3.53 / 4.53 / 4.53 ns |
 
 The first edges are for a release at 0.3 of an input period. A release at 0.8 moved the first edge by 0.18 to 0.25 ns (half an input period) the other way, so the edge lands on the same input clock edge. The first three prescaler cycles after a release take their mode from m1 alone, so M = 8 and 9 share a first edge, as do M = 10 and 11 (see the note on the restart state, which this table follows).
