@@ -15,4 +15,4 @@ rst cleared q0, q1 and b_b but not the prescaler output a, which holds its value
 
 An NMOS now clears a in reset (0.3 um, against the keeper only, since the clock is low). The bench counts a miscount when any two releases with the same m1 give first edges more than an input cycle apart, whatever the ratio before them.
 
-After the fix M = 10 and M = 11 gave their first edges within 0.001 ns of each other at every corner and frequency (typ 8.196 and 6.473 ns, slow 8.383 and 6.296 ns, fast 8.093 and 6.373 ns at 2.0 and 2.75 GHz), and the bench counted no miscount (signoff sim, 2026-12-21).
+After the fix M = 10 and M = 11 gave their first edges within 0.002 ns of each other at every corner and frequency (typ 8.196 and 6.473 ns, slow 8.383 and 6.295 ns, fast 8.093 and 6.373 ns at 2.0 and 2.75 GHz), and the bench counted no miscount (signoff sim, 2026-12-21).
