@@ -341,10 +341,10 @@ def main():
     period = mid["late_period"] * mid["hz"] / np.interp(code, codes, hz)
     kicks = kick_run(includes, corner, band, code, period, folder / "kick")
     cpu += kicks["cpu"]
-    f_work = 1 / kicks["period"]
-    codes_all = codes + [code]
-    hz_all = hz + [f_work]
-    kdco = local_gain(codes_all, hz_all, code)
+    # The kick run's frequency is not mixed into the DCO curve: it runs at a finer step
+    # and later in the start-up than the DCO runs, and differed from them by 3% at typ.
+    f_work = float(np.polyval(np.polyfit(codes, hz, 2), code))
+    kdco = local_gain(codes, hz, code)
 
     # The first bias point sits at the rising crossing, where the operating point is
     # found from a cold guess. Two chains walk from it round the cycle, one each way.
@@ -383,7 +383,7 @@ def main():
     # RTL COLD START AND TRIM
     tdc = model.MeasuredTdc(tdc_result["errors"], tdc_result["steps"])
     step = tdc.slope(VERNIER_SPAN)
-    blocks_set = logic_blocks(band, codes_all, hz_all, band_ratio, tdc, corner)
+    blocks_set = logic_blocks(band, codes, hz, band_ratio, tdc, corner)
     runs, seconds = rtl_runs(blocks_set, folder)
     cpu += seconds
     loops = trimmed_loops(blocks_set, runs, step)
