@@ -29,7 +29,7 @@ xdco p0 p1 p2 p3 p4 p5 p6 p7 div_p div_n
 xdivider div_p div_n m1 m0 div_rst div ib_div2 ib_c2c vcc vdd vss divider
 
 * PHASE DETECTOR
-xtdc ref div code7 code6 code5 code4 code3 code2 code1 code0 vdd vss tdc
+xtdc ref div tdc_q8 code7 code6 code5 code4 code3 code2 code1 code0 tdc_done vdd vss tdc
 
 * PHASE BUFFERS
 xphase0 p0 p4 phase0 ib_phase0 vcc vdd vss phase_buffer

@@ -4,132 +4,159 @@ import pytest
 from benches import tdc
 
 VDD = 1.2
+WEIGHTS = (1, 2, 4, 6, 12, 21, 38, 68, 122)
 
 
-def ideal_codes(errors_ps, step_ps=4.0, low_ps=-510.0, high_ps=510.0):
-    errors_ps = np.clip(np.asarray(errors_ps, dtype=float), low_ps, high_ps)
-    return np.clip(np.floor(errors_ps / step_ps + 128), 0, 255).astype(int)
+def ideal_values(errors_ps, step_ps=4.0, full=274):
+    """Half steps of an ideal converter: two half steps per step, zero between two codes."""
+    values = 2 * np.floor(np.asarray(errors_ps, dtype=float) / step_ps) + 1
+    return np.clip(values, -full, full).astype(int)
 
 
-def bit_waves(codes, cycle_ns=8.0, points=40):
-    """Bits that take each code for one cycle, most significant first."""
-    time = np.linspace(0, cycle_ns * len(codes), points * len(codes), endpoint=False) * 1e-9
+def port_waves(rows, cycle_ns=8.0, points=40):
+    """Port waveforms (q8 first, then done) that hold each row for one cycle."""
+    rows = np.asarray(rows)
+    time = np.linspace(0, cycle_ns * len(rows), points * len(rows), endpoint=False) * 1e-9
     index = (time / (cycle_ns * 1e-9)).astype(int)
-    return time, [VDD * ((np.asarray(codes)[index] >> bit) & 1) for bit in range(7, -1, -1)]
+    waves = {"time": time}
+    for column, port in enumerate(tdc.PORTS):
+        waves[port] = VDD * rows[index, column]
+    return waves
 
 
-# CODE CONVENTION
+# STIMULUS
 
-def test_code_to_error_known_answers():
-    assert tdc.code_to_error_ps(128, 4.0) == pytest.approx(2.0)
-    assert tdc.code_to_error_ps(127, 4.0) == pytest.approx(-2.0)
-    assert tdc.code_to_error_ps(255, 4.0) == pytest.approx(510.0)
-    assert tdc.code_to_error_ps(0, 4.0) == pytest.approx(-510.0)
+def test_edge_times_put_div_after_ref_for_a_positive_error():
+    ref, div = tdc.edge_times([250.0, -250.0], warm_up=1)
+    assert div[1] - ref[1] == pytest.approx(0.25)
+    assert div[2] - ref[2] == pytest.approx(-0.25)
+    assert div[0] - ref[0] == pytest.approx(0.25)
+    assert ref[1] - ref[0] == pytest.approx(tdc.PERIOD_NS)
 
 
-def test_code_to_error_rejects_codes_outside_eight_bits():
+def test_pulse_pwl_centres_the_rising_edge():
+    text = tdc.pulse_pwl([2.0], 0.5, 50.0, VDD)
+    values = [float(item.rstrip("n")) for item in text.split()]
+    times, levels = values[0::2], values[1::2]
+    assert times[1] == pytest.approx(1.975)
+    assert times[2] == pytest.approx(2.025)
+    assert levels[1:3] == [0.0, VDD]
+    assert times[3] - times[1] == pytest.approx(0.5)
+
+
+# READING THE PORTS
+
+def test_read_ports_takes_q8_first_and_done_last():
+    rows = [[1, 0, 1, 1, 0, 0, 1, 0, 1, 1], [0, 1, 0, 0, 1, 1, 0, 1, 0, 0]]
+    waves = port_waves(rows)
+    bits, done = tdc.read_ports(waves["time"], waves, [4.0, 12.0], VDD)
+    assert bits.tolist() == [row[:9] for row in rows]
+    assert done.tolist() == [1, 0]
+
+
+def test_read_ports_fails_on_a_missing_port():
+    waves = port_waves([[1] * 10])
+    del waves["done"]
     with pytest.raises(ValueError):
-        tdc.code_to_error_ps(256, 4.0)
-    with pytest.raises(ValueError):
-        tdc.code_to_error_ps(-1, 4.0)
+        tdc.read_ports(waves["time"], waves, [4.0], VDD)
 
 
-def test_sample_codes_reads_the_sign_bit_first():
-    time, bits = bit_waves([0b10110010, 0b01001101])
-    codes = tdc.sample_codes(time, bits, [4.0, 12.0], VDD)
-    assert list(codes) == [0b10110010, 0b01001101]
-
-
-def test_sample_codes_rejects_a_missing_bit():
-    time, bits = bit_waves([5])
-    with pytest.raises(ValueError):
-        tdc.sample_codes(time, bits[:7], [4.0], VDD)
+def test_decoded_applies_the_done_rule():
+    positive = [1, 0, 0, 0, 0, 0, 0, 0, 0]
+    assert tdc.decoded(np.array([positive]), np.array([1]), WEIGHTS)[0] == 122 - 152
+    assert tdc.decoded(np.array([positive]), np.array([0]), WEIGHTS)[0] == 274
 
 
 # TRANSFER FIGURES
 
-def test_lsb_fit_recovers_the_step():
+def test_step_fit_recovers_the_step():
     errors = np.arange(-40.0, 41.0, 1.0)
-    assert tdc.lsb_fit(errors, ideal_codes(errors, 4.0)) == pytest.approx(4.0, rel=0.05)
-    assert tdc.lsb_fit(errors, ideal_codes(errors, 2.0)) == pytest.approx(2.0, rel=0.05)
+    assert tdc.step_fit(errors, ideal_values(errors, 4.0)) == pytest.approx(4.0, rel=0.05)
+    assert tdc.step_fit(errors, ideal_values(errors, 2.0)) == pytest.approx(2.0, rel=0.05)
 
 
-def test_lsb_fit_fails_on_a_stuck_code():
+def test_step_fit_fails_on_a_stuck_reading():
     with pytest.raises(ValueError):
-        tdc.lsb_fit([-2.0, 0.0, 2.0], [128, 128, 128])
+        tdc.step_fit([-2.0, 0.0, 2.0], [5, 5, 5])
 
 
-def test_reversals_counts_decreases_along_error():
+def test_reversals_count_decreases_along_error():
     errors = np.array([3.0, -1.0, 1.0, 0.0, 2.0])
-    assert tdc.reversals(errors, [131, 127, 129, 128, 130]) == 0
-    assert tdc.reversals(errors, [131, 127, 128, 129, 130]) == 1
+    assert tdc.reversals(errors, [7, -1, 3, 1, 5]) == 0
+    assert tdc.reversals(errors, [7, -1, 1, 3, 5]) == 1
 
 
-def test_reversals_rejects_mismatched_inputs():
+def test_reversals_reject_mismatched_inputs():
     with pytest.raises(ValueError):
         tdc.reversals([0.0, 1.0], [1, 2, 3])
 
 
-@pytest.mark.parametrize("low, high", [(-300.0, 500.0), (-500.0, 300.0)])
-def test_linear_range_keeps_each_side(low, high):
-    errors = np.arange(-600.0, 601.0, 20.0)
-    codes = ideal_codes(errors, 4.0, low, high)
-    codes[errors < low] = 0
-    codes[errors > high] = 255
-    negative, positive = tdc.linear_range(errors, codes)
-    assert negative == pytest.approx(-low, abs=20.0)
-    assert positive == pytest.approx(high, abs=20.0)
+def test_widest_flat_of_an_ideal_converter_is_one_step():
+    errors = np.arange(-40.0, 41.0, 1.0)
+    assert tdc.widest_flat(errors, ideal_values(errors, 4.0), 1.0) == pytest.approx(4.0)
+    assert tdc.widest_flat(errors, ideal_values(errors, 8.0), 1.0) == pytest.approx(8.0)
 
 
-def test_linear_range_fails_when_one_side_is_saturated():
-    errors = np.arange(-100.0, 101.0, 20.0)
+@pytest.mark.parametrize("where", [-32.0, 24.0])
+def test_widest_flat_finds_one_wide_code_on_either_side(where):
+    errors = np.arange(-40.0, 41.0, 1.0)
+    values = ideal_values(errors, 4.0)
+    wide = (errors >= where) & (errors < where + 9.0)
+    values[wide] = values[wide][0]
+    assert tdc.widest_flat(errors[::-1], values[::-1], 1.0) == pytest.approx(9.0, abs=1.0)
+
+
+def test_wrong_sign_counts_zero_and_reversed_readings():
+    errors = np.array([-3000.0, -2.0, 10.0, 500.0, 3900.0, -3900.0])
+    assert tdc.wrong_sign(errors, np.array([-274, 1, 5, 100, 274, -274]), 4.0) == 0
+    assert tdc.wrong_sign(errors, np.array([274, 1, 0, 100, -274, -274]), 4.0) == 3
+
+
+def test_wrong_sign_rejects_mismatched_inputs():
     with pytest.raises(ValueError):
-        tdc.linear_range(errors, np.where(errors < 0, 0, 140))
+        tdc.wrong_sign([1.0, 2.0], [1], 4.0)
 
 
-def test_transfer_figures_on_an_ideal_converter():
-    errors = np.concatenate([np.arange(-600.0, 601.0, 20.0), np.arange(-40.0, 41.0, 1.0)])
-    fine = np.arange(errors.size) >= 61
-    figures = tdc.transfer_figures(errors, ideal_codes(errors), fine)
-    assert figures["step_ps"] == pytest.approx(4.0, rel=0.05)
-    assert figures["gain_coarse_ps"] == pytest.approx(4.0, rel=0.05)
-    assert figures["nonmonotonic"] == 0
-    assert figures["range_pos_ps"] == pytest.approx(500.0, abs=20.0)
-    assert figures["range_neg_ps"] == pytest.approx(500.0, abs=20.0)
+@pytest.mark.parametrize("side", [-1.0, 1.0])
+def test_saturation_edge_brackets_full_scale(side):
+    errors = side * np.arange(250.0, 801.0, 50.0)
+    values = ideal_values(errors, 3.8)
+    low, high = tdc.saturation_edge(errors[::-1], values[::-1], 274)
+    assert abs(low) == pytest.approx(500.0)
+    assert abs(high) == pytest.approx(550.0)
+    assert np.sign(low) == side
+
+
+def test_saturation_edge_fails_without_full_scale_or_on_mixed_sides():
+    errors = np.arange(250.0, 401.0, 50.0)
+    with pytest.raises(ValueError):
+        tdc.saturation_edge(errors, ideal_values(errors, 4.0), 274)
+    with pytest.raises(ValueError):
+        tdc.saturation_edge(np.array([-300.0, 300.0]), np.array([-274, 274]), 274)
+    with pytest.raises(ValueError):
+        tdc.saturation_edge(errors, np.full(errors.size, 274), 274)
 
 
 # TIMING
 
-def test_last_transitions_finds_the_final_edge_in_each_window():
-    time = np.linspace(0, 4e-9, 4001)
-    wave = np.where((time > 1.3e-9) & (time < 1.5e-9), VDD, 0.0)
-    still = np.zeros_like(time)
-    latest = tdc.last_transitions(time, [wave] + [still] * 7, [1.0, 2.0], [2.0, 4.0], VDD)
-    assert latest[0] == pytest.approx(1.5, abs=0.002)
-    assert latest[1] == pytest.approx(2.0)
+def test_timing_finds_the_resolve_time_and_hold_margin():
+    time = np.linspace(0, 8e-9, 8001)
+    ref = np.array([1.0])
+    div = np.array([1.2])
+    waves = {"time": time}
+    for port in tdc.PORTS:
+        waves[port] = np.zeros_like(time)
+    waves["q3"] = np.where((time > 2.5e-9) & (time < 6.0e-9), VDD, 0.0)
+    waves["done"] = np.where(time > 2.0e-9, VDD, 0.0)
+    resolve, hold = tdc.timing(time, waves, ref, div, VDD)
+    assert resolve[0] == pytest.approx(2.5 - 1.2, abs=0.01)
+    capture = 1.0 + tdc.PERIOD_NS / 2 + tdc.CLOCK_INSERTION_NS
+    assert hold[0] == pytest.approx(6.0 - capture, abs=0.01)
 
 
-def test_first_transitions_finds_the_earliest_edge_in_each_window():
-    time = np.linspace(0, 4e-9, 4001)
-    first = np.where((time > 1.3e-9) & (time < 1.5e-9), VDD, 0.0)
-    second = np.where(time > 1.4e-9, VDD, 0.0)
-    still = np.zeros_like(time)
-    earliest = tdc.first_transitions(time, [second, first] + [still] * 6, [1.0, 2.0], [2.0, 4.0], VDD)
-    assert earliest[0] == pytest.approx(1.3, abs=0.002)
-    assert earliest[1] == pytest.approx(4.0)
-
-
-def test_sweep_plan_holds_every_point_once_in_a_fixed_order():
-    errors, fine, used = tdc.sweep_plan()
-    again, _, _ = tdc.sweep_plan()
-    assert np.array_equal(errors, again)
-    assert not used[:tdc.WARM_UP].any()
-    assert fine.sum() == tdc.FINE_PS.size
-    assert sorted(errors[used & ~fine]) == sorted(tdc.COARSE_PS)
-
-
-def test_edge_times_put_div_after_ref_for_a_positive_error():
-    ref, div = tdc.edge_times([250.0, -250.0])
-    assert div[0] - ref[0] == pytest.approx(0.25)
-    assert div[1] - ref[1] == pytest.approx(-0.25)
-    assert ref[1] - ref[0] == pytest.approx(tdc.PERIOD_NS)
+def test_workers_honour_the_limit(monkeypatch):
+    monkeypatch.setenv("PHEASANT_WORKERS", "1")
+    assert tdc.workers() == 1
+    monkeypatch.setenv("PHEASANT_WORKERS", "none")
+    with pytest.raises(ValueError):
+        tdc.workers()

@@ -1,0 +1,69 @@
+"""Decoder of the TDC's decisions with the logic's weights and done rule."""
+
+import pathlib
+import re
+
+import numpy as np
+
+WEIGHTS_FILE = pathlib.Path(__file__).resolve().parent.parent / "rtl" / "tdc_weights.svh"
+COMPARES = 9
+SIGN = 8
+
+_COUNT = re.compile(r"^\s*localparam\s+int\s+TDC_COMPARES\s*=\s*(\d+)\s*;", re.MULTILINE)
+_LIST = re.compile(r"^\s*localparam\s+int\s+TDC_WEIGHT\s*\[\s*TDC_COMPARES\s*\]\s*=\s*'\{([^}]*)\}\s*;", re.MULTILINE)
+
+
+def read_weights(path=WEIGHTS_FILE):
+    """Weights in half steps of the finest stage, indexed by compare (q[0] first)."""
+    text = pathlib.Path(path).read_text()
+    count = _COUNT.findall(text)
+    found = _LIST.findall(text)
+    if len(count) != 1 or len(found) != 1:
+        raise ValueError(f"{path}: expected one TDC_COMPARES and one TDC_WEIGHT declaration")
+    items = [item.strip() for item in found[0].split(",")]
+    if not all(re.fullmatch(r"\d+", item) for item in items):
+        raise ValueError(f"{path}: TDC_WEIGHT holds something other than whole numbers")
+    weights = tuple(int(item) for item in items)
+    if int(count[0]) != COMPARES or len(weights) != COMPARES:
+        raise ValueError(f"{path}: {len(weights)} weights for {count[0]} compares, expected {COMPARES}")
+    if min(weights) < 1:
+        raise ValueError(f"{path}: a weight below 1")
+    return weights
+
+
+def full_scale(weights):
+    return int(sum(weights))
+
+
+def _decisions(q):
+    q = np.asarray(q)
+    if q.shape[-1] != COMPARES:
+        raise ValueError(f"{q.shape[-1]} decisions for {COMPARES} compares")
+    if not np.all((q == 0) | (q == 1)):
+        raise ValueError("a decision is neither 0 nor 1")
+    return q.astype(int)
+
+
+def value(q, weights):
+    """Sum of +weight where q[k] is 1 and -weight where it is 0; q[..., k] is compare k."""
+    q = _decisions(q)
+    signs = 2 * q - 1
+    return signs @ np.asarray(weights, dtype=int)
+
+
+def decode(q, done, weights):
+    """The logic's reading: the weighted sum, or full scale with the sign of q[8] when done is low."""
+    q = _decisions(q)
+    done = np.asarray(done)
+    if not np.all((done == 0) | (done == 1)):
+        raise ValueError("done is neither 0 nor 1")
+    saturated = np.where(q[..., SIGN] == 1, 1, -1) * full_scale(weights)
+    return np.where(done == 1, value(q, weights), saturated)
+
+
+def from_ports(bits):
+    """Decisions indexed by compare from port order (q8 first, q0 last)."""
+    bits = np.asarray(bits)
+    if bits.shape[-1] != COMPARES:
+        raise ValueError(f"{bits.shape[-1]} port bits for {COMPARES} compares")
+    return bits[..., ::-1]
