@@ -244,6 +244,40 @@ def cycles(result, vdd, weights):
     return errors[keep], decoded(bits, done, weights)[keep], resolve[keep], hold[keep], done[keep]
 
 
+def fine_figures(measured):
+    errors = np.concatenate([measured["fine_a"][0], measured["fine_b"][0]])
+    values = np.concatenate([measured["fine_a"][1], measured["fine_b"][1]])
+    near = np.abs(errors) <= NEAR_ZERO_PS
+    return errors, values, {
+        "step_ps": step_fit(errors[near], values[near]),
+        "nonmonotonic": reversals(errors[near], values[near]),
+        "widest_flat_ps": widest_flat(errors[near], values[near], FINE_PS[1] - FINE_PS[0]),
+    }
+
+
+def report(figures):
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise spice.SimulationError(f"{name} is not a number")
+        print(f"{name} = {value:.6g}")
+
+
+def mismatch():
+    """One mismatch sample: the fine sweep alone."""
+    folder = spice.run_dir()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    includes = spice.signoff_includes()
+    weights = tdc_code.read_weights()
+    fine = FINE_PS[np.random.default_rng(SEED).permutation(FINE_PS.size)]
+    jobs = [("fine_a", fine[::2], SWEEP_WIDTH_NS, FINE_STEP_PS, vdd, includes, folder),
+            ("fine_b", fine[1::2], SWEEP_WIDTH_NS, FINE_STEP_PS, vdd, includes, folder)]
+    results = run_jobs(jobs)
+    measured = {job[0]: cycles(result, vdd, weights) for job, result in zip(jobs, results)}
+    figures = fine_figures(measured)[2]
+    figures["cpu_s"] = sum(result[3] for result in results)
+    report(figures)
+
+
 def main():
     folder = spice.run_dir()
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -281,10 +315,7 @@ def main():
             updated.append(saturation_edge(errors_side, values_side, full))
         brackets = updated
 
-    fine_errors = np.concatenate([measured["fine_a"][0], measured["fine_b"][0]])
-    fine_values = np.concatenate([measured["fine_a"][1], measured["fine_b"][1]])
-    near = np.abs(fine_errors) <= NEAR_ZERO_PS
-    step_ps = step_fit(fine_errors[near], fine_values[near])
+    fine_errors, fine_values, figures = fine_figures(measured)
     sign_errors = np.concatenate([measured[f"sign_n{ratio}"][0] for ratio in DIV_WIDTH_NS])
     sign_values = np.concatenate([measured[f"sign_n{ratio}"][1] for ratio in DIV_WIDTH_NS])
     transfer = ("fine_a", "fine_b", "grid")
@@ -301,27 +332,24 @@ def main():
     np.savetxt(folder / "tdc_transfer.csv", table[np.argsort(table[:, 0])], delimiter=",",
                header="e_ps,half_steps", comments="", fmt=["%.3f", "%d"])
 
-    figures = {
-        "step_ps": step_ps,
+    figures.update({
         "range_neg_ps": -brackets[0][0],
         "range_pos_ps": brackets[1][0],
-        "nonmonotonic": reversals(fine_errors[near], fine_values[near]),
-        "widest_flat_ps": widest_flat(fine_errors[near], fine_values[near], FINE_PS[1] - FINE_PS[0]),
-        "wrong_sign": wrong_sign(sign_errors, sign_values, step_ps),
+        "wrong_sign": wrong_sign(sign_errors, sign_values, figures["step_ps"]),
         "resolve_ns": resolve_ns,
         "hold_margin_ns": hold_ns,
         "power_mw": power_mw,
         "cpu_s": cpu_s,
-    }
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise spice.SimulationError(f"{name} is not a number")
-        print(f"{name} = {value:.6g}")
+    })
+    report(figures)
 
 
 if __name__ == "__main__":
     try:
-        main()
+        mode = sys.argv[1] if len(sys.argv) > 1 else "corner"
+        if mode not in ("corner", "mismatch"):
+            raise ValueError(f"unknown mode {mode!r}")
+        mismatch() if mode == "mismatch" else main()
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"tdc bench failed: {error}", file=sys.stderr)
         sys.exit(1)

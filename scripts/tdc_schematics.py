@@ -22,24 +22,30 @@ LMIN = 0.13
 COARSE_LINES = {
     1: (4, 0.25),
     2: (2, 0.28),
-    3: (2, 0.16),
+    3: (2, 0.15),
     4: (2, 0.13),
 }
+
+# The last coarse step is shorter than two gate delays, so its direct branch has its own,
+# slower inverter.
+DIRECT_L = {4: 0.24}
 
 # VERNIER LOADS
 # Switched MOS capacitor on the driver node of each vernier stage: nmos gate W, L.
 VERNIER_LOADS = {
-    5: (1.2, 0.5),
-    6: (0.75, 0.4),
-    7: (0.6, 0.3),
-    8: (0.4, 0.25),
+    5: (0.8, 0.45),
+    6: (0.55, 0.4),
+    7: (0.3, 0.25),
+    8: (0.3, 0.15),
 }
+VERNIER_PIPE = 8
 
 # RE-ARM
 # The pulse must outlast a full reset of the sense nodes and stay near the width of the
 # div pulse (0.36 ns at N = 22), or a div just after ref falls is seen and then forgotten.
-ARM_L = 0.35
-RESET_W = 1.2
+ARM_L = 0.5
+RESET_W = 2.0
+PULSE_N = 0.9
 
 WIRE_SHORT = 0.3    # fF, node inside a cell row
 WIRE_STAGE = 1.0    # fF, stage output running to its compare and the next stage
@@ -93,19 +99,17 @@ def compare(cell, tag, a, b, q, qb, sign=False):
             cell.inv(f"T{tag}{index}", source, node, l=ARM_L, note="long L sets the arm pulse" if index == 2 else "")
         nodes.append(node)
         source = node
-    cell.mos(f"MQ{tag}n1", "n", f"pb{tag}", f"t{tag}{start}", f"pn{tag}", UNIT_N, note="arm pulse gate")
-    cell.mos(f"MQ{tag}n2", "n", f"pn{tag}", f"t{tag}{stop}", "vss", UNIT_N)
+    cell.inv(f"U{tag}1", b, f"u{tag}1", note="mirror of the arm chain's first inverter; high while b is low")
+    cell.mos(f"MQ{tag}n1", "n", f"pb{tag}", f"t{tag}{start}", f"pn{tag}", PULSE_N, note="arm pulse gate, strong so the pulse edges are sharp")
+    cell.mos(f"MQ{tag}n2", "n", f"pn{tag}", f"t{tag}{stop}", f"po{tag}", PULSE_N)
+    cell.mos(f"MQ{tag}n3", "n", f"po{tag}", f"u{tag}1", "vss", PULSE_N)
     cell.mos(f"MQ{tag}p1", "p", f"pb{tag}", f"t{tag}{start}", "vdd", UNIT_P)
     cell.mos(f"MQ{tag}p2", "p", f"pb{tag}", f"t{tag}{stop}", "vdd", UNIT_P)
-    nodes += [f"pb{tag}", f"pn{tag}"]
-    cell.inv(f"U{tag}1", b, f"u{tag}1", note="mirror of the arm chain's first inverter on b")
-    nodes.append(f"u{tag}1")
-    for side, out in (("a", qb), ("b", q)):
-        cell.mos(f"MR{tag}{side}1", "p", f"s{tag}{side}", f"pb{tag}", "vdd", RESET_W, note="re-arm, only while b is low")
-        cell.mos(f"MR{tag}{side}2", "p", out, b, f"s{tag}{side}", RESET_W)
-        nodes.append(f"s{tag}{side}")
-    cell.dummy_gate(f"MD{tag}1", a, "p", RESET_W, note="matches the re-arm gates on b")
-    cell.dummy_gate(f"MD{tag}2", a, "p", RESET_W)
+    cell.mos(f"MQ{tag}p3", "p", f"pb{tag}", f"u{tag}1", "vdd", UNIT_P)
+    nodes += [f"pb{tag}", f"pn{tag}", f"po{tag}", f"u{tag}1"]
+    cell.mos(f"MR{tag}a", "p", qb, f"pb{tag}", "vdd", RESET_W, note="re-arm; the pulse needs both inputs low")
+    cell.mos(f"MR{tag}b", "p", q, f"pb{tag}", "vdd", RESET_W)
+    cell.mos(f"MR{tag}e", "p", q, f"pb{tag}", qb, UNIT_P, note="equalises the sense nodes")
     for node in nodes:
         cell.wire(node, WIRE_SHORT)
     cell.wire(q, WIRE_HOLD)
@@ -146,7 +150,13 @@ def coarse_stage(cell, k, path, src, hold, out):
         cell.inv(f"{p}l{index}", node, nxt, l=length, note="skipped delay, long L" if index == 1 else "")
         cell.wire(nxt, WIRE_SHORT)
         node = nxt
-    direct, delayed, sel = f"{p}p1", node, f"{p}s"
+    if k in DIRECT_L:
+        cell.inv(f"{p}q", src, f"{p}q", l=DIRECT_L[k], note="slow direct branch, trims the step below two gate delays")
+        cell.wire(f"{p}q", WIRE_SHORT)
+        direct = f"{p}q"
+    else:
+        direct = f"{p}p1"
+    delayed, sel = node, f"{p}s"
     cell.mos(f"MS{p}n1", "n", sel, delayed, f"{p}n", 0.8, note="select: rises at the delayed edge or at the released direct edge")
     cell.mos(f"MS{p}n2", "n", f"{p}n", direct, "vss", 0.8)
     cell.mos(f"MS{p}n3", "n", f"{p}n", hold, "vss", UNIT_N)
@@ -163,15 +173,18 @@ def coarse_stage(cell, k, path, src, hold, out):
 def vernier_stage(cell, k, path, src, hold, out):
     """Pipe and a driver whose load the release switches off."""
     p = f"{path}{k}"
-    cell.inv(f"{p}p1", src, f"{p}p1", note="pipe of unit inverters")
-    cell.inv(f"{p}p2", f"{p}p1", f"{p}p2")
-    cell.inv(f"{p}v", f"{p}p2", f"{p}v", note="vernier driver")
+    # The pipe must outlast the compare before, or a late release moves the step.
+    node = src
+    for index in range(1, VERNIER_PIPE + 1):
+        cell.inv(f"{p}p{index}", node, f"{p}p{index}", note="pipe of unit inverters" if index == 1 else "")
+        cell.wire(f"{p}p{index}", WIRE_SHORT)
+        node = f"{p}p{index}"
+    cell.inv(f"{p}v", node, f"{p}v", note="vernier driver")
     w, l = VERNIER_LOADS[k]
     cell.mos(f"MS{p}", "n", f"{p}v", hold, f"{p}c", 0.6, note="load switch, off once this path is released")
     cell.mos(f"MC{p}", "n", "vss", f"{p}c", "vss", w, l, note="switched load, sets the step")
     cell.inv(f"{p}b", f"{p}v", out, n=0.6, p=1.2, note="restoring inverter")
-    for node in (f"{p}p1", f"{p}p2", f"{p}c"):
-        cell.wire(node, WIRE_SHORT)
+    cell.wire(f"{p}c", WIRE_SHORT)
     cell.wire(f"{p}v", WIRE_STAGE, "wire estimate, sized into the step")
     cell.wire(out, WIRE_STAGE)
 

@@ -1,0 +1,15 @@
+# TDC: wrong sign for lags of several nanoseconds
+
+The first TDC re-armed its sign compare with a pulse taken from the ref path after ref fell, and every later compare whenever both of its inputs were low. The counter's div was the inverse of its first flop and stayed high about 4 ns. We ran the old TDC (schematic, typ, 2026-12-21, five cycles, capture on the falling edge of ref) with that div and with a div one half-clock wide.
+
+| div high | lag | code | reads |
+|---|---|---|---|
+| 4.0 ns | +1.0 ns | 255 | right |
+| 4.0 ns | -1.0 ns | 0 | right |
+| 4.0 ns | +3.5 ns | 0 | wrong sign, full scale negative |
+| 0.5 ns | +3.5 ns | 255 | right |
+| 0.5 ns | -3.0 ns | 255 | wrong sign, full scale positive |
+
+With the wide div, div is still high when the sign compare re-arms, so the compare decides for div before ref has risen. With the narrow div, a div that arrives while ref is low is seen, then forgotten when the compares re-arm on both inputs low, and ref then wins. Either way a large phase error can pull the loop the wrong way, and the review's case of code 127 for lags near +1 ns comes from the same race in another cycle order.
+
+The new TDC takes div as the counter's half-clock pulse. Each compare is re-armed once a cycle by a pulse that follows the fall of its own ref-path input and needs both inputs low, so a decision made on an early div is held through the next ref edge. The outputs pass through latches that close on the falling edge of ref, so the logic captures a settled code while the compares re-arm. The tdc bench sweeps lags to within 0.1 ns of half a period with the div widths of N = 16 and N = 22 (row tdc_sign).
