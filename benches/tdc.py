@@ -12,7 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from pheasant import measure, spice, tdc_code  # noqa: E402
 
 PERIOD_NS = 8.0
-FIRST_EDGE_NS = 2.0
+FIRST_EDGE_NS = 5.0          # a div that leads by almost half a period still starts after zero
 REF_EDGE_PS = 50.0
 DIV_EDGE_PS = 25.0          # the counter's output stage
 SOURCE_OHM = 100.0

@@ -160,3 +160,57 @@ def test_workers_honour_the_limit(monkeypatch):
     monkeypatch.setenv("PHEASANT_WORKERS", "none")
     with pytest.raises(ValueError):
         tdc.workers()
+
+
+# WHOLE BENCH ON AN IDEAL CONVERTER
+
+def ideal_bits(error_ps, weights, step_ps=4.0):
+    """Port bits (q8 first) of a converter whose steps equal its weights."""
+    residue = error_ps / (step_ps / 2)
+    bits = {}
+    for k in range(8, -1, -1):
+        bits[k] = int(residue > 0)
+        residue -= weights[k] if bits[k] else -weights[k]
+    return [bits[k] for k in range(8, -1, -1)]
+
+
+def fake_simulate(job):
+    name, errors_ps, width_ns, step_ps, vdd, includes, folder = job
+    weights = WEIGHTS
+    ref, div = tdc.edge_times(errors_ps)
+    time = np.arange(0.0, (ref[-1] + tdc.PERIOD_NS - 0.5) * 1e-9, 0.5e-12)
+    phase = (time * 1e9 - ref[0]) % tdc.PERIOD_NS
+    waves = {"time": time, "supply": np.full_like(time, 1e-3)}
+    waves["ref"] = np.where((time * 1e9 >= ref[0]) & (phase < tdc.PERIOD_NS / 2), vdd, 0.0)
+    waves["div"] = np.zeros_like(time)
+    for edge in div:
+        waves["div"][(time * 1e9 >= edge) & (time * 1e9 < edge + width_ns)] = vdd
+    for port in tdc.PORTS:
+        waves[port] = np.zeros_like(time)
+    planned = np.concatenate([np.full(tdc.WARM_UP, errors_ps[0]), errors_ps])
+    for start, error in zip(ref, planned):
+        inside = (time * 1e9 >= start + 1.0) & (time * 1e9 < start + tdc.PERIOD_NS + 1.0)
+        for port, bit in zip(tdc.PORTS, ideal_bits(error, weights) + [1]):
+            waves[port][inside] = vdd * bit
+    return ref, div, waves, 1.0
+
+
+def test_main_prints_every_figure_for_an_ideal_converter(tmp_path, monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{name}.spice"
+        path.write_text("* empty\n")
+        monkeypatch.setenv(name, str(path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(tdc, "run_jobs", lambda jobs: [fake_simulate(job) for job in jobs])
+    monkeypatch.setattr(tdc.tdc_code, "read_weights", lambda: WEIGHTS)
+    tdc.main()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["step_ps"]) == pytest.approx(4.0, rel=0.05)
+    assert float(figures["nonmonotonic"]) == 0
+    assert float(figures["widest_flat_ps"]) <= 4.0
+    assert float(figures["wrong_sign"]) == 0
+    full_ps = 2.0 * sum(WEIGHTS)         # half steps of 2 ps
+    assert float(figures["range_pos_ps"]) == pytest.approx(full_ps, abs=4.0)
+    assert float(figures["range_neg_ps"]) == pytest.approx(full_ps, abs=4.0)
+    assert float(figures["hold_margin_ns"]) > 0.2
