@@ -69,7 +69,11 @@ def deck(ref_ns, div_ns, div_width_ns, step_ps, vdd, includes, stdcells, wave_fi
 .include {stdcells}
 .include {spice.ROOT / 'spice' / 'tdc.sp'}
 
-Vdd vdd 0 {{vdd}}
+* supply through the package resistance and on-chip decoupling; an ideal source stalled
+* the time step at a falling edge of ref
+Vdd vddsrc 0 {{vdd}}
+Rsupply vddsrc vdd 0.2
+Cdecouple vdd 0 20p
 Vrefsrc refsrc 0 PWL({pulse_pwl(ref_ns, PERIOD_NS / 2, REF_EDGE_PS, vdd)})
 Rref refsrc ref {SOURCE_OHM:g}
 Vdivsrc divsrc 0 PWL({pulse_pwl(div_ns, div_width_ns, DIV_EDGE_PS, vdd)})
