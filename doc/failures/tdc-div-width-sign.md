@@ -14,4 +14,4 @@ With the wide div, div is still high when the sign compare re-arms, so the compa
 
 The new TDC takes div as the counter's half-clock pulse. Each compare is re-armed once a cycle by a pulse that follows the fall of its own ref-path input and needs both inputs low, so a decision made on an early div is held through the next ref edge. The outputs pass through latches that close on the falling edge of ref, so the logic captures a settled code while the compares re-arm. The tdc bench sweeps lags to within 0.1 ns of half a period with the div widths of N = 16 and N = 22 (row tdc_sign).
 
-A development run of the bench's sign sweep on the new TDC (schematic, typ, 2026-12-21, div 0.36 ns wide as at N = 22, 10 ps time step, lags in rising order from -3.9 to +3.9 ns, read 0.5 ns after the falling edge of ref with the done rule) gave the right sign in all 22 cases. Lags from -3.0 to -1.0 ns and from +1.0 to +3.9 ns read full scale (-202 and +202 half steps). Lags of -3.5, -3.8 and -3.9 ns read only -18 half steps, because the div of those cycles arrives while the later compares are still inside their re-arm pulse and some of them keep the decision of the cycle before. The sign stays right there, but the reading is not full scale, so the loop pulls in more slowly from near half a period.
+A development run of the bench's sign sweep on the new TDC (schematic, typ, 2026-12-21, div 0.36 ns wide as at N = 22, 10 ps time step, lags in rising order from -3.9 to +3.9 ns, read 0.5 ns after the falling edge of ref with the done rule) gave the right sign in all 22 cases. Lags from -3.0 to -1.0 ns and from +1.0 to +3.9 ns read full scale (-202 and +202 half steps). Lags of -3.5, -3.8 and -3.9 ns read only -18 half steps, because the div of those cycles arrives while the later compares are still inside their re-arm pulse and some of them keep the decision of the cycle before. The sign stays right there, but the reading is not full scale, so the loop pulls in more slowly from near half a period. The same sweep with div 0.50 ns wide (N = 16) also gave the right sign in all 22 cases, with -18 half steps at -3.8 and -3.9 ns and full scale at -3.5 ns. Both runs held every output for at least 3.50 ns after the capture edge.
