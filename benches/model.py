@@ -50,13 +50,9 @@ def child_cpu():
 # DCO CURVE
 
 def dco_point(includes, corner, band, code, folder):
-    before = child_cpu()
-    point = dco.run_point(includes, band, code, folder, corner)
-    edges = dco.settled_edges(point["wave"], point["start"])
-    # the last periods of the run, once the bias has nearly settled
-    period = float(np.mean(np.diff(edges[-5:])))
-    return {"band": band, "code": code, "hz": point["ghz"] * 1e9, "late_period": period,
-            "cpu": child_cpu() - before}
+    curve, details = dco.measure_curve(includes, folder, [(band, code)], corner, name=f"dco_{band}_{code}")
+    hz = curve[(band, code)] * 1e9
+    return {"band": band, "code": code, "hz": hz, "cpu": details["cpu_s"]}
 
 
 def guess_band(corner):
@@ -328,9 +324,8 @@ def main():
     band_ratio = (other["hz"] / mid["hz"]) ** (1 if neighbour > band else -1)
 
     # RING NOISE
-    # The kicks are placed on the period of the late cycles of the mid-code run, scaled
-    # to the working code.
-    period = mid["late_period"] * mid["hz"] / np.interp(code, codes, hz)
+    # The kicks are placed on the period of the DCO runs at the working code.
+    period = 1 / np.interp(code, codes, hz)
     kicks = kick_run(includes, corner, band, code, period, folder / "kick")
     cpu += kicks["cpu"]
     # The kick run's frequency is not mixed into the DCO curve: it runs at a finer step
