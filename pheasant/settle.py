@@ -52,6 +52,7 @@ def divider_deck(includes, frequency_ghz, ratio_select, nodes):
         includes,
         f".include {spice.ROOT / 'spice/divider.sp'}",
         f".include {spice.ROOT / 'spice/tdc.sp'}",
+        f".include {spice.stdcell_netlist()}",
         "vvcc vcc 0 {vcc}",
         "vvdd vdd 0 {vdd}",
         "xbias " + " ".join(BIAS_OUTPUTS) + " vcc 0 bias",
