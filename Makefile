@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists logic-lib loop dco div2 tdc model test unit signoff logic layout datasheet clean
+.PHONY: all setup netlists logic-lib loop dco div2 divider tdc settle cycles model test unit signoff logic layout datasheet clean
 
 all: netlists logic-lib
 
@@ -38,14 +38,8 @@ logic-lib:
 loop: setup all
 	signoff sim signoff/pll.toml loop --corner $(CORNER) --out $(BUILD)/signoff/loop_$(CORNER)
 
-dco: all
-	signoff sim signoff/pll.toml dco --corner $(CORNER) --out $(BUILD)/signoff/dco_$(CORNER)
-
-div2: all
-	signoff sim signoff/pll.toml div2 --corner $(CORNER) --out $(BUILD)/signoff/div2_$(CORNER)
-
-tdc: all
-	signoff sim signoff/pll.toml tdc --corner $(CORNER) --out $(BUILD)/signoff/tdc_$(CORNER)
+dco div2 divider tdc settle cycles: all
+	signoff sim signoff/pll.toml $@ --corner $(CORNER) --out $(BUILD)/signoff/$@_$(CORNER)
 
 # The model's figures at CORNER, and the output phase noise by source.
 model: all
