@@ -18,6 +18,7 @@ KICK_SPACING = 3            # cycles from one kick to the next
 KICK_SETTLE = 1.5           # cycles after a kick before its crossings are used
 KICK_WIDTH = 0.02           # of a period, triangular
 FREE_CYCLES = 9             # before the first kick, for the bias to settle
+START_CYCLES = 4            # the ring's start-up after the DCO deck's settling time
 FIT_LEAD = 3                # cycles before the first kick that the fit uses
 DRIFT_ORDER = 3             # polynomial in time for the ring's slow settling
 STEPS_PER_CYCLE = 100         # half a jitter run's 200, for CPU; the fit's residual is printed
@@ -62,8 +63,14 @@ def kick_pwl(times, charge, width):
 # RING DECKS
 
 def dco_circuit(includes, band, code, corner):
-    """The DCO bench's circuit (supplies, lines, bias, ring and loads) without its analysis."""
-    text = dco.deck(includes, band, code, corner)
+    """The DCO bench's circuit (supplies, lines, bias, ring and loads) held at one band and
+    code, without its analysis."""
+    missing = dco.cells_missing(includes)
+    if missing:
+        raise spice.SimulationError("the ring runs need the DCO's real loads and bias; the included "
+                                    "netlists lack " + ", ".join(missing))
+    segments, step = dco.schedule([(band, code)], corner)
+    text = dco.deck(includes, segments, step)
     circuit, found, _ = text.partition("\n.options method=trap")
     if not found:
         raise spice.SimulationError("the DCO deck has no analysis section to replace")
@@ -95,7 +102,7 @@ def ring_deck(includes, band, code, corner, period, probe, kicks=None, width=Non
 
 def free_stop(period):
     """End of the free run: the kick run's start-up and free cycles, and a few more."""
-    return dco.START_NS * 1e-9 + (dco.START_CYCLES + FREE_CYCLES + 2) * period
+    return dco.START_NS * 1e-9 + (START_CYCLES + FREE_CYCLES + 2) * period
 
 
 def place_kicks(wave, period_estimate):
@@ -223,39 +230,80 @@ def isf_figures(phase, gamma):
 # in the DCO. The input-referred noise of a differential current into (p0, p4) is then
 # the equivalent noise current of that node at this point of the cycle.
 
-def bias_deck(includes, band, code, voltages, probe, nodeset=None, dump=None):
-    vdd_lines = []
-    for k, bit in enumerate(dco.band_lines(band)):
-        vdd_lines.append(f"vb{k} b{k} 0 {'{vdd}' if bit else '0'}")
+# The phase buffers on (p0, p4) are their input pairs, collector resistors and tail
+# mirror: their noise reaches the node only through base currents, and the CMOS stages
+# and lanes beyond them made each frequency point several times slower.
+PHASE_INPUT = """
+* Input pair of a phase buffer with its collector resistors and tail mirror
+.subckt phase_input in_p in_n ib vcc vss
+xqp3 col_p in_p tail vss npn13G2 Nx=1
+xqp2 col_p in_p tail vss npn13G2 Nx=1
+xqp1 col_p in_p tail vss npn13G2 Nx=1
+xqp0 col_p in_p tail vss npn13G2 Nx=1
+xqn3 col_n in_n tail vss npn13G2 Nx=1
+xqn2 col_n in_n tail vss npn13G2 Nx=1
+xqn1 col_n in_n tail vss npn13G2 Nx=1
+xqn0 col_n in_n tail vss npn13G2 Nx=1
+xrp vcc col_p vss rppd w=2e-6 l=13.8e-6 m=1 b=0
+xrn vcc col_n vss rppd w=2e-6 l=13.8e-6 m=1 b=0
+xmb ib ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+xmt tail ib vss vss sg13_lv_nmos w=5u l=0.5u ng=2 m=1
+xcwcp col_p vss cparasitic C=3f
+xcwcn col_n vss cparasitic C=3f
+xcwt tail vss cparasitic C=3f
+.ends phase_input
+"""
+
+# Bias outputs whose consumers are not in the noise deck end in a diode-connected NMOS
+# of that consumer's input size, so that each output sits at its own voltage.
+BIAS_SINKS = {
+    "ib3": "w=16u l=0.5u ng=2",             # ring stage 3
+    "ib5": "w=8u l=0.5u ng=1",              # divider buffers 1 to 3
+    "ib6": "w=8u l=0.5u ng=1",
+    "ib7": "w=8u l=0.5u ng=1",
+    "ib_div2": "w=4u l=0.13u ng=1",
+    "ib_c2c": "w=1u l=0.26u ng=1",
+    **{f"ib_phase{k}": "w=2u l=0.5u ng=1" for k in (1, 2, 3, 5, 6, 7)},
+}
+
+
+def control_sources(band, code):
+    """Held band lines, DAC lines and their complements."""
+    lines = [f"vb{k} b{k} 0 {'{vdd}' if bit else '0'}" for k, bit in enumerate(dco.band_lines(band))]
     for k, bit in enumerate(dco.code_bits(code)):
-        vdd_lines.append(f"vd{k} d{k} 0 {'{vdd}' if bit else '0'}")
+        lines.append(f"vd{k} d{k} 0 {'{vdd}' if bit else '0'}")
+        lines.append(f"vdn{k} dn{k} 0 {'0' if bit else '{vdd}'}")
+    return lines
+
+
+def bias_deck(includes, band, code, voltages, probe, nodeset=None, dump=None):
     held = [f"v{node} f{node} 0 {voltages[node]:.6f}" for node in ("p1", "p2", "p3", "p5", "p6", "p7")]
-    bands = " ".join(f"b{k}" for k in range(14, -1, -1))
-    codes = " ".join(f"d{k}" for k in range(7, -1, -1))
-    # The phase buffers are their input pairs here: their noise reaches the node only
-    # through base currents, and the buffers and lanes beyond them made each frequency
-    # point several times slower.
-    lines = ["* ring stage noise at a frozen point of the cycle", includes, dco.PHASE_INPUT]
-    lines.append(dco.IB_SINK)
+    controls = (" ".join(f"b{k}" for k in range(14, -1, -1)) + " "
+                + " ".join(f"d{k}" for k in range(7, -1, -1)) + " "
+                + " ".join(f"dn{k}" for k in range(7, -1, -1)))
+    phases = " ".join(f"ib_phase{k}" for k in range(8))
+    lines = ["* ring stage noise at a frozen point of the cycle", includes, PHASE_INPUT]
     lines += ["* SUPPLIES", "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vvcc_load vcc_load 0 {vcc}",
-              "vvdd_load vdd_load 0 {vdd}", "* LINES"] + vdd_lines
+              "* LINES"] + control_sources(band, code)
     lines += ["* HELD NODES"] + held
-    lines += dco._bias(True, False)
-    lines += [f"xsink{k} ib{k} 0 ib_sink" for k in (3, 5, 6, 7)]
+    lines += ["* BIAS",
+              "xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib_div2 ib_c2c " + phases + " vcc_load 0 bias"]
+    lines += [f"xsink_{node} {node} {node} 0 0 sg13_lv_nmos {size} m=1" for node, size in BIAS_SINKS.items()]
     lines += ["* STAGE 0 AND THE STAGES IT LOADS",
-              f"xstage0 fp7 fp3 fp6 fp2 p0 p4 {bands} {codes} ib0 vcc vdd 0 ring_stage",
-              f"xstage1 p0 p4 fp7 fp3 o1p o1n {bands} {codes} ib1 vcc vdd 0 ring_stage",
-              f"xstage2 fp1 fp5 p0 p4 o2p o2n {bands} {codes} ib2 vcc vdd 0 ring_stage",
+              f"xstage0 fp7 fp3 fp6 fp2 p0 p4 {controls} ib0 vcc vdd 0 ring_stage",
+              f"xstage1 p0 p4 fp7 fp3 o1p o1n {controls} ib1 vcc vdd 0 ring_stage",
+              f"xstage2 fp1 fp5 p0 p4 o2p o2n {controls} ib2 vcc vdd 0 ring_stage",
               "xbuf0 p0 p4 div_p div_n ib4 vcc 0 divbuf",
-              "xcdivp div_p 0 cap_cmim w=4.4e-6 l=4.4e-6 m=1",
-              "xcdivn div_n 0 cap_cmim w=4.4e-6 l=4.4e-6 m=1",
+              "xcdivp div_p 0 cap_cmim w=4.4e-6 l=4.4e-6",
+              "xcdivn div_n 0 cap_cmim w=4.4e-6 l=4.4e-6",
               "xcs0 p0 vcc cap_cmim w=3.6e-6 l=3.6e-6",
               "xcs4 p4 0 cap_cmim w=3.6e-6 l=3.6e-6",
               "* stages 1 and 2 drive their own start-up capacitors only",
               "xco1p o1p 0 cap_cmim w=3.6e-6 l=3.6e-6", "xco1n o1n 0 cap_cmim w=3.6e-6 l=3.6e-6",
-              "xco2p o2p 0 cap_cmim w=3.6e-6 l=3.6e-6", "xco2n o2n 0 cap_cmim w=3.6e-6 l=3.6e-6"]
+              "xco2p o2p 0 cap_cmim w=3.6e-6 l=3.6e-6", "xco2n o2n 0 cap_cmim w=3.6e-6 l=3.6e-6",
+              "* PHASE BUFFER INPUTS"]
     for k in (0, 4):
-        lines.append(f"xphase{k} p{k} p{(k + 4) % 8} vcc_load 0 phase_input")
+        lines.append(f"xphase{k} p{k} p{(k + 4) % 8} ib_phase{k} vcc_load 0 phase_input")
     if nodeset:
         # The operating point of an earlier bias point as the first guess: without it the
         # bias cell's start-up makes gmin and source stepping fail at most points.
