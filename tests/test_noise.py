@@ -3,7 +3,7 @@ import shutil
 import numpy as np
 import pytest
 
-from pheasant import measure, noise, spice
+from pheasant import dco, measure, noise, spice
 
 # LC TANK CASE
 # A van der Pol oscillator: a 1 GHz tank with a cubic negative conductance. It is nearly
@@ -261,3 +261,96 @@ def test_bands_refuse_a_short_noise_run():
     with pytest.raises(ValueError):
         noise.ring_phase_noise_bands(np.array([1e6]), np.arange(20) / 20, np.ones(20), np.arange(12) / 12,
                                      spectra, 400e-12)
+
+
+# RING AND NOISE DECKS
+
+def cell_includes(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {name} a vss\n.ends\n"
+                               for name in ("bias", "ring_stage", "divbuf", "phase_buffer", "lane_load")))
+    return f".include {netlist}"
+
+
+def deck_lines(text, prefix):
+    return [line for line in text.splitlines() if line.startswith(prefix)]
+
+
+def test_dco_circuit_holds_one_band_and_code_with_real_loads(tmp_path):
+    circuit = noise.dco_circuit(cell_includes(tmp_path), 4, 0b10100101, "typ")
+    assert ".tran" not in circuit and ".control" not in circuit
+    assert len(deck_lines(circuit, "xphase")) == 8 and len(deck_lines(circuit, "xlane")) == 8
+    assert len(deck_lines(circuit, "xbias ")) == 1
+    levels = {line.split()[0][1:]: line.split("pwl(")[1] for line in deck_lines(circuit, "v")
+              if "_source 0 pwl(" in line and line.split()[0][1] in "bd"}
+    assert [levels[f"b{k}"] == "0 {vdd})" for k in range(15)] == [k < 11 for k in range(15)]
+    assert [levels[f"d{k}"] == "0 {vdd})" for k in range(8)] == [bool(0b10100101 >> k & 1) for k in range(8)]
+
+
+def test_dco_circuit_refuses_missing_cells_and_bad_points(tmp_path):
+    netlist = tmp_path / "bias.spice"
+    netlist.write_text(".subckt bias a vss\n.ends\n")
+    with pytest.raises(spice.SimulationError):
+        noise.dco_circuit(f".include {netlist}", 4, 128, "typ")
+    with pytest.raises(ValueError):
+        noise.dco_circuit(cell_includes(tmp_path), 16, 128, "typ")
+    with pytest.raises(ValueError):
+        noise.dco_circuit(cell_includes(tmp_path), 4, 256, "typ")
+
+
+def test_ring_deck_kicks_only_when_asked(tmp_path):
+    includes = cell_includes(tmp_path)
+    period = 400e-12
+    free = noise.ring_deck(includes, 4, 128, "typ", period, "free.txt", stop=noise.free_stop(period))
+    assert "ikick" not in free
+    assert f".tran {period / noise.STEPS_PER_CYCLE:.4g} {noise.free_stop(period):.4g}" in free
+    kicks = noise.kick_times(10e-9, period)
+    kicked = noise.ring_deck(includes, 4, 128, "typ", period, "kick.txt", kicks, 8e-12, 40e-9)
+    assert len(deck_lines(kicked, "ikick p4 p0 pwl(")) == 1
+    assert kicked.count(".tran") == 1
+
+
+def test_free_run_outlasts_the_dco_settling():
+    period = 400e-12
+    stop = noise.free_stop(period)
+    assert stop == pytest.approx(dco.START_NS * 1e-9 + (noise.START_CYCLES + noise.FREE_CYCLES + 2) * period)
+    assert noise.free_stop(2 * period) > stop
+
+
+def test_complement_lines_are_the_inverse_of_the_dac_lines():
+    for code in (0, 1, 128, 255):
+        levels = {line.split()[0][1:]: line.split()[3] for line in noise.control_sources(7, code)}
+        for k in range(8):
+            high = bool(code >> k & 1)
+            assert levels[f"d{k}"] == ("{vdd}" if high else "0")
+            assert levels[f"dn{k}"] == ("0" if high else "{vdd}")
+    with pytest.raises(ValueError):
+        noise.control_sources(7, -1)
+
+
+def test_bias_deck_ring_stages_take_every_control_port():
+    voltages = {f"p{k}": 0.1 * k for k in range(8)}
+    deck = noise.bias_deck("* cells", 3, 200, voltages, "noise.txt")
+    stages = [line.split() for line in deck_lines(deck, "xstage")]
+    assert len(stages) == 3
+    controls = ([f"b{k}" for k in range(14, -1, -1)] + [f"d{k}" for k in range(7, -1, -1)]
+                + [f"dn{k}" for k in range(7, -1, -1)])
+    for words in stages:
+        assert words[-1] == "ring_stage"
+        assert words[7:7 + len(controls)] == controls
+        assert len(words) == 1 + 6 + len(controls) + 4 + 1
+    assert "vp3 fp3 0 0.300000" in deck
+
+
+def test_bias_deck_ends_every_bias_output_once():
+    deck = noise.bias_deck("* cells", 3, 128, {f"p{k}": 1.0 for k in range(8)}, "noise.txt")
+    outputs = deck_lines(deck, "xbias ")[0].split()[1:-3]
+    assert len(outputs) == 18
+    loads = [line.split() for line in deck.splitlines()
+             if line.startswith(("xstage", "xbuf", "xphase", "xsink"))]
+    for output in outputs:
+        users = [words for words in loads if output in words[1:]]
+        assert len(users) == 1, output
+    sinks = deck_lines(deck, "xsink")
+    assert all("sg13_lv_nmos" in line for line in sinks)
+    assert "phase_buffer" not in deck and ".subckt phase_input" in deck
