@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a failing case worked through the plan, the fix that the plan carries, and the test or run in this project that covers it. R1 to R13 come from the first review. S1 to S5 come from a second reading of the plan, in which nothing was simulated.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a failing case worked through the plan, the fix that the plan carries, and the test or run in this project that covers it. R1 to R13 come from the first review. S1 to S5 come from a second reading of the plan, in which nothing was simulated. L1 to L14 and V1 to V10, at the end, come from a reading of the first transistor loop and of the plan revised after it.
 
 "Not run yet" means that the part exists or is planned but no test or bench covers the case in this release. Each such case stands in ``signoff/pending`` with its reason.
 
@@ -20,8 +20,8 @@ First review
    * - R1
      - A gain trim that freezes only the integrator settles at step/Kp whatever the oscillator gain, so 0.6x and 2x gains read alike and the filter is scaled 30x wrong.
      - serious
-     - Hold the whole filter output during the ramps, DAC at the held code plus or minus 4 codes for 8 cycles, least-squares slope.
-     - Not built yet. The trim and its logic bench cases (oscillator gain 0.5x to 2x, TDC step 2 to 6 ps) are pending.
+     - Hold the whole filter output during the ramps, DAC at the held code plus or minus 2 codes for 8 cycles, least-squares slope.
+     - Built in the RTL. The ``logic`` bench's trim grid (oscillator gain 0.5x to 2x, TDC step 2 to 6 ps) trims within 6% in eight of nine cases; the case of 2x gain and a 2 ps step does not acquire with the binary TDC's weights and is listed (pll:spec:logic_bench).
    * - R2
      - Four binary-weighted band caps give steps from 4.9% to 15.4%, leaving holes between the top bands.
      - serious
@@ -30,8 +30,8 @@ First review
    * - R3
      - A four-step binary band search ends on the bracketing band, up to a whole band step from the target, beyond the fine range.
      - serious
-     - Count the neighbouring band and keep the nearer, retry one band before cal_fail.
-     - Not built yet. The searches come with the sequencer and are pending.
+     - Binary band decisions as exact signs over 64 cycles, the chosen band's end codes over 128 cycles, one retry to the next band before cal_fail.
+     - Built in the RTL. ``logic`` bench cold starts at every ratio on seven block sets with no false retry or cal_fail, and the ``model`` bench's cold start at every ratio and corner (lock in 8.3 to 9.9 us, signoff sim 2026-12-21).
    * - R4
      - Half a reference cycle is too little for the filter's multiply, add and clamp at the slow corner.
      - serious
@@ -56,7 +56,7 @@ First review
      - Warming by 13 K or a ratio write runs the DAC to a rail and nothing re-acquires.
      - serious
      - Loss of lock and a ratio write restart the sequence from the band search.
-     - Not built yet (sequencer), pending.
+     - Built in the RTL. ``logic`` bench cases drift_rails_dac, frequency_jump and ratio_write lose lock and relock.
    * - R9
      - End bands had no margin at the slow and fast corners.
      - serious
@@ -75,8 +75,8 @@ First review
    * - R12
      - Restarting the counter alone leaves the first divider edge anywhere in a div2 period.
      - minor
-     - div2 and the counter restart together from the logic's div_rst.
-     - Built and run in the ``loop`` bench. The model's lock time is pending.
+     - div2 and the counter restart together from the logic's div_rst, and the reset clears the prescaler.
+     - ``divider`` bench: first edges after a release agree within 2 ps across ratios at every corner. The ``model`` bench's lock time includes the 128-cycle acquisition.
    * - R13
      - The plan gave the rsil spread as 11% where the kit's corners give 14%.
      - minor
@@ -104,19 +104,154 @@ Second review
      - A count error can keep a band whose top lies just under the target; the DAC search then cannot tell that it points past code 255, the loop rails and slips, and with no acquisition timeout neither lock nor cal_fail is asserted.
      - serious
      - Restart the divider at each count window, test code 0 or 255 before accepting a result, and send an acquisition timeout to the retry or cal_fail.
-     - Not built yet (searches and sequencer), pending.
+     - Built in the RTL. The ``logic`` bench's boundary_count cases (a count one off either way at a band boundary) lock with no cal_fail; the timeout is built but no case forces it.
    * - S3
      - Eight cycles of deterministic jitter see at most 17 ps of a 24 ps limit cycle with a 32-cycle period, so the row passes wherever the window falls.
      - serious
      - Measure the peak-to-peak edge error over at least 64 settled cycles of the settle bench at each corner and add the jitter within a reference cycle from the cycles bench.
-     - Not built yet (settle and cycles benches), pending.
+     - The settle bench takes 80 settled cycles (18.1 ps at typ, signoff sim 2026-12-21) but is not in the configuration for its CPU time, and the cycles bench has not run. Pending.
    * - S4
      - The gain trim fits phase points mostly outside the vernier range, where whole-buffer stages set the slope, while the locked loop sees the vernier step; a 25% gain error moves the bandwidth over 6 MHz.
      - serious
      - Centre each ramp on zero phase, fit only points inside the vernier range, and run the trim in the model on the measured TDC transfer.
-     - Not built yet (trim and model), pending.
+     - Built in the RTL. The ``logic`` bench's trim_vernier_only case (coarse range half as steep) trims within 1%, and the ``model`` bench runs the RTL's trim on each corner's measured blocks.
    * - S5
      - With ideal supplies and the logic in d_cosim drawing nothing, supply coupling from the logic is zero by construction, and the spur row cannot see a dip of up to 130 mV.
      - serious
      - The top-level benches state a package of 0.2 ohm and 1 nH in series with each supply and draw the logic's 13 pC from VDD after every reference edge.
      - Built into the ``loop`` bench. The case held: with 100 pF on VDD the supply rang at 500 MHz by 0.26 V peak to peak and the ring's period moved by 15% (``doc/failures/loop-supply-ringing.md``). VDD now has about 0.9 nF with a damped part, and the same development run shows 22 mV and 1%. The spur and jitter rows of the cycles bench are pending.
+
+Review of the first loop and of the revised plan
+------------------------------------------------
+
+L1 to L14 come from a reading of the first transistor loop, V1 to V10 from a reading of the plan revised after it. Nothing was simulated for either reading, so each case is marked with the run that showed it, where one did.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - test or run
+   * - L1
+     - div stays high about 4 ns and the sign compare re-arms after ref falls, so lags of several hundred picoseconds to 4 ns read zero error or the wrong sign.
+     - serious
+     - div is now a pulse one low phase of the counter clock wide (0.47 ns at N = 16, 0.33 ns at N = 22 at typ), gated by the clock. The nine-compare TDC with once-a-cycle re-arm and a done bit is drawn but not in the loop (doc/failures/tdc-nine-compare.md).
+     - Shown on the binary TDC at typ in a development run: +3.5 ns read full scale negative with the 4 ns div, -3.0 ns read full scale positive with a 0.5 ns div (doc/failures/tdc-div-width-sign.md). The ``divider`` bench checks the pulse width at every ratio and corner (row divider_pulse, pending at fast and 4 GHz). The sign sweep to plus and minus 4 ns at every corner is not in CI; the binary TDC in the loop keeps the -3.0 ns case, listed as tdc_sign_sweep.
+   * - L2
+     - The binary TDC jumps 8 codes at zero, has flats of 5 to 10 ps and reverses 2, 3 and 7 times.
+     - serious
+     - Sub-binary steps with fixed weights, restoring buffers and unit-inverter pipes in the nine-compare TDC.
+     - Not fixed. The nine-compare TDC is not monotonic near zero at typ (development runs, doc/failures/tdc-near-tie-release.md). The loop keeps the binary TDC; tdc_monotonic stays pending and the flat and bisection rows are not built.
+   * - L3
+     - Seven of eleven leaf cells had no estimated wire capacitance.
+     - serious
+     - Kit cparasitic on the internal nets of ring_stage, divbuf, refbuf, bias, phase_buffer, div2, cml2cmos, counter and div_tspc_clear, symmetric on matched nets. The binary TDC has none yet.
+     - ``dco`` and ``divider`` benches at every corner in CI. The binary TDC's wire estimates are listed (tdc_wire_estimates); the periphery bench was not rerun.
+   * - L4
+     - No mismatch run of the TDC.
+     - serious
+     - A 30-sample run with the widest flat and reversals as rows.
+     - Not built into CI: a sample of the nine-compare TDC's fine sweep costs about two CPU hours (doc/failures/tdc-bench-cost.md). Listed (tdc_mismatch).
+   * - L5
+     - 3.11 / 2.74 / 4.03 MHz a code, twice the budget.
+     - serious
+     - Band units grown for 9% steps and a smaller DAC on complementary lines: 0.078% (1.91 MHz) a code at typ, band steps 7.8 to 9.2%, least fine range at least 1.45 times the largest band step at typ, slow and fast.
+     - ``dco`` bench at every corner in CI, own rows dco_fine_ratio and dco_gain. The spur and tone rows of the cycles and settle benches are pending.
+   * - L6
+     - steer_ref is VDD/2 from undecoupled rhigh, so VDD ripple reaches the tuning and the fine range falls a third when cold.
+     - serious
+     - Complementary DAC lines replace steer_ref.
+     - dco bench at slow, -40 C, VCC 1.425 V outside CI (doc/dco_crossings.md): fine ratio 1.26 against 1.35, listed (dco_crossing_slow_cold).
+   * - L7
+     - Ground had no package path, so the damper was sized for 1 nH, not 2 nH.
+     - serious
+     - VSS reaches the board through 0.2 ohm and 1 nH like VDD and VCC, and the decoupling is damped for the 2 nH loop.
+     - Held-open runs of the ``loop`` bench record the ripple and the period modulation (doc/supply_ripple.md); the loop bench prints them in CI.
+   * - L8
+     - The counter ran only at M = 10; a slow M = 11 operating point failed; nodes reached 1.66 V on sg13_lv devices.
+     - serious
+     - ``divider`` bench at every ratio, 2.0 and 2.75 GHz, and 4 GHz at fast, with the TDC as load; keepers on the counter; the reset clears the prescaler.
+     - Counts met at every corner (divider_count). The largest device voltage is still 1.66 V at fast after three attempts (divider_lv_voltage, pending).
+   * - L9
+     - The untrimmed high gear peaks about 15 dB at fast.
+     - serious
+     - High gear pre-scaled from the local gain of the calibration counts.
+     - ``logic`` bench (high_gear check, 1.4 to 2.3 dB on every block set) and the ``model`` bench (row high_gear_peaking).
+   * - L10
+     - The lock window of 5 half steps never let lock assert.
+     - serious
+     - Plus or minus 10 ps converted with the trimmed step.
+     - ``logic`` bench (lock_window check at every ratio and corner). The settle bench observes lock on transistors (settle_lock).
+   * - L11
+     - The frequency rows compare div with ref only.
+     - minor
+     - phase0 or the oscillator's cycles are counted against N in the loop and settle benches.
+     - Rows lock_ratio_typ and settle_count.
+   * - L12
+     - The capture on the falling edge of ref races the TDC's re-arm.
+     - minor
+     - The nine-compare TDC latches its outputs on the falling edge of ref (3.5 ns of hold at typ in a development run).
+     - Not covered in CI: the binary TDC in the loop has no output latch, and the flow's insertion delay is not known yet. Listed (tdc_hold).
+   * - L13
+     - The dco code fell back to ideal sources; the loop bench ignored the worker limit; labels and notes disagreed with the netlists.
+     - minor
+     - A missing cell fails; the loop bench honours PHEASANT_WORKERS; labels corrected from operating points; repeated labels removed; the stale .nodeset note corrected; the lane_load_wire tool row restated.
+     - Unit test of the missing-cell case (tests/test_dco.py).
+   * - L14
+     - The loop bench stopped while the edge error still trended by -0.74 ps a cycle.
+     - minor
+     - The bench prints the trend over the last 16 cycles and the one before.
+     - ``loop`` bench at typ.
+   * - V1
+     - A hand-over corrected by a counted band step is tens of codes off.
+     - serious
+     - Bounded re-acquisition with the lock flag held, refined corrections.
+     - Not built yet (temperature_tracking).
+   * - V2
+     - The DAC's gain varies 0.5 to 1.4 along its curve, so the bandwidth leaves 3 to 6 MHz while tracking.
+     - serious
+     - Background sign-LMS gain normalisation.
+     - Not built yet (temperature_tracking).
+   * - V3
+     - A fine-range floor of 10.5% at a 10% step gives 4.8% overlap at slow.
+     - serious
+     - Band step near 9% and fine range at least 1.35 times the largest step.
+     - ``dco`` bench, rows band_overlap and dco_fine_ratio.
+   * - V4
+     - An unresolved late compare flips the sign of a large error.
+     - serious
+     - Done bit and the rule of full scale with the sign compare's sign; one more DTC stage.
+     - Built in the RTL and covered by the logic bench's unresolved_late case and the fault fault_logic. The binary TDC in the loop has no done output (doc/failures/tdc-nine-compare.md).
+   * - V5
+     - A 4 CPU-hour CI with a 40-minute loop takes about 140 minutes on 2 cores.
+     - serious
+     - Every bench prints cpu_s and .ci/run prints them and the total; the dco bench steps bands and codes in a few transients.
+     - .ci/run output.
+   * - V6
+     - A 32-cycle count resolves only 3.1%.
+     - serious
+     - Binary band decisions over 64 cycles, end codes over 128.
+     - ``logic`` bench (no_false_retry, boundary_count cases).
+   * - V7
+     - The first hand-over's correction can be 3% off.
+     - serious
+     - Band step from the 128-cycle end-code counts, refined by each hand-over.
+     - Not built yet (temperature_tracking).
+   * - V8
+     - A high-gear pre-scale from counts far apart is off by 0.67 to 1.49.
+     - serious
+     - Local gain from the two end codes and the interpolated code.
+     - ``logic`` bench high_gear check; ``model`` bench row high_gear_peaking.
+   * - V9
+     - A hand-over with the wrong gain scale limit-cycles without loss of lock.
+     - serious
+     - Stored scale for the landing end; loss of lock on a limit cycle beyond the window for 64 cycles.
+     - Loss of lock on a limit cycle is built; the rest is not built yet (temperature_tracking).
+   * - V10
+     - A fine range of 1.12 band steps leaves 27 codes of overlap.
+     - serious
+     - At least 1.35 times the largest band step; 0.08% a code at typ.
+     - ``dco`` bench rows dco_fine_ratio and dco_gain.
