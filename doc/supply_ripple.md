@@ -24,4 +24,17 @@ The loop bench's held-open run measures the supplies over one whole reference cy
 | VCC - VSS | 9.1 mV |
 | ring period (phase0) | 398.3 to 401.9 ps (0.9%) |
 
-The ring's period moves with the supplies by 3.6 ps within a reference cycle, about 1% against the 15% that undamped decoupling gave (doc/failures/loop-supply-ringing.md). The bench prints these figures on every run as `open_*_ripple_mv`, `open_period_min_ps` and `open_period_max_ps`.
+The held-open run of the loop bench with the DCO, divider and logic of 2026-12-21 and the binary TDC (signoff sim, typ, schematic, 2026-12-21, band 8, codes 146 and 152) read the cycle after the dividers' release:
+
+| quantity | peak to peak |
+|---|---|
+| VDD at the die, to the board | 86.8 mV |
+| VCC at the die, to the board | 86.1 mV |
+| VSS bounce, to the board | 86.0 mV |
+| VDD - VSS | 19.5 mV |
+| VCC - VSS | 7.8 mV |
+| ring period (phase0) | 397.3 to 402.2 ps (1.2%) |
+
+The die's rails move together by about 87 mV against the board in that cycle, while the supplies across the die stay near 20 and 8 mV. The reference source sits on the board and refbuf on the die ground, so a bounce of that size at a reference edge shifts the edge that refbuf passes on. The run reads only the cycle of the release, so we do not know yet whether the bounce belongs to the release of the dividers or to every cycle.
+
+The ring's period moves with the supplies by about 1% within a reference cycle, against the 15% that undamped decoupling gave (doc/failures/loop-supply-ringing.md). The bench prints these figures on every run as `open_*_ripple_mv`, `open_period_min_ps` and `open_period_max_ps`.
