@@ -49,7 +49,7 @@ xphase7 p7 p3 phase7 ib_phase7 vcc vdd vss phase_buffer
 
 * VDD: 500 pF direct (100 pF of MIM plates and 400 pF of thin-oxide NMOS gate) and
 * 800 pF through 1.05 ohm. 1.3 nF with 2 nH rings near 100 MHz, and the damped bank
-* brings the ripple of an RLC model of the package down from 31 to 20 mV peak to peak
+* brings the ripple of an RLC model of the package down from 31 to 21 mV peak to peak
 * (doc/failures/loop-supply-ringing.md). Each NMOS is 200 fingers of 10 by 2 um (about
 * 50 pF, 4000 um2); 2 um keeps the channel's own resistance small at 500 MHz.
 xcdd0 vdd vss cap_cmim w=70u l=70u
