@@ -385,3 +385,27 @@ spiceprefix=X}
 C {lab_pin.sym} 1300 1600 0 0 {name=l1010 lab=rst_i}
 C {lab_pin.sym} 1300 1660 0 0 {name=l1011 lab=vss}
 T {wire to both reset gates} 1240 1680 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 1900 0 0 {name=MDM
+l=0.45u
+w=12u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 280 1870 0 0 {name=l1012 lab=m_n}
+C {lab_pin.sym} 240 1900 0 0 {name=l1013 lab=vss}
+C {lab_pin.sym} 280 1930 0 0 {name=l1014 lab=vss}
+C {lab_pin.sym} 280 1900 0 0 {name=l1015 lab=vss}
+T {off dummy of MRM: one-sided drain load gave a runt first period at slow, 2.75 GHz} 200 1950 0 0 0.15 0.15 {layer=13}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1900 0 0 {name=MDS
+l=0.45u
+w=12u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 540 1870 0 0 {name=l1016 lab=out_n}
+C {lab_pin.sym} 500 1900 0 0 {name=l1017 lab=vss}
+C {lab_pin.sym} 540 1930 0 0 {name=l1018 lab=vss}
+C {lab_pin.sym} 540 1900 0 0 {name=l1019 lab=vss}
+T {off dummy of MRS, same drain load on both outputs} 460 1950 0 0 0.15 0.15 {layer=13}
