@@ -110,7 +110,9 @@ module pll_logic (
         S_TRIM_CALC  = 5'd13,
         S_TRACK      = 5'd14,
         S_LOCKED     = 5'd15,
-        S_FAIL       = 5'd16
+        S_FAIL       = 5'd16,
+        S_CURVE      = 5'd17,
+        S_CURVE_DIV  = 5'd18
     } state_t;
 
     // ERROR FROM THE DECISIONS
@@ -417,6 +419,37 @@ module pll_logic (
     assign local_gain_denominator = 24'(16'(code_mid) * 16'(8'd255 - code_mid)) * 24'd255;
     assign local_gain_valid = local_gain_numerator >= 34'sd256 && local_gain_numerator < (34'sd1 <<< 24);
 
+    // CURVE CORRECTION
+    // The secant cuts a bent curve short, by up to a dozen codes where the DAC's gain
+    // changes along the band. A Newton step on the same parabola moves the code onto it:
+    //   code += -2 D (P(t) - W + 1/2) / (2 D P'(t)), D = m (255 - m) 255,
+    //   2 D (P(t) - W + 1/2) = D (2 c0 - 2 W + 1) + 2 t (255 A + (B - A)(t - m))
+    // and 2 D P'(t) is twice the local gain numerator above. Both are scaled by 2^-9 to
+    // suit the shared divider.
+    logic signed [11:0] curve_offset;
+    logic signed [28:0] curve_slope;
+    logic signed [39:0] curve_residual;
+    logic [39:0]        curve_residual_size;
+    logic [7:0]         curve_code, curve_low, curve_high;
+
+    assign curve_offset        = $signed({1'b0, count_low, 1'b0}) - 12'(2 * END_WINDOW - 1);
+    assign curve_slope         = 29'(rise_low) * 29'sd255
+                               + 29'(21'(rise_high) - 21'(rise_low)) * 29'($signed({2'b00, code_target}) - $signed({2'b00, code_mid}));
+    assign curve_residual      = 40'($signed({1'b0, local_gain_denominator})) * 40'(curve_offset)
+                               + 40'(curve_slope) * 40'($signed({2'b00, code_target, 1'b0}));
+    assign curve_residual_size = curve_residual < 0 ? 40'(-curve_residual) : 40'(curve_residual);
+
+    // The corrected code stays between the ends of the secant.
+    assign curve_low  = secant_code_a;
+    assign curve_high = target_below_mid ? code_mid : 8'd255;
+    always_comb begin
+        logic signed [17:0] moved;
+        moved = curve_residual < 0 ? $signed({10'd0, code_target}) + $signed({2'b00, divide_result})
+                                   : $signed({10'd0, code_target}) - $signed({2'b00, divide_result});
+        curve_code = moved < $signed({10'd0, curve_low}) ? curve_low
+                   : moved > $signed({10'd0, curve_high}) ? curve_high : 8'(moved);
+    end
+
     function automatic logic [15:0] saturate_gain(input logic [47:0] value);
         return value > 48'hFFFF ? 16'hFFFF : value[15:0];
     endfunction
@@ -635,6 +668,23 @@ module pll_logic (
                     corrected = 9'(secant_code_a) + 9'(divide_result);
                     code_target <= corrected[8] ? 8'd255 : corrected[7:0];
                     calibrated  <= 1'b1;
+                    state       <= S_CURVE;
+                end
+
+                S_CURVE: if (divide_ready) begin
+                    if (local_gain_valid) begin
+                        state              <= S_CURVE_DIV;
+                        divide_start       <= 1'b1;
+                        divide_numerator   <= 32'(curve_residual_size >> 9)
+                                            + 32'(local_gain_numerator >>> 9);
+                        divide_denominator <= 16'(local_gain_numerator >>> 8);
+                    end else begin
+                        state <= S_HIGH_KP;
+                    end
+                end
+
+                S_CURVE_DIV: if (divide_ready) begin
+                    code_target <= curve_code;
                     state       <= S_HIGH_KP;
                 end
 
