@@ -312,21 +312,79 @@ module pll_logic (
     assign ramp_x[0]  = 4'(trim_phase - 5'd6);
     assign ramp_x[1]  = 4'(trim_phase - 5'd14);
 
-    // A point is fitted when its error lies inside the span. The retry takes the five
-    // middle points of each ramp within twice the span instead, because choosing points
-    // by their error alone biases the slope low once only a few fall inside.
+    // A point is fitted when its error lies inside the span.
     always_comb begin
         for (int r = 0; r < 2; r++)
-            fit_take[r] = ramp_on[r] && done_held
-                       && (trim_fine ? ramp_x[r] >= 4'd2 && ramp_x[r] <= 4'd6
-                                       && {1'b0, error_size} <= {2'b00, trim_span, 1'b0}
-                                     : error_size <= ERROR_W'(trim_span));
+            fit_take[r] = ramp_on[r] && done_held && !trim_fine && error_size <= ERROR_W'(trim_span);
     end
+
+    // RETRY RANGES
+    // The retry fits, in each run of each ramp, the widest range of places k to 8 - k
+    // whose errors all lie inside the span (k of 0 to 2), or else within twice the span
+    // (k of 0 to 3). Points chosen one by one by their error bias the slope low, and a
+    // fixed range of five middle points leaves the TDC's quantisation, which every run
+    // repeats, as the larger error.
+    localparam int RANGES = 4;
+
+    logic signed [15:0] range_y           [2*RANGES];
+    logic signed [18:0] range_xy          [2*RANGES];
+    logic               range_near        [2*RANGES];     // every point inside the span
+    logic               range_inside      [2*RANGES];     // every point within twice the span
+    logic signed [15:0] range_y_next      [2*RANGES];
+    logic signed [18:0] range_xy_next     [2*RANGES];
+    logic               range_near_next   [2*RANGES];
+    logic               range_inside_next [2*RANGES];
+    logic [1:0]         range_pick        [2];
+    logic               range_found       [2];
+    logic               point_near, point_inside;
+
+    assign point_near   = done_held && error_size <= ERROR_W'(trim_span);
+    assign point_inside = done_held && {1'b0, error_size} <= {2'b00, trim_span, 1'b0};
+
+    always_comb begin
+        for (int r = 0; r < 2; r++) begin
+            for (int k = 0; k < RANGES; k++) begin
+                range_y_next[r*RANGES+k]      = (ramp_x[r] == 0 ? 16'sd0 : range_y[r*RANGES+k])
+                                              + (ramp_x[r] >= 4'(k) && ramp_x[r] <= 4'(8 - k) ? 16'(error) : 16'sd0);
+                range_xy_next[r*RANGES+k]     = (ramp_x[r] == 0 ? 19'sd0 : range_xy[r*RANGES+k])
+                                              + (ramp_x[r] >= 4'(k) && ramp_x[r] <= 4'(8 - k)
+                                                 ? 19'(error) * 19'($signed({1'b0, ramp_x[r]})) : 19'sd0);
+                range_near_next[r*RANGES+k]   = (ramp_x[r] == 0 || range_near[r*RANGES+k])
+                                              && (point_near || ramp_x[r] < 4'(k) || ramp_x[r] > 4'(8 - k));
+                range_inside_next[r*RANGES+k] = (ramp_x[r] == 0 || range_inside[r*RANGES+k])
+                                              && (point_inside || ramp_x[r] < 4'(k) || ramp_x[r] > 4'(8 - k));
+            end
+            range_found[r] = 1'b0;
+            range_pick[r]  = 2'd0;
+            for (int k = RANGES - 1; k >= 0; k--) begin
+                if (range_inside_next[r*RANGES+k]) begin
+                    range_found[r] = 1'b1;
+                    range_pick[r]  = 2'(k);
+                end
+            end
+            for (int k = RANGES - 2; k >= 0; k--) begin
+                if (range_near_next[r*RANGES+k]) begin
+                    range_found[r] = 1'b1;
+                    range_pick[r]  = 2'(k);
+                end
+            end
+        end
+    end
+
+    // Sum of x squared over places k to 8 - k
+    function automatic logic [9:0] range_sum_xx(input logic [1:0] k);
+        case (k)
+            2'd0:    return 10'd204;
+            2'd1:    return 10'd140;
+            2'd2:    return 10'd90;
+            default: return 10'd50;
+        endcase
+    endfunction
 
     // Ramp 0 raises the code, so its slope must fall, and ramp 1 the other way.
     logic fit_enough, fit_fine, fit_sign;
     assign fit_enough = fit_points[0] >= 6'd3 && fit_points[1] >= 6'd3;
-    assign fit_fine   = fit_points[0] >= 6'd5 && fit_points[1] >= 6'd5;
+    assign fit_fine   = fit_points[0] >= 6'd7 && fit_points[1] >= 6'd7;
     assign fit_sign   = fit_ramp ? fit_cxy > 0 : fit_cxy < 0;
 
     // PI FILTER
@@ -535,6 +593,12 @@ module pll_logic (
             divide_start       <= 1'b0;
             divide_numerator   <= '0;
             divide_denominator <= 16'd1;
+            for (int k = 0; k < 2 * RANGES; k++) begin
+                range_y[k]      <= '0;
+                range_xy[k]     <= '0;
+                range_near[k]   <= 1'b0;
+                range_inside[k] <= 1'b0;
+            end
             for (int r = 0; r < 2; r++) begin
                 fit_points[r] <= '0;
                 fit_x[r]      <= '0;
@@ -831,11 +895,11 @@ module pll_logic (
                     dac       <= dac_filter;
 
                     for (int r = 0; r < 2; r++) begin
-                        if (trim_run == 0 && trim_phase == (r == 0 ? 5'd6 : 5'd14)) begin
-                            fit_points[r] <= 6'(fit_take[r]);
+                        if (trim_run == 0 && trim_phase == 5'd0) begin
+                            fit_points[r] <= '0;
                             fit_x[r]      <= '0;
                             fit_xx[r]     <= '0;
-                            fit_y[r]      <= fit_take[r] ? 16'(error) : '0;
+                            fit_y[r]      <= '0;
                             fit_xy[r]     <= '0;
                         end else if (fit_take[r]) begin
                             fit_points[r] <= fit_points[r] + 6'd1;
@@ -843,6 +907,21 @@ module pll_logic (
                             fit_xx[r]     <= fit_xx[r] + 10'(ramp_x[r]) * 10'(ramp_x[r]);
                             fit_y[r]      <= fit_y[r] + 16'(error);
                             fit_xy[r]     <= fit_xy[r] + 19'(error) * 19'($signed({1'b0, ramp_x[r]}));
+                        end else if (trim_fine && ramp_x[r] == 4'd8 && ramp_on[r] && range_found[r]) begin
+                            fit_points[r] <= fit_points[r] + 6'(4'd9 - {1'b0, range_pick[r], 1'b0});
+                            fit_x[r]      <= fit_x[r] + 8'(6'd36 - {1'b0, range_pick[r], 3'd0});
+                            fit_xx[r]     <= fit_xx[r] + range_sum_xx(range_pick[r]);
+                            fit_y[r]      <= fit_y[r] + range_y_next[r*RANGES+int'(range_pick[r])];
+                            fit_xy[r]     <= fit_xy[r] + range_xy_next[r*RANGES+int'(range_pick[r])];
+                        end
+
+                        if (ramp_on[r]) begin
+                            for (int k = 0; k < RANGES; k++) begin
+                                range_y[r*RANGES+k]      <= range_y_next[r*RANGES+k];
+                                range_xy[r*RANGES+k]     <= range_xy_next[r*RANGES+k];
+                                range_near[r*RANGES+k]   <= range_near_next[r*RANGES+k];
+                                range_inside[r*RANGES+k] <= range_inside_next[r*RANGES+k];
+                            end
                         end
                     end
 

@@ -6,6 +6,7 @@ from pheasant import logic_deck, spice
 from pheasant.logic_deck import Write
 
 WRAPPER = spice.ROOT / "rtl/pll_logic_cosim.v"
+RTL = spice.ROOT / "rtl/pll_logic.sv"
 PERIOD = 8e-9
 FIRST_EDGE = 4e-9
 
@@ -30,6 +31,16 @@ def library(tmp_path):
     path = tmp_path / "pll_logic_cosim.so"
     path.write_bytes(b"")
     return path
+
+
+# STATES
+
+def test_states_are_numbered_as_in_the_rtl():
+    found = dict((int(number), name.lower()) for name, number in
+                 re.findall(r"^\s*S_(\w+)\s*=\s*5'd(\d+)", RTL.read_text(), re.MULTILINE))
+    assert len(found) == len(logic_deck.STATES)
+    assert [found[number] for number in range(len(found))] == list(logic_deck.STATES)
+    assert logic_deck.STATES.index("acquire") == 11
 
 
 # REGISTER VECTOR FILE
