@@ -1,7 +1,12 @@
-// Decision weights of the TDC, in half steps of its finest stage.
+// Decision weights of the TDC, in half steps of the logic's error estimate.
 // TDC_WEIGHT[k] belongs to compare q[k]; q[8] is the sign compare. The error estimate is
-// the sum of +TDC_WEIGHT[k] where q[k] is 1 and -TDC_WEIGHT[k] where it is 0, so zero
-// error lies between two codes. The binary-search TDC in the loop has eight compares on
-// q[8:1] with binary weights, and q[0] is held low with no weight.
+// the sum of +TDC_WEIGHT[k] where q[k] is 1 and -TDC_WEIGHT[k] where it is 0. The full
+// scale is odd, so every estimate is odd and zero error lies between two codes. The
+// binary-search TDC in the loop has eight compares on q[8:1], and q[0] is held low with
+// no weight. Its stage steps are not binary, so the weights come from a least-squares fit
+// of the lag against the decisions (schematic sweeps at typ, slow and fast), rounded to
+// whole half steps and moved by a few for the fewest reversals and the narrowest flats
+// within plus or minus 40 ps. The sign weight sets the step across zero, which no one
+// value keeps equal at all three corners.
 localparam int TDC_COMPARES = 9;
-localparam int TDC_WEIGHT [TDC_COMPARES] = '{0, 1, 2, 4, 8, 16, 32, 64, 128};
+localparam int TDC_WEIGHT [TDC_COMPARES] = '{0, 1, 3, 5, 9, 12, 39, 44, 110};
