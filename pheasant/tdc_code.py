@@ -14,7 +14,7 @@ _LIST = re.compile(r"^\s*localparam\s+int\s+TDC_WEIGHT\s*\[\s*TDC_COMPARES\s*\]\
 
 
 def read_weights(path=WEIGHTS_FILE):
-    """Weights in half steps of the finest stage, indexed by compare (q[0] first)."""
+    """Weights in half steps, indexed by compare (q[0] first)."""
     text = pathlib.Path(path).read_text()
     count = _COUNT.findall(text)
     found = _LIST.findall(text)
