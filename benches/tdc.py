@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from pheasant import measure, spice  # noqa: E402
+from pheasant import measure, spice, tdc_code  # noqa: E402
 
 PERIOD_NS = 8.0
 FIRST_EDGE_NS = 2.0
@@ -23,7 +23,7 @@ SEED = 20261220
 COARSE_PS = np.arange(-600.0, 601.0, 50.0)
 FINE_PS = np.arange(-40.0, 41.0, 1.0)
 WARM_UP = 2                 # cycles before the sweep that arm every stage
-BITS = 8
+PORTS = ["q8", "q7", "q6", "q5", "q4", "q3", "q2", "q1", "q0", "done"]
 
 
 # SWEEP
@@ -63,12 +63,12 @@ def deck(errors_ps, vdd, includes, stdcells, wave_file):
     ref, div = edge_times(errors_ps)
     stop_ns = ref[-1] + PERIOD_NS
     half = 0.5 * EDGE_PS * 1e-3
-    codes = " ".join(f"code{bit}" for bit in range(BITS - 1, -1, -1))
-    loads = "\n".join(f"Xload{bit} load{bit} code{bit} vload 0 sg13g2_inv_1" for bit in range(BITS))
-    saved = " ".join(f"v(code{bit})" for bit in range(BITS - 1, -1, -1))
+    loads = "\n".join(f"Xload_{port} load_{port} {port} vload 0 sg13g2_inv_1" for port in PORTS)
+    saved = " ".join(f"v({port})" for port in PORTS)
     return f"""tdc transfer bench
 {includes}
 .include {stdcells}
+.include {spice.ROOT / 'spice/tdc.sp'}
 
 Vdd vdd 0 {{vdd}}
 Vload vload 0 {{vdd}}
@@ -76,7 +76,7 @@ Vrefsrc refsrc 0 PWL({clock_pwl(ref - half, PERIOD_NS / 2, vdd)})
 Rref refsrc ref {SOURCE_OHM:g}
 Vdivsrc divsrc 0 PWL({clock_pwl(div - half, DIV_WIDTH_NS, vdd)})
 Rdiv divsrc div {SOURCE_OHM:g}
-Xdut ref div {codes} vdd 0 tdc_binary
+Xdut ref div {' '.join(PORTS)} vdd 0 tdc
 {loads}
 
 .option method=trap
@@ -92,26 +92,117 @@ quit
 """
 
 
+# READING
+
+def sample_ports(time, waves, sample_ns, vdd):
+    """Logic levels of the TDC's ports at the given times, one row a sample in PORTS order."""
+    if len(waves) != len(PORTS):
+        raise ValueError(f"{len(waves)} port waveforms for {len(PORTS)} ports")
+    levels = [np.interp(np.asarray(sample_ns, dtype=float) * 1e-9, time, wave) > vdd / 2 for wave in waves]
+    return np.column_stack(levels).astype(int)
+
+
+def reading(levels, weights):
+    """The logic's error estimate in half steps from sampled port levels."""
+    levels = np.asarray(levels)
+    if levels.ndim != 2 or levels.shape[1] != len(PORTS):
+        raise ValueError(f"port levels must be rows of {len(PORTS)}")
+    decisions = tdc_code.from_ports(levels[:, :tdc_code.COMPARES])
+    return tdc_code.decode(decisions, levels[:, -1], weights)
+
+
 # MEASUREMENTS
 
-def sample_codes(time, bits, sample_ns, vdd):
-    """Offset-binary codes read at the given times; bits[0] is code[7]."""
-    if len(bits) != BITS:
-        raise ValueError(f"{len(bits)} bit waveforms for {BITS} bits")
-    codes = np.zeros(len(sample_ns), dtype=int)
-    for weight, wave in zip(range(BITS - 1, -1, -1), bits):
-        level = np.interp(np.asarray(sample_ns) * 1e-9, time, wave)
-        codes += (level > vdd / 2).astype(int) << weight
-    return codes
+def half_step_fit(errors_ps, values):
+    """Least-squares time per half step of the reading, in ps."""
+    return measure.slope(np.asarray(values, dtype=float), np.asarray(errors_ps, dtype=float))
 
 
-def code_to_error_ps(code, step_ps):
-    """Time error t_div - t_ref at the centre of a code."""
-    code = np.asarray(code, dtype=float)
-    if np.any((code < 0) | (code > 255)):
-        raise ValueError("a code lies outside 0 to 255")
-    return step_ps * (code - 127.5)
+def reversals(errors_ps, values):
+    """Number of decreases of the reading along increasing error."""
+    errors_ps = np.asarray(errors_ps, dtype=float)
+    values = np.asarray(values)
+    if errors_ps.size != values.size or errors_ps.size < 2:
+        raise ValueError("need matching error and reading arrays of two or more points")
+    order = np.argsort(errors_ps, kind="stable")
+    return int(np.sum(np.diff(values[order]) < 0))
 
+
+def widest_flat(errors_ps, values):
+    """Widest span of error over which the reading holds one value, in ps.
+
+    A run of equal readings reaches halfway to the neighbouring points on either side,
+    so a run of n points on a 1 ps grid counts as n ps.
+    """
+    errors_ps = np.asarray(errors_ps, dtype=float)
+    values = np.asarray(values)
+    if errors_ps.size != values.size or errors_ps.size < 2:
+        raise ValueError("need matching error and reading arrays of two or more points")
+    order = np.argsort(errors_ps, kind="stable")
+    errors_ps, values = errors_ps[order], values[order]
+    middles = (errors_ps[1:] + errors_ps[:-1]) / 2
+    edges = np.concatenate([[errors_ps[0]], middles, [errors_ps[-1]]])
+    changes = np.flatnonzero(np.diff(values) != 0) + 1
+    starts = np.concatenate([[0], changes])
+    stops = np.concatenate([changes, [values.size]])
+    return float(np.max(edges[stops] - edges[starts]))
+
+
+def sign_jump(errors_ps, values, sign):
+    """Largest rise of the reading, in half steps, between neighbouring points where the sign compare changes."""
+    errors_ps = np.asarray(errors_ps, dtype=float)
+    values = np.asarray(values)
+    sign = np.asarray(sign)
+    if not (errors_ps.size == values.size == sign.size) or errors_ps.size < 2:
+        raise ValueError("need matching error, reading and sign arrays of two or more points")
+    order = np.argsort(errors_ps, kind="stable")
+    values, sign = values[order], sign[order]
+    flips = np.flatnonzero(np.diff(sign) != 0)
+    if flips.size == 0:
+        raise ValueError("the sign compare does not change over the points")
+    return float(np.max(values[flips + 1] - values[flips]))
+
+
+def linear_range(errors_ps, values, full_scale):
+    """Magnitudes of the negative and positive error spans before the reading saturates."""
+    errors_ps = np.asarray(errors_ps, dtype=float)
+    values = np.asarray(values)
+    if np.any(np.abs(values) > full_scale):
+        raise ValueError("a reading lies beyond full scale")
+    negative = errors_ps[(errors_ps < 0) & (values > -full_scale)]
+    positive = errors_ps[(errors_ps > 0) & (values < full_scale)]
+    low = errors_ps[(errors_ps < 0) & (values == -full_scale)]
+    high = errors_ps[(errors_ps > 0) & (values == full_scale)]
+    if negative.size == 0 or positive.size == 0:
+        raise ValueError("the reading is saturated on one side of zero")
+    range_neg = -max(low.max(), negative.min()) if low.size else -negative.min()
+    range_pos = min(high.min(), positive.max()) if high.size else positive.max()
+    return float(range_neg), float(range_pos)
+
+
+def transfer_figures(errors_ps, values, sign, fine, weights):
+    """Figures in ps of the reading in half steps; a step is two half steps, as the logic and the model count it."""
+    errors_ps = np.asarray(errors_ps, dtype=float)
+    values = np.asarray(values)
+    sign = np.asarray(sign)
+    fine = np.asarray(fine, dtype=bool)
+    full_scale = tdc_code.full_scale(weights)
+    range_neg, range_pos = linear_range(errors_ps, values, full_scale)
+    half_step_ps = half_step_fit(errors_ps[fine], values[fine])
+    coarse = ~fine & (np.abs(values) < full_scale)
+    return {
+        "step_ps": 2 * half_step_ps,
+        "half_step_ps": half_step_ps,
+        "range_neg_ps": range_neg,
+        "range_pos_ps": range_pos,
+        "nonmonotonic": reversals(errors_ps[fine], values[fine]),
+        "flat_ps": widest_flat(errors_ps[fine], values[fine]),
+        "jump_zero_ps": sign_jump(errors_ps[fine], values[fine], sign[fine]) * half_step_ps,
+        "gain_coarse_ps": 2 * half_step_fit(errors_ps[coarse], values[coarse]),
+    }
+
+
+# TIMING
 
 def last_transitions(time, bits, starts_ns, stops_ns, vdd):
     """Latest crossing of any bit in each window, or the window start if none moved."""
@@ -151,51 +242,6 @@ def first_transitions(time, bits, starts_ns, stops_ns, vdd):
     return earliest
 
 
-def reversals(errors_ps, codes):
-    """Number of code decreases along increasing error."""
-    errors_ps = np.asarray(errors_ps, dtype=float)
-    codes = np.asarray(codes)
-    if errors_ps.size != codes.size or errors_ps.size < 2:
-        raise ValueError("need matching error and code arrays of two or more points")
-    order = np.argsort(errors_ps, kind="stable")
-    return int(np.sum(np.diff(codes[order]) < 0))
-
-
-def linear_range(errors_ps, codes):
-    """Magnitudes of the negative and positive error spans before the code saturates."""
-    errors_ps = np.asarray(errors_ps, dtype=float)
-    codes = np.asarray(codes)
-    negative = errors_ps[(errors_ps < 0) & (codes > 0)]
-    positive = errors_ps[(errors_ps > 0) & (codes < 255)]
-    low = errors_ps[(errors_ps < 0) & (codes == 0)]
-    high = errors_ps[(errors_ps > 0) & (codes == 255)]
-    if negative.size == 0 or positive.size == 0:
-        raise ValueError("the code is saturated on one side of zero")
-    range_neg = -max(low.max(), negative.min()) if low.size else -negative.min()
-    range_pos = min(high.min(), positive.max()) if high.size else positive.max()
-    return float(range_neg), float(range_pos)
-
-
-def lsb_fit(errors_ps, codes):
-    """Least-squares time per code over the given points, in ps."""
-    return measure.slope(np.asarray(codes, dtype=float), np.asarray(errors_ps, dtype=float))
-
-
-def transfer_figures(errors_ps, codes, fine):
-    errors_ps = np.asarray(errors_ps, dtype=float)
-    codes = np.asarray(codes)
-    fine = np.asarray(fine, dtype=bool)
-    range_neg, range_pos = linear_range(errors_ps, codes)
-    coarse = ~fine & (codes > 0) & (codes < 255)
-    return {
-        "step_ps": lsb_fit(errors_ps[fine], codes[fine]),
-        "range_neg_ps": range_neg,
-        "range_pos_ps": range_pos,
-        "nonmonotonic": reversals(errors_ps[fine], codes[fine]),
-        "gain_coarse_ps": lsb_fit(errors_ps[coarse], codes[coarse]),
-    }
-
-
 # RUN
 
 def simulate(errors_ps, vdd, includes, folder, name="tdc"):
@@ -205,13 +251,12 @@ def simulate(errors_ps, vdd, includes, folder, name="tdc"):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(text, name, folder)
     cpu_s = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    names = ["ref", "div", "supply"] + [f"code{bit}" for bit in range(BITS - 1, -1, -1)]
-    return spice.read_wrdata(wave_file, names), cpu_s
+    return spice.read_wrdata(wave_file, ["ref", "div", "supply"] + PORTS), cpu_s
 
 
-def evaluate(waves, errors_ps, fine, used, vdd):
+def evaluate(waves, errors_ps, fine, used, vdd, weights):
     time = waves["time"]
-    bits = [waves[f"code{bit}"] for bit in range(BITS - 1, -1, -1)]
+    outputs = [waves[port] for port in PORTS]
     ref, div = edge_times(errors_ps)
 
     # pin edges against the plan
@@ -221,43 +266,58 @@ def evaluate(waves, errors_ps, fine, used, vdd):
         raise spice.SimulationError("the input edges do not match the sweep plan")
     error_pins_ps = (measured_div - measured_ref) * 1e3
 
-    # codes at capture, and again once the hold time has passed
+    # ports at capture, and again once the hold time has passed
     capture = ref + CAPTURE_NS
-    codes = sample_codes(time, bits, capture, vdd)
-    late = sample_codes(time, bits, capture + HOLD_NS, vdd)
-    held = int(np.sum(codes[used] != late[used]))
+    levels = sample_ports(time, outputs, capture, vdd)
+    late = sample_ports(time, outputs, capture + HOLD_NS, vdd)
+    held = int(np.sum(np.any(levels[used] != late[used], axis=1)))
+    values = reading(levels, weights)
 
-    # The code is re-armed after ref has fallen, so only the window up to the end of
+    # The TDC is re-armed after ref has fallen, so only the window up to the end of
     # the hold counts towards the resolve time.
     later = np.maximum(measured_ref, measured_div)
-    settled = last_transitions(time, bits, later, capture + HOLD_NS, vdd)
+    settled = last_transitions(time, outputs, later, capture + HOLD_NS, vdd)
     resolve_ns = float(np.max(settled[used] - later[used]))
     following = np.append(np.minimum(ref, div)[1:], ref[-1] + PERIOD_NS)
-    rearmed = first_transitions(time, bits, capture, following, vdd)
+    rearmed = first_transitions(time, outputs, capture, following, vdd)
 
-    figures = transfer_figures(error_pins_ps[used], codes[used], fine[used])
+    sign = levels[:, PORTS.index("q8")]
+    figures = transfer_figures(error_pins_ps[used], values[used], sign[used], fine[used], weights)
     whole = time >= ref[WARM_UP] * 1e-9
     span = time[whole][-1] - time[whole][0]
     figures["power_mw"] = float(np.trapezoid(waves["supply"][whole], time[whole]) / span * vdd * 1e3)
     figures["resolve_ns"] = resolve_ns
     figures["hold_ns"] = float(np.min(rearmed[used] - capture[used]))
-    return figures, error_pins_ps[used], codes[used], held
+    return figures, error_pins_ps[used], levels[used], values[used], held
+
+
+def decisions_number(levels):
+    """q8 to q1 read as one binary number, q8 first."""
+    bits = np.asarray(levels)[:, :tdc_code.COMPARES - 1]
+    return bits @ (1 << np.arange(bits.shape[1] - 1, -1, -1))
 
 
 def main():
     folder = spice.run_dir()
     vdd = float(os.environ["SIGNOFF_VDD"])
+    weights = tdc_code.read_weights()
     errors_ps, fine, used = sweep_plan()
     waves, cpu_s = simulate(errors_ps, vdd, spice.signoff_includes(), folder)
-    figures, pins_ps, codes, held = evaluate(waves, errors_ps, fine, used, vdd)
-    (folder / "tdc_hold.log").write_text(f"codes that changed within {HOLD_NS:g} ns after capture: {held}\n")
+    figures, pins_ps, levels, values, held = evaluate(waves, errors_ps, fine, used, vdd, weights)
+    (folder / "tdc_hold.log").write_text(f"readings that changed within {HOLD_NS:g} ns after capture: {held}\n")
 
+    # Decisions as a binary number in tdc_transfer.csv, the logic's reading in tdc_reading.csv
     order = np.argsort(pins_ps, kind="stable")
-    table = np.column_stack([pins_ps[order], codes[order]])
+    table = np.column_stack([pins_ps[order], decisions_number(levels)[order]])
     np.savetxt(folder / "tdc_transfer.csv", table, delimiter=",", header="e_ps,code", comments="", fmt=["%.3f", "%d"])
+    table = np.column_stack([pins_ps[order], values[order], levels[order]])
+    np.savetxt(folder / "tdc_reading.csv", table, delimiter=",", header="e_ps,half_steps," + ",".join(PORTS),
+               comments="", fmt=["%.3f"] + ["%d"] * (1 + len(PORTS)))
 
     figures["cpu_s"] = cpu_s
-    names = ["step_ps", "range_neg_ps", "range_pos_ps", "nonmonotonic", "resolve_ns", "hold_ns", "gain_coarse_ps", "power_mw", "cpu_s"]
+    names = ["step_ps", "range_neg_ps", "range_pos_ps", "nonmonotonic", "resolve_ns", "hold_ns", "gain_coarse_ps",
+             "power_mw", "half_step_ps", "flat_ps", "jump_zero_ps", "full_scale", "cpu_s"]
+    figures["full_scale"] = tdc_code.full_scale(weights)
     for name in names:
         value = figures[name]
         if not np.isfinite(value):
