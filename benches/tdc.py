@@ -20,10 +20,11 @@ HOLD_NS = 0.2               # the code must stay this long after capture
 STEP_LIMIT_PS = 25.0        # largest ngspice time step
 SEED = 20261220
 
-COARSE_PS = np.arange(-600.0, 601.0, 50.0)
+COARSE_PS = np.arange(-550.0, 551.0, 50.0)   # saturated at both ends at every corner
 FINE_PS = np.arange(-40.0, 41.0, 1.0)
 WARM_UP = 2                 # cycles before the sweep that arm every stage
 PORTS = ["q8", "q7", "q6", "q5", "q4", "q3", "q2", "q1", "q0", "done"]
+TIED = ["q0", "done"]       # held by tie cells in spice/tdc.sp, left unloaded
 
 
 # SWEEP
@@ -63,7 +64,7 @@ def deck(errors_ps, vdd, includes, stdcells, wave_file):
     ref, div = edge_times(errors_ps)
     stop_ns = ref[-1] + PERIOD_NS
     half = 0.5 * EDGE_PS * 1e-3
-    loads = "\n".join(f"Xload_{port} load_{port} {port} vload 0 sg13g2_inv_1" for port in PORTS)
+    loads = "\n".join(f"Xload_{port} load_{port} {port} vload 0 sg13g2_inv_1" for port in PORTS if port not in TIED)
     saved = " ".join(f"v({port})" for port in PORTS)
     return f"""tdc transfer bench
 {includes}
