@@ -15,6 +15,7 @@ from pheasant.measure import falling_edges, rising_edges  # noqa: E402
 ROOT = spice.ROOT
 FREQUENCIES_GHZ = {"fast": (2.0, 2.75, 4.0)}   # 2.0 and 2.75 GHz elsewhere
 RING_SWING = 0.35            # single-ended, peak to peak
+EDGE_SHARE = 0.2             # of the input period, each edge of the ring stand-in
 STEPS = 40                   # per input cycle
 SETTLE_NS = 6.0              # bias start and coupling caps before the first release
 RESET_NS = 1.0               # second reset pulse
@@ -172,9 +173,20 @@ def _logic_pwl(changes, vdd="{vdd}"):
     return f"pwl(0 {'0' if changes[0][1] else vdd} " + " ".join(points) + ")"
 
 
+def ring_source(name, node, first, second, period):
+    """From first to second and back once a period, with edges of EDGE_SHARE of it and
+    second left at half a period, as pulse() draws it."""
+    # A pulse source sets a breakpoint at each corner, where ngspice cuts the step to a
+    # tenth and drops to first order, so the four corners of every cycle took a third
+    # more time points than the step limit alone. A B source sets none.
+    phase = f"(time / {period:g} - floor(time / {period:g}))"
+    fall = 0.5 + EDGE_SHARE
+    shape = f"max(0, min(1, min({phase} / {EDGE_SHARE:g}, ({fall:g} - {phase}) / {EDGE_SHARE:g})))"
+    return f"{name} {node} 0 v = ({first}) + (({second}) - ({first})) * {shape}"
+
+
 def deck(frequency_ghz, control):
     period = 1e-9 / frequency_ghz
-    edge = 0.2 * period
     blocks = schedule(period, BLOCKS_DOWN if frequency_ghz == 2.75 else BLOCKS)
     stop = blocks[-1][5]
 
@@ -189,7 +201,6 @@ def deck(frequency_ghz, control):
         rst.append((release, 0))
 
     high, low = "{vcc}", f"{{vcc - {RING_SWING:g}}}"
-    pulse = f"{edge:g} {edge:g} {period / 2 - edge:g} {period:g}"
     ref_period = 2 * blocks[0][0] * period
     ref = f"0 {{vdd}} {blocks[0][4] + 0.5 * ref_period:g} 50p 50p {ref_period / 2 - 50e-12:g} {ref_period:g}"
     includes = [spice.signoff_includes(), f".include {spice.stdcell_netlist()}",
@@ -207,8 +218,8 @@ def deck(frequency_ghz, control):
 
     # ring node stand-in: the ring's own rsil load as source impedance
     lines += [
-        f"vring_p ring_p 0 pulse({low} {high} 0 {pulse})",
-        f"vring_n ring_n 0 pulse({high} {low} 0 {pulse})",
+        ring_source("bring_p", "ring_p", low, high, period),
+        ring_source("bring_n", "ring_n", high, low, period),
         "xsource_p ring_p in_p 0 rsil w=1e-6 l=34e-6 m=1 b=0",
         "xsource_n ring_n in_n 0 rsil w=1e-6 l=34e-6 m=1 b=0",
         "xbuf in_p in_n clk_p clk_n ib_divbuf0 vcc 0 divbuf",

@@ -49,10 +49,11 @@ def child_cpu():
 
 # DCO CURVE
 
-def dco_point(includes, corner, band, code, folder):
-    curve, details = dco.measure_curve(includes, folder, [(band, code)], corner, name=f"dco_{band}_{code}")
-    hz = curve[(band, code)] * 1e9
-    return {"band": band, "code": code, "hz": hz, "cpu": details["cpu_s"]}
+def dco_points(includes, corner, points, folder, name):
+    """Frequency in Hz of each (band, code), stepped through in as few transients as the
+    DCO allows, and the CPU seconds of those runs."""
+    curve, details = dco.measure_curve(includes, folder, points, corner, name=name)
+    return {key: {"band": key[0], "code": key[1], "hz": ghz * 1e9} for key, ghz in curve.items()}, details["cpu_s"]
 
 
 def guess_band(corner):
@@ -293,10 +294,11 @@ def main():
     # BLOCKS, FIRST PASS
     band = guess_band(corner)
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        first_job = pool.submit(dco_point, includes, corner, band, 128, folder / "dco")
+        first_job = pool.submit(dco_points, includes, corner, [(band, 128)], folder / "dco", "first")
         tdc_job = pool.submit(tdc_transfer, includes, netlist, vdd, folder / "tdc")
-        first = first_job.result()
-        cpu += first["cpu"]
+        known, seconds = first_job.result()
+        cpu += seconds
+        first = known[(band, 128)]
 
         # band nearest the target at mid-code, on the plan's band ratio
         steps = int(round(np.log(TARGET_HZ / first["hz"]) / np.log(dco.BAND_RATIO)))
@@ -305,13 +307,11 @@ def main():
             neighbour = band + 1 if band < dco.BANDS - 1 else band - 1
         else:
             neighbour = band + (1 if first["band"] > band else -1)
-        known = {(first["band"], first["code"]): first}
         needed = [(band, code) for code in (0, 128, 255)] + [(neighbour, 128)]
-        jobs = {key: pool.submit(dco_point, includes, corner, *key, folder / f"dco_{key[0]}_{key[1]}")
-                for key in needed if key not in known}
-        for key, job in jobs.items():
-            known[key] = job.result()
-            cpu += known[key]["cpu"]
+        more, seconds = pool.submit(dco_points, includes, corner, [key for key in needed if key not in known],
+                                    folder / "dco", "curve").result()
+        known.update(more)
+        cpu += seconds
         points = [known[(band, code)] for code in (0, 128, 255)]
         other = known[(neighbour, 128)]
         tdc_result = tdc_job.result()

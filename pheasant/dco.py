@@ -25,17 +25,17 @@ RSIL_TC = 3.1e-3
 # TIMING
 STEPS_PER_CYCLE = 56    # on the estimate; every counted cycle must get at least 50
 MIN_STEPS = 50
-KICK = "0.2n {0.9 * vcc} 0.7n"  # VCC of the DCO
-START_NS = 6.0          # bias and self-heating settle after the start-up kick
+START_PULSE = "0.1n 0 0.2n 0.5m 0.3n 0"  # 50 fC into p0 and out of p4
+START_NS = 2.0          # start-up and the first hold's settling, before two cycles more
 BAND_SETTLE_NS = 1.0
 CODE_SETTLE_NS = 0.6     # tail and feed-forward pair, about 0.8 ns to 0.01% at fast
 SETTLE_CYCLES = 2
-MEASURE_CYCLES = 6      # counted at the end of every hold
+MEASURE_CYCLES = 4      # counted at the end of every hold
 HOLD_MARGIN = 1.12      # the ring may run slower than its estimate
 LINE_EDGE_NS = 0.1
 LINE_OHMS = 100
-GROUP_RATIO = 1.25      # widest spread of estimated frequency in one transient
-DRIFT_LIMIT_PCT = 0.1   # frequency change between the halves of a counted window
+GROUP_RATIO = 1.1       # widest spread of estimated frequency in one transient
+DRIFT_LIMIT_PCT = 0.067  # between the halves of a counted window, 0.1% over three cycles
 
 
 # CONTROL LINES
@@ -102,7 +102,7 @@ def schedule(points, corner="typ", temp=None):
     for band, code in points:
         period = 1e-9 / estimate_ghz(band, corner, temp, code)
         if previous is None:
-            settle = START_NS * 1e-9
+            settle = START_NS * 1e-9 + SETTLE_CYCLES * period
         elif previous != band:
             settle = BAND_SETTLE_NS * 1e-9 + SETTLE_CYCLES * period
         else:
@@ -132,9 +132,8 @@ def deck(includes, segments, step, probe="wave.txt"):
     lines = ["* DCO stepped through bands and codes", includes, f".include {ROOT / 'spice' / 'dco.sp'}"]
 
     # Every supply is up from the operating point, so the band bank's plates start at VSS.
-    # A last 10% step of VCC kicks the ring through its start-up capacitor.
     lines += ["* SUPPLIES",
-              f"vvcc vcc_source 0 pwl(0 {{0.9 * vcc}} {KICK} {{vcc}})",
+              "vvcc vcc_source 0 {vcc}",
               "rvcc vcc_source vcc 0.5",
               "vvdd vdd_source 0 {vdd}",
               "rvdd vdd_source vdd 0.5",
@@ -169,6 +168,11 @@ def deck(includes, segments, step, probe="wave.txt"):
     for k in range(8):
         lines.append(f"xphase{k} p{k} p{(k + 4) % 8} phase{k} ib_phase{k} vcc_load vdd_load 0 phase_buffer")
         lines.append(f"xlane{k} phase{k} lane{k}_s1 lane{k}_s2 lane{k}_s3 lane{k}_s4 0 lane_load")
+
+    # A charge pulse into the ring starts it from its balanced operating point. The supply
+    # and the bias stay where the operating point put them, so the ring is not left to
+    # creep while they settle, as it did after a kick from a VCC step.
+    lines += ["* START", f"istart p4 p0 pwl(0 0 {START_PULSE})"]
 
     lines += [".options method=trap klu",
               f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",

@@ -89,7 +89,7 @@ def ring_deck(includes, band, code, corner, period, probe, kicks=None, width=Non
         lines += ["* KICKS",
                   "* Current into p0 and out of p4, so the differential node takes the charge.",
                   f"ikick p4 p0 pwl({kick_pwl(kicks, kick_charge(), width)})"]
-    lines += [".options method=trap",
+    lines += [".options method=trap klu",
               f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
               ".control",
               "run",

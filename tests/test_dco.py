@@ -73,12 +73,13 @@ def test_a_line_changes_with_an_edge_at_the_start_of_its_hold():
 def test_points_are_grouped_by_neighbouring_bands_in_rising_order():
     points = [(15, 255), (0, 0), (15, 0), (0, 255), (1, 0), (8, 128)]
     groups = dco.group_points(points)
-    assert groups[0][:3] == [(0, 0), (0, 255), (1, 0)]
-    assert groups[-1] == [(15, 0), (15, 255)]
+    assert groups[0] == [(0, 0)]
+    assert groups[1] == [(0, 255), (1, 0)]
+    assert groups[-2:] == [[(15, 0)], [(15, 255)]]
     assert sorted(sum(groups, [])) == sorted(points)
     for group in groups:
-        bands = [band for band, _ in group]
         assert dco.estimate_ghz(group[-1][0], code=group[-1][1]) <= dco.GROUP_RATIO * dco.estimate_ghz(group[0][0], code=group[0][1])
+    assert dco.group_points(points, ratio=1.25)[0] == [(0, 0), (0, 255), (1, 0)]
 
 
 @pytest.mark.parametrize("points", [[], [(3, 0), (3, 0)], [(16, 0)], [(3, 256)]])
@@ -93,9 +94,32 @@ def test_holds_follow_one_another_and_settle_longer_after_a_band_change():
     for earlier, later in zip(segments, segments[1:]):
         assert later[2] == earlier[4]
     settle = [count_from - start for _, _, start, count_from, _ in segments]
-    assert settle[0] >= dco.START_NS * 1e-9
+    assert settle[0] == pytest.approx(dco.START_NS * 1e-9 + dco.SETTLE_CYCLES / dco.estimate_ghz(4, code=0) * 1e-9)
     assert settle[2] > settle[1]
     assert step == pytest.approx(1e-9 / dco.estimate_ghz(5, code=0) / dco.STEPS_PER_CYCLE)
+
+
+def test_every_hold_has_room_for_its_counted_cycles_on_a_slow_ring():
+    segments, _ = dco.schedule([(0, 0), (0, 255)], "slow")
+    for band, code, _, count_from, stop in segments:
+        period = 1e-9 / dco.estimate_ghz(band, "slow", code=code)
+        assert stop - count_from >= (dco.MEASURE_CYCLES + 1) * period
+
+
+def test_the_ring_starts_from_a_charge_pulse_on_steady_supplies():
+    segments, step = dco.schedule([(8, 128)])
+    text = dco.deck("* no models", segments, step)
+    assert "vvcc vcc_source 0 {vcc}\n" in text
+    start = next(line for line in text.splitlines() if line.startswith("istart "))
+    assert start.split()[1:3] == ["p4", "p0"]
+    values = [spice_number(word) for word in start.split("pwl(")[1].rstrip(")").split()]
+    times, amps = np.array(values[0::2]), np.array(values[1::2])
+    assert np.trapezoid(amps, times) == pytest.approx(50e-15)
+
+
+def spice_number(word):
+    scale = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+    return float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word)
 
 
 def test_a_cold_crossing_is_faster_than_its_corner():

@@ -129,6 +129,34 @@ def test_schedule_releases_at_the_phase_and_steps_the_ratio():
     assert blocks[0][4] > bench.SETTLE_NS * 1e-9
 
 
+def ring_levels(line, times, period):
+    """Values of a ring stand-in B source at the given times, with vcc = 1.5 V.
+
+    ngspice pastes a parameter expression in braces into a B source as text, so the
+    braces are dropped here the same way."""
+    expression = line.split(" v = ", 1)[1].replace("{", "").replace("}", "")
+    return [eval(expression, {"floor": np.floor, "min": min, "max": max, "time": time, "vcc": 1.5})
+            for time in times]
+
+
+def test_ring_stand_in_draws_the_pulse_trapezoid():
+    period = 0.5e-9
+    line = bench.ring_source("bring_p", "ring_p", "{vcc - 0.35}", "{vcc}", period)
+    assert line.startswith("bring_p ring_p 0 v = ({vcc - 0.35}) + ")
+    shares = [0.0, 0.1, 0.2, 0.35, 0.5, 0.6, 0.7, 0.85, 1.1, 3.6]
+    expected = [1.15, 1.325, 1.5, 1.5, 1.5, 1.325, 1.15, 1.15, 1.325, 1.325]
+    assert ring_levels(line, [share * period for share in shares], period) == pytest.approx(expected)
+
+
+def test_ring_stand_ins_are_complementary():
+    period = 0.4e-9
+    rising = bench.ring_source("bring_p", "ring_p", "{vcc - 0.35}", "{vcc}", period)
+    falling = bench.ring_source("bring_n", "ring_n", "{vcc}", "{vcc - 0.35}", period)
+    times = np.linspace(0, 3 * period, 37)
+    total = np.add(ring_levels(rising, times, period), ring_levels(falling, times, period))
+    assert total == pytest.approx(np.full(times.size, 2.65))
+
+
 def test_logic_line_source_is_inverted():
     text = bench._logic_pwl([(0.0, 1), (5e-9, 0), (6e-9, 0), (9e-9, 1)])
     assert text == "pwl(0 0 5e-09 0 5.05e-09 {vdd} 9e-09 {vdd} 9.05e-09 0)"

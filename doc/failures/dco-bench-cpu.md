@@ -2,19 +2,31 @@
 
 The first dco bench ran 51 transients a corner, one for each band and code, each from its own operating point and start-up. A third of every run was start-up and settling.
 
-The bench now steps the band and DAC lines with real edges inside a few transients (`pheasant.dco.measure_curve`). Neighbouring bands share a transient, so its time step, set for the fastest hold, gives every counted cycle at least 50 steps without wasting many on the slowest. Each hold settles first and then counts 6 cycles, and the bench fails a hold whose frequency moves by more than 0.1% between the two halves of its counted window.
+The bench now steps the band and DAC lines with real edges inside a few transients (`pheasant.dco.measure_curve`). Neighbouring bands share a transient, so its time step, set for the fastest hold, gives every counted cycle at least 50 steps without wasting many on the slowest. Each hold settles first and then counts its cycles, and the bench fails a hold whose frequency moves between the two halves of its counted window by more than 0.1% over three cycles.
 
-The holds settle quickly once the DAC lines are complementary. In a development run at typ a DAC step settled within two cycles and a band step within about four, and at fast a DAC step took about 0.8 ns (dco-fast-settle.md). The first hold of a transient is the exception: the period creeps by about 1% over 6 ns after the start-up kick, with a time constant near 2.5 ns, while the bias and the HBTs' self-heating (about 5 ns thermal time constant in the kit's npn13G2 model) settle. The first hold therefore starts counting 6 ns after the kick.
+The holds settle quickly once the DAC lines are complementary. In a development run at typ a DAC step settled within two cycles and a band step within about four, and at fast a DAC step took about 0.8 ns (dco-fast-settle.md).
 
-A run's CPU is spent in device evaluation. In a development run at band 15 the loads (eight phase buffers with their lanes) took a third of it and the KLU solver saved 15%, so the deck uses KLU and keeps every load.
+A run's CPU is spent in device evaluation. In a development run at band 15 the loads (eight phase buffers with their lanes) took a third of it and the KLU solver saved 15%, so the deck uses KLU and keeps every load. Each time point takes about four Newton iterations whatever the tolerances, so the time points set the CPU.
 
-The stepped bench still misses our aim of 12 CPU minutes a corner. On 2026-12-21, on a machine shared with other runs, it took:
+## Start-up creep
 
-| run | transients | time points | CPU (s) |
-|---|---|---|---|
-| typ | 6 | 30,200 | 1562 |
-| slow | 6 | about 27,000 | 1344 |
-| fast | 7 | 39,400 | 2434 |
-| fast, 125 C, low supplies (one worker) | 7 | | 1068 |
+The first stepped bench kicked the ring with the last 10% of VCC. After that kick the period crept by about 1% over 6 ns, with a time constant near 2 ns, while the ring's bias and the HBTs' self-heating followed the supply step, so the first hold of every transient started counting 6 ns after the kick. At fast that wait was about 30% of the time points. The creep had not ended by then. At fast, -40 C, the first hold of each transient was still moving by 0.005% a cycle, and an exponential fitted to the periods of its own run puts the settled frequency 0.04% to 0.08% lower than the bench read (run of 2026-12-21 below, bands 1, 4, 7, 10 and 13 at code 255).
 
-The old bench needed about 79,000 time points a corner at typ, so the stepping saves about 60% of the points. The CPU per time point rose from 26 ms in a lone development run to 62 ms in the fast run while the machine was loaded, so the CPU figures move with the load. At fast the 6 ns start of each transient is about 30% of the points, and each fast hold waits 0.6 ns, several cycles at 7 GHz. Fewer, wider transients or a shorter start are the next places to save.
+The deck now brings VCC up in the operating point with everything else and starts the ring with a 50 fC charge pulse into p0 and out of p4. The supplies and the bias do not move, so the creep is left to the small change of dissipation between the balanced point and the oscillation. In development runs the period was within 0.01% of its settled value 2.3 ns after the pulse at typ, band 0, and within 0.02% after 2 ns at fast, band 15. The first hold of a transient now starts counting 2 ns and two cycles after the pulse.
+
+## Holds and transients
+
+With a short start a transient no longer has to carry many holds, so a transient now spans at most 10% of estimated frequency instead of 25%. The time step then suits each hold more closely. Each hold counts four cycles instead of six. Its halves are two cycles apart instead of three, so the drift limit is 0.067%, the same 0.1% over three cycles. In the fast run before the change, four counted cycles read within 0.015% of six on every hold.
+
+## Runs
+
+Each corner was run on one worker on a machine shared with other runs, old and new bench back to back:
+
+| corner | bench | transients | time points | CPU (s) |
+|---|---|---|---|---|
+| fast | six counted cycles, 6 ns start | 7 | 36,842 | 1314 |
+| fast | four counted cycles, charge-pulse start | 10 | 28,177 | 1089 |
+
+The fast corner's figures moved by less than the accuracy of the bench, with one exception explained by the creep. The holds that were the first of a transient in the old bench (bands 1, 4, 7, 10 and 13 at code 255) read 0.08% to 0.13% lower, where the fitted settled values of the old run were already 0.04% to 0.08% lower and the new time step gives 51 instead of 60 steps a cycle, worth about 0.035% with trapezoidal integration. Through them the largest band step fell from 8.705% to 8.668% and the fine ratio rose from 2.800 to 2.812. Every other hold read within 0.04% of the old bench.
+
+The bench is still at about three quarters of its old time points, short of the third we aimed at. What is left is the DCO's own settling after each step (about 1 ns of the 2 ns a hold takes at fast, band 15) and the four counted cycles at 50 or more steps each, over 35 holds.
