@@ -31,6 +31,6 @@ Each corner was run with `signoff sim` on one worker (2026-12-21, schematic), ol
 | fast | six counted cycles, 6 ns start | 7 | 36,842 | 1314 |
 | fast | four counted cycles, charge-pulse start | 10 | 28,177 | 1089 |
 
-Every hold read within 0.04% of the old bench except the five that opened a transient of the old bench (bands 1, 4, 7, 10 and 13 at code 255), which read 0.07% to 0.14% lower at every corner. The old readings of those five were still rising with the creep. An exponential fitted to the periods of each one's own old run puts its settled frequency 0.04% to 0.07% below what the old bench read. The new time steps give those holds 51 to 61 steps a cycle instead of 60 to 67, which lowers a reading by about 0.035% with trapezoidal integration, as the holds whose step changed the other way show. Through those five holds the largest band step fell by 0.03 to 0.04 of a percentage point and the fine ratio rose by 0.012 to 0.013. The CPU per time point moved by up to a quarter between runs with the load of the machine, so the time points are the better measure of the change. The start-up time that the bench prints is that of the charge pulse now, 0.77 ns at typ against 1.28 ns after the VCC step.
+Every hold read within 0.05% of the old bench except the five that opened a transient of the old bench (bands 1, 4, 7, 10 and 13 at code 255), which read 0.07% to 0.14% lower at every corner. The old readings of those five were still moving with the creep. An exponential fitted to the periods of each one's own old run puts its settled frequency 0.03% to 0.08% below what the old bench read. The new time steps give those holds 51 to 61 steps a cycle instead of 60 to 67, which lowers a reading by about 0.035% with trapezoidal integration, as the holds whose step changed the other way show. Through those five holds the largest band step fell by 0.03 to 0.04 of a percentage point and the fine ratio rose by 0.012 to 0.013. The CPU per time point moved by up to a quarter between runs with the load of the machine, so the time points are the better measure of the change. The start-up time that the bench prints is that of the charge pulse now, 0.77 ns at typ against 1.28 ns after the VCC step.
 
 The bench is still at about three quarters of its old time points, short of the third we aimed at. What is left is the DCO's own settling after each step (about 1 ns of the 2 ns a hold takes at fast, band 15) and the four counted cycles at 50 or more steps each, over 35 holds.
