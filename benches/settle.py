@@ -24,7 +24,11 @@ TARGET_GHZ = N * closed_loop.REF_HZ / 1e9
 RESET_CYCLES = 1
 FIRST_WRITE = 2
 CLOSE_EDGE = 8                        # the lock line is watched from here on
-MAX_CYCLES = 240
+# The loop closes at edge 7. The logic asserts lock after 16 cycles inside twice the
+# window and 64 inside it, so with 24 cycles for the pull-in and the 16 after lock the
+# run ends at edge 128 whether or not lock rose. On 2026-12-21 the loop came inside
+# plus or minus 10 ps after 14 cycles at fast and about 20 at typ.
+MAX_CYCLES = 128
 AFTER_LOCK_CYCLES = 16
 LOCK_CYCLES = 16
 SETTLED_CYCLES = 80
@@ -87,6 +91,7 @@ xrefbuf ref_in ref vdd vss refbuf
 * LOGIC
 {logic}
 .options method=trap klu
+.save {probes}
 .tran {MAX_STEP:.4e} {stop:.6e} 0 {MAX_STEP:.4e}
 {settle.control_lines(edge_time(CLOSE_EDGE), stop, (AFTER_LOCK_CYCLES + 0.5) * REF_PERIOD, vdd, probes)}
 .end
@@ -160,7 +165,7 @@ def main():
     settled = errors[-SETTLED_CYCLES:]
     tone, tone_offset = closed_loop.tone_dbc(settled, TARGET_GHZ * 1e9)
     last_div = np.array([div_edges[np.argmin(np.abs(div_edges - t))] for t in ref_times[-LOCK_CYCLES:]])
-    count_error, phase0_ppm = closed_loop.output_count(output_edges(wave, release), last_div, N)
+    count_error, phase0_ppm = settle.cycle_count(output_edges(wave, release), last_div, N, closed_loop.REF_HZ)
     locked_at = lock_time(wave, vdd)
     np.savetxt(run_dir / "settle_transient.csv", np.column_stack([ref_times * 1e9, errors]),
                delimiter=",", header="time_ns,error_ps", comments="", fmt="%.4f")

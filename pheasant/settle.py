@@ -31,7 +31,11 @@ class DividerFit:
 
 
 DIVIDER_SETTLE = 6e-9                # bias start and coupling caps before the release
-DIVIDER_PERIODS = 3                  # div periods after the release
+DIVIDER_PERIODS = 2                  # div periods after the release
+# At slow a step of a 25th of the input period moved the fitted latency by 1.3 ps, the
+# 20 to 80% edges by 1.0 and 1.8 ps and the width by 0.2 ps against a 50th, for 55
+# against 133 CPU seconds (2.5 GHz, stop after two periods against three).
+DIVIDER_STEPS = 25                   # time steps an input period
 
 
 def divider_deck(includes, frequency_ghz, ratio_select, nodes):
@@ -75,7 +79,7 @@ def divider_deck(includes, frequency_ghz, ratio_select, nodes):
         tdc_line(nodes, vss="0"),
         ".options method=trap",
         ".control",
-        f"tran {period / 50:.4e} {stop:.6e} 0 {period / 50:.4e}",
+        f"tran {period / DIVIDER_STEPS:.4e} {stop:.6e} 0 {period / DIVIDER_STEPS:.4e}",
         "wrdata divider.txt v(div) v(div_rst)",
         "quit",
         ".endc",
@@ -91,8 +95,8 @@ def divider_fit(time, div, div_rst, vdd, frequency_ghz, divide):
     time, div = time[after], div[after]
     rises = measure.rising_edges(time, div, vdd / 2)
     falls = measure.falling_edges(time, div, vdd / 2)
-    if rises.size < 3:
-        raise spice.SimulationError(f"{rises.size} div edges after the release, needs 3")
+    if rises.size < 2:
+        raise spice.SimulationError(f"{rises.size} div edges after the release, needs 2")
     period_cycles = np.diff(rises) * frequency_ghz * 1e9
     if np.any(np.abs(period_cycles - divide) > 0.25):
         raise spice.SimulationError(f"div periods of {np.round(period_cycles, 2)} input cycles, not {divide}")
@@ -225,3 +229,40 @@ wrdata settle_wave.txt {probes}
 quit
 .endc
 """
+
+
+# SETTLED RUN
+
+def cycle_count(output_edges, div_edges, ratio, ref_hz=125e6):
+    """Oscillator cycles from the first to the last divider edge, against ratio a divider cycle.
+
+    The behavioural divider makes each edge as the count passes a multiple of ratio, so
+    every divider edge falls on an output edge, and a window that opens and closes at the
+    divider edges counts such an edge or not by rounding. The window therefore opens and
+    closes half an output period before the divider edges. Returns the count less ratio
+    times the divider cycles, and the output frequency over the window against ratio
+    times ref_hz in ppm.
+    """
+    edges = np.asarray(output_edges, dtype=float)
+    div = np.asarray(div_edges, dtype=float)
+    if div.ndim != 1 or div.size < 2 or not np.all(np.isfinite(div)) or np.any(np.diff(div) <= 0):
+        raise ValueError("need at least two increasing divider edges")
+    if edges.ndim != 1 or edges.size < 3 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("need at least three increasing output edges")
+    if int(ratio) != ratio or ratio < 1:
+        raise ValueError(f"ratio must be a positive count, got {ratio}")
+    if not ref_hz > 0:
+        raise ValueError(f"reference rate must be positive, got {ref_hz}")
+
+    near = edges[(edges >= div[0]) & (edges <= div[-1])]
+    if near.size < 2:
+        raise ValueError("fewer than two output edges between the divider edges")
+    half_period = float(np.median(np.diff(near))) / 2
+    start, stop = div[0] - half_period, div[-1] - half_period
+    if edges[0] > start - half_period or edges[-1] < stop + half_period:
+        raise ValueError("output edges do not cover the divider window")
+
+    inside = edges[(edges >= start) & (edges < stop)]
+    count = inside.size
+    frequency = (inside.size - 1) / (inside[-1] - inside[0])
+    return count - int(ratio) * (div.size - 1), (frequency / (int(ratio) * ref_hz) - 1) * 1e6

@@ -138,3 +138,82 @@ def test_output_edges_from_the_count():
     assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, 0.4e-9), abs=1e-13)
     with pytest.raises(spice.SimulationError):
         settle_bench.output_edges({"time": time, "cycles": np.zeros_like(time)}, release)
+
+
+# CYCLE COUNT
+
+def counted_edges(cycles=15, ratio=20, ghz=2.5, extra=None, lost=None):
+    period = 1e-9 / ghz
+    edges = 100e-9 + period * np.arange(-2 * ratio, (cycles + 2) * ratio)
+    div = edges[np.arange(cycles + 1) * ratio + 2 * ratio].copy()
+    if extra is not None:
+        edges = np.sort(np.append(edges, div[extra] + period / 2))
+    if lost is not None:
+        edges = np.delete(edges, np.flatnonzero(edges > div[lost])[0])
+    return edges, div
+
+
+def test_cycle_count_with_divider_edges_on_output_edges():
+    edges, div = counted_edges()
+    assert settle.cycle_count(edges, div, 20) == (0, pytest.approx(0, abs=1e-6))
+    # a divider edge a femtosecond early or late at either end
+    for shift in (-1e-15, 1e-15):
+        moved = div.copy()
+        moved[0] += shift
+        moved[-1] -= shift
+        assert settle.cycle_count(edges, moved, 20)[0] == 0
+
+
+def test_the_plain_window_rounds_on_edges_that_tie():
+    edges, div = counted_edges()
+    early, late = div.copy(), div.copy()
+    early[-1] += 1e-15
+    late[0] += 1e-15
+    counts = {closed_loop.output_count(edges, early, 20)[0], closed_loop.output_count(edges, late, 20)[0]}
+    assert counts == {1, -1}
+
+
+def test_cycle_count_sees_a_slip_either_way_and_a_wrong_ratio():
+    edges, div = counted_edges(extra=4)
+    assert settle.cycle_count(edges, div, 20)[0] == 1
+    edges, div = counted_edges(lost=7)
+    assert settle.cycle_count(edges, div, 20)[0] == -1
+    edges, div = counted_edges()
+    assert settle.cycle_count(edges, div, 10)[0] == 150
+
+
+def test_cycle_count_frequency_in_ppm():
+    edges, div = counted_edges()
+    slow = 100e-9 + (edges - 100e-9) * (1 + 50e-6)
+    slow_div = 100e-9 + (div - 100e-9) * (1 + 50e-6)
+    count, ppm = settle.cycle_count(slow, slow_div, 20)
+    assert count == 0
+    assert ppm == pytest.approx(-50, abs=0.1)
+
+
+def test_cycle_count_fails_on_garbled_edges():
+    edges, div = counted_edges()
+    with pytest.raises(ValueError):
+        settle.cycle_count(edges[::-1], div, 20)
+    with pytest.raises(ValueError):
+        settle.cycle_count(edges, div[:1], 20)
+    with pytest.raises(ValueError):
+        settle.cycle_count(edges, div, 20.5)
+    with pytest.raises(ValueError):
+        settle.cycle_count(edges[edges > div[0] + 1e-12], div, 20)
+    with pytest.raises(ValueError):
+        settle.cycle_count(edges[edges < div[-1] - 1e-12], div, 20)
+    with pytest.raises(ValueError):
+        settle.cycle_count(np.append(edges[:-1], np.nan), div, 20)
+
+
+# DIVIDER RUN LENGTH
+
+def test_divider_fit_needs_two_edges_and_the_deck_its_step():
+    time, div, div_rst = divider_wave(skip=[1, 2])
+    with pytest.raises(spice.SimulationError):
+        settle.divider_fit(time, div, div_rst, VDD, 2.5, 20)
+    time, div, div_rst = divider_wave(skip=2)
+    assert settle.divider_fit(time, div, div_rst, VDD, 2.5, 20).latency_s == pytest.approx(8.3e-9, abs=2e-12)
+    text = settle.divider_deck("* includes", 2.5, 2, logic_deck.Nodes())
+    assert "tran 1.6000e-11 " in text
