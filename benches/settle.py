@@ -24,11 +24,11 @@ TARGET_GHZ = N * closed_loop.REF_HZ / 1e9
 RESET_CYCLES = 1
 FIRST_WRITE = 2
 CLOSE_EDGE = 8                        # the lock line is watched from here on
-# The loop closes at edge 7. The logic asserts lock after 16 cycles inside twice the
-# window and 64 inside it, so with 24 cycles for the pull-in and the 16 after lock the
-# run ends at edge 128 whether or not lock rose. On 2026-12-21 the loop came inside
-# plus or minus 10 ps after 14 cycles at fast and about 20 at typ.
-MAX_CYCLES = 128
+# The loop closes at edge 7. The logic needs 80 cycles after the pull-in to assert lock,
+# the bench 16 more, and the last 80 cycles must come after the pull-in. At typ on
+# 2026-12-21 the error stayed inside plus or minus 10 ps from 47 cycles after the close
+# on, so the run ends at edge 160 (56 cycles for the pull-in) unless lock rose earlier.
+MAX_CYCLES = 160
 AFTER_LOCK_CYCLES = 16
 LOCK_CYCLES = 16
 SETTLED_CYCLES = 80
@@ -36,6 +36,9 @@ LOCK_WINDOW_PS = 10
 FIRST_EDGE = 4e-9
 # A 10 ps step took 8 CPU s a reference cycle at typ, 25 ps 5.3 s with edges 1.3 ps
 # earlier at the TDC inputs (development runs of 20 cycles, first-build TDC and logic).
+# A 50 ps step at slow, and ngspice's trtol of 7 in place of the 1 it sets for XSPICE
+# devices at fast (xtrtol), each moved the first compare's edge error by about 6 ps for
+# 18 and 20% less CPU (2026-12-21), so the step stays at 25 ps.
 MAX_STEP = 25e-12
 
 # PHASE STEP

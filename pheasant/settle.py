@@ -32,9 +32,10 @@ class DividerFit:
 
 DIVIDER_SETTLE = 6e-9                # bias start and coupling caps before the release
 DIVIDER_PERIODS = 2                  # div periods after the release
-# At slow a step of a 25th of the input period moved the fitted latency by 1.3 ps, the
-# 20 to 80% edges by 1.0 and 1.8 ps and the width by 0.2 ps against a 50th, for 55
-# against 133 CPU seconds (2.5 GHz, stop after two periods against three).
+# A step of a 25th of the input period against a 50th moved the fitted latency by 1.3 ps,
+# the 20 to 80% rise and fall by 1.0 and 1.8 ps and the width by 0.2 ps at slow, and by
+# 1.6, 1.5, 2.4 and 0.9 ps at fast. With two periods in place of three the run at slow
+# took 55 CPU seconds where it had taken about 130 (2026-12-21).
 DIVIDER_STEPS = 25                   # time steps an input period
 
 
