@@ -26,8 +26,9 @@ FIRST_WRITE = 2
 CLOSE_EDGE = 8                        # the lock line is watched from here on
 # The loop closes at edge 7. The logic needs 80 cycles after the pull-in to assert lock,
 # the bench 16 more, and the last 80 cycles must come after the pull-in. At typ on
-# 2026-12-21 the error stayed inside plus or minus 10 ps from 47 cycles after the close
-# on, so the run ends at edge 160 (56 cycles for the pull-in) unless lock rose earlier.
+# 2026-12-21 the error stayed between -3.2 and +10.2 ps from about 50 cycles after the
+# close on, so the run ends at edge 160 (56 cycles for the pull-in) unless lock rose
+# earlier.
 MAX_CYCLES = 160
 AFTER_LOCK_CYCLES = 16
 LOCK_CYCLES = 16

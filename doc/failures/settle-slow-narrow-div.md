@@ -8,3 +8,5 @@ What we saw:
 - The tdc bench drives div with a 1.2 ns pulse, so its rows at slow do not show this. The divider's pulse is 0.33 to 0.48 ns at every corner, and at typ and fast the settle bench's TDC resolved it.
 
 The settle bench keeps the pulse width fitted from the divider run at the corner, since the same div drives the TDC in the loop. The cause is in the TDC's first stage at slow with the counter's pulse, and it is not mended here. The settle rows at slow stay pending with these figures, and the lock line's rise in this run is not a lock.
+
+With the TDC weights fitted to its decisions ({0, 1, 3, 5, 9, 12, 39, 44, 110}, built into the logic for a rerun at slow on the same day) the same code reads +3 half steps, still inside the window. The logic again asserted lock 81 cycles after the close, while the integrator crept the wrong way and took the error from -115.7 to about -206 ps: 206.4 ps and 148 ppm over the last 16 cycles, 85.5 ps peak to peak over the last 80.

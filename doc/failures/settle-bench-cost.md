@@ -1,0 +1,25 @@
+# settle: CPU time of a corner (open)
+
+The settle bench first ran at typ for 1355 CPU seconds (signoff sim, 2026-12-21, 234 closed cycles, lock never rose), and at fast for 1894, so three corners would take CI past five CPU hours. A run has two parts. The fits are one or two DCO transients (three bands at mid-code, then five codes of the chosen band) and a divider run. The settling transient then costs 5 to 6.5 CPU seconds a reference cycle on a loaded machine, mostly in the TDC on transistors at the 25 ps largest step.
+
+What we changed:
+- The divider run stops after two div periods in place of three and steps at a 25th of the input period in place of a 50th. The fit moved by 2.4 ps at most (fall time at fast) and the run cost about 50 CPU seconds in place of 130.
+- The settling run ends at edge 160 if lock has not risen, in place of edge 240. It still ends 16 cycles after the lock line rises.
+- Only the probed lines are saved. The results were identical and the CPU 2% lower.
+
+What we tried and did not keep, because the edge error at the first compare moved by about 6 ps (development runs, 2026-12-21):
+- A 50 ps largest step at slow saved 18% of the settling transient.
+- ngspice's trtol of 7 (option `xtrtol`) in place of the 1 that it sets when XSPICE devices are present saved 20% at fast.
+
+Runs of 2026-12-21 through signoff sim (schematic):
+
+| corner | weights | last edge | lock | fits (s) | settling (s) | total CPU (s) |
+|---|---|---|---|---|---|---|
+| slow | binary | 104, 16 after lock | rose, false (settle-slow-narrow-div.md) | 299 | 527 | 826 |
+| fast | binary | 240 | no | 382 | 1512 | 1894 |
+| typ | binary | 128 | no | 237 | 748 | 985 |
+| fast | binary | 128 | no | 305 | 781 | 1086 |
+| typ | fitted | 144, lock at 129 | rose | 216 | 782 | 998 |
+| fast | fitted | 144 | no | 277 | 795 | 1072 |
+
+The first two rows had the old divider run, and the last edge shows the end that the bench had at the time (240, 128 or 144). "Fitted" is the weight set {0, 1, 3, 5, 9, 12, 39, 44, 110} fitted to the TDC's decisions, built into the logic for those runs in place of the binary weights. A corner in which lock does not rise now costs about 1170 CPU seconds at typ and 1280 at fast, and one that locks near edge 130 about 1000. Our aim of 900 is not met. The cycles after the pull-in cannot be cut without cutting the logic's 80-cycle lock count or the 80 settled cycles, so the next savings are in the fits (the DCO transients are about two thirds of them) and in the TDC's cost a cycle.
