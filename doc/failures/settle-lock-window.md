@@ -11,7 +11,7 @@ The logic now converts a window of plus or minus 10 ps with the TDC step it was 
 The settle bench's preset start writes no lock window, so the logic keeps its reset value of 5 half steps, which is 10 ps only at the 4 ps step that it was set for. A trim after a preset start would not convert it either, because the logic converts the window only after a calibration. With the binary weights and the TDC's slopes near zero from the tdc bench (2.76, 4.58 and 1.90 ps at typ, slow and fast) the window is plus or minus 6.9, 11.5 and 4.75 ps.
 
 Runs of 2026-12-21 through signoff sim (schematic):
-- typ, binary weights, end at edge 128: from about 50 cycles after the close the error sawed between -3.2 and +10.2 ps. Lock never rose, with 18 cycles inside the window at the end.
+- typ, binary weights, end at edge 128: from about 50 cycles after the close the error sawed between -3.2 and +10.2 ps. Lock never rose, with 18 cycles inside the window at the end. A rerun to edge 160 ended with 22 cycles inside, again without lock.
 - fast, binary weights, end at edge 240: the error stayed inside plus or minus 10 ps for 81 cycles in a row, but never more than 6 cycles inside plus or minus 4.75 ps, so lock never rose.
 - typ, weights fitted to the TDC's decisions ({0, 1, 3, 5, 9, 12, 39, 44, 110}): lock rose 122 cycles after the close, with the error settled between +4 and +11 ps.
 - fast, fitted weights: inside plus or minus 10 ps for 70 cycles from cycle 12 on, then a step to -23 ps at cycle 83 whose cause we have not traced, and 51 cycles inside again at the end. Lock never rose.
