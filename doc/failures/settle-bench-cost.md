@@ -1,6 +1,6 @@
 # settle: CPU time of a corner (open)
 
-The settle bench first ran at typ for 1355 CPU seconds (signoff sim, 2026-12-21, 234 closed cycles, lock never rose), and at fast for 1894, so three corners would take CI past five CPU hours. A run has two parts. The fits are one or two DCO transients (three bands at mid-code, then five codes of the chosen band) and a divider run. The settling transient then costs 5 to 6.5 CPU seconds a reference cycle on a loaded machine, mostly in the TDC on transistors at the 25 ps largest step.
+The settle bench first ran at typ for 1355 CPU seconds (signoff sim, 2026-12-21, 234 closed cycles, lock never rose), and at fast for 1894, so three corners would take CI past five CPU hours. A run has two parts. The fits are two DCO transients (three bands at mid-code, then the other four codes of the chosen band) and a divider run. The settling transient, with the TDC and the reference buffer as its only blocks on transistors, then costs 4.8 to 6.3 CPU seconds a reference cycle at the 25 ps largest step on a loaded machine.
 
 What we changed:
 - The divider run stops after two div periods in place of three and steps at a 25th of the input period in place of a 50th. The fit moved by 2.4 ps at most (fall time at fast) and the run cost about 50 CPU seconds in place of 130.

@@ -3,7 +3,7 @@
 The settle bench at slow (signoff sim, 2026-12-21, behavioural oscillator and dividers fitted at slow, binary TDC and reference buffer on transistors, logic in d_cosim, 25 ps step) started from -115.8 ps and never corrected it. The DAC stayed at the preset code 105 apart from the modulator's single cycles at 106, the error drifted by the preset's own frequency error (+0.55 ps a cycle) to -77.9 ps after 98 closed cycles, and the logic asserted lock 81 cycles after the loop closed. The bench read 86.3 ps and 68.8 ppm over the last 16 cycles and 31.4 ps peak to peak over the last 80.
 
 What we saw:
-- A 30-cycle rerun of the same deck with the decision lines saved read q8 to q1 as 0111 1111 at every capture edge of the closed loop. The sign was right (div led), but with the binary weights that code is -1 half step, inside the lock window, so the logic saw no error from its first compare on.
+- A rerun of the same deck to edge 30 with the decision lines saved read q8 to q1 as 0111 1111 at every capture edge of the closed loop. The sign was right (div led), but with the binary weights that code is -1 half step, inside the lock window, so the logic saw no error from its first compare on.
 - A deck of the TDC alone at slow, with div leading ref by 116 ps and pulses of several widths, read -1 half step at 0.376 ns (the width the divider run fitted at slow), -65 at 0.5 ns and -59 at 0.7, 0.9 and 1.2 ns. At 0.376 ns the first stage's div output (node d1 after its select) never rose, so every later compare saw ref first.
 - The tdc bench drives div with a 1.2 ns pulse, so its rows at slow do not show this. The divider's pulse is 0.33 to 0.48 ns at every corner, and at typ and fast the settle bench's TDC resolved it.
 
