@@ -24,7 +24,12 @@ TARGET_GHZ = N * closed_loop.REF_HZ / 1e9
 RESET_CYCLES = 1
 FIRST_WRITE = 2
 CLOSE_EDGE = 8                        # the lock line is watched from here on
-MAX_CYCLES = 240
+# The loop closes at edge 7. The logic needs 80 cycles after the pull-in to assert lock,
+# the bench 16 more, and the last 80 cycles must come after the pull-in. At typ on
+# 2026-12-21 the error stayed between -3.2 and +10.2 ps from about 50 cycles after the
+# close on, so the run ends at edge 160 (56 cycles for the pull-in) unless lock rose
+# earlier.
+MAX_CYCLES = 160
 AFTER_LOCK_CYCLES = 16
 LOCK_CYCLES = 16
 SETTLED_CYCLES = 80
@@ -32,6 +37,9 @@ LOCK_WINDOW_PS = 10
 FIRST_EDGE = 4e-9
 # A 10 ps step took 8 CPU s a reference cycle at typ, 25 ps 5.3 s with edges 1.3 ps
 # earlier at the TDC inputs (development runs of 20 cycles, first-build TDC and logic).
+# A 50 ps step at slow, and ngspice's trtol of 7 in place of the 1 it sets for XSPICE
+# devices at fast (xtrtol), each moved the first compare's edge error by about 6 ps for
+# 18 and 20% less CPU (2026-12-21), so the step stays at 25 ps.
 MAX_STEP = 25e-12
 
 # PHASE STEP
@@ -87,6 +95,7 @@ xrefbuf ref_in ref vdd vss refbuf
 * LOGIC
 {logic}
 .options method=trap klu
+.save {probes}
 .tran {MAX_STEP:.4e} {stop:.6e} 0 {MAX_STEP:.4e}
 {settle.control_lines(edge_time(CLOSE_EDGE), stop, (AFTER_LOCK_CYCLES + 0.5) * REF_PERIOD, vdd, probes)}
 .end
@@ -160,7 +169,7 @@ def main():
     settled = errors[-SETTLED_CYCLES:]
     tone, tone_offset = closed_loop.tone_dbc(settled, TARGET_GHZ * 1e9)
     last_div = np.array([div_edges[np.argmin(np.abs(div_edges - t))] for t in ref_times[-LOCK_CYCLES:]])
-    count_error, phase0_ppm = closed_loop.output_count(output_edges(wave, release), last_div, N)
+    count_error, phase0_ppm = settle.cycle_count(output_edges(wave, release), last_div, N, closed_loop.REF_HZ)
     locked_at = lock_time(wave, vdd)
     np.savetxt(run_dir / "settle_transient.csv", np.column_stack([ref_times * 1e9, errors]),
                delimiter=",", header="time_ns,error_ps", comments="", fmt="%.4f")
