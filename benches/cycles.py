@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import concurrent.futures
 import os
 import pathlib
 import resource
@@ -11,25 +12,44 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import loop  # noqa: E402
-from pheasant import blocks, closed_loop, cycles, measure, model, spice, tdc_code  # noqa: E402
+from pheasant import blocks, closed_loop, cycles, logic_deck, measure, model, spice, tdc_code  # noqa: E402
 
 # Every block on transistors, started in lock: the same deck and writes as the held-open
-# runs of the loop bench, with the preset code, so the divider restarts at nearly the
-# same point of the ring's phase and the reference can be moved by the restart offset
-# that the held-open run measured.
+# run of the loop bench, with the preset code in place of the second code, so the
+# dividers restart at nearly the same point of the ring's phase and the reference can
+# be moved by the restart offset that the held-open run measured.
 
 N = loop.N
 REF_PERIOD = loop.REF_PERIOD
-FIRST_COMPARE = loop.FIRST_COMPARE
+FIRST_COMPARE = loop.SECOND_COMPARE
 LOCK_CYCLES = 10
 STEP_EDGE = FIRST_COMPARE + LOCK_CYCLES
 RESPONSE_CYCLES = 8
 PHASE_STEP = 40e-12                          # reference later, so div leads
 LOOP_DELAY = 2                               # compare to DAC load, as in the RTL
-TOTAL_CYCLES = STEP_EDGE + RESPONSE_CYCLES + LOOP_DELAY + 1
+TOTAL_CYCLES = STEP_EDGE + RESPONSE_CYCLES + LOOP_DELAY
 SAMPLER = "lane0_s4"                         # last sampler input on the lane 0 wire
 SIGN_THRESHOLD_PS = 10
 CAPTURE_DELAY = 0.2e-9                       # after the falling edge of ref, where the logic takes the code
+
+# GAINS IN LOCK
+# The loop starts in the low gear with the gains that the RTL's trim would set at this
+# corner, written to KP_LOW and KI_LOW after the second start: G from the held-open
+# run's gain a code and the TDC's step near zero. The held-open run writes the reset
+# gains on the same edges, so both runs take the same register events.
+GAIN_WRITE = loop.SECOND_START + 1
+FILTER_START = loop.SECOND_START + 5         # first edge at which the modulator drives the DAC
+
+# TDC SWEEP
+# The TDC alone behind the logic's input loads, div moved against ref over +-40 ps in a
+# fixed shuffled order after one cycle at zero, at the tdc bench's 25 ps time step.
+SWEEP_PS = np.arange(-40.0, 41.0, 8.0)
+SWEEP_SEED = 20261221
+SWEEP_FIRST_NS = 2.0
+SWEEP_EDGE_PS = 50.0
+SWEEP_DIV_WIDTH_NS = 1.2                     # as in the tdc bench
+SWEEP_SOURCE_OHM = 100.0
+SWEEP_STEP = 25e-12
 
 
 def codes_read(wave, ref_edges, vdd):
@@ -41,11 +61,72 @@ def codes_read(wave, ref_edges, vdd):
 
 
 def model_response(kdco_hz, step_s, gains, cycles_after):
-    """The sampled model's edge errors in ps after the reference step, in the high gear."""
-    loop_model = model.Loop(N, kdco_hz, step_s, 2 * gains["kp_high"] * blocks.KP_SCALE,
-                            2 * gains["ki_high"] * blocks.KI_SCALE)
+    """The sampled model's edge errors in ps after the reference step, in the low gear."""
+    loop_model = model.Loop(N, kdco_hz, step_s, 2 * gains["kp_low"] * blocks.KP_SCALE,
+                            2 * gains["ki_low"] * blocks.KI_SCALE)
     errors = model.run(loop_model, model.LinearTdc(step_s), cycles_after, reference_step=PHASE_STEP)
     return errors * 1e12
+
+
+def sweep_plan():
+    order = np.random.default_rng(SWEEP_SEED).permutation(SWEEP_PS.size)
+    return np.concatenate([[0.0], SWEEP_PS[order]])
+
+
+def pulse_pwl(starts_s, width_s, vdd):
+    edge = SWEEP_EDGE_PS * 1e-12
+    points = ["0 0"]
+    for start in starts_s:
+        for time, level in ((start, 0.0), (start + edge, vdd), (start + width_s, vdd),
+                            (start + width_s + edge, 0.0)):
+            points.append(f"{time:.6e} {level:g}")
+    return " ".join(points)
+
+
+def tdc_sweep(folder, vdd):
+    """TDC step in ps near zero, least squares over the sweep as the logic reads it."""
+    folder = pathlib.Path(folder)
+    plan = sweep_plan()
+    ref = SWEEP_FIRST_NS * 1e-9 + REF_PERIOD * np.arange(plan.size)
+    div = ref + plan * 1e-12
+    half = SWEEP_EDGE_PS * 1e-12 / 2
+    ports = " ".join(loop.tdc_outputs())
+    loads = "\n".join(f"xload{k} load{k} {node} vdd 0 sg13g2_inv_1" for k, node in enumerate(loop.tdc_outputs()))
+    deck = f"""* tdc near zero for the trimmed gains
+{spice.signoff_includes()}
+.include {spice.stdcell_netlist()}
+.include {spice.ROOT / 'spice/tdc.sp'}
+vvdd vdd 0 {{vdd}}
+vref_source ref_source 0 pwl({pulse_pwl(ref - half, REF_PERIOD / 2, vdd)})
+rref ref_source ref {SWEEP_SOURCE_OHM:g}
+vdiv_source div_source 0 pwl({pulse_pwl(div - half, SWEEP_DIV_WIDTH_NS * 1e-9, vdd)})
+rdiv div_source div {SWEEP_SOURCE_OHM:g}
+xtdc ref div {ports} vdd 0 tdc
+{loads}
+.options method=trap
+.tran {SWEEP_STEP:.4e} {ref[-1] + REF_PERIOD:.6e} 0 {SWEEP_STEP:.4e}
+.control
+run
+wrdata sweep_wave.txt v(ref) v(div) {' '.join(f'v({node})' for node in loop.tdc_outputs())}
+quit
+.endc
+.end
+"""
+    spice.run(deck, "sweep", folder)
+    wave = spice.read_wrdata(folder / "sweep_wave.txt", ["ref", "div"] + loop.tdc_outputs())
+    ref_edges = measure.rising_edges(wave["time"], wave["ref"], vdd / 2)
+    div_edges = measure.rising_edges(wave["time"], wave["div"], vdd / 2)
+    if ref_edges.size != plan.size or div_edges.size != plan.size:
+        raise spice.SimulationError(f"TDC sweep: {ref_edges.size} ref and {div_edges.size} div edges for "
+                                    f"{plan.size} points")
+    errors = (div_edges - ref_edges)[1:] * 1e12
+    read = codes_read(wave, ref_edges[1:], vdd)
+    return cycles.tdc_step_ps(errors, read)
+
+
+def gain_writes(gains):
+    return [logic_deck.Write(GAIN_WRITE, logic_deck.KP_LOW, gains["kp_low"]),
+            logic_deck.Write(GAIN_WRITE + 1, logic_deck.KI_LOW, gains["ki_low"])]
 
 
 def main():
@@ -55,16 +136,36 @@ def main():
     started = time.time()
 
     # PRESET
-    band, dco_code, kdco, found = loop.measure_dco(run_dir)
-    top = loop.measure_top(run_dir, band, dco_code, vdd)
+    rtl = (spice.ROOT / "rtl/pll_logic.sv").read_text()
+    reset = cycles.rtl_gains(rtl)
+    held_gains = gain_writes(reset)
+    # the TDC sweep beside the DCO runs when two workers are allowed
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        sweep = pool.submit(tdc_sweep, run_dir / "sweep", vdd)
+        if loop.workers(2) < 2:
+            sweep.result()
+        band, dco_code, kdco, found = loop.measure_dco(run_dir)
+        top = loop.measure_held(run_dir, band, dco_code, vdd, extra_writes=held_gains)
+        sweep_step_ps = sweep.result()
     if top["restart_s"] is None:
         raise spice.SimulationError("the held-open run shows no divider edge after its second start")
     loop.write_preset(run_dir / "preset.txt", corner, band, dco_code, kdco, found, top)
+    first, second = top["codes"]
+    kdco_hz = (top["found"][second] - top["found"][first]) * 1e9 / (second - first)
+    gain = cycles.loop_gain(kdco_hz, sweep_step_ps, N, REF_PERIOD)
+    gains = cycles.trimmed_gains(rtl, gain)
     preset_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # RUN IN LOCK
-    writes = loop.closed_writes(band, top["code"])
-    steps = ((FIRST_COMPARE, top["restart_s"]), (STEP_EDGE, PHASE_STEP))
+    # The DAC holds the preset's whole code from the second start until the modulator
+    # takes over, so div drifts by drift_s a cycle over the two cycles after the first
+    # compare; the first compare is placed that much early, so the phase is near zero
+    # when the modulator starts.
+    drift_s = REF_PERIOD * (loop.TARGET_GHZ / top["held_ghz"] - 1)
+    start_error = -(FILTER_START - FIRST_COMPARE) * drift_s
+    control = logic_deck.START | logic_deck.LOW_GEAR
+    writes = loop.closed_writes(band, top["code"], first=first, control=control) + gain_writes(gains)
+    steps = ((FIRST_COMPARE, top["restart_s"] - start_error), (STEP_EDGE, PHASE_STEP))
     spice.run(loop.loop_deck(run_dir, writes, TOTAL_CYCLES, steps, probes=(SAMPLER,)), "cycles", run_dir,
               timeout_s=3 * 3600)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -73,16 +174,17 @@ def main():
     wave = spice.read_wrdata(run_dir / "loop_wave.txt", list(loop.WAVE) + [SAMPLER])
     ref_edges = measure.rising_edges(wave["time"], wave["ref"], vdd / 2)
     ref_times, errors = loop.lock_errors(wave, vdd)
-    first = int(np.argmin(np.abs(ref_edges - ref_times[0])))
-    if first != FIRST_COMPARE:
-        raise spice.SimulationError(f"the first compare came at reference edge {first}, not {FIRST_COMPARE}")
+    compare = int(np.argmin(np.abs(ref_edges - ref_times[0])))
+    if compare != FIRST_COMPARE:
+        raise spice.SimulationError(f"the first compare came at reference edge {compare}, not {FIRST_COMPARE}")
     div_edges = measure.rising_edges(wave["time"], wave["div"], vdd / 2)
     div_edges = div_edges[div_edges > ref_times[0] - REF_PERIOD / 2]
 
     # LOCK
-    lock_div = div_edges[:LOCK_CYCLES + 1]
     phase_edges = measure.rising_edges(wave["time"], wave["phase0"], vdd / 2)
-    counts = cycles.counts_per_cycle(phase_edges, lock_div)
+    counts = cycles.counts_per_cycle(phase_edges, div_edges)
+    if counts.size < LOCK_CYCLES + RESPONSE_CYCLES:
+        raise spice.SimulationError(f"only {counts.size} divider periods after the first compare")
     sampler_edges = measure.rising_edges(wave["time"], wave[SAMPLER], vdd / 2)
     window = ref_edges[FIRST_COMPARE:STEP_EDGE + 1]
     lock_edges = sampler_edges[(sampler_edges >= window[0]) & (sampler_edges < window[-1])]
@@ -97,12 +199,11 @@ def main():
     response = errors[LOCK_CYCLES:LOCK_CYCLES + RESPONSE_CYCLES]
     applied = dac[STEP_EDGE + LOOP_DELAY:STEP_EDGE + LOOP_DELAY + RESPONSE_CYCLES]
     wrong = cycles.wrong_sign(response, applied, base, SIGN_THRESHOLD_PS)
+
     # MODEL
-    read = codes_read(wave, ref_edges[FIRST_COMPARE:FIRST_COMPARE + errors.size], vdd)
-    step_ps = cycles.tdc_step_ps(errors, read)
-    codes_run = sorted(top["found"])
-    kdco_hz = (top["found"][codes_run[1]] - top["found"][codes_run[0]]) * 1e9 / (codes_run[1] - codes_run[0])
-    gains = cycles.rtl_gains((spice.ROOT / "rtl/pll_logic.sv").read_text())
+    judged = LOCK_CYCLES + RESPONSE_CYCLES
+    read = codes_read(wave, ref_edges[FIRST_COMPARE:FIRST_COMPARE + judged], vdd)
+    step_ps = cycles.tdc_step_ps(errors[:judged], read)
     baseline = float(np.mean(errors[LOCK_CYCLES - 6:LOCK_CYCLES]))
     predicted = model_response(kdco_hz, step_ps * 1e-12, gains, RESPONSE_CYCLES)
     model_error = cycles.model_error_pct(response - baseline, predicted, PHASE_STEP * 1e12)
@@ -114,6 +215,9 @@ def main():
     total = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"band = {band}")
     print(f"preset_code = {top['code']:.2f}")
+    print(f"start_drift_ps_per_cycle = {drift_s * 1e12:.2f}")
+    print(f"open_codes = {first} {second}")
+    print(f"open_ghz = {top['found'][first]:.4f} {top['found'][second]:.4f}")
     loop.print_top(top)
     print(f"lock_start_error_ps = {errors[0]:.1f}")
     print(f"lock_error_ps = {np.max(np.abs(errors[:LOCK_CYCLES])):.2f}")
@@ -126,9 +230,14 @@ def main():
     print(f"step_response_ps = {' '.join(f'{e:.1f}' for e in response)}")
     print(f"wrong_sign = {wrong}")
     print(f"tdc_step_ps = {step_ps:.2f}")
+    print(f"sweep_tdc_step_ps = {sweep_step_ps:.2f}")
     print(f"kdco_mhz_per_code = {kdco_hz / 1e6:.3f}")
+    print(f"trim_g = {gains['trim_gain'] / 256:.3f}")
+    print(f"kp_low = {gains['kp_low']}")
+    print(f"ki_low = {gains['ki_low']}")
     print(f"model_response_ps = {' '.join(f'{e:.1f}' for e in predicted)}")
     print(f"model_error_pct = {model_error:.1f}")
+    print(f"preset_cpu_s = {preset_cpu.ru_utime + preset_cpu.ru_stime:.0f}")
     print(f"run_cpu_s = {run_cpu:.0f}")
     print(f"cpu_s = {total.ru_utime + total.ru_stime:.0f}")
     print(f"wall_s = {time.time() - started:.0f}")

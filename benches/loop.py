@@ -52,6 +52,17 @@ TOP_CODE_SPAN = 6
 TOP_START = FIRST_WRITE + 2
 TOP_CYCLES = TOP_START + 4
 FIRST_COMPARE = TOP_START + 3         # first reference edge that meets div after the start
+
+# ONE RUN HELD OPEN AT TWO CODES
+# The cycles bench reads both codes from one run: it presets the first code and starts,
+# then presets the second and starts again two edges later, while the first start's
+# restart still holds the dividers, so they are released once. Each code is on the DAC
+# for two cycles and the second stays through the release until the filter would take
+# over at edge SECOND_START + 4. The closed run makes the same writes with the preset
+# code in place of the second.
+SECOND_START = TOP_START + 2
+HELD_CYCLES = SECOND_START + 4
+SECOND_COMPARE = SECOND_START + 3
 LOGIC_CHARGE = 13e-12                 # about 2 mW of logic at 1.2 V and 125 MHz, drawn after each edge
 LOGIC_RISE = 0.1e-9
 LOGIC_FALL = 0.5e-9
@@ -109,10 +120,10 @@ def edge_time(edge):
     return FIRST_EDGE + edge * REF_PERIOD
 
 
-def top_windows():
-    """Frequency window of the held-open code, and the whole cycle after the release for the ripple."""
-    loaded = edge_time(TOP_START + 1)
-    release = edge_time(TOP_START + 2)
+def top_windows(start=TOP_START):
+    """Frequency window of the code held after a start, and the whole cycle after its release for the ripple."""
+    loaded = edge_time(start + 1)
+    release = edge_time(start + 2)
     return (loaded + 1.5e-9, loaded + 15.5e-9), (release, release + REF_PERIOD)
 
 
@@ -121,8 +132,8 @@ def top_codes(code):
     return low, low + TOP_CODE_SPAN
 
 
-def restart_offset(wave, vdd):
-    """Time from the nearest reference edge to the first divider edge after the last restart, or None."""
+def first_divider_edge(wave, vdd):
+    """Time of the first divider edge after the last restart and of the reference edge nearest it, or None."""
     release = measure.falling_edges(wave["time"], wave["div_rst"], vdd / 2)[-1]
     try:
         div_edges = measure.rising_edges(wave["time"], wave["div"], vdd / 2)
@@ -132,7 +143,42 @@ def restart_offset(wave, vdd):
     if div_edges.size == 0:
         return None
     ref_edges = measure.rising_edges(wave["time"], wave["ref"], vdd / 2)
-    return float(div_edges[0] - ref_edges[np.argmin(np.abs(ref_edges - div_edges[0]))])
+    return float(div_edges[0]), float(ref_edges[np.argmin(np.abs(ref_edges - div_edges[0]))])
+
+
+def restart_offset(wave, vdd):
+    """Time from the nearest reference edge to the first divider edge after the last restart, or None."""
+    edges = first_divider_edge(wave, vdd)
+    return None if edges is None else edges[0] - edges[1]
+
+
+def restart_for_code(restart_s, div_s, load_s, held_ghz, code_ghz):
+    """Restart offset with another code in place of the held one from load_s on.
+
+    The ring makes the same number of cycles from the load to the first divider edge
+    (div_s), so that edge moves by the ratio of the two frequencies.
+    """
+    values = np.array([restart_s, div_s, load_s, held_ghz, code_ghz], dtype=float)
+    if not np.all(np.isfinite(values)) or held_ghz <= 0 or code_ghz <= 0:
+        raise ValueError(f"restart, times and frequencies must be finite and positive: {values}")
+    if div_s <= load_s:
+        raise ValueError("the divider edge must come after the load")
+    return float(restart_s + (div_s - load_s) * (held_ghz / code_ghz - 1))
+
+
+def held_code(wave, window, code, vdd):
+    held = dac_code_at(wave, np.linspace(window[0], window[1], 8), vdd)
+    if np.any(held != code):
+        raise spice.SimulationError(f"held-open run: DAC lines read {held} in the window of code {code}")
+
+
+def held_supplies(wave, window, vdd):
+    """Supply ripple and the ring's shortest and longest period over a window."""
+    ripple = {name: closed_loop.peak_to_peak(wave["time"], wave[name], window) for name in ("vdd", "vcc", "vss")}
+    ripple["vdd_die"] = closed_loop.peak_to_peak(wave["time"], wave["vdd"] - wave["vss"], window)
+    ripple["vcc_die"] = closed_loop.peak_to_peak(wave["time"], wave["vcc"] - wave["vss"], window)
+    edges = measure.rising_edges(wave["time"], wave["phase0"], vdd / 2)
+    return ripple, closed_loop.period_spread(edges, window)
 
 
 def top_point(args):
@@ -141,16 +187,10 @@ def top_point(args):
     spice.run(loop_deck(folder, closed_writes(band, code), TOP_CYCLES), "open", folder, timeout_s=3600)
     wave = spice.read_wrdata(folder / "loop_wave.txt", WAVE)
     window, ripple_window = top_windows()
-    held = dac_code_at(wave, np.linspace(window[0], window[1], 8), vdd)
-    if np.any(held != code):
-        raise spice.SimulationError(f"held-open run: DAC lines read {held} in the window of code {code}")
-    ripple = {name: closed_loop.peak_to_peak(wave["time"], wave[name], ripple_window)
-              for name in ("vdd", "vcc", "vss")}
-    ripple["vdd_die"] = closed_loop.peak_to_peak(wave["time"], wave["vdd"] - wave["vss"], ripple_window)
-    ripple["vcc_die"] = closed_loop.peak_to_peak(wave["time"], wave["vcc"] - wave["vss"], ripple_window)
-    edges = measure.rising_edges(wave["time"], wave["phase0"], vdd / 2)
+    held_code(wave, window, code, vdd)
+    ripple, periods = held_supplies(wave, ripple_window, vdd)
     return {"ghz": window_frequency_ghz(wave["time"], wave["phase0"], window, vdd), "ripple": ripple,
-            "periods": closed_loop.period_spread(edges, ripple_window), "restart_s": restart_offset(wave, vdd)}
+            "periods": periods, "restart_s": restart_offset(wave, vdd)}
 
 
 def measure_top(run_dir, band, code, vdd):
@@ -171,6 +211,43 @@ def measure_top(run_dir, band, code, vdd):
             "periods": points[nearer]["periods"], "restart_s": points[nearer]["restart_s"]}
 
 
+def measure_held(run_dir, band, code, vdd, extra_writes=()):
+    """Preset from one run of the loop's own deck held open at two codes near code.
+
+    The lower code comes first and the higher second, because the loop's deck ran slower
+    than the dco runs at typ, so the second code lies nearer the preset. Returns what
+    measure_top returns, with the supplies over the cycle after the release, and the
+    restart offset both as measured (restart_open_s) and as moved to the preset's whole
+    code, which the DAC holds from the second load through the release (restart_s).
+    """
+    first, second = top_codes(code)
+    folder = run_dir / "open"
+    folder.mkdir(parents=True, exist_ok=True)
+    writes = closed_writes(band, second, first=first) + list(extra_writes)
+    spice.run(loop_deck(folder, writes, HELD_CYCLES), "open", folder, timeout_s=3600)
+    wave = spice.read_wrdata(folder / "loop_wave.txt", WAVE)
+
+    first_window, _ = top_windows(TOP_START)
+    second_window, ripple_window = top_windows(SECOND_START)
+    held_code(wave, first_window, first, vdd)
+    held_code(wave, second_window, second, vdd)
+    found = {first: window_frequency_ghz(wave["time"], wave["phase0"], first_window, vdd),
+             second: window_frequency_ghz(wave["time"], wave["phase0"], second_window, vdd)}
+    preset = preset_code((first, second), (found[first], found[second]), TARGET_GHZ)
+    ripple, periods = held_supplies(wave, ripple_window, vdd)
+    top = {"code": preset, "codes": (first, second), "found": found, "ripple": ripple, "periods": periods,
+           "restart_open_s": None, "restart_s": None, "held_ghz": None}
+
+    divider = first_divider_edge(wave, vdd)
+    if divider is not None:
+        slope = (found[second] - found[first]) / (second - first)
+        top["held_ghz"] = float(found[second] + (np.floor(preset) - second) * slope)
+        top["restart_open_s"] = divider[0] - divider[1]
+        top["restart_s"] = restart_for_code(top["restart_open_s"], divider[0], edge_time(SECOND_START + 1),
+                                            found[second], top["held_ghz"])
+    return top
+
+
 def workers(wanted):
     """Pool size within PHEASANT_WORKERS, at least one."""
     limit = os.environ.get("PHEASANT_WORKERS", "")
@@ -186,7 +263,10 @@ def print_top(top):
         print(f"open_{name}_ripple_mv = {top['ripple'][name] * 1e3:.1f}")
     print(f"open_period_min_ps = {top['periods'][0] * 1e12:.1f}")
     print(f"open_period_max_ps = {top['periods'][1] * 1e12:.1f}")
-    if top["restart_s"] is not None:
+    if top.get("restart_open_s") is not None:
+        print(f"open_restart_offset_ps = {top['restart_open_s'] * 1e12:.1f}")
+        print(f"preset_restart_offset_ps = {top['restart_s'] * 1e12:.1f}")
+    elif top["restart_s"] is not None:
         print(f"open_restart_offset_ps = {top['restart_s'] * 1e12:.1f}")
 
 
@@ -202,11 +282,20 @@ def reference_pwl(cycles, vdd, steps=()):
     return " ".join(points)
 
 
-def closed_writes(band, code):
-    """Preset band and integrator, then start: divider restart and the loop closed in the high gear."""
-    return [logic_deck.Write(FIRST_WRITE, logic_deck.BAND, band),
-            logic_deck.Write(FIRST_WRITE + 1, logic_deck.INTEGRATOR, logic_deck.integrator_word(code)),
-            logic_deck.Write(TOP_START, logic_deck.CONTROL, logic_deck.START)]
+def closed_writes(band, code, first=None, control=logic_deck.START):
+    """Preset band and integrator, then start: divider restart and the loop closed in the high gear.
+
+    With a first code, that code is preset and started first, and code is preset and
+    started again at SECOND_START, before the first start releases the dividers.
+    """
+    writes = [logic_deck.Write(FIRST_WRITE, logic_deck.BAND, band)]
+    if first is None:
+        return writes + [logic_deck.Write(FIRST_WRITE + 1, logic_deck.INTEGRATOR, logic_deck.integrator_word(code)),
+                         logic_deck.Write(TOP_START, logic_deck.CONTROL, control)]
+    return writes + [logic_deck.Write(FIRST_WRITE + 1, logic_deck.INTEGRATOR, logic_deck.integrator_word(first)),
+                     logic_deck.Write(TOP_START, logic_deck.CONTROL, logic_deck.START),
+                     logic_deck.Write(SECOND_START - 1, logic_deck.INTEGRATOR, logic_deck.integrator_word(code)),
+                     logic_deck.Write(SECOND_START, logic_deck.CONTROL, control)]
 
 
 def loop_deck(run_dir, writes, cycles, steps=(), probes=()):
@@ -320,6 +409,9 @@ def write_preset(path, corner, band, dco_code, kdco, found, top):
             out.write(f"dco run band {key[0]} code {key[1]}: {found[key]:.4f} GHz\n")
         for key in sorted(top["found"]):
             out.write(f"loop deck held open band {band} code {key}: {top['found'][key]:.4f} GHz\n")
+        if top.get("restart_open_s") is not None:
+            out.write(f"restart offset held open {top['restart_open_s'] * 1e12:.1f} ps, "
+                      f"at the preset's whole code {top['restart_s'] * 1e12:.1f} ps\n")
 
 
 def main():

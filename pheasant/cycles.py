@@ -82,7 +82,13 @@ def wrong_sign(errors_ps, codes, base_code, threshold_ps):
     errors_ps[k] is the edge error of cycle k (div later than ref is positive, the
     oscillator slow) and codes[k] the DAC code that the filter applies for it. A late
     divider needs a higher code. A cycle counts when its error exceeds threshold_ps and
-    its code lies a whole code or more from base_code on the wrong side.
+    either its own code, or the sum of the codes since the error took its sign, lies a
+    whole code or more from base_code (base_code times the cycles summed) on the wrong
+    side.
+
+    The modulator keeps each code within one code of the filter's word, and a sum of
+    codes within one code of the sum of the words, so a filter whose correction has the
+    right sign is never counted, and the sum shows a correction under one code a cycle.
     """
     errors = np.asarray(errors_ps, dtype=float)
     codes = np.asarray(codes, dtype=float)
@@ -92,7 +98,12 @@ def wrong_sign(errors_ps, codes, base_code, threshold_ps):
         raise ValueError("errors, codes and base code must be finite")
     large = np.abs(errors) > threshold_ps
     against = (codes - base_code) * np.sign(errors) <= -1
-    return int(np.count_nonzero(large & against))
+    sums = np.zeros_like(codes)
+    for k in range(codes.size):
+        same = k > 0 and np.sign(errors[k]) == np.sign(errors[k - 1])
+        sums[k] = (sums[k - 1] if same else 0.0) + codes[k] - base_code
+    summed = sums * np.sign(errors) <= -1
+    return int(np.count_nonzero(large & (against | summed)))
 
 
 def model_error_pct(measured_ps, model_ps, step_ps):
@@ -117,6 +128,35 @@ def rtl_gains(text):
             raise ValueError(f"expected one {name}_RESET in the RTL, found {len(found)}")
         gains[name.lower()] = int(found[0])
     return gains
+
+
+def rtl_constant(text, name, width=None):
+    """Value of one sized decimal localparam of the RTL."""
+    size = r"\d+" if width is None else str(width)
+    found = re.findall(rf"localparam\s+logic\s*\[\d+:0\]\s*{name}\s*=\s*{size}'d(\d+)\s*;", text)
+    if len(found) != 1:
+        raise ValueError(f"expected one {name} in the RTL, found {len(found)}")
+    return int(found[0])
+
+
+def loop_gain(kdco_hz, step_ps, ratio, period_s):
+    """G as the trim measures it: half steps of divider phase a reference cycle for one DAC code."""
+    values = np.array([kdco_hz, step_ps, ratio, period_s], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError(f"gain, step, ratio and period must be positive: {values}")
+    carrier_hz = ratio / period_s
+    return float(period_s * kdco_hz / carrier_hz / (step_ps * 1e-12 / 2))
+
+
+def trimmed_gains(text, gain):
+    """Low-gear gains that the RTL's trim sets for a loop gain G, with G in 8.8 as the trim keeps it."""
+    word = int(np.floor(gain * 256)) if np.isfinite(gain) else -1
+    low, high = rtl_constant(text, "TRIM_G_MIN", 16), rtl_constant(text, "TRIM_G_MAX", 16)
+    if not low <= word <= high:
+        raise ValueError(f"G of {gain:.3f} lies outside the trim's {low / 256:g} to {high / 256:g}, so the trim fails")
+    kp = rtl_constant(text, "KP_LOW_TARGET", 32) // word
+    ki = rtl_constant(text, "KI_LOW_TARGET", 32) // word
+    return {"kp_low": min(kp, 0xFFFF), "ki_low": min(ki, 0xFFFF), "trim_gain": word}
 
 
 def tdc_step_ps(errors_ps, half_steps, span_ps=40.0):

@@ -1,7 +1,12 @@
+import sys
+
 import numpy as np
 import pytest
 
-from pheasant import closed_loop
+from pheasant import closed_loop, logic_deck, spice
+
+sys.path.insert(0, str(spice.ROOT / "benches"))
+import loop  # noqa: E402
 
 
 def test_package_puts_every_rail_behind_its_own_wire():
@@ -134,3 +139,45 @@ def test_period_spread_of_a_modulated_clock():
     assert longest - shortest == pytest.approx(2 * 10e-12 * 2 * np.sin(np.pi / 20), rel=0.05)
     with pytest.raises(ValueError):
         closed_loop.period_spread(edges, (0, 0.5e-9))
+
+
+# PRESET FROM ONE HELD-OPEN RUN
+
+def test_two_code_writes_start_again_before_the_release():
+    writes = loop.closed_writes(7, 140.5, first=132, control=logic_deck.START | logic_deck.LOW_GEAR)
+    assert [(w.cycle, w.address, w.data) for w in writes] == [
+        (2, logic_deck.BAND, 7),
+        (3, logic_deck.INTEGRATOR, 132 * 256),
+        (4, logic_deck.CONTROL, logic_deck.START),
+        (5, logic_deck.INTEGRATOR, 140 * 256 + 128),
+        (6, logic_deck.CONTROL, logic_deck.START | logic_deck.LOW_GEAR)]
+    # the restart of the first start holds the dividers for two edges, so the second
+    # start comes before their release
+    assert loop.SECOND_START - loop.TOP_START == 2
+
+
+def test_second_code_window_lies_before_the_filter():
+    first, _ = loop.top_windows(loop.TOP_START)
+    second, ripple = loop.top_windows(loop.SECOND_START)
+    assert first[1] < loop.edge_time(loop.SECOND_START + 1) < second[0]
+    assert second[1] < loop.edge_time(loop.SECOND_START + 3)
+    assert (second[1] - second[0]) * 2.5e9 >= loop.N + 2
+    assert ripple[0] == pytest.approx(loop.edge_time(loop.SECOND_START + 2))
+    assert ripple[1] <= loop.FIRST_EDGE + loop.HELD_CYCLES * loop.REF_PERIOD + 1e-15
+    assert loop.SECOND_COMPARE == loop.SECOND_START + 3
+
+
+def test_restart_offset_moves_with_the_code_held():
+    # 16 ns at 2.49 GHz is 39.84 cycles, which take 64 ps less at 2.5 GHz
+    assert loop.restart_for_code(100e-12, 76e-9, 60e-9, 2.49, 2.5) == pytest.approx(36e-12, abs=1e-15)
+    assert loop.restart_for_code(100e-12, 76e-9, 60e-9, 2.5, 2.49) == pytest.approx(164.257e-12, abs=1e-15)
+    assert loop.restart_for_code(-50e-12, 76e-9, 60e-9, 2.5, 2.5) == pytest.approx(-50e-12)
+
+
+def test_restart_offset_fails_on_garbled_input():
+    with pytest.raises(ValueError):
+        loop.restart_for_code(100e-12, 59e-9, 60e-9, 2.49, 2.5)
+    with pytest.raises(ValueError):
+        loop.restart_for_code(100e-12, 76e-9, 60e-9, 0.0, 2.5)
+    with pytest.raises(ValueError):
+        loop.restart_for_code(float("nan"), 76e-9, 60e-9, 2.49, 2.5)

@@ -1,3 +1,5 @@
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -108,3 +110,47 @@ def test_tdc_step_from_the_loop_codes():
         cycles.tdc_step_ps(errors, -half_steps)
     with pytest.raises(ValueError):
         cycles.tdc_step_ps(np.full(5, 1.0), np.zeros(5))
+
+
+def test_wrong_sign_sums_corrections_under_one_code():
+    errors = np.full(4, -40.0)
+    # a late divider needs lower codes: the right filter dithers half a code below the base
+    assert cycles.wrong_sign(errors, [128.0, 128.0, 129.0, 128.0], 128.5, 10) == 0
+    assert cycles.wrong_sign(errors, [129.0, 129.0, 128.0, 129.0], 128.5, 10) == 2
+    # the sum starts again where the error changes sign
+    assert cycles.wrong_sign([-40.0, -40.0, 30.0, 30.0], [127.0, 127.0, 129.0, 129.0], 128.4, 10) == 0
+    assert cycles.wrong_sign([30.0, 30.0, -40.0, -40.0], [127.0, 127.0, 129.0, 129.0], 128.4, 10) == 3
+
+
+def test_loop_gain_as_the_trim_reads_it():
+    # 2 MHz a code at 2.5 GHz moves div by 6.4 ps a cycle, 3.2 half steps of a 4 ps TDC
+    assert cycles.loop_gain(2e6, 4.0, 20, 8e-9) == pytest.approx(3.2)
+    assert cycles.loop_gain(2e6, 2.0, 20, 8e-9) == pytest.approx(6.4)
+    assert cycles.loop_gain(4e6, 4.0, 20, 8e-9) == pytest.approx(6.4)
+    with pytest.raises(ValueError):
+        cycles.loop_gain(-2e6, 4.0, 20, 8e-9)
+    with pytest.raises(ValueError):
+        cycles.loop_gain(2e6, float("nan"), 20, 8e-9)
+
+
+RTL = (pathlib.Path(__file__).resolve().parent.parent / "rtl" / "pll_logic.sv").read_text()
+
+
+def test_trimmed_gains_follow_the_rtl_division():
+    # G 3.2 gives the reset gains, which suit the target blocks
+    assert cycles.trimmed_gains(RTL, 3.2) == {"kp_low": 2560, "ki_low": 320, "trim_gain": 819}
+    assert cycles.trimmed_gains(RTL, 6.4) == {"kp_low": 1280, "ki_low": 160, "trim_gain": 1638}
+    assert cycles.trimmed_gains(RTL, 1.6)["kp_low"] == 2097152 // 409
+
+
+def test_trimmed_gains_fail_outside_the_trim_or_without_the_constants():
+    with pytest.raises(ValueError):
+        cycles.trimmed_gains(RTL, 30.0)
+    with pytest.raises(ValueError):
+        cycles.trimmed_gains(RTL, 0.4)
+    with pytest.raises(ValueError):
+        cycles.trimmed_gains(RTL, float("nan"))
+    with pytest.raises(ValueError):
+        cycles.trimmed_gains(RTL.replace("KP_LOW_TARGET", "KP_LOW_GOAL"), 3.2)
+    with pytest.raises(ValueError):
+        cycles.rtl_constant("localparam logic [15:0] TRIM_G_MIN = 16'hff;", "TRIM_G_MIN", 16)
