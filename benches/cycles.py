@@ -124,6 +124,26 @@ quit
     return cycles.tdc_step_ps(errors, read)
 
 
+def stalled(error):
+    return "timestep too small" in str(error).lower()
+
+
+def first_line(error):
+    lines = [line for line in str(error).splitlines() if "timestep too small" in line.lower()]
+    return (lines or [str(error)])[0].strip()
+
+
+def held_preset(run_dir, band, dco_code, vdd, writes, method):
+    """The held-open run, repeated once with Gear when trap stalls; returns it and the method used."""
+    try:
+        return loop.measure_held(run_dir, band, dco_code, vdd, extra_writes=writes, method=method), method
+    except spice.SimulationError as error:
+        if method != "trap" or not stalled(error):
+            raise
+        print(f"held-open run stalled with trap, repeated with gear: {first_line(error)}", file=sys.stderr)
+        return loop.measure_held(run_dir, band, dco_code, vdd, extra_writes=writes, method="gear"), "gear"
+
+
 def gain_writes(gains):
     return [logic_deck.Write(GAIN_WRITE, logic_deck.KP_LOW, gains["kp_low"]),
             logic_deck.Write(GAIN_WRITE + 1, logic_deck.KI_LOW, gains["ki_low"])]
@@ -145,29 +165,41 @@ def main():
         if loop.workers(2) < 2:
             sweep.result()
         band, dco_code, kdco, found = loop.measure_dco(run_dir)
-        top = loop.measure_held(run_dir, band, dco_code, vdd, extra_writes=held_gains)
+        top, method = held_preset(run_dir, band, dco_code, vdd, held_gains, "trap")
         sweep_step_ps = sweep.result()
-    if top["restart_s"] is None:
-        raise spice.SimulationError("the held-open run shows no divider edge after its second start")
-    loop.write_preset(run_dir / "preset.txt", corner, band, dco_code, kdco, found, top)
-    first, second = top["codes"]
-    kdco_hz = (top["found"][second] - top["found"][first]) * 1e9 / (second - first)
-    gain = cycles.loop_gain(kdco_hz, sweep_step_ps, N, REF_PERIOD)
-    gains = cycles.trimmed_gains(rtl, gain)
-    preset_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # RUN IN LOCK
     # The DAC holds the preset's whole code from the second start until the modulator
     # takes over, so div drifts by drift_s a cycle over the two cycles after the first
     # compare; the first compare is placed that much early, so the phase is near zero
-    # when the modulator starts.
-    drift_s = REF_PERIOD * (loop.TARGET_GHZ / top["held_ghz"] - 1)
-    start_error = -(FILTER_START - FIRST_COMPARE) * drift_s
-    control = logic_deck.START | logic_deck.LOW_GEAR
-    writes = loop.closed_writes(band, top["code"], first=first, control=control) + gain_writes(gains)
-    steps = ((FIRST_COMPARE, top["restart_s"] - start_error), (STEP_EDGE, PHASE_STEP))
-    spice.run(loop.loop_deck(run_dir, writes, TOTAL_CYCLES, steps, probes=(SAMPLER,)), "cycles", run_dir,
-              timeout_s=3 * 3600)
+    # when the modulator starts. The held-open and closed runs use one integration
+    # method, so that both see the same oscillator: a closed run that stalls with trap
+    # takes both runs again with Gear.
+    while True:
+        if top["restart_s"] is None:
+            raise spice.SimulationError("the held-open run shows no divider edge after its second start")
+        loop.write_preset(run_dir / "preset.txt", corner, band, dco_code, kdco, found, top)
+        first, second = top["codes"]
+        kdco_hz = (top["found"][second] - top["found"][first]) * 1e9 / (second - first)
+        gain = cycles.loop_gain(kdco_hz, sweep_step_ps, N, REF_PERIOD)
+        gains = cycles.trimmed_gains(rtl, gain)
+        preset_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+        drift_s = REF_PERIOD * (loop.TARGET_GHZ / top["held_ghz"] - 1)
+        start_error = -(FILTER_START - FIRST_COMPARE) * drift_s
+        control = logic_deck.START | logic_deck.LOW_GEAR
+        writes = loop.closed_writes(band, top["code"], first=first, control=control) + gain_writes(gains)
+        steps = ((FIRST_COMPARE, top["restart_s"] - start_error), (STEP_EDGE, PHASE_STEP))
+        deck = loop.loop_deck(run_dir, writes, TOTAL_CYCLES, steps, probes=(SAMPLER,), method=method)
+        try:
+            spice.run(deck, "cycles", run_dir, timeout_s=3 * 3600)
+            break
+        except spice.SimulationError as error:
+            if method != "trap" or not stalled(error):
+                raise
+            print(f"closed run stalled with trap, both runs repeated with gear: {first_line(error)}", file=sys.stderr)
+            method = "gear"
+            top, _ = held_preset(run_dir, band, dco_code, vdd, held_gains, method)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     run_cpu = (after.ru_utime + after.ru_stime) - (preset_cpu.ru_utime + preset_cpu.ru_stime)
 
@@ -214,6 +246,7 @@ def main():
 
     total = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"band = {band}")
+    print(f"gear_rerun = {int(method == 'gear')}")
     print(f"preset_code = {top['code']:.2f}")
     print(f"start_drift_ps_per_cycle = {drift_s * 1e12:.2f}")
     print(f"open_codes = {first} {second}")

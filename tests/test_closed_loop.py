@@ -181,3 +181,12 @@ def test_restart_offset_fails_on_garbled_input():
         loop.restart_for_code(100e-12, 76e-9, 60e-9, 0.0, 2.5)
     with pytest.raises(ValueError):
         loop.restart_for_code(float("nan"), 76e-9, 60e-9, 2.49, 2.5)
+
+
+def test_loop_deck_takes_gear_only_by_name(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop, "includes", lambda: "* models")
+    monkeypatch.setattr(loop.logic_deck, "logic_deck", lambda *args, **kwargs: "* logic")
+    assert ".options method=trap klu" in loop.loop_deck(tmp_path, [], 4)
+    assert ".options method=gear maxord=2 klu" in loop.loop_deck(tmp_path, [], 4, method="gear")
+    with pytest.raises(ValueError):
+        loop.loop_deck(tmp_path, [], 4, method="euler")
