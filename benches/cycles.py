@@ -136,12 +136,12 @@ def first_line(error):
 def held_preset(run_dir, band, dco_code, vdd, writes, method):
     """The held-open run, repeated once with Gear when trap stalls; returns it and the method used."""
     try:
-        return loop.measure_held(run_dir, band, dco_code, vdd, extra_writes=writes, method=method), method
+        return loop.measure_held(run_dir, band, dco_code, vdd, extra_writes=writes, method=method, shunt=True), method
     except spice.SimulationError as error:
         if method != "trap" or not stalled(error):
             raise
         print(f"held-open run stalled with trap, repeated with gear: {first_line(error)}", file=sys.stderr)
-        return loop.measure_held(run_dir, band, dco_code, vdd, extra_writes=writes, method="gear"), "gear"
+        return loop.measure_held(run_dir, band, dco_code, vdd, extra_writes=writes, method="gear", shunt=True), "gear"
 
 
 def gain_writes(gains):
@@ -172,9 +172,11 @@ def main():
     # The DAC holds the preset's whole code from the second start until the modulator
     # takes over, so div drifts by drift_s a cycle over the two cycles after the first
     # compare; the first compare is placed that much early, so the phase is near zero
-    # when the modulator starts. The held-open and closed runs use one integration
-    # method, so that both see the same oscillator: a closed run that stalls with trap
-    # takes both runs again with Gear.
+    # when the modulator starts. Both runs carry the shunt and the iteration limit of
+    # the divider bench, because the closed run at typ stalled on divbuf's HBT at 139 ns
+    # without them (doc/failures/cycles-timestep-stall.md). The held-open and closed runs
+    # use one integration method, so that both see the same oscillator: a closed run that
+    # stalls with trap takes both runs again with Gear.
     while True:
         if top["restart_s"] is None:
             raise spice.SimulationError("the held-open run shows no divider edge after its second start")
@@ -190,7 +192,7 @@ def main():
         control = logic_deck.START | logic_deck.LOW_GEAR
         writes = loop.closed_writes(band, top["code"], first=first, control=control) + gain_writes(gains)
         steps = ((FIRST_COMPARE, top["restart_s"] - start_error), (STEP_EDGE, PHASE_STEP))
-        deck = loop.loop_deck(run_dir, writes, TOTAL_CYCLES, steps, probes=(SAMPLER,), method=method)
+        deck = loop.loop_deck(run_dir, writes, TOTAL_CYCLES, steps, probes=(SAMPLER,), method=method, shunt=True)
         try:
             spice.run(deck, "cycles", run_dir, timeout_s=3 * 3600)
             break

@@ -211,7 +211,7 @@ def measure_top(run_dir, band, code, vdd):
             "periods": points[nearer]["periods"], "restart_s": points[nearer]["restart_s"]}
 
 
-def measure_held(run_dir, band, code, vdd, extra_writes=(), method="trap"):
+def measure_held(run_dir, band, code, vdd, extra_writes=(), method="trap", shunt=False):
     """Preset from one run of the loop's own deck held open at two codes near code.
 
     The lower code comes first and the higher second, because the loop's deck ran slower
@@ -224,7 +224,7 @@ def measure_held(run_dir, band, code, vdd, extra_writes=(), method="trap"):
     folder = run_dir / "open"
     folder.mkdir(parents=True, exist_ok=True)
     writes = closed_writes(band, second, first=first) + list(extra_writes)
-    spice.run(loop_deck(folder, writes, HELD_CYCLES, method=method), "open", folder, timeout_s=3600)
+    spice.run(loop_deck(folder, writes, HELD_CYCLES, method=method, shunt=shunt), "open", folder, timeout_s=3600)
     wave = spice.read_wrdata(folder / "loop_wave.txt", WAVE)
 
     first_window, _ = top_windows(TOP_START)
@@ -298,14 +298,18 @@ def closed_writes(band, code, first=None, control=logic_deck.START):
                      logic_deck.Write(SECOND_START, logic_deck.CONTROL, control)]
 
 
-def loop_deck(run_dir, writes, cycles, steps=(), probes=(), method="trap"):
+def loop_deck(run_dir, writes, cycles, steps=(), probes=(), method="trap", shunt=False):
     """The whole loop on transistors with the logic's register writes, for a number of reference cycles.
 
-    method is trap, or gear (second order) for a run that stalls with trap.
+    method is trap, or gear (second order) for a run that stalls with trap. shunt puts
+    1 Gohm on every node and allows 50 iterations a time point, as the divider bench does
+    to carry the VBIC HBTs of divbuf and div2 through their stalls.
     """
     if method not in ("trap", "gear"):
         raise ValueError(f"integration method must be trap or gear, got {method!r}")
     options = "method=trap" if method == "trap" else "method=gear maxord=2"
+    if shunt:
+        options += " rshunt=1e9 itl4=50"
     stop = FIRST_EDGE + cycles * REF_PERIOD
     dco_period = 1 / (TARGET_GHZ * 1e9)
     max_step = dco_period / 50

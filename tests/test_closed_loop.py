@@ -188,5 +188,6 @@ def test_loop_deck_takes_gear_only_by_name(monkeypatch, tmp_path):
     monkeypatch.setattr(loop.logic_deck, "logic_deck", lambda *args, **kwargs: "* logic")
     assert ".options method=trap klu" in loop.loop_deck(tmp_path, [], 4)
     assert ".options method=gear maxord=2 klu" in loop.loop_deck(tmp_path, [], 4, method="gear")
+    assert ".options method=trap rshunt=1e9 itl4=50 klu" in loop.loop_deck(tmp_path, [], 4, shunt=True)
     with pytest.raises(ValueError):
         loop.loop_deck(tmp_path, [], 4, method="euler")
