@@ -235,9 +235,11 @@ def main():
     wrong = cycles.wrong_sign(response, applied, base, SIGN_THRESHOLD_PS)
 
     # MODEL
+    # The compare at the first divider edge after the release is never used by the
+    # filter, and at typ it read full scale, so the TDC step is fitted from the next one on.
     judged = LOCK_CYCLES + RESPONSE_CYCLES
-    read = codes_read(wave, ref_edges[FIRST_COMPARE:FIRST_COMPARE + judged], vdd)
-    step_ps = cycles.tdc_step_ps(errors[:judged], read)
+    read = codes_read(wave, ref_edges[FIRST_COMPARE + 1:FIRST_COMPARE + judged], vdd)
+    step_ps = cycles.tdc_step_ps(errors[1:judged], read)
     baseline = float(np.mean(errors[LOCK_CYCLES - 6:LOCK_CYCLES]))
     predicted = model_response(kdco_hz, step_ps * 1e-12, gains, RESPONSE_CYCLES)
     model_error = cycles.model_error_pct(response - baseline, predicted, PHASE_STEP * 1e12)
