@@ -206,7 +206,10 @@ def main():
     run_cpu = (after.ru_utime + after.ru_stime) - (preset_cpu.ru_utime + preset_cpu.ru_stime)
 
     wave = spice.read_wrdata(run_dir / "loop_wave.txt", list(loop.WAVE) + [SAMPLER])
+    # At slow the reference buffer's output crosses half of VDD once while the supplies
+    # ramp, so edges are counted from the first reference edge on.
     ref_edges = measure.rising_edges(wave["time"], wave["ref"], vdd / 2)
+    ref_edges = ref_edges[ref_edges > loop.FIRST_EDGE - REF_PERIOD / 2]
     ref_times, errors = loop.lock_errors(wave, vdd)
     compare = int(np.argmin(np.abs(ref_edges - ref_times[0])))
     if compare != FIRST_COMPARE:

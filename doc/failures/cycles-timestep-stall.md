@@ -1,0 +1,10 @@
+# cycles: time step stalls in the held-open run at slow and the closed run at typ
+
+The first runs of the cycles bench (signoff sim, 2026-12-21, schematic, trapezoidal integration and the loop bench's deck options) stopped with "timestep too small" on a VBIC HBT:
+
+- at slow, in the held-open run at 67.95 ns, on the phase buffer's HBT xphase2.xqn[3], as the reference edge of edge 8 began at the board, shortly before the release of the dividers;
+- at typ, in the closed run at 138.97 ns, on divbuf's HBT xdco.xbuf2.xqa[3], in the eighth cycle of lock.
+
+The held-open run at typ passed, and the slow run passed when repeated with Gear integration. The stalls sit on the same kind of device that stalled the divider bench at fast (div-div2-timestep-stall.md), at times where nothing in the deck changes, so we take them for solver trouble in the VBIC models rather than a fault in the circuit.
+
+The bench now runs both the held-open and the closed run with the divider bench's remedy: a 1 Gohm shunt on every node (rshunt, about 1 nA a node) and 50 iterations a time point (itl4). A run that still stalls with trapezoidal integration is repeated with Gear integration, and a closed run that stalls takes the held-open run again with Gear as well, so that the preset and the closed run see the same oscillator. The bench prints gear_rerun = 1 when that happened. The loop bench keeps its own options.
