@@ -209,7 +209,7 @@ def main():
     # At slow the reference buffer's output crosses half of VDD once while the supplies
     # ramp, so edges are counted from the first reference edge on.
     ref_edges = measure.rising_edges(wave["time"], wave["ref"], vdd / 2)
-    ref_edges = ref_edges[ref_edges > loop.FIRST_EDGE - REF_PERIOD / 2]
+    ref_edges = ref_edges[ref_edges > loop.FIRST_EDGE / 2]
     ref_times, errors = loop.lock_errors(wave, vdd)
     compare = int(np.argmin(np.abs(ref_edges - ref_times[0])))
     if compare != FIRST_COMPARE:
@@ -238,13 +238,19 @@ def main():
     wrong = cycles.wrong_sign(response, applied, base, SIGN_THRESHOLD_PS)
 
     # MODEL
-    # The compare at the first divider edge after the release is never used by the
-    # filter, and at typ it read full scale, so the TDC step is fitted from the next one on.
+    # The model takes the TDC step of the sweep and the gain a code of the held-open run,
+    # both made at this corner. The step that the loop's own codes show is printed beside
+    # it when they span enough of the TDC; the compare at the first divider edge after
+    # the release is never used by the filter, and at typ it read full scale, so that fit
+    # starts at the next one.
     judged = LOCK_CYCLES + RESPONSE_CYCLES
     read = codes_read(wave, ref_edges[FIRST_COMPARE + 1:FIRST_COMPARE + judged], vdd)
-    step_ps = cycles.tdc_step_ps(errors[1:judged], read)
+    try:
+        step_ps = cycles.tdc_step_ps(errors[1:judged], read)
+    except ValueError:
+        step_ps = None
     baseline = float(np.mean(errors[LOCK_CYCLES - 6:LOCK_CYCLES]))
-    predicted = model_response(kdco_hz, step_ps * 1e-12, gains, RESPONSE_CYCLES)
+    predicted = model_response(kdco_hz, sweep_step_ps * 1e-12, gains, RESPONSE_CYCLES)
     model_error = cycles.model_error_pct(response - baseline, predicted, PHASE_STEP * 1e12)
 
     np.savetxt(run_dir / "cycles_transient.csv",
@@ -269,8 +275,10 @@ def main():
     print(f"dj_within_cycle_ps = {dj_within:.2f}")
     print(f"step_response_ps = {' '.join(f'{e:.1f}' for e in response)}")
     print(f"wrong_sign = {wrong}")
-    print(f"tdc_step_ps = {step_ps:.2f}")
-    print(f"sweep_tdc_step_ps = {sweep_step_ps:.2f}")
+    print(f"tdc_step_ps = {sweep_step_ps:.2f}")
+    print(f"loop_tdc_step_fitted = {int(step_ps is not None)}")
+    if step_ps is not None:
+        print(f"loop_tdc_step_ps = {step_ps:.2f}")
     print(f"kdco_mhz_per_code = {kdco_hz / 1e6:.3f}")
     print(f"trim_g = {gains['trim_gain'] / 256:.3f}")
     print(f"kp_low = {gains['kp_low']}")
