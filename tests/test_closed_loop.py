@@ -191,3 +191,39 @@ def test_loop_deck_takes_gear_only_by_name(monkeypatch, tmp_path):
     assert ".options method=trap rshunt=1e9 itl4=50 klu" in loop.loop_deck(tmp_path, [], 4, shunt=True)
     with pytest.raises(ValueError):
         loop.loop_deck(tmp_path, [], 4, method="euler")
+
+
+# CYCLES BENCH
+
+def cycles_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("cycles_bench", spice.ROOT / "benches" / "cycles.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_sweep_plan_holds_every_error_once_after_a_zero():
+    bench = cycles_bench()
+    plan = bench.sweep_plan()
+    assert plan[0] == 0.0
+    assert sorted(plan[1:]) == sorted(bench.SWEEP_PS)
+    assert not np.array_equal(plan[1:], np.sort(plan[1:]))
+    assert np.array_equal(plan, bench.sweep_plan())
+
+
+def test_only_a_time_step_stall_takes_gear():
+    bench = cycles_bench()
+    stall = spice.SimulationError("ngspice failed on open.sp (exit 0):\ndoAnalyses: TRAN:  Timestep too small; "
+                                  "time = 6.795e-08, timestep = 1e-23: trouble with q1")
+    assert bench.stalled(stall)
+    assert bench.first_line(stall).startswith("doAnalyses: TRAN:  Timestep too small")
+    assert not bench.stalled(spice.SimulationError("missing simulation output loop_wave.txt"))
+
+
+def test_gain_writes_follow_the_second_start():
+    bench = cycles_bench()
+    writes = bench.gain_writes({"kp_low": 1812, "ki_low": 226})
+    assert [(w.cycle, w.address, w.data) for w in writes] == [
+        (loop.SECOND_START + 1, logic_deck.KP_LOW, 1812), (loop.SECOND_START + 2, logic_deck.KI_LOW, 226)]
+    assert bench.FILTER_START - bench.FIRST_COMPARE == 2
