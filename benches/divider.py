@@ -32,10 +32,10 @@ VECTORS = ["v(clk_p)", "v(clk_n)", "v(xdivider.half)", "v(div)"]
 LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # TDC LOAD
-# div drives the TDC's div input as in the top, and one kit inverter for the logic.
-# The TDC's outputs are left open.
-TDC_CELL = "tdc_binary"
-TDC_OUTPUTS = [f"code{bit}" for bit in range(7, -1, -1)]
+# div drives the loop's TDC (spice/tdc.sp) and one kit inverter for the logic, as in the
+# top. The TDC's outputs are left open.
+TDC_CELL = "tdc"
+TDC_OUTPUTS = [f"q{bit}" for bit in range(8, -1, -1)] + ["done"]
 
 
 def tdc_instance():
@@ -204,9 +204,7 @@ def deck(frequency_ghz, control):
     ref_period = 2 * blocks[0][0] * period
     ref = f"0 {{vdd}} {blocks[0][4] + 0.5 * ref_period:g} 50p 50p {ref_period / 2 - 50e-12:g} {ref_period:g}"
     includes = [spice.signoff_includes(), f".include {spice.stdcell_netlist()}",
-                f".include {ROOT / 'spice/divider.sp'}"]
-    if (ROOT / "spice/tdc.sp").is_file():
-        includes.append(f".include {ROOT / 'spice/tdc.sp'}")
+                f".include {ROOT / 'spice/divider.sp'}", f".include {ROOT / 'spice/tdc.sp'}"]
     lines = [f"* divider at {frequency_ghz} GHz, every ratio"] + includes + [
         "vcc vcc 0 {vcc}",
         "vdd vdd 0 {vdd}",

@@ -22,7 +22,8 @@ WORKERS = 2
 # TDC SWEEP
 PERIOD_NS = 8.0
 FIRST_EDGE_NS = 2.0
-DIV_WIDTH_NS = 1.2           # as in the tdc bench
+DIV_WIDTH_NS = 0.3           # as in the tdc bench
+TDC_LEVEL = spice.ROOT / "spice/tdc.sp"
 EDGE_PS = 50.0
 SOURCE_OHM = 100.0
 CAPTURE_NS = 4.0             # falling edge of ref
@@ -80,11 +81,11 @@ def local_gain(codes, hz, code):
 # TDC TRANSFER
 
 def tdc_ports(netlist):
-    """Output ports of the tdc cell, in its port order."""
+    """Output ports of the loop's tdc cell, in its port order."""
     text = pathlib.Path(netlist).read_text(errors="replace")
-    match = re.search(r"^\.subckt\s+tdc_binary\s+(.*?)(?=^[^+])", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    match = re.search(r"^\.subckt\s+tdc\s+(.*?)(?=^[^+])", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not match:
-        raise spice.SimulationError("no .subckt tdc_binary in the netlist")
+        raise spice.SimulationError(f"no .subckt tdc in {netlist}")
     ports = match.group(1).replace("\n+", " ").split()
     if ports[:2] != ["ref", "div"] or ports[-2:] != ["vdd", "vss"]:
         raise spice.SimulationError(f"tdc ports not understood: {ports}")
@@ -94,23 +95,17 @@ def tdc_ports(netlist):
 def decode(ports, levels):
     """Error estimate in TDC steps from the output levels (True is high), by port name.
 
-    code[7:0] is offset binary about 127.5. Decisions q[k] are summed with the RTL's
-    weights in half steps; with done low the estimate is full scale with q[8]'s sign.
+    Decisions q[k] are summed with the RTL's weights in half steps; with done low the
+    estimate is full scale with q[8]'s sign.
     """
     names = [re.sub(r"[\[\]]", "", port).lower() for port in ports]
     values = dict(zip(names, levels))
-    if all(f"code{bit}" in values for bit in range(8)):
-        code = sum(int(values[f"code{bit}"]) << bit for bit in range(8))
-        return code - 127.5
     weights = tdc_code.read_weights()
     decisions = [f"q{k}" for k in range(len(weights))]
-    if all(name in values for name in decisions):
-        half_steps = sum(weight if values[f"q{k}"] else -weight for k, weight in enumerate(weights))
-        if "done" in values and not values["done"]:
-            sign = 1 if values[f"q{len(weights) - 1}"] else -1
-            half_steps = sign * sum(weights)
-        return half_steps / 2
-    raise spice.SimulationError(f"tdc outputs not understood: {ports}")
+    if not all(name in values for name in decisions + ["done"]):
+        raise spice.SimulationError(f"tdc outputs not understood: {ports}")
+    q = np.array([int(values[name]) for name in decisions])
+    return float(tdc_code.decode(q, int(values["done"]), weights)) / 2
 
 
 def tdc_plan():
@@ -139,13 +134,14 @@ def tdc_deck(includes, ports, errors_ps, vdd, probe):
     return f"""tdc transfer near zero for the loop model
 {includes}
 .include {spice.stdcell_netlist()}
+.include {TDC_LEVEL}
 vvdd vdd 0 {{vdd}}
 vload vload 0 {{vdd}}
 vref_source ref_source 0 pwl({pulse_pwl(ref - half, PERIOD_NS / 2, vdd)})
 rref ref_source ref {SOURCE_OHM:g}
 vdiv_source div_source 0 pwl({pulse_pwl(div - half, DIV_WIDTH_NS, vdd)})
 rdiv div_source div {SOURCE_OHM:g}
-xdut ref div {' '.join(nodes)} vdd 0 tdc_binary
+xdut ref div {' '.join(nodes)} vdd 0 tdc
 {loads}
 .options method=trap
 .tran {STEP_LIMIT_PS:g}p {ref[-1] + PERIOD_NS:.3f}n 0 {STEP_LIMIT_PS:g}p
@@ -158,9 +154,9 @@ quit
 """, ref
 
 
-def tdc_transfer(includes, netlist, vdd, folder):
+def tdc_transfer(includes, vdd, folder):
     before = child_cpu()
-    ports = tdc_ports(netlist)
+    ports = tdc_ports(TDC_LEVEL)
     errors_ps = tdc_plan()
     text, ref = tdc_deck(includes, ports, errors_ps, vdd, "tdc.txt")
     spice.run(text, "tdc", folder)
@@ -284,7 +280,6 @@ def trimmed_loops(blocks_set, runs, step):
 
 def main():
     includes = spice.signoff_includes()
-    netlist = os.environ["SIGNOFF_NETLIST"]
     corner = os.environ.get("SIGNOFF_CORNER", "typ")
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = spice.run_dir()
@@ -295,7 +290,7 @@ def main():
     band = guess_band(corner)
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         first_job = pool.submit(dco_points, includes, corner, [(band, 128)], folder / "dco", "first")
-        tdc_job = pool.submit(tdc_transfer, includes, netlist, vdd, folder / "tdc")
+        tdc_job = pool.submit(tdc_transfer, includes, vdd, folder / "tdc")
         known, seconds = first_job.result()
         cpu += seconds
         first = known[(band, 128)]

@@ -12,7 +12,7 @@ from pheasant import measure, spice, tdc_code  # noqa: E402
 
 PERIOD_NS = 8.0
 FIRST_EDGE_NS = 2.0
-DIV_WIDTH_NS = 1.2          # the counter's shortest div pulse, with margin
+DIV_WIDTH_NS = 0.3          # the counter's narrowest div pulse (fast, 2.75 GHz)
 EDGE_PS = 50.0
 SOURCE_OHM = 100.0
 CAPTURE_NS = 4.0            # the logic captures on the falling edge of ref

@@ -213,12 +213,11 @@ def bench():
     return module
 
 
-def test_decode_offset_binary_codes():
+def test_decode_refuses_the_raw_binary_code():
     decode = bench().decode
     ports = [f"code[{bit}]" for bit in range(7, -1, -1)]
-    levels = [bool((200 >> bit) & 1) for bit in range(7, -1, -1)]
-    assert decode(ports, levels) == pytest.approx(72.5)
-    assert decode(ports, [False] * 8) == pytest.approx(-127.5)
+    with pytest.raises(Exception):
+        decode(ports, [True] * 8)
 
 
 def test_decode_weighted_decisions_and_done():
@@ -233,6 +232,15 @@ def test_decode_weighted_decisions_and_done():
     assert module.decode(ports, levels[:-1] + [False]) == pytest.approx(sum(weights) / 2)
     low = [False] * (top + 1) + [False]
     assert module.decode(ports, low) == pytest.approx(-sum(weights) / 2)
+    # without done the reading is refused
+    with pytest.raises(Exception):
+        module.decode(ports[:-1], levels[:-1])
+
+
+def test_tdc_ports_of_the_loop_wrapper():
+    module = bench()
+    assert module.tdc_ports(module.TDC_LEVEL)[0] == "q8"
+    assert module.tdc_ports(module.TDC_LEVEL)[-1] == "done"
 
 
 def test_decode_refuses_unknown_ports():
@@ -244,8 +252,8 @@ def test_decode_refuses_unknown_ports():
 def test_tdc_ports_read_from_the_netlist(tmp_path):
     module = bench()
     path = tmp_path / "cells.spice"
-    path.write_text(".subckt tdc_binary ref div code[7] code[6]\n+ code[5] vdd vss\nx1 a b c\n.ends\n")
-    assert module.tdc_ports(path) == ["code[7]", "code[6]", "code[5]"]
+    path.write_text(".subckt tdc ref div q8 q7\n+ q6 done vdd vss\nx1 a b c\n.ends\n")
+    assert module.tdc_ports(path) == ["q8", "q7", "q6", "done"]
     path.write_text(".subckt other a b\n.ends\n")
     with pytest.raises(Exception):
         module.tdc_ports(path)
