@@ -439,8 +439,19 @@ def main():
     if top["restart_s"] is None:
         raise spice.SimulationError("the held-open run shows no divider edge after its second start")
     steps = ((FIRST_COMPARE, top["restart_s"] + START_ERROR),)
-    spice.run(loop_deck(run_dir, closed_writes(band, code), TOTAL_CYCLES, steps), "loop", run_dir,
-              timeout_s=3 * 3600)
+    # The closed run can stall on an HBT of the DCO's buffers with trap (timestep too
+    # small), so every node has the 1 Gohm shunt, and a stalled run is taken again with Gear.
+    method = "trap"
+    try:
+        spice.run(loop_deck(run_dir, closed_writes(band, code), TOTAL_CYCLES, steps, method=method, shunt=True),
+                  "loop", run_dir, timeout_s=3 * 3600)
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print("closed run stalled with trap, repeated with gear", file=sys.stderr)
+        method = "gear"
+        spice.run(loop_deck(run_dir, closed_writes(band, code), TOTAL_CYCLES, steps, method=method, shunt=True),
+                  "loop", run_dir, timeout_s=3 * 3600)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     loop_cpu = (after.ru_utime + after.ru_stime) - (preset_cpu.ru_utime + preset_cpu.ru_stime)
 
@@ -458,6 +469,7 @@ def main():
     print(f"band = {band}")
     print(f"dco_code = {dco_code:.2f}")
     print(f"preset_code = {code:.2f}")
+    print(f"closed_gear = {int(method == 'gear')}")
     print(f"kdco_mhz_per_code = {kdco:.4f}")
     print_top(top)
     print(f"initial_error_ps = {errors[0]:.1f}")
