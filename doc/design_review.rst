@@ -109,7 +109,7 @@ Second review
      - Eight cycles of deterministic jitter see at most 17 ps of a 24 ps limit cycle with a 32-cycle period, so the row passes wherever the window falls.
      - serious
      - Measure the peak-to-peak edge error over at least 64 settled cycles of the settle bench at each corner and add the jitter within a reference cycle from the cycles bench.
-     - The settle bench takes 80 settled cycles (18.1 ps at typ, signoff sim 2026-12-21) but is not in the configuration for its CPU time, and the cycles bench has not run. Pending.
+     - The settle bench takes 80 settled cycles at every corner in CI (12.5, 8.1 and 49.9 ps at typ, slow and fast, CI run 2026-12-21; fast pending). The cycles bench ran at typ and fast in development runs (14.4 and 17.6 ps within its locked cycles) but is not in the configuration for its CPU time. Pending.
    * - S4
      - The gain trim fits phase points mostly outside the vernier range, where whole-buffer stages set the slope, while the locked loop sees the vernier step; a 25% gain error moves the bandwidth over 6 MHz.
      - serious
@@ -139,12 +139,12 @@ L1 to L14 come from a reading of the first transistor loop, V1 to V10 from a rea
      - div stays high about 4 ns and the sign compare re-arms after ref falls, so lags of several hundred picoseconds to 4 ns read zero error or the wrong sign.
      - serious
      - div is now a pulse one low phase of the counter clock wide (0.47 ns at N = 16, 0.33 ns at N = 22 at typ), gated by the clock. The nine-compare TDC with once-a-cycle re-arm and a done bit is drawn but not in the loop (doc/failures/tdc-nine-compare.md).
-     - Shown on the binary TDC at typ in a development run: +3.5 ns read full scale negative with the 4 ns div, -3.0 ns read full scale positive with a 0.5 ns div (doc/failures/tdc-div-width-sign.md). The ``divider`` bench checks the pulse width at every ratio and corner (row divider_pulse, pending at fast and 4 GHz). The sign sweep to plus and minus 4 ns at every corner is not in CI; the binary TDC in the loop keeps the -3.0 ns case, listed as tdc_sign_sweep.
+     - Shown on the binary TDC at typ in a development run: +3.5 ns read full scale negative with the 4 ns div, -3.0 ns read full scale positive with a 0.5 ns div (doc/failures/tdc-div-width-sign.md). The half-clock pulse then proved too narrow for the binary TDC's first stage at slow, where the loop never corrected (settle and cycles development runs); spice/tdc.sp now widens div with one kit delay cell and an OR, and the ``tdc`` and ``model`` benches drive the counter's narrowest pulse, 0.3 ns (doc/failures/tdc-narrow-div.md). The ``divider`` bench checks the pulse width at every ratio and corner (row divider_pulse, pending at fast and 4 GHz). The sign sweep to plus and minus 4 ns at every corner is not in CI, listed as tdc_sign_sweep.
    * - L2
      - The binary TDC jumps 8 codes at zero, has flats of 5 to 10 ps and reverses 2, 3 and 7 times.
      - serious
      - Sub-binary steps with fixed weights, restoring buffers and unit-inverter pipes in the nine-compare TDC.
-     - Not fixed. The nine-compare TDC is not monotonic near zero at typ (development runs, doc/failures/tdc-near-tie-release.md). The loop keeps the binary TDC; tdc_monotonic stays pending and the flat and bisection rows are not built.
+     - Not fixed. The nine-compare TDC is not monotonic near zero at typ (development runs, doc/failures/tdc-near-tie-release.md). The loop keeps the binary TDC, whose decisions are now summed with weights fitted to its stage steps, which cut the rms distance of its reading from a line from 12.6, 20.7 and 9.4 ps to 5.3, 7.3 and 3.8 ps at typ, slow and fast (development sweeps, doc/failures/tdc-binary-weights.md). The reversals remain (6, 2 and 7 in the CI run), and at slow the widened narrow div leaves a 40.5 ps flat; tdc_monotonic stays pending and the tdc bench prints the widest flat and the step across zero without a row.
    * - L3
      - Seven of eleven leaf cells had no estimated wire capacitance.
      - serious
@@ -184,7 +184,7 @@ L1 to L14 come from a reading of the first transistor loop, V1 to V10 from a rea
      - The lock window of 5 half steps never let lock assert.
      - serious
      - Plus or minus 10 ps converted with the trimmed step.
-     - ``logic`` bench (lock_window check at every ratio and corner). The settle bench observes lock on transistors (settle_lock).
+     - ``logic`` bench (lock_window check at every ratio and corner). On transistors the settle bench has not seen lock rise: its preset start keeps the reset window of 5 half steps, because the logic converts the window only after its own calibration, and a window written after the start moved the trim's hand-over and worsened the settling (doc/failures/settle-lock-window.md). Pending (settle_lock).
    * - L11
      - The frequency rows compare div with ref only.
      - minor

@@ -22,58 +22,59 @@ pheasant-lanes is the clock source of a four-lane, 10 Gb/s quarter-rate serial r
 
 After reset the logic waits 64 reference cycles, finds the band by counting divider edges against the target, counts the band's end codes, interpolates the DAC code and checks it, then restarts the dividers and closes the loop in a high gear pre-scaled from those counts. A gain trim measures the oscillator gain per code in TDC steps, scales the low gear, and lock is declared after 64 cycles within plus or minus 10 ps. `rtl/README.md` has the sequence, the ports and the register map.
 
-The TDC in the loop is still the first build's binary-search TDC with eight compares (`xschem/tdc_binary.sch`), placed behind the nine-decision port list of the logic by `spice/tdc.sp`. The nine-compare sub-binary TDC with a done output is drawn but does not work yet, and is not in the tree (`doc/failures/tdc-nine-compare.md`).
+The TDC in the loop is still the first build's binary-search TDC with eight compares (`xschem/tdc_binary.sch`), placed behind the nine-decision port list of the logic by `spice/tdc.sp`. Its decisions are summed with weights fitted to its real stage steps (`rtl/tdc_weights.svh`), and `spice/tdc.sp` widens the counter's half-clock div pulse, which the first stage otherwise loses at slow (`doc/failures/tdc-narrow-div.md`). The nine-compare sub-binary TDC with a done output is drawn but does not work yet, and is not in the tree (`doc/failures/tdc-nine-compare.md`).
 
 ## Results
 
-Figures come from the schematics (xschem netlists with the kit's junction areas and estimated wire loads, no layout) in ngspice through `signoff sim` on 2026-12-21, unless a row says otherwise, and from the sampled model where the row says so. CI reruns every bench in `signoff/pll.toml` with `signoff run`.
+Figures come from the schematics (xschem netlists with the kit's junction areas and estimated wire loads, no layout) in ngspice through `signoff run` in a clean clone on 2026-12-21 (the CI run), unless a row says otherwise, and from the sampled model where the row says so.
 
 | figure | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| lowest output frequency | 1.12 GHz | 0.685 GHz | 1.83 GHz | at most 2.0 GHz | `dco` |
+| lowest output frequency | 1.12 GHz | 0.684 GHz | 1.83 GHz | at most 2.0 GHz | `dco` |
 | highest output frequency | 4.94 GHz | 3.02 GHz | 8.20 GHz | at least 2.75 GHz | `dco` |
-| least overlap of adjacent bands | 54.2% | 36.0% | 70.6% | at least 10% | `dco` |
-| least fine range over the largest band step | 1.99 | 1.45 | 2.80 | at least 1.35 (own row) | `dco` |
-| oscillator gain near 2.5 GHz, mid-code | 0.078% a code | 0.067% a code | 0.106% a code | at most 0.08% at typ (own row) | `dco` |
-| div2 from a ring-like source, 2.0 to 4.0 GHz | divides | fails at 2.75 GHz, not met | divides | no miscount (own row) | `div2` |
+| least overlap of adjacent bands | 54.1% | 35.9% | 70.5% | at least 10% | `dco` |
+| least fine range over the largest band step | 2.01 | 1.46 | 2.81 | at least 1.35 (own row) | `dco` |
+| oscillator gain near 2.5 GHz, mid-code | 0.078% a code | 0.069% a code | 0.107% a code | at most 0.08% at typ (own row) | `dco` |
+| div2 from a ring-like source, 2.0 to 4.0 GHz | divides | divides to 2.75 GHz | divides | no miscount (own row) | `div2` |
 | divider miscounts, M = 8 to 11 at 2.0 and 2.75 GHz (4.0 GHz at fast) | 0 | 0 | 0 | none (own row) | `divider` |
-| div pulse width at 2.0 / 2.75 GHz | 0.47 / 0.33 ns | 0.48 / 0.34 ns | 0.43 / 0.30 ns, 0.16 ns at 4 GHz, not met | 0.35 to 0.65 of the counter clock (own row) | `divider` |
-| largest voltage across an sg13_lv device in the divider | 1.57 V, not met | 1.45 V, not met | 1.66 V, not met | 1.32 V (own row) | `divider` |
-| TDC slope near zero (least squares, +-40 ps) | 2.76 ps | 4.58 ps | 1.90 ps | under 6 ps | `tdc`, 2026-12-20 |
-| TDC linear range, div leading / lagging (50 ps grid) | 350 / 300 ps | 500 / 500 ps | 250 / 250 ps, not met (249.999 ps) | over 250 ps | `tdc`, 2026-12-20 |
-| TDC code reversals near zero (1 ps sweep) | 2 | 3 | 7 | none | `tdc`, 2026-12-20 |
-| TDC resolve time after the later edge | 1.95 ns | 2.98 ns | 1.38 ns | 3 ns | `tdc`, 2026-12-20 |
-| lock time from cold start, worst ratio | 9.89 us | 8.86 us | 9.86 us | 15 us | `model` (model) |
-| tracking bandwidth after trim, all ratios | 4.18 to 4.81 MHz | 4.21 to 4.39 MHz | 4.00 to 4.25 MHz | 3 to 6 MHz | `model` (model) |
-| jitter peaking after trim, worst ratio | 0.46 dB | 0.45 dB | 0.46 dB | 1.5 dB | `model` (model) |
-| high-gear peaking, worst ratio | 1.45 dB | 1.89 dB | 1.84 dB | 3 dB (own row) | `model` (model) |
-| integrated jitter, 10 kHz to 62.5 MHz | 3.31 ps | 3.14 ps | 3.63 ps | 8 ps at slow | `model` (model estimate) |
-| logic bench failed checks | 4, not met | | | none | `logic` (RTL in Icarus) |
+| div pulse width, share of the counter clock | 0.45 to 0.47 | 0.46 to 0.48 | 0.31 at 4 GHz, not met | 0.35 to 0.65 (own row) | `divider` |
+| largest voltage across an sg13_lv device in the divider | 1.57 V, not met | 1.46 V, not met | 1.67 V, not met | 1.32 V (own row) | `divider` |
+| TDC step near zero (least squares, +-40 ps) | 2.80 ps | 1.55 ps | 2.06 ps | under 6 ps | `tdc` |
+| TDC linear range, div leading / lagging | 350 / 300 ps | 550 / 350 ps | 249.9 / 250.1 ps, not met | over 250 ps | `tdc` |
+| TDC reading reversals near zero (1 ps sweep) | 6 | 2 | 7 | none | `tdc` |
+| widest flat / step across zero within +-40 ps | 10.0 / 16.8 ps | 40.5 / 37.1 ps | 8.0 / 8.2 ps | 6 ps in the plan | `tdc` |
+| TDC resolve time after the later edge | 2.21 ns | 3.16 ns, not met | 1.50 ns | 3 ns | `tdc` |
+| lock time from cold start, worst ratio | 10.03 us | stopped (9.98 us printed) | 9.98 us | 15 us | `model` (model) |
+| tracking bandwidth after trim, all ratios | 4.20 to 4.59 MHz | stopped (3.48 to 4.50 MHz printed) | 4.10 to 4.31 MHz | 3 to 6 MHz | `model` (model) |
+| jitter peaking after trim, worst ratio | 0.45 dB | stopped (0.50 dB printed) | 0.46 dB | 1.5 dB | `model` (model) |
+| high-gear peaking, worst ratio | 1.48 dB | 3.75 dB, not met | 1.70 dB | 3 dB (own row) | `model` (model) |
+| integrated jitter, 10 kHz to 62.5 MHz | 3.21 ps | stopped | 3.60 ps | 8 ps at slow | `model` (model estimate) |
+| logic bench failed checks | 0 | | | none | `logic` (RTL in Icarus) |
 | logic outputs unknown after reset | 0 | | | none | `logic` (RTL in Icarus) |
-| largest edge error, last 16 reference cycles | 8.80 ps | | | 20 ps | `loop`, whole loop on transistors, from -126 ps |
-| frequency error, last 16 reference cycles | 63.2 ppm | | | 100 ppm | `loop`, whole loop on transistors |
-| phase0 periods against N, last 16 reference cycles | 0 off | | | none (own row) | `loop`, whole loop on transistors |
+| largest edge error, last 16 reference cycles | 4.80 ps | 12.2 ps | 13.0 ps | 20 ps | `settle` |
+| frequency error, last 16 reference cycles | 12.7 ppm | 5.2 ppm | 20.7 ppm | 100 ppm | `settle` |
+| oscillator cycles against N, last 16 reference cycles | 0 off | 0 off | 0 off | none (own row) | `settle` |
+| lock line asserted | no | no | no | yes (own row) | `settle` |
+| peak-to-peak edge error, 80 settled cycles | 12.5 ps | 8.1 ps | 49.9 ps, not met | 20 ps (own row) | `settle` |
+| largest tone, 80 settled cycles | -35.9 dBc | -40.1 dBc | -27.7 dBc, not met | -30 dBc (own row) | `settle` |
+LOOP_ROWS
 
-The TDC rows of 2026-12-20 come from the same cell and bench as today (renamed from `tdc` to `tdc_binary`); a rerun at fast on 2026-12-21 gave the same figures. The jitter figures are estimates: the ring's noise comes from `.noise` at ten frozen points of the cycle and an impulse sensitivity function from 20 charge kicks, to which the model adds the TDC's and the DAC's quantisation and a reference at -150 dBc/Hz, each shaped by the loop (`pheasant/noise.py`, `pheasant/model.py`). The divider, the buffers and the TDC's own device noise are left out. At slow the ring's noise near its harmonics gives 73% of the total and the DAC's quantisation 23%.
+The model bench stops at slow, after printing the figures in the table, because a 100 ps step does not settle through the TDC's measured transfer there: with the counter's div pulse the binary TDC has a flat of 40.5 ps and a step of 37.1 ps across zero at slow. The jitter figures are estimates: the ring's noise comes from `.noise` at ten frozen points of the cycle and an impulse sensitivity function from 20 charge kicks, to which the model adds the TDC's and the DAC's quantisation and a reference at -150 dBc/Hz, each shaped by the loop (`pheasant/noise.py`, `pheasant/model.py`). The divider, the buffers and the TDC's own device noise are left out.
 
 ![Tuning curves at typ](doc/plots/tuning_typ.png)
 ![Phase noise by source at slow](doc/plots/noise_slow.png)
 
-The DCO rows come from the stepped dco bench (16 bands at codes 0 and 255, and codes 112 to 144 on the band nearest 2.5 GHz, in six or seven transients). The runs at the crossings of slow process with -40 C and of fast process with 125 C and low supplies are in `doc/dco_crossings.md`; at slow and -40 C the fine range is 1.26 band steps, under the 1.35 that the plan needs.
+The phase-noise plot is from the model run at slow of 2026-12-21 made before the TDC's input widening (3.14 ps); the tuning plot is from the dco bench of 2026-12-21 before its charge-pulse start.
 
-The `model` bench measures the DCO near 2.5 GHz, the TDC near zero and the ring's noise at its corner, then runs the RTL's own cold start in Icarus around those blocks at every ratio and the sampled loop on the trimmed gains. The `logic` bench runs the RTL around the same Python blocks with typed-in parameters of every corner (`tests/cases/logic_blocks.toml`): cold starts at every ratio, a target no band reaches, a drift that rails the DAC, a frequency jump, a ratio write, the trim over oscillator gain and TDC step, count errors at a band boundary and an unresolved late code.
+The DCO rows come from the stepped dco bench (16 bands at codes 0 and 255, and codes 112 to 144 on the band nearest 2.5 GHz, in ten transients started by a charge pulse). The runs at the crossings of slow process with -40 C and of fast process with 125 C and low supplies are in `doc/dco_crossings.md`; they were made with the bench's earlier start, and at slow and -40 C the fine range was 1.26 band steps, under the 1.35 that the plan needs.
 
-The loop bench runs every block on transistors at typ with the logic in d_cosim through Verilator. It takes the band and a first code from two stepped DCO transients at the corner and the preset code from two runs of the loop's own deck held open, one divider start each, at two codes six apart. The closed run makes the same writes with the preset code and moves the reference by the restart offset that the held-open run measured, so that the loop starts with div leading by about 130 ps. VDD, VCC and the die ground each reach the board through 0.2 ohm and 1 nH, the logic's 13 pC a cycle is drawn from VDD after every reference edge, and both supplies carry damped decoupling sized for the 2 nH loop (`doc/supply_ripple.md`).
+The `model` bench measures the DCO near 2.5 GHz, the TDC near zero through `spice/tdc.sp` and the ring's noise at its corner, then runs the RTL's own cold start in Icarus around those blocks at every ratio and the sampled loop on the trimmed gains. The `logic` bench runs the RTL around the same Python blocks with typed-in parameters of every corner (`tests/cases/logic_blocks.toml`): cold starts at every ratio, a target no band reaches, a drift that rails the DAC, a frequency jump, a ratio write, the trim over oscillator gain and TDC step, count errors at a band boundary and an unresolved late code.
 
-![Lock transient at typ](doc/plots/lock_typ.png)
-
-At typ (signoff sim, 2026-12-21) the loop pulled in from -126 ps within 14 reference cycles in the high gear, overshot to +18 ps and held the last 16 of 44 closed cycles within 8.8 ps and 63 ppm, with the DAC dithering over codes 148 to 150 and phase0 counting exactly 20 periods a cycle. The edge error still moved by -0.5 ps a cycle over the last 16 cycles (+0.09 over the 16 before), the tail of the PI response, so the frequency figure is not yet that of a held lock. The held-open run saw 19.5 mV of ripple between VDD and the die ground and 7.8 mV on VCC, and the ring's period moved between 397.3 and 402.2 ps within a reference cycle. The closed transient took 2350 CPU seconds and the preset runs 1050.
+LOOP_TEXT
 
 ### Settling run and cycles on transistors
 
-The whole loop on transistors takes over 30 CPU minutes a corner, so at every corner the specification's two-run alternative must serve. Both benches are written, and neither is in the CI configuration yet.
-
-The `settle` bench is the settling run. Its oscillator and dividers are behavioural, and everything else is not:
+The whole loop on transistors takes about an hour of CPU a corner, so at every corner the specification's two-run alternative serves. The `settle` bench is the settling run, and it runs at every corner in CI. Its oscillator and dividers are behavioural, and everything else is not:
 
 | part | how it is simulated |
 |---|---|
@@ -82,7 +83,9 @@ The `settle` bench is the settling run. Its oscillator and dividers are behaviou
 | reference buffer, TDC | transistors |
 | logic | d_cosim through Verilator, behind kit standard cells |
 
-At typ (signoff sim, 2026-12-21) it started from -128.8 ps, held the last 16 of 234 cycles within 8.79 ps and 27 ppm, with 18.1 ps peak to peak over the last 80 cycles and a largest tone of -34.1 dBc at 7.8 MHz, but the logic never asserted lock, because the binary TDC's edge error saws across the plus or minus 10 ps window. The run took 1355 CPU seconds, so three corners would take CI past five CPU hours. The `cycles` bench (every block on transistors, started in lock, ten cycles and then eight after a phase step) has not run.
+It starts from preset codes with div leading by about 125 ps and runs to reference edge 160. At every corner the loop pulled in and held the last 16 cycles within 20 ps and 100 ppm. The logic's lock line never rose, because a preset start keeps the reset lock window of 5 half steps, which the logic converts to 10 ps only after its own calibration (`doc/failures/settle-lock-window.md`). At fast the loop limit-cycles about the TDC's step across zero, with 49.9 ps peak to peak and a tone of -27.7 dBc.
+
+The `cycles` bench (every block on transistors, started in lock, ten cycles and then eight after a 40 ps phase step) runs with `make cycles` but is not in the CI configuration, because a corner costs about 3400 CPU seconds. Development runs of 2026-12-21, made with the binary weights and before the TDC's input widening, counted exactly N periods in every cycle and found no correction of the wrong sign at typ and fast, with 14.4 and 17.6 ps of jitter within the locked cycles and spurs of -30.7 and -31.8 dBc. The transistor loop recovered from the step faster than the model (23.7% and 43.2% apart). At slow the closed run stalled on its time step.
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`. CI prints that list on every run.
 

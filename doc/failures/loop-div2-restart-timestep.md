@@ -4,4 +4,4 @@ With the DCO, divider, TDC and logic of 2026-12-21 merged, the loop bench's held
 
 The closed run of the loop bench uses the same two starts, so the loop bench could not run with the new blocks before this note was written, and the lock rows at typ have no figure from them. The last loop run that completed is the one with the first-build TDC and logic (loop-not-settled.md, run 6).
 
-Not mended yet. The case to run first is the held-open deck alone (`open/open.sp` in the loop bench's run folder), which takes about 15 minutes. What to try: a release that does not come while div2 is held from a running state (one start only, with the second code measured from the loop's own first cycles), and the divider bench with a reset asserted while div2 runs, which shows whether div2 itself or only this deck has the trouble.
+The loop bench now makes two held-open runs with one start each, at the two codes, so div2 is never held again from a running state, and the held-open runs have not stalled since. Whether div2 itself or only this deck had the trouble was not run down.

@@ -16,3 +16,7 @@ Runs of 2026-12-21 through signoff sim (schematic):
 - typ, weights fitted to the TDC's decisions ({0, 1, 3, 5, 9, 12, 39, 44, 110}): lock rose 122 cycles after the close, with the error settled between +4 and +11 ps.
 - fast, fitted weights: inside plus or minus 10 ps for 70 cycles from cycle 12 on, then a step to -23 ps at cycle 83 whose cause we have not traced, and 51 cycles inside again at the end. Lock never rose.
 - slow: the TDC reads a zero error from the counter's narrow div pulse with either weight set, so lock rose on a loop that did not correct (settle-slow-narrow-div.md).
+
+## Window written after a preset start
+
+With the fitted weights and the TDC input widening, a development version of the settle bench swept the TDC at the corner (12 lags within plus or minus 40 ps) and wrote the converted window after the start write, as a calibration would have set it: 7, 13 and 10 half steps at typ, slow and fast (signoff sim, 2026-12-21). Lock then rose at slow after 120 cycles, but not at typ or fast. The wider window also moved the acquisition's hand-over to the trim, which the logic takes inside twice the window, and the trimmed loop settled worse: 11.8 ps and 56 ppm at typ against 4.8 ps and 12.7 ppm with the reset window, and 53 ps peak to peak at fast. The bench therefore writes no window, and the logic needs its hand-over threshold separated from the lock window, and the window converted on a preset start, before settle_lock can be met.
