@@ -57,7 +57,9 @@ Figures come from the schematics (xschem netlists with the kit's junction areas 
 | lock line asserted | no | no | no | yes (own row) | `settle` |
 | peak-to-peak edge error, 80 settled cycles | 12.5 ps | 8.1 ps | 49.9 ps, not met | 20 ps (own row) | `settle` |
 | largest tone, 80 settled cycles | -35.9 dBc | -40.1 dBc | -27.7 dBc, not met | -30 dBc (own row) | `settle` |
-LOOP_ROWS
+| largest edge error at the TDC, last 16 reference cycles | 51.1 ps, not met | | | 20 ps | `loop`, whole loop on transistors |
+| frequency error, last 16 reference cycles | 144.5 ppm, not met | | | 100 ppm | `loop`, whole loop on transistors |
+| phase0 periods against N, last 16 reference cycles | 1 off, not met | | | none (own row) | `loop`, whole loop on transistors |
 
 The model bench stops at slow, after printing the figures in the table, because a 100 ps step does not settle through the TDC's measured transfer there: with the counter's div pulse the binary TDC has a flat of 40.5 ps and a step of 37.1 ps across zero at slow. The jitter figures are estimates: the ring's noise comes from `.noise` at ten frozen points of the cycle and an impulse sensitivity function from 20 charge kicks, to which the model adds the TDC's and the DAC's quantisation and a reference at -150 dBc/Hz, each shaped by the loop (`pheasant/noise.py`, `pheasant/model.py`). The divider, the buffers and the TDC's own device noise are left out.
 
@@ -70,7 +72,9 @@ The DCO rows come from the stepped dco bench (16 bands at codes 0 and 255, and c
 
 The `model` bench measures the DCO near 2.5 GHz, the TDC near zero through `spice/tdc.sp` and the ring's noise at its corner, then runs the RTL's own cold start in Icarus around those blocks at every ratio and the sampled loop on the trimmed gains. The `logic` bench runs the RTL around the same Python blocks with typed-in parameters of every corner (`tests/cases/logic_blocks.toml`): cold starts at every ratio, a target no band reaches, a drift that rails the DAC, a frequency jump, a ratio write, the trim over oscillator gain and TDC step, count errors at a band boundary and an unresolved late code.
 
-LOOP_TEXT
+The loop bench runs every block on transistors at typ with the logic in d_cosim through Verilator. It takes the band and a first code from stepped DCO transients at the corner and the preset code from two runs of the loop's own deck held open, then closes the loop from the preset with div leading. VDD, VCC and the die ground each reach the board through 0.2 ohm and 1 nH, and the logic's 13 pC a cycle is drawn from VDD after every reference edge (`doc/supply_ripple.md`). The loop rows above come from the loop bench run alone after the CI run (signoff sim, 2026-12-21), because in the CI run the closed transient stopped at 71 ns on an HBT of a DCO buffer with trap. The bench now has a 1 Gohm shunt on every node and repeats a stalled run with Gear. The Gear run started from -20.4 ps and did not settle: the last 16 of 44 closed cycles drifted by -1.2 ps a cycle and phase0 counted one period off. The last run that met the rows, with the binary weights and no div widening, held 8.8 ps and 63 ppm (`doc/plots/lock_typ.png` is from that run); the cause of the change is not yet found. The held-open runs saw 19.5 mV of ripple between VDD and the die ground and 7.8 mV on VCC, and the ring's period moved between 397.3 and 402.3 ps within a reference cycle.
+
+![Lock transient at typ, earlier run](doc/plots/lock_typ.png)
 
 ### Settling run and cycles on transistors
 
@@ -100,7 +104,7 @@ Two commands do all set-up on a fresh machine of the chip kind (ngspice, xschem,
 
 Both start with `make setup`, which installs the Python packages (numpy, scipy, matplotlib, pytest, control, cocotb). `make dco`, `make div2`, `make divider`, `make tdc`, `make settle` and `make cycles` run one bench at `CORNER`. `make model CORNER=slow` prints the model's bandwidth, peaking, lock time and jitter estimate and draws the phase noise by source. `make logic` lints the RTL and runs the logic bench, then stops with a message, because the OpenROAD flow of the logic is not built yet. The targets `layout` and `datasheet` are not built yet and say so.
 
-`.ci/run` prints every bench's CPU seconds and the total. The benches in the configuration add up to about four CPU hours (the dco bench alone about 1.5 hours), over the three hours that the plan aims at and under the five that it allows.
+`.ci/run` prints every bench's CPU seconds and the total. In the CI run of 2026-12-21 the benches took about three CPU hours with the loop bench stopped early; its full run with the Gear rerun takes 4120 CPU seconds more, which brings the whole to about four hours, over the three that the plan aims at and under the five that it allows. Crossing runs of the shortest benches are in `doc/crossings.md`.
 
 ## Sign-off
 
