@@ -124,13 +124,8 @@ quit
     return cycles.tdc_step_ps(errors, read)
 
 
-def stalled(error):
-    return "timestep too small" in str(error).lower()
-
-
-def first_line(error):
-    lines = [line for line in str(error).splitlines() if "timestep too small" in line.lower()]
-    return (lines or [str(error)])[0].strip()
+stalled = loop.stalled
+first_line = loop.first_line
 
 
 def held_preset(run_dir, band, dco_code, vdd, writes, method):

@@ -424,6 +424,15 @@ def write_preset(path, corner, band, dco_code, kdco, found, top):
                       f"at the preset's whole code {top['restart_s'] * 1e12:.1f} ps\n")
 
 
+def stalled(error):
+    return "timestep too small" in str(error).lower()
+
+
+def first_line(error):
+    lines = [line for line in str(error).splitlines() if "timestep too small" in line.lower()]
+    return (lines or [str(error)])[0].strip()
+
+
 def main():
     run_dir = spice.run_dir()
     corner = os.environ["SIGNOFF_CORNER"]
@@ -441,17 +450,15 @@ def main():
     steps = ((FIRST_COMPARE, top["restart_s"] + START_ERROR),)
     # The closed run can stall on an HBT of the DCO's buffers with trap (timestep too
     # small), so every node has the 1 Gohm shunt, and a stalled run is taken again with Gear.
-    method = "trap"
-    try:
-        spice.run(loop_deck(run_dir, closed_writes(band, code), TOTAL_CYCLES, steps, method=method, shunt=True),
-                  "loop", run_dir, timeout_s=3 * 3600)
-    except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        print("closed run stalled with trap, repeated with gear", file=sys.stderr)
-        method = "gear"
-        spice.run(loop_deck(run_dir, closed_writes(band, code), TOTAL_CYCLES, steps, method=method, shunt=True),
-                  "loop", run_dir, timeout_s=3 * 3600)
+    for method in ("trap", "gear"):
+        try:
+            spice.run(loop_deck(run_dir, closed_writes(band, code), TOTAL_CYCLES, steps, method=method, shunt=True),
+                      "loop", run_dir, timeout_s=3 * 3600)
+            break
+        except spice.SimulationError as error:
+            if method != "trap" or not stalled(error):
+                raise
+            print(f"closed run stalled with trap, repeated with gear: {first_line(error)}", file=sys.stderr)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     loop_cpu = (after.ru_utime + after.ru_stime) - (preset_cpu.ru_utime + preset_cpu.ru_stime)
 

@@ -1,4 +1,3 @@
-import shutil
 
 import numpy as np
 import pytest
@@ -17,7 +16,6 @@ PERIOD = 2 * np.pi * np.sqrt(INDUCTANCE * CAPACITANCE)
 Q_MAX = CAPACITANCE * AMPLITUDE
 G3 = 4 / (3 * RESISTANCE * AMPLITUDE ** 2)
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def tank(extra, stop, step):
@@ -56,7 +54,6 @@ def kicked_tank(tmp_path):
     return noise.analyse_kicks(wave, kicks, PERIOD, charge)
 
 
-@needs_ngspice
 def test_kicks_give_the_isf_of_a_sinusoidal_tank(tmp_path):
     result = kicked_tank(tmp_path)
     assert result["gamma_rms"] * Q_MAX == pytest.approx(1 / np.sqrt(2), rel=0.1)
@@ -71,7 +68,6 @@ def test_kicks_give_the_isf_of_a_sinusoidal_tank(tmp_path):
     assert result["share"] == pytest.approx(0.01, rel=0.2)
 
 
-@needs_ngspice
 def test_isf_predicts_the_diffusion_of_white_noise(tmp_path):
     # trrandom type 2 is Gaussian with PARAM1 its standard deviation; type 1 is uniform
     # and read as Gaussian gives a third of the variance.
