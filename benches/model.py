@@ -41,6 +41,7 @@ MIN_BIAS_POINTS = 8
 STEP_PS = 100.0
 SETTLED_PS = 10.0
 STEP_CYCLES = 600
+STEP_TAIL = 64
 
 
 def child_cpu():
@@ -408,11 +409,13 @@ def main():
         return
 
     # PHASE STEP ON THE MEASURED TRANSFER
+    # The flats of the measured transfer can hold the error off zero or make it cycle, so
+    # the tail's largest error is a figure of its own rather than a stop.
     response = model.step_response(loop, tdc, STEP_CYCLES, STEP_PS * 1e-12)
-    outside = np.flatnonzero(np.abs(response) > SETTLED_PS * 1e-12)
-    settle_cycles = int(outside[-1] + 1) if outside.size else 0
+    settle_cycles, residual = model.settling(response, SETTLED_PS * 1e-12, STEP_TAIL)
     if settle_cycles >= STEP_CYCLES:
-        raise spice.SimulationError(f"a {STEP_PS:g} ps step has not settled in {STEP_CYCLES} cycles")
+        print(f"a {STEP_PS:g} ps step has not settled inside {SETTLED_PS:g} ps in {STEP_CYCLES} cycles "
+              f"on the measured transfer")
 
     # JITTER
     total, each, share, frequency, sources = model.jitter_budget(
@@ -444,6 +447,7 @@ def main():
         "kp_codes_per_step": loop.kp,
         "ki_codes_per_step": loop.ki,
         "step_settle_cycles": settle_cycles,
+        "step_residual_ps": residual * 1e12,
         "ring_l_1mhz_dbc": 10 * np.log10(free),
         "isf_rms": kicks["gamma_rms"] * noise.kick_charge() / kicks["share"],
         "isf_largest_gap": kicks["gap"],

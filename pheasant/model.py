@@ -218,6 +218,16 @@ def step_response(loop, tdc, cycles, step):
     return run(loop, tdc, cycles, reference_step=step, step_cycle=0)
 
 
+def settling(errors, threshold, tail):
+    """Cycles until the error stays inside the threshold, and the largest error of the tail."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size <= tail or tail < 1 or not np.all(np.isfinite(errors)):
+        raise ValueError("a step response needs more finite cycles than its tail")
+    outside = np.flatnonzero(np.abs(errors) > threshold)
+    cycles = int(outside[-1] + 1) if outside.size else 0
+    return cycles, float(np.max(np.abs(errors[-tail:])))
+
+
 # NOISE
 
 def tdc_quantisation(loop, step=None):

@@ -97,6 +97,24 @@ def test_step_response_corrects_with_the_right_sign():
     assert abs(errors[-1]) < 0.5e-12
 
 
+def test_settling_counts_cycles_and_takes_the_tail():
+    errors = np.array([100.0, -40.0, 12.0, -11.0, 3.0, -2.0, 1.0, 0.5]) * 1e-12
+    cycles, residual = model.settling(errors, 10e-12, 3)
+    assert cycles == 4
+    assert residual == pytest.approx(2e-12)
+    assert model.settling(errors[::-1], 10e-12, 3) == (8, pytest.approx(100e-12))
+    # a limit cycle that never comes inside: every cycle counts, the tail keeps its size
+    cycling = np.array([15.0, -15.0] * 8) * 1e-12
+    assert model.settling(cycling, 10e-12, 4) == (16, pytest.approx(15e-12))
+
+
+def test_settling_rejects_short_or_garbled_input():
+    with pytest.raises(ValueError):
+        model.settling(np.zeros(4), 10e-12, 4)
+    with pytest.raises(ValueError):
+        model.settling(np.array([1.0, np.nan, 0.0, 0.0, 0.0]), 10e-12, 2)
+
+
 def test_fast_oscillator_pulls_div_early_then_recovers():
     loop = typical()
     errors = model.run(loop, model.LinearTdc(loop.step), 3000, frequency_error=1e-3)
