@@ -10,7 +10,7 @@ import time
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from pheasant import blocks as model  # noqa: E402
-from pheasant import logic_deck, logic_sim  # noqa: E402
+from pheasant import logic_deck, logic_sim, settle  # noqa: E402
 
 ROOT = model.ROOT
 BLOCK_FILE = ROOT / "tests/cases/logic_blocks.toml"
@@ -27,6 +27,13 @@ LOCK_WINDOW_PS = 10.0
 GAIN_COUNT_TOLERANCE = 0.10           # oscillator gain from the counts
 DISTURB_CYCLE = 1400
 UNRESOLVED_RESPONSE = 4               # cycles from an edge through the two-cycle delay and beyond
+
+# HAND-OVER AND LOCK COUNTS
+HANDOVER = 0xF                        # register address
+HANDOVER_RESET = 10                   # half steps
+ACQUIRE_CYCLES = 16
+LOCK_CYCLES = 64
+READING_DELAY = 2                     # the reading of edge j moves the state at edge j + 2
 
 
 def ratio_n(ratio):
@@ -53,11 +60,15 @@ def cold_case(name, blocks, ratio, checks, cycles=2400, after_lock=80, **extra):
     return Case(name, blocks, ratio, case, checks)
 
 
-def preset_case(name, blocks, ratio, checks, cycles=800, **extra):
+def preset_case(name, blocks, ratio, checks, cycles=800, trim=False, lock_window=None, **extra):
+    """A preset start; lock_window is written on the cycle after the start."""
     band, code = preset_point(blocks, ratio)
-    writes = logic_deck.preset_writes(3, band=band, ratio=ratio, integrator=code)
+    writes = logic_deck.preset_writes(3, band=band, ratio=ratio, integrator=code, trim=trim)
+    rows = [[write.cycle, write.address, write.data] for write in writes]
+    if lock_window is not None:
+        rows.append([writes[-1].cycle + 1, logic_deck.LOCK_WINDOW, lock_window])
     case = {"blocks": logic_sim.blocks_to_dict(blocks), "ratio": ratio, "cycles": cycles,
-            "writes": [[write.cycle, write.address, write.data] for write in writes],
+            "writes": rows,
             "stop_after_lock": 16, "stop_on_fail": True}
     case.update(extra)
     return Case(name, blocks, ratio, case, checks)
@@ -138,6 +149,15 @@ def cases(sets):
     late = dataclasses.replace(typ, name="late_divider", divider_latency_ps=3000.0)
     found.append(preset_case("unresolved_late", late, 2, ("raises_code_while_unresolved", "locked"),
                              cycles=900))
+
+    # a preset start with the window converted for the TDC's own step: the hand-over
+    # stays at its reset value, and lock counts inside the written window
+    first = sets["typ"]
+    window = settle.lock_window_half_steps(first.tdc.step_ps, LOCK_WINDOW_PS)
+    preset_checks = ("locked", "no_cal_fail", "preset_registers", "handover", "lock_count")
+    found.append(preset_case("preset_window", first, 2, preset_checks, lock_window=window))
+    found.append(preset_case("preset_window_trim", first, 2, preset_checks + ("trim_gain",),
+                             trim=True, lock_window=window))
 
     # the trim fits the vernier range only, with a coarse range half as steep
     coarse = with_tdc(with_dco(typ, "", gain=typ.dco.gain * 2), "coarse_slope", coarse_slope=0.5)
@@ -287,6 +307,71 @@ def check_raises_code_while_unresolved(case, result):
     after = min(first + UNRESOLVED_RESPONSE, len(trace["dac"]) - 1)
     rise = trace["dac"][after] - trace["dac"][first]
     return rise > 0, f"{len(cycles)} unresolved cycles, code moved {rise:+d} in the first {after - first}"
+
+
+def written(case, address):
+    values = [data for _, where, data in case.case["writes"] if where == address]
+    return values[-1] if values else None
+
+
+def first_state(trace, name, after=0):
+    index = logic_deck.STATES.index(name)
+    return next((cycle for cycle, state in enumerate(trace["state"]) if cycle >= after and state == index), None)
+
+
+def counted_edge(readings, first, threshold, cycles, mean_limit=None):
+    """Edge at which a count of consecutive readings within threshold reaches cycles.
+
+    Readings are taken from index first on, and the reading of edge j counts at edge
+    j + 2. With mean_limit the count must also end with the summed size of its earlier
+    readings plus the size of the last one within mean_limit, or it starts again. Returns
+    None when the count never completes.
+    """
+    if threshold < 0 or cycles < 1 or first < 0:
+        raise ValueError(f"threshold {threshold}, {cycles} cycles from reading {first}")
+    count, total = 0, 0
+    for edge, reading in enumerate(readings[first:], first):
+        if reading is None:
+            raise ValueError(f"no reading at edge {edge}")
+        near = abs(reading) <= threshold
+        if near and count == cycles - 1:
+            if mean_limit is None or abs(total) + abs(reading) <= mean_limit:
+                return edge + READING_DELAY
+            count, total = 0, 0
+            continue
+        count, total = (count + 1, total + reading) if near else (0, 0)
+    return None
+
+
+def check_preset_registers(case, result):
+    window, handover = result.registers.get(logic_deck.LOCK_WINDOW), result.registers.get(HANDOVER)
+    expected = written(case, logic_deck.LOCK_WINDOW)
+    good = expected is not None and window == expected and handover == HANDOVER_RESET
+    return good, f"window {window} for {expected}, hand-over {handover} for {HANDOVER_RESET}"
+
+
+def check_handover(case, result):
+    """The acquisition hands over at the first 16 readings within the reset hand-over."""
+    trace = result.trace
+    acquire = first_state(trace, "acquire")
+    if acquire is None:
+        return False, "no acquisition"
+    after = next((cycle for cycle in range(acquire, len(trace["state"]))
+                  if trace["state"][cycle] != logic_deck.STATES.index("acquire")), None)
+    trimmed = bool(written(case, logic_deck.CONTROL) & logic_deck.TRIM_ENABLE)
+    expected = counted_edge(trace["error"], acquire - 1, HANDOVER_RESET, ACQUIRE_CYCLES,
+                            4 * HANDOVER_RESET if trimmed else None)
+    return after is not None and after == expected, f"hand-over at cycle {after}, expected {expected}"
+
+
+def check_lock_count(case, result):
+    """Lock rises at the first 64 readings in the low gear within the written window."""
+    track = first_state(result.trace, "track")
+    if track is None:
+        return False, "never tracked"
+    expected = counted_edge(result.trace["error"], track - 1, written(case, logic_deck.LOCK_WINDOW), LOCK_CYCLES)
+    return result.lock_cycle is not None and result.lock_cycle == expected, \
+        f"lock at cycle {result.lock_cycle}, expected {expected}"
 
 
 CHECKS = {name[len("check_"):]: function for name, function in globals().items() if name.startswith("check_")}

@@ -36,6 +36,7 @@ module pll_logic (
     localparam logic [3:0] ADDR_CODES       = 4'hC;
     localparam logic [3:0] ADDR_COUNT       = 4'hD;
     localparam logic [3:0] ADDR_GAIN        = 4'hE;
+    localparam logic [3:0] ADDR_HANDOVER    = 4'hF;
 
     // FIXED POINT
     // Kp is in 2^-16 DAC codes per half step of the TDC, Ki in 2^-20; the integrator
@@ -66,6 +67,7 @@ module pll_logic (
     localparam logic [15:0] KP_HIGH_RESET     = 16'd2253;
     localparam logic [15:0] KI_HIGH_RESET     = 16'd1126;
     localparam logic [7:0]  LOCK_WINDOW_RESET = 8'd5;      // 10 ps at the 4 ps step
+    localparam logic [8:0]  HANDOVER_RESET    = 9'd10;     // twice the reset window
     localparam logic [7:0]  TRIM_SPAN_RESET   = 8'd20;     // 40 ps at the 4 ps step
     localparam logic [3:0]  BAND_RESET        = 4'd8;
     localparam logic [1:0]  RATIO_RESET       = 2'd2;      // N = 20
@@ -172,6 +174,7 @@ module pll_logic (
     logic [15:0]      integrator_preset;
     logic [15:0]      kp_low, ki_low, kp_high, ki_high;
     logic [7:0]       lock_window, trim_span;
+    logic [8:0]       handover;                   // acquisition's hand-over, half steps
     logic             trim_enable, start_low;
     logic             gear;                       // 1 is the high gear
     logic             calibrated;                 // counts of this sequence are valid
@@ -356,16 +359,20 @@ module pll_logic (
             end
             range_found[r] = 1'b0;
             range_pick[r]  = 2'd0;
-            for (int k = RANGES - 1; k >= 0; k--) begin
-                if (range_inside_next[r*RANGES+k]) begin
-                    range_found[r] = 1'b1;
-                    range_pick[r]  = 2'(k);
-                end
-            end
             for (int k = RANGES - 2; k >= 0; k--) begin
                 if (range_near_next[r*RANGES+k]) begin
                     range_found[r] = 1'b1;
                     range_pick[r]  = 2'(k);
+                end
+            end
+
+            // fallback within twice the span
+            if (!range_found[r]) begin
+                for (int k = RANGES - 1; k >= 0; k--) begin
+                    if (range_inside_next[r*RANGES+k]) begin
+                        range_found[r] = 1'b1;
+                        range_pick[r]  = 2'(k);
+                    end
                 end
             end
         end
@@ -523,16 +530,19 @@ module pll_logic (
         return {5'd0, 10'(count_b - count_a), 1'b0};
     endfunction
 
-    // The acquisition hands over to the trim inside twice the lock window, because the
-    // trim's two opposite ramps cancel the frequency error left at that point.
+    // The acquisition hands over inside its own threshold, which a calibration sets to
+    // twice the lock window, because the trim's two opposite ramps cancel the frequency
+    // error left at that point. A written lock window leaves it alone, so a preset start
+    // keeps the reset hand-over of 10 half steps whatever window it writes.
     logic near_zero;
-    assign near_zero = state == S_ACQUIRE ? {1'b0, error_size} <= {2'b00, lock_window, 1'b0}
+    assign near_zero = state == S_ACQUIRE ? error_size <= ERROR_W'(handover)
                                        : error_size <= ERROR_W'(lock_window);
 
+    // Settled integrator: a mean error within a quarter of the hand-over threshold
     logic [15:0] window_sum_size;
     logic        acquired_mean;
     assign window_sum_size = window_sum < 0 ? 16'(-window_sum) : 16'(window_sum);
-    assign acquired_mean   = window_sum_size + 16'(error_size) <= {5'd0, lock_window, 3'd0};
+    assign acquired_mean   = window_sum_size + 16'(error_size) <= {5'd0, handover, 2'd0};
 
     // REGISTER WRITES
     logic write_control, write_ratio, start, calibrate;
@@ -558,6 +568,7 @@ module pll_logic (
             kp_high            <= KP_HIGH_RESET;
             ki_high            <= KI_HIGH_RESET;
             lock_window        <= LOCK_WINDOW_RESET;
+            handover           <= HANDOVER_RESET;
             trim_span          <= TRIM_SPAN_RESET;
             trim_enable        <= 1'b0;
             start_low          <= 1'b0;
@@ -828,7 +839,8 @@ module pll_logic (
                         end
                     end else if (near_zero) begin
                         // The trim also needs a settled integrator, which shows as a mean
-                        // error within half the lock window; until then the window restarts.
+                        // error within a quarter of the hand-over; until then the window
+                        // restarts.
                         if (state == S_ACQUIRE && in_window == 7'(ACQUIRE_CYCLES - 1)) begin
                             in_window  <= '0;
                             window_sum <= '0;
@@ -932,8 +944,8 @@ module pll_logic (
                 end
 
                 // Trim result: the slope magnitudes of both ramps give G, which sets both
-                // low-gear gains and, after a calibration, the lock window. The loop runs
-                // on in the high gear meanwhile.
+                // low-gear gains and, after a calibration, the lock window and the
+                // hand-over. The loop runs on in the high gear meanwhile.
                 S_TRIM_CALC: begin
                     integrator <= integrator_next;
                     residue    <= dither_sum[7:0];
@@ -990,11 +1002,14 @@ module pll_logic (
                                     divide_start <= 1'b0;
                             end
                             default: begin
+                                logic [7:0] window;
+                                window = divide_result < 16'd2 ? 8'd2
+                                       : divide_result > 16'd255 ? 8'd255 : 8'(divide_result);
                                 divide_start <= 1'b0;
-                                if (calibrated)
-                                    lock_window <= divide_result < 16'd2 ? 8'd2
-                                                 : divide_result > 16'd255 ? 8'd255
-                                                 : 8'(divide_result);
+                                if (calibrated) begin
+                                    lock_window <= window;
+                                    handover    <= {window, 1'b0};
+                                end
                                 state     <= S_TRACK;
                                 gear      <= 1'b0;
                                 in_window <= '0;
@@ -1027,6 +1042,7 @@ module pll_logic (
                     ADDR_KP_HIGH:     kp_high           <= reg_wdata;
                     ADDR_KI_HIGH:     ki_high           <= reg_wdata;
                     ADDR_TRIM_SPAN:   trim_span         <= reg_wdata[7:0];
+                    ADDR_HANDOVER:    handover          <= reg_wdata[8:0];
                     default: ;
                 endcase
             end
@@ -1101,6 +1117,7 @@ module pll_logic (
                 ADDR_CODES:       reg_rdata <= {dac, error_byte};
                 ADDR_COUNT:       reg_rdata <= {6'd0, count_last};
                 ADDR_GAIN:        reg_rdata <= gain_ratio;
+                ADDR_HANDOVER:    reg_rdata <= {7'd0, handover};
                 default:          reg_rdata <= '0;
             endcase
         end

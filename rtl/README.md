@@ -2,11 +2,11 @@
 
 `pll_logic.sv` runs on the reference clock (125 MHz). After reset it waits 64 cycles for the bias and the ring, then searches the band at mid-code. Each search step holds the divider four cycles, releases it on a rising reference edge and counts divider edges over 64 cycles, so a count of at least 64 means that the band is at or above the target. The chosen band's codes 0 and 255 are then counted over 128 cycles each. A target outside the band moves the search one band toward it and counts that band's ends once, and a target still outside raises cal_fail.
 
-Inside the band the code is interpolated on the chord, counted once more and corrected on the secant toward the target. The secant cuts the bent frequency curve short, so one Newton step on the parabola through the three counts (codes 0, the interpolated code and 255) then moves the code onto that parabola, within the secant's ends. The three counts also give the oscillator gain at the target code, which scales the high gear for a 4 ps TDC step. div2 and the counter are then restarted together and the loop closes in the high gear. Once the error has stayed within twice the lock window for 16 cycles with a mean inside half of it, the gain trim holds both filter paths and steps the held integrator by minus, plus, minus and plus two codes for 4, 8, 8 and 4 cycles. The least-squares slopes of the two 8-cycle ramps, fitted over the points inside the trim span, give G (half steps of phase a cycle for one DAC code). G sets both low-gear gains and, with the counted gain, the lock window of 10 ps. A ramp with fewer than seven points inside the span is taken again after a fresh acquisition with one-code steps, four times over. The retry fits, in every run of each ramp, the widest range of places k to 8 - k whose errors all lie inside the span (k from 0 to 2), or else within twice the span (k from 0 to 3).
+Inside the band the code is interpolated on the chord, counted once more and corrected on the secant toward the target. The secant cuts the bent frequency curve short, so one Newton step on the parabola through the three counts (codes 0, the interpolated code and 255) then moves the code onto that parabola, within the secant's ends. The three counts also give the oscillator gain at the target code, which scales the high gear for a 4 ps TDC step. div2 and the counter are then restarted together and the loop closes in the high gear. Once the error has stayed within the hand-over threshold for 16 cycles with a mean inside a quarter of it, the gain trim holds both filter paths and steps the held integrator by minus, plus, minus and plus two codes for 4, 8, 8 and 4 cycles. The least-squares slopes of the two 8-cycle ramps, fitted over the points inside the trim span, give G (half steps of phase a cycle for one DAC code). G sets both low-gear gains and, with the counted gain, the lock window of 10 ps and the hand-over threshold of twice that window. A ramp with fewer than seven points inside the span is taken again after a fresh acquisition with one-code steps, four times over. The retry fits, in every run of each ramp, the widest range of places k to 8 - k whose errors all lie inside the span (k from 0 to 2), or else within twice the span (k from 0 to 3).
 
 Lock is asserted after 64 cycles inside the window in the low gear. It is lost after 16 cycles of a saturated or unresolved TDC, or when the error spends 32 cycles of a 64-cycle frame outside the window, and the search then starts again. An acquisition or low-gear settling that has not finished after 256 cycles restarts the divider once, and the second time raises cal_fail, as does a trim whose ramps have fewer than three points or a G outside 0.5 to 25.
 
-The benches that start near lock write BAND, INTEGRATOR and the gains and then CONTROL with the start bit. The start skips the search and goes straight to the divider restart and the high gear, and then to the trim (when asked), the low gear and lock.
+The benches that start near lock write BAND, INTEGRATOR and the gains and then CONTROL with the start bit. The start skips the search and goes straight to the divider restart and the high gear, and then to the trim (when asked), the low gear and lock. A preset start converts nothing, so the lock window and the hand-over keep their reset or written values. Writing LOCK_WINDOW leaves the hand-over alone, which lets a bench set the window for the TDC's own step (the settle bench converts it from a TDC sweep at the corner) while the acquisition still hands over at 10 half steps.
 
 ## Timing
 
@@ -62,6 +62,7 @@ An unresolved code (done low at capture) is taken as full scale with the sign of
 | 0xC | CODES | R | bits 15 to 8 DAC code, bits 7 to 0 error in half steps, saturated |
 | 0xD | COUNT | R | last divider count |
 | 0xE | GAIN | R | DAC codes a count at the target code, 6.10 |
+| 0xF | HANDOVER | W, R | hand-over threshold of the acquisition in half steps (bits 8 to 0), 10 after reset, twice the lock window after a calibration |
 
 The reset gains suit the target blocks (0.08% a code, 4 ps step, G of 3.2). The states are numbered as in `pheasant/logic_deck.py` (`STATES`).
 
