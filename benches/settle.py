@@ -65,12 +65,21 @@ def phase_step(divider):
     return RELEASE_DELAY + divider.latency_s - REF_PERIOD + START_ERROR
 
 
-def deck(run_dir, fit, divider, band, code, vdd):
+def writes(band, code, lock_window):
+    """Preset band and integrator, the start, and the lock window converted at the corner.
+
+    The window is written after the start, as a calibration would set it after the trim.
+    It leaves the acquisition's hand-over at its reset value.
+    """
+    return [logic_deck.Write(FIRST_WRITE, logic_deck.BAND, band),
+            logic_deck.Write(FIRST_WRITE + 1, logic_deck.INTEGRATOR, logic_deck.integrator_word(code)),
+            logic_deck.Write(FIRST_WRITE + 2, logic_deck.CONTROL, logic_deck.START),
+            logic_deck.Write(FIRST_WRITE + 3, logic_deck.LOCK_WINDOW, lock_window)]
+
+
+def deck(run_dir, fit, divider, band, code, lock_window, vdd):
     stop = edge_time(MAX_CYCLES)
-    writes = [logic_deck.Write(FIRST_WRITE, logic_deck.BAND, band),
-              logic_deck.Write(FIRST_WRITE + 1, logic_deck.INTEGRATOR, logic_deck.integrator_word(code)),
-              logic_deck.Write(FIRST_WRITE + 2, logic_deck.CONTROL, logic_deck.START)]
-    logic = logic_deck.logic_deck(run_dir, writes, nodes=NODES, ref_period_s=REF_PERIOD,
+    logic = logic_deck.logic_deck(run_dir, writes(band, code, lock_window), nodes=NODES, ref_period_s=REF_PERIOD,
                                   first_edge_s=FIRST_EDGE, reset_cycles=RESET_CYCLES)
     reference = settle.reference_pwl(MAX_CYCLES, "{vdd}", STEP_EDGE, phase_step(divider), FIRST_EDGE,
                                      REF_PERIOD, REF_EDGE)
@@ -150,15 +159,18 @@ def main():
     divider_wave = spice.read_wrdata(divider_dir / "divider.txt", ["div", "div_rst"])
     divider = settle.divider_fit(divider_wave["time"], divider_wave["div"], divider_wave["div_rst"],
                                  vdd, TARGET_GHZ, N)
+    step_ps, lock_window = settle.sweep_window(run_dir / "sweep", spice.signoff_includes(), divider, NODES,
+                                               REF_PERIOD, vdd, LOCK_WINDOW_PS)
     with open(run_dir / "fit.txt", "w") as out:
         out.write(f"corner {corner}\nband {band}\nband ratio {band_ratio:.5f}\npreset code {code:.3f}\n")
+        out.write(f"tdc step {step_ps:.3f} ps\nlock window {lock_window} half steps\n")
         for key in sorted(found):
             out.write(f"dco run band {key[0]} code {key[1]}: {found[key]:.5f} GHz\n")
         out.write(f"{divider}\n")
     fits = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # SETTLING RUN
-    spice.run(deck(run_dir, fit, divider, band, code, vdd), "settle", run_dir, timeout_s=3 * 3600)
+    spice.run(deck(run_dir, fit, divider, band, code, lock_window, vdd), "settle", run_dir, timeout_s=3 * 3600)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     settle_cpu = (after.ru_utime + after.ru_stime) - (fits.ru_utime + fits.ru_stime)
 
@@ -184,6 +196,8 @@ def main():
     print(f"div_latency_ns = {divider.latency_s * 1e9:.4f}")
     print(f"div_rise_ps = {divider.rise_s * 1e12:.1f}")
     print(f"div_width_ps = {divider.width_s * 1e12:.1f}")
+    print(f"tdc_step_ps = {step_ps:.3f}")
+    print(f"lock_window_half_steps = {lock_window}")
     print(f"initial_error_ps = {errors[0]:.1f}")
     print(f"cycles_closed = {errors.size}")
     print(f"lock_asserted = {0 if locked_at is None else 1}")

@@ -1,8 +1,9 @@
 import dataclasses
+import pathlib
 
 import numpy as np
 
-from pheasant import logic_deck, measure, spice
+from pheasant import cycles, logic_deck, measure, spice, tdc_code
 
 BIAS_OUTPUTS = ("ib_ring0", "ib_ring1", "ib_ring2", "ib_ring3", "ib_divbuf0", "ib_divbuf1",
                 "ib_divbuf2", "ib_divbuf3", "ib_div2", "ib_c2c", "ib_phase0", "ib_phase1",
@@ -147,6 +148,109 @@ def dco_fit(band, curve, band_ratio):
     if not band_ratio > 1:
         raise spice.SimulationError(f"band ratio {band_ratio} does not rise with band")
     return DcoFit(band=int(band), codes=tuple(codes), ghz=tuple(freqs), band_ratio=float(band_ratio))
+
+
+# TDC SWEEP
+# The TDC behind the logic's input loads, with div shaped as the fitted divider's pulse,
+# moved against ref over +-40 ps in a fixed shuffled order after one cycle at zero. The
+# least-squares step near zero converts the lock window, as a calibration would.
+SWEEP_PS = np.arange(-40.0, 41.0, 8.0)
+SWEEP_SEED = 20261221
+SWEEP_FIRST = 2e-9
+SWEEP_REF_EDGE = 50e-12              # 0 to 100%
+SWEEP_SOURCE_OHM = 100.0
+SWEEP_STEP = 25e-12                  # the tdc bench's step
+CAPTURE_DELAY = 30e-12               # the logic's input bridge after the falling edge of ref
+WINDOW_LIMITS = (2, 255)             # half steps, as the logic's own conversion
+
+
+def sweep_plan():
+    order = np.random.default_rng(SWEEP_SEED).permutation(SWEEP_PS.size)
+    return np.concatenate([[0.0], SWEEP_PS[order]])
+
+
+def pulse_pwl(middles, width, rise, fall, vdd):
+    """PWL points of pulses that cross half VDD at each middle and width later."""
+    points = ["0 0"]
+    for middle in middles:
+        for time, value in ((middle - rise / 2, "0"), (middle + rise / 2, vdd),
+                            (middle + width - fall / 2, vdd), (middle + width + fall / 2, "0")):
+            points.append(f"{time:.6e} {value}")
+    return " ".join(points)
+
+
+def sweep_deck(includes, divider, nodes, ref_period_s, vdd="{vdd}"):
+    plan = sweep_plan()
+    ref = SWEEP_FIRST + ref_period_s * np.arange(plan.size)
+    div = ref + plan * 1e-12
+    outputs = list(nodes.code) + [nodes.done]
+    loads = "\n".join(f"xload{index} load{index} {node} vdd 0 sg13g2_inv_1" for index, node in enumerate(outputs))
+    ref_pwl = pulse_pwl(ref, ref_period_s / 2, SWEEP_REF_EDGE, SWEEP_REF_EDGE, vdd)
+    div_pwl = pulse_pwl(div, divider.width_s, divider.rise_s / 0.6, divider.fall_s / 0.6, vdd)
+    probes = " ".join(f"v({node})" for node in ["ref", "div"] + outputs)
+    return f"""* tdc near zero for the lock window
+{includes}
+.include {spice.stdcell_netlist()}
+.include {spice.ROOT / 'spice/tdc.sp'}
+vvdd vdd 0 {vdd}
+vref_source ref_source 0 pwl({ref_pwl})
+rref ref_source ref {SWEEP_SOURCE_OHM:g}
+vdiv_source div_source 0 pwl({div_pwl})
+rdiv div_source div {SWEEP_SOURCE_OHM:g}
+{tdc_line(nodes, vss="0")}
+{loads}
+.options method=trap
+.tran {SWEEP_STEP:.4e} {ref[-1] + ref_period_s:.6e} 0 {SWEEP_STEP:.4e}
+.control
+run
+wrdata sweep_wave.txt {probes}
+quit
+.endc
+.end
+"""
+
+
+def sweep_readings(wave, nodes, vdd, weights):
+    """Edge errors in ps and the codes in half steps that the logic takes, after the first cycle."""
+    plan = sweep_plan()
+    ref_rises = measure.rising_edges(wave["time"], wave["ref"], vdd / 2)
+    ref_falls = measure.falling_edges(wave["time"], wave["ref"], vdd / 2)
+    div_rises = measure.rising_edges(wave["time"], wave["div"], vdd / 2)
+    if ref_rises.size != plan.size or div_rises.size != plan.size:
+        raise spice.SimulationError(f"TDC sweep: {ref_rises.size} ref and {div_rises.size} div edges "
+                                    f"for {plan.size} points")
+    falls = np.array([ref_falls[ref_falls > rise][0] if np.any(ref_falls > rise) else np.nan
+                      for rise in ref_rises])
+    if not np.all(np.isfinite(falls)):
+        raise spice.SimulationError("TDC sweep: ref does not fall after its last rise")
+    times = falls[1:] + CAPTURE_DELAY
+    ports = [np.interp(times, wave["time"], wave[node]) > vdd / 2 for node in nodes.code]
+    q = tdc_code.from_ports(np.column_stack(ports).astype(int))
+    done = (np.interp(times, wave["time"], wave[nodes.done]) > vdd / 2).astype(int)
+    errors = (div_rises - ref_rises)[1:] * 1e12
+    return errors, tdc_code.decode(q, done, weights)
+
+
+def lock_window_half_steps(step_ps, window_ps):
+    """A window of plus or minus window_ps in half steps of the TDC, as the logic rounds and limits it."""
+    if not (np.isfinite(step_ps) and step_ps > 0):
+        raise ValueError(f"TDC step of {step_ps} ps")
+    if not (np.isfinite(window_ps) and window_ps > 0):
+        raise ValueError(f"lock window of {window_ps} ps")
+    half_steps = int(np.floor(2 * window_ps / step_ps + 0.5))
+    return int(min(max(half_steps, WINDOW_LIMITS[0]), WINDOW_LIMITS[1]))
+
+
+def sweep_window(run_dir, includes, divider, nodes, ref_period_s, vdd, window_ps):
+    """TDC step in ps from a sweep at the corner and the lock window it gives in half steps."""
+    folder = pathlib.Path(run_dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.run(sweep_deck(includes, divider, nodes, ref_period_s), "sweep", folder)
+    outputs = ["ref", "div"] + list(nodes.code) + [nodes.done]
+    wave = spice.read_wrdata(folder / "sweep_wave.txt", outputs)
+    errors, codes = sweep_readings(wave, nodes, vdd, tdc_code.read_weights())
+    step = cycles.tdc_step_ps(errors, codes)
+    return step, lock_window_half_steps(step, window_ps)
 
 
 # SETTLING DECK

@@ -217,3 +217,100 @@ def test_divider_fit_needs_two_edges_and_the_deck_its_step():
     assert settle.divider_fit(time, div, div_rst, VDD, 2.5, 20).latency_s == pytest.approx(8.3e-9, abs=2e-12)
     text = settle.divider_deck("* includes", 2.5, 2, logic_deck.Nodes())
     assert "tran 1.6000e-11 " in text
+
+
+# LOCK WINDOW FROM THE TDC SWEEP
+
+def test_lock_window_in_half_steps_of_the_step():
+    assert settle.lock_window_half_steps(4.0, 10) == 5
+    assert settle.lock_window_half_steps(2.0, 10) == 10
+    assert settle.lock_window_half_steps(2.972, 10) == 7
+    assert settle.lock_window_half_steps(1.54, 10) == 13
+    # the logic's own limits
+    assert settle.lock_window_half_steps(0.05, 10) == 255
+    assert settle.lock_window_half_steps(40.0, 10) == 2
+
+
+def test_lock_window_fails_on_a_garbled_step():
+    for step in (0.0, -3.0, float("nan"), float("inf")):
+        with pytest.raises(ValueError):
+            settle.lock_window_half_steps(step, 10)
+    with pytest.raises(ValueError):
+        settle.lock_window_half_steps(3.0, 0)
+
+
+def sweep_wave(nodes, drop_ref=False, unresolved=None):
+    """ref and div at the sweep's lags; each decision line follows the sign of the lag."""
+    plan = settle.sweep_plan()
+    time = np.arange(0, settle.SWEEP_FIRST + 8e-9 * (plan.size + 1), 2e-12)
+    ref_rises = settle.SWEEP_FIRST + 8e-9 * np.arange(plan.size)
+    if drop_ref:
+        ref_rises = ref_rises[:-1]
+    div_rises = settle.SWEEP_FIRST + 8e-9 * np.arange(plan.size) + plan * 1e-12
+    wave = {"time": time, "ref": pulse_train(time, ref_rises, 4e-9),
+            "div": pulse_train(time, div_rises, 0.37e-9)}
+    # decisions settle a nanosecond after each reference edge and hold for the cycle
+    cycle = np.clip(np.floor((time - settle.SWEEP_FIRST - 1e-9) / 8e-9).astype(int), 0, plan.size - 1)
+    late = plan[cycle] > 0
+    for node in nodes.code:
+        wave[node] = np.where(late, VDD, 0.0)
+    done = np.full(time.size, VDD)
+    if unresolved is not None:
+        done[cycle == unresolved] = 0.0
+    wave[nodes.done] = done
+    return wave, plan
+
+
+def test_sweep_readings_take_lags_and_codes_with_their_signs():
+    nodes = logic_deck.Nodes()
+    weights = (0, 1, 3, 5, 9, 12, 39, 44, 110)
+    wave, plan = sweep_wave(nodes)
+    errors, codes = settle.sweep_readings(wave, nodes, VDD, weights)
+    assert errors == pytest.approx(plan[1:], abs=0.5)
+    assert np.all(codes[plan[1:] > 0] == sum(weights))
+    assert np.all(codes[plan[1:] < 0] == -sum(weights))
+
+
+def test_sweep_readings_take_full_scale_with_done_low():
+    nodes = logic_deck.Nodes()
+    weights = (0, 1, 3, 5, 9, 12, 39, 44, 110)
+    plan = settle.sweep_plan()
+    early = int(np.flatnonzero(plan < 0)[0])
+    wave, _ = sweep_wave(nodes, unresolved=early)
+    # the later compares read high in that cycle, but done is low and q8 says early
+    during = wave[nodes.done] == 0
+    for node in nodes.code[1:]:
+        wave[node] = np.where(during, VDD, wave[node])
+    errors, codes = settle.sweep_readings(wave, nodes, VDD, weights)
+    assert codes[early - 1] == -sum(weights)
+    wave[nodes.done] = np.full(wave["time"].size, VDD)
+    errors, codes = settle.sweep_readings(wave, nodes, VDD, weights)
+    assert codes[early - 1] == sum(weights) - 2 * weights[8]
+
+
+def test_sweep_readings_fail_on_a_missing_edge():
+    nodes = logic_deck.Nodes()
+    wave, _ = sweep_wave(nodes, drop_ref=True)
+    with pytest.raises(spice.SimulationError):
+        settle.sweep_readings(wave, nodes, VDD, (0, 1, 3, 5, 9, 12, 39, 44, 110))
+
+
+def test_sweep_deck_moves_div_by_the_plan():
+    divider = settle.DividerFit(latency_s=6.6e-9, rise_s=27e-12, fall_s=25e-12, width_s=0.37e-9,
+                                period_cycles=20)
+    text = settle.sweep_deck("* includes", divider, logic_deck.Nodes(), 8e-9)
+    plan = settle.sweep_plan()
+    assert plan[0] == 0 and sorted(plan[1:]) == pytest.approx(np.arange(-40, 41, 8))
+    div_line = next(line for line in text.splitlines() if line.startswith("vdiv_source"))
+    points = div_line[div_line.index("pwl(") + 4:-1].split()
+    rises = np.array([float(t) for t in points[2::8]]) + 45e-12 / 2
+    expected = settle.SWEEP_FIRST + 8e-9 * np.arange(plan.size) + plan * 1e-12
+    assert rises == pytest.approx(expected, abs=1e-15)
+    assert "xtdc ref div q8" in text and "xload9 load9 done vdd 0 sg13g2_inv_1" in text
+
+
+def test_settle_writes_the_window_after_the_start():
+    writes = settle_bench.writes(8, 148.9, 7)
+    addresses = [write.address for write in writes]
+    assert addresses == [logic_deck.BAND, logic_deck.INTEGRATOR, logic_deck.CONTROL, logic_deck.LOCK_WINDOW]
+    assert writes[-1].data == 7 and writes[-1].cycle == writes[-2].cycle + 1
