@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from pheasant import closed_loop, logic_deck, measure, settle, spice  # noqa: E402
+from pheasant import closed_loop, logic_deck, measure, settle, spice, tdc_code  # noqa: E402
 
 # The settling run of the two-run alternative. Behavioural: the oscillator and the
 # dividers, fitted to DCO and divider runs made here at the corner. On transistors:
@@ -54,7 +54,7 @@ REF_EDGE = 100e-12                    # 0 to 100% at the 50 ohm source
 LEAST_START_PS = 100
 
 NODES = logic_deck.Nodes(vss="vss", lock="lock")
-PROBES = ("ref", "div", "div_rst", "lock", "cycles", "osc_code")
+PROBES = ("ref", "div", "div_rst", "lock", "cycles", "osc_code") + NODES.code + (NODES.done,)
 
 
 def edge_time(edge):
@@ -183,6 +183,12 @@ def main():
     last_div = np.array([div_edges[np.argmin(np.abs(div_edges - t))] for t in ref_times[-LOCK_CYCLES:]])
     count_error, phase0_ppm = settle.cycle_count(output_edges(wave, release), last_div, N, closed_loop.REF_HZ)
     locked_at = lock_time(wave, vdd)
+
+    # CODES THAT THE LOCK DETECTOR COUNTS
+    taken = ref_times[ref_times + REF_PERIOD / 2 + 2 * settle.CAPTURE_DELAY < wave["time"][-1]]
+    codes = settle.readings(wave, taken, NODES, vdd, tdc_code.read_weights())
+    inside_read = np.abs(codes) <= lock_window
+    near = np.abs(errors[:codes.size]) <= LOCK_WINDOW_PS
     np.savetxt(run_dir / "settle_transient.csv", np.column_stack([ref_times * 1e9, errors]),
                delimiter=",", header="time_ns,error_ps", comments="", fmt="%.4f")
     if abs(errors[0]) < LEAST_START_PS:
@@ -204,6 +210,11 @@ def main():
     if locked_at is not None:
         print(f"lock_cycles = {(locked_at - ref_times[0]) / REF_PERIOD:.0f}")
     print(f"cycles_inside_window = {closed_loop.cycles_inside(errors, LOCK_WINDOW_PS)}")
+    print(f"codes_inside_window = {np.count_nonzero(inside_read)}")
+    print(f"longest_run_inside_window = {settle.longest_run(inside_read)}")
+    if np.any(near):
+        print(f"least_code_within_10ps = {codes[near].min():.0f}")
+        print(f"largest_code_within_10ps = {codes[near].max():.0f}")
     print(f"lock_error_ps = {lock_error:.2f}")
     print(f"freq_error_ppm = {abs(freq_error):.2f}")
     print(f"freq_error_signed_ppm = {freq_error:.2f}")

@@ -210,25 +210,41 @@ quit
 """
 
 
+def readings(wave, ref_rises, nodes, vdd, weights):
+    """The codes in half steps that the logic takes for each reference rise, at the next fall of ref."""
+    rises = np.asarray(ref_rises, dtype=float)
+    ref_falls = measure.falling_edges(wave["time"], wave["ref"], vdd / 2)
+    following = np.searchsorted(ref_falls, rises)
+    if rises.size == 0 or np.any(following >= ref_falls.size):
+        raise spice.SimulationError("ref does not fall after every rise that is read")
+    times = ref_falls[following] + CAPTURE_DELAY
+    if times[-1] > wave["time"][-1]:
+        raise spice.SimulationError("the wave ends before the logic takes the last code")
+    ports = [np.interp(times, wave["time"], wave[node]) > vdd / 2 for node in nodes.code]
+    q = tdc_code.from_ports(np.column_stack(ports).astype(int))
+    done = (np.interp(times, wave["time"], wave[nodes.done]) > vdd / 2).astype(int)
+    return tdc_code.decode(q, done, weights)
+
+
 def sweep_readings(wave, nodes, vdd, weights):
     """Edge errors in ps and the codes in half steps that the logic takes, after the first cycle."""
     plan = sweep_plan()
     ref_rises = measure.rising_edges(wave["time"], wave["ref"], vdd / 2)
-    ref_falls = measure.falling_edges(wave["time"], wave["ref"], vdd / 2)
     div_rises = measure.rising_edges(wave["time"], wave["div"], vdd / 2)
     if ref_rises.size != plan.size or div_rises.size != plan.size:
         raise spice.SimulationError(f"TDC sweep: {ref_rises.size} ref and {div_rises.size} div edges "
                                     f"for {plan.size} points")
-    falls = np.array([ref_falls[ref_falls > rise][0] if np.any(ref_falls > rise) else np.nan
-                      for rise in ref_rises])
-    if not np.all(np.isfinite(falls)):
-        raise spice.SimulationError("TDC sweep: ref does not fall after its last rise")
-    times = falls[1:] + CAPTURE_DELAY
-    ports = [np.interp(times, wave["time"], wave[node]) > vdd / 2 for node in nodes.code]
-    q = tdc_code.from_ports(np.column_stack(ports).astype(int))
-    done = (np.interp(times, wave["time"], wave[nodes.done]) > vdd / 2).astype(int)
     errors = (div_rises - ref_rises)[1:] * 1e12
-    return errors, tdc_code.decode(q, done, weights)
+    return errors, readings(wave, ref_rises[1:], nodes, vdd, weights)
+
+
+def longest_run(inside):
+    """Most consecutive true values."""
+    best = count = 0
+    for value in inside:
+        count = count + 1 if value else 0
+        best = max(best, count)
+    return best
 
 
 def lock_window_half_steps(step_ps, window_ps):

@@ -314,3 +314,22 @@ def test_settle_writes_the_window_after_the_start():
     addresses = [write.address for write in writes]
     assert addresses == [logic_deck.BAND, logic_deck.INTEGRATOR, logic_deck.CONTROL, logic_deck.LOCK_WINDOW]
     assert writes[-1].data == 7 and writes[-1].cycle == writes[-2].cycle + 1
+
+
+def test_readings_take_the_code_at_the_next_fall_of_ref():
+    nodes = logic_deck.Nodes()
+    weights = (0, 1, 3, 5, 9, 12, 39, 44, 110)
+    wave, plan = sweep_wave(nodes)
+    rises = settle.SWEEP_FIRST + 8e-9 * np.arange(plan.size)
+    codes = settle.readings(wave, rises[1:4], nodes, VDD, weights)
+    assert list(codes) == [sum(weights) if lag > 0 else -sum(weights) for lag in plan[1:4]]
+    # a wave that ends before the last fall
+    short = {name: values[wave["time"] < rises[3] + 3e-9] for name, values in wave.items()}
+    with pytest.raises(spice.SimulationError):
+        settle.readings(short, rises[1:4], nodes, VDD, weights)
+
+
+def test_longest_run_counts_consecutive_cycles():
+    assert settle.longest_run([True, True, False, True, True, True, False]) == 3
+    assert settle.longest_run([False, True, True, True, False, True, True]) == 3
+    assert settle.longest_run([False, False]) == 0
