@@ -159,11 +159,11 @@ def main():
     divider_wave = spice.read_wrdata(divider_dir / "divider.txt", ["div", "div_rst"])
     divider = settle.divider_fit(divider_wave["time"], divider_wave["div"], divider_wave["div_rst"],
                                  vdd, TARGET_GHZ, N)
-    step_ps, lock_window = settle.sweep_window(run_dir / "sweep", spice.signoff_includes(), divider, NODES,
+    step_ps, lock_window, sweep_method = settle.sweep_window(run_dir / "sweep", spice.signoff_includes(), divider, NODES,
                                                REF_PERIOD, vdd, LOCK_WINDOW_PS)
     with open(run_dir / "fit.txt", "w") as out:
         out.write(f"corner {corner}\nband {band}\nband ratio {band_ratio:.5f}\npreset code {code:.3f}\n")
-        out.write(f"tdc step {step_ps:.3f} ps\nlock window {lock_window} half steps\n")
+        out.write(f"tdc step {step_ps:.3f} ps ({sweep_method} sweep)\nlock window {lock_window} half steps\n")
         for key in sorted(found):
             out.write(f"dco run band {key[0]} code {key[1]}: {found[key]:.5f} GHz\n")
         out.write(f"{divider}\n")

@@ -179,7 +179,7 @@ def pulse_pwl(middles, width, rise, fall, vdd):
     return " ".join(points)
 
 
-def sweep_deck(includes, divider, nodes, ref_period_s, vdd="{vdd}"):
+def sweep_deck(includes, divider, nodes, ref_period_s, vdd="{vdd}", method="trap"):
     plan = sweep_plan()
     ref = SWEEP_FIRST + ref_period_s * np.arange(plan.size)
     div = ref + plan * 1e-12
@@ -199,7 +199,7 @@ vdiv_source div_source 0 pwl({div_pwl})
 rdiv div_source div {SWEEP_SOURCE_OHM:g}
 {tdc_line(nodes, vss="0")}
 {loads}
-.options method=trap
+.options method={method}
 .tran {SWEEP_STEP:.4e} {ref[-1] + ref_period_s:.6e} 0 {SWEEP_STEP:.4e}
 .control
 run
@@ -257,16 +257,31 @@ def lock_window_half_steps(step_ps, window_ps):
     return int(min(max(half_steps, WINDOW_LIMITS[0]), WINDOW_LIMITS[1]))
 
 
+def stalled(error):
+    return "Timestep too small" in str(error)
+
+
 def sweep_window(run_dir, includes, divider, nodes, ref_period_s, vdd, window_ps):
-    """TDC step in ps from a sweep at the corner and the lock window it gives in half steps."""
+    """TDC step in ps from a sweep at the corner, the lock window it gives in half steps and the method.
+
+    A sweep that stalls with trap is run again with Gear (at fast on 2026-12-21 trap
+    stalled on the TDC's reference input gate after five cycles).
+    """
     folder = pathlib.Path(run_dir)
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(sweep_deck(includes, divider, nodes, ref_period_s), "sweep", folder)
+    method = "trap"
+    try:
+        spice.run(sweep_deck(includes, divider, nodes, ref_period_s), "sweep", folder)
+    except spice.SimulationError as error:
+        if not stalled(error):
+            raise
+        method = "gear"
+        spice.run(sweep_deck(includes, divider, nodes, ref_period_s, method=method), "sweep", folder)
     outputs = ["ref", "div"] + list(nodes.code) + [nodes.done]
     wave = spice.read_wrdata(folder / "sweep_wave.txt", outputs)
     errors, codes = sweep_readings(wave, nodes, vdd, tdc_code.read_weights())
     step = cycles.tdc_step_ps(errors, codes)
-    return step, lock_window_half_steps(step, window_ps)
+    return step, lock_window_half_steps(step, window_ps), method
 
 
 # SETTLING DECK

@@ -333,3 +333,13 @@ def test_longest_run_counts_consecutive_cycles():
     assert settle.longest_run([True, True, False, True, True, True, False]) == 3
     assert settle.longest_run([False, True, True, True, False, True, True]) == 3
     assert settle.longest_run([False, False]) == 0
+
+
+def test_sweep_deck_method_and_stall_text():
+    divider = settle.DividerFit(latency_s=6.6e-9, rise_s=27e-12, fall_s=25e-12, width_s=0.37e-9,
+                                period_cycles=20)
+    assert ".options method=trap" in settle.sweep_deck("* includes", divider, logic_deck.Nodes(), 8e-9)
+    assert ".options method=gear" in settle.sweep_deck("* includes", divider, logic_deck.Nodes(), 8e-9,
+                                                       method="gear")
+    assert settle.stalled(spice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 4.3e-08"))
+    assert not settle.stalled(spice.SimulationError("missing simulation output"))
