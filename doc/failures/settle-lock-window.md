@@ -19,4 +19,23 @@ Runs of 2026-12-21 through signoff sim (schematic):
 
 ## Window written after a preset start
 
-With the fitted weights and the TDC input widening, a development version of the settle bench swept the TDC at the corner (12 lags within plus or minus 40 ps) and wrote the converted window after the start write, as a calibration would have set it: 7, 13 and 10 half steps at typ, slow and fast (signoff sim, 2026-12-21). Lock then rose at slow after 120 cycles, but not at typ or fast. The wider window also moved the acquisition's hand-over to the trim, which the logic takes inside twice the window, and the trimmed loop settled worse: 11.8 ps and 56 ppm at typ against 4.8 ps and 12.7 ppm with the reset window, and 53 ps peak to peak at fast. The bench therefore writes no window, and the logic needs its hand-over threshold separated from the lock window, and the window converted on a preset start, before settle_lock can be met.
+With the fitted weights and the TDC input widening, a development version of the settle bench swept the TDC at the corner (12 lags within plus or minus 40 ps) and wrote the converted window after the start write, as a calibration would have set it: 7, 13 and 10 half steps at typ, slow and fast (signoff sim, 2026-12-21). Lock then rose at slow after 120 cycles, but not at typ or fast. The wider window also moved the acquisition's hand-over to the trim, which the logic takes inside twice the window, and the trimmed loop settled worse: 11.8 ps and 56 ppm at typ against 4.8 ps and 12.7 ppm with the reset window, and 53 ps peak to peak at fast. The bench therefore wrote no window until the logic's hand-over threshold was separated from the lock window.
+
+## Hand-over apart from the window
+
+The acquisition now hands over inside its own threshold (HANDOVER, register 0xF), which is 10 half steps after reset and which a calibration sets to twice the converted window, so the calibrated path is unchanged. The mean that the trim waits for is a quarter of that threshold, as it was half of the window. A written window leaves the hand-over alone. The settle bench sweeps the TDC at the corner before the settling run (12 lags within plus or minus 40 ps, div shaped as the fitted divider's pulse, codes read at the logic's capture edge), converts plus or minus 10 ps with the least-squares step, and writes that window on the cycle after the start. The logic bench's cases preset_window and preset_window_trim check that a preset start with a written window hands over at 10 half steps and counts lock inside the written window. Both fail on the earlier logic.
+
+At fast the sweep stalled with trap on the TDC's reference input gate after five cycles ("Timestep too small", 2026-12-21), so a sweep that stalls is run again with Gear.
+
+Runs of 2026-12-21 through signoff sim (schematic, behavioural oscillator and dividers):
+
+| corner | TDC step | window | lock error | frequency error | peak to peak, 80 cycles | tone | lock |
+|---|---|---|---|---|---|---|---|
+| typ | 2.972 ps | 7 half steps | 4.80 ps | 12.66 ppm | 12.48 ps | -35.9 dBc | no |
+| slow | 4.923 ps | 4 half steps | 12.23 ps | 5.17 ppm | 8.07 ps | -40.1 dBc | no |
+| fast | 1.911 ps (Gear sweep) | 10 half steps | 12.99 ps | 20.72 ppm | 49.93 ps | -27.7 dBc | no |
+
+At typ every settling figure equals that of the earlier run with the reset window, so the hand-over no longer moves with the window. Lock still did not rise at any corner, and the cause is now the TDC's reading near zero rather than the window:
+- typ: 136 of 154 closed cycles lay inside plus or minus 10 ps, the last 126 in a row, with the error sawing between -5.5 and +7.0 ps. The sweep read 1 half step at +0.1 ps and 13 at +8.1 ps, so a lag of a few picoseconds past zero reads outside a window of 7.
+- slow: the loop settled about 10 ps late (+6.4 to +14.5 ps over the last 80 cycles), where the TDC read +3 half steps at most lags between +6 and +13 ps (the sweep read +3 at +0.4 ps and +9 at +8.4 ps). Only 45 of 154 cycles lay inside plus or minus 10 ps. The codes lay inside the window of 4 in 75 cycles but never more than 7 in a row, broken by single codes of 5 to 13, so the detector was right not to assert lock.
+- fast: 128 of 154 cycles lay inside plus or minus 10 ps, and the codes lay inside the window in 121 cycles, at most 24 in a row. Single codes of +57, -55, -17 and -13 half steps at lags of +0.7 to +1.3 ps (near ties) kicked the loop to -22 ps and +28 ps, which is also the limit cycle behind the fast dj and tone.
