@@ -79,8 +79,8 @@ def writes(band, code, lock_window):
 
 def deck(run_dir, fit, divider, band, code, lock_window, vdd):
     stop = edge_time(MAX_CYCLES)
-    logic = logic_deck.logic_deck(run_dir, writes(band, code, lock_window), nodes=NODES, ref_period_s=REF_PERIOD,
-                                  first_edge_s=FIRST_EDGE, reset_cycles=RESET_CYCLES)
+    logic = logic_deck.logic_deck(run_dir, writes(band, code, lock_window), nodes=NODES,
+                                  ref_period_s=REF_PERIOD, first_edge_s=FIRST_EDGE, reset_cycles=RESET_CYCLES)
     reference = settle.reference_pwl(MAX_CYCLES, "{vdd}", STEP_EDGE, phase_step(divider), FIRST_EDGE,
                                      REF_PERIOD, REF_EDGE)
     probes = " ".join(f"v({name})" for name in PROBES)
@@ -159,8 +159,8 @@ def main():
     divider_wave = spice.read_wrdata(divider_dir / "divider.txt", ["div", "div_rst"])
     divider = settle.divider_fit(divider_wave["time"], divider_wave["div"], divider_wave["div_rst"],
                                  vdd, TARGET_GHZ, N)
-    step_ps, lock_window, sweep_method = settle.sweep_window(run_dir / "sweep", spice.signoff_includes(), divider, NODES,
-                                               REF_PERIOD, vdd, LOCK_WINDOW_PS)
+    step_ps, lock_window, sweep_method = settle.sweep_window(run_dir / "sweep", spice.signoff_includes(), divider,
+                                                             NODES, REF_PERIOD, vdd, LOCK_WINDOW_PS)
     with open(run_dir / "fit.txt", "w") as out:
         out.write(f"corner {corner}\nband {band}\nband ratio {band_ratio:.5f}\npreset code {code:.3f}\n")
         out.write(f"tdc step {step_ps:.3f} ps ({sweep_method} sweep)\nlock window {lock_window} half steps\n")
