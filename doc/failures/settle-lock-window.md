@@ -36,6 +36,6 @@ Runs of 2026-12-21 through signoff sim (schematic, behavioural oscillator and di
 | fast | 1.911 ps (Gear sweep) | 10 half steps | 12.99 ps | 20.72 ppm | 49.93 ps | -27.7 dBc | no |
 
 At typ every settling figure equals that of the earlier run with the reset window, so the hand-over no longer moves with the window. Lock still did not rise at any corner, and the cause is now the TDC's reading near zero rather than the window:
-- typ: 136 of 154 closed cycles lay inside plus or minus 10 ps, the last 126 in a row, with the error sawing between -5.5 and +7.0 ps. The sweep read 1 half step at +0.1 ps and 13 at +8.1 ps, so a lag of a few picoseconds past zero reads outside a window of 7.
+- typ: 136 of 154 closed cycles lay inside plus or minus 10 ps, the last 126 in a row, with the error sawing between -5.5 and +7.0 ps. In a second run with the decision lines saved, the logic took -3 half steps at lags from -5.5 to about +1 ps and 9 half steps from +2 to +7 ps, with single codes of -23 and +21 near +1.5 and +2.6 ps. The codes lay inside the window of 7 in 74 cycles, at most 13 in a row. The step of 12 half steps across zero is wider than the window, so lock cannot rise while the loop saws across it.
 - slow: the loop settled about 10 ps late (+6.4 to +14.5 ps over the last 80 cycles), where the TDC read +3 half steps at most lags between +6 and +13 ps (the sweep read +3 at +0.4 ps and +9 at +8.4 ps). Only 45 of 154 cycles lay inside plus or minus 10 ps. The codes lay inside the window of 4 in 75 cycles but never more than 7 in a row, broken by single codes of 5 to 13, so the detector was right not to assert lock.
 - fast: 128 of 154 cycles lay inside plus or minus 10 ps, and the codes lay inside the window in 121 cycles, at most 24 in a row. Single codes of +57, -55, -17 and -13 half steps at lags of +0.7 to +1.3 ps (near ties) kicked the loop to -22 ps and +28 ps, which is also the limit cycle behind the fast dj and tone.
