@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from pheasant import closed_loop, logic_deck, measure, settle, spice  # noqa: E402
+from pheasant import closed_loop, logic_deck, measure, settle, spice, tdc_code  # noqa: E402
 
 # The settling run of the two-run alternative. Behavioural: the oscillator and the
 # dividers, fitted to DCO and divider runs made here at the corner. On transistors:
@@ -54,7 +54,7 @@ REF_EDGE = 100e-12                    # 0 to 100% at the 50 ohm source
 LEAST_START_PS = 100
 
 NODES = logic_deck.Nodes(vss="vss", lock="lock")
-PROBES = ("ref", "div", "div_rst", "lock", "cycles", "osc_code")
+PROBES = ("ref", "div", "div_rst", "lock", "cycles", "osc_code") + NODES.code + (NODES.done,)
 
 
 def edge_time(edge):
@@ -65,13 +65,22 @@ def phase_step(divider):
     return RELEASE_DELAY + divider.latency_s - REF_PERIOD + START_ERROR
 
 
-def deck(run_dir, fit, divider, band, code, vdd):
+def writes(band, code, lock_window):
+    """Preset band and integrator, the start, and the lock window converted at the corner.
+
+    The window is written after the start, as a calibration would set it after the trim.
+    It leaves the acquisition's hand-over at its reset value.
+    """
+    return [logic_deck.Write(FIRST_WRITE, logic_deck.BAND, band),
+            logic_deck.Write(FIRST_WRITE + 1, logic_deck.INTEGRATOR, logic_deck.integrator_word(code)),
+            logic_deck.Write(FIRST_WRITE + 2, logic_deck.CONTROL, logic_deck.START),
+            logic_deck.Write(FIRST_WRITE + 3, logic_deck.LOCK_WINDOW, lock_window)]
+
+
+def deck(run_dir, fit, divider, band, code, lock_window, vdd):
     stop = edge_time(MAX_CYCLES)
-    writes = [logic_deck.Write(FIRST_WRITE, logic_deck.BAND, band),
-              logic_deck.Write(FIRST_WRITE + 1, logic_deck.INTEGRATOR, logic_deck.integrator_word(code)),
-              logic_deck.Write(FIRST_WRITE + 2, logic_deck.CONTROL, logic_deck.START)]
-    logic = logic_deck.logic_deck(run_dir, writes, nodes=NODES, ref_period_s=REF_PERIOD,
-                                  first_edge_s=FIRST_EDGE, reset_cycles=RESET_CYCLES)
+    logic = logic_deck.logic_deck(run_dir, writes(band, code, lock_window), nodes=NODES,
+                                  ref_period_s=REF_PERIOD, first_edge_s=FIRST_EDGE, reset_cycles=RESET_CYCLES)
     reference = settle.reference_pwl(MAX_CYCLES, "{vdd}", STEP_EDGE, phase_step(divider), FIRST_EDGE,
                                      REF_PERIOD, REF_EDGE)
     probes = " ".join(f"v({name})" for name in PROBES)
@@ -150,15 +159,18 @@ def main():
     divider_wave = spice.read_wrdata(divider_dir / "divider.txt", ["div", "div_rst"])
     divider = settle.divider_fit(divider_wave["time"], divider_wave["div"], divider_wave["div_rst"],
                                  vdd, TARGET_GHZ, N)
+    step_ps, lock_window, sweep_method = settle.sweep_window(run_dir / "sweep", spice.signoff_includes(), divider,
+                                                             NODES, REF_PERIOD, vdd, LOCK_WINDOW_PS)
     with open(run_dir / "fit.txt", "w") as out:
         out.write(f"corner {corner}\nband {band}\nband ratio {band_ratio:.5f}\npreset code {code:.3f}\n")
+        out.write(f"tdc step {step_ps:.3f} ps ({sweep_method} sweep)\nlock window {lock_window} half steps\n")
         for key in sorted(found):
             out.write(f"dco run band {key[0]} code {key[1]}: {found[key]:.5f} GHz\n")
         out.write(f"{divider}\n")
     fits = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # SETTLING RUN
-    spice.run(deck(run_dir, fit, divider, band, code, vdd), "settle", run_dir, timeout_s=3 * 3600)
+    spice.run(deck(run_dir, fit, divider, band, code, lock_window, vdd), "settle", run_dir, timeout_s=3 * 3600)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     settle_cpu = (after.ru_utime + after.ru_stime) - (fits.ru_utime + fits.ru_stime)
 
@@ -171,6 +183,12 @@ def main():
     last_div = np.array([div_edges[np.argmin(np.abs(div_edges - t))] for t in ref_times[-LOCK_CYCLES:]])
     count_error, phase0_ppm = settle.cycle_count(output_edges(wave, release), last_div, N, closed_loop.REF_HZ)
     locked_at = lock_time(wave, vdd)
+
+    # CODES THAT THE LOCK DETECTOR COUNTS
+    taken = ref_times[ref_times + REF_PERIOD / 2 + 2 * settle.CAPTURE_DELAY < wave["time"][-1]]
+    codes = settle.readings(wave, taken, NODES, vdd, tdc_code.read_weights())
+    inside_read = np.abs(codes) <= lock_window
+    near = np.abs(errors[:codes.size]) <= LOCK_WINDOW_PS
     np.savetxt(run_dir / "settle_transient.csv", np.column_stack([ref_times * 1e9, errors]),
                delimiter=",", header="time_ns,error_ps", comments="", fmt="%.4f")
     if abs(errors[0]) < LEAST_START_PS:
@@ -184,12 +202,19 @@ def main():
     print(f"div_latency_ns = {divider.latency_s * 1e9:.4f}")
     print(f"div_rise_ps = {divider.rise_s * 1e12:.1f}")
     print(f"div_width_ps = {divider.width_s * 1e12:.1f}")
+    print(f"tdc_step_ps = {step_ps:.3f}")
+    print(f"lock_window_half_steps = {lock_window}")
     print(f"initial_error_ps = {errors[0]:.1f}")
     print(f"cycles_closed = {errors.size}")
     print(f"lock_asserted = {0 if locked_at is None else 1}")
     if locked_at is not None:
         print(f"lock_cycles = {(locked_at - ref_times[0]) / REF_PERIOD:.0f}")
     print(f"cycles_inside_window = {closed_loop.cycles_inside(errors, LOCK_WINDOW_PS)}")
+    print(f"codes_inside_window = {np.count_nonzero(inside_read)}")
+    print(f"longest_run_inside_window = {settle.longest_run(inside_read)}")
+    if np.any(near):
+        print(f"least_code_within_10ps = {codes[near].min():.0f}")
+        print(f"largest_code_within_10ps = {codes[near].max():.0f}")
     print(f"lock_error_ps = {lock_error:.2f}")
     print(f"freq_error_ppm = {abs(freq_error):.2f}")
     print(f"freq_error_signed_ppm = {freq_error:.2f}")
