@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from pheasant import closed_loop, logic_deck, measure, spice  # noqa: E402
+from pheasant import closed_loop, logic_deck, measure, spice, tdc_code  # noqa: E402
 
 ROOT = spice.ROOT
 REF_HZ = 125e6
@@ -182,9 +182,10 @@ def held_supplies(wave, window, vdd):
 
 
 def top_point(args):
-    band, code, folder, vdd = args
+    band, code, folder, vdd, method = args
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(loop_deck(folder, closed_writes(band, code), TOP_CYCLES), "open", folder, timeout_s=3600)
+    spice.run(loop_deck(folder, closed_writes(band, code), TOP_CYCLES, method=method, shunt=True), "open", folder,
+              timeout_s=3600)
     wave = spice.read_wrdata(folder / "loop_wave.txt", WAVE)
     window, ripple_window = top_windows()
     held_code(wave, window, code, vdd)
@@ -193,15 +194,16 @@ def top_point(args):
             "periods": periods, "restart_s": restart_offset(wave, vdd)}
 
 
-def measure_top(run_dir, band, code, vdd):
+def measure_top(run_dir, band, code, vdd, method="trap"):
     """Preset from two runs of the loop's own deck held open, at two codes near code.
 
-    Returns the preset code, the two codes, the frequency at each, and from the run whose
-    code lies nearer the preset the supply ripple, the ring's shortest and longest period
-    over one reference cycle and the divider's restart offset.
+    The runs take the closed run's options, method and shunt alike. Returns the preset
+    code, the two codes, the frequency at each, and from the run whose code lies nearer
+    the preset the supply ripple, the ring's shortest and longest period over one
+    reference cycle and the divider's restart offset.
     """
     codes = top_codes(code)
-    jobs = [(band, value, run_dir / f"open_{value}", vdd) for value in codes]
+    jobs = [(band, value, run_dir / f"open_{value}", vdd, method) for value in codes]
     with concurrent.futures.ProcessPoolExecutor(workers(len(jobs))) as pool:
         points = dict(zip(codes, pool.map(top_point, jobs)))
     found = {value: points[value]["ghz"] for value in codes}
@@ -403,6 +405,24 @@ def output_count(wave, ref_times, vdd):
     return closed_loop.output_count(phase_edges, chosen, N)
 
 
+def tdc_readings(wave, ref_times, vdd):
+    """The logic's reading of the TDC for each reference edge, in half steps.
+
+    The logic captures the decisions and done on the falling edge of ref, half a period
+    after the rising edge that they measure, so they are read 0.1 ns before it.
+    """
+    weights = tdc_code.read_weights()
+    times = np.asarray(ref_times) + REF_PERIOD / 2 - 0.1e-9
+    ports = np.column_stack([np.interp(times, wave["time"], wave[name]) > vdd / 2 for name in NODES.code])
+    done = np.interp(times, wave["time"], wave[NODES.done]) > vdd / 2
+    return tdc_code.decode(tdc_code.from_ports(ports.astype(int)), done.astype(int), weights)
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def lock_line(wave, vdd):
     """Time at which the lock line first rises, or None."""
     high = wave["lock"] > vdd / 2
@@ -428,6 +448,21 @@ def stalled(error):
     return "timestep too small" in str(error).lower()
 
 
+def gear_on_stall(attempt):
+    """attempt(method) with trap, and once more with Gear if that stalled; returns the method and the result.
+
+    The preset and the closed run go together, because Gear slows the ring by about 0.2%
+    against trap, 2.6 DAC codes at typ (doc/failures/loop-gear-preset.md).
+    """
+    try:
+        return "trap", attempt("trap")
+    except spice.SimulationError as error:
+        if not stalled(error):
+            raise
+        print(f"stalled with trap, preset and closed run repeated with gear: {first_line(error)}", file=sys.stderr)
+    return "gear", attempt("gear")
+
+
 def first_line(error):
     lines = [line for line in str(error).splitlines() if "timestep too small" in line.lower()]
     return (lines or [str(error)])[0].strip()
@@ -440,27 +475,24 @@ def main():
     started = time.time()
 
     band, dco_code, kdco, found = measure_dco(run_dir)
-    top = measure_top(run_dir, band, dco_code, vdd)
-    code = top["code"]
-    write_preset(run_dir / "preset.txt", corner, band, dco_code, kdco, found, top)
-    preset_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    preset_cpu = children_cpu()
 
-    if top["restart_s"] is None:
-        raise spice.SimulationError("the held-open run shows no divider edge after its second start")
-    steps = ((FIRST_COMPARE, top["restart_s"] + START_ERROR),)
-    # The closed run can stall on an HBT of the DCO's buffers with trap (timestep too
-    # small), so every node has the 1 Gohm shunt, and a stalled run is taken again with Gear.
-    for method in ("trap", "gear"):
-        try:
-            spice.run(loop_deck(run_dir, closed_writes(band, code), TOTAL_CYCLES, steps, method=method, shunt=True),
-                      "loop", run_dir, timeout_s=3 * 3600)
-            break
-        except spice.SimulationError as error:
-            if method != "trap" or not stalled(error):
-                raise
-            print(f"closed run stalled with trap, repeated with gear: {first_line(error)}", file=sys.stderr)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    loop_cpu = (after.ru_utime + after.ru_stime) - (preset_cpu.ru_utime + preset_cpu.ru_stime)
+    def preset_and_close(method):
+        nonlocal preset_cpu
+        before = children_cpu()
+        top = measure_top(run_dir, band, dco_code, vdd, method)
+        preset_cpu += children_cpu() - before
+        write_preset(run_dir / "preset.txt", corner, band, dco_code, kdco, found, top)
+        if top["restart_s"] is None:
+            raise spice.SimulationError("the held-open run shows no divider edge after its start")
+        steps = ((FIRST_COMPARE, top["restart_s"] + START_ERROR),)
+        spice.run(loop_deck(run_dir, closed_writes(band, top["code"]), TOTAL_CYCLES, steps, method=method,
+                            shunt=True), "loop", run_dir, timeout_s=3 * 3600)
+        return top
+
+    method, top = gear_on_stall(preset_and_close)
+    code = top["code"]
+    total_cpu = children_cpu()
 
     wave = spice.read_wrdata(run_dir / "loop_wave.txt", WAVE)
     ref_times, errors = lock_errors(wave, vdd)
@@ -469,10 +501,9 @@ def main():
     count_error, phase0_ppm = output_count(wave, ref_times, vdd)
     locked_at = lock_line(wave, vdd)
     codes = dac_code_at(wave, ref_times, vdd)
-    np.savetxt(run_dir / "lock_transient.csv", np.column_stack([ref_times * 1e9, errors, codes]),
-               delimiter=",", header="time_ns,error_ps,dac_code", comments="", fmt="%.4f")
-
-    total = resource.getrusage(resource.RUSAGE_CHILDREN)
+    readings = tdc_readings(wave, ref_times, vdd)
+    np.savetxt(run_dir / "lock_transient.csv", np.column_stack([ref_times * 1e9, errors, codes, readings]),
+               delimiter=",", header="time_ns,error_ps,dac_code,tdc_half_steps", comments="", fmt="%.4f")
     print(f"band = {band}")
     print(f"dco_code = {dco_code:.2f}")
     print(f"preset_code = {code:.2f}")
@@ -493,9 +524,9 @@ def main():
     print(f"lock_asserted = {0 if locked_at is None else 1}")
     if locked_at is not None:
         print(f"lock_time_ns = {locked_at * 1e9:.1f}")
-    print(f"preset_cpu_s = {preset_cpu.ru_utime + preset_cpu.ru_stime:.0f}")
-    print(f"loop_cpu_s = {loop_cpu:.0f}")
-    print(f"cpu_s = {total.ru_utime + total.ru_stime:.0f}")
+    print(f"preset_cpu_s = {preset_cpu:.0f}")
+    print(f"loop_cpu_s = {total_cpu - preset_cpu:.0f}")
+    print(f"cpu_s = {total_cpu:.0f}")
     print(f"wall_s = {time.time() - started:.0f}")
 
 

@@ -74,6 +74,7 @@ def dco_curve(run_dir, target_ghz):
 
 SUPPLY_R = 0.2
 SUPPLY_L = 1e-9
+PIN_C = 0.5e-12                       # die end of a lead and its pad against the board's ground
 
 
 def package_lines(vdd="{vdd}", vcc="{vcc}", vcc_delay_ns=6):
@@ -83,15 +84,21 @@ def package_lines(vdd="{vdd}", vcc="{vcc}", vcc_delay_ns=6):
     VCC rises after VDD and the control lines, so its step kicks the ring off its
     balanced point.
     """
+    # Each rail's pin has its capacitance to the board. Without it the die hangs on the
+    # three wires alone, and once the logic's drives sit on the die (pheasant/logic_deck.py)
+    # the solver meets a singular matrix at small steps.
     return "\n".join([
         f"vvdd vdd_board 0 pwl(0 0 2n {vdd})",
         f"rvdd vdd_board vdd_wire {SUPPLY_R}",
         f"lvdd vdd_wire vdd {SUPPLY_L}",
+        f"cvdd_pin vdd 0 {PIN_C:g}",
         f"vvcc vcc_board 0 pwl(0 0 2n 0 {vcc_delay_ns}n {vcc})",
         f"rvcc vcc_board vcc_wire {SUPPLY_R}",
         f"lvcc vcc_wire vcc {SUPPLY_L}",
+        f"cvcc_pin vcc 0 {PIN_C:g}",
         f"rvss 0 vss_wire {SUPPLY_R}",
         f"lvss vss_wire vss {SUPPLY_L}",
+        f"cvss_pin vss 0 {PIN_C:g}",
     ])
 
 

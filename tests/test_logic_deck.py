@@ -185,8 +185,26 @@ def test_deck_connects_every_line(tmp_path, library):
     bridge = re.search(r"^alogic_out \[([^\]]*)\] \[([^\]]*)\]", text, re.M)
     digital, analog = bridge.group(1).split(), bridge.group(2).split()
     driven = dict(re.findall(r"^xlogic_drive\d+ (\S+) (\S+) vdd vss", text, re.M))
-    assert analog[digital.index("logic_dac7")] == driven["d7"]
-    assert analog[digital.index("logic_m0")] == driven["m0"]
+    copied = {control: out for out, control in re.findall(r"^elogic_drive\d+ (\S+) vss (\S+) 0 1$", text, re.M)}
+    assert copied[analog[digital.index("logic_dac7")]] == driven["d7"]
+    assert copied[analog[digital.index("logic_m0")]] == driven["m0"]
+
+
+def test_every_drive_sits_on_the_die_ground(tmp_path, library):
+    nodes = logic_deck.Nodes(vss="die_ground", lock="lock")
+    text = logic_deck.logic_deck(tmp_path, library=library, include_cells=False, nodes=nodes)
+    bridge = re.search(r"^alogic_out \[([^\]]*)\] \[([^\]]*)\]", text, re.M)
+    analog = bridge.group(2).split()
+    copies = re.findall(r"^elogic_drive\d+ (\S+) (\S+) (\S+) (\S+) (\S+)$", text, re.M)
+    assert len(copies) == len(analog) == 27
+    assert {(negative, control, reference, gain) for _, negative, control, reference, gain in copies} == {
+        ("die_ground", line, "0", "1") for line in analog}
+
+    # no kit cell's input hangs on a node that the bridge drives against node 0
+    inputs = re.findall(r"^xlogic_drive\d+ \S+ (\S+) vdd die_ground sg13g2_inv_2$", text, re.M)
+    assert len(inputs) == 27
+    assert not set(inputs) & set(analog)
+    assert set(inputs) == {out for out, *_ in copies}
 
 
 def test_no_bridge_keeps_a_default_delay(tmp_path, library):

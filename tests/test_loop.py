@@ -191,3 +191,102 @@ def test_reference_steps_add_up():
     expected[3:] += 100e-12
     expected[6:] -= 40e-12
     assert starts == pytest.approx(expected, abs=1e-15)
+
+
+# TDC READING AND INTEGRATION METHOD
+
+def tdc_wave(bits_before, bits_after, done=1, cycles=6):
+    """Decision lines that hold bits_before up to 0.05 ns before each falling edge of ref and bits_after from 0.05 ns after."""
+    time = np.arange(0, cycles * PERIOD, 10e-12)
+    ref_edges = 4e-9 + PERIOD * np.arange(cycles - 1)
+    phase = (time - 4e-9) % PERIOD
+    before = (phase < PERIOD / 2 - 0.05e-9) | (phase > PERIOD / 2 + 0.05e-9)
+    data = {"time": time, "done": np.full_like(time, VDD * done)}
+    for index, name in enumerate(loop.NODES.code):
+        data[name] = np.where(before, VDD * bits_before[index], VDD * bits_after[index])
+    return data, ref_edges
+
+
+def test_tdc_reading_of_known_decisions():
+    weights = loop.tdc_code.read_weights()
+    # q8 and q7 high, the rest low, in port order q8 first
+    high_two = [1, 1, 0, 0, 0, 0, 0, 0, 0]
+    expected = weights[8] + weights[7] - sum(weights[:7])
+    data, edges = tdc_wave(high_two, [0] * 9)
+    assert list(loop.tdc_readings(data, edges[:3], VDD)) == [expected] * 3
+
+    # the same bits in the other order read otherwise
+    low_two = high_two[::-1]
+    data, edges = tdc_wave(low_two, [0] * 9)
+    assert list(loop.tdc_readings(data, edges[:3], VDD)) == [weights[0] + weights[1] - sum(weights[2:])] * 3
+
+
+def test_tdc_reading_without_done_keeps_the_sign():
+    weights = loop.tdc_code.read_weights()
+    data, edges = tdc_wave([1] + [0] * 8, [0] * 9, done=0)
+    assert list(loop.tdc_readings(data, edges[:2], VDD)) == [sum(weights)] * 2
+    data, edges = tdc_wave([0] + [1] * 8, [1] * 9, done=0)
+    assert list(loop.tdc_readings(data, edges[:2], VDD)) == [-sum(weights)] * 2
+
+
+def test_tdc_reading_fails_without_a_decision_line():
+    data, edges = tdc_wave([1] * 9, [1] * 9)
+    del data["q3"]
+    with pytest.raises(KeyError):
+        loop.tdc_readings(data, edges[:2], VDD)
+
+
+def test_held_open_runs_take_the_closed_run_options(monkeypatch, tmp_path):
+    taken = {}
+
+    def deck(folder, writes, cycles, **options):
+        taken.update(options)
+        raise spice.SimulationError("stop here")
+
+    monkeypatch.setattr(loop, "loop_deck", deck)
+    for method in ("gear", "trap"):
+        with pytest.raises(spice.SimulationError):
+            loop.top_point((8, 152, tmp_path / method, VDD, method))
+        assert taken == {"method": method, "shunt": True}
+
+
+STALL = "ngspice failed on loop.sp (exit 0):\ndoAnalyses: TRAN:  Timestep too small; trouble with xtop.xdco.q1"
+
+
+def test_a_stall_with_trap_repeats_preset_and_closed_run_with_gear():
+    tried = []
+
+    def attempt(method):
+        tried.append(method)
+        if method == "trap":
+            raise spice.SimulationError(STALL)
+        return "preset"
+
+    assert loop.gear_on_stall(attempt) == ("gear", "preset")
+    assert tried == ["trap", "gear"]
+
+
+def test_only_a_stall_takes_gear_and_gear_is_taken_once():
+    tried = []
+
+    def attempt(method):
+        tried.append(method)
+        return method
+
+    assert loop.gear_on_stall(attempt) == ("trap", "trap")
+    assert tried == ["trap"]
+
+    def broken(method):
+        raise spice.SimulationError("missing simulation output loop_wave.txt")
+
+    with pytest.raises(spice.SimulationError, match="missing"):
+        loop.gear_on_stall(broken)
+
+    def always_stalls(method):
+        tried.append(method)
+        raise spice.SimulationError(STALL)
+
+    tried.clear()
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
+        loop.gear_on_stall(always_stalls)
+    assert tried == ["trap", "gear"]
