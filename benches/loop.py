@@ -35,7 +35,11 @@ FIRST_EDGE = 4e-9                     # first rising edge of ref at the source
 # reference comes later by the held-open run's restart offset and START_ERROR more, so
 # the loop starts with div leading by about START_ERROR.
 START_ERROR = 150e-12
-REF_EDGE = 100e-12                    # 0 to 100% at the 50 ohm source
+# The ramps are 96 ps, not 100 ps. With 100 ps each falling ramp began exactly 486
+# largest steps (8 ps) after ngspice had climbed back from the end of the rising ramp,
+# and the closed run stalled with trap in the first cycle that nothing else broke
+# (doc/failures/loop-trap-breakpoint.md).
+REF_EDGE = 96e-12                     # 0 to 100% at the 50 ohm source
 
 # PRESET IN THE TOP
 # The DCO in the loop's own deck (package, the logic's drivers on the DAC lines, the bias

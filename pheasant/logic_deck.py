@@ -225,7 +225,7 @@ def logic_deck(run_dir, writes=(), nodes=Nodes(), ref_period_s=8e-9, first_edge_
             analog_out[bit] = getattr(nodes, bit)
     # dac_bridge drives its node against node 0, so each level is copied onto the die's
     # ground by a unity VCVS. Driven straight from the bridge, the kit cells' gates tied
-    # the die to the board through some 0.1 pF, which rang with the package inductance
+    # the die to the board through about 0.17 pF, which rang with the package inductance
     # near 21 GHz after every output edge (doc/failures/loop-die-ground-bridges.md).
     bridged = [f"{p}_drive{index}_a" for index in range(len(analog_out))]
     lines.append(f"a{p}_out [{' '.join(digital_node(p, bit) for bit in analog_out)}] "

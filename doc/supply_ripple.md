@@ -35,6 +35,17 @@ The held-open run of the loop bench with the DCO, divider and logic of 2026-12-2
 | VCC - VSS | 7.8 mV |
 | ring period (phase0) | 397.3 to 402.2 ps (1.2%) |
 
-The die's rails move together by about 87 mV against the board in that cycle, while the supplies across the die stay near 20 and 8 mV. The reference source sits on the board and refbuf on the die ground, so a bounce of that size at a reference edge shifts the edge that refbuf passes on. The run reads only the cycle of the release, so we do not know yet whether the bounce belongs to the release of the dividers or to every cycle.
+The die's rails moved together by about 87 mV against the board in that cycle, while the supplies across the die stayed near 20 and 8 mV. The bounce came from the logic's drives, which d_cosim's bridges drove against the board: every switching line kicked a 21 GHz ringing of the die on the package wires (doc/failures/loop-die-ground-bridges.md). The drives now sit on the die ground and each rail's pin has 0.5 pF to the board. A development run of the loop bench's held-open deck at band 8, code 152 (typ, schematic, 2026-12-21, trap) then read, over the cycle after the release:
+
+| quantity | peak to peak |
+|---|---|
+| VDD at the die, to the board | 12.9 mV |
+| VCC at the die, to the board | 7.8 mV |
+| VSS bounce, to the board | 9.0 mV |
+| VDD - VSS | 19.5 mV |
+| VCC - VSS | 7.8 mV |
+| ring period (phase0) | 397.5 to 401.7 ps (1.1%) |
+
+The held-open run at the same code with Gear integration in the loop bench's run of the same day (signoff sim) read 13.4, 8.4 and 9.6 mV against the board and the same 19.5 and 7.8 mV across the die, with the ring's period between 398.0 and 401.4 ps.
 
 The ring's period moves with the supplies by about 1% within a reference cycle, against the 15% that undamped decoupling gave (doc/failures/loop-supply-ringing.md). The bench prints these figures on every run as `open_*_ripple_mv`, `open_period_min_ps` and `open_period_max_ps`.

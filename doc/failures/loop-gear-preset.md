@@ -17,6 +17,8 @@ The divider's own period gives the ring's frequency at each DAC code inside the 
 
 The ring in the Gear run was about 0.2% slower than in the trap runs that set the preset, so the target lay near code 152.3 instead of 149.8. The high gear's integral path moves the code by about 0.001 codes a half step each cycle, so it took some 40 cycles to carry the 2.5 codes. Meanwhile the proportional path held the frequency with a standing error of 45 to 55 half steps. The peak near cycle 18 and the slow fall after it are the integrator passing the code that Gear's ring needs. The step from 151 to 152 is also non-monotonic (-0.8 MHz) in the closed run, but both codes lie below the target, so it did not trap the loop.
 
+The settle bench ran the same logic, TDC and weights at typ to 4.8 ps and 12.7 ppm (CI run of 2026-12-21). Its deck differs from the loop's in two ways that matter here. Its behavioural oscillator is the fit from which its preset comes, so its preset is exact, and its supplies are ideal, with the die ground on node 0.
+
 ## Check
 
 We ran the held-open deck at code 152 (the CI run's deck, 68 ns) with trap and with Gear, both with the 1 Gohm shunt, over the preset window of 45.5 to 59.5 ns:
@@ -31,4 +33,4 @@ Gear's damping alone slows the ring by 4.8 MHz (0.19%, 2.6 DAC codes). The shunt
 
 ## Fix
 
-The held-open runs now take the closed run's options (method and shunt). A run that stalls with trap sends the preset and the closed run to Gear together, as the cycles bench already did. The stall itself is mended in loop-die-ground-bridges.md.
+The held-open runs now take the closed run's options (method and shunt). A run that stalls with trap sends the preset and the closed run to Gear together, as the cycles bench already did. The stall itself is described in loop-trap-breakpoint.md.
