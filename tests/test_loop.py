@@ -290,3 +290,12 @@ def test_only_a_stall_takes_gear_and_gear_is_taken_once():
     with pytest.raises(spice.SimulationError, match="Timestep too small"):
         loop.gear_on_stall(always_stalls)
     assert tried == ["trap", "gear"]
+
+
+def test_falling_corner_stays_off_the_largest_step_grid():
+    # after a corner ngspice climbs back through a tenth, a fifth, two fifths and four fifths of the largest step
+    largest = 1 / (loop.TARGET_GHZ * 1e9) / 50
+    gap = loop.REF_PERIOD / 2 - loop.REF_EDGE - 1.5 * largest
+    steps = gap / largest
+    assert abs(steps - round(steps)) > 0.25
+    assert (loop.REF_PERIOD / 2 - 100e-12 - 1.5 * largest) / largest == pytest.approx(486)
