@@ -23,7 +23,9 @@ TARGET_GHZ = N * REF_HZ / 1e9
 # The bias needs a few cycles after the supplies ramp, so the loop starts at edge 4.
 RESET_CYCLES = 1
 FIRST_WRITE = 2
-TOTAL_CYCLES = 50
+# 36 closed cycles: the trap run of 2026-12-21 came within 10 ps by the 15th and read the
+# same last 16 cycles when cut anywhere from edge 39 to edge 50 (doc/failures/loop-trap-breakpoint.md).
+TOTAL_CYCLES = 42
 LOCK_CYCLES = 16
 LOCK_WINDOW_PS = 10
 FIRST_EDGE = 4e-9                     # first rising edge of ref at the source

@@ -34,3 +34,5 @@ Gear's damping alone slows the ring by 4.8 MHz (0.19%, 2.6 DAC codes). The shunt
 ## Fix
 
 The held-open runs now take the closed run's options (method and shunt). A run that stalls with trap sends the preset and the closed run to Gear together, as the cycles bench already did. The stall itself is described in loop-trap-breakpoint.md.
+
+With the preset and the closed run both on trap, and the stall of loop-trap-breakpoint.md avoided, a development run of the closed deck held the last 16 of 44 closed cycles within 7.67 ps and 6.87 ppm with no count error.
