@@ -20,7 +20,7 @@ The d_cosim bridges drive the logic's lines against node 0, the board, and each 
 
 The logic sits on the die, so its drives now sit on the die ground too. Each bridge drives a unity VCVS that copies the level onto the die ground, and the kit inverter takes its input from there (pheasant/logic_deck.py). The VCVS is part of the logic's stand-in, as the bridge is, and does not stand between two analog blocks.
 
-With no other path than the wires between the die and the board, the held-open run at code 152 with Gear then stopped at the first DAC load (44.23 ns) on a singular matrix and a time step too small at the bias cell's HBT. Each rail's pin now has 0.5 pF to the board, for the die end of its lead and pad (pheasant/closed_loop.py). The die's common mode then rings near 7 GHz, and nothing on the die kicks it but the reference's own return current.
+With no other path than the wires between the die and the board, the held-open run at code 152 with Gear then stopped at the first DAC load (44.23 ns) on a singular matrix and a time step too small at the bias cell's HBT. Each rail's pin now has 0.5 pF to the board, for the die end of its lead and pad (pheasant/closed_loop.py). With 1.5 pF on 0.33 nH the die's common mode should ring near 7 GHz, and nothing on the die kicks it but the reference's own return current. The Gear run of the held-open deck with the pin capacitance went past the first DAC load and on to 57 ns before we stopped it to free its core.
 
 Development runs of the held-open deck at band 8, code 152 (typ, schematic, 2026-12-21, trap and the shunt) read:
 
