@@ -20,9 +20,13 @@ HOLD_NS = 0.2               # the code must stay this long after capture
 STEP_LIMIT_PS = 25.0        # largest ngspice time step
 SEED = 20261220
 
-COARSE_PS = np.arange(-550.0, 551.0, 50.0)   # saturated at both ends at every corner
+# Saturated at both ends at every corner, with +-260 ps inside the span where fast saturates
+COARSE_PS = np.concatenate([np.arange(-550.0, 551.0, 50.0), [-260.0, 260.0]])
 FINE_PS = np.arange(-40.0, 41.0, 1.0)
+SIGN_PS = np.array([-3900.0, -3500.0, -800.0, 800.0, 3500.0, 3900.0, 3900.0])  # +3.9 twice, as in a steady loop
+SIGN_WIDTHS_NS = (0.3, 0.48)  # the counter's narrowest and widest div pulses
 WARM_UP = 2                 # cycles before the sweep that arm every stage
+WARM, SIGN, COARSE, FINE = range(4)
 PORTS = ["q8", "q7", "q6", "q5", "q4", "q3", "q2", "q1", "q0", "done"]
 TIED = ["q0", "done"]       # held by tie cells in spice/tdc.sp, left unloaded
 
@@ -30,24 +34,39 @@ TIED = ["q0", "done"]       # held by tie cells in spice/tdc.sp, left unloaded
 # SWEEP
 
 def sweep_plan(seed=SEED):
-    """Coarse and fine errors in a fixed random order, so that each compare meets fresh decisions."""
+    """Errors in ps, div widths in ns and the kind of each cycle.
+
+    The sign cases come first, in rising order for each div width so that no div pulse
+    overlaps the one before, each set followed by an unused zero cycle. The sweep follows
+    in a fixed random order, so that each compare meets fresh decisions.
+    """
     errors = np.concatenate([COARSE_PS, FINE_PS])
-    fine = np.concatenate([np.zeros(COARSE_PS.size, bool), np.ones(FINE_PS.size, bool)])
+    kinds = np.concatenate([np.full(COARSE_PS.size, COARSE), np.full(FINE_PS.size, FINE)])
     order = np.random.default_rng(seed).permutation(errors.size)
-    warm = np.zeros(WARM_UP)
-    return (np.concatenate([warm, errors[order]]),
-            np.concatenate([np.zeros(WARM_UP, bool), fine[order]]),
-            np.concatenate([np.zeros(WARM_UP, bool), np.ones(errors.size, bool)]))
+    parts = [(np.zeros(WARM_UP), DIV_WIDTH_NS, WARM)]
+    for width in SIGN_WIDTHS_NS:
+        parts.append((SIGN_PS, width, SIGN))
+        parts.append((np.zeros(1), DIV_WIDTH_NS, WARM))
+    parts.append((errors[order], DIV_WIDTH_NS, None))
+    plan_errors = np.concatenate([part[0] for part in parts])
+    widths = np.concatenate([np.full(part[0].size, part[1]) for part in parts])
+    plan_kinds = np.concatenate([np.full(part[0].size, part[2]) for part in parts[:-1]] + [kinds[order]])
+    return plan_errors, widths, plan_kinds
 
 
 def clock_pwl(rise_ns, width_ns, vdd):
-    """PWL text for one pulse a cycle with linear edges of EDGE_PS (0 to 100%)."""
+    """PWL text for one pulse a cycle with linear edges of EDGE_PS (0 to 100%); the width may differ by cycle."""
     edge = EDGE_PS * 1e-3
+    rise_ns = np.asarray(rise_ns, dtype=float)
+    widths = np.broadcast_to(np.asarray(width_ns, dtype=float), rise_ns.shape)
     points = ["0 0"]
-    for start in rise_ns:
-        for time, level in ((start, 0.0), (start + edge, vdd),
-                            (start + width_ns, vdd), (start + width_ns + edge, 0.0)):
+    ended = 0.0
+    for start, width in zip(rise_ns, widths):
+        if start <= ended:
+            raise ValueError(f"a pulse at {start:.3f} ns starts before the one before it has ended")
+        for time, level in ((start, 0.0), (start + edge, vdd), (start + width, vdd), (start + width + edge, 0.0)):
             points.append(f"{time:.6f}n {level:g}")
+        ended = start + width + edge
     return " ".join(points)
 
 
@@ -60,7 +79,7 @@ def edge_times(errors_ps):
 
 # DECK
 
-def deck(errors_ps, vdd, includes, stdcells, wave_file):
+def deck(errors_ps, widths_ns, vdd, includes, stdcells, wave_file):
     ref, div = edge_times(errors_ps)
     stop_ns = ref[-1] + PERIOD_NS
     half = 0.5 * EDGE_PS * 1e-3
@@ -75,7 +94,7 @@ Vdd vdd 0 {{vdd}}
 Vload vload 0 {{vdd}}
 Vrefsrc refsrc 0 PWL({clock_pwl(ref - half, PERIOD_NS / 2, vdd)})
 Rref refsrc ref {SOURCE_OHM:g}
-Vdivsrc divsrc 0 PWL({clock_pwl(div - half, DIV_WIDTH_NS, vdd)})
+Vdivsrc divsrc 0 PWL({clock_pwl(div - half, widths_ns, vdd)})
 Rdiv divsrc div {SOURCE_OHM:g}
 Xdut ref div {' '.join(PORTS)} vdd 0 tdc
 {loads}
@@ -181,6 +200,27 @@ def linear_range(errors_ps, values, full_scale):
     return float(range_neg), float(range_pos)
 
 
+def zero_offset(errors_ps, values):
+    """Error in ps at which a least-squares line through the reading crosses zero."""
+    errors_ps = np.asarray(errors_ps, dtype=float)
+    values = np.asarray(values, dtype=float)
+    gain = measure.slope(errors_ps, values)
+    if gain <= 0:
+        raise ValueError("the reading does not rise with the error")
+    return float(errors_ps.mean() - values.mean() / gain)
+
+
+def wrong_signs(errors_ps, values):
+    """Number of readings whose sign differs from that of the error."""
+    errors_ps = np.asarray(errors_ps, dtype=float)
+    values = np.asarray(values)
+    if errors_ps.size != values.size or errors_ps.size == 0:
+        raise ValueError("need matching error and reading arrays")
+    if np.any(errors_ps == 0):
+        raise ValueError("a sign case has no error")
+    return int(np.sum(np.sign(values) != np.sign(errors_ps)))
+
+
 def transfer_figures(errors_ps, values, sign, fine, weights):
     """Figures in ps of the reading in half steps; a step is two half steps, as the logic and the model count it."""
     errors_ps = np.asarray(errors_ps, dtype=float)
@@ -200,6 +240,7 @@ def transfer_figures(errors_ps, values, sign, fine, weights):
         "flat_ps": widest_flat(errors_ps[fine], values[fine]),
         "jump_zero_ps": sign_jump(errors_ps[fine], values[fine], sign[fine]) * half_step_ps,
         "gain_coarse_ps": 2 * half_step_fit(errors_ps[coarse], values[coarse]),
+        "zero_ps": zero_offset(errors_ps[fine], values[fine]),
     }
 
 
@@ -245,20 +286,24 @@ def first_transitions(time, bits, starts_ns, stops_ns, vdd):
 
 # RUN
 
-def simulate(errors_ps, vdd, includes, folder, name="tdc"):
+def simulate(errors_ps, widths_ns, vdd, includes, folder, name="tdc"):
     folder = pathlib.Path(folder)
     wave_file = folder / f"{name}.dat"
-    text = deck(errors_ps, vdd, includes, spice.stdcell_netlist(), wave_file.name)
+    text = deck(errors_ps, widths_ns, vdd, includes, spice.stdcell_netlist(), wave_file.name)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(text, name, folder)
     cpu_s = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return spice.read_wrdata(wave_file, ["ref", "div", "supply"] + PORTS), cpu_s
 
 
-def evaluate(waves, errors_ps, fine, used, vdd, weights):
+def evaluate(waves, errors_ps, kinds, vdd, weights):
+    """Figures of the run, with the lag at the pins, port levels and reading of every cycle."""
     time = waves["time"]
     outputs = [waves[port] for port in PORTS]
     ref, div = edge_times(errors_ps)
+    used = (kinds == COARSE) | (kinds == FINE)
+    fine = kinds == FINE
+    signed = kinds == SIGN
 
     # pin edges against the plan
     measured_ref = measure.rising_edges(time, waves["ref"], vdd / 2) * 1e9
@@ -284,12 +329,13 @@ def evaluate(waves, errors_ps, fine, used, vdd, weights):
 
     sign = levels[:, PORTS.index("q8")]
     figures = transfer_figures(error_pins_ps[used], values[used], sign[used], fine[used], weights)
+    figures["sign_errors"] = wrong_signs(error_pins_ps[signed], values[signed])
     whole = time >= ref[WARM_UP] * 1e-9
     span = time[whole][-1] - time[whole][0]
     figures["power_mw"] = float(np.trapezoid(waves["supply"][whole], time[whole]) / span * vdd * 1e3)
     figures["resolve_ns"] = resolve_ns
     figures["hold_ns"] = float(np.min(rearmed[used] - capture[used]))
-    return figures, error_pins_ps[used], levels[used], values[used], held
+    return figures, error_pins_ps, levels, values, held
 
 
 def decisions_number(levels):
@@ -302,22 +348,27 @@ def main():
     folder = spice.run_dir()
     vdd = float(os.environ["SIGNOFF_VDD"])
     weights = tdc_code.read_weights()
-    errors_ps, fine, used = sweep_plan()
-    waves, cpu_s = simulate(errors_ps, vdd, spice.signoff_includes(), folder)
-    figures, pins_ps, levels, values, held = evaluate(waves, errors_ps, fine, used, vdd, weights)
+    errors_ps, widths_ns, kinds = sweep_plan()
+    waves, cpu_s = simulate(errors_ps, widths_ns, vdd, spice.signoff_includes(), folder)
+    figures, pins_ps, levels, values, held = evaluate(waves, errors_ps, kinds, vdd, weights)
     (folder / "tdc_hold.log").write_text(f"readings that changed within {HOLD_NS:g} ns after capture: {held}\n")
 
     # Decisions as a binary number in tdc_transfer.csv, the logic's reading in tdc_reading.csv
-    order = np.argsort(pins_ps, kind="stable")
-    table = np.column_stack([pins_ps[order], decisions_number(levels)[order]])
+    used = (kinds == COARSE) | (kinds == FINE)
+    order = np.argsort(pins_ps[used], kind="stable")
+    table = np.column_stack([pins_ps[used][order], decisions_number(levels[used])[order]])
     np.savetxt(folder / "tdc_transfer.csv", table, delimiter=",", header="e_ps,code", comments="", fmt=["%.3f", "%d"])
-    table = np.column_stack([pins_ps[order], values[order], levels[order]])
+    table = np.column_stack([pins_ps[used][order], values[used][order], levels[used][order]])
     np.savetxt(folder / "tdc_reading.csv", table, delimiter=",", header="e_ps,half_steps," + ",".join(PORTS),
                comments="", fmt=["%.3f"] + ["%d"] * (1 + len(PORTS)))
+    signed = kinds == SIGN
+    table = np.column_stack([pins_ps[signed], widths_ns[signed], values[signed], levels[signed]])
+    np.savetxt(folder / "tdc_sign.csv", table, delimiter=",", header="e_ps,div_ns,half_steps," + ",".join(PORTS),
+               comments="", fmt=["%.3f", "%.2f"] + ["%d"] * (1 + len(PORTS)))
 
     figures["cpu_s"] = cpu_s
     names = ["step_ps", "range_neg_ps", "range_pos_ps", "nonmonotonic", "resolve_ns", "hold_ns", "gain_coarse_ps",
-             "power_mw", "half_step_ps", "flat_ps", "jump_zero_ps", "full_scale", "cpu_s"]
+             "power_mw", "half_step_ps", "flat_ps", "jump_zero_ps", "zero_ps", "sign_errors", "full_scale", "cpu_s"]
     figures["full_scale"] = tdc_code.full_scale(weights)
     for name in names:
         value = figures[name]

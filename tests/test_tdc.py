@@ -181,6 +181,7 @@ def test_transfer_figures_on_an_ideal_converter():
     assert figures["jump_zero_ps"] == pytest.approx(4.0, abs=0.5)
     assert figures["range_pos_ps"] == pytest.approx(500.0, abs=20.0)
     assert figures["range_neg_ps"] == pytest.approx(500.0, abs=20.0)
+    assert abs(figures["zero_ps"]) < 1.0
 
 
 def test_transfer_figures_on_sub_binary_weights():
@@ -202,6 +203,41 @@ def test_transfer_figures_see_a_gap_at_zero():
     wide = (0, 1, 2, 4, 8, 16, 32, 64, 136)
     figures = tdc.transfer_figures(errors, tdc.reading(levels, wide), levels[:, 0], fine, wide)
     assert figures["jump_zero_ps"] > 15.0
+
+
+def test_zero_offset_finds_the_crossing_on_either_side():
+    errors = np.arange(-40.0, 41.0, 1.0)
+    assert tdc.zero_offset(errors, (errors + 6.0) / 2.0) == pytest.approx(-6.0)
+    assert tdc.zero_offset(errors, (errors - 4.0) / 2.0) == pytest.approx(4.0)
+    assert tdc.zero_offset(errors[::-1], (errors[::-1] - 4.0) / 2.0) == pytest.approx(4.0)
+
+
+def test_zero_offset_of_a_quantised_ideal_reading_is_near_zero():
+    errors = np.arange(-40.0, 41.0, 1.0)
+    values = tdc.reading(ideal_levels(errors, 2.0), WEIGHTS)
+    assert abs(tdc.zero_offset(errors, values)) < 1.0
+
+
+def test_zero_offset_fails_on_a_falling_or_stuck_reading():
+    with pytest.raises(ValueError):
+        tdc.zero_offset([-2.0, 0.0, 2.0], [3, 1, -1])
+    with pytest.raises(ValueError):
+        tdc.zero_offset([-2.0, 0.0, 2.0], [1, 1, 1])
+
+
+def test_wrong_signs_counts_each_side():
+    errors = np.array([-3900.0, -800.0, 800.0, 3900.0])
+    assert tdc.wrong_signs(errors, [-223, -223, 223, 223]) == 0
+    assert tdc.wrong_signs(errors, [223, -223, 223, 223]) == 1
+    assert tdc.wrong_signs(errors, [-223, -223, 223, -7]) == 1
+    assert tdc.wrong_signs(errors, [223, 7, -5, -223]) == 4
+
+
+def test_wrong_signs_rejects_a_case_without_error_or_reading():
+    with pytest.raises(ValueError):
+        tdc.wrong_signs([0.0, 800.0], [-1, 223])
+    with pytest.raises(ValueError):
+        tdc.wrong_signs([800.0], [])
 
 
 # TIMING
@@ -226,12 +262,39 @@ def test_first_transitions_finds_the_earliest_edge_in_each_window():
 
 
 def test_sweep_plan_holds_every_point_once_in_a_fixed_order():
-    errors, fine, used = tdc.sweep_plan()
+    errors, widths, kinds = tdc.sweep_plan()
     again, _, _ = tdc.sweep_plan()
     assert np.array_equal(errors, again)
-    assert not used[:tdc.WARM_UP].any()
-    assert fine.sum() == tdc.FINE_PS.size
-    assert sorted(errors[used & ~fine]) == sorted(tdc.COARSE_PS)
+    assert np.all(kinds[:tdc.WARM_UP] == tdc.WARM)
+    assert sorted(errors[kinds == tdc.FINE]) == sorted(tdc.FINE_PS)
+    assert sorted(errors[kinds == tdc.COARSE]) == sorted(tdc.COARSE_PS)
+
+
+def test_sweep_plan_takes_every_sign_case_at_both_div_widths():
+    errors, widths, kinds = tdc.sweep_plan()
+    for width in (0.3, 0.48):
+        cases = (kinds == tdc.SIGN) & np.isclose(widths, width)
+        assert sorted(errors[cases]) == sorted(tdc.SIGN_PS)
+    assert np.all(widths[(kinds == tdc.FINE) | (kinds == tdc.COARSE)] == tdc.DIV_WIDTH_NS)
+    assert np.abs(tdc.SIGN_PS).max() >= 3900.0
+
+
+def test_sweep_plan_pulses_never_overlap():
+    errors, widths, _ = tdc.sweep_plan()
+    _, div = tdc.edge_times(errors)
+    assert tdc.clock_pwl(div, widths, VDD).startswith("0 0 ")
+
+
+def test_clock_pwl_rejects_overlapping_pulses():
+    with pytest.raises(ValueError):
+        tdc.clock_pwl([2.0, 2.2], 0.3, VDD)
+
+
+def test_clock_pwl_takes_a_width_for_each_pulse():
+    points = tdc.clock_pwl([2.0, 10.0], [0.3, 0.48], VDD).split()
+    times = [float(text.rstrip("n")) for text in points[2::2]]
+    assert times[2] - times[0] == pytest.approx(0.3)
+    assert times[6] - times[4] == pytest.approx(0.48)
 
 
 def test_edge_times_put_div_after_ref_for_a_positive_error():
