@@ -9,7 +9,7 @@
 // within plus or minus 40 ps. The sign weight sets the step across zero, which no one
 // value keeps equal at all three corners. It is 112 rather than the fitted 110, so that the
 // pattern just below the sign compare's flip (01111110 on q[8:1]) reads negative. With 110
-// it read +1, and at slow the reading changed sign 12 ps below the sign compare, where the
-// loop then settled.
+// it read +1, and at slow the reading changed sign 12 ps below the sign compare, so the
+// model's loop settled there, outside its 10 ps settling window.
 localparam int TDC_COMPARES = 9;
 localparam int TDC_WEIGHT [TDC_COMPARES] = '{0, 1, 3, 5, 9, 12, 39, 44, 112};

@@ -14,4 +14,4 @@ We tried widening div in spice/tdc.sp by an OR with its own delayed copy (kit de
 
 A direct 1.2 ns pulse from the bench's source gave a flat of 13 ps and a step of 5.2 ps at slow, so the result does not follow the width alone. We take it that the falling edge of div, running down the delay line, meets the later stages while a near tie is still resolving, and that a wider pulse moves the meeting point rather than removing it. At typ and fast every variant read as before within a few picoseconds.
 
-The TDC must take div as an edge, not a level: its inputs should set a latch or flop that holds until the search is done and is cleared before the next edge, as the plan's TDC with done and output latches does. That is a change of the TDC cell and is not made yet. Until then spice/tdc.sp keeps the single-delay widening on div. With it the settle bench at slow (signoff run, 2026-12-21) held the last 16 cycles within 12.2 ps and 5.2 ppm from -120.8 ps, where before the loop never corrected. The dead zone around zero shows in the model bench at slow, which stops because a 100 ps step does not settle through the measured transfer, and at fast, where the settle bench's edge error spans 49.9 ps. The rows concerned stay pending with these figures.
+The TDC must take div as an edge, not a level: its inputs should set a latch that holds until the search is done and is cleared before the next edge. spice/tdc.sp now does so with two kit latches and a common clear after ref falls, and the widening is gone (tdc-edge-inputs.md). With the widening the settle bench at slow (signoff run, 2026-12-21) had held the last 16 cycles within 12.2 ps and 5.2 ppm from -120.8 ps, where before the loop never corrected, but the dead zone around zero stopped the model bench at slow and gave the settle bench's limit cycle of 49.9 ps at fast.
