@@ -13,7 +13,8 @@
 * EDGE LATCHES
 * Each latch is an o21ai with its output inverted back to its second input. The clear
 * overrides the set, and an input still high when the clear ends sets the latch again, so
-* a div that rises during the clear is held for the next cycle.
+* a div that rises during the clear is held for the next cycle. The hazard is a wide div
+* that rose just before ref fell, which sets the latch twice (doc/failures/tdc-edge-inputs.md).
 xref_set ref_free ref ref_held clear_b vdd vss sg13g2_o21ai_1     ; unit cell, as div's
 xref_out ref_held ref_free vdd vss sg13g2_inv_1                   ; drives the sign compare and the r path
 xdiv_set div_free div div_held clear_b vdd vss sg13g2_o21ai_1     ; unit cell, as ref's

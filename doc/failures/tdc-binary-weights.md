@@ -31,3 +31,5 @@ Still open:
 - A line fitted through the reading within plus or minus 40 ps crosses zero at -5.1, -8.3 and -4.3 ps of lag in the bench runs (typ, slow, fast), since the patterns either side of zero are not complements of each other. The complement of a pattern always reads the negative of its value, so no weight set can move that crossing.
 - With q1 at no weight, {0, 0, 2, 5, 10, 12, 39, 44, 111}, the same waveforms read 2, 2 and 3 reversals with flats of 10.0, 14.0 and 9.1 ps. That set is not taken: the pattern 11111110 then reads full scale, so the positive range at fast falls to 200 ps, and its finest weight of 2 half steps fails the block model's test that its ideal TDC reads a lag to within one half step.
 - The bench no longer sweeps plus and minus 600 ps, which were saturated at every corner as plus and minus 550 ps are, and leaves the two tie-cell ports unloaded, so its CPU time stays at that of the old bench. The new sweep order reads a resolve time of 3.10 ns at slow (at +8 ps after a cycle at +3 ps), where the order before read 2.98 ns. The eight slowest cycles at slow, all within 40 ps of zero, take 2.96 to 3.10 ns against the specification's 3 ns. The weights have no part in this.
+
+Once the TDC took its inputs as edges, the sign weight was raised to 112, because with 110 the reading at slow changed sign about 12 ps below the sign compare (tdc-edge-inputs.md).
