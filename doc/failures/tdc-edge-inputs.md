@@ -44,7 +44,7 @@ The tdc bench read the same decisions as before with the new weights (signoff si
 | sign_errors (of 14) | 0 | 0 | 0 |
 | cpu_s | 499 | 494 | 458 |
 
-The step across zero grows at every corner (the patterns either side of zero now differ by 16 half steps at typ and 10 at slow), and the settle bench, where the fast loop limit-cycled about that step, has not been run with it. The model bench at slow (signoff sim, schematic, 2026-12-21, 725 CPU seconds) then met every row. Over the four ratios it printed lock times of 8.35 to 8.89 us, bandwidths of 4.09 to 4.43 MHz, peaking of 0.44 to 0.46 dB and high-gear peaking of 1.88 to 1.94 dB. At N = 20 the 100 ps step settled within 10 ps in 9 cycles, and the jitter estimate was 3.07 ps rms (model, with the ring's .noise).
+The step across zero grows at every corner (the patterns either side of zero now differ by 16 half steps at typ and 10 at slow). The settle bench at fast (signoff sim, 2026-12-21, 1320 CPU seconds), where the loop had limit-cycled about that step with 49.9 ps peak to peak and a -27.7 dBc tone, now held the last 16 cycles within 13.65 ps and 85.4 ppm, with 21.0 ps peak to peak over the 80 settled cycles (against 20 ps) and a largest tone of -32 dBc. The settle bench was not run at typ or slow. The model bench at slow (signoff sim, schematic, 2026-12-21, 725 CPU seconds) then met every row. Over the four ratios it printed lock times of 8.35 to 8.89 us, bandwidths of 4.09 to 4.43 MHz, peaking of 0.44 to 0.46 dB and high-gear peaking of 1.88 to 1.94 dB. At N = 20 the 100 ps step settled within 10 ps in 9 cycles, and the jitter estimate was 3.07 ps rms (model, with the ring's .noise).
 
 ## Sign over half a period
 
