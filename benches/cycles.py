@@ -40,6 +40,18 @@ CAPTURE_DELAY = 0.2e-9                       # after the falling edge of ref, wh
 GAIN_WRITE = loop.SECOND_START + 1
 FILTER_START = loop.SECOND_START + 5         # first edge at which the modulator drives the DAC
 
+# TIME STEP
+# The held-open and closed runs keep the loop bench's largest step, a fiftieth of a DCO
+# period, and the truncation tolerance of 1 that ngspice sets for a deck with XSPICE
+# devices. A coarser step or ngspice's usual tolerance of 7 halves the cost, but moves the
+# ring's edges by more than a picosecond (doc/failures/cycles-bench-cost.md). The held-open
+# run stops half a reference cycle after the first compare, which comes after its first
+# divider edge at every corner.
+MAX_STEP = 8e-12
+TRTOL = 1
+HELD_STOP = loop.edge_time(loop.SECOND_COMPARE) + REF_PERIOD / 2
+TARGET_GHZ = loop.TARGET_GHZ
+
 # TDC SWEEP
 # The TDC alone behind the logic's input loads, div moved against ref over +-40 ps in a
 # fixed shuffled order after one cycle at zero, at the tdc bench's 25 ps time step.
@@ -128,15 +140,96 @@ stalled = loop.stalled
 first_line = loop.first_line
 
 
+def measure_dco(run_dir):
+    """Band, code at the target and gain a code from DCO runs at the corner.
+
+    Three bands at mid-code place the target on the band ladder, and then only the codes
+    of the chosen band that bracket the target are run, one outward at a time, because
+    the preset takes nothing else from the curve.
+    """
+    found = closed_loop.dco_points(closed_loop.ladder_bands(TARGET_GHZ), run_dir, "ladder")
+    band, _ = closed_loop.ladder_band(found, TARGET_GHZ)
+    while True:
+        curve = {code: ghz for (key, code), ghz in found.items() if key == band}
+        more = cycles.curve_codes(curve, TARGET_GHZ)
+        if not more:
+            break
+        found.update(closed_loop.dco_points([(band, code) for code in more], run_dir, f"code{more[0]}_"))
+    codes = np.array(sorted(curve))
+    freqs = np.array([curve[code] for code in codes])
+    code = float(np.interp(TARGET_GHZ, freqs, codes))
+    kdco = measure.kdco_per_code(codes, freqs) * 1e3
+    return band, code, kdco, found
+
+
+def deck(run_dir, writes, cycles_run, steps=(), probes=(), method="trap", stop_s=None):
+    text = loop.loop_deck(run_dir, writes, cycles_run, steps, probes=probes, method=method, shunt=True)
+    return cycles.with_time_step(text, MAX_STEP, TRTOL, stop_s)
+
+
+def held_open(run_dir, band, code, vdd, extra_writes, method):
+    """The held-open run of the loop bench at this bench's time step and stop time.
+
+    Returns what loop.measure_held returns: the preset code from the two held codes, the
+    supplies over the cycle after the release, and the restart offset as measured and as
+    moved to the preset's whole code.
+    """
+    first, second = loop.top_codes(code)
+    folder = run_dir / "open"
+    folder.mkdir(parents=True, exist_ok=True)
+    writes = loop.closed_writes(band, second, first=first) + list(extra_writes)
+    spice.run(deck(folder, writes, loop.HELD_CYCLES, method=method, stop_s=HELD_STOP), "open", folder,
+              timeout_s=3600)
+    wave = spice.read_wrdata(folder / "loop_wave.txt", loop.WAVE)
+
+    first_window, _ = loop.top_windows(loop.TOP_START)
+    second_window, ripple_window = loop.top_windows(loop.SECOND_START)
+    loop.held_code(wave, first_window, first, vdd)
+    loop.held_code(wave, second_window, second, vdd)
+    found = {first: loop.window_frequency_ghz(wave["time"], wave["phase0"], first_window, vdd),
+             second: loop.window_frequency_ghz(wave["time"], wave["phase0"], second_window, vdd)}
+    preset = loop.preset_code((first, second), (found[first], found[second]), TARGET_GHZ)
+    ripple, periods = loop.held_supplies(wave, ripple_window, vdd)
+    top = {"code": preset, "codes": (first, second), "found": found, "ripple": ripple, "periods": periods,
+           "restart_open_s": None, "restart_s": None, "held_ghz": None}
+
+    divider = loop.first_divider_edge(wave, vdd)
+    if divider is not None:
+        slope = (found[second] - found[first]) / (second - first)
+        top["held_ghz"] = float(found[second] + (np.floor(preset) - second) * slope)
+        top["restart_open_s"] = divider[0] - divider[1]
+        top["restart_s"] = loop.restart_for_code(top["restart_open_s"], divider[0],
+                                                 loop.edge_time(loop.SECOND_START + 1), found[second],
+                                                 top["held_ghz"])
+    return top
+
+
 def held_preset(run_dir, band, dco_code, vdd, writes, method):
     """The held-open run, repeated once with Gear when trap stalls; returns it and the method used."""
     try:
-        return loop.measure_held(run_dir, band, dco_code, vdd, extra_writes=writes, method=method, shunt=True), method
+        return held_open(run_dir, band, dco_code, vdd, writes, method), method
     except spice.SimulationError as error:
         if method != "trap" or not stalled(error):
             raise
         print(f"held-open run stalled with trap, repeated with gear: {first_line(error)}", file=sys.stderr)
-        return loop.measure_held(run_dir, band, dco_code, vdd, extra_writes=writes, method="gear", shunt=True), "gear"
+        return held_open(run_dir, band, dco_code, vdd, writes, "gear"), "gear"
+
+
+def check_held(top):
+    if top["restart_s"] is None:
+        raise spice.SimulationError("the held-open run shows no divider edge after its second start")
+
+
+def preset_from_held(run_dir, corner, band, dco_code, kdco, found, vdd, writes, method):
+    top = held_open(run_dir, band, dco_code, vdd, writes, method)
+    check_held(top)
+    loop.write_preset(run_dir / "preset.txt", corner, band, dco_code, kdco, found, top)
+    return top
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def gain_writes(gains):
@@ -159,9 +252,16 @@ def main():
         sweep = pool.submit(tdc_sweep, run_dir / "sweep", vdd)
         if loop.workers(2) < 2:
             sweep.result()
-        band, dco_code, kdco, found = loop.measure_dco(run_dir)
-        top, method = held_preset(run_dir, band, dco_code, vdd, held_gains, "trap")
+        band, dco_code, kdco, found = measure_dco(run_dir)
         sweep_step_ps = sweep.result()
+    dco_cpu = cpu_seconds()
+    top, method = held_preset(run_dir, band, dco_code, vdd, held_gains, "trap")
+    check_held(top)
+    loop.write_preset(run_dir / "preset.txt", corner, band, dco_code, kdco, found, top)
+    preset_cpu = cpu_seconds()
+    first, second = top["codes"]
+    kdco_hz = (top["found"][second] - top["found"][first]) * 1e9 / (second - first)
+    gains = cycles.trimmed_gains(rtl, cycles.loop_gain(kdco_hz, sweep_step_ps, N, REF_PERIOD))
 
     # RUN IN LOCK
     # The DAC holds the preset's whole code from the second start until the modulator
@@ -169,36 +269,31 @@ def main():
     # compare; the first compare is placed that much early, so the phase is near zero
     # when the modulator starts. Both runs carry the shunt and the iteration limit of
     # the divider bench, because the closed run at typ stalled on divbuf's HBT at 139 ns
-    # without them (doc/failures/cycles-timestep-stall.md). The held-open and closed runs
-    # use one integration method, so that both see the same oscillator: a closed run that
-    # stalls with trap takes both runs again with Gear.
+    # without them (doc/failures/cycles-timestep-stall.md). A closed run that stalls with
+    # trap takes both runs again with Gear: the restart offset sums the ring's phase over
+    # the 60 ns before the release, so the two runs must see the same oscillator.
+    closed_method = method
     while True:
-        if top["restart_s"] is None:
-            raise spice.SimulationError("the held-open run shows no divider edge after its second start")
-        loop.write_preset(run_dir / "preset.txt", corner, band, dco_code, kdco, found, top)
-        first, second = top["codes"]
-        kdco_hz = (top["found"][second] - top["found"][first]) * 1e9 / (second - first)
-        gain = cycles.loop_gain(kdco_hz, sweep_step_ps, N, REF_PERIOD)
-        gains = cycles.trimmed_gains(rtl, gain)
-        preset_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-
         drift_s = REF_PERIOD * (loop.TARGET_GHZ / top["held_ghz"] - 1)
         start_error = -(FILTER_START - FIRST_COMPARE) * drift_s
         control = logic_deck.START | logic_deck.LOW_GEAR
         writes = loop.closed_writes(band, top["code"], first=first, control=control) + gain_writes(gains)
         steps = ((FIRST_COMPARE, top["restart_s"] - start_error), (STEP_EDGE, PHASE_STEP))
-        deck = loop.loop_deck(run_dir, writes, TOTAL_CYCLES, steps, probes=(SAMPLER,), method=method, shunt=True)
         try:
-            spice.run(deck, "cycles", run_dir, timeout_s=3 * 3600)
+            spice.run(deck(run_dir, writes, TOTAL_CYCLES, steps, probes=(SAMPLER,), method=closed_method),
+                      "cycles", run_dir, timeout_s=3 * 3600)
             break
         except spice.SimulationError as error:
-            if method != "trap" or not stalled(error):
+            if closed_method != "trap" or not stalled(error):
                 raise
-            print(f"closed run stalled with trap, both runs repeated with gear: {first_line(error)}", file=sys.stderr)
-            method = "gear"
-            top, _ = held_preset(run_dir, band, dco_code, vdd, held_gains, method)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run_cpu = (after.ru_utime + after.ru_stime) - (preset_cpu.ru_utime + preset_cpu.ru_stime)
+            print(f"closed run stalled with trap, both runs repeated with gear: {first_line(error)}",
+                  file=sys.stderr)
+            closed_method = method = "gear"
+            top = preset_from_held(run_dir, corner, band, dco_code, kdco, found, vdd, held_gains, method)
+            first, second = top["codes"]
+            kdco_hz = (top["found"][second] - top["found"][first]) * 1e9 / (second - first)
+            gains = cycles.trimmed_gains(rtl, cycles.loop_gain(kdco_hz, sweep_step_ps, N, REF_PERIOD))
+    run_cpu = cpu_seconds() - preset_cpu
 
     wave = spice.read_wrdata(run_dir / "loop_wave.txt", list(loop.WAVE) + [SAMPLER])
     # At slow the reference buffer's output crosses half of VDD once while the supplies
@@ -254,7 +349,8 @@ def main():
 
     total = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"band = {band}")
-    print(f"gear_rerun = {int(method == 'gear')}")
+    print(f"held_gear = {int(method == 'gear')}")
+    print(f"closed_gear = {int(closed_method == 'gear')}")
     print(f"preset_code = {top['code']:.2f}")
     print(f"start_drift_ps_per_cycle = {drift_s * 1e12:.2f}")
     print(f"open_codes = {first} {second}")
@@ -280,7 +376,9 @@ def main():
     print(f"ki_low = {gains['ki_low']}")
     print(f"model_response_ps = {' '.join(f'{e:.1f}' for e in predicted)}")
     print(f"model_error_pct = {model_error:.1f}")
-    print(f"preset_cpu_s = {preset_cpu.ru_utime + preset_cpu.ru_stime:.0f}")
+    print(f"dco_sweep_cpu_s = {dco_cpu:.0f}")
+    print(f"held_cpu_s = {preset_cpu - dco_cpu:.0f}")
+    print(f"preset_cpu_s = {preset_cpu:.0f}")
     print(f"run_cpu_s = {run_cpu:.0f}")
     print(f"cpu_s = {total.ru_utime + total.ru_stime:.0f}")
     print(f"wall_s = {time.time() - started:.0f}")

@@ -172,3 +172,53 @@ def tdc_step_ps(errors_ps, half_steps, span_ps=40.0):
     if not slope > 0:
         raise ValueError(f"the code does not rise with the edge error (slope {slope:g} ps a half step)")
     return float(2 * slope)
+
+
+def curve_codes(curve_ghz, target_ghz, order=(0, 64, 128, 192, 255)):
+    """The next DAC code to run on the chosen band, or none once the curve brackets the target.
+
+    curve_ghz holds {code: GHz} of the codes run so far on that band. The band's middle
+    code comes first, then the codes outward towards the target, one at a time.
+    """
+    if not np.isfinite(target_ghz) or target_ghz <= 0:
+        raise ValueError(f"the target must be a positive frequency, got {target_ghz}")
+    order = sorted(order)
+    if any(code not in order for code in curve_ghz):
+        raise ValueError(f"codes {sorted(curve_ghz)} are not all among {order}")
+    if not curve_ghz:
+        return [order[len(order) // 2]]
+    codes = sorted(curve_ghz)
+    freqs = np.array([curve_ghz[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(freqs)) or np.any(np.diff(freqs) <= 0):
+        raise ValueError(f"frequency does not rise with code: {curve_ghz}")
+    if freqs[0] <= target_ghz <= freqs[-1]:
+        return []
+    if target_ghz < freqs[0]:
+        lower = [code for code in order if code < codes[0]]
+        if not lower:
+            raise ValueError(f"the target {target_ghz} GHz lies below code {codes[0]} ({freqs[0]:.4f} GHz)")
+        return [lower[-1]]
+    higher = [code for code in order if code > codes[-1]]
+    if not higher:
+        raise ValueError(f"the target {target_ghz} GHz lies above code {codes[-1]} ({freqs[-1]:.4f} GHz)")
+    return [higher[0]]
+
+
+def with_time_step(deck, step_s, trtol, stop_s=None):
+    """The deck with another maximum step, truncation tolerance and optionally stop time.
+
+    ngspice lowers trtol from 7 to 1 for the whole circuit when it holds XSPICE devices,
+    such as the logic's d_cosim, unless the control variable xtrtol is set before the run.
+    """
+    if not step_s > 0 or not trtol > 0 or (stop_s is not None and not stop_s > 0):
+        raise ValueError("the step, the tolerance and the stop time must be positive")
+    pattern = re.compile(r"^\.tran\s+(\S+)\s+(\S+)\s+0\s+(\S+)\s*$", re.MULTILINE)
+    lines = pattern.findall(deck)
+    if len(lines) != 1:
+        raise ValueError(f"expected one .tran line of the form '.tran STEP STOP 0 MAX', found {len(lines)}")
+    stop = lines[0][1] if stop_s is None else f"{stop_s:.6e}"
+    deck = pattern.sub(f".tran {step_s:.4e} {stop} 0 {step_s:.4e}", deck)
+    control = re.compile(r"^\.control\s*\nrun\s*$", re.MULTILINE)
+    if len(control.findall(deck)) != 1:
+        raise ValueError("expected one control block that begins with run")
+    return control.sub(f".control\nset xtrtol={trtol:g}\nrun", deck)

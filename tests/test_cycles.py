@@ -154,3 +154,58 @@ def test_trimmed_gains_fail_outside_the_trim_or_without_the_constants():
         cycles.trimmed_gains(RTL.replace("KP_LOW_TARGET", "KP_LOW_GOAL"), 3.2)
     with pytest.raises(ValueError):
         cycles.rtl_constant("localparam logic [15:0] TRIM_G_MIN = 16'hff;", "TRIM_G_MIN", 16)
+
+
+def test_curve_codes_step_outward_towards_the_target():
+    assert cycles.curve_codes({}, 2.5) == [128]
+    assert cycles.curve_codes({128: 2.46}, 2.5) == [192]
+    assert cycles.curve_codes({128: 2.54}, 2.5) == [64]
+    assert cycles.curve_codes({128: 2.46, 192: 2.58}, 2.5) == []
+    assert cycles.curve_codes({64: 2.43, 128: 2.54}, 2.5) == []
+    assert cycles.curve_codes({128: 2.40, 192: 2.46}, 2.5) == [255]
+    assert cycles.curve_codes({64: 2.53, 128: 2.60}, 2.5) == [0]
+
+
+def test_curve_codes_fail_beyond_the_band_or_on_a_falling_curve():
+    with pytest.raises(ValueError):
+        cycles.curve_codes({128: 2.40, 192: 2.44, 255: 2.48}, 2.5)
+    with pytest.raises(ValueError):
+        cycles.curve_codes({0: 2.51, 64: 2.53, 128: 2.60}, 2.5)
+    with pytest.raises(ValueError):
+        cycles.curve_codes({128: 2.54, 192: 2.46}, 2.5)
+    with pytest.raises(ValueError):
+        cycles.curve_codes({100: 2.5}, 2.5)
+    with pytest.raises(ValueError):
+        cycles.curve_codes({128: 2.46}, float("nan"))
+
+
+DECK = """* a deck
+.options method=trap klu
+.tran 8.0000e-12 2.360000e-07 0 8.0000e-12
+.control
+run
+wrdata loop_wave.txt v(div)
+quit
+.endc
+.end
+"""
+
+
+def test_with_time_step_changes_the_step_stop_and_tolerance():
+    text = cycles.with_time_step(DECK, 16e-12, 7)
+    assert ".tran 1.6000e-11 2.360000e-07 0 1.6000e-11\n" in text
+    assert ".control\nset xtrtol=7\nrun\n" in text
+    assert "8.0000e-12" not in text
+    shorter = cycles.with_time_step(DECK, 16e-12, 7, stop_s=80e-9)
+    assert ".tran 1.6000e-11 8.000000e-08 0 1.6000e-11\n" in shorter
+
+
+def test_with_time_step_fails_without_one_tran_line_or_control_block():
+    with pytest.raises(ValueError):
+        cycles.with_time_step(DECK.replace(".tran", "* tran"), 16e-12, 7)
+    with pytest.raises(ValueError):
+        cycles.with_time_step(DECK + ".tran 1p 1n 0 1p\n", 16e-12, 7)
+    with pytest.raises(ValueError):
+        cycles.with_time_step(DECK.replace(".control\nrun", ".control\nset x=1\nrun"), 16e-12, 7)
+    with pytest.raises(ValueError):
+        cycles.with_time_step(DECK, 0.0, 7)
