@@ -43,10 +43,11 @@ FILTER_START = loop.SECOND_START + 5         # first edge at which the modulator
 # TIME STEP
 # The held-open and closed runs keep the loop bench's largest step, a fiftieth of a DCO
 # period, and the truncation tolerance of 1 that ngspice sets for a deck with XSPICE
-# devices. A coarser step or ngspice's usual tolerance of 7 halves the cost, but moves the
-# ring's edges by more than a picosecond (doc/failures/cycles-bench-cost.md). The held-open
-# run stops half a reference cycle after the first compare, which comes after its first
-# divider edge at every corner.
+# devices. A 16 ps step with ngspice's usual tolerance of 7 cost half the points, but
+# moved the ring's edges by up to 1.9 ps and halved the spread of its period within a
+# reference cycle (doc/failures/cycles-bench-cost.md). The held-open run stops half a
+# reference cycle after the first compare, which comes after its first divider edge at
+# every corner.
 MAX_STEP = 8e-12
 TRTOL = 1
 HELD_STOP = loop.edge_time(loop.SECOND_COMPARE) + REF_PERIOD / 2
@@ -215,18 +216,6 @@ def held_preset(run_dir, band, dco_code, vdd, writes, method):
         return held_open(run_dir, band, dco_code, vdd, writes, "gear"), "gear"
 
 
-def check_held(top):
-    if top["restart_s"] is None:
-        raise spice.SimulationError("the held-open run shows no divider edge after its second start")
-
-
-def preset_from_held(run_dir, corner, band, dco_code, kdco, found, vdd, writes, method):
-    top = held_open(run_dir, band, dco_code, vdd, writes, method)
-    check_held(top)
-    loop.write_preset(run_dir / "preset.txt", corner, band, dco_code, kdco, found, top)
-    return top
-
-
 def cpu_seconds():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     return used.ru_utime + used.ru_stime
@@ -255,13 +244,18 @@ def main():
         band, dco_code, kdco, found = measure_dco(run_dir)
         sweep_step_ps = sweep.result()
     dco_cpu = cpu_seconds()
+
+    def trimmed(top):
+        if top["restart_s"] is None:
+            raise spice.SimulationError("the held-open run shows no divider edge after its second start")
+        loop.write_preset(run_dir / "preset.txt", corner, band, dco_code, kdco, found, top)
+        first, second = top["codes"]
+        kdco_hz = (top["found"][second] - top["found"][first]) * 1e9 / (second - first)
+        return kdco_hz, cycles.trimmed_gains(rtl, cycles.loop_gain(kdco_hz, sweep_step_ps, N, REF_PERIOD))
+
     top, method = held_preset(run_dir, band, dco_code, vdd, held_gains, "trap")
-    check_held(top)
-    loop.write_preset(run_dir / "preset.txt", corner, band, dco_code, kdco, found, top)
+    kdco_hz, gains = trimmed(top)
     preset_cpu = cpu_seconds()
-    first, second = top["codes"]
-    kdco_hz = (top["found"][second] - top["found"][first]) * 1e9 / (second - first)
-    gains = cycles.trimmed_gains(rtl, cycles.loop_gain(kdco_hz, sweep_step_ps, N, REF_PERIOD))
 
     # RUN IN LOCK
     # The DAC holds the preset's whole code from the second start until the modulator
@@ -277,7 +271,8 @@ def main():
         drift_s = REF_PERIOD * (loop.TARGET_GHZ / top["held_ghz"] - 1)
         start_error = -(FILTER_START - FIRST_COMPARE) * drift_s
         control = logic_deck.START | logic_deck.LOW_GEAR
-        writes = loop.closed_writes(band, top["code"], first=first, control=control) + gain_writes(gains)
+        writes = (loop.closed_writes(band, top["code"], first=top["codes"][0], control=control)
+                  + gain_writes(gains))
         steps = ((FIRST_COMPARE, top["restart_s"] - start_error), (STEP_EDGE, PHASE_STEP))
         try:
             spice.run(deck(run_dir, writes, TOTAL_CYCLES, steps, probes=(SAMPLER,), method=closed_method),
@@ -289,10 +284,8 @@ def main():
             print(f"closed run stalled with trap, both runs repeated with gear: {first_line(error)}",
                   file=sys.stderr)
             closed_method = method = "gear"
-            top = preset_from_held(run_dir, corner, band, dco_code, kdco, found, vdd, held_gains, method)
-            first, second = top["codes"]
-            kdco_hz = (top["found"][second] - top["found"][first]) * 1e9 / (second - first)
-            gains = cycles.trimmed_gains(rtl, cycles.loop_gain(kdco_hz, sweep_step_ps, N, REF_PERIOD))
+            top = held_open(run_dir, band, dco_code, vdd, held_gains, method)
+            kdco_hz, gains = trimmed(top)
     run_cpu = cpu_seconds() - preset_cpu
 
     wave = spice.read_wrdata(run_dir / "loop_wave.txt", list(loop.WAVE) + [SAMPLER])
@@ -348,6 +341,7 @@ def main():
                delimiter=",", header="time_ns,error_ps,dac_code", comments="", fmt="%.4f")
 
     total = resource.getrusage(resource.RUSAGE_CHILDREN)
+    first, second = top["codes"]
     print(f"band = {band}")
     print(f"held_gear = {int(method == 'gear')}")
     print(f"closed_gear = {int(closed_method == 'gear')}")
