@@ -139,6 +139,7 @@ quit
 
 
 stalled = loop.stalled
+first_line = loop.first_line
 
 
 def stall_note(error):
