@@ -49,8 +49,8 @@ FILTER_START = loop.SECOND_START + 5         # first edge at which the modulator
 # reference cycle (doc/failures/cycles-bench-cost.md). The held-open run stops half a
 # reference cycle after the first compare, which comes after its first divider edge at
 # every corner.
-MAX_STEP = 8e-12
-TRTOL = 1
+MAX_STEP = 16e-12
+TRTOL = 7
 HELD_STOP = loop.edge_time(loop.SECOND_COMPARE) + REF_PERIOD / 2
 TARGET_GHZ = loop.TARGET_GHZ
 
