@@ -42,13 +42,13 @@ GAIN_WRITE = loop.SECOND_START + 1
 FILTER_START = loop.SECOND_START + 5         # first edge at which the modulator drives the DAC
 
 # TIME STEP
-# The held-open and closed runs keep the loop bench's largest step, a fiftieth of a DCO
-# period, and the truncation tolerance of 1 that ngspice sets for a deck with XSPICE
-# devices. A 16 ps step with ngspice's usual tolerance of 7 cost half the points, but
-# moved the ring's edges by up to 1.9 ps and halved the spread of its period within a
-# reference cycle (doc/failures/cycles-bench-cost.md). The held-open run stops half a
-# reference cycle after the first compare, which comes after its first divider edge at
-# every corner.
+# The held-open and closed runs take a 16 ps largest step with ngspice's usual truncation
+# tolerance of 7, which ngspice would lower to 1 for the whole deck because of the
+# logic's XSPICE devices. Against a 4 ps run this kept the gain a code and the ring's
+# edges within a reference cycle closer than the loop bench's 8 ps step with trtol 1, at
+# half its points; the ring runs 0.5% slower, which the held-open preset takes up
+# (doc/failures/cycles-bench-cost.md). The held-open run stops half a reference cycle
+# after the first compare, which comes after its first divider edge at every corner.
 MAX_STEP = 16e-12
 TRTOL = 7
 HELD_STOP = loop.edge_time(loop.SECOND_COMPARE) + REF_PERIOD / 2
