@@ -38,3 +38,15 @@ Against the 4 ps run, the 8 ps trap run of the loop bench's setting ran the ring
 The spur and jitter figures of earlier cycles runs with the 8 ps step and trtol 1 may hold a part of the doubled spread.
 
 A closed run that stalls with trap still takes the held-open run again with Gear. The Gear run put the first divider edge 308 ps from where the trap run of the same step put it, so a Gear closed run cannot use a trap preset.
+
+## Runs of the bench
+
+Runs through signoff sim on 2026-12-21 (schematic), one worker for the loop decks:
+
+| corner | loop decks | DCO and sweep (s) | held-open (s) | closed (s) | total CPU (s) | wall (min) |
+|---|---|---|---|---|---|---|
+| fast | 8 ps, trtol 1, trap, the former bench | 319 | 876 | 2272 | 3430 | 58 |
+| slow | 8 ps, trtol 1, held-open trap stalled at 67.95 ns, both runs Gear | 140 | 1071 | 2012 | 3223 | 55 |
+| fast | 16 ps, trtol 7, trap | 152 | 374 | 1154 | 1680 | 27 |
+
+The held-open CPU of the slow run holds the stalled trap attempt. At fast the present bench costs 49% of the former one. Our aim of 1200 CPU seconds a corner is not met: the closed run alone takes about 1150, and its 29 cycles are the 9 before the first compare that repeat the held-open run, the 10 counted cycles of lock, the 8 after the step and the 2 of the loop's delay that the correction-sign row reads.

@@ -5,3 +5,5 @@ The cycles bench at slow (signoff sim, 2026-12-21, schematic, held-open and clos
 At typ the same deck reads 01110101 (-21 half steps) at -20 ps, and the sweep of the TDC alone at slow, with a 1.2 ns div pulse from an ideal source, gave a step near 4.6 ps. In the loop, div comes from the counter through its inverters and is 0.37 to 0.38 ns wide at both corners. The binary TDC has been seen to read full scale with a 0.5 ns div in a development run (tdc-div-width-sign.md), so the narrow div pulse at slow is the first suspect; the TDC's own bench sweeps with 1.2 ns.
 
 Not mended: the TDC and the counter are outside the bench. The slow figures of the cycles bench stand as measured, and the bench's sweep keeps the tdc bench's 1.2 ns pulse so that the trimmed gains can still be formed.
+
+A slow run with the TDC's input widening (signoff sim, 2026-12-21, schematic, 8 ps step, both loop decks with Gear) did not hold lock either. The first compare came 10.5 ps late, and div then fell back by about 8 ps a cycle for three cycles while the DAC held code 113, against the 2.0 ps a cycle that the held-open run predicted. From then on the DAC only moved between 113 and 114 while the error rose to +49.6 ps within the 10 counted cycles. After the 40 ps step the error started at +10.1 ps and rose to +36.1 ps. The sweep gave a TDC step of 1.57 ps and the loop's own codes 2.81 ps. The run counted N in every cycle, but read 2 cycles of the wrong sign, a spur of -25.5 dBc, 33.68 ps of jitter and a model error of 25.5%. The cause was not looked into.
