@@ -48,5 +48,8 @@ Runs through signoff sim on 2026-12-21 (schematic), one worker for the loop deck
 | fast | 8 ps, trtol 1, trap, the former bench | 319 | 876 | 2272 | 3430 | 58 |
 | slow | 8 ps, trtol 1, held-open trap stalled at 67.95 ns, both runs Gear | 140 | 1071 | 2012 | 3223 | 55 |
 | fast | 16 ps, trtol 7, trap | 152 | 374 | 1154 | 1680 | 27 |
+| typ | 16 ps, trtol 7, trap | 133 | 339 | 1012 | 1484 | 24 |
 
 The held-open CPU of the slow run holds the stalled trap attempt. At fast the present bench costs 49% of the former one. Our aim of 1200 CPU seconds a corner is not met: the closed run alone takes about 1150, and its 29 cycles are the 9 before the first compare that repeat the held-open run, the 10 counted cycles of lock, the 8 after the step and the 2 of the loop's delay that the correction-sign row reads.
+
+The typ run started 376.5 ps from lock, about one ring period: its first divider edge after the release came a ring cycle later than the held-open run's restart offset, moved from code 152 to the preset's 155, put it. Its jitter (76.78 ps) and model error (568%) are those of a loop pulling in, not of a loop in lock. The move of the restart offset to another code assumes the ring makes the same number of cycles from the load to the first divider edge, which fails when the release falls near a ring edge. Not mended.
