@@ -18,7 +18,7 @@ What we changed:
 - Both loop decks take a 16 ps largest step with trtol 7 in place of 8 ps with trtol 1 (below), about half the points.
 - The bench prints the CPU seconds of the DCO runs with the sweep, of the held-open runs and of the closed runs.
 
-The 10 counted cycles of lock already begin at the first compare, and the preset put the first divider edge within 5 to 11 ps of its reference edge in the runs below, so there are no settling cycles to cut. The cycles before the first compare carry the supply ramp, the two held codes and the divider restart, and the closed run must repeat them so that its restart lands where the held-open run measured it.
+The 10 counted cycles of lock already begin at the first compare, and the preset put the first divider edge within 5 to 11 ps of its reference edge in the fast and slow runs below, so there are no settling cycles to cut (the typ run missed by a ring cycle, see the end of this note). The cycles before the first compare carry the supply ramp, the two held codes and the divider restart, and the closed run must repeat them so that its restart lands where the held-open run measured it.
 
 ## Time step
 
