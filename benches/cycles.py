@@ -2,7 +2,6 @@
 import concurrent.futures
 import os
 import pathlib
-import re
 import resource
 import sys
 import time
@@ -140,16 +139,7 @@ quit
 
 stalled = loop.stalled
 first_line = loop.first_line
-
-
-def stall_note(error):
-    """Time and device of a stall, for the note that a rerun took its place.
-
-    ngspice's own failure line is left out: the rerun replaces the stalled run, and
-    signoff takes that line in a bench's output for a failed bench.
-    """
-    found = re.search(r"time\s*=\s*(\S+?),.*?trouble with\s+([^:\s]+)", str(error), re.IGNORECASE)
-    return f"at {found[1]} s on {found[2]}" if found else "on the time step"
+stall_note = loop.stall_note
 
 
 def measure_dco(run_dir):

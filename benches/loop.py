@@ -2,6 +2,7 @@
 import concurrent.futures
 import os
 import pathlib
+import re
 import resource
 import sys
 import time
@@ -465,8 +466,18 @@ def gear_on_stall(attempt):
     except spice.SimulationError as error:
         if not stalled(error):
             raise
-        print(f"stalled with trap, preset and closed run repeated with gear: {first_line(error)}", file=sys.stderr)
+        print(f"stalled with trap {stall_note(error)}, preset and closed run repeated with gear", file=sys.stderr)
     return "gear", attempt("gear")
+
+
+def stall_note(error):
+    """Time and device of a stall, for the note that a rerun took its place.
+
+    ngspice's own failure line is left out: the rerun replaces the stalled run, and
+    signoff takes that line in a bench's output for a failed bench.
+    """
+    found = re.search(r"time\s*=\s*(\S+?),.*?trouble with\s+([^:\s]+)", str(error), re.IGNORECASE)
+    return f"at {found[1]} s on {found[2]}" if found else "on the time step"
 
 
 def first_line(error):

@@ -221,6 +221,15 @@ def test_only_a_time_step_stall_takes_gear():
     assert not bench.stalled(spice.SimulationError("missing simulation output loop_wave.txt"))
 
 
+def test_stall_note_names_time_and_device_without_the_failure_line():
+    stall = spice.SimulationError("ngspice failed on open.sp (exit 0):\ndoAnalyses: TRAN:  Timestep too small; "
+                                  "time = 6.795e-08, timestep = 1e-23: trouble with xtop.xd.q1:npn13g2")
+    note = loop.stall_note(stall)
+    assert note == "at 6.795e-08 s on xtop.xd.q1"
+    assert "too small" not in note.lower()
+    assert loop.stall_note(spice.SimulationError("Timestep too small")) == "on the time step"
+
+
 def test_gain_writes_follow_the_second_start():
     bench = cycles_bench()
     writes = bench.gain_writes({"kp_low": 1812, "ki_low": 226})
