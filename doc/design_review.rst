@@ -139,12 +139,12 @@ L1 to L14 come from a reading of the first transistor loop, V1 to V10 from a rea
      - div stays high about 4 ns and the sign compare re-arms after ref falls, so lags of several hundred picoseconds to 4 ns read zero error or the wrong sign.
      - serious
      - div is now a pulse one low phase of the counter clock wide (0.47 ns at N = 16, 0.33 ns at N = 22 at typ), gated by the clock. The nine-compare TDC with once-a-cycle re-arm and a done bit is drawn but not in the loop (doc/failures/tdc-nine-compare.md).
-     - Shown on the binary TDC at typ in a development run: +3.5 ns read full scale negative with the 4 ns div, -3.0 ns read full scale positive with a 0.5 ns div (doc/failures/tdc-div-width-sign.md). The half-clock pulse then proved too narrow for the binary TDC's first stage at slow, where the loop never corrected (settle and cycles development runs); spice/tdc.sp now widens div with one kit delay cell and an OR, and the ``tdc`` and ``model`` benches drive the counter's narrowest pulse, 0.3 ns (doc/failures/tdc-narrow-div.md). The ``divider`` bench checks the pulse width at every ratio and corner (row divider_pulse, pending at fast and 4 GHz). The sign sweep to plus and minus 4 ns at every corner is not in CI, listed as tdc_sign_sweep.
+     - Shown on the binary TDC at typ in a development run: +3.5 ns read full scale negative with the 4 ns div, -3.0 ns read full scale positive with a 0.5 ns div (doc/failures/tdc-div-width-sign.md). The half-clock pulse then proved too narrow for the binary TDC's first stage at slow, where the loop never corrected (settle and cycles development runs, doc/failures/tdc-narrow-div.md). spice/tdc.sp now takes ref and div as edges: each sets a latch of kit cells, and one pulse after the fall of ref clears both, so the search re-arms once a cycle whatever the width of div (doc/failures/tdc-edge-inputs.md). The ``tdc`` bench drives the counter's narrowest pulse, 0.3 ns, and reads lags of plus and minus 0.8, 3.5 and 3.9 ns with div 0.3 and 0.48 ns wide at every corner; no reading had the wrong sign (signoff sim, 2026-12-21), but two cases near half a period read a small code of the right sign instead of full scale (listed as tdc_sign_sweep). The ``divider`` bench checks the pulse width at every ratio and corner (row divider_pulse, pending at fast and 4 GHz).
    * - L2
      - The binary TDC jumps 8 codes at zero, has flats of 5 to 10 ps and reverses 2, 3 and 7 times.
      - serious
      - Sub-binary steps with fixed weights, restoring buffers and unit-inverter pipes in the nine-compare TDC.
-     - Not fixed. The nine-compare TDC is not monotonic near zero at typ (development runs, doc/failures/tdc-near-tie-release.md). The loop keeps the binary TDC, whose decisions are now summed with weights fitted to its stage steps, which cut the rms distance of its reading from a line from 12.6, 20.7 and 9.4 ps to 5.3, 7.3 and 3.8 ps at typ, slow and fast (development sweeps, doc/failures/tdc-binary-weights.md). The reversals remain (6, 2 and 7 in the CI run), and at slow the widened narrow div leaves a 40.5 ps flat; tdc_monotonic stays pending and the tdc bench prints the widest flat and the step across zero without a row.
+     - Not fixed. The nine-compare TDC is not monotonic near zero at typ (development runs, doc/failures/tdc-near-tie-release.md). The loop keeps the binary TDC, whose decisions are now summed with weights fitted to its stage steps, which cut the rms distance of its reading from a line from 12.6, 20.7 and 9.4 ps to 5.3, 7.3 and 3.8 ps at typ, slow and fast (development sweeps, doc/failures/tdc-binary-weights.md). With the edge inputs the flat at slow fell from 40.5 to 13.0 ps, but the reversals remain (3, 3 and 7 at typ, slow and fast in development runs of the tdc bench, 2026-12-21), because the stage decisions themselves return after single points; tdc_monotonic stays pending and the tdc bench prints the widest flat and the step across zero without a row.
    * - L3
      - Seven of eleven leaf cells had no estimated wire capacitance.
      - serious
@@ -184,7 +184,7 @@ L1 to L14 come from a reading of the first transistor loop, V1 to V10 from a rea
      - The lock window of 5 half steps never let lock assert.
      - serious
      - Plus or minus 10 ps converted with the trimmed step.
-     - ``logic`` bench (lock_window check at every ratio and corner). On transistors the settle bench has not seen lock rise: its preset start keeps the reset window of 5 half steps, because the logic converts the window only after its own calibration, and a window written after the start moved the trim's hand-over and worsened the settling (doc/failures/settle-lock-window.md). Pending (settle_lock).
+     - ``logic`` bench (lock_window check at every ratio and corner, and two cases of a preset start with a written window). The acquisition's hand-over to the trim now has its own register, and the settle bench writes the window converted from a TDC sweep at its corner. The lock line still did not rise in the settle bench, because the TDC's reading near zero jumps by more than the window (doc/failures/settle-lock-window.md). Pending (settle_lock).
    * - L11
      - The frequency rows compare div with ref only.
      - minor
@@ -193,8 +193,8 @@ L1 to L14 come from a reading of the first transistor loop, V1 to V10 from a rea
    * - L12
      - The capture on the falling edge of ref races the TDC's re-arm.
      - minor
-     - The nine-compare TDC latches its outputs on the falling edge of ref (3.5 ns of hold at typ in a development run).
-     - Not covered in CI: the binary TDC in the loop has no output latch, and the flow's insertion delay is not known yet. Listed (tdc_hold).
+     - The nine-compare TDC latches its outputs on the falling edge of ref (3.5 ns of hold at typ in a development run). The binary TDC's inputs are cleared 0.16 to 0.29 ns after that edge, and its code then holds until the next search.
+     - The ``tdc`` bench prints hold_ns, the least time the code holds after the capture edge (1.37, 1.93 and 1.00 ns at typ, slow and fast in development runs, 2026-12-21). The flow's clock insertion delay is not known yet, so no row holds it. Listed (tdc_hold).
    * - L13
      - The dco code fell back to ideal sources; the loop bench ignored the worker limit; labels and notes disagreed with the netlists.
      - minor
@@ -203,8 +203,8 @@ L1 to L14 come from a reading of the first transistor loop, V1 to V10 from a rea
    * - L14
      - The loop bench stopped while the edge error still trended by -0.74 ps a cycle.
      - minor
-     - The bench prints the trend over the last 16 cycles and the one before.
-     - ``loop`` bench at typ.
+     - The bench prints the trend over the last 16 cycles and the one before. The drift of the CI run of 2026-12-21 came from a Gear closed run after a trap preset (Gear runs the ring 0.19% slower, 2.6 DAC codes) and a false phase0 edge from the die's bounce on the logic's drives; the preset and closed run now share one method, the drives sit on the die ground, and the reference's ramp corners are kept off the time-step grid (doc/failures/loop-gear-preset.md, loop-die-ground-bridges.md, loop-trap-breakpoint.md).
+     - ``loop`` bench at typ. A development run of the closed deck held 7.67 ps and 6.87 ppm with a trend of 0.06 ps a cycle over the last 16 of 44 cycles.
    * - V1
      - A hand-over corrected by a counted band step is tens of codes off.
      - serious

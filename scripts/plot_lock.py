@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 def read_transient(path):
     with open(path, newline="") as table:
         rows = list(csv.DictReader(table))
-    if not rows or set(rows[0]) != {"time_ns", "error_ps", "dac_code"}:
+    if not rows or not {"time_ns", "error_ps", "dac_code"} <= set(rows[0]):
         raise SystemExit(f"{path}: expected columns time_ns, error_ps, dac_code")
     return ([float(row["time_ns"]) for row in rows], [float(row["error_ps"]) for row in rows],
             [float(row["dac_code"]) for row in rows])

@@ -22,7 +22,7 @@ pheasant-lanes is the clock source of a four-lane, 10 Gb/s quarter-rate serial r
 
 After reset the logic waits 64 reference cycles, finds the band by counting divider edges against the target, counts the band's end codes, interpolates the DAC code and checks it, then restarts the dividers and closes the loop in a high gear pre-scaled from those counts. A gain trim measures the oscillator gain per code in TDC steps, scales the low gear, and lock is declared after 64 cycles within plus or minus 10 ps. `rtl/README.md` has the sequence, the ports and the register map.
 
-The TDC in the loop is still the first build's binary-search TDC with eight compares (`xschem/tdc_binary.sch`), placed behind the nine-decision port list of the logic by `spice/tdc.sp`. Its decisions are summed with weights fitted to its real stage steps (`rtl/tdc_weights.svh`), and `spice/tdc.sp` widens the counter's half-clock div pulse, which the first stage otherwise loses at slow (`doc/failures/tdc-narrow-div.md`). The nine-compare sub-binary TDC with a done output is drawn but does not work yet, and is not in the tree (`doc/failures/tdc-nine-compare.md`).
+The TDC in the loop is still the first build's binary-search TDC with eight compares (`xschem/tdc_binary.sch`), placed behind the nine-decision port list of the logic by `spice/tdc.sp`. There ref and div each set a latch of kit cells, and one short pulse after the fall of ref clears both, so the search sees two clean rising edges whatever the width of the counter's div pulse and re-arms once a cycle (`doc/failures/tdc-edge-inputs.md`). Its decisions are summed with weights fitted to its real stage steps (`rtl/tdc_weights.svh`). Near zero its reading still has flats of 7 to 13 ps and reverses a few times, because its own near-tie decisions return after single points. The nine-compare sub-binary TDC with a done output is drawn but does not work yet, and is not in the tree (`doc/failures/tdc-nine-compare.md`).
 
 ## Results
 
@@ -39,29 +39,32 @@ Figures come from the schematics (xschem netlists with the kit's junction areas 
 | divider miscounts, M = 8 to 11 at 2.0 and 2.75 GHz (4.0 GHz at fast) | 0 | 0 | 0 | none (own row) | `divider` |
 | div pulse width, share of the counter clock | 0.45 to 0.47 | 0.46 to 0.48 | 0.31 at 4 GHz, not met | 0.35 to 0.65 (own row) | `divider` |
 | largest voltage across an sg13_lv device in the divider | 1.57 V, not met | 1.46 V, not met | 1.67 V, not met | 1.32 V (own row) | `divider` |
-| TDC step near zero (least squares, +-40 ps) | 2.80 ps | 1.55 ps | 2.06 ps | under 6 ps | `tdc` |
-| TDC linear range, div leading / lagging | 350 / 300 ps | 550 / 350 ps | 249.9 / 250.1 ps, not met | over 250 ps | `tdc` |
-| TDC reading reversals near zero (1 ps sweep) | 6 | 2 | 7 | none | `tdc` |
-| widest flat / step across zero within +-40 ps | 10.0 / 16.8 ps | 40.5 / 37.1 ps | 8.0 / 8.2 ps | 6 ps in the plan | `tdc` |
-| TDC resolve time after the later edge | 2.21 ns | 3.16 ns, not met | 1.50 ns | 3 ns | `tdc` |
-| lock time from cold start, worst ratio | 10.03 us | stopped (9.98 us printed) | 9.98 us | 15 us | `model` (model) |
-| tracking bandwidth after trim, all ratios | 4.20 to 4.59 MHz | stopped (3.48 to 4.50 MHz printed) | 4.10 to 4.31 MHz | 3 to 6 MHz | `model` (model) |
-| jitter peaking after trim, worst ratio | 0.45 dB | stopped (0.50 dB printed) | 0.46 dB | 1.5 dB | `model` (model) |
-| high-gear peaking, worst ratio | 1.48 dB | 3.75 dB, not met | 1.70 dB | 3 dB (own row) | `model` (model) |
-| integrated jitter, 10 kHz to 62.5 MHz | 3.21 ps | stopped | 3.60 ps | 8 ps at slow | `model` (model estimate) |
+| TDC step near zero (least squares, +-40 ps) | 2.55 ps | 4.48 ps | 1.91 ps | under 6 ps | `tdc` |
+| TDC linear range, div leading / lagging | 350 / 300 ps | 500 / 500 ps | 259.9 / 250.1 ps | over 250 ps | `tdc` |
+| TDC reading reversals near zero (1 ps sweep) | 3, not met | 3, not met | 7, not met | none | `tdc` |
+| widest flat / step across zero within +-40 ps | 10.0 / 28.1 ps | 13.0 / 13.4 ps | 7.0 / 11.4 ps | 6 ps in the plan | `tdc` |
+| TDC zero offset | -4.0 ps | -6.4 ps | -3.9 ps | | `tdc` |
+| wrong signs at +-0.8, 3.5 and 3.9 ns, div 0.3 and 0.48 ns | 0 | 0 | 0 | | `tdc` |
+| TDC resolve time after the later edge | 2.13 ns | 3.20 ns, not met | 1.54 ns | 3 ns | `tdc` |
+| lock time from cold start, worst ratio | 10.09 us | 8.89 us | 9.92 us | 15 us | `model` (model) |
+| tracking bandwidth after trim, all ratios | 4.22 to 4.39 MHz | 4.09 to 4.43 MHz | 4.11 to 4.59 MHz | 3 to 6 MHz | `model` (model) |
+| jitter peaking after trim, worst ratio | 0.45 dB | 0.46 dB | 0.46 dB | 1.5 dB | `model` (model) |
+| high-gear peaking, worst ratio | 1.42 dB | 1.94 dB | 1.53 dB | 3 dB (own row) | `model` (model) |
+| largest error over the last 64 cycles of a 100 ps step, measured TDC | 4.5 ps | 2.9 ps | 4.0 ps | 10 ps (own row) | `model` (model) |
+| integrated jitter, 10 kHz to 62.5 MHz | 3.20 ps | 3.07 ps | 3.59 ps | 8 ps at slow | `model` (model estimate) |
 | logic bench failed checks | 0 | | | none | `logic` (RTL in Icarus) |
 | logic outputs unknown after reset | 0 | | | none | `logic` (RTL in Icarus) |
-| largest edge error, last 16 reference cycles | 4.80 ps | 12.2 ps | 13.0 ps | 20 ps | `settle` |
-| frequency error, last 16 reference cycles | 12.7 ppm | 5.2 ppm | 20.7 ppm | 100 ppm | `settle` |
+| largest edge error, last 16 reference cycles | 5.24 ps | 5.42 ps | 16.1 ps | 20 ps | `settle` |
+| frequency error, last 16 reference cycles | 33.8 ppm | 33.3 ppm | 44.5 ppm | 100 ppm | `settle` |
 | oscillator cycles against N, last 16 reference cycles | 0 off | 0 off | 0 off | none (own row) | `settle` |
 | lock line asserted | no | no | no | yes (own row) | `settle` |
-| peak-to-peak edge error, 80 settled cycles | 12.5 ps | 8.1 ps | 49.9 ps, not met | 20 ps (own row) | `settle` |
-| largest tone, 80 settled cycles | -35.9 dBc | -40.1 dBc | -27.7 dBc, not met | -30 dBc (own row) | `settle` |
-| largest edge error at the TDC, last 16 reference cycles | 51.1 ps, not met | | | 20 ps | `loop`, whole loop on transistors |
-| frequency error, last 16 reference cycles | 144.5 ppm, not met | | | 100 ppm | `loop`, whole loop on transistors |
-| phase0 periods against N, last 16 reference cycles | 1 off, not met | | | none (own row) | `loop`, whole loop on transistors |
+| peak-to-peak edge error, 80 settled cycles | 13.3 ps | 13.5 ps | 25.5 ps, not met | 20 ps (own row) | `settle` |
+| largest tone, 80 settled cycles | -32.1 dBc | -37.6 dBc | -28.1 dBc, not met | -30 dBc (own row) | `settle` |
+| largest edge error at the TDC, last 16 reference cycles | 7.20 ps | | | 20 ps | `loop`, whole loop on transistors |
+| frequency error, last 16 reference cycles | 8.97 ppm | | | 100 ppm | `loop`, whole loop on transistors |
+| phase0 periods against N, last 16 reference cycles | 0 off | | | none (own row) | `loop`, whole loop on transistors |
 
-The model bench stops at slow, after printing the figures in the table, because a 100 ps step does not settle through the TDC's measured transfer there: with the counter's div pulse the binary TDC has a flat of 40.5 ps and a step of 37.1 ps across zero at slow. The jitter figures are estimates: the ring's noise comes from `.noise` at ten frozen points of the cycle and an impulse sensitivity function from 20 charge kicks, to which the model adds the TDC's and the DAC's quantisation and a reference at -150 dBc/Hz, each shaped by the loop (`pheasant/noise.py`, `pheasant/model.py`). The divider, the buffers and the TDC's own device noise are left out.
+The model rows now print at every corner: the TDC takes its inputs as edges, so the dead zone at slow is gone, and the largest error of the tail of a phase step on the measured transfer, with its flats, is a row of its own (at most 10 ps) instead of a stop. The jitter figures are estimates: the ring's noise comes from `.noise` at ten frozen points of the cycle and an impulse sensitivity function from 20 charge kicks, to which the model adds the TDC's and the DAC's quantisation and a reference at -150 dBc/Hz, each shaped by the loop (`pheasant/noise.py`, `pheasant/model.py`). The divider, the buffers and the TDC's own device noise are left out.
 
 ![Tuning curves at typ](doc/plots/tuning_typ.png)
 ![Phase noise by source at slow](doc/plots/noise_slow.png)
@@ -72,9 +75,11 @@ The DCO rows come from the stepped dco bench (16 bands at codes 0 and 255, and c
 
 The `model` bench measures the DCO near 2.5 GHz, the TDC near zero through `spice/tdc.sp` and the ring's noise at its corner, then runs the RTL's own cold start in Icarus around those blocks at every ratio and the sampled loop on the trimmed gains. The `logic` bench runs the RTL around the same Python blocks with typed-in parameters of every corner (`tests/cases/logic_blocks.toml`): cold starts at every ratio, a target no band reaches, a drift that rails the DAC, a frequency jump, a ratio write, the trim over oscillator gain and TDC step, count errors at a band boundary and an unresolved late code.
 
-The loop bench runs every block on transistors at typ with the logic in d_cosim through Verilator. It takes the band and a first code from stepped DCO transients at the corner and the preset code from two runs of the loop's own deck held open, then closes the loop from the preset with div leading. VDD, VCC and the die ground each reach the board through 0.2 ohm and 1 nH, and the logic's 13 pC a cycle is drawn from VDD after every reference edge (`doc/supply_ripple.md`). The loop rows above come from the loop bench run alone after the CI run (signoff sim, 2026-12-21), because in the CI run the closed transient stopped at 71 ns on an HBT of a DCO buffer with trap. The bench now has a 1 Gohm shunt on every node and repeats a stalled run with Gear. The Gear run started from -20.4 ps and did not settle: the last 16 of 44 closed cycles drifted by -1.2 ps a cycle and phase0 counted one period off. The last run that met the rows, with the binary weights and no div widening, held 8.8 ps and 63 ppm (`doc/plots/lock_typ.png` is from that run); the cause of the change is not yet found. The held-open runs saw 19.5 mV of ripple between VDD and the die ground and 7.8 mV on VCC, and the ring's period moved between 397.3 and 402.3 ps within a reference cycle.
+The loop bench runs every block on transistors at typ with the logic in d_cosim through Verilator. It takes the band and a first code from stepped DCO transients at the corner and the preset code from two runs of the loop's own deck held open, then closes the loop from the preset with div leading. VDD, VCC and the die ground each reach the board through 0.2 ohm and 1 nH, and the logic's 13 pC a cycle is drawn from VDD after every reference edge (`doc/supply_ripple.md`). In the CI run of 2026-12-21 the loop pulled in from -126.1 ps and held the last 16 of 36 closed cycles within 7.20 ps and 8.97 ppm, with a trend of 0.07 ps a cycle and phase0 counting exactly N periods in every cycle. The lock line did not rise, because after a preset start the logic needs 16 cycles in the high gear and 64 in the low gear, more than the run holds. The held-open runs saw 19.5 mV of ripple between VDD and the die ground and 7.8 mV on VCC, and the ring's period moved between 397.5 and 401.8 ps within a reference cycle. The logic's drives sit on the die ground, each supply pin has 0.5 pF to the board, and the preset and closed run use one integration method, because a Gear closed run after a trap preset had started 2.6 DAC codes off and the logic's drives against the board ground had made a false phase0 edge (`doc/failures/loop-gear-preset.md`, `doc/failures/loop-die-ground-bridges.md`).
 
-![Lock transient at typ, earlier run](doc/plots/lock_typ.png)
+![Lock transient at typ](doc/plots/lock_typ.png)
+
+The lock plot is drawn by `scripts/plot_lock.py` from the lock_transient.csv of the CI run of 2026-12-21.
 
 ### Settling run and cycles on transistors
 
@@ -87,9 +92,9 @@ The whole loop on transistors takes about an hour of CPU a corner, so at every c
 | reference buffer, TDC | transistors |
 | logic | d_cosim through Verilator, behind kit standard cells |
 
-It starts from preset codes with div leading by about 125 ps and runs to reference edge 160. At every corner the loop pulled in and held the last 16 cycles within 20 ps and 100 ppm. The logic's lock line never rose, because a preset start keeps the reset lock window of 5 half steps, which the logic converts to 10 ps only after its own calibration (`doc/failures/settle-lock-window.md`). At fast the loop limit-cycles about the TDC's step across zero, with 49.9 ps peak to peak and a tone of -27.7 dBc.
+It starts from preset codes with div leading by about 125 ps, writes the lock window converted to plus or minus 10 ps from a TDC sweep that it makes at the corner, and runs to reference edge 160. The acquisition's hand-over to the trim has its own register, so the written window does not move it. At every corner the loop pulled in and held the last 16 cycles within 20 ps and 100 ppm, but the logic's lock line never rose: the TDC's reading near zero jumps by more than the window at typ, the loop sits about 10 ps late at slow, and single near-tie codes break the count at fast (`doc/failures/settle-lock-window.md`).
 
-The `cycles` bench (every block on transistors, started in lock, ten cycles and then eight after a 40 ps phase step) runs with `make cycles` but is not in the CI configuration, because a corner costs about 3400 CPU seconds. Development runs of 2026-12-21, made with the binary weights and before the TDC's input widening, counted exactly N periods in every cycle and found no correction of the wrong sign at typ and fast, with 14.4 and 17.6 ps of jitter within the locked cycles and spurs of -30.7 and -31.8 dBc. The transistor loop recovered from the step faster than the model (23.7% and 43.2% apart). At slow the closed run stalled on its time step.
+The `cycles` bench (every block on transistors, started in lock, ten cycles and then eight after a 40 ps phase step) runs with `make cycles` but is not in the CI configuration. With a 16 ps largest step (checked against a 4 ps run) it took 1484 and 1680 CPU seconds at typ and fast, and about 3200 at slow with Gear (signoff sim, 2026-12-21, before the TDC's edge inputs and the loop deck's drives on the die ground), so three corners would take the whole run past five CPU hours. In those runs the loop counted exactly N periods in every cycle at every corner; at fast it found no correction of the wrong sign, a spur of -32.7 dBc and 18.7 ps of jitter within the locked cycles, and the step response differed from the model's by 21.0%. The typ run started 376.5 ps from lock, a ring cycle off its preset, and the slow run, still at the former 8 ps step, did not hold lock and corrected twice with the wrong sign (`doc/failures/cycles-*.md`).
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`. CI prints that list on every run.
 
