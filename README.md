@@ -109,7 +109,7 @@ Two commands do all set-up on a fresh machine of the chip kind (ngspice, xschem,
 
 Both start with `make setup`, which installs the Python packages (numpy, scipy, matplotlib, pytest, control, cocotb). `make dco`, `make div2`, `make divider`, `make tdc`, `make settle` and `make cycles` run one bench at `CORNER`. `make model CORNER=slow` prints the model's bandwidth, peaking, lock time and jitter estimate and draws the phase noise by source. `make logic` lints the RTL and runs the logic bench, then stops with a message, because the OpenROAD flow of the logic is not built yet. The targets `layout` and `datasheet` are not built yet and say so.
 
-`.ci/run` prints every bench's CPU seconds and the total. In the CI run of 2026-12-21 the benches took about three CPU hours with the loop bench stopped early; its full run with the Gear rerun takes 4120 CPU seconds more, which brings the whole to about four hours, over the three that the plan aims at and under the five that it allows. Crossing runs of the shortest benches are in `doc/crossings.md`.
+`.ci/run` prints every bench's CPU seconds and the total. In the CI run of 2026-12-21 the benches took 17732 CPU seconds (4.93 h) by their own figures, and the whole run 58 minutes of wall time on 8 cores: dco 4071, model 2276, settle 4062, loop 3385, tdc 1639, divider 1694, div2 433 and logic 173. That is under the five hours that the plan allows and well over the three that it aims at, with no room for the cycles bench's three corners (about 4300 CPU seconds more). The last 15 minutes of that run shared the machine with three development runs, and a CPU second then costs more, but the margin is too small either way: CPU is the first thing to win back. Crossing runs of the shortest benches are in `doc/crossings.md`.
 
 ## Sign-off
 
