@@ -144,7 +144,7 @@ L1 to L14 come from a reading of the first transistor loop, V1 to V10 from a rea
      - The binary TDC jumps 8 codes at zero, has flats of 5 to 10 ps and reverses 2, 3 and 7 times.
      - serious
      - Sub-binary steps with fixed weights, restoring buffers and unit-inverter pipes in the nine-compare TDC.
-     - Not fixed. The nine-compare TDC is not monotonic near zero at typ (development runs, doc/failures/tdc-near-tie-release.md). The loop keeps the binary TDC, whose decisions are now summed with weights fitted to its stage steps, which cut the rms distance of its reading from a line from 12.6, 20.7 and 9.4 ps to 5.3, 7.3 and 3.8 ps at typ, slow and fast (development sweeps, doc/failures/tdc-binary-weights.md). With the edge inputs the flat at slow fell from 40.5 to 13.0 ps, but the reversals remain (3, 3 and 7 at typ, slow and fast in development runs of the tdc bench, 2026-12-21), because the stage decisions themselves return after single points; tdc_monotonic stays pending and the tdc bench prints the widest flat and the step across zero without a row.
+     - Not fixed. The nine-compare TDC is not monotonic near zero at typ (development runs, doc/failures/tdc-near-tie-release.md). The loop keeps the binary TDC, whose decisions are now summed with weights fitted to its stage steps, which cut the rms distance of its reading from a line from 12.6, 20.7 and 9.4 ps to 5.3, 7.3 and 3.8 ps at typ, slow and fast (development sweeps, doc/failures/tdc-binary-weights.md). With the edge inputs the flat at slow fell from 40.5 to 13.0 ps, but the reversals remain (3, 3 and 7 at typ, slow and fast in the CI run of 2026-12-21), because the stage decisions themselves return after single points; tdc_monotonic stays pending and the tdc bench prints the widest flat and the step across zero without a row.
    * - L3
      - Seven of eleven leaf cells had no estimated wire capacitance.
      - serious
@@ -179,7 +179,7 @@ L1 to L14 come from a reading of the first transistor loop, V1 to V10 from a rea
      - The untrimmed high gear peaks about 15 dB at fast.
      - serious
      - High gear pre-scaled from the local gain of the calibration counts.
-     - ``logic`` bench (high_gear check, 1.4 to 2.3 dB on every block set) and the ``model`` bench (row high_gear_peaking).
+     - ``logic`` bench (high_gear check, 1.4 to 2.3 dB on every block set) and the ``model`` bench (row high_gear_peaking: 1.42, 1.94 and 1.53 dB worst at typ, slow and fast in the CI run of 2026-12-21).
    * - L10
      - The lock window of 5 half steps never let lock assert.
      - serious
@@ -194,7 +194,7 @@ L1 to L14 come from a reading of the first transistor loop, V1 to V10 from a rea
      - The capture on the falling edge of ref races the TDC's re-arm.
      - minor
      - The nine-compare TDC latches its outputs on the falling edge of ref (3.5 ns of hold at typ in a development run). The binary TDC's inputs are cleared 0.16 to 0.29 ns after that edge, and its code then holds until the next search.
-     - The ``tdc`` bench prints hold_ns, the least time the code holds after the capture edge (1.37, 1.93 and 1.00 ns at typ, slow and fast in development runs, 2026-12-21). The flow's clock insertion delay is not known yet, so no row holds it. Listed (tdc_hold).
+     - The ``tdc`` bench prints hold_ns, the least time the code holds after the capture edge (1.37, 1.93 and 1.00 ns at typ, slow and fast in the CI run of 2026-12-21). The flow's clock insertion delay is not known yet, so no row holds it. Listed (tdc_hold).
    * - L13
      - The dco code fell back to ideal sources; the loop bench ignored the worker limit; labels and notes disagreed with the netlists.
      - minor
@@ -204,7 +204,7 @@ L1 to L14 come from a reading of the first transistor loop, V1 to V10 from a rea
      - The loop bench stopped while the edge error still trended by -0.74 ps a cycle.
      - minor
      - The bench prints the trend over the last 16 cycles and the one before. The drift of the CI run of 2026-12-21 came from a Gear closed run after a trap preset (Gear runs the ring 0.19% slower, 2.6 DAC codes) and a false phase0 edge from the die's bounce on the logic's drives; the preset and closed run now share one method, the drives sit on the die ground, and the reference's ramp corners are kept off the time-step grid (doc/failures/loop-gear-preset.md, loop-die-ground-bridges.md, loop-trap-breakpoint.md).
-     - ``loop`` bench at typ. A development run of the closed deck held 7.67 ps and 6.87 ppm with a trend of 0.06 ps a cycle over the last 16 of 44 cycles.
+     - ``loop`` bench at typ in CI: 7.20 ps and 8.97 ppm with a trend of 0.07 ps a cycle over the last 16 of 36 closed cycles, phase0 exactly N periods a cycle (CI run of 2026-12-21).
    * - V1
      - A hand-over corrected by a counted band step is tens of codes off.
      - serious
