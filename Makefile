@@ -54,12 +54,16 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # The project's test: unit tests, then the whole sign-off of every configuration.
-# Benches that run their own pool of ngspice workers take two each here, so that the
-# loop bench keeps a core while the other benches run beside it.
+# signoff runs as many benches at once as the machine has cores. Benches that run their own
+# pool of ngspice workers take one worker for every four cores, so a 2-core machine runs one
+# ngspice process a bench.
+JOBS ?= $(shell nproc)
+WORKERS ?= $(shell echo $$(( $(JOBS) >= 4 ? $(JOBS) / 4 : 1 )))
+
 test: setup all
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
-	  PHEASANT_WORKERS=2 signoff run -j 6 $$config || exit 1; done
+	  PHEASANT_WORKERS=$(WORKERS) signoff run -j $(JOBS) $$config || exit 1; done
 
 # The logic bench: the RTL in Icarus around the model's blocks. The OpenROAD flow that
 # should follow it is not built, so the target fails after the bench has run.
