@@ -108,6 +108,7 @@ class Tdc:
     weights: tuple = dataclasses.field(default_factory=tdc_code.read_weights)
     capture_ns: float = 4.0
     sign_resolve_ns: float = 0.3
+    offset: int = dataclasses.field(default_factory=tdc_code.read_offset)
 
     def transfer_ps(self, lag_ps):
         size = abs(lag_ps)
@@ -126,7 +127,7 @@ class Tdc:
         late_ps = 1e3 * (self.capture_ns - self.resolve_ns)
         if lag_ps > 1e3 * (self.capture_ns - self.sign_resolve_ns):
             return (0,) * count, 0
-        residue = 2.0 * self.transfer_ps(lag_ps) / self.step_ps
+        residue = 2.0 * self.transfer_ps(lag_ps) / self.step_ps - self.offset
         q = [0] * count
         for k in range(count - 1, -1, -1):
             q[k] = 1 if residue > 0 else 0
@@ -137,10 +138,98 @@ class Tdc:
 
     def estimate(self, q, done):
         """The logic's error in half steps, with its done rule."""
-        full = sum(self.weights)
-        if not done:
-            return full if q[-1] else -full
-        return sum(weight if bit else -weight for weight, bit in zip(self.weights, q))
+        return int(tdc_code.decode(q, done, self.weights, self.offset))
+
+
+@dataclasses.dataclass(frozen=True)
+class MeasuredTransferTdc:
+    """A TDC given by the decisions that a sweep measured at each lag.
+
+    rows holds (lag_ps, q8, ..., q0, done) in port order, sorted by lag. A lag takes the
+    row nearest to it (the lower one on a tie). Beyond the table the reading is full
+    scale with the sign compare of the nearest end, resolved.
+    """
+    rows: tuple
+    run: str = ""                    # the sweep that measured the table
+    weights: tuple = dataclasses.field(default_factory=tdc_code.read_weights)
+    offset: int = dataclasses.field(default_factory=tdc_code.read_offset)
+    capture_ns: float = 4.0
+    resolve_ns: float = 0.0          # every row is already as captured
+
+    def __post_init__(self):
+        rows = tuple(tuple(row) for row in self.rows)
+        width = tdc_code.COMPARES + 2
+        if len(rows) < 2:
+            raise ValueError("a measured transfer needs at least two rows")
+        for row in rows:
+            if len(row) != width or any(bit not in (0, 1) for bit in row[1:]):
+                raise ValueError(f"row {row}: expected a lag, {tdc_code.COMPARES} decisions and done, each 0 or 1")
+        lags = [float(row[0]) for row in rows]
+        if any(later <= earlier for earlier, later in zip(lags, lags[1:])):
+            raise ValueError("the lags of a measured transfer must rise")
+        object.__setattr__(self, "rows", tuple((float(row[0]),) + tuple(int(bit) for bit in row[1:]) for row in rows))
+
+    @classmethod
+    def from_csv(cls, path, **extra):
+        """A table file: '#' lines (the first one naming the run), then a column line and rows."""
+        lines = pathlib.Path(path).read_text().splitlines()
+        notes = [line[1:].strip() for line in lines if line.startswith("#")]
+        body = [line for line in lines if line.strip() and not line.startswith("#")]
+        columns = ["lag_ps"] + [f"q{k}" for k in range(tdc_code.COMPARES - 1, -1, -1)] + ["done"]
+        if not body or [name.strip() for name in body[0].split(",")] != columns:
+            raise ValueError(f"{path}: the column line must read {','.join(columns)}")
+        rows = []
+        for number, line in enumerate(body[1:], 2):
+            items = line.split(",")
+            try:
+                rows.append((float(items[0]),) + tuple(int(item) for item in items[1:]))
+            except ValueError:
+                raise ValueError(f"{path}: row {number} is not a lag and whole decisions: {line!r}") from None
+        try:
+            return cls(tuple(rows), run=notes[0] if notes else "", **extra)
+        except ValueError as problem:
+            raise ValueError(f"{path}: {problem}") from None
+
+    @property
+    def lags_ps(self):
+        return np.array([row[0] for row in self.rows])
+
+    def readings(self):
+        """The logic's reading of each row, in half steps."""
+        return np.array([self.estimate(*self._ports(row)) for row in self.rows])
+
+    @property
+    def step_ps(self):
+        """Least-squares step within plus or minus 40 ps (two half steps a step)."""
+        lags = self.lags_ps
+        inside = np.abs(lags) <= 40.0
+        if inside.sum() < 3:
+            raise ValueError("fewer than three rows within 40 ps give no step")
+        slope = np.polyfit(self.readings()[inside], lags[inside], 1)[0]
+        return float(2.0 * slope)
+
+    @staticmethod
+    def _ports(row):
+        return tuple(row[1:1 + tdc_code.COMPARES][::-1]), row[-1]
+
+    def decisions(self, lag_ps):
+        """(q, done) for a divider edge lag_ps after the reference edge; q[k] is compare k."""
+        count = tdc_code.COMPARES
+        if lag_ps is None:
+            return (0,) * count, 0
+        lags = self.lags_ps
+        if lag_ps < lags[0] or lag_ps > lags[-1]:
+            end = self.rows[0] if lag_ps < lags[0] else self.rows[-1]
+            sign = self._ports(end)[0][tdc_code.SIGN]
+            return (sign,) * count, 1
+        index = int(np.searchsorted(lags, lag_ps))
+        if index > 0 and (index == len(lags) or lag_ps - lags[index - 1] <= lags[index] - lag_ps):
+            index -= 1
+        return self._ports(self.rows[index])
+
+    def estimate(self, q, done):
+        """The logic's error in half steps, with its done rule."""
+        return int(tdc_code.decode(q, done, self.weights, self.offset))
 
 
 # DIVIDER
@@ -194,7 +283,10 @@ class Blocks:
 
 
 def load_blocks(path):
-    """Block sets of a TOML file, by name; each table has dco, tdc and an optional note."""
+    """Block sets of a TOML file, by name; each table has dco, tdc and an optional note.
+
+    A tdc table with a `table` entry names a measured transfer file beside the TOML file.
+    """
     data = tomllib.loads(pathlib.Path(path).read_text())
     sets = {}
     for name, table in data.items():
@@ -208,7 +300,10 @@ def load_blocks(path):
                                  dco_table.pop("fine_range"), **dco_table)
         else:
             dco = Dco(f_mid_hz=dco_table.pop("f_mid_ghz") * 1e9, **dco_table)
-        tdc = Tdc(**tdc_table)
+        if "table" in tdc_table:
+            tdc = MeasuredTransferTdc.from_csv(pathlib.Path(path).parent / tdc_table.pop("table"), **tdc_table)
+        else:
+            tdc = Tdc(**tdc_table)
         sets[name] = Blocks(name, dco, tdc, table.get("divider_latency_ps", 150.0), table.get("note", ""))
     return sets
 

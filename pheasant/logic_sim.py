@@ -57,7 +57,12 @@ def blocks_to_dict(blocks):
 def blocks_from_dict(data):
     tdc = dict(data["tdc"])
     tdc["weights"] = tuple(tdc["weights"])
-    return model.Blocks(data["name"], model.Dco(**data["dco"]), model.Tdc(**tdc),
+    if "rows" in tdc:
+        tdc["rows"] = tuple(tuple(row) for row in tdc["rows"])
+        tdc = model.MeasuredTransferTdc(**tdc)
+    else:
+        tdc = model.Tdc(**tdc)
+    return model.Blocks(data["name"], model.Dco(**data["dco"]), tdc,
                         data["divider_latency_ps"], data.get("note", ""))
 
 

@@ -11,6 +11,7 @@ SIGN = 8
 
 _COUNT = re.compile(r"^\s*localparam\s+int\s+TDC_COMPARES\s*=\s*(\d+)\s*;", re.MULTILINE)
 _LIST = re.compile(r"^\s*localparam\s+int\s+TDC_WEIGHT\s*\[\s*TDC_COMPARES\s*\]\s*=\s*'\{([^}]*)\}\s*;", re.MULTILINE)
+_OFFSET = re.compile(r"^\s*localparam\s+int\s+TDC_OFFSET\s*=\s*([^;]*);", re.MULTILINE)
 
 
 def read_weights(path=WEIGHTS_FILE):
@@ -31,6 +32,17 @@ def read_weights(path=WEIGHTS_FILE):
     return weights
 
 
+def read_offset(path=WEIGHTS_FILE):
+    """Direction constant in half steps, added to every resolved weighted sum."""
+    text = pathlib.Path(path).read_text()
+    found = _OFFSET.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"{path}: expected one TDC_OFFSET declaration, found {len(found)}")
+    if not re.fullmatch(r"-?\d+", found[0].strip()):
+        raise ValueError(f"{path}: TDC_OFFSET is not a whole number")
+    return int(found[0])
+
+
 def full_scale(weights):
     return int(sum(weights))
 
@@ -44,21 +56,22 @@ def _decisions(q):
     return q.astype(int)
 
 
-def value(q, weights):
-    """Sum of +weight where q[k] is 1 and -weight where it is 0; q[..., k] is compare k."""
+def value(q, weights, offset=0):
+    """offset plus the sum of +weight where q[k] is 1 and -weight where it is 0; q[..., k] is compare k."""
     q = _decisions(q)
     signs = 2 * q - 1
-    return signs @ np.asarray(weights, dtype=int)
+    return signs @ np.asarray(weights, dtype=int) + int(offset)
 
 
-def decode(q, done, weights):
-    """The logic's reading: the weighted sum, or full scale with the sign of q[8] when done is low."""
+def decode(q, done, weights, offset=0):
+    """The logic's reading: the weighted sum with the offset, or full scale with the sign
+    of q[8] when done is low (the offset is not added to a saturated reading)."""
     q = _decisions(q)
     done = np.asarray(done)
     if not np.all((done == 0) | (done == 1)):
         raise ValueError("done is neither 0 nor 1")
     saturated = np.where(q[..., SIGN] == 1, 1, -1) * full_scale(weights)
-    return np.where(done == 1, value(q, weights), saturated)
+    return np.where(done == 1, value(q, weights, offset), saturated)
 
 
 def from_ports(bits):

@@ -13,3 +13,5 @@
 // model's loop settled there, outside its 10 ps settling window.
 localparam int TDC_COMPARES = 9;
 localparam int TDC_WEIGHT [TDC_COMPARES] = '{0, 1, 3, 5, 9, 12, 39, 44, 112};
+// Direction constant in half steps, added to every resolved sum (none for this TDC).
+localparam int TDC_OFFSET = 0;

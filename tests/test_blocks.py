@@ -1,3 +1,6 @@
+import dataclasses
+import json
+
 import pytest
 
 from pheasant import blocks as model
@@ -124,3 +127,103 @@ def test_block_set_without_tdc_fails(tmp_path):
     path.write_text("[typ]\ndco = { f_mid_ghz = 1.25, band_ratio = 1.09, gain = 0.0008 }\n")
     with pytest.raises(ValueError):
         model.load_blocks(path)
+
+
+# MEASURED TRANSFER
+
+def measured_rows():
+    """A made-up transfer in port order: -1 full scale, a ramp near zero, done low far out."""
+    low = (0,) * 9
+    return ((-300.0,) + low + (1,),
+            (-4.0, 0, 1, 1, 1, 1, 1, 0, 0, 0, 1),
+            (0.0, 1, 0, 0, 0, 0, 0, 0, 0, 0, 1),
+            (4.0, 1, 0, 0, 0, 0, 1, 0, 0, 0, 1),
+            (300.0, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0))
+
+
+def measured(rows=None, **extra):
+    return model.MeasuredTransferTdc(rows or measured_rows(), run="made up", weights=(0, 1, 3, 5, 9, 12, 39, 44, 112),
+                                     offset=0, **extra)
+
+
+def test_measured_tdc_holds_the_nearest_row():
+    tdc = measured()
+    weights = tdc.weights
+    # the row at 0 ps reads +112 - 113, the one at 4 ps adds twice weight 3
+    assert tdc.estimate(*tdc.decisions(0.0)) == 112 - 113
+    assert tdc.estimate(*tdc.decisions(1.9)) == -1
+    assert tdc.estimate(*tdc.decisions(2.1)) == -1 + 2 * weights[3]
+    # a tie takes the lower row
+    assert tdc.estimate(*tdc.decisions(2.0)) == -1
+    assert tdc.estimate(*tdc.decisions(-2.1)) == -112 + 109 - 3 - 1
+    # decisions come back in compare order, q[8] last
+    q, done = tdc.decisions(4.0)
+    assert q[8] == 1 and q[3] == 1 and q[0] == 0 and done == 1
+    # done low at 300 ps reads full scale with the sign of q[8]
+    assert tdc.estimate(*tdc.decisions(299.0)) == sum(weights)
+    assert tdc.decisions(None) == ((0,) * 9, 0)
+
+
+def test_measured_tdc_saturates_with_the_sign_of_the_nearest_end():
+    tdc = measured()
+    assert tdc.estimate(*tdc.decisions(5000.0)) == sum(tdc.weights)
+    assert tdc.estimate(*tdc.decisions(-5000.0)) == -sum(tdc.weights)
+    # an end row whose sign compare reads the other way saturates that way
+    rows = list(measured_rows())
+    rows[-1] = (300.0,) + (0,) * 9 + (1,)
+    assert measured(tuple(rows)).estimate(*measured(tuple(rows)).decisions(400.0)) == -sum(tdc.weights)
+
+
+def test_measured_tdc_offset_moves_resolved_readings_only():
+    tdc = dataclasses.replace(measured(), offset=3)
+    assert tdc.estimate(*tdc.decisions(0.0)) == -1 + 3
+    assert tdc.estimate(*tdc.decisions(299.0)) == sum(tdc.weights)
+
+
+def test_measured_tdc_step_from_its_slope():
+    # an ideal 4 ps step: readings of 2 half steps every 4 ps within 40 ps
+    weights = (0, 1, 2, 4, 8, 16, 32, 64, 128)
+    rows = []
+    for lag in range(-40, 41, 4):
+        value = lag // 2
+        residue, q = value, [0] * 9
+        for k in range(8, 0, -1):
+            q[k] = 1 if residue > -1 else 0
+            residue += -weights[k] if q[k] else weights[k]
+        rows.append((float(lag),) + tuple(q[::-1]) + (1,))
+    tdc = model.MeasuredTransferTdc(tuple(rows), weights=weights, offset=0)
+    assert tdc.step_ps == pytest.approx(4.0, rel=0.1)
+    assert model.loop_gain(model.Dco(1.25e9, 1.09, 0.0008), tdc, 8, 128) == pytest.approx(3.2, rel=0.1)
+
+
+def test_measured_tdc_file_round_trip(tmp_path):
+    path = tmp_path / "tdc_transfer_typ.csv"
+    header = "lag_ps," + ",".join(f"q{k}" for k in range(8, -1, -1)) + ",done"
+    lines = ["# tdc sweep, made up", header] + [",".join(str(item) for item in row) for row in measured_rows()]
+    path.write_text("\n".join(lines) + "\n")
+    tdc = model.MeasuredTransferTdc.from_csv(path, weights=measured().weights, offset=0)
+    assert tdc.run == "tdc sweep, made up"
+    assert tdc.rows == measured().rows
+    from pheasant import logic_sim
+    blocks = model.Blocks("m", model.Dco(1.25e9, 1.09, 0.0008), tdc)
+    assert logic_sim.blocks_from_dict(json.loads(json.dumps(logic_sim.blocks_to_dict(blocks)))) == blocks
+
+
+@pytest.mark.parametrize("change", ["columns", "letter", "short", "order", "level"])
+def test_garbled_measured_transfer_fails(tmp_path, change):
+    header = "lag_ps," + ",".join(f"q{k}" for k in range(8, -1, -1)) + ",done"
+    rows = [",".join(str(item) for item in row) for row in measured_rows()]
+    if change == "columns":
+        header = header.replace("q0,", "")
+    elif change == "letter":
+        rows[1] = rows[1].replace("1", "x", 1)
+    elif change == "short":
+        rows[1] = rows[1].rsplit(",", 1)[0]
+    elif change == "order":
+        rows[1], rows[2] = rows[2], rows[1]
+    elif change == "level":
+        rows[2] = rows[2][:-1] + "2"
+    path = tmp_path / "tdc.csv"
+    path.write_text("\n".join(["# run", header] + rows) + "\n")
+    with pytest.raises(ValueError):
+        model.MeasuredTransferTdc.from_csv(path, weights=measured().weights, offset=0)

@@ -107,3 +107,31 @@ def test_decode_works_on_rows():
 def test_decode_rejects_a_garbled_done():
     with pytest.raises(ValueError):
         tdc_code.decode(np.ones(9, int), 0.5, WEIGHTS)
+
+
+# OFFSET
+
+def test_committed_offset_parses():
+    assert isinstance(tdc_code.read_offset(), int)
+
+
+@pytest.mark.parametrize("text, expected", [("7", 7), ("-3", -3), (" 0 ", 0)])
+def test_offset_is_read_with_its_sign(tmp_path, text, expected):
+    path = weights_file(tmp_path, f"localparam int TDC_OFFSET = {text};\n")
+    assert tdc_code.read_offset(path) == expected
+
+
+@pytest.mark.parametrize("body", ["", "localparam int TDC_OFFSET = 2.5;\n",
+                                  "localparam int TDC_OFFSET = 1;\nlocalparam int TDC_OFFSET = 2;\n"])
+def test_missing_or_garbled_offset_fails(tmp_path, body):
+    with pytest.raises(ValueError):
+        tdc_code.read_offset(weights_file(tmp_path, body))
+
+
+def test_offset_moves_a_resolved_reading_but_not_full_scale():
+    positive = np.zeros(9, int)
+    positive[8] = 1
+    assert tdc_code.decode(positive, 1, WEIGHTS, offset=5) == -30 + 5
+    assert tdc_code.decode(positive, 1, WEIGHTS, offset=-5) == -30 - 5
+    assert tdc_code.decode(positive, 0, WEIGHTS, offset=5) == 274
+    assert tdc_code.decode(1 - positive, 0, WEIGHTS, offset=5) == -274
