@@ -234,7 +234,7 @@ def main():
     started = time.time()
 
     # PRESET
-    rtl = (spice.ROOT / "rtl/pll_logic.sv").read_text()
+    rtl = cycles.rtl_text(spice.ROOT)
     reset = cycles.rtl_gains(rtl)
     held_gains = gain_writes(reset)
     # the TDC sweep beside the DCO runs when two workers are allowed

@@ -20,7 +20,7 @@ REF_PS = 1e12 / REF_HZ
 CODES = 256
 BANDS = 16
 
-# Fixed point of the logic's gains (rtl/pll_logic.sv)
+# Fixed point of the logic's gains (rtl/pll_filter.sv and rtl/pll_trim.sv)
 KP_SCALE = 2.0 ** -16          # DAC codes per half step for one unit of KP
 KI_SCALE = 2.0 ** -20
 TRIM_SCALE = 2.0 ** -8         # G register, half steps a cycle for one DAC code

@@ -1,3 +1,4 @@
+import pathlib
 import re
 
 import numpy as np
@@ -117,6 +118,14 @@ def model_error_pct(measured_ps, model_ps, step_ps):
     if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(model))):
         raise ValueError("responses must be finite")
     return float(np.max(np.abs(measured - model)) / abs(step_ps) * 100)
+
+
+def rtl_text(root):
+    """Every block of the loop logic (rtl/*.sv under root) as one text."""
+    files = sorted((pathlib.Path(root) / "rtl").glob("*.sv"))
+    if not files:
+        raise ValueError(f"no RTL under {root}")
+    return "\n".join(path.read_text() for path in files)
 
 
 def rtl_gains(text):

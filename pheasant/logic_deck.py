@@ -39,7 +39,7 @@ GEAR_BIT = 0x4
 STATE_SHIFT = 3
 STATES = ("startup", "search", "end_low", "end_high", "interp_div", "interp", "secant_div",
           "high_kp", "high_ki", "restart", "skip", "acquire", "trim", "trim_calc", "track",
-          "locked", "fail", "curve", "curve_div")
+          "locked", "fail", "curve", "curve_div", "hold")
 
 # WRAPPER VECTORS
 # Bits of pll_logic_cosim from the top bit down, which is the order d_cosim lists them.

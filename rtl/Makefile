@@ -1,7 +1,9 @@
 # Verilator library of the loop logic for d_cosim
 
 BUILD   := ../build/logic
-SOURCES := pll_logic_cosim.v pll_logic.sv
+BLOCKS  := pll_tdc_decode.sv pll_div_count.sv pll_divide.sv pll_registers.sv pll_sequencer.sv \
+           pll_filter.sv pll_trim.sv pll_lock_detect.sv pll_logic.sv
+SOURCES := pll_logic_cosim.v $(BLOCKS)
 LIBRARY := $(BUILD)/pll_logic_cosim.so
 
 ICARUS  := $(BUILD)/pll_logic_icarus.v
@@ -14,9 +16,9 @@ all: $(LIBRARY)
 # RTL as elaborated by read_slang and written back as plain Verilog.
 icarus: $(ICARUS)
 
-$(ICARUS): pll_logic.sv tdc_weights.svh Makefile
+$(ICARUS): $(BLOCKS) tdc_weights.svh Makefile
 	mkdir -p $(BUILD)
-	yosys -q -p 'read_slang --top pll_logic pll_logic.sv; hierarchy -check -top pll_logic; proc; opt_clean; check -assert; write_verilog -noattr $@.tmp'
+	yosys -q -p 'read_slang --top pll_logic $(BLOCKS); hierarchy -check -top pll_logic; proc; opt_clean; check -assert; write_verilog -noattr $@.tmp'
 	mv $@.tmp $@
 
 # vlnggen names its library after the first .v file, which is why the wrapper is plain
@@ -31,6 +33,7 @@ $(LIBRARY): $(SOURCES) tdc_weights.svh Makefile
 
 lint: $(ICARUS)
 	verilator --lint-only -Wall --top-module pll_logic_cosim $(SOURCES)
+	for block in $(BLOCKS); do verilator --lint-only -Wall --top-module $$(basename $$block .sv) $$block || exit 1; done
 	iverilog -g2012 -o $(BUILD)/pll_logic.vvp $(ICARUS)
 
 clean:

@@ -133,7 +133,7 @@ def test_loop_gain_as_the_trim_reads_it():
         cycles.loop_gain(2e6, float("nan"), 20, 8e-9)
 
 
-RTL = (pathlib.Path(__file__).resolve().parent.parent / "rtl" / "pll_logic.sv").read_text()
+RTL = cycles.rtl_text(pathlib.Path(__file__).resolve().parent.parent)
 
 
 def test_trimmed_gains_follow_the_rtl_division():

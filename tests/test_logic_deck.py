@@ -6,7 +6,7 @@ from pheasant import logic_deck, spice
 from pheasant.logic_deck import Write
 
 WRAPPER = spice.ROOT / "rtl/pll_logic_cosim.v"
-RTL = spice.ROOT / "rtl/pll_logic.sv"
+RTL = spice.ROOT / "rtl/pll_sequencer.sv"
 PERIOD = 8e-9
 FIRST_EDGE = 4e-9
 
@@ -37,7 +37,7 @@ def library(tmp_path):
 
 def test_states_are_numbered_as_in_the_rtl():
     found = dict((int(number), name.lower()) for name, number in
-                 re.findall(r"^\s*S_(\w+)\s*=\s*5'd(\d+)", RTL.read_text(), re.MULTILINE))
+                 re.findall(r"^\s*localparam\s+logic\s*\[4:0\]\s*S_(\w+)\s*=\s*5'd(\d+)", RTL.read_text(), re.MULTILINE))
     assert len(found) == len(logic_deck.STATES)
     assert [found[number] for number in range(len(found))] == list(logic_deck.STATES)
     assert logic_deck.STATES.index("acquire") == 11
