@@ -7,6 +7,8 @@ import resource
 import sys
 import time
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from pheasant import blocks as model  # noqa: E402
@@ -16,7 +18,9 @@ ROOT = model.ROOT
 BLOCK_FILE = ROOT / "tests/cases/logic_blocks.toml"
 WORKERS = 2
 RATIOS = (0, 1, 2, 3)                 # N = 16, 18, 20, 22
-COLD_SETS = ("typ", "slow", "fast", "target_typ", "target_slow", "target_fast", "target_narrow")
+COLD_SETS = ("typ", "slow", "fast", "target_typ", "target_slow", "target_fast", "target_narrow",
+             "measured_typ", "measured_slow", "measured_fast")
+MEASURED_SETS = ("measured_typ", "measured_slow", "measured_fast")
 LOCK_LIMIT_CYCLES = 1875              # 15 us
 SETTLED_PS = 20.0
 BANDWIDTH_MHZ = (3.0, 6.0)
@@ -27,12 +31,31 @@ LOCK_WINDOW_PS = 10.0
 GAIN_COUNT_TOLERANCE = 0.10           # oscillator gain from the counts
 DISTURB_CYCLE = 1400
 UNRESOLVED_RESPONSE = 4               # cycles from an edge through the two-cycle delay and beyond
+CENTRED_CODES = (64, 192)             # room for drift either way after a cold start
+
+# SLOW DRIFT
+# The ring slows by 15% over 20000 cycles (160 us), which the loop follows within a few
+# ps, until the integrator reaches code 255 near 12% with lock still asserted.
+DRIFT_CYCLES = 20000
+DRIFT_SCALE = 0.85
+
+# NO LOCK
+# The measured typical transfer with every row within 20 ps of zero replaced by the row
+# at 20 ps of the same sign, so the loop cycles between readings of about 15 half steps
+# either side. The acquisition's hand-over is written wide enough to pass them, the lock
+# window is 10 ps, and lock cannot assert.
+JUMP_PS = 20.0
+JUMP_HANDOVER = 40
+TRACK_LIMIT = 256
+CLOSED_TAIL = 64                      # cycles after cal_fail that must still track
+CLOSED_LAG_PS = 150.0
 
 # HAND-OVER AND LOCK COUNTS
 HANDOVER = 0xF                        # register address
 HANDOVER_RESET = 10                   # half steps
 ACQUIRE_CYCLES = 16
 LOCK_CYCLES = 64
+LOCK_OUTLIERS = 2
 READING_DELAY = 2                     # the reading of edge j moves the state at edge j + 2
 
 
@@ -93,6 +116,20 @@ def with_tdc(blocks, name, **changes):
     return dataclasses.replace(blocks, name=name, tdc=dataclasses.replace(blocks.tdc, **changes))
 
 
+def jump_transfer(tdc, half_width_ps):
+    """A measured transfer whose rows within half_width_ps of zero take the decisions of
+    the row nearest to +-half_width_ps on their own side."""
+    if not 0 < half_width_ps < min(-tdc.lags_ps[0], tdc.lags_ps[-1]):
+        raise ValueError(f"half width {half_width_ps} ps is outside the table")
+    lags = tdc.lags_ps
+    low = tdc.rows[int(np.argmin(np.abs(lags + half_width_ps)))]
+    high = tdc.rows[int(np.argmin(np.abs(lags - half_width_ps)))]
+    rows = tuple(row if abs(row[0]) >= half_width_ps else (row[0],) + (high if row[0] >= 0 else low)[1:]
+                 for row in tdc.rows)
+    run = f"{tdc.run}; rows within {half_width_ps:g} ps of zero replaced by those at +-{half_width_ps:g} ps"
+    return dataclasses.replace(tdc, rows=rows, run=run)
+
+
 def boundary_blocks(blocks, ratio, offset_counts):
     """Blocks whose band 8 at mid-code sits offset_counts of a 64-cycle window off the target."""
     target = ratio_n(ratio) * model.REF_HZ
@@ -103,7 +140,7 @@ def boundary_blocks(blocks, ratio, offset_counts):
 def cases(sets):
     found = []
     cold_checks = ("locked", "lock_time", "no_cal_fail", "no_false_retry", "settled",
-                   "trim_gain", "trim_loop", "high_gear", "lock_window")
+                   "trim_gain", "trim_loop", "high_gear", "lock_window", "code_centred")
     for name in COLD_SETS:
         for ratio in RATIOS:
             found.append(cold_case(f"cold_{name}_n{ratio_n(ratio)}", sets[name], ratio, cold_checks))
@@ -118,10 +155,12 @@ def cases(sets):
     gapped = with_dco(gapped, "gapped", f_mid_hz=gapped.dco.f_mid_hz * 2.5e9 / gap_target)
     found.append(cold_case("band_gap", gapped, 2, ("cal_fail", "never_locked")))
 
-    # disturbances after lock: drift that rails the DAC, a frequency jump, a ratio write
+    # disturbances after lock: a slow drift that rails the integrator, a frequency jump,
+    # a ratio write
     disturbed = ("locked", "no_cal_fail", "lost_lock", "relocked")
-    found.append(cold_case("drift_rails_dac", typ, 2, disturbed + ("dac_railed",), cycles=5200, after_lock=None,
-                           scale_points=[[DISTURB_CYCLE, 1.0], [DISTURB_CYCLE + 400, 0.85]],
+    found.append(cold_case("drift_rails_dac", typ, 2, disturbed + ("railed_locked",),
+                           cycles=DISTURB_CYCLE + DRIFT_CYCLES + 2400, after_lock=None,
+                           scale_points=[[DISTURB_CYCLE, 1.0], [DISTURB_CYCLE + DRIFT_CYCLES, DRIFT_SCALE]],
                            stop_on_fail=True, stop_after_relock=80))
     found.append(cold_case("frequency_jump", typ, 2, disturbed, cycles=4000, after_lock=None,
                            scale_points=[[DISTURB_CYCLE, 1.0], [DISTURB_CYCLE + 1, 1.05]],
@@ -158,6 +197,25 @@ def cases(sets):
     found.append(preset_case("preset_window", first, 2, preset_checks, lock_window=window))
     found.append(preset_case("preset_window_trim", first, 2, preset_checks + ("trim_gain",),
                              trim=True, lock_window=window))
+
+    # the measured transfers: a preset start with the window converted for the table's
+    # own step, which must lock
+    for name in MEASURED_SETS:
+        blocks = sets[name]
+        window = settle.lock_window_half_steps(blocks.tdc.step_ps, LOCK_WINDOW_PS)
+        found.append(preset_case(f"preset_{name}", blocks, 2, ("locked", "no_cal_fail", "lock_count"),
+                                 lock_window=window))
+
+    # a transfer on which lock cannot assert: the time from the hand-over to lock runs
+    # out twice, and cal_fail leaves the loop closed and tracking
+    measured = sets["measured_typ"]
+    jumped = dataclasses.replace(measured, name="jump_at_zero", tdc=jump_transfer(measured.tdc, JUMP_PS))
+    window = settle.lock_window_half_steps(measured.tdc.step_ps, LOCK_WINDOW_PS)
+    case = preset_case("no_lock_kept_closed", jumped, 2, ("never_locked", "lock_retried", "cal_fail", "kept_closed"),
+                       cycles=1400, lock_window=window, stop_on_fail=False)
+    start = max(write[0] for write in case.case["writes"])
+    case.case["writes"].append([start + 1, HANDOVER, JUMP_HANDOVER])
+    found.append(case)
 
     # the trim fits the vernier range only, with a coarse range half as steep
     coarse = with_tdc(with_dco(typ, "", gain=typ.dco.gain * 2), "coarse_slope", coarse_slope=0.5)
@@ -285,9 +343,60 @@ def check_new_ratio(case, result):
     return abs(error) < 0.005, f"{frequency / 1e9:.4f} GHz at band {band} code {code}"
 
 
-def check_dac_railed(case, result):
-    codes = result.trace["dac"][DISTURB_CYCLE:]
-    return 255 in codes or 0 in codes, f"codes {min(codes)} to {max(codes)} after the drift began"
+def check_railed_locked(case, result):
+    """The drift takes the DAC to a rail while lock is still asserted."""
+    trace = result.trace
+    railed = [cycle for cycle in range(DISTURB_CYCLE, len(trace["dac"]))
+              if trace["lock"][cycle] == 1 and trace["dac"][cycle] in (0, 255)]
+    locked_codes = [code for code, level in zip(trace["dac"][DISTURB_CYCLE:], trace["lock"][DISTURB_CYCLE:]) if level == 1]
+    span = f"{min(locked_codes)} to {max(locked_codes)}" if locked_codes else "none"
+    return bool(railed), f"codes {span} while locked after the drift began, first rail at {railed[0] if railed else None}"
+
+
+def check_code_centred(case, result):
+    """The cold start leaves the integrator between codes 64 and 192."""
+    word = result.registers.get(logic_deck.INTEGRATOR)
+    if word is None:
+        return False, "no integrator read back"
+    code = word / 256
+    return CENTRED_CODES[0] <= code <= CENTRED_CODES[1], f"integrator {code:.1f} at band {result.band}"
+
+
+def check_lock_retried(case, result):
+    """The low gear ran out of time once, restarted from the divider and ran out again."""
+    states = result.trace["state"]
+    track, restart = logic_deck.STATES.index("track"), logic_deck.STATES.index("restart")
+    runs, length, restarted = [], 0, False
+    for previous, state in zip([None] + states[:-1], states):
+        if state == track:
+            length += 1
+        elif previous == track:
+            runs.append(length)
+            length = 0
+            restarted = restarted or state == restart
+    if length:
+        runs.append(length)
+    good = len(runs) == 2 and restarted and all(run >= TRACK_LIMIT for run in runs)
+    return good, f"low-gear runs of {runs} cycles, restart between {restarted}"
+
+
+def check_kept_closed(case, result):
+    """After cal_fail the divider runs and the loop tracks in the hold state."""
+    trace = result.trace
+    fail = result.cal_fail_cycle
+    if fail is None:
+        return False, "no cal_fail"
+    tail = range(fail + 2, len(trace["state"]))
+    hold = logic_deck.STATES.index("hold")
+    lags = [trace["lag_ps"][cycle] for cycle in tail]
+    if len(lags) < CLOSED_TAIL:
+        return False, f"{len(lags)} cycles after cal_fail"
+    held = all(trace["state"][cycle] == hold for cycle in tail)
+    known = all(lag is not None for lag in lags)
+    worst = max(abs(lag) for lag in lags) if known else None
+    moving = len(set(trace["dac"][fail + 2:])) > 1
+    good = held and known and worst <= CLOSED_LAG_PS and moving
+    return good, f"hold {held}, lag within {worst and round(worst, 1)} ps, DAC moving {moving} over {len(lags)} cycles"
 
 
 def check_slip_applied(case, result):
@@ -319,14 +428,34 @@ def first_state(trace, name, after=0):
     return next((cycle for cycle, state in enumerate(trace["state"]) if cycle >= after and state == index), None)
 
 
-def counted_edge(readings, first, threshold, cycles, mean_limit=None):
-    """Edge at which a count of consecutive readings within threshold reaches cycles.
+def counted_edge(readings, first, threshold, cycles, mean_limit=None, outliers=0):
+    """Edge at which a count of readings within threshold reaches cycles.
 
     Readings are taken from index first on, and the reading of edge j counts at edge
     j + 2. With mean_limit the count must also end with the summed size of its earlier
-    readings plus the size of the last one within mean_limit, or it starts again. Returns
-    None when the count never completes.
+    readings plus the size of the last one within mean_limit, or it starts again. With
+    outliers, up to that many readings beyond the threshold count too, and the next one
+    beyond starts the count again after itself. Returns None when the count never
+    completes.
     """
+    if outliers:
+        if mean_limit is not None or outliers < 0:
+            raise ValueError("outliers are counted without a mean limit")
+        if threshold < 0 or cycles < 1 or first < 0:
+            raise ValueError(f"threshold {threshold}, {cycles} cycles from reading {first}")
+        count, outside = 0, 0
+        for edge, reading in enumerate(readings[first:], first):
+            if reading is None:
+                raise ValueError(f"no reading at edge {edge}")
+            if abs(reading) > threshold:
+                outside += 1
+                if outside > outliers:
+                    count, outside = 0, 0
+                    continue
+            count += 1
+            if count == cycles:
+                return edge + READING_DELAY
+        return None
     if threshold < 0 or cycles < 1 or first < 0:
         raise ValueError(f"threshold {threshold}, {cycles} cycles from reading {first}")
     count, total = 0, 0
@@ -365,11 +494,12 @@ def check_handover(case, result):
 
 
 def check_lock_count(case, result):
-    """Lock rises at the first 64 readings in the low gear within the written window."""
+    """Lock rises at the first 64 readings in the low gear with at most two outside the written window."""
     track = first_state(result.trace, "track")
     if track is None:
         return False, "never tracked"
-    expected = counted_edge(result.trace["error"], track - 1, written(case, logic_deck.LOCK_WINDOW), LOCK_CYCLES)
+    expected = counted_edge(result.trace["error"], track - 1, written(case, logic_deck.LOCK_WINDOW), LOCK_CYCLES,
+                            outliers=LOCK_OUTLIERS)
     return result.lock_cycle is not None and result.lock_cycle == expected, \
         f"lock at cycle {result.lock_cycle}, expected {expected}"
 

@@ -50,3 +50,44 @@ def test_written_takes_the_last_write_to_an_address():
                                                           [5, logic_deck.LOCK_WINDOW, 7]]}, ())
     assert logic_bench.written(case, logic_deck.LOCK_WINDOW) == 7
     assert logic_bench.written(case, logic_deck.KP_LOW) is None
+
+
+# LOCK COUNT WITH OUTLIERS
+
+def test_two_outliers_are_forgiven_and_a_third_restarts_after_itself():
+    inside, outside = 1, 20
+    assert logic_bench.counted_edge([inside, outside, inside, outside, inside], 0, 10, 5, outliers=2) == 4 + 2
+    # the third one outside restarts, and the count runs from the reading after it
+    readings = [outside, outside, outside, inside, inside, inside]
+    assert logic_bench.counted_edge(readings, 0, 10, 3, outliers=2) == 5 + 2
+    assert logic_bench.counted_edge(readings, 0, 10, 3) == 5 + 2
+    # either sign counts as outside
+    assert logic_bench.counted_edge([-20, 20, 1], 0, 10, 3, outliers=2) == 2 + 2
+    assert logic_bench.counted_edge([-20, 20, -20, 1, 1, 1], 0, 10, 3, outliers=2) == 5 + 2
+
+
+def test_alternating_in_and_out_never_counts():
+    readings = [1, 20] * 100
+    assert logic_bench.counted_edge(readings, 0, 10, 64, outliers=2) is None
+    assert logic_bench.counted_edge([1] * 64, 0, 10, 64, outliers=2) == 63 + 2
+
+
+def test_outliers_with_a_mean_limit_fail():
+    with pytest.raises(ValueError):
+        logic_bench.counted_edge([1, 2, 3], 0, 10, 2, mean_limit=5, outliers=2)
+
+
+# NO-LOCK TRANSFER
+
+def test_jump_transfer_takes_the_rows_at_its_edges():
+    from pheasant import blocks as model
+    low = (0,) * 9 + (1,)
+    rows = tuple((float(lag),) + ((1,) + (0,) * 8 if lag >= 0 else (0,) + (1,) * 8) + ((abs(lag) % 2),) for lag in range(-30, 31))
+    tdc = model.MeasuredTransferTdc(((-300.0,) + low,) + rows, run="made up", offset=0)
+    jumped = logic_bench.jump_transfer(tdc, 20.0)
+    by_lag = {row[0]: row for row in jumped.rows}
+    assert by_lag[5.0][1:] == by_lag[20.0][1:] and by_lag[-19.0][1:] == by_lag[-20.0][1:]
+    assert by_lag[21.0] == {row[0]: row for row in tdc.rows}[21.0]
+    assert "20 ps" in jumped.run
+    with pytest.raises(ValueError):
+        logic_bench.jump_transfer(tdc, 400.0)

@@ -44,3 +44,20 @@ tdc = { step_ps = 3.0, range_ps = 411.0, resolve_ns = 1.4 }
 note = "redesign target at typ with the least fine range"
 dco = { f_mid_ghz = 1.25, band_ratio = 1.09, gain = 0.0005 }
 tdc = { step_ps = 4.0, range_ps = 548.0, resolve_ns = 2.0 }
+
+# The first build's DCO at each corner with the TDC's decisions as the tdc bench measured
+# them at that corner (tdc_transfer_*.csv, which name their runs).
+[measured_typ]
+note = "first build DCO at typ, TDC transfer measured at typ"
+dco = { f_low_ghz = 1.07, f_high_ghz = 5.52, fine_range = 0.237 }
+tdc = { table = "tdc_transfer_typ.csv" }
+
+[measured_slow]
+note = "first build DCO at slow, TDC transfer measured at slow"
+dco = { f_low_ghz = 0.65, f_high_ghz = 3.35, fine_range = 0.224 }
+tdc = { table = "tdc_transfer_slow.csv" }
+
+[measured_fast]
+note = "first build DCO at fast, TDC transfer measured at fast"
+dco = { f_low_ghz = 1.76, f_high_ghz = 9.42, fine_range = 0.287 }
+tdc = { table = "tdc_transfer_fast.csv" }
