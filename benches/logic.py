@@ -34,10 +34,13 @@ UNRESOLVED_RESPONSE = 4               # cycles from an edge through the two-cycl
 CENTRED_CODES = (64, 192)             # room for drift either way after a cold start
 
 # SLOW DRIFT
-# The ring slows by 15% over 20000 cycles (160 us), which the loop follows within a few
-# ps, until the integrator reaches code 255 near 12% with lock still asserted.
-DRIFT_CYCLES = 20000
-DRIFT_SCALE = 0.85
+# A preset start at code 245 locks, and the ring then slows by 2% over 24000 cycles
+# (192 us). The integrator has to climb 7.4e-4 codes a cycle, which the low gear's
+# integral path (KI 320, 3.05e-4 codes a half step) follows 2.4 half steps behind, inside
+# the lock window, until the code reaches 255 near 0.9% with lock still asserted.
+DRIFT_START_CODE = 245
+DRIFT_CYCLES = 24000
+DRIFT_SCALE = 0.98
 
 # NO LOCK
 # The measured typical transfer with every row within 20 ps of zero replaced by the row
@@ -83,9 +86,10 @@ def cold_case(name, blocks, ratio, checks, cycles=2400, after_lock=80, **extra):
     return Case(name, blocks, ratio, case, checks)
 
 
-def preset_case(name, blocks, ratio, checks, cycles=800, trim=False, lock_window=None, **extra):
-    """A preset start; lock_window is written on the cycle after the start."""
-    band, code = preset_point(blocks, ratio)
+def preset_case(name, blocks, ratio, checks, cycles=800, trim=False, lock_window=None, point=None, **extra):
+    """A preset start at point (band, code), by default the band nearest mid-code; lock_window
+    is written on the cycle after the start."""
+    band, code = point or preset_point(blocks, ratio)
     writes = logic_deck.preset_writes(3, band=band, ratio=ratio, integrator=code, trim=trim)
     rows = [[write.cycle, write.address, write.data] for write in writes]
     if lock_window is not None:
@@ -137,6 +141,13 @@ def boundary_blocks(blocks, ratio, offset_counts):
     return with_dco(blocks, f"{blocks.name}_boundary", f_mid_hz=f_mid)
 
 
+def code_blocks(blocks, ratio, band, code):
+    """Blocks whose band holds the target at this code."""
+    target = ratio_n(ratio) * model.REF_HZ
+    f_mid = target / float(np.exp(blocks.dco.code_offset(code))) / blocks.dco.band_ratio ** band
+    return with_dco(blocks, f"{blocks.name}_code{code}", f_mid_hz=f_mid)
+
+
 def cases(sets):
     found = []
     cold_checks = ("locked", "lock_time", "no_cal_fail", "no_false_retry", "settled",
@@ -158,10 +169,11 @@ def cases(sets):
     # disturbances after lock: a slow drift that rails the integrator, a frequency jump,
     # a ratio write
     disturbed = ("locked", "no_cal_fail", "lost_lock", "relocked")
-    found.append(cold_case("drift_rails_dac", typ, 2, disturbed + ("railed_locked",),
-                           cycles=DISTURB_CYCLE + DRIFT_CYCLES + 2400, after_lock=None,
-                           scale_points=[[DISTURB_CYCLE, 1.0], [DISTURB_CYCLE + DRIFT_CYCLES, DRIFT_SCALE]],
-                           stop_on_fail=True, stop_after_relock=80))
+    high = code_blocks(typ, 2, 8, DRIFT_START_CODE)
+    found.append(preset_case("drift_rails_dac", high, 2, disturbed + ("railed_locked",),
+                             cycles=DISTURB_CYCLE + DRIFT_CYCLES + 2400, point=(8, DRIFT_START_CODE), stop_after_lock=None,
+                             scale_points=[[DISTURB_CYCLE, 1.0], [DISTURB_CYCLE + DRIFT_CYCLES, DRIFT_SCALE]],
+                             stop_after_relock=80))
     found.append(cold_case("frequency_jump", typ, 2, disturbed, cycles=4000, after_lock=None,
                            scale_points=[[DISTURB_CYCLE, 1.0], [DISTURB_CYCLE + 1, 1.05]],
                            stop_after_relock=80))
@@ -493,15 +505,34 @@ def check_handover(case, result):
     return after is not None and after == expected, f"hand-over at cycle {after}, expected {expected}"
 
 
+def state_runs(trace, name):
+    """(first, end) of every run of cycles in one state, end the first cycle after it."""
+    index = logic_deck.STATES.index(name)
+    runs, start = [], None
+    for cycle, state in enumerate(trace["state"] + [None]):
+        if state == index and start is None:
+            start = cycle
+        elif state != index and start is not None:
+            runs.append((start, cycle))
+            start = None
+    return runs
+
+
 def check_lock_count(case, result):
-    """Lock rises at the first 64 readings in the low gear with at most two outside the written window."""
-    track = first_state(result.trace, "track")
-    if track is None:
+    """Lock rises at the first 64 readings of a low-gear run with at most two outside the
+    written window, or never when no run completes such a count before it ends."""
+    runs = state_runs(result.trace, "track")
+    if not runs:
         return False, "never tracked"
-    expected = counted_edge(result.trace["error"], track - 1, written(case, logic_deck.LOCK_WINDOW), LOCK_CYCLES,
-                            outliers=LOCK_OUTLIERS)
-    return result.lock_cycle is not None and result.lock_cycle == expected, \
-        f"lock at cycle {result.lock_cycle}, expected {expected}"
+    expected = None
+    for first, end in runs:
+        # the reading of edge j counts at edge j + 2, and the run's last count is at edge end
+        found = counted_edge(result.trace["error"][:end - 1], first - 1, written(case, logic_deck.LOCK_WINDOW),
+                             LOCK_CYCLES, outliers=LOCK_OUTLIERS)
+        if found is not None:
+            expected = found
+            break
+    return result.lock_cycle == expected, f"lock at cycle {result.lock_cycle}, expected {expected}"
 
 
 CHECKS = {name[len("check_"):]: function for name, function in globals().items() if name.startswith("check_")}

@@ -195,19 +195,21 @@ module pll_sequencer (
     // BAND CHOICE
     // The search ends on the highest band below the target at mid-code, and has counted
     // the band above it as well. Of the two, the band whose code for the target lies
-    // nearer mid-code is kept: the upper one when the target lies below the geometric
-    // mean of their two mid-code frequencies, count_below * count_above < 64 * 64.
-    logic       search_above;
-    logic [9:0] below_next, above_next;
-    logic       below_next_seen, above_next_seen;
-    logic [19:0] bracket_product;
+    // nearer mid-code is kept. Each count stands for half a count more than it reads, and
+    // the DAC's gain below mid-code is lower than above it, so the upper band is kept when
+    // its distance from the target, in half counts, is under 13/16 of the lower band's.
+    logic        search_above;
+    logic [9:0]  below_next, above_next;
+    logic        below_next_seen, above_next_seen;
+    logic [15:0] above_distance, below_distance;
 
     assign search_above    = count >= 10'(SEARCH_WINDOW);
     assign below_next      = search_above ? count_below : count;
     assign above_next      = search_above ? count : count_above;
     assign below_next_seen = below_seen || !search_above;
     assign above_next_seen = above_seen || search_above;
-    assign bracket_product = 20'(below_next) * 20'(above_next);
+    assign above_distance  = 16'd16 * 16'({above_next, 1'b0} - 11'(2 * SEARCH_WINDOW - 1));
+    assign below_distance  = 16'd13 * 16'(11'(2 * SEARCH_WINDOW - 1) - {below_next, 1'b0});
 
     // SEQUENCE
     always_ff @(posedge ref_clk) begin
@@ -303,7 +305,7 @@ module pll_sequencer (
                     timer       <= 9'(SETTLE_CYCLES - 1);
                     if (search_bit == 0) begin
                         if (below_next_seen && above_next_seen && decided != 4'd15
-                                && bracket_product < 20'(SEARCH_WINDOW * SEARCH_WINDOW))
+                                && above_distance < below_distance)
                             band <= decided + 4'd1;
                         else
                             band <= decided;

@@ -2,7 +2,7 @@ import sys
 
 import pytest
 
-from pheasant import logic_deck, spice
+from pheasant import logic_deck, logic_sim, spice
 
 sys.path.insert(0, str(spice.ROOT / "benches"))
 import logic as logic_bench  # noqa: E402
@@ -91,3 +91,81 @@ def test_jump_transfer_takes_the_rows_at_its_edges():
     assert "20 ps" in jumped.run
     with pytest.raises(ValueError):
         logic_bench.jump_transfer(tdc, 400.0)
+
+
+# CHECKS ON TRACES
+
+def run_of(states, lock=None, dac=None, lags=None, errors=None, registers=None):
+    count = len(states)
+    trace = {"state": [logic_deck.STATES.index(name) for name in states], "band": [8] * count,
+             "lock": lock or [0] * count, "cal_fail": [0] * count, "dac": dac or [128] * count,
+             "lag_ps": lags or [0.0] * count, "error": errors or [0] * count, "m": [2] * count}
+    return logic_sim.outcome({"trace": trace, "registers": registers or {}})
+
+
+def test_state_runs_in_order():
+    run = run_of(["acquire", "track", "track", "restart", "track", "hold"])
+    assert logic_bench.state_runs(run.trace, "track") == [(1, 3), (4, 5)]
+    assert logic_bench.state_runs(run.trace, "locked") == []
+
+
+def test_lock_count_ends_with_its_run():
+    case = logic_bench.Case("c", None, 2, {"writes": [[4, logic_deck.LOCK_WINDOW, 5]]}, ())
+    states = ["acquire"] + ["track"] * 3 + ["restart"] + ["track"] * 70 + ["locked"]
+    errors = [0] * len(states)
+    # the second run enters at edge 5 and counts the readings of edges 4 to 67 at edges 6 to 69
+    good = run_of(states, errors=errors)
+    good.lock_cycle = 5 + 64
+    assert logic_bench.check_lock_count(case, good)[0]
+    # no count completes inside the three-cycle first run, so a lock there is wrong
+    early = run_of(states, errors=errors)
+    early.lock_cycle = 4
+    assert not logic_bench.check_lock_count(case, early)[0]
+    # a count that would complete after the last run ended expects no lock
+    short = run_of(["acquire"] + ["track"] * 10 + ["hold"] * 100)
+    short.lock_cycle = None
+    assert logic_bench.check_lock_count(case, short)[0]
+
+
+def test_rail_counts_only_while_locked():
+    cycles = logic_bench.DISTURB_CYCLE + 10
+    states = ["locked"] * cycles
+    dac = [200] * cycles
+    dac[-3] = 255
+    lock = [1] * cycles
+    assert logic_bench.check_railed_locked(None, run_of(states, lock=lock, dac=dac))[0]
+    lock[-3] = 0
+    assert not logic_bench.check_railed_locked(None, run_of(states, lock=lock, dac=dac))[0]
+    dac[-2] = 0
+    assert logic_bench.check_railed_locked(None, run_of(states, lock=lock, dac=dac))[0]
+
+
+def test_centred_code_from_the_integrator():
+    for word, good in ((64 * 256, True), (192 * 256, True), (63 * 256 + 255, False), (193 * 256, False)):
+        run = run_of(["locked"], registers={str(logic_deck.INTEGRATOR): word})
+        assert logic_bench.check_code_centred(None, run)[0] == good
+    assert not logic_bench.check_code_centred(None, run_of(["locked"]))[0]
+
+
+def test_lock_retried_needs_two_full_runs_with_a_restart():
+    limit = logic_bench.TRACK_LIMIT
+    both = ["track"] * limit + ["restart", "skip", "acquire"] + ["track"] * limit + ["hold"]
+    assert logic_bench.check_lock_retried(None, run_of(both))[0]
+    assert not logic_bench.check_lock_retried(None, run_of(["track"] * limit + ["hold"]))[0]
+    assert not logic_bench.check_lock_retried(None, run_of(["track"] * (limit - 1) + both[limit:]))[0]
+
+
+def test_kept_closed_needs_tracking_after_cal_fail():
+    tail = logic_bench.CLOSED_TAIL + 2
+    states = ["track"] * 10 + ["hold"] * tail
+    dac = [128] * 10 + [128, 129] * (tail // 2)
+    run = run_of(states, dac=dac, lags=[5.0] * len(states))
+    run.cal_fail_cycle = 10
+    assert logic_bench.check_kept_closed(None, run)[0]
+    held = run_of(states, dac=[128] * len(states), lags=[5.0] * len(states))
+    held.cal_fail_cycle = 10
+    assert not logic_bench.check_kept_closed(None, held)[0]
+    opened = run_of(states, dac=dac, lags=[5.0] * 12 + [None] * (len(states) - 12))
+    opened.cal_fail_cycle = 10
+    assert not logic_bench.check_kept_closed(None, opened)[0]
+    assert not logic_bench.check_kept_closed(None, run_of(states, dac=dac))[0]

@@ -13,7 +13,7 @@ The loop logic runs on the reference clock (125 MHz). `pll_logic.sv` keeps the p
 | `pll_tdc_decode.sv` | TDC capture and the weighted error, with `tdc_weights.svh` |
 | `pll_registers.sv` | register block |
 
-After reset the logic waits 64 cycles for the bias and the ring, then searches the band at mid-code. Each search step holds the divider four cycles, releases it on a rising reference edge and counts divider edges over 64 cycles, so a count of at least 64 means that the band is at or above the target. The search ends on the highest band below the target and has counted the band above it too. Of these two bands we keep the one whose code for the target lies nearer mid-code, which is the upper band when the product of their two counts is below 64 x 64 (the target lies below the geometric mean of their mid-code frequencies). The kept band's codes 0 and 255 are then counted over 128 cycles each. A target outside the band moves the search one band toward it and counts that band's ends once, and a target still outside raises cal_fail with the divider held.
+After reset the logic waits 64 cycles for the bias and the ring, then searches the band at mid-code. Each search step holds the divider four cycles, releases it on a rising reference edge and counts divider edges over 64 cycles, so a count of at least 64 means that the band is at or above the target. The search ends on the highest band below the target and has counted the band above it too. Of these two bands we keep the one whose code for the target lies nearer mid-code. A count of c stands for c + 1/2, and the DAC's gain below mid-code is lower than above it, so the upper band is kept when 16 (2 c_upper - 127) < 13 (127 - 2 c_lower). At one count in 64 the choice is coarse, so a target near the middle of the two bands can still end more than 64 codes from mid-code. The kept band's codes 0 and 255 are then counted over 128 cycles each. A target outside the band moves the search one band toward it and counts that band's ends once, and a target still outside raises cal_fail with the divider held.
 
 Inside the band the code is interpolated on the chord, counted once more and corrected on the secant toward the target. The secant cuts the bent frequency curve short, so one Newton step on the parabola through the three counts (codes 0, the interpolated code and 255) then moves the code onto that parabola, within the secant's ends. The three counts also give the oscillator gain at the target code, which scales the high gear for a 4 ps TDC step. div2 and the counter are then restarted together and the loop closes in the high gear. Once the error has stayed within the hand-over threshold for 16 cycles with a mean inside a quarter of it, the gain trim holds both filter paths and steps the held integrator by minus, plus, minus and plus two codes for 4, 8, 8 and 4 cycles. The least-squares slopes of the two 8-cycle ramps, fitted over the points inside the trim span, give G (half steps of phase a cycle for one DAC code). G sets both low-gear gains and, with the counted gain, the lock window of 10 ps and the hand-over threshold of twice that window. A ramp with fewer than seven points inside the span is taken again after a fresh acquisition with one-code steps, four times over. The retry fits, in every run of each ramp, the widest range of places k to 8 - k whose errors all lie inside the span (k from 0 to 2), or else within twice the span (k from 0 to 3).
 
