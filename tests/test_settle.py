@@ -323,6 +323,8 @@ def test_readings_take_the_code_at_the_next_fall_of_ref():
     rises = settle.SWEEP_FIRST + 8e-9 * np.arange(plan.size)
     codes = settle.readings(wave, rises[1:4], nodes, VDD, weights)
     assert list(codes) == [sum(weights) if lag > 0 else -sum(weights) for lag in plan[1:4]]
+    # the direction constant moves every resolved code
+    assert list(settle.readings(wave, rises[1:4], nodes, VDD, weights, offset=3)) == [code + 3 for code in codes]
     # a wave that ends before the last fall
     short = {name: values[wave["time"] < rises[3] + 3e-9] for name, values in wave.items()}
     with pytest.raises(spice.SimulationError):
