@@ -28,11 +28,14 @@ EDGE_PS = 50.0
 SOURCE_OHM = 100.0
 CAPTURE_NS = 4.0             # falling edge of ref
 STEP_LIMIT_PS = 25.0
-FINE_PS = np.arange(-40.0, 41.0, 2.0)
-WIDE_PS = np.array([-600.0, -300.0, -150.0, -80.0, 80.0, 150.0, 300.0, 600.0])
+HOLD_NS = 0.2                # the code must stay this long after capture, as in the tdc bench
+FINE_PS = np.arange(-40.0, 41.0, 1.0)
+COARSE_PS = np.array([45.0, 50.0, 60.0, 70.0, 80.0, 100.0, 120.0, 150.0, 180.0, 220.0, 260.0, 300.0])
+WIDE_PS = np.concatenate([-COARSE_PS[::-1], COARSE_PS])
+WARM_UP = 2                  # zero-lag cycles that arm every stage before a deck's sweep
+TDC_DECKS = 2
 SEED = 20261221
 VERNIER_SPAN = 40e-12
-RESOLVE_NS = 3.0             # the TDC's resolve limit at the slow corner, taken at every corner
 
 COLD_START_CYCLES = 2500     # 20 us
 MIN_BIAS_POINTS = 8
@@ -99,20 +102,59 @@ def decode(ports, levels):
     Decisions q[k] are summed with the RTL's weights in half steps; with done low the
     estimate is full scale with q[8]'s sign.
     """
+    q, done = port_decisions(ports, levels)
+    return float(tdc_code.decode(np.array(q), done, tdc_code.read_weights())) / 2
+
+
+def tdc_plan(decks=TDC_DECKS, seed=SEED):
+    """Lags of each deck in ps: the fine and wide points in one random order, dealt out
+    to the decks in turn, each deck led by its warm-up cycles."""
+    errors = np.concatenate([FINE_PS, WIDE_PS])
+    order = np.random.default_rng(seed).permutation(errors.size)
+    return [np.concatenate([np.zeros(WARM_UP), errors[order][k::decks]]) for k in range(decks)]
+
+
+def port_decisions(ports, levels):
+    """Decisions q[k] indexed by compare and done, from the output levels by port name."""
     names = [re.sub(r"[\[\]]", "", port).lower() for port in ports]
+    if len(names) != len(levels) or len(set(names)) != len(names):
+        raise spice.SimulationError(f"tdc outputs not understood: {ports}")
     values = dict(zip(names, levels))
-    weights = tdc_code.read_weights()
-    decisions = [f"q{k}" for k in range(len(weights))]
+    decisions = [f"q{k}" for k in range(tdc_code.COMPARES)]
     if not all(name in values for name in decisions + ["done"]):
         raise spice.SimulationError(f"tdc outputs not understood: {ports}")
-    q = np.array([int(values[name]) for name in decisions])
-    return float(tdc_code.decode(q, int(values["done"]), weights)) / 2
+    return tuple(int(bool(values[name])) for name in decisions), int(bool(values["done"]))
 
 
-def tdc_plan():
-    errors = np.concatenate([FINE_PS, WIDE_PS])
-    order = np.random.default_rng(SEED).permutation(errors.size)
-    return np.concatenate([[0.0, 0.0], errors[order]])
+def last_transitions(time, outputs, starts, stops, threshold):
+    """Latest crossing of any output inside each window, or the window's start if none moved."""
+    crossings = []
+    for wave in outputs:
+        for finder in (measure.rising_edges, measure.falling_edges):
+            try:
+                crossings.append(finder(time, wave, threshold))
+            except ValueError:
+                pass
+    every = np.sort(np.concatenate(crossings)) if crossings else np.zeros(0)
+    starts, stops = np.asarray(starts, dtype=float), np.asarray(stops, dtype=float)
+    if starts.shape != stops.shape or np.any(stops <= starts):
+        raise ValueError("each window must end after it starts")
+    latest = starts.copy()
+    for index, (start, stop) in enumerate(zip(starts, stops)):
+        inside = every[(every > start) & (every < stop)]
+        if inside.size:
+            latest[index] = inside[-1]
+    return latest
+
+
+def resolve_time(ref_edges, div_edges, settled):
+    """Longest time from the later input edge to the last output transition, in s."""
+    ref_edges, div_edges, settled = (np.asarray(values, dtype=float) for values in (ref_edges, div_edges, settled))
+    if ref_edges.size == 0 or not ref_edges.shape == div_edges.shape == settled.shape:
+        raise ValueError("resolve time needs matching edge and transition arrays")
+    if not np.all(np.isfinite(settled)):
+        raise ValueError("a transition time is not a number")
+    return float(np.max(settled - np.maximum(ref_edges, div_edges)))
 
 
 def pulse_pwl(starts_ns, width_ns, vdd):
@@ -155,28 +197,52 @@ quit
 """, ref
 
 
-def tdc_transfer(includes, vdd, folder):
+def tdc_transfer(includes, vdd, folder, errors_ps, name="tdc"):
+    """One deck of the sweep: the lag at the pins, decisions and done at the logic's
+    capture, the reading in steps and the time to the last output transition of each
+    point after the warm-up."""
     before = child_cpu()
     ports = tdc_ports(TDC_LEVEL)
-    errors_ps = tdc_plan()
-    text, ref = tdc_deck(includes, ports, errors_ps, vdd, "tdc.txt")
-    spice.run(text, "tdc", folder)
-    wave = spice.read_wrdata(pathlib.Path(folder) / "tdc.txt", ["ref", "div"] + [f"out{k}" for k in range(len(ports))])
+    text, ref = tdc_deck(includes, ports, errors_ps, vdd, f"{name}.txt")
+    spice.run(text, name, folder)
+    outputs = [f"out{k}" for k in range(len(ports))]
+    wave = spice.read_wrdata(pathlib.Path(folder) / f"{name}.txt", ["ref", "div"] + outputs)
 
     # errors at the pins
     ref_edges = measure.rising_edges(wave["time"], wave["ref"], vdd / 2)
     div_edges = measure.rising_edges(wave["time"], wave["div"], vdd / 2)
     if ref_edges.size != errors_ps.size or div_edges.size != errors_ps.size:
         raise spice.SimulationError("the TDC input edges do not match the sweep plan")
-    pins = (div_edges - ref_edges)
+    pins = div_edges - ref_edges
 
     capture = (ref + CAPTURE_NS) * 1e-9
-    steps = []
+    decisions, done, steps = [], [], []
     for when in capture:
-        levels = [np.interp(when, wave["time"], wave[f"out{k}"]) > vdd / 2 for k in range(len(ports))]
+        levels = [np.interp(when, wave["time"], wave[node]) > vdd / 2 for node in outputs]
+        q, resolved = port_decisions(ports, levels)
+        decisions.append(q)
+        done.append(resolved)
         steps.append(decode(ports, levels))
-    used = slice(2, None)
-    return {"errors": pins[used], "steps": np.array(steps)[used], "cpu": child_cpu() - before}
+
+    # The TDC re-arms after ref falls, so only transitions up to the end of the hold
+    # count towards the resolve time.
+    used = slice(WARM_UP, None)
+    settled = last_transitions(wave["time"], [wave[node] for node in outputs],
+                               np.maximum(ref_edges, div_edges), capture + HOLD_NS * 1e-9, vdd / 2)
+    return {"errors": pins[used], "steps": np.array(steps)[used], "q": np.array(decisions)[used],
+            "done": np.array(done)[used], "ref": ref_edges[used], "div": div_edges[used],
+            "settled": settled[used], "cpu": child_cpu() - before}
+
+
+def join_sweeps(parts):
+    """One table from the sweep's decks, in rising lag."""
+    joined = {key: np.concatenate([part[key] for part in parts]) for key in
+              ("errors", "steps", "q", "done", "ref", "div", "settled")}
+    order = np.argsort(joined["errors"], kind="stable")
+    joined = {key: value[order] for key, value in joined.items()}
+    joined["resolve"] = resolve_time(joined["ref"], joined["div"], joined["settled"])
+    joined["cpu"] = sum(part["cpu"] for part in parts)
+    return joined
 
 
 # RING NOISE

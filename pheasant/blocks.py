@@ -88,6 +88,81 @@ class Dco:
         return cls(f_mid, ratio, gain, gain_low_end, gain_high_end)
 
 
+MEASURED_CODES = (0, 128, 255)
+
+
+@dataclasses.dataclass(frozen=True)
+class MeasuredDco:
+    """Ring frequency from bands measured at codes 0, 128 and 255.
+
+    A measured band follows the parabola in log frequency through its three codes. A band
+    outside the measured ones takes the curve of the nearest measured band, moved by the
+    mean mid-code ratio of adjacent measured bands for each band between them.
+    """
+    bands: tuple                     # measured bands, rising
+    hz: tuple                        # (code 0, code 128, code 255) of each measured band
+    scale: float = 1.0
+
+    def __post_init__(self):
+        bands = tuple(int(band) for band in self.bands)
+        hz = tuple(tuple(float(value) for value in row) for row in self.hz)
+        object.__setattr__(self, "bands", bands)
+        object.__setattr__(self, "hz", hz)
+        if len(bands) < 2 or len(hz) != len(bands):
+            raise ValueError("a measured DCO needs two or more bands, each with three frequencies")
+        if list(bands) != sorted(set(bands)) or bands[0] < 0 or bands[-1] >= BANDS:
+            raise ValueError(f"measured bands must rise inside 0 to 15, got {bands}")
+        for band, row in zip(bands, hz):
+            if len(row) != len(MEASURED_CODES) or not all(np.isfinite(row)) or min(row) <= 0:
+                raise ValueError(f"band {band}: frequencies at codes 0, 128 and 255 needed, got {row}")
+            if not row[0] < row[1] < row[2]:
+                raise ValueError(f"band {band} does not rise with code: {row}")
+        mids = [row[1] for row in hz]
+        if any(high <= low for low, high in zip(mids, mids[1:])):
+            raise ValueError(f"mid-code frequency does not rise with band: {mids}")
+
+    def _curve(self, band):
+        """Coefficients of log frequency in x = (code - 128) / 128, constant first."""
+        if not 0 <= band < BANDS:
+            raise ValueError(f"band {band} is outside 0 to 15")
+        nearest = min(range(len(self.bands)), key=lambda k: abs(self.bands[k] - band))
+        x = (np.array(MEASURED_CODES, dtype=float) - 128.0) / 128.0
+        curve = np.polyfit(x, np.log(self.hz[nearest]), 2)[::-1]
+        span = self.bands[-1] - self.bands[0]
+        ratio = math.log(self.hz[-1][1] / self.hz[0][1]) / span
+        curve[0] += (band - self.bands[nearest]) * ratio
+        return curve
+
+    @property
+    def band_ratio(self):
+        return float((self.hz[-1][1] / self.hz[0][1]) ** (1 / (self.bands[-1] - self.bands[0])))
+
+    def frequency(self, band, code):
+        c = self._curve(band)
+        x = (np.asarray(code, dtype=float) - 128.0) / 128.0
+        return self.scale * np.exp(c[0] + c[1] * x + c[2] * x ** 2)
+
+    def local_gain(self, band, code):
+        """Fractional frequency change a code at this code."""
+        c = self._curve(band)
+        x = (float(code) - 128.0) / 128.0
+        return float((c[1] + 2 * c[2] * x) / 128.0)
+
+    def fine_range(self):
+        """The least fine range of the measured bands."""
+        return float(min(row[2] / row[0] - 1 for row in self.hz))
+
+    def code_for(self, band, hz):
+        codes = np.linspace(0, 255, 2041)
+        curve = self.frequency(band, codes)
+        if not curve[0] <= hz <= curve[-1]:
+            return None
+        return float(np.interp(hz, curve, codes))
+
+    def with_scale(self, scale):
+        return dataclasses.replace(self, scale=scale)
+
+
 # TDC
 
 @dataclasses.dataclass(frozen=True)

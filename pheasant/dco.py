@@ -291,8 +291,11 @@ def workers_allowed(requested):
     return max(1, int(requested))
 
 
-def measure_curve(includes, folder, points, corner="typ", temp=None, workers=1, name="dco"):
+def measure_curve(includes, folder, points, corner="typ", temp=None, workers=1, name="dco", group_ratio=GROUP_RATIO):
     """Run the DCO through (band, code) points in a few transients.
+
+    group_ratio is the widest spread of estimated frequency in one transient; a wider
+    spread saves the start of a transient and costs finer steps on the slower points.
 
     Returns ({(band, code): GHz}, details), where details holds each hold's figures, the
     CPU seconds of the ngspice runs and the number of transients.
@@ -301,7 +304,7 @@ def measure_curve(includes, folder, points, corner="typ", temp=None, workers=1, 
     if missing:
         raise spice.SimulationError("the DCO deck needs its real loads and bias; the included "
                                     "netlists lack " + ", ".join(missing))
-    groups = group_points(points, corner, temp)
+    groups = group_points(points, corner, temp, group_ratio)
     folder = pathlib.Path(folder)
     details, cpu = {}, 0.0
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers_allowed(workers)) as pool:

@@ -54,10 +54,17 @@ def blocks_to_dict(blocks):
             "divider_latency_ps": blocks.divider_latency_ps, "note": blocks.note}
 
 
+def dco_from_dict(data):
+    """A Dco, or a MeasuredDco when the table holds measured bands."""
+    if "bands" in data:
+        return model.MeasuredDco(**data)
+    return model.Dco(**data)
+
+
 def blocks_from_dict(data):
     tdc = dict(data["tdc"])
     tdc["weights"] = tuple(tdc["weights"])
-    return model.Blocks(data["name"], model.Dco(**data["dco"]), model.Tdc(**tdc),
+    return model.Blocks(data["name"], dco_from_dict(data["dco"]), model.Tdc(**tdc),
                         data["divider_latency_ps"], data.get("note", ""))
 
 
