@@ -64,7 +64,12 @@ def dco_from_dict(data):
 def blocks_from_dict(data):
     tdc = dict(data["tdc"])
     tdc["weights"] = tuple(tdc["weights"])
-    return model.Blocks(data["name"], dco_from_dict(data["dco"]), model.Tdc(**tdc),
+    if "rows" in tdc:
+        tdc["rows"] = tuple(tuple(row) for row in tdc["rows"])
+        tdc = model.MeasuredTransferTdc(**tdc)
+    else:
+        tdc = model.Tdc(**tdc)
+    return model.Blocks(data["name"], dco_from_dict(data["dco"]), tdc,
                         data["divider_latency_ps"], data.get("note", ""))
 
 
