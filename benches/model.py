@@ -37,6 +37,8 @@ TDC_DECKS = 2
 SEED = 20261221
 VERNIER_SPAN = 40e-12
 
+BAND_GROUP_RATIO = 1.8      # every band of one pass in one transient
+
 COLD_START_CYCLES = 2500     # 20 us
 MIN_BIAS_POINTS = 8
 
@@ -54,15 +56,97 @@ def child_cpu():
 
 # DCO CURVE
 
-def dco_points(includes, corner, points, folder, name):
-    """Frequency in Hz of each (band, code), stepped through in as few transients as the
-    DCO allows, and the CPU seconds of those runs."""
-    curve, details = dco.measure_curve(includes, folder, points, corner, name=name)
-    return {key: {"band": key[0], "code": key[1], "hz": ghz * 1e9} for key, ghz in curve.items()}, details["cpu_s"]
+def mid_estimate(mids, band):
+    """Mid-code frequency of a band, log-linear in band through the nearest two known
+    mid-code frequencies ({band: Hz}, two or more)."""
+    if len(mids) < 2:
+        raise ValueError("a band estimate needs the mid-code frequency of two bands")
+    if band in mids:
+        return float(mids[band])
+    known = sorted(mids)
+    below = [b for b in known if b < band]
+    above = [b for b in known if b > band]
+    if below and above:
+        low, high = below[-1], above[0]
+    elif above:
+        low, high = above[0], above[1]
+    else:
+        low, high = below[-2], below[-1]
+    slope = np.log(mids[high] / mids[low]) / (high - low)
+    return float(mids[low] * np.exp(slope * (band - low)))
 
 
-def guess_band(corner):
-    return min(range(dco.BANDS), key=lambda band: abs(dco.estimate_ghz(band, corner) * 1e9 - TARGET_HZ))
+def bracket(mids, target):
+    """The highest band below the target at mid-code and the band above it, as the
+    RTL's search decides (a count of at least the window is at or above the target).
+    Either is None where the bands end."""
+    if any(mids[b] >= mids[c] for b, c in zip(sorted(mids), sorted(mids)[1:])):
+        raise ValueError(f"mid-code frequency does not rise with band: {mids}")
+    below = [b for b in range(dco.BANDS) if mid_estimate(mids, b) < target]
+    lower = below[-1] if below else None
+    if lower is None:
+        return None, 0
+    return lower, (lower + 1 if lower + 1 < dco.BANDS else None)
+
+
+def bands_needed(mids, targets):
+    """Every band that brackets a target, from the mid-code frequencies known so far."""
+    needed = set()
+    for target in targets:
+        needed.update(band for band in bracket(mids, target) if band is not None)
+    return sorted(needed)
+
+
+def first_bands(corner, targets):
+    """The two bands that should bracket the lowest and highest targets by estimate."""
+    estimates = {band: dco.estimate_ghz(band, corner) * 1e9 for band in range(dco.BANDS)}
+    low, _ = bracket(estimates, min(targets))
+    _, high = bracket(estimates, max(targets))
+    low = 0 if low is None else low
+    high = dco.BANDS - 1 if high is None else high
+    return low, max(high, low + 1)
+
+
+def measure_bands(includes, corner, targets, folder, passes=4):
+    """Codes 0, 128 and 255 of every band that brackets a target, measured at the corner.
+
+    The first transient runs mid-code in the bands that should bracket the lowest and
+    highest targets; the next one every code still needed on those two mid-codes, and a
+    further one only where a measured mid-code moves a bracket onto a band not run.
+    Returns {(band, code): Hz}, the CPU seconds and the number of transients.
+    """
+    known, cpu, runs = {}, 0.0, 0
+    points = [(band, 128) for band in first_bands(corner, targets)]
+    for index in range(passes):
+        found, details = dco.measure_curve(includes, folder, points, corner, name=f"bands{index}",
+                                           group_ratio=BAND_GROUP_RATIO)
+        known.update({key: ghz * 1e9 for key, ghz in found.items()})
+        cpu += details["cpu_s"]
+        runs += details["runs"]
+        mids = {band: hz for (band, code), hz in known.items() if code == 128}
+        points = [(band, code) for band in bands_needed(mids, targets) for code in blocks.MEASURED_CODES
+                  if (band, code) not in known]
+        if not points:
+            return known, cpu, runs
+    raise spice.SimulationError(f"the bands that bracket the targets were not found in {passes} transients")
+
+
+def measured_dco(known):
+    """The Dco block of every band measured at all three codes."""
+    bands = sorted({band for band, _ in known
+                    if all((band, code) in known for code in blocks.MEASURED_CODES)})
+    return blocks.MeasuredDco(tuple(bands), tuple(tuple(known[(band, code)] for code in blocks.MEASURED_CODES)
+                                                  for band in bands))
+
+
+def working_band(dco_model, target=TARGET_HZ):
+    """Of the bands that bracket the target, the one whose code lies nearer mid-code."""
+    mids = {band: hz[1] for band, hz in zip(dco_model.bands, dco_model.hz)}
+    choices = [(abs(code - 128), band) for band in bracket(mids, target)
+               if band in mids and (code := dco_model.code_for(band, target)) is not None]
+    if not choices:
+        raise spice.SimulationError(f"no measured band reaches {target / 1e9:.3f} GHz")
+    return min(choices)[1]
 
 
 def working_code(codes, hz, target=TARGET_HZ):
@@ -103,7 +187,7 @@ def decode(ports, levels):
     estimate is full scale with q[8]'s sign.
     """
     q, done = port_decisions(ports, levels)
-    return float(tdc_code.decode(np.array(q), done, tdc_code.read_weights())) / 2
+    return float(tdc_code.decode(np.array(q), done, tdc_code.read_weights(), tdc_code.read_offset())) / 2
 
 
 def tdc_plan(decks=TDC_DECKS, seed=SEED):
@@ -285,31 +369,13 @@ def bias_chain(includes, band, code, voltages, folders, guess):
 
 # RTL AROUND THE MODEL'S BLOCKS
 
-def dco_shape(codes, hz):
-    """Mid-code fractional gain a code and its ratio at codes 0 and 255, from a cubic in
-    log frequency through the measured codes of one band."""
-    x = (np.asarray(codes, float) - 128) / 128
-    cubic = np.polyfit(x, np.log(hz), min(3, len(codes) - 1))[::-1]
-    cubic = np.concatenate([cubic, np.zeros(4 - cubic.size)])
-    gain = cubic[1] / 128
-    slope, bend = 2 * cubic[2] / cubic[1], 3 * cubic[3] / cubic[1]
-    return gain, 1 + bend - slope, 1 + bend + slope
-
-
-def logic_blocks(band, codes, hz, band_ratio, tdc, corner):
-    order = np.argsort(codes)
-    codes, hz = np.asarray(codes, float)[order], np.asarray(hz, float)[order]
-    gain, low_end, high_end = dco_shape(codes, hz)
-    mid = float(np.interp(128, codes, hz))
-    dco_model = blocks.Dco(f_mid_hz=mid / band_ratio ** band, band_ratio=band_ratio, gain=gain,
-                           gain_low_end=low_end, gain_high_end=high_end)
-    beyond = np.abs(tdc.errors) > VERNIER_SPAN
-    coarse = tdc.errors[beyond], tdc.codes[beyond]
-    coarse_step = measure.slope(coarse[1], coarse[0]) if beyond.sum() >= 3 else tdc.slope(VERNIER_SPAN)
-    step = tdc.slope(VERNIER_SPAN)
-    full = max(abs(tdc.codes[0]), abs(tdc.codes[-1])) * step
-    tdc_model = blocks.Tdc(step_ps=step * 1e12, range_ps=full * 1e12, resolve_ns=RESOLVE_NS,
-                           coarse_slope=step / coarse_step)
+def logic_blocks(dco_model, sweep, corner):
+    """The blocks of the RTL's cold start: the measured bands, and the TDC as the table of
+    decisions and done captured at each swept lag with the measured resolve time."""
+    rows = tuple((float(lag * 1e12),) + tuple(int(bit) for bit in q[::-1]) + (int(done),)
+                 for lag, q, done in zip(sweep["errors"], sweep["q"], sweep["done"]))
+    tdc_model = blocks.MeasuredTransferTdc(rows, run=f"model bench, {corner}", capture_ns=CAPTURE_NS,
+                                           resolve_ns=float(sweep["resolve"] * 1e9))
     return blocks.Blocks(f"model bench, {corner}", dco_model, tdc_model)
 
 
@@ -322,6 +388,17 @@ def rtl_runs(blocks_set, folder):
         runs[ratio] = logic_sim.cold_start(blocks_set, index, folder / f"cold_{ratio}", build,
                                            cycles=COLD_START_CYCLES)
     return runs, child_cpu() - before
+
+
+def state_path(trace):
+    """The sequencer's states in the order visited, each with its first cycle and band."""
+    steps = []
+    for cycle, (state, band) in enumerate(zip(trace["state"], trace["band"])):
+        if state is not None and (not steps or steps[-1][0] != state):
+            steps.append((state, cycle, band))
+    names = logic_sim.STATES
+    return ", ".join(f"{names[state] if 0 <= state < len(names) else state}@{cycle} (band {band})"
+                     for state, cycle, band in steps)
 
 
 def trimmed_loops(blocks_set, runs, step):
@@ -353,37 +430,38 @@ def main():
     workers = max(1, min(WORKERS, int(os.environ.get("PHEASANT_WORKERS", WORKERS))))
     cpu = 0.0
 
-    # BLOCKS, FIRST PASS
-    band = guess_band(corner)
+    # BLOCKS
+    # One TDC deck and the DCO's passes share the pool first; the second deck waits for a
+    # worker.
+    targets = [ratio / model.REF_PERIOD for ratio in RATIOS]
+    plan = tdc_plan()
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        first_job = pool.submit(dco_points, includes, corner, [(band, 128)], folder / "dco", "first")
-        tdc_job = pool.submit(tdc_transfer, includes, vdd, folder / "tdc")
-        known, seconds = first_job.result()
+        tdc_jobs = [pool.submit(tdc_transfer, includes, vdd, folder / "tdc0", plan[0], "tdc0")]
+        dco_job = pool.submit(measure_bands, includes, corner, targets, folder / "dco")
+        tdc_jobs += [pool.submit(tdc_transfer, includes, vdd, folder / f"tdc{k}", errors, f"tdc{k}")
+                     for k, errors in enumerate(plan[1:], 1)]
+        known, seconds, transients = dco_job.result()
         cpu += seconds
-        first = known[(band, 128)]
+        sweep = join_sweeps([job.result() for job in tdc_jobs])
+        cpu += sweep["cpu"]
 
-        # band nearest the target at mid-code, on the plan's band ratio
-        steps = int(round(np.log(TARGET_HZ / first["hz"]) / np.log(dco.BAND_RATIO)))
-        band = min(max(band + steps, 0), dco.BANDS - 1)
-        if band == first["band"]:
-            neighbour = band + 1 if band < dco.BANDS - 1 else band - 1
-        else:
-            neighbour = band + (1 if first["band"] > band else -1)
-        needed = [(band, code) for code in (0, 128, 255)] + [(neighbour, 128)]
-        more, seconds = pool.submit(dco_points, includes, corner, [key for key in needed if key not in known],
-                                    folder / "dco", "curve").result()
-        known.update(more)
-        cpu += seconds
-        points = [known[(band, code)] for code in (0, 128, 255)]
-        other = known[(neighbour, 128)]
-        tdc_result = tdc_job.result()
-        cpu += tdc_result["cpu"]
-
-    codes = [p["code"] for p in sorted(points, key=lambda p: p["code"])]
-    hz = [p["hz"] for p in sorted(points, key=lambda p: p["code"])]
+    dco_model = measured_dco(known)
+    band = working_band(dco_model)
+    codes = list(blocks.MEASURED_CODES)
+    hz = list(dco_model.hz[dco_model.bands.index(band)])
     code = int(round(working_code(codes, hz)))
-    mid = [p for p in points if p["code"] == 128][0]
-    band_ratio = (other["hz"] / mid["hz"]) ** (1 if neighbour > band else -1)
+    mids = {b: row[1] for b, row in zip(dco_model.bands, dco_model.hz)}
+    lower, upper = bracket(mids, TARGET_HZ)
+    if lower not in mids or upper not in mids:
+        raise spice.SimulationError(f"the bands that bracket {TARGET_HZ / 1e9:.3f} GHz were not both measured")
+    band_ratio = mids[upper] / mids[lower]
+    for measured_band, row in zip(dco_model.bands, dco_model.hz):
+        print(f"band {measured_band}: " + ", ".join(f"{value / 1e9:.4f}" for value in row)
+              + " GHz at codes 0, 128, 255")
+    for ratio, target in zip(RATIOS, targets):
+        print(f"N = {ratio}: bands {bracket(mids, target)} bracket {target / 1e9:.3f} GHz at mid-code")
+    print(f"dco_transients = {transients}")
+    print(f"tdc_resolve_ns = {sweep['resolve'] * 1e9:.6g}")
 
     # RING NOISE
     # The kicks are placed on the period of the DCO runs at the working code.
@@ -430,9 +508,9 @@ def main():
         return noise.ring_phase_noise_bands(f, *ring_args)[1]
 
     # RTL COLD START AND TRIM
-    tdc = model.MeasuredTdc(tdc_result["errors"], tdc_result["steps"])
+    tdc = model.MeasuredTdc(sweep["errors"], sweep["steps"])
     step = tdc.slope(VERNIER_SPAN)
-    blocks_set = logic_blocks(band, codes, hz, band_ratio, tdc, corner)
+    blocks_set = logic_blocks(dco_model, sweep, corner)
     runs, seconds = rtl_runs(blocks_set, folder)
     cpu += seconds
     loops = trimmed_loops(blocks_set, runs, step)
@@ -444,7 +522,9 @@ def main():
             # is printed as the least lock time that it allows.
             lines.append(("lock_time_us", COLD_START_CYCLES * model.REF_PERIOD * 1e6))
             print(f"ratio {ratio}: lock not asserted within {COLD_START_CYCLES} cycles "
-                  f"(cal_fail at cycle {outcome.cal_fail_cycle}); lock_time_us is that run's length")
+                  f"(cal_fail at cycle {outcome.cal_fail_cycle}, band {outcome.band}, code {outcome.code}); "
+                  f"lock_time_us is that run's length")
+            print(f"ratio {ratio} states: {state_path(outcome.trace)}")
             continue
         lines.append(("lock_time_us", outcome.lock_time_us))
         high = model.Loop(ratio, trimmed.kdco, step, 2 * outcome.kp_high * blocks.KP_SCALE,
@@ -461,9 +541,11 @@ def main():
         print(f"ratio {ratio}: lock at cycle {outcome.lock_cycle}, band {outcome.band}, code {outcome.code}, "
               f"kp_low {outcome.kp_low}, ki_low {outcome.ki_low}, kp_high {outcome.kp_high}, "
               f"ki_high {outcome.ki_high}, alpha {trimmed.alpha:.4f}")
-    print("lock time and the trimmed gains come from the RTL's cold start in Icarus around the model's "
-          "blocks; that TDC is the measured step, range and coarse slope without the flats, which the "
-          "model's own phase-step run keeps")
+    print(f"lock time and the trimmed gains come from the RTL's cold start in Icarus around the model's "
+          f"blocks: the {len(dco_model.bands)} bands measured at codes 0, 128 and 255 that bracket the "
+          f"targets, and the TDC's decisions and done captured at {sweep['errors'].size} swept lags "
+          f"({sweep['errors'].min() * 1e12:.0f} to {sweep['errors'].max() * 1e12:.0f} ps) with the measured "
+          f"resolve time of {sweep['resolve'] * 1e9:.3f} ns")
     for name, value in lines:
         if value is None or not np.isfinite(value):
             raise spice.SimulationError(f"{name} is not a number")

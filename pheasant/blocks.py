@@ -229,7 +229,7 @@ class MeasuredTransferTdc:
     weights: tuple = dataclasses.field(default_factory=tdc_code.read_weights)
     offset: int = dataclasses.field(default_factory=tdc_code.read_offset)
     capture_ns: float = 4.0
-    resolve_ns: float = 0.0          # every row is already as captured
+    resolve_ns: float = 0.0          # measured resolve time; 0 leaves every lag to the rows
 
     def __post_init__(self):
         rows = tuple(tuple(row) for row in self.rows)
@@ -296,6 +296,10 @@ class MeasuredTransferTdc:
         if lag_ps < lags[0] or lag_ps > lags[-1]:
             end = self.rows[0] if lag_ps < lags[0] else self.rows[-1]
             sign = self._ports(end)[0][tdc_code.SIGN]
+            # A divider edge later than the resolve time before the capture leaves only
+            # the sign compare decided, and done low.
+            if self.resolve_ns > 0 and lag_ps > 1e3 * (self.capture_ns - self.resolve_ns):
+                return (0,) * (count - 1) + (sign,), 0
             return (sign,) * count, 1
         index = int(np.searchsorted(lags, lag_ps))
         if index > 0 and (index == len(lags) or lag_ps - lags[index - 1] <= lags[index] - lag_ps):
