@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import concurrent.futures
 import csv
+import datetime
 import os
 import pathlib
 import re
@@ -37,7 +38,7 @@ TDC_DECKS = 2
 SEED = 20261221
 VERNIER_SPAN = 40e-12
 
-BAND_GROUP_RATIO = 1.8      # every band of one pass in one transient
+BAND_GROUP_RATIO = 2.0      # every band of one pass in one transient
 
 COLD_START_CYCLES = 2500     # 20 us
 MIN_BIAS_POINTS = 8
@@ -390,6 +391,29 @@ def rtl_runs(blocks_set, folder):
     return runs, child_cpu() - before
 
 
+def write_tables(folder, corner, dco_model, sweep):
+    """The measured blocks of the run: the TDC table in the form that the logic bench
+    reads, each swept point's reading and resolve time, and the DCO's bands."""
+    run = f"model bench, {corner} corner, {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d}, schematic"
+    columns = ["lag_ps"] + [f"q{k}" for k in range(tdc_code.COMPARES - 1, -1, -1)] + ["done"]
+    with open(pathlib.Path(folder) / "tdc_table.csv", "w") as out:
+        out.write(f"# {run}\n")
+        out.write(",".join(columns) + "\n")
+        for lag, q, done in zip(sweep["errors"], sweep["q"], sweep["done"]):
+            out.write(f"{lag * 1e12:.3f}," + ",".join(str(int(bit)) for bit in q[::-1]) + f",{int(done)}\n")
+    with open(pathlib.Path(folder) / "tdc_sweep.csv", "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["lag_ps", "reading_steps", "resolve_ns"])
+        for lag, reading, ref, div, settled in zip(sweep["errors"], sweep["steps"], sweep["ref"], sweep["div"],
+                                                   sweep["settled"]):
+            writer.writerow([f"{lag * 1e12:.3f}", f"{reading:g}", f"{(settled - max(ref, div)) * 1e9:.4f}"])
+    with open(pathlib.Path(folder) / "dco_bands.csv", "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["band"] + [f"ghz_code{code}" for code in blocks.MEASURED_CODES])
+        for band, row in zip(dco_model.bands, dco_model.hz):
+            writer.writerow([band] + [f"{value / 1e9:.5f}" for value in row])
+
+
 def state_path(trace):
     """The sequencer's states in the order visited, each with its first cycle and band."""
     steps = []
@@ -440,8 +464,8 @@ def main():
         dco_job = pool.submit(measure_bands, includes, corner, targets, folder / "dco")
         tdc_jobs += [pool.submit(tdc_transfer, includes, vdd, folder / f"tdc{k}", errors, f"tdc{k}")
                      for k, errors in enumerate(plan[1:], 1)]
-        known, seconds, transients = dco_job.result()
-        cpu += seconds
+        known, cpu_dco, transients = dco_job.result()
+        cpu += cpu_dco
         sweep = join_sweeps([job.result() for job in tdc_jobs])
         cpu += sweep["cpu"]
 
@@ -460,7 +484,14 @@ def main():
               + " GHz at codes 0, 128, 255")
     for ratio, target in zip(RATIOS, targets):
         print(f"N = {ratio}: bands {bracket(mids, target)} bracket {target / 1e9:.3f} GHz at mid-code")
+    tdc = model.MeasuredTdc(sweep["errors"], sweep["steps"])
+    step = tdc.slope(VERNIER_SPAN)
+    write_tables(folder, corner, dco_model, sweep)
     print(f"dco_transients = {transients}")
+    print(f"cpu_dco_s = {cpu_dco:.6g}")
+    print(f"cpu_tdc_s = {sweep['cpu']:.6g}")
+    print(f"tdc_step_ps = {step * 1e12:.6g}")
+    print(f"tdc_widest_flat_ps = {tdc.widest_flat(VERNIER_SPAN) * 1e12:.6g}")
     print(f"tdc_resolve_ns = {sweep['resolve'] * 1e9:.6g}")
 
     # RING NOISE
@@ -507,12 +538,13 @@ def main():
     def ring_harmonics(f):
         return noise.ring_phase_noise_bands(f, *ring_args)[1]
 
+    print(f"cpu_ring_noise_s = {cpu - cpu_dco - sweep['cpu']:.6g}")
+
     # RTL COLD START AND TRIM
-    tdc = model.MeasuredTdc(sweep["errors"], sweep["steps"])
-    step = tdc.slope(VERNIER_SPAN)
     blocks_set = logic_blocks(dco_model, sweep, corner)
     runs, seconds = rtl_runs(blocks_set, folder)
     cpu += seconds
+    print(f"cpu_logic_s = {seconds:.6g}")
     loops = trimmed_loops(blocks_set, runs, step)
     lines = []
     for ratio in RATIOS:
@@ -588,8 +620,6 @@ def main():
         "band_ratio": band_ratio,
         "kdco_mhz_per_code": kdco / 1e6,
         "kdco_pct_per_code": kdco / f_work * 100,
-        "tdc_step_ps": step * 1e12,
-        "tdc_widest_flat_ps": tdc.widest_flat(VERNIER_SPAN) * 1e12,
         "alpha": loop.alpha,
         "beta_over_alpha": loop.ki / loop.kp,
         "kp_codes_per_step": loop.kp,

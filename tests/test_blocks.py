@@ -1,6 +1,7 @@
 import dataclasses
 import json
 
+import numpy as np
 import pytest
 
 from pheasant import blocks as model
@@ -227,3 +228,59 @@ def test_garbled_measured_transfer_fails(tmp_path, change):
     path.write_text("\n".join(["# run", header] + rows) + "\n")
     with pytest.raises(ValueError):
         model.MeasuredTransferTdc.from_csv(path, weights=measured().weights, offset=0)
+
+
+# MEASURED BANDS
+
+def measured_bands(bands=(6, 7, 8), gain=0.0008, bend=0.0):
+    rows = []
+    for band in bands:
+        x = (np.array([0.0, 128.0, 255.0]) - 128) / 128
+        rows.append(tuple(1.2e9 * 1.1 ** band * np.exp(gain * 128 * x + bend * x ** 2)))
+    return model.MeasuredDco(tuple(bands), tuple(rows))
+
+
+def test_measured_dco_meets_its_points_and_gain():
+    dco = measured_bands(bend=0.02)
+    assert dco.frequency(7, 0) == pytest.approx(1.2e9 * 1.1 ** 7 * np.exp(-0.1024 + 0.02), rel=1e-12)
+    assert dco.frequency(8, 128) == pytest.approx(1.2e9 * 1.1 ** 8, rel=1e-12)
+    # d ln f / d code = gain + 2 bend x / 128
+    assert dco.local_gain(7, 128) == pytest.approx(0.0008, rel=1e-9)
+    assert dco.local_gain(7, 0) == pytest.approx(0.0008 - 2 * 0.02 / 128, rel=1e-9)
+    assert dco.band_ratio == pytest.approx(1.1, rel=1e-12)
+    hz = float(dco.frequency(7, 100.5))
+    assert dco.code_for(7, hz) == pytest.approx(100.5, abs=0.01)
+    assert dco.code_for(7, float(dco.frequency(8, 255))) is None
+    assert dco.fine_range() == pytest.approx(np.exp(0.0008 * 255 + 0.02 * ((127 / 128) ** 2 - 1)) - 1, rel=1e-9)
+
+
+def test_measured_dco_moves_the_nearest_band_by_the_band_ratio():
+    dco = measured_bands((6, 7, 9))
+    assert dco.frequency(8, 128) == pytest.approx(1.2e9 * 1.1 ** 8, rel=1e-9)
+    assert dco.frequency(12, 200) == pytest.approx(float(dco.frequency(9, 200)) * 1.1 ** 3, rel=1e-9)
+    assert dco.frequency(2, 10) == pytest.approx(float(dco.frequency(6, 10)) / 1.1 ** 4, rel=1e-9)
+    assert dco.with_scale(1.01).frequency(7, 128) == pytest.approx(1.01 * dco.frequency(7, 128), rel=1e-12)
+    with pytest.raises(ValueError):
+        dco.frequency(16, 0)
+
+
+@pytest.mark.parametrize("bands, rows", [
+    ((7,), ((1.0e9, 1.1e9, 1.2e9),)),                                    # one band
+    ((7, 8), ((1.0e9, 1.1e9, 1.2e9), (1.3e9, 1.2e9, 1.4e9))),            # falls with code
+    ((7, 8), ((1.0e9, 1.1e9, 1.2e9), (1.0e9, 1.05e9, 1.3e9))),           # falls with band
+    ((8, 7), ((1.0e9, 1.1e9, 1.2e9), (1.1e9, 1.2e9, 1.3e9))),            # bands not rising
+    ((7, 8), ((1.0e9, float("nan"), 1.2e9), (1.1e9, 1.2e9, 1.3e9))),     # not a number
+    ((7, 8), ((1.0e9, 1.2e9), (1.1e9, 1.2e9, 1.3e9))),                   # a code missing
+])
+def test_measured_dco_refuses_garbled_tables(bands, rows):
+    with pytest.raises(ValueError):
+        model.MeasuredDco(bands, rows)
+
+
+def test_measured_tdc_late_edge_leaves_the_sign_only():
+    tdc = measured(resolve_ns=1.5)
+    assert tdc.decisions(2600.0) == ((0,) * 8 + (1,), 0)
+    assert tdc.estimate(*tdc.decisions(2600.0)) == sum(tdc.weights)
+    assert tdc.decisions(2400.0) == ((1,) * 9, 1)
+    # inside the table the captured rows stand
+    assert tdc.decisions(4.0) == measured().decisions(4.0)

@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import pytest
 
 from pheasant import blocks as model
@@ -34,6 +35,14 @@ def test_blocks_round_trip():
     blocks = typ_blocks()
     again = logic_sim.blocks_from_dict(logic_sim.blocks_to_dict(blocks))
     assert again == blocks
+
+
+def test_measured_bands_round_trip_through_json():
+    dco = model.MeasuredDco((7, 8), ((2.2e9, 2.4e9, 2.6e9), (2.4e9, 2.62e9, 2.85e9)))
+    blocks = model.Blocks("measured", dco, model.Tdc(4.0, 548.0, 2.0))
+    again = logic_sim.blocks_from_dict(json.loads(json.dumps(logic_sim.blocks_to_dict(blocks))))
+    assert again == blocks
+    assert again.dco.frequency(8, 255) == pytest.approx(2.85e9, rel=1e-12)
 
 
 def test_missing_build_fails(tmp_path):

@@ -2,6 +2,7 @@ import control
 import numpy as np
 import pytest
 
+from pheasant import blocks as model_blocks
 from pheasant import model, tdc_code
 
 T = model.REF_PERIOD
@@ -287,27 +288,209 @@ def test_working_code_and_local_gain():
         module.working_code(codes, hz[::-1], 2.5e9)
 
 
-def test_dco_shape_reads_gain_and_its_ends():
+# TDC SWEEP
+
+def test_tdc_plan_covers_the_acquisition_once():
     module = bench()
-    codes = np.array([0, 94, 128, 255])
-    x = (codes - 128) / 128
-    # d ln f / d code = g (1 + s x + b x^2) with g = 0.002, ends 0.5 and 1.4 of mid-code
-    slope, bend = 0.45, -0.05
-    log_f = np.log(2e9) + 0.002 * 128 * (x + slope * x ** 2 / 2 + bend * x ** 3 / 3)
-    gain, low_end, high_end = module.dco_shape(codes, np.exp(log_f))
-    assert gain == pytest.approx(0.002, rel=1e-6)
-    assert low_end == pytest.approx(0.5, rel=1e-6)
-    assert high_end == pytest.approx(1.4, rel=1e-6)
+    decks = module.tdc_plan()
+    assert len(decks) == module.TDC_DECKS
+    for deck in decks:
+        assert np.all(deck[:module.WARM_UP] == 0)
+    swept = np.sort(np.concatenate([deck[module.WARM_UP:] for deck in decks]))
+    assert swept.size == np.unique(swept).size
+    fine = swept[np.abs(swept) <= 40]
+    assert np.array_equal(fine, np.arange(-40.0, 41.0, 1.0))
+    assert swept[0] == -300 and swept[-1] == 300
+    # coarser beyond the vernier range, and symmetric
+    assert np.all(np.diff(swept[swept > 40]) >= 5)
+    assert np.array_equal(swept, -swept[::-1])
 
 
-def test_logic_blocks_reproduce_the_measured_band():
+def test_port_decisions_by_name():
     module = bench()
-    codes = [0, 128, 255, 94]
-    hz = [2.2e9, 2.5e9, 2.8e9, 2.42e9]
-    errors = np.arange(-40, 41, 2) * 1e-12
-    tdc = model.MeasuredTdc(errors, np.round(errors / 4e-12))
-    blocks_set = module.logic_blocks(9, codes, hz, 1.09, tdc, "typ")
-    for code, value in zip(codes, hz):
-        assert blocks_set.dco.frequency(9, code) == pytest.approx(value, rel=2e-3)
-    assert blocks_set.dco.frequency(10, 128) == pytest.approx(2.5e9 * 1.09, rel=1e-6)
-    assert blocks_set.tdc.step_ps == pytest.approx(4.0, rel=0.05)
+    ports = [f"q{k}" for k in range(8, -1, -1)] + ["done"]
+    levels = [True, False, False, True, False, False, False, False, True, False]
+    q, done = module.port_decisions(ports, levels)
+    assert q == (1, 0, 0, 0, 0, 1, 0, 0, 1)
+    assert done == 0
+    # the same levels against the ports listed the other way round
+    q, done = module.port_decisions(ports[::-1], levels)
+    assert q == (0, 0, 1, 0, 0, 0, 0, 1, 0) and done == 1
+
+
+@pytest.mark.parametrize("ports", [
+    [f"q{k}" for k in range(8, -1, -1)],                   # no done
+    [f"q{k}" for k in range(8, 0, -1)] + ["done", "done"],  # q0 missing, done twice
+])
+def test_port_decisions_refuse_garbled_ports(ports):
+    module = bench()
+    with pytest.raises(Exception):
+        module.port_decisions(ports, [True] * len(ports))
+
+
+def edge_wave(time, rises, falls):
+    wave = np.zeros_like(time)
+    for start, stop in zip(rises, falls):
+        wave[(time >= start) & (time < stop)] = 1.2
+    return wave
+
+
+def test_last_transitions_and_resolve_time():
+    module = bench()
+    time = np.arange(0, 20e-9, 1e-12)
+    # bit a settles 1.5 ns after 1 ns, bit b rises at 1.2 ns and again at 11.8 ns
+    a = edge_wave(time, [2.5e-9], [16.5e-9])
+    b = edge_wave(time, [1.2e-9, 11.8e-9], [3e-9, 19e-9])
+    starts = np.array([1.0e-9, 11.0e-9])
+    stops = np.array([5.0e-9, 15.0e-9])
+    settled = module.last_transitions(time, [a, b], starts, stops, 0.6)
+    assert settled[0] == pytest.approx(3.0e-9, abs=2e-12)
+    assert settled[1] == pytest.approx(11.8e-9, abs=2e-12)
+    # a window in which nothing moves reads its own start
+    quiet = module.last_transitions(time, [a, b], [17e-9], [18e-9], 0.6)
+    assert quiet[0] == 17e-9
+    with pytest.raises(ValueError):
+        module.last_transitions(time, [a, b], [5e-9], [4e-9], 0.6)
+
+    # from the later of the two input edges, whichever it is
+    ref = np.array([1.0e-9, 11.0e-9])
+    div = np.array([0.9e-9, 11.5e-9])
+    assert module.resolve_time(ref, div, settled) == pytest.approx(2.0e-9, abs=2e-12)
+    assert module.resolve_time(div, ref, settled) == pytest.approx(2.0e-9, abs=2e-12)
+
+
+def test_resolve_time_takes_the_worst_point_in_either_order():
+    module = bench()
+    ref = np.array([0.0, 8.0, 16.0])
+    div = ref + np.array([0.01, -0.02, 0.03])
+    settled = ref + np.array([0.8, 2.5, 1.1])
+    assert module.resolve_time(ref, div, settled) == pytest.approx(2.5)
+    assert module.resolve_time(ref[::-1], div[::-1], settled[::-1]) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("settled", [[1.0, float("nan")], [1.0]])
+def test_resolve_time_refuses_garbled_input(settled):
+    module = bench()
+    with pytest.raises(ValueError):
+        module.resolve_time([0.0, 8.0], [0.1, 8.1], settled)
+
+
+def sweep_part(errors, steps, settled):
+    errors = np.asarray(errors, dtype=float)
+    count = errors.size
+    return {"errors": errors, "steps": np.asarray(steps, dtype=float), "q": np.zeros((count, 9), int),
+            "done": np.ones(count, int), "ref": np.arange(count) * 8e-9, "div": np.arange(count) * 8e-9 + errors,
+            "settled": np.arange(count) * 8e-9 + np.asarray(settled), "cpu": 10.0}
+
+
+def test_join_sweeps_sorts_and_takes_the_slowest_point():
+    module = bench()
+    first = sweep_part([3e-12, -5e-12], [1, -2], [1.0e-9, 1.4e-9])
+    second = sweep_part([-1e-12, 7e-12], [0, 2], [1.1e-9, 0.9e-9])
+    joined = module.join_sweeps([first, second])
+    assert np.allclose(joined["errors"], [-5e-12, -1e-12, 3e-12, 7e-12])
+    assert np.allclose(joined["steps"], [-2, 0, 1, 2])
+    assert joined["resolve"] == pytest.approx(1.4e-9, abs=1e-15)
+    assert joined["cpu"] == 20.0
+    assert module.join_sweeps([second, first])["resolve"] == pytest.approx(1.4e-9, abs=1e-15)
+
+
+# DCO BANDS
+
+def test_mid_estimate_between_and_beyond_the_known_bands():
+    module = bench()
+    mids = {4: 2.0e9, 6: 2.42e9}
+    assert module.mid_estimate(mids, 5) == pytest.approx(2.2e9, rel=1e-9)
+    assert module.mid_estimate(mids, 7) == pytest.approx(2.662e9, rel=1e-9)
+    assert module.mid_estimate(mids, 3) == pytest.approx(2.0e9 / 1.1, rel=1e-9)
+    assert module.mid_estimate(mids, 6) == 2.42e9
+    with pytest.raises(ValueError):
+        module.mid_estimate({4: 2.0e9}, 5)
+
+
+def test_bracket_follows_the_search():
+    module = bench()
+    mids = {b: 1.2e9 * 1.1 ** b for b in range(16)}
+    assert module.bracket(mids, 2.5e9) == (7, 8)
+    # a band exactly on the target counts as at or above it
+    assert module.bracket(mids, mids[8]) == (7, 8)
+    assert module.bracket(mids, 1.0e9) == (None, 0)
+    assert module.bracket(mids, 9.9e9) == (15, None)
+    with pytest.raises(ValueError):
+        module.bracket({5: 2.2e9, 6: 2.1e9}, 2.15e9)
+
+
+def test_bands_needed_for_every_target():
+    module = bench()
+    mids = {5: 1.2e9 * 1.1 ** 5, 9: 1.2e9 * 1.1 ** 9}
+    targets = [2.0e9, 2.25e9, 2.5e9, 2.75e9]
+    # 2.0 GHz lies between bands 5 and 6, 2.75 GHz between 8 and 9
+    assert module.bands_needed(mids, targets) == [5, 6, 7, 8, 9]
+    assert module.bands_needed(mids, [2.0e9]) == [5, 6]
+
+
+def known_bands(bands, gain=0.0008):
+    return {(b, c): 1.2e9 * 1.1 ** b * np.exp(gain * (c - 128)) for b in bands for c in (0, 128, 255)}
+
+
+def test_measured_dco_keeps_only_whole_bands():
+    module = bench()
+    known = known_bands([6, 7, 8])
+    known[(9, 128)] = 1.2e9 * 1.1 ** 9
+    dco_model = module.measured_dco(known)
+    assert dco_model.bands == (6, 7, 8)
+    assert dco_model.frequency(7, 255) == pytest.approx(known[(7, 255)], rel=1e-9)
+
+
+def test_working_band_takes_the_code_nearer_mid_code():
+    module = bench()
+    dco_model = module.measured_dco(known_bands([6, 7, 8, 9], gain=0.0006))
+    # targets 30% and 70% of the way from band 7 to band 8 at mid-code, so codes 176 and
+    # 17, then 239 and 80
+    step = np.log(1.1) / 0.0006
+    low = 1.2e9 * 1.1 ** 7 * np.exp(0.0006 * 0.3 * step)
+    high = 1.2e9 * 1.1 ** 7 * np.exp(0.0006 * 0.7 * step)
+    assert dco_model.code_for(7, low) is not None and dco_model.code_for(8, low) is not None
+    assert module.working_band(dco_model, low) == 7
+    assert module.working_band(dco_model, high) == 8
+    with pytest.raises(Exception):
+        module.working_band(dco_model, 9e9)
+
+
+def test_logic_blocks_carry_the_table_and_resolve_time():
+    module = bench()
+    dco_model = module.measured_dco(known_bands([6, 7, 8]))
+    lags = np.array([-300e-12, -1e-12, 0.0, 2e-12, 300e-12])
+    q = np.zeros((5, 9), int)
+    q[3, 8] = 1
+    q[3, 2] = 1
+    q[4, 8] = 1
+    sweep = {"errors": lags, "q": q, "done": np.array([1, 1, 1, 1, 0]), "resolve": 1.25e-9}
+    blocks_set = module.logic_blocks(dco_model, sweep, "typ")
+    tdc = blocks_set.tdc
+    assert tdc.resolve_ns == pytest.approx(1.25)
+    # rows in port order: q8 first, done last
+    assert tdc.rows[3] == (2.0, 1, 0, 0, 0, 0, 0, 1, 0, 0, 1)
+    assert tdc.decisions(2.2) == ((0, 0, 1, 0, 0, 0, 0, 0, 1), 1)
+    # a divider edge later than capture less resolve leaves the sign alone, done low
+    assert tdc.decisions(3000.0) == ((0,) * 8 + (1,), 0)
+    assert tdc.decisions(2000.0) == ((1,) * 9, 1)
+    assert blocks_set.dco is dco_model
+
+
+def test_tables_read_back_as_the_logic_bench_reads_them(tmp_path):
+    module = bench()
+    dco_model = module.measured_dco(known_bands([6, 7]))
+    lags = np.array([-300e-12, 0.0, 2e-12, 300e-12])
+    q = np.zeros((4, 9), int)
+    q[2, 8] = q[2, 1] = q[3, 8] = 1
+    sweep = {"errors": lags, "q": q, "done": np.array([1, 1, 1, 0]), "steps": np.array([-90, -1, 1, 90]),
+             "ref": np.zeros(4), "div": lags, "settled": np.array([1.0, 2.0, 1.5, 0.5]) * 1e-9}
+    module.write_tables(tmp_path, "typ", dco_model, sweep)
+    tdc = model_blocks.MeasuredTransferTdc.from_csv(tmp_path / "tdc_table.csv")
+    assert tdc.run.startswith("model bench, typ corner")
+    assert tdc.decisions(2.0) == ((0, 1, 0, 0, 0, 0, 0, 0, 1), 1)
+    assert tdc.decisions(300.0) == ((0,) * 8 + (1,), 0)
+    lines = (tmp_path / "tdc_sweep.csv").read_text().splitlines()
+    assert lines[2] == "0.000,-1,2.0000"
+    assert (tmp_path / "dco_bands.csv").read_text().splitlines()[1].startswith("6,")
