@@ -1,0 +1,30 @@
+# model: the RTL's cold start on the measured TDC ends in cal_fail (open)
+
+The model bench used to run the RTL's cold start around an ideal binary-search TDC built from the measured step, range and coarse slope, with a resolve time of 3.0 ns typed in, and around one band's curve at 2.5 GHz moved to the other ratios by one measured band ratio. Lock then came in 8.9 to 10.1 us at every corner. The bench now gives the RTL the TDC as swept at the corner and the bands measured at the corner:
+
+- The TDC is swept through `spice/tdc.sp` in two decks at 105 lags, 1 ps apart within plus or minus 40 ps and 5 to 40 ps apart out to plus or minus 300 ps. The decisions q8 to q0 and done are read at the logic's capture (the fall of ref), and the cold start looks up the row nearest to each lag. A lag past the end of the table reads full scale, and a divider edge later than the capture less the resolve time leaves only the sign compare decided, with done low.
+- The resolve time is the longest time from the later input edge to the last output transition before the end of the hold, over the sweep.
+- Every band whose mid-code frequency brackets one of the four targets is measured at codes 0, 128 and 255. A first transient runs mid-code in the two bands that should bracket 2.0 and 2.75 GHz, and a second one every code still needed (a third would run only if a measured mid-code moved a bracket onto a band not yet run). Bands outside the measured ones take the curve of the nearest measured band, moved by the measured band ratio.
+
+With these blocks the cold start ends in cal_fail at every ratio at typ, and at N = 16 and 22 at slow.
+
+| corner | TDC step, least squares within +-40 ps | widest flat within +-40 ps | resolve time | bands measured | cold start |
+|---|---|---|---|---|---|
+| typ | 2.54 ps | 10.0 ps | 2.12 ns | 5 to 10 | cal_fail at cycle 1342 at every ratio, both acquisitions timed out |
+| slow | 4.51 ps | 14.0 ps | 3.20 ns | 11 to 15 | lock at 8.83 us (N = 18) and 8.59 us (N = 20); cal_fail at cycles 1728 (N = 16) and 1776 (N = 22), both tracking periods timed out |
+
+The resolve times agree with the tdc bench's 2.13 and 3.20 ns at typ and slow.
+
+## Cause at typ
+
+Near zero the measured transfer has no reading between -5 and +11 half steps. It reads -5 from -11 to 0 ps, then +11 from +1 ps (a jump of 16 half steps within 1 ps), and -11 at the single point at -1 ps. The acquisition hands over to the trim only after 16 cycles in a row within its threshold of 10 half steps whose summed error is within a quarter of the threshold (40 half steps). The loop pulls in and then dithers between -5 and +11, so that the readings average near zero: in the last 128 acquisition cycles at N = 20 the logic read -5 87 times, +11 39 times and -11 twice. Every run of 16 readings inside the threshold is a run of -5, whose sum of -80 fails the mean test, and any +11 restarts the run. Both acquisitions time out after 256 cycles, and the sequence sets cal_fail.
+
+## Cause at slow
+
+At slow the reading near zero jumps from -1 to +5 half steps. The acquisition hands over and the trim runs, and the trim converts plus or minus 10 ps into a lock window of 4 half steps at N = 16 and 22 and 5 at N = 18 and 20. With a window of 4 every +5 reading is outside, and the loop read +5 in 41 and 45 of the 256 tracking cycles at N = 16 and 22. The RTL restarts its count of 64 cycles at every reading outside the window, so lock never comes, both tracking periods time out, and cal_fail is set. With a window of 5 the +5 readings count as inside, and lock came. The plan forgives two readings outside the window in the 64, but the RTL forgives none.
+
+## What stays open
+
+No limit or threshold of the logic was changed for these runs. The cure is a TDC without the jump and the flat at zero (the plan's nine-compare TDC, at most 6 ps of flat within plus or minus 40 ps), and a lock count that forgives two readings as the plan says. Once the cold start locks at N = 20 at every corner, the bench prints bandwidth, peaking, step residual and the jitter estimate there again. At typ they are not printed now.
+
+Runs: model bench, `signoff sim` at typ and slow on one worker each, 2026-12-21 (schematic, the binary TDC of `spice/tdc.sp`). CPU seconds by the bench's own count: 497 at typ (DCO 119, TDC 160, ring noise 212, logic 6) and 426 at slow (DCO 96, TDC 159, ring noise 165, logic 7).
