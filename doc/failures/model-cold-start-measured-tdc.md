@@ -6,14 +6,17 @@ The model bench used to run the RTL's cold start around an ideal binary-search T
 - The resolve time is the longest time from the later input edge to the last output transition before the end of the hold, over the sweep.
 - Every band whose mid-code frequency brackets one of the four targets is measured at codes 0, 128 and 255. A first transient runs mid-code in the two bands that should bracket 2.0 and 2.75 GHz, and a second one every code still needed (a third would run only if a measured mid-code moved a bracket onto a band not yet run). Bands outside the measured ones take the curve of the nearest measured band, moved by the measured band ratio.
 
-With these blocks the cold start ends in cal_fail at every ratio at typ, and at N = 16 and 22 at slow.
+With these blocks the cold start ends in cal_fail at every ratio at typ, and at N = 16 and 22 at slow. At fast it locks at every ratio.
 
 | corner | TDC step, least squares within +-40 ps | widest flat within +-40 ps | resolve time | bands measured | cold start |
 |---|---|---|---|---|---|
 | typ | 2.54 ps | 10.0 ps | 2.12 ns | 5 to 10 | cal_fail at cycle 1342 at every ratio, both acquisitions timed out |
 | slow | 4.51 ps | 14.0 ps | 3.20 ns | 11 to 15 | lock at 8.83 us (N = 18) and 8.59 us (N = 20); cal_fail at cycles 1728 (N = 16) and 1776 (N = 22), both tracking periods timed out |
+| fast | 1.96 ps | 6.99 ps | 1.52 ns | 0 to 4 | lock at 9.82 to 10.06 us at every ratio |
 
-The resolve times agree with the tdc bench's 2.13 and 3.20 ns at typ and slow.
+The resolve times agree with the tdc bench's 2.13, 3.20 and 1.54 ns at typ, slow and fast. At fast 2.0 GHz lies below band 0 at mid-code, so the search ends in band 0, which reaches it at code 86.
+
+Where the loop locked, the trimmed low gear gave 4.57 and 4.67 MHz with 0.43 to 0.44 dB of peaking at slow, and 4.02 to 4.63 MHz with at most 0.46 dB at fast. The high gear peaked by at most 1.79 dB at slow and 1.90 dB at fast. On the measured transfer a 100 ps phase step left at most 2.78 ps (slow) and 2.93 ps (fast) over its last 64 cycles, and the jitter estimate was 3.04 ps at slow and 3.62 ps at fast.
 
 ## Cause at typ
 
@@ -27,4 +30,6 @@ At slow the reading near zero jumps from -1 to +5 half steps. The acquisition ha
 
 No limit or threshold of the logic was changed for these runs. The cure is a TDC without the jump and the flat at zero (the plan's nine-compare TDC, at most 6 ps of flat within plus or minus 40 ps), and a lock count that forgives two readings as the plan says. Once the cold start locks at N = 20 at every corner, the bench prints bandwidth, peaking, step residual and the jitter estimate there again. At typ they are not printed now.
 
-Runs: model bench, `signoff sim` at typ and slow on one worker each, 2026-12-21 (schematic, the binary TDC of `spice/tdc.sp`). CPU seconds by the bench's own count: 497 at typ (DCO 119, TDC 160, ring noise 212, logic 6) and 426 at slow (DCO 96, TDC 159, ring noise 165, logic 7).
+At fast the jump at zero is 8 half steps (from -1 to +7), inside the acquisition's threshold, and the trimmed window held the loop's readings.
+
+Runs: model bench, `signoff sim` at typ and slow on one worker each and at fast on two, 2026-12-21 (schematic, the binary TDC of `spice/tdc.sp`). CPU seconds by the bench's own count: 497 at typ (DCO 119, TDC 160, ring noise 212, logic 6), 426 at slow (DCO 96, TDC 159, ring noise 165, logic 7) and 407 at fast (DCO 116, TDC 163, ring noise 120, logic 8), 1330 for the three against the plan's 1,400.
