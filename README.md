@@ -73,7 +73,7 @@ The phase-noise plot is from the model run at slow of 2026-12-21 made before the
 
 The DCO rows come from the stepped dco bench (16 bands at codes 0 and 255, and codes 112 to 144 on the band nearest 2.5 GHz, in ten transients started by a charge pulse). The runs at the crossings of slow process with -40 C and of fast process with 125 C and low supplies are in `doc/dco_crossings.md`; they were made with the bench's earlier start, and at slow and -40 C the fine range was 1.26 band steps, under the 1.35 that the plan needs.
 
-The `model` bench measures at its corner every band that brackets one of the four output frequencies at mid-code (codes 0, 128 and 255, in two transients), the TDC through `spice/tdc.sp` from -300 to 300 ps (1 ps apart within plus or minus 40 ps) with its decisions and done read at the logic's capture and the time to its last output transition, and the ring's noise. It then runs the RTL's own cold start in Icarus at every ratio around those bands and the TDC's captured table with its measured resolve time, and the sampled loop on the trimmed gains. On the measured table the cold start ends in cal_fail at every ratio at typ and at N = 16 and 22 at slow, and locks within 10.06 us at every ratio at fast, because the binary TDC's reading jumps across zero by more than the acquisition's hand-over and the lock window allow (model bench, `signoff sim`, 2026-12-21, `doc/failures/model-cold-start-measured-tdc.md`). The lock-time, bandwidth and jitter rows in the table above are from the CI run's earlier bench, whose TDC was ideal. The `logic` bench runs the RTL around the same Python blocks with typed-in parameters of every corner (`tests/cases/logic_blocks.toml`): cold starts at every ratio, a target no band reaches, a drift that rails the DAC, a frequency jump, a ratio write, the trim over oscillator gain and TDC step, count errors at a band boundary and an unresolved late code.
+The `model` bench measures at its corner every band that brackets one of the four output frequencies at mid-code (codes 0, 128 and 255, in two transients), the TDC through `spice/tdc.sp` from -300 to 300 ps (1 ps apart within plus or minus 40 ps) with its decisions and done read at the logic's capture and the time to its last output transition, and the ring's noise. It then runs the RTL's own cold start in Icarus at every ratio around those bands and the TDC's captured table with its measured resolve time, and the sampled loop on the trimmed gains. On the measured table the cold start ends in cal_fail at every ratio at typ and at N = 16, 20 and 22 at slow, and locks within 10.06 us at every ratio at fast, because the binary TDC's reading jumps across zero by more than the acquisition's hand-over and the lock window allow (model bench, `signoff sim`, 2026-12-21, `doc/failures/model-cold-start-measured-tdc.md`). The lock-time, bandwidth and jitter rows in the table above are from the CI run's earlier bench, whose TDC was ideal. The `logic` bench runs the RTL around the same Python blocks with typed-in parameters of every corner (`tests/cases/logic_blocks.toml`): cold starts at every ratio, a target no band reaches, a drift that rails the DAC, a frequency jump, a ratio write, the trim over oscillator gain and TDC step, count errors at a band boundary and an unresolved late code.
 
 The loop bench runs every block on transistors at typ with the logic in d_cosim through Verilator. It takes the band and a first code from stepped DCO transients at the corner and the preset code from two runs of the loop's own deck held open, then closes the loop from the preset with div leading. VDD, VCC and the die ground each reach the board through 0.2 ohm and 1 nH, and the logic's 13 pC a cycle is drawn from VDD after every reference edge (`doc/supply_ripple.md`). In the CI run of 2026-12-21 the loop pulled in from -126.1 ps and held the last 16 of 36 closed cycles within 7.20 ps and 8.97 ppm, with a trend of 0.07 ps a cycle and phase0 counting exactly N periods in every cycle. The lock line did not rise, because after a preset start the logic needs 16 cycles in the high gear and 64 in the low gear, more than the run holds. The held-open runs saw 19.5 mV of ripple between VDD and the die ground and 7.8 mV on VCC, and the ring's period moved between 397.5 and 401.8 ps within a reference cycle. The logic's drives sit on the die ground, each supply pin has 0.5 pF to the board, and the preset and closed run use one integration method, because a Gear closed run after a trap preset had started 2.6 DAC codes off and the logic's drives against the board ground had made a false phase0 edge (`doc/failures/loop-gear-preset.md`, `doc/failures/loop-die-ground-bridges.md`).
 
