@@ -222,7 +222,8 @@ class MeasuredTransferTdc:
 
     rows holds (lag_ps, q8, ..., q0, done) in port order, sorted by lag. A lag takes the
     row nearest to it (the lower one on a tie). Beyond the table the reading is full
-    scale with the sign compare of the nearest end, resolved.
+    scale with the sign compare of the nearest end, resolved, unless a measured
+    resolve_ns leaves too little time before the capture.
     """
     rows: tuple
     run: str = ""                    # the sweep that measured the table
