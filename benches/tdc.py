@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
+import concurrent.futures
 import os
 import pathlib
 import resource
+import subprocess
 import sys
+import time as clock
 
 import numpy as np
 
@@ -17,41 +20,103 @@ EDGE_PS = 50.0
 SOURCE_OHM = 100.0
 CAPTURE_NS = 4.0            # the logic captures on the falling edge of ref
 HOLD_NS = 0.2               # the code must stay this long after capture
-STEP_LIMIT_PS = 25.0        # largest ngspice time step
 SEED = 20261220
 
-# Saturated at both ends at every corner, with +-260 ps inside the span where fast saturates
-COARSE_PS = np.concatenate([np.arange(-550.0, 551.0, 50.0), [-260.0, 260.0]])
+# Time steps. Inside each window (from the earlier edge to 3 ns after ref) a pair of
+# isolated RC dummies driven in quadrature limits the step by truncation error, and the
+# rest of the cycle runs at OUTSIDE_STEP_PS. A dense PWL of breakpoints was tried first
+# and moved the residues by 0.5 to 2.9 ps against a 1 ps run, because ngspice restarts
+# each breakpoint with a first-order step.
+WINDOW_NS = 3.0
+WINDOW_LEAD_NS = 0.05
+WINDOW_STEP_PS = 3.0
+REFERENCE_STEP_PS = 1.0
+LARGEST_STEPS_PER_PERIOD = 6.5  # measured largest step near a dummy period / 7.2
+OUTSIDE_STEP_PS = 25.0
+CONVERGED_PS = 0.2
+
+# Cycles
 FINE_PS = np.arange(-40.0, 41.0, 1.0)
+STAGE_PS = np.array([-9.0, -6.0, -4.0, -3.0, -2.0, -1.0, 1.0, 2.0, 3.0, 4.0, 6.0, 9.0])
+PRIMERS_PS = (-20.0, 20.0, -30.0)   # sweep points that set the sign before each part of the stage cycles
+CHECKED = 10                        # stage cycles run again at the reference step
 SIGN_PS = np.array([-3900.0, -3500.0, -800.0, 800.0, 3500.0, 3900.0, 3900.0])  # +3.9 twice, as in a steady loop
-SIGN_WIDTHS_NS = (0.3, 0.48)  # the counter's narrowest and widest div pulses
-WARM_UP = 2                 # cycles before the sweep that arm every stage
-WARM, SIGN, COARSE, FINE = range(4)
+SIGN_WIDTHS_NS = (0.3, 0.48)        # the counter's narrowest and widest div pulses
+WARM, STAGE, REPEAT, SIGN, FINE, PROBE = range(6)
+
+# Range search
+RANGE_INNER_PS = 40.0       # the sweep's end, checked unsaturated
+RANGE_OUTER_PS = 1500.0
+RANGE_PROBES = 3            # each run splits both brackets in four
+RANGE_RESOLUTION_PS = 2.0
+
 PORTS = ["q8", "q7", "q6", "q5", "q4", "q3", "q2", "q1", "q0", "done"]
-TIED = ["q0", "done"]       # held by tie cells in spice/tdc.sp, left unloaded
+TIED = ["q0", "done"]       # tie cells in the first build's spice/tdc.sp, left unloaded there
 
 
-# SWEEP
+# STAGE NETS
+
+def stage_nets(tdc_text):
+    """Compare input nets (r, d) of each stage k, keyed by k, for the TDC in spice/tdc.sp."""
+    lowered = tdc_text.lower()
+    if "xcoarse" in lowered and "xvernier" in lowered:
+        nets = {k: (f"xdut.xcoarse.r{k}", f"xdut.xcoarse.d{k}") for k in range(8, 3, -1)}
+        nets.update({k: (f"xdut.xvernier.r{k}", f"xdut.xvernier.d{k}") for k in range(3, -1, -1)})
+        return nets
+    if "xbinary" in lowered:
+        # the first build: the sign compare on the edge latches, compare q[k] on r(8-k), d(8-k)
+        nets = {8: ("xdut.ref_held", "xdut.div_held")}
+        nets.update({k: (f"xdut.xbinary.r{8 - k}", f"xdut.xbinary.d{8 - k}") for k in range(7, 0, -1)})
+        return nets
+    raise ValueError("spice/tdc.sp holds neither xcoarse and xvernier nor xbinary")
+
+
+# CYCLE PLAN
+
+def stage_cycles():
+    """Lags and kinds of the stage cycles: every stage lag once after each sign.
+
+    The first pass alternates signs, so each lag follows one of the other sign; the
+    second runs each sign together behind a primer, so each lag follows its own sign.
+    """
+    positive = STAGE_PS[STAGE_PS > 0]
+    negative = STAGE_PS[STAGE_PS < 0][::-1]
+    if positive.size != negative.size:
+        raise ValueError("the stage lags need as many of each sign")
+    first = np.ravel(np.column_stack([positive, negative]))
+    lags = np.concatenate([[PRIMERS_PS[0]], first, [PRIMERS_PS[1]], positive, [PRIMERS_PS[2]], negative])
+    kinds = np.concatenate([[FINE], np.full(first.size, STAGE), [FINE], np.full(positive.size, REPEAT),
+                            [FINE], np.full(negative.size, REPEAT)])
+    return lags, kinds
+
 
 def sweep_plan(seed=SEED):
-    """Errors in ps, div widths in ns and the kind of each cycle.
+    """Lags in ps, div widths in ns and the kind of each cycle of the main run.
 
-    The sign cases come first, in rising order for each div width so that no div pulse
-    overlaps the one before, each set followed by an unused zero cycle. The sweep follows
-    in a fixed random order, so that each compare meets fresh decisions.
+    A warm cycle, then the stage cycles (their first pass is the reference run's), the
+    sign cases in rising order for each div width so that no div pulse overlaps the one
+    before, each set followed by an unused zero cycle, and the rest of the 1 ps sweep in
+    a fixed random order.
     """
-    errors = np.concatenate([COARSE_PS, FINE_PS])
-    kinds = np.concatenate([np.full(COARSE_PS.size, COARSE), np.full(FINE_PS.size, FINE)])
-    order = np.random.default_rng(seed).permutation(errors.size)
-    parts = [(np.zeros(WARM_UP), DIV_WIDTH_NS, WARM)]
+    stage_lags, stage_kinds = stage_cycles()
+    rest = np.setdiff1d(FINE_PS, stage_lags[(stage_kinds == STAGE) | (stage_kinds == FINE)])
+    rest = rest[np.random.default_rng(seed).permutation(rest.size)]
+    parts = [(np.zeros(1), DIV_WIDTH_NS, np.full(1, WARM)), (stage_lags, DIV_WIDTH_NS, stage_kinds)]
     for width in SIGN_WIDTHS_NS:
-        parts.append((SIGN_PS, width, SIGN))
-        parts.append((np.zeros(1), DIV_WIDTH_NS, WARM))
-    parts.append((errors[order], DIV_WIDTH_NS, None))
-    plan_errors = np.concatenate([part[0] for part in parts])
+        parts.append((SIGN_PS, width, np.full(SIGN_PS.size, SIGN)))
+        parts.append((np.zeros(1), DIV_WIDTH_NS, np.full(1, WARM)))
+    parts.append((rest, DIV_WIDTH_NS, np.full(rest.size, FINE)))
+    lags = np.concatenate([part[0] for part in parts])
     widths = np.concatenate([np.full(part[0].size, part[1]) for part in parts])
-    plan_kinds = np.concatenate([np.full(part[0].size, part[2]) for part in parts[:-1]] + [kinds[order]])
-    return plan_errors, widths, plan_kinds
+    kinds = np.concatenate([part[2] for part in parts])
+    return lags, widths, kinds
+
+
+def reference_plan():
+    """The main run's first cycles up to the CHECKED-th stage cycle, which the reference run repeats."""
+    lags, widths, kinds = sweep_plan()
+    last = np.flatnonzero(kinds == STAGE)[CHECKED - 1]
+    return lags[:last + 1], widths[:last + 1], kinds[:last + 1]
 
 
 def clock_pwl(rise_ns, width_ns, vdd):
@@ -77,14 +142,39 @@ def edge_times(errors_ps):
     return ref, ref + errors_ps * 1e-3
 
 
+def windows(errors_ps):
+    """Start and stop in ns of each cycle's window of small steps, from the earlier edge to WINDOW_NS after ref."""
+    ref, div = edge_times(errors_ps)
+    start = np.minimum(ref, div) - WINDOW_LEAD_NS
+    stop = ref + WINDOW_NS
+    if np.any(start[1:] <= stop[:-1]):
+        raise ValueError("two windows overlap")
+    return start, stop
+
+
+def window_envelope(starts_ns, stops_ns):
+    """PWL text of a 0/1 envelope that is high over each window, with 10 ps ramps outside them."""
+    points = ["0 0"]
+    for start, stop in zip(starts_ns, stops_ns):
+        points += [f"{start - 0.01:.6f}n 0", f"{start:.6f}n 1", f"{stop:.6f}n 1", f"{stop + 0.01:.6f}n 0"]
+    return " ".join(points)
+
+
+def dummy_ghz(step_ps):
+    return 1e3 / (LARGEST_STEPS_PER_PERIOD * step_ps)
+
+
 # DECK
 
-def deck(errors_ps, widths_ns, vdd, includes, stdcells, wave_file):
+def deck(errors_ps, widths_ns, vdd, includes, stdcells, wave_file, nets, step_ps):
     ref, div = edge_times(errors_ps)
     stop_ns = ref[-1] + PERIOD_NS
     half = 0.5 * EDGE_PS * 1e-3
+    starts, stops = windows(errors_ps)
     loads = "\n".join(f"Xload_{port} load_{port} {port} vload 0 sg13g2_inv_1" for port in PORTS if port not in TIED)
-    saved = " ".join(f"v({port})" for port in PORTS)
+    probes = [net for pair in nets.values() for net in pair]
+    saved = " ".join(f"v({name})" for name in ["ref", "div", "supply"] + PORTS + probes)
+    frequency = dummy_ghz(step_ps)
     return f"""tdc transfer bench
 {includes}
 .include {stdcells}
@@ -99,17 +189,186 @@ Rdiv divsrc div {SOURCE_OHM:g}
 Xdut ref div {' '.join(PORTS)} vdd 0 tdc
 {loads}
 
+* STEP LIMIT IN THE WINDOWS
+* Two RC pairs apart from the circuit, driven in quadrature at {frequency:.4g} GHz over each window.
+Venvelope envelope 0 PWL({window_envelope(starts, stops)})
+Bsine sine 0 V = v(envelope) * sin(2 * pi * {frequency:.6g}e9 * time)
+Rsine sine sine_c 1
+Csine sine_c 0 1p
+Bcosine cosine 0 V = v(envelope) * cos(2 * pi * {frequency:.6g}e9 * time)
+Rcosine cosine cosine_c 1
+Ccosine cosine_c 0 1p
+
 .option method=trap
-.tran {STEP_LIMIT_PS:g}p {stop_ns:.3f}n 0 {STEP_LIMIT_PS:g}p
+.tran 1p {stop_ns:.3f}n 0 {OUTSIDE_STEP_PS:g}p
 .control
 set num_threads=1
 run
 let supply = -i(Vdd)
-wrdata {wave_file} v(ref) v(div) supply {saved}
+wrdata {wave_file} {saved}
 quit
 .endc
 .end
 """
+
+
+# EDGES
+
+def crossing_time(time, wave, level, start, stop):
+    """First crossing of level (either direction) within (start, stop), by a cubic through four points."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.size != wave.size or time.size < 4:
+        raise ValueError("a waveform needs four or more points and one time a point")
+    inside = np.flatnonzero((time > start) & (time < stop))
+    if inside.size < 2:
+        raise ValueError(f"no points between {start:.4g} and {stop:.4g}")
+    above = wave[inside] > level
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    if changes.size == 0:
+        raise ValueError(f"no crossing of {level:g} between {start:.4g} and {stop:.4g}")
+    index = inside[changes[0]]
+    low = min(max(index - 1, 0), time.size - 4)
+    t = time[low:low + 4]
+    v = wave[low:low + 4] - level
+    origin, scale = t[1], t[-1] - t[0]
+    poly = np.polyfit((t - origin) / scale, v, 3)
+    left, right = (time[index] - origin) / scale, (time[index + 1] - origin) / scale
+    f_left = np.polyval(poly, left)
+    for _ in range(60):
+        middle = 0.5 * (left + right)
+        f_middle = np.polyval(poly, middle)
+        if (f_middle > 0) == (f_left > 0):
+            left, f_left = middle, f_middle
+        else:
+            right = middle
+    return origin + 0.5 * (left + right) * scale
+
+
+def stage_edges(time_ns, waves, nets, starts_ns, stops_ns, vdd):
+    """Times in ns of the r and d edges of every stage in each window: {k: (r_times, d_times)}."""
+    edges = {}
+    for stage, (r_net, d_net) in nets.items():
+        pair = []
+        for net in (r_net, d_net):
+            if net not in waves:
+                raise ValueError(f"no waveform of {net}")
+            pair.append(np.array([crossing_time(time_ns, waves[net], vdd / 2, start, stop)
+                                  for start, stop in zip(starts_ns, stops_ns)]))
+        edges[stage] = tuple(pair)
+    return edges
+
+
+def residues_ps(edges):
+    """Residue of each stage, t(d) - t(r) in ps, keyed by stage."""
+    return {stage: (d_times - r_times) * 1e3 for stage, (r_times, d_times) in edges.items()}
+
+
+# STAGE TABLE
+
+def stage_table(residues, decisions):
+    """Rows of (cycle, stage, input residue, decision before, own decision, output residue, step).
+
+    decisions[cycle, k] is compare k's decision; the decision before stage k is that of
+    k + 1 (-1 for the sign stage); output residue and step are NaN for the last stage.
+    """
+    decisions = np.asarray(decisions)
+    stages = sorted(residues, reverse=True)
+    if not stages or any(stages[index] - stages[index + 1] != 1 for index in range(len(stages) - 1)):
+        raise ValueError("the stages must be consecutive")
+    cycles = residues[stages[0]].size
+    if decisions.ndim != 2 or decisions.shape[0] != cycles or decisions.shape[1] <= stages[0]:
+        raise ValueError("need one row of decisions a cycle covering every stage")
+    rows = []
+    for cycle in range(cycles):
+        for stage in stages:
+            before = int(decisions[cycle, stage + 1]) if stage + 1 in residues else -1
+            value_in = residues[stage][cycle]
+            value_out = residues[stage - 1][cycle] if stage - 1 in residues else np.nan
+            rows.append((cycle, stage, value_in, before, int(decisions[cycle, stage]), value_out,
+                         abs(value_out - value_in)))
+    return np.array(rows, dtype=float)
+
+
+def step_summary(table):
+    """Mean step of each stage by own decision, their difference and the dependence on the decision before.
+
+    Returns {stage: dict(up, down, direction, dependence, up_count, down_count)}, where up is
+    the step after a decision of 1 (div lagging), direction is up - down, and dependence is
+    the largest difference of the mean step between the two decisions before it at either
+    own decision (NaN where only one decision before was met). A direction never taken
+    in the stage cycles has a NaN step.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 7:
+        raise ValueError("a stage table has seven columns")
+    summary = {}
+    for stage in sorted({int(value) for value in table[:, 1]}, reverse=True):
+        rows = table[(table[:, 1] == stage) & np.isfinite(table[:, 6])]
+        if rows.size == 0:
+            continue
+        entry = {}
+        for name, own in (("up", 1), ("down", 0)):
+            steps = rows[rows[:, 4] == own, 6]
+            entry[name] = float(steps.mean()) if steps.size else float("nan")
+            entry[f"{name}_count"] = int(steps.size)
+        entry["direction"] = entry["up"] - entry["down"]
+        changes = []
+        for own in (0, 1):
+            mine = rows[rows[:, 4] == own]
+            after_one, after_zero = mine[mine[:, 3] == 1, 6], mine[mine[:, 3] == 0, 6]
+            if after_one.size and after_zero.size:
+                changes.append(abs(after_one.mean() - after_zero.mean()))
+        entry["dependence"] = max(changes) if changes else float("nan")
+        summary[stage] = entry
+    if not summary:
+        raise ValueError("no stage has a step")
+    return summary
+
+
+def dependence_ps(summary):
+    """Largest change of any stage's step with the decision of the stage before."""
+    values = [entry["dependence"] for entry in summary.values() if np.isfinite(entry["dependence"])]
+    if not values:
+        raise ValueError("no stage met both decisions of the stage before it")
+    return float(max(values))
+
+
+def convergence_ps(residues, reference, decisions, reference_decisions):
+    """Largest move of any stage residue against the reference run, and the cycles where a decision differed.
+
+    Residues are compared down each cycle's stages until the first stage whose decision
+    differs between the runs, since past that the two runs took different paths.
+    """
+    stages = sorted(residues, reverse=True)
+    if sorted(reference, reverse=True) != stages:
+        raise ValueError("the runs saved different stages")
+    decisions = np.asarray(decisions)
+    reference_decisions = np.asarray(reference_decisions)
+    cycles = reference[stages[0]].size
+    if decisions.shape != reference_decisions.shape or decisions.shape[0] != cycles:
+        raise ValueError("decisions do not match the cycles")
+    worst, split = 0.0, 0
+    for cycle in range(cycles):
+        for stage in stages:
+            worst = max(worst, abs(residues[stage][cycle] - reference[stage][cycle]))
+            if decisions[cycle, stage] != reference_decisions[cycle, stage]:
+                split += 1
+                break
+    return worst, split
+
+
+def largest_steps(time_ns, starts_ns, stops_ns):
+    """Largest time step in ps inside the windows."""
+    time_ns = np.asarray(time_ns, dtype=float)
+    steps = np.diff(time_ns)
+    middle = 0.5 * (time_ns[1:] + time_ns[:-1])
+    inside = np.zeros(steps.size, dtype=bool)
+    for start, stop in zip(starts_ns, stops_ns):
+        inside |= (middle > start + 0.02) & (middle < stop - 0.02)
+    if not inside.any():
+        raise ValueError("no time step lies inside a window")
+    return float(steps[inside].max() * 1e3)
 
 
 # READING
@@ -122,30 +381,41 @@ def sample_ports(time, waves, sample_ns, vdd):
     return np.column_stack(levels).astype(int)
 
 
-def reading(levels, weights):
+def reading(levels, weights, offset=0):
     """The logic's error estimate in half steps from sampled port levels."""
     levels = np.asarray(levels)
     if levels.ndim != 2 or levels.shape[1] != len(PORTS):
         raise ValueError(f"port levels must be rows of {len(PORTS)}")
     decisions = tdc_code.from_ports(levels[:, :tdc_code.COMPARES])
-    return tdc_code.decode(decisions, levels[:, -1], weights)
+    return tdc_code.decode(decisions, levels[:, -1], weights, offset)
 
 
-# MEASUREMENTS
+def decisions_by_compare(levels):
+    """Decisions indexed by compare (column k is q[k]) from port levels."""
+    levels = np.asarray(levels)
+    return tdc_code.from_ports(levels[:, :tdc_code.COMPARES])
+
+
+# SWEEP FIGURES
 
 def half_step_fit(errors_ps, values):
     """Least-squares time per half step of the reading, in ps."""
     return measure.slope(np.asarray(values, dtype=float), np.asarray(errors_ps, dtype=float))
 
 
-def reversals(errors_ps, values):
-    """Number of decreases of the reading along increasing error."""
+def _sorted_pair(errors_ps, values):
     errors_ps = np.asarray(errors_ps, dtype=float)
     values = np.asarray(values)
     if errors_ps.size != values.size or errors_ps.size < 2:
         raise ValueError("need matching error and reading arrays of two or more points")
     order = np.argsort(errors_ps, kind="stable")
-    return int(np.sum(np.diff(values[order]) < 0))
+    return errors_ps[order], values[order]
+
+
+def reversals(errors_ps, values):
+    """Number of decreases of the reading along increasing error."""
+    errors_ps, values = _sorted_pair(errors_ps, values)
+    return int(np.sum(np.diff(values) < 0))
 
 
 def widest_flat(errors_ps, values):
@@ -154,12 +424,7 @@ def widest_flat(errors_ps, values):
     A run of equal readings reaches halfway to the neighbouring points on either side,
     so a run of n points on a 1 ps grid counts as n ps.
     """
-    errors_ps = np.asarray(errors_ps, dtype=float)
-    values = np.asarray(values)
-    if errors_ps.size != values.size or errors_ps.size < 2:
-        raise ValueError("need matching error and reading arrays of two or more points")
-    order = np.argsort(errors_ps, kind="stable")
-    errors_ps, values = errors_ps[order], values[order]
+    errors_ps, values = _sorted_pair(errors_ps, values)
     middles = (errors_ps[1:] + errors_ps[:-1]) / 2
     edges = np.concatenate([[errors_ps[0]], middles, [errors_ps[-1]]])
     changes = np.flatnonzero(np.diff(values) != 0) + 1
@@ -168,36 +433,19 @@ def widest_flat(errors_ps, values):
     return float(np.max(edges[stops] - edges[starts]))
 
 
-def sign_jump(errors_ps, values, sign):
-    """Largest rise of the reading, in half steps, between neighbouring points where the sign compare changes."""
-    errors_ps = np.asarray(errors_ps, dtype=float)
-    values = np.asarray(values)
-    sign = np.asarray(sign)
-    if not (errors_ps.size == values.size == sign.size) or errors_ps.size < 2:
-        raise ValueError("need matching error, reading and sign arrays of two or more points")
-    order = np.argsort(errors_ps, kind="stable")
-    values, sign = values[order], sign[order]
-    flips = np.flatnonzero(np.diff(sign) != 0)
-    if flips.size == 0:
-        raise ValueError("the sign compare does not change over the points")
-    return float(np.max(values[flips + 1] - values[flips]))
+def zero_jump(errors_ps, values, half_step_ps):
+    """Step of the reading across zero, in ps.
 
-
-def linear_range(errors_ps, values, full_scale):
-    """Magnitudes of the negative and positive error spans before the reading saturates."""
-    errors_ps = np.asarray(errors_ps, dtype=float)
-    values = np.asarray(values)
-    if np.any(np.abs(values) > full_scale):
-        raise ValueError("a reading lies beyond full scale")
-    negative = errors_ps[(errors_ps < 0) & (values > -full_scale)]
-    positive = errors_ps[(errors_ps > 0) & (values < full_scale)]
-    low = errors_ps[(errors_ps < 0) & (values == -full_scale)]
-    high = errors_ps[(errors_ps > 0) & (values == full_scale)]
+    The reading at the largest lag that reads negative is subtracted from the reading at
+    the smallest lag that reads positive, and the difference in half steps is taken at
+    the fitted half step. A converter without a gap reads 2 half steps, one step.
+    """
+    errors_ps, values = _sorted_pair(errors_ps, values)
+    negative = np.flatnonzero(values < 0)
+    positive = np.flatnonzero(values > 0)
     if negative.size == 0 or positive.size == 0:
-        raise ValueError("the reading is saturated on one side of zero")
-    range_neg = -max(low.max(), negative.min()) if low.size else -negative.min()
-    range_pos = min(high.min(), positive.max()) if high.size else positive.max()
-    return float(range_neg), float(range_pos)
+        raise ValueError("the reading does not take both signs over the sweep")
+    return float((values[positive[0]] - values[negative[-1]]) * half_step_ps)
 
 
 def zero_offset(errors_ps, values):
@@ -221,43 +469,69 @@ def wrong_signs(errors_ps, values):
     return int(np.sum(np.sign(values) != np.sign(errors_ps)))
 
 
-def transfer_figures(errors_ps, values, sign, fine, weights):
-    """Figures in ps of the reading in half steps; a step is two half steps, as the logic and the model count it."""
-    errors_ps = np.asarray(errors_ps, dtype=float)
-    values = np.asarray(values)
-    sign = np.asarray(sign)
-    fine = np.asarray(fine, dtype=bool)
-    full_scale = tdc_code.full_scale(weights)
-    range_neg, range_pos = linear_range(errors_ps, values, full_scale)
-    half_step_ps = half_step_fit(errors_ps[fine], values[fine])
-    coarse = ~fine & (np.abs(values) < full_scale)
+def sweep_figures(errors_ps, values):
+    """Figures of the 1 ps sweep, the reading in half steps; a step is two half steps."""
+    half_step_ps = half_step_fit(errors_ps, values)
     return {
         "step_ps": 2 * half_step_ps,
         "half_step_ps": half_step_ps,
-        "range_neg_ps": range_neg,
-        "range_pos_ps": range_pos,
-        "nonmonotonic": reversals(errors_ps[fine], values[fine]),
-        "flat_ps": widest_flat(errors_ps[fine], values[fine]),
-        "jump_zero_ps": sign_jump(errors_ps[fine], values[fine], sign[fine]) * half_step_ps,
-        "gain_coarse_ps": 2 * half_step_fit(errors_ps[coarse], values[coarse]),
-        "zero_ps": zero_offset(errors_ps[fine], values[fine]),
+        "nonmonotonic": reversals(errors_ps, values),
+        "flat_ps": widest_flat(errors_ps, values),
+        "jump_zero_ps": zero_jump(errors_ps, values, half_step_ps),
+        "zero_ps": zero_offset(errors_ps, values),
     }
+
+
+# RANGE SEARCH
+
+def probes(bracket, count=RANGE_PROBES):
+    """Magnitudes that split a bracket (inside, outside) into count + 1 equal parts."""
+    inside, outside = bracket
+    return inside + (outside - inside) * np.arange(1, count + 1) / (count + 1)
+
+
+def narrow(bracket, magnitudes, saturated):
+    """The bracket after probes: the largest unsaturated magnitude below the smallest saturated one."""
+    inside, outside = bracket
+    magnitudes = np.asarray(magnitudes, dtype=float)
+    saturated = np.asarray(saturated, dtype=bool)
+    if magnitudes.size != saturated.size or magnitudes.size == 0:
+        raise ValueError("need one saturation flag a probe")
+    if np.any((magnitudes <= inside) | (magnitudes >= outside)):
+        raise ValueError("a probe lies outside its bracket")
+    hits = magnitudes[saturated]
+    if hits.size:
+        outside = float(hits.min())
+    misses = magnitudes[~saturated & (magnitudes < outside)]
+    if misses.size:
+        inside = float(misses.max())
+    return inside, outside
+
+
+def range_plan(negative, positive, count=RANGE_PROBES):
+    """Lags of one search run: a warm cycle, then the probes of both sides in turn."""
+    down, up = -probes(negative, count), probes(positive, count)
+    lags = np.concatenate([[0.0], np.ravel(np.column_stack([up, down]))])
+    kinds = np.concatenate([[WARM], np.full(2 * count, PROBE)])
+    return lags, kinds
 
 
 # TIMING
 
-def last_transitions(time, bits, starts_ns, stops_ns, vdd):
-    """Latest crossing of any bit in each window, or the window start if none moved."""
-    crossings = []
+def _all_crossings(time, bits, vdd):
+    found = []
     for wave in bits:
-        found = []
         for finder in (measure.rising_edges, measure.falling_edges):
             try:
                 found.append(finder(time, wave, vdd / 2))
             except ValueError:
                 pass
-        crossings.append(np.concatenate(found) if found else np.zeros(0))
-    every = np.sort(np.concatenate(crossings)) * 1e9
+    return np.sort(np.concatenate(found)) * 1e9 if found else np.zeros(0)
+
+
+def last_transitions(time, bits, starts_ns, stops_ns, vdd):
+    """Latest crossing of any bit in each window, or the window start if none moved."""
+    every = _all_crossings(time, bits, vdd)
     latest = np.asarray(starts_ns, dtype=float).copy()
     for index, (start, stop) in enumerate(zip(starts_ns, stops_ns)):
         inside = every[(every > start) & (every < stop)]
@@ -268,14 +542,7 @@ def last_transitions(time, bits, starts_ns, stops_ns, vdd):
 
 def first_transitions(time, bits, starts_ns, stops_ns, vdd):
     """Earliest crossing of any bit in each window, or the window stop if none moved."""
-    crossings = []
-    for wave in bits:
-        for finder in (measure.rising_edges, measure.falling_edges):
-            try:
-                crossings.append(finder(time, wave, vdd / 2))
-            except ValueError:
-                pass
-    every = np.sort(np.concatenate(crossings)) * 1e9 if crossings else np.zeros(0)
+    every = _all_crossings(time, bits, vdd)
     earliest = np.asarray(stops_ns, dtype=float).copy()
     for index, (start, stop) in enumerate(zip(starts_ns, stops_ns)):
         inside = every[(every > start) & (every < stop)]
@@ -284,97 +551,212 @@ def first_transitions(time, bits, starts_ns, stops_ns, vdd):
     return earliest
 
 
-# RUN
+# RUNS
 
-def simulate(errors_ps, widths_ns, vdd, includes, folder, name="tdc"):
-    folder = pathlib.Path(folder)
+def worker_count():
+    limit = os.environ.get("PHEASANT_WORKERS", "1")
+    if not limit.strip().isdigit() or int(limit) < 1:
+        raise ValueError(f"PHEASANT_WORKERS must be a positive count, got {limit!r}")
+    return int(limit)
+
+
+def simulate(errors_ps, widths_ns, vdd, includes, folder, name, nets, step_ps):
+    """One transient in its own folder; returns its waveforms with time in ns."""
+    folder = pathlib.Path(folder) / name
     wave_file = folder / f"{name}.dat"
-    text = deck(errors_ps, widths_ns, vdd, includes, spice.stdcell_netlist(), wave_file.name)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    text = deck(errors_ps, widths_ns, vdd, includes, spice.stdcell_netlist(), wave_file.name, nets, step_ps)
     spice.run(text, name, folder)
-    cpu_s = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    return spice.read_wrdata(wave_file, ["ref", "div", "supply"] + PORTS), cpu_s
+    probes_saved = [net for pair in nets.values() for net in pair]
+    waves = spice.read_wrdata(wave_file, ["ref", "div", "supply"] + PORTS + probes_saved)
+    waves["time_ns"] = waves["time"] * 1e9
+    return waves
 
 
-def evaluate(waves, errors_ps, kinds, vdd, weights):
-    """Figures of the run, with the lag at the pins, port levels and reading of every cycle."""
+def cycle_levels(waves, errors_ps, vdd):
+    """Port levels at capture and once the hold time has passed, and the pin lags in ps."""
+    ref, _ = edge_times(errors_ps)
     time = waves["time"]
     outputs = [waves[port] for port in PORTS]
-    ref, div = edge_times(errors_ps)
-    used = (kinds == COARSE) | (kinds == FINE)
-    fine = kinds == FINE
-    signed = kinds == SIGN
-
-    # pin edges against the plan
     measured_ref = measure.rising_edges(time, waves["ref"], vdd / 2) * 1e9
     measured_div = measure.rising_edges(time, waves["div"], vdd / 2) * 1e9
-    if measured_ref.size != ref.size or measured_div.size != div.size:
-        raise spice.SimulationError("the input edges do not match the sweep plan")
-    error_pins_ps = (measured_div - measured_ref) * 1e3
-
-    # ports at capture, and again once the hold time has passed
+    if measured_ref.size != ref.size or measured_div.size != ref.size:
+        raise spice.SimulationError("the input edges do not match the cycle plan")
     capture = ref + CAPTURE_NS
-    levels = sample_ports(time, outputs, capture, vdd)
-    late = sample_ports(time, outputs, capture + HOLD_NS, vdd)
-    held = int(np.sum(np.any(levels[used] != late[used], axis=1)))
-    values = reading(levels, weights)
-
-    # The TDC is re-armed after ref has fallen, so only the window up to the end of
-    # the hold counts towards the resolve time.
-    later = np.maximum(measured_ref, measured_div)
-    settled = last_transitions(time, outputs, later, capture + HOLD_NS, vdd)
-    resolve_ns = float(np.max(settled[used] - later[used]))
-    following = np.append(np.minimum(ref, div)[1:], ref[-1] + PERIOD_NS)
-    rearmed = first_transitions(time, outputs, capture, following, vdd)
-
-    sign = levels[:, PORTS.index("q8")]
-    figures = transfer_figures(error_pins_ps[used], values[used], sign[used], fine[used], weights)
-    figures["sign_errors"] = wrong_signs(error_pins_ps[signed], values[signed])
-    whole = time >= ref[WARM_UP] * 1e-9
-    span = time[whole][-1] - time[whole][0]
-    figures["power_mw"] = float(np.trapezoid(waves["supply"][whole], time[whole]) / span * vdd * 1e3)
-    figures["resolve_ns"] = resolve_ns
-    figures["hold_ns"] = float(np.min(rearmed[used] - capture[used]))
-    return figures, error_pins_ps, levels, values, held
+    return (sample_ports(time, outputs, capture, vdd), sample_ports(time, outputs, capture + HOLD_NS, vdd),
+            (measured_div - measured_ref) * 1e3, measured_ref, measured_div)
 
 
-def decisions_number(levels):
-    """q8 to q1 read as one binary number, q8 first."""
-    bits = np.asarray(levels)[:, :tdc_code.COMPARES - 1]
-    return bits @ (1 << np.arange(bits.shape[1] - 1, -1, -1))
+def search_range(vdd, includes, folder, nets, weights, offset):
+    """Both range edges by splitting their brackets in runs of RANGE_PROBES probes a side."""
+    negative = (RANGE_INNER_PS, RANGE_OUTER_PS)
+    positive = (RANGE_INNER_PS, RANGE_OUTER_PS)
+    low, high = tdc_code.extremes(weights, offset)
+    count, run = RANGE_PROBES, 0
+    first = True
+    while max(negative[1] - negative[0], positive[1] - positive[0]) > RANGE_RESOLUTION_PS:
+        lags, kinds = range_plan(negative, positive, count)
+        if first:
+            # the outer ends must read full scale
+            lags = np.concatenate([lags, [RANGE_OUTER_PS, -RANGE_OUTER_PS]])
+            kinds = np.concatenate([kinds, [PROBE, PROBE]])
+        waves = simulate(lags, np.full(lags.size, DIV_WIDTH_NS), vdd, includes, folder, f"range{run}", nets,
+                         WINDOW_STEP_PS)
+        levels = cycle_levels(waves, lags, vdd)[0]
+        values = reading(levels, weights, offset)
+        probe = kinds == PROBE
+        if first:
+            ends = np.abs(lags) == RANGE_OUTER_PS
+            if not np.all(values[ends] == np.where(lags[ends] > 0, high, low)):
+                raise spice.SimulationError(f"the reading is not saturated at +-{RANGE_OUTER_PS:g} ps")
+            probe &= ~ends
+            first = False
+        up, down = probe & (lags > 0), probe & (lags < 0)
+        positive = narrow(positive, lags[up], values[up] == high)
+        negative = narrow(negative, -lags[down], values[down] == low)
+        run += 1
+    return float(np.mean(negative)), float(np.mean(positive)), run
+
+
+def print_stage_table(table, summary, stream):
+    print("stage cycles: residue in ps at the compare inputs, t(d) - t(r)", file=stream)
+    print(f"{'cycle':>5} {'stage':>5} {'in_ps':>9} {'before':>6} {'own':>4} {'out_ps':>9} {'step_ps':>8}", file=stream)
+    for row in table:
+        before = "-" if row[3] < 0 else f"{int(row[3])}"
+        print(f"{int(row[0]):5d} {int(row[1]):5d} {row[2]:9.3f} {before:>6} {int(row[4]):4d} {row[5]:9.3f} {row[6]:8.3f}",
+              file=stream)
+    print(f"{'stage':>5} {'up_ps':>8} {'down_ps':>8} {'dir_ps':>7} {'dep_ps':>7}", file=stream)
+    for stage, entry in summary.items():
+        print(f"{stage:5d} {entry['up']:8.3f} {entry['down']:8.3f} {entry['direction']:7.3f} {entry['dependence']:7.3f}",
+              file=stream)
+
+
+def write_steps(path, summary, corner, unit_note):
+    lines = [f"# per-stage steps of the tdc bench, corner {corner}, {unit_note}",
+             "stage,up_ps,down_ps,direction_ps,dependence_ps,up_count,down_count"]
+    for stage, entry in summary.items():
+        lines.append(f"{stage},{entry['up']:.4f},{entry['down']:.4f},{entry['direction']:.4f},"
+                     f"{entry['dependence']:.4f},{entry['up_count']},{entry['down_count']}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def commit_id():
+    try:
+        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=spice.ROOT, capture_output=True,
+                                text=True, check=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=spice.ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+        return result.stdout.strip() + ("+changes" if dirty else "")
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
 
 
 def main():
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
     folder = spice.run_dir()
     vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     weights = tdc_code.read_weights()
+    offset = tdc_code.read_offset()
+    includes = spice.signoff_includes()
+    nets = stage_nets((spice.ROOT / "spice/tdc.sp").read_text())
     errors_ps, widths_ns, kinds = sweep_plan()
-    waves, cpu_s = simulate(errors_ps, widths_ns, vdd, spice.signoff_includes(), folder)
-    figures, pins_ps, levels, values, held = evaluate(waves, errors_ps, kinds, vdd, weights)
-    (folder / "tdc_hold.log").write_text(f"readings that changed within {HOLD_NS:g} ns after capture: {held}\n")
+    head_ps, head_widths, head_kinds = reference_plan()
 
-    # Decisions as a binary number in tdc_transfer.csv, the logic's reading in tdc_reading.csv
-    used = (kinds == COARSE) | (kinds == FINE)
-    order = np.argsort(pins_ps[used], kind="stable")
-    table = np.column_stack([pins_ps[used][order], decisions_number(levels[used])[order]])
-    np.savetxt(folder / "tdc_transfer.csv", table, delimiter=",", header="e_ps,code", comments="", fmt=["%.3f", "%d"])
-    table = np.column_stack([pins_ps[used][order], values[used][order], levels[used][order]])
+    # main run, the reference run and the range search, on up to two workers
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(2, worker_count())) as pool:
+        main_run = pool.submit(simulate, errors_ps, widths_ns, vdd, includes, folder, "sweep", nets, WINDOW_STEP_PS)
+        reference_run = pool.submit(simulate, head_ps, head_widths, vdd, includes, folder, "reference", nets,
+                                    REFERENCE_STEP_PS)
+        range_run = pool.submit(search_range, vdd, includes, folder, nets, weights, offset)
+        waves, reference, (range_neg, range_pos, range_runs) = main_run.result(), reference_run.result(), \
+            range_run.result()
+
+    # readings at capture
+    levels, late, pins_ps, measured_ref, measured_div = cycle_levels(waves, errors_ps, vdd)
+    values = reading(levels, weights, offset)
+    decisions = decisions_by_compare(levels)
+    sweep = (kinds == FINE) | (kinds == STAGE)
+    if sorted(np.round(errors_ps[sweep], 6)) != sorted(FINE_PS):
+        raise ValueError("the sweep does not hold every 1 ps point once")
+    figures = sweep_figures(pins_ps[sweep], values[sweep])
+    low, high = tdc_code.extremes(weights, offset)
+    if np.any(np.isin(values[sweep][np.abs(errors_ps[sweep]) >= RANGE_INNER_PS], [low, high])):
+        raise spice.SimulationError(f"the reading is saturated at +-{RANGE_INNER_PS:g} ps")
+    signed = kinds == SIGN
+    figures["wrong_signs"] = wrong_signs(pins_ps[signed], values[signed])
+    figures["range_neg_ps"], figures["range_pos_ps"] = range_neg, range_pos
+
+    # stage table over both passes
+    starts, stops = windows(errors_ps)
+    staged = (kinds == STAGE) | (kinds == REPEAT)
+    edges = stage_edges(waves["time_ns"], waves, nets, starts[staged], stops[staged], vdd)
+    residues = residues_ps(edges)
+    table = stage_table(residues, decisions[staged])
+    summary = step_summary(table)
+    figures["dependence_ps"] = dependence_ps(summary)
+
+    # convergence against the reference run on its stage cycles
+    head_starts, head_stops = windows(head_ps)
+    checked = head_kinds == STAGE
+    reference_edges = stage_edges(reference["time_ns"], reference, nets, head_starts[checked], head_stops[checked],
+                                  vdd)
+    reference_levels = cycle_levels(reference, head_ps, vdd)[0]
+    ours = {stage: value[:CHECKED] for stage, value in residues.items()}
+    figures["converged_ps"], figures["split_decisions"] = convergence_ps(
+        ours, residues_ps(reference_edges), decisions[staged][:CHECKED], decisions_by_compare(reference_levels)[checked])
+    figures["window_step_ps"] = largest_steps(waves["time_ns"], starts, stops)
+    reference_step = largest_steps(reference["time_ns"], head_starts, head_stops)
+    if reference_step > REFERENCE_STEP_PS * 1.001:
+        raise spice.SimulationError(f"the reference run stepped {reference_step:.3f} ps inside a window")
+
+    # timing of the sweep cycles
+    outputs = [waves[port] for port in PORTS]
+    capture = measured_ref + CAPTURE_NS
+    later = np.maximum(measured_ref, measured_div)
+    settled = last_transitions(waves["time"], outputs, later, capture + HOLD_NS, vdd)
+    figures["resolve_ns"] = float(np.max(settled[sweep] - later[sweep]))
+    following = np.append(np.minimum(measured_ref, measured_div)[1:], measured_ref[-1] + PERIOD_NS)
+    rearmed = first_transitions(waves["time"], outputs, capture, following, vdd)
+    figures["hold_ns"] = float(np.min(rearmed[sweep] - capture[sweep]))
+    held = int(np.sum(np.any(levels[sweep] != late[sweep], axis=1)))
+    whole = waves["time_ns"] >= measured_ref[1]
+    span = waves["time"][whole][-1] - waves["time"][whole][0]
+    figures["power_mw"] = float(np.trapezoid(waves["supply"][whole], waves["time"][whole]) / span * vdd * 1e3)
+    figures["full_scale"] = tdc_code.full_scale(weights)
+    figures["range_runs"] = range_runs
+
+    # files
+    print_stage_table(table, summary, sys.stderr)
+    with open(folder / "tdc_stages.txt", "w") as stream:
+        print_stage_table(table, summary, stream)
+    np.savetxt(folder / "tdc_stages.csv", table, delimiter=",", comments="",
+               header="cycle,stage,in_ps,before,own,out_ps,step_ps", fmt=["%d", "%d", "%.4f", "%d", "%d", "%.4f", "%.4f"])
+    write_steps(folder / "tdc_steps.csv", summary, corner,
+                f"commit {commit_id()}, {clock.strftime('%Y-%m-%d %H:%M UTC', clock.gmtime())}")
+    order = np.argsort(pins_ps[sweep], kind="stable")
+    table = np.column_stack([pins_ps[sweep][order], values[sweep][order], levels[sweep][order]])
     np.savetxt(folder / "tdc_reading.csv", table, delimiter=",", header="e_ps,half_steps," + ",".join(PORTS),
                comments="", fmt=["%.3f"] + ["%d"] * (1 + len(PORTS)))
-    signed = kinds == SIGN
     table = np.column_stack([pins_ps[signed], widths_ns[signed], values[signed], levels[signed]])
     np.savetxt(folder / "tdc_sign.csv", table, delimiter=",", header="e_ps,div_ns,half_steps," + ",".join(PORTS),
                comments="", fmt=["%.3f", "%.2f"] + ["%d"] * (1 + len(PORTS)))
+    (folder / "tdc_hold.log").write_text(f"readings that changed within {HOLD_NS:g} ns after capture: {held}\n")
 
-    figures["cpu_s"] = cpu_s
-    names = ["step_ps", "range_neg_ps", "range_pos_ps", "nonmonotonic", "resolve_ns", "hold_ns", "gain_coarse_ps",
-             "power_mw", "half_step_ps", "flat_ps", "jump_zero_ps", "zero_ps", "sign_errors", "full_scale", "cpu_s"]
-    figures["full_scale"] = tdc_code.full_scale(weights)
+    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    figures["cpu_s"] = (finished.ru_utime - started.ru_utime + finished.ru_stime - started.ru_stime
+                        + own.ru_utime + own.ru_stime)
+    names = ["step_ps", "range_neg_ps", "range_pos_ps", "nonmonotonic", "flat_ps", "jump_zero_ps", "dependence_ps",
+             "resolve_ns", "wrong_signs", "hold_ns", "converged_ps", "split_decisions", "window_step_ps",
+             "half_step_ps", "zero_ps", "power_mw", "full_scale", "range_runs", "cpu_s"]
     for name in names:
         value = figures[name]
         if not np.isfinite(value):
             raise spice.SimulationError(f"{name} is not a number")
         print(f"{name} = {value:.6g}")
+    if figures["converged_ps"] > CONVERGED_PS:
+        raise spice.SimulationError(f"a stage residue moved {figures['converged_ps']:.3f} ps against the "
+                                    f"{REFERENCE_STEP_PS:g} ps run, over {CONVERGED_PS:g} ps")
 
 
 if __name__ == "__main__":

@@ -11,6 +11,7 @@ SIGN = 8
 
 _COUNT = re.compile(r"^\s*localparam\s+int\s+TDC_COMPARES\s*=\s*(\d+)\s*;", re.MULTILINE)
 _LIST = re.compile(r"^\s*localparam\s+int\s+TDC_WEIGHT\s*\[\s*TDC_COMPARES\s*\]\s*=\s*'\{([^}]*)\}\s*;", re.MULTILINE)
+_OFFSET = re.compile(r"^\s*localparam\s+int\s+TDC_OFFSET\s*=\s*([^;]*);", re.MULTILINE)
 
 
 def read_weights(path=WEIGHTS_FILE):
@@ -31,8 +32,24 @@ def read_weights(path=WEIGHTS_FILE):
     return weights
 
 
+def read_offset(path=WEIGHTS_FILE):
+    """The direction constant in half steps, added to every reading."""
+    text = pathlib.Path(path).read_text()
+    found = _OFFSET.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"{path}: expected one TDC_OFFSET declaration")
+    if not re.fullmatch(r"-?\d+", found[0].strip()):
+        raise ValueError(f"{path}: TDC_OFFSET is not a whole number")
+    return int(found[0])
+
+
 def full_scale(weights):
     return int(sum(weights))
+
+
+def extremes(weights, offset=0):
+    """Lowest and highest reading, which the done rule gives when done is low."""
+    return -full_scale(weights) + int(offset), full_scale(weights) + int(offset)
 
 
 def _decisions(q):
@@ -51,14 +68,14 @@ def value(q, weights):
     return signs @ np.asarray(weights, dtype=int)
 
 
-def decode(q, done, weights):
-    """The logic's reading: the weighted sum, or full scale with the sign of q[8] when done is low."""
+def decode(q, done, weights, offset=0):
+    """The logic's reading: the weighted sum, or full scale with the sign of q[8] when done is low, plus the offset."""
     q = _decisions(q)
     done = np.asarray(done)
     if not np.all((done == 0) | (done == 1)):
         raise ValueError("done is neither 0 nor 1")
     saturated = np.where(q[..., SIGN] == 1, 1, -1) * full_scale(weights)
-    return np.where(done == 1, value(q, weights), saturated)
+    return np.where(done == 1, value(q, weights), saturated) + int(offset)
 
 
 def from_ports(bits):

@@ -10,6 +10,8 @@
 // value keeps equal at all three corners. It is 112 rather than the fitted 110, so that the
 // pattern just below the sign compare's flip (01111110 on q[8:1]) reads negative. With 110
 // it read +1, and at slow the reading changed sign 12 ps below the sign compare, so the
-// model's loop settled there, outside its 10 ps settling window.
+// model's loop settled there, outside its 10 ps settling window. TDC_OFFSET is added to
+// every estimate; it is 0 here because the fit above already holds the zero.
 localparam int TDC_COMPARES = 9;
 localparam int TDC_WEIGHT [TDC_COMPARES] = '{0, 1, 3, 5, 9, 12, 39, 44, 112};
+localparam int TDC_OFFSET = 0;

@@ -107,3 +107,31 @@ def test_decode_works_on_rows():
 def test_decode_rejects_a_garbled_done():
     with pytest.raises(ValueError):
         tdc_code.decode(np.ones(9, int), 0.5, WEIGHTS)
+
+
+# DIRECTION CONSTANT
+
+def test_committed_offset_parses():
+    assert isinstance(tdc_code.read_offset(), int)
+
+
+@pytest.mark.parametrize("text, expected", [("localparam int TDC_OFFSET = 3;\n", 3),
+                                            ("localparam int TDC_OFFSET = -4;\n", -4)])
+def test_offset_is_read_with_its_sign(tmp_path, text, expected):
+    assert tdc_code.read_offset(weights_file(tmp_path, text)) == expected
+
+
+@pytest.mark.parametrize("text", ["", "localparam int TDC_OFFSET = 1.5;\n",
+                                  "localparam int TDC_OFFSET = 2;\nlocalparam int TDC_OFFSET = 2;\n"])
+def test_garbled_offset_fails(tmp_path, text):
+    with pytest.raises(ValueError):
+        tdc_code.read_offset(weights_file(tmp_path, text))
+
+
+def test_offset_moves_every_reading_and_the_saturated_ones():
+    q = np.array([[1, 1, 0, 0, 0, 0, 0, 0, 1], [0, 0, 0, 0, 0, 0, 0, 0, 0]])
+    plain = tdc_code.decode(q, [1, 0], WEIGHTS)
+    moved = tdc_code.decode(q, [1, 0], WEIGHTS, -3)
+    assert list(moved - plain) == [-3, -3]
+    assert moved[1] == tdc_code.extremes(WEIGHTS, -3)[0] == -sum(WEIGHTS) - 3
+    assert tdc_code.extremes(WEIGHTS, 5)[1] == sum(WEIGHTS) + 5
