@@ -228,21 +228,22 @@ def crossing_time(time, wave, level, start, stop):
     if changes.size == 0:
         raise ValueError(f"no crossing of {level:g} between {start:.4g} and {stop:.4g}")
     index = inside[changes[0]]
+    before, after = wave[index] - level, wave[index + 1] - level
+    linear = time[index] + before / (before - after) * (time[index + 1] - time[index])
     low = min(max(index - 1, 0), time.size - 4)
     t = time[low:low + 4]
-    v = wave[low:low + 4] - level
     origin, scale = t[1], t[-1] - t[0]
-    poly = np.polyfit((t - origin) / scale, v, 3)
-    left, right = (time[index] - origin) / scale, (time[index + 1] - origin) / scale
-    f_left = np.polyval(poly, left)
-    for _ in range(60):
-        middle = 0.5 * (left + right)
-        f_middle = np.polyval(poly, middle)
-        if (f_middle > 0) == (f_left > 0):
-            left, f_left = middle, f_middle
-        else:
-            right = middle
-    return origin + 0.5 * (left + right) * scale
+    poly = np.polyfit((t - origin) / scale, wave[low:low + 4] - level, 3)
+
+    # the cubic's root nearest the linear estimate, allowing half a step either side
+    # because a crossing on a sample can fall just outside the interval
+    roots = np.roots(poly)
+    roots = origin + roots[np.abs(roots.imag) < 1e-9].real * scale
+    margin = 0.5 * (time[index + 1] - time[index])
+    near = roots[(roots > time[index] - margin) & (roots < time[index + 1] + margin)]
+    if near.size == 0:
+        return float(linear)
+    return float(near[np.argmin(np.abs(near - linear))])
 
 
 def stage_edges(time_ns, waves, nets, starts_ns, stops_ns, vdd):

@@ -7,6 +7,8 @@ from pheasant import tdc_code
 VDD = 1.2
 WEIGHTS = (0, 1, 2, 4, 8, 16, 32, 64, 128)
 SUB_BINARY = (0, 1, 2, 3, 7, 14, 28, 55, 111)
+NEW_TDC = "Xdut ...\n.subckt tdc ref div q8 q7 q6 q5 q4 q3 q2 q1 q0 done vdd vss\nxcoarse a b tdc_coarse\nxvernier c d tdc_vernier\n"
+FIRST_TDC = ".subckt tdc ref div q8 q7 q6 q5 q4 q3 q2 q1 q0 done vdd vss\nxbinary ref_held div_held tdc_binary\n"
 
 
 def ideal_levels(errors_ps, half_step_ps=2.0, weights=WEIGHTS):
@@ -23,6 +25,34 @@ def ideal_levels(errors_ps, half_step_ps=2.0, weights=WEIGHTS):
     return np.array(rows, dtype=int)
 
 
+def ideal_stages(errors_ps, up, down, after_same=None):
+    """Residues and decisions of a search whose stage k steps by up[k] or down[k].
+
+    after_same[k], where given, is added to the step of stage k when the stage before
+    decided the same way as stage k.
+    """
+    after_same = after_same or {}
+    stages = sorted(up, reverse=True)
+    last = stages[-1] - 1
+    residues = {k: [] for k in stages + [last]}
+    decisions = np.zeros((len(errors_ps), tdc_code.COMPARES), int)
+    for cycle, error in enumerate(errors_ps):
+        residue = error
+        before = None
+        for k in stages:
+            residues[k].append(residue)
+            own = int(residue > 0)
+            decisions[cycle, k] = own
+            step = up[k] if own else down[k]
+            if before is not None and before == own:
+                step += after_same.get(k, 0.0)
+            residue += -step if own else step
+            before = own
+        residues[last].append(residue)
+        decisions[cycle, last] = int(residue > 0)
+    return {k: np.array(v) for k, v in residues.items()}, decisions
+
+
 def port_waves(levels, cycle_ns=8.0, points=40):
     """Port waveforms that hold each row of levels for one cycle, in PORTS order."""
     levels = np.asarray(levels)
@@ -31,12 +61,290 @@ def port_waves(levels, cycle_ns=8.0, points=40):
     return time, [VDD * levels[index, port] for port in range(levels.shape[1])]
 
 
+def edge_wave(time_ns, edges_ns, rising=True, width_ns=0.03, pulse_ns=1.0):
+    """A pulse a time in edges_ns, pulse_ns long, with smooth edges of about width_ns."""
+    wave = np.zeros_like(time_ns)
+    for edge in edges_ns:
+        rise = 0.5 * (1 + np.tanh((time_ns - edge) / width_ns * 2))
+        fall = 0.5 * (1 + np.tanh((time_ns - edge - pulse_ns) / width_ns * 2))
+        wave = wave + rise - fall
+    return VDD * wave if rising else VDD * (1 - wave)
+
+
+# STAGE NETS
+
+def test_stage_nets_of_the_nine_compare_tdc():
+    nets = tdc.stage_nets(NEW_TDC)
+    assert sorted(nets) == list(range(9))
+    assert nets[8] == ("xdut.xcoarse.r8", "xdut.xcoarse.d8")
+    assert nets[4] == ("xdut.xcoarse.r4", "xdut.xcoarse.d4")
+    assert nets[3] == ("xdut.xvernier.r3", "xdut.xvernier.d3")
+    assert nets[0] == ("xdut.xvernier.r0", "xdut.xvernier.d0")
+
+
+def test_stage_nets_of_the_first_build():
+    nets = tdc.stage_nets(FIRST_TDC)
+    assert sorted(nets) == list(range(1, 9))
+    assert nets[8] == ("xdut.ref_held", "xdut.div_held")
+    assert nets[7] == ("xdut.xbinary.r1", "xdut.xbinary.d1")
+    assert nets[1] == ("xdut.xbinary.r7", "xdut.xbinary.d7")
+
+
+def test_stage_nets_fail_on_an_unknown_tdc():
+    with pytest.raises(ValueError):
+        tdc.stage_nets(".subckt tdc ref div q8 q7 q6 q5 q4 q3 q2 q1 q0 done vdd vss\nxother a b c\n")
+
+
+# CYCLE PLAN
+
+def test_sweep_plan_holds_every_sweep_point_once_in_a_fixed_order():
+    errors, widths, kinds = tdc.sweep_plan()
+    again, _, _ = tdc.sweep_plan()
+    assert np.array_equal(errors, again)
+    assert kinds[0] == tdc.WARM
+    sweep = (kinds == tdc.FINE) | (kinds == tdc.STAGE)
+    assert sorted(errors[sweep]) == sorted(tdc.FINE_PS)
+
+
+def test_every_stage_lag_follows_each_sign_once():
+    errors, _, kinds = tdc.sweep_plan()
+    staged = np.flatnonzero((kinds == tdc.STAGE) | (kinds == tdc.REPEAT))
+    for lag in tdc.STAGE_PS:
+        cycles = staged[errors[staged] == lag]
+        assert cycles.size == 2
+        assert sorted(np.sign(errors[cycles - 1])) == [-1.0, 1.0]
+    assert np.all(np.abs(errors[staged]) <= 10.0)
+    assert np.sum(kinds == tdc.STAGE) == tdc.STAGE_PS.size
+
+
+def test_reference_plan_repeats_the_head_of_the_main_run():
+    errors, widths, kinds = tdc.sweep_plan()
+    head, head_widths, head_kinds = tdc.reference_plan()
+    assert np.array_equal(errors[:head.size], head)
+    assert np.array_equal(kinds[:head.size], head_kinds)
+    assert np.sum(head_kinds == tdc.STAGE) == tdc.CHECKED == 10
+
+
+def test_sweep_plan_takes_every_sign_case_at_both_div_widths():
+    errors, widths, kinds = tdc.sweep_plan()
+    for width in (0.3, 0.48):
+        cases = (kinds == tdc.SIGN) & np.isclose(widths, width)
+        assert sorted(errors[cases]) == sorted(tdc.SIGN_PS)
+    assert np.all(widths[(kinds == tdc.FINE) | (kinds == tdc.STAGE) | (kinds == tdc.REPEAT)] == tdc.DIV_WIDTH_NS)
+    assert sorted(set(np.abs(tdc.SIGN_PS))) == [800.0, 3500.0, 3900.0]
+
+
+def test_sweep_plan_pulses_never_overlap():
+    errors, widths, _ = tdc.sweep_plan()
+    _, div = tdc.edge_times(errors)
+    assert tdc.clock_pwl(div, widths, VDD).startswith("0 0 ")
+
+
+def test_clock_pwl_rejects_overlapping_pulses():
+    with pytest.raises(ValueError):
+        tdc.clock_pwl([2.0, 2.2], 0.3, VDD)
+
+
+def test_clock_pwl_takes_a_width_for_each_pulse():
+    points = tdc.clock_pwl([2.0, 10.0], [0.3, 0.48], VDD).split()
+    times = [float(text.rstrip("n")) for text in points[2::2]]
+    assert times[2] - times[0] == pytest.approx(0.3)
+    assert times[6] - times[4] == pytest.approx(0.48)
+
+
+def test_edge_times_put_div_after_ref_for_a_positive_error():
+    ref, div = tdc.edge_times([250.0, -250.0])
+    assert div[0] - ref[0] == pytest.approx(0.25)
+    assert div[1] - ref[1] == pytest.approx(-0.25)
+    assert ref[1] - ref[0] == pytest.approx(tdc.PERIOD_NS)
+
+
+def test_windows_start_before_the_earlier_edge_and_last_three_ns_after_ref():
+    starts, stops = tdc.windows([300.0, -300.0, -3900.0])
+    ref, div = tdc.edge_times([300.0, -300.0, -3900.0])
+    assert starts[0] == pytest.approx(ref[0] - 0.05)
+    assert starts[1] == pytest.approx(div[1] - 0.05)
+    assert starts[2] == pytest.approx(div[2] - 0.05)
+    assert np.allclose(stops - ref, 3.0)
+
+
+def test_every_plan_has_windows_apart():
+    errors, _, _ = tdc.sweep_plan()
+    starts, stops = tdc.windows(errors)
+    assert np.all(starts[1:] > stops[:-1])
+    lags, _ = tdc.range_plan((40.0, 1500.0), (40.0, 1500.0))
+    tdc.windows(np.concatenate([lags, [1500.0, -1500.0]]))
+
+
+def test_window_envelope_is_high_only_inside():
+    text = tdc.window_envelope([2.0], [5.0]).split()
+    times = [float(item.rstrip("n")) for item in text[0::2]]
+    levels = [float(item) for item in text[1::2]]
+    assert np.interp(1.9, times, levels) == 0 and np.interp(3.0, times, levels) == 1
+    assert np.interp(5.5, times, levels) == 0
+
+
+def test_dummy_frequency_scales_inversely_with_the_step():
+    assert tdc.dummy_ghz(1.0) == pytest.approx(3 * tdc.dummy_ghz(3.0))
+    assert 1e3 / tdc.dummy_ghz(3.0) / 3.0 == pytest.approx(tdc.LARGEST_STEPS_PER_PERIOD)
+
+
+# EDGES
+
+def test_crossing_time_of_a_coarsely_sampled_edge():
+    fine = np.linspace(0.0, 2.0, 20001)
+    for spacing in (0.005, 0.01):
+        time = np.arange(0.0, 2.0, spacing)
+        rising = edge_wave(time, [1.0123])
+        falling = edge_wave(time, [0.7031], rising=False)
+        exact_rise = fine[np.argmax(edge_wave(fine, [1.0123]) >= VDD / 2)]
+        exact_fall = fine[np.argmax(edge_wave(fine, [0.7031], rising=False) <= VDD / 2)]
+        assert tdc.crossing_time(time, rising, VDD / 2, 0.5, 1.5) == pytest.approx(exact_rise, abs=2e-4)
+        assert tdc.crossing_time(time, falling, VDD / 2, 0.5, 1.5) == pytest.approx(exact_fall, abs=2e-4)
+
+
+def test_crossing_time_keeps_to_its_window():
+    time = np.arange(0.0, 4.0, 0.005)
+    wave = edge_wave(time, [1.0, 3.0], pulse_ns=0.5)
+    assert tdc.crossing_time(time, wave, VDD / 2, 2.5, 3.5) == pytest.approx(3.0, abs=0.002)
+    assert tdc.crossing_time(time, wave, VDD / 2, 0.0, 1.5) == pytest.approx(1.0, abs=0.002)
+
+
+@pytest.mark.parametrize("start, stop", [(1.5, 1.9), (5.0, 6.0)])
+def test_crossing_time_fails_without_a_crossing(start, stop):
+    time = np.arange(0.0, 4.0, 0.005)
+    with pytest.raises(ValueError):
+        tdc.crossing_time(time, edge_wave(time, [1.0]), VDD / 2, start, stop)
+
+
+def test_crossing_time_rejects_garbled_waves():
+    with pytest.raises(ValueError):
+        tdc.crossing_time([0.0, 1.0, 2.0], [0.0, 1.2], VDD / 2, 0.0, 2.0)
+
+
+def test_stage_edges_give_positive_residues_when_d_lags():
+    time = np.arange(0.0, 20.0, 0.002)
+    waves = {"r": edge_wave(time, [2.30, 10.40]), "d": edge_wave(time, [2.35, 10.38])}
+    edges = tdc.stage_edges(time, waves, {8: ("r", "d")}, [1.9, 9.9], [5.0, 13.0], VDD)
+    residues = tdc.residues_ps(edges)
+    assert residues[8] == pytest.approx([50.0, -20.0], abs=0.2)
+
+
+def test_stage_edges_fail_on_a_missing_net():
+    time = np.arange(0.0, 4.0, 0.01)
+    with pytest.raises(ValueError):
+        tdc.stage_edges(time, {"r": edge_wave(time, [1.0])}, {8: ("r", "d")}, [0.5], [3.0], VDD)
+
+
+def test_largest_steps_reads_only_inside_the_windows():
+    time = np.concatenate([np.arange(0.0, 1.0, 0.025), np.arange(1.0, 4.0, 0.003), np.arange(4.0, 6.0, 0.025)])
+    assert tdc.largest_steps(time, [1.0], [4.0]) == pytest.approx(3.0, abs=0.01)
+    with pytest.raises(ValueError):
+        tdc.largest_steps(time, [10.0], [11.0])
+
+
+# STAGE TABLE
+
+UP = {8: 200.0, 7: 110.0, 6: 61.0, 5: 34.0, 4: 19.0, 3: 10.6, 2: 5.9, 1: 3.3}
+DOWN = {8: 200.0, 7: 108.0, 6: 61.0, 5: 34.0, 4: 19.0, 3: 10.6, 2: 5.9, 1: 3.3}
+
+
+def test_stage_table_rows_follow_the_search():
+    residues, decisions = ideal_stages([5.0], UP, DOWN)
+    table = tdc.stage_table(residues, decisions)
+    sign = table[table[:, 1] == 8][0]
+    assert sign[2] == pytest.approx(5.0)
+    assert sign[3] == -1 and sign[4] == 1
+    assert sign[5] == pytest.approx(-195.0)
+    assert sign[6] == pytest.approx(200.0)
+    second = table[table[:, 1] == 7][0]
+    assert second[3] == 1 and second[4] == 0
+    assert second[6] == pytest.approx(108.0)
+    last = table[table[:, 1] == 0][0]
+    assert np.isnan(last[5]) and np.isnan(last[6])
+
+
+def test_stage_table_rejects_garbled_input():
+    residues, decisions = ideal_stages([5.0, -3.0], UP, DOWN)
+    with pytest.raises(ValueError):
+        tdc.stage_table(residues, decisions[:1])
+    gapped = {k: v for k, v in residues.items() if k != 5}
+    with pytest.raises(ValueError):
+        tdc.stage_table(gapped, decisions)
+
+
+def test_step_summary_recovers_each_direction():
+    lags = np.array(tdc.STAGE_PS)
+    residues, decisions = ideal_stages(lags, UP, DOWN)
+    summary = tdc.step_summary(tdc.stage_table(residues, decisions))
+    assert summary[7]["up"] == pytest.approx(110.0)
+    assert summary[7]["down"] == pytest.approx(108.0)
+    assert summary[7]["direction"] == pytest.approx(2.0)
+    assert summary[8]["direction"] == pytest.approx(0.0)
+    assert 0 not in summary
+
+
+@pytest.mark.parametrize("stage, change, other", [(2, 0.8, 1), (1, -0.8, 2)])
+def test_dependence_takes_the_larger_change_in_either_order(stage, change, other):
+    lags = np.arange(-10.0, 10.5, 0.5)
+    residues, decisions = ideal_stages(lags, UP, DOWN, after_same={stage: change, other: 0.3})
+    summary = tdc.step_summary(tdc.stage_table(residues, decisions))
+    assert summary[stage]["dependence"] == pytest.approx(0.8)
+    assert summary[other]["dependence"] == pytest.approx(0.3)
+    assert np.isnan(summary[5]["dependence"])
+    assert tdc.dependence_ps(summary) == pytest.approx(0.8)
+
+
+def test_dependence_fails_when_no_stage_met_both_decisions_before_it():
+    summary = {8: {"dependence": float("nan")}, 7: {"dependence": float("nan")}}
+    with pytest.raises(ValueError):
+        tdc.dependence_ps(summary)
+
+
+def test_step_summary_marks_a_direction_never_taken():
+    residues, decisions = ideal_stages([5.0, 7.0], UP, DOWN)
+    summary = tdc.step_summary(tdc.stage_table(residues, decisions))
+    assert np.isnan(summary[8]["down"]) and summary[8]["down_count"] == 0
+    assert summary[8]["up_count"] == 2
+
+
+def test_convergence_finds_the_worst_move_in_either_run():
+    residues, decisions = ideal_stages([5.0, -3.0], UP, DOWN)
+    moved = {k: v.copy() for k, v in residues.items()}
+    moved[4][1] += 0.3
+    moved[2][0] -= 0.1
+    assert tdc.convergence_ps(moved, residues, decisions, decisions) == (pytest.approx(0.3), 0)
+    assert tdc.convergence_ps(residues, moved, decisions, decisions) == (pytest.approx(0.3), 0)
+
+
+def test_convergence_stops_at_a_split_decision():
+    residues, decisions = ideal_stages([5.0, -3.0], UP, DOWN)
+    other = decisions.copy()
+    other[0, 3] = 1 - other[0, 3]
+    moved = {k: v.copy() for k, v in residues.items()}
+    moved[2][0] += 50.0
+    worst, split = tdc.convergence_ps(moved, residues, decisions, other)
+    assert split == 1 and worst == pytest.approx(0.0)
+
+
+def test_convergence_rejects_different_stages():
+    residues, decisions = ideal_stages([5.0], UP, DOWN)
+    fewer = {k: v for k, v in residues.items() if k != 0}
+    with pytest.raises(ValueError):
+        tdc.convergence_ps(fewer, residues, decisions, decisions)
+
+
 # READING
 
 def test_ideal_levels_reproduce_a_binary_code():
     levels = ideal_levels([-600.0, -1.0, 1.0, 5.0, 600.0])
     values = tdc.reading(levels, WEIGHTS)
     assert list(values) == [-255, -1, 1, 3, 255]
+
+
+def test_reading_adds_the_offset():
+    levels = ideal_levels([-1.0, 1.0])
+    assert list(tdc.reading(levels, WEIGHTS, 2)) == [1, 3]
 
 
 def test_sample_ports_reads_each_port_in_order():
@@ -69,12 +377,12 @@ def test_reading_rejects_garbled_levels(levels):
         tdc.reading(levels, WEIGHTS)
 
 
-def test_decisions_number_reads_q8_first():
-    rows = [[1, 0, 0, 0, 0, 0, 0, 1, 0, 1], [0, 1, 1, 1, 1, 1, 1, 0, 0, 1]]
-    assert tdc.decisions_number(rows).tolist() == [129, 126]
+def test_decisions_by_compare_put_q8_last():
+    rows = [[1, 0, 0, 0, 0, 0, 0, 1, 0, 1]]
+    assert tdc.decisions_by_compare(rows).tolist() == [[0, 1, 0, 0, 0, 0, 0, 0, 1]]
 
 
-# TRANSFER FIGURES
+# SWEEP FIGURES
 
 def test_half_step_fit_recovers_the_half_step():
     errors = np.arange(-40.0, 41.0, 1.0)
@@ -124,84 +432,48 @@ def test_widest_flat_rejects_mismatched_inputs():
         tdc.widest_flat([0.0, 1.0, 2.0], [1, 2])
 
 
-def test_sign_jump_reads_the_rise_where_the_sign_compare_changes():
+def test_zero_jump_of_a_converter_without_a_gap_is_one_step():
+    errors = np.arange(-4.0, 5.0, 1.0)
+    values = np.array([-5, -5, -3, -1, -1, 1, 3, 3, 5])
+    assert tdc.zero_jump(errors, values, 1.65) == pytest.approx(3.3)
+    assert tdc.zero_jump(errors[::-1], values[::-1], 1.65) == pytest.approx(3.3)
+
+
+def test_zero_jump_sees_a_gap_and_scales_with_the_half_step():
     errors = np.array([-2.0, -1.0, 0.0, 1.0, 2.0])
-    values = np.array([-5, -3, 9, 11, 13])
-    sign = np.array([0, 0, 1, 1, 1])
-    assert tdc.sign_jump(errors, values, sign) == pytest.approx(12.0)
-    assert tdc.sign_jump(errors[::-1], values[::-1], sign[::-1]) == pytest.approx(12.0)
+    values = np.array([-7, -5, 11, 13, 15])
+    assert tdc.zero_jump(errors, values, 1.25) == pytest.approx(20.0)
+    assert tdc.zero_jump(errors, values, 2.5) == pytest.approx(40.0)
 
 
-def test_sign_jump_takes_the_larger_of_two_flips():
-    errors = np.arange(-3.0, 3.0, 1.0)
-    first = tdc.sign_jump(errors, [-6, -4, 8, -2, 0, 2], [0, 0, 1, 0, 1, 1])
-    second = tdc.sign_jump(errors, [-6, -4, -2, 0, 9, 11], [0, 0, 1, 0, 1, 1])
-    assert first == pytest.approx(12.0)
-    assert second == pytest.approx(9.0)
+def test_zero_jump_reads_across_a_zero_reading():
+    errors = np.array([-2.0, -1.0, 0.0, 1.0, 2.0])
+    assert tdc.zero_jump(errors, [-2, -1, 0, 1, 2], 1.0) == pytest.approx(2.0)
 
 
-def test_sign_jump_fails_without_a_sign_change():
+def test_zero_jump_fails_with_one_sign():
     with pytest.raises(ValueError):
-        tdc.sign_jump([-1.0, 1.0], [-1, 1], [1, 1])
-
-
-@pytest.mark.parametrize("low, high", [(-300.0, 500.0), (-500.0, 300.0)])
-def test_linear_range_keeps_each_side(low, high):
-    errors = np.arange(-600.0, 601.0, 20.0)
-    values = np.clip(np.round(errors / 2.0), -200, 200)
-    values[errors < low] = -255
-    values[errors > high] = 255
-    negative, positive = tdc.linear_range(errors, values, 255)
-    assert negative == pytest.approx(-low, abs=20.0)
-    assert positive == pytest.approx(high, abs=20.0)
-
-
-def test_linear_range_fails_when_one_side_is_saturated():
-    errors = np.arange(-100.0, 101.0, 20.0)
+        tdc.zero_jump([-1.0, 1.0], [1, 3], 1.0)
     with pytest.raises(ValueError):
-        tdc.linear_range(errors, np.where(errors < 0, -255, 40), 255)
+        tdc.zero_jump([-1.0, 1.0, 2.0], [1, 3], 1.0)
 
 
-def test_linear_range_rejects_a_reading_beyond_full_scale():
-    with pytest.raises(ValueError):
-        tdc.linear_range([-50.0, 50.0], [-10, 300], 255)
-
-
-def test_transfer_figures_on_an_ideal_converter():
-    errors = np.concatenate([np.arange(-600.0, 601.0, 20.0), np.arange(-40.0, 41.0, 1.0)])
-    fine = np.arange(errors.size) >= 61
-    levels = ideal_levels(errors, 2.0)
-    values = tdc.reading(levels, WEIGHTS)
-    figures = tdc.transfer_figures(errors, values, levels[:, 0], fine, WEIGHTS)
+def test_sweep_figures_on_an_ideal_converter():
+    errors = np.arange(-40.0, 41.0, 1.0)
+    values = tdc.reading(ideal_levels(errors, 2.0), WEIGHTS)
+    figures = tdc.sweep_figures(errors, values)
     assert figures["step_ps"] == pytest.approx(4.0, rel=0.05)
     assert figures["half_step_ps"] == pytest.approx(2.0, rel=0.05)
-    assert figures["gain_coarse_ps"] == pytest.approx(4.0, rel=0.05)
     assert figures["nonmonotonic"] == 0
     assert figures["flat_ps"] == pytest.approx(4.0, abs=0.5)
-    assert figures["jump_zero_ps"] == pytest.approx(4.0, abs=0.5)
-    assert figures["range_pos_ps"] == pytest.approx(500.0, abs=20.0)
-    assert figures["range_neg_ps"] == pytest.approx(500.0, abs=20.0)
+    assert figures["jump_zero_ps"] == pytest.approx(4.0, abs=0.3)
     assert abs(figures["zero_ps"]) < 1.0
 
 
-def test_transfer_figures_on_sub_binary_weights():
-    errors = np.concatenate([np.arange(-600.0, 601.0, 20.0), np.arange(-40.0, 41.0, 1.0)])
-    fine = np.arange(errors.size) >= 61
-    levels = ideal_levels(errors, 1.5, SUB_BINARY)
-    values = tdc.reading(levels, SUB_BINARY)
-    figures = tdc.transfer_figures(errors, values, levels[:, 0], fine, SUB_BINARY)
-    assert figures["half_step_ps"] == pytest.approx(1.5, rel=0.05)
-    assert figures["step_ps"] == pytest.approx(3.0, rel=0.05)
-    assert figures["nonmonotonic"] == 0
-    assert figures["range_pos_ps"] == pytest.approx(330.0, abs=20.0)
-
-
-def test_transfer_figures_see_a_gap_at_zero():
-    errors = np.concatenate([np.arange(-600.0, 601.0, 20.0), np.arange(-40.0, 41.0, 1.0)])
-    fine = np.arange(errors.size) >= 61
-    levels = ideal_levels(errors, 2.0)
+def test_sweep_figures_see_a_gap_at_zero():
+    errors = np.arange(-40.0, 41.0, 1.0)
     wide = (0, 1, 2, 4, 8, 16, 32, 64, 136)
-    figures = tdc.transfer_figures(errors, tdc.reading(levels, wide), levels[:, 0], fine, wide)
+    figures = tdc.sweep_figures(errors, tdc.reading(ideal_levels(errors, 2.0), wide))
     assert figures["jump_zero_ps"] > 15.0
 
 
@@ -210,12 +482,6 @@ def test_zero_offset_finds_the_crossing_on_either_side():
     assert tdc.zero_offset(errors, (errors + 6.0) / 2.0) == pytest.approx(-6.0)
     assert tdc.zero_offset(errors, (errors - 4.0) / 2.0) == pytest.approx(4.0)
     assert tdc.zero_offset(errors[::-1], (errors[::-1] - 4.0) / 2.0) == pytest.approx(4.0)
-
-
-def test_zero_offset_of_a_quantised_ideal_reading_is_near_zero():
-    errors = np.arange(-40.0, 41.0, 1.0)
-    values = tdc.reading(ideal_levels(errors, 2.0), WEIGHTS)
-    assert abs(tdc.zero_offset(errors, values)) < 1.0
 
 
 def test_zero_offset_fails_on_a_falling_or_stuck_reading():
@@ -240,6 +506,43 @@ def test_wrong_signs_rejects_a_case_without_error_or_reading():
         tdc.wrong_signs([800.0], [])
 
 
+# RANGE SEARCH
+
+def test_probes_split_the_bracket_evenly():
+    assert tdc.probes((40.0, 1500.0), 3) == pytest.approx([405.0, 770.0, 1135.0])
+
+
+def test_narrow_converges_on_a_known_edge():
+    edge = 333.3
+    bracket = (40.0, 1500.0)
+    for _ in range(8):
+        magnitudes = tdc.probes(bracket)
+        bracket = tdc.narrow(bracket, magnitudes, magnitudes >= edge)
+    assert bracket[0] < edge <= bracket[1]
+    assert bracket[1] - bracket[0] < 0.1
+
+
+def test_narrow_keeps_the_smallest_saturated_probe():
+    assert tdc.narrow((40.0, 1500.0), [405.0, 770.0, 1135.0], [False, True, True]) == (405.0, 770.0)
+    assert tdc.narrow((40.0, 1500.0), [405.0, 770.0, 1135.0], [True, True, True]) == (40.0, 405.0)
+    assert tdc.narrow((40.0, 1500.0), [405.0, 770.0, 1135.0], [False, False, False]) == (1135.0, 1500.0)
+
+
+def test_narrow_rejects_garbled_probes():
+    with pytest.raises(ValueError):
+        tdc.narrow((40.0, 1500.0), [30.0], [True])
+    with pytest.raises(ValueError):
+        tdc.narrow((40.0, 1500.0), [400.0, 800.0], [True])
+
+
+def test_range_plan_interleaves_the_sides_after_a_warm_cycle():
+    lags, kinds = tdc.range_plan((40.0, 440.0), (40.0, 840.0), 3)
+    assert kinds[0] == tdc.WARM and lags[0] == 0.0
+    assert sorted(lags[1:][lags[1:] > 0]) == pytest.approx([240.0, 440.0, 640.0])
+    assert sorted(-lags[1:][lags[1:] < 0]) == pytest.approx([140.0, 240.0, 340.0])
+    assert np.all(np.sign(lags[1:-1]) != np.sign(lags[2:]))
+
+
 # TIMING
 
 def test_last_transitions_finds_the_final_edge_in_each_window():
@@ -261,44 +564,11 @@ def test_first_transitions_finds_the_earliest_edge_in_each_window():
     assert earliest[1] == pytest.approx(4.0)
 
 
-def test_sweep_plan_holds_every_point_once_in_a_fixed_order():
-    errors, widths, kinds = tdc.sweep_plan()
-    again, _, _ = tdc.sweep_plan()
-    assert np.array_equal(errors, again)
-    assert np.all(kinds[:tdc.WARM_UP] == tdc.WARM)
-    assert sorted(errors[kinds == tdc.FINE]) == sorted(tdc.FINE_PS)
-    assert sorted(errors[kinds == tdc.COARSE]) == sorted(tdc.COARSE_PS)
-
-
-def test_sweep_plan_takes_every_sign_case_at_both_div_widths():
-    errors, widths, kinds = tdc.sweep_plan()
-    for width in (0.3, 0.48):
-        cases = (kinds == tdc.SIGN) & np.isclose(widths, width)
-        assert sorted(errors[cases]) == sorted(tdc.SIGN_PS)
-    assert np.all(widths[(kinds == tdc.FINE) | (kinds == tdc.COARSE)] == tdc.DIV_WIDTH_NS)
-    assert np.abs(tdc.SIGN_PS).max() >= 3900.0
-
-
-def test_sweep_plan_pulses_never_overlap():
-    errors, widths, _ = tdc.sweep_plan()
-    _, div = tdc.edge_times(errors)
-    assert tdc.clock_pwl(div, widths, VDD).startswith("0 0 ")
-
-
-def test_clock_pwl_rejects_overlapping_pulses():
+def test_worker_count_honours_the_limit(monkeypatch):
+    monkeypatch.delenv("PHEASANT_WORKERS", raising=False)
+    assert tdc.worker_count() == 1
+    monkeypatch.setenv("PHEASANT_WORKERS", "2")
+    assert tdc.worker_count() == 2
+    monkeypatch.setenv("PHEASANT_WORKERS", "two")
     with pytest.raises(ValueError):
-        tdc.clock_pwl([2.0, 2.2], 0.3, VDD)
-
-
-def test_clock_pwl_takes_a_width_for_each_pulse():
-    points = tdc.clock_pwl([2.0, 10.0], [0.3, 0.48], VDD).split()
-    times = [float(text.rstrip("n")) for text in points[2::2]]
-    assert times[2] - times[0] == pytest.approx(0.3)
-    assert times[6] - times[4] == pytest.approx(0.48)
-
-
-def test_edge_times_put_div_after_ref_for_a_positive_error():
-    ref, div = tdc.edge_times([250.0, -250.0])
-    assert div[0] - ref[0] == pytest.approx(0.25)
-    assert div[1] - ref[1] == pytest.approx(-0.25)
-    assert ref[1] - ref[0] == pytest.approx(tdc.PERIOD_NS)
+        tdc.worker_count()
