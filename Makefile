@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists logic-lib loop dco div2 divider tdc settle cycles model test unit signoff logic layout datasheet clean
+.PHONY: all setup netlists logic-lib loop dco div2 divider tdc tdc-mismatch settle cycles model test unit signoff logic layout datasheet clean
 
 all: netlists logic-lib
 
@@ -40,6 +40,11 @@ loop: setup all
 
 dco div2 divider tdc settle cycles: all
 	signoff sim signoff/pll.toml $@ --corner $(CORNER) --out $(BUILD)/signoff/$@_$(CORNER)
+
+# Thirty fixed-seed mismatch samples of the TDC's 1 ps sweep at typ, outside CI (about
+# ten CPU minutes a sample); widest flat and reversals a sample in build/tdc_mismatch.
+tdc-mismatch: all
+	$(PYTHON) scripts/tdc_mismatch.py --samples 30 --out $(BUILD)/tdc_mismatch
 
 # The model's figures at CORNER, and the output phase noise by source.
 model: all
