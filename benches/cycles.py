@@ -70,7 +70,7 @@ def codes_read(wave, ref_edges, vdd):
     times = ref_edges + REF_PERIOD / 2 + CAPTURE_DELAY
     q = np.column_stack([np.interp(times, wave["time"], wave[f"q{bit}"]) > vdd / 2 for bit in range(9)])
     done = np.interp(times, wave["time"], wave["done"]) > vdd / 2
-    return tdc_code.decode(q.astype(int), done.astype(int), tdc_code.read_weights())
+    return tdc_code.decode(q.astype(int), done.astype(int), tdc_code.read_weights(), tdc_code.read_offset())
 
 
 def model_response(kdco_hz, step_s, gains, cycles_after):

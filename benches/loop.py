@@ -422,7 +422,8 @@ def tdc_readings(wave, ref_times, vdd):
     times = np.asarray(ref_times) + REF_PERIOD / 2 - 0.1e-9
     ports = np.column_stack([np.interp(times, wave["time"], wave[name]) > vdd / 2 for name in NODES.code])
     done = np.interp(times, wave["time"], wave[NODES.done]) > vdd / 2
-    return tdc_code.decode(tdc_code.from_ports(ports.astype(int)), done.astype(int), weights)
+    return tdc_code.decode(tdc_code.from_ports(ports.astype(int)), done.astype(int), weights,
+                           tdc_code.read_offset())
 
 
 def children_cpu():

@@ -106,7 +106,7 @@ def decode(ports, levels):
     if not all(name in values for name in decisions + ["done"]):
         raise spice.SimulationError(f"tdc outputs not understood: {ports}")
     q = np.array([int(values[name]) for name in decisions])
-    return float(tdc_code.decode(q, int(values["done"]), weights)) / 2
+    return float(tdc_code.decode(q, int(values["done"]), weights, tdc_code.read_offset())) / 2
 
 
 def tdc_plan():

@@ -186,7 +186,7 @@ def main():
 
     # CODES THAT THE LOCK DETECTOR COUNTS
     taken = ref_times[ref_times + REF_PERIOD / 2 + 2 * settle.CAPTURE_DELAY < wave["time"][-1]]
-    codes = settle.readings(wave, taken, NODES, vdd, tdc_code.read_weights())
+    codes = settle.readings(wave, taken, NODES, vdd, tdc_code.read_weights(), tdc_code.read_offset())
     inside_read = np.abs(codes) <= lock_window
     near = np.abs(errors[:codes.size]) <= LOCK_WINDOW_PS
     np.savetxt(run_dir / "settle_transient.csv", np.column_stack([ref_times * 1e9, errors]),

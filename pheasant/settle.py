@@ -210,7 +210,7 @@ quit
 """
 
 
-def readings(wave, ref_rises, nodes, vdd, weights):
+def readings(wave, ref_rises, nodes, vdd, weights, offset=0):
     """The codes in half steps that the logic takes for each reference rise, at the next fall of ref."""
     rises = np.asarray(ref_rises, dtype=float)
     ref_falls = measure.falling_edges(wave["time"], wave["ref"], vdd / 2)
@@ -223,7 +223,7 @@ def readings(wave, ref_rises, nodes, vdd, weights):
     ports = [np.interp(times, wave["time"], wave[node]) > vdd / 2 for node in nodes.code]
     q = tdc_code.from_ports(np.column_stack(ports).astype(int))
     done = (np.interp(times, wave["time"], wave[nodes.done]) > vdd / 2).astype(int)
-    return tdc_code.decode(q, done, weights)
+    return tdc_code.decode(q, done, weights, offset)
 
 
 def sweep_readings(wave, nodes, vdd, weights):
