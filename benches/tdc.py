@@ -651,6 +651,42 @@ def commit_id():
         return "unknown"
 
 
+def split_plan(errors_ps, widths_ns, kinds):
+    """The main run's cycles as two runs of about equal length for two workers.
+
+    The second run starts with a warm cycle of its own, and the first keeps every stage
+    and sign cycle.
+    """
+    errors_ps, widths_ns, kinds = (np.asarray(item) for item in (errors_ps, widths_ns, kinds))
+    kept = np.flatnonzero(np.isin(kinds, [STAGE, REPEAT, SIGN]))
+    middle = max((errors_ps.size + 1) // 2, kept[-1] + 1 if kept.size else 1)
+    if middle >= errors_ps.size:
+        raise ValueError("the plan has no cycles to split off")
+    second = (np.concatenate([[0.0], errors_ps[middle:]]), np.concatenate([[DIV_WIDTH_NS], widths_ns[middle:]]),
+              np.concatenate([[WARM], kinds[middle:]]))
+    return [(errors_ps[:middle], widths_ns[:middle], kinds[:middle]), second]
+
+
+def analyse(waves, errors_ps, vdd, weights, offset):
+    """Readings and timing of every cycle of one run."""
+    levels, late, pins_ps, measured_ref, measured_div = cycle_levels(waves, errors_ps, vdd)
+    outputs = [waves[port] for port in PORTS]
+    capture = measured_ref + CAPTURE_NS
+    later = np.maximum(measured_ref, measured_div)
+    settled = last_transitions(waves["time"], outputs, later, capture + HOLD_NS, vdd)
+    following = np.append(np.minimum(measured_ref, measured_div)[1:], measured_ref[-1] + PERIOD_NS)
+    rearmed = first_transitions(waves["time"], outputs, capture, following, vdd)
+    whole = waves["time_ns"] >= measured_ref[1]
+    starts, stops = windows(errors_ps)
+    return {
+        "levels": levels, "late": late, "pins_ps": pins_ps, "values": reading(levels, weights, offset),
+        "resolve_ns": settled - later, "hold_ns": rearmed - capture,
+        "energy": float(np.trapezoid(waves["supply"][whole], waves["time"][whole])),
+        "span": float(waves["time"][whole][-1] - waves["time"][whole][0]),
+        "window_step_ps": largest_steps(waves["time_ns"], starts, stops),
+    }
+
+
 def main():
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     folder = spice.run_dir()
@@ -661,20 +697,27 @@ def main():
     includes = spice.signoff_includes()
     nets = stage_nets((spice.ROOT / "spice/tdc.sp").read_text())
     errors_ps, widths_ns, kinds = sweep_plan()
+    parts = split_plan(errors_ps, widths_ns, kinds)
     head_ps, head_widths, head_kinds = reference_plan()
 
-    # main run, the reference run and the range search, on up to two workers
+    # the two parts of the main run, the reference run and the range search, longest first
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(2, worker_count())) as pool:
-        main_run = pool.submit(simulate, errors_ps, widths_ns, vdd, includes, folder, "sweep", nets, WINDOW_STEP_PS)
+        part_runs = [pool.submit(simulate, lags, widths, vdd, includes, folder, f"sweep{index}", nets, WINDOW_STEP_PS)
+                     for index, (lags, widths, _) in enumerate(parts)]
+        range_run = pool.submit(search_range, vdd, includes, folder, nets, weights, offset)
         reference_run = pool.submit(simulate, head_ps, head_widths, vdd, includes, folder, "reference", nets,
                                     REFERENCE_STEP_PS)
-        range_run = pool.submit(search_range, vdd, includes, folder, nets, weights, offset)
-        waves, reference, (range_neg, range_pos, range_runs) = main_run.result(), reference_run.result(), \
-            range_run.result()
+        part_waves = [run.result() for run in part_runs]
+        reference = reference_run.result()
+        range_neg, range_pos, range_runs = range_run.result()
 
-    # readings at capture
-    levels, late, pins_ps, measured_ref, measured_div = cycle_levels(waves, errors_ps, vdd)
-    values = reading(levels, weights, offset)
+    # readings at capture, cycle by cycle over both parts
+    results = [analyse(waves, part[0], vdd, weights, offset) for waves, part in zip(part_waves, parts)]
+    errors_ps = np.concatenate([part[0] for part in parts])
+    widths_ns = np.concatenate([part[1] for part in parts])
+    kinds = np.concatenate([part[2] for part in parts])
+    levels, late, pins_ps, values, resolve, hold = (np.concatenate([result[name] for result in results]) for name in
+                                                    ("levels", "late", "pins_ps", "values", "resolve_ns", "hold_ns"))
     decisions = decisions_by_compare(levels)
     sweep = (kinds == FINE) | (kinds == STAGE)
     if sorted(np.round(errors_ps[sweep], 6)) != sorted(FINE_PS):
@@ -686,13 +729,23 @@ def main():
     signed = kinds == SIGN
     figures["wrong_signs"] = wrong_signs(pins_ps[signed], values[signed])
     figures["range_neg_ps"], figures["range_pos_ps"] = range_neg, range_pos
+    figures["resolve_ns"] = float(np.max(resolve[sweep]))
+    figures["hold_ns"] = float(np.min(hold[sweep]))
+    held = int(np.sum(np.any(levels[sweep] != late[sweep], axis=1)))
+    figures["power_mw"] = sum(result["energy"] for result in results) / sum(result["span"] for result in results) \
+        * vdd * 1e3
+    figures["window_step_ps"] = max(result["window_step_ps"] for result in results)
 
-    # stage table over both passes
-    starts, stops = windows(errors_ps)
-    staged = (kinds == STAGE) | (kinds == REPEAT)
-    edges = stage_edges(waves["time_ns"], waves, nets, starts[staged], stops[staged], vdd)
+    # stage table over both passes, all in the first part
+    first_kinds = parts[0][2]
+    staged = (first_kinds == STAGE) | (first_kinds == REPEAT)
+    if np.sum(staged) != np.sum((kinds == STAGE) | (kinds == REPEAT)):
+        raise ValueError("the stage cycles must all lie in the first part of the main run")
+    starts, stops = windows(parts[0][0])
+    edges = stage_edges(part_waves[0]["time_ns"], part_waves[0], nets, starts[staged], stops[staged], vdd)
     residues = residues_ps(edges)
-    table = stage_table(residues, decisions[staged])
+    first_decisions = decisions[:first_kinds.size][staged]
+    table = stage_table(residues, first_decisions)
     summary = step_summary(table)
     figures["dependence_ps"] = dependence_ps(summary)
 
@@ -704,25 +757,10 @@ def main():
     reference_levels = cycle_levels(reference, head_ps, vdd)[0]
     ours = {stage: value[:CHECKED] for stage, value in residues.items()}
     figures["converged_ps"], figures["split_decisions"] = convergence_ps(
-        ours, residues_ps(reference_edges), decisions[staged][:CHECKED], decisions_by_compare(reference_levels)[checked])
-    figures["window_step_ps"] = largest_steps(waves["time_ns"], starts, stops)
+        ours, residues_ps(reference_edges), first_decisions[:CHECKED], decisions_by_compare(reference_levels)[checked])
     reference_step = largest_steps(reference["time_ns"], head_starts, head_stops)
     if reference_step > REFERENCE_STEP_PS * 1.001:
         raise spice.SimulationError(f"the reference run stepped {reference_step:.3f} ps inside a window")
-
-    # timing of the sweep cycles
-    outputs = [waves[port] for port in PORTS]
-    capture = measured_ref + CAPTURE_NS
-    later = np.maximum(measured_ref, measured_div)
-    settled = last_transitions(waves["time"], outputs, later, capture + HOLD_NS, vdd)
-    figures["resolve_ns"] = float(np.max(settled[sweep] - later[sweep]))
-    following = np.append(np.minimum(measured_ref, measured_div)[1:], measured_ref[-1] + PERIOD_NS)
-    rearmed = first_transitions(waves["time"], outputs, capture, following, vdd)
-    figures["hold_ns"] = float(np.min(rearmed[sweep] - capture[sweep]))
-    held = int(np.sum(np.any(levels[sweep] != late[sweep], axis=1)))
-    whole = waves["time_ns"] >= measured_ref[1]
-    span = waves["time"][whole][-1] - waves["time"][whole][0]
-    figures["power_mw"] = float(np.trapezoid(waves["supply"][whole], waves["time"][whole]) / span * vdd * 1e3)
     figures["full_scale"] = tdc_code.full_scale(weights)
     figures["range_runs"] = range_runs
 

@@ -572,3 +572,21 @@ def test_worker_count_honours_the_limit(monkeypatch):
     monkeypatch.setenv("PHEASANT_WORKERS", "two")
     with pytest.raises(ValueError):
         tdc.worker_count()
+
+
+def test_split_plan_keeps_every_cycle_and_the_stage_cycles_together():
+    errors, widths, kinds = tdc.sweep_plan()
+    first, second = tdc.split_plan(errors, widths, kinds)
+    assert second[2][0] == tdc.WARM and second[0][0] == 0.0
+    assert np.array_equal(np.concatenate([first[0], second[0][1:]]), errors)
+    assert np.array_equal(np.concatenate([first[2], second[2][1:]]), kinds)
+    assert np.sum((first[2] == tdc.STAGE) | (first[2] == tdc.REPEAT)) == 2 * tdc.STAGE_PS.size
+    assert np.sum(first[2] == tdc.SIGN) == 2 * tdc.SIGN_PS.size
+    assert abs(first[0].size - second[0].size) <= 1
+    _, div = tdc.edge_times(second[0])
+    tdc.clock_pwl(div, second[1], VDD)
+
+
+def test_split_plan_fails_with_nothing_to_split_off():
+    with pytest.raises(ValueError):
+        tdc.split_plan(np.zeros(3), np.zeros(3), np.array([tdc.WARM, tdc.STAGE, tdc.STAGE]))
