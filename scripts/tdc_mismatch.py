@@ -15,7 +15,7 @@ from pheasant import spice, tdc_code  # noqa: E402
 
 VDD = 1.2
 SEED_BASE = 7100
-FIELDS = ["sample", "seed", "flat_ps", "nonmonotonic", "step_ps", "jump_zero_ps", "cpu_s"]
+FIELDS = ["sample", "seed", "flat_ps", "nonmonotonic", "step_ps", "jump_zero_ps"]
 
 # The typical corner as signoff writes it, with the kit's mismatch section for the
 # low-voltage devices; .option seed fixes each sample's draw.
@@ -59,15 +59,13 @@ def run_sample(sample, folder, cells, nets, weights, offset):
     (folder / "cells.spice").write_text("".join(path.read_text() for path in cells))
     includes = f".include {folder / 'header.spice'}\n.include {folder / 'cells.spice'}"
     lags, kinds = sample_plan()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     waves = tdc.simulate(lags, np.full(lags.size, tdc.DIV_WIDTH_NS), VDD, includes, folder, "sweep", nets,
                          tdc.WINDOW_STEP_PS)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     levels, _, pins_ps, _, _ = tdc.cycle_levels(waves, lags, VDD)
     values = tdc.reading(levels, weights, offset)
     used = kinds == tdc.FINE
     figures = tdc.sweep_figures(pins_ps[used], values[used])
-    figures.update(sample=sample, seed=seed, cpu_s=after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime)
+    figures.update(sample=sample, seed=seed)
     return figures
 
 
@@ -78,6 +76,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = pathlib.Path(args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     cells = bench_cells()
     nets = tdc.stage_nets((spice.ROOT / "spice/tdc.sp").read_text())
     weights, offset = tdc_code.read_weights(), tdc_code.read_offset()
@@ -88,10 +87,12 @@ def main(argv=None):
     lines += [",".join(f"{result[name]:.4g}" if isinstance(result[name], float) else str(result[name])
                        for name in FIELDS) for result in results]
     (out / "tdc_mismatch.csv").write_text("\n".join(lines) + "\n")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     flats = [result["flat_ps"] for result in results]
     reversed_samples = sum(result["nonmonotonic"] > 0 for result in results)
     print(f"{len(results)} samples at typ: widest flat {max(flats):.2f} ps (median {np.median(flats):.2f}), "
-          f"{reversed_samples} with reversals; {out / 'tdc_mismatch.csv'}")
+          f"{reversed_samples} with reversals, {cpu_s:.0f} CPU seconds; {out / 'tdc_mismatch.csv'}")
     return 0
 
 
