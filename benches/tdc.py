@@ -51,7 +51,6 @@ RANGE_PROBES = 3            # each run splits both brackets in four
 RANGE_RESOLUTION_PS = 2.0
 
 PORTS = ["q8", "q7", "q6", "q5", "q4", "q3", "q2", "q1", "q0", "done"]
-TIED = ["q0", "done"]       # tie cells in the first build's spice/tdc.sp, left unloaded there
 
 
 # STAGE NETS
@@ -69,6 +68,18 @@ def stage_nets(tdc_text):
         nets.update({k: (f"xdut.xbinary.r{8 - k}", f"xdut.xbinary.d{8 - k}") for k in range(7, 0, -1)})
         return nets
     raise ValueError("spice/tdc.sp holds neither xcoarse and xvernier nor xbinary")
+
+
+def tied_ports(tdc_text):
+    """Ports that spice/tdc.sp drives from kit tie cells, which the bench leaves unloaded."""
+    tied = []
+    for line in tdc_text.splitlines():
+        fields = line.split(";")[0].split()
+        if len(fields) >= 4 and fields[0].lower().startswith("x") and fields[-1].lower() in ("sg13g2_tielo",
+                                                                                          "sg13g2_tiehi"):
+            if fields[1] in PORTS:
+                tied.append(fields[1])
+    return tied
 
 
 # CYCLE PLAN
@@ -171,7 +182,8 @@ def deck(errors_ps, widths_ns, vdd, includes, stdcells, wave_file, nets, step_ps
     stop_ns = ref[-1] + PERIOD_NS
     half = 0.5 * EDGE_PS * 1e-3
     starts, stops = windows(errors_ps)
-    loads = "\n".join(f"Xload_{port} load_{port} {port} vload 0 sg13g2_inv_1" for port in PORTS if port not in TIED)
+    tied = tied_ports((spice.ROOT / "spice/tdc.sp").read_text())
+    loads = "\n".join(f"Xload_{port} load_{port} {port} vload 0 sg13g2_inv_1" for port in PORTS if port not in tied)
     probes = [net for pair in nets.values() for net in pair]
     saved = " ".join(f"v({name})" for name in ["ref", "div", "supply"] + PORTS + probes)
     frequency = dummy_ghz(step_ps)

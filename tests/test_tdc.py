@@ -95,6 +95,17 @@ def test_stage_nets_fail_on_an_unknown_tdc():
         tdc.stage_nets(".subckt tdc ref div q8 q7 q6 q5 q4 q3 q2 q1 q0 done vdd vss\nxother a b c\n")
 
 
+def test_tied_ports_of_the_first_build_and_none_of_the_new_tdc():
+    text = FIRST_TDC + "xlast q0 vdd vss sg13g2_tielo\nxdone done vdd vss sg13g2_tiehi\n"
+    assert tdc.tied_ports(text) == ["q0", "done"]
+    assert tdc.tied_ports(NEW_TDC) == []
+
+
+def test_tied_ports_of_the_committed_tdc():
+    text = (tdc.spice.ROOT / "spice/tdc.sp").read_text()
+    assert set(tdc.tied_ports(text)) <= {"q0", "done"}
+
+
 # CYCLE PLAN
 
 def test_sweep_plan_holds_every_sweep_point_once_in_a_fixed_order():

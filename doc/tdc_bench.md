@@ -1,0 +1,40 @@
+# TDC bench
+
+The tdc bench (benches/tdc.py) drives spice/tdc.sp with ref and div through 100 ohm from PWL sources with 50 ps edges, loads each output with a kit inverter, and reads the ports at the logic's capture, 4 ns after the ref edge. The logic's reading is the weighted sum of rtl/tdc_weights.svh plus its direction constant, with the done rule. Each cycle is 8 ns.
+
+## Runs
+
+The main transient is split into two runs of about 56 cycles for two workers (PHEASANT_WORKERS, one by default). The first holds a warm cycle, the stage cycles, the sign cases and part of the sweep, and the second a warm cycle and the rest of the sweep in a fixed random order.
+
+- Stage cycles: twelve lags within plus and minus 9 ps, each once after a cycle of the other sign and once after one of its own sign. The first of each is also a point of the 1 ps sweep.
+- Sign cases: plus and minus 0.8, 3.5 and 3.9 ns (plus 3.9 twice, as in a steady loop) with div 0.3 ns and 0.48 ns wide, the counter's narrowest and widest pulses.
+- Reference run: the first twelve cycles again (a warm cycle, a primer and ten stage cycles) at a largest step of 1 ps in the windows.
+- Range search: both range edges are bracketed between 40 ps, which the sweep shows unsaturated, and 1500 ps, which the first search run checks saturated. Each run probes three magnitudes a side and keeps the quarter of the bracket where the reading first saturates, until the bracket is under 2 ps.
+
+The time step is small only from 50 ps before the earlier edge to 3 ns after ref. There two RC pairs apart from the circuit, driven in quadrature by B sources, hold the step near 2.8 ps by truncation error, and elsewhere the step is at most 25 ps. The bench prints the largest step it saw in a window. Why breakpoints were not used, and what the step moves, is in failures/tdc-bench-cost.md.
+
+## Figures
+
+| figure | definition |
+|---|---|
+| step_ps | twice the least-squares half step of the reading over the 81 sweep points |
+| nonmonotonic | decreases of the reading along increasing lag in the sweep |
+| flat_ps | widest span of lag with one reading; a run of equal readings reaches halfway to its neighbours, so n points on the 1 ps grid count as n ps |
+| jump_zero_ps | reading at the smallest lag that reads positive less the reading at the largest lag that reads negative, times the fitted half step; a converter with no gap reads one step |
+| dependence_ps | largest difference, over stages and their own decision, between the mean step after a decision of 1 and after a decision of 0 of the stage before |
+| range_neg_ps, range_pos_ps | middle of the final bracket where the reading reaches its lowest or highest value |
+| wrong_signs | sign cases whose reading at capture has the other sign |
+| resolve_ns | latest output edge after the later input edge, over the sweep |
+| hold_ns | least time from capture to the next output edge, over the sweep |
+| converged_ps | largest move of a stage residue between the bench's step and the 1 ps run over ten stage cycles, down each cycle to the first decision that differs; the bench fails over 0.2 ps |
+| cpu_s | CPU seconds of every ngspice run and of the bench itself |
+
+A stage's residue is t(d) - t(r) at its compare inputs at VDD/2, positive when div lags. Its step is the magnitude of the change from its input residue to the next stage's. The stage table goes to stderr and tdc_stages.txt, and tdc_steps.csv holds each stage's mean step after a decision of 1 and of 0, their difference and the dependence.
+
+## Weights
+
+`python3 scripts/tdc_weights.py RUN/tdc_steps.csv` writes rtl/tdc_weights.svh from a run at typ. The finest mean step is the unit (two half steps). A compare's weight is the mean of its two steps in half steps, rounded, the last compare weighs one half step, and TDC_OFFSET is the sum of the stages' direction differences in half steps, which adds to every reading. The weights in the tree are still the binary TDC's own fit, with TDC_OFFSET 0.
+
+## Mismatch
+
+`make tdc-mismatch` runs the 1 ps sweep at typ with the kit's mismatch section for the low-voltage devices (mos_tt_mismatch in cornerMOSlv.lib) and seeds 7100 to 7129, and writes the widest flat, reversals, step and zero step of each sample to build/tdc_mismatch/tdc_mismatch.csv. A sample of the binary TDC costs about 9 CPU minutes.
