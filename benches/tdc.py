@@ -185,6 +185,7 @@ def deck(errors_ps, widths_ns, vdd, includes, stdcells, wave_file, nets, step_ps
     tied = tied_ports((spice.ROOT / "spice/tdc.sp").read_text())
     loads = "\n".join(f"Xload_{port} load_{port} {port} vload 0 sg13g2_inv_1" for port in PORTS if port not in tied)
     probes = [net for pair in nets.values() for net in pair]
+    kept = " ".join(f"v({name})" for name in ["ref", "div"] + PORTS + probes)
     saved = " ".join(f"v({name})" for name in ["ref", "div", "supply"] + PORTS + probes)
     frequency = dummy_ghz(step_ps)
     return f"""tdc transfer bench
@@ -211,6 +212,7 @@ Bcosine cosine 0 V = v(envelope) * cos(2 * pi * {frequency:.6g}e9 * time)
 Rcosine cosine cosine_c 1
 Ccosine cosine_c 0 1p
 
+.save {kept} i(Vdd)
 .option method=trap
 .tran 1p {stop_ns:.3f}n 0 {OUTSIDE_STEP_PS:g}p
 .control
