@@ -268,8 +268,13 @@ def stage_edges(time_ns, waves, nets, starts_ns, stops_ns, vdd):
         for net in (r_net, d_net):
             if net not in waves:
                 raise ValueError(f"no waveform of {net}")
-            pair.append(np.array([crossing_time(time_ns, waves[net], vdd / 2, start, stop)
-                                  for start, stop in zip(starts_ns, stops_ns)]))
+            times = []
+            for start, stop in zip(starts_ns, stops_ns):
+                try:
+                    times.append(crossing_time(time_ns, waves[net], vdd / 2, start, stop))
+                except ValueError as error:
+                    raise ValueError(f"stage {stage}, {net}: {error}, the window of small steps") from None
+            pair.append(np.array(times))
         edges[stage] = tuple(pair)
     return edges
 
