@@ -150,8 +150,10 @@ module pll_logic (
 
     logic signed [ERROR_W-1:0] error_sum, error;
 
+    // TDC_OFFSET holds the mean difference of the stages' two directions, which adds to
+    // every code, saturated ones included.
     always_comb begin
-        error_sum = '0;
+        error_sum = ERROR_W'(TDC_OFFSET);
         for (int k = 0; k < TDC_COMPARES; k++)
             error_sum = q_held[k] ? error_sum + ERROR_W'(TDC_WEIGHT[k])
                                   : error_sum - ERROR_W'(TDC_WEIGHT[k]);
@@ -160,13 +162,14 @@ module pll_logic (
     // An unresolved code keeps only the sign compare, so a late divider edge is never
     // read as a correction of the wrong sign.
     assign error = done_held ? error_sum
-                 : q_held[8] ? ERROR_W'(FULL_SCALE) : -ERROR_W'(FULL_SCALE);
+                 : q_held[8] ? ERROR_W'(FULL_SCALE + TDC_OFFSET) : ERROR_W'(TDC_OFFSET - FULL_SCALE);
 
     logic [ERROR_W-1:0] error_size;
     assign error_size = error < 0 ? ERROR_W'(-error) : ERROR_W'(error);
 
     logic saturated;
-    assign saturated = !done_held || error_size == ERROR_W'(FULL_SCALE);
+    assign saturated = !done_held || error == ERROR_W'(FULL_SCALE + TDC_OFFSET)
+                    || error == ERROR_W'(TDC_OFFSET - FULL_SCALE);
 
     // REGISTERS
     state_t           state;
