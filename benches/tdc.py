@@ -59,8 +59,16 @@ def stage_nets(tdc_text):
     """Compare input nets (r, d) of each stage k, keyed by k, for the TDC in spice/tdc.sp."""
     lowered = tdc_text.lower()
     if "xcoarse" in lowered and "xvernier" in lowered:
-        nets = {k: (f"xdut.xcoarse.r{k}", f"xdut.xcoarse.d{k}") for k in range(8, 3, -1)}
-        nets.update({k: (f"xdut.xvernier.r{k}", f"xdut.xvernier.d{k}") for k in range(3, -1, -1)})
+        # a compare input that joins the two cells is a net of the tdc level
+        joined = set()
+        for line in lowered.splitlines():
+            fields = line.split(";")[0].split()
+            if fields and fields[0] in ("xcoarse", "xvernier"):
+                joined.update(fields[1:])
+        nets = {}
+        for k in range(8, -1, -1):
+            cell = "xcoarse" if k > 3 else "xvernier"
+            nets[k] = tuple(f"xdut.{name}" if name in joined else f"xdut.{cell}.{name}" for name in (f"r{k}", f"d{k}"))
         return nets
     if "xbinary" in lowered:
         # the first build: the sign compare on the edge latches, compare q[k] on r(8-k), d(8-k)
@@ -273,10 +281,16 @@ def stage_edges(time_ns, waves, nets, starts_ns, stops_ns, vdd):
                 try:
                     times.append(crossing_time(time_ns, waves[net], vdd / 2, start, stop))
                 except ValueError as error:
-                    raise ValueError(f"stage {stage}, {net}: {error}, the window of small steps") from None
+                    raise ValueError(f"stage {stage}, {net}: {error}") from None
             pair.append(np.array(times))
         edges[stage] = tuple(pair)
     return edges
+
+
+def late_edges(edges, stops_ns):
+    """Number of stage edges after the end of their cycle's window of small steps."""
+    stops_ns = np.asarray(stops_ns, dtype=float)
+    return int(sum(np.sum(times > stops_ns) for pair in edges.values() for times in pair))
 
 
 def residues_ps(edges):
@@ -761,7 +775,9 @@ def main():
     if np.sum(staged) != np.sum((kinds == STAGE) | (kinds == REPEAT)):
         raise ValueError("the stage cycles must all lie in the first part of the main run")
     starts, stops = windows(parts[0][0])
-    edges = stage_edges(part_waves[0]["time_ns"], part_waves[0], nets, starts[staged], stops[staged], vdd)
+    capture = edge_times(parts[0][0])[0] + CAPTURE_NS
+    edges = stage_edges(part_waves[0]["time_ns"], part_waves[0], nets, starts[staged], capture[staged], vdd)
+    figures["late_edges"] = late_edges(edges, stops[staged])
     residues = residues_ps(edges)
     first_decisions = decisions[:first_kinds.size][staged]
     table = stage_table(residues, first_decisions)
@@ -771,7 +787,8 @@ def main():
     # convergence against the reference run on its stage cycles
     head_starts, head_stops = windows(head_ps)
     checked = head_kinds == STAGE
-    reference_edges = stage_edges(reference["time_ns"], reference, nets, head_starts[checked], head_stops[checked],
+    head_capture = edge_times(head_ps)[0] + CAPTURE_NS
+    reference_edges = stage_edges(reference["time_ns"], reference, nets, head_starts[checked], head_capture[checked],
                                   vdd)
     reference_levels = cycle_levels(reference, head_ps, vdd)[0]
     ours = {stage: value[:CHECKED] for stage, value in residues.items()}
@@ -805,13 +822,16 @@ def main():
     figures["cpu_s"] = (finished.ru_utime - started.ru_utime + finished.ru_stime - started.ru_stime
                         + own.ru_utime + own.ru_stime)
     names = ["step_ps", "range_neg_ps", "range_pos_ps", "nonmonotonic", "flat_ps", "jump_zero_ps", "dependence_ps",
-             "resolve_ns", "wrong_signs", "hold_ns", "converged_ps", "split_decisions", "window_step_ps",
+             "resolve_ns", "wrong_signs", "hold_ns", "converged_ps", "split_decisions", "late_edges", "window_step_ps",
              "half_step_ps", "zero_ps", "power_mw", "full_scale", "range_runs", "cpu_s"]
     for name in names:
         value = figures[name]
         if not np.isfinite(value):
             raise spice.SimulationError(f"{name} is not a number")
         print(f"{name} = {value:.6g}")
+    if figures["late_edges"]:
+        raise spice.SimulationError(f"{figures['late_edges']} stage edges came after the {WINDOW_NS:g} ns window of "
+                                    "small steps, so the stage table and the sweep are not converged there")
     if figures["converged_ps"] > CONVERGED_PS:
         raise spice.SimulationError(f"a stage residue moved {figures['converged_ps']:.3f} ps against the "
                                     f"{REFERENCE_STEP_PS:g} ps run, over {CONVERGED_PS:g} ps")

@@ -73,6 +73,21 @@ def edge_wave(time_ns, edges_ns, rising=True, width_ns=0.03, pulse_ns=1.0):
 
 # STAGE NETS
 
+def test_stage_nets_take_a_net_that_joins_the_cells_from_the_tdc_level():
+    text = NEW_TDC + "xcoarse ref_free div_free ref_low r3 d3 latch_en q8 q7 q6 q5 q4 vdd vss tdc_coarse\n" \
+        "xvernier r3 d3 latch_en ref_low q3 q2 q1 q0 done vdd vss tdc_vernier\n"
+    nets = tdc.stage_nets(text)
+    assert nets[3] == ("xdut.r3", "xdut.d3")
+    assert nets[4] == ("xdut.xcoarse.r4", "xdut.xcoarse.d4")
+    assert nets[2] == ("xdut.xvernier.r2", "xdut.xvernier.d2")
+
+
+def test_late_edges_count_edges_past_their_windows():
+    edges = {8: (np.array([2.1, 10.2]), np.array([2.2, 13.5])), 7: (np.array([4.9, 10.3]), np.array([2.3, 10.4]))}
+    assert tdc.late_edges(edges, [5.0, 13.0]) == 1
+    assert tdc.late_edges(edges, [4.5, 13.0]) == 2
+
+
 def test_stage_nets_of_the_nine_compare_tdc():
     nets = tdc.stage_nets(NEW_TDC)
     assert sorted(nets) == list(range(9))
