@@ -1,0 +1,26 @@
+# TDC: frozen selects settle too late for the vernier stages and the resolve time (open)
+
+The nine-compare TDC is now two generated leaf cells, tdc_coarse and tdc_vernier (scripts/tdc_schematics.py), behind the tdc port list in spice/tdc.sp. Each stage has a sense-amplifier compare, a frozen select and a pipe of two inverters. The first pipe inverter is the deadline tap. A NAND of the two taps closes the window (wn<k> rises) once the earlier edge has passed it, and after that nothing can set the select. The select latch (selb<k>) is held at the default, r earlier, while both sense nodes are high, and a d win pulls it over through two pmos in series, one gated by sd<k> and one by the window. Coarse stages switch with an AOI21 whose slow input needs no enable, and vernier stages with an extra pull-down leg on the later edge's inverter. Output latches close as ref falls. The cells have 485 transistors (299 and 186) beside the front end's kit cells.
+
+We ran a development probe outside signoff (schematic, 2026-12-21, cells of commit f683c29, ref and div through 100 ohm with 50 ps edges, div 0.3 ns wide, 5 ps largest time step, trap), which reads every stage's residue from the saved edges of r<k> and d<k>.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| sign step T8 (ps) | 139 | about 210 | 97 to 100 |
+| T7, d slowed / r slowed (ps) | 81.1 / 76.6 | | about 56 |
+| T6, d slowed / r slowed (ps) | 39.2 / 36.8 | | about 28 |
+| T5 (ps) | 19.2 to 22.2 | | about 14 |
+| T4, d slowed / r slowed (ps) | 1.9 / 8.8 to 11.0 | | |
+| T3, d slowed / r slowed (ps) | 1.0 / 6.9 to 9.9 | | |
+| T2, T1, d slowed (ps) | 0.6, 0.3 | | |
+| resolve after the later edge (ns) | 3.84 to 3.90 | over 3.9, stage 2 not reached | 2.67 to 2.72 |
+| CPU (s per simulated ns / per conversion) | 1.59 / 12.8 | 1.52 / 12.5 | 1.49 / 12.3 |
+
+No output moved within 4 ns after the capture edge in the typ sweep, since the output latches open only with the next rise of ref. The typ sweep covered -40 to +40 ps in 2 ps steps. With the provisional weights it read 3 reversals, an 18 ps flat and a jump of 44 half steps across zero. The coarse stages behave as planned: their selects are set before the earlier edge reaches the switch, a compare undecided at the deadline leaves the default with a whole step, and a step depends on the decision before by 2 to 5 ps. The sign stage decides a 3 ps residue too late for its window, so it takes the default there, which the stages below absorb.
+
+- The vernier steps depend on the direction of the select. Where the select must change (a d win), the set, the latch's inverter and the buffer that drives the r path's leg finish 10 to 100 ps after the earlier edge has reached the vernier inverter, so both legs are still in their default state and the step is near zero. Where the default stands, the step is 7 to 12 ps, twice the plan's.
+- The set takes 70 to 140 ps after a one-sided edge at typ: the compare needs 45 to 65 ps behind the front end's slow edge, and the two series pmos then need 30 to 60 ps. A window long enough for it makes every stage about 300 ps at typ, so the code resolves 3.9 ns after the later edge at typ and not before capture at slow.
+- A set that starts as the window closes leaves the select part way, and the weak keeper then takes up to 200 ps to finish it. With a longer settle in the vernier pipes (0.45 um inverters, not kept) a lag of -6 ps at typ set the sign select 215 ps after its window had closed, after the earlier edge had passed the switch, and the sign step came out at 66 ps. The keeper has to regenerate fast and still lose to the set, which these sizes do not give.
+- The transient's own operating point converged with this version. An earlier version with an nmos set stack and a keeper did not, and the probe now starts from a supply ramp.
+
+What would mend it, in order: a compare whose set reaches the select in one gate (for example a latch node set straight from the sense nodes' own footers), a window sized from the decision time of residues at each stage's margin rather than from the slowest tie, and vernier steps taken from a switched load on a node the select has settled before the pipe starts, so a late select moves neither path. None of these was tried.
