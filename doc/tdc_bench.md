@@ -38,3 +38,24 @@ A stage's residue is t(d) - t(r) at its compare inputs at VDD/2, positive when d
 ## Mismatch
 
 `make tdc-mismatch` runs the 1 ps sweep at typ with the kit's mismatch section for the low-voltage devices (mos_tt_mismatch in cornerMOSlv.lib) and seeds 7100 to 7129, and writes the widest flat, reversals, step and zero step of each sample to build/tdc_mismatch/tdc_mismatch.csv. A sample of the binary TDC costs about 9 CPU minutes.
+
+## Runs of the binary TDC
+
+The bench ran on the first build's binary TDC through `signoff sim` on 2026-12-21 (schematic, two workers, shared machine), at typ on commit f84e52d and at slow on commit 97e80e8, with the binary TDC's fitted weights and TDC_OFFSET 0.
+
+| figure | typ | slow | row |
+|---|---|---|---|
+| step_ps | 2.64 | 4.63 | under 6 |
+| range_neg_ps / range_pos_ps | 357.2 / 341.6 | 522.6 / 502.7 | over 250 |
+| nonmonotonic | 4 | 1 | 0 |
+| flat_ps | 12.0 | 13.0 | under 6 |
+| jump_zero_ps | 26.4 | 13.9 | under 6 |
+| dependence_ps | 4.65 | 0.15 | under 0.5 |
+| wrong_signs | 0 | 0 | 0 |
+| resolve_ns | 2.11 | 3.19 | under 3 |
+| hold_ns | 1.37 | 1.93 | |
+| converged_ps (split decisions) | 0.159 (0) | 0.159 (0) | under 0.2 |
+| largest step in a window (ps) | 2.87 | 2.87 | |
+| cpu_s | 1154 | 1265 | 300 a corner in the plan |
+
+The binary TDC's stage 3 never decided 0 in the stage cycles at either corner, so its steps cannot give a weight set, and scripts/tdc_weights.py refuses its step file. Its dependence is measurable only at stage 3 (typ) and stage 2 (slow). The sign case of a steady +3.9 ns lag with div 0.48 ns wide read +1 with the sign compare low at typ, which counts as the right sign.
