@@ -621,16 +621,19 @@ def cycle_levels(waves, errors_ps, vdd):
 
 
 def search_range(vdd, includes, folder, nets, weights, offset):
-    """Both range edges by splitting their brackets in runs of RANGE_PROBES probes a side."""
+    """Both range edges by splitting their brackets in runs of RANGE_PROBES probes a side.
+
+    A side saturates where its reading reaches the value it reads at RANGE_OUTER_PS, which
+    must be the far end of the reading on that side. The last compare may still decide
+    there, so that value can differ from the done rule's full scale.
+    """
     negative = (RANGE_INNER_PS, RANGE_OUTER_PS)
     positive = (RANGE_INNER_PS, RANGE_OUTER_PS)
-    low, high = tdc_code.extremes(weights, offset)
     count, run = RANGE_PROBES, 0
-    first = True
+    high = low = None
     while max(negative[1] - negative[0], positive[1] - positive[0]) > RANGE_RESOLUTION_PS:
         lags, kinds = range_plan(negative, positive, count)
-        if first:
-            # the outer ends must read full scale
+        if high is None:
             lags = np.concatenate([lags, [RANGE_OUTER_PS, -RANGE_OUTER_PS]])
             kinds = np.concatenate([kinds, [PROBE, PROBE]])
         waves = simulate(lags, np.full(lags.size, DIV_WIDTH_NS), vdd, includes, folder, f"range{run}", nets,
@@ -638,17 +641,16 @@ def search_range(vdd, includes, folder, nets, weights, offset):
         levels = cycle_levels(waves, lags, vdd)[0]
         values = reading(levels, weights, offset)
         probe = kinds == PROBE
-        if first:
-            ends = np.abs(lags) == RANGE_OUTER_PS
-            if not np.all(values[ends] == np.where(lags[ends] > 0, high, low)):
-                raise spice.SimulationError(f"the reading is not saturated at +-{RANGE_OUTER_PS:g} ps")
-            probe &= ~ends
-            first = False
+        if high is None:
+            high, low = values[lags == RANGE_OUTER_PS][0], values[lags == -RANGE_OUTER_PS][0]
+            probe &= np.abs(lags) != RANGE_OUTER_PS
+            if np.any(values[probe & (lags > 0)] > high) or np.any(values[probe & (lags < 0)] < low):
+                raise spice.SimulationError(f"the reading at +-{RANGE_OUTER_PS:g} ps is not its far end")
         up, down = probe & (lags > 0), probe & (lags < 0)
         positive = narrow(positive, lags[up], values[up] == high)
         negative = narrow(negative, -lags[down], values[down] == low)
         run += 1
-    return float(np.mean(negative)), float(np.mean(positive)), run
+    return float(np.mean(negative)), float(np.mean(positive)), run, int(low), int(high)
 
 
 def print_stage_table(table, summary, stream):
@@ -742,7 +744,7 @@ def main():
                                     REFERENCE_STEP_PS)
         part_waves = [run.result() for run in part_runs]
         reference = reference_run.result()
-        range_neg, range_pos, range_runs = range_run.result()
+        range_neg, range_pos, range_runs, far_low, far_high = range_run.result()
 
     # readings at capture, cycle by cycle over both parts
     results = [analyse(waves, part[0], vdd, weights, offset) for waves, part in zip(part_waves, parts)]
@@ -756,8 +758,7 @@ def main():
     if sorted(np.round(errors_ps[sweep], 6)) != sorted(FINE_PS):
         raise ValueError("the sweep does not hold every 1 ps point once")
     figures = sweep_figures(pins_ps[sweep], values[sweep])
-    low, high = tdc_code.extremes(weights, offset)
-    if np.any(np.isin(values[sweep][np.abs(errors_ps[sweep]) >= RANGE_INNER_PS], [low, high])):
+    if np.any(np.isin(values[sweep][np.abs(errors_ps[sweep]) >= RANGE_INNER_PS], [far_low, far_high])):
         raise spice.SimulationError(f"the reading is saturated at +-{RANGE_INNER_PS:g} ps")
     signed = kinds == SIGN
     figures["wrong_signs"] = wrong_signs(pins_ps[signed], values[signed])
