@@ -269,15 +269,24 @@ def crossing_time(time, wave, level, start, stop):
 
 
 def stage_edges(time_ns, waves, nets, starts_ns, stops_ns, vdd):
-    """Times in ns of the r and d edges of every stage in each window: {k: (r_times, d_times)}."""
+    """Times in ns of the r and d edges of every stage in each window: {k: (r_times, d_times)}.
+
+    A stage's edges are searched from the earlier edge of the stage before it, because the
+    re-arm of the last stages can still be falling through their pipes as a cycle starts.
+    """
     edges = {}
-    for stage, (r_net, d_net) in nets.items():
+    starts_ns = np.asarray(starts_ns, dtype=float)
+    for stage in sorted(nets, reverse=True):
+        if stage + 1 in edges:
+            starts = np.maximum(starts_ns, np.minimum(*edges[stage + 1]))
+        else:
+            starts = starts_ns
         pair = []
-        for net in (r_net, d_net):
+        for net in nets[stage]:
             if net not in waves:
                 raise ValueError(f"no waveform of {net}")
             times = []
-            for start, stop in zip(starts_ns, stops_ns):
+            for start, stop in zip(starts, stops_ns):
                 try:
                     times.append(crossing_time(time_ns, waves[net], vdd / 2, start, stop))
                 except ValueError as error:

@@ -256,6 +256,16 @@ def test_stage_edges_give_positive_residues_when_d_lags():
     assert residues[8] == pytest.approx([50.0, -20.0], abs=0.2)
 
 
+def test_stage_edges_skip_a_re_arm_that_falls_before_the_stage_above_fires():
+    time = np.arange(0.0, 12.0, 0.002)
+    waves = {"r8": edge_wave(time, [2.10]), "d8": edge_wave(time, [2.12]),
+             "r7": edge_wave(time, [-4.9, 2.60], pulse_ns=6.85), "d7": edge_wave(time, [-4.8, 2.65], pulse_ns=6.85)}
+    nets = {8: ("r8", "d8"), 7: ("r7", "d7")}
+    edges = tdc.stage_edges(time, waves, nets, [1.9], [5.0], VDD)
+    assert edges[7][0] == pytest.approx([2.60], abs=0.002)
+    assert tdc.residues_ps(edges)[7] == pytest.approx([50.0], abs=0.3)
+
+
 def test_stage_edges_fail_on_a_missing_net():
     time = np.arange(0.0, 4.0, 0.01)
     with pytest.raises(ValueError):
