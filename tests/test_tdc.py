@@ -626,3 +626,34 @@ def test_split_plan_keeps_every_cycle_and_the_stage_cycles_together():
 def test_split_plan_fails_with_nothing_to_split_off():
     with pytest.raises(ValueError):
         tdc.split_plan(np.zeros(3), np.zeros(3), np.array([tdc.WARM, tdc.STAGE, tdc.STAGE]))
+
+
+def test_search_range_stops_where_each_side_reaches_its_far_reading(monkeypatch):
+    # A reading that rises 1 a 2 ps, flat beyond -333 and +271 ps, where the last
+    # compare leaves the low side two short of full scale as the nine-compare TDC does.
+    def fake_simulate(lags, widths, vdd, includes, folder, name, nets, step):
+        return {"lags": np.asarray(lags)}
+
+    def fake_levels(waves, lags, vdd):
+        return (np.asarray(lags),)
+
+    def fake_reading(lags, weights, offset):
+        lags = np.asarray(lags, dtype=float)
+        return np.where(lags >= 271.0, 181, np.where(lags <= -333.0, -179, np.round(lags / 2)))
+
+    monkeypatch.setattr(tdc, "simulate", fake_simulate)
+    monkeypatch.setattr(tdc, "cycle_levels", fake_levels)
+    monkeypatch.setattr(tdc, "reading", fake_reading)
+    negative, positive, runs, low, high = tdc.search_range(1.2, "", "", {}, WEIGHTS, 0)
+    assert negative == pytest.approx(333.0, abs=tdc.RANGE_RESOLUTION_PS)
+    assert positive == pytest.approx(271.0, abs=tdc.RANGE_RESOLUTION_PS)
+    assert (low, high) == (-179, 181)
+    assert runs == 5
+
+
+def test_search_range_fails_when_the_outer_end_is_not_the_far_reading(monkeypatch):
+    monkeypatch.setattr(tdc, "simulate", lambda lags, *args: {"lags": np.asarray(lags)})
+    monkeypatch.setattr(tdc, "cycle_levels", lambda waves, lags, vdd: (np.asarray(lags),))
+    monkeypatch.setattr(tdc, "reading", lambda lags, weights, offset: np.where(np.abs(lags) >= 1500.0, 0, lags))
+    with pytest.raises(tdc.spice.SimulationError):
+        tdc.search_range(1.2, "", "", {}, WEIGHTS, 0)
