@@ -59,3 +59,23 @@ The bench ran on the first build's binary TDC through `signoff sim` on 2026-12-2
 | cpu_s | 1154 | 1265 | 300 a corner in the plan |
 
 The binary TDC's stage 3 never decided 0 in the stage cycles at either corner, so its steps cannot give a weight set, and scripts/tdc_weights.py refuses its step file. Its dependence is measurable only at stage 3 (typ) and stage 2 (slow). The sign case of a steady +3.9 ns lag with div 0.48 ns wide read +1 with the sign compare low at typ, which counts as the right sign.
+
+## First run of the nine-compare TDC
+
+At typ on the nine-compare TDC with its provisional weights (`signoff sim`, 2026-12-22, bench code of commit b778de5, schematic, two workers) the bench printed its figures and then failed, because 96 stage edges, those of stages 1 and 0 in every stage cycle, came 3.2 to 3.6 ns after ref, past the window of small steps. The figures are therefore not converged in the last two stages.
+
+| figure | typ |
+|---|---|
+| step_ps | 2.92 |
+| range_neg_ps / range_pos_ps | 297.4 / 267.4 |
+| nonmonotonic | 11 |
+| flat_ps | 12.0 |
+| jump_zero_ps | 38.0 |
+| dependence_ps | 1.51 (stage 6) |
+| wrong_signs | 3 (-3.5 ns with div 0.3 ns, -3.9 and -3.5 ns with div 0.48 ns) |
+| resolve_ns | 3.90 |
+| hold_ns | 3.96 |
+| converged_ps | 2.30, from the late stages |
+| cpu_s | 2631 |
+
+The sign stage stepped 138.4 ps after a decision of 1 and 105.0 ps after a 0, and the vernier stages 9.8, 9.8 and 11.8 ps after a 1 against 1.5, 1.0 and 0.7 ps after a 0, as the late vernier selects predict (failures/tdc-late-vernier-select.md). The last compare left the low side at -179, two half steps short of full scale, so the range search takes the reading at its outer end as the saturated value.

@@ -1,6 +1,6 @@
 # TDC bench: CPU time far over its budget (open)
 
-The tdc bench runs 111 reference cycles in two halves of the main transient (the 1 ps sweep over plus and minus 40 ps, the stage cycles and the sign cases), 12 cycles again at a 1 ps step to show convergence, and five runs of seven to nine cycles for the range search. At typ on the binary TDC it took 1234 CPU seconds in one main transient (`signoff sim`, 2026-12-21, commit 3235a2e, schematic), against a budget of 300. The machine was shared with other simulations throughout.
+The tdc bench runs 111 reference cycles in two halves of the main transient (the 1 ps sweep over plus and minus 40 ps, the stage cycles and the sign cases), 12 cycles again at a 1 ps step to show convergence, and five runs of seven to nine cycles for the range search. At typ on the binary TDC it took 1234 CPU seconds in one main transient (`signoff sim`, 2026-12-21, commit 3235a2e, schematic), against a budget of 300. A second run at typ took 1154, and one at slow 1265. The nine-compare TDC (485 transistors in its two cells) took 2631 CPU seconds at typ (2026-12-22). The machine was shared with other simulations throughout.
 
 Almost all of it goes into the windows of small steps. A window of 3 ns at the step that converges takes about 1250 time points, and every time point of the binary TDC costs about 4.4 ms (PSP devices through OSDI). The whole run had 280,000 time points: 172,000 in the main transient, 48,000 in the 1 ps run and 59,000 in the range search.
 
@@ -28,7 +28,7 @@ We ran nine reference cycles near zero on the binary TDC at typ with several ste
 
 ## What would bring it nearer
 
-The nine-compare TDC of the earlier attempt had 657 transistors against 118 and cost about five times as much a time point (tdc-nine-compare.md), so this bench would take some 6000 CPU seconds a corner on it. Nothing in the bench's plan can recover a factor of four to twenty:
+The nine-compare TDC costs about twice as much a time point as the binary TDC. Nothing in the bench's plan can recover a factor of four to nine:
 
 - The 1 ps sweep over plus and minus 40 ps is 81 cycles, two thirds of the main transient.
 - The convergence check costs about a fifth of the bench, and the range search another fifth.
