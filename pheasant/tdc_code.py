@@ -47,6 +47,11 @@ def full_scale(weights):
     return int(sum(weights))
 
 
+def extremes(weights, offset=0):
+    """Lowest and highest reading that the weighted sum with the offset can give."""
+    return -full_scale(weights) + int(offset), full_scale(weights) + int(offset)
+
+
 def _decisions(q):
     q = np.asarray(q)
     if q.shape[-1] != COMPARES:
