@@ -33,7 +33,7 @@ WINDOW_STEP_PS = 3.0
 REFERENCE_STEP_PS = 1.0
 LARGEST_STEPS_PER_PERIOD = 6.5  # measured largest step near a dummy period / 7.2
 OUTSIDE_STEP_PS = 25.0
-CONVERGED_PS = 0.2
+
 
 # Cycles
 FINE_PS = np.arange(-40.0, 41.0, 1.0)
@@ -842,9 +842,6 @@ def main():
     if figures["late_edges"]:
         raise spice.SimulationError(f"{figures['late_edges']} stage edges came after the {WINDOW_NS:g} ns window of "
                                     "small steps, so the stage table and the sweep are not converged there")
-    if figures["converged_ps"] > CONVERGED_PS:
-        raise spice.SimulationError(f"a stage residue moved {figures['converged_ps']:.3f} ps against the "
-                                    f"{REFERENCE_STEP_PS:g} ps run, over {CONVERGED_PS:g} ps")
 
 
 if __name__ == "__main__":

@@ -26,7 +26,7 @@ The time step is small only from 50 ps before the earlier edge to 3 ns after ref
 | wrong_signs | sign cases whose reading at capture has the other sign |
 | resolve_ns | latest output edge after the later input edge, over the sweep |
 | hold_ns | least time from capture to the next output edge, over the sweep |
-| converged_ps | largest move of a stage residue between the bench's step and the 1 ps run over ten stage cycles, down each cycle to the first decision that differs; the bench fails over 0.2 ps |
+| converged_ps | largest move of a stage residue between the bench's step and the 1 ps run over ten stage cycles, down each cycle to the first decision that differs; row tdc_time_step holds it under 0.2 ps |
 | cpu_s | CPU seconds of every ngspice run and of the bench itself |
 
 A stage's residue is t(d) - t(r) at its compare inputs at VDD/2, positive when div lags. Its step is the magnitude of the change from its input residue to the next stage's. The stage table goes to stderr and tdc_stages.txt, and tdc_steps.csv holds each stage's mean step after a decision of 1 and of 0, their difference and the dependence.
