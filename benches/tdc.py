@@ -28,7 +28,7 @@ SIGN_WIDTHS_NS = (0.3, 0.48)  # the counter's narrowest and widest div pulses
 WARM_UP = 2                 # cycles before the sweep that arm every stage
 WARM, SIGN, COARSE, FINE = range(4)
 PORTS = ["q8", "q7", "q6", "q5", "q4", "q3", "q2", "q1", "q0", "done"]
-TIED = ["q0", "done"]       # held by tie cells in spice/tdc.sp, left unloaded
+TIED = []                   # every port is driven by the TDC and loaded like a logic input
 
 
 # SWEEP

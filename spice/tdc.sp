@@ -1,12 +1,9 @@
 * TDC behind the nine-decision port list of the logic
-* The binary-search TDC of the first build has eight compares and no done output. Its
-* sign compare drives q8 and its last compare q1; q0 is held low with a weight of 0 in
-* rtl/tdc_weights.svh, and done is held high, so the logic's done rule never acts here.
 * ref and div each set a latch on their rising edge, and the search runs on the two latch
 * outputs. Both latches are cleared together by one short pulse after ref falls, so both
-* inputs of the binary TDC fall at the same instant, after the logic has captured the
-* code, and every compare re-arms once a cycle whatever the width of the counter's div
-* pulse (doc/failures/tdc-edge-inputs.md).
+* search inputs fall at the same instant, after the logic has captured the code, and every
+* compare re-arms once a cycle whatever the width of the counter's div pulse
+* (doc/failures/tdc-edge-inputs.md).
 
 .subckt tdc ref div q8 q7 q6 q5 q4 q3 q2 q1 q0 done vdd vss
 
@@ -27,7 +24,6 @@ xclear_delay clear_end ref_low vdd vss sg13g2_dlygate4sd1_1       ; clear width,
 xclear clear_b clear_end ref_low vdd vss sg13g2_nand2b_1         ; low while ref_low is high and clear_end not yet
 
 * SEARCH
-xbinary ref_held div_held q8 q7 q6 q5 q4 q3 q2 q1 vdd vss tdc_binary
-xlast q0 vdd vss sg13g2_tielo
-xdone done vdd vss sg13g2_tiehi
+xcoarse ref_held div_held ref_low r3 d3 r3i d3i en enb q8 q7 q6 q5 q4 vdd vss tdc_coarse
+xvernier r3 d3 r3i d3i en enb q3 q2 q1 q0 done vdd vss tdc_vernier
 .ends tdc
