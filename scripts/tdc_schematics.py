@@ -19,12 +19,12 @@ LMIN = 0.13
 # Unit inverters from a stage's compare inputs to its step. The deadline tap is taken
 # after DEADLINE[k] of them; the rest give the forced select time to settle before the
 # earlier edge reaches the step. Counts are even so the step sees a rising edge.
-PIPE = {8: 6, 7: 6, 6: 6, 5: 6, 4: 6, 3: 6, 2: 6, 1: 10}
+PIPE = {8: 8, 7: 8, 6: 8, 5: 8, 4: 8, 3: 8, 2: 8, 1: 12}
 PIPE_L = 0.13
 DEADLINE = {8: 2, 7: 2, 6: 2, 5: 2, 4: 2, 3: 2, 2: 2, 1: 2}
 # Inverters after the tap and their L (odd counts); the last two compares wait longest.
-DEADLINE_CHAIN = {8: (1, 0.13), 7: (1, 0.13), 6: (1, 0.13), 5: (1, 0.13), 4: (1, 0.13), 3: (1, 0.13),
-                  2: (1, 0.13), 1: (3, 0.3), 0: (3, 0.5)}
+DEADLINE_CHAIN = {8: (1, 0.18), 7: (1, 0.18), 6: (1, 0.18), 5: (1, 0.18), 4: (1, 0.18), 3: (1, 0.18),
+                  2: (1, 0.18), 1: (3, 0.3), 0: (3, 0.5)}
 
 # COARSE STEPS
 # The earlier edge takes a branch of whole buffers behind the pipe: (inverters, n W, L in um).
@@ -42,15 +42,14 @@ VERNIER = {
     6: (0.6, 1.15, 0.13),
     5: (0.6, 0.54, 0.13),
     4: (0.6, 0.2, 0.13),
-    3: (0.6, 0.15, 0.2),
-    2: (0.6, 0.15, 1.0),
-    1: (0.6, 0.15, 1.0),
+    3: (0.6, 0.15, 0.25),
+    2: (0.6, 0.15, 0.37),
+    1: (0.6, 0.15, 0.37),
 }
 
 COMPARE_IN = 2.0     # input pair, wide for a short tie decision
 COMPARE_LATCH_N = 1.5
 COMPARE_LATCH_P = 1.0
-FORCE_W = 0.8        # default at the deadline, beats the undecided latch
 RESTORE = (0.9, 1.8)  # stage outputs, a sharp edge into the compare and the next pipe
 
 WIRE_SHORT = 0.3    # fF, node inside a cell row
@@ -86,12 +85,11 @@ class Cell:
 
 # BUILDING BLOCKS
 
-def compare(cell, k, deadline):
+def compare(cell, k):
     """Sense-amplifier compare of r<k> against d<k>, precharged while both inputs are low.
 
-    sr<k> falls when r wins and sd<k> when d wins. At the deadline a compare that d has not
-    won is forced to r, so sel<k> (r earlier) is the default. The force stack has a twin on
-    the d side with its deadline gate off, so both sense nodes carry the same load.
+    sr<k> falls when r wins and sd<k> when d wins; cd<k> rises when d wins. Both sense
+    nodes drive one inverter, so they carry the same load.
     """
     r, d, sr, sd = f"r{k}", f"d{k}", f"sr{k}", f"sd{k}"
     cell.mos(f"MI{k}r", "n", f"x{k}r", r, "vss", COMPARE_IN, note="input pair, wide for a fast tie")
@@ -104,16 +102,31 @@ def compare(cell, k, deadline):
     cell.mos(f"MB{k}r", "p", sr, d, f"a{k}r", 0.6)
     cell.mos(f"MA{k}d", "p", f"a{k}d", d, "vdd", 0.6)
     cell.mos(f"MB{k}d", "p", sd, r, f"a{k}d", 0.6)
-    cell.mos(f"MF{k}r", "n", sr, deadline, f"f{k}r", FORCE_W, note="default at the deadline unless d has won")
-    cell.mos(f"MG{k}r", "n", f"f{k}r", sd, "vss", FORCE_W)
-    cell.mos(f"MF{k}d", "n", sd, "vss", f"f{k}d", FORCE_W, note="twin of the force stack, held off")
-    cell.mos(f"MG{k}d", "n", f"f{k}d", sr, "vss", FORCE_W)
-    cell.inv(f"S{k}r", sr, f"sel{k}", n=0.45, p=0.9, note="select, high when r was earlier")
-    cell.inv(f"S{k}d", sd, f"seld{k}", n=0.45, p=0.9, note="high when d was earlier")
-    for node in (f"x{k}r", f"x{k}d", f"a{k}r", f"a{k}d", f"f{k}r", f"f{k}d", sr, sd):
+    cell.inv(f"C{k}r", sr, f"cr{k}", n=0.6, p=1.2, note="dummy, gives sr the load of sd")
+    cell.inv(f"C{k}d", sd, f"cd{k}", n=0.6, p=1.2, note="high once d has won; drives the freeze pass gate")
+    for node in (f"x{k}r", f"x{k}d", f"a{k}r", f"a{k}d", sr, sd, f"cr{k}", f"cd{k}"):
         cell.wire(node, WIRE_SHORT)
-    cell.wire(f"sel{k}", WIRE_SELECT)
-    cell.wire(f"seld{k}", WIRE_SELECT)
+
+
+def freeze(cell, k):
+    """sel<k> follows the compare until the deadline and is held from then on.
+
+    A pass gate feeds cd<k> to a small latch while dl<k> is low. A compare still undecided
+    at the deadline leaves sel<k> high (r earlier, the default), and one that tips late can
+    no longer reach the step. A pass gate that closes on a half-way level leaves the small
+    latch to settle within a few of its own time constants, far faster than the compare.
+    """
+    z, sel, seld, dl, dlb = f"z{k}", f"sel{k}", f"seld{k}", f"dl{k}", f"dlb{k}"
+    cell.inv(f"H{k}", dl, dlb, note="pass gate control")
+    cell.mos(f"MU{k}n", "n", z, dlb, f"cd{k}", 0.9, note="open until the deadline, wide so z follows cd at once")
+    cell.mos(f"MU{k}p", "p", z, dl, f"cd{k}", 1.8)
+    cell.inv(f"Z{k}", z, sel, note="frozen select, high when r was earlier; small, it loads z")
+    cell.inv(f"K{k}", sel, z, n=0.15, p=0.15, l=0.8, note="keeper, weak so the pass gate overrides it")
+    cell.inv(f"Y{k}", sel, seld, n=0.45, p=0.9, note="high when d was earlier")
+    for node in (z, dlb):
+        cell.wire(node, WIRE_SHORT)
+    cell.wire(sel, WIRE_SELECT)
+    cell.wire(seld, WIRE_SELECT)
 
 
 def deadline(cell, k, tap_r, tap_d):
@@ -205,11 +218,12 @@ def vernier_step(cell, k, path, end, out):
 
 def stage(cell, k, step):
     """Compare k, its deadline and the step it steers into r<k-1> and d<k-1>."""
-    compare(cell, k, f"dl{k}")
+    compare(cell, k)
     taps, ends = {}, {}
     for path in ("r", "d"):
         taps[path], ends[path] = pipe(cell, k, path)
     deadline(cell, k, taps["r"], taps["d"])
+    freeze(cell, k)
     for path in ("r", "d"):
         step(cell, k, path, ends[path], f"{path}{k - 1}")
 
@@ -259,22 +273,17 @@ def vernier():
 
     # last compare
     # Its deadline inverters also give r0 and d0 the pipe load of the other stages.
-    compare(cell, 0, "dl0")
+    compare(cell, 0)
     for path in ("r", "d"):
         cell.inv(f"T0{path}1", f"{path}0i", f"t0{path}1", l=PIPE_L, note="pipe stub, tap for the last deadline")
         cell.inv(f"T0{path}2", f"t0{path}1", f"t0{path}2", l=PIPE_L)
         cell.wire(f"t0{path}1", WIRE_SHORT)
         cell.wire(f"t0{path}2", WIRE_SHORT)
     deadline(cell, 0, "t0r2", "t0d2")
-
-    # done once either sense node has fallen
-    cell.nand("DN", "sr0", "sd0", "dn", note="done, the last compare has decided")
-    cell.wire("dn", WIRE_SHORT)
-    cell.inv("DB", "dn", "dnb")
-    cell.wire("dnb", WIRE_SHORT)
+    freeze(cell, 0)
     for k in (3, 2, 1, 0):
         output_latch(cell, str(k), f"seld{k}", f"q{k}")
-    output_latch(cell, "done", "dnb", "done")
+    output_latch(cell, "done", "dlb0", "done")
     return cell
 
 
