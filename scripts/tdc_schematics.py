@@ -21,7 +21,7 @@ LMIN = 0.13
 # earlier edge reaches the step. Counts are even so the step sees a rising edge.
 PIPE = {8: 8, 7: 8, 6: 8, 5: 8, 4: 8, 3: 8, 2: 8, 1: 12}
 PIPE_L = 0.13
-DEADLINE = {8: 2, 7: 2, 6: 2, 5: 2, 4: 2, 3: 2, 2: 2, 1: 2}
+DEADLINE = {8: 4, 7: 4, 6: 4, 5: 4, 4: 4, 3: 4, 2: 4, 1: 2}
 # Inverters after the tap and their L (odd counts); the last two compares wait longest.
 DEADLINE_CHAIN = {8: (1, 0.18), 7: (1, 0.18), 6: (1, 0.18), 5: (1, 0.18), 4: (1, 0.18), 3: (1, 0.18),
                   2: (1, 0.18), 1: (3, 0.3), 0: (3, 0.5)}
@@ -120,10 +120,11 @@ def freeze(cell, k):
     cell.inv(f"H{k}", dl, dlb, note="pass gate control")
     cell.mos(f"MU{k}n", "n", z, dlb, f"cd{k}", 0.9, note="open until the deadline, wide so z follows cd at once")
     cell.mos(f"MU{k}p", "p", z, dl, f"cd{k}", 1.8)
-    cell.inv(f"Z{k}", z, sel, note="frozen select, high when r was earlier; small, it loads z")
-    cell.inv(f"K{k}", sel, z, n=0.15, p=0.15, l=0.8, note="keeper, weak so the pass gate overrides it")
-    cell.inv(f"Y{k}", sel, seld, n=0.45, p=0.9, note="high when d was earlier")
-    for node in (z, dlb):
+    cell.inv(f"Z{k}", z, f"zb{k}", note="small latch, lightly loaded so it settles fast")
+    cell.inv(f"K{k}", f"zb{k}", z, n=0.15, p=0.3, note="keeper, the pass gate overrides it")
+    cell.inv(f"Y{k}", f"zb{k}", seld, n=0.45, p=0.9, note="high when d was earlier")
+    cell.inv(f"X{k}", seld, sel, n=0.45, p=0.9, note="frozen select, high when r was earlier")
+    for node in (z, dlb, f"zb{k}"):
         cell.wire(node, WIRE_SHORT)
     cell.wire(sel, WIRE_SELECT)
     cell.wire(seld, WIRE_SELECT)

@@ -40,10 +40,16 @@ Decision time after the later edge (select crossing), against the input residue 
 
 The resolve time was 3.2 ns at typ, 2.3 ns at fast and over 3.9 ns at slow, where the last compare never saw both edges before the falling edge of ref. Each stage costs about 290 ps at typ (365 ps in the whole-buffer stages), so nine stages cannot meet 3 ns at slow with this compare.
 
+## Frozen select
+
+In the first runs of the frozen select every compare read the default whatever the lag (q8 to q2 all 1 at lags of plus and minus 60 ps, typ, slow and fast). A probe of stage 8 at -60 ps (typ) showed why: the compare decided about 50 ps after the earlier edge, but its output reached the pass gate only about 90 ps after it, and the deadline closed the gate about 120 ps after it, with the small latch's input at 0.5 V. The keeper then pulled it back to the default. Wider pass gates, a lighter latch node and a later deadline (pipe tap 2 to 4, each stage's pipe from 6 to 8 inverters) followed.
+
+With those changes (822 transistors) the same probe (2026-12-22) decided both ways again, but it is slower and still defaults too often. At slow the last two compares never saw both edges within 3.9 ns of ref, and compares 8 to 2 took the default at residues up to 4 ps (the sign compare at -3.4 ps). At fast the resolve time was 2.9 ns and the residues below compare 5 no longer shrank from stage to stage (final residues of up to 3.5 ps in a 1 ps region), so steps were still partial. The typ run was not read.
+
 ## Still open
 
 - The forced default does not always win. A compare that has started to tip towards d when its deadline arrives finishes the other way well after it (288 ps against a deadline of 129 ps at -0.38 ps, typ), and the step it steers is partial: the sign step came out 56 ps instead of 113 ps there. That is the fault the deadline was meant to remove, and it appears in every stage at residues under about 2 ps. A select that is sampled at the deadline by a latch of its own, with time for that latch to settle before the earlier edge reaches the step, is the next thing to try.
 - T6 moves by 5.6 ps and T2 by 2.5 ps with the residue and the decisions before, against 0.5 ps allowed.
 - The compare takes 100 to 150 ps at typ for the 3 to 6 ps residues that the sub-binary margins leave, which sets the pipe of every stage. A compare with lighter sense nodes would shorten every stage.
-- 692 transistors cost about 2.4 CPU seconds per simulated ns at a 5 ps largest time step (20 s a conversion), against about 2 s a conversion in the bench's budget.
+- 692 transistors (822 with the frozen select) cost about 2.4 (2.9) CPU seconds per simulated ns at a 5 ps largest time step (20 to 25 s a conversion), against about 2 s a conversion in the bench's budget.
 - The range at fast follows from the steps: about 240 ps at typ with the present weights, and about 170 ps at fast if every step scales with the gate delay (typ over fast about 1.42).

@@ -8,3 +8,5 @@ We drew a nine-compare semi-vernier TDC (a sign compare, four buffer-delay stage
 - The cell has 657 transistors against 118, and costs about 6 CPU seconds a simulated nanosecond, so its bench as planned would need some four CPU hours a corner (tdc-bench-cost.md).
 
 The loop therefore keeps the first-build binary TDC (xschem/tdc_binary.sch) behind the same nine-decision port list. spice/tdc.sp maps its eight compares to q8 to q1, holds q0 low with no weight and holds done high, and rtl/tdc_weights.svh carries its binary weights. The done rule never acts with this TDC, so the wrong-sign case of tdc-div-width-sign.md at -3.0 ns with a half-clock div remains open there.
+
+The two cells are back in the tree, written by scripts/tdc_schematics.py, with a deadline and a frozen select in every stage, and spice/tdc.sp now instantiates them. Their state is in the note on the forced default (tdc-forced-default.md). The binary TDC's schematics stay in xschem/ until the new cells meet the tdc bench.
