@@ -1,6 +1,6 @@
 # TDC: frozen selects settle too late for the vernier stages and the resolve time (open)
 
-The nine-compare TDC is now two generated leaf cells, tdc_coarse and tdc_vernier (scripts/tdc_schematics.py), behind the tdc port list in spice/tdc.sp. Each stage has a sense-amplifier compare, a frozen select and a pipe of two inverters. The first pipe inverter is the deadline tap. A NAND of the two taps closes the window (wn<k> rises) once the earlier edge has passed it, and after that nothing can set the select. The select latch (selb<k>) is held at the default, r earlier, while both sense nodes are high, and a d win pulls it over through two pmos in series, one gated by sd<k> and one by the window. Coarse stages switch with an AOI21 whose slow input needs no enable, and vernier stages with an extra pull-down leg on the later edge's inverter. Output latches close as ref falls. The cells have 485 transistors (299 and 186) beside the front end's kit cells.
+This nine-compare TDC has two generated leaf cells, tdc_coarse and tdc_vernier, behind the tdc port list in spice/tdc.sp. It is in the history at commit 22c75c6 (generator scripts/tdc_schematics.py there), not in the tree. Each stage has a sense-amplifier compare, a frozen select and a pipe of two inverters. The first pipe inverter is the deadline tap. A NAND of the two taps closes the window (wn<k> rises) once the earlier edge has passed it, and after that nothing can set the select. The select latch (selb<k>) is held at the default, r earlier, while both sense nodes are high, and a d win pulls it over through two pmos in series, one gated by sd<k> and one by the window. Coarse stages switch with an AOI21 whose slow input needs no enable, and vernier stages with an extra pull-down leg on the later edge's inverter. Output latches close as ref falls. The cells have 485 transistors (299 and 186) beside the front end's kit cells.
 
 We ran a development probe outside signoff (schematic, 2026-12-21, cells of commit f683c29, ref and div through 100 ohm with 50 ps edges, div 0.3 ns wide, 5 ps largest time step, trap), which reads every stage's residue from the saved edges of r<k> and d<k>.
 
