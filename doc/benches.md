@@ -1,0 +1,33 @@
+# Benches
+
+Every bench is a script in `benches/` that `signoff` runs at the typical, slow and fast corners (the logic bench once), and each prints its figures and its CPU seconds. Figures come from the xschem schematics with the kit's junction areas and estimated wire loads, except where a bench says that it runs the sampled model or the RTL.
+
+## Blocks
+
+- `dco` steps the DCO through its 16 bands at codes 0 and 255, and codes 112 to 144 on the band nearest 2.5 GHz, in about ten transients started by a charge pulse. It gives the range, the overlap of adjacent bands, the fine range against the largest band step and the gain a code.
+- `div2` feeds div2 from divbuf with a ring-like source at 2.0, 2.75 and (typ and fast) 4.0 GHz, and checks the divide and the restart.
+- `divider` runs div2, cml2cmos and the counter at every ratio at 2.0 and 2.75 GHz, and at 4.0 GHz at fast, into the TDC's input as load. It counts miscounts and holds the div pulse width and the largest voltage across any sg13_lv device.
+- `tdc` drives `spice/tdc.sp` through 100 ohm with 50 ps edges. It reads every stage's residue from saved edges for lags near zero after either sign, a 1 ps sweep over plus and minus 40 ps, the range edges by an interval search, and the sign at plus and minus 0.8, 3.5 and 3.9 ns with the counter's narrowest and widest div. Its method and figure definitions are in `tdc_bench.md`.
+
+## Model and logic
+
+The `model` bench measures at its corner every band that brackets one of the four output frequencies (codes 0, 128 and 255), the TDC's decisions and done from -300 to 300 ps (1 ps apart within plus or minus 40 ps) read at the logic's capture with each point's resolve time, and the ring's noise. It then runs the RTL's own cold start in Icarus at every ratio around those measured blocks, and the sampled loop on the trimmed gains. The jitter figure is an estimate: the ring's noise comes from `.noise` at ten frozen points of the cycle and an impulse sensitivity function from 20 charge kicks, to which the model adds the TDC's and the DAC's quantisation and a reference at -150 dBc/Hz, each shaped by the loop (`pheasant/noise.py`, `pheasant/model.py`). The divider, the buffers and the TDC's own device noise are left out.
+
+The `logic` bench runs the RTL in Icarus through cocotb around Python blocks: typed-in DCO and TDC parameters of every corner (`tests/cases/logic_blocks.toml`) and the TDC's transfers measured by the tdc bench at typ, slow and fast (`tests/cases/tdc_transfer_*.csv`, written by `scripts/tdc_transfer.py`). Its cases are cold starts at every ratio, preset starts, a target no band reaches, a transfer on which lock cannot assert, a drift that rails the integrator while locked, a frequency jump, a ratio write, the trim over oscillator gain and TDC step, count errors at a band boundary and an unresolved late code. Every cold start checks that its code ends within 64 to 192.
+
+## Closed loop
+
+The `loop` bench runs every block on transistors at typ with the logic in d_cosim through Verilator. It takes the band and a first code from stepped DCO transients at the corner and the preset code from two runs of the loop's own deck held open, then closes the loop from the preset with div leading. VDD, VCC and the die ground each reach the board through 0.2 ohm and 1 nH, and the logic's 13 pC a cycle is drawn from VDD after every reference edge (`supply_ripple.md`). The logic's drives sit on the die ground, each supply pin has 0.5 pF to the board, and the preset and closed run use one integration method (`failures/loop-gear-preset.md`, `failures/loop-die-ground-bridges.md`).
+
+The whole loop on transistors takes about an hour of CPU a corner, so at every corner the specification's two-run alternative serves. The `settle` bench is the settling run:
+
+| part | how it is simulated |
+|---|---|
+| oscillator | behavioural: reads the band and DAC lines at half VDD and integrates its phase from a curve fitted to DCO runs that the bench makes at the corner |
+| divide-by-two and counter | behavioural: one pulse every N oscillator cycles, with the restart latency, width and edges of a divider run that the bench makes at the corner |
+| reference buffer, TDC | transistors |
+| logic | d_cosim through Verilator, behind kit standard cells |
+
+It starts from preset codes with div leading by about 130 ps, writes the lock window converted to plus or minus 10 ps from a TDC sweep that it makes at the corner, and runs until 16 cycles after lock or to reference edge 160.
+
+The `cycles` bench (every block on transistors, started in lock, ten cycles and then eight after a 40 ps phase step) runs with `make cycles` and is not in the CI configuration yet. Its earlier runs are in `failures/cycles-*.md`.
