@@ -16,6 +16,8 @@ We ran a development probe outside signoff (schematic, 2026-12-21, cells of comm
 | resolve after the later edge (ns) | 3.84 to 3.90 | over 3.9, stage 2 not reached | 2.67 to 2.72 |
 | CPU (s per simulated ns / per conversion) | 1.59 / 12.8 | 1.52 / 12.5 | 1.49 / 12.3 |
 
+The same probe at a 1 ps largest step (six lags near zero and at plus and minus 20 ps, 6.7 CPU s a simulated ns) moved the coarse residues by at most 0.3 ps against the 5 ps step and the vernier residues by up to 0.95 ps, so the vernier figures above carry about a picosecond of time-step error. At fast, a sweep of -40 to +40 ps in 4 ps steps read 1 reversal and a 12 ps flat with the provisional weights, and resolved 2.72 ns after the later edge. With div 0.3 ns wide at typ, lags of -0.8, +0.8, +3.5 and +3.9 ns read with the right sign (the positive ones through the done rule). Lags of -3.5 and -3.9 ns gave the sign compare the wrong decision (pattern 100010001) and read -1 half step, right in sign only by the weights of the stages below.
+
 No output moved within 4 ns after the capture edge in the typ sweep, since the output latches open only with the next rise of ref. The typ sweep covered -40 to +40 ps in 2 ps steps. With the provisional weights it read 3 reversals, an 18 ps flat and a jump of 44 half steps across zero. The coarse stages behave as planned: their selects are set before the earlier edge reaches the switch, a compare undecided at the deadline leaves the default with a whole step, and a step depends on the decision before by 2 to 5 ps. The sign stage decides a 3 ps residue too late for its window, so it takes the default there, which the stages below absorb.
 
 - The vernier steps depend on the direction of the select. Where the select must change (a d win), the set, the latch's inverter and the buffer that drives the r path's leg finish 10 to 100 ps after the earlier edge has reached the vernier inverter, so both legs are still in their default state and the step is near zero. Where the default stands, the step is 7 to 12 ps, twice the plan's.
