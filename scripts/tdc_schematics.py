@@ -17,39 +17,49 @@ UNIT_P = 0.6
 LMIN = 0.13
 
 # PIPES
-# Stage k's pipe runs from its compare input to its delay switch. The first inverter is
-# slow and sets the deadline, since its output is the window tap; the second gives the
-# select time to settle before the earlier edge reaches the switch. Each as (n W, p W, L) in um.
-DEADLINE = (0.15, 0.3, 0.5)
-SETTLE = (0.3, 0.6, 0.3)
-PIPES = {k: (DEADLINE, SETTLE) for k in range(1, 9)}
+# Stage k's pipe runs from its compare input to its delay switch: an equal tap inverter on
+# each path feeds the deadline NAND, and the rest of the pipe must outlast the deadline, the
+# kick's resolve and the select inverter. Each inverter as (n W, p W, L) in um.
+TAP = (0.3, 0.6, 0.13)
+PIPE_SHORT = [(0.2, 0.4, 0.28), (0.2, 0.4, 0.28), (0.3, 0.6, 0.13)]
+PIPE_LONG = [(0.2, 0.4, 0.6), (0.2, 0.4, 0.6), (0.3, 0.6, 0.13)]
+PIPES = {8: PIPE_SHORT, 7: PIPE_SHORT, 6: PIPE_SHORT, 5: PIPE_SHORT, 4: PIPE_SHORT,
+         3: PIPE_SHORT, 2: PIPE_SHORT, 1: PIPE_LONG}
+
+# DEADLINES
+# Inverter pairs after the NAND of the taps, (n W, p W, L) in um. A compare may take the
+# default only for residues under its stage's margin, so the stages with several ps of
+# margin get short deadlines and the last two, which have none, get long ones.
+DEADLINE_SHORT = [(0.2, 0.4, 0.13), (0.2, 0.4, 0.13)]
+DEADLINE_LONG = [(0.15, 0.3, 0.4), (0.15, 0.3, 0.4)]
+DEADLINES = {8: DEADLINE_SHORT, 7: DEADLINE_SHORT, 6: DEADLINE_SHORT, 5: DEADLINE_SHORT,
+             4: DEADLINE_SHORT, 3: DEADLINE_SHORT, 2: DEADLINE_SHORT, 1: DEADLINE_LONG,
+             0: DEADLINE_LONG}
+
+# KICK
+# nmos stack from sd<k> to ground (W, L in um). Weak, so it only tips a compare near its tie.
+KICK = (1.0, 0.13)
 
 # COARSE STEPS
 # The earlier edge takes a branch of inverters behind the fast one: (count, n W, p W, L).
 COARSE_CHAINS = {
-    8: (2, 0.3, 0.6, 0.37),
-    7: (2, 0.3, 0.6, 0.26),
-    6: (2, 0.3, 0.6, 0.155),
+    8: (2, 0.3, 0.6, 0.27),
+    7: (2, 0.3, 0.6, 0.18),
+    6: (2, 0.3, 0.6, 0.13),
     5: (2, 0.9, 1.8, 0.13),
 }
 
 # VERNIER STEPS
 # The later edge's inverter gets an extra pull-down leg (nmos W, L in um, both devices).
-VERNIER_MAIN = 0.6
+VERNIER_MAIN = 1.0
 VERNIER_LEGS = {
-    4: (0.3, 0.13),
-    3: (0.24, 0.13),
-    2: (0.2, 0.13),
-    1: (0.2, 0.13),
+    4: (1.8, 0.13),
+    3: (0.6, 0.13),
+    2: (0.3, 0.13),
+    1: (0.3, 0.13),
 }
 
-SET_W = 2.0       # set pmos, wide because the window is short
-
-RESTORE_N = 0.9   # stage outputs, a sharp edge into the compare
-
-# LAST DEADLINE
-# The last compare steers nothing, so its deadline is a long-L inverter on each input.
-LAST_TAP_L = 0.5
+RESTORE_N = 1.5   # stage outputs, a sharp edge into the compare
 
 WIRE_SHORT = 0.3    # fF, node inside a cell row
 WIRE_STAGE = 1.0    # fF, stage output running to its compare and the next stage
@@ -98,57 +108,62 @@ def compare(cell, k):
         cell.wire(node, WIRE_SHORT)
 
 
-def select(cell, k, tap_r, tap_d):
-    """Frozen select: selb<k> is pulled high by a d win while the window is open.
+def deadline(cell, k, tap_r, tap_d):
+    """w<k> rises once either tap has fallen, after the stage's delay, and falls at the re-arm."""
+    cell.mos(f"MQ{k}r", "n", f"wn{k}", tap_r, f"q{k}n", 0.3, note="first of the two edges")
+    cell.mos(f"MQ{k}d", "n", f"q{k}n", tap_d, "vss", 0.3)
+    cell.mos(f"MH{k}r", "p", f"wn{k}", tap_r, "vdd", 0.3)
+    cell.mos(f"MH{k}d", "p", f"wn{k}", tap_d, "vdd", 0.3)
+    cell.wire(f"q{k}n", WIRE_SHORT)
+    node = f"wn{k}"
+    for index, (n, p, length) in enumerate(DEADLINES[k], start=1):
+        out = f"w{k}" if index == len(DEADLINES[k]) else f"w{k}i{index}"
+        cell.inv(f"W{k}i{index}", node, out, n=n, p=p, l=length, note="stage deadline" if index == 1 else "")
+        cell.wire(out, WIRE_SHORT)
+        node = out
 
-    The window closes when wn<k> rises, once either deadline tap has fallen. The set pmos
-    takes sd<k> on its gate directly, so the loser's shallow dip in a clean decision does
-    not reach its threshold; a dummy pmos gives sr<k> the same load. selb<k> is held at the
-    default (r earlier) while both sense nodes are high, which covers the re-arm and a
-    compare still undecided at the deadline. After the window has closed nothing can set
-    it. A set started on a near tie regenerates in the latch; the pipe after the tap gives
-    it time to reach a rail.
+
+def kick(cell, k):
+    """Default at the deadline: pulls sd<k> down unless r has already won.
+
+    The upper device is off once sr<k> is low, so a decided compare is never disturbed. The
+    mirror stack on sr<k> has its lower gate tied off and only gives sr<k> the same load.
     """
-    sr, sd, selb, sel, window = f"sr{k}", f"sd{k}", f"selb{k}", f"sel{k}", f"wn{k}"
-    cell.mos(f"MQ{k}r", "n", window, tap_r, f"q{k}n", UNIT_N, note="window: rises once either tap falls")
-    cell.mos(f"MQ{k}d", "n", f"q{k}n", tap_d, "vss", UNIT_N)
-    cell.mos(f"MH{k}r", "p", window, tap_r, "vdd", UNIT_P)
-    cell.mos(f"MH{k}d", "p", window, tap_d, "vdd", UNIT_P)
-    cell.mos(f"MF{k}", "p", f"f{k}", sd, "vdd", SET_W, note="set on a d win")
-    cell.mos(f"MW{k}", "p", selb, window, f"f{k}", SET_W, note="only while the window is open")
-    cell.mos(f"MG{k}", "p", f"g{k}", sr, "vdd", SET_W, note="dummy, gives sr the load of sd")
-    cell.mos(f"MZ{k}r", "n", selb, sr, f"z{k}", 0.6, note="default while both sense nodes are high")
-    cell.mos(f"MZ{k}d", "n", f"z{k}", sd, "vss", 0.6)
-    cell.inv(f"S{k}", selb, sel, n=0.45, p=0.9, note="drives the d switch")
-    cell.inv(f"K{k}", sel, selb, n=0.15, p=0.15, l=0.8, note="keeper, the set and default stacks override it")
-    cell.inv(f"B{k}", sel, f"selc{k}", n=0.6, p=1.2, note="drives the r switch and the output latch")
-    for node in (f"f{k}", f"g{k}", f"z{k}", f"q{k}n", window, selb):
-        cell.wire(node, WIRE_SHORT)
-    cell.wire(sel, WIRE_SELECT)
-    cell.wire(f"selc{k}", WIRE_SELECT)
+    w, length = KICK
+    cell.mos(f"MK{k}d", "n", f"sd{k}", f"sr{k}", f"k{k}d", w, length, note="kick, weak")
+    cell.mos(f"MJ{k}d", "n", f"k{k}d", f"w{k}", "vss", w, length)
+    cell.mos(f"MK{k}r", "n", f"sr{k}", f"sd{k}", f"k{k}r", w, length, note="mirror load, never on")
+    cell.mos(f"MJ{k}r", "n", f"k{k}r", "vss", "vss", w, length)
+    cell.wire(f"k{k}d", WIRE_SHORT)
+    cell.wire(f"k{k}r", WIRE_SHORT)
+
+
+def select(cell, k):
+    """sel<k> is high when r was earlier, selb<k> when d was earlier; both low while re-armed."""
+    cell.inv(f"S{k}r", f"sr{k}", f"sel{k}", n=0.6, p=1.2, note="drives the d switch")
+    cell.inv(f"S{k}d", f"sd{k}", f"selb{k}", n=0.6, p=1.2, note="drives the r switch and the output")
+    cell.wire(f"sel{k}", WIRE_SELECT)
+    cell.wire(f"selb{k}", WIRE_SELECT)
 
 
 def pipe(cell, k, path):
-    """Unit pipe from <path><k> to its switch; returns (deadline tap, pipe end)."""
-    node = f"{path}{k}"
-    nodes = []
-    notes = ("deadline, long L for delay and matching", "gives the select time to settle")
+    """Tap and pipe from <path><k> to its switch; returns (deadline tap, pipe end)."""
+    n, p, length = TAP
+    tap = f"{path}{k}t"
+    cell.inv(f"{path}{k}t", f"{path}{k}", tap, n=n, p=p, l=length, note="deadline tap")
+    cell.wire(tap, WIRE_SHORT)
+    node = tap
     for index, (n, p, length) in enumerate(PIPES[k], start=1):
-        out = f"{path}{k}p{index}"
-        cell.inv(f"{path}{k}p{index}", node, out, n=n, p=p, l=length, note=notes[index - 1])
+        out = f"{path}{k}pe" if index == len(PIPES[k]) else f"{path}{k}p{index}"
+        cell.inv(f"{path}{k}p{index}", node, out, n=n, p=p, l=length, note="outlasts deadline and kick" if index == 1 else "")
         cell.wire(out, WIRE_SHORT)
-        nodes.append(out)
         node = out
-    return nodes[0], nodes[-1]
+    return tap, node
 
 
 def fast_enable(k, path):
-    """The later edge takes the fast branch: r when selc<k> is high, d when sel<k> is high.
-
-    Both enables come from inverters, never from the latch node, so an edge passing the
-    switch cannot move its own enable.
-    """
-    return f"selc{k}" if path == "r" else f"sel{k}"
+    """The later edge takes the fast branch: r when d was earlier (selb<k>), d when r was (sel<k>)."""
+    return f"selb{k}" if path == "r" else f"sel{k}"
 
 
 def coarse_switch(cell, k, path, end, out):
@@ -162,12 +177,12 @@ def coarse_switch(cell, k, path, end, out):
         cell.wire(nxt, WIRE_SHORT)
         node = nxt
     enable, mux = fast_enable(k, path), f"{p}m"
-    cell.mos(f"MX{p}e", "n", mux, enable, f"{p}n", 0.6, note="fast branch enable")
-    cell.mos(f"MX{p}f", "n", f"{p}n", end, "vss", 0.6)
-    cell.mos(f"MX{p}s", "n", mux, node, "vss", 0.6, note="slow branch")
-    cell.mos(f"MY{p}f", "p", f"{p}h", end, "vdd", 1.2)
-    cell.mos(f"MY{p}e", "p", f"{p}h", enable, "vdd", 1.2)
-    cell.mos(f"MY{p}s", "p", mux, node, f"{p}h", 1.2)
+    cell.mos(f"MX{p}e", "n", mux, enable, f"{p}n", 1.0, note="fast branch enable")
+    cell.mos(f"MX{p}f", "n", f"{p}n", end, "vss", 1.0)
+    cell.mos(f"MX{p}s", "n", mux, node, "vss", 1.0, note="slow branch")
+    cell.mos(f"MY{p}f", "p", f"{p}h", end, "vdd", 2.0)
+    cell.mos(f"MY{p}e", "p", f"{p}h", enable, "vdd", 2.0)
+    cell.mos(f"MY{p}s", "p", mux, node, f"{p}h", 2.0)
     cell.inv(f"{p}o", mux, out, n=RESTORE_N, p=2 * RESTORE_N, note="restoring inverter, drives the next compare and pipe")
     for node_name in (f"{p}n", f"{p}h", mux):
         cell.wire(node_name, WIRE_SHORT)
@@ -189,21 +204,20 @@ def vernier_switch(cell, k, path, end, out):
 
 
 def stage(cell, k, switch):
-    """Compare k, its frozen select and the step it steers into r<k-1> and d<k-1>."""
+    """Compare k, its deadline and kick, and the step it steers into r<k-1> and d<k-1>."""
     compare(cell, k)
+    kick(cell, k)
+    select(cell, k)
     taps, ends = {}, {}
     for path in ("r", "d"):
         taps[path], ends[path] = pipe(cell, k, path)
-    select(cell, k, taps["r"], taps["d"])
+    deadline(cell, k, taps["r"], taps["d"])
     for path in ("r", "d"):
         switch(cell, k, path, ends[path], f"{path}{k - 1}")
 
 
 def output_latch(cell, name, source, out):
-    """Dynamic latch, transparent while ref is high; holds the inverse of source for half a period.
-
-    The source is the select's driven side, so opening the latch never disturbs the select node.
-    """
+    """Dynamic latch, transparent while ref is high; holds the inverse of source for half a period."""
     hold = f"o{name}"
     cell.mos(f"MT{name}n", "n", hold, "en", source, UNIT_N, note="latch gate, closes as ref falls")
     cell.mos(f"MT{name}p", "p", hold, "enb", source, UNIT_P)
@@ -229,7 +243,7 @@ def coarse():
         stage(cell, k, coarse_switch)
     stage(cell, 4, vernier_switch)
     for k in (8, 7, 6, 5, 4):
-        output_latch(cell, str(k), f"selc{k}", f"q{k}")
+        output_latch(cell, str(k), f"selb{k}", f"q{k}")
     return cell
 
 
@@ -243,18 +257,25 @@ def vernier():
 
     # last compare
     compare(cell, 0)
-    cell.inv("T0r", "r0", "t0r", l=LAST_TAP_L, note="last deadline, long L")
-    cell.inv("T0d", "d0", "t0d", l=LAST_TAP_L)
-    cell.wire("t0r", WIRE_SHORT)
-    cell.wire("t0d", WIRE_SHORT)
-    select(cell, 0, "t0r", "t0d")
+    kick(cell, 0)
+    select(cell, 0)
+    for path in ("r", "d"):
+        n, p, length = TAP
+        cell.inv(f"{path}0t", f"{path}0", f"{path}0t", n=n, p=p, l=length, note="deadline tap")
+        cell.wire(f"{path}0t", WIRE_SHORT)
+    deadline(cell, 0, "r0t", "d0t")
 
-    # done once the last window has closed and its select has settled
-    cell.inv("DI", "wn0", "dn", l=0.8, note="delays done past the last select")
-    cell.wire("dn", WIRE_SHORT)
+    # done once the last compare has decided
+    cell.mos("MDNr", "n", "dn", "sr0", "dnx", 0.3, note="either sense node low")
+    cell.mos("MDNd", "n", "dnx", "sd0", "vss", 0.3)
+    cell.mos("MDPr", "p", "dn", "sr0", "vdd", 0.3)
+    cell.mos("MDPd", "p", "dn", "sd0", "vdd", 0.3)
+    cell.wire("dnx", WIRE_SHORT)
+    cell.inv("DB", "dn", "dnb", note="done waits for the select inverters")
+    cell.wire("dnb", WIRE_SHORT)
     for k in (3, 2, 1, 0):
-        output_latch(cell, str(k), f"selc{k}", f"q{k}")
-    output_latch(cell, "done", "dn", "done")
+        output_latch(cell, str(k), f"selb{k}", f"q{k}")
+    output_latch(cell, "done", "dnb", "done")
     return cell
 
 
