@@ -21,7 +21,7 @@ LMIN = 0.13
 # each path feeds the deadline NAND, and the rest of the pipe must outlast the deadline, the
 # kick's resolve and the select inverter. Each inverter as (n W, p W, L) in um.
 TAP = (0.3, 0.6, 0.13)
-PIPE_SHORT = [(0.2, 0.4, 0.28), (0.2, 0.4, 0.28), (0.3, 0.6, 0.13)]
+PIPE_SHORT = [(0.2, 0.4, 0.31), (0.2, 0.4, 0.31), (0.3, 0.6, 0.13)]
 PIPE_LONG = [(0.2, 0.4, 0.6), (0.2, 0.4, 0.6), (0.3, 0.6, 0.13)]
 PIPES = {8: PIPE_SHORT, 7: PIPE_SHORT, 6: PIPE_SHORT, 5: PIPE_SHORT, 4: PIPE_SHORT,
          3: PIPE_SHORT, 2: PIPE_SHORT, 1: PIPE_LONG}
@@ -53,7 +53,7 @@ COARSE_CHAINS = {
 # The later edge's inverter gets an extra pull-down leg (nmos W, L in um, both devices).
 VERNIER_MAIN = 1.0
 VERNIER_LEGS = {
-    4: (1.8, 0.13),
+    4: (0.9, 0.13),
     3: (0.6, 0.13),
     2: (0.3, 0.13),
     1: (0.3, 0.13),
@@ -235,8 +235,8 @@ def coarse():
     cell.inv("E1", "enb", "en", n=0.6, p=1.2, note="latch clock for every output latch")
     cell.wire("en", WIRE_CLOCK, "clock wire to both cells")
     cell.wire("enb", WIRE_CLOCK, "clock wire to both cells")
-    cell.inv("IR", "rh", "r8", n=RESTORE_N, p=2 * RESTORE_N, note="edge latch output buffer")
-    cell.inv("ID", "dh", "d8", n=RESTORE_N, p=2 * RESTORE_N)
+    cell.inv("IR", "rh", "r8", n=0.9, p=1.8, note="edge latch output buffer")
+    cell.inv("ID", "dh", "d8", n=0.9, p=1.8)
     cell.wire("r8", WIRE_STAGE)
     cell.wire("d8", WIRE_STAGE)
     for k in (8, 7, 6, 5):
