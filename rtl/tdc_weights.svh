@@ -2,10 +2,11 @@
 // TDC_WEIGHT[k] belongs to compare q[k]; q[8] is the sign compare. The error estimate is
 // the sum of +TDC_WEIGHT[k] where q[k] is 1 and -TDC_WEIGHT[k] where it is 0. The full
 // scale is odd, so every estimate is odd and zero error lies between two codes. Each
-// weight of q[8] to q[1] is the step that the compare steers, read from the stage residues
-// of a schematic sweep at typ (2026-12-21) and rounded to whole half steps of 1.65 ps; the
-// sweep's coarse steps were 139, 79, 38 and 21 ps. The vernier steps of that sweep depend
-// on the direction of the select (doc/failures/tdc-late-vernier-select.md), so q[4] to
-// q[0] carry the planned steps of 8.3, 5.3, 3.3 and 3.3 ps until they are measured.
+// weight of q[8] to q[1] is the step that the compare steers, averaged over its two
+// directions, read from the stage residues of a schematic sweep at typ (2026-12-21, commit
+// 23d1441, -40 to +40 ps in 1 ps steps) and rounded to whole half steps of 1.17 ps. The
+// measured steps were 128.0, 78.0, 41.8, 22.7, 6.3, 4.7, 2.4 and 2.3 ps. The vernier steps
+// differ by direction (doc/failures/tdc-kick-vernier-direction.md), which moves the zero
+// of the estimate by about 8 ps at typ.
 localparam int TDC_COMPARES = 9;
-localparam int TDC_WEIGHT [TDC_COMPARES] = '{1, 2, 2, 3, 5, 13, 23, 48, 84};
+localparam int TDC_WEIGHT [TDC_COMPARES] = '{1, 2, 2, 4, 5, 19, 36, 67, 109};

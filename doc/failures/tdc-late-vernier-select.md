@@ -1,4 +1,4 @@
-# TDC: frozen selects settle too late for the vernier stages and the resolve time (open)
+# TDC: frozen selects settle too late for the vernier stages and the resolve time (select mended, resolve time open)
 
 The nine-compare TDC is now two generated leaf cells, tdc_coarse and tdc_vernier (scripts/tdc_schematics.py), behind the tdc port list in spice/tdc.sp. Each stage has a sense-amplifier compare, a frozen select and a pipe of two inverters. The first pipe inverter is the deadline tap. A NAND of the two taps closes the window (wn<k> rises) once the earlier edge has passed it, and after that nothing can set the select. The select latch (selb<k>) is held at the default, r earlier, while both sense nodes are high, and a d win pulls it over through two pmos in series, one gated by sd<k> and one by the window. Coarse stages switch with an AOI21 whose slow input needs no enable, and vernier stages with an extra pull-down leg on the later edge's inverter. Output latches close as ref falls. The cells have 485 transistors (299 and 186) beside the front end's kit cells.
 
@@ -26,3 +26,7 @@ No output moved within 4 ns after the capture edge in the typ sweep, since the o
 - The transient's own operating point converged with this version. An earlier version with an nmos set stack and a keeper did not, and the probe now starts from a supply ramp.
 
 What would mend it, in order: a compare whose set reaches the select in one gate (for example a latch node set straight from the sense nodes' own footers), a window sized from the decision time of residues at each stage's margin rather than from the slowest tie, and vernier steps taken from a switched load on a node the select has settled before the pipe starts, so a late select moves neither path. None of these was tried.
+
+## Later version: the compare as the select
+
+The select latch and its pmos set stack were removed. The compare itself now holds the decision, a kick at each stage's deadline pulls an undecided compare to the default (d earlier), and one inverter on each sense node drives the switches. With this the selects settle before the earlier edge reaches the switch. At typ the vernier selects of stage 3 settled 75 to 140 ps after the first edge, and the pipe ended 215 to 220 ps after it. The sign select settled by 236 ps at a tie of 0.1 ps against 245 to 251 ps. These figures come from the dev probe on the schematic at commit 888c9bc (2026-12-21, pipe inverters of L = 0.28 um, 5 ps largest time step). The committed pipes use L = 0.31 um for more margin. The late set is therefore mended. The resolve time and the direction dependence of the vernier steps remain open (doc/failures/tdc-kick-vernier-direction.md).
