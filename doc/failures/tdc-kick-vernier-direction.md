@@ -9,12 +9,38 @@ In this version the compare is the frozen select. There is no select latch, and 
 
 Coarse stages switch with the AOI21 of the first attempt, and vernier stages with a pull-down leg on the later edge's inverter, enabled by the select. The two cells have 562 transistors (344 and 218).
 
+
 We ran the development probe outside signoff on the schematic at commit 23d1441 (2026-12-21). ref and div came through 100 ohm with 50 ps edges, div was 0.3 ns wide, and the probe used a 5 ps largest time step with trap.
+
+The sweep covered -40 to +40 ps in 1 ps steps at typ and fast, and -13 to +13 ps at slow, with the weights of the typ sweep. Steps are given as r sped up / d sped up, that is q<k> = 0 / q<k> = 1.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| T8 (ps) | 128.0 | 183 | 91.1 |
+| T7 (ps) | 77.5 / 78.4 | 107.9 / 108.1 | 53.6 / 54.5 |
+| T6 (ps) | 40.4 / 43.1 | 56.9 / 61.0 | 26.9 to 32.5 / 28.8 |
+| T5 (ps) | 21.4 / 23.9 to 24.8 | 30.0 to 33.1 / 35.2 | 15.0 to 15.5 / 16.8 to 17.5 |
+| T4 (ps) | 4.8 to 5.9 / 7.0 to 9.8 | 6.4 / 10.1 | 3.4 to 4.7 / 5.1 to 6.3 |
+| T3 (ps) | 2.6 to 3.7 / 5.5 to 6.2 | 3.8 to 4.8 / 9.2 | 2.0 to 2.8 / 4.1 to 4.8 |
+| T2 (ps) | 0.4 to 1.3 / 3.3 to 4.1 | not reached | 0.4 to 1.1 / 2.6 to 3.2 |
+| T1 (ps) | 0.8 to 1.1 / 3.6 to 3.8 | not reached | 0.7 to 1.0 / 2.8 to 2.9 |
+| widest flat (ps) | 12 | | 8 |
+| reversals | 5 | | 5 |
+| jump where q8 changes (half steps) | -12 | | -18 |
+| resolve after the later edge (ns) | 3.48 to 3.67 | over 4, done never set | 2.48 to 2.59 |
+| first select move after capture (ps) | 672 | | 482 |
+| CPU (s per conversion) | 13.3 to 14.0 | 13.8 | 13.8 to 14.2 |
+
+No output port moved within 3 ns after capture at any corner, because the output latches close as ref falls. Without them the first select (the sign stage's re-arm) would move 482 ps after capture at fast, so the latches were kept until the logic's clock insertion delay is known. The range would be about plus or minus 250 ps at typ and 180 ps at fast from the sum of the steps.
 
 - **A tie regenerates slowly.** With both inputs high, the sense nodes of a tie settle near 0.55 V. Both latch devices are then close to threshold, and the difference grows with a time constant near 40 ps at typ. A residue of 0.05 ps at the sign compare reached the select inverters' threshold 100 ps after the deadline. The kick's upper gate sits on sr<k> at that same 0.55 V, so it adds little current. It does not speed a tie that already leans to r, and it works against one. Widening the latch pmos to 2 um and the kick to 2 um made this worse (sign select 260 to 410 ps after the first edge, past the 255 ps pipe), so both went back to 1 um. The pipes then had to stay near 250 ps a stage at typ. The code resolves 3.4 to 3.5 ns after the later edge at typ, and at slow the last compares are not reached before capture.
 - **The vernier steps depend on the direction.** With identical switches on both paths, the step where r is sped up (q<k> = 0, selb<k> on) is a third to a half of the step where d is sped up. At typ this was 1.15 against 3.64 ps in stage 1, 1.30 against 3.27 ps in stage 2, 3.65 against 5.56 ps in stage 3 and 4.8 against 9.8 ps in stage 4. The cause was not found in the time available. The select inverters and their loads are the same on both sides, apart from the output latch on selb<k>.
+
+- **Stage 5 has no margin.** T5 is larger than everything below it can resolve (R4 is near 17 ps at typ against 22.7 ps), so residues of up to about 6 ps after stage 5 fall outside the vernier range. This gives the flat of 7 ps below zero (code 011100000 from -7 to -1 ps at typ) and adds to the reversals.
+- **The sign jump.** The reading falls by 12 half steps at typ where q8 changes, because the steps below it are uneven and their directions do not cancel.
 
 What would mend it, in order:
 
 - A compare that regenerates at a higher common mode, for example with the footers released after the first edge or a stronger pmos pair with less load on the sense nodes. The deadline could then come earlier and the pipes could be shortened.
 - A waveform comparison of the two directions at one vernier stage, to find the asymmetry before any further sizing of the legs.
+- Steps rescaled once the directions agree: stage 5 as a vernier stage with a wide leg (near 15 ps), stage 6 on the 0.9 um branch, and vernier legs for 3.3, 3.3, 5.3 and 8.5 ps.
