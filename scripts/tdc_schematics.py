@@ -115,6 +115,7 @@ def deadline(cell, k, tap_r, tap_d):
     cell.mos(f"MH{k}r", "p", f"wn{k}", tap_r, "vdd", 0.3)
     cell.mos(f"MH{k}d", "p", f"wn{k}", tap_d, "vdd", 0.3)
     cell.wire(f"q{k}n", WIRE_SHORT)
+    cell.wire(f"wn{k}", WIRE_SHORT)
     node = f"wn{k}"
     for index, (n, p, length) in enumerate(DEADLINES[k], start=1):
         out = f"w{k}" if index == len(DEADLINES[k]) else f"w{k}i{index}"
@@ -271,6 +272,7 @@ def vernier():
     cell.mos("MDPr", "p", "dn", "sr0", "vdd", 0.3)
     cell.mos("MDPd", "p", "dn", "sd0", "vdd", 0.3)
     cell.wire("dnx", WIRE_SHORT)
+    cell.wire("dn", WIRE_SHORT)
     cell.inv("DB", "dn", "dnb", note="done waits for the select inverters")
     cell.wire("dnb", WIRE_SHORT)
     for k in (3, 2, 1, 0):
