@@ -110,11 +110,15 @@ def compare(cell, k):
 
 def deadline(cell, k, tap_r, tap_d):
     """w<k> rises once either tap has fallen, after the stage's delay, and falls at the re-arm."""
+    # Two stacks with the inputs swapped, so each tap sees the same Miller load from wn<k>.
     cell.mos(f"MQ{k}r", "n", f"wn{k}", tap_r, f"q{k}n", 0.3, note="first of the two edges")
     cell.mos(f"MQ{k}d", "n", f"q{k}n", tap_d, "vss", 0.3)
+    cell.mos(f"MO{k}d", "n", f"wn{k}", tap_d, f"o{k}n", 0.3)
+    cell.mos(f"MO{k}r", "n", f"o{k}n", tap_r, "vss", 0.3)
     cell.mos(f"MH{k}r", "p", f"wn{k}", tap_r, "vdd", 0.3)
     cell.mos(f"MH{k}d", "p", f"wn{k}", tap_d, "vdd", 0.3)
     cell.wire(f"q{k}n", WIRE_SHORT)
+    cell.wire(f"o{k}n", WIRE_SHORT)
     cell.wire(f"wn{k}", WIRE_SHORT)
     node = f"wn{k}"
     for index, (n, p, length) in enumerate(DEADLINES[k], start=1):
