@@ -4,9 +4,9 @@
 // scale is odd, so every estimate is odd and zero error lies between two codes. Each
 // weight of q[8] to q[1] is the step that the compare steers, averaged over its two
 // directions, read from the stage residues of a schematic sweep at typ (2026-12-21, commit
-// 23d1441, -40 to +40 ps in 1 ps steps) and rounded to whole half steps of 1.17 ps. The
-// measured steps were 128.0, 78.0, 41.8, 22.7, 6.3, 4.7, 2.4 and 2.3 ps. The vernier steps
-// differ by direction (doc/failures/tdc-kick-vernier-direction.md), which moves the zero
-// of the estimate by about 8 ps at typ.
+// b620307, -40 to +40 ps in 1 ps steps) and rounded to whole half steps of 1.13 ps. The
+// measured steps were 127.8, 77.2, 41.5, 22.7, 6.0, 4.6, 2.2 and 2.3 ps. The vernier steps
+// still move with the decision before (doc/failures/tdc-kick-vernier-direction.md). q[4]
+// takes 6 half steps rather than 5.3 to keep the full scale odd.
 localparam int TDC_COMPARES = 9;
-localparam int TDC_WEIGHT [TDC_COMPARES] = '{1, 2, 2, 4, 5, 19, 36, 67, 109};
+localparam int TDC_WEIGHT [TDC_COMPARES] = '{1, 2, 2, 4, 6, 20, 37, 68, 113};
