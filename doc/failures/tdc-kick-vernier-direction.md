@@ -35,6 +35,8 @@ No output port moved within 3 ns after capture at any corner, because the output
 
 - **A tie regenerates slowly.** With both inputs high, the sense nodes of a tie settle near 0.55 V. Both latch devices are then close to threshold, and the difference grows with a time constant near 40 ps at typ. A residue of 0.05 ps at the sign compare reached the select inverters' threshold 100 ps after the deadline. The kick's upper gate sits on sr<k> at that same 0.55 V, so it adds little current. It does not speed a tie that already leans to r, and it works against one. Widening the latch pmos to 2 um and the kick to 2 um made this worse (sign select 260 to 410 ps after the first edge, past the 255 ps pipe), so both went back to 1 um. The pipes then had to stay near 250 ps a stage at typ. The code resolves 3.4 to 3.5 ns after the later edge at typ, and at slow the last compares are not reached before capture.
 - **The vernier steps depended on the direction.** With identical switches on both paths, the step where r is sped up (q<k> = 0, selb<k> on) was a third to a half of the step where d is sped up. At typ this was 1.15 against 3.64 ps in stage 1, 1.30 against 3.27 ps in stage 2, 3.65 against 5.56 ps in stage 3 and 4.8 against 9.8 ps in stage 4. The waveforms of stage 2 showed the r path slower than the d path by 0.6 to 1.1 ps in the pipe in both directions, an offset that adds to one direction's step and subtracts from the other's. The deadline NAND had tap_r on the upper nmos, whose drain is the output wn<k>, and tap_d on the lower one, so only the r tap carried the Miller load of wn<k> as it rose. Commit b620307 gives the NAND a second stack with the inputs swapped. In a check of nine lags at typ the finest steps then came out at 1.8 to 2.4 ps with r sped up and 2.0 to 3.4 ps with d sped up, and stage 3 at 5.7 against 4.3 to 6.0 ps. The rest of the spread follows the decision before, which still moves a step by up to about 1 ps.
+A second typ sweep at commit b620307 (-40 to +40 ps in 1 ps steps, same probe) gave steps of 127.8, 77.2, 41.5, 22.7, 6.0, 4.6, 2.2 and 2.3 ps. The coarse steps now agree in both directions within 0.4 ps. The vernier steps move with the decision before by up to 2.4 ps in stage 4, 1.9 ps in stage 3, 1.0 ps in stage 2 and 0.6 ps in stage 1. With the weights of that sweep it read 9 reversals, a widest flat of 7 ps and a jump of -8 half steps where q8 changes. It resolved 3.57 to 3.71 ns after the later edge, and the first select moved 672 ps after capture. It took 14.6 to 15.1 CPU s a conversion. Slow and fast were not run again at this commit.
+
 - **Stage 5 has no margin.** T5 is larger than everything below it can resolve (R4 is near 17 ps at typ against 22.7 ps), so residues of up to about 6 ps after stage 5 fall outside the vernier range. This gives the flat of 7 ps below zero (code 011100000 from -7 to -1 ps at typ) and adds to the reversals.
 - **The sign jump.** The reading falls by 12 half steps at typ where q8 changes, because the steps below it are uneven and their directions do not cancel.
 
