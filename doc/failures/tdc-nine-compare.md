@@ -17,6 +17,6 @@ Three more nine-compare designs with a deadline and a default in every stage wer
 |---|---|---|---|---|
 | separate select latch set through a pmos stack | 22c75c6 | tdc-late-vernier-select.md | 485 | 3.84 to 3.90 / over 3.9 / 2.72 ns |
 | compare forced to its default, then a frozen select behind a pass gate | d5e6dc8 | tdc-forced-default.md | 692 to 822 | 3.2 to 4.0 / over 3.9 / 2.3 to 2.9 ns |
-| compare as the frozen select with a kick to the default | @KICK@ | tdc-kick-vernier-direction.md | 562 | 3.48 to 3.67 / over 4 / 2.48 to 2.59 ns |
+| compare as the frozen select with a kick to the default | 0079167 | tdc-kick-vernier-direction.md | 562 to 580 | 3.48 to 3.71 / over 4 / 2.48 to 2.59 ns |
 
 All three failed on one cause. The compare (a cross-coupled pair whose footers are the two edges) settles a near tie at a common mode of about 0.55 V, where its devices are close to threshold, and regenerates with a time constant near 40 ps at typ. It needs 100 to 150 ps at typ to decide a residue of 3 to 6 ps, so a pipe that outlasts it makes each stage 250 to 365 ps, and nine stages do not resolve before the capture at slow. The vernier steps also came out uneven between the two directions in every design. The next design must start from a faster compare (a sense amplifier whose tail is fully on once the first edge arrives, with light sense nodes) and size each stage's deadline from its margin.
