@@ -22,12 +22,12 @@ CAPTURE_NS = 4.0            # the logic captures on the falling edge of ref
 HOLD_NS = 0.2               # the code must stay this long after capture
 SEED = 20261220
 
-# Time steps. Inside each window (from the earlier edge to 3 ns after ref) a pair of
+# Time steps. Inside each window (from the earlier edge to 3.5 ns after ref) a pair of
 # isolated RC dummies driven in quadrature limits the step by truncation error, and the
 # rest of the cycle runs at OUTSIDE_STEP_PS. A dense PWL of breakpoints was tried first
 # and moved the residues by 0.5 to 2.9 ps against a 1 ps run, because ngspice restarts
 # each breakpoint with a first-order step.
-WINDOW_NS = 3.0
+WINDOW_NS = 3.5            # the binary TDC's last stages switch up to 3.2 ns after ref at slow
 WINDOW_LEAD_NS = 0.05
 WINDOW_STEP_PS = 3.0
 REFERENCE_STEP_PS = 1.0

@@ -109,8 +109,12 @@ module pll_filter #(
                 residue    <= dither_sum[7:0];
             end
 
+            // A loaded code reaches the DAC at once, so the ring already runs at it for
+            // the restart's cycles before the divider is released.
             if (dac_set)
                 dac <= dac_code;
+            else if (load)
+                dac <= load_code[15:8];
             else if (dac_park)
                 dac <= integrator[WORD-1:FRACTION];
             else if (run || trim_hold)

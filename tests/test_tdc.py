@@ -185,13 +185,13 @@ def test_edge_times_put_div_after_ref_for_a_positive_error():
     assert ref[1] - ref[0] == pytest.approx(tdc.PERIOD_NS)
 
 
-def test_windows_start_before_the_earlier_edge_and_last_three_ns_after_ref():
+def test_windows_start_before_the_earlier_edge_and_last_three_and_a_half_ns_after_ref():
     starts, stops = tdc.windows([300.0, -300.0, -3900.0])
     ref, div = tdc.edge_times([300.0, -300.0, -3900.0])
     assert starts[0] == pytest.approx(ref[0] - 0.05)
     assert starts[1] == pytest.approx(div[1] - 0.05)
     assert starts[2] == pytest.approx(div[2] - 0.05)
-    assert np.allclose(stops - ref, 3.0)
+    assert np.allclose(stops - ref, 3.5)
 
 
 def test_every_plan_has_windows_apart():

@@ -11,7 +11,7 @@ The main transient is split into two runs of about 56 cycles for two workers (PH
 - Reference run: the first twelve cycles again (a warm cycle, a primer and ten stage cycles) at a largest step of 1 ps in the windows.
 - Range search: both range edges are bracketed between 40 ps, which the sweep shows unsaturated, and 1500 ps, which the first search run checks saturated. Each run probes three magnitudes a side and keeps the quarter of the bracket where the reading first saturates, until the bracket is under 2 ps.
 
-The time step is small only from 50 ps before the earlier edge to 3 ns after ref. There two RC pairs apart from the circuit, driven in quadrature by B sources, hold the step near 2.8 ps by truncation error, and elsewhere the step is at most 25 ps. The bench prints the largest step it saw in a window. Why breakpoints were not used, and what the step moves, is in failures/tdc-bench-cost.md.
+The time step is small only from 50 ps before the earlier edge to 3.5 ns after ref, which covers the binary TDC's last stages at slow (up to 3.2 ns after ref). There two RC pairs apart from the circuit, driven in quadrature by B sources, hold the step near 2.8 ps by truncation error, and elsewhere the step is at most 25 ps. The bench prints the largest step it saw in a window. Why breakpoints were not used, and what the step moves, is in failures/tdc-bench-cost.md.
 
 ## Figures
 
