@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a failing case worked through the plan, the fix that the plan carries, and the test or run in this project that covers it. R1 to R13 come from the first review. S1 to S5 come from a second reading of the plan, in which nothing was simulated. L1 to L14 and V1 to V10, at the end, come from a reading of the first transistor loop and of the plan revised after it.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a failing case worked through the plan, the fix that the plan carries, and the test or run in this project that covers it. R1 to R13 come from the first review. S1 to S5 come from a second reading of the plan, in which nothing was simulated. L1 to L14 and V1 to V10 come from a reading of the first transistor loop and of the plan revised after it, and C1 to C16 and W1 to W5, at the end, from a reading of the corners work and of the plan revised after that.
 
 "Not run yet" means that the part exists or is planned but no test or bench covers the case in this release. Each such case stands in ``signoff/pending`` with its reason.
 
@@ -144,7 +144,7 @@ L1 to L14 come from a reading of the first transistor loop, V1 to V10 from a rea
      - The binary TDC jumps 8 codes at zero, has flats of 5 to 10 ps and reverses 2, 3 and 7 times.
      - serious
      - Sub-binary steps with fixed weights, restoring buffers and unit-inverter pipes in the nine-compare TDC.
-     - Not fixed. The nine-compare TDC is not monotonic near zero at typ (development runs, doc/failures/tdc-near-tie-release.md). The loop keeps the binary TDC, whose decisions are now summed with weights fitted to its stage steps, which cut the rms distance of its reading from a line from 12.6, 20.7 and 9.4 ps to 5.3, 7.3 and 3.8 ps at typ, slow and fast (development sweeps, doc/failures/tdc-binary-weights.md). With the edge inputs the flat at slow fell from 40.5 to 13.0 ps, but the reversals remain (3, 3 and 7 at typ, slow and fast in the CI run of 2026-12-21), because the stage decisions themselves return after single points; tdc_monotonic stays pending and the tdc bench prints the widest flat and the step across zero without a row.
+     - Not fixed. The nine-compare TDC is not monotonic near zero at typ (development runs, doc/failures/tdc-near-tie-release.md). The loop keeps the binary TDC, whose decisions are now summed with weights fitted to its stage steps, which cut the rms distance of its reading from a line from 12.6, 20.7 and 9.4 ps to 5.3, 7.3 and 3.8 ps at typ, slow and fast (development sweeps, doc/failures/tdc-binary-weights.md). With the edge inputs the flat at slow fell from 40.5 to 13.0 ps, but the reversals remain (3, 3 and 7 at typ, slow and fast in the CI run of 2026-12-21), because the stage decisions themselves return after single points; tdc_monotonic stays pending, and the widest flat and the step across zero are now rows of their own (tdc_flat, tdc_zero_step), pending too.
    * - L3
      - Seven of eleven leaf cells had no estimated wire capacitance.
      - serious
@@ -154,7 +154,7 @@ L1 to L14 come from a reading of the first transistor loop, V1 to V10 from a rea
      - No mismatch run of the TDC.
      - serious
      - A 30-sample run with the widest flat and reversals as rows.
-     - Not built into CI: a sample of the nine-compare TDC's fine sweep costs about two CPU hours (doc/failures/tdc-bench-cost.md). Listed (tdc_mismatch).
+     - ``make tdc-mismatch`` runs 30 fixed-seed samples of the 1 ps sweep at typ outside CI, about 9 CPU minutes a sample on the binary TDC; only a 2-sample trial has run (doc/tdc_bench.md). Listed (tdc_mismatch).
    * - L5
      - 3.11 / 2.74 / 4.03 MHz a code, twice the budget.
      - serious
@@ -255,3 +255,123 @@ L1 to L14 come from a reading of the first transistor loop, V1 to V10 from a rea
      - serious
      - At least 1.35 times the largest band step; 0.08% a code at typ.
      - ``dco`` bench rows dco_fine_ratio and dco_gain.
+
+Review of the corners work
+--------------------------
+
+C1 to C16 come from a reading of the logic, model and corners work with probe decks beside a clean-clone CI run, W1 to W5 from a reading by arithmetic of the plan revised after it. C9 to C16, W4 and W5 belong to the cycles bench in CI and the block repairs at the crossings, which have not been taken up yet, apart from the parallelism of C10. Where a row names the CI run, it is the clean-clone run of commit f45d97f on 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - test or run
+   * - C1
+     - The binary TDC releases the later path on a raw sense node with no freeze and no default, so near a tie both paths go on in part and single codes of plus and minus 55 half steps appear within a picosecond of zero.
+     - serious
+     - Not fixed in the loop. Three nine-compare designs with frozen selects and defaults were drawn (tdc_coarse and tdc_vernier, commits 22c75c6, d5e6dc8 and 0079167), but their compares regenerate a near tie too slowly: the code resolved 3.2 to 4.0 ns after the later edge at typ and not before the capture at slow (doc/failures/tdc-late-vernier-select.md, tdc-forced-default.md, tdc-kick-vernier-direction.md). The loop keeps the binary TDC.
+     - The ``tdc`` bench prints every stage's residues from saved edges for twelve lags within plus or minus 9 ps after either sign (doc/tdc_bench.md). tdc_monotonic, tdc_flat and tdc_zero_step stay pending with the CI run's figures.
+   * - C2
+     - Vernier steps move by 4 to 9 ps with the path that the stage before released, and coarse steps by 5 ps with direction.
+     - serious
+     - Not fixed (see C1). The drawn designs still showed 2 to 5 ps of dependence in the coarse stages.
+     - Row tdc_step_dependence from the stage table: 4.65 and 4.13 ps at typ and fast in the CI run (pending).
+   * - C3
+     - Weights fitted by least squares on nearly collinear decisions put the sign step at 143 ps against 200 ps measured, a jump of -5 to +11 half steps at zero.
+     - serious
+     - scripts/tdc_weights.py writes rtl/tdc_weights.svh from the measured step of each compare and one direction constant (TDC_OFFSET), which the logic and every bench add. It refuses the binary TDC's step file, because that TDC's stage 3 never decides 0 near zero, so the binary TDC keeps its fitted weights.
+     - Row tdc_zero_step: 26.4 and 17.1 ps at typ and fast in the CI run (pending). Unit tests of the generator.
+   * - C4
+     - The tdc bench's 25 ps largest time step moves stage residues by up to 6.8 ps against a 5 ps run.
+     - serious
+     - Small steps (about 2.8 ps) only in the 3 ns after each reference edge, held by two isolated RC dummies driven over the window, 25 ps elsewhere; edges found by a cubic through four points (doc/failures/tdc-bench-cost.md).
+     - The bench compares ten stage cycles with a 1 ps run and fails above 0.2 ps: 0.159 ps at typ, 0.319 ps at fast in the CI run, where a binary TDC compare sits within a fraction of a picosecond of its tie (row tdc_time_step, pending). Its CPU (1294, 1361 and 1241 CPU s at typ, slow and fast in the clean-clone run of c236a40) is far over the plan's 300 s a corner (pending tdc_bench_cpu).
+   * - C5
+     - The lock rule needs 64 consecutive codes inside the window, and the 256-cycle limit turns a loop that holds into cal_fail with the divider held.
+     - serious
+     - Lock after 64 cycles with at most two codes outside the window (a third restarts the count); 256 cycles for the acquisition and 256 from the trim to lock, one restart from the divider restart, then cal_fail in a hold state with the loop closed and tracking (rtl/pll_lock_detect.sv, rtl/pll_sequencer.sv).
+     - ``logic`` bench case no_lock_kept_closed (restart, cal_fail, loop tracking within 19.5 ps). The settle bench's lock line: not asserted at any corner on the binary TDC (pending settle_lock).
+   * - C6
+     - The model's lock time comes from an ideal TDC, a typed-in 3.0 ns resolve time and band curves extrapolated to N = 16 and 22.
+     - serious
+     - The ``model`` bench measures every band that brackets one of the four ratios' frequencies and the TDC's decisions and done from -300 to 300 ps with the resolve time of each point at its corner, and runs the RTL's cold start on them.
+     - On the binary TDC's measured decisions the cold start ends in cal_fail at every ratio at typ and at N = 16, 20 and 22 at slow, and locks within 10.06 us at fast (doc/failures/model-cold-start-measured-tdc.md). The model rows that need a lock stay pending.
+   * - C7
+     - The logic bench's rail case never rails the DAC, and no case uses a measured TDC.
+     - serious
+     - tests/cases/tdc_transfer_{typ,slow,fast}.csv from the tdc bench (scripts/tdc_transfer.py, run named in each header); cold and preset starts on each; drift_rails_dac reaches code 255 while locked, then loses lock and relocks.
+     - ``logic`` bench: 57 failed checks, all but one from the binary TDC's transfers, on which the loop does not lock (doc/failures/logic-measured-tdc-no-lock.md); pending.
+   * - C8
+     - The band search keeps the highest band below the target, so codes end at 198 to 246.
+     - serious
+     - Of the two bands that bracket the target, the one whose code lies nearer mid-code, judged on the half counts with the DAC's curvature.
+     - Every ``logic`` bench cold start checks its code within 64 to 192. One case misses: with a fine range of 1.49 band steps a target midway between two bands lies about 90 codes from mid-code in both (doc/failures/logic-narrow-range-centring.md).
+   * - C9
+     - The cycles bench's runs start a ring period from lock and compare a model started from rest.
+     - serious
+     - Not taken up yet.
+     - Cycles rows pending.
+   * - C10
+     - signoff runs with a fixed -j 6 and two workers a bench whatever the core count.
+     - serious
+     - The Makefile takes signoff's -j from nproc and PHEASANT_WORKERS as one for every four cores.
+     - The CI run prints its CPU by bench; no run on 2 cores yet.
+   * - C11
+     - The counter's b flop leaves an island between two off devices, 1.67 V across an sg13_lv device at fast.
+     - serious
+     - Not taken up yet.
+     - divider_lv_voltage pending.
+   * - C12
+     - div's width follows cml2cmos's short low phase at fast.
+     - serious
+     - Not taken up yet.
+     - divider_pulse pending.
+   * - C13
+     - The DAC units mirror a diode of another length, so the DAC's share of the tail moves 6.5 to 13.1%.
+     - serious
+     - Not taken up yet.
+     - dco_crossing_slow_cold pending.
+   * - C14
+     - The bias is near PTAT, so the ring's swing runs 0.23 to 0.54 V and an HBT's base-collector junction is forward biased by 0.54 V at slow.
+     - serious
+     - Not taken up yet.
+     - Not run yet.
+   * - C15
+     - The div2 and tdc decks find no operating point at slow and -40 C.
+     - serious
+     - Not taken up yet.
+     - crossings pending.
+   * - C16
+     - Pending reasons quote superseded figures, one run name carries two sets of figures, and a fault patch no longer applies.
+     - minor
+     - Every figure in the README and the pending list names its run by date and commit; the pending list was set from the CI run's report item by item. fault_circuit_model is not mended yet.
+     - Reading of this release.
+   * - W1
+     - A default at the last compare moves a code edge by its whole undecided window, and a 4 ps step at typ is 6.6 ps at slow.
+     - serious
+     - In the drawn designs: the finest step repeated, a long last deadline. Not in the loop.
+     - tdc bench at slow (rows pending).
+   * - W2
+     - One weight a compare cannot express a step that depends on the decision before.
+     - serious
+     - The stage table holds each stage's step after a 1 and after a 0 of the stage before.
+     - Row tdc_step_dependence (pending).
+   * - W3
+     - After the trim nothing bounds the time to lock, and two in a row counts an alternating code as lock.
+     - serious
+     - 256 cycles from the trim to lock, one restart, then cal_fail with the loop kept closed; at most two outliers in 64 cycles.
+     - ``logic`` bench case no_lock_kept_closed.
+   * - W4
+     - A swing held against rsil with a DAC fed from an rppd reference moves the DAC's share by 0.77 to 1.33.
+     - serious
+     - Not taken up yet.
+     - Not run yet.
+   * - W5
+     - 17,732 CPU s was read beside other runs; the quiet clean-clone run took 7,517.
+     - serious
+     - Budgets held on the clean-clone run, CPU printed by bench.
+     - This release's CI run: 10,673 CPU s by the benches' own figures and 10,113 by the shell's, 26 minutes of wall time on 8 cores; the tdc bench (4,072 s) and the dco bench (1,578 s) are over their budgets.
