@@ -39,3 +39,15 @@ At typ every settling figure equals that of the earlier run with the reset windo
 - typ: 136 of 154 closed cycles lay inside plus or minus 10 ps, the last 126 in a row, with the error sawing between -5.5 and +7.0 ps. In a second run with the decision lines saved, the logic took -3 half steps at lags from -5.5 to about +1 ps and 9 half steps from +2 to +7 ps, with single codes of -23 and +21 near +1.5 and +2.6 ps. The codes lay inside the window of 7 in 74 cycles, at most 13 in a row. The step of 12 half steps across zero is wider than the window, so lock cannot rise while the loop saws across it.
 - slow: the loop settled about 10 ps late (+6.4 to +14.5 ps over the last 80 cycles), where the TDC read +3 half steps at most lags between +6 and +13 ps (the sweep read +3 at +0.4 ps and +9 at +8.4 ps). Only 45 of 154 cycles lay inside plus or minus 10 ps. The codes lay inside the window of 4 in 75 cycles but never more than 7 in a row, broken by single codes of 5 to 13, so the detector was right not to assert lock.
 - fast: 128 of 154 cycles lay inside plus or minus 10 ps, and the codes lay inside the window in 121 cycles, at most 24 in a row. Single codes of +57, -55, -17 and -13 half steps at lags of +0.7 to +1.3 ps (near ties) kicked the loop to -22 ps and +28 ps, which is also the limit cycle behind the fast dj and tone.
+
+## Codes against the edge error, clean-clone run of f45d97f
+
+We read the last 80 cycles of the settle bench's waveform at each corner (2026-12-22), taking the code that the logic captured against the edge error at the TDC inputs:
+
+| corner | window (half steps) | edge error | codes taken | codes outside the window |
+|---|---|---|---|---|
+| typ | 8 | -6.9 to +6.3 ps | -5 from -6.9 to +1.4 ps, +11 from +3.0 ps | 24 |
+| slow | 4 | -8.1 to +5.4 ps | -1 up to +1.3 ps (one -5 at +1.0 ps), +5 from +1.7 ps | 31 |
+| fast | 10 | -16.1 to +9.4 ps | -15 to -5 below -3 ps, -1 near zero, +11 from +1.6 ps, one -9 at +0.6 ps | 38 |
+
+The loop holds within the window in time at every corner, but the binary TDC's reading steps across zero by more than the window, so a third or more of the codes fall outside it and the lock rule (at most two outliers in 64 cycles) never completes.
