@@ -21,7 +21,7 @@ Lock is asserted after 64 cycles in the low gear in which at most two errors lie
 
 The acquisition and the time from the trim (or, without a trim, from the hand-over) to lock have 256 cycles each. A miss restarts the divider once, from the calibrated code or the preset integrator. A second miss of the same limit raises cal_fail and moves to the hold state, in which the loop stays closed and keeps tracking in its gear with the divider running, so cal_fail never opens a loop that holds. A trim whose ramps have fewer than three points or whose G lies outside 0.5 to 25 also raises cal_fail and holds the loop closed in the high gear. Lock is not asserted in the hold state, and a start, a calibrate command or a ratio write leaves it.
 
-The benches that start near lock write BAND, INTEGRATOR and the gains and then CONTROL with the start bit. The start skips the search and goes straight to the divider restart and the high gear, and then to the trim (when asked), the low gear and lock. A preset start converts nothing, so the lock window and the hand-over keep their reset or written values. Writing LOCK_WINDOW leaves the hand-over alone, which lets a bench set the window for the TDC's own step (the settle bench converts it from a TDC sweep at the corner) while the acquisition still hands over at 10 half steps.
+The benches that start near lock write BAND, INTEGRATOR and the gains and then CONTROL with the start bit. The start skips the search and goes straight to the divider restart and the high gear, and then to the trim (when asked), the low gear and lock. The preset integrator reaches the DAC in the cycle it is loaded, so the ring already runs at it during the restart's cycles, before the divider is released. A preset start converts nothing, so the lock window and the hand-over keep their reset or written values. Writing LOCK_WINDOW leaves the hand-over alone, which lets a bench set the window for the TDC's own step (the settle bench converts it from a TDC sweep at the corner) while the acquisition still hands over at 10 half steps.
 
 ## Timing
 
