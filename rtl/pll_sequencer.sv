@@ -522,26 +522,8 @@ module pll_sequencer (
                     end
                 end
 
-                // Loss of lock restarts the search.
-                S_LOCKED: if (lock_lost) begin
-                    lock            <= 1'b0;
-                    state           <= S_SEARCH;
-                    calibrated      <= 1'b0;
-                    band_retried    <= 1'b0;
-                    acquire_retried <= 1'b0;
-                    lock_retried    <= 1'b0;
-                    gear            <= 1'b1;
-                    search_bit      <= 2'd3;
-                    band            <= 4'b1000;
-                    below_seen      <= 1'b0;
-                    above_seen      <= 1'b0;
-                    dac_set         <= 1'b1;
-                    dac_code        <= 8'd128;
-                    measuring       <= 1'b1;
-                    counting        <= 1'b0;
-                    div_rst         <= 1'b1;
-                    timer           <= 9'(SETTLE_CYCLES - 1);
-                end
+                // Loss of lock restarts the search below, as a new ratio does.
+                S_LOCKED: ;
 
                 // The loop stays closed in its gear after a time limit or a trim failure.
                 S_HOLD: ;
@@ -559,7 +541,7 @@ module pll_sequencer (
             endcase
 
             // A start goes straight to the divider restart from the preset band and
-            // integrator; a calibrate command or a new ratio runs the search again.
+            // integrator; a calibrate command, a new ratio or a loss of lock runs the search again.
             if (start) begin
                 band             <= band_preset;
                 filter_load      <= 1'b1;
@@ -574,7 +556,7 @@ module pll_sequencer (
                 div_rst          <= 1'b1;
                 state            <= S_RESTART;
                 timer            <= 9'(RESTART_CYCLES - 1);
-            end else if (restart_search) begin
+            end else if (restart_search || (state == S_LOCKED && lock_lost)) begin
                 calibrated      <= 1'b0;
                 band_retried    <= 1'b0;
                 acquire_retried <= 1'b0;
