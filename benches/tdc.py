@@ -22,17 +22,18 @@ CAPTURE_NS = 4.0            # the logic captures on the falling edge of ref
 HOLD_NS = 0.2               # the code must stay this long after capture
 SEED = 20261220
 
-# Time steps. Inside each window (from the earlier edge to 3.5 ns after ref) a pair of
-# isolated RC dummies driven in quadrature limits the step by truncation error, and the
-# rest of the cycle runs at OUTSIDE_STEP_PS. A dense PWL of breakpoints was tried first
-# and moved the residues by 0.5 to 2.9 ps against a 1 ps run, because ngspice restarts
-# each breakpoint with a first-order step.
+# Time steps. Inside each window (from the earlier edge until done has risen, or at most
+# 3.5 ns after ref) a pair of isolated RC dummies driven in quadrature limits the step by
+# truncation error, and the rest of the cycle runs at OUTSIDE_STEP_PS. A dense PWL of
+# breakpoints was tried first and moved the residues by 0.5 to 2.9 ps against a 1 ps run,
+# because ngspice restarts each breakpoint with a first-order step.
 WINDOW_NS = 3.5            # the binary TDC's last stages switch up to 3.2 ns after ref at slow
 WINDOW_LEAD_NS = 0.05
 WINDOW_STEP_PS = 3.0
 REFERENCE_STEP_PS = 1.0
 LARGEST_STEPS_PER_PERIOD = 6.5  # measured largest step near a dummy period / 7.2
 OUTSIDE_STEP_PS = 25.0
+DONE_LAG_PS = 50.0         # time constant of the dummy that ends a window once done has risen
 
 
 # Cycles
@@ -179,6 +180,42 @@ def window_envelope(starts_ns, stops_ns):
     return " ".join(points)
 
 
+def active_source(vdd, done_tied):
+    """Dummy sources of the step limit: the window envelope, ended DONE_LAG_PS after done rises.
+
+    A TDC whose done is tied keeps the whole window.
+    """
+    if done_tied:
+        return "Bactive active 0 V = v(envelope)"
+    lag_f = DONE_LAG_PS * 1e-12 / 1e3
+    return (f"Bdone done_copy 0 V = v(done)\n"
+            f"Rdone done_copy done_late 1k\n"
+            f"Cdone done_late 0 {lag_f:.6g}\n"
+            f"Bactive active 0 V = v(envelope) * 0.5 * (1 - tanh((v(done_late) - {0.9 * vdd:g}) / 0.02))")
+
+
+def active_stops(time_ns, active, starts_ns, stops_ns):
+    """End in ns of each window's small steps: where the active envelope first falls below one half.
+
+    The envelope must be high inside every window; a window that it never leaves ends at
+    its planned stop.
+    """
+    time_ns = np.asarray(time_ns, dtype=float)
+    active = np.asarray(active, dtype=float)
+    if time_ns.size != active.size:
+        raise ValueError("the active envelope needs one value a time point")
+    ends = []
+    for start, stop in zip(starts_ns, stops_ns):
+        inside = np.flatnonzero((time_ns > start) & (time_ns <= stop))
+        high = inside[active[inside] > 0.5]
+        if high.size == 0:
+            raise ValueError(f"the window from {start:.4g} ns never raised the step limit")
+        after = inside[inside > high[0]]
+        low = after[active[after] < 0.5]
+        ends.append(float(time_ns[low[0]]) if low.size else float(stop))
+    return np.array(ends)
+
+
 def dummy_ghz(step_ps):
     return 1e3 / (LARGEST_STEPS_PER_PERIOD * step_ps)
 
@@ -193,9 +230,10 @@ def deck(errors_ps, widths_ns, vdd, includes, stdcells, wave_file, nets, step_ps
     tied = tied_ports((spice.ROOT / "spice/tdc.sp").read_text())
     loads = "\n".join(f"Xload_{port} load_{port} {port} vload 0 sg13g2_inv_1" for port in PORTS if port not in tied)
     probes = [net for pair in nets.values() for net in pair]
-    kept = " ".join(f"v({name})" for name in ["ref", "div"] + PORTS + probes)
-    saved = " ".join(f"v({name})" for name in ["ref", "div", "supply"] + PORTS + probes)
+    kept = " ".join(f"v({name})" for name in ["ref", "div", "active"] + PORTS + probes)
+    saved = " ".join(f"v({name})" for name in ["ref", "div", "supply", "active"] + PORTS + probes)
     frequency = dummy_ghz(step_ps)
+    active = active_source(vdd, "done" in tied)
     return f"""tdc transfer bench
 {includes}
 .include {stdcells}
@@ -213,10 +251,11 @@ Xdut ref div {' '.join(PORTS)} vdd 0 tdc
 * STEP LIMIT IN THE WINDOWS
 * Two RC pairs apart from the circuit, driven in quadrature at {frequency:.4g} GHz over each window.
 Venvelope envelope 0 PWL({window_envelope(starts, stops)})
-Bsine sine 0 V = v(envelope) * sin(2 * pi * {frequency:.6g}e9 * time)
+{active}
+Bsine sine 0 V = v(active) * sin(2 * pi * {frequency:.6g}e9 * time)
 Rsine sine sine_c 1
 Csine sine_c 0 1p
-Bcosine cosine 0 V = v(envelope) * cos(2 * pi * {frequency:.6g}e9 * time)
+Bcosine cosine 0 V = v(active) * cos(2 * pi * {frequency:.6g}e9 * time)
 Rcosine cosine cosine_c 1
 Ccosine cosine_c 0 1p
 
@@ -610,7 +649,7 @@ def simulate(errors_ps, widths_ns, vdd, includes, folder, name, nets, step_ps):
     text = deck(errors_ps, widths_ns, vdd, includes, spice.stdcell_netlist(), wave_file.name, nets, step_ps)
     spice.run(text, name, folder)
     probes_saved = [net for pair in nets.values() for net in pair]
-    waves = spice.read_wrdata(wave_file, ["ref", "div", "supply"] + PORTS + probes_saved)
+    waves = spice.read_wrdata(wave_file, ["ref", "div", "supply", "active"] + PORTS + probes_saved)
     waves["time_ns"] = waves["time"] * 1e9
     return waves
 
@@ -722,6 +761,7 @@ def analyse(waves, errors_ps, vdd, weights, offset):
     rearmed = first_transitions(waves["time"], outputs, capture, following, vdd)
     whole = waves["time_ns"] >= measured_ref[1]
     starts, stops = windows(errors_ps)
+    stops = active_stops(waves["time_ns"], waves["active"], starts, stops)
     return {
         "levels": levels, "late": late, "pins_ps": pins_ps, "values": reading(levels, weights, offset),
         "resolve_ns": settled - later, "hold_ns": rearmed - capture,
@@ -785,6 +825,7 @@ def main():
     if np.sum(staged) != np.sum((kinds == STAGE) | (kinds == REPEAT)):
         raise ValueError("the stage cycles must all lie in the first part of the main run")
     starts, stops = windows(parts[0][0])
+    stops = active_stops(part_waves[0]["time_ns"], part_waves[0]["active"], starts, stops)
     capture = edge_times(parts[0][0])[0] + CAPTURE_NS
     edges = stage_edges(part_waves[0]["time_ns"], part_waves[0], nets, starts[staged], capture[staged], vdd)
     figures["late_edges"] = late_edges(edges, stops[staged])
@@ -804,6 +845,7 @@ def main():
     ours = {stage: value[:CHECKED] for stage, value in residues.items()}
     figures["converged_ps"], figures["split_decisions"] = convergence_ps(
         ours, residues_ps(reference_edges), first_decisions[:CHECKED], decisions_by_compare(reference_levels)[checked])
+    head_stops = active_stops(reference["time_ns"], reference["active"], head_starts, head_stops)
     reference_step = largest_steps(reference["time_ns"], head_starts, head_stops)
     if reference_step > REFERENCE_STEP_PS * 1.001:
         raise spice.SimulationError(f"the reference run stepped {reference_step:.3f} ps inside a window")
@@ -840,8 +882,9 @@ def main():
             raise spice.SimulationError(f"{name} is not a number")
         print(f"{name} = {value:.6g}")
     if figures["late_edges"]:
-        raise spice.SimulationError(f"{figures['late_edges']} stage edges came after the {WINDOW_NS:g} ns window of "
-                                    "small steps, so the stage table and the sweep are not converged there")
+        raise spice.SimulationError(f"{figures['late_edges']} stage edges came after their window of small steps "
+                                    f"(done, or {WINDOW_NS:g} ns after ref), so the stage table and the sweep are not "
+                                    "converged there")
 
 
 if __name__ == "__main__":

@@ -279,6 +279,29 @@ def test_largest_steps_reads_only_inside_the_windows():
         tdc.largest_steps(time, [10.0], [11.0])
 
 
+def test_active_stops_end_each_window_where_done_drops_the_step_limit():
+    time = np.arange(0.0, 20.0, 0.01)
+    active = ((time > 1.0) & (time < 2.5)) | ((time > 11.0) & (time < 14.0))
+    ends = tdc.active_stops(time, active.astype(float), [0.95, 10.95], [4.5, 13.5])
+    assert ends == pytest.approx([2.5, 13.5], abs=0.011)
+
+
+def test_active_stops_fail_on_a_window_never_raised_or_a_garbled_envelope():
+    time = np.arange(0.0, 10.0, 0.01)
+    with pytest.raises(ValueError):
+        tdc.active_stops(time, np.zeros(time.size), [1.0], [4.0])
+    with pytest.raises(ValueError):
+        tdc.active_stops(time, np.ones(time.size - 1), [1.0], [4.0])
+
+
+def test_active_source_follows_done_unless_done_is_tied():
+    assert "done" not in tdc.active_source(VDD, True)
+    text = tdc.active_source(VDD, False)
+    assert "v(done)" in text and "1.08" in text
+    capacitor = [line for line in text.splitlines() if line.startswith("Cdone")][0]
+    assert float(capacitor.split()[-1]) * 1e3 == pytest.approx(tdc.DONE_LAG_PS * 1e-12)
+
+
 # STAGE TABLE
 
 UP = {8: 200.0, 7: 110.0, 6: 61.0, 5: 34.0, 4: 19.0, 3: 10.6, 2: 5.9, 1: 3.3}
