@@ -219,7 +219,7 @@ C {lab_pin.sym} 1060 520 0 0 {name=l68 lab=vss}
 T {trips low: zp high for less than yp is low} 980 570 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 520 0 0 {name=MWPP
 l=0.13u
-w=1.2u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -228,7 +228,7 @@ C {lab_pin.sym} 1320 550 0 0 {name=l69 lab=wp}
 C {lab_pin.sym} 1320 490 0 0 {name=l70 lab=vdd}
 C {lab_pin.sym} 1280 520 0 0 {name=l71 lab=zp}
 C {lab_pin.sym} 1320 520 0 0 {name=l72 lab=vdd}
-T {trips high: wp low for less than zp is high} 1240 570 0 0 0.15 0.15 {layer=13}
+T {trips high: wp low for less than zp is high. A slow rise of wp keeps q from being kicked past vdd} 1240 570 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MWPN
 l=0.13u
 w=0.3u
@@ -240,7 +240,7 @@ C {lab_pin.sym} 20 750 0 0 {name=l73 lab=wp}
 C {lab_pin.sym} 20 810 0 0 {name=l74 lab=vss}
 C {lab_pin.sym} -20 780 0 0 {name=l75 lab=zp}
 C {lab_pin.sym} 20 780 0 0 {name=l76 lab=vss}
-T {trips high: wp low for less than zp is high} -60 830 0 0 0.15 0.15 {layer=13}
+T {trips high: wp low for less than zp is high. A slow rise of wp keeps q from being kicked past vdd} -60 830 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 780 0 0 {name=MZNP
 l=0.13u
 w=0.3u
@@ -267,16 +267,16 @@ C {lab_pin.sym} 540 780 0 0 {name=l84 lab=vss}
 T {trips low: zn high for less than yn is low} 460 830 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 780 0 0 {name=MWNP
 l=0.13u
-w=1.2u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 800 810 0 0 {name=l85 lab=wn}
+C {lab_pin.sym} 800 810 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 800 750 0 0 {name=l86 lab=vdd}
 C {lab_pin.sym} 760 780 0 0 {name=l87 lab=zn}
 C {lab_pin.sym} 800 780 0 0 {name=l88 lab=vdd}
-T {dummy: equal loads on zp and zn} 720 830 0 0 0.15 0.15 {layer=13}
+T {dummy gate: equal loads on zp and zn} 720 830 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 780 0 0 {name=MWNN
 l=0.13u
 w=0.3u
@@ -284,11 +284,11 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1060 750 0 0 {name=l89 lab=wn}
+C {lab_pin.sym} 1060 750 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 1060 810 0 0 {name=l90 lab=vss}
 C {lab_pin.sym} 1020 780 0 0 {name=l91 lab=zn}
 C {lab_pin.sym} 1060 780 0 0 {name=l92 lab=vss}
-T {dummy: equal loads on zp and zn} 980 830 0 0 0.15 0.15 {layer=13}
+T {dummy gate: equal loads on zp and zn} 980 830 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 780 0 0 {name=MSET
 l=0.13u
 w=1.2u
@@ -315,7 +315,7 @@ C {lab_pin.sym} 20 1040 0 0 {name=l100 lab=vss}
 T {clears q on the rising edge of xn} -60 1090 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 1040 0 0 {name=MKSP
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -324,7 +324,7 @@ C {lab_pin.sym} 280 1070 0 0 {name=l101 lab=q_k}
 C {lab_pin.sym} 280 1010 0 0 {name=l102 lab=vdd}
 C {lab_pin.sym} 240 1040 0 0 {name=l103 lab=q}
 C {lab_pin.sym} 280 1040 0 0 {name=l104 lab=vdd}
-T {keeper sense} 200 1090 0 0 0.15 0.15 {layer=13}
+T {keeper sense, minimum} 200 1090 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1040 0 0 {name=MKSN
 l=0.13u
 w=0.15u
@@ -336,7 +336,7 @@ C {lab_pin.sym} 540 1010 0 0 {name=l105 lab=q_k}
 C {lab_pin.sym} 540 1070 0 0 {name=l106 lab=vss}
 C {lab_pin.sym} 500 1040 0 0 {name=l107 lab=q}
 C {lab_pin.sym} 540 1040 0 0 {name=l108 lab=vss}
-T {keeper sense} 460 1090 0 0 0.15 0.15 {layer=13}
+T {keeper sense, minimum} 460 1090 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 1040 0 0 {name=MKP
 l=0.13u
 w=0.3u
@@ -363,7 +363,7 @@ C {lab_pin.sym} 1060 1040 0 0 {name=l116 lab=vss}
 T {keeper, weak against set and clear} 980 1090 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1040 0 0 {name=MO1P
 l=0.13u
-w=0.8u
+w=1.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -372,10 +372,10 @@ C {lab_pin.sym} 1320 1070 0 0 {name=l117 lab=o1}
 C {lab_pin.sym} 1320 1010 0 0 {name=l118 lab=vdd}
 C {lab_pin.sym} 1280 1040 0 0 {name=l119 lab=q}
 C {lab_pin.sym} 1320 1040 0 0 {name=l120 lab=vdd}
-T {buffer} 1240 1090 0 0 0.15 0.15 {layer=13}
+T {buffer, also loads q against the edges of wp and zn} 1240 1090 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MO1N
 l=0.13u
-w=0.4u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -384,7 +384,7 @@ C {lab_pin.sym} 20 1270 0 0 {name=l121 lab=o1}
 C {lab_pin.sym} 20 1330 0 0 {name=l122 lab=vss}
 C {lab_pin.sym} -20 1300 0 0 {name=l123 lab=q}
 C {lab_pin.sym} 20 1300 0 0 {name=l124 lab=vss}
-T {buffer} -60 1350 0 0 0.15 0.15 {layer=13}
+T {buffer, also loads q against the edges of wp and zn} -60 1350 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 1300 0 0 {name=MO2P
 l=0.13u
 w=2u
@@ -500,24 +500,17 @@ spiceprefix=X}
 C {lab_pin.sym} 780 1790 0 0 {name=l157 lab=wp}
 C {lab_pin.sym} 780 1850 0 0 {name=l158 lab=vss}
 T {wire estimate} 720 1870 0 0 0.15 0.15 {layer=13}
-C {sg13g2_pr/cap_cpara.sym} 1040 1820 0 0 {name=CWWN
+C {sg13g2_pr/cap_cpara.sym} 1040 1820 0 0 {name=CWO1
 model=cparasitic
 C=1f
 spiceprefix=X}
-C {lab_pin.sym} 1040 1790 0 0 {name=l159 lab=wn}
+C {lab_pin.sym} 1040 1790 0 0 {name=l159 lab=o1}
 C {lab_pin.sym} 1040 1850 0 0 {name=l160 lab=vss}
 T {wire estimate} 980 1870 0 0 0.15 0.15 {layer=13}
-C {sg13g2_pr/cap_cpara.sym} 1300 1820 0 0 {name=CWO1
-model=cparasitic
-C=1f
-spiceprefix=X}
-C {lab_pin.sym} 1300 1790 0 0 {name=l161 lab=o1}
-C {lab_pin.sym} 1300 1850 0 0 {name=l162 lab=vss}
-T {wire estimate} 1240 1870 0 0 0.15 0.15 {layer=13}
-C {sg13g2_pr/cap_cpara.sym} 0 2080 0 0 {name=CWOUT
+C {sg13g2_pr/cap_cpara.sym} 1300 1820 0 0 {name=CWOUT
 model=cparasitic
 C=5f
 spiceprefix=X}
-C {lab_pin.sym} 0 2050 0 0 {name=l163 lab=out}
-C {lab_pin.sym} 0 2110 0 0 {name=l164 lab=vss}
-T {wire estimate} -60 2130 0 0 0.15 0.15 {layer=13}
+C {lab_pin.sym} 1300 1790 0 0 {name=l161 lab=out}
+C {lab_pin.sym} 1300 1850 0 0 {name=l162 lab=vss}
+T {wire estimate} 1240 1870 0 0 0.15 0.15 {layer=13}

@@ -231,7 +231,7 @@ C {lab_pin.sym} 520 810 0 0 {name=l68 lab=out_n}
 T {640 ohm: about 0.4 V swing at slow} 460 830 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 780 0 0 {name=MRP1
 l=0.13u
-w=0.6u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -240,10 +240,10 @@ C {lab_pin.sym} 800 810 0 0 {name=l69 lab=rst_b}
 C {lab_pin.sym} 760 780 0 0 {name=l70 lab=rst}
 C {lab_pin.sym} 800 750 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 800 780 0 0 {name=l72 lab=vdd}
-T {reset input buffer} 720 830 0 0 0.15 0.15 {layer=13}
+T {reset input buffer, small: little of rst's edge reaches rst_b} 720 830 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 780 0 0 {name=MRN1
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -252,10 +252,10 @@ C {lab_pin.sym} 1060 750 0 0 {name=l73 lab=rst_b}
 C {lab_pin.sym} 1020 780 0 0 {name=l74 lab=rst}
 C {lab_pin.sym} 1060 810 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 1060 780 0 0 {name=l76 lab=vss}
-T {reset input buffer} 980 830 0 0 0.15 0.15 {layer=13}
+T {reset input buffer, small: little of rst's edge reaches rst_b} 980 830 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 780 0 0 {name=MRP2
 l=0.13u
-w=1.2u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -267,7 +267,7 @@ C {lab_pin.sym} 1320 780 0 0 {name=l80 lab=vdd}
 T {drives both reset gates} 1240 830 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MRN2
 l=0.13u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_nmos
