@@ -25,4 +25,4 @@ The divider bench (signoff sim, 2026-12-21, schematic with the wire estimates of
 
 The first edges are for a release at 0.3 of an input period. A release at 0.8 moved the first edge by 0.18 to 0.25 ns (half an input period) the other way, so the edge lands on the same input clock edge. The first three prescaler cycles after a release take their mode from m1 alone, so M = 8 and 9 share a first edge, as do M = 10 and 11 (see the note on the restart state, which this table follows).
 
-At fast and 4.0 GHz the pulse is 0.32 of the counter clock, under the 0.35 that the bench allows, so the row divider_pulse is open there. The 4.0 GHz case serves the band search, which counts div edges and does not use the TDC.
+At fast and 4.0 GHz the pulse was 0.32 of the counter clock, under the 0.35 that the bench allows. The counter clock now comes from a converter of balanced duty, and every pulse lies between 0.51 and 0.56 of the counter clock (see the note on div's duty).
