@@ -291,7 +291,7 @@ C {lab_pin.sym} 1060 780 0 0 {name=l92 lab=vss}
 T {dummy gate: equal loads on zp and zn} 980 830 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 780 0 0 {name=MSET
 l=0.13u
-w=0.9u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -303,7 +303,7 @@ C {lab_pin.sym} 1320 780 0 0 {name=l96 lab=vdd}
 T {sets q on the rising edge of xp} 1240 830 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MCLR
 l=0.13u
-w=0.45u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
