@@ -18,7 +18,7 @@ Every figure here is from the divider bench at the fast corner (schematic, every
 
 With the counter of attempt 1 and wire estimates on every internal net of div2, cml2cmos and the counter, the runs of the clean-clone check of f45d97f gave 1.665 V at fast, 1.573 V at typ and 1.461 V at slow, each between a node of the b flop's mode stack and bx. There bm, bs2 and bs3 lay between two off devices whenever a and m0 were low, so they floated and were pulled to -0.33 V while bx was coupled to 1.34 V.
 
-4. A counter with no node between two series devices and no dynamic node. Every flop is a master-slave flop of transmission gates and inverters, every gate is a pass mux whose off branch ties its output to a rail, and the reset devices sit on the weakly held storage nodes behind a slowed reset. Every node of the counter is driven at every moment, so no island is left. cml2cmos was rebuilt at the same time (see the note on div's duty) and keeps its latch node driven from one side or the other, and div2's reset input buffer was made small, since in a development deck at fast rst's edge had pushed rst_b 75 mV past the rail. The divider bench (`signoff sim`, schematic, commit 5485c1c, 2026-12-22) gave 1.280 V at typ, 1.250 V at slow and 1.354 V at fast, so typ and slow are met. The worst figures of each block at fast:
+4. A counter with no node between two series devices and no dynamic node. Every flop is a master-slave flop of transmission gates and inverters, every gate is a pass mux whose off branch ties its output to a rail, and the reset devices sit on the weakly held storage nodes behind a slowed reset. Every node of the counter is driven at every moment, so no island is left. cml2cmos was rebuilt at the same time (see the note on div's duty) and keeps its latch node driven from one side or the other, and div2's reset input buffer was made small, since in a development deck at fast rst's edge had pushed rst_b 75 mV past the rail. The divider bench (`signoff sim`, schematic, 2026-12-22) gave 1.280 V at typ, 1.250 V at slow and 1.354 V at fast, so typ and slow are met. The runs of commit 5485c1c and those of 1b5b420, which has the same schematics, gave the same figures. The worst figures of each block at fast:
 
    | block | largest voltage | pair | run |
    |---|---|---|---|
@@ -28,6 +28,7 @@ With the counter of attempt 1 and wire estimates on every internal net of div2, 
 
    Across the three fast runs 36 pairs exceed 1.32 V, all between 1.320 and 1.354 V, and every one is a driven node pushed 60 to 95 mV past a rail by the edge of a gate that couples into it: the clock edges on the transmission gates, the edge of q1 on sel, the output of an inverter fed back into its own input.
 5. In a development deck (the bench's 4.0 GHz run at fast, cut to 22 ns, commit 5485c1c) 2 fF more on every internal net of the counter brought the counter's largest figure from 1.337 to 1.323 V, and cml2cmos stayed at 1.335 V. This was not kept, since the gain is small against the load it adds.
+6. Both gates of every transmission gate switching together. The true clocks clk_t and a_t reached the flops through an always-on transmission gate sized to the delay of the inverter that makes clk_b and a_b, so that the charge the two gates inject into a storage node would cancel, and cml2cmos got lighter set and clear devices. In the development deck the counter's largest figure fell from 1.337 to 1.329 V and cml2cmos's from 1.335 to 1.325 V. The divider bench (`signoff sim`, schematic, commit 2280f1a, 2026-12-22) read 1.358 V at fast, between db and vdd at 4.0 GHz, and 1.352 V between da and ground at 2.0 GHz: the inputs of the prescaler flops now took the kick. div at slow and 2.75 GHz also narrowed to 0.478 of the counter clock. This was taken back, so the counter and cml2cmos are those of attempt 4.
 
 ## The kit's own cells
 
@@ -44,4 +45,4 @@ The NAND figures are between the node inside the NMOS stack and the output, the 
 
 ## Status
 
-The row stays open at fast only. No node of the counter floats any more, and the remaining excess is the clock and data feed-through that the kit's own inverter and flop show at the same corner. Meeting 1.32 V at fast would need every node of the chain to stay within 60 mV of the rails while its neighbours switch in about 20 ps, which the kit's cells do not do either.
+The row stays open at fast only. No node of the counter floats any more, and the remaining excess is the clock and data feed-through that the kit's own inverter and flop show at the same corner. Meeting 1.32 V at fast would need every node of the chain to stay within 60 mV of the rails while the gates around it switch in a few tens of picoseconds, which the kit's own cells do not do either.

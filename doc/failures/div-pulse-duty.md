@@ -6,7 +6,7 @@ cml2cmos now holds two equal converters, one on each polarity of div2's output, 
 
 The latch must never be set and cleared at once. The first inverter after each x trips near the middle of x's swing, which at slow and 2.75 GHz spans only 0.21 to 0.96 V. A low-trip and a high-trip inverter on the set path, and a low-trip inverter on the clear path, then make each window shorter than half a period on full-swing signals. The set path has one inverter more than the clear path, which moves the duty by one inverter delay, a few hundredths of the counter clock.
 
-The divider bench (`signoff sim`, schematic, commit 5485c1c, 2026-12-22) gave these widths. Each is the same to within 0.001 ns over every ratio and release, except at slow and 2.75 GHz, where the range is given.
+The divider bench (`signoff sim`, schematic, 2026-12-22, commit 1b5b420 and, with the same schematics, 5485c1c) gave these widths. Each is the same to within 0.001 ns over every ratio and release, except at slow and 2.75 GHz, where the range is given.
 
 | corner | input | div width | share of the counter clock |
 |---|---|---|---|
