@@ -60,7 +60,7 @@ SWEEP_PS = np.arange(-40.0, 41.0, 8.0)
 SWEEP_SEED = 20261221
 SWEEP_FIRST_NS = 2.0
 SWEEP_EDGE_PS = 50.0
-SWEEP_DIV_WIDTH_NS = 0.3                     # as in the tdc bench
+SWEEP_DIV_WIDTH_NS = 0.38                    # as in the tdc bench
 SWEEP_SOURCE_OHM = 100.0
 SWEEP_STEP = 25e-12
 

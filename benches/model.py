@@ -23,7 +23,7 @@ WORKERS = 2
 # TDC SWEEP
 PERIOD_NS = 8.0
 FIRST_EDGE_NS = 2.0
-DIV_WIDTH_NS = 0.3           # as in the tdc bench
+DIV_WIDTH_NS = 0.38          # as in the tdc bench
 TDC_LEVEL = spice.ROOT / "spice/tdc.sp"
 EDGE_PS = 50.0
 SOURCE_OHM = 100.0

@@ -15,7 +15,7 @@ from pheasant import measure, spice, tdc_code  # noqa: E402
 
 PERIOD_NS = 8.0
 FIRST_EDGE_NS = 2.0
-DIV_WIDTH_NS = 0.3          # the counter's narrowest div pulse (fast, 2.75 GHz)
+DIV_WIDTH_NS = 0.38         # the counter's narrowest div pulse (fast, 2.75 GHz)
 EDGE_PS = 50.0
 SOURCE_OHM = 100.0
 CAPTURE_NS = 4.0            # the logic captures on the falling edge of ref
@@ -42,7 +42,7 @@ STAGE_PS = np.array([-9.0, -6.0, -4.0, -3.0, -2.0, -1.0, 1.0, 2.0, 3.0, 4.0, 6.0
 PRIMERS_PS = (-20.0, 20.0, -30.0)   # sweep points that set the sign before each part of the stage cycles
 CHECKED = 10                        # stage cycles run again at the reference step
 SIGN_PS = np.array([-3900.0, -3500.0, -800.0, 800.0, 3500.0, 3900.0, 3900.0])  # +3.9 twice, as in a steady loop
-SIGN_WIDTHS_NS = (0.3, 0.48)        # the counter's narrowest and widest div pulses
+SIGN_WIDTHS_NS = (0.38, 0.55)       # the counter's narrowest and widest div pulses (fast 2.75 GHz, slow 2.0 GHz)
 WARM, STAGE, REPEAT, SIGN, FINE, PROBE = range(6)
 
 # Range search

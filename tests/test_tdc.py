@@ -153,7 +153,7 @@ def test_reference_plan_repeats_the_head_of_the_main_run():
 
 def test_sweep_plan_takes_every_sign_case_at_both_div_widths():
     errors, widths, kinds = tdc.sweep_plan()
-    for width in (0.3, 0.48):
+    for width in (0.38, 0.55):
         cases = (kinds == tdc.SIGN) & np.isclose(widths, width)
         assert sorted(errors[cases]) == sorted(tdc.SIGN_PS)
     assert np.all(widths[(kinds == tdc.FINE) | (kinds == tdc.STAGE) | (kinds == tdc.REPEAT)] == tdc.DIV_WIDTH_NS)

@@ -7,7 +7,7 @@ The tdc bench (benches/tdc.py) drives spice/tdc.sp with ref and div through 100 
 The main transient is split into two runs of about 56 cycles for two workers (PHEASANT_WORKERS, one by default). The first holds a warm cycle, the stage cycles, the sign cases and part of the sweep, and the second a warm cycle and the rest of the sweep in a fixed random order.
 
 - Stage cycles: twelve lags within plus and minus 9 ps, each once after a cycle of the other sign and once after one of its own sign. The first of each is also a point of the 1 ps sweep.
-- Sign cases: plus and minus 0.8, 3.5 and 3.9 ns (plus 3.9 twice, as in a steady loop) with div 0.3 ns and 0.48 ns wide, the counter's narrowest and widest pulses.
+- Sign cases: plus and minus 0.8, 3.5 and 3.9 ns (plus 3.9 twice, as in a steady loop) with div 0.38 ns and 0.55 ns wide, the counter's narrowest and widest pulses (fast at 2.75 GHz, slow at 2.0 GHz).
 - Reference run: the first twelve cycles again (a warm cycle, a primer and ten stage cycles) at a largest step of 1 ps in the windows.
 - Range search: both range edges are bracketed between 40 ps, which the sweep shows unsaturated, and 1500 ps, which the first search run checks saturated. Each run probes three magnitudes a side and keeps the quarter of the bracket where the reading first saturates, until the bracket is under 2 ps.
 
