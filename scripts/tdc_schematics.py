@@ -25,11 +25,11 @@ PRECHARGE = 0.3
 # SELECT LATCH
 SET_N = 1.5         # pull-downs, window device above the sense device
 LATCH_N = 0.4
-LATCH_P = 1.0
-LEAN_P = 0.1
-HEADER_P = 1.5
-SELECT_N = 0.5      # select drivers
-SELECT_P = 1.0
+LATCH_P = 1.5
+LEAN_P = 0.75
+HEADER_P = 2.0
+SELECT_N = 0.4      # select drivers, a light load on the latch
+SELECT_P = 0.8
 ARM_N = 1.0         # nor of the compare inputs
 ARM_P = 0.4
 
@@ -38,15 +38,15 @@ ARM_P = 0.4
 SHORT = [(0.3, 0.6, 0.13), (0.3, 0.6, 0.16), (0.3, 0.6, 0.16), (0.6, 1.2, 0.13)]
 MIDDLE = [(0.3, 0.6, 0.13), (0.3, 0.6, 0.2), (0.3, 0.6, 0.2), (0.6, 1.2, 0.13)]
 PIPES = {8: SHORT, 7: SHORT, 6: SHORT, 5: SHORT, 4: MIDDLE, 3: MIDDLE, 2: MIDDLE,
-         1: [(0.3, 0.6, 0.13), (0.2, 0.4, 0.45), (0.2, 0.4, 0.45), (0.6, 1.2, 0.13)]}
+         1: [(0.3, 0.6, 0.13), (0.2, 0.4, 0.35), (0.2, 0.4, 0.35), (0.6, 1.2, 0.13)]}
 
 # DEADLINES
 # Inverters behind the nor of the compare inputs, (n W, p W, L) in um; an even
 # count, so en<k> falls at the deadline and closes the window. Each stage's deadline follows the
 # smallest residue its compare must decide, which is about half its margin.
-QUICK = [(0.3, 0.6, 0.15)] * 2
-MIDDLE_WAIT = [(0.3, 0.6, 0.22)] * 2
-LONG = [(0.2, 0.4, 0.4)] * 2
+QUICK = [(0.3, 0.6, 0.13), (0.6, 1.2, 0.13)]
+MIDDLE_WAIT = [(0.3, 0.6, 0.18), (0.6, 1.2, 0.13)]
+LONG = [(0.2, 0.4, 0.3), (0.6, 1.2, 0.13)]
 DEADLINES = {8: QUICK, 7: QUICK, 6: QUICK, 5: QUICK, 4: MIDDLE_WAIT, 3: MIDDLE_WAIT, 2: MIDDLE_WAIT, 1: LONG, 0: LONG}
 
 # COARSE STEPS
@@ -64,8 +64,8 @@ VERNIER_MAIN = 1.0
 VERNIER_LEGS = {
     4: (1.35, 0.13),
     3: (0.75, 0.13),
-    2: (0.45, 0.13),
-    1: (0.45, 0.13),
+    2: (0.55, 0.13),
+    1: (0.4, 0.13),
 }
 
 RESTORE_N = 1.5     # stage outputs, a sharp edge into the compare
