@@ -22,7 +22,7 @@ pheasant-lanes is the clock source of a four-lane, 10 Gb/s quarter-rate serial r
 
 After reset the logic waits 64 reference cycles, finds the band by counting divider edges against the target, keeps of the two bracketing bands the one whose code lies nearer mid-code, counts the band's end codes, interpolates the DAC code and checks it, then restarts the dividers and closes the loop in a high gear pre-scaled from those counts. A gain trim measures the oscillator gain per code in TDC steps and scales the low gear. Lock is declared after 64 cycles within plus or minus 10 ps with at most two codes outside. The acquisition and the time from the trim to lock have 256 cycles each, with one restart, after which cal_fail is raised and the loop stays closed. `rtl/README.md` has the sequence, the ports and the register map.
 
-The TDC in the loop is still the first build's binary-search TDC with eight compares (`xschem/tdc_binary.sch`) behind the nine-decision port list of `spice/tdc.sp`, which takes ref and div as edges. Its reading near zero has flats, reversals and a jump across zero, because its selects are released by unfrozen sense nodes. The nine-compare TDC with a frozen select and a default in every stage has been drawn three times and does not work yet (`doc/failures/tdc-nine-compare.md`), and several rows below miss on this TDC.
+The TDC is the nine-compare semi-vernier search of `doc/tdc.md`, two generated leaf cells (`xschem/tdc_coarse.sch`, `xschem/tdc_vernier.sch`) behind the port list of `spice/tdc.sp`, which takes ref and div as edges. Each stage's select is a latch that the compare can move only until the stage's deadline. It does not resolve before the capture at slow yet (`doc/failures/tdc-select-latch-resolve.md`), and the results below are those of the first build's binary TDC, which it replaces.
 
 ## Results
 
