@@ -36,18 +36,18 @@ ARM_P = 0.4
 # PIPES
 # Each path runs from the compare input through the inverters below to its step element.
 # Every entry is (n W, p W, L) in um.
-SHORT = [(0.3, 0.6, 0.13), (0.3, 0.6, 0.16), (0.3, 0.6, 0.16), (0.6, 1.2, 0.13)]
-MIDDLE = [(0.3, 0.6, 0.13), (0.3, 0.6, 0.2), (0.3, 0.6, 0.2), (0.6, 1.2, 0.13)]
+SHORT = [(0.3, 0.6, 0.13), (0.3, 0.6, 0.13), (0.3, 0.6, 0.13), (0.6, 1.2, 0.13)]
+MIDDLE = [(0.3, 0.6, 0.13), (0.3, 0.6, 0.16), (0.3, 0.6, 0.16), (0.6, 1.2, 0.13)]
 PIPES = {8: SHORT, 7: SHORT, 6: SHORT, 5: SHORT, 4: MIDDLE, 3: MIDDLE, 2: MIDDLE,
-         1: [(0.3, 0.6, 0.13), (0.2, 0.4, 0.35), (0.2, 0.4, 0.35), (0.6, 1.2, 0.13)]}
+         1: [(0.3, 0.6, 0.13), (0.3, 0.6, 0.25), (0.3, 0.6, 0.25), (0.6, 1.2, 0.13)]}
 
 # DEADLINES
 # Inverters behind the nor of the compare inputs, (n W, p W, L) in um; an even
 # count, so en<k> falls at the deadline and closes the window. Each stage's deadline
 # follows the smallest residue its compare must decide, about half its margin.
 QUICK = [(0.3, 0.6, 0.13), (0.6, 1.2, 0.13)]
-MIDDLE_WAIT = [(0.3, 0.6, 0.18), (0.6, 1.2, 0.13)]
-LONG = [(0.2, 0.4, 0.3), (0.6, 1.2, 0.13)]
+MIDDLE_WAIT = [(0.3, 0.6, 0.15), (0.6, 1.2, 0.13)]
+LONG = [(0.3, 0.6, 0.2), (0.6, 1.2, 0.13)]
 DEADLINES = {8: QUICK, 7: QUICK, 6: QUICK, 5: QUICK, 4: MIDDLE_WAIT, 3: MIDDLE_WAIT, 2: MIDDLE_WAIT, 1: LONG, 0: LONG}
 
 # COARSE STEPS
