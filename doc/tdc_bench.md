@@ -79,3 +79,35 @@ At typ on the nine-compare TDC with its provisional weights (`signoff sim`, 2026
 | cpu_s | 2631 |
 
 The sign stage stepped 138.4 ps after a decision of 1 and 105.0 ps after a 0, and the vernier stages 9.8, 9.8 and 11.8 ps after a 1 against 1.5, 1.0 and 0.7 ps after a 0, as the late vernier selects predict (failures/tdc-late-vernier-select.md). The last compare left the low side at -179, two half steps short of full scale, so the range search takes the reading at its outer end as the saturated value.
+
+## Select-latch TDC
+
+The bench ran at typ on the nine-compare TDC with select latches (`signoff sim`, 2026-12-22, schematic, two workers, shared machine). Its netlists were written from the cells of commit 8eeb4c3 when the run started, while the step file names 5a7f7c6, the commit at the time it was written, whose cells have shorter pipes and deadlines. The readings used the provisional weights of 8eeb4c3 ({1, 2, 2, 4, 6, 13, 19, 36, 64}, TDC_OFFSET 0). Slow and fast were not run through the bench.
+
+| figure | typ | row |
+|---|---|---|
+| step_ps | 2.22 | under 6 |
+| range_neg_ps / range_pos_ps | 200.4 / 204.7 | over 250 |
+| nonmonotonic | 9 | 0 |
+| flat_ps | 4.0 | under 6 |
+| jump_zero_ps | 77.8 | under 6 |
+| dependence_ps | 2.73 (stage 7) | under 0.5 |
+| wrong_signs | 0 | 0 |
+| resolve_ns | 2.94 | under 3 |
+| hold_ns | 3.96 | |
+| converged_ps (split decisions) | 2.59 (0) | under 0.2 |
+| power_mw | 0.32 | |
+| cpu_s | 4696 | |
+
+| stage | step, q = 1 (ps) | step, q = 0 (ps) | dependence (ps) |
+|---|---|---|---|
+| 8 | 84.77 | 87.36 | |
+| 7 | 51.22 | 51.64 | 2.73 |
+| 6 | 27.11 | 27.27 | 0.84 |
+| 5 | 18.60 | 18.54 | 1.03 |
+| 4 | 9.33 | 9.02 | 1.18 |
+| 3 | 5.49 | 5.09 | 1.68 |
+| 2 | 3.15 | 3.48 | 2.63 |
+| 1 | 2.50 | 3.21 | 1.83 |
+
+rtl/tdc_weights.svh was then written by scripts/tdc_weights.py from this step file ({1, 2, 2, 4, 6, 13, 19, 36, 60}, TDC_OFFSET -1). The bench was not run again with them. Decoding the same saved levels with them (not a bench run) gives a step of 2.55 ps, 9 reversals, a widest flat of 4.0 ps, a step of 5.1 ps across zero and no wrong sign. The reversals and the dependence come from the partial steps of doc/failures/tdc-select-latch-resolve.md, where a latch regenerates from a runt after the pipe edge has passed.
