@@ -110,4 +110,4 @@ The bench ran at typ on the nine-compare TDC with select latches (`signoff sim`,
 | 2 | 3.15 | 3.48 | 2.63 |
 | 1 | 2.50 | 3.21 | 1.83 |
 
-rtl/tdc_weights.svh was then written by scripts/tdc_weights.py from this step file ({1, 2, 2, 4, 6, 13, 19, 36, 60}, TDC_OFFSET -1). The bench was not run again with them. Decoding the same saved levels with them (not a bench run) gives a step of 2.55 ps, 9 reversals, a widest flat of 4.0 ps, a step of 5.1 ps across zero and no wrong sign. The reversals and the dependence come from the partial steps of doc/failures/tdc-select-latch-resolve.md, where a latch regenerates from a runt after the pipe edge has passed.
+scripts/tdc_weights.py gives {1, 2, 2, 4, 6, 13, 19, 36, 60} and TDC_OFFSET -1 from this step file. They are not in rtl/tdc_weights.svh yet, because three unit tests (test_blocks, test_loop and test_model) assume a direction constant of 0 and fail with -1, and the bench was not run again with them. Decoding the same saved levels with them (not a bench run) gives a step of 2.55 ps, 9 reversals, a widest flat of 4.0 ps, a step of 5.1 ps across zero and no wrong sign. The reversals and the dependence come from the partial steps of doc/failures/tdc-select-latch-resolve.md, where a latch regenerates from a runt after the pipe edge has passed.
