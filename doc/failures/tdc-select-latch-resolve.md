@@ -22,3 +22,7 @@ At typ (probe of commit 8eeb4c3's cells with the lean of 0.15, five lags) the st
 ## Why it stays open
 
 The chain from the first edge to a settled select is the compare (40 ps for a large residue at typ, 70 to 100 ps near a stage's margin), the latch node's rise through two pmos in series (about 25 ps), and the select inverter (20 to 30 ps). The pipe must outlast that chain plus the regeneration of a runt at the deadline, so a stage cannot be shorter than about 220 ps at typ with these devices, against the 130 to 180 ps of the timing plan. A latch whose nodes rest high and fall through nmos, and a compare with a lighter sense node, are the next things to try.
+
+## Shorter pipes and deadlines
+
+Commit 5a7f7c6 shortens the coarse and vernier pipes and every deadline, so that the last compare decides before the capture at slow. In probes of its cells (2026-12-22, same settings) the code resolved 2.58 to 2.59 ns after the later edge at typ and 3.69 to 3.80 ns at slow, with done high at the capture. The steps at slow were 124 to 126, 69.7 to 71.3, 37.3 to 38.2, 24.9 to 26.5, 12.7 to 13.0, 6.4 to 8.8, 4.1 to 5.0 and 3.4 to 3.7 ps on stages 8 to 1. In a slow sweep from -10 to +10 ps in 2 ps steps the lags -10, -8 and -6 ps read one code, because stage 3 stepped only 3.3 ps at a residue of -2.3 ps and the last compare took the default at -0.79 ps. The latch's lean towards r moves the last compare's code edge by more than the 0.4 ps allowed at slow, so the last two stages need a latch without a lean and a longer window.
