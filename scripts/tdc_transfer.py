@@ -113,7 +113,7 @@ def write_table(corner, run, command, day, state, out_folder):
     weights, offset = tdc_code.read_weights(), tdc_code.read_offset()
     rows, repeated = read_bench_rows(reading_file(run, corner), weights, offset)
     header = [f"TDC transfer at {corner}: tdc bench ({command}), {day}, TDC sources at commit {state}, deck {DECK} "
-              f"with the tdc_binary schematic",
+              f"with the tdc_coarse and tdc_vernier schematics",
               "decisions at the falling edge of ref for a divider edge lag_ps after ref at the pins"]
     header += [f"{lag:.3f} ps was measured again with other decisions; the first run is kept" for lag in repeated]
     header.append("written by scripts/tdc_transfer.py")

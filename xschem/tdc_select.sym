@@ -1,30 +1,0 @@
-v {xschem version=3.4.6 file_version=1.2}
-G {}
-K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
-}
-V {}
-S {}
-E {}
-B 4 -80 -40.0 80 40.0 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=delayed dir=in}
-L 4 -100 -20.0 -80 -20.0 {}
-T {delayed} -75 -26.0 0 0 0.15 0.15 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=direct dir=in}
-L 4 -100 0.0 -80 0.0 {}
-T {direct} -75 -6.0 0 0 0.15 0.15 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=hold dir=in}
-L 4 -100 20.0 -80 20.0 {}
-T {hold} -75 14.0 0 0 0.15 0.15 {}
-B 5 97.5 -22.5 102.5 -17.5 {name=out dir=out}
-L 4 100 -20.0 80 -20.0 {}
-T {out} 75 -26.0 0 1 0.15 0.15 {}
-B 5 97.5 -2.5 102.5 2.5 {name=vdd dir=inout}
-L 4 100 0.0 80 0.0 {}
-T {vdd} 75 -6.0 0 1 0.15 0.15 {}
-B 5 97.5 17.5 102.5 22.5 {name=vss dir=inout}
-L 4 100 20.0 80 20.0 {}
-T {vss} 75 14.0 0 1 0.15 0.15 {}
-T {@symname} -60 -70.0 0 0 0.2 0.2 {}
-T {@name} -60 45.0 0 0 0.2 0.2 {}
