@@ -20,6 +20,7 @@ EDGE_PS = 50.0
 SOURCE_OHM = 100.0
 CAPTURE_NS = 4.0            # the logic captures on the falling edge of ref
 HOLD_NS = 0.2               # the code must stay this long after capture
+CLEAR_PULSE_NS = (0.2, 0.5)  # start and width of a ref pulse ahead of the warm cycle
 SEED = 20261220
 
 # Time steps. Inside each window (from the earlier edge until done has risen, or at most
@@ -241,7 +242,11 @@ def deck(errors_ps, widths_ns, vdd, includes, stdcells, wave_file, nets, step_ps
 
 Vdd vdd 0 {{vdd}}
 Vload vload 0 {{vdd}}
-Vrefsrc refsrc 0 PWL({clock_pwl(ref - half, PERIOD_NS / 2, vdd)})
+
+* The operating point can leave the edge latches set, with every compare decided and done
+* high through the warm cycle. One short ref pulse first runs the clear, as any earlier
+* cycle would.
+Vrefsrc refsrc 0 PWL({clock_pwl(np.r_[CLEAR_PULSE_NS[0], ref - half], np.r_[CLEAR_PULSE_NS[1], np.full(ref.size, PERIOD_NS / 2)], vdd)})
 Rref refsrc ref {SOURCE_OHM:g}
 Vdivsrc divsrc 0 PWL({clock_pwl(div - half, widths_ns, vdd)})
 Rdiv divsrc div {SOURCE_OHM:g}
@@ -660,6 +665,7 @@ def cycle_levels(waves, errors_ps, vdd):
     time = waves["time"]
     outputs = [waves[port] for port in PORTS]
     measured_ref = measure.rising_edges(time, waves["ref"], vdd / 2) * 1e9
+    measured_ref = measured_ref[measured_ref > sum(CLEAR_PULSE_NS)]   # not the clear pulse
     measured_div = measure.rising_edges(time, waves["div"], vdd / 2) * 1e9
     if measured_ref.size != ref.size or measured_div.size != ref.size:
         raise spice.SimulationError("the input edges do not match the cycle plan")
