@@ -33,7 +33,7 @@ A stage's residue is t(d) - t(r) at its compare inputs at VDD/2, positive when d
 
 ## Weights
 
-`python3 scripts/tdc_weights.py RUN/tdc_steps.csv` writes rtl/tdc_weights.svh from a run at typ. The finest mean step is the unit (two half steps). A compare's weight is the mean of its two steps in half steps, rounded, the last compare weighs one half step, and TDC_OFFSET is the sum of the stages' direction differences in half steps, which the logic adds to every resolved reading. The weights in the tree are still the binary TDC's own fit, with TDC_OFFSET 0.
+`python3 scripts/tdc_weights.py RUN/tdc_steps.csv` writes rtl/tdc_weights.svh from a run at typ. The finest mean step is the unit (two half steps). A compare's weight is the mean of its two steps in half steps, rounded, the last compare weighs one half step, and TDC_OFFSET is the sum of the stages' direction differences in half steps, which the logic adds to every resolved reading. The weights in the tree come from the stage steps of the release-gate TDC at typ (doc/tdc.md).
 
 ## Mismatch
 
