@@ -50,7 +50,7 @@ def test_tdc_reads_the_lag_in_half_steps_with_its_sign():
         assert done == 1
         assert abs(tdc.estimate(q, done) - expected) <= 1
     q, done = tdc.decisions(5000.0 / 4)
-    assert tdc.estimate(q, done) == sum(tdc.weights)
+    assert tdc.estimate(q, done) == sum(tdc.weights) + tdc.offset
 
 
 def test_tdc_coarse_slope_beyond_the_vernier_range():

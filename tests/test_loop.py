@@ -211,14 +211,15 @@ def test_tdc_reading_of_known_decisions():
     weights = loop.tdc_code.read_weights()
     # q8 and q7 high, the rest low, in port order q8 first
     high_two = [1, 1, 0, 0, 0, 0, 0, 0, 0]
-    expected = weights[8] + weights[7] - sum(weights[:7])
+    offset = loop.tdc_code.read_offset()
+    expected = weights[8] + weights[7] - sum(weights[:7]) + offset
     data, edges = tdc_wave(high_two, [0] * 9)
     assert list(loop.tdc_readings(data, edges[:3], VDD)) == [expected] * 3
 
     # the same bits in the other order read otherwise
     low_two = high_two[::-1]
     data, edges = tdc_wave(low_two, [0] * 9)
-    assert list(loop.tdc_readings(data, edges[:3], VDD)) == [weights[0] + weights[1] - sum(weights[2:])] * 3
+    assert list(loop.tdc_readings(data, edges[:3], VDD)) == [weights[0] + weights[1] - sum(weights[2:]) + offset] * 3
 
 
 def test_tdc_reading_without_done_keeps_the_sign():

@@ -246,7 +246,8 @@ def test_decode_weighted_decisions_and_done():
     top = len(weights) - 1
     # only the sign compare high: +w[top] - the rest
     levels = [k == top for k in range(top, -1, -1)] + [True]
-    assert module.decode(ports, levels) == pytest.approx((weights[top] - sum(weights[:top])) / 2)
+    offset = tdc_code.read_offset()
+    assert module.decode(ports, levels) == pytest.approx((weights[top] - sum(weights[:top]) + offset) / 2)
     # done low keeps the sign compare's sign at full scale
     assert module.decode(ports, levels[:-1] + [False]) == pytest.approx(sum(weights) / 2)
     low = [False] * (top + 1) + [False]
