@@ -48,3 +48,16 @@ Stage steps from the stage cycles of the tdc bench at typ (`signoff sim`, commit
 Stage 6's step is larger than the range of the stages after it (about 33 ps), so readings saturate in the later stages over about 13 ps next to each of stage 6's ties, near plus and minus 45 ps of lag.
 
 The code resolves too late at every corner, because a stage costs the compare's decision at its margin (about 210 ps at typ) plus about 130 ps for the release gate, the step and the restoring inverter (doc/failures/tdc-release-gate.md).
+
+Rows of the tdc bench, with the weights in the tree, read from the waves of its main runs with the bench's own reading functions (`signoff sim`, schematic, 2026-12-22; typ from the run on commit b0b2ff4, which stopped at its first window, and fast and slow from the runs on commit a36c78b before their range search and reference run had ended):
+
+| figure | typ | slow | fast | row |
+|---|---|---|---|---|
+| step_ps | 3.74 | not resolved | 2.69 | under 6 |
+| nonmonotonic | 3 | not resolved | 5 | 0 |
+| flat_ps | 13.5 | 40 (sign only) | 13.0 | under 6 |
+| jump_zero_ps | 3.74 | not resolved | 5.38 | under 6 |
+| wrong_signs | 1 (+3.9 ns, div 0.48 ns) | 1 | 1 (+3.9 ns, div 0.48 ns) | 0 |
+| resolve_ns | 3.43 | over 3.8, done low at capture | 2.55 | under 3 |
+
+The flats of 13 ps at both ends of the sweep (31 to 40 ps of lag) come from stage 6's step exceeding the range behind it. At slow done is low at every capture, so the logic reads the sign compare at full scale in every cycle.
