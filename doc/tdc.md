@@ -55,9 +55,9 @@ Rows of the tdc bench, with the weights in the tree, read from the waves of its 
 |---|---|---|---|---|
 | step_ps | 3.74 | not resolved | 2.69 | under 6 |
 | nonmonotonic | 3 | not resolved | 5 | 0 |
-| flat_ps | 13.5 | 40 (sign only) | 13.0 | under 6 |
+| flat_ps | 13.5 | 40.5 (sign only) | 13.0 | under 6 |
 | jump_zero_ps | 3.74 | not resolved | 5.38 | under 6 |
-| wrong_signs | 1 (+3.9 ns, div 0.48 ns) | 1 | 1 (+3.9 ns, div 0.48 ns) | 0 |
-| resolve_ns | 3.43 | over 3.8, done low at capture | 2.55 | under 3 |
+| wrong_signs | 1 (+3.9 ns, div 0.48 ns) | 1 (-3.9 ns, div 0.3 ns) | 1 (+3.9 ns, div 0.48 ns) | 0 |
+| resolve_ns | 3.43 | 3.87, done low at capture | 2.55 | under 3 |
 
 The flats of 13 ps at both ends of the sweep (31 to 40 ps of lag) come from stage 6's step exceeding the range behind it. At slow done is low at every capture, so the logic reads the sign compare at full scale in every cycle.
