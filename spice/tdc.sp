@@ -1,12 +1,14 @@
-* TDC behind the nine-decision port list of the logic
-* The binary-search TDC of the first build has eight compares and no done output. Its
-* sign compare drives q8 and its last compare q1; q0 is held low with a weight of 0 in
-* rtl/tdc_weights.svh, and done is held high, so the logic's done rule never acts here.
+* TDC: edge latches, then the nine-compare search in two leaf cells
 * ref and div each set a latch on their rising edge, and the search runs on the two latch
 * outputs. Both latches are cleared together by one short pulse after ref falls, so both
-* inputs of the binary TDC fall at the same instant, after the logic has captured the
-* code, and every compare re-arms once a cycle whatever the width of the counter's div
-* pulse (doc/failures/tdc-edge-inputs.md).
+* search inputs fall at the same instant, after the logic has captured the code, and every
+* compare re-arms once a cycle whatever the width of the counter's div pulse
+* (doc/failures/tdc-edge-inputs.md). tdc_coarse holds the sign compare, two stages of
+* buffer delays and two vernier stages; tdc_vernier holds the last four compares and done.
+* In every stage both edges wait at their branch gates until the compare has decided, and
+* the earlier edge then takes the long branch, so an edge never splits a step. The code
+* bit is read from the compare's filtered outputs. Output latches in both cells close as
+* ref falls.
 
 .subckt tdc ref div q8 q7 q6 q5 q4 q3 q2 q1 q0 done vdd vss
 
@@ -16,9 +18,9 @@
 * a div that rises during the clear is held for the next cycle. The hazard is a wide div
 * that rose just before ref fell, which sets the latch twice (doc/failures/tdc-edge-inputs.md).
 xref_set ref_free ref ref_held clear_b vdd vss sg13g2_o21ai_1     ; unit cell, as div's
-xref_out ref_held ref_free vdd vss sg13g2_inv_1                   ; drives the sign compare and the r path
+xref_out ref_held ref_free vdd vss sg13g2_inv_1                   ; holds the latch
 xdiv_set div_free div div_held clear_b vdd vss sg13g2_o21ai_1     ; unit cell, as ref's
-xdiv_out div_held div_free vdd vss sg13g2_inv_1                   ; drives the sign compare and the d path
+xdiv_out div_held div_free vdd vss sg13g2_inv_1                   ; holds the latch
 
 * CLEAR AFTER REF FALLS
 xref_fall ref_low ref vdd vss sg13g2_inv_1                        ; unit cell
@@ -27,7 +29,10 @@ xclear_delay clear_end ref_low vdd vss sg13g2_dlygate4sd1_1       ; clear width,
 xclear clear_b clear_end ref_low vdd vss sg13g2_nand2b_1         ; low while ref_low is high and clear_end not yet
 
 * SEARCH
-xbinary ref_held div_held q8 q7 q6 q5 q4 q3 q2 q1 vdd vss tdc_binary
-xlast q0 vdd vss sg13g2_tielo
-xdone done vdd vss sg13g2_tiehi
+* The free nodes fall at each edge; tdc_coarse buffers them into the compare inputs r8 and
+* d8. ref_low closes the output latches, so the code holds from the fall of ref until the
+* next rise whatever the re-arm does behind them. r3 and d3 carry the residue into the
+* vernier cell.
+xcoarse ref_free div_free ref_low r3 d3 latch_en q8 q7 q6 q5 q4 vdd vss tdc_coarse
+xvernier r3 d3 latch_en ref_low q3 q2 q1 q0 done vdd vss tdc_vernier
 .ends tdc

@@ -1,0 +1,301 @@
+#!/usr/bin/env python3
+"""Writes xschem/tdc_coarse.sch, xschem/tdc_vernier.sch and their symbols from the tables below."""
+
+import pathlib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+HEADER = "v {xschem version=3.4.6 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+
+# UNIT DEVICES
+UNIT_N = 0.3
+UNIT_P = 0.6
+LMIN = 0.13
+
+# COMPARE
+FOOTER = 2.0        # edge-gated footer, lighter load on the join before it
+CROSS_N = 1.5
+CROSS_P = 1.5
+PRECHARGE = 0.3     # only re-arms, kept off the sense node
+FILTER_N = 1.6      # skewed inverter on each sense node, threshold below the tie's common mode
+FILTER_P = 0.8
+
+# TIE KICK
+# A weak stack pulls sr<k> down once both pipe ends are high, so an exact tie takes the
+# default (r earlier). It is too weak to turn over a compare that has already decided.
+KICK_W = 0.15
+KICK_L = 0.3
+
+# PIPES
+# Each path runs from the stage input through a shared head and then splits into a short
+# tap and a long tap, each a pair of inverters (n W, p W, L in um), so both taps rise with
+# the stage input. The short tap outlasts the compare's decision of every residue above
+# the stage's own small loss.
+PIPE_HEAD = [(0.3, 0.6, 0.13), (0.3, 0.6, 0.2)]
+TAP_PAIR = [(0.3, 0.6, 0.2), (0.5, 1.0, 0.13)]
+
+# Tap chains of the last compare's kick
+LAST_TAP = [(0.3, 0.6, 0.2), (0.3, 0.6, 0.2), (0.3, 0.6, 0.2), (0.3, 0.6, 0.2)]
+
+# STEPS
+# The long tap is the tap pair with extra whole pairs behind it and a gate load (nmos W,
+# pmos W) on its middle node; the difference of the two taps is the step. Loads rather than
+# long channels, because a long channel grows 1.7 times from typ to slow against 1.45 for
+# a pair.
+EXTRA_PAIR = [(0.3, 0.6, 0.13), (0.5, 1.0, 0.13)]
+LONG_PAIRS = {8: 2, 7: 1}
+LONG_LOAD = {
+    8: (0.4, 0),
+    7: (0.25, 0),
+    6: (0.75, 1.5),
+    5: (0.4, 0.8),
+    4: (0.22, 0.45),
+    3: (0.37, 0),
+    2: (0.2, 0),
+    1: (0.2, 0),
+}
+
+# BRANCHES
+# One dynamic gate a path: a stack of the short tap under the other side's select, and one
+# of the long tap under the own select, so the earlier edge takes the long tap. The gate
+# precharges once both taps have fallen and a weak keeper holds it while both edges wait.
+STACK_N = 0.8
+PRECHARGE_P = 0.8
+KEEPER_W = 0.15
+KEEPER_L = 0.4
+OUT_N = 0.8         # drives the next compare's footer and pipe
+OUT_P = 1.6
+
+WIRE_SHORT = 0.3    # fF, node inside a cell row
+WIRE_STAGE = 1.0    # fF, stage output running to its compare and the next stage
+WIRE_SELECT = 1.5   # fF, select running to both paths' branches
+WIRE_CLOCK = 6.0    # fF, latch clock along every output latch
+
+
+class Cell:
+    def __init__(self, name, pins):
+        self.name = name
+        self.pins = pins            # (name, direction)
+        self.devices = []           # (name, kind, d, g, s, w, l, note)
+        self.caps = []              # (name, node, fF, note)
+
+    def mos(self, name, kind, d, g, s, w, l=LMIN, note=""):
+        self.devices.append((name, kind, d, g, s, w, l, note))
+
+    def inv(self, name, a, y, n=UNIT_N, p=UNIT_P, l=LMIN, note=""):
+        self.mos(f"MN{name}", "n", y, a, "vss", n, l, note)
+        self.mos(f"MP{name}", "p", y, a, "vdd", p, l, note)
+
+    def nand(self, name, top, bottom, y, n, p, note=""):
+        self.mos(f"MN{name}t", "n", y, top, f"{name}x", n, note=note)
+        self.mos(f"MN{name}b", "n", f"{name}x", bottom, "vss", n)
+        self.mos(f"MP{name}t", "p", y, top, "vdd", p)
+        self.mos(f"MP{name}b", "p", y, bottom, "vdd", p)
+        self.wire(f"{name}x", WIRE_SHORT)
+
+    def wire(self, node, ff, note="wire estimate"):
+        self.caps.append((f"CW{node}", node, ff, note))
+
+
+# BUILDING BLOCKS
+
+def compare(cell, k, kick_r, kick_d):
+    """Edge race of r<k> against d<k>: sr<k> falls and gr<k> rises when r is earlier.
+
+    gr<k> and gd<k> stay low while the compare is undecided, and exactly one rises once it
+    has decided. The kick pulls sr<k> while both kick gates are high.
+    """
+    r, d, sr, sd = f"r{k}", f"d{k}", f"sr{k}", f"sd{k}"
+    for path, node, other, edge in (("r", sr, sd, r), ("d", sd, sr, d)):
+        cell.mos(f"MF{k}{path}", "n", f"x{k}{path}", edge, "vss", FOOTER, note="edge footer" if path == "r" else "")
+        cell.mos(f"MC{k}{path}", "n", node, other, f"x{k}{path}", CROSS_N, note="cross pair, light sense nodes" if path == "r" else "")
+        cell.mos(f"MX{k}{path}", "p", node, other, "vdd", CROSS_P)
+        cell.mos(f"MA{k}{path}", "p", node, edge, "vdd", PRECHARGE, note="re-arm while its input is low" if path == "r" else "")
+        cell.wire(f"x{k}{path}", WIRE_SHORT)
+        cell.wire(node, WIRE_SHORT)
+    cell.inv(f"GR{k}", sr, f"gr{k}", n=FILTER_N, p=FILTER_P, note="filter, skewed low")
+    cell.inv(f"GD{k}", sd, f"gd{k}", n=FILTER_N, p=FILTER_P)
+    cell.wire(f"gr{k}", WIRE_SELECT)
+    cell.wire(f"gd{k}", WIRE_SELECT)
+
+    # top and bottom swapped on a second stack would load both taps alike, but the two
+    # gates of one stack differ only in their source, which is within a fraction of a ps
+    cell.mos(f"MK{k}t", "n", sr, kick_d, f"k{k}x", KICK_W, KICK_L, note="tie kick, default r earlier")
+    cell.mos(f"MK{k}b", "n", f"k{k}x", kick_r, "vss", KICK_W, KICK_L)
+    cell.mos(f"MK{k}z", "n", sd, "vss", "vss", KICK_W, KICK_L, note="drain load of the kick on sd")
+    cell.wire(f"k{k}x", WIRE_SHORT)
+
+
+def chain(cell, prefix, start, sizes, last, note=""):
+    node = start
+    for index, (n, p, length) in enumerate(sizes, start=1):
+        out = last if index == len(sizes) else f"{prefix}{index}"
+        cell.inv(f"{prefix}{index}", node, out, n=n, p=p, l=length, note=note if index == 1 else "")
+        cell.wire(out, WIRE_SHORT)
+        node = out
+    return node
+
+
+def stage(cell, k):
+    """Compare k and the step it applies to the earlier of r<k>, d<k>, giving r<k-1>, d<k-1>."""
+    taps = {}
+    for path in ("r", "d"):
+        p = f"{path}{k}"
+        head = chain(cell, f"{p}h", p, PIPE_HEAD, f"{p}m", "pipe head" if path == "r" else "")
+        short = chain(cell, f"{p}s", head, TAP_PAIR, f"{p}s", "short tap, outlasts the decision" if path == "r" else "")
+        sizes = TAP_PAIR + EXTRA_PAIR * LONG_PAIRS.get(k, 0)
+        long = chain(cell, f"{p}l", head, sizes, f"{p}l", "long tap" if path == "r" else "")
+        load_n, load_p = LONG_LOAD[k]
+        cell.mos(f"MY{p}n", "n", "vss", f"{p}l1", "vss", load_n, note="step load" if path == "r" else "")
+        if load_p:
+            cell.mos(f"MY{p}p", "p", "vdd", f"{p}l1", "vdd", load_p)
+        # the long tap carries the same gate load as the kick puts on the short tap
+        cell.mos(f"MK{p}z", "n", "vss", long, "vss", KICK_W, KICK_L, note="kick gate load" if path == "r" else "")
+        taps[path] = (short, long)
+    compare(cell, k, taps["r"][0], taps["d"][0])
+
+    for path, mine, other in (("r", f"gr{k}", f"gd{k}"), ("d", f"gd{k}", f"gr{k}")):
+        p = f"{path}{k}"
+        short, long = taps[path]
+        y = f"{p}y"
+        # select on top, so a tap that arrives first shares no charge with y
+        cell.mos(f"MB{p}s", "n", y, other, f"{p}sx", STACK_N, note="short branch, later edge" if path == "r" else "")
+        cell.mos(f"MB{p}t", "n", f"{p}sx", short, "vss", STACK_N)
+        cell.mos(f"MB{p}l", "n", y, mine, f"{p}lx", STACK_N, note="long branch, earlier edge" if path == "r" else "")
+        cell.mos(f"MB{p}u", "n", f"{p}lx", long, "vss", STACK_N)
+        cell.mos(f"MR{p}s", "p", f"{p}u", short, "vdd", PRECHARGE_P, note="precharge once both taps are low" if path == "r" else "")
+        cell.mos(f"MR{p}l", "p", y, long, f"{p}u", PRECHARGE_P)
+        cell.mos(f"MR{p}k", "p", y, f"{path}{k - 1}", "vdd", KEEPER_W, KEEPER_L, note="keeper" if path == "r" else "")
+        cell.inv(f"{p}o", y, f"{path}{k - 1}", n=OUT_N, p=OUT_P, note="stage output" if path == "r" else "")
+        for node in (f"{p}sx", f"{p}lx", f"{p}u", y):
+            cell.wire(node, WIRE_SHORT)
+        cell.wire(f"{path}{k - 1}", WIRE_STAGE)
+
+
+def output_latch(cell, name, source, out):
+    """Dynamic latch, transparent while ref is high; out is the inverse of source."""
+    hold = f"o{name}"
+    cell.mos(f"MT{name}n", "n", hold, "en", source, UNIT_N, note="latch gate, closes as ref falls")
+    cell.mos(f"MT{name}p", "p", hold, "enb", source, UNIT_P)
+    cell.inv(f"O{name}", hold, out, note="drives the logic's input")
+    cell.wire(hold, WIRE_SHORT)
+
+
+# CELLS
+
+def coarse():
+    pins = [("rh", "in"), ("dh", "in"), ("enb", "in"), ("r3", "out"), ("d3", "out"), ("en", "out"),
+            ("q8", "out"), ("q7", "out"), ("q6", "out"), ("q5", "out"), ("q4", "out"),
+            ("vdd", "inout"), ("vss", "inout")]
+    cell = Cell("tdc_coarse", pins)
+    cell.inv("E1", "enb", "en", n=0.6, p=1.2, note="latch clock for every output latch")
+    cell.wire("en", WIRE_CLOCK, "clock wire to both cells")
+    cell.wire("enb", WIRE_CLOCK, "clock wire to both cells")
+    # A wider buffer slows the edge latch's own loop, which then misses the short clear at fast.
+    cell.inv("IR", "rh", "r8", n=0.9, p=1.8, note="edge latch output buffer")
+    cell.inv("ID", "dh", "d8", n=0.9, p=1.8)
+    cell.wire("r8", WIRE_STAGE)
+    cell.wire("d8", WIRE_STAGE)
+    for k in (8, 7, 6, 5, 4):
+        stage(cell, k)
+    for k in (8, 7, 6, 5, 4):
+        output_latch(cell, str(k), f"gd{k}", f"q{k}")
+    return cell
+
+
+def vernier():
+    pins = [("r3", "in"), ("d3", "in"), ("en", "in"), ("enb", "in"),
+            ("q3", "out"), ("q2", "out"), ("q1", "out"), ("q0", "out"), ("done", "out"),
+            ("vdd", "inout"), ("vss", "inout")]
+    cell = Cell("tdc_vernier", pins)
+    for k in (3, 2, 1):
+        stage(cell, k)
+
+    # last compare, kicked from its own short taps
+    taps = {path: chain(cell, f"{path}0t", f"{path}0", LAST_TAP, f"{path}0e", "kick tap" if path == "r" else "")
+            for path in ("r", "d")}
+    compare(cell, 0, taps["r"], taps["d"])
+
+    # done once the last compare has decided either way
+    cell.mos("MDNr", "n", "dn", "gr0", "vss", UNIT_N, note="low once either side is up")
+    cell.mos("MDNd", "n", "dn", "gd0", "vss", UNIT_N)
+    cell.mos("MDPr", "p", "dnx", "gr0", "vdd", UNIT_P)
+    cell.mos("MDPd", "p", "dn", "gd0", "dnx", UNIT_P)
+    cell.wire("dnx", WIRE_SHORT)
+    cell.wire("dn", WIRE_SHORT)
+    for k in (3, 2, 1, 0):
+        output_latch(cell, str(k), f"gd{k}", f"q{k}")
+    output_latch(cell, "done", "dn", "done")
+    return cell
+
+
+# XSCHEM OUTPUT
+
+def schematic(cell):
+    lines = [HEADER.rstrip("\n"),
+             "T {Generated by scripts/tdc_schematics.py. Edit the script and run it again.} -400 -700 0 0 0.3 0.3 {}"]
+    y = -600
+    for index, (pin, direction) in enumerate(cell.pins):
+        symbol = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}[direction]
+        lines.append(f"C {{{symbol}}} -400 {y + 30 * index} 0 0 {{name=p{index} lab={pin}}}")
+    label = 0
+
+    def pin(x, y, net):
+        nonlocal label
+        label += 1
+        lines.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{label} sig_type=std_logic lab={net}}}")
+
+    for index, (name, kind, d, g, s, w, l, note) in enumerate(cell.devices):
+        x, y = 200 * (index % 40), 200 * (index // 40)
+        model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
+        lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nl={l:g}u\nw={w:g}u\nng=1\nm=1\n"
+                     f"model={model}\nspiceprefix=X\n}}")
+        bulk = "vss" if kind == "n" else "vdd"
+        if kind == "n":
+            pin(x + 20, y - 30, d)
+            pin(x + 20, y + 30, s)
+        else:
+            pin(x + 20, y + 30, d)
+            pin(x + 20, y - 30, s)
+        pin(x - 20, y, g)
+        pin(x + 20, y, bulk)
+        if note:
+            lines.append(f"T {{{note}}} {x + 30} {y - 60} 0 0 0.1 0.1 {{}}")
+    base = 200 * (len(cell.devices) // 40 + 2)
+    for index, (name, node, ff, note) in enumerate(cell.caps):
+        x, y = 200 * (index % 40), base + 200 * (index // 40)
+        lines.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name={name}\nmodel=cparasitic\nC={ff:g}f\n"
+                     f"spiceprefix=X}}")
+        pin(x, y - 30, node)
+        pin(x, y + 30, "vss")
+        lines.append(f"T {{{note}}} {x + 20} {y + 40} 0 0 0.1 0.1 {{}}")
+    return "\n".join(lines) + "\n"
+
+
+def symbol(cell):
+    left = [p for p in cell.pins if p[1] == "in"]
+    right = [p for p in cell.pins if p[1] != "in"]
+    height = 20 * max(len(left), len(right)) + 20
+    lines = ['v {xschem version=3.4.6 file_version=1.2}', 'G {}',
+             'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}', 'V {}', 'S {}', 'E {}',
+             f"B 4 -80 {-height / 2} 80 {height / 2} {{}}"]
+    for column, pins in ((-1, left), (1, right)):
+        for index, (name, direction) in enumerate(pins):
+            y = -height / 2 + 20 + 20 * index
+            x = 100 * column
+            lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={name} dir={direction}}}")
+            lines.append(f"L 4 {x} {y} {80 * column} {y} {{}}")
+            lines.append(f"T {{{name}}} {75 * column} {y - 6} 0 {0 if column < 0 else 1} 0.15 0.15 {{}}")
+    lines.append("T {@symname} -60 " + f"{-height / 2 - 30}" + " 0 0 0.2 0.2 {}")
+    lines.append("T {@name} -60 " + f"{height / 2 + 5}" + " 0 0 0.2 0.2 {}")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    for cell in (coarse(), vernier()):
+        (ROOT / "xschem" / f"{cell.name}.sch").write_text(schematic(cell))
+        (ROOT / "xschem" / f"{cell.name}.sym").write_text(symbol(cell))
+        print(f"{cell.name}: {len(cell.devices)} transistors, {len(cell.caps)} wire estimates")
+
+
+if __name__ == "__main__":
+    main()
