@@ -26,39 +26,31 @@ KICK_W = 0.15
 KICK_L = 0.3
 
 # PIPES
-# Each path runs from the stage input through a shared head and then splits into a short
-# tap and a long tap, each a pair of inverters (n W, p W, L in um), so both taps rise with
-# the stage input. The short tap outlasts the compare's decision of every residue above
-# the stage's own small loss.
-PIPE_HEAD = [(0.3, 0.6, 0.13), (0.3, 0.6, 0.2)]
-TAP_PAIR = [(0.3, 0.6, 0.2), (0.5, 1.0, 0.13)]
+# Each path runs from the stage input through an even count of inverters (n W, p W, L in
+# um), so the pipe end rises with the stage input. It outlasts the compare's decision of
+# every residue above the stage's own small loss.
+PIPE = [(0.3, 0.6, 0.13), (0.3, 0.6, 0.2), (0.3, 0.6, 0.2), (0.5, 1.0, 0.13)]
 
 # Tap chains of the last compare's kick
 LAST_TAP = [(0.3, 0.6, 0.2), (0.3, 0.6, 0.2), (0.3, 0.6, 0.2), (0.3, 0.6, 0.2)]
 
-# STEPS
-# The long tap is the tap pair with extra whole pairs behind it and a gate load (nmos W,
-# pmos W) on its middle node; the difference of the two taps is the step. Loads rather than
-# long channels, because a long channel grows 1.7 times from typ to slow against 1.45 for
-# a pair.
-EXTRA_PAIR = [(0.3, 0.6, 0.13), (0.5, 1.0, 0.13)]
-LONG_PAIRS = {8: 2, 7: 1}
-LONG_LOAD = {
-    8: (0.4, 0),
-    7: (0.25, 0),
-    6: (0.75, 1.5),
-    5: (0.4, 0.8),
-    4: (0.22, 0.45),
-    3: (0.37, 0),
-    2: (0.2, 0),
-    1: (0.2, 0),
-}
+# COARSE STEPS
+# Short and long branch NAND2, the long one followed by whole inverter pairs and a gate
+# load (nmos W) on its first node, joined by a NAND2.
+BRANCH_N = 0.8
+BRANCH_P = 0.5
+JOIN_N = 0.8
+JOIN_P = 1.6        # one pmos lifts the next compare's footer
+PAIR = [(0.3, 0.6, 0.13), (0.5, 1.0, 0.13)]
+COARSE_STEPS = {8: (2, 0.4), 7: (1, 0.25)}
 
-# BRANCHES
-# One dynamic gate a path: a stack of the short tap under the other side's select, and one
-# of the long tap under the own select, so the earlier edge takes the long tap. The gate
-# precharges once both taps have fallen and a weak keeper holds it while both edges wait.
+# VERNIER STEPS
+# One dynamic gate a path: a stack of the pipe end under the other side's select and a
+# narrower one under the own select, so the earlier edge falls through the narrow stack.
+# The width of the narrow stack sets the step. The gate precharges while the pipe end is
+# low, and a weak keeper holds it while both edges wait.
 STACK_N = 0.8
+NARROW_N = {6: 0.48, 5: 0.565, 4: 0.645, 3: 0.72, 2: 0.75, 1: 0.755}
 PRECHARGE_P = 0.8
 KEEPER_W = 0.15
 KEEPER_L = 0.4
@@ -117,8 +109,6 @@ def compare(cell, k, kick_r, kick_d):
     cell.wire(f"gr{k}", WIRE_SELECT)
     cell.wire(f"gd{k}", WIRE_SELECT)
 
-    # top and bottom swapped on a second stack would load both taps alike, but the two
-    # gates of one stack differ only in their source, which is within a fraction of a ps
     cell.mos(f"MK{k}t", "n", sr, kick_d, f"k{k}x", KICK_W, KICK_L, note="tie kick, default r earlier")
     cell.mos(f"MK{k}b", "n", f"k{k}x", kick_r, "vss", KICK_W, KICK_L)
     cell.mos(f"MK{k}z", "n", sd, "vss", "vss", KICK_W, KICK_L, note="drain load of the kick on sd")
@@ -137,38 +127,35 @@ def chain(cell, prefix, start, sizes, last, note=""):
 
 def stage(cell, k):
     """Compare k and the step it applies to the earlier of r<k>, d<k>, giving r<k-1>, d<k-1>."""
-    taps = {}
-    for path in ("r", "d"):
-        p = f"{path}{k}"
-        head = chain(cell, f"{p}h", p, PIPE_HEAD, f"{p}m", "pipe head" if path == "r" else "")
-        short = chain(cell, f"{p}s", head, TAP_PAIR, f"{p}s", "short tap, outlasts the decision" if path == "r" else "")
-        sizes = TAP_PAIR + EXTRA_PAIR * LONG_PAIRS.get(k, 0)
-        long = chain(cell, f"{p}l", head, sizes, f"{p}l", "long tap" if path == "r" else "")
-        load_n, load_p = LONG_LOAD[k]
-        cell.mos(f"MY{p}n", "n", "vss", f"{p}l1", "vss", load_n, note="step load" if path == "r" else "")
-        if load_p:
-            cell.mos(f"MY{p}p", "p", "vdd", f"{p}l1", "vdd", load_p)
-        # the long tap carries the same gate load as the kick puts on the short tap
-        cell.mos(f"MK{p}z", "n", "vss", long, "vss", KICK_W, KICK_L, note="kick gate load" if path == "r" else "")
-        taps[path] = (short, long)
-    compare(cell, k, taps["r"][0], taps["d"][0])
-
+    ends = {path: chain(cell, f"{path}{k}p", f"{path}{k}", PIPE, f"{path}{k}e",
+                        "pipe, outlasts the decision" if path == "r" else "")
+            for path in ("r", "d")}
+    compare(cell, k, ends["r"], ends["d"])
     for path, mine, other in (("r", f"gr{k}", f"gd{k}"), ("d", f"gd{k}", f"gr{k}")):
-        p = f"{path}{k}"
-        short, long = taps[path]
-        y = f"{p}y"
-        # select on top, so a tap that arrives first shares no charge with y
-        cell.mos(f"MB{p}s", "n", y, other, f"{p}sx", STACK_N, note="short branch, later edge" if path == "r" else "")
-        cell.mos(f"MB{p}t", "n", f"{p}sx", short, "vss", STACK_N)
-        cell.mos(f"MB{p}l", "n", y, mine, f"{p}lx", STACK_N, note="long branch, earlier edge" if path == "r" else "")
-        cell.mos(f"MB{p}u", "n", f"{p}lx", long, "vss", STACK_N)
-        cell.mos(f"MR{p}s", "p", f"{p}u", short, "vdd", PRECHARGE_P, note="precharge once both taps are low" if path == "r" else "")
-        cell.mos(f"MR{p}l", "p", y, long, f"{p}u", PRECHARGE_P)
-        cell.mos(f"MR{p}k", "p", y, f"{path}{k - 1}", "vdd", KEEPER_W, KEEPER_L, note="keeper" if path == "r" else "")
-        cell.inv(f"{p}o", y, f"{path}{k - 1}", n=OUT_N, p=OUT_P, note="stage output" if path == "r" else "")
-        for node in (f"{p}sx", f"{p}lx", f"{p}u", y):
-            cell.wire(node, WIRE_SHORT)
-        cell.wire(f"{path}{k - 1}", WIRE_STAGE)
+        p, end, out = f"{path}{k}", ends[path], f"{path}{k - 1}"
+        first = path == "r"
+        if k in COARSE_STEPS:
+            pairs, load = COARSE_STEPS[k]
+            # the select on top, so a pipe end that arrives first shares no charge with the output
+            cell.nand(f"{p}s", other, end, f"{p}s", BRANCH_N, BRANCH_P, note="short branch, later edge" if first else "")
+            cell.nand(f"{p}l", mine, end, f"{p}l", BRANCH_N, BRANCH_P, note="long branch, earlier edge" if first else "")
+            cell.mos(f"MY{p}", "n", "vss", f"{p}l", "vss", load, note="step load" if first else "")
+            late = chain(cell, f"{p}c", f"{p}l", PAIR * pairs, f"{p}m", "step delay" if first else "")
+            cell.wire(f"{p}s", WIRE_SHORT)
+            cell.wire(f"{p}l", WIRE_SHORT)
+            cell.nand(f"{p}j", f"{p}s", late, out, JOIN_N, JOIN_P, note="join, either branch" if first else "")
+        else:
+            y = f"{p}y"
+            cell.mos(f"MB{p}s", "n", y, other, f"{p}sx", STACK_N, note="wide stack, later edge" if first else "")
+            cell.mos(f"MB{p}t", "n", f"{p}sx", end, "vss", STACK_N)
+            cell.mos(f"MB{p}l", "n", y, mine, f"{p}lx", NARROW_N[k], note="narrow stack, earlier edge" if first else "")
+            cell.mos(f"MB{p}u", "n", f"{p}lx", end, "vss", NARROW_N[k])
+            cell.mos(f"MR{p}", "p", y, end, "vdd", PRECHARGE_P, note="precharge while the pipe end is low" if first else "")
+            cell.mos(f"MR{p}k", "p", y, out, "vdd", KEEPER_W, KEEPER_L, note="keeper" if first else "")
+            cell.inv(f"{p}o", y, out, n=OUT_N, p=OUT_P, note="stage output" if first else "")
+            for node in (f"{p}sx", f"{p}lx", y):
+                cell.wire(node, WIRE_SHORT)
+        cell.wire(out, WIRE_STAGE)
 
 
 def output_latch(cell, name, source, out):
