@@ -170,7 +170,7 @@ def output_latch(cell, name, source, out):
 # CELLS
 
 def coarse():
-    pins = [("rh", "in"), ("dh", "in"), ("enb", "in"), ("r3", "out"), ("d3", "out"), ("en", "out"),
+    pins = [("rh", "in"), ("dh", "in"), ("enb", "in"), ("r3", "out"), ("d3", "out"), ("r7", "out"), ("en", "out"),
             ("q8", "out"), ("q7", "out"), ("q6", "out"), ("q5", "out"), ("q4", "out"),
             ("vdd", "inout"), ("vss", "inout")]
     cell = Cell("tdc_coarse", pins)
@@ -190,7 +190,7 @@ def coarse():
 
 
 def vernier():
-    pins = [("r3", "in"), ("d3", "in"), ("en", "in"), ("enb", "in"),
+    pins = [("r3", "in"), ("d3", "in"), ("r7", "in"), ("en", "in"), ("enb", "in"),
             ("q3", "out"), ("q2", "out"), ("q1", "out"), ("q0", "out"), ("done", "out"),
             ("vdd", "inout"), ("vss", "inout")]
     cell = Cell("tdc_vernier", pins)
@@ -212,6 +212,9 @@ def vernier():
     for k in (3, 2, 1, 0):
         output_latch(cell, str(k), f"gd{k}", f"q{k}")
     output_latch(cell, "done", "dn", "done")
+    # done must be low before the next cycle's earlier edge, which can come long before ref
+    # opens the latch again, so the re-arm of stage 8 (r7 low) clears it behind the capture
+    cell.mos("MDC", "p", "odone", "r7", "vdd", UNIT_P, note="clears done at the re-arm")
     return cell
 
 

@@ -14,12 +14,15 @@ T {r3} -75 -66.0 0 0 0.15 0.15 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=d3 dir=in}
 L 4 -100 -40.0 -80 -40.0 {}
 T {d3} -75 -46.0 0 0 0.15 0.15 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=en dir=in}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=r7 dir=in}
 L 4 -100 -20.0 -80 -20.0 {}
-T {en} -75 -26.0 0 0 0.15 0.15 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=enb dir=in}
+T {r7} -75 -26.0 0 0 0.15 0.15 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=en dir=in}
 L 4 -100 0.0 -80 0.0 {}
-T {enb} -75 -6.0 0 0 0.15 0.15 {}
+T {en} -75 -6.0 0 0 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=enb dir=in}
+L 4 -100 20.0 -80 20.0 {}
+T {enb} -75 14.0 0 0 0.15 0.15 {}
 B 5 97.5 -62.5 102.5 -57.5 {name=q3 dir=out}
 L 4 100 -60.0 80 -60.0 {}
 T {q3} 75 -66.0 0 1 0.15 0.15 {}
