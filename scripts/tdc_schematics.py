@@ -170,7 +170,7 @@ def output_latch(cell, name, source, out):
 # CELLS
 
 def coarse():
-    pins = [("rh", "in"), ("dh", "in"), ("enb", "in"), ("r3", "out"), ("d3", "out"), ("r7", "out"), ("en", "out"),
+    pins = [("rh", "in"), ("dh", "in"), ("enb", "in"), ("r3", "out"), ("d3", "out"), ("rearm", "out"), ("en", "out"),
             ("q8", "out"), ("q7", "out"), ("q6", "out"), ("q5", "out"), ("q4", "out"),
             ("vdd", "inout"), ("vss", "inout")]
     cell = Cell("tdc_coarse", pins)
@@ -186,11 +186,19 @@ def coarse():
         stage(cell, k)
     for k in (8, 7, 6, 5, 4):
         output_latch(cell, str(k), f"gd{k}", f"q{k}")
+
+    # low while stage 8's outputs are low; d7 carries the same inverter so both paths are equal
+    cell.inv("CR1", "r7", "rearmb", note="re-arm of stage 8, clears done")
+    cell.inv("CR2", "rearmb", "rearm")
+    cell.inv("CD1", "d7", "rearmd", note="same load on d7")
+    cell.wire("rearmb", WIRE_SHORT)
+    cell.wire("rearmd", WIRE_SHORT)
+    cell.wire("rearm", WIRE_STAGE, "wire to the other cell")
     return cell
 
 
 def vernier():
-    pins = [("r3", "in"), ("d3", "in"), ("r7", "in"), ("en", "in"), ("enb", "in"),
+    pins = [("r3", "in"), ("d3", "in"), ("rearm", "in"), ("en", "in"), ("enb", "in"),
             ("q3", "out"), ("q2", "out"), ("q1", "out"), ("q0", "out"), ("done", "out"),
             ("vdd", "inout"), ("vss", "inout")]
     cell = Cell("tdc_vernier", pins)
@@ -213,8 +221,8 @@ def vernier():
         output_latch(cell, str(k), f"gd{k}", f"q{k}")
     output_latch(cell, "done", "dn", "done")
     # done must be low before the next cycle's earlier edge, which can come long before ref
-    # opens the latch again, so the re-arm of stage 8 (r7 low) clears it behind the capture
-    cell.mos("MDC", "p", "odone", "r7", "vdd", UNIT_P, note="clears done at the re-arm")
+    # opens the latch again, so the re-arm of stage 8 clears it behind the capture
+    cell.mos("MDC", "p", "odone", "rearm", "vdd", UNIT_P, note="clears done at the re-arm")
     return cell
 
 

@@ -33,6 +33,6 @@ xclear clear_b clear_end ref_low vdd vss sg13g2_nand2b_1         ; low while ref
 * d8. ref_low closes the output latches, so the code holds from the fall of ref until the
 * next rise whatever the re-arm does behind them. r3 and d3 carry the residue into the
 * vernier cell.
-xcoarse ref_free div_free ref_low r3 d3 r7 latch_en q8 q7 q6 q5 q4 vdd vss tdc_coarse
-xvernier r3 d3 r7 latch_en ref_low q3 q2 q1 q0 done vdd vss tdc_vernier
+xcoarse ref_free div_free ref_low r3 d3 rearm latch_en q8 q7 q6 q5 q4 vdd vss tdc_coarse
+xvernier r3 d3 rearm latch_en ref_low q3 q2 q1 q0 done vdd vss tdc_vernier
 .ends tdc

@@ -23,9 +23,9 @@ T {r3} 75 -106.0 0 1 0.15 0.15 {}
 B 5 97.5 -82.5 102.5 -77.5 {name=d3 dir=out}
 L 4 100 -80.0 80 -80.0 {}
 T {d3} 75 -86.0 0 1 0.15 0.15 {}
-B 5 97.5 -62.5 102.5 -57.5 {name=r7 dir=out}
+B 5 97.5 -62.5 102.5 -57.5 {name=rearm dir=out}
 L 4 100 -60.0 80 -60.0 {}
-T {r7} 75 -66.0 0 1 0.15 0.15 {}
+T {rearm} 75 -66.0 0 1 0.15 0.15 {}
 B 5 97.5 -42.5 102.5 -37.5 {name=en dir=out}
 L 4 100 -40.0 80 -40.0 {}
 T {en} 75 -46.0 0 1 0.15 0.15 {}

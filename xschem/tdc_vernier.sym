@@ -14,9 +14,9 @@ T {r3} -75 -66.0 0 0 0.15 0.15 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=d3 dir=in}
 L 4 -100 -40.0 -80 -40.0 {}
 T {d3} -75 -46.0 0 0 0.15 0.15 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=r7 dir=in}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=rearm dir=in}
 L 4 -100 -20.0 -80 -20.0 {}
-T {r7} -75 -26.0 0 0 0.15 0.15 {}
+T {rearm} -75 -26.0 0 0 0.15 0.15 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=en dir=in}
 L 4 -100 0.0 -80 0.0 {}
 T {en} -75 -6.0 0 0 0.15 0.15 {}
