@@ -9,14 +9,26 @@ We drew a nine-compare semi-vernier TDC (a sign compare, four buffer-delay stage
 
 The loop therefore keeps the first-build binary TDC (xschem/tdc_binary.sch) behind the same nine-decision port list. spice/tdc.sp maps its eight compares to q8 to q1, holds q0 low with no weight and holds done high, and rtl/tdc_weights.svh carries its binary weights. The done rule never acts with this TDC, so the wrong-sign case of tdc-div-width-sign.md at -3.0 ns with a half-clock div remains open there.
 
-## Three further designs
+## Seven further designs
 
-Three more nine-compare designs with a deadline and a default in every stage were drawn as generated cells and run in development probes outside signoff (schematic, 2026-12-21 and 22). None is in the tree, and each is in the history with its own note:
+Seven more nine-compare designs with a deadline and a default in every stage were drawn as generated cells (scripts/tdc_schematics.py in each commit) and run in development probes outside signoff (schematic, 2026-12-21 and 22). None is in the tree, and each has its own note:
 
 | design | commit | note | transistors | resolve after the later edge, typ / slow / fast |
 |---|---|---|---|---|
 | separate select latch set through a pmos stack | 22c75c6 | tdc-late-vernier-select.md | 485 | 3.84 to 3.90 / over 3.9 / 2.72 ns |
 | compare forced to its default, then a frozen select behind a pass gate | d5e6dc8 | tdc-forced-default.md | 692 to 822 | 3.2 to 4.0 / over 3.9 / 2.3 to 2.9 ns |
 | compare as the frozen select with a kick to the default | 0079167 | tdc-kick-vernier-direction.md | 562 to 580 | 3.48 to 3.71 / over 4 / 2.48 to 2.59 ns |
+| select latch moved by the compare until the stage's deadline | 8eeb4c3, 5a7f7c6 | tdc-select-latch-resolve.md | 628 | 2.58 to 2.91 / 3.69 to 3.80 / 2.03 ns |
+| second arbiter racing the compare's output against the deadline | 59f929b | tdc-second-arbiter.md | 602 | 3.88 to 4.08 / not final at capture / 2.78 to 2.88 ns |
+| pipe edges released by the decision at a gate before the step | b0b2ff4 | tdc-release-gate.md | 534 | 3.25 to 3.43 / not final at capture / 2.30 to 2.55 ns |
+| step branches gated by the select, so both edges wait for it | 7ef07ac | tdc-waiting-branches.md | 501 | 2.71 to 2.94 / 3.88 to 4.21 / not run |
 
-All three failed on one cause. The compare (a cross-coupled pair whose footers are the two edges) settles a near tie at a common mode of about 0.55 V, where its devices are close to threshold, and regenerates with a time constant near 40 ps at typ. It needs 100 to 150 ps at typ to decide a residue of 3 to 6 ps, so a pipe that outlasts it makes each stage 250 to 365 ps, and nine stages do not resolve before the capture at slow. The vernier steps also came out uneven between the two directions in every design. The next design must start from a faster compare (a sense amplifier whose tail is fully on once the first edge arrives, with light sense nodes) and size each stage's deadline from its margin.
+The first three failed on a compare that regenerated a near tie with a time constant near 40 ps at typ. The last four started from a faster compare (footers of 2 to 3 um, a cross pair of 1.5 um and a light sense node), and each replaced the freeze with a cheaper one, but none resolves within 3 ns at slow. Their common limit is the compare itself:
+
+- A minimum inverter takes about 30 ps at typ on this kit. The compare with its filter needs 80 to 110 ps for any residue above 3 ps and about 150 ps for 1 to 2 ps at typ, and 1.6 to 1.7 times that at slow, where an inverter pair slows only 1.45 times.
+- A stage must hold both edges until its compare has decided the residue that the stages after it can no longer absorb (a margin of 1 to 2 ps where the flat row is to hold), then select and take its step. With two gates for the select and the step and the step itself, every design came to 250 to 440 ps a stage at typ and 390 to 640 ps at slow.
+- Nine stages at about 330 ps or more at slow, with the edge latches in front and the output latches behind, come to about 3.2 ns or more at slow by this count, against the 3 ns of tdc_resolve, and the seven designs measured 3.7 ns and more. The row at slow is therefore out of reach for a nine-stage sequential search with this compare; a compare that decides a 1 ps residue in well under 150 ps at slow would be needed first.
+
+Two further conflicts stand beside it. With the finest step repeated, at most 1.6 in the last two stages and near 1.8 above, nine compares span about 65 to 70 finest steps either side, so a step under 6 ps at slow gives about 150 to 200 ps of range at fast, where the range rows ask for 250 ps (the select-latch design read 200 and 205 ps at typ). And the bench's CPU grows with the cell: the select-latch design took 4,696 CPU seconds and the waiting-branch design 3,647 at typ, against 300 a corner.
+
+The loop keeps the binary TDC until one of these is resolved.
