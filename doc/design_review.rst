@@ -259,7 +259,7 @@ L1 to L14 come from a reading of the first transistor loop, V1 to V10 from a rea
 Review of the corners work
 --------------------------
 
-C1 to C16 come from a reading of the logic, model and corners work with probe decks beside a clean-clone CI run, W1 to W5 from a reading by arithmetic of the plan revised after it. C9 to C16, W4 and W5 belong to the cycles bench in CI and the block repairs at the crossings, which have not been taken up yet, apart from the parallelism of C10. Where a row names the CI run, it is the clean-clone run of commit f45d97f on 2026-12-22.
+C1 to C16 come from a reading of the logic, model and corners work with probe decks beside a clean-clone CI run, W1 to W5 from a reading by arithmetic of the plan revised after it. C9 to C16, W4 and W5 belong to the cycles bench in CI and the block repairs at the crossings; the parallelism of C10 and the divider repairs of C11 and C12 are done, and the rest is not taken up yet. Where a row names the CI run, it is the clean-clone run of commit f45d97f on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -273,7 +273,7 @@ C1 to C16 come from a reading of the logic, model and corners work with probe de
    * - C1
      - The binary TDC releases the later path on a raw sense node with no freeze and no default, so near a tie both paths go on in part and single codes of plus and minus 55 half steps appear within a picosecond of zero.
      - serious
-     - Not fixed in the loop. Three nine-compare designs with frozen selects and defaults were drawn (tdc_coarse and tdc_vernier, commits 22c75c6, d5e6dc8 and 0079167), but their compares regenerate a near tie too slowly: the code resolved 3.2 to 4.0 ns after the later edge at typ and not before the capture at slow (doc/failures/tdc-late-vernier-select.md, tdc-forced-default.md, tdc-kick-vernier-direction.md). The loop keeps the binary TDC.
+     - Not fixed in the loop. Seven nine-compare designs with frozen selects and defaults were drawn (tdc_coarse and tdc_vernier, commits 22c75c6, d5e6dc8, 0079167, 8eeb4c3, 59f929b, b0b2ff4 and 7ef07ac). The last four used a faster compare and cheaper freezes (a select latch, a second arbiter, a release gate, select-gated step branches), but every stage still took 250 to 440 ps at typ, and none resolved within 3 ns of the later edge at slow (3.7 ns and more, or not before capture). The compare's decision of a 1 to 2 ps residue sets that floor (doc/failures/tdc-nine-compare.md). The loop keeps the binary TDC.
      - The ``tdc`` bench prints every stage's residues from saved edges for twelve lags within plus or minus 9 ps after either sign (doc/tdc_bench.md). tdc_monotonic, tdc_flat and tdc_zero_step stay pending with the CI run's figures.
    * - C2
      - Vernier steps move by 4 to 9 ps with the path that the stage before released, and coarse steps by 5 ps with direction.
@@ -323,13 +323,13 @@ C1 to C16 come from a reading of the logic, model and corners work with probe de
    * - C11
      - The counter's b flop leaves an island between two off devices, 1.67 V across an sg13_lv device at fast.
      - serious
-     - Not taken up yet.
-     - divider_lv_voltage pending.
+     - The counter is rebuilt of transmission-gate flops and pass muxes whose off branch ties the output to a rail, so no node lies between two series devices and none is dynamic. The remaining overshoot comes from driven nodes pushed past a rail by feed-through; the kit's own sg13g2_inv_1, sg13g2_dfrbp_1 and sg13g2_nand3_1 read 1.390, 1.479 and 1.552 V under the same measure at fast (scripts/kit_cell_overshoot.py, doc/failures/div-counter-overshoot.md).
+     - ``divider`` bench at every corner: 1.280, 1.250 and 1.354 V at typ, slow and fast (signoff sim of 1b5b420, 2026-12-22); the fast figure stays pending.
    * - C12
      - div's width follows cml2cmos's short low phase at fast.
      - serious
-     - Not taken up yet.
-     - divider_pulse pending.
+     - cml2cmos is two equal converters, one a polarity, that set and clear a latch, so its output has a balanced duty, and div, one low phase of that clock, is near half its period wide (doc/failures/div-pulse-duty.md).
+     - ``divider`` bench at every corner: div 0.52 to 0.56 of the counter clock, no pulse outside 0.35 to 0.65 (signoff sim of 1b5b420, 2026-12-22). The tdc, model and cycles benches take the new narrowest and widest div, 0.38 and 0.55 ns.
    * - C13
      - The DAC units mirror a diode of another length, so the DAC's share of the tail moves 6.5 to 13.1%.
      - serious
