@@ -197,8 +197,9 @@ def active_source(vdd, done_tied):
 def active_stops(time_ns, active, starts_ns, stops_ns):
     """End in ns of each window's small steps: where the active envelope first falls below one half.
 
-    The envelope must be high inside every window; a window that it never leaves ends at
-    its planned stop.
+    The envelope must be high from the start of every window (a done still high from the
+    cycle before would hold the small steps off); a window that it never leaves ends at its
+    planned stop.
     """
     time_ns = np.asarray(time_ns, dtype=float)
     active = np.asarray(active, dtype=float)
@@ -210,6 +211,8 @@ def active_stops(time_ns, active, starts_ns, stops_ns):
         high = inside[active[inside] > 0.5]
         if high.size == 0:
             raise ValueError(f"the window from {start:.4g} ns never raised the step limit")
+        if time_ns[high[0]] > start + 0.02:
+            raise ValueError(f"the window from {start:.4g} ns raised the step limit only at {time_ns[high[0]]:.4g} ns")
         after = inside[inside > high[0]]
         low = after[active[after] < 0.5]
         ends.append(float(time_ns[low[0]]) if low.size else float(stop))

@@ -282,7 +282,7 @@ def test_largest_steps_reads_only_inside_the_windows():
 def test_active_stops_end_each_window_where_done_drops_the_step_limit():
     time = np.arange(0.0, 20.0, 0.01)
     active = ((time > 1.0) & (time < 2.5)) | ((time > 11.0) & (time < 14.0))
-    ends = tdc.active_stops(time, active.astype(float), [0.95, 10.95], [4.5, 13.5])
+    ends = tdc.active_stops(time, active.astype(float), [1.0, 11.0], [4.5, 13.5])
     assert ends == pytest.approx([2.5, 13.5], abs=0.011)
 
 
@@ -292,6 +292,9 @@ def test_active_stops_fail_on_a_window_never_raised_or_a_garbled_envelope():
         tdc.active_stops(time, np.zeros(time.size), [1.0], [4.0])
     with pytest.raises(ValueError):
         tdc.active_stops(time, np.ones(time.size - 1), [1.0], [4.0])
+    late = ((time > 1.5) & (time < 3.0)).astype(float)
+    with pytest.raises(ValueError):
+        tdc.active_stops(time, late, [1.0], [4.0])
 
 
 def test_active_source_follows_done_unless_done_is_tied():
