@@ -14,10 +14,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import loop  # noqa: E402
 from pheasant import blocks, closed_loop, cycles, logic_deck, measure, model, spice, tdc_code  # noqa: E402
 
-# Every block on transistors, started in lock: the same deck and writes as the held-open
-# run of the loop bench, with the preset code in place of the second code, so the
-# dividers restart at nearly the same point of the ring's phase and the reference can
-# be moved by the restart offset that the held-open run measured.
+# Every block on transistors, started in lock. A first held-open run of the loop deck
+# at two codes gives the preset code, and a second one holds the preset's whole code
+# through the dividers' release, with the same writes as the closed run, so the closed
+# run's first divider edge lands where that run measured it and the reference is moved
+# by that restart offset.
 
 N = loop.N
 REF_PERIOD = loop.REF_PERIOD
@@ -30,6 +31,7 @@ LOOP_DELAY = 2                               # compare to DAC load, as in the RT
 TOTAL_CYCLES = STEP_EDGE + RESPONSE_CYCLES + LOOP_DELAY
 SAMPLER = "lane0_s4"                         # last sampler input on the lane 0 wire
 SIGN_THRESHOLD_PS = 10
+START_LIMIT_PS = 20                          # first compare's edge error, else the run is no start in lock
 CAPTURE_DELAY = 0.2e-9                       # after the falling edge of ref, where the logic takes the code
 
 # GAINS IN LOCK
@@ -47,16 +49,22 @@ FILTER_START = loop.SECOND_START + 5         # first edge at which the modulator
 # edges within a reference cycle closer than the loop bench's 8 ps step with trtol 1, at
 # half its points; the ring runs 0.5% slower, which the held-open preset takes up
 # (doc/failures/cycles-bench-cost.md). The held-open run stops half a reference cycle
-# after the first compare, which comes after its first divider edge at every corner.
+# after the first compare, which comes after its first divider edge at every corner. The
+# run at two codes stops once the second code's window has ended, and the closed run
+# once the last DAC code that the correction-sign row reads has been loaded.
 MAX_STEP = 16e-12
 TRTOL = 7
 HELD_STOP = loop.edge_time(loop.SECOND_COMPARE) + REF_PERIOD / 2
+CODES_STOP = loop.top_windows(loop.SECOND_START)[0][1] + 0.2e-9
+CLOSED_STOP = loop.edge_time(STEP_EDGE + LOOP_DELAY + RESPONSE_CYCLES - 1) + REF_PERIOD / 2 + 0.5e-9
 TARGET_GHZ = loop.TARGET_GHZ
 
 # TDC SWEEP
-# The TDC alone behind the logic's input loads, div moved against ref over +-40 ps in a
-# fixed shuffled order after one cycle at zero, at the tdc bench's 25 ps time step.
-SWEEP_PS = np.arange(-40.0, 41.0, 8.0)
+# The TDC alone behind the logic's input loads, div moved against ref over +-60 ps in a
+# fixed shuffled order after one cycle at zero, at the tdc bench's 25 ps time step. The
+# step for the trimmed gains is fitted within +-40 ps, and the model reads the whole
+# transfer, which covers the 40 ps phase step.
+SWEEP_PS = np.arange(-60.0, 61.0, 4.0)
 SWEEP_SEED = 20261221
 SWEEP_FIRST_NS = 2.0
 SWEEP_EDGE_PS = 50.0
@@ -73,11 +81,22 @@ def codes_read(wave, ref_edges, vdd):
     return tdc_code.decode(q.astype(int), done.astype(int), tdc_code.read_weights(), tdc_code.read_offset())
 
 
-def model_response(kdco_hz, step_s, gains, cycles_after):
-    """The sampled model's edge errors in ps after the reference step, in the low gear."""
-    loop_model = model.Loop(N, kdco_hz, step_s, 2 * gains["kp_low"] * blocks.KP_SCALE,
-                            2 * gains["ki_low"] * blocks.KI_SCALE)
-    errors = model.run(loop_model, model.LinearTdc(step_s), cycles_after, reference_step=PHASE_STEP)
+def model_response(state, sweep, kdco_hz, gains, cycles_after):
+    """The sampled model's edge errors in ps from the closed run's state at the step.
+
+    The model takes the integrator with its fraction, the modulator's residue, the two
+    codes on their way to the DAC and the edge error of the step's compare, all from the
+    closed run, with the TDC transfer swept at the corner and the modulator on. Its
+    codes are half steps, as the logic reads them.
+    """
+    loop_model = model.Loop(N, kdco_hz, sweep["step_ps"] * 1e-12 / 2, gains["kp_low"] * blocks.KP_SCALE,
+                            gains["ki_low"] * blocks.KI_SCALE)
+    tdc = cycles.swept_tdc(sweep["errors_ps"], sweep["codes"])
+    frequency_error = -kdco_hz * state["target_code"] / loop_model.f0
+    errors = model.run(loop_model, tdc, cycles_after, start_error=state["error_ps"] * 1e-12,
+                       frequency_error=frequency_error, modulator=True,
+                       integral=state["integrator"] / 2 ** cycles.FRACTION,
+                       residue=state["residue"] / 256 - 0.5, pending=state["pending"])
     return errors * 1e12
 
 
@@ -97,7 +116,7 @@ def pulse_pwl(starts_s, width_s, vdd):
 
 
 def tdc_sweep(folder, vdd):
-    """TDC step in ps near zero, least squares over the sweep as the logic reads it."""
+    """The sweep's edge errors and readings, and the TDC step in ps near zero from them."""
     folder = pathlib.Path(folder)
     plan = sweep_plan()
     ref = SWEEP_FIRST_NS * 1e-9 + REF_PERIOD * np.arange(plan.size)
@@ -134,7 +153,7 @@ quit
                                     f"{plan.size} points")
     errors = (div_edges - ref_edges)[1:] * 1e12
     read = codes_read(wave, ref_edges[1:], vdd)
-    return cycles.tdc_step_ps(errors, read)
+    return {"errors_ps": errors, "codes": read, "step_ps": cycles.tdc_step_ps(errors, read)}
 
 
 stalled = loop.stalled
@@ -169,52 +188,57 @@ def deck(run_dir, writes, cycles_run, steps=(), probes=(), method="trap", stop_s
     return cycles.with_time_step(text, MAX_STEP, TRTOL, stop_s)
 
 
-def held_open(run_dir, band, code, vdd, extra_writes, method):
-    """The held-open run of the loop bench at this bench's time step and stop time.
-
-    Returns what loop.measure_held returns: the preset code from the two held codes, the
-    supplies over the cycle after the release, and the restart offset as measured and as
-    moved to the preset's whole code.
-    """
-    first, second = loop.top_codes(code)
-    folder = run_dir / "open"
+def held_open(folder, band, codes, vdd, extra_writes, method, stop_s):
+    """One run of the loop deck held open at two codes: the frequency at each, and the wave."""
+    first, second = codes
     folder.mkdir(parents=True, exist_ok=True)
     writes = loop.closed_writes(band, second, first=first) + list(extra_writes)
-    spice.run(deck(folder, writes, loop.HELD_CYCLES, method=method, stop_s=HELD_STOP), "open", folder,
+    spice.run(deck(folder, writes, loop.HELD_CYCLES, method=method, stop_s=stop_s), "open", folder,
               timeout_s=3600)
     wave = spice.read_wrdata(folder / "loop_wave.txt", loop.WAVE)
-
     first_window, _ = loop.top_windows(loop.TOP_START)
-    second_window, ripple_window = loop.top_windows(loop.SECOND_START)
+    second_window, _ = loop.top_windows(loop.SECOND_START)
     loop.held_code(wave, first_window, first, vdd)
     loop.held_code(wave, second_window, second, vdd)
     found = {first: loop.window_frequency_ghz(wave["time"], wave["phase0"], first_window, vdd),
              second: loop.window_frequency_ghz(wave["time"], wave["phase0"], second_window, vdd)}
-    preset = loop.preset_code((first, second), (found[first], found[second]), TARGET_GHZ)
-    ripple, periods = loop.held_supplies(wave, ripple_window, vdd)
-    top = {"code": preset, "codes": (first, second), "found": found, "ripple": ripple, "periods": periods,
-           "restart_open_s": None, "restart_s": None, "held_ghz": None}
+    return found, wave
 
+
+def held_runs(run_dir, band, dco_code, vdd, extra_writes, method):
+    """Preset code, gain a code and restart offset from two held-open runs.
+
+    The first holds two codes six apart around the DCO runs' code and gives the preset
+    code on the line through them. The second holds the preset's whole code, which the
+    closed run's DAC shows until the modulator starts, through the release and up to the
+    first divider edge, so the restart offset and the held frequency need no move to
+    another code.
+    """
+    codes = loop.top_codes(dco_code)
+    first, second = codes
+    found, _ = held_open(run_dir / "open_codes", band, codes, vdd, extra_writes, method, CODES_STOP)
+    preset = loop.preset_code(codes, (found[first], found[second]), TARGET_GHZ)
+    whole = logic_deck.integrator_word(preset) >> 8
+    held, wave = held_open(run_dir / "open_preset", band, (first, whole), vdd, extra_writes, method, HELD_STOP)
+    _, ripple_window = loop.top_windows(loop.SECOND_START)
+    ripple, periods = loop.held_supplies(wave, ripple_window, vdd)
     divider = loop.first_divider_edge(wave, vdd)
-    if divider is not None:
-        slope = (found[second] - found[first]) / (second - first)
-        top["held_ghz"] = float(found[second] + (np.floor(preset) - second) * slope)
-        top["restart_open_s"] = divider[0] - divider[1]
-        top["restart_s"] = loop.restart_for_code(top["restart_open_s"], divider[0],
-                                                 loop.edge_time(loop.SECOND_START + 1), found[second],
-                                                 top["held_ghz"])
-    return top
+    if divider is None:
+        raise spice.SimulationError("the held-open run at the preset code shows no divider edge after its release")
+    return {"code": preset, "whole": whole, "codes": codes, "found": found, "held_ghz": held[whole],
+            "kdco_hz": (found[second] - found[first]) * 1e9 / (second - first),
+            "ripple": ripple, "periods": periods, "restart_s": divider[0] - divider[1]}
 
 
 def held_preset(run_dir, band, dco_code, vdd, writes, method):
-    """The held-open run, repeated once with Gear when trap stalls; returns it and the method used."""
+    """The held-open runs, both repeated with Gear when trap stalls; returns them and the method used."""
     try:
-        return held_open(run_dir, band, dco_code, vdd, writes, method), method
+        return held_runs(run_dir, band, dco_code, vdd, writes, method), method
     except spice.SimulationError as error:
         if method != "trap" or not stalled(error):
             raise
         print(f"held-open run stalled with trap {stall_note(error)}, repeated with gear", file=sys.stderr)
-        return held_open(run_dir, band, dco_code, vdd, writes, "gear"), "gear"
+        return held_runs(run_dir, band, dco_code, vdd, writes, "gear"), "gear"
 
 
 def cpu_seconds():
@@ -243,19 +267,15 @@ def main():
         if loop.workers(2) < 2:
             sweep.result()
         band, dco_code, kdco, found = measure_dco(run_dir)
-        sweep_step_ps = sweep.result()
+        sweep = sweep.result()
     dco_cpu = cpu_seconds()
 
     def trimmed(top):
-        if top["restart_s"] is None:
-            raise spice.SimulationError("the held-open run shows no divider edge after its second start")
         loop.write_preset(run_dir / "preset.txt", corner, band, dco_code, kdco, found, top)
-        first, second = top["codes"]
-        kdco_hz = (top["found"][second] - top["found"][first]) * 1e9 / (second - first)
-        return kdco_hz, cycles.trimmed_gains(rtl, cycles.loop_gain(kdco_hz, sweep_step_ps, N, REF_PERIOD))
+        return cycles.trimmed_gains(rtl, cycles.loop_gain(top["kdco_hz"], sweep["step_ps"], N, REF_PERIOD))
 
     top, method = held_preset(run_dir, band, dco_code, vdd, held_gains, "trap")
-    kdco_hz, gains = trimmed(top)
+    gains = trimmed(top)
     preset_cpu = cpu_seconds()
 
     # RUN IN LOCK
@@ -265,28 +285,28 @@ def main():
     # when the modulator starts. Both runs carry the shunt and the iteration limit of
     # the divider bench, because the closed run at typ stalled on divbuf's HBT at 139 ns
     # without them (doc/failures/cycles-timestep-stall.md). A closed run that stalls with
-    # trap takes both runs again with Gear: the restart offset sums the ring's phase over
-    # the 60 ns before the release, so the two runs must see the same oscillator.
+    # trap takes the held-open runs again with Gear: the restart offset sums the ring's
+    # phase over the 60 ns before the release, so the runs must see the same oscillator.
     closed_method = method
     while True:
         drift_s = REF_PERIOD * (loop.TARGET_GHZ / top["held_ghz"] - 1)
-        start_error = -(FILTER_START - FIRST_COMPARE) * drift_s
+        planned_error = -(FILTER_START - FIRST_COMPARE) * drift_s
         control = logic_deck.START | logic_deck.LOW_GEAR
         writes = (loop.closed_writes(band, top["code"], first=top["codes"][0], control=control)
                   + gain_writes(gains))
-        steps = ((FIRST_COMPARE, top["restart_s"] - start_error), (STEP_EDGE, PHASE_STEP))
+        steps = ((FIRST_COMPARE, top["restart_s"] - planned_error), (STEP_EDGE, PHASE_STEP))
         try:
-            spice.run(deck(run_dir, writes, TOTAL_CYCLES, steps, probes=(SAMPLER,), method=closed_method),
-                      "cycles", run_dir, timeout_s=3 * 3600)
+            spice.run(deck(run_dir, writes, TOTAL_CYCLES, steps, probes=(SAMPLER,), method=closed_method,
+                           stop_s=CLOSED_STOP), "cycles", run_dir, timeout_s=3 * 3600)
             break
         except spice.SimulationError as error:
             if closed_method != "trap" or not stalled(error):
                 raise
-            print(f"closed run stalled with trap {stall_note(error)}, both runs repeated with gear",
+            print(f"closed run stalled with trap {stall_note(error)}, held-open and closed runs repeated with gear",
                   file=sys.stderr)
             closed_method = method = "gear"
-            top = held_open(run_dir, band, dco_code, vdd, held_gains, method)
-            kdco_hz, gains = trimmed(top)
+            top = held_runs(run_dir, band, dco_code, vdd, held_gains, method)
+            gains = trimmed(top)
     run_cpu = cpu_seconds() - preset_cpu
 
     wave = spice.read_wrdata(run_dir / "loop_wave.txt", list(loop.WAVE) + [SAMPLER])
@@ -298,8 +318,11 @@ def main():
     compare = int(np.argmin(np.abs(ref_edges - ref_times[0])))
     if compare != FIRST_COMPARE:
         raise spice.SimulationError(f"the first compare came at reference edge {compare}, not {FIRST_COMPARE}")
+    if errors.size < LOCK_CYCLES + RESPONSE_CYCLES:
+        raise spice.SimulationError(f"only {errors.size} compares after the release")
     div_edges = measure.rising_edges(wave["time"], wave["div"], vdd / 2)
     div_edges = div_edges[div_edges > ref_times[0] - REF_PERIOD / 2]
+    start_error = float(errors[0])
 
     # LOCK
     phase_edges = measure.rising_edges(wave["time"], wave["phase0"], vdd / 2)
@@ -310,36 +333,55 @@ def main():
     window = ref_edges[FIRST_COMPARE:STEP_EDGE + 1]
     lock_edges = sampler_edges[(sampler_edges >= window[0]) & (sampler_edges < window[-1])]
     spur, multiple = cycles.spur_dbc(lock_edges, closed_loop.REF_HZ, N * closed_loop.REF_HZ)
-    dj = float(np.ptp(cycles.edge_errors(lock_edges)))
+    dj = cycles.clock_deviation_pp(lock_edges, REF_PERIOD / N)
+    dj_fit = float(np.ptp(cycles.edge_errors(lock_edges)))
     dj_within = cycles.within_cycle_pp(lock_edges, window)
 
     # PHASE STEP
-    mid_cycle = ref_edges + REF_PERIOD / 2
-    dac = loop.dac_code_at(wave, mid_cycle, vdd)
+    dac = loop.dac_code_at(wave, ref_edges + REF_PERIOD / 2, vdd)
     base = float(np.mean(dac[FIRST_COMPARE + LOOP_DELAY:STEP_EDGE + LOOP_DELAY]))
     response = errors[LOCK_CYCLES:LOCK_CYCLES + RESPONSE_CYCLES]
     applied = dac[STEP_EDGE + LOOP_DELAY:STEP_EDGE + LOOP_DELAY + RESPONSE_CYCLES]
     wrong = cycles.wrong_sign(response, applied, base, SIGN_THRESHOLD_PS)
 
+    # STATE AT THE STEP
+    # The logic's readings from the compare before the first one on, replayed through the
+    # RTL's filter from the preset load, must give every DAC code of the run up to the
+    # step; the replay's integrator and residue are then the logic's own. The code at
+    # which the ring runs at the target comes from the codes and edge errors of the
+    # cycles of lock, the reference step taken out of the last error.
+    readings = np.full(ref_edges.size, np.nan)
+    read_from = FIRST_COMPARE - 1
+    readings[read_from:] = codes_read(wave, ref_edges[read_from:], vdd)
+    integrator, residue, filter_first = cycles.filter_state(
+        logic_deck.integrator_word(top["code"]), readings, dac, gains["kp_low"], gains["ki_low"],
+        range(read_from, FIRST_COMPARE + 3), STEP_EDGE, LOOP_DELAY)
+    lock_errors = errors[1:LOCK_CYCLES + 1].copy()
+    lock_errors[-1] += PHASE_STEP * 1e12
+    target_code = cycles.code_at_target(lock_errors, dac[FIRST_COMPARE + 1:STEP_EDGE], top["kdco_hz"], N,
+                                        REF_PERIOD)
+    state = {"error_ps": float(errors[LOCK_CYCLES]), "integrator": integrator, "residue": residue,
+             "pending": dac[STEP_EDGE:STEP_EDGE + LOOP_DELAY], "target_code": target_code}
+
     # MODEL
-    # The model takes the TDC step of the sweep and the gain a code of the held-open run,
-    # both made at this corner. The step that the loop's own codes show is printed beside
-    # it when they span enough of the TDC; the compare at the first divider edge after
-    # the release is never used by the filter, and at typ it read full scale, so that fit
-    # starts at the next one.
+    # The step that the loop's own codes show is printed beside the sweep's when they span
+    # enough of the TDC; the compare at the first divider edge after the release is never
+    # used by the filter, and at typ it read full scale, so that fit starts at the next one.
     judged = LOCK_CYCLES + RESPONSE_CYCLES
-    read = codes_read(wave, ref_edges[FIRST_COMPARE + 1:FIRST_COMPARE + judged], vdd)
+    loop_read = readings[FIRST_COMPARE + 1:FIRST_COMPARE + judged]
     try:
-        step_ps = cycles.tdc_step_ps(errors[1:judged], read)
+        step_ps = cycles.tdc_step_ps(errors[1:judged], loop_read)
     except ValueError:
         step_ps = None
-    baseline = float(np.mean(errors[LOCK_CYCLES - 6:LOCK_CYCLES]))
-    predicted = model_response(kdco_hz, sweep_step_ps * 1e-12, gains, RESPONSE_CYCLES)
-    model_error = cycles.model_error_pct(response - baseline, predicted, PHASE_STEP * 1e12)
+    predicted = model_response(state, sweep, top["kdco_hz"], gains, RESPONSE_CYCLES)
+    model_error = cycles.model_error_pct(response, predicted, PHASE_STEP * 1e12)
 
+    compares = np.arange(FIRST_COMPARE, FIRST_COMPARE + errors.size)
     np.savetxt(run_dir / "cycles_transient.csv",
-               np.column_stack([ref_times * 1e9, errors, dac[FIRST_COMPARE:FIRST_COMPARE + errors.size]]),
-               delimiter=",", header="time_ns,error_ps,dac_code", comments="", fmt="%.4f")
+               np.column_stack([compares, ref_times * 1e9, errors, readings[compares], dac[compares]]),
+               delimiter=",", header="edge,time_ns,error_ps,tdc_half_steps,dac_code", comments="", fmt="%.4f")
+    np.savetxt(run_dir / "tdc_sweep.csv", np.column_stack([sweep["errors_ps"], sweep["codes"]]),
+               delimiter=",", header="error_ps,tdc_half_steps", comments="", fmt="%.4f")
 
     total = resource.getrusage(resource.RUSAGE_CHILDREN)
     first, second = top["codes"]
@@ -347,28 +389,37 @@ def main():
     print(f"held_gear = {int(method == 'gear')}")
     print(f"closed_gear = {int(closed_method == 'gear')}")
     print(f"preset_code = {top['code']:.2f}")
+    print(f"held_code = {top['whole']}")
+    print(f"held_ghz = {top['held_ghz']:.5f}")
     print(f"start_drift_ps_per_cycle = {drift_s * 1e12:.2f}")
+    print(f"planned_start_error_ps = {planned_error * 1e12:.1f}")
     print(f"open_codes = {first} {second}")
     print(f"open_ghz = {top['found'][first]:.4f} {top['found'][second]:.4f}")
     loop.print_top(top)
-    print(f"lock_start_error_ps = {errors[0]:.1f}")
+    print(f"start_error_ps = {start_error:.1f}")
     print(f"lock_error_ps = {np.max(np.abs(errors[:LOCK_CYCLES])):.2f}")
+    print(f"lock_errors_ps = {' '.join(f'{e:.1f}' for e in errors[:LOCK_CYCLES])}")
     print(f"counts = {' '.join(str(int(c)) for c in counts)}")
     print(f"count_error = {int(np.count_nonzero(counts != N))}")
     print(f"spur_dbc = {spur:.1f}")
     print(f"spur_multiple = {multiple}")
     print(f"dj_pp_ps = {dj:.2f}")
+    print(f"dj_fitted_clock_pp_ps = {dj_fit:.2f}")
     print(f"dj_within_cycle_ps = {dj_within:.2f}")
     print(f"step_response_ps = {' '.join(f'{e:.1f}' for e in response)}")
     print(f"wrong_sign = {wrong}")
-    print(f"tdc_step_ps = {sweep_step_ps:.2f}")
+    print(f"tdc_step_ps = {sweep['step_ps']:.2f}")
     print(f"loop_tdc_step_fitted = {int(step_ps is not None)}")
     if step_ps is not None:
         print(f"loop_tdc_step_ps = {step_ps:.2f}")
-    print(f"kdco_mhz_per_code = {kdco_hz / 1e6:.3f}")
+    print(f"kdco_mhz_per_code = {top['kdco_hz'] / 1e6:.3f}")
     print(f"trim_g = {gains['trim_gain'] / 256:.3f}")
     print(f"kp_low = {gains['kp_low']}")
     print(f"ki_low = {gains['ki_low']}")
+    print(f"filter_first_compare = {filter_first}")
+    print(f"step_integrator_code = {integrator / 2 ** cycles.FRACTION:.4f}")
+    print(f"step_residue = {residue}")
+    print(f"lock_target_code = {target_code:.3f}")
     print(f"model_response_ps = {' '.join(f'{e:.1f}' for e in predicted)}")
     print(f"model_error_pct = {model_error:.1f}")
     print(f"dco_sweep_cpu_s = {dco_cpu:.0f}")
@@ -377,6 +428,9 @@ def main():
     print(f"run_cpu_s = {run_cpu:.0f}")
     print(f"cpu_s = {total.ru_utime + total.ru_stime:.0f}")
     print(f"wall_s = {time.time() - started:.0f}")
+    if not abs(start_error) <= START_LIMIT_PS:
+        raise spice.SimulationError(f"the first compare's edge error is {start_error:.1f} ps, more than "
+                                    f"{START_LIMIT_PS} ps, so the run did not start in lock")
 
 
 if __name__ == "__main__":

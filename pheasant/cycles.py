@@ -3,6 +3,8 @@ import re
 
 import numpy as np
 
+from pheasant import model
+
 
 def _edges(name, values, minimum=2):
     edges = np.asarray(values, dtype=float)
@@ -231,3 +233,116 @@ def with_time_step(deck, step_s, trtol, stop_s=None):
     if len(control.findall(deck)) != 1:
         raise ValueError("expected one control block that begins with run")
     return control.sub(f".control\nset xtrtol={trtol:g}\nrun", deck)
+
+
+def clock_deviation_pp(edges, period_s):
+    """Peak-to-peak deviation in ps of edges from an ideal clock of the given period.
+
+    Each edge is numbered by its distance from the first in whole periods, so a missing
+    or extra edge fails rather than folding into the figure.
+    """
+    edges = _edges("edges", edges, minimum=3)
+    if not np.isfinite(period_s) or period_s <= 0:
+        raise ValueError("the period must be positive")
+    index = np.round((edges - edges[0]) / period_s)
+    if np.any(np.diff(index) != 1):
+        raise ValueError("edges are not one period apart: an edge is missing or doubled")
+    deviation = edges - edges[0] - index * period_s
+    return float(np.ptp(deviation) * 1e12)
+
+
+# RTL FILTER
+# The arithmetic of the filter and modulator as the RTL writes them: Kp in 2^-16 DAC
+# codes a half step, Ki in 2^-20, an integrator of 8 whole and 20 fraction bits, and a
+# modulator on the top eight fraction bits.
+FRACTION = 20
+WORD_MAX = 2 ** (8 + FRACTION) - 1
+
+
+def filter_update(integrator, residue, error, kp, ki):
+    """One compare through the RTL's low-gear filter: new integrator, residue and DAC code."""
+    integrator = min(max(integrator + ki * error, 0), WORD_MAX)
+    word = min(max(integrator + kp * error * 2 ** (FRACTION - 16), 0), WORD_MAX)
+    dither = ((word >> (FRACTION - 8)) & 0xFF) + residue
+    dac = min((word >> FRACTION) + (dither >> 8), 255)
+    return integrator, dither & 0xFF, dac
+
+
+def filter_state(load_word, readings, dacs, kp, ki, first_candidates, stop, delay=2):
+    """Integrator and modulator residue of the RTL filter before compare `stop`.
+
+    readings[k] is the logic's reading of compare k in half steps and dacs[k] the DAC
+    code over reference cycle k; compare k moves the DAC from cycle k + delay. The
+    filter starts from the integrator load (an 8.8 word, residue cleared) at one of
+    first_candidates, and the replay of each candidate must give every measured code
+    from the earliest candidate's first update through cycle stop + delay - 1. Returns
+    the integrator word, the residue and the first compare of the one replay that does.
+    """
+    readings = np.asarray(readings, dtype=float)
+    dacs = np.asarray(dacs, dtype=float)
+    if readings.ndim != 1 or readings.shape != dacs.shape:
+        raise ValueError("readings and codes must be one-dimensional and of one length")
+    if not 0 <= load_word <= 0xFFFF or stop + delay - 1 >= dacs.size:
+        raise ValueError("the load word or the stop lies outside the run")
+    checked = range(min(first_candidates) + delay, stop + delay)
+    if not np.all(np.isfinite(dacs[list(checked)])):
+        raise ValueError("a measured DAC code is missing")
+    found = {}
+    misses = []
+    for first in first_candidates:
+        if not np.all(np.isfinite(readings[first:stop])) or np.any(readings[first:stop] % 1):
+            raise ValueError(f"a reading from compare {first} to {stop - 1} is missing or not whole")
+        integrator, residue = int(load_word) << (FRACTION - 8), 0
+        predicted = {cycle: int(load_word) >> 8 for cycle in checked}
+        for compare in range(first, stop):
+            integrator, residue, predicted[compare + delay] = filter_update(
+                integrator, residue, int(readings[compare]), kp, ki)
+        wrong = [cycle for cycle in checked if predicted[cycle] != dacs[cycle]]
+        if wrong:
+            misses.append(f"from compare {first}: cycle {wrong[0]} reads {dacs[wrong[0]]:g}, "
+                          f"replay {predicted[wrong[0]]}")
+        else:
+            found[first] = (integrator, residue)
+    if not found:
+        raise ValueError("no replay of the filter gives the measured DAC codes (" + "; ".join(misses) + ")")
+    if len(set(found.values())) > 1:
+        raise ValueError(f"replays from compares {sorted(found)} give the codes but differ in state")
+    first = min(found)
+    return found[first][0], found[first][1], first
+
+
+def code_at_target(errors_ps, dacs, kdco_hz, ratio, period_s):
+    """DAC code at which the oscillator runs at ratio times the reference, from a closed run.
+
+    errors_ps[k] is the edge error of cycle k (div late positive) and dacs[k] the code
+    over cycle k, which moves the next edge by -T kdco / f0 (code - target) a cycle, so
+    the codes' mean and the error's change over the span give the target code.
+    """
+    errors = np.asarray(errors_ps, dtype=float)
+    codes = np.asarray(dacs, dtype=float)
+    if errors.ndim != 1 or codes.ndim != 1 or errors.size != codes.size + 1 or codes.size < 2:
+        raise ValueError("need one more edge error than codes, and two codes or more")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(codes))):
+        raise ValueError("errors and codes must be finite")
+    if not kdco_hz > 0 or not ratio > 0 or not period_s > 0:
+        raise ValueError("gain, ratio and period must be positive")
+    carrier_hz = ratio / period_s
+    shift = (errors[-1] - errors[0]) * 1e-12 * carrier_hz / (period_s * kdco_hz * codes.size)
+    return float(codes.mean() + shift)
+
+
+def swept_tdc(errors_ps, codes, spacing_ps=0.1):
+    """The model's TDC from a sweep: codes interpolated between the swept points and
+    rounded to whole readings, held at the end codes beyond the sweep."""
+    errors = np.asarray(errors_ps, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if errors.ndim != 1 or errors.shape != codes.shape or errors.size < 4:
+        raise ValueError("need four or more swept points with a code each")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(codes))):
+        raise ValueError("the sweep holds a missing point")
+    order = np.argsort(errors)
+    errors, codes = errors[order], codes[order]
+    if np.any(np.diff(errors) <= 0):
+        raise ValueError("the sweep repeats an error")
+    grid = np.arange(errors[0], errors[-1] + spacing_ps / 2, spacing_ps)
+    return model.MeasuredTdc(grid * 1e-12, np.round(np.interp(grid, errors, codes)))

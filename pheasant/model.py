@@ -177,7 +177,7 @@ class MeasuredTdc:
 # TIME DOMAIN
 
 def run(loop, tdc, cycles, start_error=0.0, frequency_error=0.0, modulator=False, reference_step=0.0,
-        step_cycle=0):
+        step_cycle=0, integral=0.0, residue=0.0, pending=None):
     """Edge errors e[n] of the sampled loop, one a reference cycle.
 
     frequency_error is the oscillator's fractional offset at the held code (positive
@@ -185,13 +185,21 @@ def run(loop, tdc, cycles, start_error=0.0, frequency_error=0.0, modulator=False
     modulator, the DAC takes whole codes and a first-order modulator carries the
     fraction, as the RTL does. A reference_step (seconds, later reference) is applied
     from step_cycle on.
+
+    A run can start from a loop in motion: integral is the integrator in DAC codes,
+    residue the modulator's carried fraction (-0.5 to 0.5), and pending the loop.delay
+    commands already on their way to the DAC, oldest first.
     """
     if cycles < 1:
         raise ValueError("cycles must be at least one")
     errors = np.zeros(cycles)
-    queue = [0.0] * loop.delay
-    integral = 0.0
-    residue = 0.0
+    queue = [0.0] * loop.delay if pending is None else [float(value) for value in pending]
+    if len(queue) != loop.delay or not np.all(np.isfinite(queue)):
+        raise ValueError(f"pending must hold {loop.delay} finite commands, got {pending}")
+    if not (np.isfinite(integral) and np.isfinite(residue) and -0.5 <= residue <= 0.5):
+        raise ValueError(f"integral must be finite and residue within +-0.5, got {integral} and {residue}")
+    integral = float(integral)
+    residue = float(residue)
     error = float(start_error)
     for n in range(cycles):
         if n == step_cycle and reference_step:
