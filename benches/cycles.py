@@ -49,13 +49,13 @@ FILTER_START = loop.SECOND_START + 5         # first edge at which the modulator
 # edges within a reference cycle closer than the loop bench's 8 ps step with trtol 1, at
 # half its points; the ring runs 0.5% slower, which the held-open preset takes up
 # (doc/failures/cycles-bench-cost.md). The held-open run stops half a reference cycle
-# after the first compare, which comes after its first divider edge at every corner. The
-# run at two codes stops once the second code's window has ended, and the closed run
-# once the last DAC code that the correction-sign row reads has been loaded.
+# after the first compare, which comes after its first divider edge at every corner, and
+# the closed run once the last DAC code that the correction-sign row reads has been loaded.
 MAX_STEP = 16e-12
 TRTOL = 7
 HELD_STOP = loop.edge_time(loop.SECOND_COMPARE) + REF_PERIOD / 2
-CODES_STOP = loop.top_windows(loop.SECOND_START)[0][1] + 0.2e-9
+RELEASED_WINDOW = (loop.edge_time(loop.SECOND_START + 2) + 0.5e-9, HELD_STOP - 0.1e-9)
+HELD_ROUNDS = 3                              # rounds of held-open runs after the first, to bracket the target
 CLOSED_STOP = loop.edge_time(STEP_EDGE + LOOP_DELAY + RESPONSE_CYCLES - 1) + REF_PERIOD / 2 + 0.5e-9
 TARGET_GHZ = loop.TARGET_GHZ
 
@@ -188,50 +188,72 @@ def deck(run_dir, writes, cycles_run, steps=(), probes=(), method="trap", stop_s
     return cycles.with_time_step(text, MAX_STEP, TRTOL, stop_s)
 
 
-def held_open(folder, band, codes, vdd, extra_writes, method, stop_s):
-    """One run of the loop deck held open at two codes: the frequency at each, and the wave."""
+def held_open(run_dir, band, codes, vdd, extra_writes, method):
+    """One run of the loop deck held open at two codes, up to the first divider edge.
+
+    The first code is held before the dividers' release and gives only a slope to aim
+    with. The second is held through the release as the closed run holds the preset's
+    whole code, and its frequency is read after the release, as the closed run sees it.
+    """
     first, second = codes
+    folder = run_dir / f"open_{second}"
     folder.mkdir(parents=True, exist_ok=True)
     writes = loop.closed_writes(band, second, first=first) + list(extra_writes)
-    spice.run(deck(folder, writes, loop.HELD_CYCLES, method=method, stop_s=stop_s), "open", folder,
+    spice.run(deck(folder, writes, loop.HELD_CYCLES, method=method, stop_s=HELD_STOP), "open", folder,
               timeout_s=3600)
     wave = spice.read_wrdata(folder / "loop_wave.txt", loop.WAVE)
     first_window, _ = loop.top_windows(loop.TOP_START)
-    second_window, _ = loop.top_windows(loop.SECOND_START)
+    second_window, ripple_window = loop.top_windows(loop.SECOND_START)
     loop.held_code(wave, first_window, first, vdd)
     loop.held_code(wave, second_window, second, vdd)
-    found = {first: loop.window_frequency_ghz(wave["time"], wave["phase0"], first_window, vdd),
-             second: loop.window_frequency_ghz(wave["time"], wave["phase0"], second_window, vdd)}
-    return found, wave
-
-
-def held_runs(run_dir, band, dco_code, vdd, extra_writes, method):
-    """Preset code, gain a code and restart offset from two held-open runs.
-
-    The first holds two codes six apart around the DCO runs' code and gives the preset
-    code on the line through them. The second holds the preset's whole code, which the
-    closed run's DAC shows until the modulator starts, through the release and up to the
-    first divider edge, so the restart offset and the held frequency need no move to
-    another code.
-    """
-    codes = loop.top_codes(dco_code)
-    first, second = codes
-    found, _ = held_open(run_dir / "open_codes", band, codes, vdd, extra_writes, method, CODES_STOP)
-    preset = loop.preset_code(codes, (found[first], found[second]), TARGET_GHZ)
-    whole = logic_deck.integrator_word(preset) >> 8
-    held, wave = held_open(run_dir / "open_preset", band, (first, whole), vdd, extra_writes, method, HELD_STOP)
-    _, ripple_window = loop.top_windows(loop.SECOND_START)
+    loop.held_code(wave, RELEASED_WINDOW, second, vdd)
     ripple, periods = loop.held_supplies(wave, ripple_window, vdd)
     divider = loop.first_divider_edge(wave, vdd)
     if divider is None:
-        raise spice.SimulationError("the held-open run at the preset code shows no divider edge after its release")
-    return {"code": preset, "whole": whole, "codes": codes, "found": found, "held_ghz": held[whole],
-            "kdco_hz": (found[second] - found[first]) * 1e9 / (second - first),
+        raise spice.SimulationError(f"the held-open run at code {second} shows no divider edge after its release")
+    return {"first_ghz": loop.window_frequency_ghz(wave["time"], wave["phase0"], first_window, vdd),
+            "ghz": loop.window_frequency_ghz(wave["time"], wave["phase0"], RELEASED_WINDOW, vdd),
             "ripple": ripple, "periods": periods, "restart_s": divider[0] - divider[1]}
 
 
+def held_runs(run_dir, band, dco_code, vdd, extra_writes, method):
+    """Preset code, held whole code, gain a code and restart offset from held-open runs.
+
+    The DAC code is found between two adjacent codes, each held through the release in
+    a run of its own, because the DAC's steps differ from code to code by more than the
+    loop can take up at the start. The closed run holds the lower one until the
+    modulator starts, so its restart offset is measured, not moved from another code.
+    """
+    first, second = loop.top_codes(dco_code)
+    runs = {second: held_open(run_dir, band, (first, second), vdd, extra_writes, method)}
+    slope = (runs[second]["ghz"] - runs[second]["first_ghz"]) / (second - first)
+    if not slope > 0:
+        raise spice.SimulationError(f"held-open run: no rise of frequency from code {first} to {second}")
+    for _ in range(HELD_ROUNDS):
+        found = {code: run["ghz"] for code, run in runs.items()}
+        bracket = cycles.bracket_code(found, TARGET_GHZ)
+        if bracket is not None:
+            break
+        codes = cycles.next_codes(found, TARGET_GHZ, slope)
+        with concurrent.futures.ThreadPoolExecutor(loop.workers(len(codes))) as pool:
+            done = pool.map(lambda code: held_open(run_dir, band, (first, code), vdd, extra_writes, method), codes)
+            runs.update(zip(codes, done))
+    else:
+        raise spice.SimulationError(f"no two adjacent held codes bracket {TARGET_GHZ} GHz: {found}")
+    whole, preset = bracket
+    if logic_deck.integrator_word(preset) >> 8 != whole:
+        preset = whole + 255 / 256
+    held = runs[whole]
+    found = {code: run["ghz"] for code, run in runs.items()}
+    low, high = min(found), max(found)
+    return {"code": preset, "whole": whole, "codes": (first, second), "found": found, "held_ghz": held["ghz"],
+            "kdco_hz": (found[high] - found[low]) * 1e9 / (high - low),
+            "step_hz": (found[whole + 1] - found[whole]) * 1e9, "first_ghz": runs[second]["first_ghz"],
+            "ripple": held["ripple"], "periods": held["periods"], "restart_s": held["restart_s"]}
+
+
 def held_preset(run_dir, band, dco_code, vdd, writes, method):
-    """The held-open runs, both repeated with Gear when trap stalls; returns them and the method used."""
+    """The held-open runs, all repeated with Gear when trap stalls; returns them and the method used."""
     try:
         return held_runs(run_dir, band, dco_code, vdd, writes, method), method
     except spice.SimulationError as error:
@@ -272,6 +294,9 @@ def main():
 
     def trimmed(top):
         loop.write_preset(run_dir / "preset.txt", corner, band, dco_code, kdco, found, top)
+        with open(run_dir / "preset.txt", "a") as out:
+            out.write(f"held code {top['whole']}, restart offset {top['restart_s'] * 1e12:.1f} ps, "
+                      f"preset {top['code']:.3f}\n")
         return cycles.trimmed_gains(rtl, cycles.loop_gain(top["kdco_hz"], sweep["step_ps"], N, REF_PERIOD))
 
     top, method = held_preset(run_dir, band, dco_code, vdd, held_gains, "trap")
@@ -393,8 +418,12 @@ def main():
     print(f"held_ghz = {top['held_ghz']:.5f}")
     print(f"start_drift_ps_per_cycle = {drift_s * 1e12:.2f}")
     print(f"planned_start_error_ps = {planned_error * 1e12:.1f}")
-    print(f"open_codes = {first} {second}")
-    print(f"open_ghz = {top['found'][first]:.4f} {top['found'][second]:.4f}")
+    print(f"open_first_code = {first}")
+    print(f"open_first_ghz = {top['first_ghz']:.4f}")
+    print(f"held_codes = {' '.join(str(code) for code in sorted(top['found']))}")
+    held_ghz = " ".join(f"{top['found'][code]:.5f}" for code in sorted(top["found"]))
+    print(f"held_codes_ghz = {held_ghz}")
+    print(f"held_step_mhz = {top['step_hz'] / 1e6:.3f}")
     loop.print_top(top)
     print(f"start_error_ps = {start_error:.1f}")
     print(f"lock_error_ps = {np.max(np.abs(errors[:LOCK_CYCLES])):.2f}")

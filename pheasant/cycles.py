@@ -346,3 +346,39 @@ def swept_tdc(errors_ps, codes, spacing_ps=0.1):
         raise ValueError("the sweep repeats an error")
     grid = np.arange(errors[0], errors[-1] + spacing_ps / 2, spacing_ps)
     return model.MeasuredTdc(grid * 1e-12, np.round(np.interp(grid, errors, codes)))
+
+
+def bracket_code(found_ghz, target_ghz):
+    """The held code and the preset from two adjacent codes that bracket the target.
+
+    found_ghz holds {code: GHz} of held-open runs. Returns (W, code) for the lowest W
+    with f(W) <= target < f(W + 1), the code interpolated between them, or None.
+    """
+    if not np.isfinite(target_ghz) or target_ghz <= 0:
+        raise ValueError(f"the target must be a positive frequency, got {target_ghz}")
+    if any(not np.isfinite(ghz) or ghz <= 0 for ghz in found_ghz.values()):
+        raise ValueError(f"a held frequency is not a positive number: {found_ghz}")
+    for whole in sorted(found_ghz):
+        if whole + 1 in found_ghz and found_ghz[whole] <= target_ghz < found_ghz[whole + 1]:
+            low, high = found_ghz[whole], found_ghz[whole + 1]
+            return whole, float(whole + (target_ghz - low) / (high - low))
+    return None
+
+
+def next_codes(found_ghz, target_ghz, slope_ghz):
+    """Codes to hold next: the pair around the target on the slope from the nearest code,
+    or, when both are known, one code further from the nearest towards the target."""
+    if not found_ghz or not slope_ghz > 0 or not np.isfinite(target_ghz):
+        raise ValueError("need a held code, a positive slope and a finite target")
+    nearest = min(found_ghz, key=lambda code: abs(found_ghz[code] - target_ghz))
+    aim = int(np.floor(nearest + (target_ghz - found_ghz[nearest]) / slope_ghz))
+    codes = [code for code in (aim, aim + 1) if 0 <= code <= 255 and code not in found_ghz]
+    if codes:
+        return codes
+    step = 1 if found_ghz[nearest] < target_ghz else -1
+    code = nearest + step
+    while code in found_ghz:
+        code += step
+    if not 0 <= code <= 255:
+        raise ValueError(f"no DAC code left towards {target_ghz} GHz from {found_ghz}")
+    return [code]

@@ -209,3 +209,163 @@ def test_with_time_step_fails_without_one_tran_line_or_control_block():
         cycles.with_time_step(DECK.replace(".control\nrun", ".control\nset x=1\nrun"), 16e-12, 7)
     with pytest.raises(ValueError):
         cycles.with_time_step(DECK, 0.0, 7)
+
+
+def test_clock_deviation_of_a_modulated_clock():
+    k = np.arange(200)
+    edges = 1e-9 + k * PERIOD + 3e-12 * np.sin(2 * np.pi * k / 20)
+    assert cycles.clock_deviation_pp(edges, PERIOD) == pytest.approx(6.0, abs=0.05)
+
+
+def test_clock_deviation_keeps_a_frequency_error():
+    # 0.2 ps a period over 99 periods, which a fitted clock would remove
+    edges = np.arange(100) * (PERIOD + 0.2e-12)
+    assert cycles.clock_deviation_pp(edges, PERIOD) == pytest.approx(19.8, abs=0.01)
+    assert cycles.clock_deviation_pp(edges, PERIOD + 0.2e-12) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_clock_deviation_fails_on_a_missing_edge_or_garbled_input():
+    edges = np.arange(100) * PERIOD
+    with pytest.raises(ValueError):
+        cycles.clock_deviation_pp(np.delete(edges, 40), PERIOD)
+    with pytest.raises(ValueError):
+        cycles.clock_deviation_pp(edges[::-1], PERIOD)
+    with pytest.raises(ValueError):
+        cycles.clock_deviation_pp(edges, 0.0)
+    with pytest.raises(ValueError):
+        cycles.clock_deviation_pp(edges[:2], PERIOD)
+
+
+def test_filter_update_follows_the_rtl_arithmetic():
+    integrator = 150 << 20                        # code 150.0, residue 0
+    # +10 half steps: Ki 320 adds 3200 / 2^20, Kp 2560 adds 25600 / 2^16 = 0.39 of a code
+    new, residue, dac = cycles.filter_update(integrator, 0, 10, 2560, 320)
+    assert new == integrator + 3200
+    assert residue == ((3200 + 25600 * 16) >> 12) & 0xFF == 100
+    assert dac == 150
+    # a late carry: the residue of 200 and the new 100 pass one code
+    assert cycles.filter_update(integrator, 200, 10, 2560, 320)[2] == 151
+    # the opposite error lowers the code
+    low, _, dac = cycles.filter_update(integrator, 0, -10, 2560, 320)
+    assert low == integrator - 3200 and dac == 149
+
+
+def replayed(load_word, readings, first, kp=2560, ki=320, delay=2):
+    dacs = np.full(readings.size, float(load_word >> 8))
+    integrator, residue, states = load_word << 12, 0, {}
+    for compare in range(first, readings.size - delay):
+        states[compare] = (integrator, residue)
+        integrator, residue, dacs[compare + delay] = cycles.filter_update(
+            integrator, residue, int(readings[compare]), kp, ki)
+    return dacs, states
+
+
+def test_filter_state_finds_the_first_compare_and_the_state():
+    readings = np.array([0, 0, 0, 0, 0, 0, 0, 0, 255, 40, -35, 30, -20, 12, -8, 20, -30, 4, 9, -12,
+                         25, -3, 7, 1, 0], dtype=float)
+    load = round(150.37 * 256)
+    for first in (8, 9):
+        dacs, states = replayed(load, readings, first)
+        integrator, residue, found = cycles.filter_state(load, readings, dacs, 2560, 320, range(7, 11), 20)
+        assert found == first
+        assert (integrator, residue) == states[20]
+
+
+def test_filter_state_fails_on_a_wrong_code_or_missing_reading():
+    readings = np.array([0, 0, 0, 0, 0, 0, 0, 0, 255, 40, -35, 30, -20, 12, -8, 20, -30, 4, 9, -12,
+                         25, -3, 7, 1, 0], dtype=float)
+    load = round(150.37 * 256)
+    dacs, _ = replayed(load, readings, 9)
+    garbled = dacs.copy()
+    garbled[15] += 1
+    with pytest.raises(ValueError):
+        cycles.filter_state(load, readings, garbled, 2560, 320, range(7, 11), 20)
+    missing = readings.copy()
+    missing[12] = np.nan
+    with pytest.raises(ValueError):
+        cycles.filter_state(load, missing, dacs, 2560, 320, range(7, 11), 20)
+    with pytest.raises(ValueError):
+        cycles.filter_state(load, readings, dacs[:10], 2560, 320, range(7, 11), 20)
+    # a swapped sign of every reading gives other codes
+    with pytest.raises(ValueError):
+        cycles.filter_state(load, -readings, dacs, 2560, 320, range(7, 11), 20)
+
+
+def test_code_at_target_from_codes_and_edge_errors():
+    # 2 MHz a code at 2.5 GHz moves the edge by 6.4 ps a cycle for each code from the target
+    codes = np.array([150.0, 151.0, 150.0, 151.0, 151.0, 150.0, 151.0, 150.0])
+    target = 150.3
+    errors = np.concatenate([[5.0], 5.0 - np.cumsum(6.4 * (codes - target))])
+    assert cycles.code_at_target(errors, codes, 2e6, 20, 8e-9) == pytest.approx(target, abs=1e-9)
+    # a gain twice as large halves the move that the errors show
+    assert cycles.code_at_target(errors, codes, 4e6, 20, 8e-9) == pytest.approx(150.5 - 0.1, abs=1e-9)
+    # the errors in the other direction put the target on the other side of the mean
+    assert cycles.code_at_target(errors[::-1], codes, 2e6, 20, 8e-9) == pytest.approx(150.7, abs=1e-9)
+
+
+def test_code_at_target_fails_on_garbled_input():
+    with pytest.raises(ValueError):
+        cycles.code_at_target([1.0, 2.0, 3.0], [150.0, 151.0, 150.0], 2e6, 20, 8e-9)
+    with pytest.raises(ValueError):
+        cycles.code_at_target([1.0, np.nan, 3.0], [150.0, 151.0], 2e6, 20, 8e-9)
+    with pytest.raises(ValueError):
+        cycles.code_at_target([1.0, 2.0, 3.0], [150.0, 151.0], -2e6, 20, 8e-9)
+
+
+def test_swept_tdc_interpolates_between_points_in_either_order():
+    errors = np.arange(-60.0, 61.0, 4.0)
+    codes = np.round(errors / 1.5)
+    for order in (slice(None), slice(None, None, -1)):
+        tdc = cycles.swept_tdc(errors[order], codes[order])
+        assert tdc(10.5e-12) == 7.0                 # between 8 ps (code 5) and 12 ps (code 8)
+        assert tdc(-10.5e-12) == -7.0
+        assert tdc(-100e-12) == -40.0 and tdc(100e-12) == 40.0
+
+
+def test_swept_tdc_fails_on_a_repeated_or_missing_point():
+    errors = np.arange(-60.0, 61.0, 4.0)
+    codes = np.round(errors / 1.5)
+    with pytest.raises(ValueError):
+        cycles.swept_tdc(np.append(errors, 0.0), np.append(codes, 0.0))
+    with pytest.raises(ValueError):
+        cycles.swept_tdc(errors, np.where(errors == 0, np.nan, codes))
+    with pytest.raises(ValueError):
+        cycles.swept_tdc(errors, codes[:-1])
+
+
+def test_bracket_code_interpolates_between_adjacent_held_codes():
+    found = {152: 2.4948, 154: 2.4990, 155: 2.5010}
+    assert cycles.bracket_code(found, 2.5) == (154, pytest.approx(154.5))
+    # a code two apart does not bracket, however near
+    assert cycles.bracket_code({152: 2.4948, 154: 2.5010}, 2.5) is None
+    # a step that falls does not bracket either
+    assert cycles.bracket_code({154: 2.5010, 155: 2.4990}, 2.5) is None
+    # of two brackets on a non-monotonic curve the lower code is taken, in either order of entry
+    curve = {150: 2.4990, 151: 2.5010, 152: 2.4995, 153: 2.5020}
+    assert cycles.bracket_code(curve, 2.5)[0] == 150
+    assert cycles.bracket_code(dict(reversed(list(curve.items()))), 2.5)[0] == 150
+
+
+def test_bracket_code_fails_on_a_garbled_frequency():
+    with pytest.raises(ValueError):
+        cycles.bracket_code({154: np.nan, 155: 2.501}, 2.5)
+    with pytest.raises(ValueError):
+        cycles.bracket_code({154: 2.499, 155: 2.501}, -2.5)
+
+
+def test_next_codes_aim_on_the_slope_then_step_towards_the_target():
+    # 2 MHz a code: 5.2 MHz below the target from code 152 aims at 154.6
+    assert cycles.next_codes({152: 2.4948}, 2.5, 0.002) == [154, 155]
+    assert cycles.next_codes({152: 2.5052}, 2.5, 0.002) == [149, 150]
+    # both aimed codes known but no bracket: one further towards the target
+    assert cycles.next_codes({154: 2.4990, 155: 2.4995}, 2.5, 0.002) == [156]
+    assert cycles.next_codes({154: 2.5005, 155: 2.5010}, 2.5, 0.002) == [153]
+
+
+def test_next_codes_fail_without_a_slope_or_beyond_the_dac():
+    with pytest.raises(ValueError):
+        cycles.next_codes({152: 2.4948}, 2.5, -0.002)
+    with pytest.raises(ValueError):
+        cycles.next_codes({}, 2.5, 0.002)
+    with pytest.raises(ValueError):
+        cycles.next_codes({254: 2.49, 255: 2.495}, 2.5, 0.002)

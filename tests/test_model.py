@@ -494,3 +494,60 @@ def test_tables_read_back_as_the_logic_bench_reads_them(tmp_path):
     lines = (tmp_path / "tdc_sweep.csv").read_text().splitlines()
     assert lines[2] == "0.000,-1,2.0000"
     assert (tmp_path / "dco_bands.csv").read_text().splitlines()[1].startswith("6,")
+
+
+# RUN FROM A STATE
+
+def test_run_from_pending_codes_moves_the_edge_by_their_offset():
+    # no gains: the two codes in flight are applied first, then the integral's code
+    loop = model.Loop(20, 2e6, 2e-12, 1e-9, 0.0)
+    target = 150.0
+    frequency_error = -2e6 * target / loop.f0
+    errors = model.run(loop, model.LinearTdc(2e-12), 4, start_error=10e-12, frequency_error=frequency_error,
+                       integral=150.0, pending=[151.0, 149.0])
+    # 6.4 ps a cycle for each code above the target, div earlier
+    assert errors * 1e12 == pytest.approx([10.0, 3.6, 10.0, 10.0], abs=1e-3)
+
+
+def test_run_from_a_state_follows_the_rtl_filter_and_modulator():
+    from pheasant import cycles
+
+    kp, ki = 2560, 320
+    loop = model.Loop(20, 2e6, 1e-12, kp * model_blocks.KP_SCALE, ki * model_blocks.KI_SCALE)
+    tdc = model.LinearTdc(1e-12)
+
+    def rounded(error):
+        return float(np.round(tdc(error)))
+
+    integrator, residue = (150 << 20) + 300000, 77
+    pending = [150.0, 151.0]
+    target = 150.42
+    frequency_error = -2e6 * target / loop.f0
+    errors = model.run(loop, rounded, 12, start_error=-40e-12, frequency_error=frequency_error, modulator=True,
+                       integral=integrator / 2 ** 20, residue=residue / 256 - 0.5, pending=pending)
+
+    # the same loop stepped with the RTL's integer filter
+    expected, error, queue = [], -40e-12, list(pending)
+    for _ in range(12):
+        expected.append(error)
+        integrator, residue, dac = cycles.filter_update(integrator, residue, int(rounded(error)), kp, ki)
+        queue.append(dac)
+        error -= loop.period * loop.kdco / loop.f0 * (queue.pop(0) - target)
+    assert errors * 1e12 == pytest.approx(np.array(expected) * 1e12, abs=0.05)
+    # a residue of the wrong sign convention gives another response
+    other = model.run(loop, rounded, 12, start_error=-40e-12, frequency_error=frequency_error, modulator=True,
+                      integral=((150 << 20) + 300000) / 2 ** 20, residue=0.5 - 77 / 256, pending=pending)
+    assert np.max(np.abs(other - errors)) > 1e-12
+
+
+def test_run_from_a_state_fails_on_a_garbled_state():
+    loop = model.Loop(20, 2e6, 1e-12, 0.04, 0.0003)
+    tdc = model.LinearTdc(1e-12)
+    with pytest.raises(ValueError):
+        model.run(loop, tdc, 4, pending=[150.0])
+    with pytest.raises(ValueError):
+        model.run(loop, tdc, 4, pending=[150.0, np.nan])
+    with pytest.raises(ValueError):
+        model.run(loop, tdc, 4, residue=0.7)
+    with pytest.raises(ValueError):
+        model.run(loop, tdc, 4, integral=np.inf)
