@@ -30,4 +30,14 @@ The whole loop on transistors takes about an hour of CPU a corner, so at every c
 
 It starts from preset codes with div leading by about 130 ps, writes the lock window converted to plus or minus 10 ps from a TDC sweep that it makes at the corner, and runs until 16 cycles after lock or to reference edge 160.
 
-The `cycles` bench (every block on transistors, started in lock, ten cycles and then eight after a 40 ps phase step) runs with `make cycles` and is not in the CI configuration yet. Its earlier runs are in `failures/cycles-*.md`.
+The `cycles` bench runs every block on transistors, started in lock, for ten reference cycles and then eight after a 40 ps phase step. It takes the band from DCO runs at the corner and then finds the DAC code in runs of the loop's own deck held open. Each such run holds one code through the dividers' release up to the first divider edge and reads the frequency after the release, and the runs go on until two adjacent codes bracket the target. The closed run makes the same writes with the preset between them, so its DAC holds the lower code until the modulator starts, and the reference is moved by the restart offset that the run at that code measured. The first compare's edge error is printed as `start_error_ps`, and a run whose start error exceeds 20 ps fails.
+
+| figure | measured over |
+|---|---|
+| `count_error` | phase0 periods in every divider period from the first compare on, against N |
+| `spur_dbc` | sideband at a multiple of 125 MHz of the lane 0 sampler-input edges over the ten cycles of lock |
+| `dj_pp_ps` | peak-to-peak deviation of the same edges from an ideal clock at N times the reference |
+| `wrong_sign` | cycles after the step whose DAC codes move against an edge error over 10 ps |
+| `model_error_pct` | largest difference of the sampled model from the edge errors of the eight cycles after the step, as a share of the step |
+
+The model starts at the step from the closed run's own state: its edge error, the two codes already on their way to the DAC, and the integrator and modulator residue that a replay of the RTL's filter arithmetic gives from the logic's readings (the replay must reproduce every DAC code of the run). It uses the TDC transfer swept at the corner from -60 to 60 ps, the modulator, and the oscillator's code at the target that the codes and edge errors of the ten cycles of lock give. Earlier runs are described in `failures/cycles-*.md`.
