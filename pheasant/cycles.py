@@ -261,6 +261,11 @@ WORD_MAX = 2 ** (8 + FRACTION) - 1
 
 def filter_update(integrator, residue, error, kp, ki):
     """One compare through the RTL's low-gear filter: new integrator, residue and DAC code."""
+    values = (integrator, residue, error, kp, ki)
+    if not all(isinstance(value, (int, np.integer)) for value in values):
+        raise ValueError(f"the filter takes whole numbers, got {values}")
+    if not (0 <= integrator <= WORD_MAX and 0 <= residue <= 0xFF and 0 <= kp <= 0xFFFF and 0 <= ki <= 0xFFFF):
+        raise ValueError(f"integrator, residue or gain outside its register: {values}")
     integrator = min(max(integrator + ki * error, 0), WORD_MAX)
     word = min(max(integrator + kp * error * 2 ** (FRACTION - 16), 0), WORD_MAX)
     dither = ((word >> (FRACTION - 8)) & 0xFF) + residue

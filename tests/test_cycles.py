@@ -250,6 +250,15 @@ def test_filter_update_follows_the_rtl_arithmetic():
     assert low == integrator - 3200 and dac == 149
 
 
+def test_filter_update_fails_outside_the_registers():
+    with pytest.raises(ValueError):
+        cycles.filter_update(150 << 20, 0, 10.5, 2560, 320)
+    with pytest.raises(ValueError):
+        cycles.filter_update(150 << 20, 256, 10, 2560, 320)
+    with pytest.raises(ValueError):
+        cycles.filter_update(-1, 0, 10, 2560, 320)
+
+
 def replayed(load_word, readings, first, kp=2560, ki=320, delay=2):
     dacs = np.full(readings.size, float(load_word >> 8))
     integrator, residue, states = load_word << 12, 0, {}

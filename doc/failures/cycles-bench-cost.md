@@ -52,7 +52,7 @@ Runs through signoff sim on 2026-12-21 (schematic), one worker for the loop deck
 
 The held-open CPU of the slow run holds the stalled trap attempt. At fast the present bench costs 49% of the former one. Our aim of 1200 CPU seconds a corner is not met: the closed run alone takes about 1150, and its 29 cycles are the 9 before the first compare that repeat the held-open run, the 10 counted cycles of lock, the 8 after the step and the 2 of the loop's delay that the correction-sign row reads.
 
-The typ run started 376.5 ps from lock, about one ring period: its first divider edge after the release came a ring cycle later than the held-open run's restart offset, moved from code 152 to the preset's 155, put it. Its jitter (76.78 ps) and model error (568%) are those of a loop pulling in, not of a loop in lock. The move of the restart offset to another code assumes the ring makes the same number of cycles from the load to the first divider edge, which fails when the release falls near a ring edge. Not mended.
+The typ run started 376.5 ps from lock, about one ring period: its first divider edge after the release came a ring cycle later than the held-open run's restart offset, moved from code 152 to the preset's 155, put it. Its jitter (76.78 ps) and model error (568%) are those of a loop pulling in, not of a loop in lock. The move of the restart offset to another code assumes the ring makes the same number of cycles from the load to the first divider edge, which fails when the release falls near a ring edge. Mended on 2026-12-22 by held-open runs at the held code itself (cycles-start-in-lock.md).
 
 After the TDC took its inputs as edges and the loop deck's drives moved to the die ground, the bench ran again at every corner (signoff sim 2026-12-21, schematic, 16 ps step with trtol 7, three corners at once on a shared machine):
 
