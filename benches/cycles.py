@@ -243,11 +243,12 @@ def held_runs(run_dir, band, dco_code, vdd, extra_writes, method):
     whole, preset = bracket
     if logic_deck.integrator_word(preset) >> 8 != whole:
         preset = whole + 255 / 256
+    # The gain a code for the trimmed gains and the model is the first run's slope over six
+    # codes: the DAC's single steps differ too much (at slow 111 to 112 falls by 5 MHz).
     held = runs[whole]
     found = {code: run["ghz"] for code, run in runs.items()}
-    low, high = min(found), max(found)
     return {"code": preset, "whole": whole, "codes": (first, second), "found": found, "held_ghz": held["ghz"],
-            "kdco_hz": (found[high] - found[low]) * 1e9 / (high - low),
+            "kdco_hz": slope * 1e9,
             "step_hz": (found[whole + 1] - found[whole]) * 1e9, "first_ghz": runs[second]["first_ghz"],
             "ripple": held["ripple"], "periods": held["periods"], "restart_s": held["restart_s"]}
 
