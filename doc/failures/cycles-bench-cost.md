@@ -63,3 +63,15 @@ After the TDC took its inputs as edges and the loop deck's drives moved to the d
 | fast | -7.4 | 0 | 0 | 37.6% | -32.5 | 22.3 | 1666 | 27 |
 
 No run stalled, so slow now runs with trap. The typ run again started one ring period from lock.
+
+## Runs with the held code bracketed
+
+Runs through signoff sim on 2026-12-22 (schematic, 16 ps step with trtol 7, trap, no stall), on a shared machine. Typ ran alone on two workers, slow and fast at the same time on one worker each. Typ is from commit 95bff46, whose gain a code came from the span of the held codes; slow and fast are from 8e92b6b.
+
+| corner | held-open runs | DCO and sweep (s) | held-open (s) | closed (s) | total CPU (s) | wall (min) |
+|---|---|---|---|---|---|---|
+| typ | 4 | 101 | 774 | 600 | 1474 | 21 |
+| slow | 4 | 95 | 637 | 509 | 1241 | 21 |
+| fast | 3 | 106 | 599 | 615 | 1320 | 22 |
+
+The closed run now stops half a cycle after the last DAC code that the correction-sign row reads (232.5 ns). The held-open runs cost 150 to 200 CPU seconds each, and the first run's aim missed the bracket at typ and slow, so one more run was needed there. The three corners took 4035 CPU seconds against the plan's 1800.

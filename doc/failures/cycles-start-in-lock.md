@@ -18,6 +18,6 @@ The step from 155 to 156 (0.15 MHz) is a twentieth of the step from 154 to 155 (
 
 The bench now holds each candidate code through the release in a run of its own and reads its frequency after the release, from 0.5 ns after it to the run's end (28 ring edges). The first run aims with the line from its pre-release code, and further runs, two at a time on two workers, go on until two adjacent codes bracket the target. The preset lies between them, and the closed run holds the lower one until the modulator starts, so the restart offset is the one measured at that code.
 
-The typ run of 2026-12-22 (signoff sim, commit 95bff46, schematic) held codes 152, 155, 156 and then 154, took the preset 154.42 between 154 and 155, and started 7.7 ps from lock. The edge error stayed within -7.7 and +13.3 ps over the ten cycles of lock, and the codes and errors of those cycles put the ring at the target at code 154.54. The extra held-open runs cost about 470 CPU seconds at typ (cycles-bench-cost.md).
+The typ run of 2026-12-22 (signoff sim, commit 95bff46, schematic) held codes 152, 155, 156 and then 154, took the preset 154.42 between 154 and 155, and started 7.7 ps from lock. The edge error stayed within -7.7 and +13.3 ps over the ten cycles of lock, and the codes and errors of those cycles put the ring at the target at code 154.54. That run took its gain a code for the trimmed gains from the span of its held codes (2.04 MHz a code), which the bench no longer does (cycles-dac-steps.md). The extra held-open runs cost about 470 CPU seconds at typ (cycles-bench-cost.md).
 
 The bench prints the first compare's edge error as `start_error_ps` and stops with a failure when it exceeds 20 ps.
