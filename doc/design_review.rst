@@ -259,7 +259,7 @@ L1 to L14 come from a reading of the first transistor loop, V1 to V10 from a rea
 Review of the corners work
 --------------------------
 
-C1 to C16 come from a reading of the logic, model and corners work with probe decks beside a clean-clone CI run, W1 to W5 from a reading by arithmetic of the plan revised after it. C9 to C16, W4 and W5 belong to the cycles bench in CI and the block repairs at the crossings; the parallelism of C10 and the divider repairs of C11 and C12 are done, and the rest is not taken up yet. Where a row names the CI run, it is the clean-clone run of commit f45d97f on 2026-12-22.
+C1 to C16 come from a reading of the logic, model and corners work with probe decks beside a clean-clone CI run, W1 to W5 from a reading by arithmetic of the plan revised after it. C9 to C16, W4 and W5 belong to the cycles bench in CI and the block repairs at the crossings; the cycles bench of C9, the parallelism of C10 and the divider repairs of C11 and C12 are done, and the rest is not taken up yet. Where a row names the CI run, it is the clean-clone run of commit f45d97f on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -313,8 +313,8 @@ C1 to C16 come from a reading of the logic, model and corners work with probe de
    * - C9
      - The cycles bench's runs start a ring period from lock and compare a model started from rest.
      - serious
-     - Not taken up yet.
-     - Cycles rows pending.
+     - Each candidate code is held through the divider release in its own held-open run until two adjacent codes bracket the target, and the closed run holds the lower one, so its restart offset is measured at that code; the bench fails on a start error over 20 ps. The model starts at the step from the closed run's own state (edge error, the two DAC codes in flight, integrator fraction and modulator residue replayed through the RTL filter) on the corner's measured TDC transfer with the modulator on (doc/failures/cycles-start-in-lock.md, cycles-model-from-rest.md).
+     - ``cycles`` bench in CI at every corner: start errors of -7.7, -19.0 and -9.6 ps, count and sign met, model agreement, spur and jitter pending (signoff sim 2026-12-22 before the CI run).
    * - C10
      - signoff runs with a fixed -j 6 and two workers a bench whatever the core count.
      - serious
