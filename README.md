@@ -22,11 +22,11 @@ pheasant-lanes is the clock source of a four-lane, 10 Gb/s quarter-rate serial r
 
 After reset the logic waits 64 reference cycles, finds the band by counting divider edges against the target, keeps of the two bracketing bands the one whose code lies nearer mid-code, counts the band's end codes, interpolates the DAC code and checks it, then restarts the dividers and closes the loop in a high gear pre-scaled from those counts. A gain trim measures the oscillator gain per code in TDC steps and scales the low gear. Lock is declared after 64 cycles within plus or minus 10 ps with at most two codes outside. The acquisition and the time from the trim to lock have 256 cycles each, with one restart, after which cal_fail is raised and the loop stays closed. `rtl/README.md` has the sequence, the ports and the register map.
 
-The TDC in the loop is still the first build's binary-search TDC with eight compares (`xschem/tdc_binary.sch`) behind the nine-decision port list of `spice/tdc.sp`, which takes ref and div as edges. Its reading near zero has flats, reversals and a jump across zero, because its selects are released by unfrozen sense nodes. The nine-compare TDC with a frozen select and a default in every stage has been drawn three times and does not work yet (`doc/failures/tdc-nine-compare.md`), and several rows below miss on this TDC.
+The TDC in the loop is still the first build's binary-search TDC with eight compares (`xschem/tdc_binary.sch`) behind the nine-decision port list of `spice/tdc.sp`, which takes ref and div as edges. Its reading near zero has flats, reversals and a jump across zero, because its selects are released by unfrozen sense nodes. The nine-compare TDC with a frozen select and a default in every stage has been drawn seven times, and no design resolves within 3 ns at the slow corner, because its compare needs about 150 ps at typical to decide a residue of 1 to 2 ps (`doc/failures/tdc-nine-compare.md`). Several rows below miss on the binary TDC.
 
 ## Results
 
-Every figure comes from one clean-clone CI run, the run of commit f45d97f on 2026-12-22 (26 minutes of wall time on 8 cores, 10,113 CPU seconds by the shell's count), through `signoff run` on the xschem schematics (kit junction areas, estimated wire loads, no layout), except where the run column names the model or the RTL.
+Every figure comes from one clean-clone CI run, the run of commit 25b8c57 on 2026-12-22 (37 minutes of wall time on 8 cores, 16,224 CPU seconds by the shell's count), through `signoff run` on the xschem schematics (kit junction areas, estimated wire loads, no layout), except where the run column names the model or the RTL.
 
 | figure | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
@@ -37,40 +37,46 @@ Every figure comes from one clean-clone CI run, the run of commit f45d97f on 202
 | oscillator gain near 2.5 GHz, mid-code | 0.078% a code | 0.069% a code | 0.107% a code | at most 0.08% at typ (own row) | `dco` |
 | div2 miscounts, 2.0 to 4.0 GHz | 0 | 0 (to 2.75 GHz) | 0 | none (own row) | `div2` |
 | divider miscounts, every ratio | 0 | 0 | 0 | none (own row) | `divider` |
-| div pulses outside 0.35 to 0.65 of the clock | 0 | 0 | 10 at 4 GHz, not met | none (own row) | `divider` |
-| largest voltage across an sg13_lv device in the divider | 1.57 V, not met | 1.46 V, not met | 1.67 V, not met | 1.32 V (own row) | `divider` |
-| TDC step near zero (least squares, +-40 ps) | 2.64 ps | 4.63 ps | 2.13 ps | under 6 ps (own row) | `tdc` |
+| div pulses outside 0.35 to 0.65 of the clock | 0 | 0 | 0 | none (own row) | `divider` |
+| largest voltage across an sg13_lv device in the divider | 1.28 V | 1.25 V | 1.35 V, not met | 1.32 V (own row) | `divider` |
+| TDC step near zero (least squares, +-40 ps) | 2.59 ps | 4.63 ps | 2.13 ps | under 6 ps (own row) | `tdc` |
 | TDC range, div leading / lagging | 357 / 342 ps | 523 / 503 ps | 259 / 247 ps, not met | over 250 ps (own rows) | `tdc` |
-| reversals in the 1 ps sweep over +-40 ps | 4, not met | 1, not met | 8, not met | none (own row) | `tdc` |
+| reversals in the 1 ps sweep over +-40 ps | 5, not met | 1, not met | 8, not met | none (own row) | `tdc` |
 | widest flat within +-40 ps | 12.0 ps, not met | 13.0 ps, not met | 7.0 ps, not met | 6 ps (own row) | `tdc` |
-| step of the reading across zero | 26.4 ps, not met | 13.9 ps, not met | 17.1 ps, not met | 6 ps (own row) | `tdc` |
-| largest change of a stage step with the decision before | 4.65 ps, not met | 0.15 ps | 4.13 ps, not met | 0.5 ps (own row) | `tdc` |
-| stage residue moved by the time step against 1 ps | 0.159 ps | 0.159 ps | 0.319 ps, not met | 0.2 ps (own row) | `tdc` |
-| wrong signs at +-0.8, 3.5 and 3.9 ns, div 0.3 and 0.48 ns | 0 | 0 | 0 | none (own row) | `tdc` |
-| TDC resolve time after the later edge | 2.11 ns | 3.19 ns, not met | 1.53 ns | 3 ns (own row) | `tdc` |
-| lock time from cold start, worst ratio | cal_fail, not met | cal_fail at N = 16, 20, 22, not met | 10.06 us | 15 us | `model` (model, measured TDC decisions and bands) |
-| tracking bandwidth after trim | not reached | 4.58 MHz (N = 18) | 4.02 to 4.64 MHz | 3 to 6 MHz | `model` (model) |
-| jitter peaking after trim, worst ratio | not reached | 0.44 dB (N = 18) | 0.46 dB | 1.5 dB | `model` (model) |
-| high-gear peaking, worst ratio | not reached | 1.81 dB (N = 18) | 1.90 dB | 3 dB (own row) | `model` (model) |
-| largest error over the last 64 cycles of a 100 ps step | not reached | not reached | 2.93 ps | 10 ps (own row) | `model` (model) |
+| step of the reading across zero | 25.9 ps, not met | 13.9 ps, not met | 19.2 ps, not met | 6 ps (own row) | `tdc` |
+| largest change of a stage step with the decision before | 4.61 ps, not met | 0.20 ps | 4.10 ps, not met | 0.5 ps (own row) | `tdc` |
+| stage residue moved by the time step against 1 ps | 0.108 ps | 0.192 ps | 0.251 ps, not met | 0.2 ps (own row) | `tdc` |
+| wrong signs at +-0.8, 3.5 and 3.9 ns, div 0.38 and 0.55 ns | 0 | 0 | 2, not met | none (own row) | `tdc` |
+| TDC resolve time after the later edge | 2.11 ns | 3.19 ns, not met | 1.57 ns | 3 ns (own row) | `tdc` |
+| lock time from cold start, worst ratio | cal_fail, not met | cal_fail at N = 16, 20, 22, not met | 10.82 us | 15 us | `model` (model, measured TDC decisions and bands) |
+| tracking bandwidth after trim | not reached | 4.65 MHz (N = 18) | 3.95 to 4.84 MHz | 3 to 6 MHz | `model` (model) |
+| jitter peaking after trim, worst ratio | not reached | 0.43 dB (N = 18) | 0.47 dB | 1.5 dB | `model` (model) |
+| high-gear peaking, worst ratio | not reached | 1.80 dB (N = 18) | 2.09 dB | 3 dB (own row) | `model` (model) |
+| largest error over the last 64 cycles of a 100 ps step | not reached | not reached | 2.82 ps | 10 ps (own row) | `model` (model) |
 | integrated jitter, 10 kHz to 62.5 MHz | not reached | not reached, not met | 3.62 ps | 8 ps at slow | `model` (model estimate) |
 | logic bench failed checks | 57, not met | | | none | `logic` (RTL in Icarus) |
 | logic outputs unknown after reset | 0 | | | none | `logic` (RTL in Icarus) |
-| largest edge error, last 16 reference cycles | 5.24 ps | 5.42 ps | 16.1 ps | 20 ps | `settle` |
-| frequency error, last 16 reference cycles | 33.8 ppm | 33.3 ppm | 44.5 ppm | 100 ppm | `settle` |
+| largest edge error, last 16 reference cycles | 5.83 ps | 5.81 ps | 10.2 ps | 20 ps | `settle` |
+| frequency error, last 16 reference cycles | 14.3 ppm | 8.3 ppm | 10.9 ppm | 100 ppm | `settle` |
 | oscillator cycles against N, last 16 reference cycles | 0 off | 0 off | 0 off | none (own row) | `settle` |
 | lock line asserted | no, not met | no, not met | no, not met | yes (own row) | `settle` |
-| peak-to-peak edge error, 80 settled cycles | 13.3 ps | 13.5 ps | 25.5 ps, not met | 20 ps (own row) | `settle` |
-| largest tone, 80 settled cycles | -32.1 dBc | -37.6 dBc | -28.1 dBc, not met | -30 dBc (own row) | `settle` |
-| largest edge error at the TDC, last 16 reference cycles | 7.20 ps | | | 20 ps | `loop`, whole loop on transistors |
-| frequency error, last 16 reference cycles | 8.97 ppm | | | 100 ppm | `loop`, whole loop on transistors |
+| peak-to-peak edge error, 80 settled cycles | 13.6 ps | 23.1 ps, not met | 28.7 ps, not met | 20 ps (own row) | `settle` |
+| largest tone, 80 settled cycles | -32.0 dBc | -31.4 dBc | -29.4 dBc, not met | -30 dBc (own row) | `settle` |
+| largest edge error at the TDC, last 16 reference cycles | 8.36 ps | | | 20 ps | `loop`, whole loop on transistors |
+| frequency error, last 16 reference cycles | 67.8 ppm | | | 100 ppm | `loop`, whole loop on transistors |
 | phase0 periods against N, last 16 reference cycles | 0 off | | | none (own row) | `loop`, whole loop on transistors |
+| edge error at the first closed cycle, started in lock | -7.7 ps | -19.0 ps | -9.6 ps | 20 ps (bench limit) | `cycles`, whole loop on transistors |
+| oscillator cycles against N, 10 locked cycles | 0 off | 0 off | 0 off | none | `cycles`, whole loop on transistors |
+| corrections of the wrong sign after a phase step | 0 | 0 | 0 | none | `cycles`, whole loop on transistors |
+| step response against the model | 14.7% | 30.3%, not met | 33.5%, not met | 20% | `cycles`, whole loop on transistors, and model |
+| reference spur | -31.1 dBc | -26.1 dBc, not met | -32.2 dBc | -30 dBc | `cycles`, whole loop on transistors |
+| deterministic jitter at the sampler inputs | 27.2 ps, not met | 43.0 ps, not met | 25.8 ps, not met | 20 ps | `cycles`, whole loop on transistors |
 
 ![Tuning curves at typ](doc/plots/tuning_typ.png)
 ![Phase noise by source at slow](doc/plots/noise_slow.png)
 ![Lock transient at typ](doc/plots/lock_typ.png)
 
-The tuning plot is from a dco bench run of 2026-12-21, the phase-noise plot from a model run at slow of 2026-12-21 on an idealised TDC (3.14 ps, an estimate), and the lock plot from the loop bench's run in the CI run of 2026-12-21, whose figures the run above repeated exactly. The benches are described in `doc/benches.md`. Rows that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`.
+The tuning plot is from a dco bench run of 2026-12-21, the phase-noise plot from a model run at slow of 2026-12-21 on an idealised TDC (3.14 ps, an estimate), and the lock plot from the loop bench's run in the CI run of 2026-12-21, before the divider was rebuilt (that run read 7.20 ps and 8.97 ppm, the run above 8.36 ps and 67.8 ppm). The benches are described in `doc/benches.md`. Rows that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`.
 
 ## Use
 
@@ -83,7 +89,7 @@ Two commands do all set-up on a fresh machine of the chip kind (ngspice, xschem,
 
 Both start with `make setup`, which installs the Python packages (numpy, scipy, matplotlib, pytest, control, cocotb). `make dco`, `make div2`, `make divider`, `make tdc`, `make settle` and `make cycles` run one bench at `CORNER`, and `make tdc-mismatch` runs 30 fixed-seed mismatch samples of the TDC's sweep at typ. `make model CORNER=slow` prints the model's bandwidth, peaking, lock time and jitter estimate and draws the phase noise by source. `make logic` lints the RTL and runs the logic bench, then stops with a message, because the OpenROAD flow of the logic is not built yet. The targets `layout` and `datasheet` are not built yet and say so. `make test` runs as many benches at once as `nproc` gives.
 
-`.ci/run` prints every bench's CPU seconds and the total. In that run the benches took, by their own figures over three corners: tdc 4,072, dco 1,578, loop 1,446 (typ only), model 1,393, settle 1,336, divider 610, div2 139 and logic 98, in all 10,673 CPU seconds (2.96 h). The tdc bench is far over its budget of 900 CPU seconds for three corners (`doc/failures/tdc-bench-cost.md`) and the dco bench over its 1,300; the cycles bench, the phases and power benches and the extracted vernier section are not in the run yet.
+`.ci/run` prints every bench's CPU seconds and the total. In that run the benches took, by their own figures over three corners: tdc 5,071, cycles 3,873, dco 1,978, loop 1,778 (typ only), model 1,656, settle 1,510, divider 787, div2 209 and logic 92, in all 16,953 CPU seconds (4.71 h), with signoff's -j 8 and two workers a bench keeping about 11 runs on the 8 cores and nothing else running. That is under the five-hour limit and over the plan's 12,000; the tdc, cycles and dco benches are over their budgets (`doc/failures/tdc-bench-cost.md`, `doc/failures/cycles-bench-cost.md`), and the phases and power benches and the extracted vernier section are not in the run yet.
 
 ## Sign-off
 
