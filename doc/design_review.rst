@@ -314,7 +314,7 @@ C1 to C16 come from a reading of the logic, model and corners work with probe de
      - The cycles bench's runs start a ring period from lock and compare a model started from rest.
      - serious
      - Each candidate code is held through the divider release in its own held-open run until two adjacent codes bracket the target, and the closed run holds the lower one, so its restart offset is measured at that code; the bench fails on a start error over 20 ps. The model starts at the step from the closed run's own state (edge error, the two DAC codes in flight, integrator fraction and modulator residue replayed through the RTL filter) on the corner's measured TDC transfer with the modulator on (doc/failures/cycles-start-in-lock.md, cycles-model-from-rest.md).
-     - ``cycles`` bench in CI at every corner: start errors of -7.7, -19.0 and -9.6 ps, count and sign met, model agreement, spur and jitter pending (signoff sim 2026-12-22 before the CI run).
+     - ``cycles`` bench in CI at every corner: start errors of -7.7, -19.0 and -9.6 ps, count and sign met, model agreement 14.7, 30.3 and 33.5%, spur and jitter pending (clean-clone run of 25b8c57, 2026-12-22).
    * - C10
      - signoff runs with a fixed -j 6 and two workers a bench whatever the core count.
      - serious
