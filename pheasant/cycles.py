@@ -339,14 +339,7 @@ def code_at_target(errors_ps, dacs, kdco_hz, ratio, period_s):
 def swept_tdc(errors_ps, codes, spacing_ps=0.1):
     """The model's TDC from a sweep: codes interpolated between the swept points and
     rounded to whole readings, held at the end codes beyond the sweep."""
-    errors = np.asarray(errors_ps, dtype=float)
-    codes = np.asarray(codes, dtype=float)
-    if errors.ndim != 1 or errors.shape != codes.shape or errors.size < 4:
-        raise ValueError("need four or more swept points with a code each")
-    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(codes))):
-        raise ValueError("the sweep holds a missing point")
-    order = np.argsort(errors)
-    errors, codes = errors[order], codes[order]
+    errors, codes = model.sorted_transfer(errors_ps, codes)
     if np.any(np.diff(errors) <= 0):
         raise ValueError("the sweep repeats an error")
     grid = np.arange(errors[0], errors[-1] + spacing_ps / 2, spacing_ps)

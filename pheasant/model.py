@@ -129,20 +129,25 @@ class LinearTdc:
         return float(np.clip(error / self.step, -self.limit, self.limit))
 
 
+def sorted_transfer(errors, codes):
+    """Swept errors and their codes as float arrays in rising order of error, checked."""
+    errors = np.asarray(errors, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if errors.ndim != 1 or errors.shape != codes.shape or errors.size < 4:
+        raise ValueError("need matching error and code arrays of four or more points")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(codes))):
+        raise ValueError("the transfer holds NaN or infinite values")
+    order = np.argsort(errors, kind="stable")
+    return errors[order], codes[order]
+
+
 class MeasuredTdc:
     """The transfer swept on transistors: each error reads the code of the nearest swept
     point at or below it, so flats and saturation are kept. Codes are given about the
     transfer's own zero (half a code on either side of zero error)."""
 
     def __init__(self, errors, codes):
-        errors = np.asarray(errors, dtype=float)
-        codes = np.asarray(codes, dtype=float)
-        if errors.ndim != 1 or errors.size != codes.size or errors.size < 4:
-            raise ValueError("need matching error and code arrays of four or more points")
-        if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(codes))):
-            raise ValueError("the transfer holds NaN or infinite values")
-        order = np.argsort(errors, kind="stable")
-        self.errors, self.codes = errors[order], codes[order]
+        self.errors, self.codes = sorted_transfer(errors, codes)
         if not (self.errors[0] < 0 < self.errors[-1]):
             raise ValueError("the transfer must span zero error")
 
