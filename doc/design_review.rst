@@ -149,7 +149,7 @@ L1 to L14 come from a reading of the first transistor loop, V1 to V10 from a rea
      - Seven of eleven leaf cells had no estimated wire capacitance.
      - serious
      - Kit cparasitic on the internal nets of ring_stage, divbuf, refbuf, bias, phase_buffer, div2, cml2cmos, counter and div_tspc_clear, symmetric on matched nets. The binary TDC has none yet.
-     - ``dco`` and ``divider`` benches at every corner in CI. The binary TDC's wire estimates are listed (tdc_wire_estimates); the periphery bench was not rerun.
+     - ``dco`` and ``divider`` benches at every corner in CI. The binary TDC's wire estimates are listed (tdc_wire_estimates); the periphery bench ran again at every corner with the estimates (doc/periphery.md, 2026-12-22).
    * - L4
      - No mismatch run of the TDC.
      - serious

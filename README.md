@@ -105,4 +105,5 @@ The project needs `signoff`, the sign-off command of this workplace, on `PATH`. 
 | `doc/failures/` | one note per design failure, with its cause and fix |
 | `doc/crossings.md`, `doc/dco_crossings.md` | runs at the crossings of process and temperature |
 | `doc/supply_ripple.md` | supply ripple of the held-open loop |
+| `doc/periphery.md` | reference buffer, bias start-up and phase buffer at every corner |
 | `rtl/README.md` | the logic's sequence, ports, registers and timing |
