@@ -77,8 +77,17 @@ logic: setup
 	signoff sim signoff/pll.toml logic --corner typ --out $(BUILD)/signoff/logic
 	@echo "make logic: the OpenROAD flow of the logic is not built yet; see signoff/pending"; exit 1
 
+# DATASHEET
+# Every row's figures at each corner from a sign-off run's output. COMMIT names the commit
+# that was run, when the tree has moved on since.
+SIGNOFF_OUT ?= build/signoff/pll
+COMMIT ?=
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py --run $(SIGNOFF_OUT) --commit "$(COMMIT)" --out doc/datasheet.md
+
 # NOT BUILT YET
-layout datasheet:
+layout:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
 
 clean:
