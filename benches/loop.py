@@ -307,12 +307,13 @@ def closed_writes(band, code, first=None, control=logic_deck.START):
                      logic_deck.Write(SECOND_START, logic_deck.CONTROL, control)]
 
 
-def loop_deck(run_dir, writes, cycles, steps=(), probes=(), method="trap", shunt=False):
+def loop_deck(run_dir, writes, cycles, steps=(), probes=(), method="trap", shunt=False, currents=()):
     """The whole loop on transistors with the logic's register writes, for a number of reference cycles.
 
     method is trap, or gear (second order) for a run that stalls with trap. shunt puts
     1 Gohm on every node and allows 50 iterations a time point, as the divider bench does
-    to carry the VBIC HBTs of divbuf and div2 through their stalls.
+    to carry the VBIC HBTs of divbuf and div2 through their stalls. currents names
+    voltage sources whose currents are written after the probed voltages.
     """
     if method not in ("trap", "gear"):
         raise ValueError(f"integration method must be trap or gear, got {method!r}")
@@ -332,7 +333,7 @@ def loop_deck(run_dir, writes, cycles, steps=(), probes=(), method="trap", shunt
     dacs = " ".join(f"d{bit}" for bit in range(7, -1, -1))
     lanes = "\n".join(f"xlane{k} phase{k} lane{k}_s1 lane{k}_s2 lane{k}_s3 lane{k}_s4 vss lane_load"
                       for k in range(8))
-    probes = " ".join(f"v({name})" for name in list(WAVE) + list(probes))
+    probes = " ".join([f"v({name})" for name in list(WAVE) + list(probes)] + [f"i({name})" for name in currents])
     return f"""* pheasant-lanes closed loop
 {includes()}
 .include {ROOT / 'spice/dco.sp'}
