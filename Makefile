@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists logic-lib loop dco div2 divider tdc tdc-mismatch settle cycles model test unit signoff logic layout datasheet clean
+.PHONY: all setup netlists logic-lib loop dco div2 divider tdc tdc-mismatch settle cycles phases power model test unit signoff logic layout datasheet clean
 
 all: netlists logic-lib
 
@@ -38,7 +38,7 @@ logic-lib:
 loop: setup all
 	signoff sim signoff/pll.toml loop --corner $(CORNER) --out $(BUILD)/signoff/loop_$(CORNER)
 
-dco div2 divider tdc settle cycles: all
+dco div2 divider tdc settle cycles phases power: all
 	signoff sim signoff/pll.toml $@ --corner $(CORNER) --out $(BUILD)/signoff/$@_$(CORNER)
 
 # Thirty fixed-seed mismatch samples of the TDC's 1 ps sweep at typ, outside CI (about

@@ -41,3 +41,30 @@ The `cycles` bench runs every block on transistors, started in lock, for ten ref
 | `model_error_pct` | largest difference of the sampled model from the edge errors of the eight cycles after the step, as a share of the step |
 
 The model starts at the step from the closed run's own state: its edge error, the two codes already on their way to the DAC, and the integrator and modulator residue that a replay of the RTL's filter arithmetic gives from the logic's readings (the replay must reproduce every DAC code of the run). It uses the TDC transfer swept at the corner from -60 to 60 ps, the modulator, and the oscillator's code at the target that the codes and edge errors of the ten cycles of lock give. Earlier runs are described in `failures/cycles-*.md`.
+
+## Phase spacing and power
+
+The `phases` bench runs the DCO deck of the `dco` bench (ring, bias, divbuf, the eight phase buffers and a lane load on every phase) at one band and code near 2.5 GHz for 23 ns, once for each of the 30 fixed-seed mismatch samples that signoff draws. The (band, code) are typ (8, 149), slow (14, 103) and fast (2, 150) from the dco bench's tables, and a run more than 5% from 2.5 GHz fails. No trim acts. Each lane's sampler input on every phase wire (s1 to s4 of `lane_load`) gives its rising crossings of half VDD from 20 ns on, six or seven cycles. A cycle runs from one edge of phase 0 to the next and must hold one edge of every other phase. The error of a pair is the time from phase k to phase k + 1 less one eighth of that cycle's period, with the pair 7 to 0 ending on the next edge of phase 0, so the eight errors of a cycle add to zero. Each pair's error is its mean over the cycles (`pheasant/phases.py`).
+
+| figure | meaning |
+|---|---|
+| `spacing_error_ps` | largest magnitude of any pair's error at any sampler input, rising edges (row phase_spacing) |
+| `spacing_worst_signed_ps`, `_lane`, `_pair` | that error with its sign, the lane (1 to 4 along the wire) and the pair (k for k to k + 1) |
+| `spacing_spread_ps` | widest range of one pair's error over the cycles |
+| `spacing_drift_ps` | largest change of a pair's mean error from the first half of the cycles to the second |
+| `falling_spacing_error_ps` | the same largest error on the falling edges, which reset the StrongARM samplers and time nothing |
+| `ghz` | frequency of phase 0 at lane 1 over the counted cycles |
+
+The edges are taken late because each phase buffer's coupling capacitors charge through about 100 kohm of rhigh. Without mismatch the errors fall under 0.25 ps by 6 ns, since all eight buffers move together, but with mismatch the worst pair of one typ sample still moved from 7.3 to 5.0 ps between 6.5 and 20 ns and by under 0.2 ps after that (30 ns run, schematic, 2026-12-22). A 10 ps largest step agreed with a 5 ps one within 0.1 ps, and a 20 ps step moved the errors by up to 0.5 ps. A sample takes about 25 CPU seconds.
+
+The `power` bench takes the band and the DAC code nearest 2.5 GHz from DCO runs at the corner, as the `cycles` bench does, and runs the loop's own deck held open at that whole code (every block on transistors, the package, the logic in d_cosim behind its standard-cell drives, and a lane load on every phase). The start holds the code through the dividers' release until the modulator takes over, and the bench averages each board supply's power over the two whole reference cycles before that (edges 7 to 9), when the dividers count and the TDC compares every divider edge. The DAC lines are checked to hold the code over that window (`pheasant/power.py`).
+
+| figure | meaning |
+|---|---|
+| `vdd_mw` | VDD source at the board, logic estimate included |
+| `vcc_mw` | VCC source at the board |
+| `logic_mw` | the part of `vdd_mw` that the deck's logic current source draws |
+| `total_mw` | `vdd_mw` plus `vcc_mw` (row power) |
+| `ghz` | frequency of phase0 over the window |
+
+The logic runs in d_cosim and draws nothing itself. The deck draws the plan's 13 pC a reference cycle from VDD after each reference edge (1.95 mW at 1.2 V and 125 MHz), which stands for the logic until the OpenROAD flow gives a gate-level figure. The standard cells that drive the band and DAC lines are transistors and are counted in `vdd_mw`. The power is held open, not closed in lock: the DAC code is the whole code nearest 2.5 GHz from the DCO runs, and the loop deck's ring runs a few tenths of a percent away from that, which `ghz` shows.
