@@ -55,7 +55,7 @@ The `phases` bench runs the DCO deck of the `dco` bench (ring, bias, divbuf, the
 | `falling_spacing_error_ps` | the same largest error on the falling edges, which reset the StrongARM samplers and time nothing |
 | `ghz` | frequency of phase 0 at lane 1 over the counted cycles |
 
-The edges are taken late because each phase buffer's coupling capacitors charge through about 100 kohm of rhigh. Without mismatch the errors fall under 0.25 ps by 6 ns, since all eight buffers move together, but with mismatch the worst pair of one typ sample still moved from 7.3 to 5.0 ps between 6.5 and 20 ns and by under 0.2 ps after that (30 ns run, schematic, 2026-12-22). A 10 ps largest step agreed with a 5 ps one within 0.1 ps, and a 20 ps step moved the errors by up to 0.5 ps. A sample takes about 25 CPU seconds.
+Its runs at every corner and the cause of their miss are in `failures/phases-buffer-mismatch.md`. The edges are taken late because each phase buffer's coupling capacitors charge through about 100 kohm of rhigh. Without mismatch the errors fall under 0.25 ps by 6 ns, since all eight buffers move together, but with mismatch the worst pair of one typ sample still moved from 7.3 to 5.0 ps between 6.5 and 20 ns and by under 0.2 ps after that (30 ns run, schematic, 2026-12-22). A 10 ps largest step agreed with a 5 ps one within 0.1 ps, and a 20 ps step moved the errors by up to 0.5 ps. A sample takes about 25 CPU seconds.
 
 The `power` bench takes the band and the DAC code nearest 2.5 GHz from DCO runs at the corner, as the `cycles` bench does, and runs the loop's own deck held open at that whole code (every block on transistors, the package, the logic in d_cosim behind its standard-cell drives, and a lane load on every phase). The start holds the code through the dividers' release until the modulator takes over, and the bench averages each board supply's power over the two whole reference cycles before that (edges 7 to 9), when the dividers count and the TDC compares every divider edge. The DAC lines are checked to hold the code over that window (`pheasant/power.py`).
 
@@ -68,3 +68,5 @@ The `power` bench takes the band and the DAC code nearest 2.5 GHz from DCO runs 
 | `ghz` | frequency of phase0 over the window |
 
 The logic runs in d_cosim and draws nothing itself. The deck draws the plan's 13 pC a reference cycle from VDD after each reference edge (1.95 mW at 1.2 V and 125 MHz), which stands for the logic until the OpenROAD flow gives a gate-level figure. The standard cells that drive the band and DAC lines are transistors and are counted in `vdd_mw`. The power is held open, not closed in lock: the DAC code is the whole code nearest 2.5 GHz from the DCO runs, and the loop deck's ring runs a few tenths of a percent away from that, which `ghz` shows.
+
+At typ the bench read 33.19 mW: 15.84 mW from VDD, of which 1.95 mW is the logic's estimate, and 17.35 mW from VCC, at band 8, code 149 and 2.4897 GHz (signoff sim 2026-12-22, commit aa040d1, schematic, 158 CPU seconds of which 28 in the DCO runs). The two averaged cycles agreed within 0.1%.
