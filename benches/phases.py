@@ -58,7 +58,7 @@ def lane_edges(wave, lane, threshold, rising):
 
 def main():
     includes = spice.signoff_includes()
-    corner = os.environ.get("SIGNOFF_CORNER", "typ")
+    corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     if corner not in POINTS:
         raise ValueError(f"no band and code for corner {corner}")
