@@ -25,9 +25,30 @@ The ring keeps its phases within about 1 ps, and the lane wires add under 0.1 ps
 
 With the lv MOS mismatch of every phase buffer switched off by the kit's mm_ok flag, the same sample read 2.93 ps at the buffer outputs, and with it off in MA, MN2 and MP2 alone 3.97 ps. The ring's errors changed a little in both runs, so switching a device's mismatch off also changes other devices' draws, and these two runs are near but not equal to the same sample. We do not yet know which buffer device carries most of the error.
 
+## Sensitivity of one buffer
+
+To rank the buffer's devices we ran the typ deck without mismatch and moved one device of phase 4's buffer at a time, reading the shift of phase 4's edge against phases 3 and 5 at the buffer outputs (typ, band 8, code 149, 23 ns runs by hand, schematic, 2026-12-22). A gate offset is a 10 mV source in series with the gate (for the HBT pair, with the four bases of the in_p side). A positive shift is a later edge.
+
+| change | rising edge (ps) | falling edge (ps) |
+|---|---|---|
+| HBT pair input, 10 mV | 1.50 | 0.60 |
+| MA gate, 10 mV | -0.37 | -0.42 |
+| MN2 gate, 10 mV | -0.43 | -1.98 |
+| MP2 gate, 10 mV | 1.89 | 0.42 |
+| MN3 gate, 10 mV | -1.35 | 0.23 |
+| MP3 gate, 10 mV | -0.31 | 1.43 |
+| MN4 gate, 10 mV | 0.05 | -0.94 |
+| MP4 gate, 10 mV | 0.75 | -0.10 |
+| MT width (tail current), 1% | -0.42 | -0.37 |
+| RA length, 1% | 0.12 | 0.17 |
+| RN length, 1% | 0.06 | 0.10 |
+| RB and RB2 length, 1% each | 0.07, 0.06 | 0.06, 0.06 |
+
+With the kit's threshold mismatch (3.9 mV um for lv NMOS and 2.2 mV um for lv PMOS over the root of the gate area) the gate offsets alone give about 0.85 ps a buffer for the rising edge, MN3 and MP2 the largest. That does not account for the samples' errors. The tail current moves the edge by 0.42 ps a percent: it sets the swing of col_n, and the self-biased stages after the coupling capacitor trip at a point that does not follow the swing, so the buffer turns swing into delay. MT mirrors the bias cell's ib_phase line through MB, so the mismatch of MB, MT and the bias cell's mirror all reach the edge at that rate. A buffer that compares col_p with col_n before the first trip point would not see the swing.
+
 ## Open
 
 The buffer must keep its edge within a fraction of a picosecond under mismatch with no trim. What we would try next, none of it run yet:
-- take both collectors into a differential stage before the CMOS trip point, so an offset shifts both edges alike and not one phase;
+- take both collectors into a differential stage before the CMOS trip point, so that the swing and the tail current no longer move the edge;
 - larger first CMOS stages (the offset falls with the square root of the gate area) at the cost of load on the HBT pair and power;
 - a steeper edge at the first trip point, from a larger swing or a smaller coupling load.
