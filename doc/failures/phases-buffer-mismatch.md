@@ -44,7 +44,7 @@ To rank the buffer's devices we ran the typ deck without mismatch and moved one 
 | RN length, 1% | 0.06 | 0.10 |
 | RB and RB2 length, 1% each | 0.07, 0.06 | 0.06, 0.06 |
 
-With the kit's threshold mismatch (3.9 mV um for lv NMOS and 2.2 mV um for lv PMOS over the root of the gate area) the gate offsets alone give about 0.85 ps a buffer for the rising edge, MN3 and MP2 the largest. That does not account for the samples' errors. The tail current moves the edge by 0.42 ps a percent: it sets the swing of col_n, and the self-biased stages after the coupling capacitor trip at a point that does not follow the swing, so the buffer turns swing into delay. MT mirrors the bias cell's ib_phase line through MB, so the mismatch of MB, MT and the bias cell's mirror all reach the edge at that rate. A buffer that compares col_p with col_n before the first trip point would not see the swing.
+With the kit's threshold mismatch (3.9 mV um for lv NMOS and 2.2 mV um for lv PMOS over the root of the gate area) the CMOS gate offsets alone give about 0.8 ps a buffer for the rising edge, MN3 and MP2 the largest. That does not account for the samples' errors. The tail current moves the edge by 0.42 ps a percent. It sets the swing of col_n, so the single-ended path turns swing into delay; we have not looked into which stage does it. MT mirrors the bias cell's ib_phase line through MB, so the mismatch of MB, MT and the bias cell's mirror all reach the edge at that rate. A buffer that compares col_p with col_n before the first trip point would not see the swing.
 
 ## Open
 
