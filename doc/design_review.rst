@@ -41,7 +41,7 @@ First review
      - div2 on one ring stage only slows that stage by about 2 ps and breaks the phase spacing.
      - serious
      - A divbuf on every stage, three of them dummies.
-     - Built in ``spice/dco.sp``. The phases bench is pending.
+     - Built in ``spice/dco.sp``. In the ``phases`` bench's worst typ sample the ring's differential crossings stay within 1.1 ps of an eighth of the period (schematic, 2026-12-22); the sampler-input errors come from the phase buffers (R10).
    * - R6
      - The ring's common mode on div2's MOS tail gates leaves both latches in triode and puts 1.5 V on thin oxide.
      - serious
@@ -66,7 +66,7 @@ First review
      - One-device HBT pairs give about 4 ps on the worst phase pair.
      - serious
      - Four repeated npn13G2 instances a side in every ring, divbuf and phase-buffer pair.
-     - Built. The phases bench (30 fixed-seed samples) is pending.
+     - Built, and not met. The ``phases`` bench's worst of 30 fixed-seed samples is 8.25, 10.66 and 8.17 ps at typ, slow and fast (signoff sim 2026-12-22, commits c616324 and aa040d1, schematic). The HBT pairs are not the cause: the buffers' single-ended CMOS path and tail current are (``failures/phases-buffer-mismatch.md``).
    * - R11
      - The whole transistor loop takes 18 to 60 minutes a corner.
      - serious
