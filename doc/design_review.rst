@@ -66,7 +66,7 @@ First review
      - One-device HBT pairs give about 4 ps on the worst phase pair.
      - serious
      - Four repeated npn13G2 instances a side in every ring, divbuf and phase-buffer pair.
-     - Built, and not met. The ``phases`` bench's worst of 30 fixed-seed samples is 8.25, 10.66 and 8.17 ps at typ, slow and fast (signoff sim 2026-12-22, commits c616324 and aa040d1, schematic). The HBT pairs are not the cause: the buffers' single-ended CMOS path and tail current are (``failures/phases-buffer-mismatch.md``).
+     - Built, and not met. The ``phases`` bench's worst of 30 fixed-seed samples is 8.25, 10.66 and 8.17 ps at typ, slow and fast (signoff sim 2026-12-22, commits c616324 and aa040d1, schematic). The HBT pairs are not the main cause; the buffers' single-ended CMOS path and tail current are (``failures/phases-buffer-mismatch.md``).
    * - R11
      - The whole transistor loop takes 18 to 60 minutes a corner.
      - serious
