@@ -1,0 +1,54 @@
+# phases: phase buffer mismatch sets the spacing error (open)
+
+The phases bench misses the 3.5 ps limit at every corner. Runs through signoff sim on 2026-12-22 (schematic, 30 fixed-seed mismatch samples a corner, one or two workers on a shared machine; typ from commit c616324, slow and fast from aa040d1 with the same bench):
+
+| corner | band, code | GHz over the samples | largest error, median (ps) | largest error, worst sample (ps) | samples over 3.5 ps | CPU s, 30 samples |
+|---|---|---|---|---|---|---|
+| typ | 8, 149 | 2.433 to 2.560 | 5.33 | 8.25 | 26 | 708 |
+| slow | 14, 103 | 2.422 to 2.572 | 6.05 | 10.66 | 30 | 709 |
+| fast | 2, 150 | 2.472 to 2.584 | 5.64 | 8.17 | 27 | 925 |
+
+The falling edges, which time nothing at a StrongARM sampler, read up to 11.0, 16.6 and 10.2 ps. Within each sample the pair errors moved by at most 0.24 ps between the first and second halves of the counted cycles.
+
+## Where the error arises
+
+We ran the worst typ sample (sample 25, 8.25 ps) again by hand with the ring's nodes and the buffer outputs saved, and took the same pair errors at each point of the path (ps, pair k is phase k to k + 1, from 20 ns on):
+
+| point | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| ring, differential crossings | -0.57 | -0.54 | 0.19 | 0.10 | -0.08 | 1.09 | -0.32 | 0.14 |
+| phase buffer outputs | 1.61 | 2.88 | 2.59 | -8.26 | 2.31 | -0.49 | 2.73 | -3.37 |
+| lane 1 sampler inputs | 1.61 | 2.78 | 2.64 | -8.20 | 2.31 | -0.45 | 2.61 | -3.30 |
+| lane 4 sampler inputs | 1.60 | 2.85 | 2.66 | -8.25 | 2.28 | -0.47 | 2.64 | -3.30 |
+
+The ring keeps its phases within about 1 ps, and the lane wires add under 0.1 ps. The phase buffers add the rest: phase 4's edge comes about 5 ps early and phase 3's about 3 ps late. The plan's estimate of 0.65 ps a pair took the offset of the HBT pairs over the crossing slope. The buffer takes only col_n of that pair, AC-couples it into a self-biased NMOS gain stage and a self-biased inverter, and then two inverters drive the lane, so the edge depends on where each CMOS stage trips on a slow edge, and the lv devices' mismatch shifts that point.
+
+With the lv MOS mismatch of every phase buffer switched off by the kit's mm_ok flag, the same sample read 2.93 ps at the buffer outputs, and with it off in MA, MN2 and MP2 alone 3.97 ps. The ring's errors changed a little in both runs, so switching a device's mismatch off also changes other devices' draws, and these two runs are near but not equal to the same sample. We do not yet know which buffer device carries most of the error.
+
+## Sensitivity of one buffer
+
+To rank the buffer's devices we ran the typ deck without mismatch and moved one device of phase 4's buffer at a time, reading the shift of phase 4's edge against phases 3 and 5 at the buffer outputs (typ, band 8, code 149, 23 ns runs by hand, schematic, 2026-12-22). A gate offset is a 10 mV source in series with the gate (for the HBT pair, with the four bases of the in_p side). A positive shift is a later edge.
+
+| change | rising edge (ps) | falling edge (ps) |
+|---|---|---|
+| HBT pair input, 10 mV | 1.50 | 0.60 |
+| MA gate, 10 mV | -0.37 | -0.42 |
+| MN2 gate, 10 mV | -0.43 | -1.98 |
+| MP2 gate, 10 mV | 1.89 | 0.42 |
+| MN3 gate, 10 mV | -1.35 | 0.23 |
+| MP3 gate, 10 mV | -0.31 | 1.43 |
+| MN4 gate, 10 mV | 0.05 | -0.94 |
+| MP4 gate, 10 mV | 0.75 | -0.10 |
+| MT width (tail current), 1% | -0.42 | -0.37 |
+| RA length, 1% | 0.12 | 0.17 |
+| RN length, 1% | 0.06 | 0.10 |
+| RB and RB2 length, 1% each | 0.07, 0.06 | 0.06, 0.06 |
+
+With the kit's threshold mismatch (3.9 mV um for lv NMOS and 2.2 mV um for lv PMOS over the root of the gate area) the CMOS gate offsets alone give about 0.8 ps a buffer for the rising edge, MN3 and MP2 the largest. That does not account for the samples' errors. The tail current moves the edge by 0.42 ps a percent. It sets the swing of col_n, so the single-ended path turns swing into delay; we have not looked into which stage does it. MT mirrors the bias cell's ib_phase line through MB, so the mismatch of MB, MT and the bias cell's mirror all reach the edge at that rate. A buffer that compares col_p with col_n before the first trip point would not see the swing.
+
+## Open
+
+The buffer must keep its edge within a fraction of a picosecond under mismatch with no trim. What we would try next, none of it run yet:
+- take both collectors into a differential stage before the CMOS trip point, so that the swing and the tail current no longer move the edge;
+- larger first CMOS stages (the offset falls with the square root of the gate area) at the cost of load on the HBT pair and power;
+- a steeper edge at the first trip point, from a larger swing or a smaller coupling load.
