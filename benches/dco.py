@@ -54,13 +54,16 @@ def main():
     with open(folder / "dco_bench.log", "w") as log:
         for r in rows:
             print(f"band {r['band']:2d} code {r['code']:3d}: {r['ghz']:.4f} GHz, drift {r['drift_pct']:+.4f}%, "
-                  f"{r['steps']} steps a cycle, {r['power_mw']:.2f} mW", file=log)
+                  f"{r['steps']} steps a cycle, {r['power_mw']:.2f} mW, swing {r['swing_low_v']:.4f} to "
+                  f"{r['swing_high_v']:.4f} V, base-collector {r['bc_forward_v']:+.4f} V at {r['bc_device']}", file=log)
         print(f"{runs} transients, wall time {time.time() - wall:.0f} s", file=log)
 
     # FIGURES
     figures = dco.tuning_figures(table, nearest, ENDS, GAIN_CODES)
     centre = details["points"][(nearest, 128)]
     first = next(r for r in rows if "startup_ns" in r)
+    swing, worst = dco.swing_figures(rows, nearest)
+    figures.update(swing)
     figures.update({
         "gain_band": nearest,
         "startup_ns": first["startup_ns"],
@@ -72,6 +75,8 @@ def main():
     })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"largest base-collector forward bias at {worst['bc_device']}, band {worst['band']} "
+          f"code {worst['code']}", file=sys.stderr)
 
 
 if __name__ == "__main__":

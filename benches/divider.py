@@ -59,63 +59,15 @@ def schedule(period, order=BLOCKS):
 
 # NETLIST WALK
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def subcircuits(text):
-    """Every .subckt of a netlist: name -> (ports, instance lines), names in lower case."""
-    cells, current = {}, None
-    for line in _logical_lines(text.lower()):
-        words = line.split()
-        if words[0] == ".subckt":
-            ports = [word for word in words[2:] if "=" not in word]
-            current = words[1]
-            cells[current] = (ports, [])
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None and words[0].startswith("x"):
-            cells[current][1].append(words)
-    return cells
+subcircuits = spice.subcircuits
 
 
 def lv_devices(cells, top_line):
     """Terminal nets (d, g, s, b) of every sg13_lv device below one instance line, as ngspice names them."""
-    devices = []
-
-    def walk(words, path, mapping):
-        nodes = [word for word in words[1:] if "=" not in word]
-        model, nodes = nodes[-1], nodes[:-1]
-        nets = [mapping.get(node, node if not path else f"{path}.{node}") for node in nodes]
-        nets = ["0" if net in ("0", "gnd") else net for net in nets]
-        name = words[0] if not path else f"{path}.{words[0]}"
-        if model in LV_MODELS:
-            if len(nets) != 4:
-                raise ValueError(f"{name} has {len(nets)} terminals")
-            devices.append((name, nets))
-        elif model in cells:
-            ports, body = cells[model]
-            if len(ports) != len(nets):
-                raise ValueError(f"{name}: {len(nets)} nets for the {len(ports)} ports of {model}")
-            inner = dict(zip(ports, nets))
-            for line in body:
-                walk(line, name, inner)
-
-    words = top_line.lower().split()
-    if [word for word in words if "=" not in word][-1] not in cells:
-        raise ValueError(f"no subcircuit for '{top_line}'")
-    walk(words, "", {})
-    if not devices:
-        raise ValueError(f"no sg13_lv device below '{top_line}'")
+    devices = spice.devices_below(cells, top_line, LV_MODELS)
+    for name, nets in devices:
+        if len(nets) != 4:
+            raise ValueError(f"{name} has {len(nets)} terminals")
     return devices
 
 

@@ -37,6 +37,12 @@ LINE_OHMS = 100
 GROUP_RATIO = 1.1       # widest spread of estimated frequency in one transient
 DRIFT_LIMIT_PCT = 0.067  # between the halves of a counted window, 0.1% over three cycles
 
+# SAVED NODES
+RING_NODES = [f"p{k}" for k in range(8)]
+SUPPLY_VECTORS = [("ivcc", "i(vvcc)"), ("ivdd", "i(vvdd)"), ("vcc", "v(vcc)"), ("vdd", "v(vdd)")]
+JUNCTION_CELLS = ("ring_stage", "divbuf", "phase_buffer")
+HBT_MODEL = "npn13g2"
+
 
 # CONTROL LINES
 
@@ -126,7 +132,31 @@ def _line_source(name, levels, segments):
     return [f"v{name} {name}_source 0 pwl({text})", f"r{name} {name}_source {name} {LINE_OHMS}"]
 
 
-def deck(includes, segments, step, probe="wave.txt"):
+def oscillator_line():
+    return ("xdco p0 p1 p2 p3 p4 p5 p6 p7 div_p div_n "
+            + " ".join(f"b{k}" for k in range(14, -1, -1)) + " "
+            + " ".join(f"d{k}" for k in range(7, -1, -1)) + " "
+            + " ".join(f"ib{k}" for k in range(8)) + " vcc vdd 0 dco")
+
+
+def phase_line(k):
+    return f"xphase{k} p{k} p{(k + 4) % 8} phase{k} ib_phase{k} vcc_load vdd_load 0 phase_buffer"
+
+
+def saved_vectors(nodes=()):
+    """(name, ngspice vector) of everything a run writes: ring nodes, supplies, then extra nodes."""
+    vectors = [(node, f"v({node})") for node in RING_NODES] + SUPPLY_VECTORS
+    named = {name for name, _ in vectors}
+    for node in nodes:
+        if node == "0":
+            continue
+        if node not in named:
+            vectors.append((node, f"v({node})"))
+            named.add(node)
+    return vectors
+
+
+def deck(includes, segments, step, probe="wave.txt", nodes=()):
     """ngspice deck of the DCO with its real loads and bias, stepped through its holds."""
     stop = segments[-1][4]
     lines = ["* DCO stepped through bands and codes", includes, f".include {ROOT / 'spice' / 'dco.sp'}"]
@@ -157,16 +187,13 @@ def deck(includes, segments, step, probe="wave.txt"):
               "xref_c2c ib_c2c ib_c2c 0 0 sg13_lv_nmos w=1u l=0.26u ng=1 m=1"]
 
     lines += ["* OSCILLATOR",
-              "xdco p0 p1 p2 p3 p4 p5 p6 p7 div_p div_n "
-              + " ".join(f"b{k}" for k in range(14, -1, -1)) + " "
-              + " ".join(f"d{k}" for k in range(7, -1, -1)) + " "
-              + " ".join(f"ib{k}" for k in range(8)) + " vcc vdd 0 dco",
+              oscillator_line(),
               "* DIVIDER INPUT",
               "xcdivp div_p 0 cap_cmim w=4.4e-6 l=4.4e-6",
               "xcdivn div_n 0 cap_cmim w=4.4e-6 l=4.4e-6",
               "* PHASE BUFFERS AND LANES"]
     for k in range(8):
-        lines.append(f"xphase{k} p{k} p{(k + 4) % 8} phase{k} ib_phase{k} vcc_load vdd_load 0 phase_buffer")
+        lines.append(phase_line(k))
         lines.append(f"xlane{k} phase{k} lane{k}_s1 lane{k}_s2 lane{k}_s3 lane{k}_s4 0 lane_load")
 
     # A charge pulse into the ring starts it from its balanced operating point. The supply
@@ -174,11 +201,14 @@ def deck(includes, segments, step, probe="wave.txt"):
     # creep while they settle, as it did after a kick from a VCC step.
     lines += ["* START", f"istart p4 p0 pwl(0 0 {START_PULSE})"]
 
+    # The save list follows the options line, where the noise runs cut this deck.
+    vectors = " ".join(vector for _, vector in saved_vectors(nodes))
     lines += [".options method=trap klu",
+              f".save {vectors}",
               f".tran {step:.4g} {stop:.4g} 0 {step:.4g}",
               ".control",
               "run",
-              f"wrdata {probe} v(p0) v(p4) i(vvcc) i(vvdd) v(vcc) v(vdd)",
+              f"wrdata {probe} {vectors}",
               "quit",
               ".endc",
               ".end"]
@@ -199,10 +229,86 @@ def cells_missing(includes, names=("bias", "ring_stage", "divbuf", "phase_buffer
     return [name for name in names if name not in found]
 
 
+def included_cells(includes):
+    """Subcircuits of every included netlist and of the DCO's own level."""
+    texts = []
+    for line in includes.splitlines():
+        if line.lower().startswith(".include"):
+            path = pathlib.Path(line.split(None, 1)[1].strip().strip("'\""))
+            if not path.is_file():
+                raise spice.SimulationError(f"included netlist {path} does not exist")
+            texts.append(path.read_text(errors="replace"))
+    texts.append((ROOT / "spice" / "dco.sp").read_text())
+    return spice.subcircuits("\n".join(texts))
+
+
+def hbt_junctions(cells):
+    """(device, base, collector) of every npn13G2 in the ring stages, divider buffers and
+    phase buffers, one device for each distinct pair of nets."""
+    for cell in JUNCTION_CELLS:
+        if cell not in cells:
+            raise spice.SimulationError(f"no subcircuit {cell} to find its HBTs in")
+        if not any([word for word in words if "=" not in word][-1] == HBT_MODEL for words in cells[cell][1]):
+            raise spice.SimulationError(f"{cell} holds no {HBT_MODEL}")
+    devices = spice.devices_below(cells, oscillator_line(), [HBT_MODEL])
+    for k in range(8):
+        devices += spice.devices_below(cells, phase_line(k), [HBT_MODEL])
+    pairs = {}
+    for name, nets in devices:
+        if len(nets) != 4:
+            raise spice.SimulationError(f"{name} has {len(nets)} terminals, an {HBT_MODEL} has four")
+        collector, base = nets[0], nets[1]
+        if base != collector:
+            pairs.setdefault((base, collector), name)
+    return [(name, base, collector) for (base, collector), name in pairs.items()]
+
+
+def junction_nodes(junctions):
+    return sorted({net for _, base, collector in junctions for net in (base, collector)} - {"0"})
+
+
 # WAVEFORMS
 
-def read_wave(path):
-    return spice.read_wrdata(path, ["p0", "p4", "ivcc", "ivdd", "vcc", "vdd"])
+def read_wave(path, nodes=()):
+    return spice.read_wrdata(path, [name for name, _ in saved_vectors(nodes)])
+
+
+def _node(wave, node):
+    if node == "0":
+        return np.zeros(wave["time"].size)
+    if node not in wave:
+        raise spice.SimulationError(f"node {node} is not in the saved waveform")
+    values = np.asarray(wave[node], dtype=float)
+    if values.size != wave["time"].size or not np.all(np.isfinite(values)):
+        raise ValueError(f"node {node} has missing, NaN or infinite samples")
+    return values
+
+
+def _window(wave, start, stop):
+    window = (wave["time"] >= start) & (wave["time"] <= stop)
+    if np.count_nonzero(window) < 2:
+        raise spice.SimulationError(f"no samples between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return window
+
+
+def stage_swings(wave, start, stop):
+    """Differential amplitude of each stage, the largest |v(p_k) - v(p_k+4)|, between two times."""
+    window = _window(wave, start, stop)
+    return [float(np.max(np.abs(_node(wave, f"p{k}")[window] - _node(wave, f"p{k + 4}")[window])))
+            for k in range(4)]
+
+
+def forward_bias(wave, junctions, start, stop):
+    """Largest v(base) - v(collector) of any junction between two times, and its device."""
+    if not junctions:
+        raise ValueError("no junctions to read the forward bias of")
+    window = _window(wave, start, stop)
+    worst, device = -np.inf, None
+    for name, base, collector in junctions:
+        value = float(np.max(_node(wave, base)[window] - _node(wave, collector)[window]))
+        if value > worst:
+            worst, device = value, name
+    return worst, device
 
 
 def startup_ns(wave, fraction=0.9, until=None):
@@ -244,12 +350,18 @@ def hold_figures(wave, segment, edges, first=False):
     window = (time >= counted[0]) & (time <= counted[-1])
     power = wave["vcc"][window] * wave["ivcc"][window] + wave["vdd"][window] * wave["ivdd"][window]
     power_mw = -1e3 * np.trapezoid(power, time[window]) / (time[window][-1] - time[window][0])
+    swings = stage_swings(wave, counted[0], counted[-1])
     return {"band": band, "code": code, "ghz": ghz, "drift_pct": (late - early) / ghz * 100,
-            "steps": steps, "power_mw": power_mw, "count_from_ns": counted[0] * 1e9}
+            "steps": steps, "power_mw": power_mw, "count_from_ns": counted[0] * 1e9,
+            "swing_v": swings[0], "swing_low_v": min(swings), "swing_high_v": max(swings)}
 
 
-def curve_from_wave(wave, segments):
-    """Results of every hold of one transient, keyed by (band, code)."""
+def curve_from_wave(wave, segments, junctions=()):
+    """Results of every hold of one transient, keyed by (band, code).
+
+    With junctions, each hold also gets the largest base-collector forward bias from its
+    start, or from its first counted edge in the first hold, to its end.
+    """
     edges = measure.differential_edges(wave["time"], wave["p0"], wave["p4"])
     if edges.size < 3:
         raise spice.SimulationError(f"{edges.size} edges in the whole run: no oscillation")
@@ -262,6 +374,9 @@ def curve_from_wave(wave, segments):
         if abs(result["drift_pct"]) > DRIFT_LIMIT_PCT:
             raise spice.SimulationError(f"band {segment[0]} code {segment[1]}: frequency moved by "
                                         f"{result['drift_pct']:+.3f}% within the counted window, not settled")
+        if junctions:
+            start = result["count_from_ns"] * 1e-9 if index == 0 else segment[2]
+            result["bc_forward_v"], result["bc_device"] = forward_bias(wave, junctions, start, segment[4])
         results[(segment[0], segment[1])] = result
     results[(segments[0][0], segments[0][1])]["startup_ns"] = startup_ns(wave, until=segments[0][4])
     return results
@@ -269,13 +384,14 @@ def curve_from_wave(wave, segments):
 
 # RUNS
 
-def _run_group(includes, folder, points, corner, temp, name):
+def _run_group(includes, folder, points, corner, temp, name, junctions):
     segments, step = schedule(points, corner, temp)
     probe = f"{name}.txt"
+    nodes = junction_nodes(junctions)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(deck(includes, segments, step, probe), name, folder)
+    spice.run(deck(includes, segments, step, probe, nodes), name, folder)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    results = curve_from_wave(read_wave(pathlib.Path(folder) / probe), segments)
+    results = curve_from_wave(read_wave(pathlib.Path(folder) / probe, nodes), segments, junctions)
     for result in results.values():
         result["sim_ns"] = segments[-1][4] * 1e9
     return results, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
@@ -304,11 +420,12 @@ def measure_curve(includes, folder, points, corner="typ", temp=None, workers=1, 
     if missing:
         raise spice.SimulationError("the DCO deck needs its real loads and bias; the included "
                                     "netlists lack " + ", ".join(missing))
+    junctions = hbt_junctions(included_cells(includes))
     groups = group_points(points, corner, temp, group_ratio)
     folder = pathlib.Path(folder)
     details, cpu = {}, 0.0
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers_allowed(workers)) as pool:
-        jobs = [pool.submit(_run_group, includes, folder / f"{name}{k}", group, corner, temp, f"{name}{k}")
+        jobs = [pool.submit(_run_group, includes, folder / f"{name}{k}", group, corner, temp, f"{name}{k}", junctions)
                 for k, group in enumerate(groups)]
         for job in jobs:
             results, seconds = job.result()
@@ -382,3 +499,20 @@ def tuning_figures(table, gain_band, ends=(0, 255), gain_codes=(112, 128, 144)):
         "gain_pct_per_code": gain_pct,
         "kdco_mhz_per_code": gain_mhz,
     }
+
+
+def swing_figures(holds, gain_band):
+    """Swing of the gain band at code 128 and over all its holds and stages, and the largest
+    base-collector forward bias of every hold; also the hold that has it."""
+    band = [hold for hold in holds if hold["band"] == gain_band]
+    centre = [hold for hold in band if hold["code"] == 128]
+    if not centre:
+        raise ValueError(f"no hold at band {gain_band} code 128 to read the swing at")
+    worst = max(holds, key=lambda hold: hold["bc_forward_v"])
+    figures = {
+        "swing_v": centre[0]["swing_v"],
+        "swing_min_v": min(hold["swing_low_v"] for hold in band),
+        "swing_max_v": max(hold["swing_high_v"] for hold in band),
+        "bc_forward_v": worst["bc_forward_v"],
+    }
+    return figures, worst

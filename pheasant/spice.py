@@ -92,3 +92,65 @@ def read_wrdata(path, names):
     for index, name in enumerate(names):
         result[name] = data[:, 2 * index + 1]
     return result
+
+
+# NETLIST WALK
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """Every .subckt of a netlist: name -> (ports, instance lines), names in lower case."""
+    cells, current = {}, None
+    for line in _logical_lines(text.lower()):
+        words = line.split()
+        if words[0] == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            current = words[1]
+            cells[current] = (ports, [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0].startswith("x"):
+            cells[current][1].append(words)
+    return cells
+
+
+def devices_below(cells, top_line, models):
+    """(name, terminal nets) of every instance of the given models below one instance line,
+    as ngspice names them after flattening."""
+    models = tuple(model.lower() for model in models)
+    devices = []
+
+    def walk(words, path, mapping):
+        nodes = [word for word in words[1:] if "=" not in word]
+        model, nodes = nodes[-1], nodes[:-1]
+        nets = [mapping.get(node, node if not path else f"{path}.{node}") for node in nodes]
+        nets = ["0" if net in ("0", "gnd") else net for net in nets]
+        name = words[0] if not path else f"{path}.{words[0]}"
+        if model in models:
+            devices.append((name, nets))
+        elif model in cells:
+            ports, body = cells[model]
+            if len(ports) != len(nets):
+                raise ValueError(f"{name}: {len(nets)} nets for the {len(ports)} ports of {model}")
+            inner = dict(zip(ports, nets))
+            for line in body:
+                walk(line, name, inner)
+
+    words = top_line.lower().split()
+    if [word for word in words if "=" not in word][-1] not in cells:
+        raise ValueError(f"no subcircuit for '{top_line}'")
+    walk(words, "", {})
+    if not devices:
+        raise ValueError(f"no {' or '.join(models)} below '{top_line}'")
+    return devices

@@ -6,18 +6,22 @@ from pheasant import dco, spice
 STEP = 4e-12
 
 
-def stepped_wave(segments, ghz, grow=0.5e-9, amplitude=0.15, step=STEP):
-    """p0 and p4 of a ring that runs at ghz[i] through segment i, phase continuous."""
+def stepped_wave(segments, ghz, grow=0.5e-9, amplitude=0.15, step=STEP, stages=(1, 1, 1, 1)):
+    """Ring nodes p0..p7 of a ring that runs at ghz[i] through segment i, phase continuous;
+    stage k swings stages[k] times the amplitude on each side."""
     stop = segments[-1][4]
     time = np.arange(0.0, stop, step)
     frequency = np.zeros(time.size)
     for (_, _, start, _, end), value in zip(segments, ghz):
         frequency[(time >= start) & (time < end)] = value * 1e9
     phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(frequency[:-1] * np.diff(time))))
-    swing = amplitude * (1 - np.exp(-time / grow)) * np.sin(phase)
-    return {"time": time, "p0": 1.35 + swing, "p4": 1.35 - swing,
-            "ivcc": np.full(time.size, -4e-3), "ivdd": np.full(time.size, -1e-3),
+    envelope = amplitude * (1 - np.exp(-time / grow))
+    wave = {"time": time, "ivcc": np.full(time.size, -4e-3), "ivdd": np.full(time.size, -1e-3),
             "vcc": np.full(time.size, 1.5), "vdd": np.full(time.size, 1.2)}
+    for k in range(4):
+        swing = stages[k] * envelope * np.sin(phase - k * np.pi / 4)
+        wave[f"p{k}"], wave[f"p{k + 4}"] = 1.35 + swing, 1.35 - swing
+    return wave
 
 
 def three_holds(corner="typ"):
@@ -193,6 +197,188 @@ def test_power_of_known_currents():
     segments = three_holds()
     results = dco.curve_from_wave(stepped_wave(segments, [2.5, 2.6, 2.7]), segments)
     assert results[(9, 128)]["power_mw"] == pytest.approx(1.5 * 4 + 1.2 * 1, rel=1e-6)
+
+
+# SWING AND FORWARD BIAS
+
+def test_each_stage_swing_is_its_differential_peak():
+    segments = three_holds()
+    wave = stepped_wave(segments, [2.5, 2.5, 2.5], stages=(1.0, 1.2, 0.9, 1.1))
+    swings = dco.stage_swings(wave, segments[2][3], segments[2][4])
+    assert swings == pytest.approx([0.30, 0.36, 0.27, 0.33], rel=2e-3)
+
+
+@pytest.mark.parametrize("stages", [(1.0, 0.8, 1.0, 1.3), (1.3, 1.0, 0.8, 1.0)])
+def test_every_hold_reads_its_least_and_largest_stage_swing(stages):
+    segments = three_holds()
+    results = dco.curve_from_wave(stepped_wave(segments, [2.5, 2.6, 2.7], stages=stages), segments)
+    for result in results.values():
+        assert result["swing_low_v"] == pytest.approx(0.24, rel=2e-3)
+        assert result["swing_high_v"] == pytest.approx(0.39, rel=2e-3)
+        assert result["swing_v"] == pytest.approx(0.3 * stages[0], rel=2e-3)
+
+
+def junction_wave():
+    """Two junctions: q1 from a (1.30 V) to b (1.2 V, 0.05 V peak), q2 from c to ground."""
+    time = np.linspace(0.0, 10e-9, 2001)
+    ripple = 0.05 * np.sin(2 * np.pi * 1e9 * time)
+    return {"time": time, "a": np.full(time.size, 1.30), "b": 1.2 + ripple, "c": 0.08 - ripple}
+
+
+def test_forward_bias_of_known_junctions():
+    wave = junction_wave()
+    assert dco.forward_bias(wave, [("q1", "a", "b")], 0.0, 10e-9) == (pytest.approx(0.15, abs=1e-4), "q1")
+    # the reverse junction is never forward biased by more than -0.05 V
+    assert dco.forward_bias(wave, [("q3", "b", "a")], 0.0, 10e-9)[0] == pytest.approx(-0.05, abs=1e-4)
+    assert dco.forward_bias(wave, [("q2", "c", "0")], 0.0, 10e-9)[0] == pytest.approx(0.13, abs=1e-4)
+
+
+@pytest.mark.parametrize("junctions", [[("q1", "a", "b"), ("q2", "c", "0")], [("q2", "c", "0"), ("q1", "a", "b")]])
+def test_the_largest_forward_bias_is_found_in_either_order(junctions):
+    assert dco.forward_bias(junction_wave(), junctions, 0.0, 10e-9) == (pytest.approx(0.15, abs=1e-4), "q1")
+
+
+def test_forward_bias_is_read_inside_its_window_only():
+    wave = junction_wave()
+    wave["a"][wave["time"] < 2e-9] = 1.9
+    assert dco.forward_bias(wave, [("q1", "a", "b")], 3e-9, 10e-9)[0] == pytest.approx(0.15, abs=1e-4)
+    assert dco.forward_bias(wave, [("q1", "a", "b")], 0.0, 10e-9)[0] == pytest.approx(0.75, abs=1e-3)
+
+
+def test_a_missing_or_garbled_junction_node_fails():
+    wave = junction_wave()
+    with pytest.raises(spice.SimulationError, match="xdco.dummy1_p"):
+        dco.forward_bias(wave, [("q1", "a", "xdco.dummy1_p")], 0.0, 10e-9)
+    wave["b"][7] = np.nan
+    with pytest.raises(ValueError):
+        dco.forward_bias(wave, [("q1", "a", "b")], 0.0, 10e-9)
+    with pytest.raises(ValueError):
+        dco.forward_bias(junction_wave(), [], 0.0, 10e-9)
+    with pytest.raises(spice.SimulationError):
+        dco.forward_bias(junction_wave(), [("q1", "a", "b")], 20e-9, 30e-9)
+
+
+def test_a_missing_ring_node_fails():
+    segments = three_holds()
+    wave = stepped_wave(segments, [2.5, 2.6, 2.7])
+    del wave["p6"]
+    with pytest.raises(spice.SimulationError, match="p6"):
+        dco.curve_from_wave(wave, segments)
+
+
+def test_the_first_hold_reads_forward_bias_after_start_up_and_later_holds_from_their_start():
+    segments = three_holds()
+    wave = stepped_wave(segments, [2.5, 2.6, 2.7])
+    wave["c"] = np.full(wave["time"].size, 0.1)
+    wave["c"][wave["time"] < 0.3e-9] = 0.9
+    junctions = [("q", "c", "0")]
+    results = dco.curve_from_wave(wave, segments, junctions)
+    assert results[(9, 120)]["bc_forward_v"] == pytest.approx(0.1)
+    start = segments[1][2]
+    wave["c"][(wave["time"] > start) & (wave["time"] < start + 0.2e-9)] = 0.5
+    results = dco.curve_from_wave(wave, segments, junctions)
+    assert results[(9, 128)]["bc_forward_v"] == pytest.approx(0.5)
+    assert results[(9, 136)]["bc_forward_v"] == pytest.approx(0.1)
+
+
+def holds(values):
+    """Hold records of band 9 codes 0, 128, 255 and band 3 code 0 from
+    (swing_low, swing_high, bc) triples."""
+    keys = [(9, 0), (9, 128), (9, 255), (3, 0)]
+    return [{"band": band, "code": code, "swing_v": (low + high) / 2, "swing_low_v": low,
+             "swing_high_v": high, "bc_forward_v": bc, "bc_device": f"q{band}_{code}"}
+            for (band, code), (low, high, bc) in zip(keys, values)]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_swing_figures_take_the_gain_band_and_every_hold_for_the_bias(reverse):
+    records = holds([(0.30, 0.33, 0.20), (0.31, 0.32, 0.25), (0.28, 0.36, 0.22), (0.10, 0.60, 0.41)])
+    if reverse:
+        records.reverse()
+    figures, worst = dco.swing_figures(records, 9)
+    assert figures == {"swing_v": pytest.approx(0.315), "swing_min_v": 0.28, "swing_max_v": 0.36,
+                       "bc_forward_v": 0.41}
+    assert worst["bc_device"] == "q3_0"
+
+
+def test_swing_figures_need_the_gain_band_at_mid_code():
+    records = holds([(0.30, 0.33, 0.20), (0.31, 0.32, 0.25), (0.28, 0.36, 0.22), (0.10, 0.60, 0.41)])
+    with pytest.raises(ValueError):
+        dco.swing_figures(records, 3)
+
+
+# HBT JUNCTIONS
+
+RING_PORTS = ("in_p in_n ff_p ff_n out_p out_n " + " ".join(f"b{k}" for k in range(14, -1, -1)) + " "
+              + " ".join(f"d{k}" for k in range(7, -1, -1)) + " " + " ".join(f"dn{k}" for k in range(7, -1, -1))
+              + " ib vcc vdd vss")
+
+
+def junction_netlist(phase_body="xqp[0] col_p in_p tail vss npn13G2 Nx=1\nxqn[0] col_n in_n tail vss npn13G2 Nx=1"):
+    return (f".subckt ring_stage {RING_PORTS}\n"
+            "XQA[0] out_n in_p tail_main vss npn13G2 Nx=1\n"
+            "XQB[0] out_p in_n tail_main vss npn13G2 Nx=1\n"
+            "XQC[0] out_n ff_p tail_ff vss npn13G2 Nx=1\n"
+            "XQD[0] out_p ff_n tail_ff vss npn13G2 Nx=1\n"
+            "XRP vcc out_p vss rsil w=1e-6 l=34e-6 m=1 b=0\n"
+            ".ends\n"
+            ".subckt divbuf in_p in_n out_p out_n ib vcc vss\n"
+            "XQA[0] out_n in_p tail vss npn13G2 Nx=1\n"
+            "XQB[0] out_p in_n tail vss npn13G2 Nx=1\n"
+            ".ends\n"
+            ".subckt phase_buffer in_p in_n phase ib vcc vdd vss\n"
+            f"{phase_body}\n"
+            ".ends\n")
+
+
+def test_junctions_are_named_as_ngspice_flattens_the_deck(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(junction_netlist())
+    junctions = dco.hbt_junctions(dco.included_cells(f".include {netlist}"))
+    found = {(base, collector): name for name, base, collector in junctions}
+    # stage 0 drives (p0, p4) from (p7, p3), its feed-forward pair from (p6, p2)
+    assert found[("p7", "p4")] == "xdco.xstage0.xqa[0]"
+    assert found[("p3", "p0")] == "xdco.xstage0.xqb[0]"
+    assert found[("p6", "p4")] == "xdco.xstage0.xqc[0]"
+    assert found[("p2", "p0")] == "xdco.xstage0.xqd[0]"
+    assert found[("p1", "xdco.dummy1_n")] == "xdco.xbuf1.xqa[0]"
+    assert found[("p0", "div_n")] == "xdco.xbuf0.xqa[0]"
+    assert found[("p7", "xphase3.col_n")] == "xphase3.xqn[0]"
+    assert len(junctions) == 4 * 4 + 4 * 2 + 8 * 2
+    assert "xphase7.col_p" in dco.junction_nodes(junctions)
+
+
+def test_a_cell_without_hbts_or_a_missing_cell_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(junction_netlist(phase_body="XRP vcc col_p vss rppd w=2e-6 l=13.8e-6 m=1 b=0"))
+    with pytest.raises(spice.SimulationError, match="phase_buffer"):
+        dco.hbt_junctions(dco.included_cells(f".include {netlist}"))
+    netlist.write_text(junction_netlist().split(".subckt phase_buffer")[0])
+    with pytest.raises(spice.SimulationError, match="phase_buffer"):
+        dco.hbt_junctions(dco.included_cells(f".include {netlist}"))
+
+
+def test_the_deck_saves_and_writes_the_junction_nodes_after_its_options():
+    segments, step = dco.schedule([(8, 128)])
+    text = dco.deck("* no models", segments, step, nodes=["xphase3.col_n", "p1", "0"])
+    lines = text.splitlines()
+    save = lines.index(next(line for line in lines if line.startswith(".save ")))
+    assert lines[save - 1].startswith(".options method=trap")
+    vectors = lines[save].split()[1:]
+    assert vectors[:8] == [f"v(p{k})" for k in range(8)]
+    assert vectors[8:] == ["i(vvcc)", "i(vvdd)", "v(vcc)", "v(vdd)", "v(xphase3.col_n)"]
+    written = next(line for line in lines if line.startswith("wrdata "))
+    assert written.split()[2:] == vectors
+
+
+def test_a_probe_file_without_every_node_fails(tmp_path):
+    probe = tmp_path / "wave.txt"
+    columns = len(dco.saved_vectors(["xphase3.col_n"])) - 1
+    np.savetxt(probe, np.ones((5, 2 * columns)))
+    with pytest.raises(spice.SimulationError):
+        dco.read_wave(probe, ["xphase3.col_n"])
+    np.savetxt(probe, np.ones((5, 2 * columns + 2)))
+    assert set(dco.read_wave(probe, ["xphase3.col_n"])) >= {"p7", "vdd", "xphase3.col_n"}
 
 
 # MISSING CELLS AND WORKERS
