@@ -55,7 +55,8 @@ def main():
         for r in rows:
             print(f"band {r['band']:2d} code {r['code']:3d}: {r['ghz']:.4f} GHz, drift {r['drift_pct']:+.4f}%, "
                   f"{r['steps']} steps a cycle, {r['power_mw']:.2f} mW, swing {r['swing_low_v']:.4f} to "
-                  f"{r['swing_high_v']:.4f} V, base-collector {r['bc_forward_v']:+.4f} V at {r['bc_device']}", file=log)
+                  f"{r['swing_high_v']:.4f} V, base-collector {r['bc_forward_v']:+.4f} V at {r['bc_device']} ("
+                  + ", ".join(f"{cell} {value:+.4f}" for cell, value in r["bc_cells_v"].items()) + ")", file=log)
         print(f"{runs} transients, wall time {time.time() - wall:.0f} s", file=log)
 
     # FIGURES

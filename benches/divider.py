@@ -64,7 +64,7 @@ subcircuits = spice.subcircuits
 
 def lv_devices(cells, top_line):
     """Terminal nets (d, g, s, b) of every sg13_lv device below one instance line, as ngspice names them."""
-    devices = spice.devices_below(cells, top_line, LV_MODELS)
+    devices = [(name, nets) for name, nets, _ in spice.devices_below(cells, top_line, LV_MODELS)]
     for name, nets in devices:
         if len(nets) != 4:
             raise ValueError(f"{name} has {len(nets)} terminals")

@@ -243,8 +243,8 @@ def included_cells(includes):
 
 
 def hbt_junctions(cells):
-    """(device, base, collector) of every npn13G2 in the ring stages, divider buffers and
-    phase buffers, one device for each distinct pair of nets."""
+    """(device, base, collector, cell) of every npn13G2 in the ring stages, divider buffers
+    and phase buffers, one device for each distinct pair of nets."""
     for cell in JUNCTION_CELLS:
         if cell not in cells:
             raise spice.SimulationError(f"no subcircuit {cell} to find its HBTs in")
@@ -254,17 +254,19 @@ def hbt_junctions(cells):
     for k in range(8):
         devices += spice.devices_below(cells, phase_line(k), [HBT_MODEL])
     pairs = {}
-    for name, nets in devices:
+    for name, nets, cell in devices:
         if len(nets) != 4:
             raise spice.SimulationError(f"{name} has {len(nets)} terminals, an {HBT_MODEL} has four")
+        if cell not in JUNCTION_CELLS:
+            raise spice.SimulationError(f"{name} lies in {cell}, outside the cells whose HBTs are read")
         collector, base = nets[0], nets[1]
         if base != collector:
-            pairs.setdefault((base, collector), name)
-    return [(name, base, collector) for (base, collector), name in pairs.items()]
+            pairs.setdefault((base, collector), (name, cell))
+    return [(name, base, collector, cell) for (base, collector), (name, cell) in pairs.items()]
 
 
 def junction_nodes(junctions):
-    return sorted({net for _, base, collector in junctions for net in (base, collector)} - {"0"})
+    return sorted({net for _, base, collector, _ in junctions for net in (base, collector)} - {"0"})
 
 
 # WAVEFORMS
@@ -299,16 +301,18 @@ def stage_swings(wave, start, stop):
 
 
 def forward_bias(wave, junctions, start, stop):
-    """Largest v(base) - v(collector) of any junction between two times, and its device."""
+    """Largest v(base) - v(collector) between two times of the junctions, (device, base,
+    collector, cell) each, in all and in each cell: ((volts, device), {cell: volts})."""
     if not junctions:
         raise ValueError("no junctions to read the forward bias of")
     window = _window(wave, start, stop)
-    worst, device = -np.inf, None
-    for name, base, collector in junctions:
+    worst, device, cells = -np.inf, None, {}
+    for name, base, collector, cell in junctions:
         value = float(np.max(_node(wave, base)[window] - _node(wave, collector)[window]))
+        cells[cell] = max(cells.get(cell, -np.inf), value)
         if value > worst:
             worst, device = value, name
-    return worst, device
+    return (worst, device), cells
 
 
 def startup_ns(wave, fraction=0.9, until=None):
@@ -376,7 +380,8 @@ def curve_from_wave(wave, segments, junctions=()):
                                         f"{result['drift_pct']:+.3f}% within the counted window, not settled")
         if junctions:
             start = result["count_from_ns"] * 1e-9 if index == 0 else segment[2]
-            result["bc_forward_v"], result["bc_device"] = forward_bias(wave, junctions, start, segment[4])
+            (result["bc_forward_v"], result["bc_device"]), result["bc_cells_v"] = forward_bias(
+                wave, junctions, start, segment[4])
         results[(segment[0], segment[1])] = result
     results[(segments[0][0], segments[0][1])]["startup_ns"] = startup_ns(wave, until=segments[0][4])
     return results
@@ -503,7 +508,8 @@ def tuning_figures(table, gain_band, ends=(0, 255), gain_codes=(112, 128, 144)):
 
 def swing_figures(holds, gain_band):
     """Swing of the gain band at code 128 and over all its holds and stages, and the largest
-    base-collector forward bias of every hold; also the hold that has it."""
+    base-collector forward bias over every hold, in all and in each cell; also the hold
+    that has the largest."""
     band = [hold for hold in holds if hold["band"] == gain_band]
     centre = [hold for hold in band if hold["code"] == 128]
     if not centre:
@@ -515,4 +521,6 @@ def swing_figures(holds, gain_band):
         "swing_max_v": max(hold["swing_high_v"] for hold in band),
         "bc_forward_v": worst["bc_forward_v"],
     }
+    for cell in JUNCTION_CELLS:
+        figures[f"bc_{cell}_v"] = max(hold["bc_cells_v"][cell] for hold in holds)
     return figures, worst

@@ -126,31 +126,31 @@ def subcircuits(text):
 
 
 def devices_below(cells, top_line, models):
-    """(name, terminal nets) of every instance of the given models below one instance line,
-    as ngspice names them after flattening."""
+    """(name, terminal nets, cell that holds it) of every instance of the given models below
+    one instance line, as ngspice names them after flattening."""
     models = tuple(model.lower() for model in models)
     devices = []
 
-    def walk(words, path, mapping):
+    def walk(words, path, mapping, parent):
         nodes = [word for word in words[1:] if "=" not in word]
         model, nodes = nodes[-1], nodes[:-1]
         nets = [mapping.get(node, node if not path else f"{path}.{node}") for node in nodes]
         nets = ["0" if net in ("0", "gnd") else net for net in nets]
         name = words[0] if not path else f"{path}.{words[0]}"
         if model in models:
-            devices.append((name, nets))
+            devices.append((name, nets, parent))
         elif model in cells:
             ports, body = cells[model]
             if len(ports) != len(nets):
                 raise ValueError(f"{name}: {len(nets)} nets for the {len(ports)} ports of {model}")
             inner = dict(zip(ports, nets))
             for line in body:
-                walk(line, name, inner)
+                walk(line, name, inner, model)
 
     words = top_line.lower().split()
     if [word for word in words if "=" not in word][-1] not in cells:
         raise ValueError(f"no subcircuit for '{top_line}'")
-    walk(words, "", {})
+    walk(words, "", {}, None)
     if not devices:
         raise ValueError(f"no {' or '.join(models)} below '{top_line}'")
     return devices

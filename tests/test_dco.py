@@ -227,35 +227,41 @@ def junction_wave():
 
 def test_forward_bias_of_known_junctions():
     wave = junction_wave()
-    assert dco.forward_bias(wave, [("q1", "a", "b")], 0.0, 10e-9) == (pytest.approx(0.15, abs=1e-4), "q1")
+    assert dco.forward_bias(wave, [("q1", "a", "b", "ring_stage")], 0.0, 10e-9)[0] == (pytest.approx(0.15, abs=1e-4), "q1")
     # the reverse junction is never forward biased by more than -0.05 V
-    assert dco.forward_bias(wave, [("q3", "b", "a")], 0.0, 10e-9)[0] == pytest.approx(-0.05, abs=1e-4)
-    assert dco.forward_bias(wave, [("q2", "c", "0")], 0.0, 10e-9)[0] == pytest.approx(0.13, abs=1e-4)
+    assert dco.forward_bias(wave, [("q3", "b", "a", "divbuf")], 0.0, 10e-9)[0][0] == pytest.approx(-0.05, abs=1e-4)
+    assert dco.forward_bias(wave, [("q2", "c", "0", "divbuf")], 0.0, 10e-9)[0][0] == pytest.approx(0.13, abs=1e-4)
 
 
-@pytest.mark.parametrize("junctions", [[("q1", "a", "b"), ("q2", "c", "0")], [("q2", "c", "0"), ("q1", "a", "b")]])
-def test_the_largest_forward_bias_is_found_in_either_order(junctions):
-    assert dco.forward_bias(junction_wave(), junctions, 0.0, 10e-9) == (pytest.approx(0.15, abs=1e-4), "q1")
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_largest_forward_bias_is_found_in_either_order_in_all_and_in_each_cell(reverse):
+    junctions = [("q1", "a", "b", "ring_stage"), ("q2", "c", "0", "divbuf"), ("q3", "b", "a", "divbuf")]
+    if reverse:
+        junctions.reverse()
+    worst, cells = dco.forward_bias(junction_wave(), junctions, 0.0, 10e-9)
+    assert worst == (pytest.approx(0.15, abs=1e-4), "q1")
+    assert cells == {"ring_stage": pytest.approx(0.15, abs=1e-4), "divbuf": pytest.approx(0.13, abs=1e-4)}
 
 
 def test_forward_bias_is_read_inside_its_window_only():
     wave = junction_wave()
     wave["a"][wave["time"] < 2e-9] = 1.9
-    assert dco.forward_bias(wave, [("q1", "a", "b")], 3e-9, 10e-9)[0] == pytest.approx(0.15, abs=1e-4)
-    assert dco.forward_bias(wave, [("q1", "a", "b")], 0.0, 10e-9)[0] == pytest.approx(0.75, abs=1e-3)
+    junctions = [("q1", "a", "b", "ring_stage")]
+    assert dco.forward_bias(wave, junctions, 3e-9, 10e-9)[0][0] == pytest.approx(0.15, abs=1e-4)
+    assert dco.forward_bias(wave, junctions, 0.0, 10e-9)[0][0] == pytest.approx(0.75, abs=1e-3)
 
 
 def test_a_missing_or_garbled_junction_node_fails():
     wave = junction_wave()
     with pytest.raises(spice.SimulationError, match="xdco.dummy1_p"):
-        dco.forward_bias(wave, [("q1", "a", "xdco.dummy1_p")], 0.0, 10e-9)
+        dco.forward_bias(wave, [("q1", "a", "xdco.dummy1_p", "divbuf")], 0.0, 10e-9)
     wave["b"][7] = np.nan
     with pytest.raises(ValueError):
-        dco.forward_bias(wave, [("q1", "a", "b")], 0.0, 10e-9)
+        dco.forward_bias(wave, [("q1", "a", "b", "ring_stage")], 0.0, 10e-9)
     with pytest.raises(ValueError):
         dco.forward_bias(junction_wave(), [], 0.0, 10e-9)
     with pytest.raises(spice.SimulationError):
-        dco.forward_bias(junction_wave(), [("q1", "a", "b")], 20e-9, 30e-9)
+        dco.forward_bias(junction_wave(), [("q1", "a", "b", "ring_stage")], 20e-9, 30e-9)
 
 
 def test_a_missing_ring_node_fails():
@@ -271,13 +277,14 @@ def test_the_first_hold_reads_forward_bias_after_start_up_and_later_holds_from_t
     wave = stepped_wave(segments, [2.5, 2.6, 2.7])
     wave["c"] = np.full(wave["time"].size, 0.1)
     wave["c"][wave["time"] < 0.3e-9] = 0.9
-    junctions = [("q", "c", "0")]
+    junctions = [("q", "c", "0", "phase_buffer")]
     results = dco.curve_from_wave(wave, segments, junctions)
     assert results[(9, 120)]["bc_forward_v"] == pytest.approx(0.1)
     start = segments[1][2]
     wave["c"][(wave["time"] > start) & (wave["time"] < start + 0.2e-9)] = 0.5
     results = dco.curve_from_wave(wave, segments, junctions)
     assert results[(9, 128)]["bc_forward_v"] == pytest.approx(0.5)
+    assert results[(9, 128)]["bc_cells_v"] == {"phase_buffer": pytest.approx(0.5)}
     assert results[(9, 136)]["bc_forward_v"] == pytest.approx(0.1)
 
 
@@ -286,7 +293,8 @@ def holds(values):
     (swing_low, swing_high, bc) triples."""
     keys = [(9, 0), (9, 128), (9, 255), (3, 0)]
     return [{"band": band, "code": code, "swing_v": (low + high) / 2, "swing_low_v": low,
-             "swing_high_v": high, "bc_forward_v": bc, "bc_device": f"q{band}_{code}"}
+             "swing_high_v": high, "bc_forward_v": bc, "bc_device": f"q{band}_{code}",
+             "bc_cells_v": {"ring_stage": bc - 0.1 * band / 9, "divbuf": bc - 0.05, "phase_buffer": bc - 0.2}}
             for (band, code), (low, high, bc) in zip(keys, values)]
 
 
@@ -297,7 +305,8 @@ def test_swing_figures_take_the_gain_band_and_every_hold_for_the_bias(reverse):
         records.reverse()
     figures, worst = dco.swing_figures(records, 9)
     assert figures == {"swing_v": pytest.approx(0.315), "swing_min_v": 0.28, "swing_max_v": 0.36,
-                       "bc_forward_v": 0.41}
+                       "bc_forward_v": 0.41, "bc_ring_stage_v": pytest.approx(0.41 - 0.1 / 3),
+                       "bc_divbuf_v": pytest.approx(0.36), "bc_phase_buffer_v": pytest.approx(0.21)}
     assert worst["bc_device"] == "q3_0"
 
 
@@ -335,7 +344,8 @@ def test_junctions_are_named_as_ngspice_flattens_the_deck(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(junction_netlist())
     junctions = dco.hbt_junctions(dco.included_cells(f".include {netlist}"))
-    found = {(base, collector): name for name, base, collector in junctions}
+    found = {(base, collector): name for name, base, collector, _ in junctions}
+    cells = {(base, collector): cell for _, base, collector, cell in junctions}
     # stage 0 drives (p0, p4) from (p7, p3), its feed-forward pair from (p6, p2)
     assert found[("p7", "p4")] == "xdco.xstage0.xqa[0]"
     assert found[("p3", "p0")] == "xdco.xstage0.xqb[0]"
@@ -344,6 +354,8 @@ def test_junctions_are_named_as_ngspice_flattens_the_deck(tmp_path):
     assert found[("p1", "xdco.dummy1_n")] == "xdco.xbuf1.xqa[0]"
     assert found[("p0", "div_n")] == "xdco.xbuf0.xqa[0]"
     assert found[("p7", "xphase3.col_n")] == "xphase3.xqn[0]"
+    assert (cells[("p7", "p4")], cells[("p1", "xdco.dummy1_n")], cells[("p7", "xphase3.col_n")]) == (
+        "ring_stage", "divbuf", "phase_buffer")
     assert len(junctions) == 4 * 4 + 4 * 2 + 8 * 2
     assert "xphase7.col_p" in dco.junction_nodes(junctions)
 
@@ -355,6 +367,14 @@ def test_a_cell_without_hbts_or_a_missing_cell_fails(tmp_path):
         dco.hbt_junctions(dco.included_cells(f".include {netlist}"))
     netlist.write_text(junction_netlist().split(".subckt phase_buffer")[0])
     with pytest.raises(spice.SimulationError, match="phase_buffer"):
+        dco.hbt_junctions(dco.included_cells(f".include {netlist}"))
+
+
+def test_an_hbt_in_a_cell_below_the_watched_ones_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(junction_netlist(phase_body="xqp[0] col_p in_p tail vss npn13G2 Nx=1\nxinner in_p col_n vss inner")
+                       + ".subckt inner b c vss\nxq c b vss vss npn13G2 Nx=1\n.ends\n")
+    with pytest.raises(spice.SimulationError, match="inner"):
         dco.hbt_junctions(dco.included_cells(f".include {netlist}"))
 
 
