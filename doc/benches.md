@@ -4,7 +4,7 @@ Every bench is a script in `benches/` that `signoff` runs at the typical, slow a
 
 ## Blocks
 
-- `dco` steps the DCO through its 16 bands at codes 0 and 255, and codes 112 to 144 on the band nearest 2.5 GHz, in about ten transients started by a charge pulse. It gives the range, the overlap of adjacent bands, the fine range against the largest band step and the gain a code.
+- `dco` steps the DCO through its 16 bands at codes 0 and 255, and codes 112 to 144 on the band nearest 2.5 GHz, in about ten transients started by a charge pulse. It gives the range, the overlap of adjacent bands, the fine range against the largest band step and the gain a code. It also reads the swing of each ring stage, the largest |v(p_k) - v(p_k+4)| over a counted window, on the band nearest 2.5 GHz, and the largest base-collector forward bias of every npn13G2 in the ring stages, divider buffers and phase buffers, whose base and collector nets it finds by walking the netlists. The bias is read from each hold's start to its end, and in the first hold of a transient from its counted window, so start-up is left out (`dco_swing.md`).
 - `div2` feeds div2 from divbuf with a ring-like source at 2.0, 2.75 and (typ and fast) 4.0 GHz, and checks the divide and the restart.
 - `divider` runs div2, cml2cmos and the counter at every ratio at 2.0 and 2.75 GHz, and at 4.0 GHz at fast, into the TDC's input as load. It counts miscounts and holds the div pulse width and the largest voltage across any sg13_lv device.
 - `tdc` drives `spice/tdc.sp` through 100 ohm with 50 ps edges. It reads every stage's residue from saved edges for lags near zero after either sign, a 1 ps sweep over plus and minus 40 ps, the range edges by an interval search, and the sign at plus and minus 0.8, 3.5 and 3.9 ns with the counter's narrowest and widest div. Its method and figure definitions are in `tdc_bench.md`.
