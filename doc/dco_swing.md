@@ -29,8 +29,8 @@ The run at slow and -40 C stopped on the bench's settling check at band 14, code
 ## Findings
 
 - The swing follows the bias. At slow it runs from 0.134 V at -40 C to 0.356 V at 125 C, a ratio of 2.6, and at typ it is under the row's 0.28 V at every code. The near-PTAT ring current flows in rsil loads that rise 3100 ppm/K.
-- In the ring the forward bias is 1.05 to 1.10 times the swing of the same hold. A DC-coupled CML ring puts every base at the DC level of the collectors it is driven from, so the base of a pair peaks near VCC while its own collector falls by the swing.
-- Over the gain band's codes and the other bands the ring's largest forward bias is 1.35 to 1.52 times the least swing of the gain band (0.297 against 0.201 V at typ, 0.441 against 0.296 V at slow). The swing falls by about a fifth from code 0 to code 255, and the low bands swing the most. A ring current that gives 0.28 V of least swing therefore gives about 0.4 V of forward bias, so no setting of the current, by a servo or otherwise, meets both rows in this ring.
+- In the ring the forward bias is 1.02 to 1.11 times the swing of the same hold. A DC-coupled CML ring puts every base at the DC level of the collectors it is driven from, so the base of a pair peaks near VCC while its own collector falls by the swing.
+- Over the gain band's codes and the other bands the ring's largest forward bias is 1.35 to 1.57 times the least swing of the gain band (0.297 against 0.201 V at typ, 0.441 against 0.296 V at slow, 0.450 against 0.286 V at fast and 125 C). The swing falls by about a fifth from code 0 to code 255, and the low bands swing the most. A ring current that gives 0.28 V of least swing therefore gives about 0.4 V of forward bias, so no setting of the current, by a servo or otherwise, meets both rows in this ring.
 - divbuf has the largest forward bias at every corner (0.40 to 0.64 V). Its shared load resistor XRS drops both collectors by the whole tail current below the ring nodes that drive its bases. div2 takes divbuf's output through coupling capacitors, so that shift is no longer needed at its input.
 - The phase buffers' collectors swing further than the ring's (0.37 to 0.54 V of forward bias), for the drive of their inverters.
 

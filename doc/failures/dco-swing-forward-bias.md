@@ -7,7 +7,7 @@ Causes:
 - The ring current comes from the near-PTAT bias, so the swing over rsil loads runs from 0.134 V (slow, -40 C) to 0.356 V (slow, 125 C).
 - divbuf's shared resistor XRS lowers its collectors below the ring nodes on its bases, which gives the largest forward bias at every corner (0.40 to 0.64 V).
 - The phase buffers swing their collectors by more than the ring (0.37 to 0.54 V).
-- In the ring itself the forward bias is 1.05 to 1.10 times the swing of the same hold, and 1.35 to 1.52 times the least swing of the gain band. The two rows cannot both be met by the ring's current alone.
+- In the ring itself the forward bias is 1.02 to 1.11 times the swing of the same hold, and 1.35 to 1.57 times the least swing of the gain band. The two rows cannot both be met by the ring's current alone.
 
 Not yet tried:
 
