@@ -10,6 +10,7 @@ from pheasant import spice
     "doAnalyses: TRAN:  Timestep too small; time = 1.58e-09",
     "run simulation(s) aborted",
     "Warning: can't find model sg13_lv_nmos",
+    "Error: no such vector xphase0.col_p",
 ])
 def test_failure_lines_are_caught(line):
     assert spice.FAILURE.search(line)
