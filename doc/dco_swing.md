@@ -24,7 +24,7 @@ A hold that follows a code or band step carries the step's transient, so its for
 | fine ratio | 2.01 | 1.46 | 2.81 | 1.31 | 2.25 | at least 1.35 |
 | CPU (s) | 206 | 196 | 320 | 239 | 235 | |
 
-The run at slow and -40 C stopped on the bench's settling check at band 14, code 0 (-0.069% against 0.067%), a first hold of its transient, as in `dco_crossings.md`. Its column comes from the same ten waveforms read again by the bench's own functions with the settling check lifted. The bench had not yet run the gain codes of band 9, the band nearest 2.5 GHz by measurement, so its swing is read on band 8, the estimate's band.
+The run at slow and -40 C stopped on the bench's settling check at band 14, code 0 (-0.069% against 0.067%), the hold after a band step in its transient, as the earlier cold run did (`dco_crossings.md`). Its column comes from the same ten waveforms read again by the bench's own functions with the settling check lifted. The bench had not yet run the gain codes of band 9, the band nearest 2.5 GHz by measurement, so its swing is read on band 8, the estimate's band.
 
 ## Findings
 
