@@ -338,8 +338,8 @@ C1 to C16 come from a reading of the logic, model and corners work with probe de
    * - C14
      - The bias is near PTAT, so the ring's swing runs 0.23 to 0.54 V and an HBT's base-collector junction is forward biased by 0.54 V at slow.
      - serious
-     - Not taken up yet.
-     - Not run yet.
+     - The dco bench prints each ring stage's differential amplitude on the band nearest 2.5 GHz and the largest base-collector forward bias of every HBT in ring_stage, divbuf and phase_buffer, with own rows dco_swing_low, dco_swing_high and dco_forward_bias. In the ring the forward bias is 1.35 to 1.57 times the least swing, so the two rows cannot both be met by the ring current alone (doc/dco_swing.md, doc/failures/dco-swing-forward-bias.md).
+     - ``dco`` bench (signoff sim of 3cd09f5, 2026-12-22): least swing 0.201, 0.296 and 0.135 V and largest forward bias 0.525, 0.605 and 0.443 V (divbuf) at typ, slow and fast; pending.
    * - C15
      - The div2 and tdc decks find no operating point at slow and -40 C.
      - serious
