@@ -1,6 +1,6 @@
 # DCO: the swing servo holds the swing but meets neither swing nor bias row
 
-We tried a swing servo in a trial branch of the design, not in this release: it added to the bias (an amplifier holding a replica current times twelve rsil load squares at a fifth of VCC) and a DAC reference of the units' own length to each ring stage. The dco bench at three corners and two crossings (2026-12-22, schematic, `dco_swing.md`) shows the servo working. The least swing of the gain band stays within 0.183 to 0.238 V, the gain a code within 0.072 to 0.079%, and the fine ratio is 1.54 or more, also at slow and -40 C.
+In a trial design that is not in this release, we added a swing servo to the bias (an amplifier holding a replica current times twelve rsil load squares at a fifth of VCC) and a DAC reference of the units' own length to each ring stage. The dco bench at three corners and two crossings (2026-12-22, schematic, `dco_swing.md`) shows the servo working. The least swing of the gain band stays within 0.183 to 0.238 V, the gain a code within 0.072 to 0.079%, and the fine ratio is 1.54 or more, also at slow and -40 C.
 
 It misses its rows for these reasons:
 
