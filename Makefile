@@ -70,12 +70,12 @@ test: setup all
 	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 	  PHEASANT_WORKERS=$(WORKERS) signoff run -j $(JOBS) $$config || exit 1; done
 
-# The logic bench: the RTL in Icarus around the model's blocks. The OpenROAD flow that
-# should follow it is not built, so the target fails after the bench has run.
+# The logic bench: the RTL in Icarus around the model's blocks, then the logic through the
+# kit's stock OpenROAD flow.
 logic: setup
 	$(MAKE) -C rtl lint
 	signoff sim signoff/pll.toml logic --corner typ --out $(BUILD)/signoff/logic
-	@echo "make logic: the OpenROAD flow of the logic is not built yet; see signoff/pending"; exit 1
+	signoff sim signoff/pll.toml flow --corner typ --out $(BUILD)/signoff/flow
 
 # NOT BUILT YET
 layout datasheet:

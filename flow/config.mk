@@ -28,6 +28,10 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export CORNERS = slow fast
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN = 0.05
+# The sequencer's cascaded multipliers miss the period by over 10 ns at slow, so repairing
+# every violating endpoint only burns time. The worst path is always repaired.
+export TNS_END_PERCENT = 5
+export SKIP_LAST_GASP = 1
 
 # CLOCK TREE
 # Liberty limits fanout to 8, on the clock tree too.

@@ -87,7 +87,7 @@ Two commands do all set-up on a fresh machine of the chip kind (ngspice, xschem,
 | `make loop` | the main job: the whole loop on transistors at the typical corner (`CORNER=slow` or `fast` for the others), with the logic in d_cosim through Verilator |
 | `make test` | the tests: unit tests of the measurements and decks, then `signoff run` on every configuration in `signoff/` |
 
-Both start with `make setup`, which installs the Python packages (numpy, scipy, matplotlib, pytest, control, cocotb). `make dco`, `make div2`, `make divider`, `make tdc`, `make settle` and `make cycles` run one bench at `CORNER`, and `make tdc-mismatch` runs 30 fixed-seed mismatch samples of the TDC's sweep at typ. `make model CORNER=slow` prints the model's bandwidth, peaking, lock time and jitter estimate and draws the phase noise by source. `make logic` lints the RTL and runs the logic bench, then stops with a message, because the OpenROAD flow of the logic is not built yet. The targets `layout` and `datasheet` are not built yet and say so. `make test` runs as many benches at once as `nproc` gives.
+Both start with `make setup`, which installs the Python packages (numpy, scipy, matplotlib, pytest, control, cocotb). `make dco`, `make div2`, `make divider`, `make tdc`, `make settle` and `make cycles` run one bench at `CORNER`, and `make tdc-mismatch` runs 30 fixed-seed mismatch samples of the TDC's sweep at typ. `make model CORNER=slow` prints the model's bandwidth, peaking, lock time and jitter estimate and draws the phase noise by source. `make logic` lints the RTL, runs the logic bench and then the `flow` bench, which takes the logic through the kit's stock OpenROAD flow (`doc/flow.md`). The targets `layout` and `datasheet` are not built yet and say so. `make test` runs as many benches at once as `nproc` gives.
 
 `.ci/run` prints every bench's CPU seconds and the total. In that run the benches took, by their own figures over three corners: tdc 5,071, cycles 3,873, dco 1,978, loop 1,778 (typ only), model 1,656, settle 1,510, divider 787, div2 209 and logic 92, in all 16,953 CPU seconds (4.71 h), with signoff's -j 8 and two workers a bench keeping about 11 runs on the 8 cores and nothing else running. That is under the five-hour limit and over the plan's 12,000; the tdc, cycles and dco benches are over their budgets (`doc/failures/tdc-bench-cost.md`, `doc/failures/cycles-bench-cost.md`), and the phases and power benches and the extracted vernier section are not in the run yet.
 
@@ -106,3 +106,4 @@ The project needs `signoff`, the sign-off command of this workplace, on `PATH`. 
 | `doc/crossings.md`, `doc/dco_crossings.md` | runs at the crossings of process and temperature |
 | `doc/supply_ripple.md` | supply ripple of the held-open loop |
 | `rtl/README.md` | the logic's sequence, ports, registers and timing |
+| `doc/flow.md` | the logic's floorplan, constraints and results in the stock OpenROAD flow |
