@@ -51,3 +51,17 @@ The logic captures the TDC code on the falling edge after reference edge n (`rtl
 ## Figures
 
 `flow/report.tcl` loads the final database with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, reads the committed constraints with the clocks propagated and the flow's extracted parasitics (OpenRCX, one nominal set of rules for both corners), and prints the worst setup and hold slack of each corner. The bench prints the worse of the two at each corner as `slack_slow_ns` and `slack_fast_ns`, and the violations that the detailed router's final report lists as `route_violations`.
+
+## Results
+
+The first run of the bench (`signoff sim signoff/pll.toml flow --corner typ`, 2026-12-22, commit 7c922fe, one thread, on a shared machine) gave these figures from the flow's own logs and reports.
+
+| stage | CPU s | result |
+|---|---|---|
+| synthesis | 36 | 34,410 cells, 384,853 um2, of which 1,127 flip-flops and about 6,900 buffers from mapping |
+| floorplan | 65 | 398,604 um2 of cells at 47% utilisation, after 1,108 tie cells and the first repair |
+| placement | 184 | |
+| clock tree and repair | 302 | 1,108 ref_clk sinks and 19 div sinks; hold met after 81 buffers |
+| global routing and repair | 698 | no overflow; worst setup -14.04 ns at slow, 533 failing endpoints; 301 s of it in pin access |
+
+Setup at slow misses by 14 ns on the sequencer's multiplier chain (`failures/flow-sequencer-setup.md`). Through global routing the flow took about 1,290 CPU seconds, against about 700 for the flow in the plan's CI budget, and detailed routing of this many cells takes longer still.
