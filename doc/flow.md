@@ -54,14 +54,14 @@ The logic captures the TDC code on the falling edge after reference edge n (`rtl
 
 ## Results
 
-The first run of the bench (`signoff sim signoff/pll.toml flow --corner typ`, 2026-12-22, commit 7c922fe, one thread, on a shared machine) gave these figures from the flow's own logs and reports.
+The first run of the bench (`signoff sim signoff/pll.toml flow --corner typ`, 2026-12-22, commit 7c922fe, one thread, on a shared machine) gave these figures from the flow's own logs and reports. CPU is user plus system time of each stage.
 
 | stage | CPU s | result |
 |---|---|---|
-| synthesis | 36 | 34,410 cells, 384,853 um2, of which 1,127 flip-flops and about 6,900 buffers from mapping |
-| floorplan | 65 | 398,604 um2 of cells at 47% utilisation, after 1,108 tie cells and the first repair |
+| synthesis | 37 | 34,410 cells, 384,853 um2, of which 1,127 flip-flops and about 6,900 buffers from mapping |
+| floorplan | 67 | 398,604 um2 of cells at 47% utilisation, after 1,108 tie cells and the first repair |
 | placement | 184 | |
 | clock tree and repair | 302 | 1,108 ref_clk sinks and 19 div sinks; hold met after 81 buffers |
-| global routing and repair | 698 | no overflow; worst setup -14.04 ns at slow, 533 failing endpoints; 301 s of it in pin access |
+| global routing and repair | 699 | no overflow; worst setup -14.04 ns at slow, 533 failing endpoints; 301 s of it in pin access |
 
 Setup at slow misses by 14 ns on the sequencer's multiplier chain (`failures/flow-sequencer-setup.md`). Through global routing the flow took about 1,290 CPU seconds, against about 700 for the flow in the plan's CI budget, and detailed routing of this many cells takes longer still.
