@@ -54,7 +54,7 @@ The logic captures the TDC code on the falling edge after reference edge n (`rtl
 
 ## Results
 
-The first run of the bench (`signoff sim signoff/pll.toml flow --corner typ`, 2026-12-22, commit 7c922fe, one thread, on a shared machine) gave these figures from the flow's own logs and reports. CPU is user plus system time of each stage.
+The first run of the bench (`signoff sim signoff/pll.toml flow --corner typ`, 2026-12-22, commit 7c922fe, one thread, on a shared machine) was stopped by its 90-minute limit in the third pass of detailed routing, so it printed no figures. These come from the flow's own logs and from `flow/report.tcl`'s timing run on the globally routed database with global routing parasitics, made by hand after the stop. CPU is user plus system time of each stage.
 
 | stage | CPU s | result |
 |---|---|---|
@@ -62,6 +62,12 @@ The first run of the bench (`signoff sim signoff/pll.toml flow --corner typ`, 20
 | floorplan | 67 | 398,604 um2 of cells at 47% utilisation, after 1,108 tie cells and the first repair |
 | placement | 184 | |
 | clock tree and repair | 302 | 1,108 ref_clk sinks and 19 div sinks; hold met after 81 buffers |
-| global routing and repair | 699 | no overflow; worst setup -14.04 ns at slow, 533 failing endpoints; 301 s of it in pin access |
+| global routing and repair | 699 | no overflow; 301 s of it in pin access |
+| detailed routing, stopped | about 4,050 | pin access 339 s; 8,987 violations after the first pass (1,424 s) and 4,357 after the second (1,346 s), mostly Metal2 shorts and spacing |
 
-Setup at slow misses by 14 ns on the sequencer's multiplier chain (`failures/flow-sequencer-setup.md`). Through global routing the flow took about 1,290 CPU seconds, against about 700 for the flow in the plan's CI budget, and detailed routing of this many cells takes longer still.
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack | -14.04 ns | -1.18 ns |
+| worst hold slack | 0.37 ns | 0.06 ns |
+
+Setup misses at both corners on the sequencer's, the filter's and the trim's arithmetic (`failures/flow-setup-slow.md`). The flow took about 5,300 CPU seconds before the stop, against about 700 for the flow in the plan's CI budget, and detailed routing had not converged. Both follow from the logic's size, so the RTL fix comes first, and the run time is to be measured again after it.
