@@ -54,7 +54,7 @@ The logic captures the TDC code on the falling edge after reference edge n (`rtl
 
 ## Results
 
-The first run of the bench (`signoff sim signoff/pll.toml flow --corner typ`, 2026-12-22, commit 7c922fe, one thread, on a shared machine) was stopped by its 90-minute limit in the third pass of detailed routing, so it printed no figures. These come from the flow's own logs and from `flow/report.tcl`'s timing run on the globally routed database with global routing parasitics, made by hand after the stop. CPU is user plus system time of each stage.
+The first run of the bench (`signoff sim signoff/pll.toml flow --corner typ`, 2026-12-22, commit 7c922fe, one thread, on a shared machine) was stopped by its 90-minute limit in the third pass of detailed routing, so it printed no figures. These come from the flow's own logs and from a timing run of the globally routed database outside the bench after the stop, with the libraries, constraints and slack commands of `flow/report.tcl` and global routing parasitics in place of the extracted ones. CPU is user plus system time of each stage.
 
 | stage | CPU s | result |
 |---|---|---|
