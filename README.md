@@ -56,8 +56,8 @@ Every figure comes from one clean-clone CI run, the run of commit 25b8c57 on 202
 | integrated jitter, 10 kHz to 62.5 MHz | not reached | not reached, not met | 3.62 ps | 8 ps at slow | `model` (model estimate) |
 | logic bench failed checks | 57, not met | | | none | `logic` (RTL in Icarus) |
 | logic outputs unknown after reset | 0 | | | none | `logic` (RTL in Icarus) |
-| violations after detailed routing, stock flow | not finished, 4,357 after two passes | | | none | `flow` (stopped at 90 minutes) |
-| worst setup or hold slack, stock flow | | -14.04 ns, not met | -1.18 ns, not met | 0 ns | `flow` (globally routed, 5% derate) |
+| violations after detailed routing, stock flow | not finished, 4,357 after two passes | | | none | `flow`, development run of 7c922fe on 2026-12-22, stopped at 90 minutes |
+| worst setup or hold slack, stock flow | | -14.04 ns, not met | -1.18 ns, not met | 0 ns | `flow`, same run, globally routed database, 5% derate |
 | largest edge error, last 16 reference cycles | 5.83 ps | 5.81 ps | 10.2 ps | 20 ps | `settle` |
 | frequency error, last 16 reference cycles | 14.3 ppm | 8.3 ppm | 10.9 ppm | 100 ppm | `settle` |
 | oscillator cycles against N, last 16 reference cycles | 0 off | 0 off | 0 off | none (own row) | `settle` |
