@@ -65,7 +65,7 @@ The first run of the bench (`signoff sim signoff/pll.toml flow --corner typ`, 20
 | global routing and repair | 699 | no overflow; 301 s of it in pin access |
 | detailed routing, stopped | about 4,050 | pin access 339 s; 8,987 violations after the first pass (1,424 s) and 4,357 after the second (1,346 s), mostly Metal2 shorts and spacing |
 
-The globally routed design has 38,928 cells (tie cells, clock and repair buffers included) with 410,818 um2 of cell area in a core of 924.5 by 922.3 um. `flow/report.tcl` itself ran on that database with global routing parasitics in place of the SPEF, and the bench's parser read its output.
+The globally routed design has 38,928 cells (tie cells, clock and repair buffers included) with 410,818 um2 of cell area in a core of 924.5 by 922.3 um. A copy of `flow/report.tcl` with global routing parasitics in place of the SPEF ran on that database, and the bench's parser read its output.
 
 | figure | slow | fast |
 |---|---|---|
