@@ -56,6 +56,8 @@ Every figure comes from one clean-clone CI run, the run of commit 25b8c57 on 202
 | integrated jitter, 10 kHz to 62.5 MHz | not reached | not reached, not met | 3.62 ps | 8 ps at slow | `model` (model estimate) |
 | logic bench failed checks | 57, not met | | | none | `logic` (RTL in Icarus) |
 | logic outputs unknown after reset | 0 | | | none | `logic` (RTL in Icarus) |
+| violations after detailed routing, stock flow | not finished, 4,357 after two passes | | | none | `flow`, development run of 7c922fe on 2026-12-22, stopped at 90 minutes |
+| worst setup or hold slack, stock flow | | -14.04 ns, not met | -1.18 ns, not met | 0 ns | `flow`, same run, globally routed database, 5% derate |
 | largest edge error, last 16 reference cycles | 5.83 ps | 5.81 ps | 10.2 ps | 20 ps | `settle` |
 | frequency error, last 16 reference cycles | 14.3 ppm | 8.3 ppm | 10.9 ppm | 100 ppm | `settle` |
 | oscillator cycles against N, last 16 reference cycles | 0 off | 0 off | 0 off | none (own row) | `settle` |
@@ -87,7 +89,7 @@ Two commands do all set-up on a fresh machine of the chip kind (ngspice, xschem,
 | `make loop` | the main job: the whole loop on transistors at the typical corner (`CORNER=slow` or `fast` for the others), with the logic in d_cosim through Verilator |
 | `make test` | the tests: unit tests of the measurements and decks, then `signoff run` on every configuration in `signoff/` |
 
-Both start with `make setup`, which installs the Python packages (numpy, scipy, matplotlib, pytest, control, cocotb). `make dco`, `make div2`, `make divider`, `make tdc`, `make settle`, `make cycles`, `make phases` and `make power` run one bench at `CORNER` (`make phases` with its 30 mismatch samples), and `make tdc-mismatch` runs 30 fixed-seed mismatch samples of the TDC's sweep at typ. `make model CORNER=slow` prints the model's bandwidth, peaking, lock time and jitter estimate and draws the phase noise by source. `make logic` lints the RTL and runs the logic bench, then stops with a message, because the OpenROAD flow of the logic is not built yet. `make datasheet` writes `doc/datasheet.md` from the output of a sign-off run (`SIGNOFF_OUT`, `build/signoff/pll` by default): every row's figure at each corner with its limit, status and bench, the verdict and the commit that was run (`COMMIT`, when the tree has moved on since). The target `layout` is not built yet and says so. `make test` runs as many benches at once as `nproc` gives.
+Both start with `make setup`, which installs the Python packages (numpy, scipy, matplotlib, pytest, control, cocotb). `make dco`, `make div2`, `make divider`, `make tdc`, `make settle`, `make cycles`, `make phases` and `make power` run one bench at `CORNER` (`make phases` with its 30 mismatch samples), and `make tdc-mismatch` runs 30 fixed-seed mismatch samples of the TDC's sweep at typ. `make model CORNER=slow` prints the model's bandwidth, peaking, lock time and jitter estimate and draws the phase noise by source. `make logic` lints the RTL, runs the logic bench and then takes the logic through the kit's stock OpenROAD flow (`doc/flow.md`); the flow does not finish within its 90-minute limit yet, so it is kept out of `make test`. `make datasheet` writes `doc/datasheet.md` from the output of a sign-off run (`SIGNOFF_OUT`, `build/signoff/pll` by default): every row's figure at each corner with its limit, status and bench, the verdict and the commit that was run (`COMMIT`, when the tree has moved on since). The target `layout` is not built yet and says so. `make test` runs as many benches at once as `nproc` gives.
 
 `.ci/run` prints every bench's CPU seconds and the total. In that run the benches took, by their own figures over three corners: tdc 5,071, cycles 3,873, dco 1,978, loop 1,778 (typ only), model 1,656, settle 1,510, divider 787, div2 209 and logic 92, in all 16,953 CPU seconds (4.71 h), with signoff's -j 8 and two workers a bench keeping about 11 runs on the 8 cores and nothing else running. That is under the five-hour limit and over the plan's 12,000; the tdc, cycles and dco benches are over their budgets (`doc/failures/tdc-bench-cost.md`, `doc/failures/cycles-bench-cost.md`), and the phases and power benches and the extracted vernier section are not in the run yet.
 
@@ -107,3 +109,4 @@ The project needs `signoff`, the sign-off command of this workplace, on `PATH`. 
 | `doc/supply_ripple.md` | supply ripple of the held-open loop |
 | `doc/periphery.md` | reference buffer, bias start-up and phase buffer at every corner |
 | `rtl/README.md` | the logic's sequence, ports, registers and timing |
+| `doc/flow.md` | the logic's floorplan, constraints and results in the stock OpenROAD flow |
