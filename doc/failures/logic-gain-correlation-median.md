@@ -1,6 +1,6 @@
 # The gain correlation read the loop gain off by the TDC's step
 
-This note records a development design of the temperature tracking that is not in this release's RTL, because of the failure below. Its tracking block scaled both filter gains so that kp s G, the low gear's proportional gain times the oscillator's gain in half steps a cycle for one code, stays at its trimmed value. It correlated the error change e[n] - e[n-1] with the modulator's dither d two cycles earlier. Three versions ran in temperature ramps of the logic bench (target blocks, ideal TDC, development runs of 2026-12-22 on commits 0bb9d29, its shift variant, and f21f09d).
+This note records a development design of the temperature tracking that is not in this release's RTL, because of the failure below. Its tracking block scaled both filter gains so that kp s G, the low gear's proportional gain times the oscillator's gain in half steps a cycle for one code, stays at its trimmed value. It correlated the error change e[n] - e[n-1] with the modulator's dither d two cycles earlier. Three versions ran in temperature ramps of the logic bench (target blocks, ideal TDC, development runs of 2026-12-22 on three versions of that design).
 
 | correlation | target of kp s G | kp s G over the ramps, against 0.125 | low gear's bandwidth |
 |---|---|---|---|
@@ -16,7 +16,7 @@ We went back to the fixed step and moved the target to 0.1157 (0.925 of the trim
 
 ## Open: the least fine range and the first build's DCO
 
-The same ramps, run outside the bench on other block sets of tests/cases/logic_blocks.toml with the committed correlation (development runs of 2026-12-22 on the RTL of commit f21f09d), show that the fix holds only where G is large enough.
+The same ramps, run outside the bench on other block sets of tests/cases/logic_blocks.toml with the third correlation (development runs of 2026-12-22), show that the fix holds only where G is large enough.
 
 | blocks | ramp | lock | hand-overs | worst lag | bandwidth |
 |---|---|---|---|---|---|
