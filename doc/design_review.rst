@@ -333,8 +333,8 @@ C1 to C16 come from a reading of the logic, model and corners work with probe de
    * - C13
      - The DAC units mirror a diode of another length, so the DAC's share of the tail moves 6.5 to 13.1%.
      - serious
-     - Not taken up yet.
-     - dco_crossing_slow_cold pending.
+     - Not fixed in this release. A trial design gave each ring stage a DAC reference of the units' own length fed from a servo-held current: the fine ratio was 1.54 or more at every corner and at slow and -40 C, but the range margins shrank (2.782 GHz highest at slow, 1.943 GHz lowest at fast) and the crossings stopped on the bench's settling check (doc/failures/dco-swing-servo.md).
+     - ``dco`` bench at slow and -40 C outside CI (signoff sim of 3cd09f5, 2026-12-22): fine ratio 1.31 against 1.35, read with the settling check lifted; dco_crossing_slow_cold pending.
    * - C14
      - The bias is near PTAT, so the ring's swing runs 0.23 to 0.54 V and an HBT's base-collector junction is forward biased by 0.54 V at slow.
      - serious
@@ -368,8 +368,8 @@ C1 to C16 come from a reading of the logic, model and corners work with probe de
    * - W4
      - A swing held against rsil with a DAC fed from an rppd reference moves the DAC's share by 0.77 to 1.33.
      - serious
-     - Not taken up yet.
-     - Not run yet.
+     - Not fixed in this release. The trial servo of C13 fed the DAC and the tail from one servo-held current and kept the gain a code within 0.072 to 0.079% at every corner, but held the least swing at 0.18 to 0.24 V, under the 0.28 V row, and the ring's forward bias at 0.26 to 0.34 V (doc/failures/dco-swing-servo.md).
+     - Trial ``dco`` runs at three corners and two crossings (2026-12-22), not in this release's tree.
    * - W5
      - 17,732 CPU s was read beside other runs; the quiet clean-clone run took 7,517.
      - serious
