@@ -15,7 +15,8 @@ REQUIRED_GHZ = {"fast": 4.0}       # highest frequency that must divide, 2.75 el
 POWER_GHZ = 2.75
 RING_SWING = 0.35            # single-ended, peak to peak
 STEPS = 50                   # per input cycle
-SETTLE_NS = 6.0              # bias start and coupling caps before the first release
+SUPPLY_RAMP_NS = 1.0         # the DC solve at slow and -40 C finds no operating point with the supplies up
+SETTLE_NS = 16.0             # supply ramp, bias start and coupling caps before the first release
 RUN_CYCLES = 24              # input cycles after each release
 RESET_NS = 1.0               # second reset pulse
 PHASES = (0.3, 0.8, 0.3)     # release points as a share of the input period
@@ -50,15 +51,15 @@ def deck(frequency_ghz):
         if asserted > 0:
             points += [f"{asserted:g} 0", f"{asserted + ramp:g} {{vdd}}"]
         points += [f"{release:g} {{vdd}}", f"{release + ramp:g} 0"]
-    high, low = "{vcc}", f"{{vcc - {RING_SWING:g}}}"
+    ramp_s = SUPPLY_RAMP_NS * 1e-9
     pulse = f"{edge:g} {edge:g} {period / 2 - edge:g} {period:g}"
     lines = [
         f"* div2 at {frequency_ghz} GHz",
         spice.signoff_includes(),
-        "vcc vcc 0 {vcc}",
-        "vdd vdd 0 {vdd}",
-        "vccdiv vccdiv 0 {vcc}",
-        "vdddiv vdddiv 0 {vdd}",
+        spice.ramped("vcc", "vcc", 0, "{vcc}", ramp_s),
+        spice.ramped("vdd", "vdd", 0, "{vdd}", ramp_s),
+        spice.ramped("vccdiv", "vccdiv", 0, "{vcc}", ramp_s),
+        spice.ramped("vdddiv", "vdddiv", 0, "{vdd}", ramp_s),
         "xbias " + " ".join(BIAS_OUTPUTS) + " vcc 0 bias",
     ]
     for name in BIAS_OUTPUTS:
@@ -66,13 +67,14 @@ def deck(frequency_ghz):
             lines.append(f"xload_{name} {name} {name} 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1")
 
     # ring node stand-in: the ring's own rsil load as source impedance
+    # The ring swings below vcc, so its sources sit on the vcc node and follow the ramp.
     lines += [
-        f"vring_p ring_p 0 pulse({low} {high} 0 {pulse})",
-        f"vring_n ring_n 0 pulse({high} {low} 0 {pulse})",
+        f"vring_p ring_p vcc pulse({-RING_SWING:g} 0 0 {pulse})",
+        f"vring_n ring_n vcc pulse(0 {-RING_SWING:g} 0 {pulse})",
         "xsource_p ring_p in_p 0 rsil w=1e-6 l=34e-6 m=1 b=0",
         "xsource_n ring_n in_n 0 rsil w=1e-6 l=34e-6 m=1 b=0",
         "xbuf in_p in_n clk_p clk_n ib_divbuf0 vcc 0 divbuf",
-        "vrst rst_source 0 pwl(0 {vdd} " + " ".join(points) + ")",
+        f"vrst rst_source 0 pwl(0 0 {ramp_s:g} {{vdd}} " + " ".join(points) + ")",
         "xrst rst_source rst 0 rppd w=1e-6 l=3.6e-6 m=1 b=0",
         "xdiv2 clk_p clk_n rst half_p half_n ib_div2 vccdiv vdddiv 0 div2",
         "xc2c half_p half_n half ib_c2c vcc vdd 0 cml2cmos",

@@ -18,6 +18,7 @@ FIRST_EDGE_NS = 2.0
 DIV_WIDTH_NS = 0.38         # the counter's narrowest div pulse (fast, 2.75 GHz)
 EDGE_PS = 50.0
 SOURCE_OHM = 100.0
+SUPPLY_RAMP_NS = 0.5         # the DC solve at slow and -40 C finds no operating point with the supplies up
 CAPTURE_NS = 4.0            # the logic captures on the falling edge of ref
 HOLD_NS = 0.2               # the code must stay this long after capture
 SEED = 20261220
@@ -242,8 +243,8 @@ def deck(errors_ps, widths_ns, vdd, includes, stdcells, wave_file, nets, step_ps
 .include {stdcells}
 .include {spice.ROOT / 'spice/tdc.sp'}
 
-Vdd vdd 0 {{vdd}}
-Vload vload 0 {{vdd}}
+{spice.ramped("Vdd", "vdd", 0, "{vdd}", SUPPLY_RAMP_NS * 1e-9)}
+{spice.ramped("Vload", "vload", 0, "{vdd}", SUPPLY_RAMP_NS * 1e-9)}
 Vrefsrc refsrc 0 PWL({clock_pwl(ref - half, PERIOD_NS / 2, vdd)})
 Rref refsrc ref {SOURCE_OHM:g}
 Vdivsrc divsrc 0 PWL({clock_pwl(div - half, widths_ns, vdd)})

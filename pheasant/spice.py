@@ -56,9 +56,46 @@ def run_dir():
     return pathlib.Path(value)
 
 
+# SUPPLIES
+
+def ramped(name, plus, minus, level, ramp_s):
+    """A supply source rising linearly from 0 V to level over ramp_s.
+
+    The transient's DC solve then sees every supply at zero, where it always converges.
+    """
+    fields = [str(field) for field in (name, plus, minus, level)]
+    if any(not field or any(char.isspace() for char in field) for field in fields):
+        raise ValueError(f"a ramped source needs a name, two nodes and a level: {fields}")
+    ramp_s = float(ramp_s)
+    if not np.isfinite(ramp_s) or ramp_s <= 0:
+        raise ValueError(f"the supply ramp must be a positive time, not {ramp_s}")
+    name, plus, minus, level = fields
+    return f"{name} {plus} {minus} pwl(0 0 {ramp_s:g} {level})"
+
+
+# LOG CHECKS
+
 # ngspice's own failure lines; a node that happens to be named "error" must not match
 FAILURE = re.compile(r"^\s*error\b\s*(:|\*\*|on line)|fatal|simulation\(s\) aborted|timestep too small"
                      r"|^\s*warning: can't find|could not find a valid modelname", re.IGNORECASE)
+
+# the final verdicts of the DC solve; gmin or source stepping may fail on the way and still end well
+NO_OPERATING_POINT = re.compile(r"operating point could not be simulated|transient op failed"
+                                r"|initial timepoint|iteration limit reached", re.IGNORECASE)
+
+
+def check_log(text, returncode, deck):
+    """Raise SimulationError for a failed DC solve or any other ngspice failure in a log."""
+    lines = text.splitlines()
+    # The message leaves out ngspice's "timestep too small", so that no bench takes it for a stall and retries.
+    if any(NO_OPERATING_POINT.search(line) for line in lines):
+        trouble = re.findall(r"trouble with (node \S+|\S+)", text)
+        where = f" (trouble with {trouble[0].rstrip(':')})" if trouble else ""
+        raise SimulationError(f"no DC operating point: the transient's DC solve failed on {deck}{where}")
+    bad = [line for line in lines if FAILURE.search(line)]
+    if returncode != 0 or bad:
+        tail = "\n".join(bad[:5]) or text[-2000:]
+        raise SimulationError(f"ngspice failed on {deck} (exit {returncode}):\n{tail}")
 
 
 def run(deck_text, name, folder, timeout_s=3600):
@@ -72,11 +109,7 @@ def run(deck_text, name, folder, timeout_s=3600):
     with open(log, "w") as out:
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
                               stderr=subprocess.STDOUT, timeout=timeout_s)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if FAILURE.search(line)]
-    if proc.returncode != 0 or bad:
-        tail = "\n".join(bad[:5]) or text[-2000:]
-        raise SimulationError(f"ngspice failed on {deck} (exit {proc.returncode}):\n{tail}")
+    check_log(log.read_text(errors="replace"), proc.returncode, deck)
     return log
 
 

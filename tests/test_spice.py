@@ -43,3 +43,78 @@ def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spice.SimulationError):
         spice.signoff_includes()
+
+
+# SUPPLY RAMP
+
+def test_ramped_source_known_answer():
+    assert spice.ramped("vdd", "vdd", 0, "{vdd}", 5e-10) == "vdd vdd 0 pwl(0 0 5e-10 {vdd})"
+    assert spice.ramped("vcc", "vcc", "0", 1.5, 2e-9) == "vcc vcc 0 pwl(0 0 2e-09 1.5)"
+
+
+@pytest.mark.parametrize("arguments", [
+    ("vdd", "vdd", 0, "{vdd}", 0.0),
+    ("vdd", "vdd", 0, "{vdd}", -1e-9),
+    ("vdd", "vdd", 0, "{vdd}", float("nan")),
+    ("vdd", "vdd", 0, "", 1e-9),
+    ("vdd", "vdd 0", 0, "{vdd}", 1e-9),
+    ("", "vdd", 0, "{vdd}", 1e-9),
+])
+def test_ramped_source_garbled_fails(arguments):
+    with pytest.raises(ValueError):
+        spice.ramped(*arguments)
+
+
+# DC SOLVE
+
+FAILED_DC = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Error: Transient op failed, timestep too small
+Error: The operating point could not be simulated successfully.
+doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "ref"
+run simulation(s) aborted
+"""
+
+RESCUED_DC = """The temperature limiting function received NaN.
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+No. of Data Rows : 5636
+"""
+
+
+def test_failed_dc_solve_names_the_dc_solve():
+    with pytest.raises(spice.SimulationError) as caught:
+        spice.check_log(FAILED_DC, 0, "tdc.sp")
+    message = str(caught.value)
+    assert message.startswith("no DC operating point")
+    assert 'node "ref"' in message
+    assert "timestep too small" not in message.lower()
+
+
+def test_failed_dc_solve_is_caught_with_a_clean_exit_code():
+    with pytest.raises(spice.SimulationError, match="DC solve"):
+        spice.check_log("Error: The operating point could not be simulated successfully.\n", 0, "div2.sp")
+
+
+def test_dc_solve_rescued_by_stepping_passes():
+    spice.check_log(RESCUED_DC, 0, "div2.sp")
+
+
+def test_stall_in_the_transient_is_not_a_dc_failure():
+    with pytest.raises(spice.SimulationError) as caught:
+        spice.check_log("doAnalyses: TRAN:  Timestep too small; time = 1.58e-09, timestep = 1e-21: trouble with xq1\n",
+                        0, "loop.sp")
+    assert "timestep too small" in str(caught.value).lower()
+    assert "DC" not in str(caught.value)
+
+
+def test_nonzero_exit_fails_without_a_failure_line():
+    with pytest.raises(spice.SimulationError):
+        spice.check_log("No. of Data Rows : 12\n", 1, "div2.sp")
