@@ -15,7 +15,7 @@ REQUIRED_GHZ = {"fast": 4.0}       # highest frequency that must divide, 2.75 el
 POWER_GHZ = 2.75
 RING_SWING = 0.35            # single-ended, peak to peak
 STEPS = 50                   # per input cycle
-SUPPLY_RAMP_NS = 2.0         # the DC solve at slow and -40 C finds no operating point with the supplies up
+SUPPLY_RAMP_NS = 2.0         # from 0 V, since the DC solve at slow and -40 C finds no operating point with the supplies up
 SETTLE_NS = 16.0             # supply ramp, bias start and coupling caps before the first release
 RUN_CYCLES = 24              # input cycles after each release
 RESET_NS = 1.0               # second reset pulse
@@ -46,11 +46,12 @@ def deck(frequency_ghz):
     edge = 0.2 * period
     schedule, stop = releases(period)
     ramp = 50e-12
+    high, low = "0", "{-vdd}"
     points = []
     for asserted, release in schedule:
         if asserted > 0:
-            points += [f"{asserted:g} 0", f"{asserted + ramp:g} {{vdd}}"]
-        points += [f"{release:g} {{vdd}}", f"{release + ramp:g} 0"]
+            points += [f"{asserted:g} {low}", f"{asserted + ramp:g} {high}"]
+        points += [f"{release:g} {high}", f"{release + ramp:g} {low}"]
     ramp_s = SUPPLY_RAMP_NS * 1e-9
     pulse = f"{edge:g} {edge:g} {period / 2 - edge:g} {period:g}"
     lines = [
@@ -67,14 +68,14 @@ def deck(frequency_ghz):
             lines.append(f"xload_{name} {name} {name} 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1")
 
     # ring node stand-in: the ring's own rsil load as source impedance
-    # The ring swings below vcc, so its sources sit on the vcc node and follow the ramp.
+    # The ring and rst sources sit on the supply nodes, so that they follow the supply ramp.
     lines += [
         f"vring_p ring_p vcc pulse({-RING_SWING:g} 0 0 {pulse})",
         f"vring_n ring_n vcc pulse(0 {-RING_SWING:g} 0 {pulse})",
         "xsource_p ring_p in_p 0 rsil w=1e-6 l=34e-6 m=1 b=0",
         "xsource_n ring_n in_n 0 rsil w=1e-6 l=34e-6 m=1 b=0",
         "xbuf in_p in_n clk_p clk_n ib_divbuf0 vcc 0 divbuf",
-        f"vrst rst_source 0 pwl(0 0 {ramp_s:g} {{vdd}} " + " ".join(points) + ")",
+        f"vrst rst_source vdd pwl(0 {high} " + " ".join(points) + ")",
         "xrst rst_source rst 0 rppd w=1e-6 l=3.6e-6 m=1 b=0",
         "xdiv2 clk_p clk_n rst half_p half_n ib_div2 vccdiv vdddiv 0 div2",
         "xc2c half_p half_n half ib_c2c vcc vdd 0 cml2cmos",

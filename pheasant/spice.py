@@ -59,9 +59,10 @@ def run_dir():
 # SUPPLIES
 
 def ramped(name, plus, minus, level, ramp_s):
-    """A supply source rising linearly from 0 V to level over ramp_s.
+    """A supply source that rises from 0 V to level along a half cosine over ramp_s.
 
     The transient's DC solve then sees every supply at zero, where it always converges.
+    The voltage source `name` stays in the path, so its current reads as before.
     """
     fields = [str(field) for field in (name, plus, minus, level)]
     if any(not field or any(char.isspace() for char in field) for field in fields):
@@ -70,7 +71,9 @@ def ramped(name, plus, minus, level, ramp_s):
     if not np.isfinite(ramp_s) or ramp_s <= 0:
         raise ValueError(f"the supply ramp must be a positive time, not {ramp_s}")
     name, plus, minus, level = fields
-    return f"{name} {plus} {minus} pwl(0 0 {ramp_s:g} {level})"
+    # A PWL ramp's corner stalled the time step on div2's HBTs; the half cosine has no corner and no breakpoint.
+    return (f"b{name}_ramp {name}_ramp {minus} v = {level} * 0.5 * (1 - cos(pi * min(time / {ramp_s:g}, 1)))\n"
+            f"{name} {plus} {name}_ramp 0")
 
 
 # LOG CHECKS

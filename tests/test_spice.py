@@ -1,3 +1,6 @@
+import subprocess
+
+import numpy as np
 import pytest
 
 from pheasant import spice
@@ -48,8 +51,26 @@ def test_bench_outside_signoff_fails(monkeypatch):
 # SUPPLY RAMP
 
 def test_ramped_source_known_answer():
-    assert spice.ramped("vdd", "vdd", 0, "{vdd}", 5e-10) == "vdd vdd 0 pwl(0 0 5e-10 {vdd})"
-    assert spice.ramped("vcc", "vcc", "0", 1.5, 2e-9) == "vcc vcc 0 pwl(0 0 2e-09 1.5)"
+    assert spice.ramped("vdd", "vdd", 0, "{vdd}", 5e-10).splitlines() == [
+        "bvdd_ramp vdd_ramp 0 v = {vdd} * 0.5 * (1 - cos(pi * min(time / 5e-10, 1)))",
+        "vdd vdd vdd_ramp 0",
+    ]
+    assert spice.ramped("vcc", "vcc", "0", 1.5, 2e-9).splitlines()[0].endswith("v = 1.5 * 0.5 * (1 - cos(pi * min(time / 2e-09, 1)))")
+
+
+def test_ramped_source_in_ngspice(tmp_path):
+    deck = "\n".join(["ramp", ".param vdd=1.2", spice.ramped("vdd", "supply", 0, "{vdd}", 1e-9),
+                      "rload supply 0 1k", ".control", "tran 10p 2n", "wrdata ramp.txt v(supply) i(vdd)", ".endc",
+                      ".end"])
+    (tmp_path / "ramp.sp").write_text(deck + "\n")
+    subprocess.run(["ngspice", "-b", "ramp.sp"], cwd=tmp_path, capture_output=True, check=True, timeout=60)
+    wave = spice.read_wrdata(tmp_path / "ramp.txt", ["supply", "current"])
+    at = lambda time: np.interp(time, wave["time"], wave["supply"])
+    assert at(0.0) == pytest.approx(0.0, abs=1e-9)
+    assert at(0.25e-9) == pytest.approx(0.6 * (1 - np.cos(np.pi / 4)), abs=2e-3)
+    assert at(0.5e-9) == pytest.approx(0.6, abs=2e-3)
+    assert at(1.5e-9) == pytest.approx(1.2, abs=1e-6)
+    assert np.interp(1.5e-9, wave["time"], wave["current"]) == pytest.approx(-1.2e-3, rel=1e-3)
 
 
 @pytest.mark.parametrize("arguments", [
