@@ -9,6 +9,8 @@ Every bench is a script in `benches/` that `signoff` runs at the typical, slow a
 - `divider` runs div2, cml2cmos and the counter at every ratio at 2.0 and 2.75 GHz, and at 4.0 GHz at fast, into the TDC's input as load. It counts miscounts and holds the div pulse width and the largest voltage across any sg13_lv device.
 - `tdc` drives `spice/tdc.sp` through 100 ohm with 50 ps edges. It reads every stage's residue from saved edges for lags near zero after either sign, a 1 ps sweep over plus and minus 40 ps, the range edges by an interval search, and the sign at plus and minus 0.8, 3.5 and 3.9 ns with the counter's narrowest and widest div. Its method and figure definitions are in `tdc_bench.md`.
 
+The `div2` and `tdc` decks raise their supplies from 0 V along a half cosine, over 2 ns and 0.5 ns, because their DC solve finds no operating point at slow process and -40 C with the supplies up (`failures/bench-cold-operating-point.md`). A failed DC solve stops a bench with "no DC operating point".
+
 ## Model and logic
 
 The `model` bench measures at its corner every band that brackets one of the four output frequencies (codes 0, 128 and 255), the TDC's decisions and done from -300 to 300 ps (1 ps apart within plus or minus 40 ps) read at the logic's capture with each point's resolve time, and the ring's noise. It then runs the RTL's own cold start in Icarus at every ratio around those measured blocks, and the sampled loop on the trimmed gains. The jitter figure is an estimate: the ring's noise comes from `.noise` at ten frozen points of the cycle and an impulse sensitivity function from 20 charge kicks, to which the model adds the TDC's and the DAC's quantisation and a reference at -150 dBc/Hz, each shaped by the loop (`pheasant/noise.py`, `pheasant/model.py`). The divider, the buffers and the TDC's own device noise are left out.

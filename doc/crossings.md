@@ -1,23 +1,75 @@
 # Crossing runs
 
-The sign-off corners pair slow process with 125 C and fast process with -40 C. We ran the blocks' shortest benches once more at the two crossings, outside CI, on the tree of the CI run of 2026-12-21 (schematic, fitted TDC weights, div widened in spice/tdc.sp):
+The sign-off corners pair slow process with 125 C and wcs passives, and fast process with -40 C and bcs passives. We run the div2, divider and tdc benches once more at four crossings, outside CI, from the schematics:
+
+| crossing | process | res, cap, hbt | temperature | VDD | VCC |
+|---|---|---|---|---|---|
+| slow, -40 C | ss | wcs | -40 C | 1.14 V | 1.425 V |
+| fast, 125 C, low supplies | ff | bcs | 125 C | 1.14 V | 1.425 V |
+| ss_bcs | ss | bcs | 125 C | 1.14 V | 1.425 V |
+| ff_wcs | ff | wcs | -40 C | 1.26 V | 1.575 V |
+
+The first two vary the slow and fast corners. The last two are corners of their own in `crossings/pll_crossings.toml`, which includes `signoff/pll.toml` and lies outside signoff/, so CI does not run it:
 
     signoff sim signoff/pll.toml BENCH --corner slow --at temp=-40
     signoff sim signoff/pll.toml BENCH --corner fast --at temp=125 --at vdd=1.14 --at vcc=1.425
+    signoff sim crossings/pll_crossings.toml BENCH --corner ss_bcs
+    signoff sim crossings/pll_crossings.toml BENCH --corner ff_wcs
 
-The dco bench's crossing runs are in `dco_crossings.md` and were made with its earlier start.
+The benches take their required frequencies from the corner's name. At the fast variant they must divide up to 4.0 GHz, and at the other three up to 2.75 GHz.
 
-| bench | slow, -40 C | fast, 125 C, VDD 1.14 V, VCC 1.425 V |
-|---|---|---|
-| div2 | stopped: no operating point, trouble in the bias cell's HBT xq1 | divides 2.0 to 4.0 GHz, no fault |
-| divider | 0 miscounts, pulses 0.48 to 0.49 of the clock, 1.585 V across an sg13_lv device | 0 miscounts, pulses 0.39 to 0.46 of the clock, 1.422 V across an sg13_lv device |
-| tdc | stopped: no operating point, trouble at node ref | step 2.37 ps, range 400 / 400 ps, 3 reversals, flat of 32.0 ps near zero, resolve 2.29 ns |
-| settle | stopped: a DCO hold of band 9 at code 64 still moved by 0.077% in its counted window | 36.5 ps and 15.8 ppm over the last 16 cycles, 9.6 ps peak to peak, -35.7 dBc, lock line not asserted |
+## Results
 
-What these show:
-- At slow and -40 C two decks have no operating point. The divider bench, which starts the same bias cell from a different deck, runs there, so the start-up of the bias cell with the div2 bench's loads and of the TDC level with its 100 ohm source is the first thing to run down. The bias cell got its wire estimates after its last periphery run.
-- At slow and -40 C the DCO settles more slowly after the charge-pulse start than the dco bench's holds allow, as the earlier start did (dco-cold-crossing.md).
-- At fast and 125 C with low supplies the TDC has a 32 ps flat near zero, and the settling run sits at -36 ps inside it, beyond the 20 ps of the lock row. This is the same dead zone as at slow (tdc-narrow-div.md), and it needs the same mend.
-- The divider's largest voltage across an sg13_lv device stays over 1.32 V at both crossings, as at the corners.
+Every run below was made on 2026-12-22 with `signoff sim` from the schematics, on the benches and blocks of commit 3ab3dc6 (later commits change documents only). The div2 and tdc decks start from a supply ramp (doc/failures/bench-cold-operating-point.md). The CPU seconds are the bench's own and were read on a machine shared with other runs.
 
-No block was mended after these runs, so each case is listed in `signoff/pending` (crossings).
+### div2
+
+| crossing | 2.0 GHz | 2.75 GHz | 4.0 GHz | restart cycles at 2.75 GHz | div2 power at 2.75 GHz | miscounts | CPU s |
+|---|---|---|---|---|---|---|---|
+| slow, -40 C | divides | no output edge | no output edge | none | 1.035 mW | 1, missed | 89 |
+| fast, 125 C, low supplies | divides | divides | divides | 2.491, 1.999, 2.492 | 1.960 mW | 0 | 81 |
+| ss_bcs | divides | divides | no output edge | 2.942, 2.588, 2.966 | 1.837 mW | 0 | 84 |
+| ff_wcs | divides | divides | divides | 2.441, 1.957, 2.444 | 1.321 mW | 0 | 92 |
+
+### divider
+
+| crossing | miscounts | div pulse width, share of the clock | largest voltage across an sg13_lv device | CPU s |
+|---|---|---|---|---|
+| slow, -40 C | 7, missed (every block at 2.75 GHz) | 0.548 to 0.549 | 1.288 V | 237 |
+| fast, 125 C, low supplies | 0 | 0.517 to 0.539 | 1.209 V | 286 |
+| ss_bcs | 0 | 0.542 to 0.557 | 1.248 V | 188 |
+| ff_wcs | 0 | 0.518 to 0.524 | 1.349 V, over 1.32 V (xmdan in the counter) | 229 |
+
+### tdc
+
+The rows typ, slow and fast are the same bench on the same commit at the sign-off corners, for comparison. Limits: step at most 6 ps, each range at least 250 ps, no reversal, widest flat and step across zero at most 6 ps, step dependence at most 0.5 ps, time step at most 0.2 ps, no wrong sign, resolve at most 3 ns.
+
+| run | step (ps) | range neg / pos (ps) | reversals | widest flat (ps) | step across zero (ps) | dependence (ps) | time step (ps) | wrong signs | resolve (ns) | hold (ns) | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 2.58 | 357.2 / 341.6 | 4 | 12.0 | 25.8 | 4.61 | 0.130 | 0 | 2.11 | 1.37 | 1433 |
+| slow | 4.63 | 522.6 / 501.2 | 1 | 13.0 | 13.9 | 0.20 | 0.192 | 0 | 3.19 | 1.93 | 1675 |
+| fast | FAST_ROW |
+| slow, -40 C | 1.03 | 355.8 / 334.4 | 17 | 15.0 | 83.6 | 26.67 | 1.435 | 0 | 2.46 | 1.59 | 1513 |
+| fast, 125 C, low supplies | stopped: no stage met both decisions of the stage before it | | | | | | | | | | 2281 s wall |
+| ss_bcs | 4.63 | 522.6 / 501.2 | 1 | 13.0 | 13.9 | 0.20 | 0.192 | 0 | 3.19 | 1.93 | 1612 |
+| ff_wcs | FFWCS_ROW |
+
+The TDC's deck holds MOS devices only, with no resistor, capacitor or HBT model, so ss_bcs reads exactly as slow.
+
+## What these show
+
+- At slow and -40 C, div2 divides at every frequency, but cml2cmos gives no output edge at 2.75 GHz, so the div2 bench misses one frequency and the divider bench misses every block at 2.75 GHz. The cause as far as we found it is in doc/failures/div-cml2cmos-cold.md. No block was changed.
+- At ff_wcs the divider's largest voltage across an sg13_lv device is 1.349 V, as at the fast corner (1.354 V in CI), from the same clock and data feed-through in the counter (doc/failures/div-counter-overshoot.md).
+- With the passives opposite the process, div2 and the divider met every count, and ss_bcs divides 2.75 GHz with its restart as at slow.
+- At slow and -40 C the TDC misses six rows. Its sign compare decided 0 in every stage cycle of +-1 to +-3 ps, and the residue it handed on ranged from 30 to 198 ps against about 291 ps at slow. Within 4 ps of zero the reading swings from -77 to +85 half steps, and the 1 ps reference run moved a residue by 1.4 ps against the 3 ps run, so the time step does not converge there either.
+- At fast, 125 C and low supplies the tdc bench stopped on its own check, because in the stage cycles every later compare decided against the sign compare, so no stage met both decisions before it. Read again from the same waveforms (development script, not the bench), the reading is one half step from -30 to +28 ps with the sign reversed, +1 for div leading and -1 for div lagging, so the search overshoots after the sign step and the TDC does not resolve within +-30 ps there. A short deck of the same TDC at this crossing (lags of 0 to +-3 ps and +-20 ps, development run) decided alike from a DC start and from the supply ramp, so the ramp is not the cause. The run of 2026-12-21 on the earlier TDC read a 32 ps flat at the same crossing.
+
+## Not run
+
+- The dco, settle, cycles, loop and model benches were not run at any crossing in this round. The dco bench's earlier crossing runs are in dco_crossings.md, made with its earlier start.
+- TDC_NOT_RUN
+
+## Earlier runs
+
+- On 2026-12-20, with one inverter in place of the counter as cml2cmos's load, the div2 bench at slow and -40 C divided from 2.0 to 4.0 GHz. With the counter as load it now divides at 2.0 GHz only.
+- On 2026-12-21 the div2 and tdc decks found no operating point at slow and -40 C. At fast, 125 C and low supplies the tdc bench then read a flat of 32.0 ps near zero, and the settle bench's DCO holds did not settle at slow and -40 C. Those trees predate the counter's rebuild and the present TDC bench.
