@@ -99,7 +99,7 @@ C {lab_pin.sym} 20 260 0 0 {name=l28 lab=vdd}
 T {trip near the middle of the swing of x at every corner} -60 310 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 260 0 0 {name=MYPN
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -183,7 +183,7 @@ C {lab_pin.sym} 280 520 0 0 {name=l56 lab=vdd}
 T {trip near the middle of the swing of x at every corner} 200 570 0 0 0.15 0.15 {layer=13}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 0 {name=MYNN
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
