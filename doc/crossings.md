@@ -20,25 +20,29 @@ The benches take their required frequencies from the corner's name. At the fast 
 
 ## Results
 
-Every run below was made on 2026-12-22 with `signoff sim` from the schematics, on the benches and blocks of commit 3ab3dc6 (later commits change documents only). The div2 and tdc decks start from a supply ramp (doc/failures/bench-cold-operating-point.md). The CPU seconds are the bench's own and were read on a machine shared with other runs.
+Every run below was made on 2026-12-22 with `signoff sim` from the schematics. The div2 and tdc decks start from a supply ramp (doc/failures/bench-cold-operating-point.md). The div2 and divider runs are on commit 0e7cc33, with the mended cml2cmos (doc/failures/div-cml2cmos-cold.md). The tdc runs are on commit 3ab3dc6, whose TDC deck is the same, since it holds no cml2cmos. The CPU seconds are the bench's own and were read on a machine shared with other runs.
 
 ### div2
 
 | crossing | 2.0 GHz | 2.75 GHz | 4.0 GHz | restart cycles at 2.75 GHz | div2 power at 2.75 GHz | miscounts | CPU s |
 |---|---|---|---|---|---|---|---|
-| slow, -40 C | divides | no output edge | no output edge | none | 1.035 mW | 1, missed | 89 |
-| fast, 125 C, low supplies | divides | divides | divides | 2.491, 1.999, 2.492 | 1.960 mW | 0 | 81 |
-| ss_bcs | divides | divides | no output edge | 2.942, 2.588, 2.966 | 1.837 mW | 0 | 84 |
-| ff_wcs | divides | divides | divides | 2.441, 1.957, 2.444 | 1.321 mW | 0 | 92 |
+| slow, -40 C | divides | divides | no clean restart | 3.214, 2.826, 3.230 | 1.035 mW | 0 | 88 |
+| fast, 125 C, low supplies | divides | divides | divides | 2.430, 1.940, 2.432 | 1.960 mW | 0 | 89 |
+| ss_bcs | divides | divides | no clean restart | 2.829, 2.473, 2.862 | 1.837 mW | 0 | 90 |
+| ff_wcs | divides | divides | divides | 2.385, 1.902, 2.388 | 1.321 mW | 0 | 104 |
+
+Before the mend (commit 3ab3dc6) the slow and -40 C run divided at 2.0 GHz only, and cml2cmos gave no output edge at 2.75 GHz, so it read one miscount. The other three crossings met their count before the mend as well.
 
 ### divider
 
 | crossing | miscounts | div pulse width, share of the clock | largest voltage across an sg13_lv device | CPU s |
 |---|---|---|---|---|
-| slow, -40 C | 7, missed (every block at 2.75 GHz) | 0.548 to 0.549 | 1.288 V | 237 |
-| fast, 125 C, low supplies | 0 | 0.517 to 0.539 | 1.209 V | 286 |
-| ss_bcs | 0 | 0.542 to 0.557 | 1.248 V | 188 |
-| ff_wcs | 0 | 0.518 to 0.524 | 1.349 V, over 1.32 V (xmdan in the counter) | 229 |
+| slow, -40 C | 1, missed (M = 10 at 2.75 GHz) | 0.539 to 0.561 | 1.320 V | 231 |
+| fast, 125 C, low supplies | 0 | 0.516 to 0.538 | 1.209 V | 335 |
+| ss_bcs | 0 | 0.542 to 0.556 | 1.239 V | 220 |
+| ff_wcs | 0 | 0.516 to 0.523 | 1.340 V, over 1.32 V | 254 |
+
+Before the mend the slow and -40 C run miscounted every block at 2.75 GHz (7 in all), and ff_wcs read 1.349 V.
 
 ### tdc
 
@@ -48,28 +52,27 @@ The rows typ, slow and fast are the same bench on the same commit at the sign-of
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | typ | 2.58 | 357.2 / 341.6 | 4 | 12.0 | 25.8 | 4.61 | 0.130 | 0 | 2.11 | 1.37 | 1433 |
 | slow | 4.63 | 522.6 / 501.2 | 1 | 13.0 | 13.9 | 0.20 | 0.192 | 0 | 3.19 | 1.93 | 1675 |
-| fast | FAST_ROW |
+| fast | 2.13 | 258.9 / 247.5 | 8 | 7.0 | 19.2 | 4.10 | 0.251 | 2 | 1.57 | 1.00 | 1403 |
 | slow, -40 C | 1.03 | 355.8 / 334.4 | 17 | 15.0 | 83.6 | 26.67 | 1.435 | 0 | 2.46 | 1.59 | 1513 |
-| fast, 125 C, low supplies | stopped: no stage met both decisions of the stage before it | | | | | | | | | | 2281 s wall |
+| fast, 125 C, low supplies | stopped: no stage met both decisions of the stage before it | | | | | | | | | | not printed, 2281 s of wall time |
 | ss_bcs | 4.63 | 522.6 / 501.2 | 1 | 13.0 | 13.9 | 0.20 | 0.192 | 0 | 3.19 | 1.93 | 1612 |
-| ff_wcs | FFWCS_ROW |
+| ff_wcs | 2.13 | 258.9 / 247.5 | 8 | 7.0 | 19.2 | 4.10 | 0.251 | 2 | 1.57 | 1.00 | 1417 |
 
-The TDC's deck holds MOS devices only, with no resistor, capacitor or HBT model, so ss_bcs reads exactly as slow.
+The TDC's deck holds MOS devices only, with no resistor, capacitor or HBT model, so ss_bcs reads exactly as slow and ff_wcs exactly as fast.
 
 ## What these show
 
-- At slow and -40 C, div2 divides at every frequency, but cml2cmos gives no output edge at 2.75 GHz, so the div2 bench misses one frequency and the divider bench misses every block at 2.75 GHz. The cause as far as we found it is in doc/failures/div-cml2cmos-cold.md. No block was changed.
-- At ff_wcs the divider's largest voltage across an sg13_lv device is 1.349 V, as at the fast corner (1.354 V in CI), from the same clock and data feed-through in the counter (doc/failures/div-counter-overshoot.md).
-- With the passives opposite the process, div2 and the divider met every count, and ss_bcs divides 2.75 GHz with its restart as at slow.
+- At slow and -40 C, cml2cmos gave no output edge at 2.75 GHz before the mend, from too small a swing at its first inverters. The mend (first inverters' NMOS from 0.3 to 0.6 um) makes div2 divide there and leaves one miscount in the divider bench, so that crossing is still missed. At typ div2 no longer divides at 4.0 GHz, which no row requires there (doc/failures/div-cml2cmos-cold.md).
+- At ff_wcs the divider's largest voltage across an sg13_lv device is 1.340 V, as at the fast corner (1.345 V on the same commit), from the clock and data feed-through in the counter (doc/failures/div-counter-overshoot.md).
+- With the passives opposite the process, div2 and the divider met every count.
 - At slow and -40 C the TDC misses six rows. Its sign compare decided 0 in every stage cycle of +-1 to +-3 ps, and the residue it handed on ranged from 30 to 198 ps against about 291 ps at slow. Within 4 ps of zero the reading swings from -77 to +85 half steps, and the 1 ps reference run moved a residue by 1.4 ps against the 3 ps run, so the time step does not converge there either.
-- At fast, 125 C and low supplies the tdc bench stopped on its own check, because in the stage cycles every later compare decided against the sign compare, so no stage met both decisions before it. Read again from the same waveforms (development script, not the bench), the reading is one half step from -30 to +28 ps with the sign reversed, +1 for div leading and -1 for div lagging, so the search overshoots after the sign step and the TDC does not resolve within +-30 ps there. A short deck of the same TDC at this crossing (lags of 0 to +-3 ps and +-20 ps, development run) decided alike from a DC start and from the supply ramp, so the ramp is not the cause. The run of 2026-12-21 on the earlier TDC read a 32 ps flat at the same crossing.
+- At fast, 125 C and low supplies the tdc bench stopped on its own check, because in the stage cycles every later compare decided against the sign compare, so no stage met both decisions before it. Read again from the same waveforms (development script, not the bench), the reading stays within one half step of zero from -30 to +28 ps, and from -30 to +17 ps it has the wrong sign, +1 for div leading and -1 for div lagging. The search overshoots after the sign step, and the TDC does not resolve within +-30 ps there. A short deck of the same TDC at this crossing (lags of 0 to +-3 ps and +-20 ps, development run) decided alike from a DC start and from the supply ramp, so the ramp is not the cause. The run of 2026-12-21 on the earlier TDC read a 32 ps flat at the same crossing.
 
 ## Not run
 
 - The dco, settle, cycles, loop and model benches were not run at any crossing in this round. The dco bench's earlier crossing runs are in dco_crossings.md, made with its earlier start.
-- TDC_NOT_RUN
 
 ## Earlier runs
 
-- On 2026-12-20, with one inverter in place of the counter as cml2cmos's load, the div2 bench at slow and -40 C divided from 2.0 to 4.0 GHz. With the counter as load it now divides at 2.0 GHz only.
+- On 2026-12-20, with one inverter in place of the counter as cml2cmos's load, the div2 bench at slow and -40 C divided from 2.0 to 4.0 GHz. With the counter as load it divided at 2.0 GHz only until the mend of commit 0e7cc33.
 - On 2026-12-21 the div2 and tdc decks found no operating point at slow and -40 C. At fast, 125 C and low supplies the tdc bench then read a flat of 32.0 ps near zero, and the settle bench's DCO holds did not settle at slow and -40 C. Those trees predate the counter's rebuild and the present TDC bench.
