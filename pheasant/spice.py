@@ -98,7 +98,9 @@ def check_log(text, returncode, deck):
     bad = [line for line in lines if FAILURE.search(line)]
     if returncode != 0 or bad:
         tail = "\n".join(bad[:5]) or text[-2000:]
-        raise SimulationError(f"ngspice failed on {deck} (exit {returncode}):\n{tail}")
+        # signoff shows a failed bench's last line, and ngspice's follow-on errors would hide the cause
+        first = f"\nfirst failure: {bad[0].strip()}" if bad else ""
+        raise SimulationError(f"ngspice failed on {deck} (exit {returncode}):\n{tail}{first}")
 
 
 def run(deck_text, name, folder, timeout_s=3600):

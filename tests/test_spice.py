@@ -139,3 +139,13 @@ def test_stall_in_the_transient_is_not_a_dc_failure():
 def test_nonzero_exit_fails_without_a_failure_line():
     with pytest.raises(spice.SimulationError):
         spice.check_log("No. of Data Rows : 12\n", 1, "div2.sp")
+
+
+def test_first_failure_is_the_last_line():
+    log = ("doAnalyses: TRAN:  Timestep too small; time = 1.125e-09, timestep = 1.25e-23: trouble with xbuf.xqa[3]\n"
+           "tran simulation(s) aborted\n"
+           "Error: incomplete or empty netlist\n")
+    with pytest.raises(spice.SimulationError) as caught:
+        spice.check_log(log, 1, "div2.sp")
+    last = str(caught.value).splitlines()[-1]
+    assert last.startswith("first failure: doAnalyses: TRAN:  Timestep too small; time = 1.125e-09")
