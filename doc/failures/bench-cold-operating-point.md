@@ -7,6 +7,6 @@ Both benches now start with every supply at 0 V and raise it along a half cosine
 - The tdc deck's first edge stays at 2.0 ns, and every run starts with a warm cycle that no figure reads, so the simulated time did not grow.
 - div2's first release moved from 6 to 16 ns, so that the bias cell has settled after the ramp (periphery-bias-slow-start.md).
 
-A linear ramp (PWL) was tried first and stalled the time step in div2's and divbuf's HBTs: at ss_bcs just after the end of a 1 ns ramp (divbuf xqa[3] at 1.125 ns), and at slow at the end of a 2 ns ramp (div2 xqm1 at exactly 2 ns). ngspice then printed "incomplete or empty netlist" as its last line, which hid the stall in the one-line summary. The half cosine has no corner and no breakpoint, and these decks ran through.
+A linear ramp (PWL) was tried first and stalled the time step in div2's and divbuf's HBTs: at ss_bcs just after the end of a 1 ns ramp (divbuf xqa[3] at 1.125 ns), and at slow at the end of a 2 ns ramp (div2 xqm1 at exactly 2 ns). ngspice then printed "incomplete or empty netlist" as its last line, which hid the stall in signoff's one-line summary. A failed run's message now ends with the first failure line. The half cosine has no corner and no breakpoint, and these decks ran through.
 
 A DC solve that still fails now stops the bench with "no DC operating point" and the node ngspice names. The message leaves out ngspice's "timestep too small", so the benches that retry a stall with Gear integration do not take it for one.
