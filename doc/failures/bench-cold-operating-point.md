@@ -6,6 +6,7 @@ Both benches now start with every supply at 0 V and raise it along a half cosine
 
 - The tdc deck's first edge stays at 2.0 ns, and every run starts with a warm cycle that no figure reads, so the simulated time did not grow.
 - div2's first release moved from 6 to 16 ns, so that the bias cell has settled after the ramp (periphery-bias-slow-start.md).
+- At typ the tdc bench read as from the DC start on commit 9dc6fe6 (signoff sim, 2026-12-22) except at one sweep point. At -20 ps the reading is -11 half steps against -9, a near-tie decision, so the reversals fell from 5 to 4 and the time-step figure rose from 0.108 to 0.130 ps. The div2 bench's figures at typ, slow and fast moved by under 1%.
 
 A linear ramp (PWL) was tried first and stalled the time step in div2's and divbuf's HBTs: at ss_bcs just after the end of a 1 ns ramp (divbuf xqa[3] at 1.125 ns), and at slow at the end of a 2 ns ramp (div2 xqm1 at exactly 2 ns). ngspice then printed "incomplete or empty netlist" as its last line, which hid the stall in signoff's one-line summary. A failed run's message now ends with the first failure line. The half cosine has no corner and no breakpoint, and these decks ran through.
 
