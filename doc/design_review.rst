@@ -343,8 +343,8 @@ C1 to C16 come from a reading of the logic, model and corners work with probe de
    * - C15
      - The div2 and tdc decks find no operating point at slow and -40 C.
      - serious
-     - Not taken up yet.
-     - crossings pending.
+     - The div2 and tdc decks start from a half-cosine supply ramp (0.5 ns for the TDC, 2 ns for div2), a failed DC solve stops a bench with that reason, and cml2cmos's first inverters got wider NMOS devices, so that div2 divides at slow and -40 C up to 2.75 GHz (doc/failures/bench-cold-operating-point.md, div-cml2cmos-cold.md). The passives crossings run in crossings/pll_crossings.toml.
+     - div2, divider and tdc benches at four crossings (doc/crossings.md, 2026-12-22): div2 met at all four, the divider misses once at slow and -40 C and on the sg13_lv voltage at ff_wcs, the tdc misses its near-zero rows at slow and -40 C and stops at fast, 125 C and low supplies (crossings, tdc_crossings pending).
    * - C16
      - Pending reasons quote superseded figures, one run name carries two sets of figures, and a fault patch no longer applies.
      - minor
