@@ -259,7 +259,7 @@ L1 to L14 come from a reading of the first transistor loop, V1 to V10 from a rea
 Review of the corners work
 --------------------------
 
-C1 to C16 come from a reading of the logic, model and corners work with probe decks beside a clean-clone CI run, W1 to W5 from a reading by arithmetic of the plan revised after it. C9 to C16, W4 and W5 belong to the cycles bench in CI and the block repairs at the crossings; the cycles bench of C9, the parallelism of C10 and the divider repairs of C11 and C12 are done, and the rest is not taken up yet. Where a row names the CI run, it is the clean-clone run of commit f45d97f on 2026-12-22.
+C1 to C16 come from a reading of the logic, model and corners work with probe decks beside a clean-clone CI run, W1 to W5 from a reading by arithmetic of the plan revised after it. C9 to C16, W4 and W5 belong to the cycles bench in CI and the block repairs at the crossings. The cycles bench of C9, the parallelism of C10, the divider repairs of C11 and C12 and the crossing starts of C15 are done, C14 is measured, and C13 and W4 have a trial design that is not in this release. Where a row names the CI run, it is the clean-clone run of commit f45d97f on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -348,7 +348,7 @@ C1 to C16 come from a reading of the logic, model and corners work with probe de
    * - C16
      - Pending reasons quote superseded figures, one run name carries two sets of figures, and a fault patch no longer applies.
      - minor
-     - Every figure in the README and the pending list names its run by date and commit; the pending list was set from the CI run's report item by item. fault_circuit_model is not mended yet.
+     - Every figure in the README and the pending list names its run by date and commit; the pending list was set from the CI run's report item by item. tests/faults/fault_circuit_model.patch applies again, as a change to the ring stage's generator, but it has no [[fault]] entry, because no model row passes at typ on the clean tree and the slips tried either stopped the model bench or moved no row (pending fault_circuit_model).
      - Reading of this release.
    * - W1
      - A default at the last compare moves a code edge by its whole undecided window, and a 4 ps step at typ is 6.6 ps at slow.
