@@ -52,3 +52,57 @@ The buffer must keep its edge within a fraction of a picosecond under mismatch w
 - take both collectors into a differential stage before the CMOS trip point, so that the swing and the tail current no longer move the edge;
 - larger first CMOS stages (the offset falls with the square root of the gate area) at the cost of load on the HBT pair and power;
 - a steeper edge at the first trip point, from a larger swing or a smaller coupling load.
+
+## Attempts
+
+To compare buffers quickly we ran a scratch deck by hand: eight phase buffers, each with its own lane load and a 100 uA source into ib, driven from an ideal 2.5 GHz sine of 0.35 V behind the ring's rsil load (as the periphery bench drives one buffer), with the kit's mismatch libraries, 20 ns long, typ, schematic, 2026-12-22. Each seed draws eight buffers. The figure is the standard deviation over the buffers of the delay from the input's differential crossing to the rising edge at the last sampler input, taken over the last 3 ns. With the kit's `mm_ok=0` on every instance but one group we split that spread by group. On this deck the existing buffer reads 2.71 ps over seeds 1 to 4 (32 buffers), which fits the phases bench's typ figures for eight pairs of two buffers each.
+
+### 1. Differential stages before the CMOS trip point (not kept)
+
+| variant | spread, rising (ps) | power a buffer (mW) |
+|---|---|---|
+| existing buffer | 2.71 | 2.20 |
+| both collectors AC-coupled into an lv NMOS pair with a PMOS mirror load, three inverters | 3.56 | 2.55 |
+| HBT emitter followers on both collectors, then the same mirror-loaded pair | 2.32 | 3.49 |
+| emitter followers, two resistor-loaded lv NMOS pairs, then the self-biased inverter and the two existing inverters | 2.45 | 3.96 |
+
+The mirror-loaded pair never switched fully on the 0.3 V that reached its gates, its tail sat in triode, and its output took 60 ps or more to cross, so the inverter after it set the edge. With two resistor-loaded pairs the differential stages themselves added little, and the group split of that variant (seeds 1 to 4) shows where the rest came from:
+
+| group with mismatch | spread, rising (ps) |
+|---|---|
+| HBT input pair | 0.70 |
+| emitter followers | 0.03 |
+| tail mirrors and gate bias | 0.80 |
+| first lv pair | 0.10 |
+| second lv pair | 0.19 |
+| self-biased inverter (and its twin on the other side) | 1.76 |
+| MN3, MP3 | 0.79 |
+| MN4, MP4 | 1.09 |
+
+The lv stages at these currents stay near sinusoidal at 2.5 GHz, so the single-ended trip after them still sets the edge, and 1.8 mW more a buffer (14 mW for eight) bought under 10%.
+
+### 2. Where the existing buffer loses its picoseconds
+
+The same split on the existing buffer (seeds 1 to 4):
+
+| group with mismatch | spread, rising (ps) |
+|---|---|
+| QP, QN | 1.25 |
+| MB, MT | 0.57 |
+| MA | 0.34 |
+| MN2, MP2 | 1.47 |
+| MN3, MP3 | 0.71 |
+| MN4, MP4 | 1.06 |
+| all resistors and capacitors | 0.08 |
+
+MN4 and MP4 carry 1.06 ps although their gate offsets moved the edge by under 0.8 ps at 10 mV. The kit draws the width and length of each instance once (2 nm of length, 4 nm of width), besides the threshold and mobility terms that fall with the gate area, and all fingers of one instance share that draw. At 0.13 um a 2 nm length error is 1.5% of the drive whatever the width. Drawn as repeated single-finger instances, MN4 and MP4 of the differential variant fell from 1.09 to 0.29 ps, and MN2 and MP2 from 1.82 to 0.92 ps in two instances each. The layout draws each finger as its own gate in any case, so repeated instances give the model the averaging that the fingers have.
+
+### 3. Repeated instances and a longer tail mirror (this design)
+
+The topology, sizes and bias stay. MN2, MP2, MN3, MP3, MN4 and MP4 are repeated single-finger instances of the same total width (3, 5, 6, 10, 4 and 10 instances), and MB and MT are twice as wide and twice as long (1 um) in two and four instances, which keeps the 250 uA tail and halves their threshold mismatch. The scratch deck reads a spread of 1.65 ps over seeds 1 to 4 and 2.02 ps over seeds 1 to 6, against 2.71 ps for the existing buffer, at 2.29 mW a buffer against 2.20 mW. The single-finger devices carry more junction capacitance, which makes the buffer about 20 ps slower.
+
+The phases bench on this design (signoff sim 2026-12-22, commit 7660262, schematic, 30 fixed-seed samples a corner, two at a time on a shared machine):
+
+| corner | band, code | GHz over the samples | largest error, median (ps) | largest error, worst sample (ps) | samples over 3.5 ps | falling edges, worst (ps) | CPU s, 30 samples |
+|---|---|---|---|---|---|---|---|
+| typ | 8, 149 | 2.428 to 2.544 | 4.34 | 6.36 | 22 | 7.38 | 1432 |
