@@ -106,3 +106,6 @@ The phases bench on this design (signoff sim 2026-12-22, commit 7660262, schemat
 | corner | band, code | GHz over the samples | largest error, median (ps) | largest error, worst sample (ps) | samples over 3.5 ps | falling edges, worst (ps) | CPU s, 30 samples |
 |---|---|---|---|---|---|---|---|
 | typ | 8, 149 | 2.428 to 2.544 | 4.34 | 6.36 | 22 | 7.38 | 1432 |
+| slow | 14, 103 | 2.415 to 2.546 | 14.09 | 21.91 | 30 | 25.74 | 1599 |
+
+At typ the worst sample fell from 8.25 to 6.36 ps, but at slow the errors doubled against the existing buffer (median 6.05 to 14.09 ps), and the pair errors at slow spread by up to 1.31 ps over the cycles and drifted by up to 0.88 ps between the halves, against 0.20 and 0.13 ps at typ. The cause at slow is not found yet. The samples are not the same draws as the existing buffer's, because the added instances shift the kit's draws for every device after them, the ring's included.
