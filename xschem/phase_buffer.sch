@@ -54,9 +54,9 @@ m=1
 C {devices/lab_pin.sym} 780 -30 0 0 {name=l10 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 780 30 0 0 {name=l11 sig_type=std_logic lab=col_n}
 T {same load keeps the pair balanced} 720 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MB[1:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MB
 w=2u
-l=1u
+l=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -66,11 +66,11 @@ C {devices/lab_pin.sym} 1060 -30 0 0 {name=l12 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l13 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {sinks 100 uA from bias; 1 um long against mismatch} 980 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MT[3:0]
-w=2.5u
-l=1u
-ng=1
+T {sinks 100 uA from bias} 980 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MT
+w=5u
+l=0.5u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -149,8 +149,8 @@ m=1
 C {devices/lab_pin.sym} 1300 210 0 0 {name=l32 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 1300 270 0 0 {name=l33 sig_type=std_logic lab=ac2}
 T {self-bias centres ac2 on the trip point} 1240 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MN2[2:0]
-w=1u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MN2
+w=3u
 l=0.13u
 ng=1
 m=1
@@ -162,10 +162,10 @@ C {devices/lab_pin.sym} -20 480 0 1 {name=l35 sig_type=std_logic lab=ac2}
 C {devices/lab_pin.sym} 20 510 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l37 sig_type=std_logic lab=vss}
 T {fan-out of two toward the driver} -60 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 480 0 0 {name=MP2[4:0]
-w=1.5u
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 480 0 0 {name=MP2
+w=7.5u
 l=0.13u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -174,11 +174,11 @@ C {devices/lab_pin.sym} 280 510 0 0 {name=l38 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 240 480 0 1 {name=l39 sig_type=std_logic lab=ac2}
 C {devices/lab_pin.sym} 280 450 0 0 {name=l40 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 480 0 0 {name=l41 sig_type=std_logic lab=vdd}
-T {2.5 x NMOS width: even edges} 200 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 480 0 0 {name=MN3[5:0]
-w=1u
+T {2.5 x NMOS width: even edges, 3 um fingers} 200 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 480 0 0 {name=MN3
+w=6u
 l=0.13u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -187,10 +187,10 @@ C {devices/lab_pin.sym} 540 450 0 0 {name=l42 sig_type=std_logic lab=x3}
 C {devices/lab_pin.sym} 500 480 0 1 {name=l43 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 540 510 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 480 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 480 0 0 {name=MP3[9:0]
-w=1.5u
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 480 0 0 {name=MP3
+w=15u
 l=0.13u
-ng=1
+ng=5
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -199,10 +199,10 @@ C {devices/lab_pin.sym} 800 510 0 0 {name=l46 sig_type=std_logic lab=x3}
 C {devices/lab_pin.sym} 760 480 0 1 {name=l47 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 800 450 0 0 {name=l48 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 800 480 0 0 {name=l49 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 480 0 0 {name=MN4[3:0]
-w=3u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 480 0 0 {name=MN4
+w=12u
 l=0.13u
-ng=1
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -212,10 +212,10 @@ C {devices/lab_pin.sym} 1020 480 0 1 {name=l51 sig_type=std_logic lab=x3}
 C {devices/lab_pin.sym} 1060 510 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 480 0 0 {name=l53 sig_type=std_logic lab=vss}
 T {drives 190 fF of wire and samplers} 980 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 480 0 0 {name=MP4[9:0]
-w=3u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 480 0 0 {name=MP4
+w=30u
 l=0.13u
-ng=1
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -224,7 +224,6 @@ C {devices/lab_pin.sym} 1320 510 0 0 {name=l54 sig_type=std_logic lab=phase}
 C {devices/lab_pin.sym} 1280 480 0 1 {name=l55 sig_type=std_logic lab=x3}
 C {devices/lab_pin.sym} 1320 450 0 0 {name=l56 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1320 480 0 0 {name=l57 sig_type=std_logic lab=vdd}
-T {The lv devices on the edge's path are repeated single-finger instances. The kit draws length and width mismatch once an instance, so fingers of one device share a draw, and a 2 nm length error at 0.13 um moved the edge by more than a picosecond.} -60 650 0 0 0.2 0.2 {}
 T {WIRES} 0 730 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 0 850 0 0 {name=CWCP
 model=cparasitic

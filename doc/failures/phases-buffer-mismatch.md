@@ -48,7 +48,7 @@ With the kit's threshold mismatch (3.9 mV um for lv NMOS and 2.2 mV um for lv PM
 
 ## Open
 
-The buffer must keep its edge within a fraction of a picosecond under mismatch with no trim. What we would try next, none of it run yet:
+The buffer must keep its edge within a fraction of a picosecond under mismatch with no trim. The first ideas were these, and the attempts below ran the first two in part:
 - take both collectors into a differential stage before the CMOS trip point, so that the swing and the tail current no longer move the edge;
 - larger first CMOS stages (the offset falls with the square root of the gate area) at the cost of load on the HBT pair and power;
 - a steeper edge at the first trip point, from a larger swing or a smaller coupling load.
@@ -109,3 +109,20 @@ The phases bench on this design (signoff sim 2026-12-22, commit 7660262, schemat
 | slow | 14, 103 | 2.415 to 2.546 | 14.09 | 21.91 | 30 | 25.74 | 1599 |
 
 At typ the worst sample fell from 8.25 to 6.36 ps, but at slow the errors doubled against the existing buffer (median 6.05 to 14.09 ps), and the pair errors at slow spread by up to 1.31 ps over the cycles and drifted by up to 0.88 ps between the halves, against 0.20 and 0.13 ps at typ. The cause at slow is not found yet. The samples are not the same draws as the existing buffer's, because the added instances shift the kit's draws for every device after them, the ring's included.
+
+We ran the scratch deck at slow (seeds 1 to 4, 2026-12-22) to look for the cause:
+
+| buffer at slow | spread, rising (ps) | delay, rising (ps) | largest move over the last 3 ns (ps) |
+|---|---|---|---|
+| existing buffer | 3.51 | 316 | 0.31 |
+| this design | 7.09 | 340 | 2.77 |
+| this design with the old MB and MT | 11.50 | 345 | 2.05 |
+| existing finger widths kept, only multi-finger devices split, new MB and MT | 5.88 | 330 | 1.38 |
+
+The deck shows the same loss as the bench, and the tail mirror is not its cause. At slow the existing chain already takes 316 ps of the 400 ps period from the input crossing to the sampler, and the single-finger instances, which carry their own drain and source junctions, slow it by 14 to 29 ps more. The edges then have not settled by 20 ns. The same instances that help at typ therefore cost more than they give at slow, and the buffer goes back to its previous drawing. The fast corner was not run on this design.
+
+### What the attempts leave
+
+- The lv devices' length mismatch sets most of the spread, and repeated instances cut it only where the chain has speed to spare.
+- The HBT input pair alone gives 1.25 ps through the single-ended path and 0.70 ps through a differential one, so with the ring's 1 ps the limit needs a differential path as well.
+- A buffer that meets the limit must first be faster at slow, with shorter stages or more current, before averaging helps. Any added power must fit the 50 mW row, which leaves about 2 mW a buffer.
