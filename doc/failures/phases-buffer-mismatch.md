@@ -59,12 +59,12 @@ To compare buffers quickly we ran a scratch deck by hand: eight phase buffers, e
 
 ### 1. Differential stages before the CMOS trip point (not kept)
 
-| variant | spread, rising (ps) | power a buffer (mW) |
-|---|---|---|
-| existing buffer | 2.71 | 2.20 |
-| both collectors AC-coupled into an lv NMOS pair with a PMOS mirror load, three inverters | 3.56 | 2.55 |
-| HBT emitter followers on both collectors, then the same mirror-loaded pair | 2.32 | 3.49 |
-| emitter followers, two resistor-loaded lv NMOS pairs, then the self-biased inverter and the two existing inverters | 2.45 | 3.96 |
+| variant | seeds | spread, rising (ps) | power a buffer (mW) |
+|---|---|---|---|
+| existing buffer | 1 to 4 | 2.71 | 2.20 |
+| both collectors AC-coupled into an lv NMOS pair with a PMOS mirror load, three inverters | 1, 2 | 3.56 | 2.55 |
+| HBT emitter followers on both collectors, then the same mirror-loaded pair | 1, 2 | 2.32 | 3.49 |
+| emitter followers, two resistor-loaded lv NMOS pairs, then the self-biased inverter and the two existing inverters | 1 to 4 | 2.45 | 3.96 |
 
 The mirror-loaded pair never switched fully on the 0.3 V that reached its gates, its tail sat in triode, and its output took 60 ps or more to cross, so the inverter after it set the edge. With two resistor-loaded pairs the differential stages themselves added little, and the group split of that variant (seeds 1 to 4) shows where the rest came from:
 
@@ -79,7 +79,7 @@ The mirror-loaded pair never switched fully on the 0.3 V that reached its gates,
 | MN3, MP3 | 0.79 |
 | MN4, MP4 | 1.09 |
 
-The lv stages at these currents stay near sinusoidal at 2.5 GHz, so the single-ended trip after them still sets the edge, and 1.8 mW more a buffer (14 mW for eight) bought under 10%.
+The lv stages at these currents stay near sinusoidal at 2.5 GHz, so the single-ended trip after them still sets the edge, and 1.8 mW more a buffer (14 mW for eight) bought about 10%.
 
 ### 2. Where the existing buffer loses its picoseconds
 
@@ -97,7 +97,7 @@ The same split on the existing buffer (seeds 1 to 4):
 
 MN4 and MP4 carry 1.06 ps although their gate offsets moved the edge by under 0.8 ps at 10 mV. The kit draws the width and length of each instance once (2 nm of length, 4 nm of width), besides the threshold and mobility terms that fall with the gate area, and all fingers of one instance share that draw. At 0.13 um a 2 nm length error is 1.5% of the drive whatever the width. Drawn as repeated single-finger instances, MN4 and MP4 of the differential variant fell from 1.09 to 0.29 ps, and MN2 and MP2 from 1.82 to 0.92 ps in two instances each. The layout draws each finger as its own gate in any case, so repeated instances give the model the averaging that the fingers have.
 
-### 3. Repeated instances and a longer tail mirror (this design)
+### 3. Repeated instances and a longer tail mirror (not kept)
 
 The topology, sizes and bias stay. MN2, MP2, MN3, MP3, MN4 and MP4 are repeated single-finger instances of the same total width (3, 5, 6, 10, 4 and 10 instances), and MB and MT are twice as wide and twice as long (1 um) in two and four instances, which keeps the 250 uA tail and halves their threshold mismatch. The scratch deck reads a spread of 1.65 ps over seeds 1 to 4 and 2.02 ps over seeds 1 to 6, against 2.71 ps for the existing buffer, at 2.29 mW a buffer against 2.20 mW. The single-finger devices carry more junction capacitance, which makes the buffer about 20 ps slower.
 
@@ -108,7 +108,7 @@ The phases bench on this design (signoff sim 2026-12-22, commit 7660262, schemat
 | typ | 8, 149 | 2.428 to 2.544 | 4.34 | 6.36 | 22 | 7.38 | 1432 |
 | slow | 14, 103 | 2.415 to 2.546 | 14.09 | 21.91 | 30 | 25.74 | 1599 |
 
-At typ the worst sample fell from 8.25 to 6.36 ps, but at slow the errors doubled against the existing buffer (median 6.05 to 14.09 ps), and the pair errors at slow spread by up to 1.31 ps over the cycles and drifted by up to 0.88 ps between the halves, against 0.20 and 0.13 ps at typ. The cause at slow is not found yet. The samples are not the same draws as the existing buffer's, because the added instances shift the kit's draws for every device after them, the ring's included.
+At typ the worst sample fell from 8.25 to 6.36 ps, but at slow the errors doubled against the existing buffer (median 6.05 to 14.09 ps), and the pair errors at slow spread by up to 1.31 ps over the cycles and drifted by up to 0.88 ps between the halves, against 0.20 and 0.13 ps at typ. The samples are not the same draws as the existing buffer's, because the added instances shift the kit's draws for every device after them, the ring's included. The CPU seconds were read beside other simulations on a loaded machine and do not compare with the 708 and 709 of the existing buffer.
 
 We ran the scratch deck at slow (seeds 1 to 4, 2026-12-22) to look for the cause:
 
