@@ -41,7 +41,7 @@ def releases(period):
 
 # DECK
 
-def deck(frequency_ghz):
+def deck(frequency_ghz, method="trap"):
     period = 1e-9 / frequency_ghz
     edge = 0.2 * period
     schedule, stop = releases(period)
@@ -81,7 +81,7 @@ def deck(frequency_ghz):
         "xc2c half_p half_n half ib_c2c vcc vdd 0 cml2cmos",
         # the counter as cml2cmos's load, at M = 11
         "xcounter half vdd vdd rst div vdd 0 counter",
-        ".options method=trap",
+        f".options method={method}",
         ".control",
         f"tran {period / STEPS:g} {stop:g} 0 {period / STEPS:g}",
         "wrdata div2.dat " + " ".join(VECTORS),
@@ -149,7 +149,15 @@ def same_restart(latencies, phases):
 
 def run_frequency(folder, frequency_ghz, vdd):
     text, schedule, stop = deck(frequency_ghz)
-    spice.run(text, f"div2_{frequency_ghz:g}ghz", folder)
+    try:
+        spice.run(text, f"div2_{frequency_ghz:g}ghz", folder)
+    except spice.SimulationError as error:
+        # A latch that hangs near its balance point can stall trap; Gear damps it.
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"div2 at {frequency_ghz:g} GHz stalled with trap, repeated with gear", file=sys.stderr)
+        text, schedule, stop = deck(frequency_ghz, "gear")
+        spice.run(text, f"div2_{frequency_ghz:g}ghz_gear", folder)
     waves = spice.read_wrdata(folder / "div2.dat", VECTORS)
     (folder / "div2.dat").rename(folder / f"div2_{frequency_ghz:g}ghz.dat")
     time_s = waves["time"]
