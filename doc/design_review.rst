@@ -374,4 +374,4 @@ C1 to C16 come from a reading of the logic, model and corners work with probe de
      - 17,732 CPU s was read beside other runs; the quiet clean-clone run took 7,517.
      - serious
      - Budgets held on the clean-clone run, CPU printed by bench.
-     - This release's CI run: 10,673 CPU s by the benches' own figures and 10,113 by the shell's, 26 minutes of wall time on 8 cores; the tdc bench (4,072 s) and the dco bench (1,578 s) are over their budgets.
+     - Clean-clone CI run of ef57a0f (2026-12-22): 23,531 CPU s by the benches' own figures and 22,812 s of user time by the shell's, 52 minutes of wall time on 8 cores, over the plan's 17,600 and its five-hour limit; the tdc (5,684 s), cycles (5,318 s), loop (2,398 s) and phases (1,403 s) benches are over their lines (pending ci_cpu). No run on 2 cores.

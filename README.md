@@ -26,7 +26,7 @@ The TDC in the loop is still the first build's binary-search TDC with eight comp
 
 ## Results
 
-Every figure comes from one clean-clone CI run, the run of commit 25b8c57 on 2026-12-22 (37 minutes of wall time on 8 cores, 16,224 CPU seconds by the shell's count), through `signoff run` on the xschem schematics (kit junction areas, estimated wire loads, no layout), except where the run column names the model or the RTL.
+Every figure comes from one clean-clone CI run, the run of commit ef57a0f on 2026-12-22 (52 minutes of wall time on 8 cores, 22,812 CPU seconds of user time by the shell's count), through `signoff run` on the xschem schematics (kit junction areas, estimated wire loads, no layout), except where the run column names the model or the RTL.
 
 | figure | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
@@ -35,17 +35,22 @@ Every figure comes from one clean-clone CI run, the run of commit 25b8c57 on 202
 | least overlap of adjacent bands | 54.1% | 35.9% | 70.5% | at least 10% | `dco` |
 | least fine range over the largest band step | 2.01 | 1.46 | 2.81 | at least 1.35 (own row) | `dco` |
 | oscillator gain near 2.5 GHz, mid-code | 0.078% a code | 0.069% a code | 0.107% a code | at most 0.08% at typ (own row) | `dco` |
-| div2 miscounts, 2.0 to 4.0 GHz | 0 | 0 (to 2.75 GHz) | 0 | none (own row) | `div2` |
+| least ring swing on the band nearest 2.5 GHz | 0.201 V, not met | 0.296 V | 0.135 V, not met | at least 0.28 V (own row) | `dco` |
+| largest ring swing on that band | 0.248 V | 0.356 V | 0.180 V | at most 0.45 V (own row) | `dco` |
+| largest base-collector forward bias of any HBT | 0.525 V, not met | 0.605 V, not met | 0.443 V, not met | at most 0.3 V (own row) | `dco` |
+| adjacent phase error at the sampler inputs, worst of 30 mismatch samples | 8.25 ps, not met | | | 3.5 ps | `phases` |
+| power at 2.5 GHz, four lanes loaded, logic as 13 pC a cycle | 33.2 mW | | | 50 mW | `power` |
+| div2 miscounts, 2.0 to 2.75 GHz (4.0 GHz at fast) | 0 | 0 | 0 | none (own row) | `div2` |
 | divider miscounts, every ratio | 0 | 0 | 0 | none (own row) | `divider` |
 | div pulses outside 0.35 to 0.65 of the clock | 0 | 0 | 0 | none (own row) | `divider` |
-| largest voltage across an sg13_lv device in the divider | 1.28 V | 1.25 V | 1.35 V, not met | 1.32 V (own row) | `divider` |
-| TDC step near zero (least squares, +-40 ps) | 2.59 ps | 4.63 ps | 2.13 ps | under 6 ps (own row) | `tdc` |
+| largest voltage across an sg13_lv device in the divider | 1.28 V | 1.25 V | 1.345 V, not met | 1.32 V (own row) | `divider` |
+| TDC step near zero (least squares, +-40 ps) | 2.58 ps | 4.63 ps | 2.13 ps | under 6 ps (own row) | `tdc` |
 | TDC range, div leading / lagging | 357 / 342 ps | 523 / 503 ps | 259 / 247 ps, not met | over 250 ps (own rows) | `tdc` |
-| reversals in the 1 ps sweep over +-40 ps | 5, not met | 1, not met | 8, not met | none (own row) | `tdc` |
+| reversals in the 1 ps sweep over +-40 ps | 4, not met | 1, not met | 8, not met | none (own row) | `tdc` |
 | widest flat within +-40 ps | 12.0 ps, not met | 13.0 ps, not met | 7.0 ps, not met | 6 ps (own row) | `tdc` |
 | step of the reading across zero | 25.9 ps, not met | 13.9 ps, not met | 19.2 ps, not met | 6 ps (own row) | `tdc` |
 | largest change of a stage step with the decision before | 4.61 ps, not met | 0.20 ps | 4.10 ps, not met | 0.5 ps (own row) | `tdc` |
-| stage residue moved by the time step against 1 ps | 0.108 ps | 0.192 ps | 0.251 ps, not met | 0.2 ps (own row) | `tdc` |
+| stage residue moved by the time step against 1 ps | 0.130 ps | 0.192 ps | 0.251 ps, not met | 0.2 ps (own row) | `tdc` |
 | wrong signs at +-0.8, 3.5 and 3.9 ns, div 0.38 and 0.55 ns | 0 | 0 | 2, not met | none (own row) | `tdc` |
 | TDC resolve time after the later edge | 2.11 ns | 3.19 ns, not met | 1.57 ns | 3 ns (own row) | `tdc` |
 | lock time from cold start, worst ratio | cal_fail, not met | cal_fail at N = 16, 20, 22, not met | 10.82 us | 15 us | `model` (model, measured TDC decisions and bands) |
@@ -58,27 +63,27 @@ Every figure comes from one clean-clone CI run, the run of commit 25b8c57 on 202
 | logic outputs unknown after reset | 0 | | | none | `logic` (RTL in Icarus) |
 | violations after detailed routing, stock flow | not finished, 4,357 after two passes | | | none | `flow`, development run of 7c922fe on 2026-12-22, stopped at 90 minutes |
 | worst setup or hold slack, stock flow | | -14.04 ns, not met | -1.18 ns, not met | 0 ns | `flow`, same run, globally routed database, 5% derate |
-| largest edge error, last 16 reference cycles | 5.83 ps | 5.81 ps | 10.2 ps | 20 ps | `settle` |
-| frequency error, last 16 reference cycles | 14.3 ppm | 8.3 ppm | 10.9 ppm | 100 ppm | `settle` |
+| largest edge error, last 16 reference cycles | 5.48 ps | 5.77 ps | 13.0 ps | 20 ps | `settle` |
+| frequency error, last 16 reference cycles | 4.0 ppm | 54.9 ppm | 30.5 ppm | 100 ppm | `settle` |
 | oscillator cycles against N, last 16 reference cycles | 0 off | 0 off | 0 off | none (own row) | `settle` |
 | lock line asserted | no, not met | no, not met | no, not met | yes (own row) | `settle` |
-| peak-to-peak edge error, 80 settled cycles | 13.6 ps | 23.1 ps, not met | 28.7 ps, not met | 20 ps (own row) | `settle` |
-| largest tone, 80 settled cycles | -32.0 dBc | -31.4 dBc | -29.4 dBc, not met | -30 dBc (own row) | `settle` |
-| largest edge error at the TDC, last 16 reference cycles | 8.36 ps | | | 20 ps | `loop`, whole loop on transistors |
-| frequency error, last 16 reference cycles | 67.8 ppm | | | 100 ppm | `loop`, whole loop on transistors |
+| peak-to-peak edge error, 80 settled cycles | 18.8 ps | 26.4 ps, not met | 26.6 ps, not met | 20 ps (own row) | `settle` |
+| largest tone, 80 settled cycles | -30.8 dBc | -29.9 dBc, not met | -31.5 dBc | -30 dBc (own row) | `settle` |
+| largest edge error at the TDC, last 16 reference cycles | 9.2 ps | | | 20 ps | `loop`, whole loop on transistors |
+| frequency error, last 16 reference cycles | 55.7 ppm | | | 100 ppm | `loop`, whole loop on transistors |
 | phase0 periods against N, last 16 reference cycles | 0 off | | | none (own row) | `loop`, whole loop on transistors |
-| edge error at the first closed cycle, started in lock | -7.7 ps | -19.0 ps | -9.6 ps | 20 ps (bench limit) | `cycles`, whole loop on transistors |
+| edge error at the first closed cycle, started in lock | -8.0 ps | -18.5 ps | -10.0 ps | 20 ps (bench limit) | `cycles`, whole loop on transistors |
 | oscillator cycles against N, 10 locked cycles | 0 off | 0 off | 0 off | none | `cycles`, whole loop on transistors |
 | corrections of the wrong sign after a phase step | 0 | 0 | 0 | none | `cycles`, whole loop on transistors |
-| step response against the model | 14.7% | 30.3%, not met | 33.5%, not met | 20% | `cycles`, whole loop on transistors, and model |
-| reference spur | -31.1 dBc | -26.1 dBc, not met | -32.2 dBc | -30 dBc | `cycles`, whole loop on transistors |
-| deterministic jitter at the sampler inputs | 27.2 ps, not met | 43.0 ps, not met | 25.8 ps, not met | 20 ps | `cycles`, whole loop on transistors |
+| step response against the model | 24.0%, not met | 60.6%, not met | 20.5%, not met | 20% | `cycles`, whole loop on transistors, and model |
+| reference spur | -31.7 dBc | -25.6 dBc, not met | -32.4 dBc | -30 dBc | `cycles`, whole loop on transistors |
+| deterministic jitter at the sampler inputs | 27.7 ps, not met | 43.4 ps, not met | 21.7 ps, not met | 20 ps | `cycles`, whole loop on transistors |
 
 ![Tuning curves at typ](doc/plots/tuning_typ.png)
 ![Phase noise by source at slow](doc/plots/noise_slow.png)
 ![Lock transient at typ](doc/plots/lock_typ.png)
 
-The tuning plot is from a dco bench run of 2026-12-21, the phase-noise plot from a model run at slow of 2026-12-21 on an idealised TDC (3.14 ps, an estimate), and the lock plot from the loop bench's run in the CI run of 2026-12-21, before the divider was rebuilt (that run read 7.20 ps and 8.97 ppm, the run above 8.36 ps and 67.8 ppm). The benches are described in `doc/benches.md`. Rows that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`.
+The tuning plot is from a dco bench run of 2026-12-21, the phase-noise plot from a model run at slow of 2026-12-21 on an idealised TDC (3.14 ps, an estimate), and the lock plot from the loop bench's run in the CI run of 2026-12-21, before the divider was rebuilt (that run read 7.20 ps and 8.97 ppm, the run above 9.2 ps and 55.7 ppm). The benches are described in `doc/benches.md`. Rows that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`.
 
 ## Use
 
@@ -91,7 +96,7 @@ Two commands do all set-up on a fresh machine of the chip kind (ngspice, xschem,
 
 Both start with `make setup`, which installs the Python packages (numpy, scipy, matplotlib, pytest, control, cocotb). `make dco`, `make div2`, `make divider`, `make tdc`, `make settle`, `make cycles`, `make phases` and `make power` run one bench at `CORNER` (`make phases` with its 30 mismatch samples), and `make tdc-mismatch` runs 30 fixed-seed mismatch samples of the TDC's sweep at typ. `make model CORNER=slow` prints the model's bandwidth, peaking, lock time and jitter estimate and draws the phase noise by source. `make logic` lints the RTL, runs the logic bench and then takes the logic through the kit's stock OpenROAD flow (`doc/flow.md`); the flow does not finish within its 90-minute limit yet, so it is kept out of `make test`. `make datasheet` writes `doc/datasheet.md` from the output of a sign-off run (`SIGNOFF_OUT`, `build/signoff/pll` by default): every row's figure at each corner with its limit, status and bench, the verdict and the commit that was run (`COMMIT`, when the tree has moved on since). The target `layout` is not built yet and says so. `make test` runs as many benches at once as `nproc` gives.
 
-`.ci/run` prints every bench's CPU seconds and the total. In that run the benches took, by their own figures over three corners: tdc 5,071, cycles 3,873, dco 1,978, loop 1,778 (typ only), model 1,656, settle 1,510, divider 787, div2 209 and logic 92, in all 16,953 CPU seconds (4.71 h), with signoff's -j 8 and two workers a bench keeping about 11 runs on the 8 cores and nothing else running. That is under the five-hour limit and over the plan's 12,000; the tdc, cycles and dco benches are over their budgets (`doc/failures/tdc-bench-cost.md`, `doc/failures/cycles-bench-cost.md`), and the phases and power benches and the extracted vernier section are not in the run yet.
+`.ci/run` prints every bench's CPU seconds and the total. In that run the benches took, by their own figures: tdc 5,684, cycles 5,318, loop 2,398 (typ only), settle 2,313, dco 2,270, model 2,218, phases 1,403 (30 samples at typ), divider 1,097, div2 411, power 279 and logic 142, in all 23,531 CPU seconds (6.54 h), with signoff's -j 8 and two workers a bench. That is over the plan's 17,600 and its five-hour limit (pending ci_cpu). The OpenROAD flow of the logic does not finish within its 90-minute limit yet and is run by `make logic` only, outside `make test` (`doc/flow.md`).
 
 ## Sign-off
 
@@ -107,6 +112,7 @@ The project needs `signoff`, the sign-off command of this workplace, on `PATH`. 
 | `doc/failures/` | one note per design failure, with its cause and fix |
 | `doc/crossings.md`, `doc/dco_crossings.md` | runs at the crossings of process and temperature |
 | `doc/supply_ripple.md` | supply ripple of the held-open loop |
+| `doc/dco_swing.md` | the ring's swing and the HBTs' base-collector forward bias |
 | `doc/periphery.md` | reference buffer, bias start-up and phase buffer at every corner |
 | `rtl/README.md` | the logic's sequence, ports, registers and timing |
 | `doc/flow.md` | the logic's floorplan, constraints and results in the stock OpenROAD flow |
