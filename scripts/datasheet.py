@@ -110,8 +110,14 @@ def read_pending(path):
     return pending
 
 
-def read_values(path, names, corners):
-    """{(row, corner): (value, unit, netlist)}."""
+def shortfall(row, value):
+    """How far a value lies beyond its row's bounds; larger is worse."""
+    return max(value - row.get("max", math.inf), row.get("min", -math.inf) - value)
+
+
+def read_values(path, rows, corners):
+    """{(row, corner): (value, unit, netlist)}, the worst where a corner has several values."""
+    rows = {row["name"]: row for row in rows}
     lines = read_text(path).splitlines()
     records = list(csv.reader(lines))
     if records[0] != VALUES_HEADER:
@@ -121,7 +127,9 @@ def read_values(path, names, corners):
         if len(record) != len(VALUES_HEADER):
             raise DatasheetError(f"{path}:{number}: {len(record)} fields, not {len(VALUES_HEADER)}")
         name, where, value, unit, netlist = record
-        if name not in names or where not in corners:
+        # mismatch samples are judged with their corner
+        where = where.replace(" sample ", "_sample_").split("_sample_")[0]
+        if name not in rows or where not in corners:
             raise DatasheetError(f"{path}:{number}: unknown row or corner: {name}, {where}")
         try:
             number_value = float(value)
@@ -129,9 +137,9 @@ def read_values(path, names, corners):
             raise DatasheetError(f"{path}:{number}: value {value!r} is not a number") from None
         if not math.isfinite(number_value):
             raise DatasheetError(f"{path}:{number}: value {value!r} is not finite")
-        if (name, where) in values:
-            raise DatasheetError(f"{path}:{number}: a second value for {name} at {where}")
-        values[(name, where)] = (number_value, unit, netlist)
+        before = values.get((name, where))
+        if before is None or shortfall(rows[name], number_value) > shortfall(rows[name], before[0]):
+            values[(name, where)] = (number_value, unit, netlist)
     return values
 
 
@@ -308,7 +316,7 @@ def datasheet(root, run, config_path, pending_path, commit=None):
     corners, rows = read_config(config_path, root)
     names = {row["name"] for row in rows}
     pending = read_pending(pending_path)
-    values = read_values(run / "spec" / "values.csv", names, corners)
+    values = read_values(run / "spec" / "values.csv", rows, corners)
     table = match_table(rows, read_table(run / "spec" / "table.md"), run / "spec" / "table.md")
     top_pins = read_top_pins(root / "spice" / "pll_top.sp")
     logic_ports = read_logic_ports(root / "rtl" / "README.md")

@@ -163,3 +163,17 @@ def test_a_garbled_line_fails(tree, name, old, new, capsys):
     code, written = write(tree)
     assert code == 1 and written is None
     assert capsys.readouterr().err.startswith("datasheet: ")
+
+
+def test_several_values_at_a_corner_keep_the_worst(tmp_path):
+    rows = [{"name": "lock_time", "max": 15.0}, {"name": "bandwidth", "min": 3.0, "max": 6.0}]
+    for order in ([9.0, 20.0, 10.0], [20.0, 9.0, 10.0]):
+        lines = ["row,where,value,unit,netlist"]
+        lines += [f"lock_time,slow,{value},us,schematic" for value in order]
+        lines += ["bandwidth,typ_sample_1,4.0,MHz,schematic", "bandwidth,typ_sample_2,2.5,MHz,schematic",
+                  "bandwidth,typ_sample_3,6.2,MHz,schematic"]
+        path = tmp_path / "values.csv"
+        path.write_text("\n".join(lines) + "\n")
+        values = datasheet.read_values(path, rows, ["typ", "slow"])
+        assert values[("lock_time", "slow")][0] == 20.0
+        assert values[("bandwidth", "typ")][0] == 2.5

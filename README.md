@@ -96,7 +96,7 @@ Two commands do all set-up on a fresh machine of the chip kind (ngspice, xschem,
 
 Both start with `make setup`, which installs the Python packages (numpy, scipy, matplotlib, pytest, control, cocotb). `make dco`, `make div2`, `make divider`, `make tdc`, `make settle`, `make cycles`, `make phases` and `make power` run one bench at `CORNER` (`make phases` with its 30 mismatch samples), and `make tdc-mismatch` runs 30 fixed-seed mismatch samples of the TDC's sweep at typ. `make model CORNER=slow` prints the model's bandwidth, peaking, lock time and jitter estimate and draws the phase noise by source. `make logic` lints the RTL, runs the logic bench and then takes the logic through the kit's stock OpenROAD flow (`doc/flow.md`); the flow does not finish within its 90-minute limit yet, so it is kept out of `make test`. `make datasheet` writes `doc/datasheet.md` from the output of a sign-off run (`SIGNOFF_OUT`, `build/signoff/pll` by default): every row's figure at each corner with its limit, status and bench, the verdict and the commit that was run (`COMMIT`, when the tree has moved on since). The target `layout` is not built yet and says so. `make test` runs as many benches at once as `nproc` gives.
 
-`.ci/run` prints every bench's CPU seconds and the total. In that run the benches took, by their own figures: tdc 5,684, cycles 5,318, loop 2,398 (typ only), settle 2,313, dco 2,270, model 2,218, phases 1,403 (30 samples at typ), divider 1,097, div2 411, power 279 and logic 142, in all 23,531 CPU seconds (6.54 h), with signoff's -j 8 and two workers a bench. That is over the plan's 17,600 and its five-hour limit (pending ci_cpu). The OpenROAD flow of the logic does not finish within its 90-minute limit yet and is run by `make logic` only, outside `make test` (`doc/flow.md`).
+`.ci/run` prints every bench's CPU seconds and the total. In the clean-clone run of 68cd8b9 (2026-12-22, 37 minutes on 8 cores, every figure equal to the run above) the benches took, by their own figures: tdc 4,740, cycles 3,428, loop 1,621 (typ only), dco 1,631, model 1,435, settle 1,320, divider 772, phases 745 (30 samples at typ), div2 285, power 192 and logic 98, in all 16,266 CPU seconds (4.52 h), under the five-hour limit; the tdc bench is far over its line (pending ci_cpu). The OpenROAD flow of the logic does not finish within its 90-minute limit yet and is run by `make logic` only, outside `make test` (`doc/flow.md`).
 
 ## Sign-off
 
