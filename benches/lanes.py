@@ -35,16 +35,23 @@ def speed_key():
 
 
 def find_points(includes, folder, corner, temp):
-    """Band and code nearest each target, from DCO holds at the corner."""
+    """Band and code nearest each target, from DCO holds at the corner.
+
+    The holds only place the code, and each lane run checks its own frequency, so they
+    skip the dco bench's settling check, which a cold slow ring can miss by a few
+    hundredths of a percent.
+    """
     guesses = [min(range(dco.BANDS), key=lambda band: abs(np.log(dco.estimate_ghz(band, corner, temp) * 1e3 / mhz)))
                for mhz in TARGETS_MHZ]
     ladder = [(band, 128) for band in range(max(min(guesses) - 1, 0), min(max(guesses) + 1, dco.BANDS - 1) + 1)]
-    found, _ = dco.measure_curve(includes, folder, ladder, corner, temp, workers=2, name="ladder")
+    found, _ = dco.measure_curve(includes, folder, ladder, corner, temp, workers=2, name="ladder",
+                                 drift_limit_pct=None)
 
     bands = {mhz: closed_loop.ladder_band(found, mhz / 1e3)[0] for mhz in TARGETS_MHZ}
     more = sorted({(band, code) for band in bands.values() for code in CODES} - set(found))
     if more:
-        curve, _ = dco.measure_curve(includes, folder, more, corner, temp, workers=2, name="curve")
+        curve, _ = dco.measure_curve(includes, folder, more, corner, temp, workers=2, name="curve",
+                                     drift_limit_pct=None)
         found.update(curve)
 
     points = {}

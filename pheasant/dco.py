@@ -360,11 +360,13 @@ def hold_figures(wave, segment, edges, first=False):
             "swing_v": swings[0], "swing_low_v": min(swings), "swing_high_v": max(swings)}
 
 
-def curve_from_wave(wave, segments, junctions=()):
+def curve_from_wave(wave, segments, junctions=(), drift_limit_pct=DRIFT_LIMIT_PCT):
     """Results of every hold of one transient, keyed by (band, code).
 
     With junctions, each hold also gets the largest base-collector forward bias from its
-    start, or from its first counted edge in the first hold, to its end.
+    start, or from its first counted edge in the first hold, to its end. A hold whose
+    frequency moves by more than drift_limit_pct within its counted window fails, unless
+    the limit is None.
     """
     edges = measure.differential_edges(wave["time"], wave["p0"], wave["p4"])
     if edges.size < 3:
@@ -375,7 +377,7 @@ def curve_from_wave(wave, segments, junctions=()):
         if result["steps"] < MIN_STEPS:
             raise spice.SimulationError(f"band {segment[0]} code {segment[1]}: {result['steps']} "
                                         f"time steps in a cycle, needs {MIN_STEPS}")
-        if abs(result["drift_pct"]) > DRIFT_LIMIT_PCT:
+        if drift_limit_pct is not None and abs(result["drift_pct"]) > drift_limit_pct:
             raise spice.SimulationError(f"band {segment[0]} code {segment[1]}: frequency moved by "
                                         f"{result['drift_pct']:+.3f}% within the counted window, not settled")
         if junctions:
@@ -389,14 +391,14 @@ def curve_from_wave(wave, segments, junctions=()):
 
 # RUNS
 
-def _run_group(includes, folder, points, corner, temp, name, junctions):
+def _run_group(includes, folder, points, corner, temp, name, junctions, drift_limit_pct):
     segments, step = schedule(points, corner, temp)
     probe = f"{name}.txt"
     nodes = junction_nodes(junctions)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(deck(includes, segments, step, probe, nodes), name, folder)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    results = curve_from_wave(read_wave(pathlib.Path(folder) / probe, nodes), segments, junctions)
+    results = curve_from_wave(read_wave(pathlib.Path(folder) / probe, nodes), segments, junctions, drift_limit_pct)
     for result in results.values():
         result["sim_ns"] = segments[-1][4] * 1e9
     return results, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
@@ -412,11 +414,13 @@ def workers_allowed(requested):
     return max(1, int(requested))
 
 
-def measure_curve(includes, folder, points, corner="typ", temp=None, workers=1, name="dco", group_ratio=GROUP_RATIO):
+def measure_curve(includes, folder, points, corner="typ", temp=None, workers=1, name="dco", group_ratio=GROUP_RATIO,
+                  drift_limit_pct=DRIFT_LIMIT_PCT):
     """Run the DCO through (band, code) points in a few transients.
 
     group_ratio is the widest spread of estimated frequency in one transient; a wider
     spread saves the start of a transient and costs finer steps on the slower points.
+    drift_limit_pct is the settling check of every hold (curve_from_wave).
 
     Returns ({(band, code): GHz}, details), where details holds each hold's figures, the
     CPU seconds of the ngspice runs and the number of transients.
@@ -430,7 +434,8 @@ def measure_curve(includes, folder, points, corner="typ", temp=None, workers=1, 
     folder = pathlib.Path(folder)
     details, cpu = {}, 0.0
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers_allowed(workers)) as pool:
-        jobs = [pool.submit(_run_group, includes, folder / f"{name}{k}", group, corner, temp, f"{name}{k}", junctions)
+        jobs = [pool.submit(_run_group, includes, folder / f"{name}{k}", group, corner, temp, f"{name}{k}", junctions,
+                            drift_limit_pct)
                 for k, group in enumerate(groups)]
         for job in jobs:
             results, seconds = job.result()

@@ -156,6 +156,20 @@ def test_a_hold_that_has_not_settled_fails():
         dco.curve_from_wave(wave, segments)
 
 
+def test_settling_check_can_be_lifted_and_still_reads_the_frequency():
+    segments = three_holds()
+    wave = stepped_wave(segments, [2.5, 2.6, 2.7])
+    band, code, start, count_from, stop = segments[1]
+    late = wave["time"] >= (count_from + stop) / 2
+    shifted = stepped_wave([(0, 0, 0.0, 0.0, (count_from + stop) / 2), (0, 1, (count_from + stop) / 2, 0, segments[-1][4])],
+                           [2.6, 2.63])
+    for key in ("p0", "p4"):
+        wave[key][late] = shifted[key][late]
+    results = dco.curve_from_wave(wave, segments, drift_limit_pct=None)
+    assert abs(results[(band, code)]["drift_pct"]) > dco.DRIFT_LIMIT_PCT
+    assert results[(segments[0][0], segments[0][1])]["ghz"] == pytest.approx(2.5, rel=2e-4)
+
+
 def test_too_few_counted_cycles_fail():
     segments = three_holds()
     wave = stepped_wave(segments, [2.5, 0.4, 2.7])
