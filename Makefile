@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists logic-lib loop dco div2 divider tdc tdc-mismatch settle cycles phases power model test unit signoff logic layout datasheet clean
+.PHONY: all setup netlists logic-lib loop dco div2 divider tdc tdc-mismatch settle cycles phases power lanes model test unit signoff logic layout datasheet clean
 
 all: netlists logic-lib
 
@@ -40,6 +40,11 @@ loop: setup all
 
 dco div2 divider tdc settle cycles phases power: all
 	signoff sim signoff/pll.toml $@ --corner $(CORNER) --out $(BUILD)/signoff/$@_$(CORNER)
+
+# Edges at every sampler input at 2.0, 2.5 and 2.75 GHz, outside CI; CORNER may also be
+# one of the crossings of crossings/pll_crossings.toml, such as slow_cold.
+lanes: all
+	signoff sim crossings/pll_crossings.toml lanes --corner $(CORNER) --out $(BUILD)/signoff/lanes_$(CORNER)
 
 # Thirty fixed-seed mismatch samples of the TDC's 1 ps sweep at typ, outside CI (about
 # ten CPU minutes a sample); widest flat and reversals a sample in build/tdc_mismatch.
