@@ -26,7 +26,9 @@ START_RAMP = 2e-9
 START_STOP = 40e-9
 REF_PERIOD = 8e-9
 CLOCK_GHZ = 2.5
-CLOCK_CYCLES = 24
+# The phase buffer's coupling capacitors settle through about 100 kohm of rhigh, so the
+# run is about 60 ns long and the figures come from its last cycles.
+CLOCK_CYCLES = 150
 MEASURED_CYCLES = 10
 RING_SWING = 0.35  # single-ended, peak to peak
 

@@ -114,30 +114,31 @@ C {devices/lab_pin.sym} 540 210 0 0 {name=l24 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 500 240 0 1 {name=l25 sig_type=std_logic lab=ac}
 C {devices/lab_pin.sym} 540 270 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 240 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {NMOS gain: works where VDD nears Vtn + |Vtp|} 460 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 240 0 0 {name=RA
-w=1e-6
-l=7e-6
-body=vss
-model=rppd
-spiceprefix=X
-b=0
+T {x1 sits at 0.62 to 0.72 V} 460 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 240 0 0 {name=MAP
+w=8u
+l=0.13u
+ng=3
 m=1
+model=sg13_lv_pmos
+spiceprefix=X
 }
-C {devices/lab_pin.sym} 780 210 0 0 {name=l28 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 780 270 0 0 {name=l29 sig_type=std_logic lab=x1}
-T {1.9 kohm: about 300 uA in MA} 720 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 240 0 0 {name=CC2
-w=6e-6
-l=6e-6
+C {devices/lab_pin.sym} 800 270 0 0 {name=l28 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 760 240 0 1 {name=l29 sig_type=std_logic lab=acp}
+C {devices/lab_pin.sym} 800 210 0 0 {name=l30 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 800 240 0 0 {name=l31 sig_type=std_logic lab=vdd}
+T {copy of MPB: current not set by VDD - Vtn - |Vtp|} 720 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 240 0 0 {name=CCP
+w=7e-6
+l=7e-6
 model=cap_cmim
 spiceprefix=X
 m=1
 }
-C {devices/lab_pin.sym} 1040 210 0 0 {name=l30 sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 1040 270 0 0 {name=l31 sig_type=std_logic lab=ac2}
-T {blocks MA drain level from inverter 2} 980 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1300 240 0 0 {name=RB2
+C {devices/lab_pin.sym} 1040 210 0 0 {name=l32 sig_type=std_logic lab=col_n}
+C {devices/lab_pin.sym} 1040 270 0 0 {name=l33 sig_type=std_logic lab=acp}
+T {drives MAP in phase with MA} 980 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1300 240 0 0 {name=RBP
 w=0.5e-6
 l=37e-6
 body=vss
@@ -146,36 +147,123 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 1300 210 0 0 {name=l32 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 1300 270 0 0 {name=l33 sig_type=std_logic lab=ac2}
-T {self-bias centres ac2 on the trip point} 1240 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MN2
-w=3u
+C {devices/lab_pin.sym} 1300 210 0 0 {name=l34 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1300 270 0 0 {name=l35 sig_type=std_logic lab=acp}
+T {MAP gate at vbp on average} 1240 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 480 0 0 {name=RPB
+w=2e-6
+l=17e-6
+body=vss
+model=rppd
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 0 450 0 0 {name=l36 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 0 510 0 0 {name=l37 sig_type=std_logic lab=vss}
+T {2.2 kohm: 230 uA at typ, 170 uA slow and cold} -60 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 480 0 0 {name=MPB
+w=8u
+l=0.13u
+ng=3
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 510 0 0 {name=l38 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 240 480 0 1 {name=l39 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 280 450 0 0 {name=l40 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 480 0 0 {name=l41 sig_type=std_logic lab=vdd}
+T {as MAP: a resistor, not ib, sets the current} 200 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 480 0 0 {name=CC2
+w=6e-6
+l=6e-6
+model=cap_cmim
+spiceprefix=X
+m=1
+}
+C {devices/lab_pin.sym} 520 450 0 0 {name=l42 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 520 510 0 0 {name=l43 sig_type=std_logic lab=ac2}
+C {sg13g2_pr/rhigh.sym} 780 480 0 0 {name=RB2
+w=0.5e-6
+l=37e-6
+body=vss
+model=rhigh
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 780 450 0 0 {name=l44 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 780 510 0 0 {name=l45 sig_type=std_logic lab=ac2}
+C {sg13g2_pr/cap_cmim.sym} 1040 480 0 0 {name=CC2P
+w=6e-6
+l=6e-6
+model=cap_cmim
+spiceprefix=X
+m=1
+}
+C {devices/lab_pin.sym} 1040 450 0 0 {name=l46 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 1040 510 0 0 {name=l47 sig_type=std_logic lab=ac2p}
+C {sg13g2_pr/rhigh.sym} 1300 480 0 0 {name=RBP2
+w=0.5e-6
+l=37e-6
+body=vss
+model=rhigh
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1300 450 0 0 {name=l48 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1300 510 0 0 {name=l49 sig_type=std_logic lab=ac2p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MN2
+w=4u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 450 0 0 {name=l34 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} -20 480 0 1 {name=l35 sig_type=std_logic lab=ac2}
-C {devices/lab_pin.sym} 20 510 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 480 0 0 {name=l37 sig_type=std_logic lab=vss}
-T {fan-out of two toward the driver} -60 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 480 0 0 {name=MP2
-w=7.5u
+C {devices/lab_pin.sym} 20 690 0 0 {name=l50 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} -20 720 0 1 {name=l51 sig_type=std_logic lab=ac2}
+C {devices/lab_pin.sym} 20 750 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 720 0 0 {name=l53 sig_type=std_logic lab=vss}
+T {as MA} -60 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 720 0 0 {name=MP2
+w=8u
 l=0.13u
-ng=2
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 510 0 0 {name=l38 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 240 480 0 1 {name=l39 sig_type=std_logic lab=ac2}
-C {devices/lab_pin.sym} 280 450 0 0 {name=l40 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 280 480 0 0 {name=l41 sig_type=std_logic lab=vdd}
-T {2.5 x NMOS width: even edges, 3 um fingers} 200 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 480 0 0 {name=MN3
+C {devices/lab_pin.sym} 280 750 0 0 {name=l54 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 240 720 0 1 {name=l55 sig_type=std_logic lab=ac2p}
+C {devices/lab_pin.sym} 280 690 0 0 {name=l56 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 720 0 0 {name=l57 sig_type=std_logic lab=vdd}
+T {as MAP} 200 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 720 0 0 {name=CC3
+w=9e-6
+l=9e-6
+model=cap_cmim
+spiceprefix=X
+m=1
+}
+C {devices/lab_pin.sym} 520 690 0 0 {name=l58 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 520 750 0 0 {name=l59 sig_type=std_logic lab=ac3}
+T {large against MN3 and MP3: little loss} 460 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 780 720 0 0 {name=RB3
+w=0.5e-6
+l=37e-6
+body=vss
+model=rhigh
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 780 690 0 0 {name=l60 sig_type=std_logic lab=x3}
+C {devices/lab_pin.sym} 780 750 0 0 {name=l61 sig_type=std_logic lab=ac3}
+T {self-bias centres ac3 on the trip point} 720 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 720 0 0 {name=MN3
 w=6u
 l=0.13u
 ng=2
@@ -183,11 +271,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 450 0 0 {name=l42 sig_type=std_logic lab=x3}
-C {devices/lab_pin.sym} 500 480 0 1 {name=l43 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 540 510 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 540 480 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 480 0 0 {name=MP3
+C {devices/lab_pin.sym} 1060 690 0 0 {name=l62 sig_type=std_logic lab=x3}
+C {devices/lab_pin.sym} 1020 720 0 1 {name=l63 sig_type=std_logic lab=ac3}
+C {devices/lab_pin.sym} 1060 750 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 720 0 0 {name=l65 sig_type=std_logic lab=vss}
+T {fan-out of two toward the driver} 980 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 720 0 0 {name=MP3
 w=15u
 l=0.13u
 ng=5
@@ -195,11 +284,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 800 510 0 0 {name=l46 sig_type=std_logic lab=x3}
-C {devices/lab_pin.sym} 760 480 0 1 {name=l47 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 800 450 0 0 {name=l48 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 800 480 0 0 {name=l49 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 480 0 0 {name=MN4
+C {devices/lab_pin.sym} 1320 750 0 0 {name=l66 sig_type=std_logic lab=x3}
+C {devices/lab_pin.sym} 1280 720 0 1 {name=l67 sig_type=std_logic lab=ac3}
+C {devices/lab_pin.sym} 1320 690 0 0 {name=l68 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1320 720 0 0 {name=l69 sig_type=std_logic lab=vdd}
+T {2.5 x NMOS width: even edges, 3 um fingers} 1240 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MN4
 w=12u
 l=0.13u
 ng=4
@@ -207,12 +297,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 450 0 0 {name=l50 sig_type=std_logic lab=phase}
-C {devices/lab_pin.sym} 1020 480 0 1 {name=l51 sig_type=std_logic lab=x3}
-C {devices/lab_pin.sym} 1060 510 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1060 480 0 0 {name=l53 sig_type=std_logic lab=vss}
-T {drives 190 fF of wire and samplers} 980 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 480 0 0 {name=MP4
+C {devices/lab_pin.sym} 20 930 0 0 {name=l70 sig_type=std_logic lab=phase}
+C {devices/lab_pin.sym} -20 960 0 1 {name=l71 sig_type=std_logic lab=x3}
+C {devices/lab_pin.sym} 20 990 0 0 {name=l72 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 960 0 0 {name=l73 sig_type=std_logic lab=vss}
+T {drives 190 fF of wire and samplers} -60 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 960 0 0 {name=MP4
 w=30u
 l=0.13u
 ng=10
@@ -220,71 +310,99 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 510 0 0 {name=l54 sig_type=std_logic lab=phase}
-C {devices/lab_pin.sym} 1280 480 0 1 {name=l55 sig_type=std_logic lab=x3}
-C {devices/lab_pin.sym} 1320 450 0 0 {name=l56 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1320 480 0 0 {name=l57 sig_type=std_logic lab=vdd}
-T {WIRES} 0 730 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 850 0 0 {name=CWCP
+C {devices/lab_pin.sym} 280 990 0 0 {name=l74 sig_type=std_logic lab=phase}
+C {devices/lab_pin.sym} 240 960 0 1 {name=l75 sig_type=std_logic lab=x3}
+C {devices/lab_pin.sym} 280 930 0 0 {name=l76 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 960 0 0 {name=l77 sig_type=std_logic lab=vdd}
+T {WIRES} 0 1210 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1330 0 0 {name=CWCP
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 0 820 0 0 {name=l58 sig_type=std_logic lab=col_p}
-C {lab_pin.sym} 0 880 0 0 {name=l59 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 850 0 0 {name=CWCN
+C {lab_pin.sym} 0 1300 0 0 {name=l78 sig_type=std_logic lab=col_p}
+C {lab_pin.sym} 0 1360 0 0 {name=l79 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 1330 0 0 {name=CWCN
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 200 820 0 0 {name=l60 sig_type=std_logic lab=col_n}
-C {lab_pin.sym} 200 880 0 0 {name=l61 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 850 0 0 {name=CWT
+C {lab_pin.sym} 200 1300 0 0 {name=l80 sig_type=std_logic lab=col_n}
+C {lab_pin.sym} 200 1360 0 0 {name=l81 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 1330 0 0 {name=CWT
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 400 820 0 0 {name=l62 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 400 880 0 0 {name=l63 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 850 0 0 {name=CWIB
+C {lab_pin.sym} 400 1300 0 0 {name=l82 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 400 1360 0 0 {name=l83 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 1330 0 0 {name=CWIB
 model=cparasitic
 C=5f
 spiceprefix=X
 }
-C {lab_pin.sym} 600 820 0 0 {name=l64 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 600 880 0 0 {name=l65 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 850 0 0 {name=CWAC
+C {lab_pin.sym} 600 1300 0 0 {name=l84 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 600 1360 0 0 {name=l85 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 1330 0 0 {name=CWAC
 model=cparasitic
 C=2f
 spiceprefix=X
 }
-C {lab_pin.sym} 800 820 0 0 {name=l66 sig_type=std_logic lab=ac}
-C {lab_pin.sym} 800 880 0 0 {name=l67 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 850 0 0 {name=CWX1
+C {lab_pin.sym} 800 1300 0 0 {name=l86 sig_type=std_logic lab=ac}
+C {lab_pin.sym} 800 1360 0 0 {name=l87 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 1330 0 0 {name=CWACP
 model=cparasitic
 C=2f
 spiceprefix=X
 }
-C {lab_pin.sym} 1000 820 0 0 {name=l68 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 1000 880 0 0 {name=l69 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 850 0 0 {name=CWAC2
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 1200 820 0 0 {name=l70 sig_type=std_logic lab=ac2}
-C {lab_pin.sym} 1200 880 0 0 {name=l71 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 850 0 0 {name=CWX2
+C {lab_pin.sym} 1000 1300 0 0 {name=l88 sig_type=std_logic lab=acp}
+C {lab_pin.sym} 1000 1360 0 0 {name=l89 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 1330 0 0 {name=CWX1
 model=cparasitic
 C=3f
 spiceprefix=X
 }
-C {lab_pin.sym} 1400 820 0 0 {name=l72 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 1400 880 0 0 {name=l73 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 850 0 0 {name=CWX3
+C {lab_pin.sym} 1200 1300 0 0 {name=l90 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 1200 1360 0 0 {name=l91 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1400 1330 0 0 {name=CWVBP
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 1300 0 0 {name=l92 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1400 1360 0 0 {name=l93 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 1570 0 0 {name=CWAC2
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {lab_pin.sym} 0 1540 0 0 {name=l94 sig_type=std_logic lab=ac2}
+C {lab_pin.sym} 0 1600 0 0 {name=l95 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 1570 0 0 {name=CWAC2P
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {lab_pin.sym} 200 1540 0 0 {name=l96 sig_type=std_logic lab=ac2p}
+C {lab_pin.sym} 200 1600 0 0 {name=l97 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 1570 0 0 {name=CWX2
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+C {lab_pin.sym} 400 1540 0 0 {name=l98 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 400 1600 0 0 {name=l99 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 1570 0 0 {name=CWAC3
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {lab_pin.sym} 600 1540 0 0 {name=l100 sig_type=std_logic lab=ac3}
+C {lab_pin.sym} 600 1600 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 1570 0 0 {name=CWX3
 model=cparasitic
 C=5f
 spiceprefix=X
 }
-C {lab_pin.sym} 1600 820 0 0 {name=l74 sig_type=std_logic lab=x3}
-C {lab_pin.sym} 1600 880 0 0 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 1540 0 0 {name=l102 sig_type=std_logic lab=x3}
+C {lab_pin.sym} 800 1600 0 0 {name=l103 sig_type=std_logic lab=vss}
