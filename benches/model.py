@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from pheasant import blocks, dco, logic_sim, measure, model, noise, spice, tdc_code  # noqa: E402
+from pheasant import blocks, closed_loop, dco, logic_sim, measure, model, noise, spice, tdc_code  # noqa: E402
 
 ROOT = spice.ROOT
 RATIOS = (16, 18, 20, 22)
@@ -98,9 +98,9 @@ def bands_needed(mids, targets):
     return sorted(needed)
 
 
-def first_bands(corner, targets):
+def first_bands(corner, targets, temp=None):
     """The two bands that should bracket the lowest and highest targets by estimate."""
-    estimates = {band: dco.estimate_ghz(band, corner) * 1e9 for band in range(dco.BANDS)}
+    estimates = {band: dco.estimate_ghz(band, corner, temp) * 1e9 for band in range(dco.BANDS)}
     low, _ = bracket(estimates, min(targets))
     _, high = bracket(estimates, max(targets))
     low = 0 if low is None else low
@@ -108,7 +108,7 @@ def first_bands(corner, targets):
     return low, max(high, low + 1)
 
 
-def measure_bands(includes, corner, targets, folder, passes=4):
+def measure_bands(includes, corner, targets, folder, passes=4, temp=None):
     """Codes 0, 128 and 255 of every band that brackets a target, measured at the corner.
 
     The first transient runs mid-code in the bands that should bracket the lowest and
@@ -117,9 +117,9 @@ def measure_bands(includes, corner, targets, folder, passes=4):
     Returns {(band, code): Hz}, the CPU seconds and the number of transients.
     """
     known, cpu, runs = {}, 0.0, 0
-    points = [(band, 128) for band in first_bands(corner, targets)]
+    points = [(band, 128) for band in first_bands(corner, targets, temp)]
     for index in range(passes):
-        found, details = dco.measure_curve(includes, folder, points, corner, name=f"bands{index}",
+        found, details = dco.measure_curve(includes, folder, points, corner, temp, name=f"bands{index}",
                                            group_ratio=BAND_GROUP_RATIO)
         known.update({key: ghz * 1e9 for key, ghz in found.items()})
         cpu += details["cpu_s"]
@@ -461,7 +461,8 @@ def main():
     plan = tdc_plan()
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         tdc_jobs = [pool.submit(tdc_transfer, includes, vdd, folder / "tdc0", plan[0], "tdc0")]
-        dco_job = pool.submit(measure_bands, includes, corner, targets, folder / "dco")
+        dco_job = pool.submit(measure_bands, includes, corner, targets, folder / "dco",
+                              temp=closed_loop.corner_temp())
         tdc_jobs += [pool.submit(tdc_transfer, includes, vdd, folder / f"tdc{k}", errors, f"tdc{k}")
                      for k, errors in enumerate(plan[1:], 1)]
         known, cpu_dco, transients = dco_job.result()

@@ -430,6 +430,16 @@ def test_bands_needed_for_every_target():
     assert module.bands_needed(mids, [2.0e9]) == [5, 6]
 
 
+def test_first_bands_follow_the_temperature():
+    module = bench()
+    targets = [2.0e9, 2.75e9]
+    hot = module.first_bands("slow", targets)
+    cold = module.first_bands("slow", targets, temp=-40)
+    assert module.first_bands("slow", targets, temp=125) == hot
+    # the cold ring runs faster, so lower bands bracket the same targets
+    assert cold[0] < hot[0] and cold[1] < hot[1]
+
+
 def known_bands(bands, gain=0.0008):
     return {(b, c): 1.2e9 * 1.1 ** b * np.exp(gain * (c - 128)) for b in bands for c in (0, 128, 255)}
 
