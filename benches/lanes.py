@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import concurrent.futures
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -15,7 +16,12 @@ from pheasant import closed_loop, dco, lanes, measure, noise, spice  # noqa: E40
 TARGETS_MHZ = (2000, 2500, 2750)
 TOLERANCE = 0.01
 CODES = (0, 64, 128, 192, 255)
-SPEED_KEY = {"tt": "typ", "ss": "slow", "ff": "fast"}
+
+# The ring is HBTs, rsil and MIM plates, so its speed follows the passives' corner, not
+# the MOS process: ss with bcs passives runs near the fast corner's speed.
+SPEED_KEY = {"typ": "typ", "wcs": "slow", "bcs": "fast"}
+PASSIVES = re.compile(r"^\.lib\s+\S*corner(RES|CAP|HBT)\.lib\s+(?:res|cap|hbt)_(typ|wcs|bcs)(?:_\w+)?\s*$",
+                      re.IGNORECASE | re.MULTILINE)
 
 # RUN
 # The phase buffers' coupling capacitors settle through about 100 kohm of rhigh, and a
@@ -27,11 +33,14 @@ COUNT_FROM = STOP - 24e-9
 SAMPLERS = [f"lane{phase}_s{lane}" for phase in range(8) for lane in (1, 2, 3, 4)]
 
 
-def speed_key():
-    process = os.environ["SIGNOFF_PROCESS"].lower()
-    if process not in SPEED_KEY:
-        raise ValueError(f"no speed estimate for process {process}")
-    return SPEED_KEY[process]
+def speed_key(header):
+    """The dco module's speed estimate for the passives' corner named in a model header."""
+    found = {kind.upper(): corner.lower() for kind, corner in PASSIVES.findall(header)}
+    if set(found) != {"RES", "CAP", "HBT"}:
+        raise ValueError(f"the model header names passives' corners for {sorted(found)}, not for res, cap and hbt")
+    if len(set(found.values())) != 1:
+        raise ValueError(f"the passives' corners differ ({found}), so the ring's speed has no estimate")
+    return SPEED_KEY[found["RES"]]
 
 
 def find_points(includes, folder, corner, temp):
@@ -121,7 +130,7 @@ def main():
     includes = spice.signoff_includes()
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = closed_loop.corner_temp()
-    corner = speed_key()
+    corner = speed_key(Path(os.environ["SIGNOFF_HEADER"]).read_text())
     folder = spice.run_dir()
 
     points = find_points(includes, folder, corner, temp)
