@@ -16,6 +16,7 @@ from pheasant import closed_loop, dco, lanes, measure, noise, spice  # noqa: E40
 TARGETS_MHZ = (2000, 2500, 2750)
 TOLERANCE = 0.01
 CODES = (0, 64, 128, 192, 255)
+HOLD_STEPS = 70  # on the estimate, which the MOS process can leave 10% slow
 
 # The ring is HBTs, rsil and MIM plates, so its speed follows the passives' corner, not
 # the MOS process: ss with bcs passives runs near the fast corner's speed.
@@ -54,13 +55,13 @@ def find_points(includes, folder, corner, temp):
                for mhz in TARGETS_MHZ]
     ladder = [(band, 128) for band in range(max(min(guesses) - 1, 0), min(max(guesses) + 1, dco.BANDS - 1) + 1)]
     found, _ = dco.measure_curve(includes, folder, ladder, corner, temp, workers=2, name="ladder",
-                                 drift_limit_pct=None)
+                                 drift_limit_pct=None, steps_per_cycle=HOLD_STEPS)
 
     bands = {mhz: closed_loop.ladder_band(found, mhz / 1e3)[0] for mhz in TARGETS_MHZ}
     more = sorted({(band, code) for band in bands.values() for code in CODES} - set(found))
     if more:
         curve, _ = dco.measure_curve(includes, folder, more, corner, temp, workers=2, name="curve",
-                                     drift_limit_pct=None)
+                                     drift_limit_pct=None, steps_per_cycle=HOLD_STEPS)
         found.update(curve)
 
     points = {}

@@ -100,10 +100,10 @@ def group_points(points, corner="typ", temp=None, ratio=GROUP_RATIO):
     return groups
 
 
-def schedule(points, corner="typ", temp=None):
+def schedule(points, corner="typ", temp=None, steps_per_cycle=STEPS_PER_CYCLE):
     """Hold times of one transient: a list of (band, code, start, count_from, stop) in s, and tmax."""
     fastest = max(estimate_ghz(band, corner, temp, code) for band, code in points)
-    step = 1e-9 / fastest / STEPS_PER_CYCLE
+    step = 1e-9 / fastest / steps_per_cycle
     segments, time, previous = [], 0.0, None
     for band, code in points:
         period = 1e-9 / estimate_ghz(band, corner, temp, code)
@@ -391,8 +391,8 @@ def curve_from_wave(wave, segments, junctions=(), drift_limit_pct=DRIFT_LIMIT_PC
 
 # RUNS
 
-def _run_group(includes, folder, points, corner, temp, name, junctions, drift_limit_pct):
-    segments, step = schedule(points, corner, temp)
+def _run_group(includes, folder, points, corner, temp, name, junctions, drift_limit_pct, steps_per_cycle):
+    segments, step = schedule(points, corner, temp, steps_per_cycle)
     probe = f"{name}.txt"
     nodes = junction_nodes(junctions)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -415,12 +415,14 @@ def workers_allowed(requested):
 
 
 def measure_curve(includes, folder, points, corner="typ", temp=None, workers=1, name="dco", group_ratio=GROUP_RATIO,
-                  drift_limit_pct=DRIFT_LIMIT_PCT):
+                  drift_limit_pct=DRIFT_LIMIT_PCT, steps_per_cycle=STEPS_PER_CYCLE):
     """Run the DCO through (band, code) points in a few transients.
 
     group_ratio is the widest spread of estimated frequency in one transient; a wider
     spread saves the start of a transient and costs finer steps on the slower points.
-    drift_limit_pct is the settling check of every hold (curve_from_wave).
+    drift_limit_pct is the settling check of every hold (curve_from_wave), and
+    steps_per_cycle the time steps of an estimated cycle, of which every counted cycle
+    must get MIN_STEPS.
 
     Returns ({(band, code): GHz}, details), where details holds each hold's figures, the
     CPU seconds of the ngspice runs and the number of transients.
@@ -435,7 +437,7 @@ def measure_curve(includes, folder, points, corner="typ", temp=None, workers=1, 
     details, cpu = {}, 0.0
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers_allowed(workers)) as pool:
         jobs = [pool.submit(_run_group, includes, folder / f"{name}{k}", group, corner, temp, f"{name}{k}", junctions,
-                            drift_limit_pct)
+                            drift_limit_pct, steps_per_cycle)
                 for k, group in enumerate(groups)]
         for job in jobs:
             results, seconds = job.result()

@@ -103,6 +103,13 @@ def test_holds_follow_one_another_and_settle_longer_after_a_band_change():
     assert step == pytest.approx(1e-9 / dco.estimate_ghz(5, code=0) / dco.STEPS_PER_CYCLE)
 
 
+def test_finer_steps_on_request():
+    points = [(4, 0), (5, 0)]
+    _, step = dco.schedule(points)
+    _, finer = dco.schedule(points, steps_per_cycle=70)
+    assert finer == pytest.approx(step * dco.STEPS_PER_CYCLE / 70)
+
+
 def test_every_hold_has_room_for_its_counted_cycles_on_a_slow_ring():
     segments, _ = dco.schedule([(0, 0), (0, 255)], "slow")
     for band, code, _, count_from, stop in segments:
