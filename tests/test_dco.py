@@ -149,31 +149,28 @@ def test_each_hold_reads_its_own_frequency_in_either_order():
             assert abs(results[(band, code)]["drift_pct"]) < 0.02
 
 
-def test_a_hold_that_has_not_settled_fails():
-    segments = three_holds()
+def unsettled_second_hold(segments):
+    """Three holds whose second one moves to a faster frequency half-way through its counted window."""
     wave = stepped_wave(segments, [2.5, 2.6, 2.7])
     band, code, start, count_from, stop = segments[1]
     late = wave["time"] >= (count_from + stop) / 2
-    # a second, faster frequency in the second half of the counted window
     shifted = stepped_wave([(0, 0, 0.0, 0.0, (count_from + stop) / 2), (0, 1, (count_from + stop) / 2, 0, segments[-1][4])],
                            [2.6, 2.63])
     for key in ("p0", "p4"):
         wave[key][late] = shifted[key][late]
+    return wave
+
+
+def test_a_hold_that_has_not_settled_fails():
+    segments = three_holds()
     with pytest.raises(spice.SimulationError, match="not settled"):
-        dco.curve_from_wave(wave, segments)
+        dco.curve_from_wave(unsettled_second_hold(segments), segments)
 
 
 def test_settling_check_can_be_lifted_and_still_reads_the_frequency():
     segments = three_holds()
-    wave = stepped_wave(segments, [2.5, 2.6, 2.7])
-    band, code, start, count_from, stop = segments[1]
-    late = wave["time"] >= (count_from + stop) / 2
-    shifted = stepped_wave([(0, 0, 0.0, 0.0, (count_from + stop) / 2), (0, 1, (count_from + stop) / 2, 0, segments[-1][4])],
-                           [2.6, 2.63])
-    for key in ("p0", "p4"):
-        wave[key][late] = shifted[key][late]
-    results = dco.curve_from_wave(wave, segments, drift_limit_pct=None)
-    assert abs(results[(band, code)]["drift_pct"]) > dco.DRIFT_LIMIT_PCT
+    results = dco.curve_from_wave(unsettled_second_hold(segments), segments, drift_limit_pct=None)
+    assert abs(results[(segments[1][0], segments[1][1])]["drift_pct"]) > dco.DRIFT_LIMIT_PCT
     assert results[(segments[0][0], segments[0][1])]["ghz"] == pytest.approx(2.5, rel=2e-4)
 
 

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from pheasant import lanes
+from tests import bench_module
 
 VDD = 1.2
 PERIOD = 400e-12
@@ -129,13 +130,7 @@ def test_window_end_slack():
 # SPEED ESTIMATE OF THE BENCH
 
 def lanes_bench():
-    import importlib.util
-    import pathlib
-    path = pathlib.Path(__file__).resolve().parent.parent / "benches" / "lanes.py"
-    spec = importlib.util.spec_from_file_location("lanes_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench_module.load("lanes")
 
 
 def header(process, passives, suffix=""):

@@ -4,6 +4,7 @@ import pytest
 
 from pheasant import blocks as model_blocks
 from pheasant import model, tdc_code
+from tests import bench_module
 
 T = model.REF_PERIOD
 
@@ -223,13 +224,7 @@ def test_gains_for_give_the_designed_alpha():
 # BENCH MEASUREMENTS
 
 def bench():
-    import importlib.util
-    import pathlib
-    path = pathlib.Path(__file__).resolve().parent.parent / "benches" / "model.py"
-    spec = importlib.util.spec_from_file_location("model_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench_module.load("model")
 
 
 def test_decode_refuses_the_raw_binary_code():
