@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a failing case worked through the plan, the fix that the plan carries, and the test or run in this project that covers it. R1 to R13 come from the first review. S1 to S5 come from a second reading of the plan, in which nothing was simulated. L1 to L14 and V1 to V10 come from a reading of the first transistor loop and of the plan revised after it, and C1 to C16 and W1 to W5, at the end, from a reading of the corners work and of the plan revised after that.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below is a failing case worked through the plan, the fix that the plan carries, and the test or run in this project that covers it. R1 to R13 come from the first review. S1 to S5 come from a second reading of the plan, in which nothing was simulated. L1 to L14 and V1 to V10 come from a reading of the first transistor loop and of the plan revised after it, and C1 to C18 and W1 to W5, at the end, from a reading of the corners work and of the plan revised after that.
 
 "Not run yet" means that the part exists or is planned but no test or bench covers the case in this release. Each such case stands in ``signoff/pending`` with its reason.
 
@@ -259,7 +259,7 @@ L1 to L14 come from a reading of the first transistor loop, V1 to V10 from a rea
 Review of the corners work
 --------------------------
 
-C1 to C16 come from a reading of the logic, model and corners work with probe decks beside a clean-clone CI run, W1 to W5 from a reading by arithmetic of the plan revised after it. C9 to C16, W4 and W5 belong to the cycles bench in CI and the block repairs at the crossings. The cycles bench of C9, the parallelism of C10, the divider repairs of C11 and C12 and the crossing starts of C15 are done, C14 is measured, and C13 and W4 have a trial design that is not in this release. Where a row names the CI run, it is the clean-clone run of commit f45d97f on 2026-12-22.
+C1 to C16 come from a reading of the logic, model and corners work with probe decks beside a clean-clone CI run, W1 to W5 from a reading by arithmetic of the plan revised after it, and C17 and C18 from later readings of the crossings and the documents. C9 to C16, W4 and W5 belong to the cycles bench in CI and the block repairs at the crossings. The cycles bench of C9, the parallelism of C10, the divider repairs of C11 and C12 and the crossing starts of C15 are done, C14 is measured, and C13 and W4 have a trial design that is not in this release. Where a row names the CI run, it is the clean-clone run of commit f45d97f on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -350,6 +350,16 @@ C1 to C16 come from a reading of the logic, model and corners work with probe de
      - minor
      - Every figure in the README and the pending list names its run by date and commit; the pending list was set from the CI run's report item by item. tests/faults/fault_circuit_model.patch applies again, as a change to the ring stage's generator, but it has no [[fault]] entry, because no model row passes at typ on the clean tree and the slips tried either stopped the model bench or moved no row (pending fault_circuit_model).
      - Reading of this release.
+   * - C17
+     - At slow process, -40 C and low supplies the phase buffers pass no edge at 2.5 and 2.75 GHz.
+     - serious
+     - Gain stages with a resistor-set PMOS current, MN3/MP3 self-biased (doc/failures/periphery-duty-slow.md).
+     - ``lanes`` bench, row lane_edges, at every corner and crossing (doc/crossings.md).
+   * - C18
+     - The README and pending call cold-start lock met at fast, and list the model as not run at slow and -40 C.
+     - minor
+     - Both misses written where the row is reported.
+     - Reading; ``logic`` bench run of 2026-12-23.
    * - W1
      - A default at the last compare moves a code edge by its whole undecided window, and a 4 ps step at typ is 6.6 ps at slow.
      - serious

@@ -40,6 +40,7 @@ Every figure comes from one clean-clone CI run, the run of commit ef57a0f on 202
 | largest base-collector forward bias of any HBT | 0.525 V, not met | 0.605 V, not met | 0.443 V, not met | at most 0.3 V (own row) | `dco` |
 | adjacent phase error at the sampler inputs, worst of 30 mismatch samples | 8.25 ps, not met | | | 3.5 ps | `phases` |
 | power at 2.5 GHz, four lanes loaded, logic as 13 pC a cycle | 33.2 mW | | | 50 mW | `power` |
+| missing or extra edges at the 32 sampler inputs at 2.0, 2.5 and 2.75 GHz | 0 | 0 | 0 | none (own row) | `lanes`, signoff sim 2026-12-23 on dfc8a48, outside CI; 0 also at the four crossings of `doc/crossings.md` |
 | div2 miscounts, 2.0 to 2.75 GHz (4.0 GHz at fast) | 0 | 0 | 0 | none (own row) | `div2` |
 | divider miscounts, every ratio | 0 | 0 | 0 | none (own row) | `divider` |
 | div pulses outside 0.35 to 0.65 of the clock | 0 | 0 | 0 | none (own row) | `divider` |
@@ -53,7 +54,7 @@ Every figure comes from one clean-clone CI run, the run of commit ef57a0f on 202
 | stage residue moved by the time step against 1 ps | 0.130 ps | 0.192 ps | 0.251 ps, not met | 0.2 ps (own row) | `tdc` |
 | wrong signs at +-0.8, 3.5 and 3.9 ns, div 0.38 and 0.55 ns | 0 | 0 | 2, not met | none (own row) | `tdc` |
 | TDC resolve time after the later edge | 2.11 ns | 3.19 ns, not met | 1.57 ns | 3 ns (own row) | `tdc` |
-| lock time from cold start, worst ratio | cal_fail, not met | cal_fail at N = 16, 20, 22, not met | 10.82 us | 15 us | `model` (model, measured TDC decisions and bands) |
+| lock time from cold start, worst ratio | cal_fail, not met | cal_fail at N = 16, 20, 22, not met | 10.04 to 10.82 us on the model bench's sweep, cal_fail at N = 16, 18 and 20 on the tdc bench's transfer (logic bench), not met | 15 us | `model` (model, measured TDC decisions and bands); `logic` at fast (RTL in Icarus on `tests/cases/tdc_transfer_fast.csv`) |
 | tracking bandwidth after trim | not reached | 4.65 MHz (N = 18) | 3.95 to 4.84 MHz | 3 to 6 MHz | `model` (model) |
 | jitter peaking after trim, worst ratio | not reached | 0.43 dB (N = 18) | 0.47 dB | 1.5 dB | `model` (model) |
 | high-gear peaking, worst ratio | not reached | 1.80 dB (N = 18) | 2.09 dB | 3 dB (own row) | `model` (model) |
@@ -94,7 +95,7 @@ Two commands do all set-up on a fresh machine of the chip kind (ngspice, xschem,
 | `make loop` | the main job: the whole loop on transistors at the typical corner (`CORNER=slow` or `fast` for the others), with the logic in d_cosim through Verilator |
 | `make test` | the tests: unit tests of the measurements and decks, then `signoff run` on every configuration in `signoff/` |
 
-Both start with `make setup`, which installs the Python packages (numpy, scipy, matplotlib, pytest, control, cocotb). `make dco`, `make div2`, `make divider`, `make tdc`, `make settle`, `make cycles`, `make phases` and `make power` run one bench at `CORNER` (`make phases` with its 30 mismatch samples), and `make tdc-mismatch` runs 30 fixed-seed mismatch samples of the TDC's sweep at typ. `make model CORNER=slow` prints the model's bandwidth, peaking, lock time and jitter estimate and draws the phase noise by source. `make logic` lints the RTL, runs the logic bench and then takes the logic through the kit's stock OpenROAD flow (`doc/flow.md`); the flow does not finish within its 90-minute limit yet, so it is kept out of `make test`. `make datasheet` writes `doc/datasheet.md` from the output of a sign-off run (`SIGNOFF_OUT`, `build/signoff/pll` by default): every row's figure at each corner with its limit, status and bench, the verdict and the commit that was run (`COMMIT`, when the tree has moved on since). The target `layout` is not built yet and says so. `make test` runs as many benches at once as `nproc` gives.
+Both start with `make setup`, which installs the Python packages (numpy, scipy, matplotlib, pytest, control, cocotb). `make dco`, `make div2`, `make divider`, `make tdc`, `make settle`, `make cycles`, `make phases` and `make power` run one bench at `CORNER` (`make phases` with its 30 mismatch samples), and `make tdc-mismatch` runs 30 fixed-seed mismatch samples of the TDC's sweep at typ. `make lanes` counts the edges at every sampler input at `CORNER`, which may also be a crossing of `crossings/pll_crossings.toml` such as `slow_cold`. `make model CORNER=slow` prints the model's bandwidth, peaking, lock time and jitter estimate and draws the phase noise by source. `make logic` lints the RTL, runs the logic bench and then takes the logic through the kit's stock OpenROAD flow (`doc/flow.md`); the flow does not finish within its 90-minute limit yet, so it is kept out of `make test`. `make datasheet` writes `doc/datasheet.md` from the output of a sign-off run (`SIGNOFF_OUT`, `build/signoff/pll` by default): every row's figure at each corner with its limit, status and bench, the verdict and the commit that was run (`COMMIT`, when the tree has moved on since). The target `layout` is not built yet and says so. `make test` runs as many benches at once as `nproc` gives.
 
 `.ci/run` prints every bench's CPU seconds and the total. In the clean-clone run of 68cd8b9 (2026-12-22, 37 minutes on 8 cores, every figure equal to the run above) the benches took, by their own figures: tdc 4,740, cycles 3,428, loop 1,621 (typ only), dco 1,631, model 1,435, settle 1,320, divider 772, phases 745 (30 samples at typ), div2 285, power 192 and logic 98, in all 16,266 CPU seconds (4.52 h), under the five-hour limit; the tdc bench is far over its line (pending ci_cpu). The OpenROAD flow of the logic does not finish within its 90-minute limit yet and is run by `make logic` only, outside `make test` (`doc/flow.md`).
 

@@ -59,6 +59,15 @@ The `phases` bench runs the DCO deck of the `dco` bench (ring, bias, divbuf, the
 
 Its runs at every corner and the cause of their miss are in `failures/phases-buffer-mismatch.md`. The edges are taken late because each phase buffer's coupling capacitors charge through about 100 kohm of rhigh. Without mismatch the errors fall under 0.25 ps by 6 ns, since all eight buffers move together, but with mismatch the worst pair of one typ sample still moved from 7.3 to 5.0 ps between 6.5 and 20 ns and by under 0.2 ps after that (30 ns run, schematic, 2026-12-22). A 10 ps largest step agreed with a 5 ps one within 0.1 ps, and a 20 ps step moved the errors by up to 0.5 ps. A sample takes about 25 CPU seconds.
 
+The `lanes` bench checks that every sampler input receives every clock edge. It is defined in `crossings/pll_crossings.toml` with the row lane_edges and runs outside CI, at the sign-off corners and at the crossings of that file (slow_cold is slow process, passives and supplies at -40 C). It runs the same DCO deck with no mismatch. DCO holds at the corner place the band and code nearest 2.0, 2.5 and 2.75 GHz (without the dco bench's settling check, since each run checks its own frequency), and each point is then held for 80 ns. Only the last 24 ns are counted, ending one period before the run does so that the last edge has time to swing fully, because a phase buffer that loses its gain stops only after its coupling capacitors have settled. A rising edge counts when the input swings from below 20% to above 80% of VDD, and is timed at half VDD. Every interval between edges must hold one ring period (from the ring's own crossings in the same window): an interval of n periods, rounded, misses n - 1 edges, and one under half a period is an extra edge (`pheasant/lanes.py`). A run more than 1% from its target fails.
+
+| figure | meaning |
+|---|---|
+| `wrong_edges` | missing and extra edges over the 32 sampler inputs and the three frequencies (row lane_edges) |
+| `missing_<f>mhz`, `extra_<f>mhz` | the same at one frequency |
+| `least_swing_<f>mhz_v` | smallest peak-to-peak swing of any sampler input over the counted window |
+| `band_<f>mhz`, `code_<f>mhz`, `ghz_<f>mhz`, `periods_<f>mhz` | the point held, the ring's frequency and its periods in the window |
+
 The `power` bench takes the band and the DAC code nearest 2.5 GHz from DCO runs at the corner, as the `cycles` bench does, and runs the loop's own deck held open at that whole code (every block on transistors, the package, the logic in d_cosim behind its standard-cell drives, and a lane load on every phase). The start holds the code through the dividers' release until the modulator takes over, and the bench averages each board supply's power over the two whole reference cycles before that (edges 7 to 9), when the dividers count and the TDC compares every divider edge. The DAC lines are checked to hold the code over that window (`pheasant/power.py`).
 
 | figure | meaning |

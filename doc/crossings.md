@@ -1,6 +1,6 @@
 # Crossing runs
 
-The sign-off corners pair slow process with 125 C and wcs passives, and fast process with -40 C and bcs passives. We run the div2, divider and tdc benches once more at four crossings, outside CI, from the schematics:
+The sign-off corners pair slow process with 125 C and wcs passives, and fast process with -40 C and bcs passives. We run the div2, divider, tdc and lanes benches once more at four crossings, outside CI, from the schematics:
 
 | crossing | process | res, cap, hbt | temperature | VDD | VCC |
 |---|---|---|---|---|---|
@@ -9,9 +9,10 @@ The sign-off corners pair slow process with 125 C and wcs passives, and fast pro
 | ss_bcs | ss | bcs | 125 C | 1.14 V | 1.425 V |
 | ff_wcs | ff | wcs | -40 C | 1.26 V | 1.575 V |
 
-The first two vary the slow and fast corners. The last two are corners of their own in `crossings/pll_crossings.toml`, which includes `signoff/pll.toml` and lies outside signoff/, so CI does not run it:
+The first two vary the slow and fast corners. The last two are corners of their own in `crossings/pll_crossings.toml`, which includes `signoff/pll.toml` and lies outside signoff/, so CI does not run it. That file also holds the first crossing as the corner slow_cold, and the lanes bench with its row lane_edges:
 
     signoff sim signoff/pll.toml BENCH --corner slow --at temp=-40
+    signoff sim crossings/pll_crossings.toml lanes --corner slow_cold
     signoff sim signoff/pll.toml BENCH --corner fast --at temp=125 --at vdd=1.14 --at vcc=1.425
     signoff sim crossings/pll_crossings.toml BENCH --corner ss_bcs
     signoff sim crossings/pll_crossings.toml BENCH --corner ff_wcs
@@ -20,7 +21,7 @@ The benches take their required frequencies from the corner's name. At the fast 
 
 ## Results
 
-Every run below was made on 2026-12-22 with `signoff sim` from the schematics. The div2 and tdc decks start from a supply ramp (doc/failures/bench-cold-operating-point.md). The div2 and divider runs are on commit 0e7cc33, with the mended cml2cmos (doc/failures/div-cml2cmos-cold.md). The tdc runs are on commit 3ab3dc6, whose TDC deck is the same, since it holds no cml2cmos. The CPU seconds are the bench's own and were read on a machine shared with other runs.
+The div2, divider and tdc runs below were made on 2026-12-22, and the lanes and model runs on 2026-12-23, with `signoff sim` from the schematics. The div2 and tdc decks start from a supply ramp (doc/failures/bench-cold-operating-point.md). The div2 and divider runs are on commit 0e7cc33, with the mended cml2cmos (doc/failures/div-cml2cmos-cold.md). The tdc runs are on commit 3ab3dc6, whose TDC deck is the same, since it holds no cml2cmos. The CPU seconds are the bench's own and were read on a machine shared with other runs.
 
 ### div2
 
@@ -60,17 +61,38 @@ The rows typ, slow and fast are the same bench on the same commit at the sign-of
 
 The TDC's deck holds MOS devices only, with no resistor, capacitor or HBT model, so ss_bcs reads exactly as slow and ff_wcs exactly as fast.
 
+### lanes
+
+The lanes bench holds the DCO deck (bias, ring, the eight phase buffers and a lane load on every phase) at the band and code nearest each frequency for 80 ns, and counts the edges at every sampler input over the last 24 ns against the ring's periods (doc/benches.md). Each cell gives the missing edges over the 32 inputs and the least swing at an input. No run had an extra edge. The typ, slow, fast and slow, -40 C runs are on commit dfc8a48, the fast, 125 C and ss_bcs runs on 7104369 and the ff_wcs run on 80694cd, whose benches differ only in how they place the DCO holds. The first row is the phase buffer before its mend (commit bb2efbc). The CPU seconds were read on a machine shared with other runs.
+
+| run | 2.0 GHz | 2.5 GHz | 2.75 GHz | CPU s |
+|---|---|---|---|---|
+| slow, -40 C, buffer before the mend | 0, 1.18 V | 1856 (every edge), 0.56 V | 2048 (every edge), 0.33 V | 1080 |
+| typ | 0, 1.25 V | 0, 1.25 V | 0, 1.25 V | 687 |
+| slow | 0, 1.18 V | 0, 1.16 V | 0, 1.12 V | 666 |
+| fast | 0, 1.31 V | 0, 1.31 V | 0, 1.31 V | 895 |
+| slow, -40 C (slow_cold) | 0, 1.21 V | 0, 1.19 V | 0, 1.16 V | 914 |
+| fast, 125 C, low supplies | 0, 1.18 V | 0, 1.18 V | 0, 1.18 V | 735 |
+| ss_bcs | 0, 1.19 V | 0, 1.18 V | 0, 1.17 V | 735 |
+| ff_wcs | 0, 1.30 V | 0, 1.30 V | 0, 1.30 V | 1060 |
+
+### model
+
+The model bench at slow and -40 C (`--corner slow --at temp=-40`) stopped before its cold start. On commit dfc8a48 its DCO holds took the time step of the slow corner's 125 C and ran band 15 with 36 time steps a cycle against 50. On commit 48d272c, whose holds take the corner's temperature, its TDC transfer deck found no DC operating point (trouble with node ref), since that deck has no supply ramp.
+
 ## What these show
 
 - At slow and -40 C, cml2cmos gave no output edge at 2.75 GHz before the mend, from too small a swing at its first inverters. The mend (first inverters' NMOS from 0.3 to 0.6 um) makes div2 divide there and leaves one miscount in the divider bench, so that crossing is still missed. At typ div2 no longer divides at 4.0 GHz, which no row requires there (doc/failures/div-cml2cmos-cold.md).
 - At ff_wcs the divider's largest voltage across an sg13_lv device is 1.340 V, as at the fast corner (1.345 V on the same commit), from the clock and data feed-through in the counter (doc/failures/div-counter-overshoot.md).
 - With the passives opposite the process, div2 and the divider met every count.
+- At slow and -40 C the phase buffers passed no clock at 2.5 and 2.75 GHz before their mend, because their self-biased stages had almost no gain where VDD is close to Vtn + |Vtp| (doc/failures/periphery-duty-slow.md). Since the mend every sampler input receives every edge at all seven runs of the lanes bench.
 - At slow and -40 C the TDC misses six rows. Its sign compare decided 0 in every stage cycle of +-1 to +-3 ps, and the residue it handed on ranged from 30 to 198 ps against about 291 ps at slow. Within 4 ps of zero the reading swings from -77 to +85 half steps, and the 1 ps reference run moved a residue by 1.4 ps against the 3 ps run, so the time step does not converge there either.
 - At fast, 125 C and low supplies the tdc bench stopped on its own check, because in the stage cycles every later compare decided against the sign compare, so no stage met both decisions before it. Read again from the same waveforms (development script, not the bench), the reading stays within one half step of zero from -30 to +28 ps, and from -30 to +17 ps it has the wrong sign, +1 for div leading and -1 for div lagging. The search overshoots after the sign step, and the TDC does not resolve within +-30 ps there. A short deck of the same TDC at this crossing (lags of 0 to +-3 ps and +-20 ps, development run) decided alike from a DC start and from the supply ramp, so the ramp is not the cause. The run of 2026-12-21 on the earlier TDC read a 32 ps flat at the same crossing.
+- At slow process, -40 C and low supplies the cold start fails at every ratio (cal_fail), because of the TDC's jump across zero there. The tdc figures above (the sign compare deciding 0 within 3 ps, an 83.6 ps step across zero) give that outcome, and the model bench, which stopped before its cold start there, gives no lock time to set against it.
 
 ## Not run
 
-- The dco, settle, cycles, loop and model benches were not run at any crossing in this round. The dco bench's earlier crossing runs are in dco_crossings.md, made with its earlier start.
+- The dco, settle, cycles and loop benches were not run at any crossing in this round, nor the phases bench's mismatch samples. The dco bench's earlier crossing runs are in dco_crossings.md, made with its earlier start.
 
 ## Earlier runs
 
