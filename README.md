@@ -26,20 +26,20 @@ The TDC in the loop is still the first build's binary-search TDC with eight comp
 
 ## Results
 
-Every figure comes from one clean-clone CI run, the run of commit ef57a0f on 2026-12-22 (52 minutes of wall time on 8 cores, 22,812 CPU seconds of user time by the shell's count), through `signoff run` on the xschem schematics (kit junction areas, estimated wire loads, no layout), except where the run column names the model or the RTL.
+Every figure comes from one clean-clone CI run, the run of commit 0fb9051 on 2026-12-23 (77 minutes of wall time on 8 cores, 32,939 CPU seconds of user time by the shell's count), through `signoff run` on the xschem schematics (kit junction areas, estimated wire loads, no layout), except where the run column names another run, the model or the RTL.
 
 | figure | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| lowest output frequency | 1.12 GHz | 0.684 GHz | 1.83 GHz | at most 2.0 GHz | `dco` |
-| highest output frequency | 4.94 GHz | 3.02 GHz | 8.20 GHz | at least 2.75 GHz | `dco` |
-| least overlap of adjacent bands | 54.1% | 35.9% | 70.5% | at least 10% | `dco` |
-| least fine range over the largest band step | 2.01 | 1.46 | 2.81 | at least 1.35 (own row) | `dco` |
-| oscillator gain near 2.5 GHz, mid-code | 0.078% a code | 0.069% a code | 0.107% a code | at most 0.08% at typ (own row) | `dco` |
-| least ring swing on the band nearest 2.5 GHz | 0.201 V, not met | 0.296 V | 0.135 V, not met | at least 0.28 V (own row) | `dco` |
-| largest ring swing on that band | 0.248 V | 0.356 V | 0.180 V | at most 0.45 V (own row) | `dco` |
-| largest base-collector forward bias of any HBT | 0.525 V, not met | 0.605 V, not met | 0.443 V, not met | at most 0.3 V (own row) | `dco` |
-| adjacent phase error at the sampler inputs, worst of 30 mismatch samples | 8.25 ps, not met | | | 3.5 ps | `phases` |
-| power at 2.5 GHz, four lanes loaded, logic as 13 pC a cycle | 33.2 mW | | | 50 mW | `power` |
+| lowest output frequency | 1.13 GHz | 0.688 GHz | 1.85 GHz | at most 2.0 GHz | `dco` |
+| highest output frequency | 4.93 GHz | 3.03 GHz | 8.16 GHz | at least 2.75 GHz | `dco` |
+| least overlap of adjacent bands | 53.8% | 35.8% | 70.1% | at least 10% | `dco` |
+| least fine range over the largest band step | 2.04 | 1.46 | 2.76 | at least 1.35 (own row) | `dco` |
+| oscillator gain near 2.5 GHz, mid-code | 0.077% a code | 0.067% a code | 0.106% a code | at most 0.08% at typ (own row) | `dco` |
+| least ring swing on the band nearest 2.5 GHz | 0.202 V, not met | 0.299 V | 0.136 V, not met | at least 0.28 V (own row) | `dco` |
+| largest ring swing on that band | 0.249 V | 0.358 V | 0.180 V | at most 0.45 V (own row) | `dco` |
+| largest base-collector forward bias of any HBT | 0.528 V, not met | 0.611 V, not met | 0.441 V, not met | at most 0.3 V (own row) | `dco` |
+| adjacent phase error at the sampler inputs, worst of 30 mismatch samples | 8.83 ps, not met | 8.98 ps, not met | 8.79 ps, not met | 3.5 ps | `phases` (slow and fast: signoff sim 2026-12-23 on dfc8a48) |
+| power at 2.5 GHz, four lanes loaded, logic as 13 pC a cycle | 35.0 mW | | | 50 mW | `power` |
 | missing or extra edges at the 32 sampler inputs at 2.0, 2.5 and 2.75 GHz | 0 | 0 | 0 | none (own row) | `lanes`, signoff sim 2026-12-23 on dfc8a48, outside CI; 0 also at the four crossings of `doc/crossings.md` |
 | div2 miscounts, 2.0 to 2.75 GHz (4.0 GHz at fast) | 0 | 0 | 0 | none (own row) | `div2` |
 | divider miscounts, every ratio | 0 | 0 | 0 | none (own row) | `divider` |
@@ -54,37 +54,37 @@ Every figure comes from one clean-clone CI run, the run of commit ef57a0f on 202
 | stage residue moved by the time step against 1 ps | 0.130 ps | 0.192 ps | 0.251 ps, not met | 0.2 ps (own row) | `tdc` |
 | wrong signs at +-0.8, 3.5 and 3.9 ns, div 0.38 and 0.55 ns | 0 | 0 | 2, not met | none (own row) | `tdc` |
 | TDC resolve time after the later edge | 2.11 ns | 3.19 ns, not met | 1.57 ns | 3 ns (own row) | `tdc` |
-| lock time from cold start, worst ratio | cal_fail, not met | cal_fail at N = 16, 20, 22, not met | 10.04 to 10.82 us on the model bench's sweep, cal_fail at N = 16, 18 and 20 on the tdc bench's transfer (logic bench), not met | 15 us | `model` (model, measured TDC decisions and bands); `logic` at fast (RTL in Icarus on `tests/cases/tdc_transfer_fast.csv`) |
-| tracking bandwidth after trim | not reached | 4.65 MHz (N = 18) | 3.95 to 4.84 MHz | 3 to 6 MHz | `model` (model) |
-| jitter peaking after trim, worst ratio | not reached | 0.43 dB (N = 18) | 0.47 dB | 1.5 dB | `model` (model) |
-| high-gear peaking, worst ratio | not reached | 1.80 dB (N = 18) | 2.09 dB | 3 dB (own row) | `model` (model) |
-| largest error over the last 64 cycles of a 100 ps step | not reached | not reached | 2.82 ps | 10 ps (own row) | `model` (model) |
-| integrated jitter, 10 kHz to 62.5 MHz | not reached | not reached, not met | 3.62 ps | 8 ps at slow | `model` (model estimate) |
+| lock time from cold start, worst ratio | cal_fail, not met | cal_fail, not met | 9.19 to 10.13 us on the model bench's sweep, cal_fail at N = 16, 18 and 20 on the tdc bench's transfer (logic bench), not met | 15 us | `model` (model, measured TDC decisions and bands); `logic` at fast (RTL in Icarus on `tests/cases/tdc_transfer_fast.csv`) |
+| tracking bandwidth after trim | not reached | not reached | 4.34 to 4.62 MHz | 3 to 6 MHz | `model` (model) |
+| jitter peaking after trim, worst ratio | not reached | not reached | 0.45 dB | 1.5 dB | `model` (model) |
+| high-gear peaking, worst ratio | not reached | not reached | 1.75 dB | 3 dB (own row) | `model` (model) |
+| largest error over the last 64 cycles of a 100 ps step | not reached | not reached | 2.92 ps | 10 ps (own row) | `model` (model) |
+| integrated jitter, 10 kHz to 62.5 MHz | not reached | not reached, not met | 3.51 ps | 8 ps at slow | `model` (model estimate) |
 | logic bench failed checks | 57, not met | | | none | `logic` (RTL in Icarus) |
 | logic outputs unknown after reset | 0 | | | none | `logic` (RTL in Icarus) |
 | violations after detailed routing, stock flow | not finished, 4,357 after two passes | | | none | `flow`, development run of 7c922fe on 2026-12-22, stopped at 90 minutes |
 | worst setup or hold slack, stock flow | | -14.04 ns, not met | -1.18 ns, not met | 0 ns | `flow`, same run, globally routed database, 5% derate |
-| largest edge error, last 16 reference cycles | 5.48 ps | 5.77 ps | 13.0 ps | 20 ps | `settle` |
-| frequency error, last 16 reference cycles | 4.0 ppm | 54.9 ppm | 30.5 ppm | 100 ppm | `settle` |
+| largest edge error, last 16 reference cycles | 7.19 ps | 5.49 ps | 7.95 ps | 20 ps | `settle` |
+| frequency error, last 16 reference cycles | 8.8 ppm | 31.8 ppm | 3.0 ppm | 100 ppm | `settle` |
 | oscillator cycles against N, last 16 reference cycles | 0 off | 0 off | 0 off | none (own row) | `settle` |
 | lock line asserted | no, not met | no, not met | no, not met | yes (own row) | `settle` |
-| peak-to-peak edge error, 80 settled cycles | 18.8 ps | 26.4 ps, not met | 26.6 ps, not met | 20 ps (own row) | `settle` |
-| largest tone, 80 settled cycles | -30.8 dBc | -29.9 dBc, not met | -31.5 dBc | -30 dBc (own row) | `settle` |
-| largest edge error at the TDC, last 16 reference cycles | 9.2 ps | | | 20 ps | `loop`, whole loop on transistors |
-| frequency error, last 16 reference cycles | 55.7 ppm | | | 100 ppm | `loop`, whole loop on transistors |
+| peak-to-peak edge error, 80 settled cycles | 13.7 ps | 17.0 ps | 19.1 ps | 20 ps (own row) | `settle` |
+| largest tone, 80 settled cycles | -33.2 dBc | -35.2 dBc | -29.3 dBc, not met | -30 dBc (own row) | `settle` |
+| largest edge error at the TDC, last 16 reference cycles | 15.1 ps | | | 20 ps | `loop`, whole loop on transistors |
+| frequency error, last 16 reference cycles | 44.7 ppm | | | 100 ppm | `loop`, whole loop on transistors |
 | phase0 periods against N, last 16 reference cycles | 0 off | | | none (own row) | `loop`, whole loop on transistors |
-| edge error at the first closed cycle, started in lock | -8.0 ps | -18.5 ps | -10.0 ps | 20 ps (bench limit) | `cycles`, whole loop on transistors |
+| edge error at the first closed cycle, started in lock | -16.1 ps | -7.6 ps | -14.1 ps | 20 ps (bench limit) | `cycles`, whole loop on transistors |
 | oscillator cycles against N, 10 locked cycles | 0 off | 0 off | 0 off | none | `cycles`, whole loop on transistors |
 | corrections of the wrong sign after a phase step | 0 | 0 | 0 | none | `cycles`, whole loop on transistors |
-| step response against the model | 24.0%, not met | 60.6%, not met | 20.5%, not met | 20% | `cycles`, whole loop on transistors, and model |
-| reference spur | -31.7 dBc | -25.6 dBc, not met | -32.4 dBc | -30 dBc | `cycles`, whole loop on transistors |
-| deterministic jitter at the sampler inputs | 27.7 ps, not met | 43.4 ps, not met | 21.7 ps, not met | 20 ps | `cycles`, whole loop on transistors |
+| step response against the model | 26.9%, not met | 27.6%, not met | 5.7% | 20% | `cycles`, whole loop on transistors, and model |
+| reference spur | -33.3 dBc | -32.4 dBc | -34.8 dBc | -30 dBc | `cycles`, whole loop on transistors |
+| deterministic jitter at the sampler inputs | 28.6 ps, not met | 38.8 ps, not met | 30.5 ps, not met | 20 ps | `cycles`, whole loop on transistors |
 
 ![Tuning curves at typ](doc/plots/tuning_typ.png)
 ![Phase noise by source at slow](doc/plots/noise_slow.png)
 ![Lock transient at typ](doc/plots/lock_typ.png)
 
-The tuning plot is from a dco bench run of 2026-12-21, the phase-noise plot from a model run at slow of 2026-12-21 on an idealised TDC (3.14 ps, an estimate), and the lock plot from the loop bench's run in the CI run of 2026-12-21, before the divider was rebuilt (that run read 7.20 ps and 8.97 ppm, the run above 9.2 ps and 55.7 ppm). The benches are described in `doc/benches.md`. Rows that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`.
+The tuning plot is from a dco bench run of 2026-12-21, the phase-noise plot from a model run at slow of 2026-12-21 on an idealised TDC (3.14 ps, an estimate), and the lock plot from the loop bench's run in the CI run of 2026-12-21, before the divider was rebuilt (that run read 7.20 ps and 8.97 ppm, the run above 15.1 ps and 44.7 ppm). The benches are described in `doc/benches.md`. Rows that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`.
 
 ## Use
 
@@ -97,7 +97,7 @@ Two commands do all set-up on a fresh machine of the chip kind (ngspice, xschem,
 
 Both start with `make setup`, which installs the Python packages (numpy, scipy, matplotlib, pytest, control, cocotb). `make dco`, `make div2`, `make divider`, `make tdc`, `make settle`, `make cycles`, `make phases` and `make power` run one bench at `CORNER` (`make phases` with its 30 mismatch samples), and `make tdc-mismatch` runs 30 fixed-seed mismatch samples of the TDC's sweep at typ. `make lanes` counts the edges at every sampler input at `CORNER`, which may also be a crossing of `crossings/pll_crossings.toml` such as `slow_cold`. `make model CORNER=slow` prints the model's bandwidth, peaking, lock time and jitter estimate and draws the phase noise by source. `make logic` lints the RTL, runs the logic bench and then takes the logic through the kit's stock OpenROAD flow (`doc/flow.md`); the flow does not finish within its 90-minute limit yet, so it is kept out of `make test`. `make datasheet` writes `doc/datasheet.md` from the output of a sign-off run (`SIGNOFF_OUT`, `build/signoff/pll` by default): every row's figure at each corner with its limit, status and bench, the verdict and the commit that was run (`COMMIT`, when the tree has moved on since). The target `layout` is not built yet and says so. `make test` runs as many benches at once as `nproc` gives.
 
-`.ci/run` prints every bench's CPU seconds and the total. In the clean-clone run of 68cd8b9 (2026-12-22, 37 minutes on 8 cores, every figure equal to the run above) the benches took, by their own figures: tdc 4,740, cycles 3,428, loop 1,621 (typ only), dco 1,631, model 1,435, settle 1,320, divider 772, phases 745 (30 samples at typ), div2 285, power 192 and logic 98, in all 16,266 CPU seconds (4.52 h), under the five-hour limit; the tdc bench is far over its line (pending ci_cpu). The OpenROAD flow of the logic does not finish within its 90-minute limit yet and is run by `make logic` only, outside `make test` (`doc/flow.md`).
+`.ci/run` prints every bench's CPU seconds and the total. In the clean-clone run of 0fb9051 (2026-12-23, 77 minutes on 8 cores) the benches took, by their own figures: tdc 8,840, cycles 7,052, dco 3,776, model 3,314, settle 3,224, loop 3,141 (typ only), phases 1,917 (30 samples at typ), divider 1,528, div2 589, power 354 and logic 202, in all 33,937 CPU seconds (9.43 h), over the five-hour limit (pending ci_cpu). That machine ran slower than the one of the earlier runs: the div2 bench alone at typ on it, with nothing else running, took 162.5 CPU seconds against 95 s a corner in the clean-clone run of 68cd8b9, whose benches took 16,266 CPU seconds in all. The OpenROAD flow of the logic does not finish within its 90-minute limit yet and is run by `make logic` only, outside `make test` (`doc/flow.md`).
 
 ## Sign-off
 

@@ -36,10 +36,10 @@ Attempts on the way, in the same deck and in bench runs of 2026-12-23:
 | MA's rppd load replaced by a current-set PMOS, the rest unchanged | passes 2.5 GHz, misses at 2.75 GHz |
 | both stages current-set, MN3/MP3 DC-coupled | MN2's output sits at 0.70 V against a 0.57 V trip, duty 58 to 62%, no edge at 3.0 GHz |
 | the PMOS current mirrored from ib (an NMOS copy of MB into MPB) | phases bench at typ: median 6.74 ps, worst 14.5 ps (commit bb2efbc's bench) |
-| the same with larger mirrors (MB 4/1, MT 10/1, MC 8/1 um) | median 6.24 ps, worst 11.6 ps |
-| current from RPB (this design) | median 5.59 ps, worst 8.83 ps |
+| the same with larger mirrors (MB 4/1, MT 10/1, MC 8/1 um) | median 6.24 ps, worst 11.6 ps over 29 samples (the 30th reached the bench's 10-minute limit on a loaded machine) |
+| current from RPB (this design) | median 5.74 ps, worst 8.83 ps |
 
-With the current mirrored from ib, the bias cell's output mismatch moved the gain stages' current as well as the tail, and the buffer's delay moved by 0.59 ps for each percent of ib against 0.34 ps before. In a development deck of eight buffers fed by the bias cell (typ, eight seeds, 64 buffers) the spread of the delay was 2.48 ps for the earlier buffer, 2.75 ps with the ib mirror and 2.13 ps with RPB. The phases bench's samples are different draws for each design, so its figures compare only roughly. Before the fix the clean-clone run of ef57a0f read a median of 5.33 ps and a worst of 8.25 ps at typ. With RPB the development runs at slow and fast read worst samples of 8.98 and 8.79 ps (medians 5.64 and 5.41 ps) against 10.66 and 8.17 ps before (signoff sim 2026-12-23, commit dfc8a48).
+With the current mirrored from ib, the bias cell's output mismatch moved the gain stages' current as well as the tail, and the buffer's delay moved by 0.59 ps for each percent of ib against 0.34 ps before. In a development deck of eight buffers fed by the bias cell (typ, eight seeds, 64 buffers) the spread of the delay was 2.48 ps for the earlier buffer, 2.75 ps with the ib mirror and 2.13 ps with RPB. The phases bench's samples are different draws for each design, so its figures compare only roughly. Before the fix the clean-clone run of ef57a0f read a median of 5.33 ps and a worst of 8.25 ps at typ. With RPB the development runs at slow and fast read worst samples of 8.98 and 8.79 ps (medians 5.70 and 5.46 ps) against 10.66 and 8.17 ps before (signoff sim 2026-12-23, commit dfc8a48).
 
 ### Runs after the fix
 

@@ -1,6 +1,6 @@
 # phases: phase buffer mismatch sets the spacing error (open)
 
-The phases bench misses the 3.5 ps limit at every corner. The runs in this note are on the phase buffer before its slow and cold mend (`periphery-duty-slow.md`), whose first stages were MA with its rppd load and the self-biased MN2/MP2. After the mend the worst of 30 samples reads 8.83, 8.98 and 8.79 ps at typ, slow and fast, with medians of 5.59, 5.64 and 5.41 ps (signoff sim 2026-12-23, commit dfc8a48). Runs through signoff sim on 2026-12-22 (schematic, 30 fixed-seed mismatch samples a corner, one or two workers on a shared machine; typ from commit c616324, slow and fast from aa040d1 with the same bench):
+The phases bench misses the 3.5 ps limit at every corner. The runs in this note are on the phase buffer before its slow and cold mend (`periphery-duty-slow.md`), whose first stages were MA with its rppd load and the self-biased MN2/MP2. After the mend the worst of 30 samples reads 8.83, 8.98 and 8.79 ps at typ, slow and fast, with medians of 5.74, 5.70 and 5.46 ps (signoff sim 2026-12-23, commit dfc8a48). Runs through signoff sim on 2026-12-22 (schematic, 30 fixed-seed mismatch samples a corner, one or two workers on a shared machine; typ from commit c616324, slow and fast from aa040d1 with the same bench):
 
 | corner | band, code | GHz over the samples | largest error, median (ps) | largest error, worst sample (ps) | samples over 3.5 ps | CPU s, 30 samples |
 |---|---|---|---|---|---|---|
