@@ -184,6 +184,7 @@ m=1
 }
 C {devices/lab_pin.sym} 520 450 0 0 {name=l42 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 520 510 0 0 {name=l43 sig_type=std_logic lab=ac2}
+T {blocks x1's level from MN2} 460 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 780 480 0 0 {name=RB2
 w=0.5e-6
 l=37e-6
@@ -195,6 +196,7 @@ m=1
 }
 C {devices/lab_pin.sym} 780 450 0 0 {name=l44 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 780 510 0 0 {name=l45 sig_type=std_logic lab=ac2}
+T {self-bias: MN2 gate at x2's level} 720 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 480 0 0 {name=CC2P
 w=6e-6
 l=6e-6
@@ -204,6 +206,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1040 450 0 0 {name=l46 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1040 510 0 0 {name=l47 sig_type=std_logic lab=ac2p}
+T {drives MP2 in phase with MN2} 980 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1300 480 0 0 {name=RBP2
 w=0.5e-6
 l=37e-6
@@ -215,6 +218,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1300 450 0 0 {name=l48 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1300 510 0 0 {name=l49 sig_type=std_logic lab=ac2p}
+T {MP2 gate at vbp on average} 1240 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MN2
 w=4u
 l=0.13u
