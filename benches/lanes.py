@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import concurrent.futures
 import os
-import re
 import resource
 import sys
 from pathlib import Path
@@ -18,12 +17,6 @@ TOLERANCE = 0.01
 CODES = (0, 64, 128, 192, 255)
 HOLD_STEPS = 70  # on the estimate, which the MOS process can leave 10% slow
 
-# The ring is HBTs, rsil and MIM plates, so its speed follows the passives' corner, not
-# the MOS process: ss with bcs passives runs near the fast corner's speed.
-SPEED_KEY = {"typ": "typ", "wcs": "slow", "bcs": "fast"}
-PASSIVES = re.compile(r"^\.lib\s+\S*corner(RES|CAP|HBT)\.lib\s+(?:res|cap|hbt)_(typ|wcs|bcs)(?:_\w+)?\s*$",
-                      re.IGNORECASE | re.MULTILINE)
-
 # RUN
 # The phase buffers' coupling capacitors settle through about 100 kohm of rhigh, and a
 # buffer that loses its gain only stops once they have, so the run is long and only its
@@ -32,16 +25,6 @@ MAX_STEP = 10e-12
 STOP = 80e-9
 COUNT_FROM = STOP - 24e-9
 SAMPLERS = [f"lane{phase}_s{lane}" for phase in range(8) for lane in (1, 2, 3, 4)]
-
-
-def speed_key(header):
-    """The dco module's speed estimate for the passives' corner named in a model header."""
-    found = {kind.upper(): corner.lower() for kind, corner in PASSIVES.findall(header)}
-    if set(found) != {"RES", "CAP", "HBT"}:
-        raise ValueError(f"the model header names passives' corners for {sorted(found)}, not for res, cap and hbt")
-    if len(set(found.values())) != 1:
-        raise ValueError(f"the passives' corners differ ({found}), so the ring's speed has no estimate")
-    return SPEED_KEY[found["RES"]]
 
 
 def find_points(includes, folder, corner, temp):
@@ -131,7 +114,7 @@ def main():
     includes = spice.signoff_includes()
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = closed_loop.corner_temp()
-    corner = speed_key(Path(os.environ["SIGNOFF_HEADER"]).read_text())
+    corner = dco.passives_corner(Path(os.environ["SIGNOFF_HEADER"]).read_text())
     folder = spice.run_dir()
 
     points = find_points(includes, folder, corner, temp)

@@ -1,6 +1,7 @@
 import concurrent.futures
 import os
 import pathlib
+import re
 import resource
 
 import numpy as np
@@ -20,6 +21,11 @@ TYP_CENTRE_GHZ = 1.195
 BAND_RATIO = 1.091
 FINE_RANGE = 0.18       # share of the centre from code 0 to code 255
 PROCESS_SPEED = {"typ": 1.0, "slow": 0.79, "fast": 1.33}
+# The ring is HBTs, rsil and MIM plates, so its speed follows the passives' corner, not
+# the MOS process: ss with bcs passives runs near the fast corner's speed.
+PASSIVES_SPEED = {"typ": "typ", "wcs": "slow", "bcs": "fast"}
+PASSIVES = re.compile(r"^\.lib\s+\S*corner(RES|CAP|HBT)\.lib\s+(?:res|cap|hbt)_(typ|wcs|bcs)(?:_\w+)?\s*$",
+                      re.IGNORECASE | re.MULTILINE)
 RSIL_TC = 3.1e-3
 
 # TIMING
@@ -68,6 +74,16 @@ def speed(corner="typ", temp=None):
     if temp is None:
         temp = {"slow": 125, "fast": -40}.get(corner, 27)
     return process / (1 + RSIL_TC * (float(temp) - 27))
+
+
+def passives_corner(header):
+    """The speed estimate's corner for the passives' corner named in a model header."""
+    found = {kind.upper(): corner.lower() for kind, corner in PASSIVES.findall(header)}
+    if set(found) != {"RES", "CAP", "HBT"}:
+        raise ValueError(f"the model header names passives' corners for {sorted(found)}, not for res, cap and hbt")
+    if len(set(found.values())) != 1:
+        raise ValueError(f"the passives' corners differ ({found}), so the ring's speed has no estimate")
+    return PASSIVES_SPEED[found["RES"]]
 
 
 def estimate_ghz(band, corner="typ", temp=None, code=128):

@@ -518,3 +518,29 @@ def test_a_missing_band_fails():
 def test_nearest_band():
     assert dco.nearest_band(flat_table(), 2.5) == 9
     assert dco.nearest_band(flat_table(), 100.0) == 15
+
+
+# SPEED OF THE PASSIVES' CORNER
+
+def model_header(process, passives, suffix=""):
+    models = "/kit/libs.tech/ngspice/models"
+    return "\n".join(["* corner", f".lib {models}/cornerMOSlv.lib mos_{process}{suffix}",
+                      f".lib {models}/cornerRES.lib res_{passives}{suffix}",
+                      f".lib {models}/cornerCAP.lib cap_{passives}{suffix}",
+                      f".lib {models}/cornerHBT.lib hbt_{passives}{suffix}", ".temp 125"])
+
+
+def test_speed_follows_the_passives_not_the_process():
+    assert dco.passives_corner(model_header("ss", "wcs")) == "slow"
+    assert dco.passives_corner(model_header("ss", "bcs")) == "fast"
+    assert dco.passives_corner(model_header("ff", "wcs")) == "slow"
+    assert dco.passives_corner(model_header("tt", "typ", "_mismatch")) == "typ"
+
+
+def test_speed_without_or_with_mixed_passives_fails():
+    with pytest.raises(ValueError):
+        dco.passives_corner(model_header("ss", "wcs").replace("cornerHBT", "cornerXYZ"))
+    with pytest.raises(ValueError):
+        dco.passives_corner(model_header("ss", "wcs").replace("cap_wcs", "cap_bcs"))
+    with pytest.raises(ValueError):
+        dco.passives_corner("")

@@ -2,7 +2,6 @@ import numpy as np
 import pytest
 
 from pheasant import lanes
-from tests import bench_module
 
 VDD = 1.2
 PERIOD = 400e-12
@@ -126,34 +125,3 @@ def test_window_end_slack():
     assert lanes.edge_count_errors(edges, 0, edges[-1] + 0.5 * PERIOD, PERIOD) == (1, 0)
     assert lanes.edge_count_errors(edges, 0, edges[-1] + 2.5 * PERIOD, PERIOD) == (3, 0)
 
-
-# SPEED ESTIMATE OF THE BENCH
-
-def lanes_bench():
-    return bench_module.load("lanes")
-
-
-def header(process, passives, suffix=""):
-    models = "/kit/libs.tech/ngspice/models"
-    return "\n".join([f"* corner", f".lib {models}/cornerMOSlv.lib mos_{process}{suffix}",
-                      f".lib {models}/cornerRES.lib res_{passives}{suffix}",
-                      f".lib {models}/cornerCAP.lib cap_{passives}{suffix}",
-                      f".lib {models}/cornerHBT.lib hbt_{passives}{suffix}", ".temp 125"])
-
-
-def test_speed_follows_the_passives_not_the_process():
-    module = lanes_bench()
-    assert module.speed_key(header("ss", "wcs")) == "slow"
-    assert module.speed_key(header("ss", "bcs")) == "fast"
-    assert module.speed_key(header("ff", "wcs")) == "slow"
-    assert module.speed_key(header("tt", "typ", "_mismatch")) == "typ"
-
-
-def test_speed_without_or_with_mixed_passives_fails():
-    module = lanes_bench()
-    with pytest.raises(ValueError):
-        module.speed_key(header("ss", "wcs").replace("cornerHBT", "cornerXYZ"))
-    with pytest.raises(ValueError):
-        module.speed_key(header("ss", "wcs").replace("cap_wcs", "cap_bcs"))
-    with pytest.raises(ValueError):
-        module.speed_key("")
